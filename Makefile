@@ -1,0 +1,49 @@
+# Lomvar: per-tile clock IP, a TDC-based all-digital PLL on ASAP7.
+#
+#   make lock     the whole transistor loop locking at 5.0 GHz at the typical corner (bench `loop`):
+#                 prints lock time, power and the edge tool's jitter figures
+#   make test     what CI runs: the C++ tools and their tests, the logic's unit checks, the cosim
+#                 library, then `signoff run` over every bench and corner, and the pending list
+#
+# Other targets: tools, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), signoff, plots, clean.
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CORNER  ?= tt
+JOBS    ?= 8
+CONFIG  := signoff/lomvar.toml
+
+.PHONY: all tools tools-test rtl rtl-test lock dco signoff test plots clean
+
+all: tools rtl
+
+tools:
+	cmake -S tools -B build/tools -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/tools -j $(JOBS)
+
+tools-test: tools
+	ctest --test-dir build/tools --output-on-failure
+
+rtl:
+	bash rtl/cosim/build.sh
+
+rtl-test:
+	bash rtl/tests/run.sh
+
+lock: tools rtl
+	signoff sim $(CONFIG) loop --corner tt
+
+dco:
+	signoff sim $(CONFIG) dco --corner $(CORNER)
+
+signoff: tools rtl
+	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
+
+test: tools-test rtl-test signoff
+
+plots:
+	$(PYTHON) docs/plots/plot.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+// pi_filter: the loop's proportional-integral filter and the first-order sigma-delta that
+// dithers its fraction onto the integer fine code.
+//
+// Sign chain (design review R1): e > 0 is a late divided edge; a higher fine code slows the DCO;
+// so the filter subtracts and a late edge lowers the code:
+//     y = I - Kp_eff * e          (I before this sample's update)
+//     I <- clamp(I - Ki * e, 0, 63)
+// Kp_eff = 4 * Kp while |e| = 8 (TDC saturated, R6), Kp inside the span. Only fresh samples
+// move the filter: a stale one counts as e = 0 (y = I, I kept).
+//
+// Fixed point: I and y carry FB = 16 fractional bits (R9 asks for >= 14). Kp is Q4.12
+// (0 .. 15.9998 fine LSB per TDC LSB, step 2.4e-4); Ki is Q0.16 (0 .. 0.99998, step 1.5e-5).
+//
+// Sigma-delta (R8), every ckr cycle while the loop is closed, error feedback on the fraction:
+//     s = acc + frac(y);  carry = s >= 1;  acc <- s - carry
+//     code = clamp(floor(y) + carry, 0, 63)
+// The carry's mean equals frac(y); over M cycles the mean is within 1/M of it (acc stays in [0,1)).
+//
+// Loop open (closed = 0: not running, or manual): code = preset, I = preset, acc = 0.
+module pi_filter #(
+    parameter int FB = 16                 // fractional bits of I and y (>= 12)
+) (
+    input  logic              clk,        // ckr
+    input  logic              rst_n,
+    input  logic              closed,     // run & ~manual
+    input  logic [5:0]        preset,     // preset fine code, loaded while the loop is open
+    input  logic [15:0]       kp,         // Q4.12
+    input  logic [15:0]       ki,         // Q0.16
+    input  logic signed [4:0] e,
+    input  logic              fresh,
+    output logic [5:0]        code_nxt,   // code taken at the next clk edge
+    output logic [5:0]        code,       // code now at the DCO
+    output logic [FB+5:0]     integ       // I, Q6.FB, for readback
+);
+    // Products are formed on |e| and applied with e's sign. |e| = 8 is a shift (by 5 for
+    // 4*Kp*8, by 3 for Ki*8); |e| <= 7 takes two 16x3 multipliers.
+    localparam int W = FB + 11;           // y: |Kp_eff * e| < 2^9 LSB, plus I < 2^6, plus sign
+    localparam logic signed [W-1:0] I_MAX = W'(63) <<< FB;
+
+    logic [FB-1:0]        acc, acc_nxt;
+    logic [3:0]           mag;
+    logic                 neg;
+    logic [20:0]          pprod;          // Kp_eff * |e|, Q9.12
+    logic [19:0]          iprod;          // Ki * |e|, Q4.16
+    logic signed [W-1:0]  pterm, iterm, i_w, y, i_sub, qint;
+    logic [FB:0]          s;
+    logic                 carry;
+    logic [FB+5:0]        i_nxt;
+
+    always_comb begin
+        neg    = e[4];
+        mag    = fresh ? (neg ? 4'(-e) : 4'(e)) : 4'd0;   // a stale sample counts as e = 0
+        // 4*Kp while saturated (R6): 4 * Kp * 8 = Kp << 5
+        pprod  = (mag == 4'd8) ? {kp, 5'd0} : 21'(kp) * 21'(mag[2:0]);
+        iprod  = (mag == 4'd8) ? {1'b0, ki, 3'd0} : 20'(ki) * 20'(mag[2:0]);
+        pterm  = W'(pprod) <<< (FB - 12);                  // Q.12 -> Q.FB
+        iterm  = W'(iprod) <<< (FB - 16);                  // Q.16 -> Q.FB
+        i_w    = W'(integ);
+        // e > 0 (late) subtracts, e < 0 (early) adds
+        y      = neg ? i_w + pterm : i_w - pterm;
+        i_sub  = neg ? i_w + iterm : i_w - iterm;
+        if (i_sub < 0)          i_nxt = '0;
+        else if (i_sub > I_MAX) i_nxt = (FB+6)'(I_MAX);
+        else                    i_nxt = i_sub[FB+5:0];
+
+        s       = {1'b0, acc} + {1'b0, y[FB-1:0]};
+        carry   = s[FB];
+        acc_nxt = s[FB-1:0];
+        qint    = (y >>> FB) + W'(carry);
+        if (!closed)            code_nxt = preset;
+        else if (qint < 0)      code_nxt = 6'd0;
+        else if (qint > 63)     code_nxt = 6'd63;
+        else                    code_nxt = qint[5:0];
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integ <= '0;
+            acc   <= '0;
+            code  <= '0;
+        end else if (!closed) begin
+            integ <= {preset, {FB{1'b0}}};
+            acc   <= '0;
+            code  <= code_nxt;
+        end else begin
+            integ <= i_nxt;
+            acc   <= acc_nxt;
+            code  <= code_nxt;
+        end
+    end
+endmodule

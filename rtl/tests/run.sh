@@ -1,0 +1,85 @@
+#!/usr/bin/env bash
+# Unit checks of the Lomvar logic: builds and runs them all, one PASS/FAIL line per check, then
+# `failures = M` (the figure for signoff) and a last line `N passed, M failed`.
+# Exit status is non-zero on any failure. One core: Verilator builds with --build-jobs 1.
+# Build products go to build/rtl/tests/ (git ignores build/).
+#
+# Checks:
+#   lint            verilator --lint-only -Wall on rtl/*.sv, top lomvar_core: no warning
+#   lint_cosim      the same on the d_cosim wrappers (rtl/cosim/*.sv, *.v)
+#   yosys_read      yosys read_slang rtl/*.sv; synth -top lomvar_core: no error (prints the cell count)
+#   tb_core checks  rtl/tests/tb_core.sv (Verilator --binary --timing), listed in EXPECTED below;
+#                   a listed check that prints nothing counts as failed
+#   cosim_smoke     rtl/cosim/build.sh (ngspice vlnggen) then rtl/cosim/smoke.sh: cosim_ok = 1
+set -u
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
+cd "$ROOT"
+OUT=build/rtl/tests
+mkdir -p "$OUT"
+
+EXPECTED="reset_values div_hold r2_rising_window r2_falling_window r2_stale_ignored r2_stale_filter
+r1_late_lowers r1_early_raises r1_falling_window_raises
+r8_sd_mean_4000 r8_sd_mean_5555 r8_sd_mean_0042 r8_sd_mean_e666 r8_sd_mean_8000 r8_sd_mean_0001
+lock_after_16 lock_run_rules lol_saturated lol_relock_and_clear lol_code_at_end
+wd_div_stopped wd_div_clear_relock wd_ckr_stopped wd_ref_stopped wd_ref_seen_after
+ratio_9_refused ratio_21_refused ratio_ok_and_held_we ratio_change_unlocks"
+
+pass=0; fail=0
+ok()  { echo "PASS $1"; pass=$((pass + 1)); }
+bad() { echo "FAIL $1: $2"; fail=$((fail + 1)); }
+
+# ---- lint ----
+if verilator --lint-only -Wall --top-module lomvar_core rtl/*.sv > "$OUT/lint.log" 2>&1; then
+    ok lint
+else
+    bad lint "see $OUT/lint.log"
+fi
+
+# ---- the d_cosim wrappers lint too ----
+if verilator --lint-only -Wall --top-module lomvar_cosim_vlng rtl/*.sv rtl/cosim/lomvar_cosim.sv \
+        rtl/cosim/lomvar_cosim_vlng.v > "$OUT/lint_cosim.log" 2>&1; then
+    ok lint_cosim
+else
+    bad lint_cosim "see $OUT/lint_cosim.log"
+fi
+
+# ---- yosys reads and synthesises it ----
+if yosys -p "read_slang rtl/*.sv; synth -top lomvar_core; stat" > "$OUT/yosys.log" 2>&1 \
+   && ! grep -qi '^ERROR' "$OUT/yosys.log"; then
+    cells=$(grep -A12 '=== lomvar_core ===' "$OUT/yosys.log" | grep -m1 -E '^ +[0-9]+ +cells' | awk '{print $1}')
+    ok yosys_read
+else
+    cells=-1
+    bad yosys_read "see $OUT/yosys.log"
+fi
+
+# ---- tb_core ----
+if verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 -Wno-fatal \
+        --top-module tb_core -Mdir "$OUT/obj" -o tb_core \
+        rtl/*.sv rtl/tests/tb_core.sv > "$OUT/build.log" 2>&1; then
+    "$OUT/obj/tb_core" +verilator+seed+1 > "$OUT/tb_core.log" 2>&1
+    rc=$?
+    for name in $EXPECTED; do
+        line=$(grep -E "^(PASS|FAIL) $name(:|$)" "$OUT/tb_core.log" | head -1)
+        case "$line" in
+            "PASS $name") ok "$name" ;;
+            FAIL*)        bad "$name" "${line#FAIL $name: }" ;;
+            *)            bad "$name" "no result (tb exit $rc, see $OUT/tb_core.log)" ;;
+        esac
+    done
+else
+    for name in $EXPECTED; do bad "$name" "tb_core did not build (see $OUT/build.log)"; done
+fi
+
+# ---- the d_cosim library builds with vlnggen and runs in ngspice ----
+if rtl/cosim/build.sh > "$OUT/cosim_build.log" 2>&1 && rtl/cosim/smoke.sh > "$OUT/cosim_smoke.log" 2>&1 \
+   && grep -q '^cosim_ok = 1$' "$OUT/cosim_smoke.log"; then
+    ok cosim_smoke
+else
+    bad cosim_smoke "see $OUT/cosim_build.log, $OUT/cosim_smoke.log"
+fi
+
+echo "yosys_cells = $cells"
+echo "failures = $fail"
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]
