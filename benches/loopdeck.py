@@ -210,7 +210,7 @@ class LoopDeck:
         self.env, self.blocks, self.work = env, blocks, work
         self.n, self.coarse, self.fine, self.kp, self.ki = n, coarse, fine, kp, ki
         self.cycles, self.jcycles, self.phase_ps, self.fdco = cycles, jitter_cycles, phase_ps, fdco
-        self.t_run = 60e-9                                   # the `run` write
+        self.t_run = 36e-9                                   # the `run` write
         self.t_end = self.t_run + cycles * TREF
         self.t_jit = self.t_end - jitter_cycles * TREF
         self.cosim = os.path.join(env.root, "build", "rtl", "cosim", "lomvar_cosim_vlng.so")
@@ -230,12 +230,12 @@ class LoopDeck:
             rows.append(f"{t:.4e} " + " ".join(f"{b}s" for b in bits))
 
         row(0.0, 0, 0, 0, 0)
-        row(14e-9, 1, 0, 0, 0)                              # >= 2 ckr and 2 ref edges in reset
-        t = 18e-9
-        for name, val in self.reg_writes():                 # reg_we high 6 ns: >= 1 ckr edge
+        row(10e-9, 1, 0, 0, 0)                              # >= 2 ckr and 2 ref edges in reset
+        t = 10.5e-9
+        for name, val in self.reg_writes():                 # reg_we high 4.5 ns: >= 1 ckr edge
             row(t, 1, 1, REG[name], val & 0xFFFF)
-            row(t + 6e-9, 1, 0, REG[name], val & 0xFFFF)
-            t += 8e-9
+            row(t + 4.5e-9, 1, 0, REG[name], val & 0xFFFF)
+            t += 5e-9
         if t > self.t_run:
             raise BenchError("register writes overrun the start of the loop")
         row(self.t_run, 1, 1, REG["control"], CTRL_RUN)
@@ -269,7 +269,12 @@ class LoopDeck:
         w0 = self.t_end - 32 * TREF
         meas = "".join(f"meas tran i_{b} avg i(vs{b}) from={w0} to={self.t_end}\n"
                        for b in ("dco", "tdc", "div", "ret", "buf"))
-        tstep = 1.0 / self.fdco / 50                         # 50 steps a DCO cycle
+        # Time steps (plan section 8): at most 1/66 of a DCO cycle to lock (>= 50 steps a cycle);
+        # over the last reference cycles <= 1 ps (200 steps a cycle at 5 GHz). ngspice caps the
+        # step at a sixth of the period of a SIN source whose period is >= 1.75 tmax, without the
+        # breakpoints (and first-order steps) a PULSE would force: a 170 GHz sine from t_jit on.
+        tstep = 1.0 / self.fdco / 66
+        fsin = 170e9
         deck = f"""* Lomvar whole-loop bench ({env.name}): N = {self.n}, preset coarse {self.coarse} fine {self.fine}
 .include {env.header}
 .param mm=0
@@ -296,9 +301,9 @@ Bebus ebus 0 V = {ebus}
 .model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 .model vsrc d_source input_file="{vec}"
 .model logic d_cosim simulation="{self.cosim}" delay=1e-12
-* the last {self.jcycles} reference cycles at 200 steps a DCO cycle: breakpoints every 1 ps
-Vbrk brk 0 PULSE(0 1 {self.t_jit} 1p 1p 1p 4p)
-Rbrk brk 0 1k
+* the last {self.jcycles} reference cycles at <= 1 ps steps (see the time steps above)
+Vstep vstep 0 SIN(0 1 {fsin} {self.t_jit})
+Cstep vstep 0 1p
 .options method=trap
 .control
 save {save} i(vsdco) i(vstdc) i(vsdiv) i(vsret) i(vsbuf)
@@ -380,7 +385,7 @@ def edge_tool(root, datfile, column, t_from, t_to, prefix, threshold):
         if m:
             figs[m.group(1)] = float(m.group(2))
         elif ln.strip():
-            print(f"# {ln.strip()}", file=sys.stderr)
+            print("# " + ln.strip().replace(" = ", " is "), file=sys.stderr)
     return figs
 
 
@@ -447,6 +452,21 @@ def judge(res, deck, root):
     figs["power_mw"] = round(total * 1e3, 4)
     jit = edge_tool(root, dat, 1, deck.t_jit, deck.t_end, "clk_", vdd / 2)
     figs.update(jit)
-    ok = (lock_end and figs["e_max_abs_lsb"] <= 2 and figs["period_err_pct"] <= 0.1)
+    # The run's own time steps: <= 1/50 of a DCO cycle to lock, <= 1 ps over the jitter window.
+    import bisect
+    ij = bisect.bisect_left(t, deck.t_jit)
+    figs["lock_max_step_ps"] = round(max(b - a for a, b in zip(t[:ij], t[1:ij + 1])) * 1e12, 3)
+    figs["jitter_max_step_ps"] = round(max(b - a for a, b in zip(t[ij:-1], t[ij + 1:])) * 1e12, 3)
+    if figs["lock_max_step_ps"] > 1e12 / deck.fdco / 50 or figs["jitter_max_step_ps"] > 1.0:
+        raise BenchError(f"time steps too long: {figs['lock_max_step_ps']} ps to lock, "
+                         f"{figs['jitter_max_step_ps']} ps over the jitter window")
+    # The start must saturate the TDC, with a phase error of at least 1.5 TDC spans.
+    span_ps = 16 * deck.env.tau_ps(deck.blocks)
+    start_ok = abs(figs["start_err_lsb"]) == 8 and abs(figs["start_phase_ps"]) >= 1.5 * span_ps
+    if not start_ok:
+        print(f"# the start did not saturate the TDC by 1.5 spans ({1.5 * span_ps:.0f} ps): "
+              f"first error {figs['start_err_lsb']}, phase {figs['start_phase_ps']} ps", file=sys.stderr)
+    figs["start_saturated"] = int(start_ok)
+    ok = (start_ok and lock_end and figs["e_max_abs_lsb"] <= 2 and figs["period_err_pct"] <= 0.1)
     figs["locked"] = int(ok)
     return figs

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""DCO bench (signoff command bench, one corner a run).
+
+Measures the level spice/dco.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/dco_meas.py:
+trap, 50 steps a cycle, frequency from the mean period of several cycles after start-up, ph0
+loaded by a stand-in of the output buffer's first stage, ckd by 2 fF):
+  - every coarse code at fine 0 and fine 63;
+  - the fine curve (fine 0, 8, ..., 56, 63) at the bands nearest 2.5, 3.75 and 5.0 GHz;
+  - df/dT (+-5 C) and df/dV (+-1 % of vdd) at the band nearest 5.0 GHz, fine 32.
+Prints: fmin_ghz fmax_ghz overlap_min_pct step_7_8_pct step_15_16_pct step_31_32_pct kfine_mhz
+fine_range_units dfdt_ppm_c dfdv_pct_pct power_mw_5g. Writes $SIGNOFF_DIR/dco_table.csv (coarse,
+fine, f_ghz for every point at the corner's own temperature and supply) and dco_drift.csv.
+Exits non-zero when any simulation or measurement fails.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dco_meas as dm  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FINE_CURVE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+DT = 5.0      # C each side
+DV = 0.01     # share of vdd each side
+
+
+def band_nearest(f, target):
+    """Band whose fine range's middle is nearest the target."""
+    return min(range(64), key=lambda c: abs(0.5 * (f[(c, 0)] + f[(c, 63)]) - target))
+
+
+def main():
+    wd = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    levels = [os.path.join(ROOT, "spice", "dco.sp")]
+    temp = dm.header_value(header, "temp")
+    vdd = dm.header_value(header, "vdd")
+    run = os.path.join(wd, "dco_runs")
+
+    # 1. every coarse code at fine 0 and fine 63 (fine 0 first: the estimate walks the codes)
+    pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
+    f = dm.measure(pts, run, header, netlist, levels, t_guess=100e-12)
+
+    # 2. fine curves at the bands nearest 2.5, 3.75 and 5.0 GHz
+    bands = {t: band_nearest(f, t * 1e9) for t in (2.5, 3.75, 5.0)}
+    pts = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
+    pw = {}
+    f.update(dm.measure(pts, run, header, netlist, levels, power=pw, known=f))
+
+    # 3. drift near 5 GHz: band nearest 5.0 GHz, fine 32
+    c5 = bands[5.0]
+    drift = [(c5, 32, {"temp": temp - DT}), (c5, 32, {"temp": temp + DT}),
+             (c5, 32, {"vdd": vdd * (1 - DV)}), (c5, 32, {"vdd": vdd * (1 + DV)})]
+    fd = dm.measure(drift, run, header, netlist, levels, known={(c5, 32): f[(c5, 32)]})
+
+    # figures
+    with open(os.path.join(wd, "dco_table.csv"), "w") as fh:
+        fh.write("coarse,fine,f_ghz\n")
+        for (c, k) in sorted(f):
+            fh.write("%d,%d,%.6f\n" % (c, k, f[(c, k)] / 1e9))
+    with open(os.path.join(wd, "dco_drift.csv"), "w") as fh:
+        fh.write("coarse,fine,temp_c,vdd_v,f_ghz\n")
+        fh.write("%d,32,%g,%g,%.6f\n" % (c5, temp, vdd, f[(c5, 32)] / 1e9))
+        for key, v in sorted(fd.items()):
+            d = dict(key[2:])
+            fh.write("%d,%d,%g,%g,%.6f\n" % (key[0], key[1], d.get("temp", temp), d.get("vdd", vdd), v / 1e9))
+
+    fmin = min(f.values())
+    fmax = max(f.values())
+    lo, hi = 2.5e9, 5.0e9
+    overlaps = []
+    for c in range(63):
+        a_hi, a_lo = f[(c, 0)], f[(c, 63)]
+        b_hi, b_lo = f[(c + 1, 0)], f[(c + 1, 63)]
+        serves = (a_lo <= hi and a_hi >= lo) or (b_lo <= hi and b_hi >= lo)
+        if serves:
+            overlaps.append(100.0 * (b_hi - a_lo) / (a_hi - a_lo))
+    if not overlaps:
+        raise dm.DcoMeasError("no coarse band reaches into 2.5..5.0 GHz")
+
+    def step(c):
+        return 100.0 * (f[(c, 0)] - f[(c + 1, 0)]) / f[(c, 0)]
+
+    kfine = (f[(c5, 24)] - f[(c5, 40)]) / 16.0
+    unit = 0.5 * (f[(max(c5 - 1, 0), 0)] - f[(min(c5 + 1, 63), 0)]) if 0 < c5 < 63 else \
+        abs(f[(c5, 0)] - f[(c5 + (1 if c5 == 0 else -1), 0)])
+    f0 = f[(c5, 32)]
+    dfdt = (fd[(c5, 32, ("temp", temp + DT))] - fd[(c5, 32, ("temp", temp - DT))]) / (2 * DT) / f0 * 1e6
+    dfdv = ((fd[(c5, 32, ("vdd", vdd * (1 + DV)))] - fd[(c5, 32, ("vdd", vdd * (1 - DV)))]) / f0 * 100) \
+        / (2 * DV * 100)
+    figs = [
+        ("fmin_ghz", fmin / 1e9),
+        ("fmax_ghz", fmax / 1e9),
+        ("overlap_min_pct", min(overlaps)),
+        ("step_7_8_pct", step(7)),
+        ("step_15_16_pct", step(15)),
+        ("step_31_32_pct", step(31)),
+        ("kfine_mhz", kfine / 1e6),
+        ("fine_range_units", (f[(c5, 0)] - f[(c5, 63)]) / unit),
+        ("dfdt_ppm_c", dfdt),
+        ("dfdv_pct_pct", dfdv),
+        ("power_mw_5g", pw[(c5, 32)] * 1e3),
+    ]
+    for name, v in figs:
+        print("%s = %.6g" % (name, v))
+    sys.stderr.write("dco bench: bands nearest 2.5/3.75/5.0 GHz: %s; f(c5,32) = %.4f GHz\n"
+                     % (bands, f0 / 1e9))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # any failure of a run or a measure fails the bench
+        sys.stderr.write("dco bench failed: %s\n" % e)
+        sys.exit(1)

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Small check of the output buffer OBUF (spice/obuf.sp), a signoff command bench.
+
+An ideal 50 % clock with ring-node edges (PULSE, 35 ps from rail to rail) drives `in`;
+`out` carries 20 fF (an ideal capacitor, so {20f*cscale}). Nominal devices (mm = 0) at
+2.5 and 5.0 GHz, then mismatch samples (mm = 1, seeds 1..SEEDS, each its own run) at both.
+Duty is the high time over the period at vdd/2, averaged over the last 8 periods.
+
+Figures (stdout):
+  obuf_duty_2g5_pct, obuf_duty_5g_pct    nominal duty at 2.5 and 5.0 GHz
+  obuf_power_uw_5g                       supply power at 5.0 GHz, nominal (20 fF included)
+  obuf_delay_ps                          in rising to out rising (vdd/2), 5.0 GHz, nominal
+  obuf_edge_ps                           out 20-80 % rise time, 5.0 GHz, nominal
+  obuf_mm_duty_lo_pct, obuf_mm_duty_hi_pct
+                                         mean -/+ 3 sigma of the duty over the seeds, worst of
+                                         the two frequencies (the plan's target: 47..53)
+  obuf_mm_seeds                          number of mismatch samples
+This is the buffer alone on an ideal input; the duty rows of the specification are judged
+on the DCO + OBUF buffer bench. Exits non-zero if a simulation fails.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HEADER = os.environ.get("SIGNOFF_HEADER")
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+RUNDIR = os.environ.get("SIGNOFF_DIR")
+VDD = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+SEEDS = int(os.environ.get("OBUF_SEEDS", "20"))
+EDGE = 35e-12
+PERIODS = 12
+
+
+def fail(msg):
+    print("obuf_check.py: " + msg, file=sys.stderr, flush=True)
+    sys.exit(2)
+
+
+def run(f_hz, mm, seed):
+    per = 1.0 / f_hz
+    name = f"obuf_f{f_hz/1e9:.2f}_mm{mm}_s{seed}".replace(".", "p")
+    t_stop = 0.2e-9 + PERIODS * per
+    text = "\n".join([
+        f"* OBUF check: {f_hz/1e9:.2f} GHz, mm = {mm}, seed = {seed}",
+        # ngspice keeps the FIRST .option seed of a deck: ours goes before the header's
+        f".option seed={seed}",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        f".param mm={mm}",
+        # uic and a 100 ps supply ramp: some mismatch samples failed the operating point
+        "vdd vdd 0 pwl(0 0 100p {vdd})",
+        f"vin in 0 pulse(0 {{vdd}} 0.2n {EDGE:.3e} {EDGE:.3e} {per/2-EDGE:.6e} {per:.6e})",
+        "Xdut in out vdd 0 obuf",
+        "cload out 0 {20f*cscale}",
+        f".tran {per/200:.4e} {t_stop:.6e} uic",
+        ".control",
+        "run",
+        f"wrdata {name}.txt v(in) v(out) i(vdd)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    with open(os.path.join(RUNDIR, name + ".sp"), "w") as fh:
+        fh.write(text)
+    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(RUNDIR, name + ".log"), "w") as fh:
+        fh.write(r.stdout)
+    bad = [l for l in r.stdout.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small", l, re.I)]
+    if r.returncode != 0 or bad:
+        fail(f"ngspice failed on {name}: rc={r.returncode} {bad[:3]}")
+    d = np.loadtxt(os.path.join(RUNDIR, name + ".txt"))
+    if d.ndim != 2 or d[-1, 0] < t_stop * 0.999:
+        fail(f"{name}: simulation ended early")
+    return d, per
+
+
+def cross(t, x, level, rising):
+    b = x > level
+    i = np.where((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
+    return t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
+
+
+def measure(f_hz, mm, seed):
+    d, per = run(f_hz, mm, seed)
+    t, vin, vout, idd = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    h = VDD / 2
+    r, fl = cross(t, vout, h, True), cross(t, vout, h, False)
+    r = r[-9:]
+    if len(r) < 9:
+        fail(f"{f_hz/1e9:.2f} GHz, mm {mm}, seed {seed}: too few output edges ({len(r)})")
+    duties = []
+    for a, b in zip(r[:-1], r[1:]):
+        f = fl[(fl > a) & (fl < b)]
+        if len(f) != 1:
+            fail("output glitch")
+        duties.append((f[0] - a) / (b - a))
+    out = {"duty": 100 * float(np.mean(duties))}
+    if mm == 0:
+        rin = cross(t, vin, h, True)
+        k = np.searchsorted(rin, r[-1]) - 1
+        out["delay_ps"] = (r[-1] - rin[k]) * 1e12
+        m = (t >= r[0]) & (t <= r[-1])
+        trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+        out["power_uw"] = VDD * trap(-idd[m], t[m]) / (r[-1] - r[0]) * 1e6
+        r2, r8 = cross(t, vout, 0.2 * VDD, True), cross(t, vout, 0.8 * VDD, True)
+        out["edge_ps"] = (r8[-1] - r2[r2 < r8[-1]][-1]) * 1e12
+    return out
+
+
+def main():
+    if not (HEADER and NETLIST and RUNDIR):
+        fail("run through signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are needed")
+    with open(os.path.join(RUNDIR, ".spiceinit"), "w") as fh:
+        fh.write(f"set num_threads=1\nosdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    n25 = measure(2.5e9, 0, 1)
+    n5 = measure(5.0e9, 0, 1)
+    lo, hi = 100.0, 0.0
+    for f in (2.5e9, 5.0e9):
+        ds = np.array([measure(f, 1, s)["duty"] for s in range(1, SEEDS + 1)])
+        m, sd = ds.mean(), ds.std(ddof=1)
+        print(f"obuf: {f/1e9:.1f} GHz mismatch duty mean {m:.3f} % sigma {sd:.3f} % "
+              f"min {ds.min():.3f} max {ds.max():.3f}", file=sys.stderr)
+        lo, hi = min(lo, m - 3 * sd), max(hi, m + 3 * sd)
+    print(f"obuf_duty_2g5_pct = {n25['duty']:.3f}")
+    print(f"obuf_duty_5g_pct = {n5['duty']:.3f}")
+    print(f"obuf_power_uw_5g = {n5['power_uw']:.2f}")
+    print(f"obuf_delay_ps = {n5['delay_ps']:.2f}")
+    print(f"obuf_edge_ps = {n5['edge_ps']:.2f}")
+    print(f"obuf_mm_duty_lo_pct = {lo:.3f}")
+    print(f"obuf_mm_duty_hi_pct = {hi:.3f}")
+    print(f"obuf_mm_seeds = {SEEDS}")
+
+
+if __name__ == "__main__":
+    main()

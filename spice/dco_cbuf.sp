@@ -1,0 +1,12 @@
+* dco_cbuf: buffered copy of ring node ph0 (ckd) for the divider and the retiming flop, about
+* 2 fF of TSPC clock inputs. Ports: in out vdd vss. Two inverters, so ckd is in phase with ph0.
+.subckt dco_cbuf in out vdd vss
+* first stage RVT 2/2: the same small load on the ring as the output buffer's first stage
+Np1 n1 in vdd vdd pmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
+Nn1 n1 in vss vss nmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
+* second stage RVT 6/6 (fan-out 3): sharp edges into 2 fF
+Np2 out n1 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={mm*sigvt1/sqrt(6)*agauss(0,1,1)}
+Nn2 out n1 vss vss nmos_rvt l=21n nfin=6 delvtrand={mm*sigvt1/sqrt(6)*agauss(0,1,1)}
+Cw1 n1 vss {cwire*cscale}
+Cw2 out vss {cwire*cscale}
+.ends dco_cbuf

@@ -1,0 +1,10 @@
+* dco_dummy: dummy load on ring nodes ph1 and ph2, equal to the output buffer's first stage
+* on ph0 (an RVT inverter, nfin 2/2, fixed by the plan). Ports: in vdd vss.
+.subckt dco_dummy in vdd vss
+Np1 o in vdd vdd pmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
+Nn1 o in vss vss nmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
+Cw o vss {cwire*cscale}
+* the output buffer's second stage (RVT 6/6, 0.055 fF a fin), which the real first stage drives:
+* the same Miller load on the ring node (an unloaded output also stalls ngspice)
+Cg o vss {0.66f*cscale}
+.ends dco_dummy

@@ -29,6 +29,11 @@ normalization, tracking (band hopping), the frequency monitor, the start-up sequ
 code tables, and the realigning divider restart on a ratio change (P, S loaded at the divider's
 terminal count). Nothing stands in for them: the coarse code is the preset register.
 
+A rule for the sequencer when it is built (second review of the plan, case S3): calibration locks
+use an internal lock signal; the `locked` port stays low through start-up and through any later
+band search, until the loop locks at the programmed ratio. Today `locked` follows the lock
+detector, which is right only because the loop runs at the programmed ratio alone.
+
 ## Ports of `lomvar_core`
 
 | port | dir | width | meaning |

@@ -1,0 +1,102 @@
+# DCO: design note (first cut)
+
+The DCO is `spice/dco.sp`, a level of five leaves: `dco_stage` (ring stage), `dco_cunit` (coarse
+unit), `dco_fcell` (fine cell), `dco_cbuf` (the `ckd` buffer) and `dco_dummy` (the dummy of the
+output buffer's first stage). Ports: `en c0..c5 f0..f62 ph0 ckd vdd vss`. A higher code adds load
+and lowers the frequency (design review R1).
+
+## Structure
+
+- Ring: three `dco_stage` NAND stages, ph2 -> ph0 -> ph1 -> ph2. Stage 0 takes `en`, the other two
+  take vdd, so the three stages are the same circuit; `en` low holds ph0 high and stops the ring.
+- Equal node loads: ph0 carries `dco_cbuf` here and the output buffer's first stage (RVT 2/2)
+  outside; ph1 and ph2 each carry a `dco_dummy` (that inverter, with 0.66 fF standing for the
+  buffer's second stage) and a dummy `dco_cbuf` whose output carries 2 fF like `ckd`.
+- Coarse bank (R5): bit k is 2^k `dco_cunit` cells, each with its own switch and net. Units are
+  dealt to ph0, ph1, ph2 in turn over the whole bank: 21 a node, each bit within one unit of even.
+- Fine bank: 63 `dco_fcell`, cell i on node i mod 3, 21 a node.
+
+## Sizes and why
+
+`benches/tables/dco_sweep.py` sweeps at tt, ss and ff (2 min on one core): (1) a three-stage ring
+of the candidate stage (RVT and LVT, input nmos 4-10 fins, pmos half, foot twice) against an ideal
+load of 2-20 fF a node (`dco_stage.csv`); (2) the equivalent ring-node capacitance of each candidate
+load, from the period shift it causes in a reference ring calibrated by an ideal 100 aF a node
+(`dco_loads.csv`): pmos and nmos varactors (RVT/LVT/SLVT, source and drain at 0 or vdd), coarse
+units of 1 and 2 fF behind RVT/LVT/SLVT switches, the dummy load. `tools/dco_size` (C++) models the
+ring period as the table's T(C) with the banks added, sets the unit capacitor so that the fine
+bank spans 1.8 coarse units, and ranks every stage, switch and fine cell by its margins to the
+plan's targets (f(0,0) >= 5.5 GHz at ss, f(63,63) <= 2.25 GHz at ff, fine range >= 1.5 units at
+ss, K_fine 6-8 MHz/LSB near 5 GHz at tt). `benches/tables/dco_calib.csv` feeds back what the full
+DCO measured (failures 3 and 4 below).
+
+```
+cmake -S tools -B build/tools && cmake --build build/tools
+build/tools/dco_size/dco_size benches/tables --eval rvt,6,slvt2,prvtx2-nlvt
+```
+
+| part | size | reason |
+|---|---|---|
+| stage | RVT; pmos 3 fins; input nmos 6 over a 12-fin enable foot; 1-fin enable pmos | the tool's stage: f(0,0) 6.0 GHz at ss by the model (6.12 measured); RVT spreads least over corners and gives the most gate area for the drive (flicker, R8); the foot starves the stage lightly |
+| coarse unit | 0.77 fF behind a 2-fin SLVT nmos at the ring node | the switch at the node leaves 22 aF when off; 2 SLVT fins pass 0.98 of a 1 fF unit at 4 GHz (a 1-fin LVT 0.69), so the unit weighs nearly the same at every frequency (failure 3); 0.77 fF is the tool's value for 1.8 fine-bank units in the middle of the band with the measured correction |
+| fine cell | pmos RVT 2 fins + nmos LVT 1 fin, gates on the node, source and drain on the code bit | f high inverts the pmos (+53 aF) and keeps the nmos from inverting (-21 aF): net 31.6 aF at tt, 30.0 at ss, 37.0 at ff. A lone pmos loses 22 % of its range in coarse units at ss; the pair keeps most of it (1.73 units measured at ss against 1.80 at tt) |
+| ckd buffer | RVT 2/2 then 6/6 | the first stage equals the output buffer's on ph0; fan-out 3 into the stage that drives 2 fF |
+
+The tool, with the measured correction, now ranks first the same stage, switch and rule with an
+SLVT nmos in the fine cell and 0.64 fF units (model: K 7.8 MHz/LSB, against 9.2 for the built
+pRVT x2 + nLVT). The built cell was measured at every corner and its K is 7.3 MHz/LSB at tt
+(the model overstates K by a quarter), so it stays; the tool's pick is not measured.
+
+Noise (R8): no stacked gates (failure 1); the 12-fin foot starves each stage lightly. The
+phase-noise work is later.
+
+## Measured (benches/dco.py, signoff command bench)
+
+`signoff sim signoff/scratch-dco.toml dco --corner CORNER` (the scratch configuration lists the
+five leaves and `command = "python3 benches/dco.py"`); each run: 153 transients of the whole level
+(every coarse code at fine 0 and 63, fine 0, 8, ..., 56, 63 at the bands nearest 2.5, 3.75 and
+5.0 GHz, +-5 C and +-1 % vdd at the 5 GHz band), trap, 50 steps a cycle, the mean of 3 periods
+after 2 cycles of start-up, ph0 loaded by an RVT 2/2 stand-in of the output buffer, ckd by 2 fF.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| fmin_ghz (code 63, fine 63) | 1.308 | 0.774 | 2.144 | <= 2.5 (row range_low); plan 2.25 at ff |
+| fmax_ghz (code 0, fine 0) | 8.309 | 6.122 | 11.10 | >= 5.0 (row range_high); plan 5.5 at ss |
+| overlap_min_pct | 38.3 | 36.0 | 52.1 | >= 20 (row band_overlap); plan 30 |
+| step_7_8_pct | 4.91 | 5.71 | 4.20 | |
+| step_15_16_pct | 3.56 | 3.99 | 3.15 | |
+| step_31_32_pct | 2.34 | 2.53 | 2.13 | |
+| kfine_mhz (band nearest 5 GHz, fine 24..40) | 7.28 | 11.13 | 5.49 | plan 6-8 at tt |
+| fine_range_units (same band) | 1.80 | 1.73 | 2.18 | plan 1.8 at tt, >= 1.5 at ss |
+| dfdt_ppm_c | -1113 | -382 | -1583 | |
+| dfdv_pct_pct | 1.58 | 1.58 | 1.41 | |
+| power_mw_5g (DCO with ckd buffer and dummies, 2 fF on ckd; ss, ff: with the stand-in) | 0.071 | 0.055 | 0.102 | plan <= 4 |
+| wall time on one core | 5 min 14 s | 5 min 12 s | 5 min 00 s | <= 6 min |
+
+Every row, and every target of the plan's DCO row but phase noise (not measured), holds at all
+three corners. At tt the bands nearest 2.5, 3.75 and 5.0 GHz are coarse 28, 15 and 8 (ff: 53, 30,
+18); band 8 runs from 5.165 (fine 0) to 4.703 GHz (fine 63): 8.4 MHz/LSB over the first eight
+codes, 6.4 over the last seven. At ss the band nearest 5 GHz is a low code with less total
+capacitance, hence its larger K_fine (11.1), and at ff a high one (5.5); the plan's K target is
+at tt, and gain normalization takes the spread. The ss and ff runs counted the stand-in inverter
+on ph0 in the power; the bench now feeds it from its own source (tt rerun with the final bench:
+every other figure the same, power 0.071 mW against 0.073). Not run: mismatch samples (`mm=1`),
+doubled wire load, phase noise (later work).
+
+## Design failures
+
+1. Stacked pull-up made ngspice abort. Cause: the mid node of two stacked pmos (0.15 fF of wire
+   plus junctions) failed Newton ("timestep too small" at xs0.p1): in a bare ring at 16 ps steps
+   (unstacked, or 1 fF on the node, passed), in the full DCO down to 1.4 ps at ff, where failure 2
+   also stood. Fix: an unstacked pmos of half the fins; the foot starves the stage instead. The
+   stack was not tried again after failure 2's fix (open, for R8).
+2. Transients aborted at ff and the op failed at several codes. Cause: unloaded fast nodes (the
+   dummy buffers' outputs, the dummy inverters' outputs: 0.15 fF each) and floating nets behind open
+   coarse switches. Fix: the dummies carry their real loads (2 fF, 0.66 fF); rshunt=1e12; the bench
+   starts from the stopped state (uic) and retries an aborted run at a finer step.
+3. The fine range in coarse units fell with frequency: 2.4 at 8.6 GHz, 1.22 at 5 GHz, 0.7 below
+   2.5 GHz; overlap -34 % at tt. Cause: a 1-fin LVT switch behind 1.74 fF passes more of the unit
+   on slow edges than on fast ones. Fix: a 2-fin SLVT switch (0.98 of the unit at 4 GHz).
+4. The table model under-predicts the coarse unit's weight in the full DCO by 1.29 (SLVT 2-fin) to
+   1.48 (LVT 1-fin). Cause: the tables' reference ring has no banks, and its edges differ. Fix: the
+   measured factors go back into the tool (`dco_calib.csv`), which sets the unit at 0.77 fF.
