@@ -54,8 +54,10 @@ def main():
                     help="last reference cycles at 200 steps a DCO cycle")
     ap.add_argument("--kp", type=float, default=None, help="Kp, fine LSB per TDC LSB")
     ap.add_argument("--ki", type=float, default=None, help="Ki, fine LSB per TDC LSB per cycle")
-    ap.add_argument("--phase-ps", type=float, default=400.0,
-                    help="aimed phase error of the first divided edge (late > 0)")
+    ap.add_argument("--phase-ps", type=float, default=0.0,
+                    help="reference phase step (ps, earlier > 0) applied after the divider starts")
+    ap.add_argument("--step-at-ns", type=float, default=1e9,
+                    help="time of the reference phase step (ns); its edges from then on move")
     args = ap.parse_args()
 
     work = args.out or os.environ.get("SIGNOFF_DIR")
@@ -87,7 +89,7 @@ def main():
     deck = loopdeck.LoopDeck(env, blocks, work, n=args.n, coarse=preset["coarse"],
                              fine=preset["fine"], kp=kp, ki=ki, cycles=args.cycles,
                              jitter_cycles=args.jitter_cycles, phase_ps=args.phase_ps,
-                             fdco=preset["f_mid"])
+                             fdco=preset["f_mid"], step_at=args.step_at_ns * 1e-9)
     res = deck.run()
     figs = loopdeck.judge(res, deck, ROOT)
     figs["sim_wall_s"] = round(time.time() - t0, 1)

@@ -206,14 +206,31 @@ CTRL_RUN = 1
 
 
 class LoopDeck:
-    def __init__(self, env, blocks, work, n, coarse, fine, kp, ki, cycles, jitter_cycles, phase_ps, fdco):
+    def __init__(self, env, blocks, work, n, coarse, fine, kp, ki, cycles, jitter_cycles, phase_ps, fdco,
+                 step_at):
         self.env, self.blocks, self.work = env, blocks, work
         self.n, self.coarse, self.fine, self.kp, self.ki = n, coarse, fine, kp, ki
         self.cycles, self.jcycles, self.phase_ps, self.fdco = cycles, jitter_cycles, phase_ps, fdco
         self.t_run = 36e-9                                   # the `run` write
+        self.step_at = step_at
         self.t_end = self.t_run + cycles * TREF
         self.t_jit = self.t_end - jitter_cycles * TREF
         self.cosim = os.path.join(env.root, "build", "rtl", "cosim", "lomvar_cosim_vlng.so")
+
+    def ref_wave(self, tref0, vdd):
+        """PWL points of the reference: rising edges at tref0 + k T, shifted phase_ps earlier for
+        every edge from step_at on (a divided edge then reads phase_ps late)."""
+        pts, k = [], 0
+        while True:
+            t = tref0 + k * TREF
+            if t > self.t_end + TREF:
+                break
+            if t >= self.step_at:
+                t -= self.phase_ps * 1e-12
+            for tt, v in ((t, 0.0), (t + 10e-12, vdd), (t + TREF / 2, vdd), (t + TREF / 2 + 10e-12, 0.0)):
+                pts.append(f"{tt:.6e} {v}")
+            k += 1
+        return " ".join(pts)
 
     def reg_writes(self):
         kp_code = int(round(self.kp * (1 << 12)))
@@ -253,6 +270,7 @@ class LoopDeck:
             raise BenchError(f"no cosim library {self.cosim}: run `make rtl` first")
         # Reference: rising at t_ref0 + k*4 ns; its phase sets the first divided edge's error.
         tref0 = 1e-9
+        ref_pwl = self.ref_wave(tref0, vdd)
         cs = " ".join(f"c{k}" for k in range(6))
         fs = " ".join(f"f{i}" for i in range(63))
         qs = " ".join(f"q{i}" for i in range(16))
@@ -286,7 +304,9 @@ Vsdiv vdiv 0 {vdd}
 Vsret vret 0 {vdd}
 Vsbuf vbuf 0 {vdd}
 Ven en 0 PWL(0 0 20p {vdd})
-Vref ref 0 PULSE(0 {vdd} {tref0} 10p 10p {TREF/2 - 10e-12} {TREF})
+* Reference: 250 MHz, 10 ps edges; its edges from {self.step_at * 1e9:.1f} ns on come {self.phase_ps:.0f} ps
+* earlier, after the divider has been released: the phase error the loop starts from.
+Vref ref 0 PWL({ref_pwl})
 Xtop ref en {cs} {fs} p0 p1 p2 p3 s hold {qs} ckr div clk_out vdco vtdc vdiv vret vbuf 0 lomvar
 Cload clk_out 0 20f
 * the logic, Verilated, through d_cosim (rtl/README.md: one input vector, one output vector)

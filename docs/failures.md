@@ -13,3 +13,63 @@ last. Figures are from the runs named.
    `vdiv`, `vret`, `vbuf`, and the behavioural models call their supply port `vsup`.
 2. **XSPICE delays below 1 ps were refused** (same deck). `adc_bridge` and `d_dff` take delays of at
    least 1 ps; 0.1 ps was rejected with a warning and replaced. Fix: 1 ps in every bench-only model.
+
+## Logic (`rtl/`)
+
+3. **ngspice 45's Verilator shim could not take the cosim vectors** (cosim build, 2026-12-20). It
+   sets port bits with `1 << bit` on an int: ports of 33-64 bits came out wrong, wider ones did not
+   compile. Fix: `rtl/cosim/lomvar_cosim_vlng.v` cuts the vectors into words of 17-31 bits, and
+   `rtl/cosim/build.sh` checks the generated port order.
+4. **`synth -top lomvar_core` found no module** (Yosys with read_slang). Cause: with the cosim wrapper
+   in `rtl/`, slang took the wrapper as the only top. Fix: the wrappers live in `rtl/cosim/`.
+5. **`locked` fell one cycle before `fault` rose on loss of lock** (unit check `lol_saturated`).
+   Cause: the loss-of-lock pulse was registered before the sticky bit. Fix: it reaches the register
+   block combinationally.
+6. **The PI filter took 2,916 generic cells** (Yosys). Cause: full 32 x 32 signed multiplies. Fix:
+   multiply by |e| with two 16 x 3 multipliers, shifts at |e| = 8, then the sign: 1,987 cells for the
+   whole core.
+
+## DCO (`spice/dco*.sp`)
+
+7. **A stacked pmos pull-up made ngspice abort** ("timestep too small" at the stack's mid node, 0.15 fF).
+   Fix: an unstacked pmos of half the fins; a 12-fin foot starves the stage lightly instead. The
+   plan's stacked gates for flicker (R8) are therefore not in the ring yet.
+8. **Transients aborted at ff and operating points failed at some codes.** Cause: unloaded fast
+   dummy outputs and floating nets behind open coarse switches. Fix: the dummies carry their real
+   loads, `rshunt=1e12`, `uic` starts, and the bench retries an aborted run at a finer step.
+9. **Band overlap fell to -34 % at tt** (dco bench). Cause: a 1-fin LVT coarse switch made a unit's
+   weight depend on frequency, so the fine range ran from 2.4 units at 8.6 GHz down to 0.7 below
+   2.5 GHz. Fix: a 2-fin SLVT switch.
+10. **The sizing tables under-predicted the coarse unit's weight by 1.29-1.48** (tables against the
+    full DCO). Cause: the tables' reference ring had no banks. Fix: the measured factors are fed back
+    through `benches/tables/dco_calib.csv`; the unit is 0.77 fF.
+
+## Divider and output buffer (`spice/div*.sp`, `spice/obuf.sp`)
+
+11. **The counter stuck after one step.** Cause: a net named in the level but driven by nothing.
+    Fix: bit 0 toggles from its own output.
+12. **TSPC bits flipped mid-cycle.** Cause: the first-stage clock pmos at the supply end let charge
+    sharing lift the internal node to 0.4 V; held outputs drooped to 0.5 V. Fix: the clock pmos next
+    to the internal node and the third-stage clock nmos next to the output, in every flop.
+13. **The first count after `hold` was one prescaler cycle long above 7.25 GHz at ss.** Cause: the hold
+    latch was cleared by `q2`, leaving one `ck` period to the load input. Fix: cleared by `q1` (two
+    periods); the ss maximum rose from 7.25 to 9.5 GHz.
+14. **The output buffer's mismatch samples were all identical.** Cause: ngspice keeps the first
+    `.option seed` of a deck, and signoff's header carries one. Fix: the bench writes its seed before
+    the header.
+15. **The output buffer's duty was 50.5 % at 5 GHz.** Cause: the fixed 2/2 first stage switches below
+    vdd/2. Fix: the second stage's nmos at 7 fins: 50.0 %.
+
+## Whole-loop bench (`benches/loop.py`)
+
+16. **The jitter window cost four times the lock part** (DCO deck, tt, 24 ns). The plan asks for 200
+    steps a DCO cycle over the last 16 reference cycles, but ngspice's `tmax` holds for a whole run.
+    A PULSE source with corners every 1 ps forced steps of 0.1-0.5 ps (ngspice cuts the first step
+    after each breakpoint to a tenth of the spacing and to first order): 3.6 points a ps. A 170 GHz
+    sine on 1 pF caps the step at 0.98 ps through the capacitor's truncation error, without
+    breakpoints, but 30 % of its steps are rejected: 1.8 points a ps, 4.8 times the Newton
+    iterations of the lock part a ns. Kept: the sine (trapezoidal steps throughout), with the bench
+    checking its largest step. Open: the window still dominates the bench's run time.
+17. **The loop bench's waveform file reached 160 MB in 60 reference cycles.** Cause: sixteen read-back
+    bits and five supply currents written at every step. Fix: the read-back word is one B-source
+    node, and supply power is a `.meas avg` over the last 32 reference cycles.
