@@ -42,8 +42,11 @@ signoff: tools rtl
 
 test: tools-test rtl-test signoff
 
+# Redraws docs/plots/ from the last `make test` (signoff run) folders; needs matplotlib.
+RUNS := build/signoff/lomvar/spec
 plots:
-	$(PYTHON) docs/plots/plot.py
+	$(PYTHON) docs/plots/plot.py --dco-table $(RUNS)/dco/tt/dco_table.csv --loop-dir $(RUNS)/loop/tt \
+	  --label "signoff run signoff/lomvar.toml (make test)"
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from bench runs (the PNGs beside this file are its output).
 
-  python3 docs/plots/plot.py --dco-table RUN/dco_table.csv --loop-dir RUN
+  python3 docs/plots/plot.py --dco-table RUN/dco_table.csv --loop-dir RUN --label "what ran"
 
 --dco-table: the DCO bench's table at one corner (benches/dco.py writes dco_table.csv into its run
 folder): coarse, fine, f_ghz. Draws dco_tuning_<corner>.png: every coarse band at fine 0 and 63
@@ -25,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def dco_plot(path, corner, out):
+def dco_plot(path, corner, out, label):
     rows = [(int(r["coarse"]), int(r["fine"]), float(r["f_ghz"])) for r in csv.DictReader(open(path))]
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     codes = sorted({c for c, _, _ in rows})
@@ -44,15 +44,14 @@ def dco_plot(path, corner, out):
     ax.axhspan(2.5, 5.0, color="tab:green", alpha=0.08, label="2.5-5.0 GHz")
     ax.set_xlabel("coarse code (fine curves drawn across one code)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title(f"DCO tuning, {corner} ({os.path.basename(os.path.dirname(os.path.abspath(path)))})",
-                 fontsize=9)
+    ax.set_title(f"DCO tuning, {corner} (run: {label})", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def loop_plot(run, out):
+def loop_plot(run, out, label):
     deck = open(os.path.join(run, "loop.sp")).read()
     vdd = float(re.search(r"^Vsdco vdco 0 (\S+)", deck, re.M).group(1))
     t_run = 36e-9
@@ -92,7 +91,7 @@ def loop_plot(run, out):
     a1.set_ylabel("output frequency (GHz)")
     a1.set_ylim(min(fv[len(fv) // 10:]) - 0.05, max(fv[len(fv) // 10:]) + 0.05)
     a1.grid(alpha=0.3)
-    a1.set_title(f"Whole transistor loop, N = 20, tt ({os.path.basename(os.path.abspath(run))})", fontsize=9)
+    a1.set_title(f"Whole transistor loop, N = 20, tt (run: {label})", fontsize=9)
     a2.step([x for x, _ in errs], [y for _, y in errs], where="post", lw=0.8, label="TDC error (LSB)")
     a2.plot([x * 1e9 for x in t[::50]], [4 * v / vdd for v in locked[::50]], lw=0.8, label="lock flag x4")
     a2.set_xlabel("time (ns)")
@@ -108,13 +107,15 @@ def main():
     ap.add_argument("--dco-table")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--loop-dir")
+    ap.add_argument("--label", default="", help="the run that made the data, for the titles")
     a = ap.parse_args()
     if not (a.dco_table or a.loop_dir):
         ap.error("give --dco-table and/or --loop-dir")
     if a.dco_table:
-        dco_plot(a.dco_table, a.corner, os.path.join(HERE, f"dco_tuning_{a.corner}.png"))
+        dco_plot(a.dco_table, a.corner, os.path.join(HERE, f"dco_tuning_{a.corner}.png"),
+                 a.label or a.dco_table)
     if a.loop_dir:
-        loop_plot(a.loop_dir, os.path.join(HERE, "lock_transient.png"))
+        loop_plot(a.loop_dir, os.path.join(HERE, "lock_transient.png"), a.label or a.loop_dir)
 
 
 if __name__ == "__main__":

@@ -9,9 +9,11 @@
 # depends on it, and fails otherwise.
 #
 # Usage: rtl/cosim/build.sh            (from anywhere; prints the library's path)
+#        COSIM_OUT=DIR rtl/cosim/build.sh   builds into DIR instead, so a bench that loads the
+#        library from build/rtl/cosim never sees it rebuilt under it
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-OUT="$ROOT/build/rtl/cosim"
+OUT="${COSIM_OUT:-$ROOT/build/rtl/cosim}"   # COSIM_OUT: another folder (the unit checks use their own)
 mkdir -p "$OUT"
 cd "$OUT"
 rm -rf lomvar_cosim_vlng_obj_dir lomvar_cosim_vlng.so inputs.h outputs.h inouts.h

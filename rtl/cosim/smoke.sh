@@ -4,7 +4,7 @@
 # and last `cosim_ok = 1` (or 0, with a non-zero exit).
 set -uo pipefail
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-OUT="$ROOT/build/rtl/cosim"
+OUT="${COSIM_OUT:-$ROOT/build/rtl/cosim}"
 if [ ! -f "$OUT/lomvar_cosim_vlng.so" ]; then
     echo "smoke.sh: no $OUT/lomvar_cosim_vlng.so: run rtl/cosim/build.sh first" >&2
     echo "cosim_ok = 0"; exit 1
@@ -12,7 +12,11 @@ fi
 cd "$OUT"
 printf 'set num_threads=1\n' > .spiceinit
 rm -f smoke.log
-ngspice -b "$ROOT/rtl/cosim/smoke.sp" > smoke.log 2>&1
+# the deck's vector file, next to the library wherever that was built
+cp "$ROOT/rtl/cosim/smoke_regs.vec" .
+sed 's|input_file="../../../rtl/cosim/smoke_regs.vec"|input_file="smoke_regs.vec"|' \
+    "$ROOT/rtl/cosim/smoke.sp" > smoke_run.sp
+ngspice -b smoke_run.sp > smoke.log 2>&1
 rc=$?
 
 fail=0

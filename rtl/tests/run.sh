@@ -16,6 +16,8 @@ ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$ROOT"
 OUT=build/rtl/tests
 mkdir -p "$OUT"
+# The cosim check builds its own copy of the library, never the one the loop bench loads.
+export COSIM_OUT="$ROOT/$OUT/cosim"
 
 EXPECTED="reset_values div_hold r2_rising_window r2_falling_window r2_stale_ignored r2_stale_filter
 r1_late_lowers r1_early_raises r1_falling_window_raises

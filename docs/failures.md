@@ -73,3 +73,25 @@ last. Figures are from the runs named.
 17. **The loop bench's waveform file reached 160 MB in 60 reference cycles.** Cause: sixteen read-back
     bits and five supply currents written at every step. Fix: the read-back word is one B-source
     node, and supply power is a `.meas avg` over the last 32 reference cycles.
+
+## TDC and retiming flop (`spice/tdc*.sp`, `spice/retime.sp`)
+
+18. **Comparing each tap with its neighbour paired the steps.** Cause: when the falling tap leads, the
+    crossing sits near 0.15 V, where the flop's nmos input pair is almost off. Fix: two complementary
+    lines, tap k of one against tap k of the other.
+19. **Comparing each tap with a mid-rail reference alternated odd and even steps by about 4 ps, with
+    bubbles.** Cause: the pair averages a moving input over a long decision window at 0.35 V common
+    mode. Fix: the same complementary lines.
+20. **Codes alternated 4/12 ps wide.** Cause: the second line's head led by 5.5 ps (a 2-fin stacked
+    inverter is as fast as one stage). Fix: a 1-fin stacked inverter; the lead is 2.7 ps at the head
+    and 0.2-0.8 ps down the line.
+21. **Zero phase read 12 ones.** Cause: the clock buffer and the flops' decision delay sat on the stop
+    side only. Fix: four plain 1-fin inverters on the start side (offset -3.0 ps at tt).
+22. **"Timestep too small" at random edges in the TDC bench.** Cause: the flops' latches are bistable,
+    and trap with 3.3-5 ps steps failed at ff. Fix in the TDC bench: gear, reltol 1e-4, 2 ps steps,
+    a `uic` start with a warm-up edge that is not read. The whole-loop bench keeps trap (plan).
+23. **A balanced flop read 0.62 V.** Cause: a 150 ps stop pulse precharged it before the read. Fix: a
+    250 ps pulse in the bench.
+24. **RETIME with RVT flops: 9.25 ps regeneration at ss, 10^5 s between failures with three flops.**
+    Cause: too little overdrive at 0.665 V and 125 C. Fix: LVT flops with 2-fin master latches
+    (3.83 ps); three flops give 10^23 s at 250 million samples a second (second review, case S2).
