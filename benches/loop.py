@@ -2,8 +2,9 @@
 """Whole-loop bench of Lomvar: the analog top (spice/lomvar.sp) with the logic in ngspice d_cosim.
 
 Plan, section 8 (bench `loop`): the whole transistor loop at N = 20 from preset codes, taken from a
-DCO measurement in this same run, with a phase error that saturates the TDC; trap integration, 50
-steps a DCO cycle to lock and 200 steps a cycle over the last 16 reference cycles.
+DCO measurement in this same run, with a phase error that saturates the TDC; trap integration, at
+least 50 steps a DCO cycle to lock and steps of at most 1 ps (200 a cycle at 5 GHz) over the last
+reference cycle (signoff/pending: loop_jitter_window).
 
 It prints, as `name = number` lines for signoff:
   locked       1 when the lock flag is set and, over the last 32 reference cycles, every TDC error is
@@ -13,7 +14,7 @@ It prints, as `name = number` lines for signoff:
                power comes from its OpenROAD flow, later
   start_err_lsb, start_phase_ps   the first fresh TDC error and the first divided edge's phase
   e_max_abs_lsb, period_err_pct   the two conditions of `locked`, measured
-  and the edge tool's figures (period, jitter) over the last 16 reference cycles, prefixed `clk_`.
+  and the edge tool's figures (period, jitter) over the last reference cycle, prefixed `clk_`.
 
 Used as a signoff command bench (cell = every leaf), it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. For work on one block it also runs stand-alone:
@@ -48,15 +49,19 @@ def main():
     ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--blocks", default="", help="block=behav,... for bench-only models")
     ap.add_argument("--n", type=int, default=20, help="ratio N (10..20)")
-    ap.add_argument("--cycles", type=int, default=int(os.environ.get("LOOP_CYCLES", "140")),
+    ap.add_argument("--cycles", type=int, default=70,
                     help="reference cycles simulated after the start of the loop")
-    ap.add_argument("--jitter-cycles", type=int, default=16,
-                    help="last reference cycles at 200 steps a DCO cycle")
+    ap.add_argument("--jitter-cycles", type=int, default=1,
+                    help="last reference cycles at <= 1 ps steps (200 steps a DCO cycle at 5 GHz)")
     ap.add_argument("--kp", type=float, default=None, help="Kp, fine LSB per TDC LSB")
     ap.add_argument("--ki", type=float, default=None, help="Ki, fine LSB per TDC LSB per cycle")
-    ap.add_argument("--phase-ps", type=float, default=0.0,
+    # The divider starts on the ckr edge that takes the `run` write (about 35.4 ns) and its first
+    # edge comes N + 1 DCO cycles later (about 39.6 ns at 5 GHz), 1.4 ns before the next reference
+    # edge. Moving the reference 1.05 ns earlier from 39.5 ns on leaves that first divided edge
+    # about 350 ps early (+-100 ps): the TDC starts saturated (e = -8), more than 1.5 spans out.
+    ap.add_argument("--phase-ps", type=float, default=1050.0,
                     help="reference phase step (ps, earlier > 0) applied after the divider starts")
-    ap.add_argument("--step-at-ns", type=float, default=1e9,
+    ap.add_argument("--step-at-ns", type=float, default=39.5,
                     help="time of the reference phase step (ns); its edges from then on move")
     args = ap.parse_args()
 

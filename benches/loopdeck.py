@@ -211,7 +211,7 @@ class LoopDeck:
         self.env, self.blocks, self.work = env, blocks, work
         self.n, self.coarse, self.fine, self.kp, self.ki = n, coarse, fine, kp, ki
         self.cycles, self.jcycles, self.phase_ps, self.fdco = cycles, jitter_cycles, phase_ps, fdco
-        self.t_run = 36e-9                                   # the `run` write
+        self.t_run = 32.5e-9                                 # the `run` write
         self.step_at = step_at
         self.t_end = self.t_run + cycles * TREF
         self.t_jit = self.t_end - jitter_cycles * TREF
@@ -246,17 +246,20 @@ class LoopDeck:
             bits = [rst, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
             rows.append(f"{t:.4e} " + " ".join(f"{b}s" for b in bits))
 
+        # ckr rises 0.3-0.9 ns after each reference falling edge (3 + 4k ns). Each write holds its
+        # address and data over one whole 4 ns slot, [4k + 0.5, 4k + 4.5] ns, so the ckr edge that
+        # takes it comes about 3 ns after they change: a write whose ckr edge came under 1 ns after
+        # the change was lost (docs/failures.md, 25).
         row(0.0, 0, 0, 0, 0)
-        row(10e-9, 1, 0, 0, 0)                              # >= 2 ckr and 2 ref edges in reset
-        t = 10.5e-9
-        for name, val in self.reg_writes():                 # reg_we high 4.5 ns: >= 1 ckr edge
+        row(10.5e-9, 1, 0, 0, 0)                            # >= 2 ckr and 2 ref edges in reset
+        t = 12.5e-9
+        for name, val in self.reg_writes():
             row(t, 1, 1, REG[name], val & 0xFFFF)
-            row(t + 4.5e-9, 1, 0, REG[name], val & 0xFFFF)
-            t += 5e-9
-        if t > self.t_run:
-            raise BenchError("register writes overrun the start of the loop")
+            t += 4e-9
+        if abs(t - self.t_run) > 1e-12:
+            raise BenchError("register writes do not end at the start of the loop")
         row(self.t_run, 1, 1, REG["control"], CTRL_RUN)
-        row(self.t_run + 8e-9, 1, 0, REG["e"], 0)
+        row(self.t_run + 4e-9, 1, 0, REG["e"], 0)
         path = os.path.join(self.work, "regs.vec")
         with open(path, "w") as fh:
             fh.write("* Lomvar loop bench: rst_n reg_we reg_addr[0..3] reg_wdata[0..15]\n")
@@ -449,7 +452,7 @@ def judge(res, deck, root):
         raise BenchError(f"only {len(e_win)} fresh TDC samples in the last 32 reference cycles")
     figs["e_max_abs_lsb"] = max(abs(e) for e in e_win)
     figs["fresh_samples_window"] = len(e_win)
-    e_start = fresh_errors(deck.t_run + 8.5e-9, deck.t_run + 80e-9)
+    e_start = fresh_errors(deck.t_run + 4.5e-9, deck.t_run + 80e-9)
     figs["start_err_lsb"] = e_start[0] if e_start else -99
     ref_up = crossings(t, ref, vdd / 2)
     div_up = [x for x in crossings(t, div, vdd / 2) if x > deck.t_run]

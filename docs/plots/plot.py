@@ -54,7 +54,7 @@ def dco_plot(path, corner, out, label):
 def loop_plot(run, out, label):
     deck = open(os.path.join(run, "loop.sp")).read()
     vdd = float(re.search(r"^Vsdco vdco 0 (\S+)", deck, re.M).group(1))
-    t_run = 36e-9
+    t_run = 32.5e-9
     t, clk, locked, ckr, ebus = [], [], [], [], []
     with open(os.path.join(run, "loop.dat")) as fh:
         for ln in fh:
@@ -82,7 +82,7 @@ def loop_plot(run, out, label):
         w = int(round(ebus[min(bisect.bisect_left(t, tc + 2e-9), len(t) - 1)]))
         cnt, ee = w >> 8, w & 0x1F
         ee = ee - 32 if ee & 0x10 else ee
-        if last is not None and cnt != last and tc > t_run + 8.5e-9:
+        if last is not None and cnt != last and tc > t_run + 4.5e-9:
             errs.append((tc * 1e9, ee))
         last = cnt
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)

@@ -95,3 +95,9 @@ last. Figures are from the runs named.
 24. **RETIME with RVT flops: 9.25 ps regeneration at ss, 10^5 s between failures with three flops.**
     Cause: too little overdrive at 0.665 V and 125 C. Fix: LVT flops with 2-fin master latches
     (3.83 ps); three flops give 10^23 s at 250 million samples a second (second review, case S2).
+25. **A register write was lost in the whole-loop deck** (first transistor loop run, tt): the coarse
+    preset stayed at its reset value (32), so the DCO ran at 2.30 GHz and the divided clock at
+    8.7 ns. Cause: the write's ckr edge came 0.75 ns after the d_source changed address and data;
+    writes whose edge came 1.4 ns or more after the change were taken (read back through the
+    register block). Fix: each write holds its address and data over one whole 4 ns slot aligned to
+    the reference, so its ckr edge comes about 3 ns after the change; every write is read back.
