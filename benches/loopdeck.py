@@ -446,6 +446,11 @@ def judge(res, deck, root):
 
     # TDC error of each fresh sample: read back after each ckr rising edge, before the next one.
     ck_up = crossings(t, ckr, vdd / 2)
+    # Every register write is read back at the end of its slot (rdata follows reg_addr).
+    for k, (name, val) in enumerate(deck.reg_writes()):
+        got = word_at(12.5e-9 + 4e-9 * (k + 1) - 0.1e-9)
+        if got != val & 0xFFFF:
+            raise BenchError(f"register {name} reads back {got}, not the {val} written")
     w0 = deck.t_end - 32 * TREF
     e_win = fresh_errors(w0 - TREF, deck.t_end - 2.5e-9)
     if len(e_win) < 28:
