@@ -52,8 +52,8 @@ phase-noise work is later.
 
 ## Measured (benches/dco.py, signoff command bench)
 
-`signoff sim signoff/scratch-dco.toml dco --corner CORNER` (the scratch configuration lists the
-five leaves and `command = "python3 benches/dco.py"`); each run: 153 transients of the whole level
+`signoff sim signoff/lomvar.toml dco --corner CORNER` (run in development with a scratch configuration whose bench entry, the
+five leaves and `command = "python3 benches/dco.py"`, is the one now in that file); each run: 153 transients of the whole level
 (every coarse code at fine 0 and 63, fine 0, 8, ..., 56, 63 at the bands nearest 2.5, 3.75 and
 5.0 GHz, +-5 C and +-1 % vdd at the 5 GHz band), trap, 50 steps a cycle, the mean of 3 periods
 after 2 cycles of start-up, ph0 loaded by an RVT 2/2 stand-in of the output buffer, ckd by 2 fF.

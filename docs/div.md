@@ -62,8 +62,8 @@ clock nmos of the third stage next to the flop output (see failure 2 below).
 
 Bench: `benches/div.py`, a signoff command bench (ideal `ck`, PULSE rail to rail, 10 ps edges;
 2 fF x cscale on `div`; nominal devices, mm = 0). Run with
-`signoff sim signoff/scratch-div.toml div --corner CORNER` (the scratch configuration lists the
-nine leaves as the bench's cells and `command = "python3 benches/div.py"`).
+`signoff sim signoff/lomvar.toml div --corner CORNER` (run in development with a scratch configuration whose bench entry, the
+nine leaves and `command = "python3 benches/div.py"`, is the one now in that file).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -89,7 +89,7 @@ all 10 runs right, latency N + 1 in each (`div_mm_fail_count` 0), and the `ck`-t
 spreads by 0.63 ps (one sigma, `div_mm_delay_sigma_ps`): a fixed offset of each part, which the
 loop does not see. The same at ss and ff: 0 failures each, delay sigma 1.03 ps (ss) and 0.37 ps (ff).
 
-Commands: `signoff sim signoff/scratch-div.toml div --corner tt|ss|ff` (the table's first five
+Commands: `signoff sim signoff/lomvar.toml div --corner tt|ss|ff` (the table's first five
 rows), `... divfmax --corner tt|ss|ff` (`python3 benches/div.py --fmax`), `... divmm --corner tt|ss|ff`
 (`python3 benches/div.py --mm`).
 

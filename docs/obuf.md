@@ -24,7 +24,7 @@ Four RVT inverters (non-inverting overall), p/n fins: 2/2, 6/7, 18/18, 54/54.
 Bench: `benches/obuf_check.py`, a signoff command bench: an ideal 50 % clock with 35 ps edges (rail
 to rail), 20 fF x cscale on `out`; duty at vdd/2 over the last 8 periods; nominal devices, then 20
 mismatch samples (mm = 1, seeds 1..20) at each frequency. Run with
-`signoff sim signoff/scratch-div.toml obuf --corner CORNER` (`command = "python3 benches/obuf_check.py"`,
+`signoff sim signoff/lomvar.toml obuf --corner CORNER` (`command = "python3 benches/obuf_check.py"`,
 cell `obuf`), about 20 s a corner.
 
 | figure | tt | ss | ff |

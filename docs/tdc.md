@@ -64,7 +64,7 @@ compressed reference cycles (start high 320 ps, then low until the lines clear).
 `tdc_power_uw`, `tdc_window_ok`. Definitions are in `benches/tdc_meas.py`; DNL's resolution is the
 3 ps step over τ (0.4 LSB at tt, 0.6 at ff), so it bounds the DNL only coarsely.
 
-Run: `signoff sim signoff/scratch-tdc.toml tdc --corner CORNER` (bench `tdc`: `command =
+Run: `signoff sim signoff/lomvar.toml tdc --corner CORNER` (bench `tdc`: `command =
 "python3 benches/tdc.py"`, `cell` = the five tdc leaves).
 
 | corner | tau_ps | zero_offset_ps | span_ps | dnl_max_lsb | tdc_power_uw | tdc_window_ok | points | wall time |
@@ -107,7 +107,7 @@ samples a second counts the falling edges; the rising edges (ckr's fall) double 
 halve these times, which changes no count.
 
 Works at tt, ss and ff (`benches/tables/tdc_retime_run.sp`, a deck bench `retime` in the
-scratch configuration; also run with plain ngspice at ss and ff): latency from the reference's
+development scratch configuration, now bench `retime` of signoff/lomvar.toml; also run with plain ngspice at ss and ff): latency from the reference's
 falling edge (mid-rail) to ckr's rise, with the ck edge 30 ps after the reference's edge:
 
 | corner | latency 2.5 GHz | latency 5.0 GHz | ckr high | power 2.5 / 5.0 GHz |
