@@ -49,7 +49,7 @@ def main():
     ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--blocks", default="", help="block=behav,... for bench-only models")
     ap.add_argument("--n", type=int, default=20, help="ratio N (10..20)")
-    ap.add_argument("--cycles", type=int, default=55,
+    ap.add_argument("--cycles", type=int, default=60,
                     help="reference cycles simulated after the start of the loop")
     ap.add_argument("--jitter-cycles", type=int, default=1,
                     help="last reference cycles at <= 1 ps steps (200 steps a DCO cycle at 5 GHz)")

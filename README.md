@@ -31,7 +31,8 @@ its per-corner figures are in `build/signoff/lomvar/spec/`. Limits are the speci
 
 Runs named below: **CI-1** is the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run
 signoff/lomvar.toml -j 8`, loop bench at 70 reference cycles; it ended SIGNOFF FAIL only because
-signoff read `power_mw` = 0.1751 as a figure without its unit prefix, since fixed with `as_printed`).
+signoff read `power_mw` = 0.1751 as a figure without its unit prefix, since fixed with `as_printed`;
+the loop bench now runs 60 cycles, whose last 32 in that run's trajectory stay within 1 LSB).
 **H-*** are `signoff sim` runs of the block benches made while the blocks were designed (2026-12-20),
 named in the block notes under `docs/`.
 
