@@ -22,7 +22,9 @@ This is the first whole loop: every block is a transistor first cut, the logic h
 filter, lock detection, registers and watchdogs, and the whole transistor loop locks at 5.0 GHz at
 the typical corner. Band search, gain normalization, tracking, the frequency monitor, the start-up
 sequencer, the C++ loop model, the buffer bench and the logic's OpenROAD flow are not built yet;
-every row they judge stands in `signoff/pending` with its reason. Sign-off ends SIGNOFF OPEN.
+every row they judge stands in `signoff/pending` with its reason, so sign-off is meant to end
+SIGNOFF OPEN. The last whole run (CI-1 below) ended SIGNOFF FAIL on one item, the unit guard on
+`power_mw`, fixed since; no whole run of the present commit finished in the session that made it.
 
 ## Results
 
