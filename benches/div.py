@@ -32,11 +32,12 @@ Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (signoff sets the
 includes the level spice/div.sp after the leaves. Exits non-zero if a simulation fails.
 """
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ngrun import run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -102,21 +103,14 @@ def run(n, f_hz, periods, mm=0, seed=None):
     tmax = min(1.0 / f_hz / 50.0, 4e-12)
     for attempt in range(2):
         text, t_hold, per = deck(n, f_hz, name, periods, tmax, mm, seed)
-        with open(os.path.join(RUNDIR, name + ".sp"), "w") as fh:
-            fh.write(text)
-        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        with open(os.path.join(RUNDIR, name + ".log"), "w") as fh:
-            fh.write(r.stdout)
-        bad = [l for l in r.stdout.splitlines()
-               if re.search(r"\berror\b|aborted|timestep too small", l, re.I)]
-        if r.returncode == 0 and not bad:
+        rc, bad = run_deck(RUNDIR, name, text)
+        if rc == 0 and not bad:
             break
         if attempt == 0 and any("timestep too small" in l.lower() for l in bad):
             log(f"{name}: timestep too small at a {tmax*1e12:.2f} ps step, retrying at half")
             tmax /= 2
             continue
-        fail(f"ngspice failed on {name}: rc={r.returncode} {bad[:3]}")
+        fail(f"ngspice failed on {name}: rc={rc} {bad[:3]}")
     try:
         d = np.loadtxt(os.path.join(RUNDIR, name + ".txt"))
     except Exception as e:  # noqa: BLE001

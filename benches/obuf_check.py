@@ -19,11 +19,12 @@ This is the buffer alone on an ideal input; the duty rows of the specification a
 on the DCO + OBUF buffer bench. Exits non-zero if a simulation fails.
 """
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ngrun import run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -64,16 +65,9 @@ def run(f_hz, mm, seed):
         ".endc",
         ".end",
     ]) + "\n"
-    with open(os.path.join(RUNDIR, name + ".sp"), "w") as fh:
-        fh.write(text)
-    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(RUNDIR, name + ".log"), "w") as fh:
-        fh.write(r.stdout)
-    bad = [l for l in r.stdout.splitlines()
-           if re.search(r"\berror\b|aborted|timestep too small", l, re.I)]
-    if r.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}: rc={r.returncode} {bad[:3]}")
+    rc, bad = run_deck(RUNDIR, name, text)
+    if rc != 0 or bad:
+        fail(f"ngspice failed on {name}: rc={rc} {bad[:3]}")
     d = np.loadtxt(os.path.join(RUNDIR, name + ".txt"))
     if d.ndim != 2 or d[-1, 0] < t_stop * 0.999:
         fail(f"{name}: simulation ended early")
