@@ -13,8 +13,8 @@ cd "$OUT"
 printf 'set num_threads=1\n' > .spiceinit
 rm -f smoke.log
 # the deck's vector file, next to the library wherever that was built
-cp "$ROOT/rtl/cosim/smoke_regs.vec" .
-sed 's|input_file="../../../rtl/cosim/smoke_regs.vec"|input_file="smoke_regs.vec"|' \
+cp "$ROOT/tests/cases/cosim_smoke_regs.vec" smoke_regs.vec
+sed 's|input_file="../../../tests/cases/cosim_smoke_regs.vec"|input_file="smoke_regs.vec"|' \
     "$ROOT/rtl/cosim/smoke.sp" > smoke_run.sp
 ngspice -b smoke_run.sp > smoke.log 2>&1
 rc=$?

@@ -25,7 +25,7 @@ Aadc [ckr_a div_a ref_a rstn_a] [ckr_d div_d ref_d rstn_d] adc1
 Asrc [we a3 a2 a1 a0 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 q15 q14 q13 q12 q11 q10
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + regsrc
-.model regsrc d_source(input_file="../../../rtl/cosim/smoke_regs.vec")
+.model regsrc d_source(input_file="../../../tests/cases/cosim_smoke_regs.vec")
 
 * ---- the logic: node k of each list is vin[k] / vout[k] (rtl/README.md) ----
 Acore [ckr_d div_d ref_d rstn_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 we a0 a1 a2
