@@ -5,7 +5,7 @@
 #   make test     what CI runs: the C++ tools and their tests, the logic's unit checks, the cosim
 #                 library, then `signoff run` over every bench and corner, and the pending list
 #
-# Other targets: tools, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), signoff, plots, clean.
+# Other targets: tools, model, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), signoff, plots, clean.
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -13,16 +13,22 @@ CORNER  ?= tt
 JOBS    ?= 8
 CONFIG  := signoff/lomvar.toml
 
-.PHONY: all tools tools-test rtl rtl-test lock dco signoff test plots clean
+.PHONY: all tools model tools-test rtl rtl-test lock dco signoff test plots clean
 
-all: tools rtl
+all: tools model rtl
 
 tools:
 	cmake -S tools -B build/tools -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build build/tools -j $(JOBS)
 
-tools-test: tools
+# The C++ loop model around the Verilated logic (model/README.md): build/model/lomvar_model.
+model:
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/model -j $(JOBS)
+
+tools-test: tools model
 	ctest --test-dir build/tools --output-on-failure
+	ctest --test-dir build/model --output-on-failure
 
 rtl:
 	bash rtl/cosim/build.sh
@@ -36,7 +42,7 @@ lock: tools rtl
 dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)
 
-signoff: tools rtl
+signoff: tools model rtl
 	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
 

@@ -104,7 +104,7 @@ def main():
     ]
     for name, v in figs:
         print("%s = %.6g" % (name, v))
-    sys.stderr.write("dco bench: bands nearest 2.5/3.75/5.0 GHz: %s; f(c5,32) = %.4f GHz\n"
+    sys.stderr.write("dco bench: bands nearest 2.5/3.75/5.0 GHz: %s; f(c5,32) %.4f GHz\n"
                      % (bands, f0 / 1e9))
 
 
@@ -112,5 +112,6 @@ if __name__ == "__main__":
     try:
         main()
     except Exception as e:  # any failure of a run or a measure fails the bench
-        sys.stderr.write("dco bench failed: %s\n" % e)
+        # no '=' on stderr: signoff reads any x = y line as a figure
+        sys.stderr.write("dco bench failed: %s\n" % str(e).replace("=", " "))
         sys.exit(1)

@@ -1,23 +1,30 @@
-"""DCO frequency measurement, shared by the DCO bench and the loop bench.
+"""DCO frequency measurement, shared by the DCO bench, the buffer bench and the model's benches.
 
 measure(points, workdir, header, netlist, levels) -> {(coarse, fine): f_hz}
 
-Each point is one ngspice transient of the level `dco` (spice/dco.sp) with static codes:
-trap integration, a fixed step of 1/50 of the expected DCO period, frequency from the mean
-period of MEAS_CYCLES cycles of ph0 after SETTLE_CYCLES of start-up, power from the DCO's own
-supply over those cycles (the ph0 load has its own). The expected period comes from points
-already measured (1/f is nearly linear in the codes); a point whose step came out coarser than
-1/45 of its measured period is run again, so every figure has >= 45 steps a cycle. A run that
-ngspice aborts is run again under the next numerical variant (VARIANTS). Any other ngspice
-error, or a missing or failed measurement, raises DcoMeasError.
-Runs and steps are bounded: per point at most 10 runs, each of about
+The deck is benches/dco.sp, a plain ngspice deck: the level `dco` (spice/dco.sp) with static
+codes, one transient a point (one ngspice run a point here, in order), trap at a fixed step of 1/50 of the expected DCO period, frequency
+from the mean period of MEAS_CYCLES cycles of ph0 after SETTLE_CYCLES of start-up, power from
+the DCO's own supply over those cycles (the ph0 load has its own). This module writes only the
+points file the deck includes (dco_points.inc: corner, leaves, load, numerical variant, the
+list of codes, steps and run lengths), runs the deck and reads its "dcopt" lines.
+The expected period comes from points already measured (1/f is nearly linear in the codes); a
+point whose step came out coarser than 1/45 of its measured period is run again, so every
+figure has >= 45 steps a cycle. A point whose transient ngspice aborts is run again under the
+next numerical variant (VARIANTS). Any other ngspice error, or a point with no result, raises
+DcoMeasError. Runs and steps are bounded: per point at most 10 transients, each of about
 (SETTLE_CYCLES + MEAS_CYCLES + 1.3) * 1.05 periods at 50 (at most 160) steps a period.
 
 header:  text or path of the corner header ($SIGNOFF_HEADER: models, .temp, .param vdd ...).
 netlist: text or path of the leaf includes ($SIGNOFF_NETLIST).
-levels:  list of level files to .include after the leaves (spice/dco.sp).
+levels:  level files; spice/dco.sp is the deck's own include, others go in the points file.
+load:    PH0_LOAD, the deck's stand-in of the output buffer's first stage on ph0 and 2 fF on ckd,
+         or the text of another load (nodes ph0, ckd, vdd; e.g. the output buffer into 20 fF).
+mm, seed: mm = 1 with a seed for a mismatch sample (the seed goes before the header's).
+max_step: a cap on the step, for loads with fast edges.
 A point is (coarse, fine) or (coarse, fine, {"temp": t, "vdd": v}) for drift runs; its key in
 the result is always the tuple as given without the dict, plus the dict's items when present.
+control_block and run_deck serve benches/tables/dco_sweep.py's own ring decks.
 """
 import os
 import re
@@ -76,18 +83,12 @@ def header_value(header, name):
     return float(m.group(1))
 
 
-# Stand-in for the output buffer's first stage on ph0: an RVT inverter, nfin 2/2 (the lead
-# swaps in the real buffer later). Its output carries the local wire load.
-PH0_LOAD = """* ph0 load: stand-in of the output buffer's first stage (RVT inverter, nfin 2/2)
-Vddl vddl 0 {vdd}
-Nlp ob ph0 vddl vddl pmos_rvt l=21n nfin=2
-Nln ob ph0 0 0 nmos_rvt l=21n nfin=2
-Cob ob 0 {cwire*cscale}
-* its load: the buffer's second stage (RVT 6/6, 0.055 fF a fin)
-Cob2 ob 0 {0.66f*cscale}
-* ckd load: about 2 fF of TSPC clock inputs of the divider and the retiming flop
-Cckd ckd 0 2f
-"""
+# The default load of ph0 and ckd is the deck's own (benches/dco.sp, `standin`: an RVT 2/2
+# stand-in of the output buffer's first stage on ph0, 2 fF x cscale on ckd). A caller that passes
+# another load (text with nodes ph0, ckd, vdd) gets it in the points file instead.
+PH0_LOAD = "standin"
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "dco.sp")
+POINTS = "dco_points.inc"
 
 
 # Numerical variants, tried in order when ngspice aborts (timestep too small, failed op):
@@ -104,38 +105,54 @@ VARIANTS = [
 ]
 
 
-def deck_text(coarse, fine, header, netlist, levels, step, tstop, tmeas0,
-              load=PH0_LOAD, extra="", variant=VARIANTS[0], mm=0):
-    lines = ["* Lomvar DCO point: coarse %d fine %d" % (coarse, fine)]
-    lines.append(_text(header))
-    lines.append(_text(netlist))
-    for lv in levels:
-        lines.append('.include "%s"' % os.path.abspath(lv))
-    lines.append(".param mm=%d" % mm)   # 0 nominal, 1 a mismatch sample of the run's seed
-    lines.append("Vdd vdd 0 {vdd}")
-    # en rises after 20 ps over 10 steps: the ring starts from the stopped state (ph0 high)
-    lines.append("Ven en 0 pwl(0 0 20p 0 %.4gp {vdd})" % (20 + 10 * step * 1e12))
-    cb = ["c%d" % k for k in range(6)]
-    fb = ["f%d" % i for i in range(63)]
-    for k in range(6):
-        lines.append("V%s %s 0 %s" % (cb[k], cb[k], "{vdd}" if (coarse >> k) & 1 else "0"))
-    for i in range(63):
-        lines.append("V%s %s 0 %s" % (fb[i], fb[i], "{vdd}" if i < fine else "0"))
-    lines.append("Xdco en %s %s ph0 ckd vdd 0 dco" % (" ".join(cb), " ".join(fb)))
-    lines.append(load)
-    lines.append(extra)
-    # start from the stopped state (en low: ph0 high, ph1 low, ph2 high), set directly (uic,
-    # 0.25 s) or as an operating point (0.8 s a run, and it fails at some codes and corners).
-    # rshunt (1 Tohm on every node, 0.7 pA) lets the op solve the floating nets behind open
-    # coarse switches. SETTLE_CYCLES let the coarse units' nets reach their periodic state.
+def _as_file(x, workdir, name):
+    """A path for an .include: x itself when it is a file, else x written to workdir/name."""
+    if "\n" not in x and os.path.isfile(x):
+        return os.path.abspath(x)
+    path = os.path.abspath(os.path.join(workdir, name))
+    with open(path, "w") as f:
+        f.write(x + "\n")
+    return path
+
+
+def _vec(name, vals, fmt):
+    # a one-entry compose makes a scalar that cannot be indexed: pad with one entry
+    vals = list(vals) + ([vals[-1]] if len(vals) == 1 else [])
+    return "compose %s values %s" % (name, " ".join(fmt % v for v in vals))
+
+
+def points_text(header_file, netlist_file, levels, load, variant, runs, mm=0, seed=None):
+    """The points file that benches/dco.sp includes: the corner, the leaves, the load, the
+    numerical variant and the list of runs (coarse, fine, step, t0, tstop)."""
+    lines = ["* points of benches/dco.sp, written by benches/dco_meas.py: %d runs" % len(runs)]
+    if seed is not None:   # ngspice keeps the first .option seed: ours goes before the header's
+        lines.append(".option seed=%d" % seed)
+    lines.append('.include "%s"' % header_file)
+    lines.append('.include "%s"' % netlist_file)
+    for lv in levels:   # the deck includes spice/dco.sp itself
+        if os.path.abspath(lv) != os.path.abspath(os.path.join(os.path.dirname(DECK), "..", "spice", "dco.sp")):
+            lines.append('.include "%s"' % os.path.abspath(lv))
+    lines.append(".param mm=%d standin=%d tramp=%.5e" % (mm, 1 if load == PH0_LOAD else 0, 10 * runs[0][2]))
+    if load != PH0_LOAD:
+        lines.append(load)
+    # start from the stopped state (en low: ph0 high, ph1 low, ph2 high), set directly (uic)
+    # or as an operating point; rshunt (1 Tohm on every node) lets the op solve the floating
+    # nets behind open coarse switches
     if variant["start"] == "op":
         lines.append(".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}")
     else:
         lines.append(".ic v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}")
     lines.append(".options method=trap %s" % variant["opts"])
-    lines.append(control_block("ph0", step, tstop, tmeas0, MEAS_CYCLES, header_value(header, "vdd"),
-                               uic=variant["start"] == "uic"))
-    lines.append(".end")
+    lines.append(".control")
+    lines.append(_vec("pc", [r[0] for r in runs], "%d"))
+    lines.append(_vec("pf", [r[1] for r in runs], "%d"))
+    lines.append(_vec("pstep", [r[2] for r in runs], "%.5e"))
+    lines.append(_vec("pt0", [r[3] for r in runs], "%.5e"))
+    lines.append(_vec("pstop", [r[4] for r in runs], "%.5e"))
+    lines.append("let npt = %d" % len(runs))
+    lines.append("let ncyc = %d" % MEAS_CYCLES)
+    lines.append("let startuic = %d" % (1 if variant["start"] == "uic" else 0))
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
@@ -225,13 +242,61 @@ def _estimate(c, fi, extra, done):
     return None
 
 
+# What an aborted transient leaves in the log (ngspice writes it to stderr, so it is not in
+# order with the points' lines): tolerated only when a point's run ended short of its stop time.
+_ABORT = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|doanalyses|"
+                    r"incomplete or empty netlist|no simulations run|operating point could not|"
+                    r"gmin step|source step|iteration limit|transient op failed|"
+                    r"rhs .* invalid|scale vector|no such variable|measure limited|any of the following")
+# A failed measure of a point (too few cycles in its window): its line reads -1.
+_MEAS = re.compile(r"(?i)^\s*error: measure|out of interval|^\s*meas tran .* failed!")
+
+
+def run_points(workdir, runs, timeout):
+    """Runs benches/dco.sp in workdir on the points file already written there. Returns
+    {run index: (tper, iavg, tend)} for the points that reported; raises DcoMeasError on any
+    error that is neither an aborted transient (some point's tend short of its stop time) nor a
+    failed measure."""
+    try:
+        p = subprocess.run(["ngspice", "-b", DECK], cwd=workdir, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DcoMeasError("ngspice timed out on %s (%d points)" % (workdir, len(runs)))
+    log = p.stdout + "\n" + p.stderr
+    n = 0
+    while os.path.exists(os.path.join(workdir, "dco_run%03d.log" % n)):
+        n += 1
+    name = "dco_run%03d.log" % n
+    with open(os.path.join(workdir, name), "w") as f:
+        f.write(log)
+    res = {}
+    for m in re.finditer(r"(?m)^dcopt\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log):
+        res[int(float(m.group(1)))] = (float(m.group(2)), float(m.group(3)), float(m.group(4)))
+    some_aborted = len(res) < len(runs) or any(res[k][2] < runs[k][4] * 0.999 for k in res)
+    for line in log.splitlines():
+        if line.lstrip().lower().startswith("warning") or line.startswith("dcopt"):
+            continue
+        if not _ERR.search(line) or _MEAS.search(line):
+            continue
+        if some_aborted and _ABORT.search(line):
+            continue
+        raise DcoMeasError("ngspice error in %s (%s): %s" % (workdir, name, line.strip()))
+    if p.returncode != 0 and not some_aborted:
+        raise DcoMeasError("ngspice exit %d in %s (%s)" % (p.returncode, workdir, name))
+    return res
+
+
 def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
-            t_guess=100e-12, known=None, mm=0):
-    """Measures the DCO frequency at each point. Returns {key: f_hz}; with power={} it also
-    fills power[key] = supply power in W (mean over the measured cycles). known: {key: f_hz}
-    measured before, used only to set the expected periods (step and run length)."""
+            t_guess=100e-12, known=None, mm=0, seed=None, max_step=None):
+    """Measures the DCO frequency at each point with the plain deck benches/dco.sp, one ngspice
+    run a point, in order. Returns {key: f_hz}; with power={} it also fills power[key] = supply
+    power in W (mean over the measured cycles). known: {key: f_hz} measured before, used only to
+    set the expected periods (step and run length). max_step caps the step (a load with fast
+    edges, such as the output buffer, aborts at coarse steps)."""
     write_spiceinit(workdir)
     vdd0 = header_value(header, "vdd")
+    net_file = _as_file(netlist, workdir, "dco_cells.inc")
+    hdr_files = {}
     done = {k: 1.0 / v for k, v in (known or {}).items()}   # key -> period
     out = {}
     sticky = [0]
@@ -239,7 +304,10 @@ def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
         c, fi = pt[0], pt[1]
         drift = pt[2] if len(pt) > 2 else {}
         key = (c, fi) + tuple(sorted(drift.items()))
-        hdr = header_with(header, drift.get("temp"), drift.get("vdd"))
+        tag = "".join("_%s%g" % kv for kv in sorted(drift.items()))
+        if tag not in hdr_files:
+            hdr_files[tag] = _as_file(header_with(header, drift.get("temp"), drift.get("vdd"))
+                                      if drift else header, workdir, "dco_corner%s.inc" % tag)
         vdd = drift.get("vdd", vdd0)
         est = _estimate(c, fi, key[2:], done) or t_guess
         est = max(est, 20e-12)
@@ -247,29 +315,22 @@ def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
         for attempt in range(10):
             v = VARIANTS[var]
             step = est / max(STEPS_PER_CYCLE, v["spc"])
-            tmeas0 = SETTLE_CYCLES * est
+            if max_step:
+                step = min(step, max_step)
             tstop = (SETTLE_CYCLES + MEAS_CYCLES + 1.3) * est * 1.05
-            name = "p_c%02d_f%02d%s_a%d.sp" % (c, fi, "".join("_%s%g" % kv for kv in sorted(drift.items())), attempt)
-            path = os.path.join(workdir, name)
-            with open(path, "w") as f:
-                f.write(deck_text(c, fi, hdr, netlist, levels, step, tstop, tmeas0, load,
-                                  variant=v, mm=mm))
-            try:
-                m = run_deck(path, workdir)
-            except DcoMeasError as e:
-                if "aborted" in str(e) and var + 1 < len(VARIANTS):   # Newton failed: next variant
-                    var += 1
-                    continue
-                if "measure" in str(e):      # too few cycles in the window: slower than expected
-                    est *= 1.8
-                    continue
-                raise
-            for k in ("ta", "tb", "tper", "iavg"):
-                if k not in m:
-                    raise DcoMeasError("measure %s missing in %s" % (k, path))
-            tper = m["tper"]
-            if tper <= 0:
-                raise DcoMeasError("non-positive period in %s" % path)
+            run = (c, fi, step, SETTLE_CYCLES * est, tstop)
+            with open(os.path.join(workdir, POINTS), "w") as f:
+                f.write(points_text(hdr_files[tag], net_file, levels, load, v, [run], mm, seed))
+            res = run_points(workdir, [run], timeout=NGSPICE_TIMEOUT)
+            if 0 not in res or res[0][2] < tstop * 0.999:   # aborted: the next numerical variant
+                if var + 1 >= len(VARIANTS):
+                    raise DcoMeasError("point %s aborted under every numerical variant" % (key,))
+                var += 1
+                continue
+            tper, iavg, _ = res[0]
+            if tper <= 0 or iavg == -1:   # too few cycles in the window: slower than expected
+                est *= 1.8
+                continue
             if step > tper / 45.0:   # fewer than 45 steps a cycle: run again at its own period
                 est = tper
                 continue
@@ -280,5 +341,5 @@ def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
         done[key] = tper
         out[key] = 1.0 / tper
         if power is not None:
-            power[key] = -m["iavg"] * vdd
+            power[key] = -iavg * vdd
     return out

@@ -28,8 +28,10 @@ N = 20 at 2.0 GHz: figures div_fmax_ghz, div_ok_2g. With --low only the 2.0 GHz 
 With --mm: mismatch samples (mm = 1, seeds 1..DIV_MM_SEEDS, default 5), N = 19 and 20 at
 6 GHz: div_mm_fail_count, div_mm_seeds, div_mm_delay_sigma_ps (ck to div, N = 20).
 
-Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (signoff sets them) and
-includes the level spice/div.sp after the leaves. Exits non-zero if a simulation fails.
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (signoff sets them). The deck is
+the plain benches/div.sp (it includes the level spice/div.sp); this script writes only what it
+includes, div_run.inc (corner, leaves, ratio, clock period, hold, run length), and reads the
+waveform it writes. Exits non-zero if a simulation fails.
 """
 import os
 import sys
@@ -39,13 +41,14 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngrun import run_deck  # noqa: E402
 
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "div.sp")   # the plain deck
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 RUNDIR = os.environ.get("SIGNOFF_DIR")
 VDD = float(os.environ.get("SIGNOFF_VDD", "0.7"))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-CLOAD = "2f"        # div load: TDC stop input and the logic's counter clock (estimate)
 POWER_MAX_UW = 500.0
 MM_SEEDS = int(os.environ.get("DIV_MM_SEEDS", "5"))
 
@@ -56,42 +59,29 @@ def log(msg):
 
 
 def fail(msg):
-    log("div.py: " + msg)
+    # no '=' on stderr: signoff reads any x = y line as a figure
+    log("div.py: " + msg.replace("=", " "))
     sys.exit(2)
 
 
-def deck(n, f_hz, name, periods, tmax, mm=0, seed=None):
+def run_inc(n, f_hz, periods, tmax, mm=0, seed=None):
+    """div_run.inc, what the plain deck benches/div.sp includes: the corner, the leaves and the
+    run's parameters (ratio, clock period, hold's fall, run length, step)."""
     per = 1.0 / f_hz
     p, s = n // 2, n % 2
     bits = [(p >> i) & 1 for i in range(4)]
     t_hold = 0.4e-9 + 3.25 * per          # a quarter period after ck's fourth rising edge
     t_stop = t_hold + (periods * n + 2.3) * per
     lines = [
-        f"* DIV bench: N = {n}, ck = {f_hz/1e9:.3f} GHz, mm = {mm}",
+        f"* div_run.inc for benches/div.sp, written by benches/div.py: N {n}, ck {f_hz/1e9:.3f} GHz, mm {mm}",
         # ngspice keeps the FIRST .option seed of a deck: a sample's seed goes first
         f".option seed={seed}" if seed is not None else "* seed: the header's",
-        f".include {HEADER}",
-        f".include {NETLIST}",
-        f".include {ROOT}/spice/div.sp",
+        f'.include "{os.path.abspath(HEADER)}"',
+        f'.include "{os.path.abspath(NETLIST)}"',
         f".param mm={mm}",
         f".param per={per:.6e}",
-        # supply ramps in 100 ps from 0 so that the start needs no operating point
-        f"vdd vdd 0 pwl(0 0 100p {{vdd}})",
-        f"vck ck 0 pulse(0 {{vdd}} 0.4n 10p 10p {{per/2-10p}} {{per}})",
-        f"vhold hold 0 pwl(0 {{vdd}} {t_hold:.6e} {{vdd}} {t_hold+10e-12:.6e} 0)",
-    ]
-    for i, b in enumerate(bits):
-        lines.append(f"vp{i} p{i} 0 {'{vdd}' if b else '0'}")
-    lines.append(f"vs s 0 {'{vdd}' if s else '0'}")
-    lines += [
-        "Xdut ck p0 p1 p2 p3 s hold div vdd 0 div",
-        f"cload div 0 {{{CLOAD}*cscale}}",
-        f".tran {tmax:.4e} {t_stop:.6e} uic",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(ck) v(div) i(vdd) i(vck)",
-        ".endc",
-        ".end",
+        ".param " + " ".join(f"p{i}={b}" for i, b in enumerate(bits)) + f" s={s}",
+        f".param thold={t_hold:.6e} tstop={t_stop:.6e} tmax={tmax:.4e}",
     ]
     return "\n".join(lines) + "\n", t_hold, per
 
@@ -101,17 +91,23 @@ def run(n, f_hz, periods, mm=0, seed=None):
     # 50 steps a ck period, at most 4 ps (at 2 GHz a 10 ps step met "timestep too small");
     # one retry at half the step if the transient still stops
     tmax = min(1.0 / f_hz / 50.0, 4e-12)
+    wave = os.path.join(RUNDIR, "div_wave.txt")
     for attempt in range(2):
-        text, t_hold, per = deck(n, f_hz, name, periods, tmax, mm, seed)
-        rc, bad = run_deck(RUNDIR, name, text)
+        text, t_hold, per = run_inc(n, f_hz, periods, tmax, mm, seed)
+        with open(os.path.join(RUNDIR, "div_run.inc"), "w") as fh:
+            fh.write(text)
+        if os.path.exists(wave):
+            os.remove(wave)
+        rc, bad = run_deck(RUNDIR, DECK, name)
         if rc == 0 and not bad:
             break
         if attempt == 0 and any("timestep too small" in l.lower() for l in bad):
             log(f"{name}: timestep too small at a {tmax*1e12:.2f} ps step, retrying at half")
             tmax /= 2
             continue
-        fail(f"ngspice failed on {name}: rc={rc} {bad[:3]}")
+        fail(f"ngspice failed on {name}: exit {rc} {bad[:3]}")
     try:
+        os.replace(wave, os.path.join(RUNDIR, name + ".txt"))
         d = np.loadtxt(os.path.join(RUNDIR, name + ".txt"))
     except Exception as e:  # noqa: BLE001
         fail(f"no data from {name}: {e}")

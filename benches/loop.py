@@ -1,47 +1,322 @@
 #!/usr/bin/env python3
-"""Whole-loop bench of Lomvar: the analog top (spice/lomvar.sp) with the logic in ngspice d_cosim.
+"""Whole-loop bench of Lomvar: the plain deck benches/loop.sp (the analog top on transistors, the
+logic through d_cosim, an open-loop DCO copy for the numerical floor), run at one corner.
 
-Plan, section 8 (bench `loop`): the whole transistor loop at N = 20 from preset codes, taken from a
-DCO measurement in this same run, with a phase error that saturates the TDC; trap integration, at
-least 50 steps a DCO cycle to lock and steps of at most 1 ps (200 a cycle at 5 GHz) over the last
-reference cycle (signoff/pending: loop_jitter_window).
+This script only writes the small files the deck includes (benches/loopdeck.py), runs the deck
+as it stands in the run folder, and reads what it wrote. `cd DIR && ngspice -b loop.sp` reruns it.
 
-It prints, as `name = number` lines for signoff:
-  locked       1 when the lock flag is set and, over the last 32 reference cycles, every TDC error is
-               within 2 LSB and the mean output period is within 0.1 % of 200 ps (row `lock`)
-  lock_ns      time from the loop's start (the `run` write) to the lock flag
-  power_mw     analog supply power over the last 32 reference cycles (row `power`); the logic's
-               power comes from its OpenROAD flow, later
-  start_err_lsb, start_phase_ps   the first fresh TDC error and the first divided edge's phase
-  e_max_abs_lsb, period_err_pct   the two conditions of `locked`, measured
-  and the edge tool's figures (period, jitter) over the last reference cycle, prefixed `clk_`.
-
-Used as a signoff command bench (cell = every leaf), it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. For work on one block it also runs stand-alone:
-  python3 benches/loop.py --out build/loop --blocks dco=behav,tdc=behav,...
-where `behav` picks the bench-only model in benches/behav/ for that block. Stand-alone, the header
-and the leaf netlist are written here for the typical corner (from signoff/lomvar.limits.toml).
+Bench `loop` (plan section 8): N = 20 from preset codes measured in this run (benches/loop_dco.sp,
+one run a code), a reference phase step that saturates the TDC, trap at `--steps` steps a DCO
+cycle throughout. Prints, as `name = number` lines:
+  locked          1 when the lock flag is set and, over the last 32 reference cycles, every TDC
+                  error is within 2 LSB and the mean output period within 0.1 % of 200 ps (row lock)
+  lock_ns         the `run` write's time to the lock flag
+  power_mw        analog supply power over the last 32 reference cycles (row power), by block too
+  start_err_lsb, start_phase_ps, e_max_abs_lsb, period_err_pct
+  jit_period_rms_ps, jit_c2c_rms_ps, jit_pp_ps, tie_pp_ps, tie_rms_ps   deterministic jitter of
+                  clk_out over the last 32 reference cycles; TIE against the ideal clock at the
+                  reference's rate / N on the window's mean phase (fit-free; design review L1)
+  floor_...       the same five from the open-loop DCO copy at the preset code, same run, same
+                  window (its TIE against its own mean period): the step's numerical floor
+  max_step_ps, sim_wall_s
+Compare mode (bench `compare`, called by benches/model.py):
+  loop.py --compare --state STATE --out DIR
+runs the same deck at N = 19 from the codes in STATE (key = value lines: coarse19 fine19 kp19 ki19
+offset19 coarse20 fine20 kp20 ki20 offset20 phase_ps step_cycles; fine and offset in fine LSB,
+Kp in fine LSB per TDC LSB, Ki in fine LSB per TDC LSB per cycle; phase_ps the first divided edge
+less its reference edge), writes RATIO <- 20 step_cycles reference cycles after the `run` write,
+runs --after-cycles reference cycles past it, and writes DIR/traj_tr.csv `t_ns,f_ghz`: the output
+frequency over each reference cycle from clk_out's edges, t_ns at the cycle's end from the ckr edge
+that takes the RATIO write. Prints relock_ns (that edge to `locked` high; -1 and exit 1 when it
+never locks), start_phase_ps (as simulated: the deck places it from nominal delays), sim_wall_s.
+Stand-alone (no signoff), the header is written for the typical corner of the locked limits.
 """
 import argparse
-import math
 import os
-import re
-import subprocess
 import sys
 import time
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopdeck as ld  # noqa: E402
 
-import loopdeck  # noqa: E402  (the deck writer, beside this file)
+FREF, TREF = ld.FREF, ld.TREF
+RUN_TO_DIV_S = 2.9e-9    # `run` row to the ckr edge that takes it (ckr: reference fall + retime)
+SHIFT_AFTER_RUN_S = 7.0e-9  # reference edges from here on carry the phase step
 
-FREF = 250e6
-TREF = 1.0 / FREF
 
-
-def fail(msg):
+def fail(msg, code=1):
     print(f"loop bench: {msg}", file=sys.stderr)
-    sys.exit(1)
+    sys.exit(code)
+
+
+def fine_word(fine):
+    """FINE register: first cut an integer code; contract [5:0] integer, [15:8] fraction."""
+    if ld.REGMAP == "first_cut":
+        return int(round(fine))
+    q = int(round(fine * 256))
+    return ((q >> 8) & 0x3F) | ((q & 0xFF) << 8)
+
+
+def row_writes(n, coarse, fine, kp, ki, offset=0.0, tsel=ld.RESET["tsel"]):
+    """Writes of one table row (contract) or of the presets (first cut), reset values left out;
+    `tsel` is the table select before these writes."""
+    w = []
+    if ld.REGMAP == "contract" and n != tsel:
+        w.append(("tsel", n))
+    for name, val in (("coarse", coarse), ("fine", fine_word(fine)), ("kp", int(round(kp * 4096))),
+                      ("ki", int(round(ki * 65536)))):
+        if val != ld.RESET[name]:
+            w.append((name, val))
+    if ld.REGMAP == "contract" and int(round(offset * 256)) != 0:
+        w.append(("offset", int(round(offset * 256)) & 0xFFFF))
+    return w
+
+
+def preset_writes(n, coarse, fine, kp, ki):
+    w = row_writes(n, coarse, fine, kp, ki)           # the row first: RATIO loads it (contract)
+    if n != ld.RESET["ratio"]:
+        w.append(("ratio", n))
+    return w + [("ctrl", ld.CTRL_RUN)]
+
+
+SETUP_ONLY = False
+
+
+def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code):
+    ld.write_vectors(work, rows, rows[-1][0] + 4e-9)
+    ld.write_cosim(work)
+    with open(os.path.join(work, "loop_ref.inc"), "w") as fh:
+        fh.write(ld.ref_pwl(env.vdd, tstop, t_run + SHIFT_AFTER_RUN_S, phase_shift_s))
+    ld.write_params(work, {"tstep": f"{tstep:.6e}", "tstop": f"{tstop:.6e}", "tw0": f"{tw0:.6e}",
+                           "flr": 1 if flr_code else 0, "flr_coarse": flr_code[0] if flr_code else 32,
+                           "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n})
+    if SETUP_ONLY:
+        import shutil
+        shutil.copyfile(os.path.join(ld.ROOT, "benches", "loop.sp"), os.path.join(work, "loop.sp"))
+        print(f"# the run folder {work} is ready: cd there and run ngspice -b loop.sp", file=sys.stderr)
+        sys.exit(0)
+    text = ld.run_deck(work, "loop.sp", "loop.log")
+    if "loop deck done" not in text:
+        raise ld.BenchError("loop.log: the deck did not reach its end")
+    cur = ld.meas_values(text, [f"i_{b}" for b in ("dco", "tdc", "div", "ret", "buf")])
+    t, cols = ld.read_wrdata(os.path.join(work, "loop.dat"))
+    if t[-1] < tstop * 0.9999:
+        raise ld.BenchError(f"the run stopped at {t[-1]:.4e} s, before {tstop:.4e} s")
+    return t, cols, cur
+
+
+FLOOR_LEAD_S = 3e-9      # the floor deck's DCO starts and settles before its 32-cycle window
+
+
+def run_floor(env, work, coarse, fine, tstep):
+    """The numerical floor: benches/loop_floor.sp at the preset code and the loop's step, its
+    window [FLOOR_LEAD_S, FLOOR_LEAD_S + 32 T]. Returns the edge tool's figures there."""
+    tstop = FLOOR_LEAD_S + 32 * TREF
+    ld.write(work, "loop_floor_param.inc", "* Lomvar loop bench, floor deck parameters (benches/loop.py)\n"
+             f".param coarse={coarse} fine={fine} tstep={tstep:.6e} tstop={tstop:.6e}\n"
+             ".csparam tstep={tstep}\n.csparam tstop={tstop}\n")
+    ld.write(work, "loop_floor_ref.inc", ld.ref_pwl(env.vdd, tstop, tstop + 1, 0.0))
+    text = ld.run_deck(work, "loop_floor.sp", "loop_floor.log")
+    if "loop floor deck done" not in text:
+        raise ld.BenchError("loop_floor.log: the deck did not reach its end")
+    t, _ = ld.read_wrdata(os.path.join(work, "loop_floor.dat"))
+    if t[-1] < tstop * 0.9999:
+        raise ld.BenchError(f"the floor run stopped at {t[-1]:.4e} s, before {tstop:.4e} s")
+    return ld.edge_tool(os.path.join(work, "loop_floor.dat"), FLOOR_LEAD_S, tstop, "f_", env.vdd / 2, "mean")
+
+
+def readback(t, ebus, rows, vdd):
+    """Every write but CTRL reads back at the end of its slot (rdata follows reg_addr)."""
+    for tw, name, val in rows:
+        if name == "ctrl":
+            continue
+        got = int(round(ld.value_at(t, ebus, tw + 4e-9 - 0.1e-9)))
+        if got != val & 0xFFFF:
+            raise ld.BenchError(f"register {name} reads back {got}, not the {val} written")
+
+
+def fresh_errors(t, ebus, ck_up, t_from, t_to):
+    """TDC errors of the fresh samples (E_RB: fresh count in [15:8], the last fresh e in [4:0]),
+    read 2 ns after each ckr rising edge."""
+    out, last = [], None
+    for tc in ck_up:
+        if not t_from <= tc < t_to:
+            continue
+        w = int(round(ld.value_at(t, ebus, tc + 2e-9)))
+        cnt, e = w >> 8, w & 0x1F
+        e = e - 32 if e & 0x10 else e
+        if last is not None and cnt != last:
+            out.append((tc, e))
+        last = cnt
+    return out
+
+
+def start_phase(t, ref, div, t_run, vdd):
+    ref_up = ld.crossings(t, ref, vdd / 2)
+    div_up = [x for x in ld.crossings(t, div, vdd / 2) if x > t_run]
+    if not div_up or not ref_up:
+        raise ld.BenchError("no divided or reference edge after the start of the loop")
+    near = min(ref_up, key=lambda r: abs(r - div_up[0]))
+    return round((div_up[0] - near) * 1e12, 1)
+
+
+def loop_bench(args, env, work, t0):
+    n = args.n
+    preset = ld.preset_codes(env, n * FREF)
+    print(f"# preset: coarse {preset['coarse']} fine {preset['fine']} at {preset['f_code']/1e9:.4f} GHz "
+          f"(band {preset['f_lo']/1e9:.4f} to {preset['f_hi']/1e9:.4f} GHz, "
+          f"K_fine {preset['kfine']/1e6:.2f} MHz a LSB)", file=sys.stderr)
+    kp, ki = ld.gains(preset["kfine"], n, ld.TAU_PS_DESIGN)
+    kp = args.kp if args.kp is not None else kp
+    ki = args.ki if args.ki is not None else ki
+    rows = ld.reg_rows(preset_writes(n, preset["coarse"], preset["fine"], kp, ki), 16.5e-9)
+    t_run = rows[-1][0]
+    tstop = t_run + args.cycles * TREF
+    tw0 = tstop - 32 * TREF
+    tstep = 1.0 / (preset["f_code"] * args.steps)
+    flr_code = (preset["coarse"], preset["fine"]) if args.floor_in_deck else None
+    t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, args.phase_ps * 1e-12, t_run, flr_code)
+    clk, locked, fault, ref, div, ckr, ebus = cols[:7]
+    vdd = env.vdd
+    readback(t, ebus, rows, vdd)
+    figs = {}
+    t_lock = next((tt for tt, v in zip(t, locked) if tt > t_run and v > vdd / 2), None)
+    figs["lock_flag"] = int(locked[-1] > vdd / 2)
+    figs["lock_ns"] = round((t_lock - t_run) * 1e9, 2) if t_lock else -1
+    figs["fault_flag"] = int(fault[-1] > vdd / 2)
+    ck_up = ld.crossings(t, ckr, vdd / 2)
+    e_win = [e for _, e in fresh_errors(t, ebus, ck_up, tw0 - TREF, tstop - 2.5e-9)]
+    if len(e_win) < 28:
+        raise ld.BenchError(f"only {len(e_win)} fresh TDC samples in the last 32 reference cycles")
+    figs["e_max_abs_lsb"] = max(abs(e) for e in e_win)
+    figs["fresh_samples_window"] = len(e_win)
+    e_start = fresh_errors(t, ebus, ck_up, t_run + 4.5e-9, t_run + 80e-9)
+    figs["start_err_lsb"] = e_start[0][1] if e_start else -99
+    figs["start_phase_ps"] = start_phase(t, ref, div, t_run, vdd)
+    # Deterministic jitter over the last 32 reference cycles, and the floor from the copy.
+    t_ideal_ps = 1e12 / (n * FREF)
+    jit = ld.edge_tool(os.path.join(work, "loop.dat"), tw0, tstop, "w_", vdd / 2, repr(t_ideal_ps))
+    if args.floor_in_deck:
+        flo = ld.edge_tool(os.path.join(work, "loop_floor.dat"), tw0, tstop, "f_", vdd / 2, "mean")
+    else:
+        t_f = time.time()
+        flo = run_floor(env, work, preset["coarse"], preset["fine"], tstep)
+        figs["floor_wall_s"] = round(time.time() - t_f, 1)
+    figs["period_ps"] = jit["w_period_ps"]
+    figs["period_err_pct"] = round(abs(jit["w_period_ps"] - t_ideal_ps) / t_ideal_ps * 100, 4)
+    for pre, src, k in (("jit_", jit, "w_"), ("floor_", flo, "f_")):
+        figs[pre + "period_rms_ps"] = round(src[k + "period_jitter_rms_ps"], 5)
+        figs[pre + "c2c_rms_ps"] = round(src[k + "c2c_rms_ps"], 5)
+        figs[pre + "pp_ps"] = round(src[k + "period_jitter_pp_ps"], 5)
+    figs["tie_pp_ps"] = round(jit["w_tie_ideal_pp_ps"], 5)
+    figs["tie_rms_ps"] = round(jit["w_tie_ideal_rms_ps"], 5)
+    figs["floor_tie_pp_ps"] = round(flo["f_tie_ideal_pp_ps"], 5)
+    figs["floor_tie_rms_ps"] = round(flo["f_tie_ideal_rms_ps"], 5)
+    figs["floor_period_ps"] = round(flo["f_period_ps"], 4)
+    total = 0.0
+    for b in ("dco", "tdc", "div", "ret", "buf"):
+        p = -cur[f"i_{b}"] * vdd
+        figs[f"power_{b}_uw"] = round(p * 1e6, 2)
+        total += p
+    figs["power_mw"] = round(total * 1e3, 4)
+    # The run's own steps: at most tstep (>= 50 a DCO cycle) everywhere after the start.
+    steps = [b - a for a, b in zip(t, t[1:]) if a > 1e-9]
+    figs["max_step_ps"] = round(max(steps) * 1e12, 3)
+    figs["steps_per_cycle_min"] = round(1e12 / preset["f_code"] / figs["max_step_ps"], 1)
+    if figs["steps_per_cycle_min"] < 50:
+        raise ld.BenchError(f"time steps up to {figs['max_step_ps']} ps: under 50 a DCO cycle")
+    span_ps = 16 * ld.TAU_PS_DESIGN
+    start_ok = abs(figs["start_err_lsb"]) == 8 and abs(figs["start_phase_ps"]) >= 1.5 * span_ps
+    if not start_ok:
+        print(f"# the start did not saturate the TDC by 1.5 spans ({1.5 * span_ps:.0f} ps): first "
+              f"error {figs['start_err_lsb']}, phase {figs['start_phase_ps']} ps", file=sys.stderr)
+    figs["start_saturated"] = int(start_ok)
+    figs["locked"] = int(start_ok and figs["lock_flag"] == 1 and figs["e_max_abs_lsb"] <= 2
+                         and figs["period_err_pct"] <= 0.1)
+    figs["sim_wall_s"] = round(time.time() - t0, 1)
+    return figs, 0
+
+
+def read_state(path):
+    keys = ("coarse19", "fine19", "kp19", "ki19", "offset19", "coarse20", "fine20", "kp20", "ki20",
+            "offset20", "phase_ps", "step_cycles")
+    st = {}
+    for ln in open(path):
+        ln = ln.split("#")[0].strip()
+        if not ln:
+            continue
+        k, sep, v = ln.partition("=")
+        if not sep:
+            raise ld.BenchError(f"{path}: not a key = value line: {ln}")
+        st[k.strip()] = float(v)
+    missing = [k for k in keys if k not in st]
+    if missing:
+        raise ld.BenchError(f"{path}: missing {', '.join(missing)}")
+    if not (1 <= st["step_cycles"] <= 5 and st["step_cycles"] == int(st["step_cycles"])):
+        raise ld.BenchError(f"{path}: step_cycles must be a whole number 1..5")
+    return st
+
+
+def compare(args, env, work, t0):
+    st = read_state(args.state)
+    c19, c20 = int(st["coarse19"]), int(st["coarse20"])
+    if ld.REGMAP == "contract":
+        start = (row_writes(19, c19, st["fine19"], st["kp19"], st["ki19"], st["offset19"])
+                 + row_writes(20, c20, st["fine20"], st["kp20"], st["ki20"], st["offset20"], tsel=19)
+                 + [("ratio", 19), ("ctrl", ld.CTRL_RUN)])
+        step = [("ratio", 20)]
+    else:
+        # First cut: no code table. The presets of 19 start the loop; at the step RATIO, then the
+        # coarse code and gains of 20 are written while it runs (the fine code stays the
+        # integrator's: the first cut loads FINE only while the loop is open).
+        start = preset_writes(19, c19, st["fine19"], st["kp19"], st["ki19"])
+        step = [("ratio", 20)] + [w for w in row_writes(20, c20, st["fine20"], st["kp20"], st["ki20"])
+                                  if w[0] != "fine"]
+    rows = ld.reg_rows(start, 16.5e-9)
+    t_run = rows[-1][0]
+    t_step = t_run + 4e-9 * int(st["step_cycles"])
+    rows += ld.reg_rows(step, t_step)
+    tstop = t_step + args.after_cycles * TREF
+    f19 = 19 * FREF
+    # The first divided edge comes N + 1 DCO cycles after the ckr edge that takes `run`; the
+    # reference edge after it is moved so that this edge lands phase_ps after it (nominal delays).
+    t_div1 = t_run + RUN_TO_DIV_S + 20 / f19
+    shift = (t_run + 8.5e-9) - t_div1 + st["phase_ps"] * 1e-12
+    tstep = 1.0 / (20 * FREF * args.steps)
+    t, cols, _ = run_loop(env, work, rows, 19, tstop, t_step, tstep, shift, t_run, None)
+    clk, locked, fault, ref, div, ckr, ebus = cols[:7]
+    vdd = env.vdd
+    readback(t, ebus, rows, vdd)
+    figs = {"start_phase_ps": start_phase(t, ref, div, t_run, vdd)}
+    ck_up = ld.crossings(t, ckr, vdd / 2)
+    t_edge = next((c for c in ck_up if c > t_step), None)
+    if t_edge is None:
+        raise ld.BenchError("no ckr edge after the RATIO write")
+    if ld.value_at(t, locked, t_edge + 1e-9) > vdd / 2:
+        raise ld.BenchError("`locked` did not fall at the RATIO write")
+    was_locked = ld.value_at(t, locked, t_edge - 0.1e-9) > vdd / 2
+    t_lock = next((tt for tt, v in zip(t, locked) if tt > t_edge + 1e-9 and v > vdd / 2), None)
+    figs["locked_before_step"] = int(was_locked)
+    figs["relock_ns"] = round((t_lock - t_edge) * 1e9, 2) if t_lock else -1
+    # Output frequency over each reference cycle: clk_out's edge count, interpolated at the
+    # reference edges.
+    ck = ld.crossings(t, clk, vdd / 2)
+    refs = [r for r in ld.crossings(t, ref, vdd / 2) if r > t_run and r <= ck[-1]]
+
+    def phase(tx):
+        i = ld.bisect.bisect_right(ck, tx) - 1
+        if i < 0 or i + 1 >= len(ck):
+            return None
+        return i + (tx - ck[i]) / (ck[i + 1] - ck[i])
+
+    with open(os.path.join(work, "traj_tr.csv"), "w") as fh:
+        fh.write("t_ns,f_ghz\n")
+        for a, b in zip(refs, refs[1:]):
+            pa, pb = phase(a), phase(b)
+            if pa is not None and pb is not None:
+                fh.write(f"{(b - t_edge) * 1e9:.4f},{(pb - pa) / (b - a) / 1e9:.6f}\n")
+    figs["sim_wall_s"] = round(time.time() - t0, 1)
+    return figs, (0 if t_lock else 1)
 
 
 def main():
@@ -49,57 +324,53 @@ def main():
     ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--blocks", default="", help="block=behav,... for bench-only models")
     ap.add_argument("--n", type=int, default=20, help="ratio N (10..20)")
-    ap.add_argument("--cycles", type=int, default=60,
-                    help="reference cycles simulated after the start of the loop")
-    ap.add_argument("--jitter-cycles", type=int, default=1,
-                    help="last reference cycles at <= 1 ps steps (200 steps a DCO cycle at 5 GHz)")
+    ap.add_argument("--cycles", type=int, default=52, help="reference cycles after the `run` write")
+    ap.add_argument("--steps", type=float, default=50.0, help="time steps a DCO cycle (>= 50)")
     ap.add_argument("--kp", type=float, default=None, help="Kp, fine LSB per TDC LSB")
     ap.add_argument("--ki", type=float, default=None, help="Ki, fine LSB per TDC LSB per cycle")
-    # The divider starts on the ckr edge that takes the `run` write (about 35.4 ns) and its first
-    # edge comes N + 1 DCO cycles later (about 39.6 ns at 5 GHz), 1.4 ns before the next reference
-    # edge. Moving the reference 1.05 ns earlier from 39.5 ns on leaves that first divided edge
-    # about 350 ps early (+-100 ps): the TDC starts saturated (e = -8), more than 1.5 spans out.
+    # The divider starts on the ckr edge that takes `run` (about 2.9 ns after its row) and its first
+    # edge comes N + 1 DCO cycles later (about 7.1 ns after the row at 5 GHz), 1.4 ns before the
+    # next reference edge. Moving the reference 1.05 ns earlier from 7 ns after the row leaves that
+    # first divided edge about 350 ps early (+-100 ps): the TDC starts saturated, > 1.5 spans out.
     ap.add_argument("--phase-ps", type=float, default=1050.0,
-                    help="reference phase step (ps, earlier > 0) applied after the divider starts")
-    ap.add_argument("--step-at-ns", type=float, default=39.5,
-                    help="time of the reference phase step (ns); its edges from then on move")
+                    help="reference phase step (ps, earlier > 0), 7 ns after the `run` write")
+    ap.add_argument("--compare", action="store_true", help="compare mode (see above)")
+    ap.add_argument("--state", help="compare mode: the state file")
+    ap.add_argument("--after-cycles", type=int, default=40,
+                    help="compare mode: reference cycles simulated after the RATIO write")
+    ap.add_argument("--floor-in-deck", action="store_true",
+                    help="the floor from the open-loop copy inside the loop deck (flr = 1), not its own deck")
+    ap.add_argument("--setup-only", action="store_true",
+                    help="write the run folder (measuring the preset codes) and stop before the loop deck")
     args = ap.parse_args()
-
+    global SETUP_ONLY
+    SETUP_ONLY = args.setup_only
     work = args.out or os.environ.get("SIGNOFF_DIR")
     if not work:
         fail("no run folder: give --out or run under signoff")
     os.makedirs(work, exist_ok=True)
     work = os.path.abspath(work)
-    blocks = loopdeck.parse_blocks(args.blocks)
-    if not 10 <= args.n <= 20:
-        fail(f"ratio N = {args.n} is outside 10..20")
-
-    env = loopdeck.Corner.from_env(ROOT, work)
+    if args.steps < 50:
+        fail("--steps under 50 a DCO cycle")
+    if args.compare and not args.state:
+        fail("--compare needs --state")
     t0 = time.time()
-
-    # 1. Preset codes from a DCO measurement in this run.
-    preset = loopdeck.preset_codes(env, blocks, args.n * FREF, work)
-    print(f"# preset: coarse {preset['coarse']} fine {preset['fine']} "
-          f"(measured {preset['f_lo']/1e9:.4f}..{preset['f_hi']/1e9:.4f} GHz over the fine range, "
-          f"K_fine {preset['kfine']/1e6:.2f} MHz/LSB)", file=sys.stderr)
-
-    # 2. Loop gains for a 10 MHz bandwidth from the measured DCO gain (plan section 3).
-    kp, ki = loopdeck.gains(preset["kfine"], args.n, env.tau_ps(blocks))
-    if args.kp is not None:
-        kp = args.kp
-    if args.ki is not None:
-        ki = args.ki
-
-    # 3. The whole-loop deck.
-    deck = loopdeck.LoopDeck(env, blocks, work, n=args.n, coarse=preset["coarse"],
-                             fine=preset["fine"], kp=kp, ki=ki, cycles=args.cycles,
-                             jitter_cycles=args.jitter_cycles, phase_ps=args.phase_ps,
-                             fdco=preset["f_mid"], step_at=args.step_at_ns * 1e-9)
-    res = deck.run()
-    figs = loopdeck.judge(res, deck, ROOT)
-    figs["sim_wall_s"] = round(time.time() - t0, 1)
+    try:
+        ld.regmap_check()
+        env = ld.Corner(work, ld.parse_blocks(args.blocks))
+        env.write_paths()
+        if args.compare:
+            figs, rc = compare(args, env, work, t0)
+        else:
+            if not 10 <= args.n <= 20:
+                fail(f"ratio N {args.n} is outside 10..20")
+            figs, rc = loop_bench(args, env, work, t0)
+    except ld.BenchError as e:
+        fail(str(e))
     for k, v in figs.items():
         print(f"{k} = {v}")
+    if rc:
+        fail("no lock after the ratio step within the run")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,9 @@ Figures (stdout):
                                          the two frequencies (the plan's target: 47..53)
   obuf_mm_seeds                          number of mismatch samples
 This is the buffer alone on an ideal input; the duty rows of the specification are judged
-on the DCO + OBUF buffer bench. Exits non-zero if a simulation fails.
+on the DCO + OBUF buffer bench (benches/buffer.py). The deck is the plain benches/obuf_check.sp;
+this script writes only what it includes (obuf_run.inc) and reads the waveform it writes.
+Exits non-zero if a simulation fails.
 """
 import os
 import sys
@@ -25,6 +27,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngrun import run_deck  # noqa: E402
+
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "obuf_check.sp")   # the plain deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -38,7 +42,8 @@ PERIODS = 12
 
 
 def fail(msg):
-    print("obuf_check.py: " + msg, file=sys.stderr, flush=True)
+    # no '=' on stderr: signoff reads any x = y line as a figure
+    print("obuf_check.py: " + msg.replace("=", " "), file=sys.stderr, flush=True)
     sys.exit(2)
 
 
@@ -47,27 +52,25 @@ def run(f_hz, mm, seed):
     name = f"obuf_f{f_hz/1e9:.2f}_mm{mm}_s{seed}".replace(".", "p")
     t_stop = 0.2e-9 + PERIODS * per
     text = "\n".join([
-        f"* OBUF check: {f_hz/1e9:.2f} GHz, mm = {mm}, seed = {seed}",
+        f"* obuf_run.inc for benches/obuf_check.sp: {f_hz/1e9:.2f} GHz, mm {mm}, seed {seed}",
         # ngspice keeps the FIRST .option seed of a deck: ours goes before the header's
         f".option seed={seed}",
-        f".include {HEADER}",
-        f".include {NETLIST}",
+        f'.include "{os.path.abspath(HEADER)}"',
+        f'.include "{os.path.abspath(NETLIST)}"',
         f".param mm={mm}",
-        # uic and a 100 ps supply ramp: some mismatch samples failed the operating point
-        "vdd vdd 0 pwl(0 0 100p {vdd})",
-        f"vin in 0 pulse(0 {{vdd}} 0.2n {EDGE:.3e} {EDGE:.3e} {per/2-EDGE:.6e} {per:.6e})",
-        "Xdut in out vdd 0 obuf",
-        "cload out 0 {20f*cscale}",
-        f".tran {per/200:.4e} {t_stop:.6e} uic",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(in) v(out) i(vdd)",
-        ".endc",
-        ".end",
+        f".param per={per:.6e} tstep={per/200:.4e} tstop={t_stop:.6e}",
     ]) + "\n"
-    rc, bad = run_deck(RUNDIR, name, text)
+    with open(os.path.join(RUNDIR, "obuf_run.inc"), "w") as fh:
+        fh.write(text)
+    wave = os.path.join(RUNDIR, "obuf_wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    rc, bad = run_deck(RUNDIR, DECK, name)
     if rc != 0 or bad:
-        fail(f"ngspice failed on {name}: rc={rc} {bad[:3]}")
+        fail(f"ngspice failed on {name}: exit {rc} {bad[:3]}")
+    if not os.path.exists(wave):
+        fail(f"{name}: no waveform written")
+    os.replace(wave, os.path.join(RUNDIR, name + ".txt"))
     d = np.loadtxt(os.path.join(RUNDIR, name + ".txt"))
     if d.ndim != 2 or d[-1, 0] < t_stop * 0.999:
         fail(f"{name}: simulation ended early")

@@ -42,7 +42,8 @@ def main():
         phases = plan_phases(os.environ.get("SIGNOFF_CORNER", ""))
         r = tdc_meas.measure(hdr, net, run, phases=phases)
     except RuntimeError as e:
-        print(f"tdc bench: {e}", file=sys.stderr)
+        # no '=' on stderr: signoff reads any x = y line as a figure
+        print("tdc bench: " + str(e).replace("=", " "), file=sys.stderr)
         return 1
     tdc_meas.write_csv(r, os.path.join(run, "tdc_transfer.csv"))
     names = ["tau_ps", "zero_offset_ps", "span_ps", "dnl_max_lsb", "tdc_power_uw", "tdc_window_ok"]

@@ -3,8 +3,10 @@ zero offset, span and DNL, the saturated and falling-edge windows, q's hold, and
 
     measure(header, netlist, workdir, phase_lo=-100, phase_hi=100, phase_step=2, ...) -> dict
 
-builds one ngspice deck around the level spice/tdc.sp (after `header`, the corner's models and
-parameters, and `netlist`, the .includes of the tdc_* leaves), runs it once in `workdir` and
+runs the plain deck benches/tdc.sp (the level spice/tdc.sp) once in `workdir` on the file it
+includes, tdc_run.inc, which this module writes (`header`, the corner's models and parameters;
+`netlist`, the .includes of the tdc_* leaves; the run's parameters; the start and stop
+sequences), and
 returns the figures tau_ps, zero_offset_ps, span_ps, dnl_max_lsb, tdc_power_uw, tdc_window_ok,
 the counts bubbles and unresolved, edges_ps {k: phase where the count first reaches k} and rows
 (kind, phase_ps, ones, bits q0..q15, clean). It raises RuntimeError when ngspice fails or a
@@ -32,7 +34,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-LEVEL = os.path.join(ROOT, "spice", "tdc.sp")
+DECK = os.path.join(HERE, "tdc.sp")   # the plain deck; it includes spice/tdc.sp
 
 HI_PS = 320.0
 EDGE_PS = 10.0       # 10-90 ramp of the start and stop sources
@@ -99,42 +101,20 @@ def plan(phases_ps, sat_low_ps, sat_high_ps, fall_ps):
     return start, stop, reads, t + 10.0, pw
 
 
-def deck(header, netlist, start, stop, t_end, pw, step_ps, tmax_ps, mm=0):
-    qs = " ".join(f"q{i}" for i in range(N_BITS))
+def run_inc(header, netlist, start, stop, t_end, pw, step_ps, tmax_ps, mm=0, seed=None):
+    """tdc_run.inc, what the plain deck benches/tdc.sp includes: the corner, the leaves, the
+    run's parameters and the start and stop sequences."""
     lines = [
-        "* tdc characterization (benches/tdc_meas.py)",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {LEVEL}",
+        "* tdc_run.inc for benches/tdc.sp, written by benches/tdc_meas.py",
+        # ngspice keeps the first .option seed of a deck: a sample's seed goes before the header's
+        f".option seed={seed}" if seed is not None else "* seed: the header's",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
         f".param mm={mm}",
-        "Vdd vdd 0 {vdd}",
+        f".param tstep={step_ps}p tmax={tmax_ps}p tend={t_end*1e-12:.6e}",
+        f".param pw0={pw[0]*1e-12:.6e} pw1={pw[1]*1e-12:.6e}",
         f"Vstart start 0 pwl({_pwl(start, t_end)})",
         f"Vstop stop 0 pwl({_pwl(stop, t_end)})",
-        f"Xtdc start stop {qs} vdd 0 tdc",
-    ]
-    # logic-input load on each output: one ASAP7 gate input, about 0.1 fF, plus the wire
-    for i in range(N_BITS):
-        lines.append(f"Cq{i} q{i} 0 {{0.1f*cscale + cwire*cscale}}")
-    lines += [
-        # ngspice 45 stopped at "timestep too small" in this deck with trap at the default reltol
-        # and with a maximum step of 3.3 or 5 ps (at ff, with steps still at the maximum);
-        # gear with reltol=1e-4 and at most 2 ps runs through at every corner. This is a
-        # timing bench, not a jitter or frequency one, so gear's damping costs nothing here.
-        ".option rshunt=1e12 reltol=1e-4 method=gear",
-        # uic: with reltol=1e-4 the operating point fails (the flops' set-reset latches are
-        # bistable at DC); the run starts from 0 V and a warm-up slot (not read) settles it
-        f".tran {step_ps}p {t_end*1e-12:.6e} 0 {tmax_ps}p uic",
-        f".meas tran eavg integ par('-i(vdd)*vdd') from={pw[0]*1e-12:.6e} to={pw[1]*1e-12:.6e}",
-        ".control",
-        "set noaskquit",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=6",
-        f"wrdata tdc_q.txt {' '.join('v(q%d)' % i for i in range(N_BITS))}",
-        "quit",
-        ".endc",
-        ".end",
     ]
     return "\n".join(lines) + "\n"
 
@@ -145,7 +125,7 @@ def _read_q(path):
 
 
 def measure(header, netlist, workdir, phase_lo=-100.0, phase_hi=100.0, phase_step=2.0,
-            step_ps=1.0, tmax_ps=2.0, mm=0, vdd=None, phases=None):
+            step_ps=1.0, tmax_ps=2.0, mm=0, vdd=None, phases=None, seed=None):
     os.makedirs(workdir, exist_ok=True)
     if phases is None:
         phases = list(np.arange(phase_lo, phase_hi + 1e-9, phase_step))
@@ -159,22 +139,23 @@ def measure(header, netlist, workdir, phase_lo=-100.0, phase_hi=100.0, phase_ste
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\n")
         f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    dpath = os.path.join(workdir, "tdc_char.sp")
-    with open(dpath, "w") as f:
-        f.write(deck(header, netlist, start, stop, t_end, pw, step_ps, tmax_ps, mm))
+    with open(os.path.join(workdir, "tdc_run.inc"), "w") as f:
+        f.write(run_inc(os.path.abspath(header), os.path.abspath(netlist), start, stop, t_end, pw,
+                        step_ps, tmax_ps, mm, seed))
     lpath = os.path.join(workdir, "tdc_char.log")
     qpath = os.path.join(workdir, "tdc_q.txt")
     if os.path.exists(qpath):
         os.remove(qpath)
     with open(lpath, "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", "tdc_char.sp"], cwd=workdir, stdout=lf,
+        rc = subprocess.run(["ngspice", "-b", DECK], cwd=workdir, stdout=lf,
                             stderr=subprocess.STDOUT).returncode
     text = open(lpath).read()
     bad = [l for l in text.splitlines()
            if ("error" in l.lower() and "model issue" not in l.lower()) or "failed" in l.lower()
            or "aborted" in l.lower() or "timestep too small" in l.lower()]
     if rc != 0 or bad or not os.path.exists(qpath):
-        raise RuntimeError(f"ngspice run failed (rc={rc}): {bad[:5]} (log {lpath})")
+        # no '=' in the message: signoff reads any x = y line as a figure
+        raise RuntimeError(f"ngspice run failed (exit {rc}): {bad[:5]} (log {lpath})")
     eavg = None
     for l in text.splitlines():
         if l.strip().startswith("eavg") and "=" in l:

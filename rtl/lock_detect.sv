@@ -7,6 +7,7 @@
 // Arming (R6): after a loop start or a commanded ratio change (`restart`), loss of lock is
 // disarmed until the first lock or ARM_CYCLES ckr cycles (2 us at 250 MHz), whichever is first.
 // `kill` (a watchdog fault seen in the ckr domain) holds locked low and the lock count at zero.
+// `arm_en` is low during calibration: its locks are internal (S3) and never a loss-of-lock fault.
 module lock_detect #(
     parameter int ARM_CYCLES = 500        // 2 us of ckr at 250 MHz
 ) (
@@ -15,6 +16,7 @@ module lock_detect #(
     input  logic              closed,     // loop closed; open clears everything
     input  logic              restart,    // one-cycle pulse: commanded ratio change
     input  logic              kill,
+    input  logic              arm_en,     // loss of lock may arm (the running loop, not calibration)
     input  logic signed [4:0] e,
     input  logic              fresh,
     input  logic [5:0]        code,       // fine code now at the DCO
@@ -37,7 +39,7 @@ module lock_detect #(
         in_win   = (e >= -5'sd2) && (e <= 5'sd2);
         sat      = (e == 5'sd8) || (e == -5'sd8);
         at_end   = (code == 6'd0) || (code == 6'd63);
-        armed    = has_locked || (arm_cnt == 9'(ARM_CYCLES));
+        armed    = arm_en && (has_locked || (arm_cnt == 9'(ARM_CYCLES)));
         good_hit = fresh && in_win && (good_cnt == 5'd15);
         sat_hit  = armed && fresh && sat && (sat_cnt >= 4'd7);
         end_hit  = armed && at_end && (end_cnt >= 7'd63);

@@ -1,17 +1,14 @@
-// lomvar_core: Lomvar's loop logic, first cut (plan sections 1, 3, 5, 6).
+// lomvar_core: Lomvar's loop logic (plan sections 1, 3-6; interface contract in rtl/README.md).
 //
 // Clock domains:
-//   ckr     - the reference's falling edge retimed by the DCO; clocks the filter, lock and
-//             registers (timed at 2.5 ns, R12).
+//   ckr     - the reference's falling edge retimed by the DCO; clocks the filter, lock,
+//             calibration, sequencer, monitor and registers (timed at 2.5 ns, R12). One
+//             negative-edge flop (div_ctrl) releases the divider's realigning hold.
 //   ref     - the 250 MHz reference; clocks the reference-side watchdog (R7).
-//   div_clk - the divided clock; flips the freshness toggle and clocks the watchdog that sees a
-//             stopped reference.
+//   div_clk - the divided clock; flips the freshness toggle, counts the race's divided count
+//             (Gray), clocks the watchdog that sees a stopped reference.
 // rst_n is asynchronous, active low; ckr and ref release through sync2; the div_clk flops release
 // while div_clk is stopped (div_hold is high from reset until run is set).
-//
-// Built: TDC decode, PI filter with sigma-delta, thermometer, lock and loss of lock, registers,
-// divider control, watchdogs. Not built (plan sections 4-6): band search, gain normalization,
-// tracking, the frequency monitor, the race counters and the start-up sequencer.
 module lomvar_core (
     input  logic        ckr,
     input  logic        div_clk,
@@ -46,29 +43,74 @@ module lomvar_core (
     end
 
     // ---------------- registers ----------------
-    logic        run, manual, clr, ratio_chg, f_lock, armed, closed;
+    logic        run, manual, cal, track_en, clr, f_sticky, armed;
     logic [4:0]  ratio;
-    logic [5:0]  coarse_pre, fine_pre, code, code_nxt;
-    logic [15:0] kp, ki;
-    logic [21:0] integ;
+    logic [5:0]  t_coarse [11];
+    logic [13:0] t_fine   [11];
+    logic [15:0] t_kp [11], t_ki [11], t_off [11], t_kc [11];
+    logic        st_we;
+    logic [3:0]  st_row;
+    logic [5:0]  st_coarse;
+    logic [13:0] st_fine;
+    logic [15:0] st_kp, st_ki, st_off, st_kc, st_g, st_tau;
+    logic [10:0] band_fail;
+    logic        calibrating, cal_done, chg_active, mon_arm, lock_ok, err_band_set;
+    logic        mon_flag;
+    logic [15:0] moncnt;
+    logic [5:0]  code, code_nxt;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [21:0] integ;                   // Q6.16: its top 14 bits (Q6.8) are used outside the filter
+    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [4:0] e;
     logic        fresh, locked_r, lol_sat, lol_end;
     logic        flag_ckr, flag_div, flag_ref;
     logic [2:0]  wd_seen;
-
-    assign closed = run & ~manual;
+    // loop drive
+    logic        closed, walk, walk_up, load, hold_req, div_run, lock_restart, arm_en;
+    logic [13:0] preset, load_val;
+    logic [15:0] kp, ki;
+    logic [4:0]  div_n;
+    logic        race_restart, race_done;
+    logic [11:0] race_count;
 
     regs u_regs (
         .clk(ckr), .rst_n(rst_ckr_n),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
-        .run(run), .manual(manual), .clr(clr), .ratio_chg(ratio_chg), .ratio(ratio),
-        .coarse_pre(coarse_pre), .fine_pre(fine_pre), .kp(kp), .ki(ki),
-        .locked(locked), .fault(fault), .armed(armed), .lol_sat(lol_sat), .lol_end(lol_end),
-        .wd_seen(wd_seen), .div_hold(div_hold), .fine_code(code), .coarse_code(coarse),
-        .integ(integ), .e(e), .fresh(fresh), .f_lock(f_lock)
+        .run(run), .manual(manual), .cal(cal), .track_en(track_en), .clr(clr), .ratio(ratio),
+        .t_coarse(t_coarse), .t_fine(t_fine), .t_kp(t_kp), .t_ki(t_ki), .t_off(t_off),
+        .t_kc(t_kc),
+        .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
+        .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
+        .st_tau(st_tau),
+        .band_fail(band_fail), .locked(locked), .fault(fault), .closed(closed && !walk),
+        .armed(armed), .calibrating(calibrating), .cal_done(cal_done),
+        .chg_active(chg_active), .div_hold(div_hold),
+        .lol_sat(lol_sat), .lol_end(lol_end), .wd_seen(wd_seen), .mon_flag(mon_flag),
+        .err_band_set(err_band_set), .moncnt(moncnt),
+        .fine_code(code), .coarse_code(coarse), .integ(integ[21:8]), .e(e), .fresh(fresh),
+        .f_sticky(f_sticky)
     );
 
-    div_ctrl u_div_ctrl (.ratio(ratio), .run(run), .div_p(div_p), .div_s(div_s),
+    sequencer #(.KS(14), .ARM_CYCLES(500)) u_sequencer (
+        .clk(ckr), .rst_n(rst_ckr_n),
+        .run(run), .manual(manual), .cal(cal), .track_en(track_en), .ratio(ratio),
+        .t_coarse(t_coarse), .t_fine(t_fine), .t_kp(t_kp), .t_ki(t_ki), .t_off(t_off),
+        .t_kc(t_kc),
+        .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
+        .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
+        .st_tau(st_tau), .band_fail(band_fail),
+        .integ(integ[21:8]), .e(e), .fresh(fresh), .lock_int(locked_r),
+        .race_done(race_done), .race_count(race_count), .race_restart(race_restart),
+        .closed(closed), .walk(walk), .walk_up(walk_up), .preset(preset), .load(load),
+        .load_val(load_val), .coarse(coarse), .kp(kp), .ki(ki),
+        .div_n(div_n), .hold_req(hold_req), .div_run(div_run),
+        .lock_restart(lock_restart), .arm_en(arm_en), .calibrating(calibrating),
+        .cal_done(cal_done), .chg_active(chg_active), .mon_arm(mon_arm), .lock_ok(lock_ok),
+        .err_band_set(err_band_set)
+    );
+
+    div_ctrl u_div_ctrl (.clk(ckr), .rst_n(rst_ckr_n), .div_n(div_n), .run(div_run),
+                         .hold_req(hold_req), .div_p(div_p), .div_s(div_s),
                          .div_hold(div_hold));
 
     // ---------------- loop ----------------
@@ -76,7 +118,8 @@ module lomvar_core (
                              .e(e), .fresh(fresh));
 
     pi_filter #(.FB(16)) u_pi_filter (
-        .clk(ckr), .rst_n(rst_ckr_n), .closed(closed), .preset(fine_pre), .kp(kp), .ki(ki),
+        .clk(ckr), .rst_n(rst_ckr_n), .closed(closed), .walk(walk), .walk_up(walk_up),
+        .preset(preset), .load(load), .load_val(load_val), .kp(kp), .ki(ki),
         .e(e), .fresh(fresh), .code_nxt(code_nxt), .code(code), .integ(integ)
     );
 
@@ -89,27 +132,42 @@ module lomvar_core (
         else            fine_th <= th_nxt;
     end
 
-    // Coarse code: the preset register (band search is not built yet).
-    assign coarse = coarse_pre;
-
     // ---------------- lock ----------------
     lock_detect #(.ARM_CYCLES(500)) u_lock_detect (
-        .clk(ckr), .rst_n(rst_ckr_n), .closed(closed), .restart(ratio_chg), .kill(|wd_seen),
-        .e(e), .fresh(fresh), .code(code), .locked(locked_r), .armed(armed),
-        .lol_sat(lol_sat), .lol_end(lol_end)
+        .clk(ckr), .rst_n(rst_ckr_n), .closed(closed && !walk), .restart(lock_restart),
+        .kill(|wd_seen), .arm_en(arm_en), .e(e), .fresh(fresh), .code(code), .locked(locked_r),
+        .armed(armed), .lol_sat(lol_sat), .lol_end(lol_end)
+    );
+
+    // ---------------- race counters and the frequency monitor ----------------
+    race_counters u_race (
+        .ckr(ckr), .rst_ckr_n(rst_ckr_n), .div_clk(div_clk), .rst_n(rst_n),
+        .restart(race_restart), .done(race_done), .count(race_count)
+    );
+
+    freq_monitor u_monitor (
+        .clk(ckr), .rst_n(rst_ckr_n), .arm(mon_arm && run), .blank(chg_active),
+        .race_done(race_done), .race_count(race_count), .flag(mon_flag), .moncnt(moncnt)
     );
 
     // ---------------- watchdogs ----------------
+    // A held divider (run low, or its realigning hold) is not watched, nor one in calibration:
+    // band search races the slowest bands, where N = 20 divides 1 GHz to about 50 MHz, below
+    // the reference-side watchdog's 1/(MISS + 1) of the reference.
+    logic wd_run;
+    assign wd_run = ~div_hold & ~calibrating;
+
     watchdog #(.MISS(4)) u_watchdog (
         .ckr(ckr), .ref_clk(ref_clk), .div_clk(div_clk),
         .rst_ckr_n(rst_ckr_n), .rst_ref_n(rst_ref_n), .rst_n(rst_n), .div_hold(div_hold),
-        .run(run), .clr(clr), .div_tog(div_tog),
+        .run(wd_run), .clr(clr), .div_tog(div_tog),
         .flag_ckr(flag_ckr), .flag_div(flag_div), .flag_ref(flag_ref), .seen(wd_seen)
     );
 
     // The watchdog flags act on the ports without ckr: a stopped ckr cannot clear `locked`.
     // They are sticky: after a watchdog fault `locked` stays low until the fault is cleared
-    // and lock is found again.
-    assign locked = locked_r & ~(flag_ckr | flag_div | flag_ref);
-    assign fault  = f_lock | flag_ckr | flag_div | flag_ref;
+    // and lock is found again. `locked` shows the lock detector only while the loop runs
+    // closed at the programmed ratio (never during calibration, S3).
+    assign locked = locked_r & lock_ok & ~(flag_ckr | flag_div | flag_ref);
+    assign fault  = f_sticky | flag_ckr | flag_div | flag_ref;
 endmodule

@@ -16,14 +16,23 @@
 //     code = clamp(floor(y) + carry, 0, 63)
 // The carry's mean equals frac(y); over M cycles the mean is within 1/M of it (acc stays in [0,1)).
 //
-// Loop open (closed = 0: not running, or manual): code = preset, I = preset, acc = 0.
+// Loop open (closed = 0, walk = 0: not running, manual, band search, count races):
+//     code = floor(preset), I = preset (Q6.8 with 8 zero bits below), acc = 0.
+// Walk (gain normalization, R9): I frozen, y = I + 2 (walk_up) or I - 2, dithered as above, so
+//     the DCO runs exactly 2 fine LSB (in the mean) off its lock frequency.
+// Load (closed): I <- load_val at this edge (tracking hop, plan section 5), and this edge's code
+//     is already formed from load_val, so the fine code moves at the same edge as the coarse code.
 module pi_filter #(
-    parameter int FB = 16                 // fractional bits of I and y (>= 12)
+    parameter int FB = 16                 // fractional bits of I and y (>= 14)
 ) (
     input  logic              clk,        // ckr
     input  logic              rst_n,
-    input  logic              closed,     // run & ~manual
-    input  logic [5:0]        preset,     // preset fine code, loaded while the loop is open
+    input  logic              closed,     // loop closed
+    input  logic              walk,       // timed walk: I frozen, y = I +- 2 (closed ignored)
+    input  logic              walk_up,    // walk direction: 1 = I + 2 (slower DCO)
+    input  logic [13:0]       preset,     // Q6.8 fine code, loaded while the loop is open
+    input  logic              load,       // closed: I <- load_val at this edge
+    input  logic [13:0]       load_val,   // Q6.8
     input  logic [15:0]       kp,         // Q4.12
     input  logic [15:0]       ki,         // Q0.16
     input  logic signed [4:0] e,
@@ -55,9 +64,11 @@ module pi_filter #(
         iprod  = (mag == 4'd8) ? {1'b0, ki, 3'd0} : 20'(ki) * 20'(mag[2:0]);
         pterm  = W'(pprod) <<< (FB - 12);                  // Q.12 -> Q.FB
         iterm  = W'(iprod) <<< (FB - 16);                  // Q.16 -> Q.FB
-        i_w    = W'(integ);
+        // a load (tracking hop) takes effect in this edge's code too, with the coarse step
+        i_w    = load ? (W'(load_val) <<< (FB - 8)) : W'(integ);
         // e > 0 (late) subtracts, e < 0 (early) adds
-        y      = neg ? i_w + pterm : i_w - pterm;
+        if (walk) y = walk_up ? i_w + (W'(2) <<< FB) : i_w - (W'(2) <<< FB);
+        else      y = neg ? i_w + pterm : i_w - pterm;
         i_sub  = neg ? i_w + iterm : i_w - iterm;
         if (i_sub < 0)          i_nxt = '0;
         else if (i_sub > I_MAX) i_nxt = (FB+6)'(I_MAX);
@@ -67,7 +78,7 @@ module pi_filter #(
         carry   = s[FB];
         acc_nxt = s[FB-1:0];
         qint    = (y >>> FB) + W'(carry);
-        if (!closed)            code_nxt = preset;
+        if (!closed && !walk)   code_nxt = preset[13:8];
         else if (qint < 0)      code_nxt = 6'd0;
         else if (qint > 63)     code_nxt = 6'd63;
         else                    code_nxt = qint[5:0];
@@ -78,9 +89,16 @@ module pi_filter #(
             integ <= '0;
             acc   <= '0;
             code  <= '0;
-        end else if (!closed) begin
-            integ <= {preset, {FB{1'b0}}};
+        end else if (!closed && !walk) begin
+            integ <= {preset, {(FB-8){1'b0}}};
             acc   <= '0;
+            code  <= code_nxt;
+        end else if (walk) begin
+            acc   <= acc_nxt;                 // I frozen
+            code  <= code_nxt;
+        end else if (load) begin
+            integ <= i_nxt;                   // from load_val (i_w above)
+            acc   <= acc_nxt;
             code  <= code_nxt;
         end else begin
             integ <= i_nxt;

@@ -1,9 +1,14 @@
-// regs: the register block, written synchronously to ckr (map in rtl/README.md).
+// regs: the register map of the interface contract (rtl/README.md, "Register map"), the per-
+// ratio code table, the sticky faults and error bits. Writes are synchronous to ckr at an edge
+// where `we` is high, and idempotent (holding `we` repeats the same write). Reads are a
+// combinational multiplex of `addr`.
 //
-// A write takes effect at the ckr edge where reg_we is high. Every write is idempotent, so a
-// reg_we held for several ckr cycles is harmless: plain registers take the same value again,
-// a clear repeats, and a ratio write counts as a change only when it differs from the present N.
-// Reads are a combinational multiplex of reg_addr.
+// Table rows are N = 10..20 (index N - 10); TSEL picks the row that 0x3..0x8 address. The
+// sequencer stores a whole row at the end of each ratio's calibration (st_we).
+// RATIO: a value outside 10..20 is refused with err_ratio, a ratio whose band failed with
+// err_band; N is kept. A write during calibration is taken into RATIO at once and acted on
+// when calibration ends (the sequencer runs at RATIO then).
+// TSEL: a row outside 10..20 is refused (row kept, err_addr); bits [7:5] are always taken.
 module regs (
     input  logic        clk,          // ckr
     input  logic        rst_n,
@@ -11,84 +16,140 @@ module regs (
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     output logic [15:0] rdata,
-    // control outputs
-    output logic        run,          // divider released; loop closed unless manual
-    output logic        manual,       // codes held at the presets, loop open
+    // control
+    output logic        run,
+    output logic        manual,
+    output logic        cal,
+    output logic        track_en,
     output logic        clr,          // one-cycle pulse: clear sticky faults and error bits
-    output logic        ratio_chg,    // one-cycle pulse: N changed while running
-    output logic [4:0]  ratio,        // N, 10..20
-    output logic [5:0]  coarse_pre,
-    output logic [5:0]  fine_pre,
-    output logic [15:0] kp,           // Q4.12
-    output logic [15:0] ki,           // Q0.16
-    // status inputs
-    input  logic        locked,       // the port's value
-    input  logic        fault,        // the port's value
+    output logic [4:0]  ratio,
+    // the table, row i = N - 10
+    output logic [5:0]  t_coarse [11],
+    output logic [13:0] t_fine   [11],  // Q6.8
+    output logic [15:0] t_kp     [11],  // Q4.12
+    output logic [15:0] t_ki     [11],  // Q0.16
+    output logic [15:0] t_off    [11],  // Q8.8 signed
+    output logic [15:0] t_kc     [11],
+    // row store from calibration
+    input  logic        st_we,
+    input  logic [3:0]  st_row,
+    input  logic [5:0]  st_coarse,
+    input  logic [13:0] st_fine,
+    input  logic [15:0] st_kp,
+    input  logic [15:0] st_ki,
+    input  logic [15:0] st_off,
+    input  logic [15:0] st_kc,
+    input  logic [15:0] st_g,
+    input  logic [15:0] st_tau,
+    // status
+    input  logic [10:0] band_fail,
+    input  logic        locked,       // the ports' values
+    input  logic        fault,
+    input  logic        closed,
     input  logic        armed,
+    input  logic        calibrating,
+    input  logic        cal_done,
+    input  logic        chg_active,
+    input  logic        div_hold,
+    // fault and error sources
     input  logic        lol_sat,      // pulses from lock_detect
     input  logic        lol_end,
     input  logic [2:0]  wd_seen,      // {ref, div, ckr} missing, via sync2
-    input  logic        div_hold,
+    input  logic        mon_flag,     // pulse from freq_monitor
+    input  logic        err_band_set, // pulse from the sequencer (RATIO's band failed at the end)
+    // live values
+    input  logic [15:0] moncnt,
     input  logic [5:0]  fine_code,
     input  logic [5:0]  coarse_code,
-    input  logic [21:0] integ,        // Q6.16
+    input  logic [13:0] integ,        // Q6.8
     input  logic signed [4:0] e,
     input  logic        fresh,
-    output logic        f_lock        // sticky lock-source faults, for the fault port
+    output logic        f_sticky      // sticky lock and monitor faults, for the fault port
 );
-    localparam logic [3:0] A_CTRL = 4'h0, A_RATIO = 4'h1, A_COARSE = 4'h2, A_FINE = 4'h3,
-                           A_KP = 4'h4, A_KI = 4'h5, A_STATUS = 4'h6, A_FINE_RB = 4'h7,
-                           A_INT_FRAC = 4'h8, A_COARSE_RB = 4'h9, A_E_RB = 4'hA;
+    localparam logic [3:0] A_CTRL = 4'h0, A_RATIO = 4'h1, A_TSEL = 4'h2, A_COARSE = 4'h3,
+                           A_FINE = 4'h4, A_KP = 4'h5, A_KI = 4'h6, A_OFFSET = 4'h7,
+                           A_MEAS = 4'h8, A_STATUS = 4'h9, A_FAULTS = 4'hA, A_BANDFAIL = 4'hB,
+                           A_MONCNT = 4'hC, A_LIVE = 4'hD, A_INTEG = 4'hE;   // 0xF: E_RB
 
-    logic        f_sat, f_end, err_ratio, err_addr;
+    logic [15:0] t_g [11], t_tau [11];
+    logic [13:0] t_fcal [11];
+    logic [4:0]  tsel;
+    logic [2:0]  msel;
+    logic [3:0]  ri;                  // row index of TSEL
+    logic        f_sat, f_end, f_mon, err_ratio, err_band, err_addr;
     logic [4:0]  e_last;
     logic        fresh_last;
     logic [7:0]  fresh_cnt;
-    logic        wr_ctrl, wr_ratio, ratio_ok;
+    logic        wr_ratio, in_range, band_ok, tsel_ok;
+    logic [3:0]  wi;                  // row index of a RATIO write
 
-    assign wr_ctrl  = we && (addr == A_CTRL);
+    assign ri       = 4'(tsel - 5'd10);
     assign wr_ratio = we && (addr == A_RATIO);
-    assign ratio_ok = (wdata >= 16'd10) && (wdata <= 16'd20);
-    assign clr      = wr_ctrl && wdata[2];
-    assign f_lock   = f_sat || f_end;
+    assign in_range = (wdata >= 16'd10) && (wdata <= 16'd20);
+    assign wi       = 4'(wdata[4:0] - 5'd10);
+    assign band_ok  = !in_range || !band_fail[wi];
+    assign tsel_ok  = (wdata[4:0] >= 5'd10) && (wdata[4:0] <= 5'd20);
+    assign clr      = we && (addr == A_CTRL) && wdata[2];
+    assign f_sticky = f_sat || f_end || f_mon;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            run        <= 1'b0;
-            manual     <= 1'b0;
-            ratio      <= 5'd20;
-            coarse_pre <= 6'd32;
-            fine_pre   <= 6'd32;
-            kp         <= 16'h0400;         // 0.25 fine LSB per TDC LSB
-            ki         <= 16'h0800;         // 1/32
-            ratio_chg  <= 1'b0;
-            err_ratio  <= 1'b0;
-            err_addr   <= 1'b0;
-            f_sat      <= 1'b0;
-            f_end      <= 1'b0;
-            e_last     <= '0;
-            fresh_last <= 1'b0;
-            fresh_cnt  <= '0;
+            run <= 1'b0; manual <= 1'b0; cal <= 1'b0; track_en <= 1'b1;
+            ratio <= 5'd20; tsel <= 5'd20; msel <= '0;
+            for (int i = 0; i < 11; i++) begin
+                t_coarse[i] <= 6'd32;
+                t_fine[i]   <= {6'd32, 8'd0};
+                t_kp[i]     <= 16'h0400;        // 0.25 fine LSB per TDC LSB
+                t_ki[i]     <= 16'h0800;        // 1/32
+                t_off[i]    <= '0;
+                t_kc[i]     <= '0;
+                t_g[i]      <= '0;
+                t_tau[i]    <= '0;
+                t_fcal[i]   <= '0;
+            end
+            err_ratio <= 1'b0; err_band <= 1'b0; err_addr <= 1'b0;
+            f_sat <= 1'b0; f_end <= 1'b0; f_mon <= 1'b0;
+            e_last <= '0; fresh_last <= 1'b0; fresh_cnt <= '0;
         end else begin
-            ratio_chg <= 1'b0;
+            if (st_we) begin
+                t_coarse[st_row] <= st_coarse;
+                t_fine[st_row]   <= st_fine;
+                t_kp[st_row]     <= st_kp;
+                t_ki[st_row]     <= st_ki;
+                t_off[st_row]    <= st_off;
+                t_kc[st_row]     <= st_kc;
+                t_g[st_row]      <= st_g;
+                t_tau[st_row]    <= st_tau;
+                t_fcal[st_row]   <= st_fine;
+            end
             if (we) begin
                 case (addr)
-                    A_CTRL:   begin run <= wdata[0]; manual <= wdata[1]; end
-                    A_RATIO:  if (ratio_ok) ratio <= wdata[4:0];
-                    A_COARSE: coarse_pre <= wdata[5:0];
-                    A_FINE:   fine_pre   <= wdata[5:0];
-                    A_KP:     kp         <= wdata;
-                    A_KI:     ki         <= wdata;
+                    A_CTRL:   begin
+                        run <= wdata[0]; manual <= wdata[1]; cal <= wdata[3];
+                        track_en <= wdata[4];
+                    end
+                    A_RATIO:  if (in_range && band_ok) ratio <= wdata[4:0];
+                    A_TSEL:   begin
+                        msel <= wdata[7:5];
+                        if (tsel_ok) tsel <= wdata[4:0];
+                    end
+                    A_COARSE: t_coarse[ri] <= wdata[5:0];
+                    A_FINE:   t_fine[ri]   <= {wdata[5:0], wdata[15:8]};
+                    A_KP:     t_kp[ri]     <= wdata;
+                    A_KI:     t_ki[ri]     <= wdata;
+                    A_OFFSET: t_off[ri]    <= wdata;
                     default:  ;
                 endcase
             end
-            if (wr_ratio && ratio_ok && (wdata[4:0] != ratio) && run) ratio_chg <= 1'b1;
 
             // sticky bits: a set in the same cycle as a clear wins
-            f_sat     <= lol_sat || (f_sat && !clr);
-            f_end     <= lol_end || (f_end && !clr);
-            err_ratio <= (wr_ratio && !ratio_ok) || (err_ratio && !clr);
-            err_addr  <= (we && (addr > A_KI)) || (err_addr && !clr);
+            f_sat     <= lol_sat  || (f_sat && !clr);
+            f_end     <= lol_end  || (f_end && !clr);
+            f_mon     <= mon_flag || (f_mon && !clr);
+            err_ratio <= (wr_ratio && !in_range) || (err_ratio && !clr);
+            err_band  <= (wr_ratio && in_range && !band_ok) || err_band_set || (err_band && !clr);
+            err_addr  <= (we && (addr >= A_MEAS)) || (we && addr == A_TSEL && !tsel_ok)
+                         || (err_addr && !clr);
 
             fresh_last <= fresh;
             if (fresh) begin
@@ -101,19 +162,30 @@ module regs (
     always_comb begin
         rdata = '0;
         case (addr)
-            A_CTRL:      rdata = {14'd0, manual, run};
-            A_RATIO:     rdata = {11'd0, ratio};
-            A_COARSE:    rdata = {10'd0, coarse_pre};
-            A_FINE:      rdata = {10'd0, fine_pre};
-            A_KP:        rdata = kp;
-            A_KI:        rdata = ki;
-            A_STATUS:    rdata = {4'd0, div_hold, err_addr, err_ratio, wd_seen, f_end, f_sat,
-                                  armed, run && !manual, fault, locked};
-            A_FINE_RB:   rdata = {2'd0, integ[21:16], 2'd0, fine_code};
-            A_INT_FRAC:  rdata = integ[15:0];
-            A_COARSE_RB: rdata = {10'd0, coarse_code};
-            A_E_RB:      rdata = {fresh_cnt, 2'd0, fresh_last, e_last};
-            default:     rdata = '0;
+            A_CTRL:     rdata = {11'd0, track_en, cal, 1'b0, manual, run};
+            A_RATIO:    rdata = {11'd0, ratio};
+            A_TSEL:     rdata = {8'd0, msel, tsel};
+            A_COARSE:   rdata = {10'd0, t_coarse[ri]};
+            A_FINE:     rdata = {t_fine[ri][7:0], 2'd0, t_fine[ri][13:8]};
+            A_KP:       rdata = t_kp[ri];
+            A_KI:       rdata = t_ki[ri];
+            A_OFFSET:   rdata = t_off[ri];
+            A_MEAS:     case (msel)
+                            3'd0:    rdata = t_kc[ri];
+                            3'd1:    rdata = t_g[ri];
+                            3'd2:    rdata = t_tau[ri];
+                            3'd3:    rdata = {2'd0, t_fcal[ri]};
+                            default: rdata = '0;
+                        endcase
+            A_STATUS:   rdata = {4'd0, div_hold, 4'd0, chg_active, cal_done, calibrating, armed,
+                                 closed, fault, locked};
+            A_FAULTS:   rdata = {5'd0, err_addr, err_band, err_ratio, 2'd0, f_mon, wd_seen,
+                                 f_end, f_sat};
+            A_BANDFAIL: rdata = {5'd0, band_fail};
+            A_MONCNT:   rdata = moncnt;
+            A_LIVE:     rdata = {2'd0, coarse_code, 2'd0, fine_code};
+            A_INTEG:    rdata = {2'd0, integ};
+            default:    rdata = {fresh_cnt, 2'd0, fresh_last, e_last};   // A_E_RB
         endcase
     end
 endmodule

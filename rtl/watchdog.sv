@@ -29,7 +29,7 @@ module watchdog #(
     input  logic       rst_ref_n,    // ref-domain reset (synchronized release)
     input  logic       rst_n,        // raw reset: div_clk is stopped (div_hold) when it releases
     input  logic       div_hold,     // ckr domain; high holds the divider (div_clk stopped)
-    input  logic       run,          // ckr domain: divider released, loop running
+    input  logic       run,          // ckr domain: divider released and watched (not in calibration)
     input  logic       clr,          // ckr domain: one-cycle fault-clear pulse
     input  logic       div_tog,      // div_clk domain toggle (one flip per divided edge)
     output logic       flag_ckr,     // ref domain, sticky: ckr missing
@@ -59,16 +59,20 @@ module watchdog #(
     // ---------------- ref domain: watch ckr and div_clk ----------------
     logic c_s, c_p, d_s, d_p, run_s, clr_rs;
     logic [CW-1:0] cnt_c, cnt_d;
-    logic rtog;
+    logic rtog;                       // flips on the reference's falling edge (below)
 
     sync2 u_sync_c   (.clk(ref_clk), .rst_n(rst_ref_n), .d(ctog),    .q(c_s));
-    sync2 u_sync_d   (.clk(ref_clk), .rst_n(rst_ref_n), .d(div_tog), .q(d_s));
+    // div_tog is taken on the reference's falling edge: a locked divided edge sits within a few
+    // TDC steps of the reference's rising edge, where a rising-edge flop would sample div_tog
+    // as it changes, every cycle (seen in the loop bench as false missing-div flags at lock).
+    logic ref_n;
+    assign ref_n = ~ref_clk;
+    sync2 u_sync_d   (.clk(ref_n),   .rst_n(rst_ref_n), .d(div_tog), .q(d_s));
     sync2 u_sync_run (.clk(ref_clk), .rst_n(rst_ref_n), .d(run),     .q(run_s));
     sync2 u_sync_clr (.clk(ref_clk), .rst_n(rst_ref_n), .d(req_ref), .q(clr_rs));
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            rtog     <= 1'b0;
             c_p      <= 1'b0;
             d_p      <= 1'b0;
             cnt_c    <= '0;
@@ -76,7 +80,6 @@ module watchdog #(
             flag_ckr <= 1'b0;
             flag_div <= 1'b0;
         end else begin
-            rtog <= ~rtog;
             c_p  <= c_s;
             d_p  <= d_s;
             if (!run_s || (c_s != c_p)) cnt_c <= '0;
@@ -88,25 +91,44 @@ module watchdog #(
         end
     end
 
+    // The reference toggle for (b) flips on the reference's falling edge: a locked divided edge
+    // sits within a few TDC steps of the reference's rising edge, so a toggle on that edge would
+    // be sampled by div_clk right as it changes, every cycle (seen in the loop bench as false
+    // missing-reference flags at lock). Half a reference period away, it is sampled cleanly.
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) rtog <= 1'b0;
+        else            rtog <= ~rtog;
+    end
+
     // ---------------- div_clk domain: watch the reference ----------------
     // The counter and its synchronizer are also reset while div_hold is high: div_clk is stopped
     // then, so the reset is taken and released with no div_clk edge near it, and a restarted
     // divider never counts with a stale history. The sticky flag keeps the raw reset only.
-    logic rst_dw_n, r_s, r_p, clr_ds;
+    // After a release the first three divided edges only fill the synchronizer and r_p (`fill`):
+    // a divided clock near 2.6 times the reference (N = 10 at the fastest band) would otherwise
+    // count the pipeline's stale value as missing reference edges.
+    // It counts only while `run` (seen through sync2 in this domain): in calibration the divided
+    // clock is far from the reference, and where its period is near an even number of reference
+    // periods the toggle rtog (period 2 Tref) reads the same at every divided edge (aliasing).
+    logic rst_dw_n, r_s, r_p, clr_ds, run_d;
     logic [CW-1:0] cnt_r;
+    logic [1:0] fill;
 
     assign rst_dw_n = rst_n & ~div_hold;
 
     sync2 u_sync_r    (.clk(div_clk), .rst_n(rst_dw_n), .d(rtog),    .q(r_s));
     sync2 u_sync_clrd (.clk(div_clk), .rst_n(rst_n),    .d(req_div), .q(clr_ds));
+    sync2 u_sync_rund (.clk(div_clk), .rst_n(rst_dw_n), .d(run),     .q(run_d));
 
     always_ff @(posedge div_clk or negedge rst_dw_n) begin
         if (!rst_dw_n) begin
             r_p   <= 1'b0;
             cnt_r <= '0;
+            fill  <= '0;
         end else begin
             r_p <= r_s;
-            if (r_s != r_p) cnt_r <= '0;
+            if (fill != 2'd3) fill <= fill + 2'd1;
+            if (r_s != r_p || fill != 2'd3 || !run_d) cnt_r <= '0;
             else if (cnt_r != CW'(MISS)) cnt_r <= cnt_r + 1'b1;
         end
     end

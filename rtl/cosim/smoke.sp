@@ -4,7 +4,8 @@
 * Stimulus: ref 250 MHz rising at 1 ns + k*4 ns; ckr rising 2.1 ns after ref (the reference's
 * falling edge retimed); div_clk rising 0.2 ns after ref (in phase: every sample fresh);
 * rst_n low until 10 ns. tdc_q = 0x00FF (e = 0) and the register writes come from the d_source
-* file smoke_regs.vec: COARSE <- 42, FINE <- 40, CTRL <- run (taken at 31.1 ns).
+* file smoke_regs.vec: COARSE <- 42, FINE <- 40 (row 20, the contract's map), CTRL <- run
+* (taken at 31.1 ns), then STATUS on the read bus.
 * Expected: div_hold high before 31.1 ns, low after; locked high after 16 fresh samples
 * (~95 ns); fine_th[39] = 1, fine_th[40] = 0 (code 40); coarse[1] = 1, coarse[0] = 0 (42).
 * XSPICE bridges and d_cosim default to 1 ns delays: all are set to 1 ps here.

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Unit checks of the Lomvar logic: builds and runs them all, one PASS/FAIL line per check, then
-# `failures = M` (the figure for signoff) and a last line `N passed, M failed`.
+# The logic bench: unit checks of the Lomvar logic and the whole core in an event-level loop;
+# one PASS/FAIL line per check, the loop's figures, then `failures = M` and a last line
+# `N passed, M failed`.
 # Exit status is non-zero on any failure. One core: Verilator builds with --build-jobs 1.
 # Build products go to build/rtl/tests/ (git ignores build/).
 #
@@ -8,8 +9,13 @@
 #   lint            verilator --lint-only -Wall on rtl/*.sv, top lomvar_core: no warning
 #   lint_cosim      the same on the d_cosim wrappers (rtl/cosim/*.sv, *.v)
 #   yosys_read      yosys read_slang rtl/*.sv; synth -top lomvar_core: no error (prints the cell count)
-#   tb_core checks  rtl/tests/tb_core.sv (Verilator --binary --timing), listed in EXPECTED below;
-#                   a listed check that prints nothing counts as failed
+#   tb_core checks  rtl/tests/tb_core.sv (Verilator --binary --timing, run with +core), listed in
+#                   EXPECTED below; a listed check that prints nothing counts as failed
+#   tb_loop checks  rtl/tests/tb_loop.sv (the same binary, run with +loop): calibrated start-up at
+#                   every ratio, ratio changes, tracking hops, the monitor (quiet and detecting),
+#                   stopped clocks, bad writes, references above and below the DCO's range;
+#                   listed in EXPECTED_LOOP. Its figures (FIGURES below) are printed here; a
+#                   missing figure counts as a failure.
 #   cosim_smoke     rtl/cosim/build.sh (ngspice vlnggen) then rtl/cosim/smoke.sh: cosim_ok = 1
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
@@ -25,6 +31,13 @@ r8_sd_mean_4000 r8_sd_mean_5555 r8_sd_mean_0042 r8_sd_mean_e666 r8_sd_mean_8000 
 lock_after_16 lock_run_rules lol_saturated lol_relock_and_clear lol_code_at_end
 wd_div_stopped wd_div_clear_relock wd_ckr_stopped wd_ref_stopped wd_ref_seen_after
 ratio_9_refused ratio_21_refused ratio_ok_and_held_we ratio_change_unlocks"
+EXPECTED_LOOP="cal_write_during_cal startup_done startup_no_band_fail cal_write_taken_at_end
+s3_locked_low_in_cal gain_norm_g_within_10pct table_codes_in_range ratio_changes_all_lock
+tracking_hops_hold_lock monitor_quiet_200_races monitor_detects_in_one_race loop_div_stopped
+loop_ref_stopped bad_ratio_refused_running range_above_flagged failed_band_ratio_refused
+range_below_flagged"
+FIGURES="range_fail_flagged monitor_detect_races monitor_false_flags monitor_races_judged
+gain_g_error_max_pct gain_tau_error_max_pct startup_ms relock_worst_ns tracking_hops"
 
 pass=0; fail=0
 ok()  { echo "PASS $1"; pass=$((pass + 1)); }
@@ -55,22 +68,41 @@ else
     bad yosys_read "see $OUT/yosys.log"
 fi
 
-# ---- tb_core ----
-if verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 -Wno-fatal \
-        --top-module tb_core -Mdir "$OUT/obj" -o tb_core \
-        rtl/*.sv rtl/tests/tb_core.sv > "$OUT/build.log" 2>&1; then
-    "$OUT/obj/tb_core" +verilator+seed+1 > "$OUT/tb_core.log" 2>&1
-    rc=$?
-    for name in $EXPECTED; do
-        line=$(grep -E "^(PASS|FAIL) $name(:|$)" "$OUT/tb_core.log" | head -1)
+# ---- tb_core and tb_loop: one binary (one Verilator build), run twice ----
+judge() {   # judge LOG NAMES...: one PASS/FAIL per expected name
+    local log=$1; shift
+    for name in "$@"; do
+        line=$(grep -E "^(PASS|FAIL) $name(:|$)" "$log" | head -1)
         case "$line" in
             "PASS $name") ok "$name" ;;
             FAIL*)        bad "$name" "${line#FAIL $name: }" ;;
-            *)            bad "$name" "no result (tb exit $rc, see $OUT/tb_core.log)" ;;
+            *)            bad "$name" "no result (see $log)" ;;
         esac
     done
+}
+figs=""
+if verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 -Wno-fatal -Wno-MULTITOP \
+        -Mdir "$OUT/obj" -o tb rtl/*.sv rtl/tests/tb_core.sv rtl/tests/tb_loop.sv \
+        > "$OUT/build.log" 2>&1; then
+    "$OUT/obj/tb" +core +verilator+seed+1 > "$OUT/tb_core.log" 2>&1
+    rc=$?
+    [ $rc -eq 0 ] || bad tb_core_exit "tb_core exited $rc (see $OUT/tb_core.log)"
+    judge "$OUT/tb_core.log" $EXPECTED
+    "$OUT/obj/tb" +loop +verilator+seed+1 > "$OUT/tb_loop.log" 2>&1
+    rc=$?
+    [ $rc -eq 0 ] || bad tb_loop_exit "tb_loop exited $rc (see $OUT/tb_loop.log)"
+    judge "$OUT/tb_loop.log" $EXPECTED_LOOP
+    for f in $FIGURES; do
+        v=$(grep -E "^$f = [-0-9.]+$" "$OUT/tb_loop.log" | head -1 | awk '{print $3}')
+        if [ -z "$v" ]; then
+            bad "figure_$f" "tb_loop printed no $f"
+        else
+            figs="$figs$f = $v
+"
+        fi
+    done
 else
-    for name in $EXPECTED; do bad "$name" "tb_core did not build (see $OUT/build.log)"; done
+    for name in $EXPECTED $EXPECTED_LOOP; do bad "$name" "the testbench did not build (see $OUT/build.log)"; done
 fi
 
 # ---- the d_cosim library builds with vlnggen and runs in ngspice ----
@@ -81,6 +113,7 @@ else
     bad cosim_smoke "see $OUT/cosim_build.log, $OUT/cosim_smoke.log"
 fi
 
+printf '%s' "$figs"
 echo "yosys_cells = $cells"
 echo "failures = $fail"
 echo "$pass passed, $fail failed"

@@ -1,4 +1,5 @@
 // tb_core: unit checks of lomvar_core (Verilator --binary --timing). Not synthesisable.
+// Built into one binary with tb_loop (rtl/tests/run.sh); it runs with +core, idles otherwise.
 // Each check prints one line "PASS <name>" or "FAIL <name>: <why>"; run.sh counts them.
 // No randomness: every stimulus is written out below.
 //
@@ -32,21 +33,23 @@ module tb_core;
     );
 
     // ---------------- clocks ----------------
-    initial forever begin #2; if (ref_en) ref_r = ~ref_r; end
+    initial if ($test$plusargs("core")) forever begin #2; if (ref_en) ref_r = ~ref_r; end
     always @(negedge ref_r) if (ckr_en) begin #0.1; ckr = 1; #2; ckr = 0; end
     always @(posedge ref_r) if (div_on) begin
         #0.2; if (cyc_fresh) div_a = 1;
         #0.3; tdc_q = cyc_q;
         #1.0; div_a = 0;
     end
-    initial forever begin #2; if (div_free) div_b = ~div_b; else div_b = 0; end
+    initial if ($test$plusargs("core")) forever begin #2; if (div_free) div_b = ~div_b; else div_b = 0; end
 
     // ---------------- helpers ----------------
-    localparam logic [3:0] A_CTRL = 0, A_RATIO = 1, A_COARSE = 2, A_FINE = 3, A_KP = 4,
-                           A_KI = 5, A_STATUS = 6, A_FINE_RB = 7, A_INT_FRAC = 8,
-                           A_COARSE_RB = 9, A_E_RB = 10;
-    localparam int ST_LOCKED = 0, ST_FAULT = 1, ST_CLOSED = 2, ST_F_SAT = 4, ST_F_END = 5,
-                   ST_WD_CKR = 6, ST_WD_DIV = 7, ST_WD_REF = 8, ST_ERR_RATIO = 9;
+    // the interface contract's map: a preset start writes row 20 (TSEL's reset) and RATIO 20
+    localparam logic [3:0] A_CTRL = 0, A_RATIO = 1, A_TSEL = 2, A_COARSE = 3, A_FINE = 4,
+                           A_KP = 5, A_KI = 6, A_STATUS = 9, A_FAULTS = 10, A_LIVE = 13,
+                           A_INTEG = 14, A_E_RB = 15;
+    localparam int ST_LOCKED = 0, ST_FAULT = 1, ST_CLOSED = 2, ST_ARMED = 3;
+    localparam int F_SAT = 0, F_END = 1, F_WD_CKR = 2, F_WD_DIV = 3, F_WD_REF = 4,
+                   F_ERR_RATIO = 8;
 
     // The register file as read through reg_rdata at the last snapshot: every cycles() and wr()
     // ends by reading all registers over the bus (0.01 ns apart, mid-cycle), and rd() returns
@@ -54,7 +57,7 @@ module tb_core;
     logic [15:0] R [16];
 
     task automatic snap();
-        for (int a = 0; a < 11; a++) begin
+        for (int a = 0; a < 16; a++) begin
             reg_addr = 4'(a); #0.01; R[a] = reg_rdata;
         end
     endtask
@@ -109,12 +112,12 @@ module tb_core;
     int          code0, code1, ok, fails;
     real         mean;
 
-    initial begin
+    initial if ($test$plusargs("core")) begin
         // ---- reset values and the divider controls ----
         reset_dut();
         d = rd(A_RATIO); d2 = rd(A_KP);
         ok = (d == 20) && (d2 == 16'h0400) && (rd(A_KI) == 16'h0800) && (rd(A_COARSE) == 32)
-             && (rd(A_FINE) == 32) && div_hold && !locked && !fault && (div_p == 10) && !div_s
+             && (rd(A_FINE) == 32) && (rd(A_CTRL) == 16'h0010) && (rd(A_TSEL) == 20) && div_hold && !locked && !fault && (div_p == 10) && !div_s
              && (coarse == 32) && (ones63(fine_th) == 32);
         check("reset_values", ok, $sformatf("ratio=%0d kp=%h hold=%b locked=%b fault=%b p=%0d s=%b",
               d, d2, div_hold, locked, fault, div_p, div_s));
@@ -173,9 +176,9 @@ module tb_core;
         reset_dut();
         wr(A_CTRL, 16'h0001);
         cyc_q = q_ones(11); cycles(4);
-        cyc_fresh = 0; cycles(1); d = rd(A_INT_FRAC); d2 = rd(A_FINE_RB);
+        cyc_fresh = 0; cycles(1); d = rd(A_INTEG); d2 = rd(A_LIVE);
         cycles(2);
-        ok = (rd(A_INT_FRAC) == d) && (rd(A_FINE_RB) == d2);
+        ok = (rd(A_INTEG) == d) && (rd(A_LIVE) == d2);
         cyc_fresh = 1;
         check("r2_stale_filter", ok, "integrator moved on stale samples");
 
@@ -186,10 +189,10 @@ module tb_core;
         fails = 0; code0 = 32;
         for (int i = 0; i < 24; i++) begin
             cycles(1);
-            code1 = rd(A_FINE_RB) & 16'h3F;
+            code1 = rd(A_LIVE) & 16'h3F;
             if (ones63(fine_th) != code1 || !is_therm(fine_th)) fails++;
         end
-        ok = (code1 <= code0 - 2) && (rd(A_FINE_RB) >> 8) < 32 && fails == 0;
+        ok = (code1 <= code0 - 2) && (rd(A_INTEG) >> 8) < 32 && fails == 0;
         check("r1_late_lowers", ok, $sformatf("code %0d -> %0d, therm mismatches %0d", code0, code1, fails));
 
         wr(A_CTRL, 16'h0000); wr(A_CTRL, 16'h0001);   // restart from the preset
@@ -197,16 +200,16 @@ module tb_core;
         fails = 0;
         for (int i = 0; i < 24; i++) begin
             cycles(1);
-            code1 = rd(A_FINE_RB) & 16'h3F;
+            code1 = rd(A_LIVE) & 16'h3F;
             if (ones63(fine_th) != code1 || !is_therm(fine_th)) fails++;
         end
-        ok = (code1 >= code0 + 2) && (rd(A_FINE_RB) >> 8) > 32 && fails == 0;
+        ok = (code1 >= code0 + 2) && (rd(A_INTEG) >> 8) > 32 && fails == 0;
         check("r1_early_raises", ok, $sformatf("code %0d -> %0d, therm mismatches %0d", code0, code1, fails));
 
         // falling window (e = -8) also raises, with 4*Kp
         wr(A_CTRL, 16'h0000); wr(A_CTRL, 16'h0001);
         cyc_q = 16'hFF00; cycles(3);
-        code1 = rd(A_FINE_RB) & 16'h3F;
+        code1 = rd(A_LIVE) & 16'h3F;
         check("r1_falling_window_raises", code1 >= 32 + 8 - 1,
               $sformatf("code %0d after e=-8 (expect >= 39 with 4*Kp*8 = 8)", code1));
 
@@ -262,13 +265,14 @@ module tb_core;
         if ($test$plusargs("debug")) $display("  after 8: locked=%b fault=%b st=%h", locked, fault, rd(A_STATUS));
         cycles(1); ok = ok && !locked && fault;
         d = rd(A_STATUS);
-        ok = ok && d[ST_F_SAT] && !d[ST_F_END];
+        d = rd(A_FAULTS);
+        ok = ok && d[F_SAT] && !d[F_END];
         check("lol_saturated", ok, $sformatf("status %h", d));
 
         cyc_q = q_ones(8); cycles(20);          // locks again, the fault stays sticky
         ok = locked && fault;
         wr(A_CTRL, 16'h0005); cycles(1);        // clear (run stays 1)
-        ok = ok && !fault && locked && !rd(A_STATUS)[ST_F_SAT];
+        ok = ok && !fault && locked && !rd(A_FAULTS)[F_SAT];
         check("lol_relock_and_clear", ok, $sformatf("locked=%b fault=%b", locked, fault));
 
         // ---- loss of lock: fine code at an end for 64 cycles ----
@@ -278,8 +282,8 @@ module tb_core;
         wr(A_CTRL, 16'h0001);
         cycles(20); ok = locked;
         cycles(150);
-        d = rd(A_STATUS);
-        ok = ok && fault && d[ST_F_END] && !d[ST_F_SAT] && (rd(A_FINE_RB) & 16'h3F) == 63;
+        d = rd(A_FAULTS);
+        ok = ok && fault && d[F_END] && !d[F_SAT] && (rd(A_LIVE) & 16'h3F) == 63;
         check("lol_code_at_end", ok, $sformatf("status %h", d));
 
         // ---- R7: divided clock stops while locked ----
@@ -288,8 +292,8 @@ module tb_core;
         cycles(20); ok = locked && !fault;
         div_on = 0;
         cycles(9);
-        d = rd(A_STATUS);
-        ok = ok && !locked && fault && d[ST_WD_DIV] && !d[ST_WD_CKR];
+        d = rd(A_FAULTS);
+        ok = ok && !locked && fault && d[F_WD_DIV] && !d[F_WD_CKR];
         check("wd_div_stopped", ok, $sformatf("locked=%b fault=%b status %h", locked, fault, d));
         div_on = 1; cycles(20);
         ok = !locked && fault;                  // sticky until cleared
@@ -305,7 +309,7 @@ module tb_core;
         ckr_en = 0; #40;
         ok = ok && !locked && fault;
         ckr_en = 1; cycles(4);
-        ok = ok && rd(A_STATUS)[ST_WD_CKR];
+        ok = ok && rd(A_FAULTS)[F_WD_CKR];
         check("wd_ckr_stopped", ok, $sformatf("locked=%b fault=%b", locked, fault));
 
         // ---- stopped reference: ref and ckr stop, div_clk runs ----
@@ -318,41 +322,42 @@ module tb_core;
         ok = ok && !locked && fault;
         check("wd_ref_stopped", ok, $sformatf("locked=%b fault=%b", locked, fault));
         ref_en = 1; div_free = 0; div_on = 1; cycles(6);
-        d = rd(A_STATUS);
-        ok = !locked && fault && d[ST_WD_REF] && !d[ST_LOCKED];
+        d = rd(A_FAULTS);
+        ok = !locked && fault && d[F_WD_REF] && !rd(A_STATUS)[ST_LOCKED];
         check("wd_ref_seen_after", ok, $sformatf("status %h", d));
 
         // ---- ratio writes ----
         reset_dut();
         wr(A_RATIO, 16'd15);
-        ok = (rd(A_RATIO) == 15) && div_p == 7 && div_s && !rd(A_STATUS)[ST_ERR_RATIO];
+        ok = (rd(A_RATIO) == 15) && div_p == 7 && div_s && !rd(A_FAULTS)[F_ERR_RATIO];
         wr(A_RATIO, 16'd9);
-        ok = ok && (rd(A_RATIO) == 15) && div_p == 7 && div_s && rd(A_STATUS)[ST_ERR_RATIO];
+        ok = ok && (rd(A_RATIO) == 15) && div_p == 7 && div_s && rd(A_FAULTS)[F_ERR_RATIO];
         check("ratio_9_refused", ok, $sformatf("ratio %0d p %0d s %b", rd(A_RATIO), div_p, div_s));
         wr(A_CTRL, 16'h0004);
-        ok = !rd(A_STATUS)[ST_ERR_RATIO];
+        ok = !rd(A_FAULTS)[F_ERR_RATIO];
         wr(A_RATIO, 16'd21);
-        ok = ok && (rd(A_RATIO) == 15) && div_p == 7 && div_s && rd(A_STATUS)[ST_ERR_RATIO];
+        ok = ok && (rd(A_RATIO) == 15) && div_p == 7 && div_s && rd(A_FAULTS)[F_ERR_RATIO];
         wr(A_CTRL, 16'h0004);
         wr(A_RATIO, 16'h010A);                  // 266: low bits read 10, still refused
-        ok = ok && (rd(A_RATIO) == 15) && rd(A_STATUS)[ST_ERR_RATIO] && !fault;
+        ok = ok && (rd(A_RATIO) == 15) && rd(A_FAULTS)[F_ERR_RATIO] && !fault;
         check("ratio_21_refused", ok, $sformatf("ratio %0d", rd(A_RATIO)));
         wr(A_CTRL, 16'h0004);
         wr(A_RATIO, 16'd12, 5);                 // reg_we held 5 cycles
-        ok = (rd(A_RATIO) == 12) && div_p == 6 && !div_s && !rd(A_STATUS)[ST_ERR_RATIO];
+        ok = (rd(A_RATIO) == 12) && div_p == 6 && !div_s && !rd(A_FAULTS)[F_ERR_RATIO];
+        wr(A_TSEL, 16'd12);                     // the table row of the new ratio
         wr(A_COARSE, 16'd17, 4);
-        ok = ok && coarse == 17 && rd(A_COARSE_RB) == 17;
+        ok = ok && coarse == 17 && (rd(A_LIVE) >> 8) == 17;
         check("ratio_ok_and_held_we", ok, $sformatf("ratio %0d p %0d s %b", rd(A_RATIO), div_p, div_s));
 
         // ratio change while locked: locked clears, loss of lock disarmed
         wr(A_CTRL, 16'h0001); cycles(20); ok = locked;
         wr(A_RATIO, 16'd14); cycles(1);
-        ok = ok && !locked && !rd(A_STATUS)[3];
+        ok = ok && !locked && !rd(A_STATUS)[ST_ARMED];
         check("ratio_change_unlocks", ok, $sformatf("locked=%b status %h", locked, rd(A_STATUS)));
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;
     end
 
-    initial begin #2ms; $display("FAIL timeout"); $finish; end
+    initial if ($test$plusargs("core")) begin #2ms; $display("FAIL timeout"); $finish; end
 endmodule

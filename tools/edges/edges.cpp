@@ -11,6 +11,10 @@
 //   c2c_rms_ps            rms of P_(i+1) - P_i (divided by n - 2; not about a mean)
 //   period_jitter_pp_ps   max P_i - min P_i
 //   tie_pp_ps             peak-to-peak time-interval error against the least-squares ideal clock
+//   tie_ideal_pp_ps, tie_ideal_rms_ps   with --ideal-period-ps P (ps, or `mean` for the window's
+//                         mean period): the time-interval error against the fit-free ideal clock,
+//                         edges t_0 + phi + i P with phi the window's mean phase, so the rms is
+//                         about the mean
 //   tj_ps                 DJ(pp) + 14.069 RJ(rms) at a BER of 1e-12; DJ is period_jitter_pp_ps,
 //                         RJ comes from --rj-ps (default 0: a noiseless run, and a line
 //                         `jitter: deterministic (noiseless run, RJ = 0)` says so)
@@ -44,11 +48,13 @@ struct Options {
     long last_cycles = 0;               // 0: not asked
     double rj_ps = 0;
     std::string prefix;
+    bool has_ideal = false, ideal_mean = false;
+    double ideal_ps = 0;                // period of the ideal clock for the fit-free TIE
 };
 
 const char* const kUsage =
     "usage: edges [--column K] [--threshold V] [--from T] [--to T] [--last-cycles K]\n"
-    "             [--rj-ps X] [--prefix NAME_] FILE\n";
+    "             [--ideal-period-ps P|mean] [--rj-ps X] [--prefix NAME_] FILE\n";
 
 [[noreturn]] void usage_error(const std::string& msg) {
     std::cerr << "edges: " << msg << "\n" << kUsage;
@@ -103,6 +109,17 @@ Options parse_options(int argc, char** argv) {
         } else if (a == "--rj-ps") {
             o.rj_ps = option_number(a, value());
             if (o.rj_ps < 0) usage_error("--rj-ps must not be negative");
+        } else if (a == "--ideal-period-ps") {
+            const std::string v = value();
+            o.has_ideal = true;
+            if (v == "mean") {
+                o.ideal_mean = true;
+            } else {
+                char* end = nullptr;
+                o.ideal_ps = std::strtod(v.c_str(), &end);
+                if (end == v.c_str() || *end || !(o.ideal_ps > 0) || !std::isfinite(o.ideal_ps))
+                    usage_error("--ideal-period-ps needs a period > 0 in ps, or `mean`");
+            }
         } else if (a == "--prefix") {
             o.prefix = value();
             if (o.prefix.find_first_of(" \t=") != std::string::npos)
@@ -266,6 +283,24 @@ int main(int argc, char** argv) {
         tie_hi = i ? std::max(tie_hi, tie) : tie;
     }
 
+    // Time-interval error against the ideal clock of period P, placed on the window's mean phase.
+    double tie_i_pp = 0, tie_i_rms = 0;
+    if (o.has_ideal) {
+        const double per = o.ideal_mean ? mean : o.ideal_ps * 1e-12;
+        double phi = 0;
+        for (size_t i = 0; i < n; ++i) phi += (t[i] - t[0]) - per * static_cast<double>(i);
+        phi /= static_cast<double>(n);
+        double lo = 0, hi = 0, ss = 0;
+        for (size_t i = 0; i < n; ++i) {
+            const double tie = (t[i] - t[0]) - per * static_cast<double>(i) - phi;
+            lo = i ? std::min(lo, tie) : tie;
+            hi = i ? std::max(hi, tie) : tie;
+            ss += tie * tie;
+        }
+        tie_i_pp = hi - lo;
+        tie_i_rms = std::sqrt(ss / static_cast<double>(n));
+    }
+
     const double ps = 1e12;
     print_figure(o, "edges", static_cast<double>(n));
     print_figure(o, "period_ps", mean * ps);
@@ -274,6 +309,10 @@ int main(int argc, char** argv) {
     print_figure(o, "c2c_rms_ps", c2c_rms * ps);
     print_figure(o, "period_jitter_pp_ps", pp * ps);
     print_figure(o, "tie_pp_ps", (tie_hi - tie_lo) * ps);
+    if (o.has_ideal) {
+        print_figure(o, "tie_ideal_pp_ps", tie_i_pp * ps);
+        print_figure(o, "tie_ideal_rms_ps", tie_i_rms * ps);
+    }
     print_figure(o, "tj_ps", pp * ps + kQ_BER_1e12 * o.rj_ps);
     if (o.rj_ps == 0) std::printf("jitter: deterministic (noiseless run, RJ = 0)\n");
     return 0;

@@ -259,6 +259,39 @@ void case_sine() {
     check_exact(c["c2c_rms_ps"], std::sqrt(2.0) * kA * std::sin(kPi / kM) / kPs, "c2c rms = sqrt(2) A sin(pi/M)");
 }
 
+// Fit-free TIE against an ideal clock of a given period on the window's mean phase, computed
+// apart from the drawn edges: at T0 itself, at `mean` (the window's own mean period, T0 here), and
+// at 201 ps (a 1 ps period error grows a ramp that the least-squares TIE would hide).
+void case_ideal() {
+    const std::string f = sine_file();
+    const std::vector<double> e = sine_edges();
+    const std::vector<double> w(e.end() - 129, e.end());
+    auto want = [&](double per, double& pp, double& rms) {
+        const size_t n = w.size();
+        double phi = 0;
+        for (size_t i = 0; i < n; ++i) phi += (w[i] - w[0]) - per * static_cast<double>(i);
+        phi /= static_cast<double>(n);
+        double lo = 1e9, hi = -1e9, ss = 0;
+        for (size_t i = 0; i < n; ++i) {
+            const double x = (w[i] - w[0]) - per * static_cast<double>(i) - phi;
+            lo = std::min(lo, x);
+            hi = std::max(hi, x);
+            ss += x * x;
+        }
+        pp = (hi - lo) / kPs;
+        rms = std::sqrt(ss / static_cast<double>(n)) / kPs;
+    };
+    double pp, rms;
+    for (const char* per : {"200", "mean", "201"}) {
+        Run r = run(std::string("--threshold 0.35 --last-cycles 128 --ideal-period-ps ") + per + " " + f);
+        check(r.status == 0 && r.fig.size() == 10, "exit status 0, the eight figures and the two TIE ones");
+        want(std::string(per) == "201" ? 201 * kPs : kT0, pp, rms);
+        check_exact(r["tie_ideal_pp_ps"], pp, std::string("tie_ideal_pp_ps at ") + per);
+        check_exact(r["tie_ideal_rms_ps"], rms, std::string("tie_ideal_rms_ps at ") + per);
+    }
+    check(!run("--threshold 0.35 --last-cycles 128 " + f).has("tie_ideal_pp_ps"), "no ideal TIE unless asked");
+}
+
 // TJ = DJ(pp) + 14.069 RJ with a given RJ; no deterministic note then.
 void case_tj() {
     const std::string f = sine_file();
@@ -428,6 +461,8 @@ void case_error(const std::string& which) {
         expect_error("--threshold x " + window_file(), "", "--threshold needs a number");
         expect_error("--last-cycles 1 " + window_file(), "", "--last-cycles needs a whole number >= 2");
         expect_error("--from 2e-9 --to 1e-9 " + window_file(), "", "--from must be before --to");
+        expect_error("--ideal-period-ps 0 " + window_file(), "", "--ideal-period-ps needs a period");
+        expect_error("--ideal-period-ps x " + window_file(), "", "--ideal-period-ps needs a period");
     } else {
         std::cerr << "unknown case " << which << "\n";
         std::exit(2);
@@ -453,6 +488,7 @@ int main(int argc, char** argv) {
     else if (name == "clean") case_clean();
     else if (name == "ngspice_format") case_ngspice_format();
     else if (name == "window") case_window();
+    else if (name == "ideal") case_ideal();
     else case_error(name);
     std::cout << (g_failures ? "FAILED: " + std::to_string(g_failures) + " check(s)\n" : "passed\n");
     return g_failures ? 1 : 0;

@@ -1,0 +1,457 @@
+#!/usr/bin/env python3
+"""The loop model's bench (signoff benches `model` and `compare`; plan sections 7 and 8).
+
+At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER), it
+1. measures what the C++ model uses of each block, each through a plain deck in benches/
+   (model_dco.sp, model_tdc.sp, model_div.sp, model_retime.sp; benches/model_meas.py writes their
+   parameter files and reads them) run in $SIGNOFF_DIR/<what>/, and writes the corner's data
+   folder $SIGNOFF_DIR/data/ (format: the model's README and the brief's "Corner data folder"):
+   - dco_nom.csv  `coarse,fine,f_hz`: every coarse code at fine 0 and 63, and the fine curve
+     (0, 8, ..., 56, 63) at the bands nearest 2.5, 3.75 and 5.0 GHz, at the corner;
+   - dco_ramp.csv (also written as dco_hot.csv or dco_cold.csv), dco_vlo.csv, dco_vhi.csv: the same
+     at the temperature a 100 C ramp ends at (from the corner's temperature toward the other end of
+     -40..125 C) and at vdd 0.665 and 0.735 V, on fewer points: the coarse codes from 4 below the
+     band nearest 5.0 GHz to 4 above the band nearest 2.5 GHz, every 4th, and the three bands
+     themselves, each at fine 0 and 63, and the three bands' fine curves at 0, 16, 32, 48, 63
+     (the budget: 15 minutes a corner for the measurements and the model on one core). The
+     model's reader wants every coarse code at fine 0 and 63, so the other codes' rows are the
+     corner's f times the ratio f(drift)/f(corner), linear in the code between measured codes and
+     held beyond them; the file's '#' lines say which rows were measured.
+     Where a condition is the corner's own (vdd 0.665 V at ss, 0.735 V at ff) the corner's table
+     is that condition's measurement and is written whole;
+   - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
+     q = the 16 outputs as an integer (bit i = q_i), from -2000 to +2000 ps: 2 ps steps where
+     the code moves in the rising window (dt near 0) and in the falling window (dt near +-2000),
+     10 ps steps out to +-150 ps around each, 250 ps steps elsewhere;
+   - delays.csv `name,value`: div_delay_ps (ckd rising to div rising), div_latency_cycles (the ck
+     edge that launches the first div edge after hold falls, counting the first ck edge after the
+     fall as 1, minus N), retime_cycles and retime_delay_ps (ckr rises retime_cycles ck periods
+     after the first ck rising edge at or after the reference's falling edge plus
+     retime_aperture_ps, and retime_delay_ps after that edge), the same for the reference's rising
+     edge and ckr's fall (retime_fall_cycles, retime_fall_delay_ps, retime_fall_aperture_ps),
+     tdc_tau_ps (from tdc.csv: (edge 16 - edge 1) / 15 of the rising window), and the stage delay
+     of the lines alone (model_tdcline.sp) at the corner and at the three drift conditions
+     (tdc_tau_line_ps, tdc_tau_line_ramp_ps, _vlo_ps, _vhi_ps), so the model can scale the
+     transfer by tau(drift) / tau(corner) (design review M3);
+   - noise.csv `name,value`: white_fm_dbc_1mhz, flicker_corner_hz, f_meas_hz, from
+     benches/ring_noise.py's measure() at 5.0 GHz (at the code nearest 5.0 GHz in dco_nom.csv,
+     so it needs no search of its own);
+   - corner.csv `name,temp_c,vdd_v,temp_ramp_end_c`.
+2. runs the C++ model (build/model/lomvar_model --data DIR --out DIR) and passes its
+   `name = number` lines through to stdout.
+3. with --compare: asks the model for the calibrated state at N = 19 and 20 (--task calstate,
+   state.txt), runs the corner's whole transistor deck on the step 19 -> 20 from it
+   (benches/loop.py --compare, traj_tr.csv), runs the model on the same step (--task step,
+   traj_model.csv), and prints relock_tr_ns, relock_model_ns, relock_err_pct (|model -
+   transistors| / transistors * 100), traj_err_pct (rms of the trajectories' difference from the
+   step to the end of the transistor run, over |f(20) - f(19)| = 250 MHz, * 100; both files' t_ns
+   are read as time from the RATIO write) and compare_wall_s.
+It prints meas_wall_s (the measurements' wall time) and a few of the measured figures (meas_*).
+With --measure-only it stops after 1 (development, while the model does not exist).
+Any failed run, missing measurement, missing file or missing executable exits non-zero.
+Progress goes to stderr without '=' signs (signoff reads `x = y` lines as figures).
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import model_meas as mm  # noqa: E402
+
+MODEL_EXE = os.path.join(ROOT, "build", "model", "lomvar_model")
+FINE_CURVE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+DRIFT_CURVE = (0, 16, 32, 48, 63)   # the fine curves at the drift conditions
+BAND_TARGETS = (2.5e9, 3.75e9, 5.0e9)
+VLO, VHI = 0.665, 0.735
+T_MIN, T_MAX = -40.0, 125.0
+RAMP_C = 100.0
+NOISE_F_HZ = 5.0e9
+FREF = 250e6
+
+
+class BenchFail(RuntimeError):
+    pass
+
+
+def log(msg):
+    sys.stderr.write(msg.replace("=", ":") + "\n")
+    sys.stderr.flush()
+
+
+def figure(name, value, fmt="%.6g"):
+    print(("%s = " + fmt) % (name, value))
+    sys.stdout.flush()
+
+
+def ramp_end(temp):
+    """A 100 C ramp from the corner's temperature toward the farther end of -40..125 C."""
+    return temp + RAMP_C if (T_MAX - temp) >= (temp - T_MIN) else temp - RAMP_C
+
+
+def band_nearest(f, target):
+    """Band whose fine range's middle is nearest the target."""
+    return min(range(64), key=lambda c: abs(0.5 * (f[(c, 0)] + f[(c, 63)]) - target))
+
+
+def write_table(path, f, note=None):
+    with open(path, "w") as fh:
+        if note:
+            fh.write("".join("# %s\n" % ln for ln in note))
+        fh.write("coarse,fine,f_hz\n")
+        for (c, k) in sorted(f):
+            fh.write("%d,%d,%.1f\n" % (c, k, f[(c, k)]))
+
+
+def filled(meas, nom):
+    """A drift table on every coarse code at fine 0 and 63, for the model's reader (it wants them
+    all): at a code not measured, the corner's f times the ratio f(drift)/f(corner), linear in the
+    code between the measured codes and held beyond them. The fine curves stay as measured."""
+    out = dict(meas)
+    for k in (0, 63):
+        cs = sorted(c for (c, kk) in meas if kk == k)
+        r = np.array([meas[(c, k)] / nom[(c, k)] for c in cs])
+        for c in range(64):
+            if (c, k) not in out:
+                out[(c, k)] = nom[(c, k)] * float(np.interp(c, cs, r))
+    return out
+
+
+def write_pairs(path, pairs):
+    with open(path, "w") as fh:
+        fh.write("name,value\n")
+        for k, v in pairs:
+            fh.write("%s,%.6g\n" % (k, v))
+
+
+# ---------------------------------------------------------------------------------------------
+# 1. measurements
+
+def drift_conditions(temp, vdd):
+    """(tag, temp, vdd) of the drift conditions: the ramp's end, vdd 0.665 and 0.735 V."""
+    return [("ramp", ramp_end(temp), vdd), ("vlo", temp, VLO), ("vhi", temp, VHI)]
+
+
+def cond_header(wd, header, tag, t_c, v_c):
+    """The corner's header with its .temp and vdd set to the condition's (a file in wd)."""
+    os.makedirs(os.path.join(wd, "headers"), exist_ok=True)
+    path = os.path.join(wd, "headers", "header_%s.spice" % tag)
+    with open(path, "w") as fh:
+        fh.write(mm.header_moved(header, temp=t_c, vdd=v_c))
+    return path
+
+
+def measure_dco(wd, data, header, netlist, temp, vdd):
+    run = os.path.join(wd, "dco")
+    # the corner: every coarse code at fine 0, then at fine 63 (each walk's estimate follows it)
+    pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
+    log("dco: the corner, %d points at fine 0 and 63" % len(pts))
+    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist)
+    bands = {t: band_nearest(f, t) for t in BAND_TARGETS}
+    curve = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
+    log("dco: bands nearest 2.5, 3.75, 5.0 GHz: %d %d %d; %d fine-curve points"
+        % (bands[2.5e9], bands[3.75e9], bands[5.0e9], len(curve)))
+    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, base=f))
+    write_table(os.path.join(data, "dco_nom.csv"), f)
+
+    # drift conditions: fewer points (the docstring)
+    c5, c25 = bands[5.0e9], bands[2.5e9]
+    lo, hi = max(0, min(c5, c25) - 4), min(63, max(c5, c25) + 4)
+    codes = sorted(set(range(lo, hi + 1, 4)) | set(bands.values()))
+    dpts = ([(c, 0) for c in codes] + [(c, 63) for c in codes]
+            + [(c, k) for c in sorted(set(bands.values())) for k in DRIFT_CURVE if k not in (0, 63)])
+    t_end = ramp_end(temp)
+    tables, measured = {}, {}
+    n_dco = len(f)
+    for tag, t_c, v_c in drift_conditions(temp, vdd):
+        if t_c == temp and v_c == vdd:
+            log("dco: %s is the corner's own condition: the corner's table is its measurement" % tag)
+            tables[tag] = dict(f)
+            write_table(os.path.join(data, "dco_%s.csv" % tag), f)
+            continue
+        log("dco: %s (%g C, %g V), %d points" % (tag, t_c, v_c, len(dpts)))
+        m = mm.dco_measure(dpts, os.path.join(run, tag), cond_header(wd, header, tag, t_c, v_c), netlist,
+                           base=f)
+        n_dco += len(dpts)
+        tables[tag] = filled(m, f)
+        note = ["%s: %g C, vdd %g V. Measured: coarse %s at fine 0 and 63; fine %s at bands %s."
+                % (tag, t_c, v_c, " ".join(str(c) for c in codes),
+                   " ".join(str(k) for k in DRIFT_CURVE), " ".join(str(c) for c in sorted(set(bands.values())))),
+                "Other coarse codes at fine 0 and 63: the corner's f times f(%s)/f(corner) interpolated "
+                "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag]
+        write_table(os.path.join(data, "dco_%s.csv" % tag), tables[tag], note)
+    # the model's brief names the ramp's table by its direction
+    write_table(os.path.join(data, "dco_hot.csv" if t_end > temp else "dco_cold.csv"), tables["ramp"])
+    return f, bands, tables, t_end, n_dco
+
+
+def measure_tdc(wd, data, header, netlist, corner):
+    tau0 = mm.tdc_tau_guess(corner)
+    log("tdc: sweep laid out for a %.2f ps stage" % tau0)
+    r = mm.tdc_measure(os.path.join(wd, "tdc"), header, netlist, tau0, log=log)
+    rows = r["rows"]
+    with open(os.path.join(data, "tdc.csv"), "w") as fh:
+        fh.write("dt_ps,q\n")
+        for dt, q, _ in rows:
+            fh.write("%.2f,%d\n" % (dt, q))
+        # +2000 ps is the same instant as -2000 ps (the reference's falling edge)
+        first = [q for dt, q, _ in rows if abs(dt + 2000.0) < 1e-6]
+        if not first:
+            raise BenchFail("tdc: no read at -2000 ps")
+        fh.write("%.2f,%d\n" % (2000.0, first[0]))
+    if r["unclean"]:
+        log("tdc: %d reads with an output not yet within 10 %% of a rail (taken at mid-rail)" % r["unclean"])
+    log("tdc: tau %.3f ps, %d reads" % (r["tau_ps"], len(rows)))
+    return r
+
+
+def code_nearest(f, band, target):
+    """(band, fine) nearest the target on the band's measured fine curve (linear between points)."""
+    pts = sorted((k, v) for (c, k), v in f.items() if c == band)
+    best = min(range(64), key=lambda k: abs(float(np.interp(k, [p[0] for p in pts], [p[1] for p in pts])) - target))
+    return band, best
+
+
+def measure_noise(wd, data, header, netlist, code=None):
+    try:
+        import ring_noise  # benches/ring_noise.py (another part of the project)
+    except BaseException as e:  # a stub that exits on import fails here too
+        raise BenchFail("benches/ring_noise.py could not be imported (%s: %s)" % (type(e).__name__, e))
+    if not hasattr(ring_noise, "measure"):
+        raise BenchFail("benches/ring_noise.py has no measure(work_dir, header, netlist, f_target_hz)")
+    try:
+        import inspect
+        kw = {"code": code} if code and "code" in inspect.signature(ring_noise.measure).parameters else {}
+        r = ring_noise.measure(os.path.join(wd, "noise"), header, netlist, NOISE_F_HZ, **kw)
+    except BaseException as e:
+        raise BenchFail("ring_noise.measure failed (%s: %s)" % (type(e).__name__, e))
+    pairs = []
+    for k in ("white_fm_dbc_1mhz", "flicker_corner_hz", "f_meas_hz"):
+        v = r.get(k) if isinstance(r, dict) else None
+        if v is None or not math.isfinite(float(v)):
+            raise BenchFail("ring_noise.measure returned no finite %s" % k)
+        pairs.append((k, float(v)))
+    write_pairs(os.path.join(data, "noise.csv"), pairs)
+    return dict(pairs)
+
+
+def measure_all(wd, data, header, netlist, corner):
+    os.makedirs(data, exist_ok=True)
+    for name in os.listdir(data):   # a data folder holds this run's files only
+        os.remove(os.path.join(data, name))
+    temp = mm.header_value(header, "temp")
+    vdd = mm.header_value(header, "vdd")
+    t0 = time.time()
+    figs = []
+    failures = []
+
+    f, bands, tables, t_end, n_dco = measure_dco(wd, data, header, netlist, temp, vdd)
+    t_dco = time.time() - t0
+    with open(os.path.join(data, "corner.csv"), "w") as fh:
+        fh.write("name,temp_c,vdd_v,temp_ramp_end_c\n%s,%g,%g,%g\n" % (corner, temp, vdd, t_end))
+    figs += [("meas_fmin_ghz", min(f.values()) / 1e9), ("meas_fmax_ghz", max(f.values()) / 1e9),
+             ("meas_dco_points", n_dco)]
+    c5 = bands[5.0e9]
+    for tag in ("ramp", "vlo", "vhi"):
+        figs.append(("meas_f_%s_band5_fine32_ratio" % tag, tables[tag][(c5, 32)] / f[(c5, 32)]))
+
+    t1 = time.time()
+    tdc = measure_tdc(wd, data, header, netlist, corner)
+    figs += [("meas_tdc_tau_ps", tdc["tau_ps"]), ("meas_tdc_reads", len(tdc["rows"]))]
+
+    # the stage delay from the lines alone, at the corner and at each drift condition (M3)
+    line = {"": mm.tdcline_tau(os.path.join(wd, "tdcline", "corner"), header, netlist)}
+    for tag, t_c, v_c in drift_conditions(temp, vdd):
+        if t_c == temp and v_c == vdd:
+            line[tag] = line[""]
+        else:
+            line[tag] = mm.tdcline_tau(os.path.join(wd, "tdcline", tag),
+                                       cond_header(wd, header, tag, t_c, v_c), netlist)
+    log("tdc line: tau %.3f ps at the corner (transfer: %.3f ps), ramp %.3f, vlo %.3f, vhi %.3f"
+        % (line[""], tdc["tau_ps"], line["ramp"], line["vlo"], line["vhi"]))
+    t_tdc = time.time() - t1
+
+    t1 = time.time()
+    log("div: delay and latency after hold (N = 20, 5 GHz)")
+    div = mm.div_measure(os.path.join(wd, "div"), header, netlist)
+    log("retime: cycles, delay and aperture (5 GHz)")
+    ret = mm.retime_measure(os.path.join(wd, "retime"), header, netlist)
+    t_del = time.time() - t1
+    pairs = [("div_delay_ps", div["div_delay_ps"]), ("div_latency_cycles", div["div_latency_cycles"]),
+             ("retime_cycles", ret["retime_cycles"]), ("retime_delay_ps", ret["retime_delay_ps"]),
+             ("tdc_tau_ps", tdc["tau_ps"]),
+             ("retime_aperture_ps", ret["retime_aperture_ps"]),
+             ("retime_fall_cycles", ret["retime_fall_cycles"]),
+             ("retime_fall_delay_ps", ret["retime_fall_delay_ps"]),
+             ("retime_fall_aperture_ps", ret["retime_fall_aperture_ps"]),
+             ("tdc_tau_line_ps", line[""]), ("tdc_tau_line_ramp_ps", line["ramp"]),
+             ("tdc_tau_line_vlo_ps", line["vlo"]), ("tdc_tau_line_vhi_ps", line["vhi"])]
+    write_pairs(os.path.join(data, "delays.csv"), pairs)
+    log("retime: aperture known to %.1f ps (rising ckr) and %.1f ps (falling)"
+        % (ret["retime_aperture_res_ps"], ret["retime_fall_aperture_res_ps"]))
+    figs += [("meas_" + k, v) for k, v in pairs if k != "tdc_tau_ps"]
+
+    t1 = time.time()
+    log("noise: benches/ring_noise.py at 5.0 GHz")
+    try:
+        code = code_nearest(f, bands[5.0e9], NOISE_F_HZ)
+        log("noise: at coarse %d fine %d (the corner's table)" % code)
+        nz = measure_noise(wd, data, header, netlist, code)
+        figs += [("meas_" + k, v) for k, v in nz.items()]
+    except BenchFail as e:
+        failures.append(str(e))
+    t_noise = time.time() - t1
+    wall = time.time() - t0
+    log("measurement wall time: dco %.0f s, tdc %.0f s, div and retime %.0f s, noise %.0f s"
+        % (t_dco, t_tdc, t_del, t_noise))
+    for k, v in figs:
+        figure(k, v)
+    figure("meas_wall_s", wall, "%.1f")
+    return failures
+
+
+# ---------------------------------------------------------------------------------------------
+# 2. the model
+
+def run_model(args, data, out, what):
+    if not os.path.isfile(MODEL_EXE) or not os.access(MODEL_EXE, os.X_OK):
+        raise BenchFail("the model executable %s is missing (build model/ first)" % MODEL_EXE)
+    os.makedirs(out, exist_ok=True)
+    cmd = [MODEL_EXE, "--data", data, "--out", out] + args
+    log("model: %s" % " ".join(cmd))
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(out, "%s.log" % what), "w") as fh:
+        fh.write(p.stdout + "\n" + p.stderr)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", ln)
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise BenchFail("model (%s): unparsed figure line: %s" % (what, ln))
+        elif ln.strip():
+            log("model: " + ln)
+    for ln in p.stderr.splitlines():
+        log("model: " + ln)
+    if p.returncode != 0:
+        raise BenchFail("model (%s) exited %d" % (what, p.returncode))
+    return figs
+
+
+# ---------------------------------------------------------------------------------------------
+# 3. compare
+
+def read_traj(path):
+    if not os.path.isfile(path):
+        raise BenchFail("trajectory %s is missing" % path)
+    d = np.genfromtxt(path, delimiter=",", names=True)
+    if d.dtype.names is None or "t_ns" not in d.dtype.names or "f_ghz" not in d.dtype.names:
+        raise BenchFail("%s: want columns t_ns,f_ghz" % path)
+    t, f = np.atleast_1d(d["t_ns"]), np.atleast_1d(d["f_ghz"])
+    if len(t) < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(f))):
+        raise BenchFail("%s: fewer than 2 rows or a row that is not a number" % path)
+    return t, f
+
+
+def compare(wd, data):
+    t0 = time.time()
+    out = os.path.join(wd, "compare")
+    os.makedirs(out, exist_ok=True)
+    run_model(["--task", "calstate"], data, out, "calstate")
+    state = os.path.join(out, "state.txt")
+    if not os.path.isfile(state):
+        raise BenchFail("the model wrote no state.txt (--task calstate)")
+    trdir = os.path.join(out, "transistors")
+    os.makedirs(trdir, exist_ok=True)
+    cmd = [sys.executable, os.path.join(HERE, "loop.py"), "--compare", "--state", state, "--out", trdir]
+    log("compare: %s" % " ".join(cmd))
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(trdir, "loop_compare.log"), "w") as fh:
+        fh.write(p.stdout + "\n" + p.stderr)
+    tr = {}
+    for ln in p.stdout.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", ln)
+        if m:
+            try:
+                tr[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    if p.returncode != 0:
+        raise BenchFail("benches/loop.py --compare exited %d (log %s): %s"
+                        % (p.returncode, trdir, " | ".join(p.stderr.strip().splitlines()[-3:])))
+    if "relock_ns" not in tr:
+        raise BenchFail("benches/loop.py --compare printed no relock_ns")
+    if not tr["relock_ns"] > 0:
+        raise BenchFail("the transistor loop did not relock (relock_ns %g)" % tr["relock_ns"])
+    mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", state], data, out, "step")
+    if "relock_ns" not in mdl or not mdl["relock_ns"] > 0:
+        raise BenchFail("the model printed no positive relock_ns on the step")
+    t_tr, f_tr = read_traj(os.path.join(trdir, "traj_tr.csv"))
+    tm = os.path.join(out, "traj_model.csv")
+    if not os.path.isfile(tm) and os.path.isfile(os.path.join(out, "step.csv")):
+        log("compare: the model wrote step.csv, not traj_model.csv: reading step.csv")
+        tm = os.path.join(out, "step.csv")
+    t_md, f_md = read_traj(tm)
+    w = t_tr >= 0.0
+    if np.count_nonzero(w) < 2:
+        raise BenchFail("traj_tr.csv has fewer than 2 rows after the step")
+    if t_md[0] > t_tr[w][0] + 4.0 or t_md[-1] < t_tr[w][-1] - 4.0:
+        raise BenchFail("the model's trajectory (%.1f..%.1f ns) does not cover the transistors' "
+                        "window (%.1f..%.1f ns)" % (t_md[0], t_md[-1], t_tr[w][0], t_tr[w][-1]))
+    diff = np.interp(t_tr[w], t_md, f_md) - f_tr[w]
+    traj_err = math.sqrt(float(np.mean(diff ** 2))) / (FREF / 1e9) * 100.0
+    relock_err = abs(mdl["relock_ns"] - tr["relock_ns"]) / tr["relock_ns"] * 100.0
+    figure("relock_tr_ns", tr["relock_ns"])
+    figure("relock_model_ns", mdl["relock_ns"])
+    figure("relock_err_pct", relock_err)
+    figure("traj_err_pct", traj_err)
+    if "sim_wall_s" in tr:
+        figure("compare_tr_sim_wall_s", tr["sim_wall_s"], "%.1f")
+    figure("compare_wall_s", time.time() - t0, "%.1f")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--compare", action="store_true", help="go on to the 19 -> 20 step comparison")
+    ap.add_argument("--measure-only", action="store_true", help="measure and write the data folder only")
+    a = ap.parse_args()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        wd = os.environ["SIGNOFF_DIR"]
+    except KeyError as e:
+        log("model bench: %s is not set (run under signoff, or set SIGNOFF_HEADER, SIGNOFF_NETLIST, "
+            "SIGNOFF_DIR and SIGNOFF_CORNER)" % e)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    data = os.path.join(wd, "data")
+    try:
+        failures = measure_all(wd, data, header, netlist, corner)
+        if failures:
+            raise BenchFail("; ".join(failures))
+        if a.measure_only:
+            log("model bench: --measure-only, the model was not run")
+            return 0
+        figs = run_model([], data, os.path.join(wd, "model_out"), "model")
+        for k, v in figs.items():
+            figure(k, v)
+        if not figs:
+            raise BenchFail("the model printed no figures")
+        if a.compare:
+            compare(wd, data)
+    except (BenchFail, mm.MeasError) as e:
+        log("model bench FAILED: %s" % e)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

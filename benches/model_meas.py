@@ -1,0 +1,490 @@
+"""Block measurements for the loop model (bench `model`, benches/model.py).
+
+Each measurement is a plain deck in benches/ (model_dco.sp, model_tdc.sp, model_div.sp,
+model_retime.sp) that .includes a parameter file written here (model_<what>.inc: the corner's
+header and leaf netlist, the level files, the point's parameters). The deck is copied into its
+run folder beside its parameter file, so `cd RUN && ngspice -b model_<what>.sp` reruns it as it
+stands (for the DCO, the folder keeps the last point's file; each point's file stays as
+pts/<point>.inc). Any ngspice error, abort or failed measurement raises MeasError.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+NGSPICE_TIMEOUT = 1200   # seconds for one deck; a hung run is an error
+
+
+class MeasError(RuntimeError):
+    pass
+
+
+def text_of(x):
+    if "\n" not in x and os.path.isfile(x):
+        with open(x) as f:
+            return f.read()
+    return x
+
+
+def header_value(header, name):
+    h = text_of(header)
+    if name == "temp":
+        m = re.search(r"(?im)^\.temp\s+(\S+)", h)
+    else:
+        m = re.search(r"(?im)^\.param\s+%s\s*=\s*(\S+)" % name, h)
+    if not m:
+        raise MeasError("the header has no %s" % name)
+    return float(m.group(1))
+
+
+def header_moved(header, temp=None, vdd=None):
+    """The corner's header with its temperature or supply moved (drift conditions)."""
+    h = text_of(header)
+    if temp is not None:
+        h, n = re.subn(r"(?im)^\.temp\s+\S+", ".temp %g" % temp, h)
+        if n != 1:
+            raise MeasError("the header has no single .temp line")
+    if vdd is not None:
+        h, n = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", ".param vdd=%.6g" % vdd, h)
+        if n != 1:
+            raise MeasError("the header has no single .param vdd line")
+    return h
+
+
+def prepare(rundir, deck):
+    """Run folder with .spiceinit (one thread, BSIM-CMG) and a copy of the committed deck."""
+    os.makedirs(rundir, exist_ok=True)
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\n")
+        f.write("osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % PDK)
+    shutil.copy(os.path.join(HERE, deck), os.path.join(rundir, deck))
+
+
+def includes(header, netlist, levels):
+    out = ['.include "%s"' % os.path.abspath(header), '.include "%s"' % os.path.abspath(netlist)]
+    out += ['.include "%s"' % os.path.join(ROOT, "spice", lv) for lv in levels]
+    return "\n".join(out) + "\n"
+
+
+_ABORT = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|doanalyses|fatal")
+_ERROR = re.compile(r"(?i)(^|\W)(error|no such vector|can't find|unknown model|undefined|"
+                    r"singular matrix)")
+
+
+def run_deck(rundir, deck, logname):
+    """Runs `ngspice -b deck` in rundir. Returns (log text, {name: value} of `name = value`
+    lines). Raises MeasError('aborted ...') on an aborted transient, MeasError('measure ...') on
+    a failed .meas, MeasError on any other error line or a non-zero exit."""
+    try:
+        p = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True,
+                           timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MeasError("ngspice timed out on %s in %s" % (deck, rundir))
+    log = p.stdout + "\n" + p.stderr
+    with open(os.path.join(rundir, logname), "w") as f:
+        f.write(log)
+    lines = log.splitlines()
+    for ln in lines:
+        if _ABORT.search(ln):
+            raise MeasError("aborted: %s (%s)" % (ln.strip(), os.path.join(rundir, logname)))
+    for ln in lines:
+        if "failed" in ln.lower() and ("meas" in ln.lower() or ln.strip().endswith("failed!")):
+            raise MeasError("measure failed: %s (%s)" % (ln.strip(), os.path.join(rundir, logname)))
+    for ln in lines:
+        if ln.lstrip().lower().startswith("warning"):
+            continue
+        if _ERROR.search(ln):
+            raise MeasError("ngspice error: %s (%s)" % (ln.strip(), os.path.join(rundir, logname)))
+    if p.returncode != 0:
+        raise MeasError("ngspice exit %d on %s (%s)" % (p.returncode, deck, rundir))
+    vals = {}
+    for ln in lines:
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)", ln)
+        if m:
+            try:
+                vals[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                if m.group(2).lower() == "failed":
+                    raise MeasError("measure %s failed (%s)" % (m.group(1), rundir))
+    return log, vals
+
+
+# ---------------------------------------------------------------------------------------------
+# DCO: f(coarse, fine), one run of benches/model_dco.sp a point
+
+DCO_SPC = 50          # steps a cycle (trap): the house rule for frequency
+DCO_SETTLE = 1.0      # periods before the measured window (the first period is within 0.04 %)
+DCO_NCYC = 1          # periods averaged (cycle-to-cycle spread of the numerics about 0.01 %, 0.07
+                      # of a fine step near 5 GHz at tt: one period serves, at 2.7 periods a run)
+
+# Numerical variants, in order, for a run that ngspice aborts: trap and the circuit stay; the
+# solver's aids and a finer step move (as in benches/dco_meas.py).
+DCO_VARIANTS = [
+    {"opts": "rshunt=1e12", "spc": 50},
+    {"opts": "rshunt=1e12 gmin=1e-15", "spc": 64},
+    {"opts": "rshunt=1e12", "spc": 80},
+    {"opts": "rshunt=1e9 gmin=1e-14", "spc": 100},
+    {"opts": "rshunt=1e12 gmin=1e-15", "spc": 160},
+]
+
+
+def _estimate(c, fi, done, base):
+    """Expected period of (c, fi) from points measured before at the same condition (done:
+    {(c, fi): period}), or the same point at the corner's own condition (base)."""
+    if (c, fi) in done:
+        return done[(c, fi)]
+    at_c = [k for k in done if k[0] == c]
+    if at_c:
+        k0 = min(at_c, key=lambda k: abs(k[1] - fi))
+        both = [k[0] for k in done if k[1] == fi and (k[0], k0[1]) in done]
+        if both:
+            cb = min(both, key=lambda x: abs(x - c))
+            return done[k0] * done[(cb, fi)] / done[(cb, k0[1])]
+        return done[k0] * (1 + 0.004 * (fi - k0[1]))
+    if base and (c, fi) in base:
+        return base[(c, fi)]
+    row = sorted((k[0] for k in done if k[1] == fi), key=lambda x: abs(x - c))
+    if len(row) >= 2:
+        a, b = row[0], row[1]
+        return done[(a, fi)] + (done[(a, fi)] - done[(b, fi)]) * (c - a) / (a - b)
+    if row:
+        return done[(row[0], fi)] * (1 + 0.1 * (c - row[0]))
+    return None
+
+
+def dco_measure(points, rundir, header, netlist, base=None, t_guess=120e-12, log=None):
+    """{(coarse, fine): f_hz} for each point, at the condition of `header` (a path).
+    base: {(c, fi): f_hz} measured at another condition, used only for the expected periods."""
+    prepare(rundir, "model_dco.sp")
+    os.makedirs(os.path.join(rundir, "pts"), exist_ok=True)
+    inc_head = includes(header, netlist, ["dco.sp"])
+    basep = {k: 1.0 / v for k, v in (base or {}).items()}
+    done, out = {}, {}
+    var0 = 0
+    for (c, fi) in points:
+        est = _estimate(c, fi, done, basep) or t_guess
+        var = var0
+        for attempt in range(10):
+            v = DCO_VARIANTS[var]
+            step = est / max(DCO_SPC, v["spc"])
+            tmeas = DCO_SETTLE * est
+            # the window's first crossing comes within half a period of tmeas
+            tstop = (DCO_SETTLE + DCO_NCYC + 0.6) * est * 1.05
+            inc = (inc_head + ".param coarse=%d fine=%d\n" % (c, fi)
+                   + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=%d\n" % (step, tstop, tmeas, DCO_NCYC)
+                   + ".options method=trap %s\n" % v["opts"])
+            with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
+                f.write(inc)
+            with open(os.path.join(rundir, "pts", "c%02d_f%02d.inc" % (c, fi)), "w") as f:
+                f.write(inc)
+            try:
+                _, m = run_deck(rundir, "model_dco.sp", "pts/c%02d_f%02d.log" % (c, fi))
+            except MeasError as e:
+                if str(e).startswith("aborted") and var + 1 < len(DCO_VARIANTS):
+                    var += 1
+                    continue
+                if str(e).startswith("measure"):   # fewer cycles than expected: slower
+                    est *= 1.8
+                    continue
+                raise
+            for k in ("ta", "tb", "tper"):
+                if k not in m:
+                    raise MeasError("DCO point (%d, %d): %s not measured (%s)" % (c, fi, k, rundir))
+            tper = m["tper"]
+            if not tper > 0:
+                raise MeasError("DCO point (%d, %d): period %g" % (c, fi, tper))
+            if step > tper / 45.0 or tstop < m["tb"]:   # under 45 steps a cycle: again at its period
+                est = tper
+                continue
+            break
+        else:
+            raise MeasError("DCO point (%d, %d): no settled measurement in 10 runs" % (c, fi))
+        if DCO_VARIANTS[var]["spc"] == DCO_SPC:
+            var0 = var
+        done[(c, fi)] = tper
+        out[(c, fi)] = 1.0 / tper
+        if log:
+            log("  dco (%2d, %2d): %.5f GHz" % (c, fi, 1e-9 / tper))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# TDC: q(dt) over the whole reference period, one run of benches/model_tdc.sp
+
+TREF_PS = 4000.0
+N_BITS = 16
+EDGE_PS = 10.0        # 10-90 % edge of start and stop
+OFS_PS = 0.371        # keeps PWL corners off round times (benches/tdc_meas.py)
+
+
+def tdc_tau_guess(corner):
+    """The stage delay from the corner's sizing table (1-fin stage, flops' clock low), only to
+    lay out the sweep; 10.8 ps (the slowest corner's) if there is no table for the corner."""
+    tau = 10.8
+    path = os.path.join(HERE, "tables", "tdc_dly_%s.csv" % corner)
+    if os.path.exists(path):
+        for line in open(path).read().splitlines()[1:]:
+            c, nf, cl, ck, tf, tr = line.split(",")
+            if nf == "1" and float(cl) == 0 and ck == "0":
+                tau = 0.5 * (float(tf) + float(tr))
+    return tau
+
+
+def tdc_plan(tau):
+    """Phases: rising window (stop minus start rising) and falling window (stop minus start
+    falling), 2 ps steps over +-(8 tau + 4 ps), where the code moves, and one saturated read 8 ps
+    beyond each end; the rest of the period every 250 ps (the reference steady low or high). A
+    2 ps sweep over the whole +-150 ps would take twice the run (the budget is 15 minutes a
+    corner), and past the span the code stays saturated."""
+    w = 2 * math.ceil((8.0 * tau + 4.0) / 2.0)
+    win = [float(p) for p in range(-w, w + 1, 2)] + [-(w + 8.0), w + 8.0]
+    win = sorted(set(win))
+    rest_low = [float(p) for p in range(-1750, -249, 250)]     # reference low: dt in -2000..0
+    rest_high = [float(p) for p in range(250, 1751, 250)]      # reference high: dt in 0..2000
+    return win, win, rest_low, rest_high
+
+
+def _pwl(edges, t_end):
+    pts = [(0.0, 0)]
+    level = 0
+    for t, lv in edges:
+        if lv == level:
+            continue
+        pts.append((t + OFS_PS, level))
+        pts.append((t + OFS_PS + EDGE_PS / 0.8, lv))
+        level = lv
+    pts.append((t_end, level))
+    return " ".join("%.2fe-12 {%d*vdd}" % (round(t, 2), lv) for t, lv in pts)
+
+
+def tdc_schedule(tau, rise, fall, rest_low, rest_high):
+    """Lays out start and stop. Returns (start_edges, stop_edges, reads, t_end); a read is
+    (dt_ps, time of its stop edge, read time) in ps."""
+    # stop edge to a resolved, latched q: the clock path (~8 tau and two buffers, 93 ps at tt)
+    # and the flop; at tt every output sat within 10 % of a rail 150-180 ps after the stop edge
+    rd = 12.0 * tau + 110.0
+    settle = 17.0 * tau + 50.0    # the lines settle (or clear) after a start edge
+    sw = 100.0                    # stop high
+    start, stop, reads = [], [], []
+    t = 200.0
+    # two warm-up pulses, not read
+    for _ in range(2):
+        start += [(t, 1), (t + settle + 100, 0)]
+        stop += [(t, 1), (t + sw, 0)]
+        t += 2 * settle + 200
+    rs, fs = sorted(rise), sorted(fall)
+    n = max(len(rs), len(fs))
+    for i in range(n):
+        ph = rs[i] if i < len(rs) else None
+        x = fs[i] if i < len(fs) else None
+        t0 = t + max(0.0, -(ph if ph is not None else 0.0)) + 10.0
+        hi = settle - min(x, 0.0) if x is not None else settle
+        if ph is not None:
+            hi = max(hi, ph + rd)
+            if x is not None:
+                hi = max(hi, ph + rd + 10.0 - x)
+        start += [(t0, 1), (t0 + hi, 0)]
+        t_next = t0 + hi + settle
+        if ph is not None:
+            s1 = t0 + ph
+            stop += [(s1, 1), (s1 + sw, 0)]
+            reads.append((ph, s1, s1 + rd))
+            t_next = max(t_next, s1 + rd + 10.0)
+        if x is not None:
+            s2 = t0 + hi + x
+            stop += [(s2, 1), (s2 + sw, 0)]
+            dt = TREF_PS / 2 + x if x < 0 else x - TREF_PS / 2
+            reads.append((dt, s2, s2 + rd))
+            t_next = max(t_next, s2 + rd + 10.0, s2 + sw + 20.0)
+        t = t_next
+    # the reference held low: several stop edges
+    t += 10.0
+    for dt in rest_low:
+        stop += [(t, 1), (t + sw, 0)]
+        reads.append((dt, t, t + rd))
+        t += rd + 20.0
+    # the reference held high
+    start += [(t, 1)]
+    t += settle
+    for dt in rest_high:
+        stop += [(t, 1), (t + sw, 0)]
+        reads.append((dt, t, t + rd))
+        t += rd + 20.0
+    start += [(t + 50.0, 0)]
+    t_end = t + 100.0
+    stop.sort()
+    return start, stop, reads, t_end
+
+
+def _crossings(t, v, level, rising):
+    b = v > level
+    idx = np.where((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
+    return t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+
+
+def tdc_measure(rundir, header, netlist, tau_guess, log=None):
+    """Returns {'rows': [(dt_ps, q, clean)], 'tau_ps', 'unclean', 'edges_ps'}."""
+    prepare(rundir, "model_tdc.sp")
+    vdd = header_value(header, "vdd")
+    rise, fall, rest_low, rest_high = tdc_plan(tau_guess)
+    start, stop, reads, t_end = tdc_schedule(tau_guess, rise, fall, rest_low, rest_high)
+    inc = includes(header, netlist, ["tdc.sp"])
+    inc += "Vstart start 0 pwl(%s)\n" % _pwl(start, t_end)
+    inc += "Vstop stop 0 pwl(%s)\n" % _pwl(stop, t_end)
+    inc += ".param tstop=%.6e\n" % (t_end * 1e-12)
+    with open(os.path.join(rundir, "model_tdc.inc"), "w") as f:
+        f.write(inc)
+    qpath = os.path.join(rundir, "tdc_q.txt")
+    if os.path.exists(qpath):
+        os.remove(qpath)
+    if log:
+        log("  tdc: %d reads over %.1f ns" % (len(reads), t_end / 1000.0))
+    run_deck(rundir, "model_tdc.sp", "model_tdc.log")
+    if not os.path.exists(qpath):
+        raise MeasError("tdc: no tdc_q.txt (%s)" % rundir)
+    d = np.loadtxt(qpath, skiprows=1)
+    t = d[:, 0] * 1e12
+    if t[-1] < t_end - 1.0:
+        raise MeasError("tdc: the run ended at %.1f ps of %.1f" % (t[-1], t_end))
+    vs, vp, q = d[:, 1], d[:, 2], d[:, 3:3 + N_BITS]
+    # the stop edges as simulated, against the plan (mid-rail)
+    sr = _crossings(t, vp, vdd / 2, True)
+    planned = np.array([s + OFS_PS + EDGE_PS / 1.6 for s, lv in stop if lv == 1])
+    if len(sr) != len(planned) or np.max(np.abs(sr - planned)) > 0.2:
+        raise MeasError("tdc: stop edges in the run differ from the plan")
+    rows = []
+    unclean = 0
+    for dt, ts, tr in reads:
+        k = min(np.searchsorted(t, tr), len(t) - 1)
+        vals = q[k]
+        bits = [1 if v > vdd / 2 else 0 for v in vals]
+        clean = all(v < 0.1 * vdd or v > 0.9 * vdd for v in vals)
+        unclean += 0 if clean else 1
+        rows.append((dt, sum(b << i for i, b in enumerate(bits)), clean))
+    rows.sort()
+    # tau from the rising window: edge k = midpoint where the count of ones first reaches k
+    rw = [(dt, bin(qq).count("1")) for dt, qq, _ in rows if -200 < dt < 200]
+    edges = {}
+    for k in range(1, N_BITS + 1):
+        for (d0, n0), (d1, n1) in zip(rw, rw[1:]):
+            if n0 < k <= n1:
+                edges[k] = 0.5 * (d0 + d1)
+                break
+    if 1 not in edges or N_BITS not in edges:
+        raise MeasError("tdc: the rising window does not span 0..16 ones")
+    tau = (edges[N_BITS] - edges[1]) / (N_BITS - 1)
+    return {"rows": rows, "tau_ps": tau, "unclean": unclean, "edges_ps": edges}
+
+
+# ---------------------------------------------------------------------------------------------
+# DIV: delay and latency after hold (benches/model_div.sp)
+
+def div_measure(rundir, header, netlist, fck=5e9, ndiv=20):
+    prepare(rundir, "model_div.sp")
+    with open(os.path.join(rundir, "model_div.inc"), "w") as f:
+        f.write(includes(header, netlist, ["div.sp"]) + ".param fck=%g ndiv=%d\n" % (fck, ndiv))
+    logtext, _ = run_deck(rundir, "model_div.sp", "model_div.log")
+    m = re.search(r"^divrun\s+(\S+)\s+(\S+)", logtext, re.M)
+    if not m:
+        raise MeasError("div: no divrun line (%s)" % rundir)
+    td = [float(m.group(1)), float(m.group(2))]
+    per = 1.0 / fck
+    tck0 = 0.4e-9 + 5e-12                    # mid-rail of the first ck rising edge
+    thold = 0.4e-9 + 4.25 * per + 5e-12      # mid-rail of hold's fall
+    k1 = math.ceil((thold - tck0) / per)     # first ck edge after hold falls (count 1)
+    launch = [math.floor((x - tck0) / per) for x in td]
+    counts = [k - k1 + 1 for k in launch]
+    if counts[1] - counts[0] != ndiv:
+        raise MeasError("div: divided edges %d ck edges apart, not %d" % (counts[1] - counts[0], ndiv))
+    delay = td[1] - (tck0 + launch[1] * per)
+    delay0 = td[0] - (tck0 + launch[0] * per)
+    if abs(delay - delay0) > 1e-12:
+        raise MeasError("div: first and second edge delays differ (%.2f, %.2f ps)"
+                        % (delay0 * 1e12, delay * 1e12))
+    return {"div_delay_ps": delay * 1e12, "div_latency_cycles": counts[0] - ndiv}
+
+
+# ---------------------------------------------------------------------------------------------
+# RETIME: cycles, delay and aperture for both reference edges (benches/model_retime.sp)
+
+def _fit_retime(ref_edges, ckr_edges, tck0, per):
+    """ckr = first ck edge at or after (ref + aperture), plus C periods, plus delay. Returns
+    (C, delay, aperture_lo, aperture_hi) with the aperture's feasible interval."""
+    samples = []
+    for tr in ref_edges:
+        later = ckr_edges[ckr_edges > tr]
+        if not len(later):
+            continue
+        tk = later[0]
+        kl = math.floor((tk - tck0) / per)          # launching ck edge: the last before ckr
+        samples.append((tr, tck0 + kl * per, tk - (tck0 + kl * per)))
+    if len(samples) < 10:
+        raise MeasError("retime: %d edges read" % len(samples))
+    delays = np.array([s[2] for s in samples])
+    # a reference edge inside flop 1's window slows its clock-to-output a little; more than
+    # 10 ps from the median would be a read of the wrong edge
+    if np.max(np.abs(delays - np.median(delays))) > 10e-12:
+        raise MeasError("retime: ck-to-ckr delay spreads %.2f ps" % (np.ptp(delays) * 1e12))
+    best = None
+    for cyc in range(0, 6):
+        lo, hi = -per, per
+        for tr, tl, _ in samples:
+            te = tl - cyc * per                     # the edge that caught the reference
+            lo = max(lo, te - per - tr)
+            hi = min(hi, te - tr)
+        if lo < hi and (best is None or abs(0.5 * (lo + hi)) < abs(0.5 * (best[2] + best[3]))):
+            best = (cyc, float(np.median(delays)), lo, hi)
+    if best is None:
+        raise MeasError("retime: no cycle count and aperture explain every edge")
+    return best
+
+
+def retime_measure(rundir, header, netlist, fck=5e9, dph_ps=6.0):
+    prepare(rundir, "model_retime.sp")
+    per = 1.0 / fck
+    nhalf = 2 * int(math.ceil(per * 1e12 / (2 * dph_ps))) + 2
+    with open(os.path.join(rundir, "model_retime.inc"), "w") as f:
+        f.write(includes(header, netlist, []) + ".param fck=%g dph=%gp nhalf=%d\n" % (fck, dph_ps, nhalf))
+    path = os.path.join(rundir, "retime.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run_deck(rundir, "model_retime.sp", "model_retime.log")
+    vdd = header_value(header, "vdd")
+    d = np.loadtxt(path, skiprows=1)
+    t, ref, ckr = d[:, 0], d[:, 1], d[:, 2]
+    rf = _crossings(t, ref, vdd / 2, False)
+    rr = _crossings(t, ref, vdd / 2, True)
+    cr = _crossings(t, ckr, vdd / 2, True)
+    cf = _crossings(t, ckr, vdd / 2, False)
+    rf, rr = rf[rf > 0.9e-9], rr[rr > 0.9e-9]
+    # each ref edge's own ckr edge must come before the next ref edge
+    tck0 = 0.4e-9 + 5e-12
+    out = {}
+    for name, redges, cedges in (("", rf, cr), ("_fall", rr, cf)):
+        redges = redges[redges < t[-1] - 4 * per - 100e-12]
+        cyc, delay, lo, hi = _fit_retime(redges, cedges, tck0, per)
+        out["retime%s_cycles" % name] = cyc
+        out["retime%s_delay_ps" % name] = delay * 1e12
+        out["retime%s_aperture_ps" % name] = 0.5 * (lo + hi) * 1e12
+        out["retime%s_aperture_res_ps" % name] = (hi - lo) * 1e12
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# TDC line: the stage delay at a condition (benches/model_tdcline.sp)
+
+def tdcline_tau(rundir, header, netlist):
+    prepare(rundir, "model_tdcline.sp")
+    with open(os.path.join(rundir, "model_tdcline.inc"), "w") as f:
+        f.write(includes(header, netlist, ["tdc.sp"]))
+    _, m = run_deck(rundir, "model_tdcline.sp", "model_tdcline.log")
+    for k in ("tau_rise_ps", "tau_fall_ps"):
+        if k not in m or not 1.0 < m[k] < 50.0:
+            raise MeasError("tdc line: %s not measured (%s)" % (k, rundir))
+    return 0.5 * (m["tau_rise_ps"] + m["tau_fall_ps"])

@@ -1,0 +1,42 @@
+// lomvar_model: the Lomvar loop model (plan section 7; model/README.md).
+//   lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|calstate|step|selftest]
+//                [--from N --to N --state FILE] [--start cal|preset] [--seed S]
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <string>
+
+#include "tasks.hpp"
+
+static void usage() {
+    std::fprintf(stderr,
+                 "usage: lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|"
+                 "calstate|step|selftest] [--from N --to N --state FILE] [--start cal|preset] [--seed S]\n");
+}
+
+int main(int argc, char** argv) {
+    lomvar::Options opt;
+    for (int i = 1; i < argc; ++i) {
+        std::string a = argv[i];
+        auto val = [&]() -> std::string {
+            if (i + 1 >= argc) { usage(); std::exit(2); }
+            return argv[++i];
+        };
+        if (a == "--data") opt.data = val();
+        else if (a == "--out") opt.out = val();
+        else if (a == "--task") opt.task = val();
+        else if (a == "--from") opt.from = std::atoi(val().c_str());
+        else if (a == "--to") opt.to = std::atoi(val().c_str());
+        else if (a == "--state") opt.state = val();
+        else if (a == "--start") opt.start = val();
+        else if (a == "--seed") opt.seed = std::strtoull(val().c_str(), nullptr, 10);
+        else { usage(); return 2; }
+    }
+    if (opt.data.empty() || opt.out.empty()) { usage(); return 2; }
+    try {
+        return lomvar::run_tasks(opt);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "lomvar_model: FAILED: %s\n", e.what());
+        return 1;
+    }
+}

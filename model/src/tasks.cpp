@@ -1,0 +1,930 @@
+// The model's tasks. Run lengths are counts of reference cycles (T = 4 ns); seeds are fixed.
+#include "tasks.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <sys/stat.h>
+#include <vector>
+
+#include "loop.hpp"
+#include "spectrum.hpp"
+#include "tables.hpp"
+
+namespace lomvar {
+
+namespace {
+
+constexpr double FREF = 250e6;
+
+// ---------------------------------------------------------------- printing
+std::string g_prefix;   // "preset_" when the table rows come from the model, not the logic
+void figure(const std::string& name, double v) {
+    std::printf("%s%s = %.6g\n", g_prefix.c_str(), name.c_str(), v);
+    std::fflush(stdout);
+}
+void progress(const std::string& s) { std::fprintf(stderr, "model: %s\n", s.c_str()); }
+
+// ---------------------------------------------------------------- run lengths (ref cycles)
+constexpr long CAL_MAX = 3'000'000;          // start-up, 12 ms at most (plan: about 3.5 ms), polled every 1,000
+constexpr long LOCK_MAX = 2'500;             // 10 us for a relock to be counted
+constexpr long RESEARCH_MAX = 250'000;       // 1 ms: lock after a re-search
+constexpr long SETTLE = 1'000;
+constexpr long RAMP = 250'000;               // 1 ms
+constexpr long SUPPLY_HOLD = 25'000;         // 100 us at each supply level
+constexpr size_t JIT_SAMPLES = 1u << 18;     // 1.05 ms of output phase
+constexpr size_t JIT_SEG = 1u << 16;         // 3.8 kHz bins
+constexpr double MOD_AMP_PS = 20.0;          // reference phase modulation, 2.8 TDC steps at tt
+constexpr int MON_WINDOW = 2048;
+
+// ---------------------------------------------------------------- logic helpers
+void check_contract_map(Loop& L) {
+    unsigned ctrl = L.read(reg::CTRL), tsel = L.read(reg::TSEL), ratio = L.read(reg::RATIO);
+    if (ctrl != 0x0010 || (tsel & 0x1F) != 20 || (ratio & 0x1F) != 20) {
+        char b[256];
+        std::snprintf(b, sizeof b,
+                      "the Verilated lomvar_core does not hold the contract's register map after reset "
+                      "(CTRL 0x%04x, expected 0x0010; TSEL 0x%04x and RATIO 0x%04x, expected 20)",
+                      ctrl, tsel, ratio);
+        throw std::runtime_error(b);
+    }
+}
+
+void wait_lock(Loop& L, long max_cycles, const std::string& what) {
+    if (L.locked()) return;
+    if (!L.run_until([&] { return L.locked(); }, max_cycles))
+        throw std::runtime_error("no lock " + what);
+}
+
+// Write RATIO and return the relock time in ns (RATIO write to the `locked` port's rise), or
+// a negative number if it did not lock within max_cycles.
+double change_ratio(Loop& L, int n, long max_cycles) {
+    L.write(reg::RATIO, unsigned(n));
+    double tw = L.t_last_write();
+    long r1 = L.lock_rises();   // a rise in the write's own evaluation does not count
+    bool ok = L.run_until([&] { return L.lock_rises() > r1 && L.locked(); }, max_cycles);
+    if (!ok) return -1;
+    return (L.t_lock_rise() - tw) * 1e-3;
+}
+
+// Run at ratio n, locked: a ratio change if needed.
+void go_to_ratio(Loop& L, int n) {
+    if (L.ratio() == n) { wait_lock(L, RESEARCH_MAX, "at N = " + std::to_string(n)); return; }
+    if (change_ratio(L, n, RESEARCH_MAX) < 0) throw std::runtime_error("no lock at N = " + std::to_string(n));
+}
+
+// a relock that never came: a figure that fails any relock limit
+constexpr double UNLOCKED_NS = 1e9;
+
+std::string state_text(Loop& L) {
+    char b[160];
+    std::snprintf(b, sizeof b, "STATUS 0x%04x FAULTS 0x%04x LIVE 0x%04x INTEG 0x%04x E_RB 0x%04x",
+                  L.read(reg::STATUS), L.read(reg::FAULTS), L.read(reg::LIVE), L.read(reg::INTEG),
+                  L.read(reg::E_RB));
+    return b;
+}
+
+std::string join(const std::string& dir, const std::string& f) { return dir + "/" + f; }
+
+// ---------------------------------------------------------------- calibration
+struct Calibrated {
+    std::string file;
+    Loop::State st;
+    double t_cal_us = 0;
+    unsigned bandfail = 0;
+};
+
+Calibrated calibrate(Loop& L, const Options& opt) {
+    L.reset();
+    check_contract_map(L);
+    L.write(reg::RATIO, 20);
+    L.write(reg::CTRL, reg::RUN | reg::CAL | reg::TRACK);
+    double t0 = L.t_ps();
+    progress("calibrating (the logic's start-up: band search and gain normalization, N = 10..20)");
+    bool done = false;
+    for (long k = 0; k < CAL_MAX && !done; k += 1000) {
+        L.run_cycles(1000);
+        unsigned st = L.read(reg::STATUS);
+        done = (st & reg::ST_CAL_DONE) && !(st & reg::ST_CALIBRATING);
+    }
+    if (!done) throw std::runtime_error("calibration did not finish within 12 ms (STATUS.calibration done never set)");
+    Calibrated c;
+    c.t_cal_us = (L.t_ps() - t0) * 1e-6;
+    c.bandfail = L.read(reg::BANDFAIL) & 0x7FF;
+    // the table the logic stored, with its measured K_fine, G and tau
+    {
+        std::ofstream o(join(opt.out, "cal_table.csv"));
+        o << "n,coarse,fine,kp,ki,offset,kfine_count,g,tau_ps,fine_cal\n";
+        for (int n = 10; n <= 20; ++n) {
+            L.write(reg::TSEL, unsigned(n));
+            unsigned co = L.read(reg::COARSE), fi = L.read(reg::FINE), kp = L.read(reg::KP),
+                     ki = L.read(reg::KI), of = L.read(reg::OFFSET);
+            unsigned meas[4];
+            for (unsigned m = 0; m < 4; ++m) {
+                L.write(reg::TSEL, unsigned(n) | (m << 5));
+                meas[m] = L.read(reg::MEAS);
+            }
+            o << n << "," << (co & 63) << "," << (fi & 63) + ((fi >> 8) & 255) / 256.0 << "," << kp / 4096.0 << ","
+              << ki / 65536.0 << "," << int16_t(of) / 256.0 << "," << meas[0] << "," << meas[1] / 4096.0 << ","
+              << meas[2] / 256.0 << "," << meas[3] / 256.0 << "\n";
+        }
+        L.write(reg::TSEL, 20);
+    }
+    {
+        char b[200];
+        std::snprintf(b, sizeof b, "calibration done after %.0f us: STATUS 0x%04x FAULTS 0x%04x BANDFAIL 0x%03x LIVE 0x%04x",
+                      c.t_cal_us, L.read(reg::STATUS), L.read(reg::FAULTS), c.bandfail, L.read(reg::LIVE));
+        progress(b);
+    }
+    wait_lock(L, 10 * LOCK_MAX, "at N = 20 after calibration");
+    L.run_cycles(SETTLE);
+    c.file = join(opt.out, "cal.vlt");
+    c.st = L.save(c.file);
+    return c;
+}
+
+// The sampled loop. Divided edge k gives e_k; the ckr edge a reference cycle later (at
+// (k + 1 + a) T, a = ckr's delay after the reference rise in periods) takes the new code, whose
+// frequency step moves divided edge k + 2 by (1 - a) of a cycle's worth and every later one by a
+// whole one:
+//     P(z) = G z^-2 ((1 - a) + a z^-1) / (1 - z^-1),   L = (Kp + Ki / (1 - z^-1)) P,   H = L / (1 + L).
+// a = 1/2 + (retime_cycles + 1/2) / N + retime_delay / T (the mean wait for the first DCO edge is
+// half a DCO cycle).
+double ckr_delay_periods(const Corner& c, int n) {
+    return 0.5 + (c.retime_cycles + 0.5) / n + c.retime_delay_ps / T_REF_PS;
+}
+
+double sampled_loop_db(double g, double kp, double ki, double f, double a) {
+    std::complex<double> zi = std::polar(1.0, -2 * M_PI * f / FREF);
+    std::complex<double> p = g * zi * zi * ((1.0 - a) + a * zi) / (1.0 - zi);
+    std::complex<double> l = (kp + ki / (1.0 - zi)) * p;
+    return 20 * std::log10(std::abs(l / (1.0 + l)));
+}
+
+double design_bw_hz(double g, double kp, double ki, double a) {
+    for (double f = 1e5; f < 1.2e8; f *= 1.002)
+        if (sampled_loop_db(g, kp, ki, f, a) < -3.0103) return f;
+    return 1.2e8;
+}
+
+// One table row as the plan's calibration means it (section 4), from the corner's tables:
+// the band is the highest coarse code still fast at fine 14; the lock code k solves
+// f(c, k) = N fref; K_fine = -df/dk there; G = K_fine / (N fref^2 tau); at zeta = 1.2
+// (continuous-time type-II loop) Ki = (w_n / fref)^2 / G, Kp = 2 zeta sqrt(Ki / G), with w_n set
+// so that the sampled loop (design_bw_hz) has its -3 dB point at 10 MHz; offset = k - k' with
+// f(c + 1, k') = f(c, k).
+struct Row { int c = 0; double k = 0, kf = 0, g = 0, kp = 0, ki = 0, off = 0; };
+
+Row design_row(const Corner& corner, const Env& e0, int n) {
+    auto f = [&](int c, double k) {
+        int k0 = std::clamp(int(std::floor(k)), 0, 62);
+        double w = k - k0;
+        return corner.dco_f(c, k0, e0) * (1 - w) + corner.dco_f(c, k0 + 1, e0) * w;   // extrapolates outside
+    };
+    auto solve = [&](int c, double target) {
+        double lo = -20, hi = 83;
+        for (int i = 0; i < 60; ++i) {
+            double mid = 0.5 * (lo + hi);
+            (f(c, mid) > target ? lo : hi) = mid;
+        }
+        return 0.5 * (lo + hi);
+    };
+    Row r;
+    const double zeta = 1.2, wn = 2 * M_PI * 10e6 / 2.81;
+    double target = n * FREF;
+    for (int cc = 0; cc < 64; ++cc) if (corner.dco_f(cc, 14, e0) >= target) r.c = cc;
+    r.k = std::clamp(solve(r.c, target), 0.0, 63.0);
+    r.kf = (f(r.c, r.k - 2) - f(r.c, r.k + 2)) / 4;
+    r.g = r.kf / (n * FREF * FREF * corner.tdc_tau_ps * 1e-12);
+    double scale = 1.0, lo = 0.2, hi = 1.5;
+    for (int i = 0; i < 30; ++i) {
+        scale = 0.5 * (lo + hi);
+        double w = wn * scale, ki_t = (w / FREF) * (w / FREF) / r.g;
+        (design_bw_hz(r.g, 2 * zeta * std::sqrt(ki_t / r.g), ki_t, ckr_delay_periods(corner, n)) > 10e6 ? hi : lo) = scale;
+    }
+    double w = wn * scale;
+    r.ki = (w / FREF) * (w / FREF) / r.g;
+    r.kp = 2 * zeta * std::sqrt(r.ki / r.g);
+    r.off = r.c < 63 ? r.k - solve(r.c + 1, f(r.c, r.k)) : 0.0;
+    return r;
+}
+
+void write_row(Loop& L, int n, const Row& r) {
+    int ki_i = int(std::floor(r.k));
+    int fr = std::min(255, int(std::lround((r.k - ki_i) * 256)));
+    L.write(reg::TSEL, unsigned(n));
+    L.write(reg::COARSE, unsigned(r.c));
+    L.write(reg::FINE, unsigned((fr << 8) | ki_i));
+    L.write(reg::KP, unsigned(std::lround(r.kp * 4096)));
+    L.write(reg::KI, unsigned(std::lround(r.ki * 65536)));
+    L.write(reg::OFFSET, unsigned(int(std::lround(r.off * 256)) & 0xFFFF));
+}
+
+// Preset start (cal = 0) with every row from design_row, then run at N = 20.
+Calibrated preset_start(Loop& L, const Options& opt, const Corner& corner) {
+    L.reset();
+    check_contract_map(L);
+    std::ofstream o(join(opt.out, "preset_table.csv"));
+    o << "n,coarse,fine,kfine_mhz,g,kp,ki,offset\n";
+    for (int n = 10; n <= 20; ++n) {
+        Row r = design_row(corner, L.env, n);
+        write_row(L, n, r);
+        o << n << "," << r.c << "," << r.k << "," << r.kf * 1e-6 << "," << r.g << "," << r.kp << "," << r.ki << ","
+          << r.off << "\n";
+    }
+    L.write(reg::RATIO, 20);
+    L.write(reg::CTRL, reg::RUN | reg::TRACK);
+    Calibrated c;
+    wait_lock(L, 10 * LOCK_MAX, "at N = 20 from the preset start");
+    L.run_cycles(SETTLE);
+    c.file = join(opt.out, "preset.vlt");
+    c.st = L.save(c.file);
+    return c;
+}
+
+void restore(Loop& L, const Calibrated& c, const Corner& corner) {
+    L.restore(c.file, c.st);
+    Env e;
+    e.temp_c = corner.temp_c;
+    e.vdd_v = corner.vdd_v;
+    L.noise = Noise{};
+    L.on_ref_rise = nullptr;
+    L.on_sample = nullptr;
+    L.set_modulation(0, 0);
+    L.set_env(e);
+}
+
+// ---------------------------------------------------------------- bandwidth
+struct Bw {
+    double bw_mhz = 0, peak_db = 0;
+    bool crossed = false;
+    std::vector<std::pair<double, std::complex<double>>> h;
+};
+
+// Closed-loop transfer from reference phase to output phase by lock-in: the reference edges
+// move by m_k = A sin(w (kT - t0)); the output's time deviation at the nominal instants is
+// x_k = kT - phi_k T / N; H(fm) = sum x_k e^{-jw(kT-t0)} / sum m_k e^{-jw(kT-t0)} over whole
+// periods (at least 8,000 reference cycles a frequency, after 2 periods or 300 cycles to settle).
+Bw measure_bw(Loop& L) {
+    Noise keep = L.noise;
+    // the ring's own noise stays on: it dithers the TDC as on silicon; without it the noiseless
+    // loop sits in the TDC's 9 ps zero bin and reads up to +1 dB at 0.5 MHz (a dead zone, not H)
+    L.noise.thermal = true;
+    L.noise.flicker = true;
+    static const int M[] = {500, 250, 125, 80, 50, 40, 32, 25, 20, 16, 13, 10, 8, 6, 5};
+    Bw r;
+    int N = L.ratio();
+    for (int m : M) {
+        double fm = FREF / m;
+        L.set_modulation(MOD_AMP_PS, fm);
+        long k0 = long(std::llround(std::ceil(L.t_ps() / T_REF_PS)));
+        long settle = std::max<long>(300, 2 * m);
+        long periods = std::max<long>(4, (8000 + m - 1) / m);
+        long kstart = k0 + settle, kend = kstart + periods * m;
+        std::complex<double> X = 0, R = 0;
+        double w = 2.0 * M_PI * fm * 1e-12;
+        double t0 = double(k0) * T_REF_PS;
+        L.on_sample = [&](long k, double phi) {
+            if (k < kstart || k >= kend) return;
+            double tk = double(k) * T_REF_PS;
+            double x = tk - phi * T_REF_PS / N;
+            double mk = MOD_AMP_PS * std::sin(w * (tk - t0));
+            std::complex<double> e = std::polar(1.0, -w * (tk - t0));
+            X += x * e;
+            R += mk * e;
+        };
+        L.run_cycles(kend - k0 + 2);
+        L.on_sample = nullptr;
+        r.h.push_back({fm, X / R});
+    }
+    L.set_modulation(0, 0);
+    L.noise = keep;
+    r.peak_db = -1e9;
+    for (auto& p : r.h) r.peak_db = std::max(r.peak_db, 20 * std::log10(std::abs(p.second)));
+    r.bw_mhz = r.h.back().first * 1e-6;
+    for (size_t i = 1; i < r.h.size(); ++i) {
+        double a = 20 * std::log10(std::abs(r.h[i - 1].second)), b = 20 * std::log10(std::abs(r.h[i].second));
+        if (a >= -3.0103 && b < -3.0103) {
+            double la = std::log(r.h[i - 1].first), lb = std::log(r.h[i].first);
+            r.bw_mhz = std::exp(la + (lb - la) * (-3.0103 - a) / (b - a)) * 1e-6;
+            r.crossed = true;
+            break;
+        }
+    }
+    return r;
+}
+
+void write_bw_csv(const std::string& path, const std::map<int, Bw>& m) {
+    std::ofstream o(path);
+    o << "n,fm_hz,h_mag_db,h_phase_deg\n";
+    for (auto& [n, b] : m)
+        for (auto& p : b.h)
+            o << n << "," << p.first << "," << 20 * std::log10(std::abs(p.second)) << ","
+              << std::arg(p.second) * 180 / M_PI << "\n";
+}
+
+// ---------------------------------------------------------------- relock over all 110 pairs
+// An Euler circuit of the complete directed graph on N = 10..20 visits every ordered pair once,
+// each change starting from the DCO's true phase where the last relock left it.
+std::vector<int> euler_circuit(int start) {
+    std::map<int, std::vector<int>> out;
+    for (int a = 10; a <= 20; ++a)
+        for (int b = 20; b >= 10; --b)
+            if (a != b) out[a].push_back(b);
+    std::vector<int> stack{start}, path;
+    while (!stack.empty()) {
+        int v = stack.back();
+        if (!out[v].empty()) {
+            int u = out[v].back();
+            out[v].pop_back();
+            stack.push_back(u);
+        } else {
+            path.push_back(v);
+            stack.pop_back();
+        }
+    }
+    std::reverse(path.begin(), path.end());
+    return path;
+}
+
+struct Relock { double max_ns = 0; int timeouts = 0; int pairs = 0; int worst_from = 0, worst_to = 0; bool stuck = false; };
+
+Relock relock_all(Loop& L, uint64_t seed, const std::string& label, std::ofstream* csv) {
+    Relock r;
+    auto path = euler_circuit(L.ratio());
+    std::mt19937_64 rng(seed);
+    std::uniform_int_distribution<long> dwell(100, 400);
+    for (size_t i = 1; i < path.size(); ++i) {
+        int from = path[i - 1], to = path[i];
+        double ns = change_ratio(L, to, LOCK_MAX);
+        ++r.pairs;
+        if (ns < 0) {
+            ++r.timeouts;
+            ns = LOCK_MAX * T_REF_PS * 1e-3;
+            if (!L.run_until([&] { return L.locked(); }, RESEARCH_MAX)) {
+                // the chain cannot go on: a failing figure, and the rest of the pairs untried
+                progress("no lock within 1 ms after the relock " + std::to_string(from) + " -> " + std::to_string(to) +
+                         " timed out (" + label + "): " + state_text(L) + "; the chain stops");
+                if (csv) *csv << label << "," << from << "," << to << "," << UNLOCKED_NS << "\n";
+                r.max_ns = UNLOCKED_NS;
+                r.worst_from = from;
+                r.worst_to = to;
+                r.stuck = true;
+                return r;
+            }
+        }
+        if (csv) *csv << label << "," << from << "," << to << "," << ns << "\n";
+        if (ns > r.max_ns) { r.max_ns = ns; r.worst_from = from; r.worst_to = to; }
+        L.run_cycles(dwell(rng));
+    }
+    return r;
+}
+
+// ---------------------------------------------------------------- jitter
+struct Jitter { double rms_ps = 0; Spectrum s; };
+
+Jitter jitter_run(Loop& L, const Noise& n) {
+    L.noise = n;
+    int N = L.ratio();
+    L.run_cycles(4000);
+    std::vector<double> th;
+    th.reserve(JIT_SAMPLES);
+    long k0 = -1;
+    double phi0 = 0;
+    L.on_sample = [&](long k, double phi) {
+        if (th.size() >= JIT_SAMPLES) return;
+        if (k0 < 0) { k0 = k; phi0 = phi; }
+        th.push_back(2.0 * M_PI * ((phi - phi0) - double(N) * double(k - k0)));
+    };
+    L.run_cycles(long(JIT_SAMPLES) + 2);
+    L.on_sample = nullptr;
+    L.noise = Noise{};
+    if (th.size() < JIT_SAMPLES) throw std::runtime_error("jitter run short of samples");
+    Jitter j;
+    j.s = welch(th, FREF, JIT_SEG);
+    double f0 = N * FREF;
+    j.rms_ps = std::sqrt(integrate(j.s, 1e4, 1e8)) / (2.0 * M_PI * f0) * 1e12;
+    return j;
+}
+
+void write_pn_csv(const std::string& path, const std::vector<std::string>& names, const std::vector<Spectrum>& s) {
+    std::ofstream o(path);
+    o << "f_hz";
+    for (auto& n : names) o << ",L_" << n << "_dbc_hz";
+    o << "\n";
+    // 20 bins a decade from 10 kHz to 125 MHz, S_phi averaged over the FFT bins in each
+    const auto& f = s[0].f_hz;
+    for (double lo = 1e4; lo < 1.25e8; lo *= std::pow(10.0, 0.05)) {
+        double hi = lo * std::pow(10.0, 0.05);
+        std::vector<double> sum(s.size(), 0.0);
+        int cnt = 0;
+        for (size_t k = 1; k < f.size(); ++k)
+            if (f[k] >= lo && f[k] < hi) {
+                for (size_t i = 0; i < s.size(); ++i) sum[i] += s[i].s_phi[k];
+                ++cnt;
+            }
+        if (!cnt) continue;
+        o << std::sqrt(lo * hi);
+        for (size_t i = 0; i < s.size(); ++i) o << "," << 10 * std::log10(sum[i] / cnt / 2.0);
+        o << "\n";
+    }
+}
+
+// ---------------------------------------------------------------- monitor
+unsigned mon_count(Loop& L) { return (L.read(reg::MONCNT) >> 12) & 0xF; }
+
+// Runs until the monitor has judged one more window, then 8 reference cycles for its flag to
+// reach FAULTS; returns false after max_cycles.
+bool next_judgment(Loop& L, long max_cycles) {
+    unsigned c0 = mon_count(L);
+    if (!L.run_until([&] { return mon_count(L) != c0; }, max_cycles)) return false;
+    L.run_cycles(8);
+    return true;
+}
+
+// One detection trial: races from the onset of a 0.5 % error to FAULTS[5]. The window running at
+// the onset is counted only if it flags; 99 = not flagged within 6 windows.
+int detect_trial(Loop& L, const Corner& corner, bool held, int sign, long onset_offset) {
+    unsigned ctrl = held ? (reg::RUN | reg::MANUAL) : reg::RUN;   // tracking off in both
+    L.write(reg::CTRL, ctrl);
+    L.run_cycles(3 * SETTLE);
+    L.write(reg::CTRL, ctrl | reg::CLEAR);
+    if (!next_judgment(L, 3 * MON_WINDOW)) throw std::runtime_error("monitor judged no window in 3 windows");
+    L.run_cycles(onset_offset);
+    if (L.read(reg::FAULTS) & reg::F_MONITOR) throw std::runtime_error("monitor flagged before the error was applied");
+    // the error: the DCO scaled so that the reachable end (loop closed: the fine end the code
+    // runs to; held: the held code) misses N fref by 0.5 %
+    Env e = L.env;
+    double target = L.ratio() * FREF * (1.0 - sign * 0.005);
+    int end_code = held ? L.fine() : (sign > 0 ? 0 : 63);
+    e.fscale = target / corner.dco_f(L.coarse(), end_code, L.env);
+    L.set_env(e);
+    for (int j = 1; j <= 6; ++j) {
+        if (!next_judgment(L, 2 * MON_WINDOW)) throw std::runtime_error("monitor stopped judging windows");
+        if (L.read(reg::FAULTS) & reg::F_MONITOR) return (j == 1 || onset_offset == 0) ? j : j - 1;
+    }
+    return 99;
+}
+
+}  // namespace
+
+// ====================================================================== tasks
+int run_tasks(const Options& opt) {
+    auto wall0 = std::chrono::steady_clock::now();
+    mkdir(opt.out.c_str(), 0755);
+    Corner corner;
+    corner.load(opt.data);
+    progress("corner " + corner.name + " loaded from " + opt.data);
+    const std::string& task = opt.task;
+    bool all = task == "all";
+    int rc = 0;
+
+    if (task == "step") {
+        // ---- the compare bench's ratio step from a preset start (cal = 0) ----
+        // State file (key = value, '#' comments), the compare bench's keys: coarseN fineN kpN kiN
+        // offsetN for N = --from and --to (fine and offset in fine LSB, Kp in fine LSB per TDC
+        // LSB, Ki the same per cycle), phase_ps (first divided edge less its reference edge),
+        // step_cycles (the RATIO write, reference cycles after the run write).
+        if (opt.state.empty()) throw std::runtime_error("--task step needs --state FILE");
+        std::map<std::string, double> kv;
+        {
+            std::ifstream in(opt.state);
+            if (!in) throw std::runtime_error("cannot read " + opt.state);
+            std::string line;
+            while (std::getline(in, line)) {
+                auto h = line.find('#');
+                if (h != std::string::npos) line = line.substr(0, h);
+                auto eq = line.find('=');
+                if (eq == std::string::npos) {
+                    if (line.find_first_not_of(" \t\r") != std::string::npos)
+                        throw std::runtime_error("unparsed line in " + opt.state + ": " + line);
+                    continue;
+                }
+                std::string k = line.substr(0, eq), v = line.substr(eq + 1);
+                k.erase(0, k.find_first_not_of(" \t"));
+                k.erase(k.find_last_not_of(" \t\r") + 1);
+                char* end = nullptr;
+                double x = std::strtod(v.c_str(), &end);
+                if (end == v.c_str() || v.find_first_not_of(" \t\r", size_t(end - v.c_str())) != std::string::npos)
+                    throw std::runtime_error("unparsed value in " + opt.state + ": " + line);
+                kv[k] = x;
+            }
+        }
+        auto need = [&](const std::string& k) {
+            auto it = kv.find(k);
+            if (it == kv.end()) throw std::runtime_error("state file lacks '" + k + "'");
+            return it->second;
+        };
+        auto fine_reg = [](double v) {
+            int i = int(std::floor(v));
+            int fr = int(std::lround((v - i) * 256));
+            if (fr == 256) { ++i; fr = 0; }
+            return unsigned((fr << 8) | (i & 0x3F));
+        };
+        double step_cycles = need("step_cycles");
+        Loop L(corner, opt.seed);
+        L.reset();
+        check_contract_map(L);
+        for (int n : {opt.to, opt.from}) {
+            std::string sn = std::to_string(n);
+            L.write(reg::TSEL, unsigned(n));
+            L.write(reg::COARSE, unsigned(need("coarse" + sn)));
+            L.write(reg::FINE, fine_reg(need("fine" + sn)));
+            L.write(reg::KP, unsigned(std::lround(need("kp" + sn) * 4096)));
+            L.write(reg::KI, unsigned(std::lround(need("ki" + sn) * 65536)));
+            L.write(reg::OFFSET, unsigned(int(std::lround(need("offset" + sn) * 256)) & 0xFFFF));
+        }
+        L.write(reg::RATIO, unsigned(opt.from));
+        L.write(reg::CTRL, reg::RUN | reg::TRACK);
+        L.align_first_divided_edge(need("phase_ps"));
+        // output frequency averaged over each reference cycle
+        std::vector<std::pair<long, double>> fk;
+        double last_phi = 0;
+        long last_k = -1;
+        L.on_sample = [&](long k, double phi) {
+            if (last_k >= 0) fk.push_back({last_k, (phi - last_phi) / T_REF_PS * 1e3});   // GHz
+            last_k = k;
+            last_phi = phi;
+        };
+        L.run_cycles(long(std::lround(step_cycles)));
+        double ns = change_ratio(L, opt.to, 2 * LOCK_MAX);
+        double tw = L.t_last_write();
+        L.run_cycles(100);
+        L.on_sample = nullptr;
+        std::ofstream o(join(opt.out, "step.csv"));
+        o << "t_ns,f_ghz\n";
+        for (auto& [k, f] : fk) o << (double(k) * T_REF_PS + T_REF_PS / 2 - tw) * 1e-3 << "," << f << "\n";
+        if (ns < 0) {
+            progress("the step did not relock within 20 us: " + state_text(L));
+            figure("step_relock_timeout", 1);
+            rc = 1;
+        } else {
+            figure("relock_ns", ns);
+        }
+    } else if (task == "calstate") {
+        // ---- the calibrated rows of --from and --to and the locked phase, for the compare bench ----
+        Loop L(corner, opt.seed);
+        Calibrated cal = calibrate(L, opt);
+        restore(L, cal, corner);
+        go_to_ratio(L, opt.from);
+        L.run_cycles(SETTLE);
+        // the locked phase at --from: the mean over 256 cycles of the divided edge less its
+        // reference edge, as the TDC sees it
+        double sum = 0;
+        long cnt = 0;
+        L.on_ref_rise = [&] { sum += L.last_div_dt(); ++cnt; };
+        L.run_cycles(256);
+        L.on_ref_rise = nullptr;
+        std::ofstream o(join(opt.out, "state.txt"));
+        o << "# calibrated rows " << opt.from << " and " << opt.to << " read from the logic after its start-up "
+          << "(lomvar_model --task calstate), corner " << corner.name << "\n";
+        for (int n : {opt.from, opt.to}) {
+            L.write(reg::TSEL, unsigned(n));
+            unsigned co = L.read(reg::COARSE), fi = L.read(reg::FINE), kp = L.read(reg::KP), ki = L.read(reg::KI),
+                     of = L.read(reg::OFFSET);
+            o << "coarse" << n << " = " << (co & 63) << "\n"
+              << "fine" << n << " = " << (fi & 63) + ((fi >> 8) & 255) / 256.0 << "\n"
+              << "kp" << n << " = " << kp / 4096.0 << "\n"
+              << "ki" << n << " = " << ki / 65536.0 << "\n"
+              << "offset" << n << " = " << int16_t(of) / 256.0 << "\n";
+        }
+        // step_cycles: the write two cycles after run
+        o << "phase_ps = " << sum / std::max<long>(cnt, 1) << "\n";
+        o << "step_cycles = 2\n";
+        figure("calstate_ok", 1);
+    } else if (task == "selftest") {
+        // ---- the model's own checks on a corner folder, no calibration needed ----
+        int fails = 0;
+        auto check = [&](const std::string& name, bool ok, const std::string& why) {
+            std::fprintf(stderr, "%s %s%s%s\n", ok ? "PASS" : "FAIL", name.c_str(), ok ? "" : ": ", ok ? "" : why.c_str());
+            if (!ok) ++fails;
+        };
+        // the tables reproduce their measured points
+        Env e0;
+        e0.temp_c = corner.temp_c;
+        e0.vdd_v = corner.vdd_v;
+        check("tdc_zero_eight_ones", __builtin_popcount(corner.tdc(0.0)) == 8 && (corner.tdc(0.0) & 1),
+              "q(0 ps) is not 8 ones in the rising window");
+        check("tdc_early_is_low", (corner.tdc(-500.0) & 1) == 0, "q0 set 500 ps before the reference rises");
+        check("dco_code_slows", corner.dco_f(8, 63, e0) < corner.dco_f(8, 0, e0) &&
+                                    corner.dco_f(9, 0, e0) < corner.dco_f(8, 0, e0),
+              "a higher code is not slower (R1)");
+        Env hot = e0;
+        hot.temp_c = corner.temp_end_c;
+        check("dco_ramp_end_table", std::abs(corner.dco_f(20, 32, hot) / corner.ramp.f(20, 32) - 1) < 1e-12,
+              "the ramp's end does not return its table");
+        // R1 in the loop: a preset start with the first divided edge 30 ps late lowers the code
+        Loop L(corner, opt.seed);
+        L.reset();
+        check_contract_map(L);
+        Row r20 = design_row(corner, L.env, 20);
+        write_row(L, 20, r20);
+        L.write(reg::RATIO, 20);
+        L.write(reg::CTRL, reg::RUN);
+        L.align_first_divided_edge(30.0);
+        L.run_cycles(4);
+        double integ = (L.read(reg::INTEG) & 0x3FFF) / 256.0;
+        check("r1_late_lowers_code", integ < r20.k - 0.01 && L.fine() <= int(r20.k),
+              "integrator " + std::to_string(integ) + ", code " + std::to_string(L.fine()) + " after a late edge from " +
+                  std::to_string(r20.k));
+        bool lk = L.run_until([&] { return L.locked(); }, 5000);
+        check("preset_start_locks", lk, "no lock in 20 us from a preset start near 5 GHz");
+        // lock holds, with no fault, over 10,000 cycles with every noise source on
+        L.noise.thermal = L.noise.flicker = L.noise.reference = true;
+        {
+            long falls = L.lock_falls();
+            L.run_cycles(10000);
+            char b[120];
+            std::snprintf(b, sizeof b, "lock fell %ld times; %s", L.lock_falls() - falls, state_text(L).c_str());
+            check("lock_holds_10000", L.lock_falls() == falls && L.read(reg::FAULTS) == 0, b);
+        }
+        // the measured closed-loop transfer against the sampled loop of the same G, Kp, Ki
+        {
+            Bw b = measure_bw(L);
+            double a20 = ckr_delay_periods(corner, 20);
+            double want = design_bw_hz(r20.g, r20.kp, r20.ki, a20) * 1e-6, worst = 0;
+            for (auto& p : b.h)
+                if (p.first <= 2e7)
+                    worst = std::max(worst, std::abs(20 * std::log10(std::abs(p.second)) -
+                                                     sampled_loop_db(r20.g, r20.kp, r20.ki, p.first, a20)));
+            char msg[160];
+            std::snprintf(msg, sizeof msg, "measured %.2f MHz against %.2f; largest |H| difference to 20 MHz %.2f dB",
+                          b.bw_mhz, want, worst);
+            progress(msg);
+            check("bw_matches_sampled_loop", std::abs(b.bw_mhz / want - 1) < 0.15 && worst < 0.6, msg);
+        }
+        // a restored snapshot runs the same events again, bit for bit
+        auto snap = L.save(join(opt.out, "selftest.vlt"));
+        L.run_cycles(2000);
+        double phi1 = L.phi();
+        unsigned live1 = L.read(reg::LIVE);
+        L.restore(join(opt.out, "selftest.vlt"), snap);
+        L.run_cycles(2000);
+        check("snapshot_repeats", L.phi() == phi1 && L.read(reg::LIVE) == live1, "a restored run differs");
+        figure("selftest_failures", fails);
+        rc = fails ? 1 : 0;
+    } else {
+        // ---- calibrated tasks ----
+        static const std::vector<std::string> known = {"all", "cal", "bw", "relock", "drift", "jitter", "monitor"};
+        if (std::find(known.begin(), known.end(), task) == known.end())
+            throw std::runtime_error("unknown task " + task);
+        Loop L(corner, opt.seed);
+        Calibrated cal;
+        if (opt.start == "cal") {
+            cal = calibrate(L, opt);
+            figure("cal_time_us", cal.t_cal_us);
+            figure("band_fail_count", __builtin_popcount(cal.bandfail));
+        } else if (opt.start == "preset") {
+            g_prefix = "preset_";
+            progress("preset start: every table row from the corner's tables, not the logic's calibration");
+            cal = preset_start(L, opt, corner);
+        } else {
+            throw std::runtime_error("--start is cal or preset");
+        }
+        std::ofstream relock_csv(join(opt.out, "relock.csv"));
+        relock_csv << "condition,from,to,relock_ns\n";
+
+        if (all || task == "bw") {
+            std::map<int, Bw> bws;
+            double bmin = 1e9, bmax = 0, pk = -1e9;
+            for (int n : {10, 15, 20}) {
+                restore(L, cal, corner);
+                go_to_ratio(L, n);
+                L.run_cycles(SETTLE);
+                progress("bandwidth at N = " + std::to_string(n));
+                Bw b = measure_bw(L);
+                if (!b.crossed) progress("no -3 dB crossing below 50 MHz at N = " + std::to_string(n));
+                bws[n] = b;
+                figure("bw_n" + std::to_string(n) + "_mhz", b.bw_mhz);
+                figure("peaking_n" + std::to_string(n) + "_db", b.peak_db);
+                bmin = std::min(bmin, b.bw_mhz);
+                bmax = std::max(bmax, b.bw_mhz);
+                pk = std::max(pk, b.peak_db);
+            }
+            write_bw_csv(join(opt.out, "bw.csv"), bws);
+            figure("bw_min_mhz", bmin);
+            figure("bw_max_mhz", bmax);
+            figure("peaking_max_db", pk);
+        }
+
+        double relock_max = 0;
+        int relock_timeouts = 0;
+        if (all || task == "relock") {
+            restore(L, cal, corner);
+            progress("relock: 110 ratio pairs after calibration");
+            Relock r = relock_all(L, opt.seed + 11, "cal", &relock_csv);
+            figure("relock_cal_max_ns", r.max_ns);
+            figure("relock_cal_timeouts", r.timeouts);
+            figure("relock_cal_pairs", r.pairs);
+            relock_max = std::max(relock_max, r.max_ns);
+            relock_timeouts += r.timeouts;
+        }
+
+        if (all || task == "drift") {
+            long ramp_losses = 0, supply_losses = 0;
+            int unlocked_end = 0;
+            double bwe_min = 1e9, bwe_max = 0;
+            for (int n : {10, 15, 20}) {
+                // temperature ramp: 100 C in 1 ms, from the corner's temperature toward the other end
+                restore(L, cal, corner);
+                go_to_ratio(L, n);
+                L.run_cycles(SETTLE);
+                progress("temperature ramp at N = " + std::to_string(n));
+                long f0 = L.lock_falls();
+                long k0 = L.ref_count();
+                Env e = L.env;
+                L.on_ref_rise = [&] {
+                    double x = std::min(1.0, double(L.ref_count() - k0) / double(RAMP));
+                    e.temp_c = corner.temp_c + (corner.temp_end_c - corner.temp_c) * x;
+                    L.env = e;
+                };
+                L.run_cycles(RAMP + SETTLE);
+                L.on_ref_rise = nullptr;
+                long lost = L.lock_falls() - f0;
+                ramp_losses += lost;
+                figure("drift_ramp_lock_losses_n" + std::to_string(n), double(lost));
+                // a loop that did not come back gives failing figures, never a skip
+                if (!L.run_until([&] { return L.locked(); }, RESEARCH_MAX)) {
+                    progress("no lock 1 ms after the ramp's end at N = " + std::to_string(n) + ": " + state_text(L));
+                    ++unlocked_end;
+                    figure("bw_ramp_end_n" + std::to_string(n) + "_mhz", 0);
+                    bwe_min = 0;
+                    if (n == 20) { figure("relock_ramp_max_ns", UNLOCKED_NS); relock_max = UNLOCKED_NS; }
+                } else {
+                    Bw b = measure_bw(L);
+                    figure("bw_ramp_end_n" + std::to_string(n) + "_mhz", b.bw_mhz);
+                    bwe_min = std::min(bwe_min, b.bw_mhz);
+                    bwe_max = std::max(bwe_max, b.bw_mhz);
+                    if (n == 20) {
+                        progress("relock: 110 ratio pairs at the ramp's end");
+                        Relock r = relock_all(L, opt.seed + 12, "ramp", &relock_csv);
+                        figure("relock_ramp_max_ns", r.max_ns);
+                        figure("relock_ramp_timeouts", r.timeouts);
+                        figure("relock_ramp_pairs", r.pairs);
+                        relock_max = std::max(relock_max, r.max_ns);
+                        relock_timeouts += r.timeouts;
+                    }
+                }
+                // supply steps 0.665 <-> 0.735 V, 100 us at each level
+                restore(L, cal, corner);
+                go_to_ratio(L, n);
+                L.run_cycles(SETTLE);
+                progress("supply steps at N = " + std::to_string(n));
+                f0 = L.lock_falls();
+                for (double v : {0.665, 0.735, 0.665, 0.735}) {
+                    Env ev = L.env;
+                    ev.vdd_v = v;
+                    L.set_env(ev);
+                    L.run_cycles(SUPPLY_HOLD);
+                }
+                lost = L.lock_falls() - f0;
+                supply_losses += lost;
+                figure("drift_supply_lock_losses_n" + std::to_string(n), double(lost));
+                if (n == 20) {
+                    double worst = 0;
+                    int tos = 0;
+                    for (double v : {0.735, 0.665}) {
+                        Env ev = L.env;
+                        ev.vdd_v = v;
+                        L.set_env(ev);
+                        if (!L.run_until([&] { return L.locked(); }, RESEARCH_MAX)) {
+                            progress("no lock 1 ms after the supply step to " + std::to_string(v) + " V: " + state_text(L));
+                            ++unlocked_end;
+                            worst = UNLOCKED_NS;
+                            continue;
+                        }
+                        L.run_cycles(SETTLE);
+                        progress("relock: 110 ratio pairs at " + std::to_string(v) + " V");
+                        Relock r = relock_all(L, opt.seed + 13, v > corner.vdd_v ? "vhi" : "vlo", &relock_csv);
+                        worst = std::max(worst, r.max_ns);
+                        tos += r.timeouts;
+                        figure(std::string("relock_supply_") + (v > corner.vdd_v ? "vhi" : "vlo") + "_pairs", r.pairs);
+                    }
+                    figure("relock_supply_max_ns", worst);
+                    figure("relock_supply_timeouts", tos);
+                    relock_max = std::max(relock_max, worst);
+                    relock_timeouts += tos;
+                }
+            }
+            figure("drift_unlocked_after", unlocked_end);
+            figure("drift_ramp_lock_losses", double(ramp_losses));
+            figure("drift_supply_lock_losses", double(supply_losses));
+            figure("drift_lock_losses", double(ramp_losses + supply_losses));
+            figure("bw_ramp_end_min_mhz", bwe_min);
+            figure("bw_ramp_end_max_mhz", bwe_max);
+        }
+        if (all || task == "relock" || task == "drift") {
+            figure("relock_max_ns", relock_max);
+            figure("relock_timeouts", relock_timeouts);
+        }
+
+        if (all || task == "jitter") {
+            // One source at a time (the CSV and the jitter_only_* figures), all together, and all
+            // but one. The ring's shares are the all-but-one differences, sqrt(J_all^2 - J_without^2).
+            // The reference (-150 dBc/Hz) is too small alone to dither the TDC, and too small
+            // for a difference of two runs: it runs alone 30 dB up (10 ps an edge, which dithers
+            // the TDC, so the loop is linear in it) and its spectrum and share are scaled 30 dB
+            // down. TDC quantization and sigma-delta dither cannot be switched off in the logic:
+            // their share is the rest, sqrt(J_all^2 - the three shares^2). The noiseless run
+            // alone sits in the TDC's zero bin: its figure is the limit cycle, not a share.
+            const double ref_up_db = 30.0, ref_scale = std::pow(10.0, -ref_up_db / 20.0);
+            struct Run { std::string name; bool th, fl, rf; double ref_db; };
+            std::vector<Run> runs = {{"all", true, true, true, -150},
+                                     {"ring_thermal", true, false, false, -150},
+                                     {"ring_flicker", false, true, false, -150},
+                                     {"reference", false, false, true, -150 + ref_up_db},
+                                     {"noiseless", false, false, false, -150},
+                                     {"no_thermal", false, true, true, -150},
+                                     {"no_flicker", true, false, true, -150}};
+            std::vector<Spectrum> sp;
+            std::vector<std::string> names;
+            std::map<std::string, double> j;
+            for (auto& r : runs) {
+                restore(L, cal, corner);
+                go_to_ratio(L, 20);
+                progress("jitter run: " + r.name);
+                Noise n;
+                n.thermal = r.th;
+                n.flicker = r.fl;
+                n.reference = r.rf;
+                n.ref_floor_dbc = r.ref_db;
+                Jitter x = jitter_run(L, n);
+                if (r.name == "reference") {
+                    x.rms_ps *= ref_scale;
+                    for (auto& v : x.s.s_phi) v *= ref_scale * ref_scale;
+                }
+                j[r.name] = x.rms_ps;
+                if (r.name.rfind("no_", 0) != 0) { sp.push_back(x.s); names.push_back(r.name); }
+            }
+            write_pn_csv(join(opt.out, "phase_noise.csv"), names, sp);
+            auto share = [&](const std::string& without) {
+                return std::sqrt(std::max(0.0, j["all"] * j["all"] - j[without] * j[without]));
+            };
+            double th = share("no_thermal"), fl = share("no_flicker"), rf = j["reference"];
+            figure("jitter_rms_ps", j["all"]);
+            figure("jitter_ring_thermal_ps", th);
+            figure("jitter_ring_flicker_ps", fl);
+            figure("jitter_reference_ps", rf);
+            figure("jitter_quant_dither_ps", std::sqrt(std::max(0.0, j["all"] * j["all"] - th * th - fl * fl - rf * rf)));
+            figure("jitter_only_ring_thermal_ps", j["ring_thermal"]);
+            figure("jitter_only_ring_flicker_ps", j["ring_flicker"]);
+            figure("jitter_noiseless_ps", j["noiseless"]);
+        }
+
+        if (all || task == "monitor") {
+            int worst = 0;
+            for (bool held : {false, true})
+                for (int sign : {+1, -1})
+                    for (long off : {0L, long(MON_WINDOW / 2)}) {
+                        restore(L, cal, corner);
+                        progress(std::string("monitor detection, loop ") + (held ? "held" : "closed, tracking off") +
+                                 (sign > 0 ? ", DCO 0.5 % slow" : ", DCO 0.5 % fast"));
+                        int r = detect_trial(L, corner, held, sign, off);
+                        figure(std::string("monitor_detect_races_") + (held ? "held" : "closed") + (sign > 0 ? "_slow" : "_fast") +
+                                   (off ? "_mid" : "_edge"), r);
+                        worst = std::max(worst, r);
+                    }
+            figure("monitor_detect_races", worst);
+            // false flags: every noise source on, ratio changes every 16 windows
+            restore(L, cal, corner);
+            L.noise.thermal = L.noise.flicker = L.noise.reference = true;
+            std::mt19937_64 rng(opt.seed + 21);
+            std::uniform_int_distribution<int> pick(10, 20);
+            L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
+            int judged = 0, flags = 0, changes = 0;
+            progress("monitor false flags: 210 windows with ratio changes");
+            long guard_end = L.ref_count() + 300L * MON_WINDOW;
+            while (judged < 210) {
+                if (L.ref_count() > guard_end) throw std::runtime_error("monitor judged fewer than 210 windows in 300");
+                if (!next_judgment(L, 3 * MON_WINDOW)) throw std::runtime_error("monitor stopped judging windows");
+                ++judged;
+                if (L.read(reg::FAULTS) & reg::F_MONITOR) {
+                    ++flags;
+                    L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
+                }
+                if (judged % 16 == 8) {
+                    int n = pick(rng);
+                    if (n == L.ratio()) n = n == 20 ? 10 : n + 1;
+                    L.write(reg::RATIO, unsigned(n));
+                    ++changes;
+                }
+            }
+            figure("monitor_races_judged", judged);
+            figure("monitor_ratio_changes", changes);
+            figure("monitor_false_flags", flags);
+        }
+    }
+
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+    figure("model_wall_s", wall);
+    figure("sim_ns_per_wall_s", Loop::sim_ps_total * 1e-3 / std::max(wall, 1e-9));
+    return rc;
+}
+
+}  // namespace lomvar

@@ -52,11 +52,23 @@ phase-noise work is later.
 
 ## Measured (benches/dco.py, signoff command bench)
 
-`signoff sim signoff/lomvar.toml dco --corner CORNER` (run in development with a scratch configuration whose bench entry, the
-five leaves and `command = "python3 benches/dco.py"`, is the one now in that file); each run: 153 transients of the whole level
+The bench's deck is `benches/dco.sp`, a plain ngspice deck: the level with its code sources, ph0
+loaded by an RVT 2/2 stand-in of the output buffer's first stage (with the 0.66 fF of the second
+stage it drives), ckd by 2 fF x cscale, and a `.control` loop that sets the codes with `alter`,
+runs one transient a point and prints `dcopt K TPER IAVG TEND`. It includes `dco_points.inc`,
+which `benches/dco_meas.py` writes (corner header, leaves, numerical variant, the points' codes,
+steps and run lengths); a designer can write that file by hand and run
+`ngspice -b benches/dco.sp` in its folder. `benches/dco.py` chooses the points and reads the
+results; `benches/dco_meas.py` runs one point a run (the step and run length of each come from
+the points already measured) and retries a run that ngspice aborts under the next numerical
+variant.
+
+`signoff sim signoff/lomvar.toml dco --corner CORNER`; each run: 153 transients of the whole level
 (every coarse code at fine 0 and 63, fine 0, 8, ..., 56, 63 at the bands nearest 2.5, 3.75 and
 5.0 GHz, +-5 C and +-1 % vdd at the 5 GHz band), trap, 50 steps a cycle, the mean of 3 periods
-after 2 cycles of start-up, ph0 loaded by an RVT 2/2 stand-in of the output buffer, ckd by 2 fF.
+after 2 cycles of start-up. The table below is from the first cut's bench (the same circuit and
+measurement written by a deck writer; CI-1 for the three rows, H-dco for the rest); the plain
+deck's reruns are in the section after it.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|

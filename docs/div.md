@@ -61,7 +61,10 @@ clock nmos of the third stage next to the flop output (see failure 2 below).
 ## Figures
 
 Bench: `benches/div.py`, a signoff command bench (ideal `ck`, PULSE rail to rail, 10 ps edges;
-2 fF x cscale on `div`; nominal devices, mm = 0). Run with
+2 fF x cscale on `div`; nominal devices, mm = 0). Its deck is `benches/div.sp`, a plain ngspice
+deck (the level, its sources and load, the transient, the waveform written to `div_wave.txt`);
+it includes `div_run.inc`, which `div.py` writes for each run (corner header, leaves, ratio bits,
+clock period, the fall of `hold`, run length and step). Run with
 `signoff sim signoff/lomvar.toml div --corner CORNER` (run in development with a scratch configuration whose bench entry, the
 nine leaves and `command = "python3 benches/div.py"`, is the one now in that file).
 

@@ -54,7 +54,11 @@ No SA offset table was swept: the offset above is from the pair's σ alone (not 
 ### Bench
 
 `benches/tdc.py` (a command bench; the measuring code is `benches/tdc_meas.py`, function
-`measure(header, netlist, workdir, …)`, for the model work). One ngspice run per corner: phases
+`measure(header, netlist, workdir, …)`). The deck is `benches/tdc.sp`, a plain ngspice deck (the
+level, its output loads, gear at reltol 1e-4, the transient, the power measure and the outputs
+written to `tdc_q.txt`); it includes `tdc_run.inc`, which `tdc_meas.py` writes: the corner
+header, the leaves, the run's step, length and power window, and the start and stop sequences as
+PWL sources. One ngspice run per corner: phases
 in 3 ps steps over ±(8.5 τ + 3 ps), τ from the corner's table, then 10 ps steps out to ±100 ps;
 2 before the reference rises, 3 with the reference high
 well after it rose, 3 after its falling edge, then one true 250 MHz cycle for the power and for

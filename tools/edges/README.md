@@ -13,7 +13,8 @@ The binary is `build/tools/edges/edges`.
 
 ## Use
 
-    edges [--column K] [--threshold V] [--from T] [--to T] [--last-cycles K] [--rj-ps X] [--prefix NAME_] FILE
+    edges [--column K] [--threshold V] [--from T] [--to T] [--last-cycles K] [--ideal-period-ps P|mean]
+          [--rj-ps X] [--prefix NAME_] FILE
 
 In the bench's ngspice control block:
 
@@ -33,6 +34,9 @@ then `edges --threshold <vdd/2> --last-cycles 16 --prefix loop_ loop_out.txt`.
 - Window: `--from T` and `--to T` (seconds) keep the crossings inside [T_from, T_to];
   `--last-cycles K` (K >= 2) keeps the last K whole periods (K + 1 crossings) of those, and fails if
   there are fewer.
+- `--ideal-period-ps P`: also print the fit-free time-interval error against an ideal clock of
+  period P ps (`mean`: the window's own mean period) on the window's mean phase (design review L1:
+  the least-squares TIE would take a wrong period for the clock's own).
 - `--rj-ps X`: random jitter (rms, ps) to add to TJ; default 0.
 - `--prefix NAME_`: put before every figure's name.
 
@@ -49,6 +53,7 @@ With n crossings t_0..t_(n-1) in the window and periods P_i = t_(i+1) - t_i:
 | `c2c_rms_ps` | rms of P_(i+1) - P_i, divided by n - 2 (no mean removed) |
 | `period_jitter_pp_ps` | max P_i - min P_i |
 | `tie_pp_ps` | peak-to-peak of t_i less the least-squares line a + b i (the best-fit ideal clock) |
+| `tie_ideal_pp_ps`, `tie_ideal_rms_ps` | with `--ideal-period-ps P`: with e_i = (t_i - t_0) - i P and phi their mean, the peak-to-peak and rms of e_i - phi |
 | `tj_ps` | DJ(pp) + 14.069 RJ(rms): DJ is `period_jitter_pp_ps`, RJ is `--rj-ps` |
 
 With RJ = 0 a further line, `jitter: deterministic (noiseless run, RJ = 0)`, says that the run
@@ -79,5 +84,6 @@ checks hold to 1e-6 ps + 1e-7 relative.
 | `clean` | 100 periods of 200 ps, default threshold: every jitter and TJ zero |
 | `tj` | `--rj-ps 0.25` gives TJ = 2A + 14.069 x 0.25 ps and no deterministic note; `--prefix` |
 | `ngspice_format` | a `wr_vecnames` header, `time v1 time v2`, ngspice's `% .8e` numbers; `--column 2` picks a 3.9 GHz sine (to 1e-3 ps) |
+| `ideal` | the sine clock's TIE against 200 ps, against `mean` and against 201 ps (a 1 ps period error grows a 128 ps ramp), each against the same sums computed apart; no TIE figures unless asked; a bad period exits 2 (in `err_option`) |
 | `window` | `--from`/`--to`, `--last-cycles`, both together, on a clock that steps from 200 to 250 ps |
 | `err_*` | empty, missing, non-numeric, nan, wrong column count, odd column count, missing vector, non-increasing time, too few crossings, a flat trace, a window too short, `--last-cycles` too long, bad options: non-zero exit, empty stdout, the file and line named |

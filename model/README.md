@@ -1,0 +1,189 @@
+# model/: the Lomvar loop model
+
+An event-driven C++ model of the whole loop around the Verilated logic (`lomvar_core`, built from
+`rtl/*.sv` at build time): the plan's section 7 (Lomvar architecture), answering the design
+review's R1, R2, R3, R4, R6, R9, L7, L8 and M3. The blocks are tables measured per corner by
+`benches/model.py`; the logic is the real RTL, so band search, gain normalization, tracking, the
+monitor and the ratio-change sequence are the logic's own.
+
+```sh
+cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+cmake --build build/model -j 1
+ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate
+build/model/lomvar_model --data DIR --out DIR      # every task (default --task all)
+```
+
+`-DLOMVAR_RTL_DIR=DIR` builds against another copy of the logic's sources (default `rtl/`).
+
+Options: `--task all|cal|bw|relock|drift|jitter|monitor|calstate|step|selftest`, `--start cal|preset`,
+`--from N --to N` (calstate, step), `--state FILE` (step), `--seed S` (default 1). Figures are `name = number` lines on
+stdout; progress goes to stderr without an equals sign. Anything that cannot run (a missing or
+unparsed file, a logic without the contract's register map, a calibration that never ends, a lock
+that never comes where the task needs it) ends the run with a message and exit status 1. Where a
+loop fails to come back but the task can go on, the figure takes a failing value instead
+(relock 1e9 ns, bandwidth 0) and `drift_unlocked_after` counts it.
+
+## Events and equations
+
+Time t in ps, DCO phase phi in cycles (a DCO rising edge is phi crossing an integer). Between two
+events the DCO frequency f is constant, so
+
+    phi(t') = phi(t) + f (t' - t),    f = f_table(coarse, fine; T, V) * fscale + df_white + df_flicker.
+
+Events: reference rising and falling edges; ckr rising and falling edges; divided rising and
+falling edges; a phase sample at every nominal reference instant k T (T = 4,000 ps). The logic is
+evaluated at reference, ckr and divided edges only, never at DCO edges. An event set by a DCO edge
+(the divider's terminal count, a retimed ckr edge) waits as a target phase and falls due at
+t + (phi_target - phi) / f; it is re-timed whenever f changes (a code change at a ckr edge, new
+noise at a reference edge, a drift step).
+
+- **Reference**: rising edge k at k T + m_k + j_k, falling 2,000 ps later. m_k = A sin(2 pi fm
+  (kT - t0)) is the bandwidth task's phase modulation; j_k is white phase noise at the assumed
+  -150 dBc/Hz floor: sigma_t = sqrt(2 L fref/2) / (2 pi fref) = 0.32 ps an edge.
+- **DCO** (`tables.cpp`): the measured table at nominal (every coarse code at fine 0 and 63, fine
+  curves 0, 8, ..., 56, 63 at three bands) is completed to 64 x 64 codes in period: the fine
+  curve's shape s_b(k) = (T(b,k) - T(b,0)) / (T(b,63) - T(b,0)) is linear between measured fine codes
+  and linear in c between the measured bands (held beyond them), and T(c,k) = T(c,0) + s_c(k) (T(c,63)
+  - T(c,0)). Drift adds each code's own measured move (M3), linearly between the tables:
+  f = f_nom + (f_ramp - f_nom)(T - T0)/(T_end - T0) + (f_vlo - f_nom)(V0 - V)/(V0 - 0.665) below V0
+  (or the same with f_vhi above V0). A supply step is a step of the table (the regulator is not
+  built; its rejection enters here when it is).
+- **Ring phase noise, an estimate** (the corner's coefficients come from the ring's ISF and
+  `.noise`, benches/ring_noise.py; the test folder's are placeholders): white FM with one-sided PSD S_w = 2 (1 MHz)^2 10^(L1M/10) (f0/f_meas)^2 (L at
+  constant ring power goes as f0^2), drawn once a reference cycle as a frequency offset of variance
+  S_w / (2 T), so the phase random-walks with variance S_w T / 2 a cycle. Flicker FM: 13
+  Ornstein-Uhlenbeck processes, poles two a decade from 100 Hz to 100 MHz, each of variance
+  sigma^2 = S_w f_c ln 10 / 2; their sum has S(f) = S_w f_c / f between the outer poles (f_c the
+  1/f^3 corner). Each source has its own random stream (fixed seeds).
+- **Divider**: N = 2 div_p + div_s. A terminal count at DCO edge p schedules the divided rise at
+  t(p) + div_delay_ps, its fall two DCO cycles later (the divider's `div` is high for two `ck`
+  periods), and the next terminal count at p + N with N read at that moment (P, S load at the
+  terminal count). `div_hold` high removes the pending terminal count; on its fall the first
+  divided edge comes at DCO edge floor(phi) + N + div_latency_cycles (edge 1 is the first after
+  the release; the divider note measures N + 1).
+- **TDC** (R2): at each divided rising edge, dt = t_div - (the reference rising edge nearest in
+  the period: the last one if dt < 2,000 ps, else the next one); tdc_q = the measured point nearest
+  dt (the table's own steps), held until the next divided edge. The measured transfer covers
+  the whole period, so the falling window (q0 = 0) and saturation are the transistors'.
+- **RETIME**: ckr rises retime_cycles DCO edges after the first DCO edge at or after the
+  reference's falling edge plus retime_aperture_ps, and retime_delay_ps after that edge; it falls
+  the same way after each reference rising edge (retime_fall_cycles, retime_fall_delay_ps,
+  retime_fall_aperture_ps; without them, as the rise).
+- **TDC drift** (M3): with the line's stage delay measured at the corner and at the three drift
+  conditions (tdc_tau_line_*), tau is interpolated as the DCO and each window's time axis is scaled
+  by tau(corner)/tau(now) around its own reference edge before the lookup; without them the TDC
+  does not drift.
+- **Register writes** are taken at a ckr rising edge (reg_we held over that edge only); reads are
+  combinational.
+- **Snapshots**: the logic is Verilated with `--savable`; the model saves the calibrated state
+  (the logic to a file, its own state by copy) and every experiment starts from it.
+
+## Tasks and figures
+
+Run lengths are counts of reference cycles. With `--start cal` (the default, what signoff runs)
+the logic calibrates itself: RATIO = 20, CTRL = run | cal | track_en, until STATUS shows
+calibration done (at most 3,000,000 cycles, 12 ms), then lock at 20. The stored table goes to
+`cal_table.csv` (coarse, fine, Kp, Ki, offset and the measured K_fine count, G and tau per N).
+
+- `bw` (`bw_n{10,15,20}_mhz`, `peaking_n*_db`, `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`;
+  `bw.csv`): at each N, the reference is phase-modulated by A = 20 ps at fm = fref/M, M = 500, 250,
+  125, 80, 50, 40, 32, 25, 20, 16, 13, 10, 8, 6, 5 (0.5 to 50 MHz, 15 points). After 2 periods (at
+  least 300 cycles) the output's time deviation x_k = k T - phi_k T / N is taken against
+  m_k over whole periods (at least 8,000 cycles): H = sum x_k e^{-jw(kT-t0)} / sum m_k e^{-jw(kT-t0)}.
+  The -3 dB point is interpolated in log f; peaking is the largest |H| in dB. The ring's noise stays
+  on: without it the loop sits in the TDC's 9 ps zero bin and a 20 ps modulation reads up to
+  +1 dB at 0.5 MHz (a dead zone, not the transfer); with it the points agree with the sampled
+  loop below to 0.3 dB and its -3 dB point to 3 % (the selftest checks it).
+- `relock` (`relock_cal_max_ns`, `relock_cal_timeouts`; `relock.csv`): one Euler circuit of the
+  110 ordered pairs of N = 10..20, each change from the DCO's true phase where the last relock and
+  a dwell of 100-400 cycles (seeded) left it. Relock = from the ckr edge that takes the RATIO write
+  to the `locked` port's rise; more than 10 us counts as a time-out (figure 10,000 ns), and the
+  chain waits up to 1 ms for lock before it goes on; if none comes, the chain stops there with
+  relock 1e9 ns, and `relock_*_pairs` shows how many of the 110 pairs ran.
+- `drift` (`drift_ramp_lock_losses[_nN]`, `drift_supply_lock_losses[_nN]`, `drift_lock_losses`,
+  `bw_ramp_end_n*_mhz`, `bw_ramp_end_min_mhz`, `bw_ramp_end_max_mhz`, `relock_ramp_max_ns`,
+  `relock_supply_max_ns`, `relock_max_ns`): at N = 10, 15, 20 from the calibrated state, the
+  temperature ramps 100 C in 250,000 cycles (1 ms) from the corner's temperature toward the other
+  end of -40..125 C, then holds; losses are falls of the `locked` port. The bandwidth is measured
+  there with the gains tracking left, and (N = 20) the 110 pairs run at the ramp's end. Supply: from
+  the calibrated state, 0.665, 0.735, 0.665, 0.735 V, 25,000 cycles (100 us) at each, losses
+  counted; (N = 20) the 110 pairs at 0.735 V, then again at 0.665 V. The TDC drifts by its line's
+  tau (above); the divider and retiming delays stay at the corner's.
+- `jitter` (`jitter_rms_ps` and shares; `phase_noise.csv`): N = 20 (5.0 GHz), 4,000 cycles to settle,
+  then 2^18 samples of theta_k = 2 pi (phi_k - phi_0 - N k); Welch (Hann, 2^16 a segment, half
+  overlap, each segment's line removed); rms jitter = sqrt(integral of S_phi from 10 kHz to 100 MHz)
+  / (2 pi f0). Runs: all sources; ring thermal alone; ring flicker alone; the reference alone at
+  +30 dB (it then dithers the TDC itself, so the loop is linear in it), scaled 30 dB down; noiseless;
+  all but thermal; all but flicker. Shares: ring thermal and flicker = sqrt(J_all^2 - J_without^2);
+  reference = the scaled run; TDC quantization and sigma-delta dither (which the logic cannot switch
+  off) = sqrt(J_all^2 - the three shares^2). `jitter_noiseless_ps` is the noiseless loop's limit
+  cycle, not a share. The CSV holds L(f) = S_phi/2 in dBc/Hz of each single-source run, averaged
+  over 20 bins a decade.
+- `monitor` (`monitor_detect_races[_case]`, `monitor_false_flags`, `monitor_races_judged`):
+  detection at N = 20 with tracking off, loop closed (CTRL = run) and loop held (CTRL = run |
+  manual), DCO 0.5 % slow and 0.5 % fast, the error applied at a window's start and at its middle:
+  the DCO table is scaled so that the reachable code (closed: the fine end the code runs to; held:
+  the held code) misses N fref by 0.5 %. Races = windows judged from the onset to FAULTS[5]; the
+  window running at the onset counts only if it flags; 99 = not flagged in 6 windows. False flags:
+  every noise source on, tracking on, 210 judged windows, a ratio change (seeded) every 16th.
+- `calstate` (compare bench): calibrates (the logic's start-up), locks at `--from` and writes
+  `state.txt` in the compare bench's keys: `coarseN fineN kpN kiN offsetN` for N = `--from` and
+  `--to` as the logic stored them (fine and offset in fine LSB, Kp in fine LSB per TDC LSB, Ki the
+  same per cycle), `phase_ps` (the locked divided edge less its reference edge, the mean over 256
+  cycles, as the TDC sees it) and `step_cycles = 2`. Prints `calstate_ok = 1`.
+- `step` (compare bench): `--task step --from 19 --to 20 --state FILE`, a preset start (cal = 0)
+  from a file in `calstate`'s keys (all required). The model writes rows `--to` and `--from`,
+  RATIO = `--from`, CTRL = run | track_en, and sets the DCO's phase at the divider's release so
+  that its first divided edge lands `phase_ps` after its reference edge (the transistor deck moves
+  its reference instead); RATIO = `--to` is written `step_cycles` reference cycles later. It writes
+  `step.csv` (`t_ns` from the ckr edge that takes the RATIO write, at the middle of each reference
+  cycle; `f_ghz` averaged over that cycle) and prints `relock_ns`; a step that does not relock in
+  20 us prints `step_relock_timeout = 1` and exits 1.
+- `selftest`: table and TDC checks; from a preset start of the designed row at N = 20: R1 in the
+  loop (the first divided edge 30 ps late lowers the integrator and the code), lock, lock held
+  with no fault over 10,000 cycles with every noise source on, the measured transfer against the
+  sampled loop (-3 dB within 15 %, |H| within 0.6 dB up to 20 MHz), and a restored snapshot
+  repeating its run bit for bit. Prints `selftest_failures`; exit 1 on any failure.
+- Every run prints `model_wall_s` and `sim_ns_per_wall_s`.
+
+### The sampled loop
+
+Divided edge k gives e_k; the ckr edge a reference cycle later, at (k + 1 + a) T, takes the new
+code (a = 1/2 + (retime_cycles + 1/2)/N + retime_delay/T: ckr's delay after the reference rise,
+0.64 at N = 20 and 0.76 at N = 10 on the test data), and its frequency step moves divided edge
+k + 2 by (1 - a) of a cycle's worth and every later one by a whole one:
+
+    P(z) = G z^-2 ((1 - a) + a z^-1) / (1 - z^-1),   L(z) = (Kp + Ki / (1 - z^-1)) P(z),   H = L / (1 + L).
+
+### Preset start (`--start preset`)
+
+For tests, and while the logic's calibration is not complete, the model can write every table
+row itself (cal = 0) from the corner's tables, as plan section 4 means them: the band is the
+highest coarse code still fast at fine 14; the lock code k solves f(c, k) = N fref; K_fine =
+-df/dk there; G = K_fine / (N fref^2 tau); Ki = (w_n/fref)^2 / G and Kp = 2 zeta sqrt(Ki/G) at
+zeta = 1.2, with w_n chosen so that the sampled loop above has its -3 dB point at 10 MHz;
+offset = k - k' with f(c+1, k') = f(c, k). The rows go to `preset_table.csv`. Every figure of such a
+run carries the prefix `preset_`: they are never the signoff figures.
+
+## Corner data (written by benches/model.py)
+
+CSV, a header line, `#` lines skipped; times in ps, frequencies in Hz.
+
+| file | columns | use |
+|---|---|---|
+| `dco_nom.csv`, `dco_hot.csv` or `dco_cold.csv` (the ramp's end temperature), `dco_vlo.csv` (0.665 V), `dco_vhi.csv` (0.735 V) | `coarse,fine,f_hz` | every coarse code at fine 0 and 63; fine 0, 8, ..., 56, 63 at three bands. `dco_vlo` is not read when the corner's supply is 0.665 V, nor `dco_vhi` at 0.735 V |
+| `tdc.csv` | `dt_ps,q` | q = the 16 flops, bit i = q_i, for dt from -2,000 to +2,000 ps |
+| `delays.csv` | `name,value` | `div_delay_ps`, `div_latency_cycles`, `retime_cycles`, `retime_delay_ps`, `tdc_tau_ps` (used by the preset start only); optional: `retime_aperture_ps`, `retime_fall_cycles`, `retime_fall_delay_ps`, `retime_fall_aperture_ps`, `tdc_tau_line_ps`, `tdc_tau_line_ramp_ps`, `tdc_tau_line_vlo_ps`, `tdc_tau_line_vhi_ps` |
+| `noise.csv` | `name,value` | `white_fm_dbc_1mhz` (L at 1 MHz from white FM alone at `f_meas_hz`), `flicker_corner_hz`, `f_meas_hz` |
+| `corner.csv` | `name,temp_c,vdd_v,temp_ramp_end_c` (one row), or `name,value` rows | the corner |
+
+## Test data
+
+`tests/cases/model_tt/` is a tt-shaped corner folder written by `model/tests/make_case_tt.py`
+from the first cut's measured notes, not from a new simulation: the DCO note's fmax, fmin, band
+8 ends, K_fine at both ends of the fine range and carry steps (fitted to f = F0/(1 + (c(1+bc) +
+r w(k/63))/c0)); its -1,113 ppm/C and 1.58 %/% of supply as +100 C and +-5 % tables (an estimate);
+the TDC note's tt transfer thresholds in both windows; the divider note's 21.04 ps and N + 1; the
+retiming note's two cycles and 52 ps; the line's tau +11 % at +100 C and -/+8 % at 0.665 / 0.735 V
+(the design review's M3 figures); noise placeholders (-80 dBc/Hz at 1 MHz at 5 GHz, the
+review's L7 bound, and a 1 MHz flicker corner). `step_19_20.state` is the step test's start.
