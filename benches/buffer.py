@@ -12,8 +12,8 @@ The DCO (spice/dco.sp) drives the output buffer OBUF (spice/obuf.sp) into 20 fF 
 2. Mismatch: the 40 seeds of SEEDS (the same at every corner), each one ngspice run of
    benches/buffer.sp with mm = 1, so every device of the DCO and OBUF draws its delvtrand from
    sigvt1/sqrt(nfin); the three frequencies run in that one run on the same draw (one chip).
-   Trap at a fixed step of 1/204 of the nominal period; a seed whose measured cycle came out
-   with fewer than 200 steps (a sample more than 2 % fast) runs once more at its own period.
+   Trap at a fixed step of 1/210 of the nominal period; a seed whose measured cycle came out
+   with fewer than 200 steps (a sample more than 5 % fast) runs once more at its own period.
    The run lasts RUN_PERIODS periods.
 3. Duty at clk_out: rising and falling crossings of vdd/2 (linear between steps); the edges
    before SETTLE_PERIODS periods are start-up and are left out; the duty of a seed is the
@@ -55,13 +55,15 @@ SEEDS = [1009, 1013, 1019, 1021, 1031, 1033, 1039, 1049, 1051, 1061,
          1129, 1151, 1153, 1163, 1171, 1181, 1187, 1193, 1201, 1213,
          1217, 1223, 1229, 1231, 1237, 1249, 1259, 1277, 1279, 1283]
 TARGETS = [("2g5", 2.5e9), ("3g75", 3.75e9), ("5g0", 5.0e9)]
-STEPS_PER_CYCLE = 204   # trap, fixed step of 1/204 of the nominal period: >= 200 steps a cycle
-                        # for the duty edges in a sample up to 2 % faster (checked)
+STEPS_PER_CYCLE = 210   # trap, fixed step of 1/210 of the nominal period: >= 200 steps a cycle
+                        # for the duty edges in a sample up to 5 % faster (checked; mismatch moves
+                        # the frequency by up to about 4 %)
 MIN_STEPS = 200
-SETTLE_PERIODS = 1.1    # start-up left out: the ring starts from its stopped state; at tt the
-                        # cycle that starts 0.7 periods in is 0.09 % of duty off, the next ones
-                        # within 0.005 % (docs/obuf.md)
-RUN_PERIODS = 4.85      # start-up, up to half a period to the first edge, then 3 whole cycles
+SETTLE_PERIODS = 0.8    # start-up left out: the ring starts from its stopped state; at tt and
+                        # 2.5 GHz an output cycle that starts 0.7 periods in is 0.08 % of duty
+                        # off the later ones (which agree within 0.01 %), so three cycles from
+                        # 0.8 periods are within about 0.03 % (the run prints the spread)
+RUN_PERIODS = 4.5       # start-up, up to half a period to the first edge, then 3 whole cycles
                         # at up to 5 % slow
 MIN_CYCLES = 3
 CODE_MAX_STEP = 5e-12   # the code search's step cap: OBUF's 10 ps edges aborted ngspice at 8 ps
@@ -244,12 +246,12 @@ def run_seed(workdir, seed, header, netlist, codes, vdd, mm=1, fast=None):
         what = "seed %d, %s" % (seed, tag)
         dut, spread, f_meas = duty_of(d[:, 0], d[:, 1], vdd / 2, t0, 1 / f_nom, what + " clk_out")
         dph, _, _ = duty_of(d[:, 0], d[:, 2], vdd / 2, t0, 1 / f_nom, what + " ph0")
-        if (1 / f_meas) / runs[i][2] < MIN_STEPS:
-            e = FewSteps("%s: %.1f steps a cycle, fewer than %d" % (what, (1 / f_meas) / runs[i][2], MIN_STEPS))
-            e.fast = {t: res[t][3] / codes[t][2] for t in res}
-            e.fast[tag] = f_meas / f_nom
-            raise e
-        res[tag] = (dut, dph, spread, f_meas)
+        res[tag] = (dut, dph, spread, f_meas, (1 / f_meas) / runs[i][2])
+    short = ["%s %.1f" % (t, res[t][4]) for t, _ in TARGETS if res[t][4] < MIN_STEPS]
+    if short:
+        e = FewSteps("seed %d: fewer than %d steps a cycle (%s)" % (seed, MIN_STEPS, ", ".join(short)))
+        e.fast = {t: res[t][3] / codes[t][2] for t, _ in TARGETS}
+        raise e
     return res
 
 

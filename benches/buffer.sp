@@ -12,7 +12,7 @@
 *   .param mm=1                     every device of the DCO and OBUF takes its delvtrand,
 *                                   sigvt1/sqrt(nfin) x agauss (mm=0: nominal devices)
 *   .control block that sets:       compose pc, pf (coarse and fine codes, one a frequency),
-*     pstep (fixed step, 1/204 of the expected period), pstop (run length); let npt
+*     pstep (fixed step, 1/210 of the expected period), pstop (run length); let npt
 * For frequency K (0, 1, 2) the deck writes clk_out and ph0 against time to bufK.txt (wrdata);
 * benches/buffer.py reads the duty at vdd/2 from them. The codes alter the bit sources between
 * the runs, so one draw of the devices serves all three frequencies: one seed is one chip.
@@ -133,7 +133,7 @@ while k < npt
     let bv = vdd*($i lt fc)
     alter vf$i dc = $&bv
   end
-  * trap at a fixed step of 1/204 of the expected period: at least 200 steps a cycle
+  * trap at a fixed step of 1/210 of the expected period: at least 200 steps a cycle
   tran $&st $&te 0 $&st uic
   wrdata buf$&k v(clk_out) v(ph0)
   let tend = time[length(time)-1]

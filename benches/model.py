@@ -29,7 +29,8 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      after the first ck rising edge at or after the reference's falling edge plus
      retime_aperture_ps, and retime_delay_ps after that edge), the same for the reference's rising
      edge and ckr's fall (retime_fall_cycles, retime_fall_delay_ps, retime_fall_aperture_ps),
-     tdc_tau_ps (from tdc.csv: (edge 16 - edge 1) / 15 of the rising window), and the stage delay
+     tdc_tau_ps (from tdc.csv: the slope of a line through the rising window's 16 code edges, each
+     the midpoint between the reads on either side), and the stage delay
      of the lines alone (model_tdcline.sp) at the corner and at the three drift conditions
      (tdc_tau_line_ps, tdc_tau_line_ramp_ps, _vlo_ps, _vhi_ps), so the model can scale the
      transfer by tau(drift) / tau(corner) (design review M3);
@@ -55,6 +56,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -187,8 +189,9 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
                 "Other coarse codes at fine 0 and 63: the corner's f times f(%s)/f(corner) interpolated "
                 "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag]
         write_table(os.path.join(data, "dco_%s.csv" % tag), tables[tag], note)
-    # the model's brief names the ramp's table by its direction
-    write_table(os.path.join(data, "dco_hot.csv" if t_end > temp else "dco_cold.csv"), tables["ramp"])
+    # the model reads the ramp's table by its direction: the same file under that name
+    shutil.copy(os.path.join(data, "dco_ramp.csv"),
+                os.path.join(data, "dco_hot.csv" if t_end > temp else "dco_cold.csv"))
     return f, bands, tables, t_end, n_dco
 
 

@@ -238,12 +238,16 @@ def tdc_tau_guess(corner):
 
 def tdc_plan(tau):
     """Phases: rising window (stop minus start rising) and falling window (stop minus start
-    falling), 2 ps steps over +-(8 tau + 4 ps), where the code moves, and one saturated read 8 ps
-    beyond each end; the rest of the period every 250 ps (the reference steady low or high). A
-    2 ps sweep over the whole +-150 ps would take twice the run (the budget is 15 minutes a
-    corner), and past the span the code stays saturated."""
-    w = 2 * math.ceil((8.0 * tau + 4.0) / 2.0)
-    win = [float(p) for p in range(-w, w + 1, 2)] + [-(w + 8.0), w + 8.0]
+    falling). Where the code moves, +-(8 tau + 4 ps): 2 ps steps over the middle +-(4 tau + 2 ps),
+    where a locked loop's samples fall, 4 ps steps over the rest; one saturated read 8 ps beyond
+    each end; the rest of the period every 250 ps (the reference steady low or high). A 2 ps
+    sweep over the whole +-150 ps would take three times the run (the budget is 15 minutes a
+    corner for every measurement and the model), and past the span the code stays saturated."""
+    w1 = 2 * math.ceil((4.0 * tau + 2.0) / 2.0)
+    w = w1 + 4 * math.ceil((8.0 * tau + 4.0 - w1) / 4.0)
+    win = [float(p) for p in range(-w1, w1 + 1, 2)]
+    win += [s * float(p) for s in (-1, 1) for p in range(w1 + 4, w + 1, 4)]
+    win += [-(w + 8.0), w + 8.0]
     win = sorted(set(win))
     rest_low = [float(p) for p in range(-1750, -249, 250)]     # reference low: dt in -2000..0
     rest_high = [float(p) for p in range(250, 1751, 250)]      # reference high: dt in 0..2000
@@ -265,20 +269,29 @@ def _pwl(edges, t_end):
 
 def tdc_schedule(tau, rise, fall, rest_low, rest_high):
     """Lays out start and stop. Returns (start_edges, stop_edges, reads, t_end); a read is
-    (dt_ps, time of its stop edge, read time) in ps."""
-    # stop edge to a resolved, latched q: the clock path (~8 tau and two buffers, 93 ps at tt)
-    # and the flop; at tt every output sat within 10 % of a rail 150-180 ps after the stop edge
-    rd = 12.0 * tau + 110.0
+    (dt_ps, time of its stop edge, read time) in ps.
+
+    q is latched from the flops' decision after a stop edge until the clock path (input buffer,
+    8 replica stages, clock buffer: 65 ps at ff, 93 at tt, 140 at ss) brings the next stop edge
+    to the flops, so each read is taken 20 ps after the next stop edge, or rd after its own
+    if that comes first; stop edges are at least `gap` apart. At tt every output sat within 10 %
+    of a rail 150-180 ps after its stop edge; a read before that is taken at mid-rail (and
+    counted)."""
+    rd = 12.0 * tau + 110.0       # a resolved read: 196 ps at tt
+    gap = 10.0 * tau + 80.0       # stop edge to the next: 152 ps at tt
     settle = 17.0 * tau + 50.0    # the lines settle (or clear) after a start edge
-    sw = 100.0                    # stop high
-    start, stop, reads = [], [], []
+    sw = 100.0                    # stop high: the flops evaluate while their clock is high
+    start, stop, rd_list = [], [], []
     t = 200.0
     # two warm-up pulses, not read
     for _ in range(2):
         start += [(t, 1), (t + settle + 100, 0)]
         stop += [(t, 1), (t + sw, 0)]
         t += 2 * settle + 200
-    rs, fs = sorted(rise), sorted(fall)
+    # each start pulse: a rising-window read at ph and a falling-window read at x, the rising
+    # phases in ascending order paired with the falling phases in descending order (an early
+    # rising read with a late falling one keeps the pulse short)
+    rs, fs = sorted(rise), sorted(fall, reverse=True)
     n = max(len(rs), len(fs))
     for i in range(n):
         ph = rs[i] if i < len(rs) else None
@@ -286,40 +299,46 @@ def tdc_schedule(tau, rise, fall, rest_low, rest_high):
         t0 = t + max(0.0, -(ph if ph is not None else 0.0)) + 10.0
         hi = settle - min(x, 0.0) if x is not None else settle
         if ph is not None:
-            hi = max(hi, ph + rd)
+            hi = max(hi, ph + 8.0 * tau + 60.0)          # the flops have sampled before start falls
             if x is not None:
-                hi = max(hi, ph + rd + 10.0 - x)
+                hi = max(hi, ph + gap - x)
         start += [(t0, 1), (t0 + hi, 0)]
         t_next = t0 + hi + settle
         if ph is not None:
             s1 = t0 + ph
             stop += [(s1, 1), (s1 + sw, 0)]
-            reads.append((ph, s1, s1 + rd))
-            t_next = max(t_next, s1 + rd + 10.0)
+            rd_list.append((ph, s1))
+            t_next = max(t_next, s1 + gap)
         if x is not None:
             s2 = t0 + hi + x
             stop += [(s2, 1), (s2 + sw, 0)]
             dt = TREF_PS / 2 + x if x < 0 else x - TREF_PS / 2
-            reads.append((dt, s2, s2 + rd))
-            t_next = max(t_next, s2 + rd + 10.0, s2 + sw + 20.0)
+            rd_list.append((dt, s2))
+            t_next = max(t_next, s2 + gap)
         t = t_next
     # the reference held low: several stop edges
     t += 10.0
     for dt in rest_low:
         stop += [(t, 1), (t + sw, 0)]
-        reads.append((dt, t, t + rd))
-        t += rd + 20.0
+        rd_list.append((dt, t))
+        t += gap
     # the reference held high
     start += [(t, 1)]
     t += settle
     for dt in rest_high:
         stop += [(t, 1), (t + sw, 0)]
-        reads.append((dt, t, t + rd))
-        t += rd + 20.0
-    start += [(t + 50.0, 0)]
-    t_end = t + 100.0
+        rd_list.append((dt, t))
+        t += gap
+    t_end = t + rd
+    start += [(t_end - 50.0, 0)]
     stop.sort()
-    return start, stop, reads, t_end
+    rises = sorted(ts for ts, lv in stop if lv == 1)
+    reads = []
+    for dt, ts in rd_list:
+        later = [r for r in rises if r > ts]
+        tr = ts + rd if not later else min(ts + rd, later[0] + 20.0)
+        reads.append((dt, ts, tr))
+    return start, stop, reads, t_end + 10.0
 
 
 def _crossings(t, v, level, rising):
@@ -338,14 +357,22 @@ def tdc_measure(rundir, header, netlist, tau_guess, log=None):
     inc += "Vstart start 0 pwl(%s)\n" % _pwl(start, t_end)
     inc += "Vstop stop 0 pwl(%s)\n" % _pwl(stop, t_end)
     inc += ".param tstop=%.6e\n" % (t_end * 1e-12)
-    with open(os.path.join(rundir, "model_tdc.inc"), "w") as f:
-        f.write(inc)
     qpath = os.path.join(rundir, "tdc_q.txt")
-    if os.path.exists(qpath):
-        os.remove(qpath)
     if log:
         log("  tdc: %d reads over %.1f ns" % (len(reads), t_end / 1000.0))
-    run_deck(rundir, "model_tdc.sp", "model_tdc.log")
+    for extra in ("", ".options reltol=1e-4\n"):
+        with open(os.path.join(rundir, "model_tdc.inc"), "w") as f:
+            f.write(inc + extra)
+        if os.path.exists(qpath):
+            os.remove(qpath)
+        try:
+            run_deck(rundir, "model_tdc.sp", "model_tdc.log")
+            break
+        except MeasError as e:
+            if not str(e).startswith("aborted") or extra:
+                raise
+            if log:
+                log("  tdc: the run aborted at the default reltol; again at 1e-4")
     if not os.path.exists(qpath):
         raise MeasError("tdc: no tdc_q.txt (%s)" % rundir)
     d = np.loadtxt(qpath, skiprows=1)
@@ -376,9 +403,11 @@ def tdc_measure(rundir, header, netlist, tau_guess, log=None):
             if n0 < k <= n1:
                 edges[k] = 0.5 * (d0 + d1)
                 break
-    if 1 not in edges or N_BITS not in edges:
-        raise MeasError("tdc: the rising window does not span 0..16 ones")
-    tau = (edges[N_BITS] - edges[1]) / (N_BITS - 1)
+    if sorted(edges) != list(range(1, N_BITS + 1)):
+        raise MeasError("tdc: the rising window does not step through 0..16 ones")
+    # tau: the slope of a straight line through the 16 edges (each known to half its step)
+    ks = np.arange(1, N_BITS + 1)
+    tau = float(np.polyfit(ks, [edges[k] for k in ks], 1)[0])
     return {"rows": rows, "tau_ps": tau, "unclean": unclean, "edges_ps": edges}
 
 

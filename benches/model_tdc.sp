@@ -12,7 +12,8 @@
 * The script lays the pulses out and reads q at its read times from tdc_q.txt.
 *
 * model_tdc.inc holds: the corner's header and leaf netlist, the level spice/tdc.sp, the start
-* and stop sources (Vstart, Vstop: PWL, 10 ps 10-90 edges) and .param tstop.
+* and stop sources (Vstart, Vstop: PWL, 10 ps 10-90 edges), .param tstop, and on a rerun
+* .options reltol=1e-4.
 .include model_tdc.inc
 .param mm=0
 Vdd vdd 0 {vdd}
@@ -34,10 +35,12 @@ Cq12 q12 0 {0.1f*cscale + cwire*cscale}
 Cq13 q13 0 {0.1f*cscale + cwire*cscale}
 Cq14 q14 0 {0.1f*cscale + cwire*cscale}
 Cq15 q15 0 {0.1f*cscale + cwire*cscale}
-* Gear at reltol 1e-4 and at most 2 ps: trap at the default reltol stopped with "timestep too small"
-* in this circuit (benches/tdc_meas.py); this is a timing read, not a frequency or jitter one.
+* Gear at most 2 ps: trap at the default reltol stopped with "timestep too small" in this circuit
+* (benches/tdc_meas.py); this is a timing read, not a frequency or jitter one. reltol is the
+* default: on 26 reads at tt it gave the same codes as 1e-4 in 10 % less time (a 5 ps step moved
+* 4 of them); the script reruns at 1e-4 (its parameter file) if a run aborts.
 * uic: the flops' set-reset latches are bistable at DC; the first pulses are not read.
-.options rshunt=1e12 reltol=1e-4 method=gear
+.options rshunt=1e12 method=gear
 .csparam tstop={tstop}
 .control
 tran 1p $&tstop 0 2p uic

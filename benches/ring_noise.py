@@ -7,15 +7,19 @@ As a signoff command bench (`ringnoise`) it measures at 5.0 GHz through $SIGNOFF
 $SIGNOFF_NETLIST in $SIGNOFF_DIR and prints the figures as `name = number` lines.
 
 Steps (each an ngspice run in work_dir; every failure raises RingNoiseError):
-1. Code nearest f_target: bisection over the coarse code at fine 32, then over the fine code in
-   that band (benches/dco_meas.py: trap, 50 steps a cycle, ph0 loaded by the output buffer).
-2. ISF (benches/ring_isf.sp): the ring at that code, trap at T/208 (finer after an abort; checked >= 200 steps a measured cycle), N_KICKS charge kicks dq into
-   ph0, KICK_SPACING cycles apart, at phases spread over one cycle. A kick's phase shift is the
-   change of the node edges' offset from the unperturbed period grid, read on the six edges of
-   the three nodes in the cycle before the kick and in the cycle SETTLE_READ cycles after it:
-   Gamma(x)/q_max = dphi/dq. One node only: the three stages are the same circuit with equal
-   loads (ph1, ph2 carry dummies of ph0's buffers), so the other two ISFs are this one shifted by
-   a third of a cycle, and their noise the same.
+1. Code nearest f_target: secant steps on the period over the coarse code at fine 32, then over
+   the fine code in that band, each point a short run of benches/ring_isf.sp without kicks (trap,
+   50 steps a cycle, finer after an abort; the mean of 3 periods after 2 cycles of start-up;
+   ph0 loaded by the output buffer into 20 fF, ckd by 2 fF). code=(coarse, fine) skips it.
+2. ISF (benches/ring_isf.sp): the ring at that code, trap at T/208 (finer after an abort; at
+   least 200 steps a measured cycle), N_KICKS charge kicks dq into ph0, KICK_SPACING cycles
+   apart, at phases spread over one cycle. A kick's phase shift is the change of the edges'
+   offset from the unperturbed period grid (the mean over the six edge trains of the three
+   nodes), read in one-cycle windows two and one cycles before the kick and one and two after;
+   each side is carried to the kick's time along its own drift (the period drifts slowly while
+   the nets behind open coarse switches settle). Gamma(x)/q_max = dphi/dq. One node only: the
+   three stages are the same circuit with equal loads (ph1, ph2 carry dummies of ph0's buffers),
+   so the other two ISFs are this one shifted by a third of a cycle, and their noise the same.
 3. Sources (benches/ring_noise.sp): at N_BIAS phases of one unperturbed cycle the three node
    voltages from the transient are held by ideal sources; .noise (default solver) gives each
    device's white and flicker current noise into ph0 at 1 MHz, .ac at 1 GHz ph0's capacitance.
@@ -261,9 +265,12 @@ def find_code(work_dir, header, netlist, f_target):
     # f falls as the code rises (design review R1), and the period is nearly linear in either
     # code: secant steps on the period, then the bracketing neighbours; the code kept is the
     # nearest measured one. At fine 32 over the coarse code first, then over the fine code.
-    def search(fn, lo, hi):
+    def search(fn, lo, hi, top):
+        # the bracket is lo..hi, widened to top when hi is still faster than the target
         tgt = 1.0 / f_target
         pts = {lo: 1.0 / fn(lo), hi: 1.0 / fn(hi)}
+        if pts[hi] <= tgt and top != hi:
+            pts[top] = 1.0 / fn(top)
         for _ in range(12):
             below = [x for x in pts if pts[x] <= tgt]     # faster than the target
             above = [x for x in pts if pts[x] > tgt]
@@ -280,8 +287,10 @@ def find_code(work_dir, header, netlist, f_target):
             pts[x] = 1.0 / fn(x)
         return min(pts, key=lambda x: abs(1.0 / pts[x] - f_target))
 
-    c = search(lambda x: f(x, 32), 0, 63)
-    k = search(lambda x: f(c, x), 0, 63)
+    # coarse 32 is below 5 GHz at every corner (docs/dco.md: the 3.75 GHz band is 15 at tt, 30
+    # at ff), so the first bracket is 0..32 and the slow bands above are run only when needed
+    c = search(lambda x: f(x, 32), 0, 32, 63)
+    k = search(lambda x: f(c, x), 0, 63, 63)
     pw = power.get((c, k))
     if pw is None:
         raise RingNoiseError("no power read at the chosen code")
@@ -375,6 +384,8 @@ def read_isf(r):
     T0 = r["T_est"]
     # unperturbed period: ph0 rising edges in the window before the first kick
     t_a = kicks[0] - (PERIOD_CYCLES + 0.5) * T0
+    if PERIOD_CYCLES < 3:
+        raise RingNoiseError("PERIOD_CYCLES must leave two windows before the first kick")
     ref = r0[(r0 > t_a) & (r0 < kicks[0] - 0.3 * T0)]
     if len(ref) < PERIOD_CYCLES - 1:
         raise RingNoiseError("too few unperturbed cycles before the first kick (%d)" % len(ref))
@@ -405,21 +416,24 @@ def read_isf(r):
 
     xs, dphi, settle = [], [], []
     for tk in kicks:
-        # mean edge offset in one-cycle windows: before the kick (centre -0.52 T) and one and two
-        # cycles after it. The ring's period drifts slowly (the nets behind the open coarse
-        # switches settle), so the drift rate d per cycle is read from the two settled windows
-        # after the kick and both sides are carried to the kick's time.
+        # mean edge offset in one-cycle windows two and one cycles before the kick and one and
+        # two cycles after it (the window two before is the previous kick's first window after:
+        # settled by then, see the check in measure). The ring's period drifts slowly (the nets
+        # behind the open coarse switches settle: 0.15 % over the run at ss, coarse 1), so each
+        # side is carried to the kick's time along its own drift.
+        pre2, _ = offset_at(tk - 2.02 * T, tk - 1.02 * T)
         pre, pre_spread = offset_at(tk - 1.02 * T, tk - 0.02 * T)
         post1, _ = offset_at(tk + (SETTLE_READ - 1.5) * T, tk + (SETTLE_READ - 0.5) * T)
         post, post_spread = offset_at(tk + (SETTLE_READ - 0.5) * T, tk + (SETTLE_READ + 0.5) * T)
-        d = post - post1
-        dt = (post - SETTLE_READ * d) - (pre - 0.52 * d)
+        d_pre = pre - pre2
+        d_post = post - post1
+        dt = (post - SETTLE_READ * d_post) - (pre + 0.52 * d_pre)
         # phase of the kick: from the last ph0 rising edge before it
         last = r0[r0 < tk - 0.02 * T]
         x = ((tk - last[-1]) / T) % 1.0
         xs.append(x)
         dphi.append(-2 * math.pi * dt / T)     # earlier edges: phase advance
-        settle.append((post1 - pre, post - pre, d, pre_spread, post_spread))
+        settle.append((post1 - pre, post - pre, d_post - d_pre, pre_spread, post_spread))
     xs = np.array(xs)
     dphi = np.array(dphi)
     if T / r["step"] < 200:
@@ -592,12 +606,13 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
         f_est, p_est = f_target_hz, None
     r = isf_run(work_dir, coarse, fine, f_est, p_est, vdd)
     isf = read_isf(r)
-    for n, (s1, s2, d, sp0, sp1) in enumerate(isf["settle"]):
-        # the drift between the two reads after a kick is the ring's own slow drift, not the
-        # kick settling: it must be small against the kick's shift (<= 3 % of the largest)
-        if abs(d) > 0.03 * max(abs(v[1]) for v in isf["settle"]):
-            raise RingNoiseError("kick %d: the offset still moves %.3g s a cycle after the kick "
-                                 "(not settled, or the ring drifts)" % (n, d))
+    big = max(abs(v[1]) for v in isf["settle"])
+    for n, (s1, s2, dd, sp0, sp1) in enumerate(isf["settle"]):
+        # the drift a cycle must be the same before and after the kick (the ring's own slow
+        # drift, not the kick still settling): within 3 % of the largest shift
+        if abs(dd) > 0.03 * big:
+            raise RingNoiseError("kick %d: the drift a cycle changes by %.3g s across the kick "
+                                 "(not settled, or the ring drifts unevenly)" % (n, dd))
     xb, pts, swing = bias_points(r, isf)
     caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts)
     c = combine(isf, xb, caps, white, flick, swing)

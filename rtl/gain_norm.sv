@@ -116,7 +116,7 @@ module gain_norm #(
         b     = (c == 6'd63) ? c - 6'd1 : c;
         d2    = $signed({2'd0, acc}) - $signed({2'd0, n_o});
         span  = walk_up ? 5'(e - e_st) : 5'(e_st - e);
-        kt    = 32'(r_kc) * 32'(tsum);
+        kt    = r_kc * {3'd0, tsum};                  // 16 x 16 bits
     end
 
     assign busy         = (st != G_IDLE);

@@ -150,10 +150,12 @@ module sequencer #(
     // ---------------- drift of the running ratio (CHG_CALC step 0) ----------------
     logic signed [23:0] d_now, d_scaled, f_calc;
     logic [15:0]        d_mag;
+    logic signed [6:0]  dc;
+    logic signed [22:0] dprod;
     always_comb begin
-        d_now = 24'($signed({1'b0, integ})) - 24'($signed({1'b0, t_fine[ri_n]}))
-              + 24'($signed({1'b0, run_coarse}) - $signed({1'b0, t_coarse[ri_n]}))
-                * 24'($signed(t_off[ri_n]));
+        dc    = $signed({1'b0, run_coarse}) - $signed({1'b0, t_coarse[ri_n]});
+        dprod = dc * $signed(t_off[ri_n]);            // 7 x 16 bits, signed
+        d_now = 24'($signed({1'b0, integ})) - 24'($signed({1'b0, t_fine[ri_n]})) + 24'(dprod);
         if (manual) d_now = '0;
         d_mag = (d_now < 0) ? ((-d_now > 24'sd65535) ? 16'hFFFF : 16'(-d_now))
                             : ((d_now > 24'sd65535) ? 16'hFFFF : 16'(d_now));
@@ -320,7 +322,7 @@ module sequencer #(
                                 dreg <= d_now; dneg <= (d_now < 0);
                                 if (t_kc[ri_n] != 16'd0 && t_kc[ri_t] != 16'd0 && d_now != 0) begin
                                     dv_start <= 1'b1;
-                                    dv_num   <= 32'(d_mag) * 32'(t_kc[ri_n]);
+                                    dv_num   <= d_mag * t_kc[ri_n];      // 16 x 16 bits
                                     dv_den   <= t_kc[ri_t];
                                     k <= 2'd1;
                                 end else begin

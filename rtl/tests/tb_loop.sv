@@ -1,5 +1,7 @@
 // tb_loop: lomvar_core in an event-level loop (Verilator --binary --timing). Not synthesisable.
 // Built into one binary with tb_core (rtl/tests/run.sh); it runs with +loop, idles otherwise.
+// Debug: +debug (each race of the first 3.2 ms, watchdog flags), +dbg_t0=T +dbg_t1=T (ns: e, code,
+// integrator each cycle in a window), +hoptrace (40 cycles from each hop and divider restart).
 // Each check prints "PASS <name>" or "FAIL <name>: <why>"; figures print as "name = number".
 // No randomness: every stimulus is written out below.
 //
@@ -44,6 +46,16 @@ module tb_loop;
     real drift = 1.0, err = 1.0;
     bit  freeze = 0, ref_en = 1, div_stop = 0;
     int  fz_c = 0, fz_f = 0;
+
+    // other corners' shapes for a manual run (the bench runs the tt-like numbers above):
+    // +f_top=GHz +fr=coarse units +curv= +tau_ps=
+    initial begin
+        real v;
+        if ($value$plusargs("f_top=%f", v)) F_TOP = v;
+        if ($value$plusargs("fr=%f", v))    FR = v;
+        if ($value$plusargs("curv=%f", v))  CURV = v;
+        if ($value$plusargs("tau_ps=%f", v)) TAU = v / 1000.0;
+    end
 
     function automatic real fdco(input int c, input int f);
         real x, u;
@@ -199,12 +211,6 @@ module tb_loop;
     always @(posedge dut.flag_div) if (dbg) $display("  flag_div at %.1f ns", $realtime);
     always @(posedge dut.flag_ckr) if (dbg) $display("  flag_ckr at %.1f ns", $realtime);
 
-    always @(posedge div_clk) if (dbg && $realtime > 3046820 && $realtime < 3046890)
-        $display("  div edge %.3f cnt_r %0d r_s %b r_p %b fill %0d rtog %b", $realtime,
-                 dut.u_watchdog.cnt_r, dut.u_watchdog.r_s, dut.u_watchdog.r_p, dut.u_watchdog.fill, dut.u_watchdog.rtog);
-    always @(posedge ref_r) if (dbg && $realtime > 3046820 && $realtime < 3046890)
-        begin #0.5; $display("  ref edge +0.5 %.3f rtog %b rst_ref_n %b ref_clk %b", $realtime, dut.u_watchdog.rtog, dut.rst_ref_n, dut.ref_clk); end
-
     real dbg_t0 = 0, dbg_t1 = 0;
     initial begin
         if (!$value$plusargs("dbg_t0=%f", dbg_t0)) dbg_t0 = 0;
@@ -215,7 +221,25 @@ module tb_loop;
                  dut.code, real'(dut.integ) / 65536.0, dut.locked_r, dut.u_sequencer.u_gain_norm.st);
 
     int  hops = 0;
-    always @(posedge ckr) if (dut.u_sequencer.hop) hops++;
+    real hop_t = -1.0e9;
+    always @(posedge ckr) if (dut.u_sequencer.hop) begin
+        hops++;
+        if ($test$plusargs("hoptrace")) begin
+            hop_t = $realtime;
+            $display("  trace: hop at %.1f ns", $realtime);
+        end
+    end
+
+    // +hoptrace: e, codes and integrator for 40 cycles from each tracking hop and ratio load
+    always @(posedge ckr) begin
+        if ($test$plusargs("hoptrace") && dut.hold_req) begin
+            hop_t = $realtime;
+            $display("  trace: divider restart at %.1f ns", $realtime);
+        end
+        if ($realtime - hop_t < 160.0)
+            $display("  trace t %.1f e %0d fresh %b coarse %0d code %0d I %.3f lock %b", $realtime,
+                     dut.e, dut.fresh, coarse, dut.code, real'(dut.integ) / 65536.0, dut.locked_r);
+    end
 
     // wait for `locked` up to `limit` ns; returns the time taken, or -1
     task automatic wait_lock(input real limit, output real t);
@@ -283,8 +307,8 @@ module tb_loop;
             g_err = (gm / gt - 1.0) * 100.0;
             if (g_err < 0) g_err = -g_err;
             if (g_err > g_worst) g_worst = g_err;
-            if ((tm / 7.0 - 1.0) * 100.0 > tau_err_worst) tau_err_worst = (tm / 7.0 - 1.0) * 100.0;
-            if ((1.0 - tm / 7.0) * 100.0 > tau_err_worst) tau_err_worst = (1.0 - tm / 7.0) * 100.0;
+            if ((tm / (TAU * 1000.0) - 1.0) * 100.0 > tau_err_worst) tau_err_worst = (tm / (TAU * 1000.0) - 1.0) * 100.0;
+            if ((1.0 - tm / (TAU * 1000.0)) * 100.0 > tau_err_worst) tau_err_worst = (1.0 - tm / (TAU * 1000.0)) * 100.0;
             if (fc < 10.0 || fc > 54.0 || off < 20.0 || off > 50.0) bad++;
             $display("  row N %0d: coarse %0d fine %.2f G %.4f (model %.4f) tau %.2f ps Kp %.4f Ki %.5f offset %.2f",
                      n, c, fc, gm, gt, tm, kp, ki, off);
@@ -431,6 +455,11 @@ module tb_loop;
         wr(A_RATIO, 16'd21); rdw(A_RATIO, v); rdw(A_FAULTS, v2);
         ok = ok && (v == 18) && v2[8] && locked && (2 * int'(div_p) + int'(div_s)) == 18;
         check("bad_ratio_refused_running", ok, $sformatf("ratio %0d faults %h locked %b", v, v2, locked));
+        wr(A_CTRL, C_RUN | C_TRK | C_CLR);
+        wr(A_MEAS, 16'h1234); rdw(A_FAULTS, v2);
+        ok = v2[10] && locked;
+        wr(A_CTRL, C_RUN | C_TRK | C_CLR); rdw(A_FAULTS, v);
+        check("write_ro_err_addr", ok && v == 0, $sformatf("faults %h after the write, %h after a clear", v2, v));
 
         // ================= reference above the DCO's range: every band fails =================
         reset_dut(1.0 / 0.70);               // 700 MHz: 7 GHz at N = 10, above 6.5 GHz

@@ -1,9 +1,10 @@
-# rtl/: Lomvar's loop logic (first cut)
+# rtl/: Lomvar's loop logic
 
 Synthesisable SystemVerilog, one module a file, no `initial` and no delays in design code, one
 clock per `always` block. It is read by Verilator (lint `-Wall` clean) and by Yosys through
-`read_slang`. The plan is `architecture.md` sections 1, 3, 5 and 6; the findings it answers are the
-design review's R1, R2, R6, R7, R8 and R12.
+`read_slang`. The plan is the Lomvar architecture, sections 1 and 3 to 6; the findings it answers
+are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports and register map are the
+interface contract fixed by the lead (below).
 
 ## Modules
 
@@ -11,12 +12,19 @@ design review's R1, R2, R6, R7, R8 and R12.
 |---|---|---|
 | `lomvar_core` | `lomvar_core.sv` | the top: ports of plan section 6, reset synchronizers, the `div_clk` freshness toggle, the registered thermometer, the asynchronous gating of `locked` and `fault` |
 | `tdc_decode` | `tdc_decode.sv` | takes `tdc_q` and the freshness toggle at each `ckr` edge; e = ones − 8 when q0 = 1, e = −8 when q0 = 0; `fresh` |
-| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8; 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 |
+| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8; 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63. Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
 | `therm_dec` | `therm_dec.sv` | 0..63 → 63-bit thermometer (th[i] = code > i) |
-| `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6) |
-| `regs` | `regs.sv` | the register map below; writes synchronous to `ckr`; sticky faults and error bits |
-| `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1, `div_hold` = not running |
-| `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while running (R7); (b) `div_clk`-clocked: no reference edge for 4 divided cycles (stopped reference, so stopped `ckr`); clear handshakes |
+| `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
+| `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |
+| `band_search` | `band_search.sv` | R11: fine at k_s = 14; six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
+| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then G, τ, Kp, Ki by four serial divisions ("Loop gains" below) |
+| `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle (gain normalization, the drift correction of a ratio change) |
+| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55) for 256 cycles while locked → coarse ± 1 and the integrator ∓ the ratio's band offset, in the same edge |
+| `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
+| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); `locked` allowed only at the programmed ratio outside calibration (S3); NORUN when the programmed ratio's band failed |
+| `regs` | `regs.sv` | the register map below; writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
+| `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio; `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
+| `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while the divider runs outside calibration (R7); `div_clk`'s toggle is taken on the reference's falling edge; (b) `div_clk`-clocked: no reference edge (a toggle on the reference's falling edge) for 4 divided cycles; clear handshakes |
 | `sync2` | `sync2.sv` | two-flop synchronizer; also the reset synchronizer of the `ckr` and `ref` domains |
 | `lomvar_cosim` | `cosim/lomvar_cosim.sv` | `lomvar_core` behind one input vector `vin[40:0]` and one output vector `vout[92:0]` (map below) |
 | `lomvar_cosim_vlng` | `cosim/lomvar_cosim_vlng.v` | the top that `ngspice vlnggen` compiles: `vin`/`vout` cut into words of ≤ 31 bits (see "d_cosim") |
@@ -24,15 +32,9 @@ design review's R1, R2, R6, R7, R8 and R12.
 The two cosim wrappers stay out of `rtl/*.sv`, so `read_slang rtl/*.sv` elaborates `lomvar_core`
 as the only top.
 
-Not built (plan sections 4 and 5, next issues): band search and the race counters, gain
-normalization, tracking (band hopping), the frequency monitor, the start-up sequencer, the per-ratio
-code tables, and the realigning divider restart on a ratio change (P, S loaded at the divider's
-terminal count). Nothing stands in for them: the coarse code is the preset register.
-
-A rule for the sequencer when it is built (second review of the plan, case S3): calibration locks
-use an internal lock signal; the `locked` port stays low through start-up and through any later
-band search, until the loop locks at the programmed ratio. Today `locked` follows the lock
-detector, which is right only because the loop runs at the programmed ratio alone.
+Not built: the search of a ratio again after a loss of lock that lasts 2 µs (plan section 5) and
+CTRL[5] (recalibration of the running ratio, optional in the contract: the bit is accepted and
+does nothing). After a loss of lock the loop runs on and the sticky fault says so.
 
 ## Ports of `lomvar_core`
 
@@ -45,23 +47,33 @@ detector, which is right only because the loop runs at the programmed ratio alon
 | `tdc_q` | in | 16 | TDC sense-amplifier flops, q0 first stage |
 | `reg_we`, `reg_addr`, `reg_wdata` | in | 1, 4, 16 | register write, taken at the `ckr` edge |
 | `reg_rdata` | out | 16 | combinational read of `reg_addr` |
-| `coarse` | out | 6 | coarse code (preset register) |
+| `coarse` | out | 6 | coarse code (the row of RATIO while stopped; band search, calibration, the running ratio's band with tracking) |
 | `fine_th` | out | 63 | fine thermometer, flops; `fine_th[i]` = fine code > i |
-| `div_p`, `div_s` | out | 4, 1 | N = 2P + S |
-| `div_hold` | out | 1 | high while not running; falls at the `ckr` edge that sets `run` |
-| `locked` | out | 1 | lock (gated asynchronously by the watchdogs) |
-| `fault` | out | 1 | any sticky fault (loss of lock, watchdogs), asynchronous OR |
+| `div_p`, `div_s` | out | 4, 1 | N = 2P + S: RATIO while stopped, the ratio being calibrated or run |
+| `div_hold` | out | 1 | high while not running; falls at the `ckr` edge that sets `run`; a realigning pulse with each change of `div_p`/`div_s` while running, released on `ckr`'s falling edge |
+| `locked` | out | 1 | lock at the programmed ratio, never during calibration (S3); gated asynchronously by the watchdogs |
+| `fault` | out | 1 | any sticky fault (loss of lock, monitor, watchdogs), asynchronous OR; not the error bits |
 
 Control sense (R1): a higher code adds load and lowers the DCO frequency; a late divided edge
 (e > 0) lowers the fine code.
 
 ## Clocks, resets, crossings, latency
 
-- `ckr` domain: filter, lock, registers. Reset released two `ckr` edges after `rst_n` rises.
-- `ref` domain: watchdog (a). Reset released two `ref` edges after `rst_n` rises.
-- `div_clk` domain: the freshness toggle `div_tog` and watchdog (b). They take the raw `rst_n`:
-  `div_hold` is high from reset until `run` is set, so `div_clk` is stopped when the reset releases.
-  Watchdog (b)'s counter is also reset while `div_hold` is high.
+- `ckr` domain: filter, lock, calibration, sequencer, race window, monitor, registers. Reset
+  released two `ckr` edges after `rst_n` rises. One flop in `div_ctrl` runs on `ckr`'s falling
+  edge (the end of the realigning hold).
+- `ref` domain: watchdog (a). Reset released two `ref` edges after `rst_n` rises. Watchdog (a)
+  takes `div_clk`'s toggle on the reference's falling edge, and watchdog (b)'s reference toggle
+  flips on the reference's falling edge: a locked divided edge sits within a few TDC steps of the
+  reference's rising edge, so either, on that edge, would be sampled as it changes (design
+  failure below).
+- `div_clk` domain: the freshness toggle `div_tog`, the race's Gray counter and watchdog (b). They
+  take the raw `rst_n`: `div_hold` is high from reset until `run` is set, so `div_clk` is stopped
+  when the reset releases. Watchdog (b)'s counter is also reset while `div_hold` is high, skips
+  three divided edges after each release (its synchronizer fills), and counts only while the
+  divider is watched (`run` through sync2 in that domain).
+- Race counters: the 12-bit divided count crosses in Gray code through two flops a bit; a
+  window's count is the difference of two reads through the same flops, so their latency cancels.
 - Freshness: `div_tog` flips at every divided rising edge. At `ckr` edge k, `tdc_decode` takes
   `tdc_q` and `div_tog` into flops; the sample is fresh when `div_tog` changed since edge k−1. The
   filter, the lock detector and the e readback use that sample at edge k+1, so the fine code
@@ -73,27 +85,72 @@ Control sense (R1): a higher code adds load and lowers the DCO frequency; a late
   idempotent: holding `reg_we` for several cycles is harmless.
 - The watchdog flags act on `locked` and `fault` without `ckr` (combinational gating); the `ckr`
   domain sees them through `sync2` for the status register and to restart the lock detector.
+- Not watched: the divider while held, and during calibration (band search races the slowest
+  bands, where N = 20 divides about 1 GHz to 50 MHz, below watchdog (a)'s 1/(MISS + 1) of the
+  reference, and the divided clock is far from the reference, where (b)'s toggle can alias).
 
-## Register map (`reg_addr`, 16-bit data)
+## Register map (`reg_addr`, 16-bit data): the interface contract
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | RW | [0] `run`: release the divider and close the loop from the presets (the integrator holds the preset fine code while the loop is open). [1] `manual`: with `run`, the divider runs but the loop stays open, codes at the presets (no lock detection). [2] write 1: clear the sticky faults and error bits (reads 0) | 0 |
-| 0x1 | RATIO | RW | [4:0] N, 10..20. A write of any other 16-bit value is refused: N is kept and STATUS.err_ratio set. A different N while running clears `locked` and disarms loss of lock (R6) | 20 |
-| 0x2 | COARSE | RW | [5:0] preset coarse code, driven on `coarse` | 32 |
-| 0x3 | FINE | RW | [5:0] preset fine code (integer), loaded into the integrator while the loop is open | 32 |
-| 0x4 | KP | RW | Kp, unsigned Q4.12 (fine LSB per TDC LSB; 0..15.9998, step 2.44e-4). 4·Kp is used while \|e\| = 8 | 0x0400 (0.25) |
-| 0x5 | KI | RW | Ki, unsigned Q0.16 (0..0.99998, step 1.53e-5) | 0x0800 (1/32) |
-| 0x6 | STATUS | RO | [0] `locked` (port) [1] `fault` (port) [2] loop closed (run & !manual) [3] loss of lock armed [4] fault: \|e\| = 8 on 8 fresh samples (sticky) [5] fault: fine code at an end for 64 cycles (sticky) [6] watchdog: `ckr` missing [7] watchdog: `div_clk` missing [8] watchdog: reference missing (sticky in their own domains, seen through sync2) [9] err_ratio: a ratio write was refused (sticky) [10] err_addr: a write to a read-only or unused address (sticky) [11] `div_hold` | 0x0800 after reset |
-| 0x7 | FINE_RB | RO | [5:0] fine code at the DCO; [13:8] integer part of the integrator | |
-| 0x8 | INT_FRAC | RO | [15:0] fraction of the integrator (Q0.16) | |
-| 0x9 | COARSE_RB | RO | [5:0] coarse code at the DCO | |
-| 0xA | E_RB | RO | [4:0] e of the last fresh sample (two's complement, −8..+8); [5] the last sample was fresh; [15:8] count of fresh samples, modulo 256 | |
-| 0xB..0xF | — | — | read 0; a write sets err_addr | |
+| 0x0 | CTRL | RW | [0] `run`. [1] `manual`: the divider runs, the loop is open at the table codes of RATIO. [2] write 1: clear sticky faults and error bits (reads 0). [3] `cal`: when `run` rises with `cal` = 1, start-up (band search, lock, gain normalization for N = 10..20, each row stored) runs, then the loop runs at RATIO; with `cal` = 0 the loop starts at RATIO from its row as written ("preset start": divider released at that `ckr` edge, integrator at FINE). [4] `track_en` (tracking on). [5] write 1: recalibrate the running ratio (optional in the contract: not built, no effect, reads 0) | 0x0010 |
+| 0x1 | RATIO | RW | [4:0] N 10..20. Refused (N kept) with err_ratio outside 10..20 (any 16-bit value), with err_band when band_fail[N] is set. A different N while running is a ratio change; a write during calibration is taken into RATIO and acted on at the end of calibration | 20 |
+| 0x2 | TSEL | RW | [4:0] table row 10..20 that 0x3..0x8 address (a row outside 10..20 is refused with err_addr, the row kept); [7:5] which measured value MEAS reads | 20 |
+| 0x3 | COARSE | RW | coarse code of row TSEL, [5:0] | 32 |
+| 0x4 | FINE | RW | fine code of row TSEL: [5:0] integer, [15:8] fraction (1/256); the integrator starts here | 32.0 |
+| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8 | 0x0400 |
+| 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | 0x0800 |
+| 0x7 | OFFSET | RW | band offset of row TSEL, signed Q8.8 fine LSB (no hop while ≤ 0) | 0 |
+| 0x8 | MEAS | RO | of row TSEL, by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4..7 read 0 | 0 |
+| 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` | |
+| 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) | 0 |
+| 0xB | BANDFAIL | RO | [10:0] band_fail for N = 10..20 (bit N − 10); cleared when a calibration starts | 0 |
+| 0xC | MONCNT | RO | [11:0] the last judged window's divided count, wrap bit in [11]; [15:12] windows judged, modulo 16 | 0 |
+| 0xD | LIVE | RO | [5:0] fine code at the DCO, [13:8] coarse code at the DCO | |
+| 0xE | INTEG | RO | integrator, [13:0] Q6.8 | |
+| 0xF | E_RB | RO | [4:0] e of the last fresh sample (two's complement), [5] last sample fresh, [15:8] fresh samples modulo 256 | |
 
 Faults are sticky until a CTRL write with bit 2. A watchdog fault keeps `locked` low until it is
 cleared and lock is found again; after a loss-of-lock fault, `locked` comes back on its own after
-16 good samples while `fault` stays set.
+16 good samples while `fault` stays set. The error bits are not in the `fault` port.
+
+Where the contract had to be read (nothing was bent): a RATIO write during calibration is taken
+into RATIO at once (it reads back) and acted on at the end; if RATIO's band failed at the end of
+calibration, err_band is set and the divider stays held (NORUN) until a RATIO write names a good
+band. Table writes during calibration take effect at once (a row being calibrated is overwritten
+at its end). The reference count of the race runs on `ckr` (the contract allows `ref` or `ckr`).
+
+## Start-up, ratio change, tracking
+
+Start-up (`cal` = 1), per N = 10..20, after 16 `ckr` cycles and a realigned divider restart:
+band search (11 or 12 races), gain normalization (2 estimate races, lock, 16 K races, 8 offset
+races, relock, 16 walks, divisions), the row stored; then the loop starts at RATIO as a ratio
+change. 3.4 ms in the loop bench (tt-like DCO). The calibration locks use the lock detector
+internally with Kp 1/8, Ki 1/128 (G·4Kp·8 below the TDC's span of 8 for G up to 1.6); the
+`locked` port stays low until the loop locks at RATIO after calibration (S3).
+
+Ratio change while running (RATIO ≠ the running ratio): `locked` falls at the write edge; the
+lock detector is held in restart (loss of lock disarmed until the first lock or 2 µs); the drift
+of the running ratio N since its row was stored, d = (I − FINE[N]) + (coarse − COARSE[N])·OFFSET[N]
+fine LSB, is scaled to N' by Kc[N]/Kc[N'] (a fine LSB is Kc/2^18 of the frequency; unscaled when
+either Kc is 0, as in a preset start), added to FINE[N'] at COARSE[N'], and moved by up to three
+bands (OFFSET[N']) out of the outer 15 %; about 40 `ckr` cycles with the loop running on at N;
+then div_p/div_s change with a hold pulse that ends on `ckr`'s falling edge, and the loop closes
+from the new code at the next edge. The monitor discards windows until the new lock or 2 µs.
+Loss of lock re-arms 2 µs after the load, so about 2.16 µs after the write (the lock detector is
+held in restart through the ~40 cycles of the drift correction); the monitor's blank ends 2 µs
+after the write.
+
+Tracking: see `tracker` above; the fine code and the coarse code move at the same edge.
+
+## Loop gains
+
+Kp and Ki come from the measured G so that G·Kp = 0.1775 and G·Ki = 0.00547: 10.0 MHz
+closed-loop bandwidth and 1.1 dB peaking for the discrete loop with the code applied 1.5
+reference cycles after the divided edge (ζ = 1.2 in its continuous equivalent,
+G·Ki = (G·Kp/(2ζ))²), found by a sweep of G·Kp on that loop's transfer function
+L(z) = (Kp + Ki z⁻¹/(1 − z⁻¹)) · G · (z⁻¹ + z⁻²)/2 / (1 − z⁻¹), fref = 250 MHz (a development
+session's numpy sweep, 2026-12-20; the C++ model checks the bandwidth on its own).
 
 ## d_cosim: vector map and instance lines
 
@@ -173,31 +230,92 @@ is high from the first evaluation (run starts at 0).
 ## Build and run
 
 ```sh
-rtl/tests/run.sh           # every unit check; last line "N passed, M failed"; exit 1 on any failure
+rtl/tests/run.sh           # the logic bench; last line "N passed, M failed"; exit 1 on any failure
 rtl/cosim/build.sh         # ngspice vlnggen -> build/rtl/cosim/lomvar_cosim_vlng.so
 rtl/cosim/smoke.sh         # ngspice runs rtl/cosim/smoke.sp on it; prints cosim_ok = 1
 yosys -p "read_slang rtl/*.sv; synth -top lomvar_core"
 ```
 
-`run.sh` runs, in order: Verilator lint of the core and of the cosim wrappers, the Yosys read and
-generic synthesis (it prints `yosys_cells`), the unit bench `tests/tb_core.sv` (Verilator
-`--binary --timing`, no randomness), and the cosim build and smoke run. It prints `failures = M`
-for signoff before its last line. Products go to `build/rtl/` (one core: `--build-jobs 1`, make -j 1).
+`run.sh` (signoff bench `logic`) runs, in order: Verilator lint of the core and of the cosim
+wrappers, the Yosys read and generic synthesis (it prints `yosys_cells`), one Verilator
+`--binary --timing` build of `tests/tb_core.sv` and `tests/tb_loop.sv` (no randomness), run with
+`+core` (unit checks) and with `+loop` (the event-level loop), and the cosim build and smoke run.
+It prints the loop's figures, `yosys_cells`, `failures = M` (every check of every part; a check
+or figure that prints nothing counts as failed) and last `N passed, M failed`. Products go to
+`build/rtl/` (one core: `--build-jobs 1`, make -j 1). `tb_loop +debug` prints each race of the
+first 3.2 ms; `+dbg_t0=T0 +dbg_t1=T1` (ns) prints e, code and integrator each cycle in a window.
 
-Unit checks in `tests/tb_core.sv`:
+Unit checks in `tests/tb_core.sv` (the first cut's, on the contract's map; a preset start):
 
 | check | what |
 |---|---|
-| `reset_values`, `div_hold` | reset values of the registers and ports; `div_hold` follows `run` at the write edge |
+| `reset_values`, `div_hold` | reset values of the registers (CTRL 0x0010, RATIO, TSEL, row 20) and ports; `div_hold` follows `run` at the write edge |
 | `r2_rising_window` | q0 = 1 thermometers with 1..16 ones give ones − 8; three codes with bubbles |
 | `r2_falling_window` | q0 = 0 with 0..15 ones at the top (stop after the falling edge) gives −8 |
-| `r2_stale_ignored`, `r2_stale_filter` | samples with no divided edge change neither the e readback nor the fresh count nor the filter |
+| `r2_stale_ignored`, `r2_stale_filter` | samples with no divided edge change neither the e readback nor the fresh count nor the filter (INTEG, LIVE) |
 | `r1_late_lowers`, `r1_early_raises`, `r1_falling_window_raises` | e = +3 repeated lowers the fine code, e = −3 raises it, e = −8 raises it by 4·Kp·8; `fine_th` is a thermometer of the code each cycle |
 | `r8_sd_mean_*` | with I = 20 + F/65536 (F = 0x4000, 0x5555, 0x0042, 0xE666, 0x8000, 0x0001), the mean of the fine code over 4096 cycles is within 2/4096 of I |
 | `lock_after_16`, `lock_run_rules` | lock exactly at the 16th fresh in-window sample; an out-of-window sample restarts the count, stale samples neither count nor break it |
-| `lol_saturated`, `lol_relock_and_clear`, `lol_code_at_end` | e = +8 on 8 fresh samples clears `locked` and sets the fault (source bit 4); lock returns, the fault stays until cleared; the fine code held at 63 for 64 cycles does the same (bit 5) |
-| `wd_div_stopped`, `wd_div_clear_relock` | `div_clk` stops while locked: `fault` set, `locked` cleared (bit 7); sticky until cleared, then lock returns |
-| `wd_ckr_stopped` | `ckr` stops while the reference runs: `fault`, not `locked` (bit 6) |
-| `wd_ref_stopped`, `wd_ref_seen_after` | the reference and `ckr` stop, `div_clk` runs: `locked` falls and `fault` rises with no `ckr` edge; status bit 8 once `ckr` is back |
-| `ratio_9_refused`, `ratio_21_refused` | N = 9, 21 and 0x010A are refused with err_ratio; N, `div_p`, `div_s` kept |
-| `ratio_ok_and_held_we`, `ratio_change_unlocks` | a valid N with `reg_we` held 5 cycles; a new N while locked clears `locked` and disarms loss of lock |
+| `lol_saturated`, `lol_relock_and_clear`, `lol_code_at_end` | e = +8 on 8 fresh samples clears `locked` and sets FAULTS[0]; lock returns, the fault stays until cleared; the fine code held at 63 for 64 cycles sets FAULTS[1] |
+| `wd_div_stopped`, `wd_div_clear_relock` | `div_clk` stops while locked: `fault` set, `locked` cleared (FAULTS[3]); sticky until cleared, then lock returns |
+| `wd_ckr_stopped` | `ckr` stops while the reference runs: `fault`, not `locked` (FAULTS[2]) |
+| `wd_ref_stopped`, `wd_ref_seen_after` | the reference and `ckr` stop, `div_clk` runs: `locked` falls and `fault` rises with no `ckr` edge; FAULTS[4] once `ckr` is back |
+| `ratio_9_refused`, `ratio_21_refused` | N = 9, 21 and 0x010A are refused with err_ratio (FAULTS[8]); N, `div_p`, `div_s` kept |
+| `ratio_ok_and_held_we`, `ratio_change_unlocks` | a valid N with `reg_we` held 5 cycles, its row's COARSE (TSEL) on `coarse`; a new N while locked clears `locked` and disarms loss of lock |
+
+The loop in `tests/tb_loop.sv` (event-level: the DCO's phase is integrated between code changes
+and divided edges are generated directly, no DCO clock in the simulator): reference 250 MHz;
+DCO f = 6.5 GHz / (1 + (coarse + u(fine))/11), u = 1.8·(x + 0.15·(x² − x)), x = fine/63 (a
+tt-like table: 6.5 GHz at code 0, 0.95 GHz at 63, fine range 1.8 coarse units with a 15 % change
+of slope across it, K_fine ≈ 10 MHz/LSB at 5 GHz); divider N = 2P + S restarting N − 3 DCO cycles
+after a hold ends; `ckr` = the reference's falling edge + 3 DCO cycles; TDC 16 × 7 ps, q0 = 0
+outside the rising window, saturating.
+
+| check | what |
+|---|---|
+| `cal_write_during_cal`, `cal_write_taken_at_end` | RATIO ← 15 1 ms into start-up (calibrating) reads back; after calibration the loop locks at 15 (div_p 7, div_s 1) |
+| `startup_done`, `startup_no_band_fail` | calibration ends within 6 ms with no band failed (figure `startup_ms`) |
+| `s3_locked_low_in_cal` | `locked` never high while calibrating |
+| `gain_norm_g_within_10pct` | every row's G (MEAS 1) within 10 % of the model's K_fine/(N·fref²·τ) at the stored codes (figures `gain_g_error_max_pct`, `gain_tau_error_max_pct`) |
+| `table_codes_in_range` | every stored fine code within 10..54, every offset within 20..50 LSB |
+| `ratio_changes_all_lock` | 16 ratio changes (every ratio, far pairs 10 ↔ 20) each lock within 2 µs and stay locked 20 µs, no fault (figure `relock_worst_ns`) |
+| `tracking_hops_hold_lock` | at N = 20 the DCO drifts 10 % slow over 600 µs and back: band hops (figure `tracking_hops`), `locked` never falls, no fault; a change to 12 and back after the drift relocks |
+| `monitor_quiet_200_races` | no monitor flag over the locked running above (≥ 200 judged windows with the changes and hops; figures `monitor_false_flags`, `monitor_races_judged`) |
+| `monitor_detects_in_one_race` | a ±0.5 % error at N = 20 and 10, onset at 4 points of a window, with the DCO pinned at its codes and with the loop held (manual): the complete windows from the onset to FAULTS[5] (figure `monitor_detect_races`, worst case) ≤ 1 |
+| `loop_div_stopped`, `loop_ref_stopped` | the divided clock stops (FAULTS[3]) / the reference stops (FAULTS[4]) while locked: `locked` falls, `fault` rises; after a clear the loop locks again |
+| `bad_ratio_refused_running` | RATIO 9 and 21 refused while running (err_ratio), still locked at 18 |
+| `write_ro_err_addr` | a write to MEAS (read-only) sets err_addr (FAULTS[10]); a clear clears it; the loop stays locked |
+| `range_above_flagged`, `failed_band_ratio_refused` | a 700 MHz reference (7 GHz at N = 10, above the range): BANDFAIL = 0x7FF, err_band, divider held; a RATIO write of a failed band is refused with err_band |
+| `range_below_flagged` | a 40 MHz reference (0.8 GHz at N = 20, below the range): BANDFAIL = 0x7FF (figure `range_fail_flagged` = 1 only when both are) |
+
+## Size (open)
+
+`yosys -p "read_slang rtl/*.sv; synth -top lomvar_core; stat"` gives about 25,600 generic cells with
+about 2,500 flops (rtl/tests/run.sh, 2026-12-20, development session). They are not ASAP7 cells (the
+flow, not built, will count those), but the plan's budget of 3,000 ASAP7 cells (Lomvar
+architecture, section 2) is out of reach with this map: the per-ratio table alone holds 11 rows of
+about 150 bits (coarse, fine, Kp, Ki, offset, K_fine, G, tau, calibration fine code), about 1,650
+flops, and every field is read through 11-way multiplexers by TSEL, RATIO and the running and
+target ratios. Ways down, not taken yet: one shared divider, the MEAS values of the last
+calibrated ratio only, a table read by one index over a few cycles.
+
+## Design failures met while building this logic (for docs/failures.md)
+
+- Watchdog (b) at lock: its reference toggle flipped on the reference's rising edge, where a
+  locked divided edge also sits; `div_clk` sampled it as it changed and read "no reference" for 4
+  cycles: a false FAULTS[4] that killed lock. Fix: the toggle flips on the falling edge. The same
+  for watchdog (a), which took `div_tog` on the rising edge (false FAULTS[3] at lock): it takes it
+  on the falling edge. Both were latent in the first cut, whose unit bench put the divided edge
+  0.2 ns after the reference. Also (b) counted stale synchronizer values after each divider
+  release, and aliased in calibration: it skips three divided edges after a release and counts
+  only while the divider is watched.
+- Calibration lock at N = 20 never pulled in: from fine k_s = 14 the DCO was 30 LSB fast, 35 TDC
+  LSB a cycle; the saturated TDC read +8 and −8 about equally and the integrator wandered. Then
+  with Kp = 0.25 and G = 1.2 the saturated step (4·Kp·8·G = 9.6 LSB) limit-cycled across the span.
+  Fix: a two-race estimate of the lock code before closing, and calibration gains Kp 1/8, Ki 1/128.
+- G from walk times over a fixed 12 LSB read 9 % high at N = 20 (5-cycle walks overshoot the
+  level by up to 2G). Fix: the walk's actual e span over its cycles; worst error now 2.4 %.
+- The band offset measured at the lock code was 5 LSB short for hops at the fine range's ends
+  (15 % slope change): a hop saturated the TDC for 8 samples (loss of lock). Fix: measure the
+  pair (b, 48) / (b+1, 16) where hops land; and the fine code moves in the hop's edge with the
+  coarse code (it lagged one cycle: a phase hit of one band for a cycle).
