@@ -20,13 +20,15 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      Where a condition is the corner's own (vdd 0.665 V at ss, 0.735 V at ff) the corner's table
      is that condition's measurement and is written whole;
    - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
-     q = the 16 outputs as an integer (bit i = q_i), from -2000 to +2000 ps: 2 ps steps where
-     the code moves in the rising window (dt near 0) and in the falling window (dt near +-2000),
-     10 ps steps out to +-150 ps around each, 250 ps steps elsewhere;
+     q = the 16 outputs as an integer (bit i = q_i), from -2000 to +2000 ps: where the code moves
+     in the rising window (dt near 0) and in the falling window (dt near +-2000)
+     (model_meas.tdc_plan: 2 ps over the middle +-(4 tau + 2 ps), 4 ps over the rest of the span
+     +-(8 tau + 4 ps), one saturated read beyond each end), and every 500 ps elsewhere;
    - delays.csv `name,value`: div_delay_ps (ckd rising to div rising), div_latency_cycles (the ck
      edge that launches the first div edge after hold falls, counting the first ck edge after the
-     fall as 1, minus N), retime_cycles and retime_delay_ps (ckr rises retime_cycles ck periods
-     after the first ck rising edge at or after the reference's falling edge plus
+     fall as 1, minus N; at N = 10 and 5 GHz: by design and by benches/div.py the same at every
+     N), retime_cycles and retime_delay_ps (ckr rises retime_cycles ck periods after the first ck
+     rising edge at or after the reference's falling edge plus
      retime_aperture_ps, and retime_delay_ps after that edge), the same for the reference's rising
      edge and ckr's fall (retime_fall_cycles, retime_fall_delay_ps, retime_fall_aperture_ps),
      tdc_tau_ps (from tdc.csv: the slope of a line through the rising window's 16 code edges, each
@@ -282,7 +284,7 @@ def measure_all(wd, data, header, netlist, corner):
     t_tdc = time.time() - t1
 
     t1 = time.time()
-    log("div: delay and latency after hold (N = 20, 5 GHz)")
+    log("div: delay and latency after hold (N 10, 5 GHz)")
     div = mm.div_measure(os.path.join(wd, "div"), header, netlist)
     log("retime: cycles, delay and aperture (5 GHz)")
     ret = mm.retime_measure(os.path.join(wd, "retime"), header, netlist)

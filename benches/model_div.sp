@@ -4,7 +4,7 @@
 *
 * An ideal clock stands for ckd (PULSE rail to rail, 10 ps edges, first rising edge starting at
 * tck0); hold starts high and falls a quarter period after the fifth rising edge, as a ckr-timed
-* write releases it. At N = ndiv (P = N div 2, S = N mod 2; the script sets 20) the deck echoes
+* write releases it. At N = ndiv (P = N div 2, S = N mod 2; the script sets 10) the deck echoes
 * the first two rising edges of div after hold falls (mid-rail). The script finds the ck edge that
 * launched each (the last ck rising edge before it, counting the first after hold falls as 1):
 * latency = the first one's count minus N (the design gives 1; the second must come N edges

@@ -239,18 +239,21 @@ def tdc_tau_guess(corner):
 def tdc_plan(tau):
     """Phases: rising window (stop minus start rising) and falling window (stop minus start
     falling). Where the code moves, +-(8 tau + 4 ps): 2 ps steps over the middle +-(4 tau + 2 ps),
-    where a locked loop's samples fall, 4 ps steps over the rest; one saturated read 8 ps beyond
-    each end; the rest of the period every 250 ps (the reference steady low or high). A 2 ps
+    where a locked loop's samples fall, 4 ps steps over the rest (2 ps throughout where the span
+    is +-48 ps or less, ff, so the table keeps over 100 rows); one saturated read 8 ps beyond
+    each end; the rest of the period every 500 ps (the reference steady low or high). A 2 ps
     sweep over the whole +-150 ps would take three times the run (the budget is 15 minutes a
     corner for every measurement and the model), and past the span the code stays saturated."""
     w1 = 2 * math.ceil((4.0 * tau + 2.0) / 2.0)
     w = w1 + 4 * math.ceil((8.0 * tau + 4.0 - w1) / 4.0)
+    if w <= 48:
+        w1 = w = 2 * math.ceil((8.0 * tau + 4.0) / 2.0)
     win = [float(p) for p in range(-w1, w1 + 1, 2)]
     win += [s * float(p) for s in (-1, 1) for p in range(w1 + 4, w + 1, 4)]
     win += [-(w + 8.0), w + 8.0]
     win = sorted(set(win))
-    rest_low = [float(p) for p in range(-1750, -249, 250)]     # reference low: dt in -2000..0
-    rest_high = [float(p) for p in range(250, 1751, 250)]      # reference high: dt in 0..2000
+    rest_low = [-1500.0, -1000.0, -500.0]     # reference low: dt in -2000..0
+    rest_high = [500.0, 1000.0, 1500.0]       # reference high: dt in 0..2000
     return win, win, rest_low, rest_high
 
 
@@ -273,14 +276,16 @@ def tdc_schedule(tau, rise, fall, rest_low, rest_high):
 
     q is latched from the flops' decision after a stop edge until the clock path (input buffer,
     8 replica stages, clock buffer: 65 ps at ff, 93 at tt, 140 at ss) brings the next stop edge
-    to the flops, so each read is taken 20 ps after the next stop edge, or rd after its own
-    if that comes first; stop edges are at least `gap` apart. At tt every output sat within 10 %
-    of a rail 150-180 ps after its stop edge; a read before that is taken at mid-rail (and
-    counted)."""
+    to the flops; each read is taken rd after its own stop edge (or 20 ps after the next, if
+    that came first). At tt every output sat within 10 % of a rail 150-180 ps after its stop
+    edge; a read before that is taken at mid-rail (and counted)."""
     rd = 12.0 * tau + 110.0       # a resolved read: 196 ps at tt
-    gap = 10.0 * tau + 80.0       # stop edge to the next: 152 ps at tt
-    settle = 17.0 * tau + 50.0    # the lines settle (or clear) after a start edge
     sw = 100.0                    # stop high: the flops evaluate while their clock is high
+    # stop edge to the next: the flops' clock low for 150 ps or more. With 52 ps (a 152 ps gap)
+    # the transfer's tau read 4 % (tt) and 6.5 % (ss) under the lines' own; with 106 ps, 2 % at
+    # tt; benches/tdc_meas.py (stop high 250 ps, reads 350 ps after) read the lines' tau
+    gap = max(sw + 150.0, rd + 10.0)
+    settle = 17.0 * tau + 50.0    # the lines settle (or clear) after a start edge
     start, stop, rd_list = [], [], []
     t = 200.0
     # two warm-up pulses, not read
@@ -288,10 +293,9 @@ def tdc_schedule(tau, rise, fall, rest_low, rest_high):
         start += [(t, 1), (t + settle + 100, 0)]
         stop += [(t, 1), (t + sw, 0)]
         t += 2 * settle + 200
-    # each start pulse: a rising-window read at ph and a falling-window read at x, the rising
-    # phases in ascending order paired with the falling phases in descending order (an early
-    # rising read with a late falling one keeps the pulse short)
-    rs, fs = sorted(rise), sorted(fall, reverse=True)
+    # each start pulse: a rising-window read at ph and a falling-window read at x (the same
+    # phase: the pulse's high time is then the gap or the settling, whichever is longer)
+    rs, fs = sorted(rise), sorted(fall)
     n = max(len(rs), len(fs))
     for i in range(n):
         ph = rs[i] if i < len(rs) else None
@@ -414,7 +418,7 @@ def tdc_measure(rundir, header, netlist, tau_guess, log=None):
 # ---------------------------------------------------------------------------------------------
 # DIV: delay and latency after hold (benches/model_div.sp)
 
-def div_measure(rundir, header, netlist, fck=5e9, ndiv=20):
+def div_measure(rundir, header, netlist, fck=5e9, ndiv=10):
     prepare(rundir, "model_div.sp")
     with open(os.path.join(rundir, "model_div.inc"), "w") as f:
         f.write(includes(header, netlist, ["div.sp"]) + ".param fck=%g ndiv=%d\n" % (fck, ndiv))

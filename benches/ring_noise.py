@@ -51,7 +51,8 @@ PERIOD_CYCLES = 4         # unperturbed cycles that give the period and the bias
 N_KICKS = 24              # 20..50 kicks over one cycle
 KICK_SPACING = 3          # cycles from one kick to the next
 SETTLE_READ = 2           # the shift is read this many cycles after the kick
-KICK_WIDTH = 1.5e-12      # flat top of the kick pulse (0.5 ps edges each side, charge A*1.5 ps)
+KICK_WIDTH = 1.5e-12      # flat top of the kick pulse
+KICK_EDGE = 0.5e-12       # its rise and fall: a trapezoid of charge A * (KICK_WIDTH + KICK_EDGE)
 KICK_SHARE = 0.01         # dq as a share of one node's charge per cycle (I_avg T / 3)
 N_BIAS = 16               # bias points over the cycle for the noise sources
 F_NOISE = 1e6             # .noise frequency (white and flicker parts of each device)
@@ -63,7 +64,6 @@ NGSPICE_TIMEOUT = 600
 SEARCH_CYCLES = 3         # periods averaged for the frequency in the code search
 SEARCH_SPC = (50, 64, 80, 100, 128)   # steps a cycle in the search, finer after an abort
 ISF_SPC = (208, 232, 256)  # steps a cycle (expected period) of the ISF run, finer after an abort
-K_BOLTZ = 1.380649e-23
 
 
 _trapz = getattr(np, "trapezoid", None) or getattr(np, "trapz")
@@ -195,9 +195,20 @@ def _isf_inc(step, tstop, tmeas0, kicks=(), amp=0.0, note=""):
     for tk in kicks:
         a, b = tk - KICK_WIDTH / 2, tk + KICK_WIDTH / 2
         inc.append("+ %.6gp 0 %.6gp %.6g %.6gp %.6g %.6gp 0" % (
-            (a - 0.5e-12) * 1e12, a * 1e12, amp, b * 1e12, amp, (b + 0.5e-12) * 1e12))
+            (a - KICK_EDGE) * 1e12, a * 1e12, amp, b * 1e12, amp, (b + KICK_EDGE) * 1e12))
     inc[-1] += ")"
     return "\n".join(inc) + "\n"
+
+
+def kick_charge(inc):
+    """Charge of the Ikick PWL in an isf.inc text (trapezoidal integral of its points)."""
+    m = re.search(r"(?s)Ikick 0 ph0 pwl\((.*)\)", inc)
+    if not m:
+        raise RingNoiseError("no kick source in isf.inc")
+    tok = m.group(1).replace("+", " ").split()
+    t = [float(x[:-1]) * 1e-12 if x.endswith("p") else float(x) for x in tok[0::2]]
+    i = [float(x) for x in tok[1::2]]
+    return float(_trapz(np.array(i), np.array(t)))
 
 
 def ring_point(work_dir, coarse, fine, t_est, vdd):
@@ -329,7 +340,7 @@ def isf_run(work_dir, coarse, fine, f_est, p_est, vdd):
     # dq: a small share of one node's charge a cycle (the DCO draws about 100 uA at 5 GHz, tt)
     i_avg = p_est / vdd if p_est else 1e-4 * f_est / 5e9
     dq = KICK_SHARE * i_avg * T / 3.0
-    amp = dq / KICK_WIDTH
+    amp = dq / (KICK_WIDTH + KICK_EDGE)
     _write(os.path.join(work_dir, "code.inc"), code_inc(coarse, fine))
     _write(os.path.join(work_dir, "ring_isf.sp"), open(os.path.join(HERE, "ring_isf.sp")).read())
     for n_try, spc in enumerate(ISF_SPC):
@@ -340,10 +351,14 @@ def isf_run(work_dir, coarse, fine, f_est, p_est, vdd):
         # edge of the expected grid (its true phase is read from the waveform)
         kicks = [t_first + (n * KICK_SPACING + (n + 0.5) / N_KICKS) * T for n in range(N_KICKS)]
         tstop = kicks[-1] + (SETTLE_READ + 1.6) * T
-        note = ("ISF kicks: dq %.4g C each (%.3g A over %.3g s), %d kicks %d cycles apart"
-                % (dq, amp, KICK_WIDTH, N_KICKS, KICK_SPACING))
-        _write(os.path.join(work_dir, "isf.inc"),
-               _isf_inc(step, tstop, t_en + START_CYCLES * T, kicks, amp, note))
+        note = ("ISF kicks: dq %.4g C each (trapezoids of %.3g A, top %.3g s, edges %.3g s), "
+                "%d kicks %d cycles apart" % (dq, amp, KICK_WIDTH, KICK_EDGE, N_KICKS,
+                                              KICK_SPACING))
+        inc = _isf_inc(step, tstop, t_en + START_CYCLES * T, kicks, amp, note)
+        q = kick_charge(inc)
+        if abs(q / (dq * N_KICKS) - 1) > 1e-3:
+            raise RingNoiseError("the kick source carries %.4g C, not %d x %.4g" % (q, N_KICKS, dq))
+        _write(os.path.join(work_dir, "isf.inc"), inc)
         try:
             out, wall = run_ngspice(work_dir, "ring_isf.sp", "isf_done")
             break
@@ -602,8 +617,9 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
     if code is None:
         coarse, fine, f_est, p_est = find_code(work_dir, header, netlist, f_target_hz)
     else:
+        # the caller's code: one short run for its period and power (the kicks' spacing and size)
         coarse, fine = code
-        f_est, p_est = f_target_hz, None
+        f_est, p_est = ring_point(work_dir, coarse, fine, 1.0 / f_target_hz, vdd)
     r = isf_run(work_dir, coarse, fine, f_est, p_est, vdd)
     isf = read_isf(r)
     big = max(abs(v[1]) for v in isf["settle"])
@@ -617,6 +633,8 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
     caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts)
     c = combine(isf, xb, caps, white, flick, swing)
     f0 = isf["f"]
+    if not c["l_w"] > 0:
+        raise RingNoiseError("white FM came out %r" % c["l_w"])
     l_w_db = 10 * math.log10(c["l_w"])
     jit = ring_jitter(c["l_w"], c["fc"], f0)
     jit_w = ring_jitter(c["l_w"], c["fc"], f0, flicker=False)
@@ -636,7 +654,7 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
     log("flicker by device (largest): " + ", ".join("%s %.3g" % kv for kv in c["top_flicker"]))
     log("stationary-form white FM at 1 MHz (cycle-mean noise): %.2f dBc/Hz"
         % (10 * math.log10(c["l_w_stat"])))
-    return {
+    res = {
         "white_fm_dbc_1mhz": l_w_db,
         "flicker_corner_hz": c["fc"],
         "f_meas_hz": f0,
@@ -650,8 +668,12 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
         "dq_over_qmax": r["dq"] / c["qmax"],
         "code_coarse": coarse,
         "code_fine": fine,
-        "noise_wall_s": time.time() - t_start,
+        "ringnoise_wall_s": time.time() - t_start,
     }
+    bad = [k for k, v in res.items() if not math.isfinite(v)]
+    if bad or c["l_w"] <= 0 or c["fc"] < 0 or c["qmax"] <= 0:
+        raise RingNoiseError("figures out of range: %s" % (bad or res))
+    return res
 
 
 def loop_integral(s_t, f=None):
@@ -686,7 +708,7 @@ def main():
                   os.environ["SIGNOFF_NETLIST"], 5.0e9)
     for k in ("white_fm_dbc_1mhz", "flicker_corner_hz", "f_meas_hz", "gamma_rms", "gamma_dc",
               "qmax_fc", "ring_jitter_ps", "ring_thermal_jitter_ps", "ring_flicker_jitter_ps",
-              "ring_power_uw", "code_coarse", "code_fine", "noise_wall_s"):
+              "ring_power_uw", "code_coarse", "code_fine", "ringnoise_wall_s"):
         print("%s = %.6g" % (k, res[k]))
 
 

@@ -1,7 +1,7 @@
 // band_search: the coarse code of one ratio by counter races (plan section 4, design review R11).
 //
-// With the fine code at KS (14, near the fast end, so every lock code lands within about 14..50
-// at every corner), six races set the coarse code by successive approximation to the highest
+// With the fine code at KS (11, near the fast end, so every lock code lands within KS .. KS + 63/r,
+// r the fine range in coarse units: 11..53 at r = 1.5, inside the tracker's inner range), six races set the coarse code by successive approximation to the highest
 // code still fast (a higher code is slower, R1); "fast" is a divided count of 2,048 or more in
 // 2,048 reference cycles (count[11]). Five final races at that code keep it by majority (3 of
 // 5 fast), or take the next faster code. Range ends (R11): a result of 0 is checked by a race at
@@ -11,7 +11,7 @@
 // Each race starts SETTLE cycles after its codes are set, so the DCO and the divided clock have
 // moved to them (the codes reach the DCO one ckr edge after they change here).
 module band_search #(
-    parameter int KS     = 14,
+    parameter int KS     = 11,
     parameter int SETTLE = 8
 ) (
     input  logic        clk,          // ckr

@@ -2,7 +2,7 @@
 // design review R9). Runs after band_search; the sequencer drives the loop from its outputs.
 //
 //  0. FLL    one race at fine KS and one at fine FHI = 50 (loop open) give the fine code of zero
-//            frequency error by interpolation, est = KS + 36 (n_KS - 2048) / (n_KS - n_FHI),
+//            frequency error by interpolation, est = KS + (FHI - KS) (n_KS - 2048) / (n_KS - n_FHI),
 //            clamped to KS..55: the loop closes within a few LSB of lock. (A start at KS can
 //            be 30 LSB off, 35 TDC LSB a cycle at N = 20: the saturated TDC then reads +8 and
 //            -8 about equally and the loop never pulls in; seen in the loop bench at N = 20.)
@@ -28,15 +28,22 @@
 //            G = Ssum / (2 Tsum). (Counting cycles over a fixed 12 LSB alone gave G 9 % high
 //            at N = 20, where a walk takes only 5 cycles: its end overshoots 6 by up to 2G.)
 //  6. CALC   four divisions: G (Q4.12) = 2048 Ssum / Tsum; tau (ps, Q8.8) = Kc * 62.5 / G =
-//            Kc / (65.536 G) = 125 Kc Tsum / (16 Ssum); Kp, Ki for 10 MHz and zeta 1.2 with the loop delay of 1.5
-//            reference cycles: G*Kp = 0.1775, G*Ki = 0.00547 (rtl/README.md, "Loop gains"), so
-//            Kp (Q4.12) = 0.1775 * 4096 / G = 1454 * Tsum / Ssum,
-//            Ki (Q0.16) = 0.00547 * 65536 / G = 717 * Tsum / Ssum.
+//            Kc / (65.536 G) = 125 Kc Tsum / (16 Ssum); Kp, Ki for 10 MHz and zeta 1.2 on the
+//            sampled loop with its delay (rtl/README.md, "Loop gains"): the code answers divided
+//            edge k at ckr, (1 + a) reference cycles later, a = 1/2 + 2.5/N + 52 ps/T (ckr two
+//            DCO cycles and 52 ps after the reference's falling edge): G*Kp = GKP(N),
+//            G*Ki = GKI(N) (0.1429 / 0.00355 at N = 10 .. 0.1461 / 0.00371 at N = 20), so
+//            Kp (Q4.12) = GKP * 4096 / G = KPC(N) * Tsum / Ssum, KPC = 8192 GKP,
+//            Ki (Q0.16) = GKI * 65536 / G = KIC(N) * Tsum / Ssum, KIC = 131072 GKI.
 //     G's error: the e quantization at both ends of 16 walks of 12..14 LSB, the TDC's step
 //     error over the span, and I_lock's wander (Ki * e); the budget is +-10 % in all (R9).
 // `fail` (no lock, a walk that never ends, Kc <= 0) leaves the ratio's band failed.
+// `quick` (a ratio searched again after 2 us unlocked, plan section 5): steps 2 to 4 and the tau
+// and offset divisions are skipped (about 200 us of races), so the search ends about 110 us after
+// it starts, within a supply step's dwell; only r_fine, r_g, r_kp and r_ki are new (the row keeps
+// its K_fine, offset and tau, which move little with temperature and supply).
 module gain_norm #(
-    parameter int KS          = 14,
+    parameter int KS          = 11,
     parameter int LOCK_TO     = 8191,   // ckr cycles allowed for a calibration lock
     parameter int SETTLE_LOCK = 512,
     parameter int WALK_TO     = 511,    // ckr cycles allowed for one phase of a walk
@@ -47,6 +54,8 @@ module gain_norm #(
     input  logic              start,      // one-cycle pulse, code_in valid
     input  logic              abort,
     input  logic [5:0]        code_in,    // band search's result
+    input  logic [4:0]        n,          // the ratio being normalized (its loop delay)
+    input  logic              quick,      // with start: lock and walks only (a re-search)
     input  logic [13:0]       integ,      // filter's integrator, Q6.8
     input  logic signed [4:0] e,
     input  logic              fresh,
@@ -75,6 +84,7 @@ module gain_norm #(
     typedef enum logic [3:0] {G_IDLE, G_FLL, G_DIV_EST, G_ENTRY, G_LOCK, G_SETTLE, G_COUNT,
                               G_RELOCK_E, G_RELOCK, G_WALK, G_DIV_G, G_DIV_KP, G_DIV_KI,
                               G_DIV_TAU, G_DIV_OFF, G_DONE} gst_t;
+    localparam int FHI = 50;              // the FLL's second race, fine code
     gst_t        st;
     logic [13:0] cnt;
     logic [5:0]  c, lc;
@@ -93,6 +103,7 @@ module gain_norm #(
     logic [8:0]  ssum;                    // sum of walk spans, TDC LSB
     logic signed [4:0] e_st;              // e at a walk's start
     logic        relocked;
+    logic        qk;                      // this run is quick
     // divider
     logic        dv_start, dv_done;
     logic [31:0] dv_num, dv_quo;
@@ -108,6 +119,30 @@ module gain_norm #(
     logic [5:0]  b;                       // lower band of the offset pair
     logic [4:0]  span;                    // |e - e_st| at a walk's end
     logic [31:0] kt;
+    logic [10:0] kpc;                     // 8192 G*Kp of ratio n
+    logic [8:0]  kic;                     // 131072 G*Ki of ratio n
+
+    // G*Kp, G*Ki for 10.5 MHz (-3 dB) and 1.18 dB peaking on the sampled loop, zeta = 1.2
+    // (G*Ki = (G*Kp / 2 zeta)^2), w_n found per N on P(z) = G z^-2 ((1 - a) + a z^-1) / (1 - z^-1)
+    // with a = 1/2 + 2.5/N + 0.013 (a development session's sweep, 2026-12-20, the C++ model's
+    // equation, rtl/README.md "Loop gains"). 10.5, not 10: the loop with the TDC's quantization
+    // and the ring's noise measures about 5 % below the linear sampled loop (the C++ model, tt
+    // case: 9.44-9.51 MHz from a 10.0 MHz design), so the measured point lands near 10 MHz.
+    always_comb begin
+        case (n)
+            5'd10: begin kpc = 11'd1171; kic = 9'd465; end
+            5'd11: begin kpc = 11'd1176; kic = 9'd469; end
+            5'd12: begin kpc = 11'd1179; kic = 9'd472; end
+            5'd13: begin kpc = 11'd1183; kic = 9'd474; end
+            5'd14: begin kpc = 11'd1186; kic = 9'd477; end
+            5'd15: begin kpc = 11'd1188; kic = 9'd479; end
+            5'd16: begin kpc = 11'd1190; kic = 9'd480; end
+            5'd17: begin kpc = 11'd1192; kic = 9'd482; end
+            5'd18: begin kpc = 11'd1194; kic = 9'd483; end
+            5'd19: begin kpc = 11'd1195; kic = 9'd485; end
+            default: begin kpc = 11'd1197; kic = 9'd486; end
+        endcase
+    end
 
     always_comb begin
         lround = integ[13:8] + 6'(integ[7]);
@@ -137,7 +172,7 @@ module gain_norm #(
                 default: begin preset = {6'd48, 8'd0}; coarse = b; end
             endcase
         end else if (st == G_FLL) begin
-            preset = fhi ? {6'd50, 8'd0} : {6'(KS), 8'd0};
+            preset = fhi ? {6'(FHI), 8'd0} : {6'(KS), 8'd0};
         end else if (st == G_RELOCK_E) begin
             preset = r_fine;
         end else if (st == G_ENTRY) begin
@@ -150,7 +185,7 @@ module gain_norm #(
             st <= G_IDLE; cnt <= '0; c <= '0; lc <= '0; which <= '0; nr <= '0;
             counting <= 1'b0; acc <= '0; nm <= '0; np <= '0; wph <= '0; nw <= '0; wt <= '0;
             fhi <= 1'b0; n_ks <= '0; est <= '0; ssum <= '0; e_st <= '0; n_o <= '0;
-            tsum <= '0; relocked <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
+            tsum <= '0; relocked <= 1'b0; qk <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
             dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
             r_fine <= '0; r_kp <= '0; r_ki <= '0; r_off <= '0; r_kc <= '0; r_g <= '0; r_tau <= '0;
         end else begin
@@ -161,7 +196,7 @@ module gain_norm #(
             end else begin
                 case (st)
                     G_IDLE: if (start) begin
-                        c <= code_in; fail <= 1'b0; cnt <= '0; relocked <= 1'b0;
+                        c <= code_in; fail <= 1'b0; cnt <= '0; relocked <= 1'b0; qk <= quick;
                         fhi <= 1'b0; counting <= 1'b0;
                         st <= G_FLL;
                     end
@@ -176,7 +211,7 @@ module gain_norm #(
                             end else begin
                                 st <= G_DIV_EST;
                                 dv_start <= 1'b1;
-                                dv_num <= (n_ks > 12'd2048) ? 32'(n_ks - 12'd2048) * 32'd9216 : 32'd0;
+                                dv_num <= (n_ks > 12'd2048) ? 32'(n_ks - 12'd2048) * 32'((FHI - KS) * 256) : 32'd0;
                                 dv_den <= (n_ks > race_count) ? 16'(n_ks - race_count) : 16'd0;
                             end
                         end
@@ -201,7 +236,8 @@ module gain_norm #(
                         if (!relocked && cnt == 14'(SETTLE_LOCK)) begin
                             r_fine <= integ; lc <= lround; which <= 2'd0;
                             cnt <= '0; counting <= 1'b0; nr <= '0; acc <= '0;
-                            st <= G_COUNT;
+                            if (qk) relocked <= 1'b1;         // quick: straight to the walks
+                            else    st <= G_COUNT;
                         end else if (relocked && cnt == 14'd64) begin
                             cnt <= '0; wph <= 2'd0; nw <= '0; wt <= '0; tsum <= '0; ssum <= '0;
                             walk_up <= 1'b0; st <= G_WALK;
@@ -268,23 +304,26 @@ module gain_norm #(
                     G_DIV_G: if (dv_done) begin
                         r_g  <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
                         dv_start <= 1'b1;
-                        dv_num <= 32'(tsum) * 32'd1454;
+                        dv_num <= 32'(tsum) * 32'(kpc);
                         dv_den <= {7'd0, ssum};
                         st <= G_DIV_KP;
                     end
                     G_DIV_KP: if (dv_done) begin
                         r_kp <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
                         dv_start <= 1'b1;
-                        dv_num <= 32'(tsum) * 32'd717;
+                        dv_num <= 32'(tsum) * 32'(kic);
                         dv_den <= {7'd0, ssum};
                         st <= G_DIV_KI;
                     end
                     G_DIV_KI: if (dv_done) begin
                         r_ki <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
-                        dv_start <= 1'b1;
                         dv_num <= (kt > 32'd34359738) ? 32'hFFFFFFFF : kt * 32'd125;
                         dv_den <= {3'd0, ssum, 4'd0};
-                        st <= G_DIV_TAU;
+                        if (qk) begin
+                            st <= G_DONE;                 // quick: tau and offset kept
+                        end else begin
+                            dv_start <= 1'b1; st <= G_DIV_TAU;
+                        end
                     end
                     G_DIV_TAU: if (dv_done) begin
                         r_tau <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];

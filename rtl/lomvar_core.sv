@@ -48,7 +48,10 @@ module lomvar_core (
     logic [5:0]  t_coarse [11];
     logic [13:0] t_fine   [11];
     logic [15:0] t_kp [11], t_ki [11], t_off [11], t_kc [11];
-    logic        st_we;
+    logic        st_we, st_full, fw_we;
+    logic [3:0]  fw_row;
+    logic [5:0]  fw_coarse;
+    logic [13:0] fw_fine;
     logic [3:0]  st_row;
     logic [5:0]  st_coarse;
     logic [13:0] st_fine;
@@ -81,7 +84,8 @@ module lomvar_core (
         .t_kc(t_kc),
         .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
         .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
-        .st_tau(st_tau),
+        .st_tau(st_tau), .st_full(st_full),
+        .fw_we(fw_we), .fw_row(fw_row), .fw_coarse(fw_coarse), .fw_fine(fw_fine),
         .band_fail(band_fail), .locked(locked), .fault(fault), .closed(closed && !walk),
         .armed(armed), .calibrating(calibrating), .cal_done(cal_done),
         .chg_active(chg_active), .div_hold(div_hold),
@@ -91,14 +95,20 @@ module lomvar_core (
         .f_sticky(f_sticky)
     );
 
-    sequencer #(.KS(14), .ARM_CYCLES(500)) u_sequencer (
+    // KS = 11: band search's fine code. A lock code lands in KS .. KS + 63/r (r = the fine
+    // range in coarse units): 11..53 at r = 1.5 (ss-like), 11..46 at r = 1.8 (tt), inside the
+    // tracker's inner range 9.45..53.55, so no row starts in the hop zone (with KS = 14 an
+    // ss-like row locked at 54.5, the C++ model's finding).
+    sequencer #(.KS(11), .ARM_CYCLES(500)) u_sequencer (
         .clk(ckr), .rst_n(rst_ckr_n),
         .run(run), .manual(manual), .cal(cal), .track_en(track_en), .ratio(ratio),
         .t_coarse(t_coarse), .t_fine(t_fine), .t_kp(t_kp), .t_ki(t_ki), .t_off(t_off),
         .t_kc(t_kc),
         .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
         .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
-        .st_tau(st_tau), .band_fail(band_fail),
+        .st_tau(st_tau), .st_full(st_full), .band_fail(band_fail),
+        .fw_we(fw_we), .fw_row(fw_row), .fw_coarse(fw_coarse), .fw_fine(fw_fine),
+        .wd_any(|wd_seen),
         .integ(integ[21:8]), .e(e), .fresh(fresh), .lock_int(locked_r),
         .race_done(race_done), .race_count(race_count), .race_restart(race_restart),
         .closed(closed), .walk(walk), .walk_up(walk_up), .preset(preset), .load(load),

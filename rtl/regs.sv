@@ -4,7 +4,10 @@
 // combinational multiplex of `addr`.
 //
 // Table rows are N = 10..20 (index N - 10); TSEL picks the row that 0x3..0x8 address. The
-// sequencer stores a whole row at the end of each ratio's calibration (st_we).
+// sequencer stores a whole row at the end of each ratio's calibration (st_we with st_full), or
+// the new Kp, Ki and G of a ratio searched again (st_we alone: its coarse and fine codes are
+// carried by the row follower). The row follower (fw_we) rewrites a row's coarse and fine codes
+// as the running ratio drifts (plan section 5, tracking); a register write in the same cycle wins.
 // RATIO: a value outside 10..20 is refused with err_ratio, a ratio whose band failed with
 // err_band; N is kept. A write during calibration is taken into RATIO at once and acted on
 // when calibration ends (the sequencer runs at RATIO then).
@@ -32,6 +35,7 @@ module regs (
     output logic [15:0] t_kc     [11],
     // row store from calibration
     input  logic        st_we,
+    input  logic        st_full,      // with st_we: the whole row (calibration), else Kp, Ki, G
     input  logic [3:0]  st_row,
     input  logic [5:0]  st_coarse,
     input  logic [13:0] st_fine,
@@ -41,6 +45,11 @@ module regs (
     input  logic [15:0] st_kc,
     input  logic [15:0] st_g,
     input  logic [15:0] st_tau,
+    // row follower: a drift-corrected coarse and fine code of one row
+    input  logic        fw_we,
+    input  logic [3:0]  fw_row,
+    input  logic [5:0]  fw_coarse,
+    input  logic [13:0] fw_fine,
     // status
     input  logic [10:0] band_fail,
     input  logic        locked,       // the ports' values
@@ -111,16 +120,22 @@ module regs (
             f_sat <= 1'b0; f_end <= 1'b0; f_mon <= 1'b0;
             e_last <= '0; fresh_last <= 1'b0; fresh_cnt <= '0;
         end else begin
+            if (fw_we) begin
+                t_coarse[fw_row] <= fw_coarse;
+                t_fine[fw_row]   <= fw_fine;
+            end
             if (st_we) begin
-                t_coarse[st_row] <= st_coarse;
-                t_fine[st_row]   <= st_fine;
                 t_kp[st_row]     <= st_kp;
                 t_ki[st_row]     <= st_ki;
-                t_off[st_row]    <= st_off;
-                t_kc[st_row]     <= st_kc;
                 t_g[st_row]      <= st_g;
-                t_tau[st_row]    <= st_tau;
-                t_fcal[st_row]   <= st_fine;
+                if (st_full) begin
+                    t_coarse[st_row] <= st_coarse;
+                    t_fine[st_row]   <= st_fine;
+                    t_off[st_row]    <= st_off;
+                    t_kc[st_row]     <= st_kc;
+                    t_tau[st_row]    <= st_tau;
+                    t_fcal[st_row]   <= st_fine;
+                end
             end
             if (we) begin
                 case (addr)

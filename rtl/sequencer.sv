@@ -19,18 +19,44 @@
 //   CHG_CALC a RATIO write while running (RATIO != run_n): `locked` falls at once (the lock
 //            detector is held in restart, so loss of lock is disarmed); the drift of the running
 //            ratio since its row was stored, d = (I - FINE[N]) + (coarse - COARSE[N]) *
-//            OFFSET[N] fine LSB, is carried to N' as d' = d * Kc[N] / Kc[N'] (a fine LSB is
-//            Kc / 2^18 of the frequency; d' = d where either Kc is unmeasured), and the start
+//            OFFSET[N] fine LSB, is carried to N' as d' = d N / N' ("carrying a drift"
+//            below; d = 0 when the loop was not locked at the write), and the start
 //            code of N' is FINE[N'] + d' at COARSE[N'], moved one band (by OFFSET[N']) if it
-//            lands in the outer 15 % (R4), up to three bands. About 40 ckr cycles; the loop keeps running at N.
+//            lands in the outer 15 % (R4), up to seven bands. About 40 ckr cycles (and up to
+//            two rows of the follower's sweep); the loop keeps running at N.
 //   CHG_LOAD one cycle: div_p/div_s change to N', the divider's hold pulses and is released on
 //            ckr's falling edge (div_ctrl), the loop opens for this edge at the new codes and
 //            closes from the next. Loss of lock stays disarmed until the first lock or 2 us
 //            (lock_detect, R6); the monitor discards the windows overlapping the change until
 //            the new lock or 2 us (chg_active).
+//   RUN, re-search: at the programmed ratio, after calibration (CTRL.cal start), with track_en,
+//            no watchdog fault and the loop still unlocked 2 us (ARM_CYCLES) after a change, a
+//            re-search or a loss of lock, the ratio is searched again (plan section 5, lock):
+//            CAL_WAIT, CAL_BS and CAL_GN for run_n alone with `rs` set (band search, the FLL
+//            estimate, lock and the walks: gain_norm's quick mode, about 110 us; `locked` low,
+//            STATUS calibrating, watchdogs off; the monitor judges on, as the contract blanks
+//            only commanded changes); Kp, Ki and G of the row are
+//            stored, its coarse and fine codes are not (RS_END: the row follower below carries
+//            the jump from the old codes into every row); then CHG_LOAD at the new codes. A failed search leaves no band failed: the loop returns to the row's codes
+//            and the ratio is searched again 2 us later, so a search spoilt by a supply step
+//            is repeated rather than fatal. A RATIO write during a re-search waits for its end
+//            (as during calibration); the change then starts from the target's row as the
+//            search's sweep left it (no drift term: the loop is not locked yet).
+//   RS_END   the end of a successful re-search: waits for the follower to be idle, which then
+//            starts a sweep with the jump from the row's old codes to the search's lock codes.
+// Row follower (plan section 5, tracking), beside RUN: while the loop is locked at RATIO with
+// track_en, a drift d = (I - FINE[N]) + (coarse - COARSE[N]) * OFFSET[N] of a quarter LSB or
+// more is carried into every stored row: row N takes the live codes (I,
+// coarse), each other row N' (not band-failed) FINE[N'] + d N / N' ("carrying a drift"
+// below), moved by its own band offset while it lies in the tracker's outer
+// 15 % (up to seven bands a sweep: a supply step of 10 % moves a
+// 2.5 GHz row about 4.5 bands). A sweep is ~40 ckr cycles a row on its own divider; it runs
+// on through a ratio change, which waits (CHG_CALC step 2) until its target row is done (that
+// row is done next). So a ratio change after a long drift starts from a row that has already
+// hopped with it, and CHG_CALC's own correction covers only the last LSB.
 // run falling returns to IDLE from any state (a calibration is abandoned).
 module sequencer #(
-    parameter int KS         = 14,
+    parameter int KS         = 11,
     parameter int ARM_CYCLES = 500        // 2 us of ckr
 ) (
     input  logic              clk,        // ckr
@@ -47,6 +73,7 @@ module sequencer #(
     input  logic [15:0]       t_off    [11],
     input  logic [15:0]       t_kc     [11],
     output logic              st_we,
+    output logic              st_full,    // with st_we: whole row (calibration); else Kp, Ki, G
     output logic [3:0]        st_row,
     output logic [5:0]        st_coarse,
     output logic [13:0]       st_fine,
@@ -57,6 +84,12 @@ module sequencer #(
     output logic [15:0]       st_g,
     output logic [15:0]       st_tau,
     output logic [10:0]       band_fail,
+    // row follower's writes (coarse and fine code of one row)
+    output logic              fw_we,
+    output logic [3:0]        fw_row,
+    output logic [5:0]        fw_coarse,
+    output logic [13:0]       fw_fine,
+    input  logic              wd_any,     // a watchdog fault is set (no re-search then)
     input  logic [13:0]       integ,      // Q6.8
     input  logic signed [4:0] e,
     input  logic              fresh,
@@ -86,7 +119,7 @@ module sequencer #(
     output logic              err_band_set
 );
     typedef enum logic [3:0] {S_IDLE, S_CAL_WAIT, S_CAL_BS, S_CAL_GN, S_CAL_NEXT, S_CAL_END,
-                              S_NORUN, S_RUN, S_CHG_CALC, S_CHG_LOAD} sst_t;
+                              S_NORUN, S_RUN, S_CHG_CALC, S_CHG_LOAD, S_RS_END} sst_t;
     sst_t        st;
     logic [4:0]  run_n, tgt_n;
     logic [5:0]  run_coarse, c_new;
@@ -94,10 +127,13 @@ module sequencer #(
     logic [4:0]  cnt;
     logic [8:0]  chg_cnt;
     logic [1:0]  k;                       // CHG_CALC step
-    logic [1:0]  nhop;                    // band moves of the start code
+    logic [2:0]  nhop;                    // band moves of the start code
     logic signed [23:0] fw;               // start code of N' being formed, Q8.8
     logic signed [23:0] dreg;
     logic        dneg;
+    logic        rs;                      // the running ratio is being searched again
+    logic        chg_lk;                  // locked when the ratio change was written
+    logic [8:0]  unl_cnt;                 // ckr cycles unlocked at the programmed ratio
 
     logic [3:0]  ri_r, ri_n, ri_t;        // row indices: RATIO, run_n, tgt_n
     assign ri_r = 4'(ratio - 5'd10);
@@ -123,6 +159,7 @@ module sequencer #(
 
     gain_norm #(.KS(KS)) u_gain_norm (
         .clk(clk), .rst_n(rst_n), .start(gn_start), .abort(abort), .code_in(bs_code),
+        .n(run_n), .quick(rs),
         .integ(integ), .e(e), .fresh(fresh), .lock_int(lock_int),
         .race_done(race_done), .race_count(race_count),
         .closed(gn_closed), .walk(gn_walk), .walk_up(gn_walk_up), .preset(gn_preset),
@@ -147,15 +184,32 @@ module sequencer #(
     udiv u_div (.clk(clk), .rst_n(rst_n), .start(dv_start), .num(dv_num), .den(dv_den),
                 .busy(dv_busy), .done(dv_done), .quo(dv_quo));
 
+    // ---------------- carrying a drift from ratio N to ratio N' ----------------
+    // The DCO's period is linear in its load (coarse bank and fine cells, the plan's DCO
+    // section), the fine cells add the same period at every band, and a drift of temperature or
+    // supply scales the frequency of every code alike. Ratio N' then needs 1/N' where N needs
+    // 1/N of the same period change, so its fine code moves by
+    //     d' = d * N / N'    (fine LSB; d in fine LSB of N, hops counted by OFFSET[N]).
+    // Rejected: d * Kc[N] / Kc[N'] (K_fine at each row's calibration code) carried the fine
+    // bank's slope change (+-15 % in the loop bench, +-7 % in the model's tt case) along: rows
+    // 8-13 LSB off after a 10 % drift in the loop bench; and d (N / N') (OFFSET[N'] / OFFSET[N])
+    // took the coarse step's growth with the code (offsets 30.8 to 32.8 LSB on the model's tt
+    // case) for a change of the fine step: a 20 -> 10 change after a 16 % supply step missed by
+    // about 9 LSB.
+
     // ---------------- drift of the running ratio (CHG_CALC step 0) ----------------
     logic signed [23:0] d_now, d_scaled, f_calc;
     logic [15:0]        d_mag;
     logic signed [6:0]  dc;
     logic signed [22:0] dprod;
+    logic [5:0]         c_src;            // the running ratio's codes now: live, or at the end
+    logic [13:0]        f_src;            // of a re-search its lock codes
     always_comb begin
-        dc    = $signed({1'b0, run_coarse}) - $signed({1'b0, t_coarse[ri_n]});
+        c_src = (st == S_RS_END) ? c_new : run_coarse;
+        f_src = (st == S_RS_END) ? f_new : integ;
+        dc    = $signed({1'b0, c_src}) - $signed({1'b0, t_coarse[ri_n]});
         dprod = dc * $signed(t_off[ri_n]);            // 7 x 16 bits, signed
-        d_now = 24'($signed({1'b0, integ})) - 24'($signed({1'b0, t_fine[ri_n]})) + 24'(dprod);
+        d_now = 24'($signed({1'b0, f_src})) - 24'($signed({1'b0, t_fine[ri_n]})) + 24'(dprod);
         if (manual) d_now = '0;
         d_mag = (d_now < 0) ? ((-d_now > 24'sd65535) ? 16'hFFFF : 16'(-d_now))
                             : ((d_now > 24'sd65535) ? 16'hFFFF : 16'(d_now));
@@ -163,7 +217,7 @@ module sequencer #(
         if (dneg) d_scaled = -d_scaled;
     end
 
-    // start code of N' from the corrected fine code (CHG_CALC step 3, up to three band moves)
+    // start code of N' from the corrected fine code (CHG_CALC step 3, up to seven band moves)
     logic signed [23:0] f_tmp, off_t;
     logic [5:0]         c_tmp;
     logic               moved;
@@ -172,7 +226,7 @@ module sequencer #(
         f_tmp = fw;
         c_tmp = c_new;
         moved = 1'b0;
-        if (off_t > 0 && nhop != 2'd3) begin
+        if (off_t > 0 && nhop != 3'd7) begin
             if (f_tmp > 24'sd13708 && c_tmp != 6'd63) begin
                 c_tmp = c_tmp + 6'd1; f_tmp = f_tmp - off_t; moved = 1'b1;
             end else if (f_tmp < 24'sd2419 && c_tmp != 6'd0) begin
@@ -182,9 +236,125 @@ module sequencer #(
         f_calc = (f_tmp < 0) ? 24'sd0 : ((f_tmp > 24'sd16383) ? 24'sd16383 : f_tmp);
     end
 
+    // ---------------- row follower (plan section 5, tracking) ----------------
+    typedef enum logic [1:0] {F_IDLE, F_ROW, F_DIV, F_HOP} fst_t;
+    fst_t               fst;
+    logic [10:0]        fpend;            // rows still to take this sweep's drift
+    logic [3:0]         fj, fj_nxt;       // row being corrected, and the next one
+    logic [15:0]        f_mag;            // |d| of the ratio that drifted
+    logic [4:0]         f_n;              // the ratio that drifted
+    logic [4:0]         nj_f;             // N' of row fj_nxt
+    logic               f_neg;
+    logic signed [23:0] ffw, ff_tmp, ff_calc, off_f;
+    logic [5:0]         fc, fc_tmp;
+    logic [2:0]         fnh;
+    logic               fmoved, fol_go;
+    logic               fdv_start, fdv_done;
+    logic [31:0]        fdv_num, fdv_quo;
+    logic [15:0]        fdv_den;
+    /* verilator lint_off PINCONNECTEMPTY */
+    udiv u_fdiv (.clk(clk), .rst_n(rst_n), .start(fdv_start), .num(fdv_num), .den(fdv_den),
+                 .busy(), .done(fdv_done), .quo(fdv_quo));
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    // a sweep begins on one LSB of drift, locked at RATIO, outside a change
+    assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) &&
+                    (((st == S_RUN) && lock_int && !manual && track_en && (run_n == ratio) &&
+                      !chg_active) || (st == S_RS_END));
+
+    // next row: a ratio change's target first, else the lowest pending row
+    always_comb begin
+        fj_nxt = 4'd0;
+        for (int i = 10; i >= 0; i--) if (fpend[i]) fj_nxt = 4'(i);
+        if ((st == S_CHG_CALC) && fpend[ri_t]) fj_nxt = ri_t;
+        nj_f = 5'(fj_nxt) + 5'd10;
+    end
+
+    // one band move of row fj's corrected code out of the outer 15 % (as CHG_CALC step 3)
+    always_comb begin
+        off_f  = 24'($signed(t_off[fj]));
+        ff_tmp = ffw;
+        fc_tmp = fc;
+        fmoved = 1'b0;
+        if (off_f > 0 && fnh != 3'd7) begin
+            if (ff_tmp > 24'sd13708 && fc_tmp != 6'd63) begin
+                fc_tmp = fc_tmp + 6'd1; ff_tmp = ff_tmp - off_f; fmoved = 1'b1;
+            end else if (ff_tmp < 24'sd2419 && fc_tmp != 6'd0) begin
+                fc_tmp = fc_tmp - 6'd1; ff_tmp = ff_tmp + off_f; fmoved = 1'b1;
+            end
+        end
+        ff_calc = (ff_tmp < 0) ? 24'sd0 : ((ff_tmp > 24'sd16383) ? 24'sd16383 : ff_tmp);
+    end
+
+    // the row writes: the running row at a sweep's start (live codes), a corrected row at its end
+    always_comb begin
+        fw_we = 1'b0; fw_row = fj; fw_coarse = fc; fw_fine = ff_calc[13:0];
+        if (fol_go) begin
+            fw_we = 1'b1; fw_row = ri_n; fw_coarse = c_src; fw_fine = f_src;
+        end else if (fst == F_HOP && !fmoved) begin
+            fw_we = 1'b1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fst <= F_IDLE; fpend <= '0; fj <= '0; f_mag <= '0; f_n <= 5'd20;
+            f_neg <= 1'b0;
+            ffw <= '0; fc <= '0; fnh <= '0;
+            fdv_start <= 1'b0; fdv_num <= '0; fdv_den <= '0;
+        end else begin
+            fdv_start <= 1'b0;
+            if (run && st == S_IDLE && cal) begin          // a calibration rewrites every row
+                fst <= F_IDLE; fpend <= '0;
+            end else begin
+                case (fst)
+                    F_IDLE: if (fol_go) begin
+                        f_mag <= d_mag; f_neg <= (d_now < 0);
+                        f_n <= run_n;
+                        fpend <= 11'h7FF & ~band_fail & ~(11'd1 << ri_n);
+                        fst <= F_ROW;
+                    end
+                    F_ROW: begin
+                        if (fpend == '0) begin
+                            fst <= F_IDLE;
+                        end else begin
+                            fj <= fj_nxt;
+                            // d' = d N / N' (above)
+                            fdv_start <= 1'b1;
+                            fdv_num   <= 32'(f_mag) * 32'(f_n);
+                            fdv_den   <= 16'(nj_f);
+                            fst <= F_DIV;
+                        end
+                    end
+                    F_DIV: if (fdv_done) begin
+                        ffw <= 24'($signed({1'b0, t_fine[fj]})) +
+                               (f_neg ? -24'($signed({1'b0, fdv_quo[15:0]})) : 24'($signed({1'b0, fdv_quo[15:0]})));
+                        if (fdv_quo > 32'hFFFF)
+                            ffw <= 24'($signed({1'b0, t_fine[fj]})) + (f_neg ? -24'sd65535 : 24'sd65535);
+                        fc <= t_coarse[fj]; fnh <= '0;
+                        fst <= F_HOP;
+                    end
+                    default: begin                                  // F_HOP
+                        ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 3'd1;
+                        if (!fmoved) begin                          // written now (fw_we)
+                            fpend[fj] <= 1'b0;
+                            fst <= F_ROW;
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+
     /* verilator lint_off UNUSEDSIGNAL */
+    logic kc_unused;                      // K_fine is measured and read (MEAS 0), not used here
+    always_comb begin
+        kc_unused = 1'b0;
+        for (int i = 0; i < 11; i++) kc_unused = kc_unused | (|t_kc[i]);
+    end
     logic busy_unused;                    // the sub-blocks' busy flags: the states say it
-    assign busy_unused = bs_busy | gn_busy | dv_busy | (|f_calc[23:14]);
+    assign busy_unused = bs_busy | gn_busy | dv_busy | (|f_calc[23:14]) | (|ff_calc[23:14]) |
+                         kc_unused;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ---------------- loop drive ----------------
@@ -230,6 +400,7 @@ module sequencer #(
                           ((st == S_RUN) && (ratio != run_n));
     assign arm_en       = (st == S_RUN);
     assign calibrating  = (st == S_CAL_WAIT) || (st == S_CAL_BS) || (st == S_CAL_GN) ||
+                          (st == S_RS_END) ||
                           (st == S_CAL_NEXT) || (st == S_CAL_END);
     assign lock_ok      = (st == S_RUN) && (run_n == ratio) && !manual;
     assign bs_start     = (st == S_CAL_WAIT) && (cnt == 5'd15);
@@ -241,13 +412,21 @@ module sequencer #(
         if (!rst_n) begin
             st <= S_IDLE; run_n <= 5'd20; tgt_n <= 5'd20; run_coarse <= 6'd32; c_new <= 6'd32;
             f_new <= '0; cnt <= '0; chg_cnt <= '0; k <= '0; dreg <= '0; dneg <= 1'b0;
-            nhop <= '0; fw <= '0;
+            nhop <= '0; fw <= '0; rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1; chg_lk <= 1'b0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
             gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
             dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
         end else begin
             gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
             dv_start <= 1'b0;
+
+            // unlocked at the programmed ratio (after calibration, tracking on, no watchdog fault)
+            if (st == S_RUN && run_n == ratio && !manual && !lock_int && !wd_any && track_en &&
+                cal_done) begin
+                if (unl_cnt != 9'(ARM_CYCLES)) unl_cnt <= unl_cnt + 9'd1;
+            end else begin
+                unl_cnt <= '0;
+            end
 
             // a commanded change: blanking ends at the new lock or after 2 us
             if (chg_active) begin
@@ -256,12 +435,12 @@ module sequencer #(
             end
 
             if (!run) begin
-                st <= S_IDLE; mon_arm <= 1'b0; chg_active <= 1'b0;
+                st <= S_IDLE; mon_arm <= 1'b0; chg_active <= 1'b0; rs <= 1'b0;
             end else begin
                 case (st)
                     S_IDLE: begin
                         if (cal) begin
-                            st <= S_CAL_WAIT; run_n <= 5'd10; cnt <= '0;
+                            st <= S_CAL_WAIT; run_n <= 5'd10; cnt <= '0; rs <= 1'b0;
                             band_fail <= '0; cal_done <= 1'b0;
                         end else begin
                             st <= S_RUN; run_n <= ratio; run_coarse <= t_coarse[ri_r];
@@ -273,16 +452,36 @@ module sequencer #(
                         if (cnt == 5'd15) st <= S_CAL_BS;
                     end
                     S_CAL_BS: if (bs_done) begin
-                        if (bs_fail) begin
+                        if (bs_fail && rs) begin
+                            // a re-search that failed: back to the row's codes; searched
+                            // again 2 us later if still unlocked
+                            tgt_n <= run_n; f_new <= t_fine[ri_n]; c_new <= t_coarse[ri_n];
+                            rs <= 1'b0; st <= S_CHG_LOAD;
+                        end else if (bs_fail) begin
                             band_fail[ri_n] <= 1'b1; st <= S_CAL_NEXT;
                         end else begin
                             gn_start <= 1'b1; st <= S_CAL_GN;
                         end
                     end
                     S_CAL_GN: if (gn_done) begin
-                        if (gn_fail) band_fail[ri_n] <= 1'b1;
-                        else         st_we <= 1'b1;
-                        st <= S_CAL_NEXT;
+                        if (rs) begin
+                            // the new codes drive the loop; the row takes the new Kp, Ki, G,
+                            // and in RS_END the jump from its old codes is carried into every
+                            // row (the follower, from the lock codes of the search)
+                            tgt_n <= run_n; rs <= 1'b0;
+                            if (gn_fail) begin
+                                f_new <= t_fine[ri_n]; c_new <= t_coarse[ri_n];
+                                st <= S_CHG_LOAD;
+                            end else begin
+                                f_new <= gn_fine; c_new <= bs_code;
+                                st_we <= 1'b1; st_full <= 1'b0;
+                                st <= S_RS_END;
+                            end
+                        end else begin
+                            if (gn_fail) band_fail[ri_n] <= 1'b1;
+                            else begin st_we <= 1'b1; st_full <= 1'b1; end
+                            st <= S_CAL_NEXT;
+                        end
                     end
                     S_CAL_NEXT: begin
                         cnt <= '0;
@@ -311,7 +510,10 @@ module sequencer #(
                         if (!mon_arm && lock_int && !manual) mon_arm <= 1'b1;
                         if (ratio != run_n) begin
                             tgt_n <= ratio; chg_active <= 1'b1; chg_cnt <= '0; k <= '0;
-                            st <= S_CHG_CALC;
+                            chg_lk <= lock_int; st <= S_CHG_CALC;
+                        end else if (unl_cnt == 9'(ARM_CYCLES)) begin
+                            // still unlocked 2 us on: search this ratio again
+                            rs <= 1'b1; cnt <= '0; st <= S_CAL_WAIT;
                         end else if (hop) begin
                             run_coarse <= hop_coarse;
                         end
@@ -319,11 +521,14 @@ module sequencer #(
                     S_CHG_CALC: begin
                         case (k)
                             2'd0: begin
-                                dreg <= d_now; dneg <= (d_now < 0);
-                                if (t_kc[ri_n] != 16'd0 && t_kc[ri_t] != 16'd0 && d_now != 0) begin
+                                // the drift term only from a locked loop: an unlocked
+                                // integrator is no lock code
+                                dreg <= chg_lk ? d_now : 24'sd0; dneg <= (d_now < 0);
+                                if (d_now != 0 && chg_lk) begin
+                                    // d' = d N / N' (above)
                                     dv_start <= 1'b1;
-                                    dv_num   <= d_mag * t_kc[ri_n];      // 16 x 16 bits
-                                    dv_den   <= t_kc[ri_t];
+                                    dv_num   <= 32'(d_mag) * 32'(run_n);
+                                    dv_den   <= 16'(tgt_n);
                                     k <= 2'd1;
                                 end else begin
                                     k <= 2'd2;
@@ -332,12 +537,12 @@ module sequencer #(
                             2'd1: if (dv_done) begin
                                 dreg <= d_scaled; k <= 2'd2;
                             end
-                            2'd2: begin
+                            2'd2: if (!fpend[ri_t]) begin   // the follower is done with it
                                 fw <= 24'($signed({1'b0, t_fine[ri_t]})) + dreg;
                                 c_new <= t_coarse[ri_t]; nhop <= '0; k <= 2'd3;
                             end
                             default: begin
-                                fw <= f_tmp; c_new <= c_tmp; nhop <= nhop + 2'd1;
+                                fw <= f_tmp; c_new <= c_tmp; nhop <= nhop + 3'd1;
                                 if (!moved) begin
                                     f_new <= f_calc[13:0];
                                     st <= S_CHG_LOAD;
@@ -347,6 +552,9 @@ module sequencer #(
                     end
                     S_CHG_LOAD: begin
                         run_n <= tgt_n; run_coarse <= c_new; st <= S_RUN;
+                    end
+                    S_RS_END: if (fst == F_IDLE) begin  // the sweep starts now (fol_go)
+                        st <= S_CHG_LOAD;
                     end
                     default: st <= S_IDLE;
                 endcase

@@ -33,11 +33,13 @@ wd_div_stopped wd_div_clear_relock wd_ckr_stopped wd_ref_stopped wd_ref_seen_aft
 ratio_9_refused ratio_21_refused ratio_ok_and_held_we ratio_change_unlocks"
 EXPECTED_LOOP="cal_write_during_cal startup_done startup_no_band_fail cal_write_taken_at_end
 s3_locked_low_in_cal gain_norm_g_within_10pct table_codes_in_range ratio_changes_all_lock
-tracking_hops_hold_lock monitor_quiet_200_races monitor_detects_in_one_race loop_div_stopped
+tracking_hops_hold_lock rows_follow_drift_hops research_after_2us_unlocked research_rows_follow
+monitor_quiet_200_races monitor_detects_in_one_race loop_div_stopped
 loop_ref_stopped bad_ratio_refused_running write_ro_err_addr range_above_flagged failed_band_ratio_refused
 range_below_flagged"
 FIGURES="range_fail_flagged monitor_detect_races monitor_false_flags monitor_races_judged
-gain_g_error_max_pct gain_tau_error_max_pct startup_ms relock_worst_ns tracking_hops"
+gain_g_error_max_pct gain_tau_error_max_pct startup_ms relock_worst_ns tracking_hops
+rows_follow_error_max_lsb research_start_ns research_lock_us"
 
 pass=0; fail=0
 ok()  { echo "PASS $1"; pass=$((pass + 1)); }

@@ -262,8 +262,75 @@ module tb_loop;
         return kf / (real'(n) * (1.0 / Tref) * (1.0 / Tref) * TAU);
     endfunction
 
+    // a stored row's frequency error against N fref at the DCO now, in fine LSB
+    function automatic real row_err_lsb(input int n, input int c, input real fine);
+        int  f0;
+        real w, f, kf;
+        f0 = int'($floor(fine));
+        if (f0 > 62) f0 = 62;
+        if (f0 < 0)  f0 = 0;
+        w  = fine - real'(f0);
+        f  = (fdco(c, f0) * (1.0 - w) + fdco(c, f0 + 1) * w) * drift * err;
+        kf = (fdco(c, f0) - fdco(c, f0 + 1)) * drift * err;
+        return (f - real'(n) / Tref) / kf;
+    endfunction
+
+    // every row's coarse code (saved) and the worst row error; rows whose coarse code moved
+    int  row_c [11];
+    task automatic rows_save();
+        logic [15:0] r;
+        for (int i = 0; i < 11; i++) begin
+            wr(A_TSEL, 16'(i + 10)); rdw(A_COARSE, r); row_c[i] = int'(r[5:0]);
+        end
+    endtask
+    task automatic rows_check(output real worst, output int moved);
+        logic [15:0] r;
+        int  c;
+        real fc, x;
+        worst = 0.0; moved = 0;
+        for (int i = 0; i < 11; i++) begin
+            wr(A_TSEL, 16'(i + 10));
+            rdw(A_COARSE, r); c = int'(r[5:0]);
+            rdw(A_FINE, r); fc = real'(r[5:0]) + real'(r[15:8]) / 256.0;
+            x = row_err_lsb(i + 10, c, fc);
+            if (x < 0) x = -x;
+            if (x > worst) worst = x;
+            if (c != row_c[i]) moved++;
+            $display("  row N %0d: coarse %0d (was %0d) fine %.2f, error %.2f LSB", i + 10, c,
+                     row_c[i], fc, row_err_lsb(i + 10, c, fc));
+        end
+    endtask
+
+    // wait (up to 500 us) until no re-search runs (STATUS[4] low)
+    task automatic wait_no_search();
+        logic [15:0] r;
+        real t0;
+        t0 = $realtime;
+        do begin #1000; rdw(A_STATUS, r); end while (r[4] && $realtime - t0 < 500000.0);
+    endtask
+
+    // a DCO step at N = 20 the fine range cannot hold: lock is lost, the ratio is searched again
+    // 2 us later (STATUS[4]), and the loop locks; returns the search's start after the step and
+    // the lock after the step (ns, -1: none), and the cycles `locked` stayed high from 500 ns
+    // after the step to the search
+    task automatic step_and_research(input real dr, output real t_rs, output real t_lk,
+                                     output int early);
+        real t0;
+        drift = dr; dco_update();
+        t0 = $realtime; early = 0; t_rs = -1.0; t_lk = -1.0;
+        while ($realtime - t0 < 20000.0) begin
+            @(posedge ckr); #0.1;
+            if (dut.calibrating) begin t_rs = $realtime - t0; break; end
+            if (locked && $realtime - t0 > 500.0) early++;   // lock must be lost at once
+        end
+        wait_lock(1.0e6, t_lk);
+        if (t_lk >= 0) t_lk = $realtime - t0;
+    endtask
+
     // ---------------- the cases ----------------
-    logic [15:0] v, v2;
+    logic [15:0] v, v2, bfv;
+    real         rw_err, t_rs, t_lk;
+    int          rw_moved, early;
     real         t, worst_lock, g_err, g_worst, tau_err_worst;
     int          ok, bad, k_worst, ffl, base_flags, n0;
     int          nlist [11] = '{10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20};
@@ -341,6 +408,7 @@ module tb_loop;
 
         // tracking: the DCO drifts 10 % slow at N = 20 over 600 us, then back; band hops keep lock
         wr(A_RATIO, 16'd20); wait_lock(2000.0, t);
+        rows_save();
         hops = 0; bad = 0;
         for (int i = 0; i < 600; i++) begin
             drift = 1.0 - 0.10 * real'(i + 1) / 600.0;
@@ -350,6 +418,12 @@ module tb_loop;
         rdw(A_LIVE, v);
         $display("  after the slow drift: coarse %0d fine %0d, %0d hops", v[13:8], v[5:0], hops);
         n0 = hops;
+        // every stored row followed the drift of the running ratio, hopping with it (plan
+        // section 5, tracking): its codes give N fref at the drifted DCO
+        rows_check(rw_err, rw_moved);
+        $display("rows_follow_error_max_lsb = %.2f", rw_err);
+        check("rows_follow_drift_hops", rw_err <= 6.0 && rw_moved >= 1,
+              $sformatf("worst row %.2f LSB off, %0d rows hopped", rw_err, rw_moved));
         // a ratio change after the drift: the stored codes follow it
         wr(A_RATIO, 16'd12); wait_lock(2000.0, t);
         if (t < 0) bad++;
@@ -394,6 +468,7 @@ module tb_loop;
                 jj = j % 4;
                 held = (j >= 4);               // 0: DCO pinned, 1: loop held (manual)
                 wr(A_CTRL, C_RUN | C_TRK | C_CLR);
+                wait_no_search();            // a pinned DCO loses lock: its ratio is searched again
                 wr(A_RATIO, 16'(ns[jj])); wait_lock(2000.0, t);
                 #20000;
                 // onset offs cycles after a window's end
@@ -422,6 +497,42 @@ module tb_loop;
         $display("monitor_detect_races = %0d", k_worst);
         check("monitor_detects_in_one_race", bad == 0 && k_worst <= 1,
               $sformatf("%0d cases unflagged, worst %0d races", bad, k_worst));
+
+        // ================= the ratio searched again after 2 us unlocked =================
+        wr(A_CTRL, C_RUN | C_TRK | C_CLR);
+        wait_no_search();
+        wr(A_RATIO, 16'd20); wait_lock(2000.0, t); #20000;
+        rdw(A_LIVE, v2);
+        bad = 0;
+        // 10 % slower at N = 20 (1.4 bands): the fine code saturates, lock is lost
+        step_and_research(0.90, t_rs, t_lk, early);
+        rdw(A_LIVE, v); rdw(A_BANDFAIL, bfv);
+        $display("research_start_ns = %.0f", t_rs);
+        $display("research_lock_us = %.1f", t_lk / 1000.0);
+        $display("  search at 0.90: start %.0f ns, lock %.1f us, coarse %0d -> %0d, band_fail %h",
+                 t_rs, t_lk / 1000.0, v2[13:8], v[13:8], bfv);
+        ok = (t_rs >= 2000.0) && (t_rs <= 3000.0) && (t_lk > 0.0) && (t_lk < 400000.0) &&
+             (v[13:8] < v2[13:8]) && (bfv == 0) && (early == 0);
+        // the jump was carried into the other rows: 20 -> 10 -> 20 relock without a search
+        #20000;
+        rows_check(rw_err, rw_moved);
+        wr(A_RATIO, 16'd10); wait_lock(2000.0, t);
+        if (t < 0) bad++;
+        $display("  after the search: relock at 10 in %.0f ns", t);
+        #20000;
+        wr(A_RATIO, 16'd20); wait_lock(2000.0, t);
+        if (t < 0) bad++;
+        #20000;
+        // and back up: 10 % faster again
+        step_and_research(1.0, t_rs, t_lk, early);
+        $display("  search at 1.00: start %.0f ns, lock %.1f us", t_rs, t_lk / 1000.0);
+        ok = ok && (t_rs >= 2000.0) && (t_rs <= 3000.0) && (t_lk > 0.0) && (t_lk < 400000.0) &&
+             (early == 0);
+        check("research_after_2us_unlocked", ok && s3_viol == 0,
+              $sformatf("search start %.0f ns, lock %.1f us, early locks %0d, s3 %0d", t_rs,
+                        t_lk / 1000.0, early, s3_viol));
+        check("research_rows_follow", bad == 0 && rw_err <= 6.0,
+              $sformatf("%0d relocks over 2 us, worst row %.2f LSB", bad, rw_err));
 
         // ================= stopped divided clock, stopped reference =================
         wr(A_RATIO, 16'd18); wait_lock(2000.0, t); #5000;

@@ -85,6 +85,29 @@ deck's reruns are in the section after it.
 | power_mw_5g (DCO with ckd buffer and dummies, 2 fF on ckd; ss, ff: with the stand-in) | 0.071 | 0.055 | 0.102 | plan <= 4 |
 | wall time on one core | 5 min 14 s | 5 min 12 s | 5 min 00 s | <= 6 min |
 
+Plain-deck reruns (run H5-dco: `signoff sim signoff/lomvar.toml dco --corner tt|ss|ff`,
+2026-12-20, development session, after the bench became `benches/dco.sp` plus the points file):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmin_ghz | 1.3084 | 0.77375 | 2.1438 |
+| fmax_ghz | 8.309 | 6.1215 | 11.102 |
+| overlap_min_pct | 38.302 | 35.988 | 52.109 |
+| kfine_mhz | 7.2807 | 11.127 | 5.4891 |
+| fine_range_units | 1.7994 | 1.7273 | 2.1749 |
+| step_7_8 / 15_16 / 31_32 (%) | 4.91 / 3.56 / 2.34 | 5.71 / 3.99 / 2.53 | 4.20 / 3.15 / 2.13 |
+| dfdt_ppm_c, dfdv_pct_pct | -1112.4, 1.578 | -381.7, 1.581 | -1582.8, 1.406 |
+| power_mw_5g (stand-in on its own source at every corner) | 0.0708 | 0.0536 | 0.0987 |
+| wall time (ngspice CPU) on a shared, fully loaded machine | 6 m 42 s (6 m 37 s) | 7 m 30 s (7 m 12 s) | 7 m 43 s (7 m 35 s) |
+
+Every figure agrees with the first cut's to its last printed digit (the rows: 1.308 / 8.309 / 38.3,
+0.774 / 6.122 / 36.0, 2.144 / 11.10 / 52.1), but power at ss and ff, which no longer counts the
+stand-in. The wall times exceed the plan's 6 minutes; the steps and runs are the first cut's (158
+ngspice runs at tt, none retried), and the machine ran 6-8 other simulations beside these. On one
+point run back to back at that load the plain deck took 2.0-2.4 s of CPU against 2.8-3.1 s for the
+first cut's written deck (the plain deck saves only ph0 and the supply current), so the bench is
+not slower than before; an idle machine's time is not measured here.
+
 Every row, and every target of the plan's DCO row but phase noise (not measured), holds at all
 three corners. At tt the bands nearest 2.5, 3.75 and 5.0 GHz are coarse 28, 15 and 8 (ff: 53, 30,
 18); band 8 runs from 5.165 (fine 0) to 4.703 GHz (fine 63): 8.4 MHz/LSB over the first eight

@@ -101,3 +101,41 @@ last. Figures are from the runs named.
     writes whose edge came 1.4 ns or more after the change were taken (read back through the
     register block). Fix: each write holds its address and data over one whole 4 ns slot aligned to
     the reference, so its ckr edge comes about 3 ns after the change; every write is read back.
+
+## Calibrated logic (`rtl/`, second issue; runs of the logic bench's event-level loop `tb_loop`, 2026-12-20)
+
+26. **Both watchdogs flagged a locked loop.** In lock the divided edge sits on the reference's rising
+    edge, where watchdog (b) flipped its reference toggle and watchdog (a) sampled the divided toggle,
+    so each read a toggle while it changed and saw it stand still. Latent in the first cut, whose unit
+    bench put the divided edge 0.2 ns after the reference. Fix: both sample on the reference's
+    falling edge; watchdog (b) skips three divided edges after a divider release.
+27. **Watchdog (a) flagged a stopped divider during calibration.** At N = 20 the slowest bands divide
+    to about 50 MHz, below its threshold of a fifth of the reference. Fix: it does not watch during
+    calibration.
+28. **The calibration lock at N = 20 never pulled in.** From fine 14 the DCO was 30 LSB fast, and the
+    saturated TDC read +8 and -8 about equally (the divided edge slips through whole reference
+    periods). Fix: two races estimate the lock code before the loop closes; calibration locks use
+    Kp 1/8, Ki 1/128.
+29. **G read 9 % high at N = 20.** Five-cycle walks overshoot the +-6 levels. Fix: each walk's measured
+    e span is used; the worst G error is now 2.4 %.
+30. **A band hop dropped lock.** The band offset measured at the lock code was 5 LSB short at the ends
+    of the fine range, and the fine code lagged the coarse code by one cycle. Fix: the offset is
+    measured at the pair the hops land on (band b fine 48, band b+1 fine 16); both codes change on
+    the same edge.
+
+## Loop model (`model/`, runs on the test corner `tests/cases/model_tt`, 2026-12-20)
+
+31. **The bandwidth read 1 dB high at 0.5 MHz.** With no noise the loop sits in the TDC's 9 ps zero
+    bin and a 20 ps modulation meets a dead zone. Fix: the ring's noise stays on in bandwidth runs.
+32. **The model's own preset gains gave 18.6 MHz.** A continuous-time design ignores the loop's delay
+    (ckr 0.64-0.76 of a period after the reference). Fix: gains designed on the sampled loop with
+    that delay.
+33. **Jitter shares by subtracting the noiseless run were wrong.** The noiseless loop is a limit cycle
+    (1.9 ps), and the reference's share is smaller than the run-to-run scatter. Fix: ring shares by
+    leaving each source out; the reference run alone at +30 dB and scaled back; quantization and
+    dither together are the remainder.
+34. **Monitor detection counted two races.** FAULTS[5] was read on the same edge as the window's
+    judgment. Fix: read eight cycles later.
+35. **The logic's calibrated gains gave 13.5-14.1 MHz** (model, tt test corner, logic as of 15:14).
+    Gain normalization designed Kp, Ki without the loop's delay (at N = 20, Kp 0.205 and Ki 0.00633
+    where the sampled loop needs about 0.165 and 0.00405). Fix: in the logic's second pass (below).

@@ -23,7 +23,9 @@ Four RVT inverters (non-inverting overall), p/n fins: 2/2, 6/7, 18/18, 54/54.
 
 Bench: `benches/obuf_check.py`, a signoff command bench: an ideal 50 % clock with 35 ps edges (rail
 to rail), 20 fF x cscale on `out`; duty at vdd/2 over the last 8 periods; nominal devices, then 20
-mismatch samples (mm = 1, seeds 1..20) at each frequency. Run with
+mismatch samples (mm = 1, seeds 1..20) at each frequency. Its deck is the plain
+`benches/obuf_check.sp`, which includes `obuf_run.inc` (seed, corner, leaf, mm, period, step and
+length), written by the script for each run. Run with
 `signoff sim signoff/lomvar.toml obuf --corner CORNER` (`command = "python3 benches/obuf_check.py"`,
 cell `obuf`), about 20 s a corner.
 
@@ -42,8 +44,31 @@ Duty sigma under mismatch: 0.26 % at 2.5 GHz and 0.52 % at 5.0 GHz at tt (0.32 /
 50 +- 3 % as mean +- 3 sigma, holds at every corner here with 1.2 to 2.2 % to spare.
 
 This is the buffer alone on an ideal input. The specification's duty rows are judged on the buffer
-bench (DCO + OBUF, 40 seeds, 2.5/3.75/5.0 GHz): the ring node's own duty and edge shape there add
-to these figures. Not run here: 3.75 GHz, a real ring waveform, doubled wire load.
+bench below: the ring node's own duty and edge shape there add to these figures. Not run here:
+3.75 GHz, a real ring waveform, doubled wire load.
+
+## Buffer bench: DCO + OBUF (rows duty_low, duty_high)
+
+`benches/buffer.py`, signoff command bench `buffer` (cells: the five DCO leaves and `obuf`). The
+deck is `benches/buffer.sp`, a plain ngspice deck: the DCO level with its code sources, `ph0` into
+OBUF, 20 fF x cscale on `clk_out`, 2 fF x cscale on `ckd`, and a `.control` loop that sets the
+codes of each frequency with `alter` and runs one transient each, writing `clk_out` and `ph0`. It
+includes `buffer.inc` (the seed before the header, the leaves, mm = 1, codes, steps, lengths),
+which the script writes once a seed. Per corner, in one run:
+
+1. Codes at the corner, nominal devices: the DCO deck `benches/dco.sp` with this load (OBUF into
+   20 fF) finds, by a secant search at fine 32 and the period interpolated over the fine code,
+   the band and fine code nearest 2.5, 3.75 and 5.0 GHz (12 DCO points, 50 steps a cycle).
+2. 40 named seeds (the first 40 primes above 1000, listed in the script, the same at every
+   corner), one ngspice run each; every device of the DCO and OBUF draws `delvtrand` from
+   sigvt1/sqrt(nfin); the three frequencies run on the same draw (one chip).
+3. Trap at a fixed step of 1/210 of the nominal period (a sample whose cycle comes out with fewer
+   than 200 steps runs again at its own period); 4.5 periods a run; duty at vdd/2 over the three
+   whole cycles after 0.8 periods of start-up, from the first edge of either polarity.
+
+Figures: `duty_lo_pct` (min over frequencies of mean - 3 sigma), `duty_hi_pct` (max of mean +
+3 sigma), per frequency `duty_mean_*_pct`, `duty_sigma_*_pct`, the ring node's own duty
+`ph0_duty_mean_*_pct`, the nominal and mean frequency and the frequency's sigma.
 
 ## Design failures met (cause and fix)
 

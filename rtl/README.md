@@ -16,12 +16,12 @@ interface contract fixed by the lead (below).
 | `therm_dec` | `therm_dec.sv` | 0..63 → 63-bit thermometer (th[i] = code > i) |
 | `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
 | `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |
-| `band_search` | `band_search.sv` | R11: fine at k_s = 14; six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
-| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then G, τ, Kp, Ki by four serial divisions ("Loop gains" below) |
-| `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle (gain normalization, the drift correction of a ratio change) |
+| `band_search` | `band_search.sv` | R11: fine at k_s = 11 (every lock code then in 11..53 for a fine range of 1.5 coarse units or more, inside the tracker's inner range); six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
+| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then G, τ, Kp, Ki by four serial divisions ("Loop gains" below); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: about 20 µs after the band search) |
+| `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle (gain normalization; the drift correction of a ratio change; a second one for the row follower) |
 | `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55) for 256 cycles while locked → coarse ± 1 and the integrator ∓ the ratio's band offset, in the same edge |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
-| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); `locked` allowed only at the programmed ratio outside calibration (S3); NORUN when the programmed ratio's band failed |
+| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
 | `regs` | `regs.sv` | the register map below; writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
 | `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio; `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
 | `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while the divider runs outside calibration (R7); `div_clk`'s toggle is taken on the reference's falling edge; (b) `div_clk`-clocked: no reference edge (a toggle on the reference's falling edge) for 4 divided cycles; clear handshakes |
@@ -32,9 +32,8 @@ interface contract fixed by the lead (below).
 The two cosim wrappers stay out of `rtl/*.sv`, so `read_slang rtl/*.sv` elaborates `lomvar_core`
 as the only top.
 
-Not built: the search of a ratio again after a loss of lock that lasts 2 µs (plan section 5) and
-CTRL[5] (recalibration of the running ratio, optional in the contract: the bit is accepted and
-does nothing). After a loss of lock the loop runs on and the sticky fault says so.
+Not built: CTRL[5] (recalibration of the running ratio, optional in the contract: the bit is
+accepted and does nothing).
 
 ## Ports of `lomvar_core`
 
@@ -131,10 +130,11 @@ internally with Kp 1/8, Ki 1/128 (G·4Kp·8 below the TDC's span of 8 for G up t
 
 Ratio change while running (RATIO ≠ the running ratio): `locked` falls at the write edge; the
 lock detector is held in restart (loss of lock disarmed until the first lock or 2 µs); the drift
-of the running ratio N since its row was stored, d = (I − FINE[N]) + (coarse − COARSE[N])·OFFSET[N]
-fine LSB, is scaled to N' by Kc[N]/Kc[N'] (a fine LSB is Kc/2^18 of the frequency; unscaled when
-either Kc is 0, as in a preset start), added to FINE[N'] at COARSE[N'], and moved by up to three
-bands (OFFSET[N']) out of the outer 15 %; about 40 `ckr` cycles with the loop running on at N;
+of the running ratio N since its row was last written, d = (I − FINE[N]) + (coarse −
+COARSE[N])·OFFSET[N] fine LSB (0 when the loop was not locked at the write), is scaled to N' by
+N/N' (below), added to FINE[N'] at COARSE[N'], and moved by up to seven bands (OFFSET[N']) out of
+the outer 15 %; about 40 `ckr` cycles (plus up to two rows of a follower sweep in progress, whose
+target row goes first) with the loop running on at N;
 then div_p/div_s change with a hold pulse that ends on `ckr`'s falling edge, and the loop closes
 from the new code at the next edge. The monitor discards windows until the new lock or 2 µs.
 Loss of lock re-arms 2 µs after the load, so about 2.16 µs after the write (the lock detector is
@@ -143,14 +143,48 @@ after the write.
 
 Tracking: see `tracker` above; the fine code and the coarse code move at the same edge.
 
+Stored rows follow the drift (plan section 5, tracking): while the loop is locked at RATIO with
+`track_en`, a drift d (as above) of a quarter LSB or more starts a sweep: row N takes the live
+codes (I, coarse) and every other row N' that did not fail FINE[N'] + d·N/N', hopping its own
+coarse code by its own OFFSET[N'] while the corrected code lies in the outer 15 % (up to seven
+bands a sweep). One row is one division (~34 `ckr` cycles) on the follower's own divider; a
+sweep of ten rows is about 1.6 µs and runs on through a ratio change. COARSE and FINE read back
+the followed codes (MEAS 3 keeps the calibration's fine code). The scaling: the DCO's period is
+linear in its load, the fine cells add the same period at every band, and temperature and supply
+scale the frequency of every code alike (the plan's DCO section; the model's tt tables move every
+code within 0.2 % of one factor), so N' needs N/N' of N's move in fine LSB. K_fine scaling
+(Kc[N]/Kc[N']) and offset scaling were tried and rejected (design failures below).
+
+Re-search (plan section 5, lock): after calibration (`cal` start), with `track_en`, no watchdog
+fault and the loop still unlocked 500 `ckr` cycles (2 µs) at the programmed ratio after a
+change, a re-search or a loss of lock, the ratio is searched again: band search (11 races) and
+gain normalization in quick mode (estimate, lock, walks: Kp, Ki, G stored; K_fine, offset, τ
+kept), about 113 µs in the loop bench; `locked` low, STATUS[4] high, watchdogs off; the monitor
+judges on (the contract blanks only commanded changes, so a search's races set FAULTS[5]). At
+its end the row's coarse and fine codes are not overwritten: the follower carries the jump from
+them to the search's lock codes into every row, then the loop restarts (realigned) at the new
+codes. A failed search sets no band failed: the loop goes back to the row's codes and the ratio is
+searched again 2 µs later (a search spoilt by a supply step is repeated, not fatal). A RATIO write
+during a search waits for its end. A preset start (`cal` = 0, no calibration since reset) never
+searches: the decks own their codes.
+
 ## Loop gains
 
-Kp and Ki come from the measured G so that G·Kp = 0.1775 and G·Ki = 0.00547: 10.0 MHz
-closed-loop bandwidth and 1.1 dB peaking for the discrete loop with the code applied 1.5
-reference cycles after the divided edge (ζ = 1.2 in its continuous equivalent,
-G·Ki = (G·Kp/(2ζ))²), found by a sweep of G·Kp on that loop's transfer function
-L(z) = (Kp + Ki z⁻¹/(1 − z⁻¹)) · G · (z⁻¹ + z⁻²)/2 / (1 − z⁻¹), fref = 250 MHz (a development
-session's numpy sweep, 2026-12-20; the C++ model checks the bandwidth on its own).
+Kp and Ki come from the measured G: Kp = GKP(N)/G, Ki = GKI(N)/G, from 0.1429 / 0.00355 at N = 10
+to 0.1461 / 0.00371 at N = 20 (a table of 11 constants in `gain_norm`). They put the -3 dB point
+at 10.5 MHz with 1.18 dB peaking (ζ = 1.2 in the continuous equivalent, G·Ki = (G·Kp/(2ζ))²) on
+the sampled loop with its real delay, the C++ model's equation (model/README.md, "The sampled
+loop"): the code answering divided edge k is taken at ckr, (1 + a) reference cycles later,
+
+    P(z) = G z⁻² ((1 − a) + a z⁻¹) / (1 − z⁻¹),   L(z) = (Kp + Ki/(1 − z⁻¹)) P(z),
+    a = 1/2 + 2.5/N + 52 ps/T    (ckr two DCO cycles and 52 ps after the reference's fall),
+
+0.76 at N = 10, 0.64 at N = 20 (a development session's numpy sweep of w_n per N, 2026-12-20).
+The design point is 10.5 MHz, not 10: with the TDC's quantization and the ring's noise in the
+loop the model measures about 5 % below the linear sampled loop (9.44-9.51 MHz from a 10.0 MHz
+design, `lomvar_model --task all` on tests/cases/model_tt, 2026-12-20, development session).
+The first cut's G·Kp = 0.1775, G·Ki = 0.00547 came from a loop one reference cycle shorter
+(z⁻¹ + z⁻²)/2 and gave 13.5-14.1 MHz in the model (design failure below).
 
 ## d_cosim: vector map and instance lines
 
