@@ -40,7 +40,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopdeck as ld  # noqa: E402
 
 FREF, TREF = ld.FREF, ld.TREF
-RUN_TO_DIV_S = 2.9e-9    # `run` row to the ckr edge that takes it (ckr: reference fall + retime)
+# `run` row to the ckr edge that takes it: the reference falls 2.5 ns after the row and ckr follows
+# it by one DCO period or less plus the retimer's delay (0.59 ns in the compare run at tt of
+# 2026-12-20, development session; 0.4 ns in the first cut's loop runs), so the first divided edge's
+# phase lands within about one DCO period of the one asked for: the bench prints the one it got.
+RUN_TO_DIV_S = 3.09e-9
 SHIFT_AFTER_RUN_S = 7.0e-9  # reference edges from here on carry the phase step
 
 

@@ -16,10 +16,11 @@ Steps (each an ngspice run in work_dir; every failure raises RingNoiseError):
    apart, at phases spread over one cycle. A kick's phase shift is the change of the edges'
    offset from the unperturbed period grid (the mean over the six edge trains of the three
    nodes), read in one-cycle windows two and one cycles before the kick and one and two after;
-   each side is carried to the kick's time along its own drift (the period drifts slowly while
-   the nets behind open coarse switches settle). Gamma(x)/q_max = dphi/dq. One node only: the
-   three stages are the same circuit with equal loads (ph1, ph2 carry dummies of ph0's buffers),
-   so the other two ISFs are this one shifted by a third of a cycle, and their noise the same.
+   each side is carried to the kick's time along its own drift (the period drifts slowly after
+   start-up, most likely as the nets behind open coarse switches settle).
+   Gamma(x)/q_max = dphi/dq. One node only: the three stages are the same circuit with equal
+   loads (ph1, ph2 carry dummies of ph0's buffers), so the other two ISFs are this one shifted
+   by a third of a cycle, and their noise the same.
 3. Sources (benches/ring_noise.sp): at N_BIAS phases of one unperturbed cycle the three node
    voltages from the transient are held by ideal sources; .noise (default solver) gives each
    device's white and flicker current noise into ph0 at 1 MHz, .ac at 1 GHz ph0's capacitance.
@@ -408,7 +409,8 @@ def read_isf(r):
     T, a0 = np.polyfit(n, ref, 1)
     jit = np.max(np.abs(ref - (a0 + T * n)))
     if jit > 1e-3 * T:
-        raise RingNoiseError("the ring is not periodic before the kicks (%.3g s off the grid)" % jit)
+        raise RingNoiseError("the ring is not periodic before the kicks (%.3g s off the grid)"
+                             % jit)
     # all six edge trains, each as the offset from its own grid (anchored before the first kick)
     trains = []
     for rise, fall in edges:
@@ -433,9 +435,9 @@ def read_isf(r):
     for tk in kicks:
         # mean edge offset in one-cycle windows two and one cycles before the kick and one and
         # two cycles after it (the window two before is the previous kick's first window after:
-        # settled by then, see the check in measure). The ring's period drifts slowly (the nets
-        # behind the open coarse switches settle: 0.15 % over the run at ss, coarse 1), so each
-        # side is carried to the kick's time along its own drift.
+        # settled by then, see the check in measure). The ring's period drifts slowly after
+        # start-up (0.1 % over the run at ss, coarse 1), so each side is carried to the kick's
+        # time along its own drift.
         pre2, _ = offset_at(tk - 2.02 * T, tk - 1.02 * T)
         pre, pre_spread = offset_at(tk - 1.02 * T, tk - 0.02 * T)
         post1, _ = offset_at(tk + (SETTLE_READ - 1.5) * T, tk + (SETTLE_READ - 0.5) * T)
@@ -517,7 +519,8 @@ def noise_run(work_dir, coarse, fine, pts):
         tot, fl = {}, {}
         for name, val in rows:
             mm = re.match(r"onoise_(.+?)(_1overf)?$", name)
-            if not mm or name == "onoise_spectrum" or re.search(r"_(id|rd|rs|rg|ig\w*|corl)$", name):
+            if (not mm or name == "onoise_spectrum"
+                    or re.search(r"_(id|rd|rs|rg|ig\w*|corl)$", name)):
                 continue
             dev = mm.group(1)
             if mm.group(2):

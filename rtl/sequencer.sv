@@ -319,9 +319,10 @@ module sequencer #(
                             fst <= F_IDLE;
                         end else begin
                             fj <= fj_nxt;
-                            // d' = d N / N' (above)
+                            // d' = d N / N' (above), rounded (a truncated quotient would
+                            // bias every sweep toward zero by up to 1/256 LSB)
                             fdv_start <= 1'b1;
-                            fdv_num   <= 32'(f_mag) * 32'(f_n);
+                            fdv_num   <= 32'(f_mag) * 32'(f_n) + 32'(nj_f >> 1);
                             fdv_den   <= 16'(nj_f);
                             fst <= F_DIV;
                         end
@@ -525,9 +526,9 @@ module sequencer #(
                                 // integrator is no lock code
                                 dreg <= chg_lk ? d_now : 24'sd0; dneg <= (d_now < 0);
                                 if (d_now != 0 && chg_lk) begin
-                                    // d' = d N / N' (above)
+                                    // d' = d N / N' (above), rounded
                                     dv_start <= 1'b1;
-                                    dv_num   <= 32'(d_mag) * 32'(run_n);
+                                    dv_num   <= 32'(d_mag) * 32'(run_n) + 32'(tgt_n >> 1);
                                     dv_den   <= 16'(tgt_n);
                                     k <= 2'd1;
                                 end else begin

@@ -174,7 +174,8 @@ double design_bw_hz(double g, double kp, double ki, double a) {
 }
 
 // One table row as the plan's calibration means it (section 4), from the corner's tables:
-// the band is the highest coarse code still fast at fine 14; the lock code k solves
+// the band is the highest coarse code still fast at fine k_s = 11 (the logic's band search,
+// rtl/band_search.sv); the lock code k solves
 // f(c, k) = N fref; K_fine = -df/dk there; G = K_fine / (N fref^2 tau); at zeta = 1.2
 // (continuous-time type-II loop) Ki = (w_n / fref)^2 / G, Kp = 2 zeta sqrt(Ki / G), with w_n set
 // so that the sampled loop (design_bw_hz) has its -3 dB point at 10 MHz; offset = k - k' with
@@ -198,7 +199,7 @@ Row design_row(const Corner& corner, const Env& e0, int n) {
     Row r;
     const double zeta = 1.2, wn = 2 * M_PI * 10e6 / 2.81;
     double target = n * FREF;
-    for (int cc = 0; cc < 64; ++cc) if (corner.dco_f(cc, 14, e0) >= target) r.c = cc;
+    for (int cc = 0; cc < 64; ++cc) if (corner.dco_f(cc, 11, e0) >= target) r.c = cc;
     r.k = std::clamp(solve(r.c, target), 0.0, 63.0);
     r.kf = (f(r.c, r.k - 2) - f(r.c, r.k + 2)) / 4;
     r.g = r.kf / (n * FREF * FREF * corner.tdc_tau_ps * 1e-12);

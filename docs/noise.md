@@ -20,9 +20,10 @@ files (corner, leaves, codes, kicks, bias points) into the run folder and runs t
    unperturbed cycles, then 24 charge kicks into ph0, 3 cycles apart, at phases spread over one
    cycle. A kick is a trapezoid (1.5 ps top, 0.5 ps edges) of charge dq = 1 % of one node's
    charge a cycle (I_avg T / 3; 0.067 fC at tt, 1.9 % of q_max); the script integrates the
-   source it wrote and fails unless it carries that charge. Its phase shift is read from the edges of all
-   three nodes (six edge trains): the mean offset from the period grid in the cycles two and one
-   before the kick and one and two after it, each side carried to the kick along its own drift.
+   source it wrote and fails unless it carries that charge. A kick's phase shift is read from
+   the edges of all three nodes (six edge trains): the mean offset from the period grid in the
+   cycles two and one before the kick and one and two after it, each side carried to the kick
+   along its own drift.
    Gamma(x) = q_max dphi/dq. One node only: the three stages are the same circuit and the other
    nodes carry dummies of ph0's loads, so their ISFs are this one shifted by a third of a cycle.
 3. **Sources.** At 16 phases of one unperturbed cycle, the three node voltages from the
@@ -45,10 +46,11 @@ files (corner, leaves, codes, kicks, bias points) into the run folder and runs t
   a cycle. The bench checks every kick (the drift must match across it within 3 % of the
   largest shift) and fails otherwise.
 - Drift: without kicks the period still drifts slowly after start-up (tt, coarse 8: 199.700 to
-  199.689 ps over 80 cycles; ss, coarse 1: 199.61 to 199.38 ps), as the nets behind the open
-  coarse switches settle. A kick-free run of the same deck at tt and at ss gave each kick's
-  shift directly (kicked minus unkicked edge times): the drift-carried reading matches it within
-  0.2 % of the largest shift at tt and 2 % at ss (development runs, 2026-12-20).
+  199.689 ps over 80 cycles; ss, coarse 1: 199.61 to 199.38 ps), most likely the nets behind
+  the open coarse switches settling (not isolated). A kick-free run of the same deck at tt and
+  at ss gave each kick's shift directly (kicked minus unkicked edge times): the drift-carried
+  reading matches it within 0.2 % of the largest shift at tt and 2 % at ss (development runs,
+  2026-12-20).
 - Resolution: 256 steps a cycle with 30 kicks against 202 steps with 24 kicks (tt): rms of
   Gamma/q_max within 0.3 %, mean within 0.6 %.
 - Linearity: the same run with dq doubled at tt: white FM within 0.04 dB, Gamma_rms within

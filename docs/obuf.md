@@ -70,6 +70,27 @@ Figures: `duty_lo_pct` (min over frequencies of mean - 3 sigma), `duty_hi_pct` (
 3 sigma), per frequency `duty_mean_*_pct`, `duty_sigma_*_pct`, the ring node's own duty
 `ph0_duty_mean_*_pct`, the nominal and mean frequency and the frequency's sigma.
 
+Run H5-buffer: `signoff sim signoff/lomvar.toml buffer --corner tt|ss|ff` (ff with
+`--out build/signoff/lomvar-w1.sim.buffer-ff`), 2026-12-20, development session:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `duty_lo_pct` (row duty_low, >= 45) | **40.95 (missed)** | **39.05 (missed)** | FF_LO |
+| `duty_hi_pct` (row duty_high, <= 55) | 47.74 | 48.01 | FF_HI |
+| duty mean / sigma at 2.5 GHz | 44.54 / 0.95 | 44.93 / 1.03 | FF_2G5 |
+| duty mean / sigma at 3.75 GHz | 44.87 / 0.96 | 42.54 / 1.16 | FF_3G75 |
+| duty mean / sigma at 5.0 GHz | 44.05 / 1.03 | 43.41 / 1.15 | FF_5G0 |
+| ring node ph0's duty (mean) at 2.5 / 3.75 / 5.0 GHz | 45.23 / 45.08 / 44.37 | 45.99 / 43.93 / 45.53 | FF_PH0 |
+| codes (coarse, fine) at 2.5 / 3.75 / 5.0 GHz | 28,37 / 14,52 / 7,52 | 14,28 / 5,62 / 1,47 | FF_CODES |
+| frequency sigma over the seeds | 2.0-2.2 % | 2.0-2.3 % | FF_FSIG |
+| largest duty spread between the three cycles of a run | 0.007 % | 0.054 % | FF_SPREAD |
+| wall time (ngspice CPU), one core, on a loaded machine | 13 m 31 s (13 m 18 s) | 13 m 38 s (13 m 31 s) | FF_TIME |
+
+The waveforms (tt, seeds 1009 and 1013, read before the figures): `clk_out` swings rail to rail
+with about 10 ps edges and a few tens of mV of overshoot; `ph0` rises slowly and falls fast and
+reaches 0.65-0.68 V at the top; in the first few ps `ph0` is pushed above vdd by the code sources'
+step through the fine cells (uic start), which the start-up window leaves out.
+
 ## Design failures met (cause and fix)
 
 1. Mismatch samples were all the same (sigma 0). Cause: ngspice keeps the first `.option seed` of a
@@ -79,3 +100,23 @@ Figures: `duty_lo_pct` (min over frequencies of mean - 3 sigma), `duty_hi_pct` (
    check starts with `uic` and a 100 ps supply ramp.
 3. Nominal duty 50.5 % at 5 GHz with stage 2 at 6/6. Cause: the fixed first stage switches below
    vdd/2. Fix: stage 2 nmos 7 fins (50.0 % at tt, 49.8 % ss, 50.1 % ff).
+4. Duty at `clk_out` about 42.5-45 % on the ring; rows duty_low missed (H5-buffer: mean - 3 sigma
+   40.95 % at tt, 39.05 % at ss). Cause: the ring node itself runs 43.9-46.0 % at vdd/2. In a
+   three-stage ring a node is high for two stage falls and one stage rise and low for two rises
+   and one fall; the NAND stage's rise takes about 1.7 times its fall (tt nominal, from ph0's
+   rise: ph1 falls 0.12 T later, ph2 rises 0.21 T after that), so ph0's duty is about 45 %, and
+   OBUF, centred on an ideal 50 % input, passes it on. Mismatch adds the ring's own spread: a
+   duty sigma of 0.95-1.16 % against 0.26-0.64 % for OBUF alone. Fix: not made here (the ring
+   and OBUF are not the bench's files; no trim is allowed). Measured for it (tt nominal, 2.5 and
+   5 GHz): the rising edges of ph0, ph2 and ph1 come 0, 0.330, 0.663 T (0, 0.327, 0.660 T)
+   apart whatever the rise-to-fall ratio, so an output stage that rises with ph0 and falls at the
+   midpoint of ph2's and ph1's rises (an interpolator into a set-reset stage) would sit at
+   0.497 T (0.494 T). The other ways: a balanced ring stage (moves the DCO's range and K_fine),
+   or a first OBUF stage whose threshold sits about 65 mV low (an estimate from ph0's slopes, not
+   simulated; the ring's dummies must follow it).
+5. The buffer bench ran over its 15 minutes (tt: signoff stopped it at 35 of 40 seeds). Cause:
+   4.85 periods a run (start-up to 1.1 periods) at 1/204 of a period, and about one seed in five
+   2-4 % fast (mismatch moves the frequency by a sigma of about 2 %), run again for 200 steps a
+   cycle. Fix: 4.5 periods (three cycles from the first edge after 0.8 periods) at 1/210 of a
+   period: no reruns, 13.5 minutes at tt and ss on a loaded machine.
+

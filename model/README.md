@@ -159,7 +159,7 @@ k + 2 by (1 - a) of a cycle's worth and every later one by a whole one:
 
 For tests, and while the logic's calibration is not complete, the model can write every table
 row itself (cal = 0) from the corner's tables, as plan section 4 means them: the band is the
-highest coarse code still fast at fine 14; the lock code k solves f(c, k) = N fref; K_fine =
+highest coarse code still fast at fine 11 (the logic's k_s); the lock code k solves f(c, k) = N fref; K_fine =
 -df/dk there; G = K_fine / (N fref^2 tau); Ki = (w_n/fref)^2 / G and Kp = 2 zeta sqrt(Ki/G) at
 zeta = 1.2, with w_n chosen so that the sampled loop above has its -3 dB point at 10 MHz;
 offset = k - k' with f(c+1, k') = f(c, k). The rows go to `preset_table.csv`. Every figure of such a

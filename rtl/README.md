@@ -314,8 +314,11 @@ outside the rising window, saturating.
 | `table_codes_in_range` | every stored fine code within 10..54, every offset within 20..50 LSB |
 | `ratio_changes_all_lock` | 16 ratio changes (every ratio, far pairs 10 ↔ 20) each lock within 2 µs and stay locked 20 µs, no fault (figure `relock_worst_ns`) |
 | `tracking_hops_hold_lock` | at N = 20 the DCO drifts 10 % slow over 600 µs and back: band hops (figure `tracking_hops`), `locked` never falls, no fault; a change to 12 and back after the drift relocks |
+| `rows_follow_drift_hops` | after that 10 % slow drift at N = 20, every stored row (COARSE, FINE read back) gives N·fref at the drifted DCO within 6 fine LSB (figure `rows_follow_error_max_lsb`), and at least one row hopped its coarse code |
+| `research_after_2us_unlocked` | at N = 20 the DCO steps 10 % slow (1.4 bands: the fine code saturates) and later back: `locked` falls at once, STATUS[4] rises 2.0-3.0 µs after the step (figure `research_start_ns`), the loop locks within 400 µs (figure `research_lock_us`) at a lower (then higher) coarse code, no band failed, `locked` never high while searching |
+| `research_rows_follow` | after that search, 20 → 10 and 10 → 20 relock within 2 µs (the search's jump was carried into the rows), and every row is within 6 LSB |
 | `monitor_quiet_200_races` | no monitor flag over the locked running above (≥ 200 judged windows with the changes and hops; figures `monitor_false_flags`, `monitor_races_judged`) |
-| `monitor_detects_in_one_race` | a ±0.5 % error at N = 20 and 10, onset at 4 points of a window, with the DCO pinned at its codes and with the loop held (manual): the complete windows from the onset to FAULTS[5] (figure `monitor_detect_races`, worst case) ≤ 1 |
+| `monitor_detects_in_one_race` | a ±0.5 % error at N = 20 and 10, onset at 4 points of a window, with the DCO pinned at its codes and with the loop held (manual; each case first waits for a re-search that the pinned DCO caused to end): the complete windows from the onset to FAULTS[5] (figure `monitor_detect_races`, worst case) ≤ 1 |
 | `loop_div_stopped`, `loop_ref_stopped` | the divided clock stops (FAULTS[3]) / the reference stops (FAULTS[4]) while locked: `locked` falls, `fault` rises; after a clear the loop locks again |
 | `bad_ratio_refused_running` | RATIO 9 and 21 refused while running (err_ratio), still locked at 18 |
 | `write_ro_err_addr` | a write to MEAS (read-only) sets err_addr (FAULTS[10]); a clear clears it; the loop stays locked |
@@ -324,8 +327,9 @@ outside the rising window, saturating.
 
 ## Size (open)
 
-`yosys -p "read_slang rtl/*.sv; synth -top lomvar_core; stat"` gives about 25,600 generic cells with
-about 2,500 flops (rtl/tests/run.sh, 2026-12-20, development session). They are not ASAP7 cells (the
+`yosys -p "read_slang rtl/*.sv; synth -top lomvar_core; stat"` gives about 26,200 generic cells
+(rtl/tests/run.sh, 2026-12-20, development session, second pass with the row follower and the
+re-search; about 25,600 before). They are not ASAP7 cells (the
 flow, not built, will count those), but the plan's budget of 3,000 ASAP7 cells (Lomvar
 architecture, section 2) is out of reach with this map: the per-ratio table alone holds 11 rows of
 about 150 bits (coarse, fine, Kp, Ki, offset, K_fine, G, tau, calibration fine code), about 1,650
@@ -334,6 +338,37 @@ target ratios. Ways down, not taken yet: one shared divider, the MEAS values of 
 calibrated ratio only, a table read by one index over a few cycles.
 
 ## Design failures met while building this logic (for docs/failures.md)
+
+- Loop gains without the loop's delay (second pass): G·Kp = 0.1775, G·Ki = 0.00547 were designed
+  on a loop whose code moved the divided edge one reference cycle earlier than it does; the C++
+  model measured 13.5-14.1 MHz and 1.30-1.35 dB after calibration. Fix: Kp, Ki per N on the
+  model's sampled loop with a = 1/2 + 2.5/N + 0.013 ("Loop gains"); 9.99-10.08 MHz, 1.23 dB
+  (`lomvar_model --task all`, tests/cases/model_tt, 2026-12-20, development session).
+- No relock after a 100 °C ramp (second pass): only the running ratio followed the drift; at a
+  change the drift was carried to the target row and moved by at most three bands, so 20 → 10
+  at 2.5 GHz hot started one band off and never locked, and nothing searched again. Fix: the row
+  follower (every row follows, hopping its own bands, up to seven a sweep) and the re-search
+  after 2 µs unlocked; model: relock_ramp_max_ns 1e9 → 780 ns over 110 pairs.
+- Drift scaled by K_fine (second pass): d·Kc[N]/Kc[N'] uses each row's slope at its
+  calibration code; the fine bank's slope changes ±15 % across its range (loop bench), so after
+  a 10 % drift rows were 8-13 LSB off. Scaling by N/N'·OFFSET[N']/OFFSET[N] instead took the
+  coarse step's growth with the code (offsets 30.8-32.8 LSB in the model's tt case) for a fine
+  step change and made the model's ramp relock worse (1,229 ns against 920 ns). Fix: d·N/N'
+  (period linear in load, the same fine step at every band); rows within 3.3 LSB in the loop
+  bench (what is left is the slope change between the rows' positions in their bands), ramp
+  relock 780-808 ns in the model.
+- Lock codes in the hop zone at ss-like numbers (second pass, the model's finding): with k_s =
+  14 and a fine range of 1.5 coarse units a lock code reached 54.5, beyond the tracker's 53.55.
+  Fix: k_s = 11, lock codes in 11 .. 11 + 63/1.5 = 53. The loop bench at fr = 1.5
+  (`build/rtl/tests/obj/tb +loop +fr=1.5`, 2026-12-20, development session) stored lock codes
+  14.3 .. 46.6 and passed all 21 of its loop checks.
+- A ratio change 4 µs after a supply step (model, 0.735 → 0.665 V): the model took `locked`,
+  still high in the few cycles before the loss of lock is detected, as the relock and wrote
+  20 → 10 while the re-search of 20 ran; the first version ended the search at the write and
+  started 10 from its row as last followed (at 0.735 V), which missed and was searched again.
+  Fix in the logic: a RATIO write waits for the search's end, and the search's jump is carried
+  into every row at its end (RS_END), not only after the next lock. The pair still takes one
+  search (about 110 µs, a model time-out at 10 µs); see the report for the model's side.
 
 - Watchdog (b) at lock: its reference toggle flipped on the reference's rising edge, where a
   locked divided edge also sits; `div_clk` sampled it as it changed and read "no reference" for 4
