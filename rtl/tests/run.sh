@@ -12,7 +12,8 @@
 #   tb_core checks  rtl/tests/tb_core.sv (Verilator --binary --timing, run with +core), listed in
 #                   EXPECTED below; a listed check that prints nothing counts as failed
 #   tb_loop checks  rtl/tests/tb_loop.sv (the same binary, run with +loop): calibrated start-up at
-#                   every ratio, ratio changes, tracking hops, the monitor (quiet and detecting),
+#                   every ratio, ratio changes, tracking hops, stored rows following the drift,
+#                   the re-search after 2 us unlocked, the monitor (quiet and detecting),
 #                   stopped clocks, bad writes, references above and below the DCO's range;
 #                   listed in EXPECTED_LOOP. Its figures (FIGURES below) are printed here; a
 #                   missing figure counts as a failure.
