@@ -46,7 +46,6 @@ import dco_meas as dm  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(HERE, "buffer.sp")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 # The 40 mismatch seeds, the same at every corner (the first 40 primes above 1000, so no seed
 # repeats another bench's 1, 2, 3 ...).

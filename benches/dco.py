@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """DCO bench (signoff command bench, one corner a run).
 
-Measures the level spice/dco.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/dco_meas.py:
+Measures the level spice/dco.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the plain deck
+benches/dco.sp (benches/dco_meas.py writes the points file it includes and reads its results:
 trap, 50 steps a cycle, frequency from the mean period of several cycles after start-up, ph0
-loaded by a stand-in of the output buffer's first stage, ckd by 2 fF):
+loaded by a stand-in of the output buffer's first stage, ckd by 2 fF x cscale):
   - every coarse code at fine 0 and fine 63;
   - the fine curve (fine 0, 8, ..., 56, 63) at the bands nearest 2.5, 3.75 and 5.0 GHz;
   - df/dT (+-5 C) and df/dV (+-1 % of vdd) at the band nearest 5.0 GHz, fine 32.

@@ -30,7 +30,6 @@ from ngrun import run_deck  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "obuf_check.sp")   # the plain deck
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 RUNDIR = os.environ.get("SIGNOFF_DIR")

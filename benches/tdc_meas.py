@@ -33,7 +33,6 @@ import subprocess
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
 DECK = os.path.join(HERE, "tdc.sp")   # the plain deck; it includes spice/tdc.sp
 
 HI_PS = 320.0

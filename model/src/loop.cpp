@@ -319,6 +319,7 @@ void Loop::align_first_divided_edge(double phase_ps) {
 Loop::State Loop::save(const std::string& file) {
     VerilatedSave os;
     os.open(file.c_str());
+    if (!os.isOpen()) throw std::runtime_error("cannot write the snapshot " + file);
     os << *top_;
     os.close();
     return st_;
@@ -327,6 +328,7 @@ Loop::State Loop::save(const std::string& file) {
 void Loop::restore(const std::string& file, const State& st) {
     VerilatedRestore is;
     is.open(file.c_str());
+    if (!is.isOpen()) throw std::runtime_error("cannot read the snapshot " + file);
     is >> *top_;
     is.close();
     st_ = st;

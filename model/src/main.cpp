@@ -1,6 +1,7 @@
 // lomvar_model: the Lomvar loop model (plan section 7; model/README.md).
 //   lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|calstate|step|selftest]
 //                [--from N --to N --state FILE] [--start cal|preset] [--seed S]
+#include <filesystem>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
@@ -34,6 +35,7 @@ int main(int argc, char** argv) {
     }
     if (opt.data.empty() || opt.out.empty()) { usage(); return 2; }
     try {
+        std::filesystem::create_directories(opt.out);
         return lomvar::run_tasks(opt);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "lomvar_model: FAILED: %s\n", e.what());

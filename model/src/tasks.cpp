@@ -794,6 +794,10 @@ int run_tasks(const Options& opt) {
                         Env ev = L.env;
                         ev.vdd_v = v;
                         L.set_env(ev);
+                        // `locked` stays high for the few cycles before the loss is detected, and
+                        // the re-search starts 2 us after it: let both happen before waiting for
+                        // the lock the pairs start from (1,000 cycles, 4 us).
+                        L.run_cycles(1000);
                         if (!L.run_until([&] { return L.locked(); }, RESEARCH_MAX)) {
                             progress("no lock 1 ms after the supply step to " + std::to_string(v) + " V: " + state_text(L));
                             ++unlocked_end;

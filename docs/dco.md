@@ -135,3 +135,14 @@ doubled wire load, phase noise (later work).
 4. The table model under-predicts the coarse unit's weight in the full DCO by 1.29 (SLVT 2-fin) to
    1.48 (LVT 1-fin). Cause: the tables' reference ring has no banks, and its edges differ. Fix: the
    measured factors go back into the tool (`dco_calib.csv`), which sets the unit at 0.77 fF.
+5. The plain deck's first runs aborted ("timestep too small" at 25 ps, in 10 of the first 40
+   points at tt). Cause: `en` rose in a fixed 10 ps, one step at the bench's 5-10 ps steps; the
+   first cut's written deck ramped it over 10 steps. Fix: `.param tramp` (10 steps of the point),
+   written in the points file. (Bench, H5-dco development runs, 2026-12-20.)
+6. Batched points (a list of points a run) took longer than one run a point and mis-set runs.
+   Cause: a batch's points take their steps and lengths from estimates made before any of them is
+   measured, so many ran again (up to 18 % too long, or too coarse), some fell to the 20 ps floor
+   of the estimate; and after an aborted point ngspice 45 ends the batch with exit 1 and writes
+   its abort lines to stderr, out of order with the points' lines. Fix: one ngspice run a point,
+   in order (each point's step and length from the points measured before it, as in the first
+   cut); the deck's loop still takes a list for a designer's own runs.

@@ -75,16 +75,16 @@ Run H5-buffer: `signoff sim signoff/lomvar.toml buffer --corner tt|ss|ff` (ff wi
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `duty_lo_pct` (row duty_low, >= 45) | **40.95 (missed)** | **39.05 (missed)** | FF_LO |
-| `duty_hi_pct` (row duty_high, <= 55) | 47.74 | 48.01 | FF_HI |
-| duty mean / sigma at 2.5 GHz | 44.54 / 0.95 | 44.93 / 1.03 | FF_2G5 |
-| duty mean / sigma at 3.75 GHz | 44.87 / 0.96 | 42.54 / 1.16 | FF_3G75 |
-| duty mean / sigma at 5.0 GHz | 44.05 / 1.03 | 43.41 / 1.15 | FF_5G0 |
-| ring node ph0's duty (mean) at 2.5 / 3.75 / 5.0 GHz | 45.23 / 45.08 / 44.37 | 45.99 / 43.93 / 45.53 | FF_PH0 |
-| codes (coarse, fine) at 2.5 / 3.75 / 5.0 GHz | 28,37 / 14,52 / 7,52 | 14,28 / 5,62 / 1,47 | FF_CODES |
-| frequency sigma over the seeds | 2.0-2.2 % | 2.0-2.3 % | FF_FSIG |
-| largest duty spread between the three cycles of a run | 0.007 % | 0.054 % | FF_SPREAD |
-| wall time (ngspice CPU), one core, on a loaded machine | 13 m 31 s (13 m 18 s) | 13 m 38 s (13 m 31 s) | FF_TIME |
+| `duty_lo_pct` (row duty_low, >= 45) | **40.95 (missed)** | **39.05 (missed)** | **41.37 (missed)** |
+| `duty_hi_pct` (row duty_high, <= 55) | 47.74 | 48.01 | 47.60 |
+| duty mean / sigma at 2.5 GHz | 44.54 / 0.95 | 44.93 / 1.03 | 44.50 / 0.86 |
+| duty mean / sigma at 3.75 GHz | 44.87 / 0.96 | 42.54 / 1.16 | 44.06 / 0.90 |
+| duty mean / sigma at 5.0 GHz | 44.05 / 1.03 | 43.41 / 1.15 | 44.89 / 0.90 |
+| ring node ph0's duty (mean) at 2.5 / 3.75 / 5.0 GHz | 45.23 / 45.08 / 44.37 | 45.99 / 43.93 / 45.53 | 44.79 / 44.28 / 45.10 |
+| codes (coarse, fine) at 2.5 / 3.75 / 5.0 GHz | 28,37 / 14,52 / 7,52 | 14,28 / 5,62 / 1,47 | 52,57 / 29,60 / 18,41 |
+| frequency sigma over the seeds | 2.0-2.2 % | 2.0-2.3 % | 1.8-1.9 % |
+| largest duty spread between the three cycles of a run | 0.007 % | 0.054 % | 0.014 % |
+| wall time (ngspice CPU), one core, on a loaded machine | 13 m 31 s (13 m 18 s) | 13 m 38 s (13 m 31 s) | 14 m 27 s (14 m 12 s) |
 
 The waveforms (tt, seeds 1009 and 1013, read before the figures): `clk_out` swings rail to rail
 with about 10 ps edges and a few tens of mV of overshoot; `ph0` rises slowly and falls fast and
@@ -100,13 +100,14 @@ step through the fine cells (uic start), which the start-up window leaves out.
    check starts with `uic` and a 100 ps supply ramp.
 3. Nominal duty 50.5 % at 5 GHz with stage 2 at 6/6. Cause: the fixed first stage switches below
    vdd/2. Fix: stage 2 nmos 7 fins (50.0 % at tt, 49.8 % ss, 50.1 % ff).
-4. Duty at `clk_out` about 42.5-45 % on the ring; rows duty_low missed (H5-buffer: mean - 3 sigma
-   40.95 % at tt, 39.05 % at ss). Cause: the ring node itself runs 43.9-46.0 % at vdd/2. In a
+4. Duty at `clk_out` about 42.5-45 % on the ring; row duty_low missed at every corner (H5-buffer:
+   mean - 3 sigma 40.95 % at tt, 39.05 % at ss, 41.37 % at ff). Cause: the ring node itself runs
+   43.9-46.0 % at vdd/2. In a
    three-stage ring a node is high for two stage falls and one stage rise and low for two rises
    and one fall; the NAND stage's rise takes about 1.7 times its fall (tt nominal, from ph0's
    rise: ph1 falls 0.12 T later, ph2 rises 0.21 T after that), so ph0's duty is about 45 %, and
    OBUF, centred on an ideal 50 % input, passes it on. Mismatch adds the ring's own spread: a
-   duty sigma of 0.95-1.16 % against 0.26-0.64 % for OBUF alone. Fix: not made here (the ring
+   duty sigma of 0.86-1.16 % against 0.24-0.64 % for OBUF alone. Fix: not made here (the ring
    and OBUF are not the bench's files; no trim is allowed). Measured for it (tt nominal, 2.5 and
    5 GHz): the rising edges of ph0, ph2 and ph1 come 0, 0.330, 0.663 T (0, 0.327, 0.660 T)
    apart whatever the rise-to-fall ratio, so an output stage that rises with ph0 and falls at the
@@ -118,5 +119,5 @@ step through the fine cells (uic start), which the start-up window leaves out.
    4.85 periods a run (start-up to 1.1 periods) at 1/204 of a period, and about one seed in five
    2-4 % fast (mismatch moves the frequency by a sigma of about 2 %), run again for 200 steps a
    cycle. Fix: 4.5 periods (three cycles from the first edge after 0.8 periods) at 1/210 of a
-   period: no reruns, 13.5 minutes at tt and ss on a loaded machine.
+   period: no reruns; 13.5 minutes at tt and ss, 14.5 at ff, on a loaded machine.
 
