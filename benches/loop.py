@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-loop bench of Lomvar: the plain deck benches/loop.sp (the analog top on transistors, the
-logic through d_cosim, an open-loop DCO copy for the numerical floor), run at one corner.
+logic through d_cosim), and the open-loop DCO deck benches/loop_floor.sp for the numerical floor,
+run at one corner (docs/loop.md).
 
 This script only writes the small files the deck includes (benches/loopdeck.py), runs the deck
 as it stands in the run folder, and reads what it wrote. `cd DIR && ngspice -b loop.sp` reruns it.
@@ -16,8 +17,10 @@ cycle throughout. Prints, as `name = number` lines:
   jit_period_rms_ps, jit_c2c_rms_ps, jit_pp_ps, tie_pp_ps, tie_rms_ps   deterministic jitter of
                   clk_out over the last 32 reference cycles; TIE against the ideal clock at the
                   reference's rate / N on the window's mean phase (fit-free; design review L1)
-  floor_...       the same five from the open-loop DCO copy at the preset code, same run, same
-                  window (its TIE against its own mean period): the step's numerical floor
+  floor_...       the same five from the open-loop DCO and OBUF at the preset code and the same
+                  step over 32 reference cycles (benches/loop_floor.sp; its TIE against its own
+                  mean period): the step's numerical floor, without the loop's events (a lower
+                  bound; --floor-in-deck puts the copy in the loop deck, about +50 % time)
   max_step_ps, sim_wall_s
 Compare mode (bench `compare`, called by benches/model.py):
   loop.py --compare --state STATE --out DIR
@@ -328,7 +331,7 @@ def main():
     ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--blocks", default="", help="block=behav,... for bench-only models")
     ap.add_argument("--n", type=int, default=20, help="ratio N (10..20)")
-    ap.add_argument("--cycles", type=int, default=52, help="reference cycles after the `run` write")
+    ap.add_argument("--cycles", type=int, default=58, help="reference cycles after the `run` write")
     ap.add_argument("--steps", type=float, default=50.0, help="time steps a DCO cycle (>= 50)")
     ap.add_argument("--kp", type=float, default=None, help="Kp, fine LSB per TDC LSB")
     ap.add_argument("--ki", type=float, default=None, help="Ki, fine LSB per TDC LSB per cycle")

@@ -23,9 +23,10 @@ TAU_PS_DESIGN = 7.0                               # TDC step the first gains use
 # ---------------------------------------------------------------------------------------------
 # The logic's register map: the ONE table the benches write through (rtl/README.md for the
 # first cut; the interface contract for the new map). REGMAP names the one the cosim library
-# speaks; switch it when rtl/regs.sv holds the table-select register (then rebuild the library).
-# LOOP_REGMAP (with LOOP_COSIM, another library) tries a library before the switch.
-REGMAP = os.environ.get("LOOP_REGMAP", "first_cut")
+# speaks: the contract's since rtl/regs.sv holds the table select (rebuild the library with
+# `bash rtl/cosim/build.sh`). LOOP_REGMAP (with LOOP_COSIM, another library) runs a library of the
+# other map.
+REGMAP = os.environ.get("LOOP_REGMAP", "contract")
 ADDR = {
     "first_cut": {"ctrl": 0x0, "ratio": 0x1, "coarse": 0x2, "fine": 0x3, "kp": 0x4, "ki": 0x5,
                   "status": 0x6, "e_rb": 0xA},

@@ -370,7 +370,7 @@ def compare(wd, data):
     t0 = time.time()
     out = os.path.join(wd, "compare")
     os.makedirs(out, exist_ok=True)
-    run_model(["--task", "calstate"], data, out, "calstate")
+    run_model(["--task", "calstate", "--from", "19", "--to", "20"], data, out, "calstate")
     state = os.path.join(out, "state.txt")
     if not os.path.isfile(state):
         raise BenchFail("the model wrote no state.txt (--task calstate)")

@@ -79,9 +79,32 @@ Not tried, with the reason: `trytocompact` (lossy lines only; none here); `maxor
 the plan holds trap); `chgtol`, `itl4` (step-size and iteration limits: the step is tmax-bound, see
 above); `interp` (output only).
 
-Chosen: `.options method=trap klu`; 50 steps a DCO cycle; 52 reference cycles after the `run`
-write (the first-cut run of 60 cycles had |e| <= 2 from about cycle 18 and within 1 LSB over its last
-32, so the window of cycles 20-52 lies after the settling); the floor in a deck of its own.
+Chosen: `.options method=trap klu`; 50 steps a DCO cycle; 58 reference cycles after the `run`
+write; the floor in a deck of its own.
+
+The whole run with these options at 52 cycles (`signoff sim signoff/lomvar.toml loop --corner tt`,
+2026-12-20, development session, the first cut's logic, the machine at load 5-8 of 8 cores) took
+`sim_wall_s` = 3,890 s: about 140 s for the preset search (11 DCO runs), about 3,450 s for the
+loop deck's 240.5 ns (14.3 s a simulated ns, rising from 12 s a ns before the loop starts to about
+15 once the TDC and divider run) and 292 s for the floor deck. It did not meet the 45 minutes, and
+52 cycles were too few: that run settled to |e| <= 2 only at 122.6 ns (cycle 22.5 after `run`;
+the first cut's 60-cycle run had settled near cycle 18) and its lock flag rose at 150.1 ns, so the
+window from cycle 20 held |e| = 5 and the lock row failed. Hence 58 cycles (window from cycle 26),
+at about 63 minutes at that load. The 45 minutes need about 10 s a ns, which this machine gave only
+when lightly loaded (one 15 ns run: 143 s); what else would bring it there is fewer devices
+evaluated at every step (the TDC's 16 sense-amplifier flops are a third of them).
+
+Deterministic jitter read in that run (50 steps a cycle, N = 20, tt):
+
+| window | period rms | c2c rms | period pp | TIE pp / rms against 200 ps |
+|---|---|---|---|---|
+| last 32 cycles (from cycle 20, still settling) | 0.249 | 0.262 | 1.874 | 34.1 / 5.82 |
+| last 25 cycles (settled, `edges --from 140.5e-9`) | 0.241 | 0.283 | 1.874 | 11.1 / 2.46 |
+| floor: its own deck, 32 cycles | 0.031 | 0.042 | 0.310 | 1.11 / 0.34 |
+
+All in ps. The settled loop's figures stand 8 times over this floor in period rms (and about 3
+times over the in-deck floor of the 15 ns comparison above); the TIE of the settled loop, 11 ps
+peak-to-peak, is the 50-60 MHz tone the design review's L1 names.
 
 ## Compare mode
 
@@ -92,3 +115,17 @@ nominal delays (the ckr edge that takes `run` 2.9 ns after its row, the divider'
 DCO cycles later); the bench prints the phase it got (`start_phase_ps`). With the first cut's logic
 there is no code table: the step writes RATIO, then the coarse code and gains of N = 20, and the
 integrator keeps its fine code.
+
+One compare run (`tests/cases/loop_compare_state_tt.txt`, the first cut's logic, tt, 2026-12-20,
+development session): 208.5 ns in 2,807 s; the first divided edge came 182 ps after its reference
+edge against the 20 ps asked (the ckr edge that takes `run` came 3.09 ns after its row, not the
+2.9 ns first assumed; the bench now uses 3.09 ns, and the residue is up to a DCO period); `locked`
+did not rise within the 40 cycles after the step (the first cut has no realigning divider restart:
+the TDC error swung between +8 and -5 with a period near 40 ns), so the bench printed relock_ns = -1
+and exited 1. With the contract's map the preset start needs 12 register writes (two table rows,
+RATIO, CTRL), so `run` comes at 60.5 ns instead of 36.5: about 56 minutes at that load for 40 cycles
+after the step.
+
+A short run on the contract's map (a library built from the logic of 15:31, 7 cycles): every write
+read back, the divider started 4.18 ns after the ckr edge that took `run`, and the TDC started
+saturated (e = -8 on its first four fresh samples).
