@@ -95,8 +95,10 @@ loop does not see. The same at ss and ff: 0 failures each, delay sigma 1.03 ps (
 Plain-deck reruns (run H5-div: `signoff sim signoff/lomvar.toml div --corner tt|ss|ff`, 2026-12-20,
 development session, after the bench became `benches/div.sp` plus `div_run.inc`): every N right at
 5 and 6 GHz with latency N + 1 at each corner; power, delay and `ck` charge tt 14.58 uW / 21.04 ps /
-0.573 fF (6 m 42 s), ss 13.83 / 31.49 / 0.516 (6 m 25 s), ff DIV_FF: the same as the table.
-`divfmax`, `divlow` and `divmm` run the same script and deck and were not rerun.
+0.573 fF (6 m 42 s), ss 13.83 / 31.49 / 0.516 (6 m 25 s), ff 15.93 / 14.59 / 0.668 (5 m 13 s; wall
+times on a loaded machine): the same as the table. `divlow` at tt: `div_ok_2g` 1; `divmm` at tt:
+0 failures in 5 seeds, delay sigma 0.632 ps; `divfmax` at tt: 14.25 GHz. The other corners of these
+three were not rerun.
 
 Commands: `signoff sim signoff/lomvar.toml div --corner tt|ss|ff` (the table's first five
 rows), `... divfmax --corner tt|ss|ff` (`python3 benches/div.py --fmax`), `... divmm --corner tt|ss|ff`

@@ -139,3 +139,29 @@ last. Figures are from the runs named.
 35. **The logic's calibrated gains gave 13.5-14.1 MHz** (model, tt test corner, logic as of 15:14).
     Gain normalization designed Kp, Ki without the loop's delay (at N = 20, Kp 0.205 and Ki 0.00633
     where the sampled loop needs about 0.165 and 0.00405). Fix: in the logic's second pass (below).
+
+## Ring phase noise (`benches/ring_noise.py`, runs of bench `ringnoise`, 2026-12-20)
+
+36. **`.noise` operating points took 7.5 s each.** With 1 TOhm shunts the floating nets behind open
+    coarse switches pushed ngspice into gmin and source stepping. Fix: 1 GOhm shunts in the noise deck.
+37. **The period's slow drift biased the ISF** (0.1 % over the run at ss). Fix: drift read on both
+    sides of each kick and checked against kick-free runs.
+38. **The kick charge was 4/3 of the intended** (the amplitude ignored the pulse's edges): the first
+    corner runs read 2.5 dB pessimistic. Fix: amplitude corrected; the script integrates the source
+    it writes and fails if the charge is wrong.
+
+## Output duty (`benches/buffer.py`, runs of bench `buffer` at tt, ss, ff, 2026-12-20)
+
+39. **Duty 44-45 % at every corner and frequency; `duty_low` missed (40.95 / 39.05 / 41.37 % at
+    tt / ss / ff, mean - 3 sigma over 40 seeds).** Cause: in a three-stage ring each node is high for
+    two stage falls and one rise, and the NAND stage rises about 1.7 times slower than it falls, so
+    ph0 sits near 45 % and the output buffer passes it on; the ring's own mismatch adds a sigma of
+    0.86-1.16 % (0.24-0.64 % for the buffer alone). First recorded attempt: the first cut as built.
+    Fix proposed, not made: an output stage that averages ph0 with the inverse of ph1 (their rising
+    edges are 0.117 T apart and their falling ones 0.213 T, measured at tt, 2.5 GHz: about 49.8 % by
+    arithmetic), which needs ph1 at the DCO's ports with an equal load on every node
+    (docs/obuf.md, failure 4). The row stays pending with its figure.
+40. **The buffer bench timed out at tt** (35 of 40 seeds in 15 minutes). Fix: 4.5 periods a run at
+    1/210 of a period.
+41. **The DCO's plain deck aborted at the enable edge** (a fixed 10 ps ramp). Fix: the ramp is ten
+    steps of the point.

@@ -74,6 +74,7 @@ Effects are the largest shift of a clk_out edge against the base run over the 35
 | `.options vntol=1e-5` | 200 | none (load) | 0.06 ps at most |
 | `.options klu` | 143 (alone), 183 side by side with the base's 187 | -2 % | 1e-4 ps |
 | open-loop floor copy in (`flr=1`) | 282 | +49 % | 0.38 ps (another grid) |
+| 66 steps a cycle (tmax 3.03 ps), KLU | 192 side by side with KLU at 50 steps, 160 | +20 % (5,096 points against 4,037) | 1.5 ps after 15 ns: the step, not the options, moves the edges |
 
 Not tried, with the reason: `trytocompact` (lossy lines only; none here); `maxord` (gear only;
 the plan holds trap); `chgtol`, `itl4` (step-size and iteration limits: the step is tmax-bound, see
@@ -88,8 +89,12 @@ The whole run with these options at 52 cycles (`signoff sim signoff/lomvar.toml 
 loop deck's 240.5 ns (14.3 s a simulated ns, rising from 12 s a ns before the loop starts to about
 15 once the TDC and divider run) and 292 s for the floor deck. It did not meet the 45 minutes, and
 52 cycles were too few: that run settled to |e| <= 2 only at 122.6 ns (cycle 22.5 after `run`;
-the first cut's 60-cycle run had settled near cycle 18) and its lock flag rose at 150.1 ns, so the
-window from cycle 20 held |e| = 5 and the lock row failed. Hence 58 cycles (window from cycle 26),
+the first cut's 60-cycle run had settled near cycle 18) and its lock flag rose 150.1 ns after `run`,
+so the window from cycle 20 held |e| = 5 and the lock row failed. The first cut's watchdog also
+raised a false missing-reference fault at 228.0 ns, 45 ns after lock, and `locked` fell: the
+divided edge dithers around the reference edge at lock, and a toggle on the reference's rising
+edge sampled by the divided clock then reads the same at every edge (the logic now toggles on the
+falling edge, rtl/watchdog.sv). Hence 58 cycles (window from cycle 26),
 at about 63 minutes at that load. The 45 minutes need about 10 s a ns, which this machine gave only
 when lightly loaded (one 15 ns run: 143 s); what else would bring it there is fewer devices
 evaluated at every step (the TDC's 16 sense-amplifier flops are a third of them).

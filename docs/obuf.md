@@ -43,6 +43,9 @@ Duty sigma under mismatch: 0.26 % at 2.5 GHz and 0.52 % at 5.0 GHz at tt (0.32 /
 0.24 / 0.46 % at ff): about 1 ps of edge spread whatever the frequency. The plan's target,
 50 +- 3 % as mean +- 3 sigma, holds at every corner here with 1.2 to 2.2 % to spare.
 
+The plain deck's reruns (`signoff sim signoff/lomvar.toml obuf --corner tt|ss|ff`, 2026-12-20,
+development session) give every figure of this table again to its printed digits.
+
 This is the buffer alone on an ideal input. The specification's duty rows are judged on the buffer
 bench below: the ring node's own duty and edge shape there add to these figures. Not run here:
 3.75 GHz, a real ring waveform, doubled wire load.
@@ -58,7 +61,7 @@ which the script writes once a seed. Per corner, in one run:
 
 1. Codes at the corner, nominal devices: the DCO deck `benches/dco.sp` with this load (OBUF into
    20 fF) finds, by a secant search at fine 32 and the period interpolated over the fine code,
-   the band and fine code nearest 2.5, 3.75 and 5.0 GHz (12 DCO points, 50 steps a cycle).
+   the band and fine code nearest 2.5, 3.75 and 5.0 GHz (11-12 DCO points, 50 steps a cycle).
 2. 40 named seeds (the first 40 primes above 1000, listed in the script, the same at every
    corner), one ngspice run each; every device of the DCO and OBUF draws `delvtrand` from
    sigvt1/sqrt(nfin); the three frequencies run on the same draw (one chip).
@@ -86,7 +89,8 @@ Run H5-buffer: `signoff sim signoff/lomvar.toml buffer --corner tt|ss|ff` (ff wi
 | largest duty spread between the three cycles of a run | 0.007 % | 0.054 % | 0.014 % |
 | wall time (ngspice CPU), one core, on a loaded machine | 13 m 31 s (13 m 18 s) | 13 m 38 s (13 m 31 s) | 14 m 27 s (14 m 12 s) |
 
-The waveforms (tt, seeds 1009 and 1013, read before the figures): `clk_out` swings rail to rail
+The waveforms (tt, seed 1013 of a two-seed development run of the same deck, read before the
+figures were taken): `clk_out` swings rail to rail
 with about 10 ps edges and a few tens of mV of overshoot; `ph0` rises slowly and falls fast and
 reaches 0.65-0.68 V at the top; in the first few ps `ph0` is pushed above vdd by the code sources'
 step through the fine cells (uic start), which the start-up window leaves out.

@@ -80,9 +80,8 @@ Run: `signoff sim signoff/lomvar.toml tdc --corner CORNER` (bench `tdc`: `comman
 Plain-deck reruns (run H5-tdc: `signoff sim signoff/lomvar.toml tdc --corner tt|ss|ff`, 2026-12-20,
 development session, after the bench became `benches/tdc.sp` plus `tdc_run.inc`): tt 7.2 / -3 /
 108 / 0.25 / 6.227 uW / 1 (7 m 30 s), ss 10.8 / -1.5 / 162 / 0.167 / 5.708 uW / 1 (9 m 34 s),
-ff 5.0 / -3 / 75 / 0.40 / 6.963 uW / 1 (6 m 02 s) (tau, zero offset, span, DNL, power, window; wall
-time on a loaded machine): the same
-figures as the table above.
+ff 5.0 / -3 / 75 / 0.40 / 6.963 uW / 1 (6 m 02 s) (tau, zero offset, span, DNL, power, window;
+wall times on a loaded machine): the same figures as the table above.
 
 (Wall times on the shared machine, with other workers' runs beside it.) Every read was a clean
 thermometer code: no bubbles, no output off a rail at the read. The transfers are committed as
