@@ -134,3 +134,9 @@ after the step.
 A short run on the contract's map (a library built from the logic of 15:31, 7 cycles): every write
 read back, the divider started 4.18 ns after the ckr edge that took `run`, and the TDC started
 saturated (e = -8 on its first four fresh samples).
+
+A compare run on the contract's map (the same library and state, 5 cycles after the step,
+development session): all 13 writes read back, the first divided edge came -33 ps from its
+reference edge (20 ps asked), and the output stayed near 4.75 GHz for about 13 ns after the RATIO
+write, then rose (4.83 GHz over the cycle ending 17.5 ns after it); too short to relock, it printed
+relock_ns = -1 and exited 1, as it must.

@@ -1,25 +1,41 @@
 # Review table
 
-For each finding of the design review of the plan (R1-R12) and each case of the second review of
-the plan (S1-S4), the test or run that covers it now, or the pending row (`signoff/pending`) that
-holds it until one does. "Covers" means the named test fails when the finding's fault is present;
-where a test only exercises the fixed behaviour without a planted fault, the row says so.
+For each finding of the design reviews (Lomvar design reviews: R1-R12 on the first plan, S1-S4 from
+the second reading, L1-L8 from the review of the first locked loop, M1-M5 from the review of the
+revised plan), the test or run that covers it now, or the pending row (`signoff/pending`) that holds
+it until one does. "Covers" means the named test fails when the finding's fault is present; where a
+test only exercises the fixed behaviour without a planted fault, the row says so. Bench names are
+those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are listed in
+`rtl/README.md`), "model" is `benches/model.py` with the C++ model (`model/README.md`).
 
 | finding | what | covered by now | status |
 |---|---|---|---|
-| R1 | loop sign: a late divided edge must lower the code | logic unit checks `r1_late_lowers`, `r1_early_raises`, `r1_falling_window_raises` (`rtl/tests/run.sh`, bench `logic`); bench `loop` (a wrong sign cannot lock). A copy with the filter's sign flipped failed these checks (a mutation run in the development session of 2026-12-20; not a signoff [[fault]] entry) | covered |
-| R2 | TDC falling-edge window and per-read counting | logic unit checks `r2_rising_window`, `r2_falling_window`, `r2_stale_ignored`, `r2_stale_filter`; the TDC bench's `tdc_window_ok` (saturated and falling-window reads) | decode covered; tau by timed walks pending `R9` (gain normalization not built) |
-| R3 | monitor could never flag | pending `R3` (monitor not built) | pending |
-| R4 | no tracking range | pending `R4` (tracker not built); the DCO bench prints df/dT and df/dV | pending |
+| R1 | loop sign: a late divided edge must lower the code | logic checks `r1_late_lowers`, `r1_early_raises`, `r1_falling_window_raises`; the logic bench's event-level loop and the model lock only with the right sign; bench `loop`. A copy with the filter's sign flipped failed these checks (a mutation run of the first issue's development session; not a signoff [[fault]] entry) | covered |
+| R2 | TDC falling-edge window and per-read counting | logic checks `r2_rising_window`, `r2_falling_window`, `r2_stale_ignored`, `r2_stale_filter`; the model's TDC is the measured transfer over the whole reference period (bench `model`, `tdc.csv`); tau from timed walks in `gain_norm` (logic check `gain_norm_g_within_10pct`) | covered (no planted fault) |
+| R3 | monitor could never flag | logic checks `monitor_detects_in_one_race` (DCO pinned and loop held, figure `logic.monitor_detect_races`), `monitor_quiet_200_races`; model `monitor_detect_races`, `monitor_false_flags` at every corner | covered (no planted fault) |
+| R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`; model: the 100 C ramp at N = 10, 15, 20 (`drift_ramp_lock_losses`), 110 relocks after it (`relock_ramp_max_ns`), bandwidth at the ramp's end; supply steps pending `S1` | covered for temperature; supply steps pending |
 | R5 | fine range and bank errors | bench `dco`: `fine_range_units`, `step_*_pct`, `overlap_min_pct` at every corner | covered at the DCO bench |
-| R6 | loss of lock during pull-in after a ratio change | 4*Kp while saturated and the disarm after a start or ratio write: logic unit checks `lock_run_rules`, `ratio_change_unlocks`; the realigning restart on a ratio change is pending `R6` | partly pending |
-| R7 | stopped divided clock went unnoticed | logic unit checks `wd_div_stopped`, `wd_div_clear_relock`, `wd_ckr_stopped`; the wrap bit of the monitor's count is pending `R3` | covered for the watchdog |
-| R8 | jitter budget | logic unit checks `r8_sd_mean_*` (the ΣΔ's long-run mean at six fractions); integrated jitter pending (model); ring phase noise and stacked gates pending `dco_stacked_gates` | partly pending |
-| R9 | gain-normalization error | pending `R9` (gain normalization not built) | pending |
-| R10 | simulation budgets | bench `loop` prints its run time (`sim_wall_s`); its jitter window is pending `loop_jitter_window`; model and compare pending | partly pending |
-| R11 | band failure at the range ends | pending `R11` (band search not built) | pending |
-| R12 | short `ckr` cycles | pending `R12` (the logic's flow is not built) | pending |
-| S1 | supply steps of 70 mV must cause loss of lock | the DCO bench's `dfdv_pct_pct` (1.58 %/% at tt, confirming the case); pending `S1` | pending |
-| S2 | one retiming flop can pass metastable edges into the logic clock | RETIME takes `ckr` from the third of three `ck`-clocked flops, set by a failure-rate estimate at ss and 5 GHz (10^23 s at 250 million samples a second; docs/tdc.md) | fixed in the circuit; no planted metastable sample, pending `retime_metastable` |
-| S3 | `locked` can rise during start-up at the wrong ratio | pending `S3` (sequencer not built) | pending |
-| S4 | a stopped reference leaves `locked` high | logic unit checks `wd_ref_stopped`, `wd_ref_seen_after` (a watchdog clocked by the divided clock) | covered |
+| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`); bench `compare` on transistors (19 -> 20) | covered (no planted fault) |
+| R7 | stopped divided clock went unnoticed | logic checks `wd_div_stopped`, `wd_div_clear_relock`, `wd_ckr_stopped`, `loop_div_stopped`; the monitor's wrap bit (`race_counters`, `freq_monitor`) | covered |
+| R8 | jitter budget | logic checks `r8_sd_mean_*`; the model's `jitter_rms_ps` with each source's share (tt); the ring's noise from the ISF and `.noise` (bench `ringnoise`, `docs/noise.md`); the ring misses the plan's own L(1 MHz) target, pending `dco_phase_noise`; stacked gates pending `dco_stacked_gates` | row judged; plan targets pending |
+| R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
+| R10 | simulation budgets | benches `loop` and `compare` print `sim_wall_s`; the whole-loop decks' options note (`docs/loop.md`); pending `loop_budget` where a run is over | see L2 |
+| R11 | band failure at the range ends | logic checks `range_above_flagged`, `range_below_flagged`, `failed_band_ratio_refused` (row `band_fail`) | covered |
+| R12 | short `ckr` cycles | the logic's flow is the next issue but one; pending `R12` | pending |
+| S1 | a 70 mV supply step must lose lock | the model's supply steps (`drift_supply_lock_losses`, row `tracking`), the DCO bench's `dfdv_pct_pct`; the regulator comes after the specification; pending `lomvar:spec:tracking` and `S1` | pending (regulator) |
+| S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
+| S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
+| S4 | a stopped reference leaves `locked` high | logic checks `wd_ref_stopped`, `wd_ref_seen_after`, `loop_ref_stopped` | covered |
+| L1 | deterministic jitter read where it cannot show | bench `loop`: period, cycle-to-cycle, peak-to-peak and TIE over the last 32 reference cycles at the lock step, beside the numerical floor of an open-loop DCO copy at one fixed code in the same run (`docs/loop.md`) | covered |
+| L2 | the whole-loop run does not fit CI | bench `loop` and `compare` print `sim_wall_s`; the options tried and their effects (`docs/loop.md`); over-budget runs pending `loop_budget` | see pending |
+| L3 | a divider device without its body terminal | four nodes on every FinFET (`spice/div_pre23.sp`); the whole-loop bench fails on a log warning it does not expect | covered |
+| L4 | loop logs open with bridge-delay warnings | every XSPICE delay written as >= 1 ps; the same log check | covered |
+| L5 | benches are deck writers | plain decks in `benches/*.sp` (loop, dco, tdc, div, obuf check, buffer, the model's block decks, ring noise); scripts write only included parameter and vector files | covered |
+| L6 | supply rejection: the DCO's regulator | after the specification is built (plan section 10); pending `L6` | pending |
+| L7 | the ring's phase noise unmeasured | bench `ringnoise` (ISF from 24 kicks, `.noise` at 16 bias points), the same in bench `model` at every corner; budget in `docs/noise.md` (RSS 3.28 ps at tt, under the 3.5 ps resize threshold) | covered |
+| L8 | loop gains from a design tau | gain normalization in the logic; model bandwidth at N = 10, 15, 20 at every corner; bench `compare` at every corner | covered |
+| M1 | bank bits bring `vdd` around the regulator | regulator not built; pending `M1` | pending |
+| M2 | regulator and `vref` noise in no budget | regulator not built; the budget line is in `docs/noise.md` as planned, unmeasured; pending `M2` | pending |
+| M3 | drift moves tau, K_fine and band offsets | bench `model` measures the DCO table again at the ramp's end temperature and at 0.665 and 0.735 V, and the TDC line at each; the model interpolates between those tables (no single df/dT); bandwidth at the ramp's end printed | covered |
+| M4 | blocks on `vdd` read a ring that swings to `vreg` | regulator not built; pending `M4` | pending |
+| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; the CI's time in the README | see the README's CI line |
