@@ -49,10 +49,10 @@ signoff: tools model rtl
 test: tools-test rtl-test signoff
 
 # Redraws docs/plots/ from the last `make test` (signoff run) folders; needs matplotlib.
-RUNS := build/signoff/lomvar/spec
+RUNS := build/signoff/lomvar-w1/spec
 plots:
-	$(PYTHON) docs/plots/plot.py --dco-table $(RUNS)/dco/tt/dco_table.csv --loop-dir $(RUNS)/loop/tt \
-	  --label "signoff run signoff/lomvar.toml (make test)"
+	$(PYTHON) docs/plots/plot.py --dco-dir $(RUNS)/dco/tt --loop-dir $(RUNS)/loop/tt --phase-noise $(RUNS)/model/tt \
+	  --relock $(RUNS)/model/tt --compare-dir $(RUNS)/compare/tt --label "signoff run signoff/lomvar.toml (make test)"
 
 clean:
 	rm -rf build
