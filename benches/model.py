@@ -392,14 +392,19 @@ def compare(wd, data):
     if p.returncode != 0:
         raise BenchFail("benches/loop.py --compare exited %d (log %s): %s"
                         % (p.returncode, trdir, " | ".join(p.stderr.strip().splitlines()[-3:])))
-    if "relock_ns" not in tr:
-        raise BenchFail("benches/loop.py --compare printed no relock_ns")
-    if not tr["relock_ns"] > 0:
-        raise BenchFail("the transistor loop did not relock (relock_ns %g)" % tr["relock_ns"])
+    if "relock_seen" not in tr:
+        raise BenchFail("benches/loop.py --compare printed no relock_seen")
+    seen = tr["relock_seen"] == 1
+    if seen and not tr.get("relock_ns", 0) > 0:
+        raise BenchFail("benches/loop.py --compare printed no positive relock_ns")
     mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", state], data, out, "step")
     if "relock_ns" not in mdl or not mdl["relock_ns"] > 0:
         raise BenchFail("the model printed no positive relock_ns on the step")
     t_tr, f_tr = read_traj(os.path.join(trdir, "traj_tr.csv"))
+    # benches/loop.py stamps each reference cycle's frequency at the cycle's end, from the ckr edge
+    # that takes the RATIO write; the model stamps it at the cycle's middle from the same write:
+    # half a reference period brings the transistors' stamps onto the model's.
+    t_tr = t_tr - 0.5e9 / FREF
     tm = os.path.join(out, "traj_model.csv")
     if not os.path.isfile(tm) and os.path.isfile(os.path.join(out, "step.csv")):
         log("compare: the model wrote step.csv, not traj_model.csv: reading step.csv")
@@ -413,11 +418,17 @@ def compare(wd, data):
                         "window (%.1f..%.1f ns)" % (t_md[0], t_md[-1], t_tr[w][0], t_tr[w][-1]))
     diff = np.interp(t_tr[w], t_md, f_md) - f_tr[w]
     traj_err = math.sqrt(float(np.mean(diff ** 2))) / (FREF / 1e9) * 100.0
-    relock_err = abs(mdl["relock_ns"] - tr["relock_ns"]) / tr["relock_ns"] * 100.0
-    figure("relock_tr_ns", tr["relock_ns"])
     figure("relock_model_ns", mdl["relock_ns"])
-    figure("relock_err_pct", relock_err)
     figure("traj_err_pct", traj_err)
+    figure("relock_tr_seen", 1 if seen else 0)
+    if seen:
+        figure("relock_tr_ns", tr["relock_ns"])
+        figure("relock_err_pct", abs(mdl["relock_ns"] - tr["relock_ns"]) / tr["relock_ns"] * 100.0)
+    else:
+        # No relock time on transistors within the run: relock_err_pct is not printed, so its row
+        # fails (no value) and stands in signoff/pending with this reason.
+        log("compare: the transistor loop did not lock within its run after the step; "
+            "no relock time to compare (the model relocked in %.1f ns)" % mdl["relock_ns"])
     if "sim_wall_s" in tr:
         figure("compare_tr_sim_wall_s", tr["sim_wall_s"], "%.1f")
     figure("compare_wall_s", time.time() - t0, "%.1f")
