@@ -18,69 +18,74 @@ SystemVerilog, run inside ngspice through d_cosim and Verilator. It is a pre-lay
 
 ## State
 
-This is the first whole loop: every block is a transistor first cut, the logic holds the loop
-filter, lock detection, registers and watchdogs, and the whole transistor loop locks at 5.0 GHz at
-the typical corner. Band search, gain normalization, tracking, the frequency monitor, the start-up
-sequencer, the C++ loop model, the buffer bench and the logic's OpenROAD flow are not built yet;
-every row they judge stands in `signoff/pending` with its reason, so sign-off is meant to end
-SIGNOFF OPEN. The last whole run (CI-1 below) ended SIGNOFF FAIL on one item, the unit guard on
-`power_mw`, fixed since; no whole run of the present commit finished in the session that made it.
+The calibrated loop: the logic holds band search, gain normalization, tracking with stored rows
+that follow drift, the frequency monitor, the start-up sequencer and a re-search after a lost lock
+(`rtl/README.md`); the C++ loop model runs that logic, Verilated, around block tables that bench
+`model` measures at each corner (`model/README.md`); benches `buffer` (duty over 40 seeds) and
+`compare` (the whole transistor loop against the model on a ratio step 19 -> 20) are built, and
+every bench is a plain ngspice deck (design review L5). Not built yet: the logic's OpenROAD flow,
+the doubled-wire rerun, the monitor's characterization, the datasheet, and the DCO's regulator
+(after the specification). Every unmet row stands in `signoff/pending` with its figure and reason.
+
+STATE_LINE
 
 ## Results
 
-Each figure names the run that made it. "CI" is `make test` (`signoff run signoff/lomvar.toml -j 8`);
-its per-corner figures are in `build/signoff/lomvar/spec/`. Limits are the specification's.
+Each figure names the run that made it. Limits are the specification's.
 
-Runs named below: **CI-1** is the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run
-signoff/lomvar.toml -j 8`, loop bench at 70 reference cycles; it ended SIGNOFF FAIL only because
-signoff read `power_mw` = 0.1751 as a figure without its unit prefix, since fixed with `as_printed`;
-the loop bench now runs 60 cycles, whose last 32 in that run's trajectory stay within 1 LSB).
-**H-*** are `signoff sim` runs of the block benches made while the blocks were designed (2026-12-20),
+Runs named below: **CI-2** is the clean-clone run of `.ci/run` of 2026-12-20 (this issue's final
+session; `signoff run signoff/lomvar.toml -j 8`, folder `build/signoff/lomvar-w1/`, per-corner
+figures in `build/signoff/lomvar-w1/spec/BENCH/CORNER/command.log`); **CI-1** the first issue's
+clean-clone run; **H-*** `signoff sim` runs of single benches made while the blocks were designed,
 named in the block notes under `docs/`.
 
 | row / figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low: `dco.fmin_ghz` | <= 2.5 GHz | 1.308 | 0.774 | 2.144 | CI-1 |
-| range_high: `dco.fmax_ghz` | >= 5.0 GHz | 8.309 | 6.122 | 11.10 | CI-1 |
-| band_overlap: `dco.overlap_min_pct` | >= 20 % | 38.3 | 36.0 | 52.1 | CI-1 |
-| DCO fine gain near 5 GHz (`dco.kfine_mhz`) | plan 6-8 MHz/LSB | 7.28 | 11.13 | 5.49 | CI-1 |
-| DCO fine range (`dco.fine_range_units`) | plan 1.8 at tt, >= 1.5 at ss | 1.80 | 1.73 | 2.18 | CI-1 |
-| DCO carries 7->8, 15->16, 31->32 (% of f) | - | 4.91, 3.56, 2.34 | 5.71, 3.99, 2.53 | 4.20, 3.15, 2.13 | CI-1 |
-| DCO supply sensitivity (`dco.dfdv_pct_pct`) | - | 1.58 | 1.58 | 1.41 | CI-1 |
-| DCO temperature coefficient (`dco.dfdt_ppm_c`) | - | -1113 | -382 | -1583 | CI-1 |
-| lock: `loop.locked` (N = 20, from saturation) | 1 | 1 | - | - | CI-1 |
-| lock time after the loop starts (`loop.lock_ns`) | - | 134.1 ns | - | - | CI-1 |
-| first TDC error / phase (`start_err_lsb`, `start_phase_ps`) | saturated, >= 1.5 spans | -8 / -324 ps | - | - | CI-1 |
-| TDC error over the last 32 cycles (`e_max_abs_lsb`) | <= 2 LSB | 1 | - | - | CI-1 |
-| mean output period error (`period_err_pct`) | <= 0.1 % | 0.001 % | - | - | CI-1 |
-| power: `loop.power_mw` (analog supplies, locked) | <= 32 mW | 0.175 | - | - | CI-1 |
-| of which DCO / TDC / DIV / RETIME / OBUF | - | 68.2 / 5.3 / 14.3 / 5.8 / 81.6 uW | - | - | CI-1 |
-| deterministic jitter, last reference cycle: period rms / c2c rms / pp | noiseless run, RJ = 0 | 0.0013 / 0.0013 / 0.0060 ps | - | - | CI-1 |
-| logic_bench: `logic.failures` | 0 | 0 (33 checks) | - | - | CI-1 |
+| range_low: `dco.fmin_ghz` | <= 2.5 GHz | 1.308 | 0.774 | 2.144 | CI-2 |
+| range_high: `dco.fmax_ghz` | >= 5.0 GHz | 8.309 | 6.122 | 11.10 | CI-2 |
+| band_overlap: `dco.overlap_min_pct` | >= 20 % | 38.3 | 36.0 | 52.1 | CI-2 |
+| DCO fine gain near 5 GHz (`dco.kfine_mhz`) | plan 6-8 MHz/LSB | 7.28 | 11.13 | 5.49 | CI-2 |
+| DCO fine range (`dco.fine_range_units`) | plan 1.8 at tt, >= 1.5 at ss | 1.80 | 1.73 | 2.17 | CI-2 |
+| DCO supply sensitivity, temperature coefficient | - | 1.58 %/%, -1112 ppm/C | 1.58, -382 | 1.41, -1583 | CI-2 |
+| bw_low / bw_high: `model.bw_min_mhz` .. `bw_max_mhz` (N = 10, 15, 20, after the logic's own calibration) | 8 .. 12 MHz | 9.79 .. 10.02 | 9.93 .. 10.39 | 10.04 .. 10.06 | CI-2 |
+| peaking: `model.peaking_max_db` | <= 2.0 dB | 1.27 | 1.29 | 1.20 | CI-2 |
+| relock: `model.relock_max_ns` (110 pairs after calibration, after a 100 C ramp, after supply steps) | <= 2000 ns | 10000 (time-outs after the ramp) | 10000 | 10000 | CI-2 |
+| of which right after calibration (`relock_cal_max_ns`) | - | 764 | 548 | 820 | CI-2 |
+| jitter: `model.jitter_rms_ps` (5.0 GHz, 10 kHz-100 MHz, an estimate) | <= 5 ps (stretch 4) | 4.01 | (5.66) | (3.04) | CI-2 |
+| of which ring thermal / ring flicker / quantization and dither / reference | - | 3.02 / 1.72 / 2.00 / 0.12 ps | - | - | CI-2 |
+| monitor_detect: `model.monitor_detect_races` (0.5 %, loop running and held) | <= 1 race | 1 | 1 | 1 | CI-2 |
+| monitor_quiet: `model.monitor_false_flags` (210 windows, 13 ratio changes, noise on) | 0 | 0 | 0 | 0 | CI-2 |
+| tracking: `model.drift_lock_losses` (ramp + supply steps, N = 10, 15, 20) | 0 | 4 (1 + 3) | 6 (0 + 6) | 8 (2 + 6) | CI-2 |
+| bandwidth at the ramp's end (`bw_ramp_end_min/max_mhz`) | plan 8-12 MHz | 14.2 .. 16.3 | 6.5 .. 7.5 | 14.1 .. 16.6 | CI-2 |
+| duty_low / duty_high: `buffer.duty_lo_pct` / `duty_hi_pct` (40 seeds, 2.5/3.75/5 GHz) | >= 45 % / <= 55 % | 40.95 / 47.74 | 39.05 / 48.01 | 41.37 / 47.60 | CI-2 |
+LOOP_ROWS
+| logic_bench: `logic.failures` | 0 | 0 (54 checks) | - | - | CI-2 |
+| band_fail: `logic.range_fail_flagged` | 1 | 1 | - | - | CI-2 |
+| logic_monitor_detect / logic_monitor_quiet | <= 1 race / 0 | 1 / 0 (215 windows) | - | - | CI-2 |
+| gain normalization: worst G and tau error (logic bench's loop) | plan +-10 % | 2.20 % / 2.23 % | - | - | CI-2 |
+| ring phase noise at 5 GHz: L(1 MHz) white FM, flicker corner | plan <= -83 dBc/Hz, <= 1 MHz | -78.95, 1.12 MHz | -75.85, 0.85 MHz | -82.16, 2.13 MHz | H-ringnoise (`docs/noise.md`) |
 | TDC step / span / zero offset | plan 6-9 ps | 7.2 / 108 / -3.0 ps | 10.8 / 162 / -1.5 ps | 5.0 / 75 / -3.0 ps | H-tdc (`docs/tdc.md`) |
-| divider: N = 10..20 at 5 and 6 GHz; highest clock | right up to 1.2 f_max | all right; 14.25 GHz | all right; 9.5 GHz | all right; >= 20 GHz | H-div (`docs/div.md`) |
-| output buffer duty, mean +- 3 sigma over 20 seeds | plan 50 +- 3 % | 48.4-51.5 % | 47.8-51.6 % | 48.7-51.5 % | H-obuf (`docs/obuf.md`) |
 
-The logic's power is not in `power_mw`: it comes from the OpenROAD flow, which is not built yet.
-The jitter figures are deterministic (a noiseless run) and cover only the last reference cycle
-(20 DCO cycles); the integrated-jitter row is judged on the model, not built yet. Every other row
-of the specification stands in `signoff/pending`.
+The logic's power is not in `power_mw`: it comes from the OpenROAD flow, not built yet. The jitter
+row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
 
 ## Commands
 
 - `make lock`: the whole transistor loop at N = 20 at the typical corner (bench `loop`, through
-  `signoff sim`); prints lock time, power and the edge tool's jitter figures.
-- `make test`: what CI runs (`.ci/run` calls it): builds and tests the C++ tools (ctest), runs the
-  logic's unit checks and builds the d_cosim library, then `signoff run signoff/lomvar.toml -j 8`
-  over every bench and corner, and prints `signoff/pending`.
+  `signoff sim`); prints lock time, power, the deterministic jitter over the last 32 reference
+  cycles and its numerical floor.
+- `make test`: what CI runs (`.ci/run` calls it): builds and tests the C++ tools and the loop model
+  (ctest), runs the logic's bench and builds the d_cosim library, then `signoff run
+  signoff/lomvar.toml -j 8` over every bench and corner, and prints `signoff/pending`.
 
-Other targets: `make dco CORNER=ss` (one bench at one corner), `make tools`, `make rtl`,
-`make plots` (redraws `docs/plots/` from run folders; needs matplotlib). The block benches `tdc`
-and `div` judge no row, so `signoff run` leaves them out; run them with
-`signoff sim signoff/lomvar.toml tdc --corner tt` (or `div`, at any corner).
-
-While working, `python3 benches/loop.py --out DIR --blocks dco=behav,tdc=behav,...` runs the loop
-stand-alone at tt with any block swapped for its bench-only behavioural model (`benches/behav/`).
+Other targets: `make dco CORNER=ss` (one bench at one corner), `make tools`, `make model`,
+`make rtl`, `make plots` (redraws `docs/plots/` from the last `make test`; needs matplotlib). One
+bench at one corner: `signoff sim signoff/lomvar.toml BENCH --corner tt` (benches `dco`, `buffer`,
+`model`, `compare`, `loop`, `logic`, and `tdc`, `div`, `obuf`, `ringnoise`, which judge no row).
+The loop model alone: `build/model/lomvar_model --data DIR --out DIR --task all` on a corner's data
+folder (`model/README.md`; a test corner is `tests/cases/model_tt`). Every bench is a plain deck in
+`benches/`: its run folder holds the deck and the files the script wrote for it, and
+`cd FOLDER && ngspice -b DECK.sp` reruns it.
 
 ## Sign-off
 
@@ -99,5 +104,6 @@ off. SIGNOFF OPEN means every failing item stands in `signoff/pending` with its 
 | `benches/` | bench scripts and decks; `benches/tables/` the ngspice sweeps the sizing tools read; `benches/behav/` bench-only behavioural blocks used while the loop was first closed |
 | `tools/` | C++: the edge measurement (`tools/edges`), the DCO and TDC sizing tools |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | block notes, the review table (`docs/review.md`), design failures (`docs/failures.md`), the second review (`docs/design_review.rst`), plots |
-| `model/` | the C++ loop model (not built yet) |
+| `docs/` | block notes (DCO, TDC, divider, buffer, the whole-loop deck `docs/loop.md`, ring noise `docs/noise.md`), the review table (`docs/review.md`), design failures (`docs/failures.md`), the second review (`docs/design_review.rst`), plots |
+| `model/` | the C++ loop model around the Verilated logic (`model/README.md`) |
+| `tests/` | `cases/`: test inputs the project writes; `fixtures/`: files taken from elsewhere (none yet) |
