@@ -165,3 +165,41 @@ last. Figures are from the runs named.
     1/210 of a period.
 41. **The DCO's plain deck aborted at the enable edge** (a fixed 10 ps ramp). Fix: the ramp is ten
     steps of the point.
+
+## Calibrated logic, second pass against the model (`rtl/`, model test corner, 2026-12-20)
+
+42. **Gains designed without the loop's delay** (35 above). Fix: Kp, Ki from the measured G through
+    one constant a ratio, designed on the sampled loop with the loop's delay (a = 1/2 + 2.5/N +
+    0.013, zeta 1.2) at 10.5 MHz, since the model reads about 5 % under the linear loop: 9.995-10.08
+    MHz on the test corner; 9.79-10.39 MHz at tt, ss and ff in CI-2.
+43. **No relock after the ramp on the test corner.** Only the running ratio followed the drift,
+    corrections stopped at 3 bands, and nothing searched again. Fix: every stored row follows the
+    drift by d*N/N' with band hops (up to 7 a sweep), and a ratio unlocked for 2 us is searched again:
+    808 ns on the test corner. Scaling the drift by K_fine left rows 8-13 LSB off (the fine slope
+    moves +-15 % across the range); scaling by the band offsets relocked slower (1,229 ns).
+44. **Lock codes in the tracker's hop zone** at ss-like numbers (54.5 with k_s = 14). Fix: k_s = 11.
+45. **A ratio write during a supply-step search** aborted the search and started from stale rows. Fix:
+    the write waits for the search, whose jump is carried into the rows at its end.
+46. **The model's supply-step relock timed out on one pair** (test corner): it took `locked`, still
+    high before the loss was detected, as the relock and wrote the next ratio during the re-search.
+    Fix: the model waits 1,000 cycles after a step before waiting for lock.
+47. **Relock after the 100 C ramp times out on the measured corners** (CI-2: 21, 26 and 32 of 110
+    pairs at tt, ss, ff, mostly pairs with N = 10 or 11), and N = 20 loses lock during the ramp at tt
+    and ff. The measured DCO drifts about 8 % over the ramp, more than a band, far more than the test
+    corner on which the row follower was tuned. Open (row `relock`, `tracking`); see signoff/pending.
+
+## Whole-loop decks (`benches/loop.py`, development runs at tt, 2026-12-20)
+
+48. **The lock window opened before the loop had settled** (52 cycles): |e| reached 5 in the window.
+    Fix: 58 cycles (the loop settles to |e| <= 2 by about cycle 23).
+49. **The first cut's watchdog raised a false missing-reference fault 45 ns after lock** (the divided
+    edge dithers about the reference edge, so the toggle read the same at every sample). Fix: 26.
+50. **A register write at 12.5 ns was silently lost** (the logic's reset is held then; an earlier
+    write there read back only because it wrote the reset value). Fix: writes start at 16.5 ns.
+
+## Model bench (`benches/model.py`, development runs, 2026-12-20)
+
+51. **TDC reads before the flops had resolved** (94 of 188 reads off a rail at 152 ps after the stop).
+    Fix: read 12 tau + 110 ps after the stop edge.
+52. **Stop edges 152 ps apart compressed the TDC's transfer** (tau 4 % low at tt, 6.5 % at ss). Fix:
+    stop edges at least 250 ps apart; tau from the transfer agrees with the lines at every corner.
