@@ -96,6 +96,11 @@ save v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) i(vsdco) i(vstdc
 if flr > 0
   save v(fclk)
 end
+* gear = 1 only when trap aborted in the start-up (benches/loop.py says so and prints method_gear;
+* the ff deck's uic start aborts at 58 ps under trap, docs/failures.md)
+if gear > 0
+  option method=gear
+end
 tran $&tstep $&tstop 0 $&tstep uic
 meas tran i_dco avg i(vsdco) from=$&tw0 to=$&tstop
 meas tran i_tdc avg i(vstdc) from=$&tw0 to=$&tstop
