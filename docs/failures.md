@@ -203,3 +203,9 @@ last. Figures are from the runs named.
     Fix: read 12 tau + 110 ps after the stop edge.
 52. **Stop edges 152 ps apart compressed the TDC's transfer** (tau 4 % low at tt, 6.5 % at ss). Fix:
     stop edges at least 250 ps apart; tau from the transfer agrees with the lines at every corner.
+53. **The whole-loop deck aborted at ff under trap, 58 ps into its uic start** (compare bench, ff,
+    CI-2: "timestep too small"; the same with a slower enable ramp, with rshunt, with gmin 1e-10,
+    with the sparse solver; gear runs). The cause is not found yet. Fix for now: an abort before the
+    first reference edge is run again once with gear for the whole run, and the bench prints
+    `method_gear = 1` (a departure from the plan's trap for whole-loop decks, pending
+    `compare_ff_gear`).
