@@ -22,7 +22,7 @@
 //            OFFSET[N] fine LSB, is carried to N' as d' = d N / N' ("carrying a drift"
 //            below; d = 0 when the loop was not locked at the write), and the start
 //            code of N' is FINE[N'] + d' at COARSE[N'], moved one band (by OFFSET[N']) if it
-//            lands in the outer 15 % (R4), up to seven bands. About 40 ckr cycles (and up to
+//            lands in the outer 15 % (R4), up to fifteen bands. About 40 ckr cycles (and up to
 //            two rows of the follower's sweep); the loop keeps running at N.
 //   CHG_LOAD one cycle: div_p/div_s change to N', the divider's hold pulses and is released on
 //            ckr's falling edge (div_ctrl), the loop opens for this edge at the new codes and
@@ -47,17 +47,25 @@
 // Row follower (plan section 5, tracking), beside RUN: while the loop is locked at RATIO with
 // track_en, a drift d = (I - FINE[N]) + (coarse - COARSE[N]) * OFFSET[N] of a quarter LSB or
 // more is carried into every stored row: row N takes the live codes (I,
-// coarse), each other row N' (not band-failed) FINE[N'] + d N / N' ("carrying a drift"
+// coarse), each other row N' (not band-failed) FINE[N'] + d' ("carrying a drift"
 // below), moved by its own band offset while it lies in the tracker's outer
-// 15 % (up to seven bands a sweep: a supply step of 10 % moves a
-// 2.5 GHz row about 4.5 bands). A sweep is ~40 ckr cycles a row on its own divider; it runs
+// 15 % (up to fifteen bands a sweep: at ff a supply step of 0.735 -> 0.665 V moves the
+// 2.5 GHz row about nine bands). Not carried: what the loop does in its first
+// REBASE_CYCLES locked cycles after a commanded ratio change (row N' only takes its lock
+// codes): that is the error of the row's start code, not a drift, and carried it spoilt every
+// row that was right (a loss of lock in that window ends it: a supply step is a drift).
+// A sweep is ~40 ckr cycles a row on its own divider; it runs
 // on through a ratio change, which waits (CHG_CALC step 2) until its target row is done (that
 // row is done next). So a ratio change after a long drift starts from a row that has already
 // hopped with it, and CHG_CALC's own correction covers only the last LSB.
 // run falling returns to IDLE from any state (a calibration is abandoned).
 module sequencer #(
     parameter int KS         = 11,
-    parameter int ARM_CYCLES = 500        // 2 us of ckr
+    parameter int ARM_CYCLES = 500,       // 2 us of ckr
+    // a sweep of less than 2 LSB is a slow (thermal) drift; a larger one a supply step
+    parameter int SLOW_MAX   = 512,       // Q8.8
+    // a relock's integrator settles over about 1 us after the lock detector's first lock
+    parameter int REBASE_CYCLES = 512
 ) (
     input  logic              clk,        // ckr
     input  logic              rst_n,
@@ -127,7 +135,7 @@ module sequencer #(
     logic [4:0]  cnt;
     logic [8:0]  chg_cnt;
     logic [1:0]  k;                       // CHG_CALC step
-    logic [2:0]  nhop;                    // band moves of the start code
+    logic [3:0]  nhop;                    // band moves of the start code
     logic signed [23:0] fw;               // start code of N' being formed, Q8.8
     logic signed [23:0] dreg;
     logic        dneg;
@@ -168,14 +176,16 @@ module sequencer #(
         .r_kc(gn_kc), .r_g(gn_g), .r_tau(gn_tau)
     );
 
-    logic       hop, trk_en;
+    logic       hop, trk_en, trk_settling;
     logic [5:0] hop_coarse;
     logic [13:0] hop_i;
     assign trk_en = (st == S_RUN) && track_en && !manual && lock_int && (run_n == ratio);
 
     tracker u_tracker (
-        .clk(clk), .rst_n(rst_n), .en(trk_en), .integ(integ), .coarse(run_coarse),
-        .offset(t_off[ri_n]), .hop(hop), .hop_coarse(hop_coarse), .hop_i(hop_i)
+        .clk(clk), .rst_n(rst_n), .en(trk_en), .clr((st == S_CHG_LOAD) || (st == S_IDLE)),
+        .integ(integ), .coarse(run_coarse),
+        .offset(t_off[ri_n]), .hop(hop), .hop_coarse(hop_coarse), .hop_i(hop_i),
+        .settling(trk_settling)
     );
 
     logic        dv_start, dv_busy, dv_done;
@@ -185,11 +195,19 @@ module sequencer #(
                 .busy(dv_busy), .done(dv_done), .quo(dv_quo));
 
     // ---------------- carrying a drift from ratio N to ratio N' ----------------
-    // The DCO's period is linear in its load (coarse bank and fine cells, the plan's DCO
-    // section), the fine cells add the same period at every band, and a drift of temperature or
-    // supply scales the frequency of every code alike. Ratio N' then needs 1/N' where N needs
-    // 1/N of the same period change, so its fine code moves by
+    // A fast drift (a supply step; a sweep of 2 LSB or more, SLOW_MAX): the DCO's period is
+    // linear in its load, the fine cells add the same period at every band, and the step scales
+    // the frequency of every code alike, so ratio N' needs 1/N' where N needs 1/N of the same
+    // period change:
     //     d' = d * N / N'    (fine LSB; d in fine LSB of N, hops counted by OFFSET[N]).
+    // On the corner tables (model, tt/ss/ff) the supply moves follow it: row 10 moves 1.96-2.11
+    // times row 20. A slow drift (a temperature ramp: sweeps under 2 LSB, and the sweep after a
+    // tracker hop, whose miss is the offset's change with temperature) does not: the slower
+    // codes move more, and with the offsets shrinking hot row 10 moves 2.4-3.0 times row 20 in
+    // OFFSET-counted LSB; rows 10-12 started 16-40 LSB off after the 100 C ramp and timed out.
+    // Fitted over the three corners' ramps, a slow drift is carried as
+    //     d' = d * X[N] / X[N'],   X[n] = n^1.40 (xw below),
+    // which leaves the rows within about 10 LSB after the ramp (model, ff worst).
     // Rejected: d * Kc[N] / Kc[N'] (K_fine at each row's calibration code) carried the fine
     // bank's slope change (+-15 % in the loop bench, +-7 % in the model's tt case) along: rows
     // 8-13 LSB off after a 10 % drift in the loop bench; and d (N / N') (OFFSET[N'] / OFFSET[N])
@@ -226,7 +244,7 @@ module sequencer #(
         f_tmp = fw;
         c_tmp = c_new;
         moved = 1'b0;
-        if (off_t > 0 && nhop != 3'd7) begin
+        if (off_t > 0 && nhop != 4'd15) begin
             if (f_tmp > 24'sd13708 && c_tmp != 6'd63) begin
                 c_tmp = c_tmp + 6'd1; f_tmp = f_tmp - off_t; moved = 1'b1;
             end else if (f_tmp < 24'sd2419 && c_tmp != 6'd0) begin
@@ -247,8 +265,25 @@ module sequencer #(
     logic               f_neg;
     logic signed [23:0] ffw, ff_tmp, ff_calc, off_f;
     logic [5:0]         fc, fc_tmp;
-    logic [2:0]         fnh;
+    logic [3:0]         fnh;
     logic               fmoved, fol_go;
+    logic               f_slow;           // this sweep carries a slow (thermal) drift
+    logic               hop_sw;           // a tracker hop since the last sweep
+    logic               rebase;           // settling after a commanded change: row only
+    logic [9:0]         rb_cnt;           // locked cycles since the change
+    // Thermal drift weights X[n] = n^1.40 (x 48): a slow drift d at N is carried as
+    // d' = d X[N] / X[N'] (see "carrying a drift").
+    logic [15:0]        xw_n, xw_j;
+    function automatic logic [15:0] xw(input logic [4:0] n);
+        case (n)
+            5'd10: xw = 16'd1206;  5'd11: xw = 16'd1378;  5'd12: xw = 16'd1556;
+            5'd13: xw = 16'd1741;  5'd14: xw = 16'd1931;  5'd15: xw = 16'd2127;
+            5'd16: xw = 16'd2328;  5'd17: xw = 16'd2534;  5'd18: xw = 16'd2746;
+            5'd19: xw = 16'd2961;  default: xw = 16'd3182;
+        endcase
+    endfunction
+    assign xw_n = xw(f_n);
+    assign xw_j = xw(nj_f);
     logic               fdv_start, fdv_done;
     logic [31:0]        fdv_num, fdv_quo;
     logic [15:0]        fdv_den;
@@ -260,7 +295,7 @@ module sequencer #(
     // a sweep begins on one LSB of drift, locked at RATIO, outside a change
     assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) &&
                     (((st == S_RUN) && lock_int && !manual && track_en && (run_n == ratio) &&
-                      !chg_active) || (st == S_RS_END));
+                      !chg_active && !trk_settling) || (st == S_RS_END));
 
     // next row: a ratio change's target first, else the lowest pending row
     always_comb begin
@@ -276,7 +311,7 @@ module sequencer #(
         ff_tmp = ffw;
         fc_tmp = fc;
         fmoved = 1'b0;
-        if (off_f > 0 && fnh != 3'd7) begin
+        if (off_f > 0 && fnh != 4'd15) begin
             if (ff_tmp > 24'sd13708 && fc_tmp != 6'd63) begin
                 fc_tmp = fc_tmp + 6'd1; ff_tmp = ff_tmp - off_f; fmoved = 1'b1;
             end else if (ff_tmp < 24'sd2419 && fc_tmp != 6'd0) begin
@@ -299,18 +334,21 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fst <= F_IDLE; fpend <= '0; fj <= '0; f_mag <= '0; f_n <= 5'd20;
-            f_neg <= 1'b0;
+            f_neg <= 1'b0; f_slow <= 1'b0; hop_sw <= 1'b0;
             ffw <= '0; fc <= '0; fnh <= '0;
             fdv_start <= 1'b0; fdv_num <= '0; fdv_den <= '0;
         end else begin
             fdv_start <= 1'b0;
+            if (hop && st == S_RUN) hop_sw <= 1'b1;
             if (run && st == S_IDLE && cal) begin          // a calibration rewrites every row
                 fst <= F_IDLE; fpend <= '0;
             end else begin
                 case (fst)
-                    F_IDLE: if (fol_go) begin
+                    F_IDLE: if (fol_go && !rebase) begin
                         f_mag <= d_mag; f_neg <= (d_now < 0);
                         f_n <= run_n;
+                        f_slow <= ((d_mag < 16'(SLOW_MAX)) || hop_sw) && (st == S_RUN);
+                        hop_sw <= 1'b0;
                         fpend <= 11'h7FF & ~band_fail & ~(11'd1 << ri_n);
                         fst <= F_ROW;
                     end
@@ -322,8 +360,13 @@ module sequencer #(
                             // d' = d N / N' (above), rounded (a truncated quotient would
                             // bias every sweep toward zero by up to 1/256 LSB)
                             fdv_start <= 1'b1;
-                            fdv_num   <= 32'(f_mag) * 32'(f_n) + 32'(nj_f >> 1);
-                            fdv_den   <= 16'(nj_f);
+                            if (f_slow) begin
+                                fdv_num <= 32'(f_mag) * 32'(xw_n) + 32'(xw_j >> 1);
+                                fdv_den <= xw_j;
+                            end else begin
+                                fdv_num <= 32'(f_mag) * 32'(f_n) + 32'(nj_f >> 1);
+                                fdv_den <= 16'(nj_f);
+                            end
                             fst <= F_DIV;
                         end
                     end
@@ -336,7 +379,7 @@ module sequencer #(
                         fst <= F_HOP;
                     end
                     default: begin                                  // F_HOP
-                        ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 3'd1;
+                        ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
                         if (!fmoved) begin                          // written now (fw_we)
                             fpend[fj] <= 1'b0;
                             fst <= F_ROW;
@@ -414,6 +457,7 @@ module sequencer #(
             st <= S_IDLE; run_n <= 5'd20; tgt_n <= 5'd20; run_coarse <= 6'd32; c_new <= 6'd32;
             f_new <= '0; cnt <= '0; chg_cnt <= '0; k <= '0; dreg <= '0; dneg <= 1'b0;
             nhop <= '0; fw <= '0; rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1; chg_lk <= 1'b0;
+            rebase <= 1'b0; rb_cnt <= '0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
             gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
             dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
@@ -429,6 +473,19 @@ module sequencer #(
                 unl_cnt <= '0;
             end
 
+            // the first REBASE_CYCLES locked cycles after a commanded change: the follower
+            // takes that row's lock codes (fol_go) but carries nothing into the other rows
+            // (a loss of lock in that window, a supply step, ends it: what follows is drift)
+            if (rebase && st == S_RUN && lock_int && !chg_active) begin
+                if (rb_cnt == 10'(REBASE_CYCLES)) begin
+                    if (fst == F_IDLE) rebase <= 1'b0;
+                end else begin
+                    rb_cnt <= rb_cnt + 10'd1;
+                end
+            end else if (rebase && st == S_RUN && !lock_int && rb_cnt != '0 && fst == F_IDLE) begin
+                rebase <= 1'b0;
+            end
+
             // a commanded change: blanking ends at the new lock or after 2 us
             if (chg_active) begin
                 chg_cnt <= chg_cnt + 9'd1;
@@ -437,6 +494,7 @@ module sequencer #(
 
             if (!run) begin
                 st <= S_IDLE; mon_arm <= 1'b0; chg_active <= 1'b0; rs <= 1'b0;
+                rebase <= 1'b0;
             end else begin
                 case (st)
                     S_IDLE: begin
@@ -511,7 +569,9 @@ module sequencer #(
                         if (!mon_arm && lock_int && !manual) mon_arm <= 1'b1;
                         if (ratio != run_n) begin
                             tgt_n <= ratio; chg_active <= 1'b1; chg_cnt <= '0; k <= '0;
-                            chg_lk <= lock_int; st <= S_CHG_CALC;
+                            chg_lk <= lock_int && !trk_settling; rebase <= 1'b1;
+                            rb_cnt <= '0;
+                            st <= S_CHG_CALC;
                         end else if (unl_cnt == 9'(ARM_CYCLES)) begin
                             // still unlocked 2 us on: search this ratio again
                             rs <= 1'b1; cnt <= '0; st <= S_CAL_WAIT;
@@ -543,7 +603,7 @@ module sequencer #(
                                 c_new <= t_coarse[ri_t]; nhop <= '0; k <= 2'd3;
                             end
                             default: begin
-                                fw <= f_tmp; c_new <= c_tmp; nhop <= nhop + 3'd1;
+                                fw <= f_tmp; c_new <= c_tmp; nhop <= nhop + 4'd1;
                                 if (!moved) begin
                                     f_new <= f_calc[13:0];
                                     st <= S_CHG_LOAD;

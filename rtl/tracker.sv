@@ -5,47 +5,97 @@
 // offset of the running ratio: I too high (DCO too fast for its band: it needs more load) ->
 // coarse + 1 (slower band), I - offset; I too low -> coarse - 1, I + offset. The new I is
 // clamped to 0..63. No hop without a measured offset (> 0) or beyond coarse 0 / 63.
-module tracker (
+//
+// Learned offset. The offset is measured once, at calibration, at the row's own band and
+// temperature. On the corner tables it shrinks as the ring heats (the fine step grows against
+// the coarse step) and differs from band to band: over a 100 C ramp the hops missed by 1 to 7.5
+// fine LSB, growing with the drift (model, tt/ss/ff tables), and a miss of 4.5 LSB or more at
+// N = 20 lost lock. So each hop is followed by a settling window of SETTLE locked cycles, after
+// which the miss, the settled integrator less the hop's I, is added to a correction oc of the
+// offset (with the hop's sign). A hop moves I by offset + 1.5 oc: the offset's error grows with
+// the drift, so the last correction alone falls short at the next band (with 1.0 oc the tt
+// ramp's second hop at N = 20 still missed by 4.6 LSB and lost lock; with 1.5 oc it missed by
+// 3.2 and held; misses elsewhere 0 to 3.4 LSB; model, tt/ss/ff tables). oc is cleared at every
+// ratio change or re-search load (clr): it belongs to one row.
+// `settling` is high from the hop to the end of the window, `settled` pulses at its end (the
+// row follower takes the running row's codes then, without carrying the hop's miss to the
+// other rows).
+module tracker #(
+    parameter int SETTLE = 512                  // ckr cycles locked after a hop (2 us)
+) (
     input  logic        clk,          // ckr
     input  logic        rst_n,
     input  logic        en,
+    input  logic        clr,          // a new row is loaded: forget the learned correction
     input  logic [13:0] integ,        // Q6.8
     input  logic [5:0]  coarse,       // coarse code now
     input  logic [15:0] offset,       // Q8.8 signed, of the running ratio
     output logic        hop,          // one-cycle pulse: take hop_coarse and hop_i at this edge
     output logic [5:0]  hop_coarse,
-    output logic [13:0] hop_i         // Q6.8
+    output logic [13:0] hop_i,        // Q6.8
+    output logic        settling      // a hop's settling window runs
 );
     localparam logic [13:0] LOW  = 14'd2419;    // 9.45 * 256
     localparam logic [13:0] HIGH = 14'd13708;   // 53.55 * 256
 
-    logic [8:0] cnt;
-    logic       hi, lo, ok_off;
-    logic signed [16:0] inew;
+    logic [8:0]  cnt;
+    logic        hi, lo, ok_off;
+    logic signed [16:0] inew, off_eff;
+    logic signed [16:0] oc;                      // learned correction, Q8.8
+    logic               settled;                 // the window's end
+    logic [9:0]  sc;                             // settling count (0: none)
+    logic [13:0] i_exp;                          // the hop's I
+    logic        up;                             // the hop was coarse + 1
+    logic signed [16:0] miss, oc_new;
 
     assign hi     = integ > HIGH;
     assign lo     = integ < LOW;
     assign ok_off = !offset[15] && (offset != 16'd0);
+    assign settling = (sc != '0);
 
     always_comb begin
+        // the offset in use: measured + learned, kept at 1 LSB or more
+        off_eff = $signed({1'b0, offset}) + oc + (oc >>> 1);   // offset + 1.5 oc
+        if (off_eff < 17'sd256) off_eff = 17'sd256;
         hop_coarse = coarse;
         inew       = $signed({3'd0, integ});
         if (hi) begin
             hop_coarse = coarse + 6'd1;
-            inew       = $signed({3'd0, integ}) - $signed({1'b0, offset});
+            inew       = $signed({3'd0, integ}) - off_eff;
         end else begin
             hop_coarse = coarse - 6'd1;
-            inew       = $signed({3'd0, integ}) + $signed({1'b0, offset});
+            inew       = $signed({3'd0, integ}) + off_eff;
         end
         if (inew < 0)                 hop_i = 14'd0;
         else if (inew > 17'sd16383)   hop_i = 14'd16383;
         else                          hop_i = inew[13:0];
-        hop = en && ok_off && (cnt == 9'd255) && ((hi && coarse != 6'd63) || (lo && coarse != 6'd0));
+        hop = en && ok_off && !settling && (cnt == 9'd255) &&
+              ((hi && coarse != 6'd63) || (lo && coarse != 6'd0));
+        // the miss at the window's end: settled I less the hop's I. Up hop (I - off): a lower
+        // settled I means a larger true offset; down hop (I + off): a higher one does.
+        miss   = $signed({3'd0, integ}) - $signed({3'd0, i_exp});
+        oc_new = up ? (oc - miss) : (oc + miss);
+        if (oc_new > 17'sd4096)       oc_new = 17'sd4096;     // |oc| <= 16 LSB
+        else if (oc_new < -17'sd4096) oc_new = -17'sd4096;
+        settled = en && (sc == 10'(SETTLE));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                     cnt <= '0;
-        else if (!en || hop || !(hi || lo)) cnt <= '0;
-        else if (cnt != 9'd255)         cnt <= cnt + 9'd1;
+        if (!rst_n) begin
+            cnt <= '0; oc <= '0; sc <= '0; i_exp <= '0; up <= 1'b0;
+        end else begin
+            if (!en || hop || settling || !(hi || lo)) cnt <= '0;
+            else if (cnt != 9'd255)                    cnt <= cnt + 9'd1;
+
+            if (clr) begin
+                oc <= '0; sc <= '0;
+            end else if (hop) begin
+                sc <= 10'd1; i_exp <= hop_i; up <= hi;
+            end else if (settled) begin
+                oc <= oc_new; sc <= '0;
+            end else if (settling && en) begin
+                sc <= sc + 10'd1;                     // counts locked cycles only
+            end
+        end
     end
 endmodule

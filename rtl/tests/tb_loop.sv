@@ -7,7 +7,11 @@
 //
 // The loop around the logic, in ns:
 //   reference  period Tref (4 ns; other values for the out-of-range cases), rising at t_rise.
-//   DCO        f = F_TOP / (1 + (coarse + u(fine)) / C0) * drift * err, with
+//   DCO        f = f0 * drift * err * (1 + tdr (f0 / 5 GHz)^-0.32), f0 = F_TOP / (1 + (coarse +
+//              u(fine)) / C0); drift is a supply-like step (every code alike), tdr a temperature
+//              drift, shaped as the corner tables' 100 C ramp: the slower codes move more (the
+//              ratio of the drifts of rows 10 and 20 is 2.4-3.0 there, not the 2 of a uniform
+//              drift; model, tt/ss/ff tables); with
 //              u(fine) = FR * (x + CURV * (x^2 - x)), x = fine / 63: a fine range of FR = 1.8
 //              coarse units with a 15 % change of slope across it (tt-like numbers: 6.5 GHz at
 //              code 0, about 0.95 GHz at code 63; K_fine about 10 MHz/LSB at 5 GHz).
@@ -43,7 +47,7 @@ module tb_loop;
     // ---------------- the models' numbers ----------------
     real F_TOP = 6.5, C0 = 11.0, FR = 1.8, CURV = 0.15, TAU = 0.007;   // GHz, ns
     real Tref = 4.0;
-    real drift = 1.0, err = 1.0;
+    real drift = 1.0, err = 1.0, tdr = 0.0;
     bit  freeze = 0, ref_en = 1, div_stop = 0;
     int  fz_c = 0, fz_f = 0;
 
@@ -64,11 +68,16 @@ module tb_loop;
         return F_TOP / (1.0 + (real'(c) + u) / C0);
     endfunction
 
+    // the DCO's frequency now from its frequency f0 at the nominal condition (header)
+    function automatic real fnow(input real f0);
+        return f0 * drift * err * (1.0 + tdr * $pow(f0 / 5.0, -0.32));
+    endfunction
+
     function automatic real tdco_now();
         int c, f;
         c = freeze ? fz_c : int'(coarse);
         f = freeze ? fz_f : $countones(fine_th);
-        return 1.0 / (fdco(c, f) * drift * err);
+        return 1.0 / fnow(fdco(c, f));
     endfunction
 
     // ---------------- reference and ckr ----------------
@@ -182,7 +191,7 @@ module tb_loop;
     endtask
 
     task automatic reset_dut(input real tref);
-        rst_n = 0; ref_en = 1; div_stop = 0; freeze = 0; err = 1.0; drift = 1.0;
+        rst_n = 0; ref_en = 1; div_stop = 0; freeze = 0; err = 1.0; drift = 1.0; tdr = 0.0;
         Tref = tref;
         #(3.0 * tref); rst_n = 1;
         cyc(4);
@@ -258,7 +267,7 @@ module tb_loop;
         int  f0;
         real kf;
         f0 = int'($floor(fine));
-        kf = (fdco(c, f0) - fdco(c, f0 + 1)) * drift * err;   // GHz per LSB
+        kf = fnow(fdco(c, f0)) - fnow(fdco(c, f0 + 1));       // GHz per LSB
         return kf / (real'(n) * (1.0 / Tref) * (1.0 / Tref) * TAU);
     endfunction
 
@@ -270,8 +279,8 @@ module tb_loop;
         if (f0 > 62) f0 = 62;
         if (f0 < 0)  f0 = 0;
         w  = fine - real'(f0);
-        f  = (fdco(c, f0) * (1.0 - w) + fdco(c, f0 + 1) * w) * drift * err;
-        kf = (fdco(c, f0) - fdco(c, f0 + 1)) * drift * err;
+        f  = fnow(fdco(c, f0)) * (1.0 - w) + fnow(fdco(c, f0 + 1)) * w;
+        kf = fnow(fdco(c, f0)) - fnow(fdco(c, f0 + 1));
         return (f - real'(n) / Tref) / kf;
     endfunction
 
@@ -406,12 +415,13 @@ module tb_loop;
         rdw(A_FAULTS, v);
         check("ratio_changes_all_lock", bad == 0 && v == 0, $sformatf("%0d failures, faults %h", bad, v));
 
-        // tracking: the DCO drifts 10 % slow at N = 20 over 600 us, then back; band hops keep lock
+        // tracking: the DCO drifts 10 % slow at N = 20 over 600 us as in a temperature ramp
+        // (tdr, shaped), then back; band hops keep lock
         wr(A_RATIO, 16'd20); wait_lock(2000.0, t);
         rows_save();
         hops = 0; bad = 0;
         for (int i = 0; i < 600; i++) begin
-            drift = 1.0 - 0.10 * real'(i + 1) / 600.0;
+            tdr = -0.10 * real'(i + 1) / 600.0;
             #1000;
             if (!locked) bad++;
         end
@@ -431,7 +441,7 @@ module tb_loop;
         wr(A_RATIO, 16'd20); wait_lock(2000.0, t);
         if (t < 0) bad++;
         for (int i = 0; i < 600; i++) begin
-            drift = 0.90 + 0.10 * real'(i + 1) / 600.0;
+            tdr = -0.10 + 0.10 * real'(i + 1) / 600.0;
             #1000;
             if (!locked) bad++;
         end

@@ -19,7 +19,7 @@ interface contract fixed by the lead (below).
 | `band_search` | `band_search.sv` | R11: fine at k_s = 11 (every lock code then in 11..53 for a fine range of 1.5 coarse units or more, inside the tracker's inner range); six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
 | `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then G, τ, Kp, Ki by four serial divisions ("Loop gains" below); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: about 20 µs after the band search) |
 | `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle (gain normalization; the drift correction of a ratio change; a second one for the row follower) |
-| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55) for 256 cycles while locked → coarse ± 1 and the integrator ∓ the ratio's band offset, in the same edge |
+| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
 | `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
 | `regs` | `regs.sv` | the register map below; writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
@@ -132,7 +132,7 @@ Ratio change while running (RATIO ≠ the running ratio): `locked` falls at the 
 lock detector is held in restart (loss of lock disarmed until the first lock or 2 µs); the drift
 of the running ratio N since its row was last written, d = (I − FINE[N]) + (coarse −
 COARSE[N])·OFFSET[N] fine LSB (0 when the loop was not locked at the write), is scaled to N' by
-N/N' (below), added to FINE[N'] at COARSE[N'], and moved by up to seven bands (OFFSET[N']) out of
+N/N' (below), added to FINE[N'] at COARSE[N'], and moved by up to fifteen bands (OFFSET[N']) out of
 the outer 15 %; about 40 `ckr` cycles (plus up to two rows of a follower sweep in progress, whose
 target row goes first) with the loop running on at N;
 then div_p/div_s change with a hold pulse that ends on `ckr`'s falling edge, and the loop closes
@@ -145,15 +145,25 @@ Tracking: see `tracker` above; the fine code and the coarse code move at the sam
 
 Stored rows follow the drift (plan section 5, tracking): while the loop is locked at RATIO with
 `track_en`, a drift d (as above) of a quarter LSB or more starts a sweep: row N takes the live
-codes (I, coarse) and every other row N' that did not fail FINE[N'] + d·N/N', hopping its own
-coarse code by its own OFFSET[N'] while the corrected code lies in the outer 15 % (up to seven
-bands a sweep). One row is one division (~34 `ckr` cycles) on the follower's own divider; a
+codes (I, coarse) and every other row N' that did not fail FINE[N'] + d', hopping its own
+coarse code by its own OFFSET[N'] while the corrected code lies in the outer 15 % (up to fifteen
+bands a sweep). d' = d·N/N' for a fast drift (a sweep of 2 LSB or more: a supply step) and
+d' = d·X[N]/X[N'], X[n] = n^1.40, for a slow one (sweeps under 2 LSB, and the sweep after a
+tracker hop: a temperature ramp). For 512 locked cycles after a commanded ratio change the
+follower only writes row N' with its lock codes and carries nothing (the loop's move there is
+the start code's error, not a drift); a loss of lock ends that window. No sweep runs in a hop's
+settling window. One row is one division (~34 `ckr` cycles) on the follower's own divider; a
 sweep of ten rows is about 1.6 µs and runs on through a ratio change. COARSE and FINE read back
 the followed codes (MEAS 3 keeps the calibration's fine code). The scaling: the DCO's period is
-linear in its load, the fine cells add the same period at every band, and temperature and supply
-scale the frequency of every code alike (the plan's DCO section; the model's tt tables move every
-code within 0.2 % of one factor), so N' needs N/N' of N's move in fine LSB. K_fine scaling
-(Kc[N]/Kc[N']) and offset scaling were tried and rejected (design failures below).
+linear in its load and the fine cells add the same period at every band, so a drift that scales
+every code alike needs N/N' of N's move at N'. The supply steps of the corner tables do (row 10
+moves 1.96-2.11 times row 20, in OFFSET-counted LSB); their 100 °C ramp does not: the slower
+codes move more and the band offsets shrink hot, row 10 moving 2.4-3.0 times row 20 (model,
+build/h9 tables tt/ss/ff, 2026-12-20, development session). n^1.40 was fitted over the three
+ramps. K_fine scaling (Kc[N]/Kc[N']) and offset scaling were tried and rejected (design
+failures below). The loop bench's DCO has both drifts: `drift` scales every code alike (the
+search steps), `tdr` is shaped as the tables' ramp (f·(1 + tdr·(f/5 GHz)^−0.32), the slow
+drift of the tracking checks).
 
 Re-search (plan section 5, lock): after calibration (`cal` start), with `track_en`, no watchdog
 fault and the loop still unlocked 500 `ckr` cycles (2 µs) at the programmed ratio after a
@@ -313,7 +323,7 @@ outside the rising window, saturating.
 | `gain_norm_g_within_10pct` | every row's G (MEAS 1) within 10 % of the model's K_fine/(N·fref²·τ) at the stored codes (figures `gain_g_error_max_pct`, `gain_tau_error_max_pct`) |
 | `table_codes_in_range` | every stored fine code within 10..54, every offset within 20..50 LSB |
 | `ratio_changes_all_lock` | 16 ratio changes (every ratio, far pairs 10 ↔ 20) each lock within 2 µs and stay locked 20 µs, no fault (figure `relock_worst_ns`) |
-| `tracking_hops_hold_lock` | at N = 20 the DCO drifts 10 % slow over 600 µs and back: band hops (figure `tracking_hops`), `locked` never falls, no fault; a change to 12 and back after the drift relocks |
+| `tracking_hops_hold_lock` | at N = 20 the DCO drifts 10 % slow over 600 µs (the shaped `tdr`) and back: band hops (figure `tracking_hops`), `locked` never falls, no fault; a change to 12 and back after the drift relocks |
 | `rows_follow_drift_hops` | after that 10 % slow drift at N = 20, every stored row (COARSE, FINE read back) gives N·fref at the drifted DCO within 6 fine LSB (figure `rows_follow_error_max_lsb`), and at least one row hopped its coarse code |
 | `research_after_2us_unlocked` | at N = 20 the DCO steps 10 % slow (1.4 bands: the fine code saturates) and later back: `locked` falls at once, STATUS[4] rises 2.0-3.0 µs after the step (figure `research_start_ns`), the loop locks within 400 µs (figure `research_lock_us`) at a lower (then higher) coarse code, no band failed, `locked` never high while searching |
 | `research_rows_follow` | after that search, 20 → 10 and 10 → 20 relock within 2 µs (the search's jump was carried into the rows), and every row is within 6 LSB |
@@ -357,6 +367,21 @@ calibrated ratio only, a table read by one index over a few cycles.
   (period linear in load, the same fine step at every band); rows within 3.3 LSB in the loop
   bench (what is left is the slope change between the rows' positions in their bands), ramp
   relock 780-808 ns in the model.
+- No relock within 2 µs after the 100 °C ramp on the real corner tables (third pass): 20-29 of
+  110 pairs timed out at tt/ss/ff, and one or two hops at N = 20 lost lock during the ramp.
+  Causes (diagnostics in a copy of the model under build/h9, rows read back against the tables'
+  true lock codes): (1) the ramp moves the slow codes more than N/N' says (rows 10-12 16-40 LSB
+  off); (2) the loop's move after a change to a row that was off was carried into every row as a
+  drift, spoiling rows that were right (and a re-search's jump likewise); (3) the band offsets
+  shrink hot, so hops at N = 20 missed by 4.5-7.5 LSB and lost lock; (4) at ff a 0.735 → 0.665 V
+  step needs nine bands, the follower stopped at seven. Fix: the slow-drift scaling X[n] = n^1.40,
+  the 512-cycle window after a change that writes the row only, the tracker's learned offset
+  correction (1.5 oc), fifteen bands. Model (`lomvar_model --task all`, the CI run's tt/ss/ff
+  tables copied to build/h9, 2026-12-20, development session), tt/ss/ff: relock_ramp_max_ns
+  1e4/1e4/1e4 (20/25/29 time-outs) → 1,151/769/1,712; ramp lock losses 1/0/2 → 0/0/0;
+  relock_supply_max_ns 1e4/1,941/1e4 (2/0/37 time-outs) → 1,900/1,167/1e4 (0/0/7). Open: at ff
+  the 0.735 → 0.665 V step (nine bands at N = 10) leaves rows 10-19 10-40 LSB off (the offsets
+  change with the supply too); their first visits still time out into a re-search.
 - Lock codes in the hop zone at ss-like numbers (second pass, the model's finding): with k_s =
   14 and a fine range of 1.5 coarse units a lock code reached 54.5, beyond the tracker's 53.55.
   Fix: k_s = 11, lock codes in 11 .. 11 + 63/1.5 = 53. The loop bench at fr = 1.5
