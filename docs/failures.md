@@ -209,3 +209,21 @@ last. Figures are from the runs named.
     first reference edge is run again once with gear for the whole run, and the bench prints
     `method_gear = 1` (a departure from the plan's trap for whole-loop decks, pending
     `compare_ff_gear`).
+
+## Drift following on the measured corners (`rtl/sequencer.sv`, `rtl/tracker.sv`; the model on CI-2's corner tables, 2026-12-20)
+
+54. **Rows scaled by N/N' after a ramp were 16-40 LSB off at N = 10-12** (47 above). The ramp moves the
+    slow ratios' codes 2.4-3.0 times as much as N = 20's, not twice; supply steps do follow N/N'
+    (1.96-2.11). Fix: small sweeps (temperature) carry d*X[N]/X[N'] with X[n] = n^1.40, a fit over the
+    three corners' ramps; large sweeps keep N/N'.
+55. **One bad relock spoiled good rows.** A change's first-lock correction and a re-search's jump were
+    carried into every row as drift. Fix: for 512 locked cycles after a ratio change the follower
+    writes only that row.
+56. **Hops lost lock during the ramp** (tt 1, ff 2 at N = 20): the calibrated band offsets shrink as
+    the ring heats (misses of 4.5-7.5 LSB). Fix: each hop's miss, read 512 locked cycles after it, is
+    learned and the next hop moves by offset + 1.5 x the learned miss (1.0 x still lost lock at tt).
+57. **At ff the 0.735 -> 0.665 V step needs about nine band moves at N = 10**; the follower stopped at
+    seven. Fix: fifteen. Still open: 7 of 110 pairs at ff after that step time out on first visits
+    (band offsets move with supply too), so row `relock` stays pending at ff.
+    Figures after 54-57 (run M-2): relock after the ramp 1,151 / 769 / 1,712 ns at tt / ss / ff (every
+    pair), no lock lost during the ramp; after supply steps 1,900 / 1,167 ns at tt / ss.
