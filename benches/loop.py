@@ -50,6 +50,7 @@ FREF, TREF = ld.FREF, ld.TREF
 # phase lands within about one DCO period of the one asked for: the bench prints the one it got.
 RUN_TO_DIV_S = 3.09e-9
 SHIFT_AFTER_RUN_S = 7.0e-9  # reference edges from here on carry the phase step
+COMPARE_SLOT_LAG_S = 1.0e-9  # the compare deck's write slots: [4k + 1.5, 4k + 5.5] ns
 
 
 def fail(msg, code=1):
@@ -302,16 +303,21 @@ def compare(args, env, work, t0):
         start = preset_writes(19, c19, st["fine19"], st["kp19"], st["ki19"])
         step = [("ratio", 20)] + [w for w in row_writes(20, c20, st["fine20"], st["kp20"], st["ki20"])
                                   if w[0] != "fine"]
-    rows = ld.reg_rows(start, 16.5e-9)
+    # The compare deck's write slots start COMPARE_SLOT_LAG_S later than the loop bench's: at ss
+    # the DCO at its reset codes is slow enough that the second ckr edge after the reset, which
+    # releases the logic's reset, lands 0.16 ns into the 16.5 ns slot, and that write was lost
+    # (docs/failures.md, 58). Each write's ckr edge is the same physical edge as before.
+    rows = ld.reg_rows(start, 16.5e-9 + COMPARE_SLOT_LAG_S)
     t_run = rows[-1][0]
+    t_slot = t_run - COMPARE_SLOT_LAG_S          # the loop bench's slot phase, which the delays below assume
     t_step = t_run + 4e-9 * int(st["step_cycles"])
     rows += ld.reg_rows(step, t_step)
     tstop = t_step + args.after_cycles * TREF
     f19 = 19 * FREF
     # The first divided edge comes N + 1 DCO cycles after the ckr edge that takes `run`; the
     # reference edge after it is moved so that this edge lands phase_ps after it (nominal delays).
-    t_div1 = t_run + RUN_TO_DIV_S + 20 / f19
-    shift = (t_run + 8.5e-9) - t_div1 + st["phase_ps"] * 1e-12
+    t_div1 = t_slot + RUN_TO_DIV_S + 20 / f19
+    shift = (t_slot + 8.5e-9) - t_div1 + st["phase_ps"] * 1e-12
     tstep = 1.0 / (20 * FREF * args.steps)
     t, cols, _ = run_loop(env, work, rows, 19, tstop, t_step, tstep, shift, t_run, None)
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]

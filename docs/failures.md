@@ -227,3 +227,8 @@ last. Figures are from the runs named.
     (band offsets move with supply too), so row `relock` stays pending at ff.
     Figures after 54-57 (run M-2): relock after the ramp 1,151 / 769 / 1,712 ns at tt / ss / ff (every
     pair), no lock lost during the ramp; after supply steps 1,900 / 1,167 ns at tt / ss.
+58. **A register write of the compare deck was lost at ss** (CI-2: "register tsel reads back 20, not
+    the 19 written", after the whole 47-minute run). At ss the DCO at its reset codes is slow, so the
+    second ckr edge after the reset (which releases the logic's reset) came at 16.66 ns, 0.16 ns into
+    the first write's slot. Fix: the compare deck's slots start 1 ns later ([4k + 1.5, 4k + 5.5] ns),
+    each write taken by the same ckr edge as before; the loop bench, at tt, keeps its slots.
