@@ -27,7 +27,15 @@ every bench is a plain ngspice deck (design review L5). Not built yet: the logic
 the doubled-wire rerun, the monitor's characterization, the datasheet, and the DCO's regulator
 (after the specification). Every unmet row stands in `signoff/pending` with its figure and reason.
 
-STATE_LINE
+The last whole run, CI-2 (the clean-clone `.ci/run` of this issue's final session, 80 minutes),
+ended SIGNOFF FAIL: 16 of the 25 judged rows met, duty_low, tracking and the four flow rows failed
+under their pending rows, and three failed without one: relock (time-outs after the 100 C ramp),
+model_relock (no transistor relock within the compare run) and model_trajectory (the compare deck
+lost a register write at ss and aborted at ff). Since CI-2: the stored rows follow a ramp (relock
+met at tt and ss in run M-2, missed at ff after a supply step), the compare deck's writes start 1 ns
+later and its ff start falls back to gear, and relock and model_relock stand in `signoff/pending`.
+No whole run of the final commit finished in the session that made it; the ss and ff compare runs
+of the final benches are run CMP below.
 
 ## Results
 
@@ -37,7 +45,19 @@ Runs named below: **CI-2** is the clean-clone run of `.ci/run` of 2026-12-20 (th
 session; `signoff run signoff/lomvar.toml -j 8`, folder `build/signoff/lomvar-w1/`, per-corner
 figures in `build/signoff/lomvar-w1/spec/BENCH/CORNER/command.log`); **CI-1** the first issue's
 clean-clone run; **H-*** `signoff sim` runs of single benches made while the blocks were designed,
-named in the block notes under `docs/`.
+named in the block notes under `docs/`; **M-2** is the loop model of the final commit's logic
+(`build/model/lomvar_model --task all`) on the corner tables that CI-2's bench `model` measured
+(the same measurements, so the same figures bench `model` prints with this logic), 2026-12-20. The
+logic changed after CI-2 only in how stored rows follow drift (docs/failures.md, 54-57); the model's
+bandwidth, peaking, jitter and monitor figures are the same in CI-2 and M-2. **CMP** is the compare
+step of `benches/model.py` (its `compare()`: the model's calibrated state, `benches/loop.py
+--compare` on transistors, the model on the same step) run at ss and ff with the final benches and
+logic on the corner tables and state CI-2 measured (a session check outside signoff, 2026-12-20).
+
+Plots (`docs/plots/`, drawn by `docs/plots/plot.py`, each naming its run): `dco_tuning_tt.png`,
+`lock_transient.png` (CI-2), `phase_noise_by_source.png` (CI-2's model at tt, an estimate),
+`relock.png` (M-2's 110 pairs in each condition at tt, and CI-2's 19 -> 20 step at tt on transistors
+and on the model).
 
 | row / figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -49,16 +69,25 @@ named in the block notes under `docs/`.
 | DCO supply sensitivity, temperature coefficient | - | 1.58 %/%, -1112 ppm/C | 1.58, -382 | 1.41, -1583 | CI-2 |
 | bw_low / bw_high: `model.bw_min_mhz` .. `bw_max_mhz` (N = 10, 15, 20, after the logic's own calibration) | 8 .. 12 MHz | 9.79 .. 10.02 | 9.93 .. 10.39 | 10.04 .. 10.06 | CI-2 |
 | peaking: `model.peaking_max_db` | <= 2.0 dB | 1.27 | 1.29 | 1.20 | CI-2 |
-| relock: `model.relock_max_ns` (110 pairs after calibration, after a 100 C ramp, after supply steps) | <= 2000 ns | 10000 (time-outs after the ramp) | 10000 | 10000 | CI-2 |
-| of which right after calibration (`relock_cal_max_ns`) | - | 764 | 548 | 820 | CI-2 |
+| relock: `model.relock_max_ns` (110 pairs after calibration, after a 100 C ramp, after supply steps) | <= 2000 ns | 1900 | 1167 | 10000 (7 time-outs after 0.735 -> 0.665 V) | M-2 |
+| of which after calibration / after the ramp / after supply steps | - | 772 / 1151 / 1900 | 548 / 769 / 1167 | 844 / 1712 / 10000 | M-2 |
+| relock with the logic CI-2 ran (before the drift-following repair, docs/failures.md 47, 54-57) | - | 10000 | 10000 | 10000 | CI-2 |
 | jitter: `model.jitter_rms_ps` (5.0 GHz, 10 kHz-100 MHz, an estimate) | <= 5 ps (stretch 4) | 4.01 | (5.66) | (3.04) | CI-2 |
 | of which ring thermal / ring flicker / quantization and dither / reference | - | 3.02 / 1.72 / 2.00 / 0.12 ps | - | - | CI-2 |
 | monitor_detect: `model.monitor_detect_races` (0.5 %, loop running and held) | <= 1 race | 1 | 1 | 1 | CI-2 |
 | monitor_quiet: `model.monitor_false_flags` (210 windows, 13 ratio changes, noise on) | 0 | 0 | 0 | 0 | CI-2 |
-| tracking: `model.drift_lock_losses` (ramp + supply steps, N = 10, 15, 20) | 0 | 4 (1 + 3) | 6 (0 + 6) | 8 (2 + 6) | CI-2 |
-| bandwidth at the ramp's end (`bw_ramp_end_min/max_mhz`) | plan 8-12 MHz | 14.2 .. 16.3 | 6.5 .. 7.5 | 14.1 .. 16.6 | CI-2 |
+| tracking: `model.drift_lock_losses` (ramp + supply steps, N = 10, 15, 20) | 0 | 3 (0 + 3) | 6 (0 + 6) | 6 (0 + 6) | M-2 |
+| bandwidth at the ramp's end (`bw_ramp_end_min/max_mhz`), gains not measured again | plan 8-12 MHz | 14.2 .. 16.2 | 6.5 .. 7.5 | 14.2 .. 16.6 | M-2 |
 | duty_low / duty_high: `buffer.duty_lo_pct` / `duty_hi_pct` (40 seeds, 2.5/3.75/5 GHz) | >= 45 % / <= 55 % | 40.95 / 47.74 | 39.05 / 48.01 | 41.37 / 47.60 | CI-2 |
-LOOP_ROWS
+| lock: `loop.locked` (N = 20, preset codes, start saturated at -8 LSB / -312 ps) | 1 | 1 | - | - | CI-2 |
+| lock time after the loop starts (`loop.lock_ns`); TDC error over the last 32 cycles (`e_max_abs_lsb`) | - / <= 2 LSB | 150.1 ns; 1 LSB | - | - | CI-2 |
+| mean output period error (`period_err_pct`) | <= 0.1 % | 0.005 % | - | - | CI-2 |
+| power: `loop.power_mw` (analog supplies, locked) | <= 32 mW | 0.175 (DCO 68.2, TDC 5.2, DIV 14.3, RETIME 5.8, OBUF 81.7 uW) | - | - | CI-2 |
+| deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms | noiseless run | 0.236 / 1.87 ps; 11.3 / 2.60 ps | - | - | CI-2 |
+| the same step's numerical floor (open-loop DCO, own deck, a lower bound) | - | 0.031 / 0.31 ps; 1.11 / 0.34 ps | - | - | CI-2 |
+| whole-loop run time (`loop.sim_wall_s`) | plan 45 min | 67.7 min | - | - | CI-2 |
+| model_trajectory: `compare.traj_err_pct` (19 -> 20, 40 cycles after the step) | <= 20 % | 5.75 | CMP_SS | CMP_FF | CI-2 (tt), CMP_RUN |
+| model_relock: `compare.relock_err_pct` | <= 20 % | no value: the transistor loop had not relocked 40 cycles (160 ns) after the step; the model relocks in 340 ns | REL_SS | REL_FF | CI-2 (tt), CMP_RUN |
 | logic_bench: `logic.failures` | 0 | 0 (54 checks) | - | - | CI-2 |
 | band_fail: `logic.range_fail_flagged` | 1 | 1 | - | - | CI-2 |
 | logic_monitor_detect / logic_monitor_quiet | <= 1 race / 0 | 1 / 0 (215 windows) | - | - | CI-2 |
