@@ -13,9 +13,9 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R1 | loop sign: a late divided edge must lower the code | logic checks `r1_late_lowers`, `r1_early_raises`, `r1_falling_window_raises`; the logic bench's event-level loop and the model lock only with the right sign; bench `loop`. A copy with the filter's sign flipped failed these checks (a mutation run of the first issue's development session; not a signoff [[fault]] entry) | covered |
 | R2 | TDC falling-edge window and per-read counting | logic checks `r2_rising_window`, `r2_falling_window`, `r2_stale_ignored`, `r2_stale_filter`; the model's TDC is the measured transfer over the whole reference period (bench `model`, `tdc.csv`); tau from timed walks in `gain_norm` (logic check `gain_norm_g_within_10pct`) | covered (no planted fault) |
 | R3 | monitor could never flag | logic checks `monitor_detects_in_one_race` (DCO pinned and loop held, figure `logic.monitor_detect_races`), `monitor_quiet_200_races`; model `monitor_detect_races`, `monitor_false_flags` at every corner | covered (no planted fault) |
-| R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`; model: the 100 C ramp at N = 10, 15, 20 (`drift_ramp_lock_losses`), 110 relocks after it (`relock_ramp_max_ns`), bandwidth at the ramp's end; supply steps pending `S1` | covered for temperature; supply steps pending |
+| R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`; model: the 100 C ramp at N = 10, 15, 20 (no lock lost at any corner, run M-2), 110 relocks after it (every pair within 1,712 ns at every corner, M-2), bandwidth at the ramp's end (outside 8-12 MHz, pending `ctrl_recal`); supply steps pending `S1` | covered for temperature; supply steps and recalibration pending |
 | R5 | fine range and bank errors | bench `dco`: `fine_range_units`, `step_*_pct`, `overlap_min_pct` at every corner | covered at the DCO bench |
-| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`); bench `compare` on transistors (19 -> 20) | covered (no planted fault) |
+| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`: met at tt and ss, missed at ff after a supply step, pending `lomvar:spec:relock`); bench `compare` on transistors (19 -> 20: the trajectory is compared; the transistor run ends before its relock, pending `lomvar:spec:model_relock`) | covered in the model; transistor relock pending |
 | R7 | stopped divided clock went unnoticed | logic checks `wd_div_stopped`, `wd_div_clear_relock`, `wd_ckr_stopped`, `loop_div_stopped`; the monitor's wrap bit (`race_counters`, `freq_monitor`) | covered |
 | R8 | jitter budget | logic checks `r8_sd_mean_*`; the model's `jitter_rms_ps` with each source's share (tt); the ring's noise from the ISF and `.noise` (bench `ringnoise`, `docs/noise.md`); the ring misses the plan's own L(1 MHz) target, pending `dco_phase_noise`; stacked gates pending `dco_stacked_gates` | row judged; plan targets pending |
 | R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
@@ -26,8 +26,8 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
 | S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
 | S4 | a stopped reference leaves `locked` high | logic checks `wd_ref_stopped`, `wd_ref_seen_after`, `loop_ref_stopped` | covered |
-| L1 | deterministic jitter read where it cannot show | bench `loop`: period, cycle-to-cycle, peak-to-peak and TIE over the last 32 reference cycles at the lock step, beside the numerical floor of an open-loop DCO copy at one fixed code in the same run (`docs/loop.md`) | covered |
-| L2 | the whole-loop run does not fit CI | bench `loop` and `compare` print `sim_wall_s`; the options tried and their effects (`docs/loop.md`); over-budget runs pending `loop_budget` | see pending |
+| L1 | deterministic jitter read where it cannot show | bench `loop`: period rms, peak-to-peak and TIE over the last 32 reference cycles at the lock step (CI-2: 0.236 ps, 1.87 ps, TIE 11.3 ps pp / 2.60 ps rms), beside the numerical floor of the open-loop DCO at one fixed code at the same step, from a deck of its own (a lower bound, pending `loop_jitter_floor`; `docs/loop.md`) | covered; floor in the same run pending |
+| L2 | the whole-loop run does not fit CI | bench `loop` and `compare` print `sim_wall_s` (CI-2: 4,065 s and 3,012 s); the options tried and their effects (`docs/loop.md`; KLU chosen, about 2 %); over budget, pending `loop_budget`, `compare_budget` | pending |
 | L3 | a divider device without its body terminal | four nodes on every FinFET (`spice/div_pre23.sp`); the whole-loop bench fails on a log warning it does not expect | covered |
 | L4 | loop logs open with bridge-delay warnings | every XSPICE delay written as >= 1 ps; the same log check | covered |
 | L5 | benches are deck writers | plain decks in `benches/*.sp` (loop, dco, tdc, div, obuf check, buffer, the model's block decks, ring noise); scripts write only included parameter and vector files | covered |
@@ -38,4 +38,4 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | M2 | regulator and `vref` noise in no budget | regulator not built; the budget line is in `docs/noise.md` as planned, unmeasured; pending `M2` | pending |
 | M3 | drift moves tau, K_fine and band offsets | bench `model` measures the DCO table again at the ramp's end temperature and at 0.665 and 0.735 V, and the TDC line at each; the model interpolates between those tables (no single df/dT); bandwidth at the ramp's end printed | covered |
 | M4 | blocks on `vdd` read a ring that swings to `vreg` | regulator not built; pending `M4` | pending |
-| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; the CI's time in the README | see the README's CI line |
+| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; CI-2 took 80 minutes on 8 cores; the loop (68 min) and compare (64 min at tt) runs are over their 45-minute budgets, pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks cannot be started first, pending `ci_order` | partly pending |
