@@ -91,7 +91,8 @@ def preset_writes(n, coarse, fine, kp, ki):
 SETUP_ONLY = False
 
 
-RUN_METHOD = {"gear": 0}   # set by run_loop: 1 when the run fell back to gear
+RUN_METHOD = {"supply_ramp_ps": 0}   # set by run_loop: the supplies' ramp when the start aborted
+PUP_S = 500e-12   # the supplies' ramp of a run whose plain start aborted (the reset holds until 10.5 ns)
 
 
 def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code):
@@ -101,7 +102,7 @@ def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_co
         fh.write(ld.ref_pwl(env.vdd, tstop, t_run + SHIFT_AFTER_RUN_S, phase_shift_s))
     params = {"tstep": f"{tstep:.6e}", "tstop": f"{tstop:.6e}", "tw0": f"{tw0:.6e}",
               "flr": 1 if flr_code else 0, "flr_coarse": flr_code[0] if flr_code else 32,
-              "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n, "gear": 0}
+              "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n, "pup": 0}
     ld.write_params(work, params)
     if SETUP_ONLY:
         import shutil
@@ -111,21 +112,22 @@ def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_co
     try:
         text = ld.run_deck(work, "loop.sp", "loop.log")
     except ld.BenchError:
-        # Trap's uic start can abort before the first reference edge (at ff the deck stops at
-        # 58 ps, "timestep too small"; docs/failures.md). Only such an early abort is run again,
-        # once, with gear for the whole run; the bench prints method_gear = 1 so that a figure
-        # from it is never taken for a trap run's. Any other failure stands.
+        # Trap's uic start can abort before the first reference edge: at ff the TDC's flops,
+        # resolving from the all-zero start, stop it at 58 ps ("timestep too small";
+        # docs/failures.md, 53). Only such an early abort is run again, once, still under trap,
+        # with the supplies ramped up over PUP_S; the bench prints supply_ramp_ps so that the
+        # start is never taken for the plain one. Any other failure stands.
         log = open(os.path.join(work, "loop.log"), errors="replace").read()
         m = re.search(r"Timestep too small; time = (\S+),", log)
         if not m or float(m.group(1)) > 1e-9:
             raise
-        print(f"# trap aborted at {float(m.group(1)) * 1e12:.0f} ps in the start-up: run again with gear",
-              file=sys.stderr)
-        os.replace(os.path.join(work, "loop.log"), os.path.join(work, "loop_trap_abort.log"))
-        params["gear"] = 1
+        print(f"# trap aborted at {float(m.group(1)) * 1e12:.0f} ps in the start-up: run again with the "
+              f"supplies ramped over {PUP_S * 1e12:.0f} ps", file=sys.stderr)
+        os.replace(os.path.join(work, "loop.log"), os.path.join(work, "loop_start_abort.log"))
+        params["pup"] = f"{PUP_S:.3e}"
         ld.write_params(work, params)
         text = ld.run_deck(work, "loop.sp", "loop.log")
-    RUN_METHOD["gear"] = params["gear"]
+    RUN_METHOD["supply_ramp_ps"] = 0 if params["pup"] == 0 else round(PUP_S * 1e12)
     if "loop deck done" not in text:
         raise ld.BenchError("loop.log: the deck did not reach its end")
     cur = ld.meas_values(text, [f"i_{b}" for b in ("dco", "tdc", "div", "ret", "buf")])
@@ -263,7 +265,7 @@ def loop_bench(args, env, work, t0):
     figs["start_saturated"] = int(start_ok)
     figs["locked"] = int(start_ok and figs["lock_flag"] == 1 and figs["e_max_abs_lsb"] <= 2
                          and figs["period_err_pct"] <= 0.1)
-    figs["method_gear"] = RUN_METHOD["gear"]
+    figs["supply_ramp_ps"] = RUN_METHOD["supply_ramp_ps"]
     figs["sim_wall_s"] = round(time.time() - t0, 1)
     return figs, 0
 
@@ -355,7 +357,7 @@ def compare(args, env, work, t0):
             pa, pb = phase(a), phase(b)
             if pa is not None and pb is not None:
                 fh.write(f"{(b - t_edge) * 1e9:.4f},{(pb - pa) / (b - a) / 1e9:.6f}\n")
-    figs["method_gear"] = RUN_METHOD["gear"]
+    figs["supply_ramp_ps"] = RUN_METHOD["supply_ramp_ps"]
     figs["sim_wall_s"] = round(time.time() - t0, 1)
     return figs, 0
 

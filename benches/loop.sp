@@ -17,11 +17,22 @@
 .include loop_param.inc
 
 * supplies, one a block, so the bench reads each block's power
+* pup > 0 only when a run aborted in trap's uic start (at ff the TDC's flops, resolving from the
+* all-zero start, stop trap at 58 ps): the supplies then ramp up over pup (benches/loop.py says so
+* and prints supply_ramp_ps; docs/failures.md, 53)
+.if (pup > 0)
+Vsdco vdco 0 PWL(0 0 {pup} {vdd})
+Vstdc vtdc 0 PWL(0 0 {pup} {vdd})
+Vsdiv vdiv 0 PWL(0 0 {pup} {vdd})
+Vsret vret 0 PWL(0 0 {pup} {vdd})
+Vsbuf vbuf 0 PWL(0 0 {pup} {vdd})
+.else
 Vsdco vdco 0 {vdd}
 Vstdc vtdc 0 {vdd}
 Vsdiv vdiv 0 {vdd}
 Vsret vret 0 {vdd}
 Vsbuf vbuf 0 {vdd}
+.endif
 Ven en 0 PWL(0 0 20p {vdd})
 .include loop_ref.inc
 
@@ -95,11 +106,6 @@ Cflr_load fclk 0 20f
 save v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) i(vsdco) i(vstdc) i(vsdiv) i(vsret) i(vsbuf)
 if flr > 0
   save v(fclk)
-end
-* gear = 1 only when trap aborted in the start-up (benches/loop.py says so and prints method_gear;
-* the ff deck's uic start aborts at 58 ps under trap, docs/failures.md)
-if gear > 0
-  option method=gear
 end
 tran $&tstep $&tstop 0 $&tstep uic
 meas tran i_dco avg i(vsdco) from=$&tw0 to=$&tstop

@@ -306,7 +306,7 @@ def write_params(work, p):
     """loop_param.inc: .param lines, and .csparam copies of those the control block reads."""
     lines = ["* Lomvar loop bench parameters (written by benches/loop.py)"]
     lines += [f".param {k}={v}" for k, v in p.items()]
-    lines += [f".csparam {k}={{{k}}}" for k in ("tstep", "tstop", "tw0", "flr", "gear")]
+    lines += [f".csparam {k}={{{k}}}" for k in ("tstep", "tstop", "tw0", "flr")]
     write(work, "loop_param.inc", "\n".join(lines) + "\n")
 
 

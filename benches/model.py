@@ -431,9 +431,9 @@ def compare(wd, data):
             "no relock time to compare (the model relocked in %.1f ns)" % mdl["relock_ns"])
     if "sim_wall_s" in tr:
         figure("compare_tr_sim_wall_s", tr["sim_wall_s"], "%.1f")
-    if "method_gear" in tr:
-        # 1 when the transistor run fell back to gear after trap aborted in its start (ff)
-        figure("compare_tr_method_gear", tr["method_gear"], "%d")
+    if "supply_ramp_ps" in tr:
+        # > 0 when the transistor run's plain start aborted and its supplies were ramped (ff)
+        figure("compare_tr_supply_ramp_ps", tr["supply_ramp_ps"], "%d")
     figure("compare_wall_s", time.time() - t0, "%.1f")
 
 

@@ -204,11 +204,13 @@ last. Figures are from the runs named.
 52. **Stop edges 152 ps apart compressed the TDC's transfer** (tau 4 % low at tt, 6.5 % at ss). Fix:
     stop edges at least 250 ps apart; tau from the transfer agrees with the lines at every corner.
 53. **The whole-loop deck aborted at ff under trap, 58 ps into its uic start** (compare bench, ff,
-    CI-2: "timestep too small"; the same with a slower enable ramp, with rshunt, with gmin 1e-10,
-    with the sparse solver; gear runs). The cause is not found yet. Fix for now: an abort before the
-    first reference edge is run again once with gear for the whole run, and the bench prints
-    `method_gear = 1` (a departure from the plan's trap for whole-loop decks, pending
-    `compare_ff_gear`).
+    CI-2: "timestep too small"; the same with a slower enable ramp, other bridge edges, rshunt, gmin
+    1e-10 and the sparse solver). Cause: from the all-zero start the TDC's sense-amplifier flops and
+    delay lines resolve at about 200 V/ns at ff (read from the node voltages up to 57.5 ps). Gear runs
+    but at twice trap's time a simulated ns (about 20 s), which the compare bench's budget cannot hold.
+    Fix: an abort before the first reference edge is run again once, still under trap, with the
+    supplies ramped up over 500 ps (the logic's reset holds until 10.5 ns); the bench prints
+    `supply_ramp_ps` (pending `compare_ff_start` until the plain start runs).
 
 ## Drift following on the measured corners (`rtl/sequencer.sv`, `rtl/tracker.sv`; the model on CI-2's corner tables, 2026-12-20)
 
