@@ -33,7 +33,7 @@ under their pending rows, and three failed without one: relock (time-outs after 
 model_relock (no transistor relock within the compare run) and model_trajectory (the compare deck
 lost a register write at ss and aborted at ff). Since CI-2: the stored rows follow a ramp (relock
 met at tt and ss in run M-2, missed at ff after a supply step), the compare deck's writes start 1 ns
-later and its ff start falls back to gear, and relock and model_relock stand in `signoff/pending`.
+later and its ff start, after trap aborts, runs again with the supplies ramped, and relock and model_relock stand in `signoff/pending`.
 No whole run of the final commit finished in the session that made it; the ss and ff compare runs
 of the final benches are run CMP below.
 
