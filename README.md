@@ -33,7 +33,8 @@ under their pending rows, and three failed without one: relock (time-outs after 
 model_relock (no transistor relock within the compare run) and model_trajectory (the compare deck
 lost a register write at ss and aborted at ff). Since CI-2: the stored rows follow a ramp (relock
 met at tt and ss in run M-2, missed at ff after a supply step), the compare deck's writes start 1 ns
-later and its ff start, after trap aborts, runs again with the supplies ramped, and relock and model_relock stand in `signoff/pending`.
+later (ss), a deck whose trap start aborts runs again with its supplies ramped (at ff it then
+aborts at 75.8 ns), and relock, model_relock and model_trajectory stand in `signoff/pending`.
 No whole run of the final commit finished in the session that made it; the ss and ff compare runs
 of the final benches are run CMP below.
 
@@ -86,8 +87,8 @@ and on the model).
 | deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms | noiseless run | 0.236 / 1.87 ps; 11.3 / 2.60 ps | - | - | CI-2 |
 | the same step's numerical floor (open-loop DCO, own deck, a lower bound) | - | 0.031 / 0.31 ps; 1.11 / 0.34 ps | - | - | CI-2 |
 | whole-loop run time (`loop.sim_wall_s`) | plan 45 min | 67.7 min | - | - | CI-2 |
-| model_trajectory: `compare.traj_err_pct` (19 -> 20, 40 cycles after the step) | <= 20 % | 5.75 | CMP_SS | CMP_FF | CI-2 (tt), CMP_RUN |
-| model_relock: `compare.relock_err_pct` | <= 20 % | no value: the transistor loop had not relocked 40 cycles (160 ns) after the step; the model relocks in 340 ns | REL_SS | REL_FF | CI-2 (tt), CMP_RUN |
+| model_trajectory: `compare.traj_err_pct` (19 -> 20, 40 cycles after the step) | <= 20 % | 5.75 | 5.27 | no value: the deck aborts under trap (58 ps; 75.8 ns with ramped supplies) | CI-2 (tt), CMP (ss, ff) |
+| model_relock: `compare.relock_err_pct` | <= 20 % | no value: the transistor loop had not relocked 40 cycles (160 ns) after the step; the model relocks in 340 ns | no value: no transistor relock in the run; model 208 ns | no value (the deck aborts) | CI-2 (tt), CMP (ss, ff) |
 | logic_bench: `logic.failures` | 0 | 0 (54 checks) | - | - | CI-2 |
 | band_fail: `logic.range_fail_flagged` | 1 | 1 | - | - | CI-2 |
 | logic_monitor_detect / logic_monitor_quiet | <= 1 race / 0 | 1 / 0 (215 windows) | - | - | CI-2 |

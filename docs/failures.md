@@ -210,7 +210,8 @@ last. Figures are from the runs named.
     but at twice trap's time a simulated ns (about 20 s), which the compare bench's budget cannot hold.
     Fix: an abort before the first reference edge is run again once, still under trap, with the
     supplies ramped up over 500 ps (the logic's reset holds until 10.5 ns); the bench prints
-    `supply_ramp_ps` (pending `compare_ff_start` until the plain start runs).
+    `supply_ramp_ps`. That run (CMP, ff) passed the start but aborted at 75.8 ns, near the ratio
+    step's phase: open, pending `compare_ff_start` and row model_trajectory at ff.
 
 ## Drift following on the measured corners (`rtl/sequencer.sv`, `rtl/tracker.sv`; the model on CI-2's corner tables, 2026-12-20)
 
