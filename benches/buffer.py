@@ -261,7 +261,7 @@ def main():
     if not (wd and header and netlist):
         raise BenchError("run through signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are needed")
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
-    if not re.search(r"(?i)\bobuf\b", dm._text(netlist)):
+    if not re.search(r"(?i)\bobuf\b", dm.text_of(netlist)):
         raise BenchError("the netlist does not hold the obuf leaf")
     vdd = dm.header_value(header, "vdd")
     t_start = time.time()

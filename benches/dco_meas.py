@@ -49,7 +49,8 @@ def write_spiceinit(workdir):
         f.write("osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % PDK)
 
 
-def _text(x):
+def text_of(x):
+    """Text of a header or netlist given as text or as a path (shared by the benches' scripts)."""
     if x is None:
         return ""
     if "\n" not in x and os.path.isfile(x):
@@ -60,7 +61,7 @@ def _text(x):
 
 def header_with(header, temp=None, vdd=None):
     """The corner header with its temperature or supply moved (drift runs)."""
-    h = _text(header)
+    h = text_of(header)
     if temp is not None:
         h, n = re.subn(r"(?im)^\.temp\s+\S+", ".temp %g" % temp, h)
         if n != 1:
@@ -73,7 +74,7 @@ def header_with(header, temp=None, vdd=None):
 
 
 def header_value(header, name):
-    h = _text(header)
+    h = text_of(header)
     if name == "temp":
         m = re.search(r"(?im)^\.temp\s+(\S+)", h)
     else:

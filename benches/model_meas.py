@@ -15,6 +15,9 @@ import subprocess
 
 import numpy as np
 
+import dco_meas as dm  # noqa: E402  (beside this file)
+import tdc_meas as tm  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -25,36 +28,23 @@ class MeasError(RuntimeError):
     pass
 
 
-def text_of(x):
-    if "\n" not in x and os.path.isfile(x):
-        with open(x) as f:
-            return f.read()
-    return x
+# The corner-header helpers are dco_meas's; their errors are raised as this module's.
+text_of = dm.text_of
 
 
 def header_value(header, name):
-    h = text_of(header)
-    if name == "temp":
-        m = re.search(r"(?im)^\.temp\s+(\S+)", h)
-    else:
-        m = re.search(r"(?im)^\.param\s+%s\s*=\s*(\S+)" % name, h)
-    if not m:
-        raise MeasError("the header has no %s" % name)
-    return float(m.group(1))
+    try:
+        return dm.header_value(header, name)
+    except dm.DcoMeasError as e:
+        raise MeasError(str(e)) from None
 
 
 def header_moved(header, temp=None, vdd=None):
     """The corner's header with its temperature or supply moved (drift conditions)."""
-    h = text_of(header)
-    if temp is not None:
-        h, n = re.subn(r"(?im)^\.temp\s+\S+", ".temp %g" % temp, h)
-        if n != 1:
-            raise MeasError("the header has no single .temp line")
-    if vdd is not None:
-        h, n = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", ".param vdd=%.6g" % vdd, h)
-        if n != 1:
-            raise MeasError("the header has no single .param vdd line")
-    return h
+    try:
+        return dm.header_with(header, temp, vdd)
+    except dm.DcoMeasError as e:
+        raise MeasError(str(e)) from None
 
 
 def prepare(rundir, deck):
@@ -219,8 +209,8 @@ def dco_measure(points, rundir, header, netlist, base=None, t_guess=120e-12, log
 
 TREF_PS = 4000.0
 N_BITS = 16
-EDGE_PS = 10.0        # 10-90 % edge of start and stop
-OFS_PS = 0.371        # keeps PWL corners off round times (benches/tdc_meas.py)
+EDGE_PS = tm.EDGE_PS   # 10-90 % edge of start and stop (the TDC bench's)
+OFS_PS = tm.OFS_PS     # keeps PWL corners off round times (the TDC bench's)
 
 
 def tdc_tau_guess(corner):
@@ -257,17 +247,7 @@ def tdc_plan(tau):
     return win, win, rest_low, rest_high
 
 
-def _pwl(edges, t_end):
-    pts = [(0.0, 0)]
-    level = 0
-    for t, lv in edges:
-        if lv == level:
-            continue
-        pts.append((t + OFS_PS, level))
-        pts.append((t + OFS_PS + EDGE_PS / 0.8, lv))
-        level = lv
-    pts.append((t_end, level))
-    return " ".join("%.2fe-12 {%d*vdd}" % (round(t, 2), lv) for t, lv in pts)
+_pwl = tm.pwl_edges       # the TDC bench's PWL writer (same EDGE_PS and OFS_PS)
 
 
 def tdc_schedule(tau, rise, fall, rest_low, rest_high):

@@ -44,6 +44,8 @@ import time
 
 import numpy as np
 
+import dco_meas as dm  # noqa: E402  (beside this file)
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
@@ -96,25 +98,16 @@ def dm_spiceinit(d):
            "set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % PDK)
 
 
-def _text(x):
-    """Text of a header or netlist given as text or as a path."""
-    if x is None:
-        return ""
-    if "\n" not in x and os.path.isfile(x):
-        with open(x) as f:
-            return f.read()
-    return x
+_text = dm.text_of
 
 
 def header_value(header, name):
-    h = _text(header)
-    if name == "temp":
-        m = re.search(r"(?im)^\.temp\s+(\S+)", h)
-    else:
-        m = re.search(r"(?im)^\.param\s+%s\s*=\s*(\S+)" % name, h)
-    if not m:
-        raise RingNoiseError("header has no %s" % name)
-    return float(m.group(1))
+    try:
+        return dm.header_value(header, name)
+    except dm.DcoMeasError as e:
+        raise RingNoiseError(str(e)) from None
+
+
 def _write(path, text):
     with open(path, "w") as f:
         f.write(text)

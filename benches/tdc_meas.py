@@ -43,7 +43,7 @@ N_BITS = 16
 OFS_PS = 0.371
 
 
-def _pwl(edges, t_end):
+def pwl_edges(edges, t_end):
     """edges: list of (time_ps, level 0/1) in order; returns PWL pairs in seconds/volts as text."""
     pts = [(0.0, 0)]
     level = 0
@@ -112,8 +112,8 @@ def run_inc(header, netlist, start, stop, t_end, pw, step_ps, tmax_ps, mm=0, see
         f".param mm={mm}",
         f".param tstep={step_ps}p tmax={tmax_ps}p tend={t_end*1e-12:.6e}",
         f".param pw0={pw[0]*1e-12:.6e} pw1={pw[1]*1e-12:.6e}",
-        f"Vstart start 0 pwl({_pwl(start, t_end)})",
-        f"Vstop stop 0 pwl({_pwl(stop, t_end)})",
+        f"Vstart start 0 pwl({pwl_edges(start, t_end)})",
+        f"Vstop stop 0 pwl({pwl_edges(stop, t_end)})",
     ]
     return "\n".join(lines) + "\n"
 
