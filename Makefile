@@ -2,8 +2,9 @@
 #
 #   make lock     the whole transistor loop locking at 5.0 GHz at the typical corner (bench `loop`):
 #                 prints lock time, power and the edge tool's jitter figures
-#   make test     what CI runs: the C++ tools and their tests, the logic's unit checks, the cosim
-#                 library, then `signoff run` over every bench and corner, and the pending list
+#   make test     what CI runs: the C++ tools and the loop model with their tests, the cosim
+#                 library, then both sign-off runs side by side (`signoff run` over every bench
+#                 and corner at wires = 1 and with `-D wires=2`), and the pending list
 #
 # Other targets: tools, model, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), signoff, plots, clean.
 
@@ -42,11 +43,24 @@ lock: tools rtl
 dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)
 
+# The two sign-off runs side by side, sharing the cores: the specification's wire load (folder
+# build/signoff/lomvar-w1/) and every local net's wire load doubled (`-D wires=2`, folder
+# build/signoff/lomvar-w2/). Each run's lines stream with a prefix (w1| or w2|) and go whole to
+# build/signoff-wN.log; the last lines are both verdicts, then the pending list. Only SIGNOFF PASS
+# is signed off; the target fails if either run fails.
 signoff: tools model rtl
-	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
-	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
+	@mkdir -p build
+	@( set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-w1.log | sed -u 's/^/w1| /' ) & p1=$$!; \
+	( set -o pipefail; signoff run $(CONFIG) -D wires=2 -j $(JOBS) 2>&1 | tee build/signoff-w2.log | sed -u 's/^/w2| /' ) & p2=$$!; \
+	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
+	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; \
+	echo "== verdicts =="; \
+	echo "wires = 1 (exit $$s1): $$(tail -n 1 build/signoff-w1.log)"; \
+	echo "wires = 2 (exit $$s2): $$(tail -n 1 build/signoff-w2.log)"; \
+	test $$s1 -eq 0 && test $$s2 -eq 0
 
-test: tools-test rtl-test signoff
+# The logic's bench runs inside both sign-off runs (bench `logic`); `make rtl-test` runs it alone.
+test: tools-test signoff
 
 # Redraws docs/plots/ from the last `make test` (signoff run) folders; needs matplotlib.
 RUNS := build/signoff/lomvar-w1/spec

@@ -145,9 +145,6 @@ class Corner:
             self.header, self.netlist = os.environ["SIGNOFF_HEADER"], os.environ.get("SIGNOFF_NETLIST")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.name = os.environ.get("SIGNOFF_CORNER", "?")
-            # cwire is an expression (0.15e-15*wires): the decks use {cwire} from the header; the
-            # wire count is the number a script may read.
-            self.wires = float(os.environ.get("SIGNOFF_WIRES", "1"))
         else:
             lim = tomllib.load(open(os.path.join(ROOT, "signoff", "lomvar.limits.toml"), "rb"))
             c = next(x for x in lim["corner"] if x["name"] == "tt")
@@ -161,7 +158,6 @@ class Corner:
                         v = str(v).replace("$" + var, str(val))
                     fh.write(f".param {k}={v}\n")
             self.netlist, self.vdd, self.name = None, float(c["vdd"]), "tt"
-            self.wires = float(lim.get("vars", {}).get("wires", 1))
 
     def write_paths(self):
         """loop_paths.inc and .spiceinit in the run folder."""

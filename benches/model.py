@@ -437,6 +437,27 @@ def compare(wd, data):
     figure("compare_wall_s", time.time() - t0, "%.1f")
 
 
+# The doubled-wire set (`-D wires=2`) runs the transistor comparison at the typical corner only:
+# both sign-off runs share the 8 cores within CI's 100 minutes, and a compare run costs about 60
+# core-minutes at ss and 15 at ff (CI-2). Elsewhere the bench says so and fails, and the rows it
+# judges stand in signoff/pending under lomvar-w2 with that reason.
+COMPARE_W2_CORNERS = ("tt",)
+
+
+def compare_runs_here(header, corner):
+    try:
+        wires = mm.dm.header_value(header, "wires")
+    except (mm.dm.DcoMeasError, OSError) as e:
+        log("compare bench FAILED: the corner header's wire count cannot be read (%s)" % e)
+        return False
+    if wires != 1 and corner not in COMPARE_W2_CORNERS:
+        log("compare bench NOT RUN: with wires %g the transistor comparison runs at %s only "
+            "(CI time: two sign-off runs share the 8 cores); corner %s is not run, so its rows "
+            "fail here and stand in signoff/pending" % (wires, ", ".join(COMPARE_W2_CORNERS), corner))
+        return False
+    return True
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--compare", action="store_true", help="go on to the 19 -> 20 step comparison")
@@ -452,6 +473,8 @@ def main():
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
     data = os.path.join(wd, "data")
+    if a.compare and not compare_runs_here(header, corner):
+        return 3
     try:
         failures = measure_all(wd, data, header, netlist, corner)
         if failures:

@@ -11,23 +11,49 @@
       ideal 100 aF a node: pmos and nmos varactor fine cells (rvt/lvt/slvt, 1 fin, s/d at 0 (off) or vdd (on)),
       coarse units (1 fF and 2 fF (_c2), nmos switch rvt/lvt/slvt 1 fin and slvt 2 fins, on and off), and
       the dummy load (RVT 2/2 inverter plus a 2/2 buffer input).
-Run from the project root:  python3 benches/tables/dco_sweep.py [outdir]
+Run from the project root:  python3 benches/tables/dco_sweep.py [outdir] [--wires=N]
 (outdir defaults to benches/tables; the run folder is build/dco/tables;
---loads-only sweeps dco_loads.csv alone).
+--loads-only sweeps dco_loads.csv alone). The corners (process, vdd, temp, cscale) and the wire
+load on every local net come from the locked limits (signoff/lomvar.limits.toml): cwire is its
+corner expression at --wires (default: the limits' own `wires`), as the corner headers give it.
 """
 import os
+import re
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import dco_meas as dm  # noqa: E402
 
 PDK = dm.PDK
-CORNERS = {  # as in the locked limits: process, vdd, temp, cscale, cwire
-    "tt": ("TT", 0.700, 25, 1.00),
-    "ss": ("SS", 0.665, 125, 1.15),
-    "ff": ("FF", 0.735, -40, 0.85),
-}
-CWIRE = 0.15e-15
+LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff",
+                      "lomvar.limits.toml")
+
+
+def _corners(argv):
+    """process, vdd, temp, cscale and cwire of each corner, as the locked limits give them."""
+    with open(LIMITS, "rb") as fh:
+        lim = tomllib.load(fh)
+    wires = lim["vars"]["wires"]
+    for a in argv:
+        if a.startswith("--wires="):
+            wires = a.split("=", 1)[1]
+    out, cwire = {}, None
+    for c in lim["corner"]:
+        prm = c["params"]
+        expr = str(prm["cwire"]).replace("$wires", str(wires))
+        if not re.fullmatch(r"[0-9.eE+-]+\*[0-9.]+", expr):
+            raise SystemExit("dco_sweep: cannot read the limits' cwire expression %r" % prm["cwire"])
+        a, b = expr.split("*")
+        cw = float(a) * float(b)
+        if cwire is not None and cw != cwire:
+            raise SystemExit("dco_sweep: the corners' wire loads differ")
+        cwire = cw
+        out[c["name"]] = (c["process"].upper(), float(c["vdd"]), float(c["temp"]), float(prm["cscale"]))
+    return out, cwire
+
+
+CORNERS, CWIRE = _corners(sys.argv[1:])   # CWIRE: the unscaled wire load of a local net (F)
 
 STAGE = """.subckt st in en out vdd vss
 Np1 out in vdd vdd pmos_{fl} l=21n nfin={npf}

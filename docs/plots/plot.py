@@ -30,6 +30,10 @@ script with a message and exit status 1; nothing given is exit status 2.
   or step.csv as the bench falls back to, and compare/transistors/traj_tr.csv, `t_ns,f_ghz`, time
   from the RATIO write). Adds to relock.png the transistor and model trajectories of the 19 -> 20
   step on one axis (relock.png holds only these when --relock is not given).
+--dco-wires RUN1 RUN2: the DCO bench at tt at wires = 1 and at wires = 2 (`-D wires=2`), each a run
+  folder with dco_table.csv. Draws dco_tuning_wires_tt.png: each coarse band's span (fine 63 to
+  fine 0) at both wire loads side by side, and the fine curves measured, with the band-by-band
+  ratio f(wires = 2) / f(wires = 1) on a second axis.
 
 Needs matplotlib and numpy; imports benches/loop.py and benches/loopdeck.py (no simulation runs).
 """
@@ -142,6 +146,45 @@ def dco_plot(path, corner, out, label):
     ax.set_title(f"DCO tuning, {corner}\n(run: {label})", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
+    save(fig, out)
+
+
+def dco_table(path):
+    rows, _ = read_csv(path, ("coarse", "fine", "f_ghz"))
+    f = {(int(r["coarse"]), int(r["fine"])): r["f_ghz"] for r in rows}
+    band = sorted(c for (c, k) in f if k == 0 and (c, 63) in f)
+    if not band:
+        raise PlotError(f"{path}: no coarse code measured at both fine 0 and fine 63")
+    return f, band
+
+
+def dco_wires_plot(path1, path2, out, label):
+    f1, b1 = dco_table(path1)
+    f2, b2 = dco_table(path2)
+    band = [c for c in b1 if c in b2]
+    fig, (ax, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=DPI, sharex=True,
+                                  gridspec_kw={"height_ratios": [3, 1]})
+    for f, dx, col, name in ((f1, -0.15, "tab:blue", "wires = 1"), (f2, 0.15, "tab:red", "wires = 2")):
+        ax.vlines([c + dx for c in band], [f[(c, 63)] for c in band], [f[(c, 0)] for c in band],
+                  color=col, lw=1.6, label=f"{name}: band, fine 63 .. fine 0")
+        curves = {}
+        for (c, k), v in f.items():
+            curves.setdefault(c, []).append((k, v))
+        for c, pts in sorted(curves.items()):
+            if len(pts) > 3:
+                pts.sort()
+                ax.plot([c + k / 63.0 for k, _ in pts], [v for _, v in pts], ".-", color=col, ms=2, lw=0.7)
+    ax.axhspan(2.5, 5.0, color="tab:green", alpha=0.08, label="2.5-5.0 GHz")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(f"DCO tuning at tt, wire load x1 and x2\n(run: {label})", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    for k, st in ((0, "o-"), (63, "s-")):
+        ax2.plot(band, [f2[(c, k)] / f1[(c, k)] for c in band], st, ms=2, lw=0.8, label=f"fine {k}")
+    ax2.set_ylabel("f(x2) / f(x1)")
+    ax2.set_xlabel("coarse code")
+    ax2.grid(alpha=0.3)
+    ax2.legend(fontsize=7)
     save(fig, out)
 
 
@@ -445,9 +488,12 @@ def main():
     ap.add_argument("--phase-noise", help="model bench run folder (or its model_out/)")
     ap.add_argument("--relock", help="model bench run folder (or its model_out/)")
     ap.add_argument("--compare-dir", help="compare bench run folder (or its compare/)")
+    ap.add_argument("--dco-wires", nargs=2, metavar=("RUN1", "RUN2"),
+                    help="DCO bench run folders at tt, wires = 1 and wires = 2")
     a = ap.parse_args()
-    if not (a.dco_dir or a.dco_table or a.loop_dir or a.phase_noise or a.relock or a.compare_dir):
-        ap.error("nothing to draw: give --dco-dir, --loop-dir, --phase-noise, --relock or --compare-dir")
+    if not (a.dco_dir or a.dco_table or a.loop_dir or a.phase_noise or a.relock or a.compare_dir
+            or a.dco_wires):
+        ap.error("nothing to draw: give --dco-dir, --dco-wires, --loop-dir, --phase-noise, --relock or --compare-dir")
     if a.dco_dir and a.dco_table:
         ap.error("give --dco-dir or --dco-table, not both")
     for opt in ("dco_dir", "loop_dir", "phase_noise", "relock", "compare_dir"):
@@ -463,6 +509,10 @@ def main():
             if not corner:
                 raise PlotError(f"no corner for {table}: give --corner (no `* name` line in header.spice)")
             dco_plot(table, corner, os.path.join(a.outdir, f"dco_tuning_{corner}.png"), a.label)
+        if a.dco_wires:
+            dco_wires_plot(os.path.join(a.dco_wires[0], "dco_table.csv"),
+                           os.path.join(a.dco_wires[1], "dco_table.csv"),
+                           os.path.join(a.outdir, "dco_tuning_wires_tt.png"), a.label)
         if a.loop_dir:
             loop_plot(a.loop_dir, os.path.join(a.outdir, "lock_transient.png"), a.label)
         if a.phase_noise:

@@ -3,7 +3,8 @@
 # one PASS/FAIL line per check, the loop's figures, then `failures = M` and a last line
 # `N passed, M failed`.
 # Exit status is non-zero on any failure. One core: Verilator builds with --build-jobs 1.
-# Build products go to build/rtl/tests/ (git ignores build/).
+# Build products go to build/rtl/tests/ (git ignores build/), or, under signoff, to the run's own
+# folder $SIGNOFF_DIR/rtl (two sign-off runs side by side, wires = 1 and 2, each build their own).
 #
 # Checks:
 #   lint            verilator --lint-only -Wall on rtl/*.sv, top lomvar_core: no warning
@@ -21,10 +22,10 @@
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$ROOT"
-OUT=build/rtl/tests
+if [ -n "${SIGNOFF_DIR:-}" ]; then OUT="$SIGNOFF_DIR/rtl"; else OUT="$ROOT/build/rtl/tests"; fi
 mkdir -p "$OUT"
 # The cosim check builds its own copy of the library, never the one the loop bench loads.
-export COSIM_OUT="$ROOT/$OUT/cosim"
+export COSIM_OUT="$OUT/cosim"
 
 EXPECTED="reset_values div_hold r2_rising_window r2_falling_window r2_stale_ignored r2_stale_filter
 r1_late_lowers r1_early_raises r1_falling_window_raises
