@@ -3,7 +3,7 @@
 *   en low stops the ring (ph0 high); c5..c0 the binary coarse code; f0..f62 the thermometer
 *   fine code. A higher code adds load and lowers the frequency (design review R1).
 *   ph0: the ring node that feeds the output buffer (outside, its only load is the buffer's
-*   first stage, an RVT 2/2 inverter); ckd: a buffered copy for the divider and retiming flop.
+*   first stage, an inverter of an RVT pmos and an SLVT nmos, 2/2 fins (spice/obuf.sp)); ckd: a buffered copy for the divider and retiming flop.
 * Ring: three dco_stage (NAND stages; en on stage 0, vdd on the others): ph2 -> ph0 -> ph1 -> ph2.
 * Equal loads on the three nodes: ph0 carries the ckd buffer here and the output buffer's first
 * stage outside; ph1 and ph2 each carry a dco_dummy (that inverter) and a dummy dco_cbuf.

@@ -1,7 +1,8 @@
 * dco_cbuf: buffered copy of ring node ph0 (ckd) for the divider and the retiming flop, about
 * 2 fF of TSPC clock inputs. Ports: in out vdd vss. Two inverters, so ckd is in phase with ph0.
 .subckt dco_cbuf in out vdd vss
-* first stage RVT 2/2: the same small load on the ring as the output buffer's first stage
+* first stage RVT 2/2: about the same small load on the ring as the output buffer's first stage (2/2 fins,
+* its nmos SLVT); every ring node carries one of each, so the three loads stay equal
 Np1 n1 in vdd vdd pmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Nn1 n1 in vss vss nmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 * second stage RVT 6/6 (fan-out 3): sharp edges into 2 fF

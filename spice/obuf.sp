@@ -1,25 +1,33 @@
 * obuf: Lomvar output buffer (a leaf). Ring node ph0 in, 20 fF clock load out.
 * Ports: in out vdd vss
 *
-* Four RVT inverters, non-inverting overall. Gate cap is about 0.055 fF per fin
+* Four inverters, non-inverting overall. Gate cap is about 0.055 fF per fin
 * (measured at tt with Miller), so 20 fF is about 360 fin-loads; from the 4 fins of
-* the fixed first stage that is an effort of about 90, four stages at about 3 each,
+* the first stage that is an effort of about 90, four stages at about 3 each,
 * which keeps every internal edge near 10 ps and the output edge sharp.
-* pmos and nmos are about equal per fin on this kit (2/2 inverter: tpLH 6.8 ps, tpHL
-* 6.3 ps at tt, FO1), so the stages are sized p = n but for stage 2, whose one extra
-* nmos fin centres the duty (a fixed size, measured in docs/obuf.md; no run-time trim).
+* Stage 1 is skewed to centre the duty (second attempt at rows duty_low/duty_high,
+* docs/obuf.md): the ring node ph0 rises about 1.7 times slower than it falls and sits
+* near 45 % high at vdd/2, but 50-51.6 % high above 0.4 vdd at every corner and band.
+* An SLVT nmos against an RVT pmos puts stage 1's threshold there (DC: 0.394 / 0.397 /
+* 0.394 vdd at tt / ss / ff; the flavours differ in work function only, so the skew
+* tracks the corners); as the ring's edges scale with its period, the correction is
+* about the same share of the period in every band. Stages 2-4 are RVT.
 * Mismatch: each device carries delvtrand from sigvt1/sqrt(nfin); the large later
-* stages keep their share of the duty spread small, the first stage (fixed) dominates.
+* stages keep their share of the duty spread small, the first stage (2 fins) dominates.
 .subckt obuf in out vdd vss
-* stage 1: fixed by the plan (the DCO's other ring nodes carry equal dummies)
+* stage 1: 2/2 fins as before, so ph0's load (4 fins of gate) and the DCO's table barely
+* move; the DCO's dummies on ph1 and ph2 (dco_dummy) are this same stage.
+* pmos RVT 2 fins: the pull-up as before
 Nmp1 n1 in vdd vdd pmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nmn1 n1 in vss vss nmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-* stage 2: effort 3 from stage 1; sharpens the 30-40 ps ring edge to about 10 ps.
-* nmos 7 fins against pmos 6: the fixed first stage switches below vdd/2 and made the
-* output's high phase about 1 ps long (duty 50.5 % at 5 GHz with 6/6); the stronger
-* pull-down of n2 takes it back (nominal 5 GHz duty 50.0 tt, 49.8 ss, 50.1 ff)
+* nmos SLVT 2 fins: about 125 mV lower Vt than RVT, threshold 0.50 -> 0.39 vdd, so clk_out
+* rises earlier on ph0's slow rise and falls later on its fall (+6 % duty, 44 -> 50 %)
+Nmn1 n1 in vss vss nmos_slvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
+* stage 2: effort 3 from stage 1; sharpens ph0's 30-60 ps edges to about 10 ps.
+* nmos 8 fins against pmos 6: the stronger pull-down of n2 brings clk_out's fall a little
+* earlier and trims the nominal duty to the middle of the window (DCO + OBUF, nominal,
+* 2.5/3.75/5 GHz: 6/7 gave 49.8-51.4 %, 6/8 gives 49.4-51.1 % over tt, ss, ff)
 Nmp2 n2 n1 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={mm*sigvt1/sqrt(6)*agauss(0,1,1)}
-Nmn2 n2 n1 vss vss nmos_rvt l=21n nfin=7 delvtrand={mm*sigvt1/sqrt(7)*agauss(0,1,1)}
+Nmn2 n2 n1 vss vss nmos_rvt l=21n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
 * stage 3: effort 3
 Nmp3 n3 n2 vdd vdd pmos_rvt l=21n nfin=18 delvtrand={mm*sigvt1/sqrt(18)*agauss(0,1,1)}
 Nmn3 n3 n2 vss vss nmos_rvt l=21n nfin=18 delvtrand={mm*sigvt1/sqrt(18)*agauss(0,1,1)}

@@ -9,8 +9,8 @@ and lowers the frequency (design review R1).
 
 - Ring: three `dco_stage` NAND stages, ph2 -> ph0 -> ph1 -> ph2. Stage 0 takes `en`, the other two
   take vdd, so the three stages are the same circuit; `en` low holds ph0 high and stops the ring.
-- Equal node loads: ph0 carries `dco_cbuf` here and the output buffer's first stage (RVT 2/2)
-  outside; ph1 and ph2 each carry a `dco_dummy` (that inverter, with 0.66 fF standing for the
+- Equal node loads: ph0 carries `dco_cbuf` here and the output buffer's first stage (2/2 fins, pmos RVT and nmos SLVT since the second duty attempt)
+  outside; ph1 and ph2 each carry a `dco_dummy` (that inverter, with 0.77 fF standing for the
   buffer's second stage) and a dummy `dco_cbuf` whose output carries 2 fF like `ckd`.
 - Coarse bank (R5): bit k is 2^k `dco_cunit` cells, each with its own switch and net. Units are
   dealt to ph0, ph1, ph2 in turn over the whole bank: 21 a node, each bit within one unit of even.
@@ -53,7 +53,7 @@ phase-noise work is later.
 ## Measured (benches/dco.py, signoff command bench)
 
 The bench's deck is `benches/dco.sp`, a plain ngspice deck: the level with its code sources, ph0
-loaded by an RVT 2/2 stand-in of the output buffer's first stage (with the 0.66 fF of the second
+loaded by a 2/2 stand-in (pmos RVT, nmos SLVT) of the output buffer's first stage (with the 0.77 fF of the second
 stage it drives), ckd by 2 fF x cscale, and a `.control` loop that sets the codes with `alter`,
 runs one transient a point and prints `dcopt K TPER IAVG TEND`. It includes `dco_points.inc`,
 which `benches/dco_meas.py` writes (corner header, leaves, numerical variant, the points' codes,

@@ -235,3 +235,20 @@ last. Figures are from the runs named.
     second ckr edge after the reset (which releases the logic's reset) came at 16.66 ns, 0.16 ns into
     the first write's slot. Fix: the compare deck's slots start 1 ns later ([4k + 1.5, 4k + 5.5] ns),
     each write taken by the same ckr edge as before; the loop bench, at tt, keeps its slots.
+
+## The doubled-wire issue (2026-12-20)
+
+59. **Duty, second recorded attempt (rows duty_low, duty_high; entry 39).** Cause, as in 39: ph0 is
+    high 43.9-46.0 % of the period at vdd/2, but 50.1-51.6 % above 0.4 vdd, at every corner and band
+    (nominal development deck, build/h10). Tried, nominal: a first stage of pmos RVT 1 / nmos LVT 3
+    overshot to 51.5-57.8 % (57.8 at ss, 5 GHz: too much skew, and one pull-up fin slows n1's rise);
+    pmos SRAM 2 / nmos LVT 2 gave 48.8-50.3 % (set aside: a memory flavour in logic, and a threshold
+    that tracks the corners less well); pmos RVT 2 / nmos SLVT 2 with the 6/7 second stage gave
+    49.8-51.4 %. Fix: the output buffer's first stage has an SLVT nmos (threshold 0.394 / 0.397 /
+    0.394 vdd at tt / ss / ff, DC), 2/2 fins as before so ph0's load is unchanged, the second stage
+    6/8; the ring's dummies and the benches' stand-ins are the same stage. Buffer bench, 40 seeds,
+    `signoff sim ... buffer --corner C [-D wires=2]` (development session): duty_lo 47.04 / 47.02 /
+    46.83 %, duty_hi 53.26 / 54.14 / 52.63 % at tt / ss / ff (wires = 1); 47.25 / 47.17 / 46.72 % and
+    53.44 / 54.39 / 52.59 % (wires = 2): both rows met. The buffer alone on an ideal 50 % input is now
+    off-centre by design (51.5 % at 2.5 GHz, 53.0 % at 5 GHz; bench `obuf`, which judges no row), so
+    the plan's OBUF line (50 +- 3 % on that input) no longer describes it (docs/obuf.md).

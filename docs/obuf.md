@@ -5,19 +5,30 @@ clock load.
 
 ## Structure and sizes
 
-Four RVT inverters (non-inverting overall), p/n fins: 2/2, 6/7, 18/18, 54/54.
+Four inverters (non-inverting overall), p/n fins: 2/2, 6/8, 18/18, 54/54. All RVT but stage 1's
+nmos, which is SLVT (the second attempt at rows duty_low and duty_high, below).
 
-- Stage 1 is fixed by the plan at nfin 2/2: the DCO loads its other ring nodes with equal dummies,
-  so the ring stays symmetric.
+- Stage 1 keeps nfin 2/2, so ph0's load (4 fins of gate) is as before; the DCO loads its other
+  ring nodes with equal dummies (`spice/dco_dummy.sp`, the same devices), so the ring stays
+  symmetric. The two bench decks that stand in for it (`benches/dco.sp`, block `standin`;
+  `benches/model_dco.sp`, `Nlp`/`Nln`) carry the same devices, with a comment saying so.
+- Stage 1 is skewed: pmos RVT against nmos SLVT (about 125 mV lower threshold), so it switches
+  at 0.394 / 0.397 / 0.394 vdd at tt / ss / ff (DC, where the RVT 2/2 stage sat at 0.496 / 0.509 /
+  0.487). The ring node ph0 rises about 1.7 times slower than it falls (the cause of the
+  first attempt's miss, under "Design failures met" below): it is high 44-46 % of the period
+  at vdd/2 but 50.1-51.6 % above 0.4 vdd at every corner and band (nominal, measured below),
+  so the lower threshold takes the output from about 44 % to about 50 %. The ring's edges scale with its period across the bands,
+  so the correction is nearly the same share of the period at every frequency; the flavours
+  differ only in work function on this kit, so the skew tracks the corners.
 - Gate capacitance is about 0.055 fF a fin at tt (Miller included, measured), so 20 fF is about
   360 fin-loads: an effort of about 90 from stage 1's 4 fins, about 3 a stage over four stages.
   Every internal edge stays near 10 ps and the output edge is sharp (8 ps 20-80 % at tt).
-- pmos and nmos are about equal per fin on this kit, so stages are p = n, but for stage 2: the
-  fixed first stage switches a little below vdd/2 on a 35 ps input edge, which made the output's
-  high phase about 1 ps long (50.5 % at 5 GHz with 6/6). One more nmos fin in stage 2 brings the
-  duty back to 50.0 % (a fixed size; no trim at run time).
-- The later stages are large, so the duty spread under mismatch comes almost all from the fixed
-  first stage (2 fins: 14 mV sigma a device).
+- pmos and nmos are about equal per fin on this kit, so stages 3 and 4 are p = n. Stage 2 has two
+  more nmos fins (6/8): its faster pull-down brings clk_out's fall slightly earlier and sets the
+  nominal duty in the middle of the window (6/7 gave 49.8-51.4 %, 6/8 49.4-51.1 % over tt, ss, ff
+  and the three bands, nominal DCO + OBUF).
+- The later stages are large, so the duty spread under mismatch from the buffer comes almost all
+  from stage 1 (2 fins: 14 mV sigma a device); the ring's own spread adds to it.
 
 ## Figures
 
@@ -31,20 +42,25 @@ cell `obuf`), about 20 s a corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty at 2.5 GHz, nominal (`obuf_duty_2g5_pct`) | 49.98 % | 49.88 % | 50.06 % |
-| duty at 5.0 GHz, nominal (`obuf_duty_5g_pct`) | 49.97 % | 49.75 % | 50.12 % |
-| duty, mean - 3 sigma, worst of 2.5 and 5.0 GHz, 20 seeds (`obuf_mm_duty_lo_pct`) | 48.38 % | 47.80 % | 48.72 % |
-| duty, mean + 3 sigma (`obuf_mm_duty_hi_pct`) | 51.51 % | 51.63 % | 51.50 % |
-| power at 5.0 GHz with 20 fF (`obuf_power_uw_5g`) | 80.98 uW | 77.70 uW | 85.39 uW |
-| in rising to out rising (`obuf_delay_ps`) | 36.44 ps | 48.45 ps | 28.24 ps |
-| out 20-80 % rise (`obuf_edge_ps`) | 8.17 ps | 14.12 ps | 4.85 ps |
+| duty at 2.5 GHz, nominal (`obuf_duty_2g5_pct`) | 51.47 % | 51.52 % | 51.46 % |
+| duty at 5.0 GHz, nominal (`obuf_duty_5g_pct`) | 52.95 % | 53.04 % | 52.93 % |
+| duty, mean - 3 sigma, worst of 2.5 and 5.0 GHz, 20 seeds (`obuf_mm_duty_lo_pct`) | 50.68 % | 50.57 % | 50.73 % |
+| duty, mean + 3 sigma (`obuf_mm_duty_hi_pct`) | 54.51 % | 54.89 % | 54.31 % |
+| power at 5.0 GHz with 20 fF (`obuf_power_uw_5g`) | 81.33 uW | 77.98 uW | 85.82 uW |
+| in rising to out rising (`obuf_delay_ps`) | 30.52 ps | 41.97 ps | 22.75 ps |
+| out 20-80 % rise (`obuf_edge_ps`) | 8.18 ps | 14.10 ps | 4.88 ps |
 
-Duty sigma under mismatch: 0.26 % at 2.5 GHz and 0.52 % at 5.0 GHz at tt (0.32 / 0.64 % at ss,
-0.24 / 0.46 % at ff): about 1 ps of edge spread whatever the frequency. The plan's target,
-50 +- 3 % as mean +- 3 sigma, holds at every corner here with 1.2 to 2.2 % to spare.
-
-The plain deck's reruns (`signoff sim signoff/lomvar.toml obuf --corner tt|ss|ff`, 2026-12-20,
-development session) give every figure of this table again to its printed digits.
+Run H10-obuf: `signoff sim signoff/lomvar.toml obuf --corner tt|ss|ff --out
+build/signoff/h10.obuf.CORNER`, 2026-12-20, development session, with the skewed first stage.
+On this ideal, symmetric input the buffer is no longer centred, by design: its first stage
+switches near 0.39 vdd, so a 35 ps rail-to-rail edge is seen about 4 ps early on the rise and
+late on the fall (+1.5 % of the period at 2.5 GHz, +3 % at 5 GHz). The skew is there to undo the
+ring node's own asymmetry; the duty rows are judged on the ring (buffer bench below). The
+earlier RVT 2/2 first stage gave 49.75-50.12 % nominal and 47.80-51.63 % as mean -/+ 3 sigma here.
+The plan's line for OBUF alone (50 +- 3 % as mean +- 3 sigma) was written for this ideal input and
+no longer holds on it (54.3-54.9 % at the top, 5 GHz); the bench judges no row. Once the LDO is
+built and the ring swings to `vreg` (design review, finding M4), the first stage's threshold has to
+be set again against that swing.
 
 This is the buffer alone on an ideal input. The specification's duty rows are judged on the buffer
 bench below: the ring node's own duty and edge shape there add to these figures. Not run here:
@@ -95,6 +111,64 @@ with about 10 ps edges and a few tens of mV of overshoot; `ph0` rises slowly and
 reaches 0.65-0.68 V at the top; in the first few ps `ph0` is pushed above vdd by the code sources'
 step through the fine cells (uic start), which the start-up window leaves out.
 
+## Second attempt: the skewed first stage (run H10-buffer)
+
+The first attempt (H5-buffer above) missed row duty_low at every corner: the ring node ph0 is
+high about 45 % of the period at vdd/2 and the buffer, centred on an ideal input, passed it on.
+The second attempt leaves the ring as it is (dco_stage, dco_cunit, dco_fcell unchanged) and moves
+the buffer's first stage threshold to about 0.39 vdd (pmos RVT 2, nmos SLVT 2; stage 2 6/8), with
+the DCO's dummies and the two bench stand-ins changed to the same devices.
+
+Designed on a nominal development deck (benches/buffer.sp with mm = 0 at H5's codes, ph0 and
+`n1` saved; not committed, under build/): ph0's duty at 0.30 / 0.35 / 0.40 / 0.45 / 0.50 vdd at
+tt and 5 GHz is 56.6 / 53.5 / 50.5 / 47.4 / 44.3 %; over tt, ss, ff and the three bands, at 0.40
+vdd it is 50.1-51.6 %, and the spread between bands and corners shrinks there (at vdd/2,
+43.9-46.0 %), because the band whose ph0 rises slowest (ss, 3.75 GHz, the most coarse units on
+ph0) is also the one whose duty moves most with the threshold. Candidates, clk_out's nominal duty
+over the three corners and bands: pmos RVT 1 / nmos LVT 3 (the same 4 fins) 51.5-57.8 % (too
+far, and the 1-fin pull-up slows `n1`'s rise); pmos SRAM 2 / nmos LVT 2 48.8-50.3 %; pmos RVT 2
+/ nmos SLVT 2 with stage 2 at 6/7 49.8-51.4 %, at 6/8 49.4-51.1 % (kept: logic flavours only, and
+the threshold tracks the corners, 0.394-0.397 vdd DC). Waveforms read (tt, 5 GHz; ss seed 1283):
+ph0 rises in about 60 ps and falls in about 35 ps, reaching 0.63-0.68 V; `n1` switches with ph0
+near 0.4 V rising; clk_out swings rail to rail with no glitch (10-90 % rise about 22 ps at ss).
+
+Runs: `signoff sim signoff/lomvar.toml buffer --corner C [-D wires=2] --out
+build/signoff/h10.buffer[.w2].C`, 2026-12-20, development session, 40 seeds each:
+
+| figure | tt w1 | ss w1 | ff w1 | tt w2 | ss w2 | ff w2 |
+|---|---|---|---|---|---|---|
+| `duty_lo_pct` (row duty_low, >= 45) | 47.04 | 47.02 | 46.83 | 47.25 | 47.17 | 46.72 |
+| `duty_hi_pct` (row duty_high, <= 55) | 53.26 | 54.14 | 52.63 | 53.44 | 54.39 | 52.59 |
+| duty mean / sigma, 2.5 GHz | 50.45 / 0.93 | 51.14 / 1.00 | 49.86 / 0.86 | 50.31 / 0.93 | 51.24 / 1.05 | 50.06 / 0.84 |
+| duty mean / sigma, 3.75 GHz | 50.06 / 0.94 | 50.44 / 1.14 | 49.52 / 0.90 | 50.21 / 0.98 | 50.60 / 1.14 | 49.39 / 0.89 |
+| duty mean / sigma, 5.0 GHz | 50.08 / 1.01 | 50.72 / 1.10 | 49.97 / 0.89 | 50.39 / 1.02 | 50.87 / 1.06 | 49.49 / 0.91 |
+| ph0's duty (mean), 2.5 / 3.75 / 5.0 GHz | 45.26 / 45.17 / 44.63 | 46.02 / 44.01 / 45.66 | 44.82 / 44.31 / 45.23 | 45.22 / 44.88 / 45.46 | 45.61 / 44.64 / 46.78 | 45.43 / 44.25 / 44.49 |
+| codes (coarse, fine) | 28,34 / 14,49 / 7,48 | 14,25 / 5,59 / 1,44 | 52,54 / 29,56 / 18,37 | 24,42 / 12,45 / 6,38 | 12,20 / 4,55 / 0,55 | 46,37 / 25,63 / 15,53 |
+| largest duty spread between a run's cycles | 0.008 % | 0.047 % | 0.015 % | 0.007 % | 0.042 % | 0.014 % |
+| wall time, one core | 13 m 26 s | 13 m 45 s | 14 m 30 s | 13 m 13 s | 13 m 27 s | 12 m 57 s |
+
+Both rows are met at every corner, at both wire loads. The duty sigma is about as before
+(0.84-1.14 % against 0.86-1.16 %): the first stage is still 2/2 fins and the ring's own spread
+is unchanged. Margins: 1.7-2.3 % to duty_low, 0.6-2.4 % to duty_high; the narrowest is ss at the
+doubled wire (54.39 %), where the means sit 0.6-1.2 % above 50. ph0's own duty is as before (the
+ring was not touched; its load moved from RVT to SLVT nmos gate), and so is the frequency spread.
+
+DCO bench after the change (`signoff sim signoff/lomvar.toml dco --corner tt|ss|ff --out
+build/signoff/h10.dco.CORNER`, 2026-12-20, development session), against the DCO design note
+(section "Measured"; CI-1 / H-dco) in brackets:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmin_ghz (row range_low, <= 2.5) | 1.307 (1.308) | 0.773 (0.774) | 2.141 (2.144) |
+| fmax_ghz (row range_high, >= 5.0) | 8.235 (8.309) | 6.067 (6.122) | 11.00 (11.10) |
+| overlap_min_pct (row band_overlap, >= 20) | 38.39 (38.3) | 36.08 (36.0) | 52.11 (52.1) |
+| kfine_mhz | 7.20 (7.28) | 10.93 (11.13) | 5.45 (5.49) |
+| fine_range_units | 1.80 (1.80) | 1.72 (1.73) | 2.18 (2.18) |
+
+All three rows met at every corner; the SLVT gate on ph0, ph1 and ph2 lowers fmax by about 1 %
+and K_fine by 0.7-1.8 %. Not run after the change: the model and loop benches (the stand-in in
+benches/model_dco.sp moved with the buffer), the doubled-wire DCO bench.
+
 ## Design failures met (cause and fix)
 
 1. Mismatch samples were all the same (sigma 0). Cause: ngspice keeps the first `.option seed` of a
@@ -111,8 +185,10 @@ step through the fine cells (uic start), which the start-up window leaves out.
    and one fall; the NAND stage's rise takes about 1.7 times its fall (tt nominal, from ph0's
    rise: ph1 falls 0.12 T later, ph2 rises 0.21 T after that), so ph0's duty is about 45 %, and
    OBUF, centred on an ideal 50 % input, passes it on. Mismatch adds the ring's own spread: a
-   duty sigma of 0.86-1.16 % against 0.24-0.64 % for OBUF alone. Fix: not made here (the ring
-   and OBUF are not the bench's files; no trim is allowed). Measured for it (tt nominal, 2.5 and
+   duty sigma of 0.86-1.16 % against 0.24-0.64 % for OBUF alone. Fix (second attempt, run
+   H10-buffer above): OBUF's first stage with an SLVT nmos, threshold about 0.39 vdd; both rows
+   met at tt, ss and ff at both wire loads (wires = 1 and 2). Before it, in the first attempt: not made
+   (the ring and OBUF were not the bench's files; no trim is allowed). Measured for it (tt nominal, 2.5 and
    5 GHz): the rising edges of ph0, ph2 and ph1 come 0, 0.330, 0.663 T (0, 0.327, 0.660 T)
    apart whatever the rise-to-fall ratio, so an output stage that rises with ph0 and falls at the
    midpoint of ph2's and ph1's rises (an interpolator into a set-reset stage) would sit at
