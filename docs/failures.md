@@ -252,3 +252,17 @@ last. Figures are from the runs named.
     53.44 / 54.39 / 52.59 % (wires = 2): both rows met. The buffer alone on an ideal 50 % input is now
     off-centre by design (51.5 % at 2.5 GHz, 53.0 % at 5 GHz; bench `obuf`, which judges no row), so
     the plan's OBUF line (50 +- 3 % on that input) no longer describes it (docs/obuf.md).
+
+60. **The ff compare deck aborts under trap on every divided edge, second recorded attempt (row
+    model_trajectory at ff; entry 53).** The abort at 75.7652 ns reproduces bit for bit; stepped
+    through with short steps around it, the run aborted again at 79.7613 ns, each 66-67 ps after the
+    divider's rising edge (copies of run CMP's ff folder, development session). Cause: each divided
+    edge clocks the TDC's 16 sense-amplifier flops; at ff and -40 C they resolve together (tails at
+    about 100 V/ns, the inner nodes kicked 31 mV above the supply) inside one tmax-bound 4 ps step, and
+    trap's truncation test never shortens the step: at the default chgtol (1e-14 C) its tolerance is
+    about 2.5 uA of charge current at 4 ps, above anything here (`trtol=1` changed nothing). Not a
+    cell fault: the flops resolve as designed. Tried: short steps around the abort only (passes that
+    edge, the next aborts, and each costs another 18-minute rerun); chgtol 1e-17 on the rerun (about
+    54 s a simulated ns, four times the plain run, over three hours for the compare run; stopped
+    before the event). Open: short-step windows after every divided edge placed from the deck's own
+    edge times, or chgtol 1e-16 timed in a slot of its own; the row stays pending at ff.
