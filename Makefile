@@ -12,6 +12,10 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 8
+# make test's two sign-off runs take 4 cores each: 8 in all, so no bench runs slower than it does
+# alone on a full machine and each bench's time-out (`minutes` in signoff/lomvar.toml) holds; with
+# 8 each, 16 runs shared the cores and the model bench ran past its 25 minutes.
+JOBS_EACH ?= 4
 CONFIG  := signoff/lomvar.toml
 
 .PHONY: all tools model tools-test rtl rtl-test lock dco signoff test plots clean
@@ -50,8 +54,8 @@ dco:
 # is signed off; the target fails if either run fails.
 signoff: tools model rtl
 	@mkdir -p build
-	@( set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-w1.log | sed -u 's/^/w1| /' ) & p1=$$!; \
-	( set -o pipefail; signoff run $(CONFIG) -D wires=2 -j $(JOBS) 2>&1 | tee build/signoff-w2.log | sed -u 's/^/w2| /' ) & p2=$$!; \
+	@( set -o pipefail; signoff run $(CONFIG) -j $(JOBS_EACH) 2>&1 | tee build/signoff-w1.log | sed -u 's/^/w1| /' ) & p1=$$!; \
+	( set -o pipefail; signoff run $(CONFIG) -D wires=2 -j $(JOBS_EACH) 2>&1 | tee build/signoff-w2.log | sed -u 's/^/w2| /' ) & p2=$$!; \
 	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; \
 	echo "== verdicts =="; \

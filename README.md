@@ -105,9 +105,9 @@ row is judged at tt only (specification); the ss and ff figures in brackets judg
   `signoff sim`); prints lock time, power, the deterministic jitter over the last 32 reference
   cycles and its numerical floor.
 - `make test`: what CI runs (`.ci/run` calls it): builds and tests the C++ tools and the loop model
-  (ctest), builds the d_cosim library, then runs the two sign-off runs side by side on the 8 cores,
-  `signoff run signoff/lomvar.toml -j 8` (the specification's wire load, folder
-  `build/signoff/lomvar-w1/`) and `signoff run signoff/lomvar.toml -D wires=2 -j 8` (every local net's
+  (ctest), builds the d_cosim library, then runs the two sign-off runs side by side on the 8 cores, 4 each,
+  `signoff run signoff/lomvar.toml -j 4` (the specification's wire load, folder
+  `build/signoff/lomvar-w1/`) and `signoff run signoff/lomvar.toml -D wires=2 -j 4` (every local net's
   wire load doubled, folder `build/signoff/lomvar-w2/`), each over every bench and corner (the logic's
   bench included), and prints `signoff/pending` and both verdicts. At wires = 2 bench `compare` runs
   at tt only (CI's time; `signoff/pending`, model_trajectory).

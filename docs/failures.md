@@ -266,3 +266,12 @@ last. Figures are from the runs named.
     54 s a simulated ns, four times the plain run, over three hours for the compare run; stopped
     before the event). Open: short-step windows after every divided edge placed from the deck's own
     edge times, or chgtol 1e-16 timed in a slot of its own; the row stays pending at ff.
+
+61. **The model bench timed out in the first side-by-side CI run** (run W-0: the clean-clone `.ci/run`
+    with both sign-off runs at `-j 8` each, 2026-12-20, stopped by hand after 30 minutes). Cause: 16
+    benches shared 8 cores, so each ran at about half speed, and the model bench (15.7 minutes alone
+    at ss in CI-2) passed its 25-minute time-out at every corner in both runs; the whole-loop benches'
+    time-outs (90 and 100 minutes) would have been at risk the same way. Fix: 4 cores each
+    (`JOBS_EACH` in the Makefile), 8 runs on 8 cores, so each bench runs as fast as in a single run on
+    a full machine; a schedule estimate on CI-2's bench times gives about 92 minutes for the pair
+    either way (the whole-loop benches start after the block benches in both).
