@@ -197,8 +197,12 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
     return f, bands, tables, t_end, n_dco
 
 
-def measure_tdc(wd, data, header, netlist, corner):
-    tau0 = mm.tdc_tau_guess(corner)
+def measure_tdc(wd, data, header, netlist, corner, tau_line):
+    # The sweep's layout: the corner's sizing-table stage delay, or the stage delay of the lines
+    # measured through this header (tau_line) where that is longer: the table knows nothing of
+    # the header's wire load, and with doubled wires its delay left the rising window's last
+    # code edges outside the sweep (docs/failures.md, 62). At wires = 1 both give the same plan.
+    tau0 = max(mm.tdc_tau_guess(corner), tau_line)
     log("tdc: sweep laid out for a %.2f ps stage" % tau0)
     r = mm.tdc_measure(os.path.join(wd, "tdc"), header, netlist, tau0, log=log)
     rows = r["rows"]
@@ -268,11 +272,12 @@ def measure_all(wd, data, header, netlist, corner):
         figs.append(("meas_f_%s_band5_fine32_ratio" % tag, tables[tag][(c5, 32)] / f[(c5, 32)]))
 
     t1 = time.time()
-    tdc = measure_tdc(wd, data, header, netlist, corner)
+    # the stage delay from the lines alone, at the corner and at each drift condition (M3); the
+    # corner's first, as it lays out the transfer's sweep
+    line = {"": mm.tdcline_tau(os.path.join(wd, "tdcline", "corner"), header, netlist)}
+    tdc = measure_tdc(wd, data, header, netlist, corner, line[""])
     figs += [("meas_tdc_tau_ps", tdc["tau_ps"]), ("meas_tdc_reads", len(tdc["rows"]))]
 
-    # the stage delay from the lines alone, at the corner and at each drift condition (M3)
-    line = {"": mm.tdcline_tau(os.path.join(wd, "tdcline", "corner"), header, netlist)}
     for tag, t_c, v_c in drift_conditions(temp, vdd):
         if t_c == temp and v_c == vdd:
             line[tag] = line[""]

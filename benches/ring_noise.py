@@ -488,6 +488,9 @@ def parse_raw(path):
     return list(zip(names, vals))
 
 
+RAIL_MARGIN_V = 1e-3   # held ring nodes stay this far inside the rails (measure, above)
+
+
 def noise_run(work_dir, coarse, fine, pts):
     ctl = []
     for j, (a, b, c) in enumerate(pts):
@@ -626,6 +629,11 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
             raise RingNoiseError("kick %d: the drift a cycle changes by %.3g s across the kick "
                                  "(not settled, or the ring drifts unevenly)" % (n, dd))
     xb, pts, swing = bias_points(r, isf)
+    # A node held at or past a rail (the transient's undershoot, -0.13 mV at tt with the skewed
+    # buffer stage) leaves devices at Vds = 0 where the operating point is singular and the noise
+    # read is garbage (docs/failures.md, 62); holding it RAIL_MARGIN_V inside the rail changes no
+    # device's region.
+    pts = [tuple(min(max(v, RAIL_MARGIN_V), vdd - RAIL_MARGIN_V) for v in p) for p in pts]
     caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts)
     c = combine(isf, xb, caps, white, flick, swing)
     f0 = isf["f"]

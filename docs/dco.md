@@ -121,30 +121,33 @@ doubled wire load, phase noise (later work).
 ## Doubled wire load (wires = 2)
 
 The specification's layout step doubles every local net's wire load (the corner header's `cwire` at
-`-D wires=2`). Run H-dco-w2: `signoff sim signoff/lomvar.toml dco --corner C -D wires=2`, each corner,
-2026-12-20, development session, on the buffer's first stage as it was before the second duty
-attempt (RVT 2/2; the present SLVT stage moved fmax at tt by -0.9 %, docs/obuf.md). Beside it the
-wires = 1 figures of CI-2.
+`-D wires=2`). Run W-1 (the clean-clone `make test` of 2026-12-20: both sign-off runs side by side,
+bench `dco` at each corner; the buffer's first stage already the SLVT one of the second duty
+attempt). Development run H-dco-w2 (`signoff sim ... dco -D wires=2`, before that change) gave
+figures within 1.3 % of these.
 
 | figure | tt x1 / x2 | ss x1 / x2 | ff x1 / x2 |
 |---|---|---|---|
-| fmin_ghz | 1.308 / 1.162 | 0.774 / 0.682 | 2.144 / 1.926 |
-| fmax_ghz | 8.309 / 7.986 | 6.122 / 5.824 | 11.10 / 10.78 |
-| overlap_min_pct | 38.3 / 29.2 | 36.0 / 26.9 | 52.1 / 45.3 |
-| kfine_mhz | 7.28 / 7.88 | 11.13 / 11.65 | 5.49 / 5.32 |
-| fine_range_units | 1.80 / 1.58 | 1.73 / 1.62 | 2.17 / 2.00 |
-| power_mw_5g | 0.071 / 0.075 | 0.055 / 0.057 | 0.099 / 0.101 |
+| fmin_ghz | 1.307 / 1.161 | 0.773 / 0.681 | 2.141 / 1.924 |
+| fmax_ghz | 8.235 / 7.916 | 6.067 / 5.774 | 11.00 / 10.67 |
+| overlap_min_pct | 38.4 / 29.3 | 36.1 / 27.0 | 52.1 / 45.3 |
+| step_7_8_pct | 4.87 / 5.17 | 5.67 / 5.97 | 4.17 / 4.44 |
+| kfine_mhz | 7.20 / 7.78 | 10.93 / 11.43 | 5.45 / 5.29 |
+| fine_range_units | 1.80 / 1.58 | 1.72 / 1.61 | 2.18 / 2.01 |
+| dfdt_ppm_c, dfdv_pct_pct | -1108, 1.58 / -1079, 1.59 | -380, 1.59 / -350, 1.59 | -1578, 1.41 / -1572, 1.42 |
+| power_mw_5g | 0.072 / 0.076 | 0.054 / 0.058 | 0.100 / 0.102 |
 
 The design review's smaller points put the fine range at ss near 1.49 coarse units with doubled
-wires; measured, it is 1.62 at ss and 1.58 at tt, above the 1.5 that band search's fine start
+wires; measured (W-1), it is 1.61 at ss and 1.58 at tt, above the 1.5 that band search's fine start
 (k_s = 11, lock codes 11..53) and the tracker's outer 15 % are built for, so the coarse unit is sized
 for both wire loads as it stands and was not changed. Why it falls: each coarse unit switches its
 own net, whose wire load switches with it (spice/dco_cunit.sp: 0.77 fF plus cwire), so doubling the
 wire grows the unit from 0.92 to 1.07 fF x cscale (+16 %), while the fine cells (FinFET loads on the
 ring node, no net of their own) keep their step: 1.80 / 1.16 = 1.55 units at tt by that arithmetic,
-1.58 measured. The fixed wire load on every ring node also slows every band (fine 0 by 2.7 % at
-code 0 to 9 % at code 63, `docs/plots/dco_tuning_wires_tt.png`), so the 5 GHz band moves to a lower
-coarse code with less total load, where K_fine is larger (7.88 against 7.28 MHz/LSB at tt), and the
+1.58 measured. The wire load on every ring node and inside every stage also slows every band (at
+tt fine 0 by 3.9 % at code 0, 7.1 % at code 8, 10.0 % at code 28, 11.4 % at code 63:
+`docs/plots/dco_tuning_wires_tt.png`), so the 5 GHz band moves to a lower coarse code with less total
+load, where K_fine is larger (7.78 against 7.20 MHz/LSB at tt), and the
 band overlap falls with the fine range. The rows hold at every corner; the whole run's figures at
 both wire loads are in the README's margins table.
 

@@ -275,3 +275,23 @@ last. Figures are from the runs named.
     (`JOBS_EACH` in the Makefile), 8 runs on 8 cores, so each bench runs as fast as in a single run on
     a full machine; a schedule estimate on CI-2's bench times gives about 92 minutes for the pair
     either way (the whole-loop benches start after the block benches in both).
+
+62. **Two model-bench failures in run W-1** (the clean-clone `make test`, both wire loads side by
+    side). (a) wires = 1, tt and ff: "NOISE operating point failed" in the ring-noise deck at the bias
+    point where ph0 is held at 0.248 V (tt). Cause: the deck placed the whole output buffer on ph0;
+    with the second duty attempt its first stage switches at 0.39 vdd, and a four-stage chain held
+    at its threshold has no operating point ngspice can find (the buffer alone at that input fails
+    too, with more iterations, gmin 1e-10 or more gmin and source steps). Fix: ph0's outside load in
+    `benches/ring_noise.sp` is the cell dco_dummy, the same devices as the buffer's first stage
+    with its second stage's gate load (the only buffer devices on ph0, as the DCO and model decks
+    already do); all 16 points converge. One point then held ph0 at -0.13 mV (the transient's
+    undershoot): its operating point was singular and its noise read 8.6e-10 A^2/Hz, about 1e14
+    times its neighbours (rshunt 1e8 in place of 1e9 only moved the garbage). Fix: the held nodes
+    stay 1 mV inside the rails (benches/ring_noise.py, RAIL_MARGIN_V). On W-1's tt header and
+    netlist: white FM -78.96 dBc/Hz at 1 MHz, flicker corner 1.12 MHz, as CI-2 read. (b) wires = 2, tt and ss: "the rising window does not step
+    through 0..16 ones". Cause: the TDC transfer's sweep was laid out from the corner's sizing
+    table (7.21 ps at tt), which knows nothing of the header's wire load; with doubled wires the
+    lines' stage is 10.30 ps, so the last code edges fell outside the sweep. Fix: the lines' own
+    stage delay (measured through the header, model_tdcline.sp) is taken first, and the sweep is
+    laid out from the longer of the two; at wires = 1 the plan is the same as before (checked at
+    the three corners' figures of W-1).
