@@ -294,4 +294,8 @@ last. Figures are from the runs named.
     lines' stage is 10.30 ps, so the last code edges fell outside the sweep. Fix: the lines' own
     stage delay (measured through the header, model_tdcline.sp) is taken first, and the sweep is
     laid out from the longer of the two; at wires = 1 the plan is the same as before (checked at
-    the three corners' figures of W-1).
+    the three corners' figures of W-1). (c) Then, at ss with doubled wires, the lines' own deck
+    (benches/model_tdcline.sp) read a negative stage delay: its start pulse was 300 ps long, and
+    sixteen stages of about 15 ps with the edges' own times overran it, so the falling edge's
+    crossings were taken for the rising edge's. Fix: a 600 ps pulse (the run 1.55 ns); at tt,
+    wires = 1, the stage reads 7.2301 ps against 7.2302 before.
