@@ -15,10 +15,10 @@
 .include model_tdcline.inc
 .param mm=0
 Vdd vdd 0 {vdd}
-* start rises at 300 ps and falls at 900 ps: 600 ps apart, so the rising edge has left tap 16 before
-* the falling one enters at the slowest line here (about 15 ps a stage at ss with doubled wires;
-* 300 ps apart was too short there, docs/failures.md, 62)
-Vstart start 0 pwl(0 0 300.37p 0 312.87p {vdd} 900.37p {vdd} 912.87p 0)
+* start rises at 600 ps and falls at 1200 ps: the lines first settle from the uic start (at ss with
+* doubled wires, about 15 ps a stage, tap 16 still moved at 300 ps), and the rising edge leaves tap
+* 16 before the falling one enters (docs/failures.md, 62)
+Vstart start 0 pwl(0 0 600.37p 0 612.87p {vdd} 1200.37p {vdd} 1212.87p 0)
 Vstop stop 0 0
 Xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 tdc
 Cq0 q0 0 {0.1f*cscale + cwire*cscale}
@@ -40,11 +40,11 @@ Cq15 q15 0 {0.1f*cscale + cwire*cscale}
 * as model_tdc.sp: gear, reltol 1e-4, at most 2 ps, uic
 .options rshunt=1e12 reltol=1e-4 method=gear
 .control
-tran 1p 1.55n 0 2p uic
-meas tran ra1 when v(xtdc.a1)=v(xtdc.b1) cross=1 td=300p
-meas tran ra16 when v(xtdc.a16)=v(xtdc.b16) cross=1 td=300p
-meas tran fa1 when v(xtdc.a1)=v(xtdc.b1) cross=1 td=900p
-meas tran fa16 when v(xtdc.a16)=v(xtdc.b16) cross=1 td=900p
+tran 1p 1.85n 0 2p uic
+meas tran ra1 when v(xtdc.a1)=v(xtdc.b1) cross=1 td=600p
+meas tran ra16 when v(xtdc.a16)=v(xtdc.b16) cross=1 td=600p
+meas tran fa1 when v(xtdc.a1)=v(xtdc.b1) cross=1 td=1200p
+meas tran fa16 when v(xtdc.a16)=v(xtdc.b16) cross=1 td=1200p
 let taurise = (ra16 - ra1)/15*1e12
 let taufall = (fa16 - fa1)/15*1e12
 echo "tau_rise_ps = $&taurise"

@@ -295,7 +295,8 @@ last. Figures are from the runs named.
     stage delay (measured through the header, model_tdcline.sp) is taken first, and the sweep is
     laid out from the longer of the two; at wires = 1 the plan is the same as before (checked at
     the three corners' figures of W-1). (c) Then, at ss with doubled wires, the lines' own deck
-    (benches/model_tdcline.sp) read a negative stage delay: its start pulse was 300 ps long, and
-    sixteen stages of about 15 ps with the edges' own times overran it, so the falling edge's
-    crossings were taken for the rising edge's. Fix: a 600 ps pulse (the run 1.55 ns); at tt,
-    wires = 1, the stage reads 7.2301 ps against 7.2302 before.
+    (benches/model_tdcline.sp) read a negative stage delay: its start pulse rose at 300 ps and fell
+    at 600 ps, and sixteen stages of about 16 ps had neither settled from the uic start by 300 ps
+    (tap 16 crossed at 304 ps) nor cleared the rising edge before the falling one. Fix: the pulse
+    rises at 600 ps and falls at 1200 ps (the run 1.85 ns): 16.08 / 16.11 ps rising / falling at
+    ss, wires = 2 (10.8 ps at wires = 1); at tt, wires = 1, 7.2300 ps against 7.2302 before.
