@@ -71,6 +71,8 @@ RUNS := build/signoff/lomvar-w1/spec
 plots:
 	$(PYTHON) docs/plots/plot.py --dco-dir $(RUNS)/dco/tt --loop-dir $(RUNS)/loop/tt --phase-noise $(RUNS)/model/tt \
 	  --relock $(RUNS)/model/tt --compare-dir $(RUNS)/compare/tt --label "signoff run signoff/lomvar.toml (make test)"
+	$(PYTHON) docs/plots/plot.py --dco-wires $(RUNS)/dco/tt build/signoff/lomvar-w2/spec/dco/tt \
+	  --label "make test: bench dco at tt, wires = 1 and 2"
 
 clean:
 	rm -rf build

@@ -299,4 +299,7 @@ last. Figures are from the runs named.
     at 600 ps, and sixteen stages of about 16 ps had neither settled from the uic start by 300 ps
     (tap 16 crossed at 304 ps) nor cleared the rising edge before the falling one. Fix: the pulse
     rises at 600 ps and falls at 1200 ps (the run 1.85 ns): 16.08 / 16.11 ps rising / falling at
-    ss, wires = 2 (10.8 ps at wires = 1); at tt, wires = 1, 7.2300 ps against 7.2302 before.
+    ss, wires = 2 (10.8 ps at wires = 1); at tt, wires = 1, 7.2300 ps against 7.2302 before. Open
+    at ss with doubled wires (M-3): 200 of the transfer's 216 reads had an output not yet within
+    10 % of a rail at the read time and were taken at mid-rail (4 of 108 at tt, wires = 1): the
+    sense-amplifier flops resolve more slowly there; the read time is not lengthened yet.
