@@ -491,27 +491,26 @@ def parse_raw(path):
 RAIL_MARGIN_V = 1e-3   # held ring nodes stay this far inside the rails (measure, above)
 
 
-def noise_run(work_dir, coarse, fine, pts):
+def _noise_points(work_dir, pts, idx, prefix):
+    """One ngspice run of ring_noise.sp over the bias points pts (their numbers idx): per point the
+    capacitance of ph0 and the devices' white and flicker noise (nz files named prefix + number)."""
     ctl = []
-    for j, (a, b, c) in enumerate(pts):
+    for j, (a, b, c) in zip(idx, pts):
         ctl += ["alter vh0 dc = %.6g" % a, "alter vh1 dc = %.6g" % b, "alter vh2 dc = %.6g" % c,
                 "noise v(sense) vh0 lin 1 %g %g 1" % (F_NOISE, F_NOISE),
-                "write nz_%02d.raw" % j,
+                "write %s%02d.raw" % (prefix, j),
                 "ac lin 1 %g %g" % (F_CAP, F_CAP),
                 "let cnode = -imag(vh0#branch)/(2*pi*%g)" % F_CAP,
                 "echo \"cnode_%02d = $&cnode\"" % j]
     _write(os.path.join(work_dir, "points.inc"), "\n".join(ctl) + "\n")
-    _write(os.path.join(work_dir, "code.inc"), code_inc(coarse, fine))
-    _write(os.path.join(work_dir, "ring_noise.sp"),
-           open(os.path.join(HERE, "ring_noise.sp")).read())
     out, wall = run_ngspice(work_dir, "ring_noise.sp", "noise_done")
     caps, white, flick = [], [], []
-    for j in range(len(pts)):
+    for j in idx:
         m = re.search(r"(?m)^cnode_%02d\s*=\s*(\S+)" % j, out)
         if not m:
             raise RingNoiseError("no capacitance at bias point %d" % j)
         caps.append(float(m.group(1)))
-        rows = parse_raw(os.path.join(work_dir, "nz_%02d.raw" % j))
+        rows = parse_raw(os.path.join(work_dir, "%s%02d.raw" % (prefix, j)))
         tot, fl = {}, {}
         for name, val in rows:
             mm = re.match(r"onoise_(.+?)(_1overf)?$", name)
@@ -524,9 +523,53 @@ def noise_run(work_dir, coarse, fine, pts):
             else:
                 tot[dev] = val * val                   # A^2/Hz at F_NOISE
         if not tot:
-            raise RingNoiseError("no device noise in nz_%02d.raw" % j)
+            raise RingNoiseError("no device noise in %s%02d.raw" % (prefix, j))
         white.append({d: max(tot[d] - fl.get(d, 0.0) / F_NOISE, 0.0) for d in tot})
         flick.append(fl)
+    return caps, white, flick, wall
+
+
+# A bias point whose operating point ngspice found singular (a FinFET varactor's internal node at
+# Vds = 0) can come back with a capacitance or a noise far off its neighbours' (at ss with doubled
+# wires: 59 fF and 5.7 A^2/Hz against 5 fF and 1e-23; docs/failures.md, 62). Such a point (its ph0
+# capacitance outside CAP_BAND times the points' median, or its white noise over WHITE_BAND times
+# the median) is run again with every held node moved RETRY_SHIFT_V toward mid-rail, then twice
+# that; a point still off after that fails the bench. The bench logs each point run again.
+CAP_BAND, WHITE_BAND = 2.0, 100.0
+RETRY_SHIFT_V = 0.5e-3
+
+
+def _off(caps, white):
+    c_med = float(np.median(caps))
+    w_tot = [sum(w.values()) for w in white]
+    w_med = float(np.median(w_tot))
+    return [j for j in range(len(caps))
+            if not (c_med / CAP_BAND <= caps[j] <= c_med * CAP_BAND) or w_tot[j] > WHITE_BAND * w_med]
+
+
+def noise_run(work_dir, coarse, fine, pts, vdd):
+    _write(os.path.join(work_dir, "code.inc"), code_inc(coarse, fine))
+    _write(os.path.join(work_dir, "ring_noise.sp"),
+           open(os.path.join(HERE, "ring_noise.sp")).read())
+    idx = list(range(len(pts)))
+    caps, white, flick, wall = _noise_points(work_dir, pts, idx, "nz_")
+    for attempt in (1, 2):
+        bad = _off(caps, white)
+        if not bad:
+            break
+        d = attempt * RETRY_SHIFT_V
+        moved = [tuple(v + d if v < vdd / 2 else v - d for v in pts[j]) for j in bad]
+        log("noise: bias point(s) %s off their neighbours (capacitance %s fF): run again with the "
+            "held nodes %.1f mV toward mid-rail" % (", ".join(str(j) for j in bad),
+                                                    ", ".join("%.3g" % (caps[j] * 1e15) for j in bad), d * 1e3))
+        c2, w2, f2, wl = _noise_points(work_dir, moved, bad, "nz_retry%d_" % attempt)
+        wall += wl
+        for k, j in enumerate(bad):
+            caps[j], white[j], flick[j] = c2[k], w2[k], f2[k]
+    bad = _off(caps, white)
+    if bad:
+        raise RingNoiseError("bias point(s) %s still off their neighbours after two runs with moved "
+                             "bias" % ", ".join(str(j) for j in bad))
     log("noise at %d bias points: %.0f s wall" % (len(pts), wall))
     return caps, white, flick, wall
 
@@ -634,7 +677,7 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
     # read is garbage (docs/failures.md, 62); holding it RAIL_MARGIN_V inside the rail changes no
     # device's region.
     pts = [tuple(min(max(v, RAIL_MARGIN_V), vdd - RAIL_MARGIN_V) for v in p) for p in pts]
-    caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts)
+    caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts, vdd)
     c = combine(isf, xb, caps, white, flick, swing)
     f0 = isf["f"]
     if not c["l_w"] > 0:

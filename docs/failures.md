@@ -288,7 +288,13 @@ last. Figures are from the runs named.
     undershoot): its operating point was singular and its noise read 8.6e-10 A^2/Hz, about 1e14
     times its neighbours (rshunt 1e8 in place of 1e9 only moved the garbage). Fix: the held nodes
     stay 1 mV inside the rails (benches/ring_noise.py, RAIL_MARGIN_V). On W-1's tt header and
-    netlist: white FM -78.96 dBc/Hz at 1 MHz, flicker corner 1.12 MHz, as CI-2 read. (b) wires = 2, tt and ss: "the rising window does not step
+    netlist: white FM -78.96 dBc/Hz at 1 MHz, flicker corner 1.12 MHz, as CI-2 read. At ss with
+    doubled wires (M-3) one point (ph0 at 19.6 mV) still came back singular, 59 fF and 5.7 A^2/Hz
+    against about 5 fF and 1e-23 at its neighbours, and the model then failed ("DCO frequency not
+    positive"); moved 0.5 mV, the same point reads 4.89 fF. Fix: a point whose capacitance is
+    outside half to twice the points' median, or whose white noise is over 100 times the median,
+    runs again with the held nodes 0.5 mV, then 1 mV, toward mid-rail, logged; one still off fails
+    the bench. At ss, wires = 2: -75.68 dBc/Hz, 0.83 MHz (wires = 1: -75.61, 0.54 MHz). (b) wires = 2, tt and ss: "the rising window does not step
     through 0..16 ones". Cause: the TDC transfer's sweep was laid out from the corner's sizing
     table (7.21 ps at tt), which knows nothing of the header's wire load; with doubled wires the
     lines' stage is 10.30 ps, so the last code edges fell outside the sweep. Fix: the lines' own
