@@ -532,10 +532,10 @@ def _noise_points(work_dir, pts, idx, prefix):
 # A bias point whose operating point ngspice found singular (a FinFET varactor's internal node at
 # Vds = 0) can come back with a capacitance or a noise far off its neighbours' (at ss with doubled
 # wires: 59 fF and 5.7 A^2/Hz against 5 fF and 1e-23; docs/failures.md, 62). Such a point (its ph0
-# capacitance outside CAP_BAND times the points' median, or its white noise over WHITE_BAND times
+# capacitance outside 1/CAP_BAND to CAP_BAND times the points' median, or its white noise over WHITE_BAND times
 # the median) is run again with every held node moved RETRY_SHIFT_V toward mid-rail, then twice
 # that; a point still off after that fails the bench. The bench logs each point run again.
-CAP_BAND, WHITE_BAND = 2.0, 100.0
+CAP_BAND, WHITE_BAND = 4.0, 100.0   # the points read 0.36-1.17 x the median capacitance and at most 2.4 x the median noise (W-1, M-3)
 RETRY_SHIFT_V = 0.5e-3
 
 

@@ -292,7 +292,8 @@ last. Figures are from the runs named.
     doubled wires (M-3) one point (ph0 at 19.6 mV) still came back singular, 59 fF and 5.7 A^2/Hz
     against about 5 fF and 1e-23 at its neighbours, and the model then failed ("DCO frequency not
     positive"); moved 0.5 mV, the same point reads 4.89 fF. Fix: a point whose capacitance is
-    outside half to twice the points' median, or whose white noise is over 100 times the median,
+    outside a quarter to four times the points' median (they read 0.36-1.17 times it), or whose white
+    noise is over 100 times the median (at most 2.4 times in the runs),
     runs again with the held nodes 0.5 mV, then 1 mV, toward mid-rail, logged; one still off fails
     the bench. At ss, wires = 2: -75.68 dBc/Hz, 0.83 MHz (wires = 1: -75.61, 0.54 MHz). (b) wires = 2, tt and ss: "the rising window does not step
     through 0..16 ones". Cause: the TDC transfer's sweep was laid out from the corner's sizing
