@@ -18,86 +18,175 @@ SystemVerilog, run inside ngspice through d_cosim and Verilator. It is a pre-lay
 
 ## State
 
-The calibrated loop: the logic holds band search, gain normalization, tracking with stored rows
-that follow drift, the frequency monitor, the start-up sequencer and a re-search after a lost lock
-(`rtl/README.md`); the C++ loop model runs that logic, Verilated, around block tables that bench
-`model` measures at each corner (`model/README.md`); benches `buffer` (duty over 40 seeds) and
-`compare` (the whole transistor loop against the model on a ratio step 19 -> 20) are built, and
-every bench is a plain ngspice deck (design review L5). Not built yet: the logic's OpenROAD flow,
-the doubled-wire rerun, the monitor's characterization, the datasheet, and the DCO's regulator
-(after the specification). Every unmet row stands in `signoff/pending` with its figure and reason.
+The doubled-wire rerun: `make test` (CI) runs the two sign-off runs side by side, at the
+specification's wire load and with every local net's wire load doubled (`-D wires=2`), 4 cores
+each, and prints both verdicts and `signoff/pending`. Every bench reads its wire load from the
+corner's header (`cwire`); the DCO's sizing sweep reads it from the locked limits. At wires = 2 the
+compare bench runs at tt only (CI's time). The second duty attempt (an SLVT nmos in the output
+buffer's first stage) meets duty_low and duty_high at every corner at both wire loads. Built before:
+the calibrated loop (`rtl/README.md`), the C++ loop model (`model/README.md`), every bench a plain
+ngspice deck. Not built yet: the logic's OpenROAD flow, the monitor's characterization, the
+datasheet (a draft holds the margins table), and the DCO's regulator (after the specification).
+Every unmet row stands in `signoff/pending` with its figure and reason.
 
-The last whole run, CI-2 (the clean-clone `.ci/run` of this issue's final session, 80 minutes),
-ended SIGNOFF FAIL: 16 of the 25 judged rows met, duty_low, tracking and the four flow rows failed
-under their pending rows, and three failed without one: relock (time-outs after the 100 C ramp),
-model_relock (no transistor relock within the compare run) and model_trajectory (the compare deck
-lost a register write at ss and aborted at ff). Since CI-2: the stored rows follow a ramp (relock
-met at tt and ss in run M-2, missed at ff after a supply step), the compare deck's writes start 1 ns
-later (ss), a deck whose trap start aborts runs again with its supplies ramped (at ff it then
-aborts at 75.8 ns), and relock, model_relock and model_trajectory stand in `signoff/pending`.
-No whole run of the final commit finished in the session that made it; the ss and ff compare runs
-of the final benches are run CMP below.
+The last whole run, W-1 (the clean-clone `.ci/run` of commit 99ed060, 2026-12-20, both sign-off runs
+side by side), took 79.5 minutes in all and ended SIGNOFF FAIL in both runs. It found faults in the
+model bench, each mended after it (docs/failures.md, 62): the ring-noise deck had no operating point
+at one bias point (wires = 1, tt and ff), and the TDC's sweeps were laid out for the wire load of
+wires = 1 (wires = 2, tt and ss); running those corners again (run M-3) found two more at ss with
+doubled wires (the TDC line deck's pulse, a singular noise point), also mended. The compare bench
+measures the same way, so it failed at those corners too, and the rows the model judges had no value
+there. W-1 was short by those failed runs: at tt the two compare runs (about 64 minutes each)
+stopped after their measurements; a schedule estimate on the benches' times gives about 92 minutes
+for a passing pair, not yet seen. No whole run of the final commit finished in the session that
+made it; M-3 ran the model bench at all six corner and wire-load pairs and the compare bench at tt
+on the mended benches, and the CI after this session is the check. Besides the rows pending before
+(relock, tracking, model_relock, model_trajectory, the flow rows), one row is missed only at wires =
+2: lock, where the loop locks but the bench's fixed start step no longer saturates the TDC by its
+1.5-span margin (`signoff/pending`, `lomvar-w2:spec:lock`).
 
 ## Results
 
 Each figure names the run that made it. Limits are the specification's.
 
-Runs named below: **CI-2** is the clean-clone run of `.ci/run` of 2026-12-20 (this issue's final
-session; `signoff run signoff/lomvar.toml -j 8`, folder `build/signoff/lomvar-w1/`, per-corner
-figures in `build/signoff/lomvar-w1/spec/BENCH/CORNER/command.log`); **CI-1** the first issue's
-clean-clone run; **H-*** `signoff sim` runs of single benches made while the blocks were designed,
-named in the block notes under `docs/`; **M-2** is the loop model of the final commit's logic
-(`build/model/lomvar_model --task all`) on the corner tables that CI-2's bench `model` measured
-(the same measurements, so the same figures bench `model` prints with this logic), 2026-12-20. The
-logic changed after CI-2 only in how stored rows follow drift (docs/failures.md, 54-57); the model's
-bandwidth, peaking, jitter and monitor figures are the same in CI-2 and M-2. **CMP** is the compare
-step of `benches/model.py` (its `compare()`: the model's calibrated state, `benches/loop.py
---compare` on transistors, the model on the same step) run at ss and ff with the final benches and
-logic on the corner tables and state CI-2 measured (a session check outside signoff, 2026-12-20).
+Runs named below: **W-1** is the clean-clone `.ci/run` of 2026-12-20 (commit 99ed060; `signoff run
+signoff/lomvar.toml -j 4` and `-D wires=2 -j 4` side by side, folders `build/signoff/lomvar-w1/` and
+`lomvar-w2/`, per-corner figures in `spec/BENCH/CORNER/command.log`); **M-3** are `signoff sim`
+runs of benches `model` and `compare` on the mended benches, 2026-12-20 (development session):
+model at wires = 1 tt and ff and wires = 2 tt (started on commit fabd722, the TDC line deck of
+8e6a9bb), model at wires = 2 ss and ff and wires = 1 ss (commit 8d021b5, the final benches), compare
+at tt at both wire loads (commit fabd722); the changes between those commits are the TDC line deck's
+pulse (7.2300 against 7.2302 ps at tt) and the rerun of a noise point far off its neighbours (none
+was at tt and ff; docs/failures.md, 62); **H-*** are
+`signoff sim` runs of single benches made while the blocks were designed, named in the block notes
+under `docs/`; **CI-2** is the previous issue's clean-clone run (one sign-off run, wires = 1).
+
+### Margins at wires = 1 and wires = 2
+
+Every row at every corner: the figure, the margin (the distance to the limit on the passing side, in
+the row's unit; negative is a miss) and how the margin moved with the wire load doubled. A figure in
+brackets names its run where it is not the column's.
+
+<!-- margins:begin -->
+<!-- generated by docs/margins.py from runs W-1, M-3 (wires = 1) and W-1, M-3 (wires = 2); edit the script, not the table -->
+| row | limit | corner | wires = 1 (W-1) | margin | wires = 2 (W-1) | margin | margin moved |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 2.5 GHz | tt | 1.307 | 1.193 | 1.161 | 1.339 | +0.1459 |
+| range_low | <= 2.5 GHz | ss | 0.7732 | 1.727 | 0.6812 | 1.819 | +0.09196 |
+| range_low | <= 2.5 GHz | ff | 2.141 | 0.3592 | 1.924 | 0.5764 | +0.2172 |
+| range_high | >= 5 GHz | tt | 8.235 | 3.235 | 7.916 | 2.916 | -0.3186 |
+| range_high | >= 5 GHz | ss | 6.067 | 1.067 | 5.774 | 0.7743 | -0.293 |
+| range_high | >= 5 GHz | ff | 11 | 5.998 | 10.67 | 5.674 | -0.3236 |
+| band_overlap | >= 20 % | tt | 38.39 | 18.39 | 29.31 | 9.308 | -9.081 |
+| band_overlap | >= 20 % | ss | 36.08 | 16.08 | 27 | 6.996 | -9.087 |
+| band_overlap | >= 20 % | ff | 52.11 | 32.11 | 45.3 | 25.3 | -6.815 |
+| bw_low | >= 8 MHz | tt | 9.699 (M-3) | 1.699 | 9.869 (M-3) | 1.869 | +0.1699 |
+| bw_low | >= 8 MHz | ss | 10.23 (M-3) | 2.229 | 10.44 (M-3) | 2.442 | +0.2121 |
+| bw_low | >= 8 MHz | ff | 9.736 (M-3) | 1.736 | 10.08 (M-3) | 2.084 | +0.3486 |
+| bw_high | <= 12 MHz | tt | 9.83 (M-3) | 2.17 | 10.06 (M-3) | 1.939 | -0.2308 |
+| bw_high | <= 12 MHz | ss | 10.48 (M-3) | 1.524 | 10.98 (M-3) | 1.02 | -0.5043 |
+| bw_high | <= 12 MHz | ff | 10.17 (M-3) | 1.828 | 10.76 (M-3) | 1.241 | -0.5875 |
+| peaking | <= 2 dB | tt | 1.283 (M-3) | 0.7166 | 1.193 (M-3) | 0.8072 | +0.09058 |
+| peaking | <= 2 dB | ss | 1.277 (M-3) | 0.7226 | 1.309 (M-3) | 0.6906 | -0.03195 |
+| peaking | <= 2 dB | ff | 1.189 (M-3) | 0.8108 | 1.21 (M-3) | 0.7904 | -0.02039 |
+| relock | <= 2000 ns | tt | 10000 (M-3) | -8000 | 10000 (M-3) | -8000 | +0 |
+| relock | <= 2000 ns | ss | 1247.4 (M-3) | 752.6 | 10000 (M-3) | -8000 | -8753 |
+| relock | <= 2000 ns | ff | 10000 (M-3) | -8000 | 10000 (M-3) | -8000 | +0 |
+| relock_stretch (stretch) | <= 500 ns | tt | 10000 (M-3) | -9500 | 10000 (M-3) | -9500 | +0 |
+| relock_stretch (stretch) | <= 500 ns | ss | 1247.4 (M-3) | -747.4 | 10000 (M-3) | -9500 | -8753 |
+| relock_stretch (stretch) | <= 500 ns | ff | 10000 (M-3) | -9500 | 10000 (M-3) | -9500 | +0 |
+| jitter | <= 5 ps | tt | 4.145 (M-3) | 0.8555 | 4.537 (M-3) | 0.4627 | -0.3928 |
+| jitter_stretch (stretch) | <= 4 ps | tt | 4.145 (M-3) | -0.1445 | 4.537 (M-3) | -0.5373 | -0.3928 |
+| duty_low | >= 45 % | tt | 47.04 | 2.042 | 47.25 | 2.253 | +0.2102 |
+| duty_low | >= 45 % | ss | 47.02 | 2.017 | 47.17 | 2.173 | +0.156 |
+| duty_low | >= 45 % | ff | 46.83 | 1.833 | 46.72 | 1.716 | -0.1172 |
+| duty_high | <= 55 % | tt | 53.26 | 1.744 | 53.44 | 1.556 | -0.1879 |
+| duty_high | <= 55 % | ss | 54.14 | 0.8635 | 54.39 | 0.6144 | -0.2491 |
+| duty_high | <= 55 % | ff | 52.63 | 2.37 | 52.59 | 2.408 | +0.0377 |
+| power | <= 32 mW | tt | 0.1767 | 31.82 | 0.1907 | 31.81 | -0.014 |
+| monitor_detect | <= 1 races | tt | 1 (M-3) | 0 | 1 (M-3) | 0 | +0 |
+| monitor_detect | <= 1 races | ss | 1 (M-3) | 0 | 1 (M-3) | 0 | +0 |
+| monitor_detect | <= 1 races | ff | 1 (M-3) | 0 | 1 (M-3) | 0 | +0 |
+| monitor_quiet | <= 0 flags | tt | 0 (M-3) | 0 | 0 (M-3) | 0 | +0 |
+| monitor_quiet | <= 0 flags | ss | 0 (M-3) | 0 | 0 (M-3) | 0 | +0 |
+| monitor_quiet | <= 0 flags | ff | 0 (M-3) | 0 | 0 (M-3) | 0 | +0 |
+| logic_monitor_detect | <= 1 races | tt | 1 | 0 | 1 | 0 | +0 |
+| logic_monitor_quiet | <= 0 flags | tt | 0 | 0 | 0 | 0 | +0 |
+| tracking | <= 0 losses | tt | 3 (M-3) | -3 | 3 (M-3) | -3 | +0 |
+| tracking | <= 0 losses | ss | 6 (M-3) | -6 | 11 (M-3) | -11 | -5 |
+| tracking | <= 0 losses | ff | 6 (M-3) | -6 | 6 (M-3) | -6 | +0 |
+| lock | >= 1 | tt | 1 | 0 | 0 | -1 | -1 |
+| model_relock | <= 20 % | tt | - | - | - | - | - |
+| model_relock | <= 20 % | ss | - | - | - | - | - |
+| model_relock | <= 20 % | ff | - | - | - | - | - |
+| model_trajectory | <= 20 % | tt | 2.9 (M-3) | 17.1 | 2.871 (M-3) | 17.13 | +0.02887 |
+| model_trajectory | <= 20 % | ss | 6.544 | 13.46 | - | - | - |
+| model_trajectory | <= 20 % | ff | - | - | - | - | - |
+| logic_bench | <= 0 | tt | 0 | 0 | 0 | 0 | +0 |
+| band_fail | >= 1 | tt | 1 | 0 | 1 | 0 | +0 |
+| flow_failures | <= 0 | tt | - | - | - | - | - |
+| flow_setup | >= 0 ns | tt | - | - | - | - | - |
+| flow_hold | >= 0 ns | tt | - | - | - | - | - |
+| flow_violations | <= 0 | tt | - | - | - | - | - |
+<!-- margins:end -->
+
+What moved most, and why:
+- **The TDC's step, and with it the jitter.** Each of the TDC's delay stages is a one-fin inverter
+  whose own load is small, so its wire is a large share of it: the stage grows from 7.15 to 10.21 ps
+  at tt (+43 %), 4.95 to 6.62 ps at ff and 10.8 to 16.1 ps at ss (the lines alone; W-1, M-3). The
+  quantization and dither line of the jitter grows from 2.19 to 3.11 ps, and the jitter at tt from
+  4.14 to 4.54 ps: the margin halves (0.86 to 0.46 ps). The loop's bandwidth does not move (gain
+  normalization measures the step), nor does the monitor.
+- **The DCO's bands.** The wire on every ring node and in every stage slows each band by 3.9 % (code
+  0) to 11.4 % (code 63) at tt, and each coarse unit switches its own net's wire with it (0.92 to
+  1.07 fF, +16 %) while the fine cells do not: the fine range falls from 1.80 to 1.58 coarse units at
+  tt (1.72 to 1.61 at ss) and the least band overlap from 38.4 to 29.3 % at tt and 36.1 to 27.0 % at
+  ss (margins 18.4 and 16.1 points down to 9.3 and 7.0). fmax at ss falls from 6.07 to 5.77 GHz
+  (margin 1.07 to 0.77 GHz); fmin gains. The review's arithmetic put the fine range at ss near 1.49
+  units; measured 1.61, the coarse unit holds at both loads (`docs/dco.md`).
+- **Drift following.** At wires = 2 pairs time out after the 100 C ramp at every corner (11 at ss)
+  and the ramp itself loses lock 5 times at ss (rows relock and tracking, pending at both loads for
+  the supply steps): the stored rows' drift following with the slower TDC and the smaller fine range;
+  the cause is not looked into yet (M-3).
+- **Power.** 0.177 to 0.191 mW (+8 %, W-1): the divider (14.3 to 20.9 uW) and the TDC (5.2 to 7.2 uW)
+  switch their wired nets every cycle; the DCO and the output buffer move by 4 % and 2 %.
+- **Held:** duty (the buffer's skewed stage follows the ring's slower edges: within 0.25 points),
+  bandwidth and peaking, the monitor, the logic.
+
+### More figures (wires = 1 unless named)
+
+| figure | plan / limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 7.20 / 7.78 | 10.93 / 11.43 | 5.45 / 5.29 | W-1 |
+| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.80 / 1.58 | 1.72 / 1.61 | 2.18 / 2.01 | W-1 |
+| DCO supply sensitivity (%/%), temperature coefficient (ppm/C) | - | 1.58, -1108 | 1.59, -380 | 1.41, -1578 | W-1 |
+| TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / (lines 16.1) | 4.95 / 6.62 | M-3 (tt), W-1 (ss, ff; ss wires = 2 lines: docs/failures.md 62) |
+| relock after calibration / after the 100 C ramp / after supply steps (ns), wires = 1 | <= 2000 | 661 / 1,167 / 10,000 (3 time-outs) | 564 / 869 / 1,247 | 832 / 1,177 / 10,000 (4) | M-3 (tt, ff), W-1 (ss) |
+| the same, wires = 2 | <= 2000 | 556 / 10,000 / 10,000 (4 time-outs) | 464 / 10,000 (11 time-outs) / 1,080 | 652 / 10,000 / 10,000 (7) | M-3 |
+| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.14; 3.05 / 1.75 / 2.19 / 0.12 (wires = 2: 4.54; 2.75 / 1.83 / 3.11 / 0.12) | (5.77) | (3.12) | M-3 (tt, ff), W-1 (ss) |
+| ring phase noise at 5 GHz: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.96, 1.12 MHz (wires = 2: -79.01, 1.30 MHz) | -75.61, 0.54 MHz | -82.16, 2.13 MHz (wires = 2: -82.10, 2.23 MHz) | M-3 (tt, ff), W-1 (ss; ff wires = 2) |
+| bandwidth at the ramp's end (gains not measured again) | plan 8-12 MHz | 13.8 .. 15.4 | 6.6 .. 7.3 | 14.3 .. 16.5 | M-3 (tt, ff), W-1 (ss) |
+| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds); sigma | - | 50.45 / 50.06 / 50.08 %; 0.93-1.01 % | 51.14 / 50.44 / 50.72 % | 49.86 / 49.52 / 49.97 % | W-1 |
+| the ring node's own duty (ph0, at vdd/2) | - | 44.6-45.3 % | 44.0-46.0 % | 44.3-45.2 % | W-1 |
+| whole loop (N = 20, preset codes, saturated start): lock time after `run`, TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 142.1 / 114.1 ns; 2 / 1 LSB; 0.010 / 0.0046 % | - | - | W-1 |
+| the start: first TDC error, reference-to-divided phase; wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -230.2 / -155.5 ps | - | - | W-1 |
+| loop power (analog supplies, locked): total; DCO / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.177 mW; 69.2 / 5.2 / 14.3 / 5.8 / 82.2 | - | - | W-1 |
+| the same, wires = 2 | <= 32 mW | 0.191 mW; 72.1 / 7.2 / 20.9 / 6.9 / 83.6 | - | - | W-1 |
+| deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.162 / 1.83 ps; 14.5 / 3.67 ps (wires = 2: 0.219 / 1.85; 11.6 / 2.25 ps) | - | - | W-1 |
+| the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.009 / 0.09 ps; 1.07 / 0.27 ps (0.023 / 0.23; 1.38 / 0.39 ps) | - | - | W-1 |
+| whole-loop run time (`loop.sim_wall_s`), wires = 1 / 2 | plan 45 min | 57.1 / 52.4 min | - | - | W-1 |
+| compare on the step 19 -> 20: trajectory error; transistor relock seen in 40 cycles; model relock | <= 20 % | 2.90 %; no; 312 ns (wires = 2: 2.87 %; no; 220 ns) | 6.54 %; no; 212 ns | no value: the deck aborts under trap (docs/failures.md, 53, 60) | M-3 (tt), W-1 (ss) |
+| logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged | 0; plan +-10 % | 0 of 54; 2.20 / 2.23 %; 215 | - | - | W-1 (both runs alike) |
+
+The logic's power is not in `power_mw`: it comes from the OpenROAD flow, not built yet. The jitter
+row is judged at tt only (specification); the ss and ff figures in brackets judge nothing. The TDC
+step and block figures of the design notes (H-tdc, H-ringnoise) are in `docs/tdc.md` and
+`docs/noise.md`.
 
 Plots (`docs/plots/`, drawn by `docs/plots/plot.py`, each naming its run): `dco_tuning_tt.png`,
 `lock_transient.png` (CI-2), `phase_noise_by_source.png` (CI-2's model at tt, an estimate),
-`relock.png` (M-2's 110 pairs in each condition at tt, and CI-2's 19 -> 20 step at tt on transistors
-and on the model).
-
-| row / figure | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| range_low: `dco.fmin_ghz` | <= 2.5 GHz | 1.308 | 0.774 | 2.144 | CI-2 |
-| range_high: `dco.fmax_ghz` | >= 5.0 GHz | 8.309 | 6.122 | 11.10 | CI-2 |
-| band_overlap: `dco.overlap_min_pct` | >= 20 % | 38.3 | 36.0 | 52.1 | CI-2 |
-| DCO fine gain near 5 GHz (`dco.kfine_mhz`) | plan 6-8 MHz/LSB | 7.28 | 11.13 | 5.49 | CI-2 |
-| DCO fine range (`dco.fine_range_units`) | plan 1.8 at tt, >= 1.5 at ss | 1.80 | 1.73 | 2.17 | CI-2 |
-| DCO supply sensitivity, temperature coefficient | - | 1.58 %/%, -1112 ppm/C | 1.58, -382 | 1.41, -1583 | CI-2 |
-| bw_low / bw_high: `model.bw_min_mhz` .. `bw_max_mhz` (N = 10, 15, 20, after the logic's own calibration) | 8 .. 12 MHz | 9.79 .. 10.02 | 9.93 .. 10.39 | 10.04 .. 10.06 | CI-2 |
-| peaking: `model.peaking_max_db` | <= 2.0 dB | 1.27 | 1.29 | 1.20 | CI-2 |
-| relock: `model.relock_max_ns` (110 pairs after calibration, after a 100 C ramp, after supply steps) | <= 2000 ns | 1900 | 1167 | 10000 (7 time-outs after 0.735 -> 0.665 V) | M-2 |
-| of which after calibration / after the ramp / after supply steps | - | 772 / 1151 / 1900 | 548 / 769 / 1167 | 844 / 1712 / 10000 | M-2 |
-| relock with the logic CI-2 ran (before the drift-following repair, docs/failures.md 47, 54-57) | - | 10000 | 10000 | 10000 | CI-2 |
-| jitter: `model.jitter_rms_ps` (5.0 GHz, 10 kHz-100 MHz, an estimate) | <= 5 ps (stretch 4) | 4.01 | (5.66) | (3.04) | CI-2 |
-| of which ring thermal / ring flicker / quantization and dither / reference | - | 3.02 / 1.72 / 2.00 / 0.12 ps | - | - | CI-2 |
-| monitor_detect: `model.monitor_detect_races` (0.5 %, loop running and held) | <= 1 race | 1 | 1 | 1 | CI-2 |
-| monitor_quiet: `model.monitor_false_flags` (210 windows, 13 ratio changes, noise on) | 0 | 0 | 0 | 0 | CI-2 |
-| tracking: `model.drift_lock_losses` (ramp + supply steps, N = 10, 15, 20) | 0 | 3 (0 + 3) | 6 (0 + 6) | 6 (0 + 6) | M-2 |
-| bandwidth at the ramp's end (`bw_ramp_end_min/max_mhz`), gains not measured again | plan 8-12 MHz | 14.2 .. 16.2 | 6.5 .. 7.5 | 14.2 .. 16.6 | M-2 |
-| duty_low / duty_high: `buffer.duty_lo_pct` / `duty_hi_pct` (40 seeds, 2.5/3.75/5 GHz) | >= 45 % / <= 55 % | 40.95 / 47.74 | 39.05 / 48.01 | 41.37 / 47.60 | CI-2 |
-| lock: `loop.locked` (N = 20, preset codes, start saturated at -8 LSB / -312 ps) | 1 | 1 | - | - | CI-2 |
-| lock time after the loop starts (`loop.lock_ns`); TDC error over the last 32 cycles (`e_max_abs_lsb`) | - / <= 2 LSB | 150.1 ns; 1 LSB | - | - | CI-2 |
-| mean output period error (`period_err_pct`) | <= 0.1 % | 0.005 % | - | - | CI-2 |
-| power: `loop.power_mw` (analog supplies, locked) | <= 32 mW | 0.175 (DCO 68.2, TDC 5.2, DIV 14.3, RETIME 5.8, OBUF 81.7 uW) | - | - | CI-2 |
-| deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms | noiseless run | 0.236 / 1.87 ps; 11.3 / 2.60 ps | - | - | CI-2 |
-| the same step's numerical floor (open-loop DCO, own deck, a lower bound) | - | 0.031 / 0.31 ps; 1.11 / 0.34 ps | - | - | CI-2 |
-| whole-loop run time (`loop.sim_wall_s`) | plan 45 min | 67.7 min | - | - | CI-2 |
-| model_trajectory: `compare.traj_err_pct` (19 -> 20, 40 cycles after the step) | <= 20 % | 5.75 | 5.27 | no value: the deck aborts under trap (58 ps; 75.8 ns with ramped supplies) | CI-2 (tt), CMP (ss, ff) |
-| model_relock: `compare.relock_err_pct` | <= 20 % | no value: the transistor loop had not relocked 40 cycles (160 ns) after the step; the model relocks in 340 ns | no value: no transistor relock in the run; model 208 ns | no value (the deck aborts) | CI-2 (tt), CMP (ss, ff) |
-| logic_bench: `logic.failures` | 0 | 0 (54 checks) | - | - | CI-2 |
-| band_fail: `logic.range_fail_flagged` | 1 | 1 | - | - | CI-2 |
-| logic_monitor_detect / logic_monitor_quiet | <= 1 race / 0 | 1 / 0 (215 windows) | - | - | CI-2 |
-| gain normalization: worst G and tau error (logic bench's loop) | plan +-10 % | 2.20 % / 2.23 % | - | - | CI-2 |
-| ring phase noise at 5 GHz: L(1 MHz) white FM, flicker corner | plan <= -83 dBc/Hz, <= 1 MHz | -78.95, 1.12 MHz | -75.85, 0.85 MHz | -82.16, 2.13 MHz | H-ringnoise (`docs/noise.md`) |
-| TDC step / span / zero offset | plan 6-9 ps | 7.2 / 108 / -3.0 ps | 10.8 / 162 / -1.5 ps | 5.0 / 75 / -3.0 ps | H-tdc (`docs/tdc.md`) |
-
-The logic's power is not in `power_mw`: it comes from the OpenROAD flow, not built yet. The jitter
-row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
+`relock.png` (the previous issue's model run M-2 and CI-2's 19 -> 20 step), and
+`dco_tuning_wires_tt.png` (W-1: the DCO's bands at tt at both wire loads, and their ratio).
 
 ## Commands
 
