@@ -54,10 +54,11 @@ signoff/lomvar.toml -j 4` and `-D wires=2 -j 4` side by side, folders `build/sig
 `lomvar-w2/`, per-corner figures in `spec/BENCH/CORNER/command.log`); **M-3** are `signoff sim`
 runs of benches `model` and `compare` on the mended benches, 2026-12-20 (development session):
 started on the commits named: model at wires = 1 tt and wires = 2 tt and compare at tt at both wire
-loads (fabd722; their TDC line step read 8e6a9bb's deck), model at wires = 1 ff (9183bb7), model at
-wires = 1 ss and wires = 2 ss and ff (c8f2c43; their ring-noise step read 8d021b5's, the final
-benches); the changes between those commits are the TDC line deck's pulse (7.2300 against 7.2302
-ps at tt) and the rerun of a noise point far off its neighbours (none was off at tt and ff;
+loads (fabd722; the TDC line deck's pulse at 300 and 600 ps), model at wires = 1 ff (the same, its
+TDC line deck of 8e6a9bb, pulse at 300 and 900 ps), model at wires = 1 ss and wires = 2 ss and ff
+(c8f2c43, pulse at 600 and 1200 ps; their ring-noise step read 8d021b5's: the final benches), as
+each run folder's decks show; the changes between those commits are the TDC line deck's pulse
+(7.2300 against 7.2302 ps at tt) and the rerun of a noise point far off its neighbours (none was off at tt and ff;
 docs/failures.md, 62); **H-*** are
 `signoff sim` runs of single benches made while the blocks were designed, named in the block notes
 under `docs/`; **CI-2** is the previous issue's clean-clone run (one sign-off run, wires = 1).
