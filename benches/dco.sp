@@ -103,19 +103,13 @@ Xdco en c0 c1 c2 c3 c4 c5
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
 + ph0 ckd vdd 0 dco
 
-* ph0's load outside the DCO (standin = 1, the DCO bench): a stand-in of the output buffer's
-* first stage (pmos RVT 2 fins, nmos SLVT 2 fins: the skewed stage that centres the duty), on its
-* own supply so the DCO's current is its own. It is the same devices as obuf's first stage and
-* spice/dco_dummy.sp on ph1 and ph2, so the three ring nodes are loaded alike; change them
-* together. With standin = 0 the points file brings its own load (the buffer bench: the output
-* buffer itself into 20 fF).
+* ph0's load outside the DCO (standin = 1, the DCO bench): the output buffer's first stage with its
+* second stage's gate load, as the cell dco_dummy (the same devices the DCO's dummies put on ph1 and
+* ph2, spice/dco_dummy.sp), on its own supply so the DCO's current is its own. With standin = 0 the
+* points file brings its own load (the buffer bench: the output buffer itself into 20 fF).
 .if (standin == 1)
 Vddl vddl 0 {vdd}
-Nlp ob ph0 vddl vddl pmos_rvt l=21n nfin=2
-Nln ob ph0 0 0 nmos_slvt l=21n nfin=2
-Cob ob 0 {cwire*cscale}
-* the buffer's second stage that the first drives (about 0.77 fF: 14 fins at 0.055 fF)
-Cob2 ob 0 {0.77f*cscale}
+Xob ph0 vddl 0 dco_dummy
 * ckd's load: about 2 fF of TSPC clock inputs (divider, retiming flop), as on ph1 and ph2's
 * dummy buffers inside the DCO
 Cckd ckd 0 {2f*cscale}

@@ -84,8 +84,8 @@ def header_value(header, name):
     return float(m.group(1))
 
 
-# The default load of ph0 and ckd is the deck's own (benches/dco.sp, `standin`: a 2/2 (pmos RVT, nmos SLVT)
-# stand-in of the output buffer's first stage on ph0, 2 fF x cscale on ckd). A caller that passes
+# The default load of ph0 and ckd is the deck's own (benches/dco.sp, `standin`: the cell dco_dummy, the output
+# buffer's first stage with its second stage's gate load, on ph0; 2 fF x cscale on ckd). A caller that passes
 # another load (text with nodes ph0, ckd, vdd) gets it in the points file instead.
 PH0_LOAD = "standin"
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "dco.sp")

@@ -95,17 +95,13 @@ Xdco en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
 + ph0 ckd vdd 0 dco
-* ph0's load in the loop: the output buffer's first stage (obuf: pmos RVT 2, nmos SLVT 2, the
-* skewed stage that centres the duty) and, on its output, the gate load of the buffer's second
-* stage (6/8 fins, about 0.77 fF) and the wire. These lines are the same devices as obuf's first
-* stage and spice/dco_dummy.sp, so ph0 is loaded as ph1 and ph2 are and as in the product; change
-* them together. The whole buffer into 20 fF gave the same period (193.63 ps against 193.62 at
-* coarse 8, fine 0, tt; measured with the earlier RVT 2/2 first stage) at 1.5 times the run time,
-* so the later stages stay out. Its own supply: the DCO's power is not read here.
+* ph0's load in the loop: the output buffer's first stage and its second stage's gate load, as the
+* cell dco_dummy (the same devices the DCO's dummies put on ph1 and ph2, spice/dco_dummy.sp). The
+* whole buffer into 20 fF gave the same period (193.63 ps against 193.62 at coarse 8, fine 0, tt;
+* measured with the earlier RVT 2/2 first stage) at 1.5 times the run time, so the later stages
+* stay out. Its own supply: the DCO's power is not read here.
 Vbuf vbuf 0 {vdd}
-Nlp ob ph0 vbuf vbuf pmos_rvt l=21n nfin=2
-Nln ob ph0 0 0 nmos_slvt l=21n nfin=2
-Cob ob 0 {0.77f*cscale + cwire*cscale}
+Xob ph0 vbuf 0 dco_dummy
 * ckd's load: the TSPC clock inputs of DIV and RETIME, about 2 fF (as on the level's dummies)
 Cckd ckd 0 {2f*cscale}
 .ic v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}

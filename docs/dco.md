@@ -53,7 +53,7 @@ phase-noise work is later.
 ## Measured (benches/dco.py, signoff command bench)
 
 The bench's deck is `benches/dco.sp`, a plain ngspice deck: the level with its code sources, ph0
-loaded by a 2/2 stand-in (pmos RVT, nmos SLVT) of the output buffer's first stage (with the 0.77 fF of the second
+loaded by the cell dco_dummy (the output buffer's first stage, pmos RVT and nmos SLVT 2/2, with the 0.77 fF of the second
 stage it drives), ckd by 2 fF x cscale, and a `.control` loop that sets the codes with `alter`,
 runs one transient a point and prints `dcopt K TPER IAVG TEND`. It includes `dco_points.inc`,
 which `benches/dco_meas.py` writes (corner header, leaves, numerical variant, the points' codes,
