@@ -2,7 +2,7 @@
 """Draws the datasheet's plots from bench run folders (the PNGs beside this file are its output).
 
   python3 docs/plots/plot.py --label "the run" [--outdir DIR] [--dco-dir RUN [--corner C]]
-      [--loop-dir RUN] [--phase-noise RUN] [--relock RUN] [--compare-dir RUN]
+      [--loop-dir RUN] [--phase-noise RUN] [--relock RUN] [--compare-dir RUN] [--monitor RUN...]
 
 Each option draws one plot from what the bench wrote into its run folder; give any of them. Every
 title carries --label (name the run: command, corner, date, session). The PNGs go to --outdir
@@ -34,6 +34,11 @@ script with a message and exit status 1; nothing given is exit status 2.
   folder with dco_table.csv. Draws dco_tuning_wires_tt.png: each coarse band's span (fine 63 to
   fine 0) at both wire loads side by side, and the fine curves measured, with the band-by-band
   ratio f(wires = 2) / f(wires = 1) on a second axis.
+--monitor RUN...: folders of the model's monchar task (lomvar_model --task monchar, or a model
+  bench folder with model_out/), monchar.csv `n,mode,error_pct,...,share_flagged,...` in each.
+  Draws monitor.png: the share of judged races that flag against the signed DCO error, one curve
+  a mode (held solid, closed dashed) and N, one panel a folder (titled with the folder's name),
+  the flag threshold (+-5 of 2,048 counts) and the always-flag point (+-6) marked.
 
 Needs matplotlib and numpy; imports benches/loop.py and benches/loopdeck.py (no simulation runs).
 """
@@ -71,8 +76,9 @@ def need_file(path):
     return path
 
 
-def read_csv(path, columns):
-    """Rows of a CSV as dicts of floats; every column in `columns` must be there and numeric."""
+def read_csv(path, columns, text=("condition",)):
+    """Rows of a CSV as dicts of floats (the `text` columns kept as strings); every column in
+    `columns` must be there and numeric."""
     with open(need_file(path), newline="") as fh:
         rd = csv.DictReader(fh)
         missing = [c for c in columns if c not in (rd.fieldnames or [])]
@@ -81,7 +87,7 @@ def read_csv(path, columns):
         rows = []
         for k, r in enumerate(rd, start=2):
             try:
-                rows.append({c: (r[c] if c == "condition" else float(r[c])) for c in rd.fieldnames})
+                rows.append({c: (r[c] if c in text else float(r[c])) for c in rd.fieldnames})
             except (TypeError, ValueError):
                 raise PlotError(f"{path}, line {k}: not a number: {r}") from None
     if not rows:
@@ -476,6 +482,57 @@ def relock_plot(relock_run, compare_run, out, label):
 
 
 # ---------------------------------------------------------------------------------------------
+# 6. the monitor's characterization (model task monchar)
+
+MON_COLS = ("n", "error_pct", "onsets", "races_judged", "share_flagged", "races_to_flag_mean", "races_to_flag_max")
+
+
+def monitor_plot(runs, out, label):
+    tables = []
+    for run in runs:
+        rows, _ = read_csv(os.path.join(model_out_dir(run), "monchar.csv"), MON_COLS, text=("mode",))
+        bad = [r for r in rows if r["mode"] not in ("held", "closed") or not 0 <= r["share_flagged"] <= 1]
+        if bad:
+            raise PlotError(f"{run}: monchar.csv row with an unknown mode or a share outside 0..1: {bad[0]}")
+        tables.append((os.path.basename(os.path.normpath(run)), rows))
+    nc = min(3, len(tables))
+    nr = (len(tables) + nc - 1) // nc
+    fig, axs = plt.subplots(nr, nc, figsize=(SIZE[0] * 1.25, 2.2 * nr + 0.9), squeeze=False, sharex=True, sharey=True)
+    colours = {10: "tab:blue", 15: "tab:green", 20: "tab:red"}
+    for ax, (name, rows) in zip(axs.flat, tables):
+        for mode, ls in (("held", "-"), ("closed", "--")):
+            for n in sorted({int(r["n"]) for r in rows}):
+                pts = sorted((r["error_pct"], r["share_flagged"]) for r in rows if r["mode"] == mode and int(r["n"]) == n)
+                if pts:
+                    ax.plot([p[0] for p in pts], [p[1] for p in pts], ls, marker=".", ms=3, lw=0.9,
+                            color=colours.get(n, "k"), label=f"{mode}, N = {n}")
+        for x in (5 / 2048 * 100, 6 / 2048 * 100):
+            for sg in (-1, 1):
+                ax.axvline(sg * x, color="0.6", lw=0.5, ls=":" if x < 0.27 else "-.")
+        ax.set_xscale("symlog", linthresh=0.5, linscale=1.5)
+        ax.set_xticks([-2, -1, -0.5, 0, 0.5, 1, 2])
+        ax.set_xticklabels(["-2", "-1", "-0.5", "0", "0.5", "1", "2"])
+        ax.set_ylim(-0.05, 1.05)
+        ax.set_title(name, fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.grid(alpha=0.3)
+    for ax in axs.flat[len(tables):]:
+        ax.axis("off")
+    for ax in axs[-1]:
+        ax.set_xlabel("DCO error (%, + fast)", fontsize=7)
+    for ax in axs[:, 0]:
+        ax.set_ylabel("share of races flagged", fontsize=7)
+    h, lab = axs.flat[0].get_legend_handles_labels()
+    fig.suptitle("Frequency monitor: share of judged races that flag (dotted: +-5 counts of 2,048, "
+                 f"dash-dot: +-6)\n(run: {label})", fontsize=8)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.legend(h, lab, loc="lower center", ncol=6, fontsize=6, frameon=False)
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+    print(f"# wrote {out}", file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------------------------
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -490,16 +547,23 @@ def main():
     ap.add_argument("--compare-dir", help="compare bench run folder (or its compare/)")
     ap.add_argument("--dco-wires", nargs=2, metavar=("RUN1", "RUN2"),
                     help="DCO bench run folders at tt, wires = 1 and wires = 2")
+    ap.add_argument("--monitor", nargs="+", metavar="RUN_FOLDER",
+                    help="folders of the model's monchar task (monchar.csv), one panel each")
     a = ap.parse_args()
     if not (a.dco_dir or a.dco_table or a.loop_dir or a.phase_noise or a.relock or a.compare_dir
-            or a.dco_wires):
-        ap.error("nothing to draw: give --dco-dir, --dco-wires, --loop-dir, --phase-noise, --relock or --compare-dir")
+            or a.dco_wires or a.monitor):
+        ap.error("nothing to draw: give --dco-dir, --dco-wires, --loop-dir, --phase-noise, --relock, --compare-dir "
+                 "or --monitor")
     if a.dco_dir and a.dco_table:
         ap.error("give --dco-dir or --dco-table, not both")
     for opt in ("dco_dir", "loop_dir", "phase_noise", "relock", "compare_dir"):
         d = getattr(a, opt)
         if d and not os.path.isdir(d):
             print(f"plot: --{opt.replace('_', '-')} {d}: no such folder", file=sys.stderr)
+            sys.exit(1)
+    for d in a.monitor or []:
+        if not os.path.isdir(d):
+            print(f"plot: --monitor {d}: no such folder", file=sys.stderr)
             sys.exit(1)
     os.makedirs(a.outdir, exist_ok=True)
     try:
@@ -519,6 +583,8 @@ def main():
             pn_plot(a.phase_noise, os.path.join(a.outdir, "phase_noise_by_source.png"), a.label)
         if a.relock or a.compare_dir:
             relock_plot(a.relock, a.compare_dir, os.path.join(a.outdir, "relock.png"), a.label)
+        if a.monitor:
+            monitor_plot(a.monitor, os.path.join(a.outdir, "monitor.png"), a.label)
     except (PlotError, OSError) as e:
         print(f"plot: {e}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,9 @@
 #include <stdexcept>
 
 #include "Vlomvar_core.h"
+// the window probe reads two of the logic's signals by their Verilated names (race_counters'
+// done and freq_monitor's moncnt in lomvar_core): a renamed signal stops the build, never the probe
+#include "Vlomvar_core___024root.h"
 #include "verilated.h"
 #include "verilated_save.h"
 
@@ -32,6 +35,13 @@ Loop::Loop(const Corner& corner, uint64_t seed) : c_(corner) {
     // between the outer poles (D = poles a decade). sigma^2 = S_w f_c ln10 / D sets it to
     // S_w f_c / f, the 1/f^3 phase noise that meets the white FM's 1/f^2 at f_c.
     for (double p = 100.0; p <= 1.0001e8; p *= std::sqrt(10.0)) fl_pole_.push_back(p);
+    // constants of the noise update, once (the same values it computed each cycle before)
+    for (double p : fl_pole_) {
+        double a = std::exp(-2.0 * M_PI * p * T_REF_PS * 1e-12);
+        fl_a_.push_back(a);
+        fl_b_.push_back(std::sqrt(1.0 - a * a));
+    }
+    wfm_lin_ = std::pow(10.0, c_.white_fm_dbc_1mhz / 10.0);
     st_.flick.assign(fl_pole_.size(), 0.0);
     for (auto& x : st_.flick) x = normal(st_.rng_fl);
     st_.phi = std::uniform_real_distribution<double>(0.0, 1.0)(st_.rng);
@@ -93,8 +103,8 @@ void Loop::sync_outputs() {
 
 // White FM one-sided PSD at the DCO's frequency: L(1 MHz) = S_w / (2 (1 MHz)^2), scaled as
 // f0^2 (constant ring power) from the measured frequency.
-static double white_fm_psd(const Corner& c, double f0) {
-    return 2.0 * 1e12 * std::pow(10.0, c.white_fm_dbc_1mhz / 10.0) * (f0 / c.f_meas_hz) * (f0 / c.f_meas_hz);
+static double white_fm_psd(const Corner& c, double wfm_lin, double f0) {
+    return 2.0 * 1e12 * wfm_lin * (f0 / c.f_meas_hz) * (f0 / c.f_meas_hz);
 }
 
 void Loop::update_f() {
@@ -108,7 +118,7 @@ void Loop::update_f() {
 // flicker from the bank.
 void Loop::update_noise() {
     double f0 = c_.dco_f(st_.coarse, st_.fine, env);
-    double sw = white_fm_psd(c_, f0);
+    double sw = white_fm_psd(c_, wfm_lin_, f0);
     double dt = T_REF_PS * 1e-12;
     st_.df_white = noise.thermal ? std::sqrt(sw / (2.0 * dt)) * normal(st_.rng) : 0.0;
     if (noise.flicker && c_.flicker_corner_hz > 0) {
@@ -116,8 +126,7 @@ void Loop::update_noise() {
         double sigma = std::sqrt(sw * c_.flicker_corner_hz * std::log(10.0) / d);
         double sum = 0;
         for (size_t i = 0; i < fl_pole_.size(); ++i) {
-            double a = std::exp(-2.0 * M_PI * fl_pole_[i] * dt);
-            st_.flick[i] = a * st_.flick[i] + std::sqrt(1.0 - a * a) * normal(st_.rng_fl);
+            st_.flick[i] = fl_a_[i] * st_.flick[i] + fl_b_[i] * normal(st_.rng_fl);
             sum += st_.flick[i];
         }
         st_.df_flicker = sigma * sum;
@@ -221,6 +230,18 @@ bool Loop::step() {
         top_->ckr = 1;
         st_.t_last_ckr = st_.t;
         eval();
+        {
+            // the monitor takes a window at the edge after race_counters' `done`: judged when
+            // its window count (MONCNT[15:12]) moves at this edge, discarded otherwise
+            unsigned mc = top_->rootp->lomvar_core__DOT__moncnt;
+            if (st_.race_done_prev) {
+                bool judged = (mc >> 12) != (st_.moncnt_prev >> 12);
+                if (judged) ++st_.n_win_judged; else ++st_.n_win_discarded;
+                if (on_window) on_window(judged, mc & 0xFFFu);
+            }
+            st_.race_done_prev = top_->rootp->lomvar_core__DOT__race_done;
+            st_.moncnt_prev = mc;
+        }
         if (w) {
             top_->reg_we = 0;
             st_.write_pending = false;

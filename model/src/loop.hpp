@@ -75,6 +75,9 @@ public:
     void set_modulation(double amp_ps, double fm_hz);
     std::function<void()> on_ref_rise;                        // once a reference cycle
     std::function<void(long k, double phi)> on_sample;        // phi at nominal k T
+    // once a monitor window ends (at the ckr edge after the race counter's `done`): judged or
+    // discarded, and the count the monitor took (MONCNT[11:0]) when judged
+    std::function<void(bool judged, unsigned count)> on_window;
 
     // ---- probes ----
     double t_ps() const { return st_.t; }
@@ -86,6 +89,11 @@ public:
     long lock_falls() const { return st_.n_lock_fall; }
     double t_last_write() const { return st_.t_last_write; }
     double last_div_dt() const { return st_.last_dt; }        // last divided edge less its reference edge
+    double t_last_ckr() const { return st_.t_last_ckr; }
+    // monitor windows so far: ended and judged (MONCNT's window count moved at that edge) or
+    // ended and discarded (a commanded change's blank, or begun unarmed)
+    long windows_judged() const { return st_.n_win_judged; }
+    long windows_discarded() const { return st_.n_win_discarded; }
     static double sim_ps_total;                    // all runs, for sim_ns_per_wall_s
 
     // ---- snapshots: the Verilated state (file) and the model's own state (copy) ----
@@ -116,6 +124,9 @@ public:
         unsigned w_data = 0;
         double t_last_write = 0, t_lock_rise = -1, t_last_ckr = 0, last_dt = 0;
         long n_lock_rise = 0, n_lock_fall = 0;
+        long n_win_judged = 0, n_win_discarded = 0;
+        bool race_done_prev = false;              // the race counter's done at the last ckr edge
+        unsigned moncnt_prev = 0;
         // one stream a source, so that runs with a source on or off share the others' draws
         std::mt19937_64 rng, rng_fl, rng_ref;
     };
@@ -124,7 +135,9 @@ private:
     std::unique_ptr<VerilatedContext> ctx_;
     std::unique_ptr<Vlomvar_core> top_;
     State st_;
-    std::vector<double> fl_pole_, fl_sigma_;      // flicker bank: poles (Hz), sigmas (1 = unit)
+    std::vector<double> fl_pole_;                 // flicker bank: poles (Hz)
+    std::vector<double> fl_a_, fl_b_;             // per pole, a reference cycle: exp(-2 pi p T), sqrt(1 - a^2)
+    double wfm_lin_ = 0;                          // 10^(L1M / 10), the white FM figure as a ratio
 
     bool step();                                  // one event; true if it was a ckr rising edge
     void advance(double t);

@@ -1,6 +1,6 @@
 // lomvar_model: the Lomvar loop model (plan section 7; model/README.md).
-//   lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|calstate|step|selftest]
-//                [--from N --to N --state FILE] [--start cal|preset] [--seed S]
+//   lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest]
+//                [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]
 #include <filesystem>
 #include <cstdio>
 #include <cstdlib>
@@ -11,8 +11,8 @@
 
 static void usage() {
     std::fprintf(stderr,
-                 "usage: lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|"
-                 "calstate|step|selftest] [--from N --to N --state FILE] [--start cal|preset] [--seed S]\n");
+                 "usage: lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|monchar|"
+                 "calstate|step|selftest] [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]\n");
 }
 
 int main(int argc, char** argv) {
@@ -30,6 +30,7 @@ int main(int argc, char** argv) {
         else if (a == "--to") opt.to = std::atoi(val().c_str());
         else if (a == "--state") opt.state = val();
         else if (a == "--start") opt.start = val();
+        else if (a == "--quick") opt.quick = true;
         else if (a == "--seed") opt.seed = std::strtoull(val().c_str(), nullptr, 10);
         else { usage(); return 2; }
     }

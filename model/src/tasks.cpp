@@ -257,6 +257,7 @@ void restore(Loop& L, const Calibrated& c, const Corner& corner) {
     L.noise = Noise{};
     L.on_ref_rise = nullptr;
     L.on_sample = nullptr;
+    L.on_window = nullptr;
     L.set_modulation(0, 0);
     L.set_env(e);
 }
@@ -473,6 +474,536 @@ int detect_trial(Loop& L, const Corner& corner, bool held, int sign, long onset_
     return 99;
 }
 
+// ---------------------------------------------------------------- monitor characterization
+// (task monchar; model/README.md, "monchar"). Every window the monitor takes is seen through
+// Loop::on_window: judged with its count, or discarded. A judged count outside 2,043..2,053
+// is a flag (freq_monitor); the first one of each trial is checked against FAULTS[5].
+constexpr int MC_LO = 2043, MC_HI = 2053;
+const std::vector<double> MC_GRID = {0.05, 0.1, 0.2, 0.25, 0.3, 0.4, 0.5, 1.0, 2.0};   // |error| in %
+const std::vector<double> MC_GRID_QUICK = {0.2, 0.3, 0.5};                            // --quick (ctest)
+constexpr int MC_ONSETS = 8;          // onsets spread over a window, seeded
+constexpr int MC_JUDGE = 5;           // complete judged windows after the onset's window
+constexpr int MC_NEVER = 99;          // races to flag: none within the trial's windows
+constexpr long MC_FALSE_CHG = 1024;   // judged windows with ratio changes (every 16th)
+constexpr long MC_FALSE_FIXED = 192;  // judged windows at each of N = 10, 15, 20, no change
+
+bool mc_flag(unsigned count) { return int(count) < MC_LO || int(count) > MC_HI; }
+
+struct Win { double t_ps; bool judged; unsigned count; };
+
+// Runs until `n` more windows are judged (or stop() says so after a window); the windows
+// (discarded ones too) go to `out`. Throws when no window is judged within max_cycles.
+void mc_windows(Loop& L, int n, std::vector<Win>& out, long max_cycles, const std::function<bool()>& stop = nullptr) {
+    long j0 = L.windows_judged();
+    bool halt = false;
+    L.on_window = [&](bool judged, unsigned count) {
+        out.push_back({L.t_last_ckr(), judged, count});
+        if (stop && stop()) halt = true;
+    };
+    bool ok = L.run_until([&] { return halt || L.windows_judged() - j0 >= n; }, max_cycles);
+    L.on_window = nullptr;
+    if (!ok) throw std::runtime_error("monchar: the monitor judged fewer than " + std::to_string(n) + " windows in " +
+                                      std::to_string(max_cycles) + " reference cycles");
+}
+
+// After a window with a flagging count, FAULTS[5] must follow (the logic's sticky fault).
+void mc_check_fault(Loop& L, const std::string& what) {
+    L.run_cycles(4);
+    if (!(L.read(reg::FAULTS) & reg::F_MONITOR))
+        throw std::runtime_error("monchar: a judged count out of range left FAULTS[5] clear (" + what + ")");
+}
+
+// the table at the environment, without any injected error
+double mc_f1(const Corner& c, const Loop& L, int coarse, int fine) {
+    Env e = L.env;
+    e.fscale = 1.0;
+    return c.dco_f(coarse, fine, e);
+}
+
+void mc_noise_on(Loop& L) { L.noise.thermal = L.noise.flicker = L.noise.reference = true; }
+// the detection trials: the ring's white FM and the reference on, the ring's flicker off (its
+// frequency wander within a trial's 50 us is about 0.01 % rms at the corners, a fifth of the
+// grid's smallest step; the 13-pole bank is most of the model's wall time)
+void mc_noise_detect(Loop& L) {
+    L.noise = Noise{};
+    L.noise.thermal = L.noise.reference = true;
+}
+
+// A trial's ready state, one judged window after the loop settled with no error: the mode's
+// reachable code (closed: the fine end the code runs to; held: the held code) and the table
+// scale that puts that state at N fref exactly.
+struct McSnap {
+    std::string file;
+    Loop::State st;
+    Env env;
+    int n = 20, coarse = 0, end = 0;
+    bool held = false;
+};
+
+McSnap mc_prepare(Loop& L, const Calibrated& cal, const Corner& corner, const Options& opt, int n, bool held, bool fast) {
+    restore(L, cal, corner);
+    go_to_ratio(L, n);
+    mc_noise_detect(L);
+    unsigned ctrl = held ? (reg::RUN | reg::MANUAL) : reg::RUN;   // tracking off in both
+    L.write(reg::CTRL, ctrl);
+    L.run_cycles(16);
+    McSnap s;
+    s.n = n;
+    s.held = held;
+    s.coarse = L.coarse();
+    Env e = L.env;
+    if (held) {
+        // held: the row's code, no dither; the table scaled so that it gives N fref
+        s.end = L.fine();
+        e.fscale = n * FREF / mc_f1(corner, L, s.coarse, s.end);
+    } else {
+        // closed: the loop is first brought to lock one LSB inside the end it will run to, so
+        // that the onset is a step of the error alone (a slew of one LSB, not of the whole range)
+        s.end = fast ? 63 : 0;
+        e.fscale = n * FREF / mc_f1(corner, L, s.coarse, fast ? 62 : 1);
+        // moved there slowly (a few % over 80 us): a step of several % saturates the TDC both
+        // ways and the PI never pulls in (tracking and the re-search are off)
+        Env r = L.env;
+        for (int i = 1; i <= 100; ++i) {
+            r.fscale = 1.0 + (e.fscale - 1.0) * i / 100.0;
+            L.set_env(r);
+            L.run_cycles(200);
+        }
+    }
+    L.set_env(e);
+    L.run_cycles(3 * SETTLE);
+    if (!held) {
+        if (!L.run_until([&] { return L.locked(); }, 10 * LOCK_MAX))
+            throw std::runtime_error("monchar: no lock next to the fine range's end at N " + std::to_string(n) +
+                                     " (coarse " + std::to_string(L.coarse()) + ", fine " + std::to_string(L.fine()) +
+                                     "; " + state_text(L) + ")");
+        L.run_cycles(SETTLE);
+        if (L.coarse() != s.coarse) throw std::runtime_error("monchar: the band moved with tracking off");
+    }
+    L.write(reg::CTRL, ctrl | reg::CLEAR);
+    std::vector<Win> w;
+    mc_windows(L, 1, w, 3 * MON_WINDOW);
+    if (mc_flag(w.back().count) || (L.read(reg::FAULTS) & reg::F_MONITOR))
+        throw std::runtime_error("monchar: the monitor flagged with no error at N " + std::to_string(n) +
+                                 " (count " + std::to_string(w.back().count) + ")");
+    s.env = L.env;
+    s.file = join(opt.out, "monchar_" + std::to_string(n) + (held ? "_held" : fast ? "_fast" : "_slow") + ".vlt");
+    s.st = L.save(s.file);
+    return s;
+}
+
+struct McTrial { int races = MC_NEVER; int judged = 0, flagged = 0; int first_count = 0, cmin = 4096, cmax = 0; };
+
+// From the ready state: `offset` cycles into the window, the DCO's reachable code misses N fref
+// by err (signed: + fast); the onset's window and MC_JUDGE complete windows are judged.
+McTrial mc_trial(Loop& L, const McSnap& s, const Corner& corner, long offset, double err) {
+    L.restore(s.file, s.st);
+    L.set_env(s.env);
+    mc_noise_detect(L);
+    L.run_cycles(offset);
+    Env e = L.env;
+    e.fscale = s.n * FREF * (1.0 + err) / mc_f1(corner, L, s.coarse, s.end);
+    L.set_env(e);
+    std::vector<Win> w;
+    mc_windows(L, MC_JUDGE + 1, w, long(MC_JUDGE + 3) * MON_WINDOW);
+    McTrial r;
+    int j = 0;
+    for (auto& x : w) {
+        if (!x.judged) throw std::runtime_error("monchar: a window discarded with no ratio change");
+        ++j;
+        bool f = mc_flag(x.count);
+        if (f && r.races == MC_NEVER) r.races = j == 1 ? 1 : j - 1;
+        if (j >= 2) {
+            ++r.judged;
+            r.flagged += f;
+            r.cmin = std::min(r.cmin, int(x.count));
+            r.cmax = std::max(r.cmax, int(x.count));
+            if (j == 2) r.first_count = int(x.count);
+        }
+    }
+    if (r.races != MC_NEVER) mc_check_fault(L, "detection trial");
+    return r;
+}
+
+struct McCase { int n; bool held; double err_pct; int onsets = 0, judged = 0, flagged = 0, cmin = 4096, cmax = 0; std::vector<int> races; };
+
+int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Options& opt) {
+    // ---- 1. detection against error, N = 10, 15, 20, held and closed, both signs ----
+    std::vector<McCase> cases;
+    double margin_0p5 = 1e9;                 // counts beyond the threshold, first complete window, 0.5 %
+    std::mt19937_64 rng(opt.seed + 31);
+    std::uniform_real_distribution<double> u01(0.0, 1.0);
+    const std::vector<int> NS = opt.quick ? std::vector<int>{20} : std::vector<int>{10, 15, 20};
+    const std::vector<double>& grid = opt.quick ? MC_GRID_QUICK : MC_GRID;
+    for (int n : NS) {
+        for (bool held : {true, false}) {
+            for (bool fast : {false, true}) {
+                McSnap s = mc_prepare(L, cal, corner, opt, n, held, fast);
+                progress(std::string("monchar detection at N ") + std::to_string(n) + (held ? ", loop held" : ", loop closed") +
+                         (fast ? ", DCO fast" : ", DCO slow") + " (coarse " + std::to_string(s.coarse) + ", fine " +
+                         std::to_string(s.end) + ")");
+                std::vector<long> offs;
+                for (int i = 0; i < MC_ONSETS; ++i)
+                    offs.push_back(long((i + u01(rng)) * (MON_WINDOW - 1) / MC_ONSETS));
+                for (double a : grid) {
+                    McCase c{n, held, fast ? a : -a, 0, 0, 0, 4096, 0, {}};
+                    for (long o : offs) {
+                        McTrial t = mc_trial(L, s, corner, o, c.err_pct * 0.01);
+                        ++c.onsets;
+                        c.judged += t.judged;
+                        c.flagged += t.flagged;
+                        c.cmin = std::min(c.cmin, t.cmin);
+                        c.cmax = std::max(c.cmax, t.cmax);
+                        c.races.push_back(t.races);
+                        if (a == 0.5) {
+                            int dev = std::abs(t.first_count - 2048);
+                            margin_0p5 = std::min(margin_0p5, double(dev - (2048 - MC_LO)));
+                        }
+                    }
+                    cases.push_back(c);
+                }
+            }
+        }
+    }
+    {
+        std::ofstream o(join(opt.out, "monchar.csv"));
+        o << "n,mode,error_pct,onsets,races_judged,share_flagged,races_to_flag_mean,races_to_flag_max,count_min,count_max\n";
+        for (auto& c : cases) {
+            double sum = 0;
+            int nf = 0, mx = 0;
+            for (int r : c.races) {
+                if (r != MC_NEVER) { sum += r; ++nf; }
+                mx = std::max(mx, r);
+            }
+            o << c.n << "," << (c.held ? "held" : "closed") << "," << c.err_pct << "," << c.onsets << "," << c.judged << ","
+              << double(c.flagged) / c.judged << "," << (nf ? sum / nf : double(MC_NEVER)) << "," << mx << "," << c.cmin
+              << "," << c.cmax << "\n";
+        }
+    }
+    // summary over the grid: every case at |e| flags in every judged race (and every larger |e|
+    // too); no case at |e| flags at all, the onset's window included (and every smaller |e| too)
+    // mode: 0 both, 1 held, 2 closed
+    auto all_at = [&](double a, int mode, const std::function<bool(const McCase&)>& p) {
+        for (auto& c : cases)
+            if (std::abs(std::abs(c.err_pct) - a) < 1e-9 && (mode == 0 || c.held == (mode == 1)) && !p(c)) return false;
+        return true;
+    };
+    auto always_of = [&](int mode) {
+        double always = -1;
+        for (int i = int(grid.size()) - 1; i >= 0; --i) {
+            if (!all_at(grid[i], mode, [](const McCase& c) { return c.flagged == c.judged; })) break;
+            always = grid[i];
+        }
+        return always < 0 ? 99.0 : always;   // 99: no error of the grid always flags
+    };
+    auto never_of = [&](int mode) {
+        double never = -1;
+        for (double a : grid) {
+            if (!all_at(a, mode, [](const McCase& c) {
+                    return c.flagged == 0 && std::all_of(c.races.begin(), c.races.end(), [](int r) { return r == MC_NEVER; });
+                }))
+                break;
+            never = a;
+        }
+        return never < 0 ? 0.0 : never;      // 0: even the grid's smallest error flags somewhere
+    };
+    auto worst_at = [&](double a) {
+        int mx = 0;
+        for (auto& c : cases)
+            if (std::abs(std::abs(c.err_pct) - a) < 1e-9)
+                for (int r : c.races) mx = std::max(mx, r);
+        return mx;
+    };
+    figure("monchar_cases", double(cases.size()));
+    figure("monchar_min_err_always_pct", always_of(0));
+    figure("monchar_max_err_never_pct", never_of(0));
+    figure("monchar_min_err_always_held_pct", always_of(1));
+    figure("monchar_max_err_never_held_pct", never_of(1));
+    figure("monchar_min_err_always_closed_pct", always_of(2));
+    figure("monchar_max_err_never_closed_pct", never_of(2));
+    figure("monchar_races_to_flag_max_0p3", worst_at(0.3));
+    figure("monchar_races_to_flag_max_0p5", worst_at(0.5));
+    figure("monchar_races_to_flag_max_1", worst_at(1.0));
+    figure("monchar_margin_0p5_counts", margin_0p5);
+
+    // ---- 2. false flags: every noise source on, tracking on ----
+    long judged_all = 0, flags_all = 0;
+    {
+        restore(L, cal, corner);
+        mc_noise_on(L);
+        L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
+        std::mt19937_64 rc(opt.seed + 32);
+        std::uniform_int_distribution<int> pick(10, 20);
+        long judged = 0, flags = 0, changes = 0, d0 = L.windows_discarded();
+        progress("monchar false flags: " + std::to_string(MC_FALSE_CHG) + " judged windows, a ratio change every 16th");
+        const long target = opt.quick ? MC_FALSE_CHG / 8 : MC_FALSE_CHG;
+        while (judged < target) {
+            std::vector<Win> w;
+            mc_windows(L, 1, w, 3 * MON_WINDOW);
+            ++judged;
+            if (mc_flag(w.back().count)) {
+                ++flags;
+                progress("monchar: false flag, count " + std::to_string(w.back().count) + " at N " + std::to_string(L.ratio()));
+                mc_check_fault(L, "false flag");
+                L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
+            }
+            if (judged % 16 == 8) {
+                int n = pick(rc);
+                if (n == L.ratio()) n = n == 20 ? 10 : n + 1;
+                L.write(reg::RATIO, unsigned(n));
+                ++changes;
+            }
+        }
+        if (!flags && (L.read(reg::FAULTS) & reg::F_MONITOR))
+            throw std::runtime_error("monchar: FAULTS[5] set with no judged count out of range");
+        figure("monchar_false_flags_chg", flags);
+        figure("monchar_windows_judged_chg", judged);
+        figure("monchar_windows_discarded_chg", L.windows_discarded() - d0);
+        figure("monchar_ratio_changes", changes);
+        judged_all += judged;
+        flags_all += flags;
+    }
+    for (int n : NS) {
+        restore(L, cal, corner);
+        go_to_ratio(L, n);
+        mc_noise_on(L);
+        L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
+        progress("monchar false flags at N " + std::to_string(n) + ", no ratio change");
+        std::vector<Win> w;
+        const long fixed = opt.quick ? MC_FALSE_FIXED / 4 : MC_FALSE_FIXED;
+        mc_windows(L, int(fixed), w, (fixed + 4) * MON_WINDOW);
+        long flags = 0, judged = 0;
+        for (auto& x : w)
+            if (x.judged) { ++judged; flags += mc_flag(x.count); }
+        if (flags) mc_check_fault(L, "false flag");
+        else if (L.read(reg::FAULTS) & reg::F_MONITOR)
+            throw std::runtime_error("monchar: FAULTS[5] set with no judged count out of range");
+        figure("monchar_false_flags_n" + std::to_string(n), flags);
+        judged_all += judged;
+        flags_all += flags;
+    }
+    figure("monchar_false_flags", flags_all);
+    figure("monchar_windows_judged", judged_all);
+
+    // ---- 3a. blind after a ratio change: a 1 % error at the write and after it ----
+    {
+        restore(L, cal, corner);
+        go_to_ratio(L, 20);
+        mc_noise_on(L);
+        L.write(reg::CTRL, reg::RUN);                 // tracking off: the error stays
+        L.run_cycles(SETTLE);
+        L.write(reg::CTRL, reg::RUN | reg::CLEAR);
+        std::vector<Win> w0;
+        mc_windows(L, 1, w0, 3 * MON_WINDOW);
+        std::string f0 = join(opt.out, "monchar_ratio.vlt");
+        Loop::State s0 = L.save(f0);
+        Env env0 = L.env;
+        std::ofstream o(join(opt.out, "monchar_blind.csv"));
+        o << "from,to,write_offset_cycles,delay_us,error_pct,first_judged_us,first_judged_windows,flag_us,flag_windows\n";
+        std::mt19937_64 rb(opt.seed + 33);
+        double blind_us = 0, flag_us = 0;
+        int blind_win = 0, flag_win = 0, band_miss = 0;
+        const int targets[] = {10, 15, 12, 18};
+        for (int i = 0; i < (opt.quick ? 1 : 4); ++i) {
+            int to = targets[i];
+            long off = long((i + u01(rb)) * (MON_WINDOW - 1) / 4);
+            // the band the change lands in, from the same start with no error
+            L.restore(f0, s0);
+            L.set_env(env0);
+            mc_noise_on(L);
+            L.run_cycles(off);
+            L.write(reg::RATIO, unsigned(to));
+            L.run_cycles(200);
+            int band = L.coarse();
+            progress("monchar blind windows: 20 -> " + std::to_string(to) + " (band " + std::to_string(band) + ")");
+            struct Tr { long delay; double err; };
+            std::vector<Tr> trs = {{-1, 0.0}};        // -1: no error (the blank ends at the new lock)
+            for (long d : {0L, 250L, 500L, 1000L})
+                for (double x : {-0.01, 0.01}) trs.push_back({d, x});
+            for (auto& tr : trs) {
+                L.restore(f0, s0);
+                L.set_env(env0);
+                mc_noise_on(L);
+                L.run_cycles(off);
+                std::vector<Win> w;
+                L.on_window = [&](bool judged, unsigned count) { w.push_back({L.t_last_ckr(), judged, count}); };
+                L.write(reg::RATIO, unsigned(to));
+                double tw = L.t_last_write();
+                w.erase(std::remove_if(w.begin(), w.end(), [&](const Win& x) { return x.t_ps <= tw; }), w.end());
+                if (tr.delay > 0) L.run_cycles(tr.delay);
+                if (tr.delay >= 0) {
+                    Env e = L.env;
+                    e.fscale = to * FREF * (1.0 + tr.err) / mc_f1(corner, L, band, tr.err < 0 ? 0 : 63);
+                    L.set_env(e);
+                }
+                long j0 = L.windows_judged();
+                bool flagged = false;
+                L.run_until([&] {
+                    for (auto& x : w) if (x.judged && mc_flag(x.count)) flagged = true;
+                    return flagged || L.windows_judged() - j0 >= MC_JUDGE;
+                }, long(MC_JUDGE + 4) * MON_WINDOW);
+                L.on_window = nullptr;
+                if (tr.delay >= 0 && L.coarse() != band) ++band_miss;
+                double fj = -1, ff = -1;
+                int wj = 0, wf = 0, k = 0;
+                for (auto& x : w) {
+                    ++k;
+                    if (x.judged && fj < 0) { fj = (x.t_ps - tw) * 1e-6; wj = k; }
+                    if (x.judged && mc_flag(x.count) && ff < 0) { ff = (x.t_ps - tw) * 1e-6; wf = k; }
+                }
+                if (fj < 0) throw std::runtime_error("monchar: no window judged after a ratio change");
+                if (tr.delay >= 0 && ff < 0) { ff = 1e3; wf = MC_NEVER; }
+                if (tr.delay < 0 && ff >= 0) throw std::runtime_error("monchar: a ratio change with no error flagged");
+                if (tr.delay >= 0 && wf != MC_NEVER) mc_check_fault(L, "ratio change");
+                blind_us = std::max(blind_us, fj);
+                blind_win = std::max(blind_win, wj);
+                if (tr.delay >= 0) {
+                    flag_us = std::max(flag_us, ff);
+                    flag_win = std::max(flag_win, wf);
+                }
+                o << 20 << "," << to << "," << off << "," << (tr.delay < 0 ? -1.0 : tr.delay * T_REF_PS * 1e-6) << ","
+                  << tr.err * 100 << "," << fj << "," << wj << "," << (tr.delay < 0 ? -1.0 : ff) << "," << (tr.delay < 0 ? 0 : wf)
+                  << "\n";
+            }
+        }
+        figure("monchar_blind_ratio_us_max", blind_us);
+        figure("monchar_blind_ratio_windows_max", blind_win);
+        figure("monchar_ratio_flag_us_max", flag_us);
+        figure("monchar_ratio_flag_windows_max", flag_win);
+        figure("monchar_ratio_band_misses", band_miss);
+    }
+
+    // ---- 3b. through tracking hops: the temperature ramp of task drift, tracking on ----
+    {
+        long hops_all = 0, judged_all_r = 0, disc_all = 0, flags_r = 0, flags_unl = 0, losses_all = 0, moves_all = 0;
+        int hop_races = 0, hop_trials = 0;
+        std::ofstream o(join(opt.out, "monchar_hops.csv"));
+        o << "n,hop,t_us,coarse,error_pct,races_to_flag\n";
+        for (int n : NS) {
+            restore(L, cal, corner);
+            go_to_ratio(L, n);
+            mc_noise_on(L);
+            L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
+            L.run_cycles(SETTLE);
+            {
+                // the ramp starts after a judged window: the change's own discarded window is not the ramp's
+                std::vector<Win> w;
+                mc_windows(L, 1, w, 3 * MON_WINDOW);
+            }
+            progress("monchar: temperature ramp at N " + std::to_string(n) + ", tracking on");
+            long k0 = L.ref_count(), j0 = L.windows_judged(), d0 = L.windows_discarded(), flags = 0, hops = 0;
+            long flags_u = 0, moves = 0, lf0 = L.lock_falls();
+            // a window is "locked throughout" when `locked` was high at its start and end and
+            // did not fall in it; a flag there is a false flag, a flag in a window where the
+            // loop lost lock (a re-search's races included) is the monitor seeing a real error
+            long lf_prev = L.lock_falls();
+            bool lk_prev = L.locked();
+            Env e = L.env;
+            L.on_ref_rise = [&] {
+                double x = std::min(1.0, double(L.ref_count() - k0) / double(RAMP));
+                e.temp_c = corner.temp_c + (corner.temp_end_c - corner.temp_c) * x;
+                L.env = e;
+            };
+            L.on_window = [&](bool judged, unsigned count) {
+                bool held_lock = lk_prev && L.locked() && L.lock_falls() == lf_prev;
+                lf_prev = L.lock_falls();
+                lk_prev = L.locked();
+                if (judged && mc_flag(count)) {
+                    if (held_lock) {
+                        ++flags;
+                        progress("monchar: false flag during the ramp (locked throughout), count " + std::to_string(count));
+                    } else {
+                        ++flags_u;
+                    }
+                }
+            };
+            struct Hop { std::string file; Loop::State st; Env env; double t_us; int coarse; };
+            std::vector<Hop> saved;
+            long end = k0 + RAMP + SETTLE;
+            int c_last = L.coarse();
+            bool was_locked = L.locked();
+            while (L.ref_count() < end) {
+                if (!L.run_until([&] {
+                        if (L.coarse() != c_last) return true;
+                        was_locked = L.locked();
+                        return false;
+                    }, end - L.ref_count()))
+                    break;
+                // a tracking hop: one band, from a locked loop; any other move of the coarse
+                // code is a search's (after a loss of lock)
+                bool hop = was_locked && std::abs(L.coarse() - c_last) == 1;
+                c_last = L.coarse();
+                was_locked = L.locked();
+                if (!hop) { ++moves; continue; }
+                ++hops;
+                if (saved.size() < 2) {
+                    Hop h;
+                    h.file = join(opt.out, "monchar_hop" + std::to_string(n) + "_" + std::to_string(saved.size()) + ".vlt");
+                    h.st = L.save(h.file);
+                    h.env = L.env;
+                    h.t_us = double(L.ref_count() - k0) * T_REF_PS * 1e-6;
+                    h.coarse = c_last;
+                    saved.push_back(h);
+                }
+            }
+            L.on_ref_rise = nullptr;
+            L.on_window = nullptr;
+            long judged = L.windows_judged() - j0, disc = L.windows_discarded() - d0;
+            figure("monchar_hops_n" + std::to_string(n), hops);
+            figure("monchar_hop_lock_losses_n" + std::to_string(n), L.lock_falls() - lf0);
+            hops_all += hops;
+            judged_all_r += judged;
+            disc_all += disc;
+            flags_r += flags;
+            flags_unl += flags_u;
+            losses_all += L.lock_falls() - lf0;
+            moves_all += moves;
+            // a 1 % error at a hop's edge: tracking is switched off at the next ckr edge so that
+            // the tracker does not hop the error away; the temperature stays where the hop was
+            for (size_t i = 0; i < saved.size(); ++i)
+                for (double x : {-0.01, 0.01}) {
+                    L.restore(saved[i].file, saved[i].st);
+                    L.set_env(saved[i].env);
+                    L.noise = Noise{};
+                    mc_noise_on(L);
+                    L.on_ref_rise = nullptr;
+                    std::vector<Win> w;
+                    L.on_window = [&](bool judged, unsigned count) { w.push_back({L.t_last_ckr(), judged, count}); };
+                    L.write(reg::CTRL, reg::RUN);
+                    Env ev = L.env;
+                    ev.fscale = n * FREF * (1.0 + x) / mc_f1(corner, L, L.coarse(), x < 0 ? 0 : 63);
+                    L.set_env(ev);
+                    long jj = L.windows_judged();
+                    L.run_until([&] {
+                        for (auto& y : w) if (y.judged && mc_flag(y.count)) return true;
+                        return L.windows_judged() - jj >= MC_JUDGE + 1;
+                    }, long(MC_JUDGE + 4) * MON_WINDOW);
+                    L.on_window = nullptr;
+                    int r = MC_NEVER, k = 0;
+                    for (auto& y : w) {
+                        if (!y.judged) continue;
+                        ++k;
+                        if (mc_flag(y.count)) { r = k == 1 ? 1 : k - 1; break; }
+                    }
+                    if (r != MC_NEVER) mc_check_fault(L, "hop");
+                    hop_races = std::max(hop_races, r);
+                    ++hop_trials;
+                    o << n << "," << i << "," << saved[i].t_us << "," << saved[i].coarse << "," << x * 100 << "," << r << "\n";
+                }
+        }
+        figure("monchar_hops", hops_all);
+        figure("monchar_hop_windows_judged", judged_all_r);
+        figure("monchar_hop_windows_discarded", disc_all);
+        figure("monchar_hop_false_flags", flags_r);
+        figure("monchar_hop_flags_unlocked", flags_unl);
+        figure("monchar_hop_lock_losses", losses_all);
+        figure("monchar_hop_search_moves", moves_all);
+        figure("monchar_hop_trials", hop_trials);
+        figure("monchar_hop_races_to_flag_max", hop_trials ? hop_races : MC_NEVER);
+    }
+    return 0;
+}
+
 }  // namespace
 
 // ====================================================================== tasks
@@ -484,6 +1015,9 @@ int run_tasks(const Options& opt) {
     progress("corner " + corner.name + " loaded from " + opt.data);
     const std::string& task = opt.task;
     bool all = task == "all";
+    // --quick shortens monchar for the ctest; with any other task its figures would pass for the
+    // characterization's
+    if (opt.quick && task != "monchar") throw std::runtime_error("--quick is for --task monchar only");
     int rc = 0;
 
     if (task == "step") {
@@ -672,7 +1206,8 @@ int run_tasks(const Options& opt) {
         rc = fails ? 1 : 0;
     } else {
         // ---- calibrated tasks ----
-        static const std::vector<std::string> known = {"all", "cal", "bw", "relock", "drift", "jitter", "monitor"};
+        static const std::vector<std::string> known = {"all", "cal", "bw", "relock", "drift", "jitter", "monitor",
+                                                       "monchar"};
         if (std::find(known.begin(), known.end(), task) == known.end())
             throw std::runtime_error("unknown task " + task);
         Loop L(corner, opt.seed);
@@ -924,6 +1459,8 @@ int run_tasks(const Options& opt) {
             figure("monitor_ratio_changes", changes);
             figure("monitor_false_flags", flags);
         }
+
+        if (all || task == "monchar") run_monchar(L, cal, corner, opt);
     }
 
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();

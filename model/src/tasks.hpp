@@ -16,6 +16,9 @@ struct Options {
     std::string start = "cal";
     int from = 19, to = 20;
     uint64_t seed = 1;
+    // monchar: a short version for the ctest (N = 20, three errors, fewer windows); its figures
+    // are not the characterization
+    bool quick = false;
 };
 
 int run_tasks(const Options& opt);

@@ -9,14 +9,15 @@ monitor and the ratio-change sequence are the logic's own.
 ```sh
 cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
 cmake --build build/model -j 1
-ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate
+ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate, monchar --quick
 build/model/lomvar_model --data DIR --out DIR      # every task (default --task all)
 ```
 
 `-DLOMVAR_RTL_DIR=DIR` builds against another copy of the logic's sources (default `rtl/`).
 
-Options: `--task all|cal|bw|relock|drift|jitter|monitor|calstate|step|selftest`, `--start cal|preset`,
-`--from N --to N` (calstate, step), `--state FILE` (step), `--seed S` (default 1). Figures are `name = number` lines on
+Options: `--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest`, `--start cal|preset`,
+`--from N --to N` (calstate, step), `--state FILE` (step), `--seed S` (default 1), `--quick` (monchar:
+the ctest's short version, N = 20 and errors 0.2, 0.3, 0.5 % only; not the characterization). Figures are `name = number` lines on
 stdout; progress goes to stderr without an equals sign. Anything that cannot run (a missing or
 unparsed file, a logic without the contract's register map, a calibration that never ends, a lock
 that never comes where the task needs it) ends the run with a message and exit status 1. Where a
@@ -126,6 +127,65 @@ calibration done (at most 3,000,000 cycles, 12 ms), then lock at 20. The stored 
   the held code) misses N fref by 0.5 %. Races = windows judged from the onset to FAULTS[5]; the
   window running at the onset counts only if it flags; 99 = not flagged in 6 windows. False flags:
   every noise source on, tracking on, 210 judged windows, a ratio change (seeded) every 16th.
+- `monchar` (the monitor's characterization, written up in the note "The frequency monitor's
+  characterization"; `monchar.csv`, `monchar_blind.csv`,
+  `monchar_hops.csv`; about 50 s a corner). The model sees every window the monitor takes: at
+  the `ckr` edge after the race counter's `done`, a window is judged when MONCNT's window count
+  moves (its count is MONCNT[11:0]) and discarded otherwise (the probe reads `race_done` and
+  `moncnt` by their Verilated names). A judged count c flags when c < 2,043 or c > 2,053; every
+  first flag of a trial is checked against FAULTS[5] (a flag without it ends the run). A window
+  of 2,048 `ckr` cycles at a DCO error x (+ fast) holds 2,048 (1 + x) divided edges, counted
+  within +-1, so it flags never for |x| <= 5/2,048 (0.244 %), always for |x| >= 6/2,048 (0.293 %),
+  in a share between.
+  1. Detection, N = 10, 15, 20; x = +-0.05, 0.1, 0.2, 0.25, 0.3, 0.4, 0.5, 1, 2 %; two modes,
+     tracking off in both. Held (CTRL = run | manual): the row's code c, k, no dither; the table
+     is first scaled to f(c, k) s0 = N fref and at the onset to s = N fref (1 + x) / f(c, k).
+     Closed (CTRL = run): the loop is first brought, with the table scaled over 80 us, to lock at
+     k = 1 (x < 0) or 62 (x > 0); at the onset s = N fref (1 + x) / f(c, k_end), k_end = 0 or 63:
+     the reachable code misses N fref by x, a step of x and one LSB (task `monitor` steps from
+     the middle of the range, whose slew flags the onset's window at any error). Each case: 8
+     onsets at (i + u_i) 2,047 / 8 cycles into a window (u_i seeded, i = 0..7), each followed by
+     the onset's window and 5 complete windows. share_flagged = flags / judged over the complete
+     windows (40 a case); races to flag = 1 if the onset's window flags, else the complete windows
+     up to the flag; 99 = none in 5. The ring's white FM and the reference on, flicker off (its
+     wander within a trial, about 0.01 % rms, is a fifth of the grid's smallest step). Columns
+     `n,mode,error_pct,onsets,races_judged,share_flagged,races_to_flag_mean,races_to_flag_max`
+     (the mean over the onsets that flagged, 99 if none did), and `count_min,count_max` (the
+     complete windows' counts). Figures: `monchar_min_err_always_pct` (the smallest |x| of the
+     grid at and above which every case, N, mode and sign flags every complete window; 99 if
+     none), `monchar_max_err_never_pct` (the largest |x| at and below which no case flags any
+     window, the onset's included; 0 if none), the same per mode (`..._held_pct`,
+     `..._closed_pct`), `monchar_races_to_flag_max_0p3`, `_0p5`, `_1` (worst over N, modes,
+     signs, onsets), `monchar_margin_0p5_counts` (the smallest |c - 2,048| - 5 in the first
+     complete window at 0.5 %: how many counts a 0.5 % error is past the last passing count).
+  2. False flags, every noise source on, tracking on: from the calibrated state at N = 20,
+     1,024 judged windows with a seeded ratio change every 16th (`monchar_false_flags_chg`,
+     `monchar_windows_judged_chg`, `monchar_windows_discarded_chg`, `monchar_ratio_changes`);
+     then 192 judged windows at each of N = 10, 15, 20 with no change
+     (`monchar_false_flags_n10`, `_n15`, `_n20`). `monchar_false_flags` and
+     `monchar_windows_judged` are the sums (1,600 windows).
+  3. Blind windows. (a) After a ratio change: from N = 20 locked, tracking off, the write of
+     RATIO = 10, 15, 12, 18 at a seeded offset into a window; with no error, and with x = +-1 %
+     (the band the change lands in, found by the same run with no error, at its fine end) applied
+     0, 1, 2 and 4 us after the write. Per trial (`monchar_blind.csv`): the time and the windows
+     ended from the write to the first judged window and to the first flag. Figures
+     `monchar_blind_ratio_us_max`, `monchar_blind_ratio_windows_max`, `monchar_ratio_flag_us_max`,
+     `monchar_ratio_flag_windows_max`, `monchar_ratio_band_misses` (trials whose band was not the
+     one predicted; their x is not +-1 %). A window is discarded while it overlaps the change's
+     blank (the write to the new lock, 2 us at most), so the first judged window ends at most
+     2 us + 2 windows (18.4 us) after the write. (b) Through tracking hops: at N = 10, 15, 20
+     the ramp of task `drift` (100 C in 250,000 cycles, then 1,000 held), tracking on, every
+     noise source on, from one judged window after the change to N. A hop is a move of the
+     coarse code by one from a locked loop (`monchar_hops_n*`, `monchar_hops`); other moves are a
+     search's after a loss of lock (`monchar_hop_search_moves`; `monchar_hop_lock_losses[_nN]`
+     counts the falls of `locked`). `monchar_hop_windows_judged`, `monchar_hop_windows_discarded`;
+     a flag in a window with `locked` high at both ends and no fall in it is a false flag
+     (`monchar_hop_false_flags`), any other (`monchar_hop_flags_unlocked`) is the monitor seeing
+     the lost loop's real error. At the first two hops of each ramp (state saved at the `ckr`
+     edge that moves the coarse code), x = +-1 % at the new band's fine end, tracking switched
+     off at the next `ckr` edge (with it on, the tracker hops the error away), the temperature
+     held where the hop was: races to flag as in 1 (`monchar_hops.csv`, `monchar_hop_trials`,
+     `monchar_hop_races_to_flag_max`).
 - `calstate` (compare bench): calibrates (the logic's start-up), locks at `--from` and writes
   `state.txt` in the compare bench's keys: `coarseN fineN kpN kiN offsetN` for N = `--from` and
   `--to` as the logic stored them (fine and offset in fine LSB, Kp in fine LSB per TDC LSB, Ki the
