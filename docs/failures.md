@@ -310,3 +310,19 @@ last. Figures are from the runs named.
     at ss with doubled wires (M-3): 200 of the transfer's 216 reads had an output not yet within
     10 % of a rail at the read time and were taken at mid-rail (4 of 108 at tt, wires = 1): the
     sense-amplifier flops resolve more slowly there; the read time is not lengthened yet.
+
+## The flow, the monitor's characterization and release (2026-12-21)
+
+63. **The model's closed-loop monitor trials never locked** (task `monchar`, on the test corner
+    tests/cases/model_tt, development session). Cause: the DCO's table stepped by several % at
+    once with tracking off saturates the TDC in both windows in turn, so the PI filter never pulls
+    in. Fix: the table is scaled over 80 us to one LSB inside the fine end, the loop settles there,
+    and only then the onset's step of the error applies.
+64. **Tracking hops counted wrong at ss with doubled wires** (the first pass of run MC-1). The task
+    counted every coarse move as a hop (42) and every flag as false (45): the ramp had lost lock
+    and re-searched (the drift following's fault at wires = 2, row tracking). Fix: a hop is a move
+    of one band from a locked loop, and a flag is false only if the loop stayed locked through its
+    window; the 45 flags there are counted apart (`monchar_hop_flags_unlocked`): they are real.
+65. **The characterization took 81 s a corner.** Fix: the ring's flicker off in the detection
+    trials only (its wander within a trial is about 0.01 % rms, a fifth of the error grid's step),
+    5 complete windows an onset, 192 windows at each fixed N: 45-50 s a corner (MC-1).
