@@ -77,7 +77,9 @@ module pi_filter #(
         s       = {1'b0, acc} + {1'b0, y[FB-1:0]};
         carry   = s[FB];
         acc_nxt = s[FB-1:0];
-        qint    = (y >>> FB) + W'(carry);
+        // carry as a signed term: an unsigned operand would make the sum unsigned and the
+        // shift logical, so a y below 0 read as above 63 and gave code 63 (docs/failures.md, 66)
+        qint    = (y >>> FB) + $signed(W'({1'b0, carry}));
         if (!closed && !walk)   code_nxt = preset[13:8];
         else if (qint < 0)      code_nxt = 6'd0;
         else if (qint > 63)     code_nxt = 6'd63;

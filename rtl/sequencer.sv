@@ -176,7 +176,8 @@ module sequencer #(
         .r_kc(gn_kc), .r_g(gn_g), .r_tau(gn_tau)
     );
 
-    logic       hop, trk_en, trk_settling;
+    logic       hop, trk_en, trk_settling, pull;
+    logic [13:0] pull_i;
     logic [5:0] hop_coarse;
     logic [13:0] hop_i;
     assign trk_en = (st == S_RUN) && track_en && !manual && lock_int && (run_n == ratio);
@@ -184,8 +185,9 @@ module sequencer #(
     tracker u_tracker (
         .clk(clk), .rst_n(rst_n), .en(trk_en), .clr((st == S_CHG_LOAD) || (st == S_IDLE)),
         .integ(integ), .coarse(run_coarse),
-        .offset(t_off[ri_n]), .hop(hop), .hop_coarse(hop_coarse), .hop_i(hop_i),
-        .settling(trk_settling)
+        .offset(t_off[ri_n]), .kp(t_kp[ri_n]), .e(e), .fresh(fresh), .hop(hop),
+        .hop_coarse(hop_coarse), .hop_i(hop_i), .settling(trk_settling), .pull(pull),
+        .pull_i(pull_i)
     );
 
     logic        dv_start, dv_busy, dv_done;
@@ -403,7 +405,8 @@ module sequencer #(
 
     // ---------------- loop drive ----------------
     always_comb begin
-        closed = 1'b0; walk = 1'b0; walk_up = 1'b0; load = 1'b0; load_val = hop_i;
+        closed = 1'b0; walk = 1'b0; walk_up = 1'b0; load = 1'b0;
+        load_val = hop ? hop_i : pull_i;
         preset = {6'(KS), 8'd0}; coarse = 6'd32;
         // the conservative gains of calibration locks: Kp 1/8, Ki 1/128, so that G * 4Kp * 8
         // stays below the TDC's span of 8 for G up to 1.6 (a saturated step does not overshoot)
@@ -431,7 +434,7 @@ module sequencer #(
                 preset = t_fine[ri_n];
                 coarse = manual ? t_coarse[ri_n] : run_coarse;
                 kp = t_kp[ri_n]; ki = t_ki[ri_n];
-                load = hop && (st == S_RUN);
+                load = (hop || pull) && (st == S_RUN);     // a hop, or the tracker's pull-back
             end
             S_CHG_LOAD: begin
                 preset = f_new; coarse = c_new; kp = t_kp[ri_t]; ki = t_ki[ri_t];

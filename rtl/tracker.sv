@@ -6,6 +6,22 @@
 // coarse + 1 (slower band), I - offset; I too low -> coarse - 1, I + offset. The new I is
 // clamped to 0..63. No hop without a measured offset (> 0) or beyond coarse 0 / 63.
 //
+// Wide offsets. With doubled wire loads the bands overlap less, and cold at ss an offset reaches
+// 54 LSB (model, M-3's ss tables at wires = 2): more than the 44 LSB between the two thresholds,
+// so a hop from 53.55 landed below 9.45 and the tracker hopped back and forth each 768 cycles
+// until the code ran into an end. While offset + 1.5 oc is wider than 39 LSB the thresholds sit
+// at the middle of the bands' overlap +- 2.5 LSB (31.5 +- (off/2 + 2.5), kept 2 LSB inside
+// 0..63), so a hop lands 5 LSB inside the other threshold; below that they are 9.45 / 53.55.
+//
+// Pull-back. A hop that misses by more than the saturated proportional step (4 Kp 8 fine LSB)
+// leaves the code near the new band's lock code with the TDC saturated, and loss of lock
+// follows after 8 saturated samples (the first hops of the ss ramp at wires = 2 missed by
+// 8.4 and 8.9 LSB: the offsets grow about 20 % cold, and nothing was learnt yet). In the first
+// NWIN cycles after a hop each saturated sample moves I by 6 Kp toward the error (`pull`, a
+// load of the filter's integrator); scaled by Kp it is the same phase correction a sample at
+// every ratio and corner (1 LSB a sample held N = 15 and lost N = 20 by one sample; 2 LSB
+// oscillated at wires = 1, tt, N = 20, whose G is 1.5 times higher).
+//
 // Learned offset. The offset is measured once, at calibration, at the row's own band and
 // temperature. On the corner tables it shrinks as the ring heats (the fine step grows against
 // the coarse step) and differs from band to band: over a 100 C ramp the hops missed by 1 to 7.5
@@ -21,7 +37,8 @@
 // row follower takes the running row's codes then, without carrying the hop's miss to the
 // other rows).
 module tracker #(
-    parameter int SETTLE = 512                  // ckr cycles locked after a hop (2 us)
+    parameter int SETTLE = 512,                 // ckr cycles locked after a hop (2 us)
+    parameter int NWIN   = 128                  // cycles after a hop in which I may be pulled
 ) (
     input  logic        clk,          // ckr
     input  logic        rst_n,
@@ -30,13 +47,21 @@ module tracker #(
     input  logic [13:0] integ,        // Q6.8
     input  logic [5:0]  coarse,       // coarse code now
     input  logic [15:0] offset,       // Q8.8 signed, of the running ratio
+    input  logic [15:0] kp,           // Q4.12, of the running ratio
+    input  logic signed [4:0] e,
+    input  logic        fresh,
     output logic        hop,          // one-cycle pulse: take hop_coarse and hop_i at this edge
     output logic [5:0]  hop_coarse,
     output logic [13:0] hop_i,        // Q6.8
-    output logic        settling      // a hop's settling window runs
+    output logic        settling,     // a hop's settling window runs
+    output logic        pull,         // one-cycle pulse: I <- pull_i at this edge
+    output logic [13:0] pull_i
 );
-    localparam logic [13:0] LOW  = 14'd2419;    // 9.45 * 256
-    localparam logic [13:0] HIGH = 14'd13708;   // 53.55 * 256
+    localparam int LOW  = 2419;                 // 9.45 * 256
+    localparam int HIGH = 13708;                // 53.55 * 256
+    localparam int MID  = 8064;                 // 31.5 * 256, the fine range's middle
+    localparam int HYS  = 640;                  // 2.5 LSB each side of the overlap's middle
+    localparam int EDGE = 512;                  // thresholds stay 2 LSB inside 0..63
 
     logic [8:0]  cnt;
     logic        hi, lo, ok_off;
@@ -47,9 +72,11 @@ module tracker #(
     logic [13:0] i_exp;                          // the hop's I
     logic        up;                             // the hop was coarse + 1
     logic signed [16:0] miss, oc_new;
+    logic signed [17:0] hi_t, lo_t;              // hop thresholds, Q8.8
+    logic signed [16:0] pstep, pnew;             // 6 Kp (Q8.8), the pulled I
 
-    assign hi     = integ > HIGH;
-    assign lo     = integ < LOW;
+    assign hi     = $signed({4'd0, integ}) > hi_t;
+    assign lo     = $signed({4'd0, integ}) < lo_t;
     assign ok_off = !offset[15] && (offset != 16'd0);
     assign settling = (sc != '0);
 
@@ -57,6 +84,15 @@ module tracker #(
         // the offset in use: measured + learned, kept at 1 LSB or more
         off_eff = $signed({1'b0, offset}) + oc + (oc >>> 1);   // offset + 1.5 oc
         if (off_eff < 17'sd256) off_eff = 17'sd256;
+        // thresholds: the outer 15 % while the bands overlap by more than the inner range;
+        // with a wider offset, the middle of the overlap +- HYS, so that a hop lands inside
+        // the other threshold and does not hop straight back
+        hi_t = 18'(MID + HYS) + 18'(off_eff >>> 1);
+        lo_t = 18'(MID - HYS) - 18'(off_eff >>> 1);
+        if (hi_t < 18'(HIGH))         hi_t = 18'(HIGH);
+        if (hi_t > 18'(16128 - EDGE)) hi_t = 18'(16128 - EDGE);
+        if (lo_t > 18'(LOW))          lo_t = 18'(LOW);
+        if (lo_t < 18'(EDGE))         lo_t = 18'(EDGE);
         hop_coarse = coarse;
         inew       = $signed({3'd0, integ});
         if (hi) begin
@@ -78,6 +114,17 @@ module tracker #(
         if (oc_new > 17'sd4096)       oc_new = 17'sd4096;     // |oc| <= 16 LSB
         else if (oc_new < -17'sd4096) oc_new = -17'sd4096;
         settled = en && (sc == 10'(SETTLE));
+        // pull-back: a hop that missed by more than the saturated proportional step (4 Kp 8)
+        // holds the TDC saturated with the code near the new band's lock code, and loss of lock
+        // comes after 8 such samples; each saturated sample in the first NWIN cycles after a
+        // hop moves I by 6 Kp toward the error (Kp scales it to the loop's gain: the same
+        // phase correction a sample at every ratio and corner)
+        pstep  = 17'((20'(kp) * 20'd6) >> 4);
+        pnew   = (e == 5'sd8) ? $signed({3'd0, integ}) - pstep : $signed({3'd0, integ}) + pstep;
+        pull   = en && settling && (sc < 10'(NWIN)) && fresh && (e == 5'sd8 || e == -5'sd8);
+        if (pnew < 0)                 pull_i = 14'd0;
+        else if (pnew > 17'sd16383)   pull_i = 14'd16383;
+        else                          pull_i = pnew[13:0];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

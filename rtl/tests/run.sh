@@ -28,7 +28,7 @@ mkdir -p "$OUT"
 export COSIM_OUT="$OUT/cosim"
 
 EXPECTED="reset_values div_hold r2_rising_window r2_falling_window r2_stale_ignored r2_stale_filter
-r1_late_lowers r1_early_raises r1_falling_window_raises
+r1_late_lowers r1_early_raises r1_falling_window_raises r1_late_at_bottom_code_0
 r8_sd_mean_4000 r8_sd_mean_5555 r8_sd_mean_0042 r8_sd_mean_e666 r8_sd_mean_8000 r8_sd_mean_0001
 lock_after_16 lock_run_rules lol_saturated lol_relock_and_clear lol_code_at_end
 wd_div_stopped wd_div_clear_relock wd_ckr_stopped wd_ref_stopped wd_ref_seen_after

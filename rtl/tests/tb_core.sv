@@ -213,6 +213,16 @@ module tb_core;
         check("r1_falling_window_raises", code1 >= 32 + 8 - 1,
               $sformatf("code %0d after e=-8 (expect >= 39 with 4*Kp*8 = 8)", code1));
 
+        // late and saturated near the bottom of the range: y = I - 4*Kp*8 below 0 gives code 0
+        // (a signed sum taken unsigned once read y < 0 as above 63: code 63, the wrong end)
+        reset_dut();
+        wr(A_FINE, 16'd4);
+        wr(A_CTRL, 16'h0001);
+        cyc_q = q_ones(16); cycles(3);          // e = +8
+        code1 = rd(A_LIVE) & 16'h3F;
+        check("r1_late_at_bottom_code_0", code1 == 0,
+              $sformatf("code %0d after e=+8 from I = 4 (expect 0: y = 4 - 8 < 0)", code1));
+
         // ---- R8: sigma-delta mean over 4096 cycles ----
         begin
             static logic [15:0] fr [6] = '{16'h4000, 16'h5555, 16'h0042, 16'hE666, 16'h8000, 16'h0001};

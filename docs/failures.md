@@ -326,3 +326,44 @@ last. Figures are from the runs named.
 65. **The characterization took 81 s a corner.** Fix: the ring's flicker off in the detection
     trials only (its wander within a trial is about 0.01 % rms, a fifth of the error grid's step),
     5 complete windows an onset, 192 windows at each fixed N: 45-50 s a corner (MC-1).
+66. **The fine code went to 63 where it should clamp at 0** (`rtl/pi_filter.sv`; found with doubled
+    wires, the model on M-3's tables, 2026-12-21, development session). The sigma-delta carry was
+    added as an unsigned term, so the sum was unsigned, `>>>` became a logical shift, and a y below
+    0 (I - 4 Kp 8 after a late saturated sample near the bottom of the range) read as above 63. A hop
+    landing low, or a relock starting low, then drove the DCO the wrong way until the phase slipped:
+    a loss of lock, or a re-search every 2 us. The slower TDC at wires = 2 (larger Kp) and its wider
+    band offsets (lower landings) made it common there. Fix: the carry is a signed term; unit check
+    `r1_late_at_bottom_code_0`. With the fix alone, relock after the ramp at wires = 2 went from
+    time-outs to 1,095 / 1,239 ns at tt / ff, and the supply-step time-outs at wires = 1 from 3 / 4 to
+    2 / 2 at tt / ff.
+67. **The tracker hopped back and forth at wide band offsets** (`rtl/tracker.sv`; ss, wires = 2). Cold
+    at ss the slow bands' offsets reach 54 LSB, more than the 44 LSB between the thresholds 9.45 and
+    53.55, so each hop landed beyond the other threshold and the tracker hopped back every 768 cycles
+    until the code ran into an end (N = 10, loss of lock). Fix: for an offset above 39 LSB the
+    thresholds sit at the overlap's middle +- 2.5 LSB; below 39 LSB nothing changes (every offset
+    at wires = 1 is 26-39 LSB). The ramp's losses at ss, wires = 2: 7 -> 2.
+68. **The first hops lost lock at ss, wires = 2** (`rtl/tracker.sv`). Over the cold ramp the band
+    offsets grow about 20 % (they move 1.7-3.0 times the DCO's df/f on all six M-3 tables), and the
+    first hop after a row load has nothing learnt: misses of 8.4 and 8.9 LSB at N = 20 / 15 held the
+    TDC saturated for 8 samples, a loss of lock. Tried: a pull-back of 1 LSB a saturated sample
+    (N = 20 still lost), 2 LSB (oscillated at wires = 1, tt, N = 20). Fix: for 128 cycles after a
+    hop each saturated sample moves the integrator by 6 Kp toward the error (scaled by Kp, the same
+    phase correction a sample at every ratio and corner). With 66-68 (run D-1, below): no lock lost in
+    the 100 C ramp at any corner at either wire load.
+69. **Relock after the ramp at ss with doubled wires, third recorded attempt (row relock; entries 47,
+    54-57).** After 66-68, 2 of the 110 pairs after the ramp still time out at ss, wires = 2 (20 -> 10
+    and 10 -> 12): rows 10-12 end the ramp 10-26 LSB off. Cause: the band offsets move 1.7-3.0 times
+    the DCO's relative drift (ff 1.7-1.9, tt 2.5-3.0, ss 2.2-2.9; the first hop of each ramp, all six
+    tables), and the row follower carries the drift at fixed offsets. Tried: every offset scaled by
+    (1 + 2.5 phi), phi the drift summed from the follower's slow sweeps, and the same factor learnt
+    at each settled hop: both cleared every ramp time-out in the model (worst 1,416 ns at wires = 2)
+    but made the relock after the ramp at wires = 1 slower (tt 1,167 -> 1,572 ns) and failed two
+    checks of the logic bench (`tracking_hops_hold_lock`, `rows_follow_drift_hops`, rows 11.6-24 LSB
+    off: the bench's DCO keeps its offsets fixed, even with the tables' offset law added); an extra
+    band step while unlocked with the integrator at an end changed nothing. Rejected; open. Run D-1
+    (the model's sources of commit 92263fb with the logic of 66-68, `--task all` on
+    M-3's six corner tables, 2026-12-21, development session): ramp losses 0 everywhere (ss,
+    wires = 2: 5 -> 0); relock after the ramp 1,167 / 885 / 1,181 ns at wires = 1 and 1,087 / 10,000
+    (2 time-outs) / 1,243 ns at wires = 2 (tt / ss / ff); supply-step losses unchanged (3 / 6 / 6 at
+    both loads) and supply-step time-outs 2 / 0 / 2 (wires = 1), 1 / 0 / 4 (wires = 2); calibration
+    relock, bandwidth, peaking, jitter and the monitor unchanged.

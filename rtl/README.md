@@ -12,14 +12,14 @@ interface contract fixed by the lead (below).
 |---|---|---|
 | `lomvar_core` | `lomvar_core.sv` | the top: ports of plan section 6, reset synchronizers, the `div_clk` freshness toggle, the registered thermometer, the asynchronous gating of `locked` and `fault` |
 | `tdc_decode` | `tdc_decode.sv` | takes `tdc_q` and the freshness toggle at each `ckr` edge; e = ones − 8 when q0 = 1, e = −8 when q0 = 0; `fresh` |
-| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8; 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63. Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
+| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8; 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
 | `therm_dec` | `therm_dec.sv` | 0..63 → 63-bit thermometer (th[i] = code > i) |
 | `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
 | `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |
 | `band_search` | `band_search.sv` | R11: fine at k_s = 11 (every lock code then in 11..53 for a fine range of 1.5 coarse units or more, inside the tracker's inner range); six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
 | `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then G, τ, Kp, Ki by four serial divisions ("Loop gains" below); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: about 20 µs after the band search) |
 | `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle (gain normalization; the drift correction of a ratio change; a second one for the row follower) |
-| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load |
+| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
 | `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
 | `regs` | `regs.sv` | the register map below; writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
@@ -298,6 +298,7 @@ Unit checks in `tests/tb_core.sv` (the first cut's, on the contract's map; a pre
 | `r2_falling_window` | q0 = 0 with 0..15 ones at the top (stop after the falling edge) gives −8 |
 | `r2_stale_ignored`, `r2_stale_filter` | samples with no divided edge change neither the e readback nor the fresh count nor the filter (INTEG, LIVE) |
 | `r1_late_lowers`, `r1_early_raises`, `r1_falling_window_raises` | e = +3 repeated lowers the fine code, e = −3 raises it, e = −8 raises it by 4·Kp·8; `fine_th` is a thermometer of the code each cycle |
+| `r1_late_at_bottom_code_0` | from I = 4, e = +8 (y = 4 − 4·Kp·8 < 0) gives fine code 0, not 63 |
 | `r8_sd_mean_*` | with I = 20 + F/65536 (F = 0x4000, 0x5555, 0x0042, 0xE666, 0x8000, 0x0001), the mean of the fine code over 4096 cycles is within 2/4096 of I |
 | `lock_after_16`, `lock_run_rules` | lock exactly at the 16th fresh in-window sample; an out-of-window sample restarts the count, stale samples neither count nor break it |
 | `lol_saturated`, `lol_relock_and_clear`, `lol_code_at_end` | e = +8 on 8 fresh samples clears `locked` and sets FAULTS[0]; lock returns, the fault stays until cleared; the fine code held at 63 for 64 cycles sets FAULTS[1] |
@@ -348,6 +349,10 @@ target ratios. Ways down, not taken yet: one shared divider, the MEAS values of 
 calibrated ratio only, a table read by one index over a few cycles.
 
 ## Design failures met while building this logic (for docs/failures.md)
+
+- The fine code going to 63 where it should clamp at 0 (`pi_filter`), the tracker hopping back
+  and forth at wide band offsets and the first hops losing lock at ss with doubled wires
+  (`tracker`): docs/failures.md, 66-68.
 
 - Loop gains without the loop's delay (second pass): G·Kp = 0.1775, G·Ki = 0.00547 were designed
   on a loop whose code moved the divided edge one reference cycle earlier than it does; the C++
