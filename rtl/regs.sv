@@ -1,5 +1,5 @@
-// regs: the register map of the interface contract (rtl/README.md, "Register map"), the per-
-// ratio code table, the sticky faults and error bits. Writes are synchronous to ckr at an edge
+// regs: the register map of the interface contract (docs/datasheet.md, section 2, "Registers"),
+// the per-ratio code table, the sticky faults and error bits. Writes are synchronous to ckr at an edge
 // where `we` is high, and idempotent (holding `we` repeats the same write). Reads are a
 // combinational multiplex of `addr`.
 //

@@ -3,8 +3,8 @@
 Synthesisable SystemVerilog, one module a file, no `initial` and no delays in design code, one
 clock per `always` block. It is read by Verilator (lint `-Wall` clean) and by Yosys through
 `read_slang`. The plan is the Lomvar architecture, sections 1 and 3 to 6; the findings it answers
-are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports and register map are the
-interface contract fixed by the lead (below).
+are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and the register map
+(docs/datasheet.md, section 2) are the interface contract fixed by the lead.
 
 ## Modules
 
@@ -22,7 +22,7 @@ interface contract fixed by the lead (below).
 | `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
 | `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
-| `regs` | `regs.sv` | the register map below; writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
+| `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
 | `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio; `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
 | `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while the divider runs outside calibration (R7); `div_clk`'s toggle is taken on the reference's falling edge; (b) `div_clk`-clocked: no reference edge (a toggle on the reference's falling edge) for 4 divided cycles; clear handshakes |
 | `sync2` | `sync2.sv` | two-flop synchronizer; also the reset synchronizer of the `ckr` and `ref` domains |
@@ -88,36 +88,11 @@ Control sense (R1): a higher code adds load and lowers the DCO frequency; a late
   bands, where N = 20 divides about 1 GHz to 50 MHz, below watchdog (a)'s 1/(MISS + 1) of the
   reference, and the divided clock is far from the reference, where (b)'s toggle can alias).
 
-## Register map (`reg_addr`, 16-bit data): the interface contract
+## Register map
 
-| addr | name | access | bits | reset |
-|---|---|---|---|---|
-| 0x0 | CTRL | RW | [0] `run`. [1] `manual`: the divider runs, the loop is open at the table codes of RATIO. [2] write 1: clear sticky faults and error bits (reads 0). [3] `cal`: when `run` rises with `cal` = 1, start-up (band search, lock, gain normalization for N = 10..20, each row stored) runs, then the loop runs at RATIO; with `cal` = 0 the loop starts at RATIO from its row as written ("preset start": divider released at that `ckr` edge, integrator at FINE). [4] `track_en` (tracking on). [5] write 1: recalibrate the running ratio (optional in the contract: not built, no effect, reads 0) | 0x0010 |
-| 0x1 | RATIO | RW | [4:0] N 10..20. Refused (N kept) with err_ratio outside 10..20 (any 16-bit value), with err_band when band_fail[N] is set. A different N while running is a ratio change; a write during calibration is taken into RATIO and acted on at the end of calibration | 20 |
-| 0x2 | TSEL | RW | [4:0] table row 10..20 that 0x3..0x8 address (a row outside 10..20 is refused with err_addr, the row kept); [7:5] which measured value MEAS reads | 20 |
-| 0x3 | COARSE | RW | coarse code of row TSEL, [5:0] | 32 |
-| 0x4 | FINE | RW | fine code of row TSEL: [5:0] integer, [15:8] fraction (1/256); the integrator starts here | 32.0 |
-| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8 | 0x0400 |
-| 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | 0x0800 |
-| 0x7 | OFFSET | RW | band offset of row TSEL, signed Q8.8 fine LSB (no hop while ≤ 0) | 0 |
-| 0x8 | MEAS | RO | of row TSEL, by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4..7 read 0 | 0 |
-| 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` | |
-| 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) | 0 |
-| 0xB | BANDFAIL | RO | [10:0] band_fail for N = 10..20 (bit N − 10); cleared when a calibration starts | 0 |
-| 0xC | MONCNT | RO | [11:0] the last judged window's divided count, wrap bit in [11]; [15:12] windows judged, modulo 16 | 0 |
-| 0xD | LIVE | RO | [5:0] fine code at the DCO, [13:8] coarse code at the DCO | |
-| 0xE | INTEG | RO | integrator, [13:0] Q6.8 | |
-| 0xF | E_RB | RO | [4:0] e of the last fresh sample (two's complement), [5] last sample fresh, [15:8] fresh samples modulo 256 | |
-
-Faults are sticky until a CTRL write with bit 2. A watchdog fault keeps `locked` low until it is
-cleared and lock is found again; after a loss-of-lock fault, `locked` comes back on its own after
-16 good samples while `fault` stays set. The error bits are not in the `fault` port.
-
-Where the contract had to be read (nothing was bent): a RATIO write during calibration is taken
-into RATIO at once (it reads back) and acted on at the end; if RATIO's band failed at the end of
-calibration, err_band is set and the divider stays held (NORUN) until a RATIO write names a good
-band. Table writes during calibration take effect at once (a row being calibrated is overwritten
-at its end). The reference count of the race runs on `ckr` (the contract allows `ref` or `ckr`).
+The register map (`reg_addr`, 16-bit data), the interface contract, is in the datasheet
+(`docs/datasheet.md`, section 2), with the rules for sticky faults and for writes during
+calibration.
 
 ## Start-up, ratio change, tracking
 
