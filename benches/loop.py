@@ -8,7 +8,11 @@ as it stands in the run folder, and reads what it wrote. `cd DIR && ngspice -b l
 
 Bench `loop` (plan section 8): N = 20 from preset codes measured in this run (benches/loop_dco.sp,
 one run a code), a reference phase step that saturates the TDC, trap at `--steps` steps a DCO
-cycle throughout. Prints, as `name = number` lines:
+cycle throughout. The step follows the corner's own delays: a short first run of the same deck
+(prerun/: same header, netlist, presets and writes, no step) stops 10.5 ns after the `run` write
+and gives the first divided edge's time; the reference edges from 7 ns after `run` on are then
+moved so that this edge lands `--start-ps` (350 ps) before its reference edge. Prints, as
+`name = number` lines:
   locked          1 when the lock flag is set and, over the last 32 reference cycles, every TDC
                   error is within 2 LSB and the mean output period within 0.1 % of 200 ps (row lock)
   lock_ns         the `run` write's time to the lock flag
@@ -21,6 +25,9 @@ cycle throughout. Prints, as `name = number` lines:
                   step over 32 reference cycles (benches/loop_floor.sp; its TIE against its own
                   mean period): the step's numerical floor, without the loop's events (a lower
                   bound; --floor-in-deck puts the copy in the loop deck, about +50 % time)
+  start_asked_ps  the first divided edge's phase asked (-350: early), start_step_ps the reference
+                  step that the prerun's edge gave, start_miss_ps the full run's edge less the asked
+  prerun_wall_s   the short first run's wall time (counted in sim_wall_s)
   max_step_ps, sim_wall_s
 Compare mode (bench `compare`, called by benches/model.py):
   loop.py --compare --state STATE --out DIR
@@ -50,6 +57,21 @@ FREF, TREF = ld.FREF, ld.TREF
 # phase lands within about one DCO period of the one asked for: the bench prints the one it got.
 RUN_TO_DIV_S = 3.09e-9
 SHIFT_AFTER_RUN_S = 7.0e-9  # reference edges from here on carry the phase step
+# The start (bench `loop`): the first divided edge is asked to land START_EARLY_PS before its
+# reference edge. Past 1.5 TDC spans at the corners' stages: 245 ps at 10.2 ps (tt, wires = 2),
+# 261 ps at 10.86 ps (ss, wires = 1), 168 ps at the design's 7.0 ps that the bench checks; at
+# ss with doubled wires (16.1 ps from the lines, no transfer yet) 350 ps is 1.36 spans, still
+# 2.7 times the 129 ps (8 stages) where the TDC saturates. Inside the reference's low half
+# period (2,000 ps): a divided edge that comes while the reference is low reads e = -8 (q0 = 0,
+# saturated early); one over 2 ns early would come in the previous reference's high half and
+# read late. Not larger: a saturated TDC pulls the phase in by about 48 ps a reference cycle
+# (4 Kp at |e| = 8), and each 100 ps more start delays the settling by 2-3 cycles, which the
+# 58-cycle run (window from cycle 26; W-1's lock flags at 114 and 142 ns) has little room for.
+START_EARLY_PS = 350.0
+# The prerun stops here after the `run` write: the first divided edge comes about 7.1-7.5 ns
+# after it (the ckr edge that takes `run`, then N + 1 DCO cycles), so 10.5 ns leaves 3 ns for
+# slower delays; a prerun without a divided edge by then fails.
+PRERUN_AFTER_RUN_S = 10.5e-9
 COMPARE_SLOT_LAG_S = 1.0e-9  # the compare deck's write slots: [4k + 1.5, 4k + 5.5] ns
 
 
@@ -192,6 +214,36 @@ def start_phase(t, ref, div, t_run, vdd):
     return round((div_up[0] - near) * 1e12, 1)
 
 
+def measure_start(env, work, rows, n, t_run, tstep):
+    """The short first run: the same deck, header, netlist, presets and writes in work/prerun
+    without a phase step, stopped PRERUN_AFTER_RUN_S after `run`. Returns the first divided
+    edge after `run` and the reference edge's crossing (the first from SHIFT_AFTER_RUN_S after
+    `run` on, which the step moves) that it is placed against."""
+    import shutil
+    pre = os.path.join(work, "prerun")
+    os.makedirs(pre, exist_ok=True)
+    for f in ("loop_paths.inc", ".spiceinit"):
+        shutil.copyfile(os.path.join(work, f), os.path.join(pre, f))
+    tstop = t_run + PRERUN_AFTER_RUN_S
+    t, cols, _ = run_loop(env, pre, rows, n, tstop, t_run, tstep, 0.0, t_run, None)
+    ref, div, ebus = cols[3], cols[4], cols[6]
+    readback(t, ebus, rows, env.vdd)
+    div_up = [x for x in ld.crossings(t, div, env.vdd / 2) if x > t_run]
+    if not div_up:
+        raise ld.BenchError(f"prerun: no divided edge within {PRERUN_AFTER_RUN_S * 1e9:.1f} ns of `run`")
+    k = 0
+    while 1e-9 + k * TREF < t_run + SHIFT_AFTER_RUN_S:
+        k += 1
+    t_ref = 1e-9 + k * TREF
+    # Both edges as start_phase() reads them: crossings of vdd / 2 (the reference's 10 ps ramp
+    # crosses 5 ps after its PWL corner; the first test placed the step from the corner and
+    # landed 5 ps early).
+    near = [r for r in ld.crossings(t, ref, env.vdd / 2) if abs(r - t_ref) < 20e-12]
+    if not near:
+        raise ld.BenchError(f"prerun: no reference edge at {t_ref * 1e9:.3f} ns")
+    return div_up[0], near[0]
+
+
 def loop_bench(args, env, work, t0):
     n = args.n
     preset = ld.preset_codes(env, n * FREF)
@@ -204,27 +256,52 @@ def loop_bench(args, env, work, t0):
     rows = ld.reg_rows(preset_writes(n, preset["coarse"], preset["fine"], kp, ki), 16.5e-9)
     t_run = rows[-1][0]
     tstop = t_run + args.cycles * TREF
-    tw0 = tstop - 32 * TREF
+    tw0 = max(tstop - 32 * TREF, t_run)      # a run under 32 cycles (a test of the start) fails below
     tstep = 1.0 / (preset["f_code"] * args.steps)
     flr_code = (preset["coarse"], preset["fine"]) if args.floor_in_deck else None
-    t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, args.phase_ps * 1e-12, t_run, flr_code)
+    # The start step from the corner's own delays (the prerun), never from nominal ones.
+    t_p = time.time()
+    t_div1, t_ref1 = measure_start(env, work, rows, n, t_run, tstep)
+    pre_ramp = RUN_METHOD["supply_ramp_ps"]
+    prerun_wall = round(time.time() - t_p, 1)
+    shift = t_ref1 - (t_div1 + args.start_ps * 1e-12)
+    print(f"# prerun: first divided edge {(t_div1 - t_run) * 1e9:.4f} ns after `run`, "
+          f"{(t_div1 - t_ref1) * 1e12:.1f} ps from the reference edge at {t_ref1 * 1e9:.3f} ns; "
+          f"the reference moves {shift * 1e12:.1f} ps earlier ({prerun_wall:.0f} s)", file=sys.stderr)
+    # The step keeps the reference's waveform whole: the moved edge stays after the unmoved
+    # falling edge 2 ns before it, and the edge before it is not passed.
+    if not -1.5e-9 <= shift <= 1.5e-9:
+        raise ld.BenchError(f"the start step would be {shift * 1e12:.0f} ps, outside +-1500 ps")
+    t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, shift, t_run, flr_code)
+    if RUN_METHOD["supply_ramp_ps"] != pre_ramp:
+        raise ld.BenchError("the prerun and the full run started differently (supply ramp "
+                            f"{pre_ramp} / {RUN_METHOD['supply_ramp_ps']} ps): the step does not hold")
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]
     vdd = env.vdd
     readback(t, ebus, rows, vdd)
     figs = {}
+    figs["start_asked_ps"] = -args.start_ps
+    figs["start_step_ps"] = round(shift * 1e12, 1)
+    figs["prerun_wall_s"] = prerun_wall
     t_lock = next((tt for tt, v in zip(t, locked) if tt > t_run and v > vdd / 2), None)
     figs["lock_flag"] = int(locked[-1] > vdd / 2)
     figs["lock_ns"] = round((t_lock - t_run) * 1e9, 2) if t_lock else -1
     figs["fault_flag"] = int(fault[-1] > vdd / 2)
     ck_up = ld.crossings(t, ckr, vdd / 2)
+    e_start = fresh_errors(t, ebus, ck_up, t_run + 4.5e-9, t_run + 80e-9)
+    figs["start_err_lsb"] = e_start[0][1] if e_start else -99
+    figs["start_phase_ps"] = start_phase(t, ref, div, t_run, vdd)
+    figs["start_miss_ps"] = round(figs["start_phase_ps"] + args.start_ps, 1)
+    print(f"# start: first divided edge {figs['start_phase_ps']} ps from its reference edge "
+          f"({-args.start_ps:.0f} asked), first fresh errors {[e for _, e in e_start[:6]]}", file=sys.stderr)
+    if abs(figs["start_miss_ps"]) > 10:
+        print(f"# the first divided edge landed {figs['start_miss_ps']} ps off the one asked: "
+              "the prerun did not predict it", file=sys.stderr)
     e_win = [e for _, e in fresh_errors(t, ebus, ck_up, tw0 - TREF, tstop - 2.5e-9)]
     if len(e_win) < 28:
         raise ld.BenchError(f"only {len(e_win)} fresh TDC samples in the last 32 reference cycles")
     figs["e_max_abs_lsb"] = max(abs(e) for e in e_win)
     figs["fresh_samples_window"] = len(e_win)
-    e_start = fresh_errors(t, ebus, ck_up, t_run + 4.5e-9, t_run + 80e-9)
-    figs["start_err_lsb"] = e_start[0][1] if e_start else -99
-    figs["start_phase_ps"] = start_phase(t, ref, div, t_run, vdd)
     # Deterministic jitter over the last 32 reference cycles, and the floor from the copy.
     t_ideal_ps = 1e12 / (n * FREF)
     jit = ld.edge_tool(os.path.join(work, "loop.dat"), tw0, tstop, "w_", vdd / 2, repr(t_ideal_ps))
@@ -371,12 +448,10 @@ def main():
     ap.add_argument("--steps", type=float, default=50.0, help="time steps a DCO cycle (>= 50)")
     ap.add_argument("--kp", type=float, default=None, help="Kp, fine LSB per TDC LSB")
     ap.add_argument("--ki", type=float, default=None, help="Ki, fine LSB per TDC LSB per cycle")
-    # The divider starts on the ckr edge that takes `run` (about 2.9 ns after its row) and its first
-    # edge comes N + 1 DCO cycles later (about 7.1 ns after the row at 5 GHz), 1.4 ns before the
-    # next reference edge. Moving the reference 1.05 ns earlier from 7 ns after the row leaves that
-    # first divided edge about 350 ps early (+-100 ps): the TDC starts saturated, > 1.5 spans out.
-    ap.add_argument("--phase-ps", type=float, default=1050.0,
-                    help="reference phase step (ps, earlier > 0), 7 ns after the `run` write")
+    # The first divided edge's distance before its reference edge; the step that gives it is
+    # computed from the prerun's edge (START_EARLY_PS above has the reasons for 350 ps).
+    ap.add_argument("--start-ps", type=float, default=START_EARLY_PS,
+                    help="the first divided edge this far (ps) before its reference edge")
     ap.add_argument("--compare", action="store_true", help="compare mode (see above)")
     ap.add_argument("--state", help="compare mode: the state file")
     ap.add_argument("--after-cycles", type=int, default=40,
@@ -397,6 +472,8 @@ def main():
         fail("--steps under 50 a DCO cycle")
     if args.compare and not args.state:
         fail("--compare needs --state")
+    if not 0 < args.start_ps < 2000:
+        fail("--start-ps outside the reference's low half period (0..2000 ps)")
     t0 = time.time()
     try:
         ld.regmap_check()

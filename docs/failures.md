@@ -367,3 +367,15 @@ last. Figures are from the runs named.
     (2 time-outs) / 1,243 ns at wires = 2 (tt / ss / ff); supply-step losses unchanged (3 / 6 / 6 at
     both loads) and supply-step time-outs 2 / 0 / 2 (wires = 1), 1 / 0 / 4 (wires = 2); calibration
     relock, bandwidth, peaking, jitter and the monitor unchanged.
+70. **The whole-loop bench's start missed its margin with doubled wires** (`benches/loop.py`, row lock
+    at wires = 2). The fixed 1,050 ps reference step, placed from nominal delays, left the first
+    divided edge 155.5 ps early at wires = 2 (W-1), under the bench's 1.5-span check of 168 ps: the
+    divider and the retiming flop are slower with doubled wires (230 ps at wires = 1). Fix: a short
+    first run of the same deck (to 10.5 ns after `run`, no step) measures the first divided edge,
+    and the step places it 350 ps early at any corner and wire load. It first landed 5 ps early
+    (-355.0 against -350): the step was placed from the reference's PWL corner, whose 10 ps ramp
+    crosses vdd/2 5 ps later; placed from the crossing, run L-1 (`signoff sim ... loop --corner tt`
+    at both wire loads, 2026-12-21, development session) landed at -350.0 ps at both, and the loop
+    locked (lock flag at 130.2 / 142.3 ns, TDC error within 2 / 1 LSB over the last 32 cycles, mean
+    period 0.0054 / 0.0045 % off; wires = 1 / 2). The first run costs about 11 minutes (prerun_wall_s
+    649 / 611 s); the whole bench took 5,267 / 5,018 s in L-1.

@@ -14,12 +14,86 @@ as it stands into the run folder and runs it there; `cd DIR && ngspice -b loop.s
 | `loop_regs.vec` | the register writes (d_source rows) | the bench, from the register table |
 | `loop_dco.sp` + `loop_dco_param.inc` | the DCO and OBUF at one code, open loop: the preset search, one run a code | `benches/loop_dco.sp` |
 | `loop_floor.sp` + `loop_floor_param.inc`, `loop_floor_ref.inc` | the numerical floor (below) | `benches/loop_floor.sp` |
+| `prerun/` | the start's short first run (below): the same deck and files, no phase step, 10.5 ns past `run` | the bench |
 
 The register addresses live in one table (`ADDR` in `benches/loopdeck.py`, with `REGMAP`
 naming the map the cosim library speaks: the first cut's, or the interface contract's). The bench
 refuses to run when the library's registers and `REGMAP` disagree (it looks for the table select in
 the library's Verilated registers), and every register write except CTRL is read back at the end of
 its slot. A write is left out when it would write the reset value.
+
+## The start (row lock)
+
+Row `lock` asks the loop at N = 20 to lock from preset codes with a phase error that saturates
+the TDC. The bench checks its own start: the first fresh TDC error must be -8 or +8 and the first
+divided edge at least 1.5 spans (16 x 7.0 ps x 1.5 = 168 ps) from its reference edge; otherwise
+`start_saturated` = 0 and `locked` = 0.
+
+How the start is made now. The divider starts on the ckr edge that takes the `run` write, and
+its first edge comes N + 1 DCO cycles later; how long that takes depends on the corner and the
+wire load (the retimer, the divider). So the bench measures it: a short first run of the same
+deck (`prerun/`: the same header, netlist, preset codes, register writes and time step, the
+reference without a step) stops 10.5 ns after `run` and gives the first divided edge and the
+reference edge it will be set against (the first at or after 7 ns past `run`, both read as
+crossings of vdd / 2). The reference's edges from 7 ns after `run` on are then moved so that the
+first divided edge lands `--start-ps` = 350 ps before its reference edge (`start_step_ps`, the
+move), and the full run follows. The prerun's wall time is printed as `prerun_wall_s` and counted
+in `sim_wall_s`; `start_miss_ps` is the full run's first divided edge less the one asked. A move
+outside +-1.5 ns (the reference's waveform would no longer be whole), a prerun without a divided
+edge, or a prerun and full run that started differently (the supply ramp of an aborted start)
+fail the bench.
+
+Why 350 ps: past 1.5 spans at the stages the corners give, 245 ps at 10.2 ps (tt, wires = 2) and
+261 ps at 10.86 ps (ss, wires = 1), twice the 168 ps that the bench checks; at ss with doubled
+wires (16.1 ps from the TDC lines, no transfer yet) it is 1.36 spans, 2.7 times the 8 stages
+(129 ps) where the TDC saturates. Inside the reference's low half period (2,000 ps): an edge
+there reads e = -8 (q0 = 0); one more than 2 ns early would come in the previous reference's
+high half and read late. Not larger: by the design gains the saturated TDC pulls the phase in by about 48 ps a
+reference cycle (4 Kp at |e| = 8), so each 100 ps more delays the settling by 2-3 cycles, and the
+58-cycle run's window starts at cycle 26.
+
+What failed before (run W-1, the clean-clone CI of both wire loads): the step was a fixed 1,050 ps placed
+from nominal delays (the ckr edge 3.09 ns after the `run` row, then N + 1 DCO cycles); at
+wires = 2 the slower divider and retimer left the first divided edge only 155.5 ps early, under
+the 168 ps check, and the row failed on the bench's start while the loop itself locked.
+
+Test of the start (`python3 benches/loop.py --cycles 3`, tt headers at wires = 1 and 2, the
+preset codes coarse 8 / fine 17 and coarse 6 / fine 38, 2026-12-21, development session): the
+prerun put the first divided edge 7.2248 / 7.2995 ns after `run`, 1,275.2 / 1,200.5 ps before
+the reference edge (so the old 1,050 ps step would have left it 225 / 150.5 ps early). At wires
+= 2 the full run's first divided edge came at the prerun's time to 1e-4 ps, and 355.0 ps before
+its reference edge: 5 ps more than asked, the reference's 10 ps ramp crossing vdd / 2 5 ps after
+its PWL corner. The bench now places the step from the crossing. Each prerun took 653-699 s of
+wall time (43 ns simulated, two runs side by side, the machine at load 5-6 of 8).
+
+Run L-1 (`signoff sim signoff/lomvar.toml loop --corner tt -j 1`, at wires = 1 and, with
+`-D wires=2`, at wires = 2, side by side, the start step measured in the run, 2026-12-21,
+development session; the machine at load 4-6 of 8):
+
+| figure | wires = 1 | wires = 2 | W-1 (fixed 1,050 ps step) w1 / w2 |
+|---|---|---|---|
+| prerun: first divided edge after `run` / the step | 7.2248 ns / 930.2 ps | 7.2995 ns / 855.5 ps | - |
+| start_phase_ps / start_miss_ps / start_err_lsb | -350.0 / 0.0 / -8 | -350.0 / 0.0 / -8 | -230 / -155.5 (first error -8) |
+| locked / lock_ns | 1 / 130.21 | 1 / 142.29 | 1 / 142.1; lock flag at 114 ns (row failed on its start) |
+| e_max_abs_lsb / period_err_pct | 2 / 0.0054 | 1 / 0.0045 | w2: within 1 LSB / 0.0046 |
+| power_mw (DCO / TDC / div / retime / OBUF, uW) | 0.1767 (69.22 / 5.22 / 14.26 / 5.84 / 82.15) | 0.1907 (72.14 / 7.16 / 20.88 / 6.95 / 83.55) | 0.1767 / 0.1907 |
+| period rms / c2c rms / pp / TIE pp / TIE rms (ps) | 0.150 / 0.207 / 1.852 / 12.41 / 2.86 | 0.205 / 0.235 / 1.799 / 10.74 / 2.07 | - |
+| floor: the same five (ps) | 0.009 / 0.010 / 0.088 / 1.07 / 0.27 | 0.023 / 0.031 / 0.230 / 1.38 / 0.39 | - |
+| prerun_wall_s / sim_wall_s (prerun included) | 649 / 5,267 | 611 / 5,018 | - / 3,423 / 3,142 |
+
+Read from the waveforms at wires = 2 (loop.dat, one line a reference cycle): the first nine fresh
+samples read -8 while the output period sits at 202.3 ps (the proportional path at 4 Kp: the
+divided edge comes 46 ps later each cycle), the error crosses zero 47 ns after `run`, overshoots
+to +3 (37 ps) for six cycles while the integrator unwinds, is within 2 LSB from 80 ns and within
+1 LSB from 92 ns; the lock flag rises at 142 ns and holds, with no fault. Locked, the period
+alternates 199.91 / 199.96 / 200.16 ps (the fine code's dither) about a mean of 199.99 ps, and
+the TDC reads 0 or 1. The larger start (350 ps against W-1's 155.5 ps) and the overshoot put the
+lock flag 28 ns later than W-1's at wires = 2; the 32-cycle window (from 100 ns) holds |e| <= 1.
+At wires = 1: eight samples at -8 (period 202.4-202.6 ps), zero crossed at 44 ns, an overshoot
+to +8 (53 ps) at 52-60 ns, within 2 LSB from 68 ns, the lock flag at 130 ns; the window holds
+|e| = 2 at 108-116 ns, at the row's limit, then 1 or 0. Both runs took 84-88 minutes, over the
+plan's 45 (rows budget) and near the configuration's 90-minute time-out at this load (about 15-17
+s a simulated ns); the prerun adds about 11 minutes of it.
 
 ## Log checks (design review L3, L4)
 
