@@ -6,7 +6,8 @@
 #                 library, then both sign-off runs side by side (`signoff run` over every bench
 #                 and corner at wires = 1 and with `-D wires=2`), and the pending list
 #
-# Other targets: tools, model, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), signoff, plots, clean.
+# Other targets: tools, model, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), flow, signoff, plots,
+# clean.
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -18,7 +19,7 @@ JOBS    ?= 8
 JOBS_EACH ?= 4
 CONFIG  := signoff/lomvar.toml
 
-.PHONY: all tools model tools-test rtl rtl-test lock dco signoff test plots clean
+.PHONY: all tools model tools-test rtl rtl-test lock dco flow signoff test plots clean
 
 all: tools model rtl
 
@@ -47,6 +48,13 @@ lock: tools rtl
 dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)
 
+# The logic through the ASAP7 OpenROAD flow (docs/flow.md): synthesis to detailed route, then the
+# routed design timed at the slow and fast corners. Not in `make test`: a whole run takes over
+# 85 minutes on two cores (signoff/pending, flow_budget). FLOW_CORES threads.
+FLOW_CORES ?= 2
+flow:
+	LOMVAR_FLOW_CORES=$(FLOW_CORES) bash benches/flow.sh --out build/flow
+
 # The two sign-off runs side by side, sharing the cores: the specification's wire load (folder
 # build/signoff/lomvar-w1/) and every local net's wire load doubled (`-D wires=2`, folder
 # build/signoff/lomvar-w2/). Each run's lines stream with a prefix (w1| or w2|) and go whole to
@@ -66,13 +74,19 @@ signoff: tools model rtl
 # The logic's bench runs inside both sign-off runs (bench `logic`); `make rtl-test` runs it alone.
 test: tools-test signoff
 
-# Redraws docs/plots/ from the last `make test` (signoff run) folders; needs matplotlib.
+# Redraws docs/plots/ from the last `make test` (signoff run) folders; needs matplotlib. The routed
+# logic's picture comes from the flow bench's folder (docs/plots/plot_flow.py).
 RUNS := build/signoff/lomvar-w1/spec
+RUNS2 := build/signoff/lomvar-w2/spec
 plots:
 	$(PYTHON) docs/plots/plot.py --dco-dir $(RUNS)/dco/tt --loop-dir $(RUNS)/loop/tt --phase-noise $(RUNS)/model/tt \
 	  --relock $(RUNS)/model/tt --compare-dir $(RUNS)/compare/tt --label "signoff run signoff/lomvar.toml (make test)"
-	$(PYTHON) docs/plots/plot.py --dco-wires $(RUNS)/dco/tt build/signoff/lomvar-w2/spec/dco/tt \
+	for c in ss ff; do $(PYTHON) docs/plots/plot.py --dco-dir $(RUNS)/dco/$$c --corner $$c \
+	  --label "signoff run signoff/lomvar.toml (make test), bench dco at $$c" || exit 1; done
+	$(PYTHON) docs/plots/plot.py --dco-wires $(RUNS)/dco/tt $(RUNS2)/dco/tt \
 	  --label "make test: bench dco at tt, wires = 1 and 2"
+	$(PYTHON) docs/plots/plot.py --monitor $(foreach w,1 2,$(foreach c,tt ss ff,build/signoff/lomvar-w$(w)/spec/model/$(c)/model_out)) \
+	  --label "make test: the model bench's task monchar at each corner, wires = 1 and 2"
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+# ORFS configuration of Lomvar's loop logic (lomvar_core) on ASAP7 at 250 MHz.
+# Run by benches/flow.sh (make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<run folder>).
+# Plan: Lomvar architecture, sections 6 and 8; the design review's R12 (ckr timed at 2.5 ns).
+
+# The repository's root, from this file's place, so the flow can run from $FLOW_HOME.
+LOMVAR_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export PLATFORM    = asap7
+export DESIGN_NAME = lomvar_core
+# The design's own name in the run folder's paths (logs/asap7/lomvar_core/base/...).
+export DESIGN_NICKNAME = lomvar_core
+
+# The logic only: rtl/*.sv (the cosim wrappers in rtl/cosim/ are not in the chip).
+export VERILOG_FILES = $(sort $(wildcard $(LOMVAR_ROOT)/rtl/*.sv))
+# SystemVerilog through Yosys's built-in read_slang (no plugin, no `-m slang`): the RTL uses
+# always_ff, unpacked arrays and an escaped port name (\ref ) that read_verilog does not take.
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(LOMVAR_ROOT)/flow/constraint.sdc
+# POST_CTS_TCL sources the SDC again once the tree is built; SDC_FILE is unset by then.
+export LOMVAR_SDC = $(SDC_FILE)
+
+# Synthesis against the slow (WC: SS, 100 C) Liberty, so ABC maps for the corner that sets setup.
+export CORNER = WC
+# Area script: 250 MHz leaves wide margins on ASAP7, and the cell count (plan: 3,000) binds.
+export ABC_AREA = 1
+
+# Mixed threshold: RVT first, with LVT and SLVT beside it (the platform's ASAP7_USE_VT; the first
+# is the primary). On RVT alone the slow corner (SS, 0.63 V, 100 C) left the ckr paths through
+# the loop filter about 0.96 ns short of 2.5 ns after the tree, and with LVT 0.11 ns
+# (build/h12, 2026-12-21, development session); the faster variants are the kit's own cells,
+# taken by synthesis and by the resizer's VT swap where timing needs them.
+export ASAP7_USE_VT = RVT LVT SLVT
+
+# Two timing corners in every OpenROAD step: the stock flow repairs one corner otherwise.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan: a square core at 50 % utilisation (about 2,500 flops and their logic route easily
+# there on M2-M7); the density a little above it so the placer spreads for routing.
+export CORE_UTILIZATION  = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# Hold is repaired to 20 ps above zero, so the fast corner keeps a margin after routing's
+# parasitics replace the placement's estimate; setup repaired to 0 with the 2.5 ns ckr.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 0
+
+# Timing repair after the tree runs in POST_CTS_TCL, after the SDC is read again with
+# ::clock_tree_built set (port budgets then count from the built tree's mean arrival).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(LOMVAR_ROOT)/flow/post_cts.tcl

@@ -379,3 +379,25 @@ last. Figures are from the runs named.
     locked (lock flag at 130.2 / 142.3 ns, TDC error within 2 / 1 LSB over the last 32 cycles, mean
     period 0.0054 / 0.0045 % off; wires = 1 / 2). The first run costs about 11 minutes (prerun_wall_s
     649 / 611 s); the whole bench took 5,267 / 5,018 s in L-1.
+71. **The logic missed 2.5 ns at the flow's slow corner on RVT cells** (flow, row flow_setup; design
+    review R12). The ckr path from the running ratio through the per-ratio table's Kp multiplexer,
+    the 16 x 3 multiplier, y = I - Kp e, the sigma-delta's add, the clamp and the thermometer into
+    the fine_th flops took 3.55 ns at the floorplan on RVT cells (ASAP7 SS, 0.63 V, 100 C); after
+    the tree's repair the worst setup was -0.96 ns (409 endpoints). Tried: LVT beside RVT, -0.108 ns
+    after 650 repair iterations; then RVT, LVT and SLVT (`ASAP7_USE_VT`; `OTHER_VT` set in the
+    configuration is silently recomputed by the platform, so one run was RVT-only again): run F-1
+    cleared it by the global route (a one-corner slow STA +0.5 ps), leaving a 23 ps miss on the
+    falling-edge flop's path to reg_rdata[11]. On the final logic (the filter's signed carry, entry
+    66) the floorplan's repair ends at -144.5 ps on the same family of path. Open (three recorded
+    attempts): the multiplexer of a static per-ratio Kp could be registered, or the table read
+    over a few cycles (rtl/README.md, Size); not done.
+72. **The flow takes over four times its budget** (flow, plan section 8: 20 minutes on one core).
+    Run F-1 took 85 minutes on two cores to the end of detailed route's first pass and had not
+    finished: the logic is about 27,000 ASAP7 cells against the plan's 3,000 (the 11-row table's
+    1,650 flops and its 11-way multiplexers), and detailed route of that many ASAP7 cells is most
+    of the time. The bench is therefore not in `signoff/lomvar.toml` yet (CI's 120 minutes cannot
+    hold it beside the transistor benches); `make flow` runs it.
+73. **The flow bench's analysis was edited while run F-1 ran** (`benches/flow.sh`, development
+    session): the run kept the old analysis, which read the Liberty lists, the power and the
+    overflow wrong (fixed in the file since). `--reread` reads a finished run folder again with the
+    current analysis.

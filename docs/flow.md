@@ -1,0 +1,163 @@
+# The logic through the ASAP7 OpenROAD flow (bench `flow`)
+
+Lomvar's loop logic, `lomvar_core` (`rtl/*.sv`, the cosim wrappers in `rtl/cosim/` left out), taken
+through OpenROAD-flow-scripts (ORFS, `$FLOW_HOME`) on ASAP7 at 250 MHz, from SystemVerilog to a
+routed, filled layout, then timed with the routed parasitics. Plan: Lomvar architecture, sections 2
+(the logic's row), 6 and 8; the design review's R12. Files: `flow/config.mk`, `flow/constraint.sdc`,
+`benches/flow.sh` (the bench), `docs/plots/plot_flow.py` (the layout picture).
+
+## What the bench does
+
+`bash benches/flow.sh` (under signoff, into `$SIGNOFF_DIR`; by hand `--out DIR`) runs from the
+repository's root:
+
+1. ORFS's `make` with `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME` = the run folder, so logs,
+   objects, reports and results of two runs side by side never share a folder. Steps, each a make
+   target: `synth`, `floorplan`, `place`, `cts`, `route` (global route, detailed route, fill),
+   `finish` (final report, GDS). `NUM_CORES` is `LOMVAR_FLOW_CORES`, 2 when unset. A failed step
+   stops the flow; it and every step after it count in `failures`.
+2. After the tree (`POST_CTS_TCL`, written by the bench into the run folder, as 'signoff help
+   closing' asks): `::clock_tree_built` set, the SDC read again (its port budgets then count from
+   the built tree's mean clock arrival), clocks propagated, `repair_timing_helper` (setup and hold,
+   at both corners), `detailed_placement`, `check_placement`. The flow's own repair after the tree
+   is off (`SKIP_CTS_REPAIR_TIMING = 1`).
+3. One OpenROAD session a corner on `6_final.odb` with `6_final.sdc` and the flow's
+   `6_final.spef` (OpenRCX with the platform's rules), one corner's Liberty loaded at a time:
+   setup at the slow corner (ASAP7 SS, 0.63 V, 100 C), hold at the fast corner (FF, 0.77 V, 0 C),
+   power at the typical corner (TT, 0.7 V, 25 C).
+4. A session on `6_final.odb` that counts cells (fill and decap, tap, and the rest), sums the
+   standard-cell area (fill and tap aside), runs `check_antennas`, and the stand-in for LVS below.
+   DRC violations left after detailed route come from the route step's metric
+   (`detailedroute__route__drc_errors`), global-route overflow from the last `Total` line of the
+   global-route log.
+
+Figures (stdout, `name = number`): `failures`, `setup_slack_ns`, `hold_slack_ns`, `violations`
+(= `drc_violations` + `grt_overflow` + `antenna_violations`, each also printed), `cells`,
+`fill_cells`, `tap_cells`, `area_um2`, `power_mw`, `lvs_standin_errors`, `flow_wall_s`. A missing
+report, a figure that does not parse or an STA session that fails adds to `failures`, and the
+script exits 1. Logs and reports stay in the run folder (`make_STEP.log`, `sta_slow.rpt`,
+`sta_fast.rpt`, `sta_typ.rpt` with the worst paths and the power table, `db_checks.log`).
+
+`--reread` reads a finished run folder again without running ORFS (no `flow_wall_s`).
+
+The picture: `$PYTHON_EXE docs/plots/plot_flow.py RUN_FOLDER "RUN NAME"` draws
+`docs/plots/logic_routed.png` from the run's `6_final.gds` with the klayout module and the
+platform's layer properties (metals and vias shown, the cells' front-end layers hidden).
+
+## Configuration (`flow/config.mk`) and why
+
+- `SYNTH_HDL_FRONTEND = slang`: ORFS's `scripts/synth_preamble.tcl` then calls `read_slang`, which
+  is built into this Yosys: no `-m slang` and no plugin path were needed, nothing else was set.
+  Its arguments are ORFS's own (`-D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions
+  --top lomvar_core`); `SYNTH_SLANG_ARGS` stays empty. `VERILOG_FILES` = `rtl/*.sv` only.
+- `CORNER = WC`: synthesis maps against the slow Liberty. `CORNERS = slow fast` with
+  `SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)`: every OpenROAD
+  step repairs both.
+- `ASAP7_USE_VT = RVT LVT SLVT` (RVT primary): see "Timing" below.
+- `ABC_AREA = 1`: the cell count binds more than speed (the speed script gave 28,011 cells against
+  27,279, and the same slow-corner slack within 0.14 ns at the floorplan).
+- `CORE_UTILIZATION = 50`, square, 2 um margin, `PLACE_DENSITY = 0.60`.
+- `HOLD_SLACK_MARGIN = 20` (ps): the repair leaves 20 ps at the fast corner for the change from
+  the placement's parasitics to the routed ones. `SETUP_SLACK_MARGIN = 0`.
+- Seeds: ORFS's placement and routing draw none by default (`OR_SEED` unset); the run is
+  deterministic for a given thread count.
+
+## Constraints (`flow/constraint.sdc`, ps and fF)
+
+| item | value | reason |
+|---|---|---|
+| `ckr` | 2,500 ps | R12: a `ckr` cycle can be one DCO period short during band search (about 1.2 ns at the slowest band at ss) |
+| `ref` | 4,000 ps | the 250 MHz reference |
+| `div_clk` | 909 ps | the fastest divided clock band search can reach: the DCO's highest measured frequency over the corners, 11.00 GHz at ff (DCO bench, run W-1, wires = 1), over N = 10: 1.10 GHz, 909.09 ps rounded down |
+| clock groups | asynchronous, three groups | every crossing is a two-flop synchronizer or a Gray count through two flops a bit; the deliberate single-flop exceptions (the freshness toggle's capture flop in `tdc_decode`; watchdog (a)'s take of `div_clk`'s toggle and watchdog (b)'s reference toggle on the reference's falling edge) have no fixed phase to time against |
+| `rst_n` | false path | asserts asynchronously; released through `sync2` in the `ckr` and `ref` domains (recovery and removal timed from the synchronizers); the `div_clk` flops release while `div_clk` is stopped |
+| `reg_we`, `reg_addr`, `reg_wdata` | in, max 1,000, min 0 ps on `ckr` | from the chip's `ckr`-timed register interface: 40 % of the cycle |
+| `tdc_q` | in, max 1,700, min 0 ps on `ckr` | the TDC's flops switch at the divided edge, about 1.6 ns after a `ckr` edge when locked; anywhere in band search |
+| `coarse`, `fine_th`, `div_p`, `div_s`, `div_hold` | out, max 1,000, min 0 ps on `ckr` | settled 1 ns before the next edge for the DCO's bank drivers and the divider |
+| `reg_rdata`, `locked`, `fault` | out, max 1,000, min 0 ps on `ckr` | the register interface; `reg_addr` to `reg_rdata` has 500 ps |
+| ports | driver BUFx2, load 3 fF | a small buffer outside; the analog blocks' bit drivers or the register interface and some wire |
+| uncertainty | 20 ps setup | the DCO-retimed clocks' jitter; hold takes the propagated tree as it is |
+
+The port budgets use `at_mean_arrival` from the kit's sign-off helper (`/opt/signoff/sdc.tcl`):
+before the tree plainly `-clock ckr`, after it with the register nearest the mean arrival as
+reference pin. The port `ref` is the escaped identifier `\ref ` in the RTL; Yosys writes it as
+`\ref ` in `1_2_yosys.v`, and OpenDB and OpenSTA name it `ref`, so the SDC says `[get_ports ref]`
+(checked in `1_synth.sdc` and `2_floorplan.sdc` of the runs below). The one negative-edge flop
+(`u_div_ctrl.hold_n`) is timed as OpenSTA sees it: `hold_p` to `hold_n` is a half cycle (1,250 ps),
+and `hold_n` reaches `div_hold` and, through STATUS[11], `reg_rdata[11]` from the falling edge.
+
+## Timing
+
+Runs (all `bash benches/flow.sh --out build/h12/RUN` or ORFS's make on the same configuration,
+2026-12-21, development session, NUM_CORES 1 or 2; the folders are under `build/h12/`). **F-1** is
+run4 below, on the logic of commit 92263fb (before the filter's signed carry, commit 5ef93c7):
+
+| run | cells | what it showed |
+|---|---|---|
+| synthesis only, RVT, area script | 27,279 (3,312 um2; 2,702 flops, all DFFASRHQNx1) | the count against the plan's 3,000 |
+| the same, speed script | 28,011 (3,467 um2) | -975 ps at the floorplan against -1,110 ps: the mapping is not the cause |
+| run1, RVT only (stopped in the tree's repair) | | worst setup after the tree -0.96 ns, 409 endpoints, all in `ckr` through the loop filter |
+| try3, RVT + LVT (stopped in the tree's repair) | 27,215 | -0.108 ns after 650 repair iterations, 124 endpoints, still `fine_th` |
+| run4, RVT + LVT + SLVT | 27,250 after synthesis, 29,797 placed | after the global route's repair, in the flow's two-corner session: one setup path left, -23 ps (`reg_rdata[11]`, below); hold repaired with 49 buffers at the tree, none needed after the global route; overflow 0; 0 antenna violations (`check_antennas` on `5_1_grt.odb`); a single-corner slow STA of `5_1_grt.odb` with placement parasitics +0.5 ps, fast +8.8 ps, typical power 3.98 mW; detailed route unfinished at the deadline (below) |
+
+The path that sets the period is real, in the RTL: at the slow corner (SS, 0.63 V, 100 C) the
+`ckr` path from the running ratio (`u_sequencer.run_n`) through the per-ratio table's Kp
+multiplexer, the 16 x 3 multiplier, the 27-bit sum `y = I - Kp*e`, the sigma-delta's 16-bit
+add, the clamp to 0..63 and the thermometer into the `fine_th` flops took 3.55 ns on RVT
+cells (wire-load estimate at the floorplan); from `tdc_decode`'s e register alone 2.85 ns,
+against 2.44 ns required. 2.5 ns is R12's period and was not loosened. The kit's faster
+threshold variants close it: with LVT and SLVT beside RVT, synthesis and the resizer's VT swap
+put 3,642 SLVT and 247 LVT cells on it (of 27,250 after synthesis), and after the tree and the
+global route's repair the worst setup path was no longer there.
+
+The RTL at commit 626d41d (the filter's sigma-delta carry as a signed term, commit 5ef93c7, landed
+while run4 ran) was taken through synthesis and the floorplan only (`build/h12/synth_final`,
+ORFS make on this configuration, NUM_CORES 1): 27,184 cells (3,309 um2); the floorplan's repair
+ended at -165 ps, 84 endpoints, and a single-corner slow STA of its floorplan gives the same
+family of path, `u_sequencer.run_n[1]` to `fine_th[3]`, 2,586 ps, -144.5 ps. Its routed figures
+were not made before the deadline.
+
+What was left after the global route's repair (run4, the flow's two-corner session): one path,
+`u_div_ctrl.hold_n` (the negative-edge flop) through STATUS[11] (`div_hold`) and the read
+multiplexer to `reg_rdata[11]`, -23 ps. It starts on `ckr`'s falling edge by design, so it has
+half a cycle less the 1,000 ps output budget: about 250 ps for the flop and six gates. It is a real
+path under the stated budget; the fix belongs to the RTL or to the register interface's budget (see
+"Not done").
+
+
+## `make lvs`
+
+ORFS's `lvs` target (read from its Makefile and `scripts/cdl.tcl`; not run here) first writes
+`6_final.cdl` with `write_cdl -masters $::env(CDL_FILE)`, then runs KLayout with
+`KLAYOUT_LVS_FILE`. The ASAP7 platform sets neither variable, so the CDL step stops on the unset
+`CDL_FILE`, as the known-here note says it fails; without a rule deck the target would at best
+write "LVS not supported on this platform". It was not run on run4's folder: the RTL changed
+during that run (commit 5ef93c7), so make would first have rebuilt the whole flow. The bench's own stand-in instead
+(`lvs_standin_errors`, 0 when clean): no unplaced instance, every signal net with two or more pins
+has routed wire in the DB, and `6_final.v`'s instance count equals the DB's instances less fill,
+decap and tap cells. It proves connectivity is present, not that it matches the netlist.
+
+## Not done
+
+- The bench is not in `signoff/lomvar.toml`: a whole run takes over 85 minutes on two cores, which
+  CI's 120 minutes cannot hold beside the transistor benches, so the rows flow_failures,
+  flow_setup, flow_hold and flow_violations stand in `signoff/pending` with F-1's figures.
+  `make flow` runs the bench by hand (folder `build/flow`).
+- The plan's 3,000 cells: 27,250 after synthesis (about 2,700 flops, 1,650 of them the 11-row
+  table). The ways down are the RTL's (rtl/README.md, "Size").
+- The plan's 20 minutes on one core: run4 took 85 minutes on two cores to the end of detailed route's first pass (synthesis 2.8 min,
+  floorplan 5.3, placement 10.4, tree 3.6, global route with its repair about 16, then
+  detailed route: pin access about 10, the first pass about 35, ending with 4,941 violations
+  for the later passes to repair), and had not finished at 05:05 UTC, when this part of the work stopped.
+  No routed figure (`6_final.*`) exists yet: the bench's figures for the rows are not made.
+  Detailed route of about 30,000 ASAP7 cells is most of it.
+- `reg_rdata[11]` from the negative-edge flop (Timing, above): under the 1,000 ps budget it
+  misses by about 23 ps. Either STATUS[11] reads a rising-edge copy (`~run | hold_p`, one cycle
+  of the pulse less), or the register interface's read budget is stated for a half-cycle bit;
+  neither was done here (the RTL is not this bench's).
+- The Gray count's bus skew into `ckr` is not bounded: the asynchronous groups cut it. A
+  `set_max_delay -datapath_only` on those twelve paths would need the groups split per path.
+- Power (typical corner, OpenSTA's default activity): about 4.0 mW at the global route, over the
+  plan's 1 mW; most of it combinational switching at a 0.1 input activity, which is pessimistic
+  for a locked loop whose table is static. Not characterized with real activity (no SAIF/VCD).
+
