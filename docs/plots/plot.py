@@ -487,6 +487,16 @@ def relock_plot(relock_run, compare_run, out, label):
 MON_COLS = ("n", "error_pct", "onsets", "races_judged", "share_flagged", "races_to_flag_mean", "races_to_flag_max")
 
 
+def panel_name(run):
+    """A panel's title: the folder's name (w1-tt), or for a sign-off run's model folder
+    (build/signoff/lomvar-w1/spec/model/tt[/model_out]) the wire load and corner (w1-tt)."""
+    parts = [p for p in os.path.normpath(run).split(os.sep) if p not in ("model_out", "spec", "model")]
+    if parts and parts[-1] in ("tt", "ss", "ff"):
+        wl = next((p.rsplit("-", 1)[-1] for p in reversed(parts) if re.match(r"^lomvar-w\d+$", p)), "")
+        return f"{wl}-{parts[-1]}" if wl else parts[-1]
+    return parts[-1] if parts else run
+
+
 def monitor_plot(runs, out, label):
     tables = []
     for run in runs:
@@ -494,7 +504,7 @@ def monitor_plot(runs, out, label):
         bad = [r for r in rows if r["mode"] not in ("held", "closed") or not 0 <= r["share_flagged"] <= 1]
         if bad:
             raise PlotError(f"{run}: monchar.csv row with an unknown mode or a share outside 0..1: {bad[0]}")
-        tables.append((os.path.basename(os.path.normpath(run)), rows))
+        tables.append((panel_name(run), rows))
     nc = min(3, len(tables))
     nr = (len(tables) + nc - 1) // nc
     fig, axs = plt.subplots(nr, nc, figsize=(SIZE[0] * 1.25, 2.2 * nr + 0.9), squeeze=False, sharex=True, sharey=True)

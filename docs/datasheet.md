@@ -1,17 +1,137 @@
-# Lomvar per-tile clock IP: datasheet (draft)
+# Lomvar per-tile clock IP: datasheet
 
-A draft. It holds, for now, the margins of every row of the specification at both wire loads; the
-ports and their timing, the register map, the start-up and ratio-change sequences, the power by
-block, the jitter by source, the monitor's characterization and the plots come with the datasheet's
-own issue (open, `datasheet` in `signoff/pending`). Until then the ports and the register map are in
-`rtl/README.md`, the results and the runs that made them in `README.md`.
+Lomvar is an all-digital PLL built around a time-to-digital converter (TDC), for one tile of a
+many-tile accelerator, on the ASAP7 predictive FinFET kit. From a 250 MHz reference it gives 2.5 to
+5.0 GHz in 250 MHz steps (N = 10..20), with a 10 MHz loop bandwidth, band search and gain
+normalization at start-up, ratio changes within microseconds and a continuous frequency monitor.
+It is a pre-layout design: the analog blocks are transistor netlists with a wire load on every
+local net, the logic is synthesisable SystemVerilog taken through the ASAP7 OpenROAD flow.
 
-## Margins at wires = 1 and wires = 2
+Every figure names the run that made it; the runs are listed at the end ("Runs"). A figure from the
+C++ loop model is a simulation of the measured blocks, not of transistors; the jitter is an
+estimate (see "Jitter by source"). Rows the design does not meet yet are printed as such, with their
+best figure and the reason; `signoff/pending` holds each of them.
 
-Every local net carries the specification's wire load (wires = 1) or twice it (wires = 2, the
-specification's doubled-wire rerun, `signoff run signoff/lomvar.toml -D wires=2`). The margin is the
-distance to the limit on the passing side, in the row's unit; a negative margin is a miss; '-' is a
-figure the run did not give (the reasons are in `README.md` and `signoff/pending`).
+| | |
+|---|---|
+| reference | 250 MHz |
+| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.77-6.07 GHz at ss and 2.14-11.0 GHz at ff |
+| loop bandwidth, peaking | 9.7-11.0 MHz, at most 1.31 dB at every corner and both wire loads, after gain normalization (model) |
+| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.14 ps rms (an estimate; 4.54 ps with wires doubled) |
+| duty cycle with mismatch | 46.7-54.4 % at every corner and both wire loads |
+| relock after a ratio change | 0.46-0.83 us after calibration (worst of 110 pairs a corner); see section 4 for what is not met |
+| start-up with calibration | 3.4 ms for all 11 ratios |
+| power at 5 GHz, tt | 0.177 mW analog, about 4 mW logic (an estimate) |
+| frequency monitor | flags a 0.5 % error within one 8.19 us race; no false flag seen |
+| supply, temperature | 0.70 V +- 5 %, -40 to 125 C, the ASAP7 predictive FinFET kit |
+
+## 1. Block view and ports
+
+```
+             +---------------------------- lomvar (analog, spice/lomvar.sp) -----------------------+
+ ref 250M ---+--> TDC start          TDC: 16 inverters + 16 sense-amplifier flops --q[15:0]--> logic |
+             |    TDC stop <--- div <-- DIV: TSPC 2/3 prescaler + P/S counters <--ckd--+           |
+             +--> RETIME: D = /ref, CK = ckd --> ckr (logic clock)                      |           |
+ logic (lomvar_core) --coarse[5:0], fine_th[62:0]--> DCO: 3-stage ring, 6-bit C bank -+--ph0--> OBUF --> clk_out
+             +------------------------------------------------------------------------------------+
+```
+
+The IP is two views joined by 93 nets: the analog macro `lomvar` (`spice/lomvar.sp`) and the logic
+`lomvar_core` (`rtl/`). A user of the IP sees these ports:
+
+| port | dir | view | what | timing |
+|---|---|---|---|---|
+| `ref` | in | both | 250 MHz reference, rail to rail | 4.000 ns period; noise assumed at a -150 dBc/Hz floor (section 10) |
+| `clk_out` | out | analog | 2.5-5.0 GHz output clock, N x 250 MHz, into 20 fF | duty 50 +- 5 % at every corner with mismatch (section 4, duty rows) |
+| `rst_n` | in | logic | asynchronous reset, active low | released into `ckr` and `ref` through two flops each (two edges) |
+| `ckr` | out | both | the register clock: `ref`'s falling edge retimed by the DCO (about 2.0 ns + 2 DCO periods after `ref` rises) | 4 ns mean period; a cycle can be one DCO period short during band search, so the logic is timed at 2.5 ns (section 6) |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | logic | register write, taken at the `ckr` rising edge where `reg_we` is high | synchronous to `ckr`: valid from 0 to 1,000 ps after the `ckr` edge (the flow's constraint) |
+| `reg_rdata[15:0]` | out | logic | combinational read of `reg_addr` | the flow's constraint: valid 1,000 ps before the next `ckr` edge, so 500 ps from `reg_addr` at 2.5 ns (section 6) |
+| `locked` | out | logic | lock at the programmed ratio (never during calibration); gated asynchronously by the watchdogs | changes on `ckr`; falls without `ckr` on a watchdog fault |
+| `fault` | out | logic | any sticky fault (loss of lock, monitor, watchdogs) | as `locked` |
+| `vdco`, `vtdc`, `vdiv`, `vret`, `vbuf`, `vss` | supply | analog | 0.70 V +- 5 % each (one pin a block so each block's power can be read); the DCO's own regulator is not built yet | |
+
+The 93 nets between the views (`tdc_q[15:0]`, `div_clk`, `coarse[5:0]`, `fine_th[62:0]`, `div_p[3:0]`,
+`div_s`, `div_hold`, `ckr`) are internal; their meaning and timing are in `rtl/README.md` ("Ports of
+lomvar_core", "Clocks, resets, crossings, latency") and the analog block notes (`docs/dco.md`,
+`docs/tdc.md`, `docs/div.md`).
+
+## 2. Registers
+
+Writes are taken at the `ckr` rising edge where `reg_we` is high; reads are combinational. Every
+write is idempotent (holding `reg_we` over several cycles is harmless). The map is the interface
+contract of `lomvar_core`.
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | RW | [0] `run`. [1] `manual`: the divider runs, the loop is open at the table codes of RATIO. [2] write 1: clear sticky faults and error bits (reads 0). [3] `cal`: when `run` rises with `cal` = 1, start-up (band search, lock, gain normalization for N = 10..20, each row stored) runs, then the loop runs at RATIO; with `cal` = 0 the loop starts at RATIO from its row as written ("preset start": divider released at that `ckr` edge, integrator at FINE). [4] `track_en` (tracking on). [5] write 1: recalibrate the running ratio (optional in the contract: not built, no effect, reads 0) | 0x0010 |
+| 0x1 | RATIO | RW | [4:0] N 10..20. Refused (N kept) with err_ratio outside 10..20 (any 16-bit value), with err_band when band_fail[N] is set. A different N while running is a ratio change; a write during calibration is taken into RATIO and acted on at the end of calibration | 20 |
+| 0x2 | TSEL | RW | [4:0] table row 10..20 that 0x3..0x8 address (a row outside 10..20 is refused with err_addr, the row kept); [7:5] which measured value MEAS reads | 20 |
+| 0x3 | COARSE | RW | coarse code of row TSEL, [5:0] | 32 |
+| 0x4 | FINE | RW | fine code of row TSEL: [5:0] integer, [15:8] fraction (1/256); the integrator starts here | 32.0 |
+| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8 | 0x0400 |
+| 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | 0x0800 |
+| 0x7 | OFFSET | RW | band offset of row TSEL, signed Q8.8 fine LSB (no hop while ≤ 0) | 0 |
+| 0x8 | MEAS | RO | of row TSEL, by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4..7 read 0 | 0 |
+| 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` | |
+| 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) | 0 |
+| 0xB | BANDFAIL | RO | [10:0] band_fail for N = 10..20 (bit N − 10); cleared when a calibration starts | 0 |
+| 0xC | MONCNT | RO | [11:0] the last judged window's divided count, wrap bit in [11]; [15:12] windows judged, modulo 16 | 0 |
+| 0xD | LIVE | RO | [5:0] fine code at the DCO, [13:8] coarse code at the DCO | |
+| 0xE | INTEG | RO | integrator, [13:0] Q6.8 | |
+| 0xF | E_RB | RO | [4:0] e of the last fresh sample (two's complement), [5] last sample fresh, [15:8] fresh samples modulo 256 | |
+
+Faults are sticky until a CTRL write with bit 2. A watchdog fault keeps `locked` low until it is
+cleared and lock is found again; after a loss-of-lock fault, `locked` comes back on its own after
+16 good samples while `fault` stays set. The error bits are not in the `fault` port.
+
+Where the contract had to be read (nothing was bent): a RATIO write during calibration is taken
+into RATIO at once (it reads back) and acted on at the end; if RATIO's band failed at the end of
+calibration, err_band is set and the divider stays held (NORUN) until a RATIO write names a good
+band. Table writes during calibration take effect at once (a row being calibrated is overwritten
+at its end). The reference count of the race runs on `ckr` (the contract allows `ref` or `ckr`).
+
+## 3. Sequences
+
+**Start-up with calibration** (CTRL = run | cal | track_en, the usual start): after reset, write
+RATIO, then CTRL. For each N = 10..20 the logic searches the band (11 or 12 races of 8.19 us:
+six of successive approximation and five final races whose majority is kept), measures the fine
+gain, the band offset and the loop gain G with the TDC's step, sets Kp and Ki for a 10 MHz
+bandwidth, and stores the row; then it runs at RATIO as a ratio change. `locked` stays low until
+the loop locks at RATIO (design review S3). Calibration time (model, every corner, both wire
+loads): 3.40 ms at wires = 1 and 3.40-3.41 ms at wires = 2 at every corner (run D-2). A ratio whose band fails (the reference outside the DCO's range) is flagged in
+BANDFAIL; RATIO then refuses it (err_band) and the divider stays held until a RATIO write names a
+good band.
+
+**Preset start** (CTRL = run with cal = 0): the loop starts at once from the row of RATIO as
+written (COARSE, FINE, KP, KI, OFFSET), for a system that saved its table. The whole transistor
+loop locks from a preset row with a saturating phase error in 130 ns (wires = 1) and 142 ns (wires = 2) at tt, from a first divided edge 350 ps early (run L-1) (section 4, row lock).
+
+**Ratio change** (a RATIO write while running): `locked` falls at the write; the new row's start
+code is corrected for the drift since calibration (about 40 `ckr` cycles), the divider changes with a
+realigning hold, and the loop closes from the new code. Relock over all 110 ordered pairs of
+N = 10..20 from the DCO's true phase (model): the worst pair after calibration takes
+661 / 564 / 832 ns at tt / ss / ff (wires = 1) and 556 / 464 / 652 ns (wires = 2); after a 100 C
+temperature ramp with tracking on, 1,167 / 885 / 1,181 ns and 1,087 ns / 2 time-outs / 1,243 ns
+(run D-2; the specification's limit is 2 us, section 4). The monitor ignores windows until the new
+lock or 2 us after the write (section 8, blind windows).
+
+**Tracking** (track_en): while locked, the integrator in the outer 15 % of the fine range for 256
+cycles hops the coarse band by one, with the learned offset; the stored rows follow the running
+ratio's drift. A loss of lock of 2 us at the programmed ratio starts a re-search of that ratio
+(about 113 us in the loop bench).
+
+**Faults**: sticky until a CTRL write with bit 2: loss of lock (|e| = 8 on 8 fresh samples, or the
+fine code at an end for 64 cycles), the monitor, and three watchdogs (a missing `ckr` or divided
+clock for 4 reference cycles, a missing reference for 4 divided cycles).
+
+## 4. The specification's rows
+
+Every row of the specification at every corner it names: its limit, the figure at wires = 1 (the
+specification's wire load) and at wires = 2 (every local net's wire load doubled, the
+specification's rerun), the margin (the distance to the limit on the passing side, in the row's
+unit; negative is a miss) and how it moved. The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C)
+and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 <!-- margins:begin -->
 <!-- generated by docs/margins.py from runs W-1, M-3 (wires = 1) and W-1, M-3 (wires = 2); edit the script, not the table -->
@@ -76,27 +196,218 @@ figure the run did not give (the reasons are in `README.md` and `signoff/pending
 | flow_violations | <= 0 | tt | - | - | - | - | - |
 <!-- margins:end -->
 
-### What moved most, and why
+Rows not met, and why (each in `signoff/pending` with its figure):
 
-- **The TDC's step, and with it the jitter.** Each of the TDC's delay stages is a one-fin inverter
-  whose own load is small, so its wire is a large share of it: the stage grows from 7.15 to 10.21 ps
-  at tt (+43 %), 4.95 to 6.62 ps at ff and 10.8 to 16.1 ps at ss (the lines alone; W-1, M-3). The
-  quantization and dither line of the jitter grows from 2.19 to 3.11 ps, and the jitter at tt from
-  4.14 to 4.54 ps: the margin halves (0.86 to 0.46 ps). The loop's bandwidth does not move (gain
-  normalization measures the step), nor does the monitor.
-- **The DCO's bands.** The wire on every ring node and in every stage slows each band by 3.9 % (code
-  0) to 11.4 % (code 63) at tt, and each coarse unit switches its own net's wire with it (0.92 to
-  1.07 fF, +16 %) while the fine cells do not: the fine range falls from 1.80 to 1.58 coarse units at
-  tt (1.72 to 1.61 at ss) and the least band overlap from 38.4 to 29.3 % at tt and 36.1 to 27.0 % at
-  ss (margins 18.4 and 16.1 points down to 9.3 and 7.0). fmax at ss falls from 6.07 to 5.77 GHz
-  (margin 1.07 to 0.77 GHz); fmin gains. The review's arithmetic put the fine range at ss near 1.49
-  units; measured 1.61, the coarse unit holds at both loads (`docs/dco.md`).
-- **Relock after the ramp.** At wires = 2 some pairs time out after the 100 C ramp at tt and ff as well
-  as after the supply steps (row relock, pending at both loads for the supply steps); the cause at
-  wires = 2 is not found yet.
-- **Power.** 0.177 to 0.191 mW (+8 %, W-1): the divider (14.3 to 20.9 uW) and the TDC (5.2 to 7.2 uW)
-  switch their wired nets every cycle; the DCO and the output buffer move by 4 % and 2 %.
-- **Held:** duty (the buffer's skewed stage follows the ring's slower edges: within 0.25 points),
-  bandwidth and peaking, the monitor, the logic.
+- **relock** (2 us after any ratio change): met after calibration and after the 100 C ramp at every
+  corner but ss with doubled wires (2 of 110 pairs time out after the ramp: the band offsets move
+  1.7-3.0 times the DCO's drift, and the row follower carries the drift at fixed offsets; unmet after
+  three recorded attempts, `docs/failures.md` 47, 54-57, 66-69). After 70 mV supply steps pairs time
+  out at tt and ff at both wire loads: the ring moves about 1.6 % per % of supply (design review S1),
+  which the DCO's regulator, not built yet, removes. Best figures in section 3.
+- **tracking** (no loss of lock while temperature and supply drift): the 100 C ramp loses no lock at
+  any corner at either wire load (run D-2); every 70 mV supply step loses lock (3 / 6 / 6 at tt / ss /
+  ff): waits for the DCO's regulator.
+- **model_relock** (model against transistors on the relock time of a ratio step): no value. The
+  transistor run of the step 19 -> 20 ends 40 reference cycles after the step, before its relock (the
+  model relocks in 212-312 ns); a run long enough costs about 100 minutes a corner.
+- **model_trajectory** at ff (both wire loads) and at ss with doubled wires: no value. The ff deck
+  aborts under trap on every divided edge (`docs/failures.md`, 53, 60); at wires = 2 the compare
+  bench runs at tt only (CI's time). Met where it runs: 2.90 % (tt) and 6.54 % (ss) at wires = 1,
+  2.87 % at tt at wires = 2.
+- **flow_failures, flow_setup, flow_hold, flow_violations**: no routed run has finished; the flow
+  takes over 85 minutes on two cores, and the final logic misses 2.5 ns by 144.5 ps at the floorplan
+  (section 6).
 
-The runs: W-1 and M-3, as the README names them (Results).
+### Other figures (wires = 1 unless named)
+
+
+| figure | plan / limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 7.20 / 7.78 | 10.93 / 11.43 | 5.45 / 5.29 | W-1 |
+| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.80 / 1.58 | 1.72 / 1.61 | 2.18 / 2.01 | W-1 |
+| DCO supply sensitivity (%/%), temperature coefficient (ppm/C) | - | 1.58, -1108 | 1.59, -380 | 1.41, -1578 | W-1 |
+| TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / (lines 16.1) | 4.95 / 6.62 | M-3 (tt), W-1 (ss, ff; ss wires = 2 lines: docs/failures.md 62) |
+| relock after calibration / after the 100 C ramp / after supply steps (ns), wires = 1 | <= 2000 | 661 / 1,167 / 10,000 (2 time-outs) | 564 / 885 / 1,247 | 832 / 1,181 / 10,000 (2) | D-2 |
+| the same, wires = 2 | <= 2000 | 556 / 1,087 / 10,000 (1 time-out) | 464 / 10,000 (2 time-outs) / 1,080 | 652 / 1,243 / 10,000 (4) | D-2 |
+| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.14; 3.05 / 1.75 / 2.19 / 0.12 (wires = 2: 4.54; 2.75 / 1.83 / 3.11 / 0.12) | (5.76) | (3.12) | D-2 |
+| ring phase noise at 5 GHz: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.96, 1.12 MHz (wires = 2: -79.01, 1.30 MHz) | -75.61, 0.54 MHz | -82.16, 2.13 MHz (wires = 2: -82.10, 2.23 MHz) | M-3 (tt, ff), W-1 (ss; ff wires = 2) |
+| bandwidth at the ramp's end (gains not measured again) | plan 8-12 MHz | 13.9 .. 15.5 | 6.6 .. 7.3 | 14.3 .. 16.5 | D-2 |
+| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds); sigma | - | 50.45 / 50.06 / 50.08 %; 0.93-1.01 % | 51.14 / 50.44 / 50.72 % | 49.86 / 49.52 / 49.97 % | W-1 |
+| the ring node's own duty (ph0, at vdd/2) | - | 44.6-45.3 % | 44.0-46.0 % | 44.3-45.2 % | W-1 |
+| whole loop (N = 20, preset codes, saturated start): lock time after `run`, TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 130.2 / 142.3 ns; 2 / 1 LSB; 0.0054 / 0.0045 % | - | - | L-1 |
+| the start: first TDC error, reference-to-divided phase (asked: -350 ps); wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -350.0 / -350.0 ps | - | - | L-1 |
+| loop power (analog supplies, locked): total; DCO / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.177 mW; 69.2 / 5.2 / 14.3 / 5.8 / 82.2 | - | - | L-1 |
+| the same, wires = 2 | <= 32 mW | 0.191 mW; 72.1 / 7.2 / 20.9 / 7.0 / 83.6 | - | - | L-1 |
+| deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.150 / 1.85 ps; 12.4 / 2.86 ps (wires = 2: 0.205 / 1.80; 10.7 / 2.07 ps) | - | - | L-1 |
+| the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.009 / 0.09 ps; 1.07 / 0.27 ps (0.023 / 0.23; 1.38 / 0.39 ps) | - | - | L-1 |
+| whole-loop run time (`loop.sim_wall_s`, with its first run of about 11 min), wires = 1 / 2 | plan 45 min | 87.8 / 83.6 min | - | - | L-1 |
+| compare on the step 19 -> 20: trajectory error; transistor relock seen in 40 cycles; model relock | <= 20 % | 2.90 %; no; 312 ns (wires = 2: 2.87 %; no; 220 ns) | 6.54 %; no; 212 ns | no value: the deck aborts under trap (docs/failures.md, 53, 60) | M-3 (tt), W-1 (ss) |
+| logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged | 0; plan +-10 % | 0 of 55; 2.20 / 2.23 %; 215 | - | - | LB-1 |
+
+The jitter row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
+The block notes (`docs/dco.md`, `docs/tdc.md`, `docs/div.md`, `docs/obuf.md`, `docs/noise.md`) hold
+each block's own figures.
+
+
+## 5. Power
+
+Analog blocks at 5.0 GHz, tt, from the whole transistor loop locked at N = 20 (the last 32 reference
+cycles; run L-1), and the logic at 250 MHz from the flow's design (run F-1, before detailed route):
+
+| block | wires = 1 | wires = 2 | from |
+|---|---|---|---|
+| DCO (ring, banks, `ckd` buffer) | 69.2 uW | 72.1 uW | L-1 |
+| TDC | 5.2 uW | 7.2 uW | L-1 |
+| divider | 14.3 uW | 20.9 uW | L-1 |
+| retiming flop | 5.8 uW | 7.0 uW | L-1 |
+| output buffer into 20 fF | 82.2 uW | 83.6 uW | L-1 |
+| **analog, total** (row power) | **0.177 mW** | **0.191 mW** | L-1 |
+| logic at 250 MHz, typical corner, OpenSTA's default activity (0.1 at the inputs) | 3.98 mW | - | F-1 (global-routed, not routed; an estimate, pessimistic for a locked loop whose table is static) |
+| **IP total** | **4.16 mW** | - | against the specification's 32 mW: met |
+
+The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power); it is read on the
+flow's design before detailed route (section 6) with an assumed activity, not the loop's own.
+
+## 6. The logic's implementation
+
+The logic `lomvar_core` goes through the ASAP7 OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`,
+`benches/flow.sh`, `make flow`; `docs/flow.md`), read through Yosys's built-in SystemVerilog
+reader, `ckr` timed at 2.5 ns (a `ckr` cycle can be one DCO period short during band search), `ref`
+at 4 ns, the divided clock at 909 ps (the DCO's highest frequency over the corners, 11.0 GHz, over
+N = 10), the three clocks asynchronous (every crossing is a two-flop synchronizer or a Gray count),
+slow and fast corners in every step, RVT cells with LVT and SLVT where timing needs them.
+
+| figure | value | run |
+|---|---|---|
+| cells (ASAP7, after synthesis) | 27,184 (3,309 um2), about 2,700 flops; plan 3,000 | the final logic, synthesis (development session) |
+| placed, with the tree and repairs | 29,797 cells, core at 50 % utilisation | F-1 |
+| setup, slow corner, after the global route's repair | one path -23 ps (the `ckr` falling-edge flop to `reg_rdata[11]`); one-corner STA +0.5 ps with placement parasitics | F-1 |
+| hold, fast corner, after the global route | +8.8 ps (one-corner STA, placement parasitics) | F-1 |
+| global-route overflow, antenna violations | 0, 0 | F-1 |
+| detailed route | unfinished: its first pass ended with 4,941 DRC violations for the later passes, after 85 minutes of the flow on two cores | F-1 |
+| the final logic at the floorplan, slow corner | -144.5 ps on the filter's path (running ratio, the table's Kp multiplexer, y = I - Kp e, sigma-delta, thermometer) | synthesis and floorplan of commit 5ef93c7's logic |
+
+**Not met yet** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): no routed run has
+finished, and the flow takes over four times the plan's 20 minutes, so it is not in CI yet. The
+logic is nine times the plan's cell budget (the 11-row table of about 1,650 flops and its 11-way
+multiplexers), which sets both the flow's time and the filter's path; registering the running
+ratio's gains or reading the table over a few cycles are the ways down (`rtl/README.md`, Size).
+`make lvs` fails as installed (the ASAP7 platform sets no CDL file and no rule deck); the bench's
+own stand-in checks that every net is routed and no instance unplaced, on a routed run.
+
+## 7. Jitter by source (an estimate)
+
+Integrated jitter of `clk_out` from 10 kHz to 100 MHz at 5.0 GHz (N = 20), from the C++ loop model
+with the measured blocks of each corner (run D-2): the ring's thermal and flicker noise come
+from its impulse sensitivity function and `.noise` at the cycle's bias points (`docs/noise.md`), the
+TDC's quantization and the sigma-delta dither from the logic itself, the reference from the assumed
+floor. A share is the root of the difference of squares between the run with every source and the
+run without that source. The row `jitter` is set at the typical corner.
+
+| corner | wires | total (ps) | ring thermal | ring flicker | TDC quantization and dither | reference | limit |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | **4.14** | 3.05 | 1.75 | 2.19 | 0.12 | <= 5 ps (stretch 4 ps) |
+| tt | 2 | **4.54** | 2.75 | 1.83 | 3.11 | 0.12 | <= 5 ps |
+| ss | 1 | 5.76 | 4.60 | 1.63 | 3.07 | 0.14 | judged at tt only |
+| ss | 2 | 6.47 | 4.05 | 2.22 | 4.53 | 0.14 | judged at tt only |
+| ff | 1 | 3.12 | 2.10 | 1.48 | 1.76 | 0.12 | judged at tt only |
+| ff | 2 | 3.33 | 1.99 | 1.62 | 2.12 | 0.11 | judged at tt only |
+
+The ring's own phase noise at 5 GHz (L at 1 MHz from white FM; flicker corner): -78.95 dBc/Hz and
+1.12 MHz at tt, -75.85 dBc/Hz and 0.85 MHz at ss, -82.16 dBc/Hz and 2.13 MHz at ff (wires = 1,
+bench `ringnoise`, `docs/noise.md`). At ss the ring is noisier (slower edges at 0.665 V and 125 C)
+and the TDC's step longer (10.8 ps against 7.2 ps at tt), so the jitter there passes 5 ps; the
+specification sets the row at the typical corner. With doubled wires the TDC's step grows 43 % at
+tt, and its quantization line with it.
+
+![phase noise by source](plots/phase_noise_by_source.png)
+
+## 8. The frequency monitor
+
+The monitor runs the race counters continuously: in every window of 2,048 `ckr` cycles (8.19 us) it
+counts the divided edges and, once armed, sets FAULTS[5] (and `fault`) for a count outside
+2,043..2,053, that is outside +-5/2,048 = +-0.244 % of N x 250 MHz. The count is exact within +-1.
+Characterized on the loop model around the Verilated logic (task `monchar`, `docs/monitor.md`) at
+every corner and both wire loads (run D-2, on the corner tables of run M-3), N = 10, 15 and 20,
+8 onsets a case spread over a window, 5 complete windows after each:
+
+<!-- monchar-short:begin -->
+<!-- generated by docs/monitor_tables.py from run D-2; edit the script, not the table -->
+| DCO error (%) | -2 | -1 | -0.5 | -0.4 | -0.3 | -0.25 | -0.2 | -0.1 | -0.05 | +0.05 | +0.1 | +0.2 | +0.25 | +0.3 | +0.4 | +0.5 | +1 | +2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| loop held (CTRL = run, manual): share of races flagged | 1 | 1 | 1 | 1 | 1 | 0.125-0.15 | 0 | 0 | 0 | 0 | 0 | 0 | 0.075-0.15 | 1 | 1 | 1 | 1 | 1 |
+| loop running, the error beyond the fine range: share of races flagged | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| races from the onset to the flag, worst where every race flags | 1 | 1 | 1 | 1 | 1 | 1 | 1 | - | - | - | - | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+<!-- monchar-short:end -->
+
+- **A 0.5 % error flags within one race** at every corner, wire load, N, sign, onset and mode
+  (row monitor_detect): the first complete window reads 2,037-2,038 or 2,058-2,059 counts held, 5
+  counts past the last passing one. The threshold is the counter's at every corner: held, the
+  count is 2,048 (1 + error) +-1 whatever the tables.
+- **Running**, an error the loop cannot remove (tracking off, the fine end short of N x 250 MHz)
+  makes the loop slip cycles and reads about 0.1 % larger than the end's own miss: every race flags
+  from 0.2 % of either sign, none at 0.1 % or below.
+- **False flags: none** in 1,600 judged windows a corner with every noise source and tracking on,
+  through 64 ratio changes and over 192 windows at each of N = 10, 15, 20 without a change (row
+  monitor_quiet judges 210 windows with ratio changes in the model bench), nor through the tracking hops of a 100 C ramp (no window is discarded at a hop; a
+  1 % error at a hop's edge flagged within one race in 58 trials).
+- **Blind windows**: a ratio change discards the window running at the write and any window that
+  overlaps the blank (the write to the new lock, 2 us at most): the next judged window ends 9.0-14.4
+  us after the write when the loop relocks; with an error present from the write on, 17.2 us
+  (3 windows) in D-2, 2 us + 2 windows = 18.4 us at worst. Every error applied 0-4 us after the
+  write flagged at the first judged window.
+- **Not seen by construction**: a divider dividing by a wrong ratio (the monitor counts the divided
+  clock, which a locked loop holds at the reference).
+
+![monitor](plots/monitor.png)
+
+## 9. Plots
+
+| plot | what | run |
+|---|---|---|
+| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | CI-2 (the same table as W-1's) |
+| ![](plots/dco_tuning_ss.png) | the same at ss | P-1 |
+| ![](plots/dco_tuning_ff.png) | the same at ff | P-1 |
+| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | W-1 |
+| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | L-1 |
+| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | D-2 |
+| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | D-2, M-3 |
+| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | D-2 |
+
+Drawn by `docs/plots/plot.py` from the runs' folders. The routed logic's picture (`docs/plots/plot_flow.py`,
+from a routed run's GDS) is not drawn: no routed run has finished (section 6).
+
+## 10. Assumptions and limits of these figures
+
+- **Reference**: an ideal 250 MHz source with white phase noise at a -150 dBc/Hz floor (0.32 ps rms
+  an edge in the model); its share of the jitter is 0.12 ps at tt. A noisier reference adds its own
+  in-band noise: within the 10 MHz bandwidth the output follows the reference's phase times N.
+- **Passives**: ideal resistors and capacitors (the bank's and the loads') spread +-15 % with the
+  corner (`rscale`, `cscale`); every local net carries 0.15 fF of wire (wires = 1) or 0.30 fF
+  (wires = 2); nothing is extracted from a layout of the analog blocks (there is none yet).
+- **Mismatch**: a threshold offset of 20 mV for one fin, scaled by 1/sqrt(fins), drawn by the
+  benches (40 seeds for the duty rows); the TDC's offsets are not tabulated yet.
+- **Supply**: every block runs from 0.70 V +- 5 % directly. The ring moves about 1.6 % per % of
+  supply, so a 70 mV step loses lock (design review S1) until the DCO's regulator is built (after
+  the specification); the rows `tracking` and `relock` wait for it at the supply steps.
+- **The model**: an event-driven C++ loop around the Verilated logic, its DCO, TDC, divider and
+  retiming tables measured per corner on transistors; it agrees with the whole transistor loop on
+  a 19 -> 20 step within 2.90 % at tt and 6.54 % at ss (runs M-3 and W-1) of the step (row model_trajectory).
+- **Not in these figures**: layout parasitics beyond the wire load, supply noise, substrate
+  coupling, the output's own jitter from its buffer's supply.
+
+## Runs
+
+Each figure above names one of these runs (commits in the README's Results where they matter).
+
+| run | what | where its figures are |
+|---|---|---|
+| W-1 | the clean-clone CI run of 2026-12-20 (`.ci/run`: `signoff run` at wires = 1 and 2 side by side), commit 99ed060: the DCO, buffer and logic benches | the README (Results) |
+| M-3 | `signoff sim` runs of the model bench at all six corner and wire-load pairs and of the compare bench at tt at both wire loads, 2026-12-20 (development session) | the README (Results) |
+| D-2 | the loop model of commit 5ef93c7 (`lomvar_model --task all`, the final logic) on M-3's six corner tables, 2026-12-21 (development session) | `docs/monitor.md`, `signoff/pending` |
+| L-1 | `signoff sim signoff/lomvar.toml loop --corner tt` at wires = 1 and 2, with the start step measured in the run, 2026-12-21 (development session) | `docs/loop.md` |
+| P-1 | `signoff sim signoff/lomvar.toml dco --corner C` at tt, ss and ff, 2026-12-21 (development session): the same figures as W-1 | this page's plots |
+| LB-1 | the logic bench (`rtl/tests/run.sh`) on the logic of commit 5ef93c7, 2026-12-21 (development session) | section 4 |
+| F-1 | the logic of commit 92263fb through the flow (`bash benches/flow.sh`, two cores, 2026-12-21, development session), to detailed route's first pass; the final logic's synthesis and floorplan beside it | `docs/flow.md` |
+| CI-2 | the clean-clone CI run of the previous issue (wires = 1) | the README |
+| ringnoise | bench `ringnoise` at each corner, 2026-12-20 (development session) | `docs/noise.md` |
