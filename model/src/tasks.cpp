@@ -507,6 +507,18 @@ void mc_windows(Loop& L, int n, std::vector<Win>& out, long max_cycles, const st
 }
 
 // After a window with a flagging count, FAULTS[5] must follow (the logic's sticky fault).
+// The false-flag runs' ratio changes: at the 8th of every 16 judged windows, a seeded N in
+// 10..20 other than the running one.
+template <class Count>
+void ratio_change_at_16th(Loop& L, std::mt19937_64& rng, Count judged, Count& changes) {
+    if (judged % 16 != 8) return;
+    std::uniform_int_distribution<int> pick(10, 20);
+    int n = pick(rng);
+    if (n == L.ratio()) n = n == 20 ? 10 : n + 1;
+    L.write(reg::RATIO, unsigned(n));
+    ++changes;
+}
+
 void mc_check_fault(Loop& L, const std::string& what) {
     L.run_cycles(4);
     if (!(L.read(reg::FAULTS) & reg::F_MONITOR))
@@ -733,7 +745,6 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
         mc_noise_on(L);
         L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
         std::mt19937_64 rc(opt.seed + 32);
-        std::uniform_int_distribution<int> pick(10, 20);
         long judged = 0, flags = 0, changes = 0, d0 = L.windows_discarded();
         progress("monchar false flags: " + std::to_string(MC_FALSE_CHG) + " judged windows, a ratio change every 16th");
         const long target = opt.quick ? MC_FALSE_CHG / 8 : MC_FALSE_CHG;
@@ -747,12 +758,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
                 mc_check_fault(L, "false flag");
                 L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
             }
-            if (judged % 16 == 8) {
-                int n = pick(rc);
-                if (n == L.ratio()) n = n == 20 ? 10 : n + 1;
-                L.write(reg::RATIO, unsigned(n));
-                ++changes;
-            }
+            ratio_change_at_16th(L, rc, judged, changes);
         }
         if (!flags && (L.read(reg::FAULTS) & reg::F_MONITOR))
             throw std::runtime_error("monchar: FAULTS[5] set with no judged count out of range");
@@ -1435,7 +1441,6 @@ int run_tasks(const Options& opt) {
             restore(L, cal, corner);
             L.noise.thermal = L.noise.flicker = L.noise.reference = true;
             std::mt19937_64 rng(opt.seed + 21);
-            std::uniform_int_distribution<int> pick(10, 20);
             L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
             int judged = 0, flags = 0, changes = 0;
             progress("monitor false flags: 210 windows with ratio changes");
@@ -1448,12 +1453,7 @@ int run_tasks(const Options& opt) {
                     ++flags;
                     L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
                 }
-                if (judged % 16 == 8) {
-                    int n = pick(rng);
-                    if (n == L.ratio()) n = n == 20 ? 10 : n + 1;
-                    L.write(reg::RATIO, unsigned(n));
-                    ++changes;
-                }
+                ratio_change_at_16th(L, rng, judged, changes);
             }
             figure("monitor_races_judged", judged);
             figure("monitor_ratio_changes", changes);
