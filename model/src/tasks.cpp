@@ -519,6 +519,17 @@ void ratio_change_at_16th(Loop& L, std::mt19937_64& rng, Count judged, Count& ch
     ++changes;
 }
 
+// The 100 C ramp of tasks drift and monchar, hooked on every reference edge: the temperature moves
+// linearly over RAMP reference cycles from edge k0, from the corner's own toward the other end of
+// -40..125 C, then holds there.
+std::function<void()> temperature_ramp(Loop& L, const Corner& corner, long k0) {
+    return [&L, &corner, k0, e = L.env]() mutable {
+        double x = std::min(1.0, double(L.ref_count() - k0) / double(RAMP));
+        e.temp_c = corner.temp_c + (corner.temp_end_c - corner.temp_c) * x;
+        L.env = e;
+    };
+}
+
 void mc_check_fault(Loop& L, const std::string& what) {
     L.run_cycles(4);
     if (!(L.read(reg::FAULTS) & reg::F_MONITOR))
@@ -904,12 +915,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
             // loop lost lock (a re-search's races included) is the monitor seeing a real error
             long lf_prev = L.lock_falls();
             bool lk_prev = L.locked();
-            Env e = L.env;
-            L.on_ref_rise = [&] {
-                double x = std::min(1.0, double(L.ref_count() - k0) / double(RAMP));
-                e.temp_c = corner.temp_c + (corner.temp_end_c - corner.temp_c) * x;
-                L.env = e;
-            };
+            L.on_ref_rise = temperature_ramp(L, corner, k0);
             L.on_window = [&](bool judged, unsigned count) {
                 bool held_lock = lk_prev && L.locked() && L.lock_falls() == lf_prev;
                 lf_prev = L.lock_falls();
@@ -1280,12 +1286,7 @@ int run_tasks(const Options& opt) {
                 progress("temperature ramp at N = " + std::to_string(n));
                 long f0 = L.lock_falls();
                 long k0 = L.ref_count();
-                Env e = L.env;
-                L.on_ref_rise = [&] {
-                    double x = std::min(1.0, double(L.ref_count() - k0) / double(RAMP));
-                    e.temp_c = corner.temp_c + (corner.temp_end_c - corner.temp_c) * x;
-                    L.env = e;
-                };
+                L.on_ref_rise = temperature_ramp(L, corner, k0);
                 L.run_cycles(RAMP + SETTLE);
                 L.on_ref_rise = nullptr;
                 long lost = L.lock_falls() - f0;
