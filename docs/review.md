@@ -12,8 +12,8 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 |---|---|---|---|
 | R1 | loop sign: a late divided edge must lower the code | logic checks `r1_late_lowers`, `r1_early_raises`, `r1_falling_window_raises`; the logic bench's event-level loop and the model lock only with the right sign; bench `loop`. A copy with the filter's sign flipped failed these checks (a mutation run of the first issue's development session; not a signoff [[fault]] entry) | covered |
 | R2 | TDC falling-edge window and per-read counting | logic checks `r2_rising_window`, `r2_falling_window`, `r2_stale_ignored`, `r2_stale_filter`; the model's TDC is the measured transfer over the whole reference period (bench `model`, `tdc.csv`); tau from timed walks in `gain_norm` (logic check `gain_norm_g_within_10pct`) | covered (no planted fault) |
-| R3 | monitor could never flag | logic checks `monitor_detects_in_one_race` (DCO pinned and loop held, figure `logic.monitor_detect_races`), `monitor_quiet_200_races`; model `monitor_detect_races`, `monitor_false_flags` at every corner | covered (no planted fault) |
-| R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`; model: the 100 C ramp at N = 10, 15, 20 (no lock lost at any corner, run M-2), 110 relocks after it (every pair within 1,712 ns at every corner, M-2), bandwidth at the ramp's end (outside 8-12 MHz, pending `ctrl_recal`); supply steps pending `S1` | covered for temperature; supply steps and recalibration pending |
+| R3 | monitor could never flag | logic checks `monitor_detects_in_one_race` (DCO pinned and loop held, figure `logic.monitor_detect_races`), `monitor_quiet_200_races`; model `monitor_detect_races`, `monitor_false_flags` at every corner; the model's characterization (task `monchar`, run D-2, `docs/monitor.md`): share of races flagged against the error of each sign, held and running, at N = 10, 15, 20 at every corner and both wire loads; false flags over 1,600 windows with ratio changes; blind windows | covered (no planted fault) |
+| R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`, `r1_late_at_bottom_code_0`; model: the 100 C ramp at N = 10, 15, 20 (no lock lost at any corner at either wire load, run D-2, after docs/failures.md 66-68), 110 relocks after it (every pair within 1,243 ns but 2 time-outs at ss with doubled wires, D-2: pending `lomvar:spec:relock`), bandwidth at the ramp's end (outside 8-12 MHz, pending `ctrl_recal`); supply steps pending `S1` | covered for temperature but one corner's relock at doubled wires; supply steps and recalibration pending |
 | R5 | fine range and bank errors | bench `dco`: `fine_range_units`, `step_*_pct`, `overlap_min_pct` at every corner | covered at the DCO bench |
 | R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`: met at tt and ss, missed at ff after a supply step, pending `lomvar:spec:relock`); bench `compare` on transistors (19 -> 20: the trajectory is compared; the transistor run ends before its relock, pending `lomvar:spec:model_relock`) | covered in the model; transistor relock pending |
 | R7 | stopped divided clock went unnoticed | logic checks `wd_div_stopped`, `wd_div_clear_relock`, `wd_ckr_stopped`, `loop_div_stopped`; the monitor's wrap bit (`race_counters`, `freq_monitor`) | covered |
@@ -21,7 +21,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
 | R10 | simulation budgets | benches `loop` and `compare` print `sim_wall_s`; the whole-loop decks' options note (`docs/loop.md`); pending `loop_budget` where a run is over | see L2 |
 | R11 | band failure at the range ends | logic checks `range_above_flagged`, `range_below_flagged`, `failed_band_ratio_refused` (row `band_fail`) | covered |
-| R12 | short `ckr` cycles | the logic's flow is the next issue but one; pending `R12` | pending |
+| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); the final logic misses it by 144.5 ps at the floorplan's slow corner on the filter's path, and no routed run has finished (run F-1); pending `R12` and the flow rows | pending |
 | S1 | a 70 mV supply step must lose lock | the model's supply steps (`drift_supply_lock_losses`, row `tracking`), the DCO bench's `dfdv_pct_pct`; the regulator comes after the specification; pending `lomvar:spec:tracking` and `S1` | pending (regulator) |
 | S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
 | S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
@@ -38,5 +38,5 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | M2 | regulator and `vref` noise in no budget | regulator not built; the budget line is in `docs/noise.md` as planned, unmeasured; pending `M2` | pending |
 | M3 | drift moves tau, K_fine and band offsets | bench `model` measures the DCO table again at the ramp's end temperature and at 0.665 and 0.735 V, and the TDC line at each; the model interpolates between those tables (no single df/dT); bandwidth at the ramp's end printed | covered |
 | M4 | blocks on `vdd` read a ring that swings to `vreg` | regulator not built; pending `M4` | pending |
-| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62; about 92 minutes estimated for a passing pair); the loop (57 min) and compare runs are over their 45-minute budgets, pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks cannot be started first, pending `ci_order` | partly pending |
+| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes; the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks cannot be started first, pending `ci_order` | partly pending |
 | M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (not 14: lock codes 11..53 for a fine range of 1.5 units, pending `plan_lock_codes` for the lead); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the LDO's dropout comes with the regulator (pending `L6`) | covered (dropout pending) |
