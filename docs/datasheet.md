@@ -301,8 +301,9 @@ Integrated jitter of `clk_out` from 10 kHz to 100 MHz at 5.0 GHz (N = 20), from 
 with the measured blocks of each corner (run D-2): the ring's thermal and flicker noise come
 from its impulse sensitivity function and `.noise` at the cycle's bias points (`docs/noise.md`), the
 TDC's quantization and the sigma-delta dither from the logic itself, the reference from the assumed
-floor. A share is the root of the difference of squares between the run with every source and the
-run without that source. The row `jitter` is set at the typical corner.
+floor. The ring's two shares are the root of the difference of squares between the run with every
+source and the run without that one; the reference's comes from a run with the reference alone
+(raised 30 dB, scaled back); the TDC's line is what remains (the logic cannot switch its dither off). The row `jitter` is set at the typical corner.
 
 | corner | wires | total (ps) | ring thermal | ring flicker | TDC quantization and dither | reference | limit |
 |---|---|---|---|---|---|---|---|
