@@ -366,7 +366,7 @@ every corner and both wire loads (run D-2, on the corner tables of run M-3), N =
 
 | plot | what | run |
 |---|---|---|
-| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | CI-2 (the same table as W-1's) |
+| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | P-1 |
 | ![](plots/dco_tuning_ss.png) | the same at ss | P-1 |
 | ![](plots/dco_tuning_ff.png) | the same at ff | P-1 |
 | ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | W-1 |
