@@ -25,12 +25,12 @@ DCO's supply regulator, which comes after the specification (plan section 10). E
 specification not met stands in `signoff/pending` with its best figure and its reason; the
 datasheet (section 4) lists them.
 
-The last whole run on record is the CI run after the doubled-wire issue (the clean-clone `.ci/run` of
-commit 92263fb, 2026-12-21): it passed in 86 minutes (5,172 s), that is, both sign-off runs ended
-SIGNOFF OPEN, every failing item standing in `signoff/pending` (its output is not kept). Only SIGNOFF
-PASS is signed off. Since then: the drift following at doubled wires (docs/failures.md, 66-69), the
-whole-loop bench's measured start (70), the monitor's characterization in the model bench, and the
-flow (71-73); their figures come from the development runs named below.
+The last whole run, **R-1** (the clean-clone `.ci/run` of commit c1f02ae, 2026-12-21, both sign-off
+runs side by side, empty HOME), passed in 102.6 minutes: both runs ended SIGNOFF OPEN (17 of 25
+specification items met in each; relock, tracking, model_relock, model_trajectory and the four flow
+rows open, each standing in `signoff/pending`). Only SIGNOFF PASS is signed off. The margins table of
+the datasheet (section 4) is R-1's. R-1 took over the plan's 100 minutes (the whole-loop bench, 78
+minutes at wires = 1 with the first run that measures its start; `signoff/pending`, ci_budget).
 
 ## Results
 
@@ -54,7 +54,7 @@ the monitor's characterization, sequences and their times, plots): **`docs/datas
 | logic_bench, band_fail | 0 failures; band failure flagged | met (LB-1, W-1) |
 | flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | not met yet: the flow is built (`make flow`, `docs/flow.md`) but no routed run has finished (over 85 minutes on two cores, so it is not in CI yet), and the final logic misses 2.5 ns by 144.5 ps at the floorplan (F-1 and the final logic's synthesis) |
 
-Runs named here and in the datasheet: **W-1** is the clean-clone `.ci/run` of 2026-12-20 (commit
+Runs named here and in the datasheet: **R-1** is above; **W-1** is the clean-clone `.ci/run` of 2026-12-20 (commit
 99ed060; `signoff run signoff/lomvar.toml -j 4` and `-D wires=2 -j 4` side by side); **M-3** are
 `signoff sim` runs of benches `model` and `compare` on the previous issue's final benches, 2026-12-20
 (development session; the model at all six corner and wire-load pairs, compare at tt at both wire

@@ -38,5 +38,5 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | M2 | regulator and `vref` noise in no budget | regulator not built; the budget line is in `docs/noise.md` as planned, unmeasured; pending `M2` | pending |
 | M3 | drift moves tau, K_fine and band offsets | bench `model` measures the DCO table again at the ramp's end temperature and at 0.665 and 0.735 V, and the TDC line at each; the model interpolates between those tables (no single df/dT); bandwidth at the ramp's end printed | covered |
 | M4 | blocks on `vdd` read a ring that swings to `vreg` | regulator not built; pending `M4` | pending |
-| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes; the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks cannot be started first, pending `ci_order` | partly pending |
+| M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes, R-1 (this issue's) 102.6 minutes (pending `ci_budget`); the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks cannot be started first, pending `ci_order` | partly pending |
 | M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (not 14: lock codes 11..53 for a fine range of 1.5 units, pending `plan_lock_codes` for the lead); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the LDO's dropout comes with the regulator (pending `L6`) | covered (dropout pending) |
