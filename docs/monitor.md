@@ -55,6 +55,11 @@ of run M-3 (`build/signoff/m3.model.w{1,2}.{tt,ss,ff}/spec/model/<corner>/data`)
 development session; 45-50 s a corner for `monchar`. The tables are generated from D-2's folders by
 `docs/monitor_tables.py`.
 
+**R-1** (the clean-clone CI run of commit c1f02ae) ran the task inside the model bench at every
+corner and both wire loads, on tables it measured itself: the same summary at all six (held: always
+from 0.3 %, never up to 0.2 %; running: always from 0.2 %, never up to 0.1 %; 0.5 % within one race;
+no false flag, none at the hops; blind at most 17.22 us; no lock lost in the ramps).
+
 **MC-1** was the first pass, the same task on the same tables with the logic before commit 5ef93c7.
 It differed in one place, and the difference was a fault of the logic: with the loop running and
 the DCO's slow end short of N fref, the output ran 1.2-4.8 % slow even when the end missed by only
