@@ -31,6 +31,9 @@ void figure(const std::string& name, double v) {
 }
 void progress(const std::string& s) { std::fprintf(stderr, "model: %s\n", s.c_str()); }
 
+// Every noise source on: the ring's thermal and flicker FM and the reference's phase noise.
+void all_noise_on(Loop& L) { L.noise.thermal = L.noise.flicker = L.noise.reference = true; }
+
 // ---------------------------------------------------------------- run lengths (ref cycles)
 constexpr long CAL_MAX = 3'000'000;          // start-up, 12 ms at most (plan: about 3.5 ms), polled every 1,000
 constexpr long LOCK_MAX = 2'500;             // 10 us for a relock to be counted
@@ -543,7 +546,6 @@ double mc_f1(const Corner& c, const Loop& L, int coarse, int fine) {
     return c.dco_f(coarse, fine, e);
 }
 
-void mc_noise_on(Loop& L) { L.noise.thermal = L.noise.flicker = L.noise.reference = true; }
 // the detection trials: the ring's white FM and the reference on, the ring's flicker off (its
 // frequency wander within a trial's 50 us is about 0.01 % rms at the corners, a fifth of the
 // grid's smallest step; the 13-pole bank is most of the model's wall time)
@@ -753,7 +755,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
     long judged_all = 0, flags_all = 0;
     {
         restore(L, cal, corner);
-        mc_noise_on(L);
+        all_noise_on(L);
         L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
         std::mt19937_64 rc(opt.seed + 32);
         long judged = 0, flags = 0, changes = 0, d0 = L.windows_discarded();
@@ -783,7 +785,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
     for (int n : NS) {
         restore(L, cal, corner);
         go_to_ratio(L, n);
-        mc_noise_on(L);
+        all_noise_on(L);
         L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
         progress("monchar false flags at N " + std::to_string(n) + ", no ratio change");
         std::vector<Win> w;
@@ -806,7 +808,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
     {
         restore(L, cal, corner);
         go_to_ratio(L, 20);
-        mc_noise_on(L);
+        all_noise_on(L);
         L.write(reg::CTRL, reg::RUN);                 // tracking off: the error stays
         L.run_cycles(SETTLE);
         L.write(reg::CTRL, reg::RUN | reg::CLEAR);
@@ -827,7 +829,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
             // the band the change lands in, from the same start with no error
             L.restore(f0, s0);
             L.set_env(env0);
-            mc_noise_on(L);
+            all_noise_on(L);
             L.run_cycles(off);
             L.write(reg::RATIO, unsigned(to));
             L.run_cycles(200);
@@ -840,7 +842,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
             for (auto& tr : trs) {
                 L.restore(f0, s0);
                 L.set_env(env0);
-                mc_noise_on(L);
+                all_noise_on(L);
                 L.run_cycles(off);
                 std::vector<Win> w;
                 L.on_window = [&](bool judged, unsigned count) { w.push_back({L.t_last_ckr(), judged, count}); };
@@ -899,7 +901,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
         for (int n : NS) {
             restore(L, cal, corner);
             go_to_ratio(L, n);
-            mc_noise_on(L);
+            all_noise_on(L);
             L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
             L.run_cycles(SETTLE);
             {
@@ -977,7 +979,7 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
                     L.restore(saved[i].file, saved[i].st);
                     L.set_env(saved[i].env);
                     L.noise = Noise{};
-                    mc_noise_on(L);
+                    all_noise_on(L);
                     L.on_ref_rise = nullptr;
                     std::vector<Win> w;
                     L.on_window = [&](bool judged, unsigned count) { w.push_back({L.t_last_ckr(), judged, count}); };
@@ -1183,7 +1185,7 @@ int run_tasks(const Options& opt) {
         bool lk = L.run_until([&] { return L.locked(); }, 5000);
         check("preset_start_locks", lk, "no lock in 20 us from a preset start near 5 GHz");
         // lock holds, with no fault, over 10,000 cycles with every noise source on
-        L.noise.thermal = L.noise.flicker = L.noise.reference = true;
+        all_noise_on(L);
         {
             long falls = L.lock_falls();
             L.run_cycles(10000);
@@ -1440,7 +1442,7 @@ int run_tasks(const Options& opt) {
             figure("monitor_detect_races", worst);
             // false flags: every noise source on, ratio changes every 16 windows
             restore(L, cal, corner);
-            L.noise.thermal = L.noise.flicker = L.noise.reference = true;
+            all_noise_on(L);
             std::mt19937_64 rng(opt.seed + 21);
             L.write(reg::CTRL, reg::RUN | reg::TRACK | reg::CLEAR);
             int judged = 0, flags = 0, changes = 0;
