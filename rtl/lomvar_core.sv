@@ -45,9 +45,11 @@ module lomvar_core (
     // ---------------- registers ----------------
     logic        run, manual, cal, track_en, clr, f_sticky, armed;
     logic [4:0]  ratio;
-    logic [5:0]  t_coarse [11];
-    logic [13:0] t_fine   [11];
-    logic [15:0] t_kp [11], t_ki [11], t_off [11], t_kc [11];
+    logic [3:0]  ti_row;
+    logic [5:0]  ti_coarse, lv_coarse;
+    logic [13:0] ti_fine, lv_fine;
+    logic [15:0] ti_kp, ti_ki, ti_off, lv_kp, lv_ki, lv_off;
+    logic        lv_load;
     logic        st_we, st_full, fw_we;
     logic [3:0]  fw_row;
     logic [5:0]  fw_coarse;
@@ -80,8 +82,9 @@ module lomvar_core (
         .clk(ckr), .rst_n(rst_ckr_n),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
         .run(run), .manual(manual), .cal(cal), .track_en(track_en), .clr(clr), .ratio(ratio),
-        .t_coarse(t_coarse), .t_fine(t_fine), .t_kp(t_kp), .t_ki(t_ki), .t_off(t_off),
-        .t_kc(t_kc),
+        .ti_row(ti_row), .ti_coarse(ti_coarse), .ti_fine(ti_fine), .ti_kp(ti_kp),
+        .ti_ki(ti_ki), .ti_off(ti_off), .lv_load(lv_load), .lv_coarse(lv_coarse),
+        .lv_fine(lv_fine), .lv_kp(lv_kp), .lv_ki(lv_ki), .lv_off(lv_off),
         .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
         .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
         .st_tau(st_tau), .st_full(st_full),
@@ -102,8 +105,9 @@ module lomvar_core (
     sequencer #(.KS(11), .ARM_CYCLES(500)) u_sequencer (
         .clk(ckr), .rst_n(rst_ckr_n),
         .run(run), .manual(manual), .cal(cal), .track_en(track_en), .ratio(ratio),
-        .t_coarse(t_coarse), .t_fine(t_fine), .t_kp(t_kp), .t_ki(t_ki), .t_off(t_off),
-        .t_kc(t_kc),
+        .ti_row(ti_row), .ti_coarse(ti_coarse), .ti_fine(ti_fine), .ti_kp(ti_kp),
+        .ti_ki(ti_ki), .ti_off(ti_off), .lv_load(lv_load), .lv_coarse(lv_coarse),
+        .lv_fine(lv_fine), .lv_kp(lv_kp), .lv_ki(lv_ki), .lv_off(lv_off),
         .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
         .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
         .st_tau(st_tau), .st_full(st_full), .band_fail(band_fail),

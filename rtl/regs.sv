@@ -3,11 +3,20 @@
 // where `we` is high, and idempotent (holding `we` repeats the same write). Reads are a
 // combinational multiplex of `addr`.
 //
-// Table rows are N = 10..20 (index N - 10); TSEL picks the row that 0x3..0x8 address. The
-// sequencer stores a whole row at the end of each ratio's calibration (st_we with st_full), or
-// the new Kp, Ki and G of a ratio searched again (st_we alone: its coarse and fine codes are
+// The per-ratio table (plan section 6, design review N1, P3): rows N = 10..20 (index N - 10) of
+// coarse (6 bits), fine (Q6.8, 14), Kp (Q4.12, 16), Ki (Q0.16, 16) and band offset (Q8.8, 16):
+// 68 bits a row, one register array. Two read ports only: the bus's, by TSEL (0x3..0x7), and
+// the sequencer's, by one row index (ti_row: the programmed ratio while stopped, the target of a
+// ratio change, or the row follower's row). The running ratio's row has a live copy (lv_*),
+// loaded through the sequencer's port when the running ratio changes (lv_load) and written with
+// the row by every write, so no loop path reads the table through a multiplexer of 11 rows.
+// The sequencer stores a whole row at the end of each ratio's calibration (st_we with st_full),
+// or the new Kp, Ki and G of a ratio searched again (st_we alone: its coarse and fine codes are
 // carried by the row follower). The row follower (fw_we) rewrites a row's coarse and fine codes
 // as the running ratio drifts (plan section 5, tracking); a register write in the same cycle wins.
+// MEAS holds the measured values of the last calibration only (plan section 6): K_fine, tau and
+// the calibration's fine code of the last ratio calibrated in full (MEAS 5 names it), G of the
+// last ratio calibrated or searched again (MEAS 4 names it).
 // RATIO: a value outside 10..20 is refused with err_ratio, a ratio whose band failed with
 // err_band; N is kept. A write during calibration is taken into RATIO at once and acted on
 // when calibration ends (the sequencer runs at RATIO then).
@@ -26,13 +35,20 @@ module regs (
     output logic        track_en,
     output logic        clr,          // one-cycle pulse: clear sticky faults and error bits
     output logic [4:0]  ratio,
-    // the table, row i = N - 10
-    output logic [5:0]  t_coarse [11],
-    output logic [13:0] t_fine   [11],  // Q6.8
-    output logic [15:0] t_kp     [11],  // Q4.12
-    output logic [15:0] t_ki     [11],  // Q0.16
-    output logic [15:0] t_off    [11],  // Q8.8 signed
-    output logic [15:0] t_kc     [11],
+    // the sequencer's read port of the table, row ti_row = N - 10
+    input  logic [3:0]  ti_row,
+    output logic [5:0]  ti_coarse,
+    output logic [13:0] ti_fine,      // Q6.8
+    output logic [15:0] ti_kp,        // Q4.12
+    output logic [15:0] ti_ki,        // Q0.16
+    output logic [15:0] ti_off,       // Q8.8 signed
+    // the live copy of the running ratio's row: lv_load makes row ti_row the running row
+    input  logic        lv_load,
+    output logic [5:0]  lv_coarse,
+    output logic [13:0] lv_fine,
+    output logic [15:0] lv_kp,
+    output logic [15:0] lv_ki,
+    output logic [15:0] lv_off,
     // row store from calibration
     input  logic        st_we,
     input  logic        st_full,      // with st_we: the whole row (calibration), else Kp, Ki, G
@@ -80,8 +96,16 @@ module regs (
                            A_MEAS = 4'h8, A_STATUS = 4'h9, A_FAULTS = 4'hA, A_BANDFAIL = 4'hB,
                            A_MONCNT = 4'hC, A_LIVE = 4'hD, A_INTEG = 4'hE;   // 0xF: E_RB
 
-    logic [15:0] t_g [11], t_tau [11];
-    logic [13:0] t_fcal [11];
+    // the table
+    logic [5:0]  t_coarse [11];
+    logic [13:0] t_fine   [11];
+    logic [15:0] t_kp [11], t_ki [11], t_off [11];
+    // the live copy's row
+    logic [3:0]  lv_row;
+    // MEAS: the last calibration's measured values
+    logic [15:0] m_kc, m_g, m_tau;
+    logic [13:0] m_fcal;
+    logic [4:0]  m_n_g, m_n_full;
     logic [4:0]  tsel;
     logic [2:0]  msel;
     logic [3:0]  ri;                  // row index of TSEL
@@ -101,40 +125,105 @@ module regs (
     assign clr      = we && (addr == A_CTRL) && wdata[2];
     assign f_sticky = f_sat || f_end || f_mon;
 
+    // One row's writes this cycle, field by field, in the order of their priority (the follower,
+    // then a calibration's store, then the bus). `*_hit` says the field of row `row` is written,
+    // `*_val` with what. The table and the live copy take the same writes.
+    logic        b_co, b_fi, b_kp, b_ki, b_of;      // the bus writes this field of row ri
+    assign b_co = we && (addr == A_COARSE);
+    assign b_fi = we && (addr == A_FINE);
+    assign b_kp = we && (addr == A_KP);
+    assign b_ki = we && (addr == A_KI);
+    assign b_of = we && (addr == A_OFFSET);
+
+    function automatic logic co_hit(input logic [3:0] row);
+        co_hit = (fw_we && fw_row == row) || (st_we && st_full && st_row == row) ||
+                 (b_co && ri == row);
+    endfunction
+    function automatic logic [5:0] co_val(input logic [3:0] row);
+        co_val = (b_co && ri == row) ? wdata[5:0] :
+                 (st_we && st_full && st_row == row) ? st_coarse : fw_coarse;
+    endfunction
+    function automatic logic fi_hit(input logic [3:0] row);
+        fi_hit = (fw_we && fw_row == row) || (st_we && st_full && st_row == row) ||
+                 (b_fi && ri == row);
+    endfunction
+    function automatic logic [13:0] fi_val(input logic [3:0] row);
+        fi_val = (b_fi && ri == row) ? {wdata[5:0], wdata[15:8]} :
+                 (st_we && st_full && st_row == row) ? st_fine : fw_fine;
+    endfunction
+    function automatic logic kp_hit(input logic [3:0] row);
+        kp_hit = (st_we && st_row == row) || (b_kp && ri == row);
+    endfunction
+    function automatic logic [15:0] kp_val(input logic [3:0] row);
+        kp_val = (b_kp && ri == row) ? wdata : st_kp;
+    endfunction
+    function automatic logic ki_hit(input logic [3:0] row);
+        ki_hit = (st_we && st_row == row) || (b_ki && ri == row);
+    endfunction
+    function automatic logic [15:0] ki_val(input logic [3:0] row);
+        ki_val = (b_ki && ri == row) ? wdata : st_ki;
+    endfunction
+    function automatic logic of_hit(input logic [3:0] row);
+        of_hit = (st_we && st_full && st_row == row) || (b_of && ri == row);
+    endfunction
+    function automatic logic [15:0] of_val(input logic [3:0] row);
+        of_val = (b_of && ri == row) ? wdata : st_off;
+    endfunction
+
+    // the sequencer's read port
+    assign ti_coarse = t_coarse[ti_row];
+    assign ti_fine   = t_fine[ti_row];
+    assign ti_kp     = t_kp[ti_row];
+    assign ti_ki     = t_ki[ti_row];
+    assign ti_off    = t_off[ti_row];
+
+    // the live copy: the row it mirrors is lv_row, or ti_row from a load on
+    logic [3:0] lr;
+    assign lr = lv_load ? ti_row : lv_row;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            run <= 1'b0; manual <= 1'b0; cal <= 1'b0; track_en <= 1'b1;
-            ratio <= 5'd20; tsel <= 5'd20; msel <= '0;
             for (int i = 0; i < 11; i++) begin
                 t_coarse[i] <= 6'd32;
                 t_fine[i]   <= {6'd32, 8'd0};
                 t_kp[i]     <= 16'h0400;        // 0.25 fine LSB per TDC LSB
                 t_ki[i]     <= 16'h0800;        // 1/32
                 t_off[i]    <= '0;
-                t_kc[i]     <= '0;
-                t_g[i]      <= '0;
-                t_tau[i]    <= '0;
-                t_fcal[i]   <= '0;
             end
+            lv_row <= 4'd10;                    // the running ratio is 20 from reset
+            lv_coarse <= 6'd32; lv_fine <= {6'd32, 8'd0}; lv_kp <= 16'h0400; lv_ki <= 16'h0800;
+            lv_off <= '0;
+        end else begin
+            for (int i = 0; i < 11; i++) begin
+                if (co_hit(4'(i))) t_coarse[i] <= co_val(4'(i));
+                if (fi_hit(4'(i))) t_fine[i]   <= fi_val(4'(i));
+                if (kp_hit(4'(i))) t_kp[i]     <= kp_val(4'(i));
+                if (ki_hit(4'(i))) t_ki[i]     <= ki_val(4'(i));
+                if (of_hit(4'(i))) t_off[i]    <= of_val(4'(i));
+            end
+            lv_row    <= lr;
+            lv_coarse <= co_hit(lr) ? co_val(lr) : (lv_load ? ti_coarse : lv_coarse);
+            lv_fine   <= fi_hit(lr) ? fi_val(lr) : (lv_load ? ti_fine   : lv_fine);
+            lv_kp     <= kp_hit(lr) ? kp_val(lr) : (lv_load ? ti_kp     : lv_kp);
+            lv_ki     <= ki_hit(lr) ? ki_val(lr) : (lv_load ? ti_ki     : lv_ki);
+            lv_off    <= of_hit(lr) ? of_val(lr) : (lv_load ? ti_off    : lv_off);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run <= 1'b0; manual <= 1'b0; cal <= 1'b0; track_en <= 1'b1;
+            ratio <= 5'd20; tsel <= 5'd20; msel <= '0;
+            m_kc <= '0; m_g <= '0; m_tau <= '0; m_fcal <= '0; m_n_g <= '0; m_n_full <= '0;
             err_ratio <= 1'b0; err_band <= 1'b0; err_addr <= 1'b0;
             f_sat <= 1'b0; f_end <= 1'b0; f_mon <= 1'b0;
             e_last <= '0; fresh_last <= 1'b0; fresh_cnt <= '0;
         end else begin
-            if (fw_we) begin
-                t_coarse[fw_row] <= fw_coarse;
-                t_fine[fw_row]   <= fw_fine;
-            end
             if (st_we) begin
-                t_kp[st_row]     <= st_kp;
-                t_ki[st_row]     <= st_ki;
-                t_g[st_row]      <= st_g;
+                m_g <= st_g; m_n_g <= 5'(st_row) + 5'd10;
                 if (st_full) begin
-                    t_coarse[st_row] <= st_coarse;
-                    t_fine[st_row]   <= st_fine;
-                    t_off[st_row]    <= st_off;
-                    t_kc[st_row]     <= st_kc;
-                    t_tau[st_row]    <= st_tau;
-                    t_fcal[st_row]   <= st_fine;
+                    m_kc <= st_kc; m_tau <= st_tau; m_fcal <= st_fine;
+                    m_n_full <= 5'(st_row) + 5'd10;
                 end
             end
             if (we) begin
@@ -148,11 +237,6 @@ module regs (
                         msel <= wdata[7:5];
                         if (tsel_ok) tsel <= wdata[4:0];
                     end
-                    A_COARSE: t_coarse[ri] <= wdata[5:0];
-                    A_FINE:   t_fine[ri]   <= {wdata[5:0], wdata[15:8]};
-                    A_KP:     t_kp[ri]     <= wdata;
-                    A_KI:     t_ki[ri]     <= wdata;
-                    A_OFFSET: t_off[ri]    <= wdata;
                     default:  ;
                 endcase
             end
@@ -186,10 +270,12 @@ module regs (
             A_KI:       rdata = t_ki[ri];
             A_OFFSET:   rdata = t_off[ri];
             A_MEAS:     case (msel)
-                            3'd0:    rdata = t_kc[ri];
-                            3'd1:    rdata = t_g[ri];
-                            3'd2:    rdata = t_tau[ri];
-                            3'd3:    rdata = {2'd0, t_fcal[ri]};
+                            3'd0:    rdata = m_kc;
+                            3'd1:    rdata = m_g;
+                            3'd2:    rdata = m_tau;
+                            3'd3:    rdata = {2'd0, m_fcal};
+                            3'd4:    rdata = {11'd0, m_n_g};
+                            3'd5:    rdata = {11'd0, m_n_full};
                             default: rdata = '0;
                         endcase
             A_STATUS:   rdata = {4'd0, div_hold, 4'd0, chg_active, cal_done, calibrating, armed,

@@ -74,12 +74,19 @@ module sequencer #(
     input  logic              cal,
     input  logic              track_en,
     input  logic [4:0]        ratio,
-    input  logic [5:0]        t_coarse [11],
-    input  logic [13:0]       t_fine   [11],
-    input  logic [15:0]       t_kp     [11],
-    input  logic [15:0]       t_ki     [11],
-    input  logic [15:0]       t_off    [11],
-    input  logic [15:0]       t_kc     [11],
+    // the table (regs): one read port by row index, and the running ratio's live copy
+    output logic [3:0]        ti_row,
+    input  logic [5:0]        ti_coarse,
+    input  logic [13:0]       ti_fine,
+    input  logic [15:0]       ti_kp,
+    input  logic [15:0]       ti_ki,
+    input  logic [15:0]       ti_off,
+    output logic              lv_load,    // row ti_row becomes the running ratio's live copy
+    input  logic [5:0]        lv_coarse,
+    input  logic [13:0]       lv_fine,
+    input  logic [15:0]       lv_kp,
+    input  logic [15:0]       lv_ki,
+    input  logic [15:0]       lv_off,
     output logic              st_we,
     output logic              st_full,    // with st_we: whole row (calibration); else Kp, Ki, G
     output logic [3:0]        st_row,
@@ -185,7 +192,7 @@ module sequencer #(
     tracker u_tracker (
         .clk(clk), .rst_n(rst_n), .en(trk_en), .clr((st == S_CHG_LOAD) || (st == S_IDLE)),
         .integ(integ), .coarse(run_coarse),
-        .offset(t_off[ri_n]), .kp(t_kp[ri_n]), .e(e), .fresh(fresh), .hop(hop),
+        .offset(lv_off), .kp(lv_kp), .e(e), .fresh(fresh), .hop(hop),
         .hop_coarse(hop_coarse), .hop_i(hop_i), .settling(trk_settling), .pull(pull),
         .pull_i(pull_i)
     );
@@ -227,9 +234,9 @@ module sequencer #(
     always_comb begin
         c_src = (st == S_RS_END) ? c_new : run_coarse;
         f_src = (st == S_RS_END) ? f_new : integ;
-        dc    = $signed({1'b0, c_src}) - $signed({1'b0, t_coarse[ri_n]});
-        dprod = dc * $signed(t_off[ri_n]);            // 7 x 16 bits, signed
-        d_now = 24'($signed({1'b0, f_src})) - 24'($signed({1'b0, t_fine[ri_n]})) + 24'(dprod);
+        dc    = $signed({1'b0, c_src}) - $signed({1'b0, lv_coarse});
+        dprod = dc * $signed(lv_off);            // 7 x 16 bits, signed
+        d_now = 24'($signed({1'b0, f_src})) - 24'($signed({1'b0, lv_fine})) + 24'(dprod);
         if (manual) d_now = '0;
         d_mag = (d_now < 0) ? ((-d_now > 24'sd65535) ? 16'hFFFF : 16'(-d_now))
                             : ((d_now > 24'sd65535) ? 16'hFFFF : 16'(d_now));
@@ -242,7 +249,7 @@ module sequencer #(
     logic [5:0]         c_tmp;
     logic               moved;
     always_comb begin
-        off_t = 24'($signed(t_off[ri_t]));
+        off_t = 24'($signed(ti_off));
         f_tmp = fw;
         c_tmp = c_new;
         moved = 1'b0;
@@ -286,13 +293,26 @@ module sequencer #(
     endfunction
     assign xw_n = xw(f_n);
     assign xw_j = xw(nj_f);
-    logic               fdv_start, fdv_done;
+    logic               fdv_start, fdv_busy, fdv_ready;
     logic [31:0]        fdv_num, fdv_quo;
     logic [15:0]        fdv_den;
     /* verilator lint_off PINCONNECTEMPTY */
     udiv u_fdiv (.clk(clk), .rst_n(rst_n), .start(fdv_start), .num(fdv_num), .den(fdv_den),
-                 .busy(), .done(fdv_done), .quo(fdv_quo));
+                 .busy(fdv_busy), .done(), .quo(fdv_quo));
     /* verilator lint_on PINCONNECTEMPTY */
+    // the quotient holds from its `done` until the next start
+    assign fdv_ready = !fdv_busy && !fdv_start;
+
+    // The table's one read port (regs): the target row of a ratio change while its start code
+    // is formed and loaded, the programmed ratio's row while stopped (and at calibration's end),
+    // else the follower's row. The follower waits (fgrant low) while the port is elsewhere.
+    logic chg_port, fgrant;
+    assign chg_port = ((st == S_CHG_CALC) && ((k == 2'd2 && !fpend[ri_t]) || k == 2'd3)) ||
+                      (st == S_CHG_LOAD);
+    assign fgrant   = !chg_port && !(st == S_IDLE || st == S_NORUN || st == S_CAL_END);
+    assign ti_row   = chg_port ? ri_t : (fgrant ? fj : ri_r);
+    // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
+    assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
 
     // a sweep begins on one LSB of drift, locked at RATIO, outside a change
     assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) &&
@@ -309,7 +329,7 @@ module sequencer #(
 
     // one band move of row fj's corrected code out of the outer 15 % (as CHG_CALC step 3)
     always_comb begin
-        off_f  = 24'($signed(t_off[fj]));
+        off_f  = 24'($signed(ti_off));
         ff_tmp = ffw;
         fc_tmp = fc;
         fmoved = 1'b0;
@@ -328,7 +348,7 @@ module sequencer #(
         fw_we = 1'b0; fw_row = fj; fw_coarse = fc; fw_fine = ff_calc[13:0];
         if (fol_go) begin
             fw_we = 1'b1; fw_row = ri_n; fw_coarse = c_src; fw_fine = f_src;
-        end else if (fst == F_HOP && !fmoved) begin
+        end else if (fst == F_HOP && !fmoved && fgrant) begin
             fw_we = 1'b1;
         end
     end
@@ -372,15 +392,15 @@ module sequencer #(
                             fst <= F_DIV;
                         end
                     end
-                    F_DIV: if (fdv_done) begin
-                        ffw <= 24'($signed({1'b0, t_fine[fj]})) +
+                    F_DIV: if (fdv_ready && fgrant) begin
+                        ffw <= 24'($signed({1'b0, ti_fine})) +
                                (f_neg ? -24'($signed({1'b0, fdv_quo[15:0]})) : 24'($signed({1'b0, fdv_quo[15:0]})));
                         if (fdv_quo > 32'hFFFF)
-                            ffw <= 24'($signed({1'b0, t_fine[fj]})) + (f_neg ? -24'sd65535 : 24'sd65535);
-                        fc <= t_coarse[fj]; fnh <= '0;
+                            ffw <= 24'($signed({1'b0, ti_fine})) + (f_neg ? -24'sd65535 : 24'sd65535);
+                        fc <= ti_coarse; fnh <= '0;
                         fst <= F_HOP;
                     end
-                    default: begin                                  // F_HOP
+                    default: if (fgrant) begin                      // F_HOP
                         ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
                         if (!fmoved) begin                          // written now (fw_we)
                             fpend[fj] <= 1'b0;
@@ -393,14 +413,8 @@ module sequencer #(
     end
 
     /* verilator lint_off UNUSEDSIGNAL */
-    logic kc_unused;                      // K_fine is measured and read (MEAS 0), not used here
-    always_comb begin
-        kc_unused = 1'b0;
-        for (int i = 0; i < 11; i++) kc_unused = kc_unused | (|t_kc[i]);
-    end
     logic busy_unused;                    // the sub-blocks' busy flags: the states say it
-    assign busy_unused = bs_busy | gn_busy | dv_busy | (|f_calc[23:14]) | (|ff_calc[23:14]) |
-                         kc_unused;
+    assign busy_unused = bs_busy | gn_busy | dv_busy | (|f_calc[23:14]) | (|ff_calc[23:14]);
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ---------------- loop drive ----------------
@@ -415,8 +429,8 @@ module sequencer #(
         case (st)
             S_IDLE: begin
                 closed = run && !manual && !cal;
-                preset = t_fine[ri_r]; coarse = t_coarse[ri_r];
-                kp = t_kp[ri_r]; ki = t_ki[ri_r]; div_n = ratio;
+                preset = ti_fine; coarse = ti_coarse;
+                kp = ti_kp; ki = ti_ki; div_n = ratio;
             end
             S_CAL_BS: begin
                 preset = {bs_fine, 8'd0}; coarse = bs_coarse; race_restart = bs_rr;
@@ -427,17 +441,17 @@ module sequencer #(
             end
             S_NORUN: begin
                 div_run = 1'b0;
-                preset = t_fine[ri_r]; coarse = t_coarse[ri_r];
+                preset = ti_fine; coarse = ti_coarse;
             end
             S_RUN, S_CHG_CALC: begin
                 closed = !manual;
-                preset = t_fine[ri_n];
-                coarse = manual ? t_coarse[ri_n] : run_coarse;
-                kp = t_kp[ri_n]; ki = t_ki[ri_n];
+                preset = lv_fine;
+                coarse = manual ? lv_coarse : run_coarse;
+                kp = lv_kp; ki = lv_ki;
                 load = (hop || pull) && (st == S_RUN);     // a hop, or the tracker's pull-back
             end
             S_CHG_LOAD: begin
-                preset = f_new; coarse = c_new; kp = t_kp[ri_t]; ki = t_ki[ri_t];
+                preset = f_new; coarse = c_new; kp = ti_kp; ki = ti_ki;
             end
             default: ;
         endcase
@@ -505,7 +519,7 @@ module sequencer #(
                             st <= S_CAL_WAIT; run_n <= 5'd10; cnt <= '0; rs <= 1'b0;
                             band_fail <= '0; cal_done <= 1'b0;
                         end else begin
-                            st <= S_RUN; run_n <= ratio; run_coarse <= t_coarse[ri_r];
+                            st <= S_RUN; run_n <= ratio; run_coarse <= ti_coarse;
                             mon_arm <= 1'b0;
                         end
                     end
@@ -517,7 +531,7 @@ module sequencer #(
                         if (bs_fail && rs) begin
                             // a re-search that failed: back to the row's codes; searched
                             // again 2 us later if still unlocked
-                            tgt_n <= run_n; f_new <= t_fine[ri_n]; c_new <= t_coarse[ri_n];
+                            tgt_n <= run_n; f_new <= lv_fine; c_new <= lv_coarse;
                             rs <= 1'b0; st <= S_CHG_LOAD;
                         end else if (bs_fail) begin
                             band_fail[ri_n] <= 1'b1; st <= S_CAL_NEXT;
@@ -532,7 +546,7 @@ module sequencer #(
                             // row (the follower, from the lock codes of the search)
                             tgt_n <= run_n; rs <= 1'b0;
                             if (gn_fail) begin
-                                f_new <= t_fine[ri_n]; c_new <= t_coarse[ri_n];
+                                f_new <= lv_fine; c_new <= lv_coarse;
                                 st <= S_CHG_LOAD;
                             end else begin
                                 f_new <= gn_fine; c_new <= bs_code;
@@ -558,13 +572,13 @@ module sequencer #(
                         if (band_fail[ri_r]) begin
                             err_band_set <= 1'b1; st <= S_NORUN;
                         end else begin
-                            tgt_n <= ratio; f_new <= t_fine[ri_r]; c_new <= t_coarse[ri_r];
+                            tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
                             chg_active <= 1'b1; chg_cnt <= '0; mon_arm <= 1'b1;
                             st <= S_CHG_LOAD;
                         end
                     end
                     S_NORUN: if (!band_fail[ri_r]) begin
-                        tgt_n <= ratio; f_new <= t_fine[ri_r]; c_new <= t_coarse[ri_r];
+                        tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
                         chg_active <= 1'b1; chg_cnt <= '0; mon_arm <= 1'b1;
                         st <= S_CHG_LOAD;
                     end
@@ -602,8 +616,8 @@ module sequencer #(
                                 dreg <= d_scaled; k <= 2'd2;
                             end
                             2'd2: if (!fpend[ri_t]) begin   // the follower is done with it
-                                fw <= 24'($signed({1'b0, t_fine[ri_t]})) + dreg;
-                                c_new <= t_coarse[ri_t]; nhop <= '0; k <= 2'd3;
+                                fw <= 24'($signed({1'b0, ti_fine})) + dreg;
+                                c_new <= ti_coarse; nhop <= '0; k <= 2'd3;
                             end
                             default: begin
                                 fw <= f_tmp; c_new <= c_tmp; nhop <= nhop + 4'd1;

@@ -302,6 +302,13 @@ void Loop::write(int addr, unsigned data) {
     }
 }
 
+Loop::Meas Loop::meas() const {
+    const auto* r = top_->rootp;
+    return {unsigned(r->lomvar_core__DOT__u_regs__DOT__m_n_full), unsigned(r->lomvar_core__DOT__u_regs__DOT__m_kc),
+            unsigned(r->lomvar_core__DOT__u_regs__DOT__m_g), unsigned(r->lomvar_core__DOT__u_regs__DOT__m_tau),
+            unsigned(r->lomvar_core__DOT__u_regs__DOT__m_fcal)};
+}
+
 unsigned Loop::read(int addr) {
     top_->reg_addr = addr;
     eval();

@@ -53,6 +53,11 @@ public:
     void reset(int ref_cycles = 8);
     void write(int addr, unsigned data);          // returns after the ckr edge that takes it
     unsigned read(int addr);                      // combinational read, no clock
+    // The MEAS register's storage (the last calibration's K_fine, G, tau and fine code, and the
+    // ratio calibrated in full), peeked: reading it over the bus needs a TSEL write, which would
+    // move the calibration's timing. The logic keeps only the last calibration's values.
+    struct Meas { unsigned n_full, kc, g, tau, fcal; };
+    Meas meas() const;
     bool locked() const { return st_.locked; }
     int ratio() const { return st_.N; }
     int coarse() const { return st_.coarse; }

@@ -111,8 +111,13 @@ Calibrated calibrate(Loop& L, const Options& opt) {
     double t0 = L.t_ps();
     progress("calibrating (the logic's start-up: band search and gain normalization, N = 10..20)");
     bool done = false;
+    // each ratio's measured values, taken from MEAS as its calibration stores them (MEAS holds
+    // the last calibration's only); a ratio's calibration takes about 300 us, a poll 4 us
+    Loop::Meas meas_of[21] = {};
     for (long k = 0; k < CAL_MAX && !done; k += 1000) {
         L.run_cycles(1000);
+        Loop::Meas m = L.meas();
+        if (m.n_full >= 10 && m.n_full <= 20) meas_of[m.n_full] = m;
         unsigned st = L.read(reg::STATUS);
         done = (st & reg::ST_CAL_DONE) && !(st & reg::ST_CALIBRATING);
     }
@@ -128,11 +133,8 @@ Calibrated calibrate(Loop& L, const Options& opt) {
             L.write(reg::TSEL, unsigned(n));
             unsigned co = L.read(reg::COARSE), fi = L.read(reg::FINE), kp = L.read(reg::KP),
                      ki = L.read(reg::KI), of = L.read(reg::OFFSET);
-            unsigned meas[4];
-            for (unsigned m = 0; m < 4; ++m) {
-                L.write(reg::TSEL, unsigned(n) | (m << 5));
-                meas[m] = L.read(reg::MEAS);
-            }
+            const Loop::Meas& mo = meas_of[n];
+            unsigned meas[4] = {mo.kc, mo.g, mo.tau, mo.fcal};
             o << n << "," << (co & 63) << "," << (fi & 63) + ((fi >> 8) & 255) / 256.0 << "," << kp / 4096.0 << ","
               << ki / 65536.0 << "," << int16_t(of) / 256.0 << "," << meas[0] << "," << meas[1] / 4096.0 << ","
               << meas[2] / 256.0 << "," << meas[3] / 256.0 << "\n";

@@ -201,6 +201,19 @@ module tb_loop;
     int  s3_viol = 0;                       // `locked` high while calibrating
     always @(posedge ckr) if (dut.calibrating && locked) s3_viol++;
 
+    // MEAS holds the last calibration's measured values (plan section 6): each ratio's G and tau
+    // are taken from it as that ratio's calibration stores its row (the edge after st_we).
+    real cap_g [11], cap_tau [11];
+    int  cap_n [11];
+    always @(negedge ckr) if (dut.st_we && dut.st_full) begin
+        int r;
+        r = int'(dut.st_row);
+        @(posedge ckr); #0.05;
+        cap_g[r]   = real'(dut.u_regs.m_g) / 4096.0;
+        cap_tau[r] = real'(dut.u_regs.m_tau) / 256.0;
+        cap_n[r]   = int'(dut.u_regs.m_n_full);
+    end
+
     int  mon_judged = 0, mon_flags = 0, races = 0;
     always @(posedge ckr) begin
         if (dut.race_done) races++;
@@ -341,6 +354,7 @@ module tb_loop;
     real         rw_err, t_rs, t_lk;
     int          rw_moved, early;
     real         t, worst_lock, g_err, g_worst, tau_err_worst;
+    int          meas_bad = 0;
     int          ok, bad, k_worst, ffl, base_flags, n0;
     int          nlist [11] = '{10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20};
 
@@ -374,8 +388,8 @@ module tb_loop;
             wr(A_TSEL, 16'(n));
             rdw(A_COARSE, v); c = v;
             rdw(A_FINE, v); fc = real'(v[5:0]) + real'(v[15:8]) / 256.0;
-            wr(A_TSEL, 16'(n) | (16'd1 << 5)); rdw(A_MEAS, v); gm = real'(v) / 4096.0;
-            wr(A_TSEL, 16'(n) | (16'd2 << 5)); rdw(A_MEAS, v); tm = real'(v) / 256.0;
+            gm = cap_g[n - 10]; tm = cap_tau[n - 10];
+            if (cap_n[n - 10] != n) meas_bad++;     // MEAS named another ratio
             rdw(A_KP, v); kp = real'(v) / 4096.0;
             rdw(A_KI, v); ki = real'(v) / 65536.0;
             rdw(A_OFFSET, v); off = real'($signed(v)) / 256.0;
@@ -389,9 +403,15 @@ module tb_loop;
             $display("  row N %0d: coarse %0d fine %.2f G %.4f (model %.4f) tau %.2f ps Kp %.4f Ki %.5f offset %.2f",
                      n, c, fc, gm, gt, tm, kp, ki, off);
         end
+        // over the bus, MEAS shows the last ratio calibrated (20): its ratio, G and tau
+        wr(A_TSEL, 16'(20) | (16'd5 << 5)); rdw(A_MEAS, v); if (v != 20) meas_bad++;
+        wr(A_TSEL, 16'(20) | (16'd1 << 5)); rdw(A_MEAS, v); if (real'(v) / 4096.0 != cap_g[10]) meas_bad++;
+        wr(A_TSEL, 16'(20) | (16'd2 << 5)); rdw(A_MEAS, v); if (real'(v) / 256.0 != cap_tau[10]) meas_bad++;
+        wr(A_TSEL, 16'(20));
+        if (meas_bad != 0) $display("  MEAS: %0d readings named another ratio or differ from the stored values", meas_bad);
         $display("gain_g_error_max_pct = %.2f", g_worst);
         $display("gain_tau_error_max_pct = %.2f", tau_err_worst);
-        check("gain_norm_g_within_10pct", g_worst <= 10.0, $sformatf("worst G error %.2f %%", g_worst));
+        check("gain_norm_g_within_10pct", g_worst <= 10.0 && meas_bad == 0, $sformatf("worst G error %.2f %%", g_worst));
         check("table_codes_in_range", bad == 0, $sformatf("%0d rows with fine outside 10..54 or offset outside 20..50", bad));
 
         // ================= locked running: ratio changes, tracking, monitor quiet =================
