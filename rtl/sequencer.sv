@@ -134,20 +134,14 @@ module sequencer #(
     output logic              err_band_set
 );
     typedef enum logic [3:0] {S_IDLE, S_CAL_WAIT, S_CAL_BS, S_CAL_GN, S_CAL_NEXT, S_CAL_END,
-                              S_NORUN, S_RUN, S_CHG_CALC, S_CHG_LOAD, S_RS_END} sst_t;
+                              S_NORUN, S_RUN, S_CHG_LOAD, S_RS_END} sst_t;
     sst_t        st;
     logic [4:0]  run_n, tgt_n;
     logic [5:0]  run_coarse, c_new;
     logic [13:0] f_new;
     logic [4:0]  cnt;
     logic [8:0]  chg_cnt;
-    logic [1:0]  k;                       // CHG_CALC step
-    logic [3:0]  nhop;                    // band moves of the start code
-    logic signed [23:0] fw;               // start code of N' being formed, Q8.8
-    logic signed [23:0] dreg;
-    logic        dneg;
     logic        rs;                      // the running ratio is being searched again
-    logic        chg_lk;                  // locked when the ratio change was written
     logic [8:0]  unl_cnt;                 // ckr cycles unlocked at the programmed ratio
 
     logic [3:0]  ri_r, ri_n, ri_t;        // row indices: RATIO, run_n, tgt_n
@@ -197,12 +191,6 @@ module sequencer #(
         .pull_i(pull_i)
     );
 
-    logic        dv_start, dv_busy, dv_done;
-    logic [31:0] dv_num, dv_quo;
-    logic [15:0] dv_den;
-    udiv u_div (.clk(clk), .rst_n(rst_n), .start(dv_start), .num(dv_num), .den(dv_den),
-                .busy(dv_busy), .done(dv_done), .quo(dv_quo));
-
     // ---------------- carrying a drift from ratio N to ratio N' ----------------
     // A fast drift (a supply step; a sweep of 2 LSB or more, SLOW_MAX): the DCO's period is
     // linear in its load, the fine cells add the same period at every band, and the step scales
@@ -224,8 +212,8 @@ module sequencer #(
     // case) for a change of the fine step: a 20 -> 10 change after a 16 % supply step missed by
     // about 9 LSB.
 
-    // ---------------- drift of the running ratio (CHG_CALC step 0) ----------------
-    logic signed [23:0] d_now, d_scaled, f_calc;
+    // ---------------- drift of the running ratio since its row was written ----------------
+    logic signed [23:0] d_now;
     logic [15:0]        d_mag;
     logic signed [6:0]  dc;
     logic signed [22:0] dprod;
@@ -240,28 +228,8 @@ module sequencer #(
         if (manual) d_now = '0;
         d_mag = (d_now < 0) ? ((-d_now > 24'sd65535) ? 16'hFFFF : 16'(-d_now))
                             : ((d_now > 24'sd65535) ? 16'hFFFF : 16'(d_now));
-        d_scaled = (dv_quo > 32'hFFFF) ? 24'sd65535 : 24'($signed({1'b0, dv_quo[15:0]}));
-        if (dneg) d_scaled = -d_scaled;
     end
 
-    // start code of N' from the corrected fine code (CHG_CALC step 3, up to seven band moves)
-    logic signed [23:0] f_tmp, off_t;
-    logic [5:0]         c_tmp;
-    logic               moved;
-    always_comb begin
-        off_t = 24'($signed(ti_off));
-        f_tmp = fw;
-        c_tmp = c_new;
-        moved = 1'b0;
-        if (off_t > 0 && nhop != 4'd15) begin
-            if (f_tmp > 24'sd13708 && c_tmp != 6'd63) begin
-                c_tmp = c_tmp + 6'd1; f_tmp = f_tmp - off_t; moved = 1'b1;
-            end else if (f_tmp < 24'sd2419 && c_tmp != 6'd0) begin
-                c_tmp = c_tmp - 6'd1; f_tmp = f_tmp + off_t; moved = 1'b1;
-            end
-        end
-        f_calc = (f_tmp < 0) ? 24'sd0 : ((f_tmp > 24'sd16383) ? 24'sd16383 : f_tmp);
-    end
 
     // ---------------- row follower (plan section 5, tracking) ----------------
     typedef enum logic [1:0] {F_IDLE, F_ROW, F_DIV, F_HOP} fst_t;
@@ -307,10 +275,17 @@ module sequencer #(
     // is formed and loaded, the programmed ratio's row while stopped (and at calibration's end),
     // else the follower's row. The follower waits (fgrant low) while the port is elsewhere.
     logic chg_port, fgrant;
-    assign chg_port = ((st == S_CHG_CALC) && ((k == 2'd2 && !fpend[ri_t]) || k == 2'd3)) ||
-                      (st == S_CHG_LOAD);
+    // A ratio change is written (RATIO != run_n): row RATIO is read now and loaded at the next
+    // edge, unless the follower's sweep in progress still has to carry a large drift (2 LSB or
+    // more at N: a re-search's jump, a supply step) into it: then the follower does that row
+    // next (about 40 cycles) and the change follows. A slow drift's sweep (under 2 LSB at N)
+    // is not waited for: row N' starts at most that drift's share off.
+    logic chg_wait, chg_now;
+    assign chg_wait = (fst != F_IDLE) && fpend[ri_r] && (f_mag >= 16'(SLOW_MAX));
+    assign chg_now  = (st == S_RUN) && (ratio != run_n) && !chg_wait;
+    assign chg_port = chg_now || (st == S_CHG_LOAD);
     assign fgrant   = !chg_port && !(st == S_IDLE || st == S_NORUN || st == S_CAL_END);
-    assign ti_row   = chg_port ? ri_t : (fgrant ? fj : ri_r);
+    assign ti_row   = (st == S_CHG_LOAD) ? ri_t : (fgrant ? fj : ri_r);
     // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
     assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
 
@@ -323,7 +298,7 @@ module sequencer #(
     always_comb begin
         fj_nxt = 4'd0;
         for (int i = 10; i >= 0; i--) if (fpend[i]) fj_nxt = 4'(i);
-        if ((st == S_CHG_CALC) && fpend[ri_t]) fj_nxt = ri_t;
+        if ((st == S_RUN) && (ratio != run_n) && fpend[ri_r]) fj_nxt = ri_r;
         nj_f = 5'(fj_nxt) + 5'd10;
     end
 
@@ -414,7 +389,7 @@ module sequencer #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic busy_unused;                    // the sub-blocks' busy flags: the states say it
-    assign busy_unused = bs_busy | gn_busy | dv_busy | (|f_calc[23:14]) | (|ff_calc[23:14]);
+    assign busy_unused = bs_busy | gn_busy | (|ff_calc[23:14]);
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ---------------- loop drive ----------------
@@ -443,7 +418,7 @@ module sequencer #(
                 div_run = 1'b0;
                 preset = ti_fine; coarse = ti_coarse;
             end
-            S_RUN, S_CHG_CALC: begin
+            S_RUN: begin
                 closed = !manual;
                 preset = lv_fine;
                 coarse = manual ? lv_coarse : run_coarse;
@@ -457,7 +432,7 @@ module sequencer #(
         endcase
     end
 
-    assign lock_restart = (st == S_CHG_CALC) || (st == S_CHG_LOAD) ||
+    assign lock_restart = (st == S_CHG_LOAD) ||
                           ((st == S_RUN) && (ratio != run_n));
     assign arm_en       = (st == S_RUN);
     assign calibrating  = (st == S_CAL_WAIT) || (st == S_CAL_BS) || (st == S_CAL_GN) ||
@@ -472,15 +447,13 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= S_IDLE; run_n <= 5'd20; tgt_n <= 5'd20; run_coarse <= 6'd32; c_new <= 6'd32;
-            f_new <= '0; cnt <= '0; chg_cnt <= '0; k <= '0; dreg <= '0; dneg <= 1'b0;
-            nhop <= '0; fw <= '0; rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1; chg_lk <= 1'b0;
+            f_new <= '0; cnt <= '0; chg_cnt <= '0;
+            rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1;
             rebase <= 1'b0; rb_cnt <= '0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
             gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
-            dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
         end else begin
             gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
-            dv_start <= 1'b0;
 
             // unlocked at the programmed ratio (after calibration, tracking on, no watchdog fault)
             if (st == S_RUN && run_n == ratio && !manual && !lock_int && !wd_any && track_en &&
@@ -584,49 +557,19 @@ module sequencer #(
                     end
                     S_RUN: begin
                         if (!mon_arm && lock_int && !manual) mon_arm <= 1'b1;
-                        if (ratio != run_n) begin
-                            tgt_n <= ratio; chg_active <= 1'b1; chg_cnt <= '0; k <= '0;
-                            chg_lk <= lock_int && !trk_settling; rebase <= 1'b1;
-                            rb_cnt <= '0;
-                            st <= S_CHG_CALC;
+                        if (chg_now) begin
+                            // a ratio change (P1): row N' as the row follower keeps it, read
+                            // through the table's port now, loaded at the next edge
+                            tgt_n <= ratio; chg_active <= 1'b1; chg_cnt <= '0;
+                            f_new <= ti_fine; c_new <= ti_coarse;
+                            rebase <= 1'b1; rb_cnt <= '0;
+                            st <= S_CHG_LOAD;
                         end else if (unl_cnt == 9'(ARM_CYCLES)) begin
                             // still unlocked 2 us on: search this ratio again
                             rs <= 1'b1; cnt <= '0; st <= S_CAL_WAIT;
                         end else if (hop) begin
                             run_coarse <= hop_coarse;
                         end
-                    end
-                    S_CHG_CALC: begin
-                        case (k)
-                            2'd0: begin
-                                // the drift term only from a locked loop: an unlocked
-                                // integrator is no lock code
-                                dreg <= chg_lk ? d_now : 24'sd0; dneg <= (d_now < 0);
-                                if (d_now != 0 && chg_lk) begin
-                                    // d' = d N / N' (above), rounded
-                                    dv_start <= 1'b1;
-                                    dv_num   <= 32'(d_mag) * 32'(run_n) + 32'(tgt_n >> 1);
-                                    dv_den   <= 16'(tgt_n);
-                                    k <= 2'd1;
-                                end else begin
-                                    k <= 2'd2;
-                                end
-                            end
-                            2'd1: if (dv_done) begin
-                                dreg <= d_scaled; k <= 2'd2;
-                            end
-                            2'd2: if (!fpend[ri_t]) begin   // the follower is done with it
-                                fw <= 24'($signed({1'b0, ti_fine})) + dreg;
-                                c_new <= ti_coarse; nhop <= '0; k <= 2'd3;
-                            end
-                            default: begin
-                                fw <= f_tmp; c_new <= c_tmp; nhop <= nhop + 4'd1;
-                                if (!moved) begin
-                                    f_new <= f_calc[13:0];
-                                    st <= S_CHG_LOAD;
-                                end
-                            end
-                        endcase
                     end
                     S_CHG_LOAD: begin
                         run_n <= tgt_n; run_coarse <= c_new; st <= S_RUN;
