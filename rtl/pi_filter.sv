@@ -5,8 +5,17 @@
 // so the filter subtracts and a late edge lowers the code:
 //     y = I - Kp_eff * e          (I before this sample's update)
 //     I <- clamp(I - Ki * e, 0, 63)
-// Kp_eff = 4 * Kp while |e| = 8 (TDC saturated, R6), Kp inside the span. Only fresh samples
-// move the filter: a stale one counts as e = 0 (y = I, I kept).
+// Kp_eff = 4 * Kp while |e| = 8 (TDC saturated, R6), Kp inside the span. While the loop is in
+// lock (sat_fast low) the boost starts at the fourth fresh saturated sample of one sign in a
+// row; while it pulls in (not locked) or settles after a tracking hop (sat_fast high), at the
+// first. Only fresh samples move the filter: a stale one counts as e = 0 (y = I, I kept) and
+// neither ends nor lengthens a run.
+// Why not from the first in lock: at N = 10, ff, a 20 ps reference modulation at 25 MHz drove
+// the locked loop into a limit cycle at fref / 10 with the TDC saturated half the time (runs of
+// three +8, then three -8): each boosted run stepped the phase by about 14 TDC LSB against a
+// span of 8, so it overshot into the next (the model's bandwidth task read +5.5 dB there;
+// docs/failures.md, 74). A pull-in after a ratio change, and a hop's miss, keep the boost from
+// the first sample: delayed there too, the 100 C ramp lost lock 1 to 3 times a corner.
 //
 // Fixed point: I and y carry FB = 16 fractional bits (R9 asks for >= 14). Kp is Q4.12
 // (0 .. 15.9998 fine LSB per TDC LSB, step 2.4e-4); Ki is Q0.16 (0 .. 0.99998, step 1.5e-5).
@@ -30,6 +39,7 @@ module pi_filter #(
     input  logic              closed,     // loop closed
     input  logic              walk,       // timed walk: I frozen, y = I +- 2 (closed ignored)
     input  logic              walk_up,    // walk direction: 1 = I + 2 (slower DCO)
+    input  logic              sat_fast,   // 4 Kp from the first saturated sample (see above)
     input  logic [13:0]       preset,     // Q6.8 fine code, loaded while the loop is open
     input  logic              load,       // closed: I <- load_val at this edge
     input  logic [13:0]       load_val,   // Q6.8
@@ -55,12 +65,16 @@ module pi_filter #(
     logic [FB:0]          s;
     logic                 carry;
     logic [FB+5:0]        i_nxt;
+    logic [1:0]           sat_run;        // fresh saturated samples of one sign in a row (to 3)
+    logic                 sat_neg;        // their sign
+    logic                 boost;
 
     always_comb begin
         neg    = e[4];
         mag    = fresh ? (neg ? 4'(-e) : 4'(e)) : 4'd0;   // a stale sample counts as e = 0
-        // 4*Kp while saturated (R6): 4 * Kp * 8 = Kp << 5
-        pprod  = (mag == 4'd8) ? {kp, 5'd0} : 21'(kp) * 21'(mag[2:0]);
+        // 4*Kp while saturated (R6), in lock from the fourth saturated sample of one sign: 4 Kp 8 = Kp << 5
+        boost  = (mag == 4'd8) && (sat_fast || ((sat_run == 2'd3) && (neg == sat_neg)));
+        pprod  = boost ? {kp, 5'd0} : ((mag == 4'd8) ? 21'(kp) << 3 : 21'(kp) * 21'(mag[2:0]));
         iprod  = (mag == 4'd8) ? {1'b0, ki, 3'd0} : 20'(ki) * 20'(mag[2:0]);
         pterm  = W'(pprod) <<< (FB - 12);                  // Q.12 -> Q.FB
         iterm  = W'(iprod) <<< (FB - 16);                  // Q.16 -> Q.FB
@@ -84,6 +98,20 @@ module pi_filter #(
         else if (qint < 0)      code_nxt = 6'd0;
         else if (qint > 63)     code_nxt = 6'd63;
         else                    code_nxt = qint[5:0];
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sat_run <= '0;
+            sat_neg <= 1'b0;
+        end else if (!closed || walk) begin
+            sat_run <= '0;
+        end else if (fresh) begin
+            if (mag != 4'd8)                          sat_run <= '0;
+            else if (sat_run == '0 || neg != sat_neg) sat_run <= 2'd1;
+            else if (sat_run != 2'd3)                 sat_run <= sat_run + 2'd1;
+            sat_neg <= neg;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

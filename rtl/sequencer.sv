@@ -131,6 +131,7 @@ module sequencer #(
     output logic              chg_active,
     output logic              mon_arm,
     output logic              lock_ok,    // the port may show lock: running at RATIO, closed
+    output logic              settling,   // a tracking hop's settling window runs
     output logic              err_band_set
 );
     typedef enum logic [3:0] {S_IDLE, S_CAL_WAIT, S_CAL_BS, S_CAL_GN, S_CAL_NEXT, S_CAL_END,
@@ -432,6 +433,7 @@ module sequencer #(
         endcase
     end
 
+    assign settling     = trk_settling;
     assign lock_restart = (st == S_CHG_LOAD) ||
                           ((st == S_RUN) && (ratio != run_n));
     assign arm_en       = (st == S_RUN);

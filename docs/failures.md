@@ -401,3 +401,16 @@ last. Figures are from the runs named.
     session): the run kept the old analysis, which read the Liberty lists, the power and the
     overflow wrong (fixed in the file since). `--reread` reads a finished run folder again with the
     current analysis.
+74. **A limit cycle at fref / 10 under a reference modulation at 25 MHz** (`rtl/pi_filter.sv`, row
+    peaking; found on the logic that loads a ratio change's row in one cycle). The model's bandwidth
+    task at N = 10, ff, wires = 1 (seed 1, the M-3-style corner tables remeasured in this session's
+    run folders) read +5.5 dB at 25 MHz where the loop gives -11 dB: over the 8,000 samples of that
+    point the TDC sat at +8 or -8 on 4,770 of them, in runs of three of each sign, and the phase swung
+    about +-35 ps every 10 reference cycles. Cause: the proportional path's 4 Kp while saturated
+    (R6) from the first saturated sample: three boosted samples step the phase by about 14 TDC LSB
+    against a span of 8, so each run overshot into the next. Other seeds read 1.1-1.2 dB, and the
+    previous logic's start state read 1.19 dB at seed 1: the cycle was latent, not made by the
+    change. Fix: in lock, 4 Kp from the fourth saturated sample of one sign in a row; while not
+    locked (a pull-in) or settling after a tracking hop, from the first. Delayed everywhere, the
+    100 C ramp lost lock one to three times a corner (a hop's miss is pulled in by the boost).
+    Model on the six corner tables: peaking 1.20 dB at ff, every other figure as before.
