@@ -4,8 +4,11 @@
 // combinational multiplex of `addr`.
 //
 // The per-ratio table (plan section 6, design review N1, P3): rows N = 10..20 (index N - 10) of
-// coarse (6 bits), fine (Q6.8, 14), Kp (Q4.12, 16), Ki (Q0.16, 16) and band offset (Q8.8, 16):
-// 68 bits a row, one register array. Two read ports only: the bus's, by TSEL (0x3..0x7), and
+// coarse (6 bits), fine (Q6.8, 14), Kp (Q4.12, 13 bits kept: up to 1.9998; the calibrated Kp
+// are 0.13-0.45 over the corners), Ki (Q0.16, 16 bits: the logic bench drives the filter with
+// Ki up to 0.9) and band offset (Q8.8, 15 bits kept: 0 to 127.996 LSB; a negative offset, which
+// means no hop, is kept as 0): 64 bits a row, one register array. A KP write above what is kept
+// is kept as the largest value (read back so). Two read ports only: the bus's, by TSEL (0x3..0x7), and
 // the sequencer's, by one row index (ti_row: the programmed ratio while stopped, the target of a
 // ratio change, or the row follower's row). The running ratio's row has a live copy (lv_*),
 // loaded through the sequencer's port when the running ratio changes (lv_load) and written with
@@ -99,7 +102,9 @@ module regs (
     // the table
     logic [5:0]  t_coarse [11];
     logic [13:0] t_fine   [11];
-    logic [15:0] t_kp [11], t_ki [11], t_off [11];
+    logic [12:0] t_kp [11];
+    logic [15:0] t_ki [11];
+    logic [14:0] t_off [11];
     // the live copy's row
     logic [3:0]  lv_row;
     // MEAS: the last calibration's measured values
@@ -154,8 +159,11 @@ module regs (
     function automatic logic kp_hit(input logic [3:0] row);
         kp_hit = (st_we && st_row == row) || (b_kp && ri == row);
     endfunction
-    function automatic logic [15:0] kp_val(input logic [3:0] row);
-        kp_val = (b_kp && ri == row) ? wdata : st_kp;
+    function automatic logic [12:0] kp_sat(input logic [15:0] v);
+        kp_sat = (v > 16'h1FFF) ? 13'h1FFF : v[12:0];
+    endfunction
+    function automatic logic [12:0] kp_val(input logic [3:0] row);
+        kp_val = (b_kp && ri == row) ? kp_sat(wdata) : kp_sat(st_kp);
     endfunction
     function automatic logic ki_hit(input logic [3:0] row);
         ki_hit = (st_we && st_row == row) || (b_ki && ri == row);
@@ -166,16 +174,19 @@ module regs (
     function automatic logic of_hit(input logic [3:0] row);
         of_hit = (st_we && st_full && st_row == row) || (b_of && ri == row);
     endfunction
-    function automatic logic [15:0] of_val(input logic [3:0] row);
-        of_val = (b_of && ri == row) ? wdata : st_off;
+    function automatic logic [14:0] of_keep(input logic [15:0] v);
+        of_keep = v[15] ? 15'd0 : v[14:0];
+    endfunction
+    function automatic logic [14:0] of_val(input logic [3:0] row);
+        of_val = (b_of && ri == row) ? of_keep(wdata) : of_keep(st_off);
     endfunction
 
     // the sequencer's read port
     assign ti_coarse = t_coarse[ti_row];
     assign ti_fine   = t_fine[ti_row];
-    assign ti_kp     = t_kp[ti_row];
-    assign ti_ki     = t_ki[ti_row];
-    assign ti_off    = t_off[ti_row];
+    assign ti_kp     = 16'(t_kp[ti_row]);
+    assign ti_ki     = 16'(t_ki[ti_row]);
+    assign ti_off    = 16'(t_off[ti_row]);
 
     // the live copy: the row it mirrors is lv_row, or ti_row from a load on
     logic [3:0] lr;
@@ -186,7 +197,7 @@ module regs (
             for (int i = 0; i < 11; i++) begin
                 t_coarse[i] <= 6'd32;
                 t_fine[i]   <= {6'd32, 8'd0};
-                t_kp[i]     <= 16'h0400;        // 0.25 fine LSB per TDC LSB
+                t_kp[i]     <= 13'h0400;        // 0.25 fine LSB per TDC LSB
                 t_ki[i]     <= 16'h0800;        // 1/32
                 t_off[i]    <= '0;
             end
@@ -204,9 +215,9 @@ module regs (
             lv_row    <= lr;
             lv_coarse <= co_hit(lr) ? co_val(lr) : (lv_load ? ti_coarse : lv_coarse);
             lv_fine   <= fi_hit(lr) ? fi_val(lr) : (lv_load ? ti_fine   : lv_fine);
-            lv_kp     <= kp_hit(lr) ? kp_val(lr) : (lv_load ? ti_kp     : lv_kp);
-            lv_ki     <= ki_hit(lr) ? ki_val(lr) : (lv_load ? ti_ki     : lv_ki);
-            lv_off    <= of_hit(lr) ? of_val(lr) : (lv_load ? ti_off    : lv_off);
+            lv_kp     <= kp_hit(lr) ? 16'(kp_val(lr)) : (lv_load ? ti_kp  : lv_kp);
+            lv_ki     <= ki_hit(lr) ? 16'(ki_val(lr)) : (lv_load ? ti_ki  : lv_ki);
+            lv_off    <= of_hit(lr) ? 16'(of_val(lr)) : (lv_load ? ti_off : lv_off);
         end
     end
 
@@ -266,9 +277,9 @@ module regs (
             A_TSEL:     rdata = {8'd0, msel, tsel};
             A_COARSE:   rdata = {10'd0, t_coarse[ri]};
             A_FINE:     rdata = {t_fine[ri][7:0], 2'd0, t_fine[ri][13:8]};
-            A_KP:       rdata = t_kp[ri];
-            A_KI:       rdata = t_ki[ri];
-            A_OFFSET:   rdata = t_off[ri];
+            A_KP:       rdata = 16'(t_kp[ri]);
+            A_KI:       rdata = 16'(t_ki[ri]);
+            A_OFFSET:   rdata = 16'(t_off[ri]);
             A_MEAS:     case (msel)
                             3'd0:    rdata = m_kc;
                             3'd1:    rdata = m_g;

@@ -233,13 +233,16 @@ module sequencer #(
 
 
     // ---------------- row follower (plan section 5, tracking) ----------------
-    typedef enum logic [1:0] {F_IDLE, F_ROW, F_DIV, F_HOP} fst_t;
+    typedef enum logic [2:0] {F_IDLE, F_ROW, F_MUL, F_DIV, F_HOP} fst_t;
     fst_t               fst;
     logic [10:0]        fpend;            // rows still to take this sweep's drift
     logic [3:0]         fj, fj_nxt;       // row being corrected, and the next one
     logic [15:0]        f_mag;            // |d| of the ratio that drifted
     logic [4:0]         f_n;              // the ratio that drifted
     logic [4:0]         nj_f;             // N' of row fj_nxt
+    logic [11:0]        f_b;              // the product's other factor, shifted out MSB first
+    logic [3:0]         f_k;              // its bits still to add
+    logic [31:0]        f_add;            // the serial product's one adder
     logic               f_neg;
     logic signed [23:0] ffw, ff_tmp, ff_calc, off_f;
     logic [5:0]         fc, fc_tmp;
@@ -251,13 +254,13 @@ module sequencer #(
     logic [9:0]         rb_cnt;           // locked cycles since the change
     // Thermal drift weights X[n] = n^1.40 (x 48): a slow drift d at N is carried as
     // d' = d X[N] / X[N'] (see "carrying a drift").
-    logic [15:0]        xw_n, xw_j;
-    function automatic logic [15:0] xw(input logic [4:0] n);
+    logic [11:0]        xw_n, xw_j;
+    function automatic logic [11:0] xw(input logic [4:0] n);
         case (n)
-            5'd10: xw = 16'd1206;  5'd11: xw = 16'd1378;  5'd12: xw = 16'd1556;
-            5'd13: xw = 16'd1741;  5'd14: xw = 16'd1931;  5'd15: xw = 16'd2127;
-            5'd16: xw = 16'd2328;  5'd17: xw = 16'd2534;  5'd18: xw = 16'd2746;
-            5'd19: xw = 16'd2961;  default: xw = 16'd3182;
+            5'd10: xw = 12'd1206;  5'd11: xw = 12'd1378;  5'd12: xw = 12'd1556;
+            5'd13: xw = 12'd1741;  5'd14: xw = 12'd1931;  5'd15: xw = 12'd2127;
+            5'd16: xw = 12'd2328;  5'd17: xw = 12'd2534;  5'd18: xw = 12'd2746;
+            5'd19: xw = 12'd2961;  default: xw = 12'd3182;
         endcase
     endfunction
     assign xw_n = xw(f_n);
@@ -289,6 +292,10 @@ module sequencer #(
     assign ti_row   = (st == S_CHG_LOAD) ? ri_t : (fgrant ? fj : ri_r);
     // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
     assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
+
+    // the serial product's step (F_MUL): 2 acc + |d| b[11] while bits remain, then acc + den / 2
+    assign f_add = (f_k != '0) ? ({fdv_num[30:0], 1'b0} + (f_b[11] ? 32'(f_mag) : 32'd0))
+                               : (fdv_num + 32'(fdv_den >> 1));
 
     // a sweep begins on one LSB of drift, locked at RATIO, outside a change
     assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) &&
@@ -334,7 +341,7 @@ module sequencer #(
             fst <= F_IDLE; fpend <= '0; fj <= '0; f_mag <= '0; f_n <= 5'd20;
             f_neg <= 1'b0; f_slow <= 1'b0; hop_sw <= 1'b0;
             ffw <= '0; fc <= '0; fnh <= '0;
-            fdv_start <= 1'b0; fdv_num <= '0; fdv_den <= '0;
+            fdv_start <= 1'b0; fdv_num <= '0; fdv_den <= '0; f_b <= '0; f_k <= '0;
         end else begin
             fdv_start <= 1'b0;
             if (hop && st == S_RUN) hop_sw <= 1'b1;
@@ -354,18 +361,25 @@ module sequencer #(
                         if (fpend == '0) begin
                             fst <= F_IDLE;
                         end else begin
+                            // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient
+                            // would bias every sweep toward zero by up to 1/256 LSB): the
+                            // product |d| N (or |d| X[N]) serially, 12 bits MSB first, then
+                            // + den / 2, then the division
                             fj <= fj_nxt;
-                            // d' = d N / N' (above), rounded (a truncated quotient would
-                            // bias every sweep toward zero by up to 1/256 LSB)
-                            fdv_start <= 1'b1;
-                            if (f_slow) begin
-                                fdv_num <= 32'(f_mag) * 32'(xw_n) + 32'(xw_j >> 1);
-                                fdv_den <= xw_j;
-                            end else begin
-                                fdv_num <= 32'(f_mag) * 32'(f_n) + 32'(nj_f >> 1);
-                                fdv_den <= 16'(nj_f);
-                            end
-                            fst <= F_DIV;
+                            fdv_num <= '0;
+                            f_b <= f_slow ? xw_n : 12'(f_n);
+                            f_k <= 4'd12;
+                            fdv_den <= f_slow ? 16'(xw_j) : 16'(nj_f);
+                            fst <= F_MUL;
+                        end
+                    end
+                    F_MUL: begin
+                        fdv_num <= f_add;
+                        f_b <= f_b << 1;
+                        if (f_k == '0) begin
+                            fdv_start <= 1'b1; fst <= F_DIV;
+                        end else begin
+                            f_k <= f_k - 4'd1;
                         end
                     end
                     F_DIV: if (fdv_ready && fgrant) begin

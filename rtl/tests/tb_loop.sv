@@ -18,8 +18,10 @@
 //              `freeze` pins the DCO at the codes it had (the loop cannot remove an error).
 //   divider    N = 2P + S DCO cycles a divided edge, the DCO's phase integrated exactly
 //              between code changes (codes change only at ckr edges); no edges while div_hold
-//              is high; after its release the first edge comes N - 3 DCO cycles later (the
-//              preload that cancels the retiming's 3 cycles).
+//              is high; after its release the first edge comes N + 1 DCO cycles later (the
+//              transistor divider's latency of one cycle, with N as div_p/div_s show at the
+//              release: the logic's preload shows N - 4 there, div_ctrl), later ones N with
+//              the P and S at each divided edge.
 //   ckr        the reference's falling edge retimed by 3 DCO cycles (falls 3 DCO cycles after
 //              the reference rises).
 //   TDC        16 stages of TAU = 7 ps; the stop at d = t_div - (nearest reference rise):
@@ -124,10 +126,11 @@ module tb_loop;
         end
     endtask
 
+    int  n_cur = 20;                         // the count in progress: P and S load at each edge
     task automatic div_child(input int g);
         forever begin
             real td;
-            int  n = 2 * int'(div_p) + int'(div_s);
+            int  n = n_cur;
             td = t_upd + (real'(n) - phi) * tcur;
             if (td < $realtime) td = $realtime;
             #(td - $realtime);
@@ -136,6 +139,7 @@ module tb_loop;
             div_clk = 1;
             n_div++;
             phi = 0.0; t_upd = td;
+            n_cur = 2 * int'(div_p) + int'(div_s);
             #0.03; tdc_at(td);
             #(0.5 * real'(n) * tcur - 0.03);
             div_clk = 0;
@@ -156,8 +160,26 @@ module tb_loop;
         running = 0; gen++;
     end
     always @(negedge div_hold) begin
-        running = 1; phi = 3.0; t_upd = $realtime; tcur = tdco_now(); gen++;
+        running = 1; phi = -1.0; t_upd = $realtime; tcur = tdco_now(); gen++;
+        n_cur = 2 * int'(div_p) + int'(div_s);
         fork div_child(gen); join_none
+    end
+
+    // The first divided edge after each realigned release (ratio changes, calibration's next
+    // ratio, re-searches): its distance from the nearest reference rising edge in DCO periods
+    // (plan section 5: within half a DCO period); check first_edge_within_half_period.
+    real fe_worst = 0.0;
+    int  fe_count = 0;
+    bit  fe_armed = 0, fe_on = 0;             // fe_on: the locked ratio changes below
+    always @(negedge div_hold) fe_armed = fe_on;
+    always @(posedge div_clk) if (fe_armed) begin
+        real d, tr;
+        fe_armed = 0;
+        tr = $realtime - t_rise;
+        if (tr > Tref / 2.0) tr = tr - Tref;
+        d = (tr < 0.0 ? -tr : tr) / tdco_now();
+        fe_count++;
+        if (d > fe_worst) fe_worst = d;
     end
 
     // ---------------- host ----------------
@@ -418,7 +440,7 @@ module tb_loop;
         wr(A_CTRL, C_RUN | C_TRK | C_CLR);
         base_flags = mon_flags; n0 = mon_judged;
         // every ratio in turn, then some far pairs
-        worst_lock = 0.0; bad = 0;
+        worst_lock = 0.0; bad = 0; fe_on = 1;
         begin
             static int seq [16] = '{10, 20, 11, 19, 12, 18, 13, 17, 14, 16, 15, 10, 14, 20, 12, 20};
             foreach (seq[i]) begin
@@ -431,9 +453,13 @@ module tb_loop;
                 if (!locked) begin bad++; $display("  ratio %0d: lock lost", seq[i]); end
             end
         end
+        fe_on = 0;
         $display("relock_worst_ns = %.1f", worst_lock);
         rdw(A_FAULTS, v);
         check("ratio_changes_all_lock", bad == 0 && v == 0, $sformatf("%0d failures, faults %h", bad, v));
+        $display("first_edge_worst_cycles = %.3f", fe_worst);
+        check("first_edge_within_half_period", fe_count == 16 && fe_worst <= 0.5,
+              $sformatf("%0d first edges, worst %.3f DCO periods from the reference edge", fe_count, fe_worst));
 
         // tracking: the DCO drifts 10 % slow at N = 20 over 600 us as in a temperature ramp
         // (tdr, shaped), then back; band hops keep lock
