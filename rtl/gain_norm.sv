@@ -27,7 +27,7 @@
 //            LSB. Rising window only (e in -7..+8), far from ckr. After NWALK = 16 walks,
 //            G = Ssum / (2 Tsum). (Counting cycles over a fixed 12 LSB alone gave G 9 % high
 //            at N = 20, where a walk takes only 5 cycles: its end overshoots 6 by up to 2G.)
-//  6. CALC   four divisions: G (Q4.12) = 2048 Ssum / Tsum; tau (ps, Q8.8) = Kc * 62.5 / G =
+//  6. CALC   G (Q4.12) = 2048 Ssum / Tsum; tau (ps, Q8.8) = Kc * 62.5 / G =
 //            Kc / (65.536 G) = 125 Kc Tsum / (16 Ssum); Kp, Ki for 10 MHz and zeta 1.2 on the
 //            sampled loop with its delay (rtl/README.md, "Loop gains"): the code answers divided
 //            edge k at ckr, (1 + a) reference cycles later, a = 1/2 + 2.5/N + 52 ps/T (ckr two
@@ -42,6 +42,33 @@
 // and offset divisions are skipped (about 200 us of races), so the search ends about 110 us after
 // it starts, within a supply step's dwell; only r_fine, r_g, r_kp and r_ki are new (the row keeps
 // its K_fine, offset and tau, which move little with temperature and supply).
+//
+// Products and quotients (plan section 6: one shared serial multiplier-divider). Three registers,
+// R = {h (16), l (17)} and d (16), and one 17-bit adder do every product, every division and the
+// race sums. A multiply step adds the multiplicand (d or a constant) to h when the multiplier's
+// next bit (l[0]) is 1 and shifts R right: after k steps R = product * 2^(17 - k) (floored when
+// k > 17). A division step shifts R left into the remainder h and subtracts d where it fits, the
+// quotient bit entering l[0]: 17 steps give the quotient of R by d in l, its top bit l[16] being
+// "quotient > 0xFFFF" (R[32:16] >= d), so every result is kept in 16 bits from l alone (d = 0
+// gives all ones, a division by zero's quotient). The operations (k multiply steps, then 17):
+//   EST  (n_KS - 2048) * 128 (FHI - KS), k = 16: R = (n_KS - 2048) (FHI - KS) 256; by
+//        n_KS - n_FHI.
+//   OFF  (n_a - n_o) * 8, k = 7: R = |n_a - n_o| << 13 (the multiplicand subtracted when
+//        negative); by Kc. It comes first: n_a - n_o waits in d from step 3, which no division
+//        uses before it.
+//   G    (2 Ssum) * 1, k = 7: R = Ssum << 11; by Tsum.
+//   KP   Tsum * KPC, k = 16: R = 2 Tsum KPC; by 2 Ssum (the same quotient as Tsum KPC / Ssum).
+//   KI   Tsum * KIC, k = 16: R = 2 Tsum KIC; by 2 Ssum.
+//   TAU  Kc * (125 Tsum), k = 20: R = floor(125 Kc Tsum / 8); by 2 Ssum, and floor(floor(x / 8) /
+//        2S) = floor(x / 16S). The multiplier 125 Tsum = 128 Tsum - 3 Tsum is made a bit a step
+//        from Tsum's bits as they leave l (seven bits of history, a carry and a borrow).
+//        125 Kc Tsum < 2^35 (Kc < 2^15, Tsum < 2^13), so R < 2^32 holds it exactly but for the
+//        three bits the divisor 2 Ssum gives back.
+// EST takes 34 ckr cycles; OFF 30, G, KP and KI 34 and TAU 38, 170 in all (102 quick): the
+// calibration keeps the timing of one 34-cycle division each, its loop closed through them.
+// The race sums of steps 0, 2 and 3 use the same adder on h: n_KS, then Kc = sum(L-8) - sum(L+8)
+// and n_a - n_o as running sums (a count has 12 bits and eight of them stay below 2^15, so 16
+// bits hold each signed sum exactly).
 module gain_norm #(
     parameter int KS          = 11,
     parameter int LOCK_TO     = 8191,   // ckr cycles allowed for a calibration lock
@@ -82,43 +109,40 @@ module gain_norm #(
     output logic [15:0]       r_tau       // ps, Q8.8
 );
     typedef enum logic [3:0] {G_IDLE, G_FLL, G_DIV_EST, G_ENTRY, G_LOCK, G_SETTLE, G_COUNT,
-                              G_RELOCK_E, G_RELOCK, G_WALK, G_DIV_G, G_DIV_KP, G_DIV_KI,
-                              G_DIV_TAU, G_DIV_OFF, G_DONE} gst_t;
+                              G_RELOCK_E, G_RELOCK, G_WALK, G_DIV_OFF, G_DIV_G, G_DIV_KP,
+                              G_DIV_KI, G_DIV_TAU, G_DONE} gst_t;
     localparam int FHI = 50;              // the FLL's second race, fine code
-    gst_t        st;
-    logic [13:0] cnt;
-    logic [5:0]  c, lc;
-    logic [1:0]  which;                   // count set: 0 L-8, 1 L+8, 2 band b+1 at 16, 3 band b at 48
-    logic [15:0] n_o;
-    logic        fhi;                     // FLL race: 0 at KS, 1 at FHI
-    logic [11:0] n_ks;
-    logic [13:0] est;                     // Q6.8
-    logic [3:0]  nr;                      // races summed
-    logic        counting;
-    logic [15:0] acc, nm, np;
-    logic [1:0]  wph;                     // walk phase: 0 seek the turn, 1 wait start, 2 timing
-    logic [4:0]  nw;
-    logic [9:0]  wt;
-    logic [12:0] tsum;
-    logic [8:0]  ssum;                    // sum of walk spans, TDC LSB
+    // cnt: the lock and settle timeouts (LOCK_TO needs 13 bits), the wait before a race, a walk
+    // phase's timer (its low 10 bits, compared with WALK_TO) and a division state's step (< 38)
+    localparam int CMAX = (LOCK_TO > SETTLE_LOCK) ? LOCK_TO : SETTLE_LOCK;
+    localparam int CW   = (CMAX > 1023) ? $clog2(CMAX + 1) : 10;
+    gst_t          st;
+    logic [CW-1:0] cnt;
+    logic [5:0]    c;                     // the band's coarse code
+    logic [1:0]    which;                 // count set: 0 L-8, 1 L+8, 2 band b+1 at 16, 3 band b at 48
+    logic          fhi;                   // FLL race: 0 at KS, 1 at FHI
+    logic [2:0]    nr;                    // races summed in a set, 0..7
+    logic          counting;
+    logic [1:0]    wph;                   // walk phase: 0 seek the turn, 1 wait start, 2 timing
+    logic [4:0]    nw;                    // walks done, to NWALK - 1
+    logic [12:0]   tsum;                  // 16 walks of at most 511 cycles: < 2^13 (8176)
+    logic [8:0]    ssum;                  // sum of walk spans, TDC LSB: 16 spans < 32
     logic signed [4:0] e_st;              // e at a walk's start
-    logic        relocked;
-    logic        qk;                      // this run is quick
-    // divider
-    logic        dv_start, dv_done;
-    logic [31:0] dv_num, dv_quo;
-    logic [15:0] dv_den;
+    logic          relocked;
+    logic          qk;                    // this run is quick
+    // the serial multiplier-divider
+    logic [15:0]   h;                     // R's upper part: race sum, product, remainder (< d)
+    logic [16:0]   l;                     // R's lower part: multiplier, then 16-bit quotient and
+                                          // its overflow bit
+    logic [15:0]   d;                     // multiplicand or divisor: Kc, 2 Ssum, Tsum, sums < 2^16
+    logic          dneg;                  // OFF: n_a - n_o < 0
+    logic [6:0]    xh;                    // TAU: Tsum's last seven bits out of l
+    logic          c3, bw;                // TAU: carry of 3 Tsum, borrow of 128 Tsum - 3 Tsum
 
-    /* verilator lint_off PINCONNECTEMPTY */
-    udiv u_div (.clk(clk), .rst_n(rst_n), .start(dv_start), .num(dv_num), .den(dv_den),
-                .busy(), .done(dv_done), .quo(dv_quo));
-    /* verilator lint_on PINCONNECTEMPTY */
-
-    logic [5:0]  lround;
-    logic signed [17:0] d2;               // n_a - n_o
+    logic [5:0]  lc;                      // lock code L, from I_lock
+    logic [13:0] est;                     // FLL estimate, Q6.8, from EST's quotient
     logic [5:0]  b;                       // lower band of the offset pair
     logic [4:0]  span;                    // |e - e_st| at a walk's end
-    logic [31:0] kt;
     logic [10:0] kpc;                     // 8192 G*Kp of ratio n
     logic [8:0]  kic;                     // 131072 G*Ki of ratio n
 
@@ -145,13 +169,147 @@ module gain_norm #(
     end
 
     always_comb begin
-        lround = integ[13:8] + 6'(integ[7]);
-        if (lround < 6'd8)  lround = 6'd8;
-        if (lround > 6'd55) lround = 6'd55;
-        b     = (c == 6'd63) ? c - 6'd1 : c;
-        d2    = $signed({2'd0, acc}) - $signed({2'd0, n_o});
-        span  = walk_up ? 5'(e - e_st) : 5'(e_st - e);
-        kt    = r_kc * {3'd0, tsum};                  // 16 x 16 bits
+        lc = r_fine[13:8] + 6'(r_fine[7]);    // I_lock's nearest integer, kept in 8..55
+        if (lc < 6'd8)  lc = 6'd8;
+        if (lc > 6'd55) lc = 6'd55;
+        b    = (c == 6'd63) ? c - 6'd1 : c;
+        span = walk_up ? 5'(e - e_st) : 5'(e_st - e);
+        // KS + EST's quotient, kept in KS..55
+        if (l[16] || l[15:0] > 16'((55 - KS) * 256)) est = 14'(55 * 256);
+        else                                          est = 14'(KS * 256) + l[13:0];
+    end
+
+    // ---- the division states' steps (j = cnt from 0 at the state's first edge) ----
+    // EST, KP, KI: operands loaded as the state is entered; 16 multiply steps, 17 division steps.
+    // OFF, G: operands loaded at j = 0 (G's Ssum, Tsum are new at the walk's last edge); 7
+    //   multiply steps, then the divisor replaces the multiplicand; 17 division steps.
+    // TAU: 20 multiply steps, the divisor replaces the multiplicand; 17 division steps.
+    logic [5:0] j;
+    logic       ld, mul_ph, div_ph, reload, op_end;
+    assign j = cnt[5:0];
+    always_comb begin
+        ld = 1'b0; mul_ph = 1'b0; div_ph = 1'b0; reload = 1'b0; op_end = 1'b0;
+        case (st)
+            G_DIV_EST, G_DIV_KP, G_DIV_KI: begin
+                mul_ph = (j <= 6'd15);
+                div_ph = (j >= 6'd16) && (j <= 6'd32);
+                op_end = (j == 6'd33);
+            end
+            G_DIV_OFF, G_DIV_G: begin
+                ld     = (j == 6'd0);
+                mul_ph = (j >= 6'd1) && (j <= 6'd7);
+                reload = (j == 6'd7);
+                div_ph = (j >= 6'd8) && (j <= 6'd24);
+                op_end = (j == ((st == G_DIV_OFF) ? 6'd29 : 6'd33));
+            end
+            G_DIV_TAU: begin
+                mul_ph = (j <= 6'd19);
+                reload = (j == 6'd19);
+                div_ph = (j >= 6'd20) && (j <= 6'd36);
+                op_end = (j == 6'd37);
+            end
+            default: ;
+        endcase
+    end
+
+    // TAU's multiplier bit j of 125 Tsum = 128 Tsum - 3 Tsum, from Tsum's bit j (l[0]; zero from
+    // j = 16, when the product's own bits come down to l[0]) and the seven before it
+    logic x_j, y_j, m_j, c3_n, bw_n, mbit;
+    assign x_j  = l[0] & ~j[4];
+    assign y_j  = x_j ^ xh[0] ^ c3;                          // bit j of 3 Tsum
+    assign c3_n = (x_j & xh[0]) | (x_j & c3) | (xh[0] & c3);
+    assign m_j  = xh[6] ^ y_j ^ bw;                          // bit j of 128 Tsum - 3 Tsum
+    assign bw_n = (~xh[6] & (y_j | bw)) | (y_j & bw);
+    assign mbit = (st == G_DIV_TAU) ? m_j : l[0];
+
+    // the adder: h + multiplicand (multiply), {h, l[16]} - d (divide), h +- race_count (races)
+    logic [16:0] a_op, b_op, s;
+    logic        sub, cy;
+    always_comb begin
+        a_op = {1'b0, h};
+        b_op = {1'b0, d};
+        sub  = 1'b0;
+        if (div_ph) begin
+            a_op = {h, l[16]};
+            sub  = 1'b1;
+        end else if (mul_ph) begin
+            case (st)
+                G_DIV_EST: b_op = 17'((FHI - KS) * 128);  // k = 16 leaves R = 2 product
+                G_DIV_KP:  b_op = {6'd0, kpc};
+                G_DIV_KI:  b_op = {8'd0, kic};
+                G_DIV_OFF: begin                     // n_a - n_o in d: subtracted when negative
+                    b_op = {dneg, d};
+                    sub  = dneg;
+                end
+                default: ;                           // G: 2 Ssum, TAU: Kc
+            endcase
+            if (!mbit) begin
+                b_op = '0;
+                sub  = 1'b0;
+            end
+        end else begin
+            // a race's count into the sum: minus for n_FHI (FLL), the L+8 set and band b+1's set
+            b_op = {5'd0, race_count};
+            sub  = (st == G_FLL) ? fhi : (which == 2'd1 || which == 2'd2);
+        end
+        {cy, s} = {1'b0, a_op} + {1'b0, b_op ^ {17{sub}}} + 18'(sub);
+    end
+
+    // results from the quotient in l: kept in 16 bits; the band offset 32 LSB +- the residual
+    logic [15:0] q_sat, off;
+    assign q_sat = l[16] ? 16'hFFFF : l[15:0];
+    always_comb begin
+        if (dneg) off = (l[16] || l[15:13] != 3'd0)     ? 16'd0     : 16'd8192 - l[15:0];
+        else      off = (l[16] || l[15:0] > 16'd24575)  ? 16'h7FFF  : 16'd8192 + l[15:0];
+    end
+
+    // ---- the multiplier-divider's registers: each source once, selected by the FSM's events ----
+    logic race_ev, fll2, kc_ev, d2_ev, next_ev, h_clr, h_lo, h_hi, h_sh, d_s, d_ss, d_ts, d_kc;
+    logic [15:0] h_in, d_in;
+    logic [16:0] l_in;
+    always_comb begin
+        race_ev = !abort && counting && race_done && (st == G_FLL || st == G_COUNT);
+        fll2    = race_ev && (st == G_FLL) && fhi;                  // EST's operands
+        kc_ev   = race_ev && (st == G_COUNT) && (which == 2'd1) && (nr == 3'd7);
+        d2_ev   = race_ev && (st == G_COUNT) && (which == 2'd3) && (nr == 3'd3);  // n_a - n_o
+        next_ev = op_end && (st == G_DIV_G || st == G_DIV_KP || st == G_DIV_KI);
+        // h: cleared before a sum or a product; a race's sum; a multiply or a division step
+        h_clr = (st == G_IDLE && start) || fll2 || kc_ev || ld || next_ev ||
+                (st == G_SETTLE && !relocked && cnt == CW'(SETTLE_LOCK));
+        h_lo  = (race_ev && !fll2 && !kc_ev) || (div_ph && cy);
+        h_hi  = mul_ph;
+        h_sh  = div_ph && !cy;
+        h_in  = ({16{h_lo}} & s[15:0]) | ({16{h_hi}} & s[16:1]) | ({16{h_sh}} & a_op[15:0]);
+        // l: the multiplier (n_KS - 2048, 8, 1 or Tsum), then the steps
+        l_in  = ({17{mul_ph}} & {s[0], l[16:1]}) | ({17{div_ph}} & {l[15:0], cy}) |
+                ({17{fll2}} & {6'd0, h[10:0] & {11{h[11]}}}) |
+                ({17{ld && st == G_DIV_OFF}} & 17'd8) | ({17{ld && st == G_DIV_G}} & 17'd1) |
+                ({17{next_ev}} & {4'd0, tsum});
+        // d: n_KS - n_FHI when positive (< 2^12), Kc until the last race, n_a - n_o, 2 Ssum,
+        // Tsum, Kc
+        d_s   = (fll2 && cy) || kc_ev || d2_ev;
+        d_ss  = (ld && st == G_DIV_G) || (next_ev && st != G_DIV_KI) || (reload && st == G_DIV_TAU);
+        d_ts  = reload && (st == G_DIV_G);
+        d_kc  = (reload && st == G_DIV_OFF) || (next_ev && st == G_DIV_KI);
+        d_in  = ({16{d_s}} & s[15:0]) |
+                ({16{d_ss}} & {6'd0, ssum, 1'b0}) | ({16{d_ts}} & {3'd0, tsum}) |
+                ({16{d_kc}} & r_kc);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            h <= '0; l <= '0; d <= '0; dneg <= 1'b0; xh <= '0; c3 <= 1'b0; bw <= 1'b0;
+        end else begin
+            if (h_clr || h_lo || h_hi || h_sh)                   h <= h_in;
+            if (mul_ph || div_ph || fll2 || ld || next_ev)       l <= l_in;
+            if (fll2 || kc_ev || d2_ev || (ld && st == G_DIV_G) || reload || next_ev) d <= d_in;
+            if (ld)                                              dneg <= d[15];
+            if (next_ev) begin                                   // TAU's multiplier from Tsum
+                xh <= '0; c3 <= 1'b0; bw <= 1'b0;
+            end else if (mul_ph) begin
+                xh <= {xh[5:0], x_j}; c3 <= c3_n; bw <= bw_n;
+            end
+        end
     end
 
     assign busy         = (st != G_IDLE);
@@ -159,7 +317,7 @@ module gain_norm #(
                           (st == G_DIV_G) || (st == G_DIV_KP) || (st == G_DIV_KI) ||
                           (st == G_DIV_TAU) || (st == G_DIV_OFF);
     assign walk         = (st == G_WALK);
-    assign race_restart = (st == G_COUNT || st == G_FLL) && !counting && (cnt == 14'd7);
+    assign race_restart = (st == G_COUNT || st == G_FLL) && !counting && (cnt == CW'(7));
 
     always_comb begin
         coarse = c;
@@ -182,15 +340,12 @@ module gain_norm #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= G_IDLE; cnt <= '0; c <= '0; lc <= '0; which <= '0; nr <= '0;
-            counting <= 1'b0; acc <= '0; nm <= '0; np <= '0; wph <= '0; nw <= '0; wt <= '0;
-            fhi <= 1'b0; n_ks <= '0; est <= '0; ssum <= '0; e_st <= '0; n_o <= '0;
-            tsum <= '0; relocked <= 1'b0; qk <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
-            dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
+            st <= G_IDLE; cnt <= '0; c <= '0; which <= '0; nr <= '0; counting <= 1'b0;
+            wph <= '0; nw <= '0; fhi <= 1'b0; ssum <= '0; e_st <= '0; tsum <= '0;
+            relocked <= 1'b0; qk <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
             r_fine <= '0; r_kp <= '0; r_ki <= '0; r_off <= '0; r_kc <= '0; r_g <= '0; r_tau <= '0;
         end else begin
-            done     <= 1'b0;
-            dv_start <= 1'b0;
+            done <= 1'b0;
             if (abort) begin
                 st <= G_IDLE;
             end else begin
@@ -202,64 +357,55 @@ module gain_norm #(
                     end
                     G_FLL: begin
                         if (!counting) begin
-                            cnt <= cnt + 14'd1;
+                            cnt <= cnt + 1'b1;
                             if (race_restart) counting <= 1'b1;
                         end else if (race_done) begin
                             counting <= 1'b0; cnt <= '0;
-                            if (!fhi) begin
-                                n_ks <= race_count; fhi <= 1'b1;
-                            end else begin
-                                st <= G_DIV_EST;
-                                dv_start <= 1'b1;
-                                dv_num <= (n_ks > 12'd2048) ? 32'(n_ks - 12'd2048) * 32'((FHI - KS) * 256) : 32'd0;
-                                dv_den <= (n_ks > race_count) ? 16'(n_ks - race_count) : 16'd0;
-                            end
+                            if (!fhi) fhi <= 1'b1;                // h = n_KS
+                            else      st <= G_DIV_EST;
                         end
                     end
-                    G_DIV_EST: if (dv_done) begin
-                        // KS + quotient, Q6.8, kept in KS..55
-                        if (dv_quo > 32'(55 * 256 - KS * 256)) est <= 14'd14080;
-                        else est <= 14'(KS * 256) + dv_quo[13:0];
-                        st <= G_ENTRY;
+                    G_DIV_EST: begin
+                        cnt <= cnt + 1'b1;
+                        if (op_end) begin
+                            cnt <= '0; st <= G_ENTRY;             // est follows from l
+                        end
                     end
                     G_ENTRY: st <= G_LOCK;            // one open cycle at the estimate, then closed
                     G_LOCK, G_RELOCK: begin
-                        cnt <= cnt + 14'd1;
+                        cnt <= cnt + 1'b1;
                         if (lock_int) begin
                             cnt <= '0; st <= G_SETTLE;
-                        end else if (cnt == 14'(LOCK_TO)) begin
+                        end else if (cnt == CW'(LOCK_TO)) begin
                             fail <= 1'b1; done <= 1'b1; st <= G_IDLE;
                         end
                     end
                     G_SETTLE: begin
-                        cnt <= cnt + 14'd1;
-                        if (!relocked && cnt == 14'(SETTLE_LOCK)) begin
-                            r_fine <= integ; lc <= lround; which <= 2'd0;
-                            cnt <= '0; counting <= 1'b0; nr <= '0; acc <= '0;
+                        cnt <= cnt + 1'b1;
+                        if (!relocked && cnt == CW'(SETTLE_LOCK)) begin
+                            r_fine <= integ; which <= 2'd0;
+                            cnt <= '0; counting <= 1'b0; nr <= '0;
                             if (qk) relocked <= 1'b1;         // quick: straight to the walks
                             else    st <= G_COUNT;
-                        end else if (relocked && cnt == 14'd64) begin
-                            cnt <= '0; wph <= 2'd0; nw <= '0; wt <= '0; tsum <= '0; ssum <= '0;
+                        end else if (relocked && cnt == CW'(64)) begin
+                            cnt <= '0; wph <= 2'd0; nw <= '0; tsum <= '0; ssum <= '0;
                             walk_up <= 1'b0; st <= G_WALK;
                         end
                     end
                     G_COUNT: begin
                         if (!counting) begin
-                            cnt <= cnt + 14'd1;
+                            cnt <= cnt + 1'b1;
                             if (race_restart) counting <= 1'b1;
                         end else if (race_done) begin
-                            acc <= acc + 16'(race_count);
-                            nr  <= nr + 4'd1;
-                            if (nr == ((which[1]) ? 4'd3 : 4'd7)) begin
-                                counting <= 1'b0; cnt <= '0; nr <= '0; acc <= '0;
+                            nr <= nr + 3'd1;
+                            if (nr == ((which[1]) ? 3'd3 : 3'd7)) begin
+                                counting <= 1'b0; cnt <= '0; nr <= '0;
                                 case (which)
-                                    2'd0: begin nm <= acc + 16'(race_count); which <= 2'd1; end
-                                    2'd1: begin np <= acc + 16'(race_count); which <= 2'd2; end
-                                    2'd2: begin n_o <= acc + 16'(race_count); which <= 2'd3; end
-                                    default: begin
-                                        acc <= acc + 16'(race_count);   // n_a kept in acc
-                                        r_kc <= nm - np;
-                                        st <= G_RELOCK_E;
+                                    2'd0: which <= 2'd1;              // h = sum(L-8), kept
+                                    2'd1: which <= 2'd2;              // d = Kc = sum(L-8) - sum(L+8)
+                                    2'd2: which <= 2'd3;              // h = -n_o, kept
+                                    default: begin                    // d = n_a - n_o until OFF
+                                        r_kc <= d; st <= G_RELOCK_E;
                                     end
                                 endcase
                             end
@@ -273,70 +419,54 @@ module gain_norm #(
                         end
                     end
                     G_WALK: begin
-                        wt <= wt + 10'd1;
-                        if (wt == 10'(WALK_TO)) begin
+                        cnt <= cnt + 1'b1;                    // the phase's timer
+                        if (wph == 2'd2) tsum <= tsum + 13'd1; // a timing cycle
+                        if (cnt[9:0] == 10'(WALK_TO)) begin
                             fail <= 1'b1; done <= 1'b1; st <= G_IDLE;
                         end else if (fresh) begin
                             case (wph)
                                 2'd0: if (!walk_up && e <= -5'sd7) begin
-                                          walk_up <= 1'b1; wph <= 2'd1; wt <= '0;
+                                          walk_up <= 1'b1; wph <= 2'd1; cnt <= '0;
                                       end else if (walk_up && e >= 5'sd7) begin
-                                          walk_up <= 1'b0; wph <= 2'd1; wt <= '0;
+                                          walk_up <= 1'b0; wph <= 2'd1; cnt <= '0;
                                       end
                                 2'd1: if ((walk_up && e >= -5'sd6) || (!walk_up && e <= 5'sd6)) begin
-                                          wph <= 2'd2; wt <= '0; e_st <= e;
+                                          wph <= 2'd2; cnt <= '0; e_st <= e;
                                       end
                                 default: if ((walk_up && e >= 5'sd6) || (!walk_up && e <= -5'sd6)) begin
-                                          tsum <= tsum + 13'(wt) + 13'd1;
                                           ssum <= ssum + 9'(span);
                                           nw   <= nw + 5'd1;
-                                          wph  <= 2'd0; wt <= '0;
-                                          if (nw == 5'(NWALK - 1)) begin
-                                              st <= G_DIV_G;
-                                              dv_start <= 1'b1;
-                                              dv_num <= 32'(ssum + 9'(span)) << 11;
-                                              dv_den <= {3'd0, tsum + 13'(wt) + 13'd1};
-                                          end
+                                          wph  <= 2'd0; cnt <= '0;
+                                          if (nw == 5'(NWALK - 1)) st <= qk ? G_DIV_G : G_DIV_OFF;
                                       end
                             endcase
                         end
                     end
-                    G_DIV_G: if (dv_done) begin
-                        r_g  <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
-                        dv_start <= 1'b1;
-                        dv_num <= 32'(tsum) * 32'(kpc);
-                        dv_den <= {7'd0, ssum};
-                        st <= G_DIV_KP;
-                    end
-                    G_DIV_KP: if (dv_done) begin
-                        r_kp <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
-                        dv_start <= 1'b1;
-                        dv_num <= 32'(tsum) * 32'(kic);
-                        dv_den <= {7'd0, ssum};
-                        st <= G_DIV_KI;
-                    end
-                    G_DIV_KI: if (dv_done) begin
-                        r_ki <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
-                        dv_num <= (kt > 32'd34359738) ? 32'hFFFFFFFF : kt * 32'd125;
-                        dv_den <= {3'd0, ssum, 4'd0};
-                        if (qk) begin
-                            st <= G_DONE;                 // quick: tau and offset kept
-                        end else begin
-                            dv_start <= 1'b1; st <= G_DIV_TAU;
+                    G_DIV_OFF: begin
+                        cnt <= cnt + 1'b1;
+                        if (op_end) begin
+                            r_off <= off; cnt <= '0; st <= G_DIV_G;
                         end
                     end
-                    G_DIV_TAU: if (dv_done) begin
-                        r_tau <= (dv_quo > 32'hFFFF) ? 16'hFFFF : dv_quo[15:0];
-                        dv_start <= 1'b1;
-                        dv_num <= (d2 < 0) ? 32'(-d2) << 13 : 32'(d2) << 13;
-                        dv_den <= r_kc;
-                        st <= G_DIV_OFF;
+                    G_DIV_G, G_DIV_KP, G_DIV_KI: begin
+                        cnt <= cnt + 1'b1;
+                        if (op_end) begin
+                            cnt <= '0;
+                            case (st)
+                                G_DIV_G:  begin r_g  <= q_sat; st <= G_DIV_KP; end
+                                G_DIV_KP: begin r_kp <= q_sat; st <= G_DIV_KI; end
+                                default:  begin
+                                    r_ki <= q_sat;
+                                    st <= qk ? G_DONE : G_DIV_TAU;    // quick: tau and offset kept
+                                end
+                            endcase
+                        end
                     end
-                    G_DIV_OFF: if (dv_done) begin
-                        // 32 LSB plus or minus the residual; kept in 0..127 LSB
-                        if (d2 < 0) r_off <= (dv_quo >= 32'd8192) ? 16'd0 : 16'd8192 - dv_quo[15:0];
-                        else        r_off <= (dv_quo > 32'd24575) ? 16'h7FFF : 16'd8192 + dv_quo[15:0];
-                        st <= G_DONE;
+                    G_DIV_TAU: begin
+                        cnt <= cnt + 1'b1;
+                        if (op_end) begin
+                            r_tau <= q_sat; st <= G_DONE;
+                        end
                     end
                     default: begin          // G_DONE
                         done <= 1'b1; st <= G_IDLE;
