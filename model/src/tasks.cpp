@@ -360,7 +360,28 @@ std::vector<int> euler_circuit(int start) {
     return path;
 }
 
-struct Relock { double max_ns = 0; int timeouts = 0; int pairs = 0; int worst_from = 0, worst_to = 0; bool stuck = false; };
+struct Relock {
+    double max_ns = 0;
+    std::vector<double> ns;              // every pair's relock time (a time-out counts as LOCK_MAX)
+    int timeouts = 0; int pairs = 0; int worst_from = 0, worst_to = 0; bool stuck = false;
+    double least() const { return ns.empty() ? 0.0 : *std::min_element(ns.begin(), ns.end()); }
+    double median() const {              // the middle pair (the mean of the two middle ones)
+        if (ns.empty()) return 0.0;
+        std::vector<double> v = ns;
+        std::sort(v.begin(), v.end());
+        size_t m = v.size() / 2;
+        return v.size() % 2 ? v[m] : 0.5 * (v[m - 1] + v[m]);
+    }
+};
+
+// the relock spread over the pairs: least, median and most
+void relock_figures(const std::string& prefix, const Relock& r) {
+    figure(prefix + "_min_ns", r.least());
+    figure(prefix + "_median_ns", r.median());
+    figure(prefix + "_max_ns", r.max_ns);
+    figure(prefix + "_timeouts", r.timeouts);
+    figure(prefix + "_pairs", r.pairs);
+}
 
 Relock relock_all(Loop& L, uint64_t seed, const std::string& label, std::ofstream* csv) {
     Relock r;
@@ -387,6 +408,7 @@ Relock relock_all(Loop& L, uint64_t seed, const std::string& label, std::ofstrea
             }
         }
         if (csv) *csv << label << "," << from << "," << to << "," << ns << "\n";
+        r.ns.push_back(ns);
         if (ns > r.max_ns) { r.max_ns = ns; r.worst_from = from; r.worst_to = to; }
         L.run_cycles(dwell(rng));
     }
@@ -1271,9 +1293,7 @@ int run_tasks(const Options& opt) {
             restore(L, cal, corner);
             progress("relock: 110 ratio pairs after calibration");
             Relock r = relock_all(L, opt.seed + 11, "cal", &relock_csv);
-            figure("relock_cal_max_ns", r.max_ns);
-            figure("relock_cal_timeouts", r.timeouts);
-            figure("relock_cal_pairs", r.pairs);
+            relock_figures("relock_cal", r);
             relock_max = std::max(relock_max, r.max_ns);
             relock_timeouts += r.timeouts;
         }
@@ -1311,9 +1331,7 @@ int run_tasks(const Options& opt) {
                     if (n == 20) {
                         progress("relock: 110 ratio pairs at the ramp's end");
                         Relock r = relock_all(L, opt.seed + 12, "ramp", &relock_csv);
-                        figure("relock_ramp_max_ns", r.max_ns);
-                        figure("relock_ramp_timeouts", r.timeouts);
-                        figure("relock_ramp_pairs", r.pairs);
+                        relock_figures("relock_ramp", r);
                         relock_max = std::max(relock_max, r.max_ns);
                         relock_timeouts += r.timeouts;
                     }
