@@ -50,7 +50,7 @@ module lomvar_core (
     logic [13:0] ti_fine, lv_fine;
     logic [15:0] ti_kp, ti_ki, ti_off, lv_kp, lv_ki, lv_off;
     logic        lv_load;
-    logic        st_we, st_full, fw_we;
+    logic        st_we, st_full, fw_we, tbl_bus;
     logic [3:0]  fw_row;
     logic [5:0]  fw_coarse;
     logic [13:0] fw_fine;
@@ -85,7 +85,7 @@ module lomvar_core (
         .ti_row(ti_row), .ti_coarse(ti_coarse), .ti_fine(ti_fine), .ti_kp(ti_kp),
         .ti_ki(ti_ki), .ti_off(ti_off), .lv_load(lv_load), .lv_coarse(lv_coarse),
         .lv_fine(lv_fine), .lv_kp(lv_kp), .lv_ki(lv_ki), .lv_off(lv_off),
-        .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
+        .tbl_bus(tbl_bus), .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
         .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
         .st_tau(st_tau), .st_full(st_full),
         .fw_we(fw_we), .fw_row(fw_row), .fw_coarse(fw_coarse), .fw_fine(fw_fine),
@@ -108,7 +108,7 @@ module lomvar_core (
         .ti_row(ti_row), .ti_coarse(ti_coarse), .ti_fine(ti_fine), .ti_kp(ti_kp),
         .ti_ki(ti_ki), .ti_off(ti_off), .lv_load(lv_load), .lv_coarse(lv_coarse),
         .lv_fine(lv_fine), .lv_kp(lv_kp), .lv_ki(lv_ki), .lv_off(lv_off),
-        .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
+        .tbl_bus(tbl_bus), .st_we(st_we), .st_row(st_row), .st_coarse(st_coarse), .st_fine(st_fine),
         .st_kp(st_kp), .st_ki(st_ki), .st_off(st_off), .st_kc(st_kc), .st_g(st_g),
         .st_tau(st_tau), .st_full(st_full), .band_fail(band_fail),
         .fw_we(fw_we), .fw_row(fw_row), .fw_coarse(fw_coarse), .fw_fine(fw_fine),

@@ -65,6 +65,7 @@ module regs (
     input  logic [15:0] st_g,
     input  logic [15:0] st_tau,
     // row follower: a drift-corrected coarse and fine code of one row
+    output logic        tbl_bus,      // the bus writes a table register now: the sequencer waits
     input  logic        fw_we,
     input  logic [3:0]  fw_row,
     input  logic [5:0]  fw_coarse,
@@ -130,56 +131,46 @@ module regs (
     assign clr      = we && (addr == A_CTRL) && wdata[2];
     assign f_sticky = f_sat || f_end || f_mon;
 
-    // One row's writes this cycle, field by field, in the order of their priority (the follower,
-    // then a calibration's store, then the bus). `*_hit` says the field of row `row` is written,
-    // `*_val` with what. The table and the live copy take the same writes.
+    // One write a field a cycle, shared by the rows (P3): the bus's (a table register at row
+    // TSEL) or the sequencer's (a row's coarse and fine codes from the follower or a
+    // calibration's store; Kp, Ki and the offset from a store). The sequencer holds its writes
+    // while the bus writes a table register (tbl_bus, one cycle), so the two never meet.
     logic        b_co, b_fi, b_kp, b_ki, b_of;      // the bus writes this field of row ri
-    assign b_co = we && (addr == A_COARSE);
-    assign b_fi = we && (addr == A_FINE);
-    assign b_kp = we && (addr == A_KP);
-    assign b_ki = we && (addr == A_KI);
-    assign b_of = we && (addr == A_OFFSET);
+    assign b_co    = we && (addr == A_COARSE);
+    assign b_fi    = we && (addr == A_FINE);
+    assign b_kp    = we && (addr == A_KP);
+    assign b_ki    = we && (addr == A_KI);
+    assign b_of    = we && (addr == A_OFFSET);
+    assign tbl_bus = b_co || b_fi || b_kp || b_ki || b_of;
 
-    function automatic logic co_hit(input logic [3:0] row);
-        co_hit = (fw_we && fw_row == row) || (st_we && st_full && st_row == row) ||
-                 (b_co && ri == row);
-    endfunction
-    function automatic logic [5:0] co_val(input logic [3:0] row);
-        co_val = (b_co && ri == row) ? wdata[5:0] :
-                 (st_we && st_full && st_row == row) ? st_coarse : fw_coarse;
-    endfunction
-    function automatic logic fi_hit(input logic [3:0] row);
-        fi_hit = (fw_we && fw_row == row) || (st_we && st_full && st_row == row) ||
-                 (b_fi && ri == row);
-    endfunction
-    function automatic logic [13:0] fi_val(input logic [3:0] row);
-        fi_val = (b_fi && ri == row) ? {wdata[5:0], wdata[15:8]} :
-                 (st_we && st_full && st_row == row) ? st_fine : fw_fine;
-    endfunction
-    function automatic logic kp_hit(input logic [3:0] row);
-        kp_hit = (st_we && st_row == row) || (b_kp && ri == row);
-    endfunction
+    logic        s_cf, e_cf_i, e_co, e_fi, e_kp, e_ki, e_of;
+    logic [3:0]  r_cf_i, r_co, r_fi, r_kp, r_ki, r_of;
+    logic [5:0]  w_co;
+    logic [13:0] w_fi;
+    logic [12:0] w_kp;
+    logic [15:0] w_ki;
+    logic [14:0] w_of;
     function automatic logic [12:0] kp_sat(input logic [15:0] v);
         kp_sat = (v > 16'h1FFF) ? 13'h1FFF : v[12:0];
-    endfunction
-    function automatic logic [12:0] kp_val(input logic [3:0] row);
-        kp_val = (b_kp && ri == row) ? kp_sat(wdata) : kp_sat(st_kp);
-    endfunction
-    function automatic logic ki_hit(input logic [3:0] row);
-        ki_hit = (st_we && st_row == row) || (b_ki && ri == row);
-    endfunction
-    function automatic logic [15:0] ki_val(input logic [3:0] row);
-        ki_val = (b_ki && ri == row) ? wdata : st_ki;
-    endfunction
-    function automatic logic of_hit(input logic [3:0] row);
-        of_hit = (st_we && st_full && st_row == row) || (b_of && ri == row);
     endfunction
     function automatic logic [14:0] of_keep(input logic [15:0] v);
         of_keep = v[15] ? 15'd0 : v[14:0];
     endfunction
-    function automatic logic [14:0] of_val(input logic [3:0] row);
-        of_val = (b_of && ri == row) ? of_keep(wdata) : of_keep(st_off);
-    endfunction
+    always_comb begin
+        s_cf   = st_we && st_full;                   // a calibration's whole row
+        e_cf_i = (s_cf || fw_we) && !tbl_bus;        // the sequencer's coarse and fine write
+        r_cf_i = s_cf ? st_row : fw_row;
+        e_co = b_co || e_cf_i;  r_co = b_co ? ri : r_cf_i;
+        w_co = b_co ? wdata[5:0] : (s_cf ? st_coarse : fw_coarse);
+        e_fi = b_fi || e_cf_i;  r_fi = b_fi ? ri : r_cf_i;
+        w_fi = b_fi ? {wdata[5:0], wdata[15:8]} : (s_cf ? st_fine : fw_fine);
+        e_kp = b_kp || (st_we && !tbl_bus);  r_kp = b_kp ? ri : st_row;
+        w_kp = kp_sat(b_kp ? wdata : st_kp);
+        e_ki = b_ki || (st_we && !tbl_bus);  r_ki = b_ki ? ri : st_row;
+        w_ki = b_ki ? wdata : st_ki;
+        e_of = b_of || (s_cf && !tbl_bus);   r_of = b_of ? ri : st_row;
+        w_of = of_keep(b_of ? wdata : st_off);
+    end
 
     // the sequencer's read port
     assign ti_coarse = t_coarse[ti_row];
@@ -206,18 +197,18 @@ module regs (
             lv_off <= '0;
         end else begin
             for (int i = 0; i < 11; i++) begin
-                if (co_hit(4'(i))) t_coarse[i] <= co_val(4'(i));
-                if (fi_hit(4'(i))) t_fine[i]   <= fi_val(4'(i));
-                if (kp_hit(4'(i))) t_kp[i]     <= kp_val(4'(i));
-                if (ki_hit(4'(i))) t_ki[i]     <= ki_val(4'(i));
-                if (of_hit(4'(i))) t_off[i]    <= of_val(4'(i));
+                if (e_co && r_co == 4'(i)) t_coarse[i] <= w_co;
+                if (e_fi && r_fi == 4'(i)) t_fine[i]   <= w_fi;
+                if (e_kp && r_kp == 4'(i)) t_kp[i]     <= w_kp;
+                if (e_ki && r_ki == 4'(i)) t_ki[i]     <= w_ki;
+                if (e_of && r_of == 4'(i)) t_off[i]    <= w_of;
             end
             lv_row    <= lr;
-            lv_coarse <= co_hit(lr) ? co_val(lr) : (lv_load ? ti_coarse : lv_coarse);
-            lv_fine   <= fi_hit(lr) ? fi_val(lr) : (lv_load ? ti_fine   : lv_fine);
-            lv_kp     <= kp_hit(lr) ? 16'(kp_val(lr)) : (lv_load ? ti_kp  : lv_kp);
-            lv_ki     <= ki_hit(lr) ? 16'(ki_val(lr)) : (lv_load ? ti_ki  : lv_ki);
-            lv_off    <= of_hit(lr) ? 16'(of_val(lr)) : (lv_load ? ti_off : lv_off);
+            lv_coarse <= (e_co && r_co == lr) ? w_co      : (lv_load ? ti_coarse : lv_coarse);
+            lv_fine   <= (e_fi && r_fi == lr) ? w_fi      : (lv_load ? ti_fine   : lv_fine);
+            lv_kp     <= (e_kp && r_kp == lr) ? 16'(w_kp) : (lv_load ? ti_kp     : lv_kp);
+            lv_ki     <= (e_ki && r_ki == lr) ? w_ki      : (lv_load ? ti_ki     : lv_ki);
+            lv_off    <= (e_of && r_of == lr) ? 16'(w_of) : (lv_load ? ti_off    : lv_off);
         end
     end
 

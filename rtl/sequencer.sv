@@ -87,6 +87,7 @@ module sequencer #(
     input  logic [15:0]       lv_kp,
     input  logic [15:0]       lv_ki,
     input  logic [15:0]       lv_off,
+    input  logic              tbl_bus,    // the bus writes the table now: no row write (regs)
     output logic              st_we,
     output logic              st_full,    // with st_we: whole row (calibration); else Kp, Ki, G
     output logic [3:0]        st_row,
@@ -288,7 +289,7 @@ module sequencer #(
     assign chg_wait = (fst != F_IDLE) && fpend[ri_r] && (f_mag >= 16'(SLOW_MAX));
     assign chg_now  = (st == S_RUN) && (ratio != run_n) && !chg_wait;
     assign chg_port = chg_now || (st == S_CHG_LOAD);
-    assign fgrant   = !chg_port && !(st == S_IDLE || st == S_NORUN || st == S_CAL_END);
+    assign fgrant   = !chg_port && !(st == S_IDLE || st == S_NORUN || st == S_CAL_END) && !tbl_bus;
     assign ti_row   = (st == S_CHG_LOAD) ? ri_t : (fgrant ? fj : ri_r);
     // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
     assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
@@ -298,7 +299,7 @@ module sequencer #(
                                : (fdv_num + 32'(fdv_den >> 1));
 
     // a sweep begins on one LSB of drift, locked at RATIO, outside a change
-    assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) &&
+    assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) && !tbl_bus &&
                     (((st == S_RUN) && lock_int && !manual && track_en && (run_n == ratio) &&
                       !chg_active && !trk_settling) || (st == S_RS_END));
 
@@ -469,7 +470,8 @@ module sequencer #(
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
             gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
         end else begin
-            gn_start <= 1'b0; st_we <= 1'b0; err_band_set <= 1'b0;
+            gn_start <= 1'b0; err_band_set <= 1'b0;
+            st_we <= st_we && tbl_bus;            // a store waits while the bus writes the table
 
             // unlocked at the programmed ratio (after calibration, tracking on, no watchdog fault)
             if (st == S_RUN && run_n == ratio && !manual && !lock_int && !wd_any && track_en &&
@@ -548,7 +550,7 @@ module sequencer #(
                             st <= S_CAL_NEXT;
                         end
                     end
-                    S_CAL_NEXT: begin
+                    S_CAL_NEXT: if (!(st_we && tbl_bus)) begin   // the row is stored
                         cnt <= '0;
                         if (run_n == 5'd20) begin
                             st <= S_CAL_END;
