@@ -12,18 +12,18 @@ are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and t
 |---|---|---|
 | `lomvar_core` | `lomvar_core.sv` | the top: ports of plan section 6, reset synchronizers, the `div_clk` freshness toggle, the registered thermometer, the asynchronous gating of `locked` and `fault` |
 | `tdc_decode` | `tdc_decode.sv` | takes `tdc_q` and the freshness toggle at each `ckr` edge; e = ones − 8 when q0 = 1, e = −8 when q0 = 0; `fresh` |
-| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8; 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
+| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8 (in lock from the fourth saturated sample of one sign, pulling in or after a hop from the first: design failure 74); 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
 | `therm_dec` | `therm_dec.sv` | 0..63 → 63-bit thermometer (th[i] = code > i) |
 | `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
 | `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |
 | `band_search` | `band_search.sv` | R11: fine at k_s = 11 (every lock code then in 11..53 for a fine range of 1.5 coarse units or more, inside the tracker's inner range); six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
-| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then G, τ, Kp, Ki by four serial divisions ("Loop gains" below); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: about 20 µs after the band search) |
-| `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle (gain normalization; the drift correction of a ratio change; a second one for the row follower) |
+| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then the offset, G, Kp, Ki and τ by five divisions ("Loop gains" below); every product, quotient and race sum on one serial multiplier-divider (two 16/17-bit registers, one 16-bit register, one 17-bit adder); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: the search ends about 110 µs after it starts) |
+| `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle: the row follower's d·N/N' (its product formed serially before it, 12 cycles) |
 | `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
-| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change with the drift-corrected start code of the new row and the realigned divider restart (R6); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
-| `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table; sticky faults and error bits |
-| `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio; `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
+| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
+| `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table (one array, "Table" below) with its two read ports (bus by TSEL, sequencer by one row index) and the live copy of the running row; MEAS of the last calibration; sticky faults and error bits |
+| `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio, N − 4 from a realigning hold's start to the first `ckr` rising edge after its release (the preload: the first divided edge lands on its reference edge, N2); `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
 | `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while the divider runs outside calibration (R7); `div_clk`'s toggle is taken on the reference's falling edge; (b) `div_clk`-clocked: no reference edge (a toggle on the reference's falling edge) for 4 divided cycles; clear handshakes |
 | `sync2` | `sync2.sv` | two-flop synchronizer; also the reset synchronizer of the `ckr` and `ref` domains |
 | `lomvar_cosim` | `cosim/lomvar_cosim.sv` | `lomvar_core` behind one input vector `vin[40:0]` and one output vector `vout[92:0]` (map below) |
@@ -103,18 +103,24 @@ change. 3.4 ms in the loop bench (tt-like DCO). The calibration locks use the lo
 internally with Kp 1/8, Ki 1/128 (G·4Kp·8 below the TDC's span of 8 for G up to 1.6); the
 `locked` port stays low until the loop locks at RATIO after calibration (S3).
 
-Ratio change while running (RATIO ≠ the running ratio): `locked` falls at the write edge; the
-lock detector is held in restart (loss of lock disarmed until the first lock or 2 µs); the drift
-of the running ratio N since its row was last written, d = (I − FINE[N]) + (coarse −
-COARSE[N])·OFFSET[N] fine LSB (0 when the loop was not locked at the write), is scaled to N' by
-N/N' (below), added to FINE[N'] at COARSE[N'], and moved by up to fifteen bands (OFFSET[N']) out of
-the outer 15 %; about 40 `ckr` cycles (plus up to two rows of a follower sweep in progress, whose
-target row goes first) with the loop running on at N;
-then div_p/div_s change with a hold pulse that ends on `ckr`'s falling edge, and the loop closes
-from the new code at the next edge. The monitor discards windows until the new lock or 2 µs.
-Loss of lock re-arms 2 µs after the load, so about 2.16 µs after the write (the lock detector is
-held in restart through the ~40 cycles of the drift correction); the monitor's blank ends 2 µs
-after the write.
+Ratio change while running (RATIO ≠ the running ratio), plan section 5 after the review's P1 and
+N2: `locked` falls at the write edge; the lock detector is held in restart (loss of lock disarmed
+until the first lock or 2 µs). At that edge row N' is read through the table's port as the row
+follower keeps it (carried for drift, out of the tracker's outer 15 %), and at the next edge it
+is loaded: coarse, fine start code, Kp and Ki into the loop and the live copy, `div_p`/`div_s` to
+N' − 4 with a hold pulse that ends on `ckr`'s falling edge, N' from the next rising edge (the
+divider's first period after the release is N' − 4: the retiming's two cycles, the first DCO edge
+past the reference and the divider's one cycle of latency; `div_ctrl`). The first divided edge at
+N' so lands within the divider's and retiming's delays of its reference edge (the event-level
+loop's check `first_edge_within_half_period`: worst 0.094 DCO periods). Nothing is computed at the
+change: drift since the row was last written is under a quarter LSB at N (a sweep starts there),
+at most half an LSB at N'. Only where the follower's sweep in progress still has to carry 2 LSB
+or more into row N' (a re-search's jump, a supply step) the change waits for that row, which the
+follower does next (about 50 cycles). The monitor discards windows until the new lock or 2 µs.
+Loss of lock re-arms 2 µs after the load. Before this (the calibrated loop of the design review),
+a change spent about 40 cycles forming a drift-corrected start code and left the first divided
+edge about four DCO cycles late: relock over the 110 pairs 296 / 484 / 661 ns at tt; now 84 / 128 /
+177 ns after calibration (model, this issue's corner tables at tt, wires = 1; docs/datasheet.md).
 
 Tracking: see `tracker` above; the fine code and the coarse code move at the same edge.
 
@@ -287,8 +293,9 @@ The loop in `tests/tb_loop.sv` (event-level: the DCO's phase is integrated betwe
 and divided edges are generated directly, no DCO clock in the simulator): reference 250 MHz;
 DCO f = 6.5 GHz / (1 + (coarse + u(fine))/11), u = 1.8·(x + 0.15·(x² − x)), x = fine/63 (a
 tt-like table: 6.5 GHz at code 0, 0.95 GHz at 63, fine range 1.8 coarse units with a 15 % change
-of slope across it, K_fine ≈ 10 MHz/LSB at 5 GHz); divider N = 2P + S restarting N − 3 DCO cycles
-after a hold ends; `ckr` = the reference's falling edge + 3 DCO cycles; TDC 16 × 7 ps, q0 = 0
+of slope across it, K_fine ≈ 10 MHz/LSB at 5 GHz); divider N = 2P + S with P and S taken at each
+divided edge, its first edge N + 1 DCO cycles after a hold ends with the N shown then (the
+transistor divider's latency; the logic's preload shows N − 4 there); `ckr` = the reference's falling edge + 3 DCO cycles; TDC 16 × 7 ps, q0 = 0
 outside the rising window, saturating.
 
 | check | what |
@@ -296,9 +303,10 @@ outside the rising window, saturating.
 | `cal_write_during_cal`, `cal_write_taken_at_end` | RATIO ← 15 1 ms into start-up (calibrating) reads back; after calibration the loop locks at 15 (div_p 7, div_s 1) |
 | `startup_done`, `startup_no_band_fail` | calibration ends within 6 ms with no band failed (figure `startup_ms`) |
 | `s3_locked_low_in_cal` | `locked` never high while calibrating |
-| `gain_norm_g_within_10pct` | every row's G (MEAS 1) within 10 % of the model's K_fine/(N·fref²·τ) at the stored codes (figures `gain_g_error_max_pct`, `gain_tau_error_max_pct`) |
+| `gain_norm_g_within_10pct` | every ratio's G, as MEAS holds it when that ratio's calibration stores its row, within 10 % of the model's K_fine/(N·fref²·τ) at the stored codes (figures `gain_g_error_max_pct`, `gain_tau_error_max_pct`); over the bus, MEAS then reads the last ratio calibrated (20) and its G and τ |
 | `table_codes_in_range` | every stored fine code within 10..54, every offset within 20..50 LSB |
 | `ratio_changes_all_lock` | 16 ratio changes (every ratio, far pairs 10 ↔ 20) each lock within 2 µs and stay locked 20 µs, no fault (figure `relock_worst_ns`) |
+| `first_edge_within_half_period` | over those 16 changes, the first divided edge after each realigned release lies within half a DCO period of the nearest reference rising edge (figure `first_edge_worst_cycles`; without the preload it lands about four periods late) |
 | `tracking_hops_hold_lock` | at N = 20 the DCO drifts 10 % slow over 600 µs (the shaped `tdr`) and back: band hops (figure `tracking_hops`), `locked` never falls, no fault; a change to 12 and back after the drift relocks |
 | `rows_follow_drift_hops` | after that 10 % slow drift at N = 20, every stored row (COARSE, FINE read back) gives N·fref at the drifted DCO within 6 fine LSB (figure `rows_follow_error_max_lsb`), and at least one row hopped its coarse code |
 | `research_after_2us_unlocked` | at N = 20 the DCO steps 10 % slow (1.4 bands: the fine code saturates) and later back: `locked` falls at once, STATUS[4] rises 2.0-3.0 µs after the step (figure `research_start_ns`), the loop locks within 400 µs (figure `research_lock_us`) at a lower (then higher) coarse code, no band failed, `locked` never high while searching |
@@ -311,19 +319,76 @@ outside the rising window, saturating.
 | `range_above_flagged`, `failed_band_ratio_refused` | a 700 MHz reference (7 GHz at N = 10, above the range): BANDFAIL = 0x7FF, err_band, divider held; a RATIO write of a failed band is refused with err_band |
 | `range_below_flagged` | a 40 MHz reference (0.8 GHz at N = 20, below the range): BANDFAIL = 0x7FF (figure `range_fail_flagged` = 1 only when both are) |
 
-## Size (open)
+## Table
 
-`yosys -p "read_slang rtl/*.sv; synth -top lomvar_core; stat"` gives about 26,200 generic cells
-(rtl/tests/run.sh, 2026-12-20, development session, second pass with the row follower and the
-re-search; about 25,600 before). They are not ASAP7 cells (the
-flow, not built, will count those), but the plan's budget of 3,000 ASAP7 cells (Lomvar
-architecture, section 2) is out of reach with this map: the per-ratio table alone holds 11 rows of
-about 150 bits (coarse, fine, Kp, Ki, offset, K_fine, G, tau, calibration fine code), about 1,650
-flops, and every field is read through 11-way multiplexers by TSEL, RATIO and the running and
-target ratios. Ways down, not taken yet: one shared divider, the MEAS values of the last
-calibrated ratio only, a table read by one index over a few cycles.
+One register array of 11 rows (N = 10..20), 64 bits a row: the bits the loop's precision needs
+(plan section 6, design review P3), while the register words stay 16 bits as the datasheet's map
+has them.
+
+| field | kept | why |
+|---|---|---|
+| coarse | 6 bits | the bank's code |
+| fine | Q6.8, 14 bits | the integrator's start (its top 14 bits); the follower carries drift in 1/256 LSB |
+| Kp | Q4.12, 13 bits (0 .. 1.9998) | calibrated Kp are 0.13-0.45 over the corners; a larger write keeps 1.9998 |
+| Ki | Q0.16, 16 bits | the logic bench drives the filter with Ki up to 0.9 (its ΣΔ and end-code checks) |
+| offset | Q8.8, 15 bits (0 .. 127.996 LSB) | a band offset is 20-55 LSB; a negative one means no hop and is kept as 0 |
+
+Reads: the bus's port by TSEL and the sequencer's by one row index (the programmed ratio's row
+while stopped, the target row at a change, else the follower's row; the follower waits while the
+port is elsewhere). The running ratio's row has a live copy (68 bits), written with the row, so no
+loop path reads the table through an 11-way multiplexer. Writes: one a field a cycle, shared by
+the rows: the bus's, or the sequencer's (follower or calibration store), which waits a cycle while
+the bus writes a table register. MEAS keeps K_fine, G, τ and the calibration's fine code of the
+last calibration only (plan section 6), with the ratios they belong to (MEAS 4, 5).
+
+## Size (open: logic_size)
+
+ASAP7 cells after the flow's synthesis (ORFS `synth`, area script, RVT+LVT+SLVT): **15,745 cells,
+1,923 µm²** (run S-2: commit 373ddfa, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`,
+2026-12-21, development session), against the plan's 3,000 and the calibrated loop's 27,184
+(3,309 µm²). Generic cells (`yosys -p "read_slang --top M rtl/*.sv; synth -top M; stat"`, the same
+commit): 12,794 for `lomvar_core` (28,830 before).
+
+Flop inventory by function (generic synthesis of each module, commit 373ddfa): 1,824 in all.
+
+| function | flops | generic cells |
+|---|---|---|
+| per-ratio table, 11 × 64 bits | 704 | |
+| live copy of the running row, its row index | 72 | |
+| MEAS of the last calibration | 72 | |
+| control, ratio, TSEL, sticky faults and errors, e readback | 33 | |
+| `regs` in all | 881 | 4,027 |
+| sequencer's own (states, ratios, codes, counters, band-fail map; the row follower's sweep state, its serial product and quotient registers) | 244 | 3,561 |
+| `gain_norm` (counts, walk sums, the serial multiplier-divider, results) | 238 | 1,589 |
+| `udiv` (the follower's divider) | 72 | 260 |
+| `band_search` | 33 | 230 |
+| `tracker` (hold count, learned offset, settling) | 48 | 1,247 |
+| `pi_filter` (integrator Q6.16, ΣΔ accumulator, code, saturation run) | 47 | 1,273 |
+| `race_counters` (Gray count, two synchronizer flops a bit, reference count) | 83 | 248 |
+| `watchdog` | 45 | 93 |
+| `lock_detect` | 27 | 176 |
+| `tdc_decode`, `freq_monitor`, `div_ctrl` | 39 | 154 |
+| the registered thermometer (63), reset synchronizers, the freshness toggle | 67 | |
+
+The table and its ports are half the logic: 704 flops that the kit can only hold as a flop and a
+multiplexer each (ASAP7 has no enable flop, and the flow keeps the kit's clock gates out of
+synthesis), and two 64-bit 11-way read ports. 3,000 cells would need the table out of flops (a
+memory macro, or latches behind clock gates instantiated by hand), which this issue did not
+attempt; `logic_size` stays in `signoff/pending` with these figures.
 
 ## Design failures met while building this logic (for docs/failures.md)
+
+- A ratio change right after a re-search missed its row (this issue, the first version of P1's
+  one-cycle change): at N = 20 the DCO stepped 10 % fast, the ratio was searched again, and the
+  logic bench wrote RATIO 18 as soon as 20 locked; the follower's sweep carrying the search's
+  jump (1.4 bands) into every row was still running, row 18 was loaded uncarried, and the loop
+  did not lock within 2 µs (the bench's next four checks failed). Fix: a change waits for its row
+  only when the sweep in progress carries 2 LSB or more into it (the follower does that row
+  next); a slow drift's sweep is not waited for. Logic bench 55 passed after it.
+- The serial multiplier-divider in `gain_norm` first took the FLL estimate's multiplicand as a
+  constant for KS = 11 (this issue's rewrite, caught by a side-by-side bench of the old and new
+  module on random stimulus with KS = 8 before it was committed): it is formed from KS.
+- A 25 MHz limit cycle of the saturated 4·Kp (`pi_filter`): docs/failures.md, 74.
 
 - The fine code going to 63 where it should clamp at 0 (`pi_filter`), the tracker hopping back
   and forth at wide band offsets and the first hops losing lock at ss with doubled wires
