@@ -30,6 +30,13 @@ while [ $# -gt 0 ]; do
   esac
 done
 [ -z "$OUT" ] && OUT="${SIGNOFF_DIR:-}"
+# The doubled-wire run (`signoff run ... -D wires=2`) doubles the analog nets' wire load, which the
+# logic's flow does not see: it leaves the flow out (Lomvar architecture, section 8; design review
+# P4), so the bench runs nothing there and its rows stand in signoff/pending under lomvar-w2.
+if [ "${SIGNOFF_WIRES:-1}" != "1" ]; then
+  echo "flow.sh: not run in the doubled-wire run (wires ${SIGNOFF_WIRES}): the logic's flow has no analog wire load (design review P4)" >&2
+  exit 3
+fi
 if [ -z "$OUT" ]; then
   echo "flow.sh: no run folder (give --out DIR, or run under signoff with SIGNOFF_DIR set)" >&2
   exit 2
@@ -219,7 +226,12 @@ if [ -n "$drc" ] && [ -n "$overflow" ] && [ -n "$antenna" ]; then
   echo "antenna_violations = $antenna"
   echo "violations = $((drc + overflow + antenna))"
 fi
-[ -n "$cells" ] && { echo "cells = $cells"; echo "fill_cells = $fill"; echo "tap_cells = $tap"; }
+# `cells`: ASAP7 cells after synthesis (the plan's budget counts those); the routed design's count
+# (buffers and resizing added, fill and tap aside) is `routed_cells`.
+synth_cells=""
+[ -s "$REP/synth_stat.txt" ] && synth_cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { print $1; exit }' "$REP/synth_stat.txt")
+[ -n "$synth_cells" ] && echo "cells = $synth_cells" || fail "synthesis cell count not read ($REP/synth_stat.txt)"
+[ -n "$cells" ] && { echo "routed_cells = $cells"; echo "fill_cells = $fill"; echo "tap_cells = $tap"; }
 [ -n "$area" ] && echo "area_um2 = $(awk -v x="$area" 'BEGIN{printf "%.1f", x}')"
 if [ -n "$unplaced" ] && [ -n "$unrouted" ] && [ -n "$v_insts" ] && [ -n "$cells" ]; then
   # Tap cells are physical-only too, and 6_final.v leaves them out with the fill.

@@ -22,6 +22,13 @@
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$ROOT"
+# The doubled-wire run (`signoff run ... -D wires=2`) doubles the analog nets' wire load, which the
+# logic does not see: it leaves the logic bench out (Lomvar architecture, section 8; design review
+# P4), so the bench runs nothing there and its rows stand in signoff/pending under lomvar-w2.
+if [ "${SIGNOFF_WIRES:-1}" != "1" ]; then
+    echo "run.sh: not run in the doubled-wire run (wires ${SIGNOFF_WIRES}): the logic has no analog wire load (design review P4)" >&2
+    exit 3
+fi
 if [ -n "${SIGNOFF_DIR:-}" ]; then OUT="$SIGNOFF_DIR/rtl"; else OUT="$ROOT/build/rtl/tests"; fi
 mkdir -p "$OUT"
 # The cosim check builds its own copy of the library, never the one the loop bench loads.
