@@ -69,10 +69,10 @@ contract of `lomvar_core`.
 | 0x2 | TSEL | RW | [4:0] table row 10..20 that 0x3..0x8 address (a row outside 10..20 is refused with err_addr, the row kept); [7:5] which measured value MEAS reads | 20 |
 | 0x3 | COARSE | RW | coarse code of row TSEL, [5:0] | 32 |
 | 0x4 | FINE | RW | fine code of row TSEL: [5:0] integer, [15:8] fraction (1/256); the integrator starts here | 32.0 |
-| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8 | 0x0400 |
+| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8; a row keeps 13 bits (0 .. 1.9998: calibrated values are 0.13-0.45), a larger write keeps 0x1FFF and reads back so | 0x0400 |
 | 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | 0x0800 |
-| 0x7 | OFFSET | RW | band offset of row TSEL, signed Q8.8 fine LSB (no hop while ≤ 0) | 0 |
-| 0x8 | MEAS | RO | of row TSEL, by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4..7 read 0 | 0 |
+| 0x7 | OFFSET | RW | band offset of row TSEL, Q8.8 fine LSB (no hop while 0); a row keeps 15 bits (0 .. 127.996 LSB): a negative write (no hop) keeps 0 and reads back 0 | 0 |
+| 0x8 | MEAS | RO | of the last calibration (not of row TSEL), by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4 the ratio whose G MEAS 1 holds (the last ratio calibrated or searched again); 5 the ratio whose K_fine, τ and fine code MEAS 0, 2, 3 hold (the last ratio calibrated in full); 6, 7 read 0 | 0 |
 | 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` | |
 | 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) | 0 |
 | 0xB | BANDFAIL | RO | [10:0] band_fail for N = 10..20 (bit N − 10); cleared when a calibration starts | 0 |
@@ -107,13 +107,23 @@ good band.
 written (COARSE, FINE, KP, KI, OFFSET), for a system that saved its table. The whole transistor
 loop locks from a preset row with a saturating phase error in 130 ns (wires = 1) and 142 ns (wires = 2) at tt, from a first divided edge 350 ps early (run L-1) (section 4, row lock).
 
-**Ratio change** (a RATIO write while running): `locked` falls at the write; the new row's start
-code is corrected for the drift since calibration (about 40 `ckr` cycles), the divider changes with a
-realigning hold, and the loop closes from the new code. Relock over all 110 ordered pairs of
-N = 10..20 from the DCO's true phase (model): the worst pair after calibration takes
-661 / 568 / 832 ns at tt / ss / ff (wires = 1) and 556 / 488 / 652 ns (wires = 2); after a 100 C
-temperature ramp with tracking on, 1,175 / 869 / 1,185 ns and 1,087 ns / 2 time-outs / 1,243 ns
-(run R-1; the specification's limit is 2 us, section 4). The monitor ignores windows until the new
+**Ratio change** (a RATIO write while running): `locked` falls at the write; at the next `ckr`
+edge the new ratio's row is loaded as the row follower keeps it (carried for the drift since
+calibration; nothing is computed at the change, design review P1), the divider changes with a
+realigning hold whose first period is N − 4, so the first divided edge at the new ratio lands on
+its reference edge (N2), and the loop closes from the new code. Relock over all 110 ordered pairs
+of N = 10..20 from the DCO's true phase (model, run D-3), least / median / most:
+
+| corner | after calibration, wires = 1 | wires = 2 | after a 100 C ramp, wires = 1 | wires = 2 |
+|---|---|---|---|---|
+| tt | 84 / 128 / 177 ns | 83 / 124 / 161 ns | 84 / 132 / 979 ns | 84 / 124 / 983 ns |
+| ss | 83 / 108 / 160 ns | 83 / 108 / 145 ns | 83 / 104 / 515 ns | 83 / 104 ns / 2 time-outs |
+| ff | 83 / 136 / 216 ns | 84 / 130 / 201 ns | 84 / 136 / 889 ns | 83 / 132 / 1,175 ns |
+
+The least, 83 ns, is the lock detector's 16 samples and the loop's delay. The specification's
+limit is 2 us (section 4); the calibrated loop before this change took 296 / 484 / 661 ns at tt
+(design review N2). After supply steps 0.665 <-> 0.735 V pairs still time out at tt and ff (the
+DCO's regulator, not built; section 4, row relock). The monitor ignores windows until the new
 lock or 2 us after the write (section 8, blind windows).
 
 **Tracking** (track_en): while locked, the integrator in the outer 15 % of the fine range for 256
@@ -412,4 +422,7 @@ Each figure above names one of these runs (commits in the README's Results where
 | LB-1 | the logic bench (`rtl/tests/run.sh`) on the logic of commit 5ef93c7, 2026-12-21 (development session) | section 4 |
 | F-1 | the logic of commit 92263fb through the flow (`bash benches/flow.sh`, two cores, 2026-12-21, development session), to detailed route's first pass; the final logic's synthesis and floorplan beside it | `docs/flow.md` |
 | CI-2 | the clean-clone CI run of the previous issue (wires = 1) | the README |
+| M-4 | `signoff sim signoff/lomvar.toml model --corner C [-D wires=2]` at all six corner and wire-load pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session): the corner tables the model runs on | the run folders of that session |
+| D-3 | the loop model of commit 373ddfa (the logic with its table read through one index, the one-cycle ratio change and the divider's preload; `lomvar_model --task all`) on M-4's six corner tables, 2026-12-21 (development session) | section 3, `signoff/pending` |
+| S-2 | the logic of commit 373ddfa through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 15,745 ASAP7 cells | `rtl/README.md` (Size) |
 | ringnoise | bench `ringnoise` at each corner, 2026-12-20 (development session) | `docs/noise.md` |
