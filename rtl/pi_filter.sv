@@ -61,9 +61,7 @@ module pi_filter #(
     logic                 neg;
     logic [20:0]          pprod;          // Kp_eff * |e|, Q9.12
     logic [19:0]          iprod;          // Ki * |e|, Q4.16
-    logic signed [W-1:0]  pterm, iterm, i_w, y, i_sub, qint;
-    logic [FB:0]          s;
-    logic                 carry;
+    logic signed [W-1:0]  pterm, iterm, i_w, y, ya, i_sub, qint;
     logic [FB+5:0]        i_nxt;
     logic [1:0]           sat_run;        // fresh saturated samples of one sign in a row (to 3)
     logic                 sat_neg;        // their sign
@@ -88,12 +86,15 @@ module pi_filter #(
         else if (i_sub > I_MAX) i_nxt = (FB+6)'(I_MAX);
         else                    i_nxt = i_sub[FB+5:0];
 
-        s       = {1'b0, acc} + {1'b0, y[FB-1:0]};
-        carry   = s[FB];
-        acc_nxt = s[FB-1:0];
-        // carry as a signed term: an unsigned operand would make the sum unsigned and the
-        // shift logical, so a y below 0 read as above 63 and gave code 63 (docs/failures.md, 66)
-        qint    = (y >>> FB) + $signed(W'({1'b0, carry}));
+        // floor(y) + carry = floor(y + acc) and frac(y) + acc's fraction = frac(y + acc), since
+        // 0 <= acc < 1: one adder does the sigma-delta (the integer code and the new acc), off
+        // the end of the loop path (a separate fraction sum and integer add were two in series).
+        // acc is zero-extended into a signed sum: an unsigned operand would make the sum unsigned
+        // and the shift logical, so a y below 0 read as above 63 and gave code 63
+        // (docs/failures.md, 66).
+        ya      = y + $signed(W'({1'b0, acc}));
+        acc_nxt = ya[FB-1:0];
+        qint    = ya >>> FB;
         if (!closed && !walk)   code_nxt = preset[13:8];
         else if (qint < 0)      code_nxt = 6'd0;
         else if (qint > 63)     code_nxt = 6'd63;
