@@ -42,6 +42,15 @@ module lomvar_core (
         else        div_tog <= ~div_tog;
     end
 
+    // STATUS[11] shows div_hold as the ckr rising edge takes it: the hold's falling-edge flop
+    // (div_ctrl) would otherwise reach reg_rdata in half a ckr cycle, under the read's 1,000 ps
+    // budget (the flow's slow corner missed it by 23-29 ps in runs F-1 and F-2).
+    logic div_hold_st;
+    always_ff @(posedge ckr or negedge rst_ckr_n) begin
+        if (!rst_ckr_n) div_hold_st <= 1'b1;
+        else            div_hold_st <= div_hold;
+    end
+
     // ---------------- registers ----------------
     logic        run, manual, cal, track_en, clr, f_sticky, armed;
     logic [4:0]  ratio;
@@ -91,7 +100,7 @@ module lomvar_core (
         .fw_we(fw_we), .fw_row(fw_row), .fw_coarse(fw_coarse), .fw_fine(fw_fine),
         .band_fail(band_fail), .locked(locked), .fault(fault), .closed(closed && !walk),
         .armed(armed), .calibrating(calibrating), .cal_done(cal_done),
-        .chg_active(chg_active), .div_hold(div_hold),
+        .chg_active(chg_active), .div_hold(div_hold_st),
         .lol_sat(lol_sat), .lol_end(lol_end), .wd_seen(wd_seen), .mon_flag(mon_flag),
         .err_band_set(err_band_set), .moncnt(moncnt),
         .fine_code(code), .coarse_code(coarse), .integ(integ[21:8]), .e(e), .fresh(fresh),

@@ -73,7 +73,7 @@ contract of `lomvar_core`.
 | 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | 0x0800 |
 | 0x7 | OFFSET | RW | band offset of row TSEL, Q8.8 fine LSB (no hop while 0); a row keeps 15 bits (0 .. 127.996 LSB): a negative write (no hop) keeps 0 and reads back 0 | 0 |
 | 0x8 | MEAS | RO | of the last calibration (not of row TSEL), by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4 the ratio whose G MEAS 1 holds (the last ratio calibrated or searched again); 5 the ratio whose K_fine, τ and fine code MEAS 0, 2, 3 hold (the last ratio calibrated in full); 6, 7 read 0 | 0 |
-| 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` | |
+| 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` as the last `ckr` rising edge took it | |
 | 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) | 0 |
 | 0xB | BANDFAIL | RO | [10:0] band_fail for N = 10..20 (bit N − 10); cleared when a calibration starts | 0 |
 | 0xC | MONCNT | RO | [11:0] the last judged window's divided count, wrap bit in [11]; [15:12] windows judged, modulo 16 | 0 |
