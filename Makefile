@@ -4,8 +4,8 @@
 #                 prints lock time, power and the edge tool's jitter figures
 #   make test     what CI runs: the C++ tools and the loop model with their tests, the cosim
 #                 library, then both sign-off runs side by side (`signoff run` over every bench
-#                 and corner at wires = 1 and with `-D wires=2`; the logic's flow and bench only
-#                 at wires = 1), and the pending list
+#                 and corner at wires = 1 and with `-D wires=2`; the logic bench only at
+#                 wires = 1), and the pending list
 #
 # Other targets: tools, model, tools-test, rtl, rtl-test, dco (CORNER=tt|ss|ff), flow, signoff, plots,
 # clean.
@@ -50,8 +50,8 @@ dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)
 
 # The logic through the ASAP7 OpenROAD flow (docs/flow.md): synthesis to detailed route, then the
-# routed design timed at the slow and fast corners. The same bench runs in `make test` (bench
-# `flow` of the wires = 1 run, under signoff). FLOW_CORES threads.
+# routed design timed at the slow and fast corners. Not in `make test`: a whole run takes over an
+# hour on two cores (runs F-2, F-3; signoff/pending, flow_budget). FLOW_CORES threads.
 FLOW_CORES ?= 2
 flow:
 	LOMVAR_FLOW_CORES=$(FLOW_CORES) bash benches/flow.sh --out build/flow
