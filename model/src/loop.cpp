@@ -11,8 +11,25 @@
 #include "Vlomvar_core___024root.h"
 #include "verilated.h"
 #include "verilated_save.h"
+#if VM_TRACE_SAIF
+#include "verilated_saif_c.h"
+#endif
 
 namespace lomvar {
+
+// An open SAIF window: Verilator's recorder, the window's start (ps) and the last dump's time
+// (ps from the start). Every evaluation is a dump: the recorder takes each time once, so one
+// less than 1 ps after the last (a locked divided edge beside its reference edge) goes 1 ps
+// later; skipped, the divided clock's pulse would be lost whole.
+#if VM_TRACE_SAIF
+struct Loop::Activity {
+    VerilatedSaifC saif;
+    double t0 = 0;
+    uint64_t last = 0;
+};
+#else
+struct Loop::Activity {};
+#endif
 
 double Loop::sim_ps_total = 0;
 
@@ -24,6 +41,9 @@ static constexpr double NONE = std::numeric_limits<double>::infinity();
 Loop::Loop(const Corner& corner, uint64_t seed) : c_(corner) {
     ctx_ = std::make_unique<VerilatedContext>();
     ctx_->threads(1);
+#if VM_TRACE_SAIF
+    ctx_->traceEverOn(true);   // before the model: its signals are then kept for tracing
+#endif
     top_ = std::make_unique<Vlomvar_core>(ctx_.get(), "lomvar_core");
     env.temp_c = c_.temp_c;
     env.vdd_v = c_.vdd_v;
@@ -64,6 +84,9 @@ Loop::~Loop() { top_->final(); }
 
 void Loop::eval() {
     top_->eval();
+#if VM_TRACE_SAIF
+    if (act_) record_activity();
+#endif
     sync_outputs();
 }
 
@@ -343,6 +366,43 @@ void Loop::align_first_divided_edge(double phase_ps) {
     }
     throw std::runtime_error("divider released without a terminal count pending");
 }
+
+#if VM_TRACE_SAIF
+bool Loop::records_activity() { return true; }
+
+void Loop::activity_open(const std::string& file) {
+    if (act_) throw std::runtime_error("an activity window is already open");
+    act_ = std::make_unique<Activity>();
+    top_->trace(&act_->saif, 99);
+    act_->saif.open(file.c_str());
+    if (!act_->saif.isOpen()) throw std::runtime_error("cannot write the activity file " + file);
+    act_->t0 = st_.t;
+    act_->saif.dump(uint64_t(0));   // every signal's value at the window's start
+}
+
+void Loop::record_activity() {
+    auto t = std::max(uint64_t(std::llround(st_.t - act_->t0)), act_->last + 1);
+    act_->saif.dump(t);
+    act_->last = t;
+}
+
+double Loop::activity_close() {
+    if (!act_) throw std::runtime_error("no activity window open");
+    double w = st_.t - act_->t0;
+    auto t = uint64_t(std::llround(w));
+    if (t > act_->last) act_->saif.dump(t);   // the window's end: SAIF's DURATION
+    act_->saif.close();
+    act_.reset();
+    return w;
+}
+#else
+bool Loop::records_activity() { return false; }
+void Loop::activity_open(const std::string&) {
+    throw std::runtime_error("the logic is Verilated without --trace-saif here: task activity runs in lomvar_model_saif");
+}
+void Loop::record_activity() {}
+double Loop::activity_close() { throw std::runtime_error("no activity window open"); }
+#endif
 
 Loop::State Loop::save(const std::string& file) {
     VerilatedSave os;

@@ -101,6 +101,15 @@ public:
     long windows_discarded() const { return st_.n_win_discarded; }
     static double sim_ps_total;                    // all runs, for sim_ns_per_wall_s
 
+    // ---- activity: the logic's switching over a window, as SAIF (task activity) ----
+    // Only where the logic is Verilated with --trace-saif (lomvar_model_saif); elsewhere
+    // activity_open throws. From activity_open every signal of the logic is taken at each
+    // evaluation, the file's time counted in ps from that instant; activity_close writes the SAIF
+    // (each bit's time high T1 and toggle count TC over the window) and returns the window in ps.
+    static bool records_activity();
+    void activity_open(const std::string& file);
+    double activity_close();
+
     // ---- snapshots: the Verilated state (file) and the model's own state (copy) ----
     // save() writes the logic's state to file and returns the model's; restore() takes both back.
     struct State;
@@ -140,6 +149,8 @@ private:
     std::unique_ptr<VerilatedContext> ctx_;
     std::unique_ptr<Vlomvar_core> top_;
     State st_;
+    struct Activity;                              // the open SAIF window, if any
+    std::unique_ptr<Activity> act_;
     std::vector<double> fl_pole_;                 // flicker bank: poles (Hz)
     std::vector<double> fl_a_, fl_b_;             // per pole, a reference cycle: exp(-2 pi p T), sqrt(1 - a^2)
     double wfm_lin_ = 0;                          // 10^(L1M / 10), the white FM figure as a ratio
@@ -147,6 +158,7 @@ private:
     bool step();                                  // one event; true if it was a ckr rising edge
     void advance(double t);
     void eval();
+    void record_activity();
     void sync_outputs();
     void update_f();
     void update_noise();

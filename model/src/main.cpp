@@ -1,6 +1,7 @@
 // lomvar_model: the Lomvar loop model (plan section 7; model/README.md).
 //   lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest]
 //                [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]
+//   lomvar_model_saif --data DIR --out DIR --task activity [--saif FILE]
 #include <filesystem>
 #include <cstdio>
 #include <cstdlib>
@@ -12,7 +13,8 @@
 static void usage() {
     std::fprintf(stderr,
                  "usage: lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|monchar|"
-                 "calstate|step|selftest] [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]\n");
+                 "calstate|step|selftest|activity] [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]\n"
+                 "       [--saif FILE] (task activity, lomvar_model_saif only)\n");
 }
 
 int main(int argc, char** argv) {
@@ -29,6 +31,7 @@ int main(int argc, char** argv) {
         else if (a == "--from") opt.from = std::atoi(val().c_str());
         else if (a == "--to") opt.to = std::atoi(val().c_str());
         else if (a == "--state") opt.state = val();
+        else if (a == "--saif") opt.saif = val();
         else if (a == "--start") opt.start = val();
         else if (a == "--quick") opt.quick = true;
         else if (a == "--seed") opt.seed = std::strtoull(val().c_str(), nullptr, 10);

@@ -1020,6 +1020,83 @@ int run_monchar(Loop& L, const Calibrated& cal, const Corner& corner, const Opti
     return 0;
 }
 
+// ---------------------------------------------------------------- activity
+// (task activity; model/README.md, "activity"). The logic's own switching over a window of the
+// loop in use, as SAIF, for the flow bench's power: the per-ratio table and the registers still,
+// the loop path at every ckr edge. From the calibrated state (the calibration itself is not in the
+// window), every noise source on, tracking on:
+//   1. locked at N = 20, ACT_LOCKED cycles;
+//   2. RATIO = 15, then back to 20, each followed by ACT_DWELL cycles after its lock;
+//   3. the temperature ramp of task drift (100 C in RAMP cycles from the corner's temperature),
+//      up to the first hop of the coarse code by one from a locked loop and ACT_DWELL cycles after
+//      it; no hop within RAMP cycles ends the run.
+constexpr long ACT_LOCKED = 25'000;   // 100 us
+constexpr long ACT_DWELL = 5'000;     // 20 us
+
+int run_activity(Loop& L, const Calibrated& cal, const Corner& corner, const Options& opt) {
+    restore(L, cal, corner);
+    wait_lock(L, RESEARCH_MAX, "at N = 20 before the activity window");
+    all_noise_on(L);
+    std::string file = opt.saif.empty() ? join(opt.out, "lomvar_core.saif") : opt.saif;
+    long k_open = L.ref_count(), falls0 = L.lock_falls();
+    progress("activity window opened: " + file);
+    L.activity_open(file);
+
+    // 1. locked at N = 20
+    L.run_cycles(ACT_LOCKED);
+    double t_locked = ACT_LOCKED * T_REF_PS;
+
+    // 2. a ratio change and back (its own falls of `locked` are not losses)
+    long falls = L.lock_falls() - falls0;
+    double relock_ns[2] = {};
+    int i = 0;
+    for (int n : {15, 20}) {
+        relock_ns[i] = change_ratio(L, n, RESEARCH_MAX);
+        if (relock_ns[i] < 0) throw std::runtime_error("activity: no lock at N = " + std::to_string(n) + ": " + state_text(L));
+        L.run_cycles(ACT_DWELL);
+        ++i;
+    }
+
+    // 3. the temperature ramp up to the first tracking hop
+    long k0 = L.ref_count(), falls1 = L.lock_falls();
+    double temp0 = L.env.temp_c;
+    L.on_ref_rise = temperature_ramp(L, corner, k0);
+    int c_last = L.coarse(), hops = 0, moves = 0;
+    bool was_locked = L.locked();
+    while (hops == 0) {
+        if (!L.run_until([&] {
+                if (L.coarse() != c_last) return true;
+                was_locked = L.locked();
+                return false;
+            }, RAMP - (L.ref_count() - k0)))
+            throw std::runtime_error("activity: no tracking hop within the ramp (" + state_text(L) + ")");
+        // a hop: one band, from a locked loop; any other move is a search's
+        if (was_locked && std::abs(L.coarse() - c_last) == 1) ++hops; else ++moves;
+        c_last = L.coarse();
+        was_locked = L.locked();
+    }
+    L.run_cycles(ACT_DWELL);
+    L.on_ref_rise = nullptr;
+    double drift_us = double(L.ref_count() - k0) * T_REF_PS * 1e-6, drift_c = L.env.temp_c - temp0;
+    long ref_cycles = L.ref_count() - k_open;
+    falls += L.lock_falls() - falls1;
+    double window_ps = L.activity_close();
+    progress("activity window closed: " + file);
+
+    figure("activity_window_us", window_ps * 1e-6);
+    figure("activity_ref_cycles", double(ref_cycles));
+    figure("activity_locked_n20_us", t_locked * 1e-6);
+    figure("activity_ratio_changes", 2);
+    figure("activity_relock_n15_ns", relock_ns[0]);
+    figure("activity_relock_n20_ns", relock_ns[1]);
+    figure("activity_drift_us", drift_us);
+    figure("activity_drift_temp_c", drift_c);
+    figure("activity_hops", hops);
+    figure("activity_search_moves", moves);
+    figure("activity_lock_losses", double(falls));
+    return 0;
+}
+
 }  // namespace
 
 // ====================================================================== tasks
@@ -1034,6 +1111,10 @@ int run_tasks(const Options& opt) {
     // --quick shortens monchar for the ctest; with any other task its figures would pass for the
     // characterization's
     if (opt.quick && task != "monchar") throw std::runtime_error("--quick is for --task monchar only");
+    // activity needs the logic Verilated with --trace-saif; say so before a calibration
+    if (task == "activity" && !Loop::records_activity())
+        throw std::runtime_error("task activity runs in lomvar_model_saif (the logic Verilated with --trace-saif)");
+    if (!opt.saif.empty() && task != "activity") throw std::runtime_error("--saif is for --task activity only");
     int rc = 0;
 
     if (task == "step") {
@@ -1223,7 +1304,7 @@ int run_tasks(const Options& opt) {
     } else {
         // ---- calibrated tasks ----
         static const std::vector<std::string> known = {"all", "cal", "bw", "relock", "drift", "jitter", "monitor",
-                                                       "monchar"};
+                                                       "monchar", "activity"};
         if (std::find(known.begin(), known.end(), task) == known.end())
             throw std::runtime_error("unknown task " + task);
         Loop L(corner, opt.seed);
@@ -1466,6 +1547,8 @@ int run_tasks(const Options& opt) {
         }
 
         if (all || task == "monchar") run_monchar(L, cal, corner, opt);
+        // not in `all`: it needs lomvar_model_saif
+        if (task == "activity") run_activity(L, cal, corner, opt);
     }
 
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();

@@ -9,6 +9,7 @@ namespace lomvar {
 
 struct Options {
     std::string data, out, task = "all", state;
+    std::string saif;   // activity: the SAIF to write (default OUT/lomvar_core.saif)
     // cal: the logic's own start-up (band search, gain normalization) - the signoff figures.
     // preset: the model writes every table row from the corner's tables (model/README.md,
     // "Preset start"), for tests while the logic's calibration is not there; every figure is

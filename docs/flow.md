@@ -21,11 +21,17 @@ repository's root:
    the built tree's mean clock arrival), clocks propagated, `repair_timing_helper` (setup and hold,
    at both corners), `detailed_placement`, `check_placement`. The flow's own repair after the tree
    is off (`SKIP_CTS_REPAIR_TIMING = 1`).
-3. One OpenROAD session a corner on `6_final.odb` with `6_final.sdc` and the flow's
+3. The logic's activity in use (design review N5; "Power from the logic's own switching"
+   below): the loop model is built into the run folder (`cmake -S model -B RUN/activity/build`,
+   target `lomvar_model_saif` only) and its task `activity` writes `RUN/activity/lomvar_core.saif`
+   on the committed test corner `tests/cases/model_tt`. The bench makes its own file, also with
+   `--reread` (benches share no results).
+4. One OpenROAD session a corner on `6_final.odb` with `6_final.sdc` and the flow's
    `6_final.spef` (OpenRCX with the platform's rules), one corner's Liberty loaded at a time:
    setup at the slow corner (ASAP7 SS, 0.63 V, 100 C), hold at the fast corner (FF, 0.77 V, 0 C),
-   power at the typical corner (TT, 0.7 V, 25 C).
-4. A session on `6_final.odb` that counts cells (fill and decap, tap, and the rest), sums the
+   power at the typical corner (TT, 0.7 V, 25 C), first at OpenSTA's default activity, then with
+   the model's activity read onto the netlist.
+5. A session on `6_final.odb` that counts cells (fill and decap, tap, and the rest), sums the
    standard-cell area (fill and tap aside), runs `check_antennas`, and the stand-in for LVS below.
    DRC violations left after detailed route come from the route step's metric
    (`detailedroute__route__drc_errors`), global-route overflow from the last `Total` line of the
@@ -33,10 +39,16 @@ repository's root:
 
 Figures (stdout, `name = number`): `failures`, `setup_slack_ns`, `hold_slack_ns`, `violations`
 (= `drc_violations` + `grt_overflow` + `antenna_violations`, each also printed), `cells`,
-`fill_cells`, `tap_cells`, `area_um2`, `power_mw`, `lvs_standin_errors`, `flow_wall_s`. A missing
-report, a figure that does not parse or an STA session that fails adds to `failures`, and the
-script exits 1. Logs and reports stay in the run folder (`make_STEP.log`, `sta_slow.rpt`,
-`sta_fast.rpt`, `sta_typ.rpt` with the worst paths and the power table, `db_checks.log`).
+`fill_cells`, `tap_cells`, `area_um2`, `power_mw` (from the model's activity),
+`power_default_mw` (OpenSTA's default activity, the figure `power_mw` was before),
+`activity_window_us`, `activity_annotated_share`, `activity_annotated_pins`,
+`lvs_standin_errors`, `flow_wall_s`. A missing report, a figure that does not parse or an STA
+session that fails adds to `failures`, and the script exits 1; so do a failed model build or run,
+a missing activity file, a failed `read_saif`, and an annotated share below 0.9. Logs and reports
+stay in the run folder (`make_STEP.log`, `sta_slow.rpt`, `sta_fast.rpt` with the worst paths,
+`sta_typ.rpt` the power table from the model's activity, `sta_typ_default.rpt` at the default
+activity, `sta_typ_annotation.rpt` OpenSTA's annotation count and the registers not taken from
+the file, `activity/` the model's build, log, figures and both SAIF files, `db_checks.log`).
 
 `--reread` reads a finished run folder again without running ORFS (no `flow_wall_s`).
 
@@ -125,6 +137,63 @@ path under the stated budget; the fix belongs to the RTL or to the register inte
 "Not done").
 
 
+## Power from the logic's own switching
+
+The design review's N5: OpenSTA's default activity (0.1 transitions a cycle at every data input,
+propagated) is not the logic's use, in which the per-ratio table and the registers hardly switch
+and the loop path switches every `ckr` cycle. The bench therefore takes the activity from the
+logic itself, as the loop model runs it.
+
+**The window** (model/README.md, task `activity`): the logic calibrates itself on the test
+corner (3.4 ms, not recorded), then, every noise source on and tracking on, the SAIF records
+100 us locked at N = 20, a change to N = 15 and back (each followed by 20 us), and the temperature
+ramp of task `drift` up to the first tracking hop and 20 us after it: 313.5 us, 78,387 reference
+cycles on `tests/cases/model_tt`. The test corner's tables are the first cut's figures, not a new
+simulation; the logic's switching depends on them only through the codes it runs at.
+
+**Onto the routed netlist.** Verilator's SAIF names the RTL's signals in its hierarchy
+(`lomvar_core/lomvar_core/u_regs/...`); the routed netlist is flat, and OpenSTA's `read_saif`
+annotates pins by instance and pin name under `-scope`, so the file's names match only the top's
+ports there. The power session (`RUN/saif_netlist.tcl`, written by the bench) writes the file
+again for the netlist, `activity/lomvar_core_netlist.saif`, read with `read_saif -scope
+lomvar_core`:
+
+- every port but the three clocks (those stay the session's clocks at 4 ns; the window measures
+  each at two transitions a cycle);
+- every register bit's flop output: synthesis names the flop after the bit with its cell suffix
+  (`u_regs.t_kp\[100\]$_DFFE_PN0P_`), so the bit is the name less the suffix. An unpacked array
+  `logic [W-1:0] a [N]` (the table in `rtl/regs.sv`) is one vector there: slang lays `[N]` out as
+  `[0:N-1]`, element e's bit i at `a[(N-1-e) W + i]` (checked on a small module: the reset values
+  of elements 0, 1, 2 land at bits 8, 5 and 3 of a 3 x 4 array). ASAP7's flops have only `QN`:
+  synthesis stores the register's value and inverts it at `QN`, so `QN` takes the bit's toggles
+  and the complement of its time high;
+- nothing for a register bus whose flops in the netlist reach past the bus's width in the file: a
+  state machine synthesis re-encoded (one-hot: `u_sequencer.st`, `u_band_search.st` and `ph`,
+  `u_gain_norm.st` and `wph`, 34 flops of 1,824 on the present RTL), or a netlist of other logic.
+  Those flops, and every combinational pin, take the activity OpenSTA propagates from the
+  annotated pins.
+
+`activity_annotated_share` is the annotated register outputs and ports over all of them (clocks
+aside); below 0.9 the file is not the netlist's logic and the bench fails. `activity_annotated_pins`
+is OpenSTA's own count of pins annotated from the file (`report_activity_annotation`).
+Limits: the file is the RTL's switching at zero delay, so glitches in the combinational logic are
+OpenSTA's propagated estimate, not simulated; the duty of a `QN` assumes the inversion above
+(it moves only state-dependent leakage and internal power); a bit that is 1 at the window's
+start carries one toggle it did not make (Verilator's recorder starts at 0; 1 in 78,387 cycles).
+
+Runs (development session, 2026-12-21; `bash benches/flow.sh --out DIR --reread`, the model's file
+from this branch's RTL):
+
+| run | netlist | annotated share | pins from the file | power, model's activity | power, default activity |
+|---|---|---|---|---|---|
+| synth_now | ORFS synthesis of the present RTL (commit ad0d52d), `1_synth.odb`, no parasitics, no clock tree (the bench's power session by hand, `read_spef` left out) | 0.9826 (1,790 of 1,824 registers, 131 of 131 ports) | 1,921 | 1.37 mW | 5.00 mW |
+
+At the model's activity the logic's power is its clocking: 1.11 of the 1.37 mW is the flops'
+internal power, 1,824 flops clocked at 250 MHz whatever their data does; the data's switching
+is 0.26 mW. The plan's 1 mW is then out of reach without clock gating (the table's 700-odd flops
+and the calibration's registers are clocked every `ckr` cycle to hold a value); that is the
+RTL's to change.
+
 ## `make lvs`
 
 ORFS's `lvs` target (read from its Makefile and `scripts/cdl.tcl`; not run here) first writes
@@ -159,5 +228,6 @@ decap and tap cells. It proves connectivity is present, not that it matches the 
   `set_max_delay -datapath_only` on those twelve paths would need the groups split per path.
 - Power (typical corner, OpenSTA's default activity): about 4.0 mW at the global route, over the
   plan's 1 mW; most of it combinational switching at a 0.1 input activity, which is pessimistic
-  for a locked loop whose table is static. Not characterized with real activity (no SAIF/VCD).
+  for a locked loop whose table is static. With the logic's own activity ("Power from the logic's
+  own switching"), see the runs there.
 

@@ -9,14 +9,23 @@ monitor and the ratio-change sequence are the logic's own.
 ```sh
 cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
 cmake --build build/model -j 1
-ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate, monchar --quick
+ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate, monchar --quick, activity
 build/model/lomvar_model --data DIR --out DIR      # every task (default --task all)
+build/model/lomvar_model_saif --data DIR --out DIR --task activity [--saif FILE]
 ```
 
 `-DLOMVAR_RTL_DIR=DIR` builds against another copy of the logic's sources (default `rtl/`).
 
-Options: `--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest`, `--start cal|preset`,
-`--from N --to N` (calstate, step), `--state FILE` (step), `--seed S` (default 1), `--quick` (monchar:
+Two executables come from the same sources. `lomvar_model` runs every task but `activity`; its
+logic is Verilated without tracing, so nothing in it records. `lomvar_model_saif` Verilates the
+logic with `--trace-saif --trace-underscore` (every signal kept, none left out by its name) and
+is built for task `activity`; the model's evaluation records there while a window is open (the
+code is under Verilator's `VM_TRACE_SAIF`, so `lomvar_model` runs as fast as before: the jitter
+task 9.3-9.4 s against 9.6-10.4 s before, two runs each on one machine, 2026-12-21).
+
+Options: `--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest|activity`, `--start cal|preset`,
+`--from N --to N` (calstate, step), `--state FILE` (step), `--saif FILE` (activity; default
+`OUT/lomvar_core.saif`), `--seed S` (default 1), `--quick` (monchar:
 the ctest's short version, N = 20 and errors 0.2, 0.3, 0.5 % only; not the characterization). Figures are `name = number` lines on
 stdout; progress goes to stderr without an equals sign. Anything that cannot run (a missing or
 unparsed file, a logic without the contract's register map, a calibration that never ends, a lock
@@ -186,6 +195,28 @@ calibration done (at most 3,000,000 cycles, 12 ms), then lock at 20. The stored 
      off at the next `ckr` edge (with it on, the tracker hops the error away), the temperature
      held where the hop was: races to flag as in 1 (`monchar_hops.csv`, `monchar_hop_trials`,
      `monchar_hop_races_to_flag_max`).
+- `activity` (`lomvar_model_saif` only; the flow bench's power, design review N5): the logic's
+  own switching over a window of the loop in use, written as the SAIF of `lomvar_core` (each
+  bit's time high T1 and toggle count TC over the window; time in ps from the window's start).
+  From the calibrated state (the 3.4 ms calibration is not in the window), every noise source on,
+  tracking on (CTRL as the calibration leaves it): (1) 25,000 cycles (100 us) locked at N = 20;
+  (2) RATIO = 15, its lock, 5,000 cycles, RATIO = 20, its lock, 5,000 cycles; (3) the temperature
+  ramp of task `drift` (100 C in 250,000 cycles from the corner's temperature) up to the first
+  tracking hop (the coarse code moving by one from a locked loop) and 5,000 cycles after it; no
+  hop within the ramp ends the run. No register is read over the bus in the window. Figures:
+  `activity_window_us`, `activity_ref_cycles`, `activity_locked_n20_us`, `activity_ratio_changes`,
+  `activity_relock_n15_ns`, `activity_relock_n20_ns`, `activity_drift_us`,
+  `activity_drift_temp_c` (the temperature's move in the ramp), `activity_hops`,
+  `activity_search_moves` (other moves of the coarse code), `activity_lock_losses` (falls of
+  `locked` outside the two changes). On `tests/cases/model_tt` (the ctest `model_activity`'s run,
+  2026-12-21): 313.5 us, 78,387 cycles, relocks 124 and 96 ns, the hop 153 us into the ramp (with
+  the 20 us after it 173 us, +17.3 C), no loss. Every evaluation of the
+  logic is a dump: Verilator's recorder takes a time once, so an evaluation less than 1 ps after
+  the last (a locked divided edge beside its reference edge) goes 1 ps later; skipped, the divided
+  clock's pulse would be lost whole. The file is the RTL's switching at zero delay (no glitches).
+  Verilator's recorder starts every bit at 0, so a bit that is 1 at the window's start carries one
+  toggle it did not make: 1 in 78,387 cycles, about 3,200 transitions a second against a clock's
+  500 million, nothing in the power.
 - `calstate` (compare bench): calibrates (the logic's start-up), locks at `--from` and writes
   `state.txt` in the compare bench's keys: `coarseN fineN kpN kiN offsetN` for N = `--from` and
   `--to` as the logic stored them (fine and offset in fine LSB, Kp in fine LSB per TDC LSB, Ki the
