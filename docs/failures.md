@@ -414,3 +414,27 @@ last. Figures are from the runs named.
     locked (a pull-in) or settling after a tracking hop, from the first. Delayed everywhere, the
     100 C ramp lost lock one to three times a corner (a hop's miss is pulled in by the boost).
     Model on the six corner tables: peaking 1.20 dB at ff, every other figure as before.
+75. **A ratio change right after a re-search missed its row** (`rtl/sequencer.sv`, the first version
+    of design review P1's one-cycle change). In the logic bench's event-level loop the DCO stepped
+    10 % fast at N = 20, the ratio was searched again, and RATIO 18 was written as soon as 20
+    locked: the row follower's sweep carrying the search's jump (1.4 bands) into every row was
+    still running, row 18 was loaded uncarried, and the loop did not lock within 2 us (the bench's
+    next four checks failed). Cause: "never wait for arithmetic" taken literally. Fix: a change
+    waits for its row only while the sweep in progress carries 2 LSB or more into it (the follower
+    does that row next, about 50 ckr cycles); a slow drift's sweep (under 2 LSB) is not waited
+    for. Logic bench 55 passed after it; model relock after calibration 660 -> 512 ns at tt on
+    tests/cases/model_tt, and 145-216 ns at every corner with the divider's preload (run D-3).
+76. **The flow still takes over an hour on two cores** (flow, plan section 8: 20 minutes; rows
+    flow_*; third recorded attempt after F-1, entry 72). This issue's logic (design review N1: the
+    table read through one index, MEAS of the last calibration, one serial multiplier-divider)
+    synthesises to 15,745 ASAP7 cells (run S-2) against F-1's 27,184. Runs of this issue, two cores
+    each, the flow bench unchanged but for the logic: F-2 (commit 3dd2f8f, 21,145 cells): synthesis
+    2.3, floorplan 3.5, placement 6, tree 2.7, global route with repair 12 min, then detailed
+    route's first pass 23 min with 3,958 violations left and about 5,000 after the second, stopped
+    after 92 minutes to free the cores for CI. F-3 (commit 1cf8eb5, 15,745 cells): synthesis 1.5,
+    floorplan 4.5, placement 6.7, tree with the repair after it 14, global route 22 min, detailed
+    route's first pass about 22 min (1,511 violations at 70 %); see docs/flow.md for how it ended.
+    F-4 (F-3's logic at 35 % utilisation and placement density 0.45 instead of 50 % and 0.60) ran
+    as fast to global route and was stopped there. Cause: detailed route of about 16,000 ASAP7
+    cells and the two-corner repairs; the logic is still five times the plan's cells (logic_size).
+    The flow bench stays out of CI (signoff/pending, flow_budget); `make flow` runs it.
