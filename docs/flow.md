@@ -165,8 +165,10 @@ lomvar_core`:
   `logic [W-1:0] a [N]` (the table in `rtl/regs.sv`) is one vector there: slang lays `[N]` out as
   `[0:N-1]`, element e's bit i at `a[(N-1-e) W + i]` (checked on a small module: the reset values
   of elements 0, 1, 2 land at bits 8, 5 and 3 of a 3 x 4 array). ASAP7's flops have only `QN`:
-  synthesis stores the register's value and inverts it at `QN`, so `QN` takes the bit's toggles
-  and the complement of its time high;
+  synthesis stores the register's value and inverts it at `QN` (all 1,824 flops are
+  DFFASRHQNx1; a register reset to 1 takes its reset at `SETN`, one reset to 0 at `RESETN`, and
+  `D` is the RTL's next value), so `QN` takes the bit's toggles and the complement of its time
+  high;
 - nothing for a register bus whose flops in the netlist reach past the bus's width in the file: a
   state machine synthesis re-encoded (one-hot: `u_sequencer.st`, `u_band_search.st` and `ph`,
   `u_gain_norm.st` and `wph`, 34 flops of 1,824 on the present RTL), or a netlist of other logic.
@@ -181,18 +183,27 @@ OpenSTA's propagated estimate, not simulated; the duty of a `QN` assumes the inv
 (it moves only state-dependent leakage and internal power); a bit that is 1 at the window's
 start carries one toggle it did not make (Verilator's recorder starts at 0; 1 in 78,387 cycles).
 
-Runs (development session, 2026-12-21; `bash benches/flow.sh --out DIR --reread`, the model's file
-from this branch's RTL):
+Runs (development session, 2026-12-21, folders `/work/h-act-runs/synth_now` and
+`/work/h-act-runs/f1copy`; `bash benches/flow.sh --out DIR --reread`, the model's file from the
+RTL of commit ad0d52d):
 
 | run | netlist | annotated share | pins from the file | power, model's activity | power, default activity |
 |---|---|---|---|---|---|
 | synth_now | ORFS synthesis of the present RTL (commit ad0d52d), `1_synth.odb`, no parasitics, no clock tree (the bench's power session by hand, `read_spef` left out) | 0.9826 (1,790 of 1,824 registers, 131 of 131 ports) | 1,921 | 1.37 mW | 5.00 mW |
+| f1copy | the flow run F1 (logic of commit 3dd2f8f, older than the model's RTL), stopped in detailed route: `5_1_grt.odb` and `.sdc` standing in for `6_final`, a SPEF of placement-estimated parasitics (the platform's `setRC.tcl`, `estimate_parasitics -placement -spef_file`) for `6_final.spef`; `flow.sh --reread`, failures 3 (the route step's metrics missing, as file and as figure, and the share) | 0.7153 (1,409 of 2,020 registers, 131 of 133 ports) | 1,540 | 1.34 mW | 5.28 mW |
 
-At the model's activity the logic's power is its clocking: 1.11 of the 1.37 mW is the flops'
-internal power, 1,824 flops clocked at 250 MHz whatever their data does; the data's switching
-is 0.26 mW. The plan's 1 mW is then out of reach without clock gating (the table's 700-odd flops
-and the calibration's registers are clocked every `ckr` cycle to hold a value); that is the
-RTL's to change.
+F1's share is low because its logic is not the file's: its table rows were 16 bits wide for Kp
+and the offset (13 and 15 now), so `t_kp` and `t_off` fail the width check (352 flops), and
+`gain_norm` was rewritten since (commit 028e7dd; 244 flops); the other 15 are the re-encoded state
+machines, as on the present RTL. The bench rightly fails it; its power figure is shown for the
+method only.
+
+At the model's activity the logic's power is its clocking: on the synthesized netlist 1.11 of
+the 1.37 mW is the flops' internal power, 1,824 flops clocked at 250 MHz whatever their data
+does, and the data's switching 0.26 mW; on F1 with its clock tree the tree (0.61 mW) and the
+flops (0.44 mW) alone are 1.05 mW. The plan's 1 mW is then out of reach without clock gating
+(the table's 704 flops and the calibration's registers are clocked every `ckr` cycle to hold a
+value); that is the RTL's to change.
 
 ## `make lvs`
 
