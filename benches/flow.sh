@@ -58,21 +58,9 @@ done
 failures=0
 fail() { echo "FAIL: $*" >&2; failures=$((failures + 1)); }
 
-# POST_CTS_TCL (run inside ORFS's cts step): the SDC again with the tree built, so the port
-# budgets count from the tree's mean arrival, then timing repair at both corners and legalisation
-# ('signoff help closing', "Every kit").
-cat > "$OUT/post_cts.tcl" <<'EOF'
-set ::clock_tree_built 1
-source $::env(LOMVAR_SDC)
-set_propagated_clock [all_clocks]
-estimate_parasitics -placement
-repair_timing_helper
-detailed_placement
-check_placement -verbose
-EOF
-
+# POST_CTS_TCL is flow/post_cts.tcl (flow/config.mk): the SDC again after the tree, then repair.
 MK=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$ROOT/flow/config.mk"
-    WORK_HOME="$OUT" NUM_CORES="$CORES" POST_CTS_TCL="$OUT/post_cts.tcl")
+    WORK_HOME="$OUT" NUM_CORES="$CORES")
 BASE=asap7/lomvar_core/base
 RES="$OUT/results/$BASE"; REP="$OUT/reports/$BASE"; LOG="$OUT/logs/$BASE"
 

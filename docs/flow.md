@@ -16,7 +16,7 @@ repository's root:
    target: `synth`, `floorplan`, `place`, `cts`, `route` (global route, detailed route, fill),
    `finish` (final report, GDS). `NUM_CORES` is `LOMVAR_FLOW_CORES`, 2 when unset. A failed step
    stops the flow; it and every step after it count in `failures`.
-2. After the tree (`POST_CTS_TCL`, written by the bench into the run folder, as 'signoff help
+2. After the tree (`POST_CTS_TCL`, `flow/post_cts.tcl`, as 'signoff help
    closing' asks): `::clock_tree_built` set, the SDC read again (its port budgets then count from
    the built tree's mean clock arrival), clocks propagated, `repair_timing_helper` (setup and hold,
    at both corners), `detailed_placement`, `check_placement`. The flow's own repair after the tree
