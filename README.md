@@ -76,12 +76,13 @@ made on a machine shared with other runs.
   (ctest), builds the d_cosim library, then runs the two sign-off runs side by side on the 8 cores, 4 each,
   `signoff run signoff/lomvar.toml -j 4` (the specification's wire load, folder
   `build/signoff/lomvar-w1/`) and `signoff run signoff/lomvar.toml -D wires=2 -j 4` (every local net's
-  wire load doubled, folder `build/signoff/lomvar-w2/`), each over every bench and corner (the logic's
-  bench included), and prints `signoff/pending` and both verdicts. At wires = 2 bench `compare` runs
-  at tt only (CI's time; `signoff/pending`, model_trajectory).
+  wire load doubled, folder `build/signoff/lomvar-w2/`), each over every bench and corner, and
+  prints `signoff/pending` and both verdicts. At wires = 2 bench `compare` runs at tt only and the
+  logic bench not at all (it sees no analog wire load; design review P4; `signoff/pending`).
 
 Other targets: `make dco CORNER=ss` (one bench at one corner), `make flow` (the logic through the
-ASAP7 OpenROAD flow, `docs/flow.md`; not in `make test` yet: over 85 minutes on two cores), `make tools`,
+ASAP7 OpenROAD flow with its power from the model's own switching, `docs/flow.md`; not in `make test`
+yet: over an hour on two cores, runs F-2 and F-3), `make tools`,
 `make model`, `make rtl`, `make plots` (redraws `docs/plots/` from the last `make test`; needs matplotlib). One
 bench at one corner: `signoff sim signoff/lomvar.toml BENCH --corner tt` (benches `dco`, `buffer`,
 `model`, `compare`, `loop`, `logic`, and `tdc`, `div`, `obuf`, `ringnoise`, which judge no row).
