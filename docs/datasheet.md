@@ -262,7 +262,8 @@ each block's own figures.
 ## 5. Power
 
 Analog blocks at 5.0 GHz, tt, from the whole transistor loop locked at N = 20 (the last 32 reference
-cycles; run L-1), and the logic at 250 MHz from the flow's design (run F-1, before detailed route):
+cycles; run L-1), and the logic at 250 MHz at the typical corner with the loop's own switching
+(run A-1):
 
 | block | wires = 1 | wires = 2 | from |
 |---|---|---|---|
@@ -272,38 +273,37 @@ cycles; run L-1), and the logic at 250 MHz from the flow's design (run F-1, befo
 | retiming flop | 5.8 uW | 7.0 uW | L-1 |
 | output buffer into 20 fF | 82.2 uW | 83.6 uW | L-1 |
 | **analog, total** (row power) | **0.177 mW** | **0.191 mW** | L-1 |
-| logic at 250 MHz, typical corner, OpenSTA's default activity (0.1 at the inputs) | 3.98 mW | - | F-1 (global-routed, not routed; an estimate, pessimistic for a locked loop whose table is static) |
-| **IP total** | **4.16 mW** | - | against the specification's 32 mW: met |
+| logic at 250 MHz, typical corner, the model's own activity (a lock at N = 20, a ratio change to 15 and back, a temperature drift to a band hop) | 1.37 mW | - | A-1 (the synthesised netlist of commit ad0d52d: no clock tree, no parasitics; an estimate) |
+| the same at OpenSTA's default activity (0.1 at the inputs), for comparison | 5.00 mW | - | A-1 |
+| **IP total** | **1.55 mW** | - | against the specification's 32 mW: met |
 
-The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power); it is read on the
-flow's design before detailed route (section 6) with an assumed activity, not the loop's own.
+The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power): 1.11 mW of it is
+the flops' internal power, the 704 flops of the per-ratio table clocked every `ckr` cycle to hold
+their values; gating the table's clock is the way under it. It is read on the synthesised netlist,
+not on a routed one (no routed run of this logic has finished, section 6).
 
 ## 6. The logic's implementation
 
 The logic `lomvar_core` goes through the ASAP7 OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`,
-`benches/flow.sh`, `make flow`; `docs/flow.md`), read through Yosys's built-in SystemVerilog
-reader, `ckr` timed at 2.5 ns (a `ckr` cycle can be one DCO period short during band search), `ref`
-at 4 ns, the divided clock at 909 ps (the DCO's highest frequency over the corners, 11.0 GHz, over
-N = 10), the three clocks asynchronous (every crossing is a two-flop synchronizer or a Gray count),
-slow and fast corners in every step, RVT cells with LVT and SLVT where timing needs them.
+`flow/post_cts.tcl`, `benches/flow.sh`, `make flow`; `docs/flow.md`), read through Yosys's built-in
+SystemVerilog reader, `ckr` timed at 2.5 ns (a `ckr` cycle can be one DCO period short during band
+search), `ref` at 4 ns, the divided clock at 909 ps (the DCO's highest frequency over the corners,
+11.0 GHz, over N = 10), the three clocks asynchronous (every crossing is a two-flop synchronizer or a
+Gray count), slow and fast corners in every step, RVT cells with LVT and SLVT where timing needs them.
 
 | figure | value | run |
 |---|---|---|
-| cells (ASAP7, after synthesis) | 27,184 (3,309 um2), about 2,700 flops; plan 3,000 | the final logic, synthesis (development session) |
-| placed, with the tree and repairs | 29,797 cells, core at 50 % utilisation | F-1 |
-| setup, slow corner, after the global route's repair | one path -23 ps (the `ckr` falling-edge flop to `reg_rdata[11]`); one-corner STA +0.5 ps with placement parasitics | F-1 |
-| hold, fast corner, after the global route | +8.8 ps (one-corner STA, placement parasitics) | F-1 |
-| global-route overflow, antenna violations | 0, 0 | F-1 |
-| detailed route | unfinished: its first pass ended with 4,941 DRC violations for the later passes, after 85 minutes of the flow on two cores | F-1 |
-| the final logic at the floorplan, slow corner | -144.5 ps on the filter's path (running ratio, the table's Kp multiplexer, y = I - Kp e, sigma-delta, thermometer) | synthesis and floorplan of commit 5ef93c7's logic |
+| cells (ASAP7, after synthesis) | 15,745 (1,923 um2), 1,824 flops; plan 3,000 (27,184 and 3,309 um2 before this issue's rework, design review N1) | S-2 |
+| setup, slow corner, after the global route's repair | the `ckr` paths to the fine code repaired; -28.9 ps left on `reg_rdata[11]` (the hold's falling-edge flop, read in half a cycle: STATUS[11] now reads it through a rising-edge flop) | F-2 |
+| setup, slow corner, during the global route's repair | worst -49 ps, on `reg_rdata[11]` (the read's 1,000 ps budget) | F-3 |
+| detailed route | F-2: 3,958 DRC violations after the first pass (23 minutes), stopped; F-3: see `docs/flow.md` | F-2, F-3 |
 
-**Not met yet** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): no routed run has
-finished, and the flow takes over four times the plan's 20 minutes, so it is not in CI yet. The
-logic is nine times the plan's cell budget (the 11-row table of about 1,650 flops and its 11-way
-multiplexers), which sets both the flow's time and the filter's path; registering the running
-ratio's gains or reading the table over a few cycles are the ways down (`rtl/README.md`, Size).
-`make lvs` fails as installed (the ASAP7 platform sets no CDL file and no rule deck); the bench's
-own stand-in checks that every net is routed and no instance unplaced, on a routed run.
+**Not met yet** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): no routed run of
+this logic has finished, and a run takes over an hour on two cores against the plan's 20 minutes, so
+the flow is not in CI yet (`docs/failures.md`, 76). The logic is five times the plan's cell budget
+(`rtl/README.md`, Size: the per-ratio table in flops is half of it). `make lvs` fails as installed
+(the ASAP7 platform sets no CDL file and no rule deck); the bench's own stand-in checks that every
+net is routed and no instance unplaced, on a routed run.
 
 ## 7. Jitter by source (an estimate)
 
@@ -424,5 +424,9 @@ Each figure above names one of these runs (commits in the README's Results where
 | CI-2 | the clean-clone CI run of the previous issue (wires = 1) | the README |
 | M-4 | `signoff sim signoff/lomvar.toml model --corner C [-D wires=2]` at all six corner and wire-load pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session): the corner tables the model runs on | the run folders of that session |
 | D-3 | the loop model of commit 373ddfa (the logic with its table read through one index, the one-cycle ratio change and the divider's preload; `lomvar_model --task all`) on M-4's six corner tables, 2026-12-21 (development session) | section 3, `signoff/pending` |
+| F-2 | the logic of commit 3dd2f8f through the flow (`bash benches/flow.sh`, two cores, 2026-12-21, development session), stopped in detailed route's second pass after 92 minutes | `docs/flow.md`, `docs/failures.md` 76 |
+| F-3 | the logic of commit 1cf8eb5 (15,745 cells) through the flow (two cores, 2026-12-21, development session; niced under CI's run R-2 from its detailed route on) | `docs/flow.md` |
+| A-1 | the model's task activity (tests/cases/model_tt, 313.5 us) read by OpenSTA on an ORFS synthesis of commit ad0d52d's logic at the typical corner, 2026-12-21 (development session): 98 % of the register bits annotated | section 5, `docs/flow.md` |
+| C-1 | `signoff sim signoff/lomvar.toml compare --corner tt` on commit ad0d52d, 2026-12-21 (development session): the transistors relock in 108.1 ns after the step 19 -> 20, the model in 100.1 ns (7.39 %), trajectories 1.92 % | section 4 |
 | S-2 | the logic of commit 373ddfa through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 15,745 ASAP7 cells | `rtl/README.md` (Size) |
 | ringnoise | bench `ringnoise` at each corner, 2026-12-20 (development session) | `docs/noise.md` |
