@@ -14,10 +14,15 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 8
-# make test's two sign-off runs take 4 cores each: 8 in all, so no bench runs slower than it does
-# alone on a full machine and each bench's time-out (`minutes` in signoff/lomvar.toml) holds; with
-# 8 each, 16 runs shared the cores and the model bench ran past its 25 minutes.
-JOBS_EACH ?= 4
+# make test's two sign-off runs side by side: 5 jobs for the specification's wire load and 4 for
+# the doubled one, 9 on the 8 cores. The wires = 1 run has more to do (compare at three corners,
+# the logic bench): at 4 and 4 (run R-2) its benches besides the whole-loop bench needed about
+# 360 core-minutes on 3 slots and it ended about 20 minutes after the doubled run; with 5 both end
+# with their whole-loop benches. More jobs than cores slow every bench a little: the time-outs
+# (`minutes` in signoff/lomvar.toml) are set from R-2's times (with 8 each, 16 runs shared the
+# cores and the model bench ran past its then 25 minutes).
+JOBS_W1 ?= 5
+JOBS_W2 ?= 4
 CONFIG  := signoff/lomvar.toml
 
 .PHONY: all tools model tools-test rtl rtl-test lock dco flow signoff test plots clean
@@ -63,8 +68,8 @@ flow:
 # is signed off; the target fails if either run fails.
 signoff: tools model rtl
 	@mkdir -p build
-	@( set -o pipefail; signoff run $(CONFIG) -j $(JOBS_EACH) 2>&1 | tee build/signoff-w1.log | sed -u 's/^/w1| /' ) & p1=$$!; \
-	( set -o pipefail; signoff run $(CONFIG) -D wires=2 -j $(JOBS_EACH) 2>&1 | tee build/signoff-w2.log | sed -u 's/^/w2| /' ) & p2=$$!; \
+	@( set -o pipefail; signoff run $(CONFIG) -j $(JOBS_W1) 2>&1 | tee build/signoff-w1.log | sed -u 's/^/w1| /' ) & p1=$$!; \
+	( set -o pipefail; signoff run $(CONFIG) -D wires=2 -j $(JOBS_W2) 2>&1 | tee build/signoff-w2.log | sed -u 's/^/w2| /' ) & p2=$$!; \
 	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; \
 	echo "== verdicts =="; \
