@@ -18,19 +18,41 @@ SystemVerilog, run inside ngspice through d_cosim and Verilator. It is a pre-lay
 
 ## State
 
-The specification is built: the transistor blocks, the calibrated logic, the C++ loop model, the
-benches at every corner and at both wire loads, the logic's OpenROAD flow, the monitor's
-characterization and the datasheet (`docs/datasheet.md`, what a user reads first). Not built: the
-DCO's supply regulator, which comes after the specification (plan section 10). Every row of the
-specification not met stands in `signoff/pending` with its best figure and its reason; the
-datasheet (section 4) lists them.
+The specification is built but for the DCO's supply regulator, the next issue (plan section 10,
+step 6), which rows relock and tracking need at supply steps. This issue (the logic within its
+budget and its ratio change realigned, plan sections 5 and 6; design review N1-N6, P1-P4) rebuilt
+the logic's storage and arithmetic: the per-ratio table is one array read through one row index,
+with a live copy of the running row, MEAS of the last calibration, gain normalization on one serial
+multiplier-divider; a ratio change loads row N' in one `ckr` cycle and the divider's first period
+after it is N - 4, so the first divided edge at N' lands on its reference edge. The logic is 15,745
+ASAP7 cells after synthesis (27,184 before; the plan's 3,000 stays out of reach with the table in
+flops, `signoff/pending` logic_size), its first routed run (F-3) ends with no DRC violation and hold
+met but setup 34.5 ps short on the bus read, and the flow, over an hour on two cores, is not in CI
+(`make flow`; `docs/flow.md`). Relock after calibration is 83-216 ns for every pair at every corner
+(296-661 ns before), and the transistors now relock within the compare run (model_relock met at tt,
+20.09 % at ss). Every row not met stands in `signoff/pending` with its best figure and its reason;
+the datasheet (`docs/datasheet.md`, what a user reads first; section 4) lists them.
 
-The last whole run, **R-1** (the clean-clone `.ci/run` of commit c1f02ae, 2026-12-21, both sign-off
-runs side by side, empty HOME), passed in 102.6 minutes: both runs ended SIGNOFF OPEN (17 of 25
-specification items met in each; relock, tracking, model_relock, model_trajectory and the four flow
-rows open, each standing in `signoff/pending`). Only SIGNOFF PASS is signed off. The margins table of
-the datasheet (section 4) is R-1's. R-1 took over the plan's 100 minutes (the whole-loop bench, 78
-minutes at wires = 1 with the first run that measures its start; `signoff/pending`, ci_budget).
+The last whole run, **R-2** (the clean-clone `.ci/run` of commit d252ed8, 2026-12-21, empty HOME,
+both sign-off runs side by side at 4 jobs each), passed in 116 minutes: both runs ended SIGNOFF OPEN
+(17 of 25 specification items met at wires = 1, 13 at wires = 2, where the logic bench is left out:
+design review P4), every failing item standing in `signoff/pending`. Only SIGNOFF PASS is signed off.
+R-2 took over the plan's 105 minutes (`signoff/pending`, ci_budget): the wires = 1 run, with the
+compare bench at three corners, ended about 20 minutes after the doubled one, so `make test` now
+gives it 5 jobs and the doubled run 4 (not yet measured in a whole run). The margins table of the
+datasheet (section 4) is R-2's.
+
+### CI's minutes (run R-2, each bench's wall time with both runs side by side)
+
+| bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes |
+|---|---|---|---|
+| compare | 87 / 81 / 44 (ff aborts) | 88 / not run / not run | 300 |
+| loop | 98 | 96 | 194 |
+| model | 21 / 21 / 18 | 24 / 31 / 21 | 136 |
+| buffer | 16 / 17 / 17 | 18 / 18 / 19 | 105 |
+| dco | 9 / 9 / 9 | 10 / 9 / 9 | 55 |
+| logic | 3 | not run | 3 |
+| all | | | 793 (plan: at most 840) |
 
 ## Results
 
@@ -38,33 +60,31 @@ Every row of the specification at every corner and both wire loads, with its lim
 and the run that made it, and the figures a user needs besides (power by block, jitter by source,
 the monitor's characterization, sequences and their times, plots): **`docs/datasheet.md`**.
 
-| row | limit | where it stands |
+| row | limit | where it stands (run R-2 unless named) |
 |---|---|---|
-| range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (least margin: overlap 7.0 points at ss, wires = 2; W-1) |
-| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.70-10.98 MHz, <= 1.31 dB; D-2) |
-| relock | <= 2 us | met after calibration and the 100 C ramp but at ss with doubled wires (2 of 110 pairs after the ramp: unmet after three recorded attempts); after 70 mV supply steps pairs time out (waits for the DCO's regulator) |
-| jitter | <= 5 ps at tt (an estimate) | met: 4.14 ps (wires = 1), 4.54 ps (wires = 2); stretch 4 ps missed (D-2) |
-| duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads (46.7-54.4 %; W-1) |
-| power | <= 32 mW at 5 GHz, tt | met: 0.177 mW analog (L-1) plus about 3.98 mW logic (an estimate on the flow's design before detailed route, F-1), 4.16 mW |
-| monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (D-2, LB-1) |
-| tracking | no loss of lock through drift | the 100 C ramp: met at every corner, both wire loads; supply steps lose lock (waits for the regulator; D-2) |
-| lock | the transistor loop locks at tt | met at both wire loads (130 / 142 ns; L-1) |
-| model_relock | model within 20 % of transistors | no value: the transistor run ends before its relock (compare_budget) |
-| model_trajectory | model within 20 % of transistors | 2.90 % (tt), 6.54 % (ss) at wires = 1, 2.87 % (tt) at wires = 2; no value at ff (the deck aborts) nor at ss and ff with doubled wires (CI's time) |
-| logic_bench, band_fail | 0 failures; band failure flagged | met (LB-1, W-1) |
-| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | not met yet: the flow is built (`make flow`, `docs/flow.md`) but no routed run has finished (over 85 minutes on two cores, so it is not in CI yet), and the final logic misses 2.5 ns by 144.5 ps at the floorplan (F-1 and the final logic's synthesis) |
+| range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (least margin: overlap 7.0 points at ss, wires = 2) |
+| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.60-11.13 MHz, <= 1.28 dB) |
+| relock | <= 2 us | met at ss with wires = 1 (987 ns); after calibration every pair within 145-216 ns worst at every corner; after the 100 C ramp within 515-1,175 ns but at ss with doubled wires (2 of 110 pairs time out: unmet after three recorded attempts); after 70 mV supply steps pairs time out at tt and ff (waits for the DCO's regulator) |
+| jitter | <= 5 ps at tt (an estimate) | met: 4.10 ps (wires = 1), 4.57 ps (wires = 2); stretch 4 ps missed |
+| duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads (46.7-54.4 %) |
+| power | <= 32 mW at 5 GHz, tt | met: 0.177 mW analog plus 1.37 mW logic (its own activity on the synthesised netlist, run A-1), 1.55 mW |
+| monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
+| tracking | no loss of lock through drift | the 100 C ramp: met at every corner, both wire loads; supply steps lose lock (waits for the regulator) |
+| lock | the transistor loop locks at tt | met at both wire loads (130 / 142 ns) |
+| model_relock | model within 20 % of transistors | met at tt: 7.39 % (wires = 1), 19.39 % (wires = 2); 20.09 % at ss (transistors 100.0 ns, model 120.1 ns); no value at ff (the deck aborts) |
+| model_trajectory | model within 20 % of transistors | 1.92 % (tt), 4.66 % (ss) at wires = 1, 5.50 % (tt) at wires = 2; no value at ff nor at ss and ff with doubled wires (CI's time) |
+| logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (56 checks); not run at wires = 2 (P4) |
+| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | not in CI (over an hour on two cores); the first routed run F-3: 0 failed steps, hold +20.9 ps, 0 violations, setup -34.5 ps on reg_addr -> reg_rdata |
 
-Runs named here and in the datasheet: **R-1** is above; **W-1** is the clean-clone `.ci/run` of 2026-12-20 (commit
-99ed060; `signoff run signoff/lomvar.toml -j 4` and `-D wires=2 -j 4` side by side); **M-3** are
-`signoff sim` runs of benches `model` and `compare` on the previous issue's final benches, 2026-12-20
-(development session; the model at all six corner and wire-load pairs, compare at tt at both wire
-loads); **D-2** is the loop model of commit 5ef93c7 (the final logic, `lomvar_model --task all`) on
-M-3's six corner tables, 2026-12-21; **L-1** are `signoff sim ... loop --corner tt` at both wire loads
-with the start step measured in the run, 2026-12-21; **LB-1** is the logic bench on commit 5ef93c7's
-logic, 2026-12-21; **P-1** are `signoff sim ... dco` at each corner, 2026-12-21; **F-1** is the logic of commit
-92263fb through the flow (`bash benches/flow.sh`, two cores, 2026-12-21) to detailed route's first pass;
-**CI-2** is the previous issue's clean-clone run (wires = 1); **H-*** are single-bench runs made while
-the blocks were designed, named in the block notes under `docs/`. Figures from development runs were
+Runs named here and in the datasheet: **R-2** is above; **R-1** the previous issue's clean-clone run
+(commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
+pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
+the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on
+commit ad0d52d; **S-2** the flow's synthesis of commit 373ddfa; **F-2** and **F-3** the flow on the
+logic of commits 3dd2f8f (stopped in detailed route) and 1cf8eb5 (routed), two cores; **A-1** the
+model's activity read by OpenSTA on a synthesis of commit ad0d52d; **L-1**, **W-1**, **M-3**, **D-2**,
+**P-1**, **LB-1**, **F-1**, **CI-2** are the previous issues' runs (the datasheet's list of runs), and
+**H-*** single-bench runs named in the block notes under `docs/`. Figures from development runs were
 made on a machine shared with other runs.
 
 ## Commands
