@@ -208,25 +208,29 @@ and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 Rows not met, and why (each in `signoff/pending` with its figure):
 
-- **relock** (2 us after any ratio change): met after calibration and after the 100 C ramp at every
-  corner but ss with doubled wires (2 of 110 pairs time out after the ramp: the band offsets move
-  1.7-3.0 times the DCO's drift, and the row follower carries the drift at fixed offsets; unmet after
-  three recorded attempts, `docs/failures.md` 47, 54-57, 66-69). After 70 mV supply steps pairs time
-  out at tt and ff at both wire loads: the ring moves about 1.6 % per % of supply (design review S1),
-  which the DCO's regulator, not built yet, removes. Best figures in section 3.
+- **relock** (2 us after any ratio change): met at ss with wires = 1 (987 ns, run R-2). After
+  calibration every pair relocks within 145-216 ns worst at every corner and wire load, and after
+  the 100 C ramp within 515-1,175 ns but at ss with doubled wires (2 of 110 pairs time out: the band
+  offsets move 1.7-3.0 times the DCO's drift, and the row follower carries the drift at fixed
+  offsets; unmet after three recorded attempts, `docs/failures.md` 47, 54-57, 66-69). After 70 mV
+  supply steps pairs time out at tt and ff at both wire loads: the ring moves about 1.6 % per % of
+  supply (design review S1), which the DCO's regulator, the next issue, removes. Spread in section 3.
 - **tracking** (no loss of lock while temperature and supply drift): the 100 C ramp loses no lock at
-  any corner at either wire load (run D-2); every 70 mV supply step loses lock (3 / 6 / 6 at tt / ss /
+  any corner at either wire load (run R-2); every 70 mV supply step loses lock (3 / 6 / 6 at tt / ss /
   ff): waits for the DCO's regulator.
-- **model_relock** (model against transistors on the relock time of a ratio step): no value. The
-  transistor run of the step 19 -> 20 ends 40 reference cycles after the step, before its relock (the
-  model relocks in 212-312 ns); a run long enough costs about 100 minutes a corner.
+- **model_relock** (model against transistors on the relock time of a ratio step 19 -> 20): met at
+  tt (7.39 % at wires = 1, 19.39 % at wires = 2); at ss 20.09 % (transistors 99.99 ns, model 120.08
+  ns: 25 against 30 reference cycles on trajectories 4.66 % apart), a first figure; no value at ff
+  (the deck aborts). Before this issue the transistor run ended before its relock.
 - **model_trajectory** at ff (both wire loads) and at ss with doubled wires: no value. The ff deck
   aborts under trap on every divided edge (`docs/failures.md`, 53, 60); at wires = 2 the compare
-  bench runs at tt only (CI's time). Met where it runs: 2.90 % (tt) and 6.54 % (ss) at wires = 1,
-  2.87 % at tt at wires = 2.
-- **flow_failures, flow_setup, flow_hold, flow_violations**: no routed run has finished; the flow
-  takes over 85 minutes on two cores, and the final logic misses 2.5 ns by 144.5 ps at the floorplan
-  (section 6).
+  bench runs at tt only (CI's time). Met where it runs: 1.92 % (tt) and 4.66 % (ss) at wires = 1,
+  5.50 % at tt at wires = 2 (R-2).
+- **flow_failures, flow_setup, flow_hold, flow_violations**: the flow is not in CI (over an hour on two
+  cores). Its first routed run, F-3: no failed step, hold +20.9 ps, no DRC or routing violation, setup
+  -34.5 ps on the bus read reg_addr -> reg_rdata (section 6).
+- **logic_bench, band_fail, logic_monitor_detect, logic_monitor_quiet** at wires = 2: not run there
+  (the logic sees no analog wire load, design review P4); met at wires = 1.
 
 ### Other figures (wires = 1 unless named)
 
@@ -295,12 +299,14 @@ Gray count), slow and fast corners in every step, RVT cells with LVT and SLVT wh
 |---|---|---|
 | cells (ASAP7, after synthesis) | 15,745 (1,923 um2), 1,824 flops; plan 3,000 (27,184 and 3,309 um2 before this issue's rework, design review N1) | S-2 |
 | setup, slow corner, after the global route's repair | the `ckr` paths to the fine code repaired; -28.9 ps left on `reg_rdata[11]` (the hold's falling-edge flop, read in half a cycle: STATUS[11] now reads it through a rising-edge flop) | F-2 |
-| setup, slow corner, during the global route's repair | worst -49 ps, on `reg_rdata[11]` (the read's 1,000 ps budget) | F-3 |
-| detailed route | F-2: 3,958 DRC violations after the first pass (23 minutes), stopped; F-3: see `docs/flow.md` | F-2, F-3 |
+| routed: failed steps, DRC and routing violations, antenna violations | 0, 0, 0 (global-route overflow 0); 18,257 cells placed and routed, 2,122 um2, die 66.2 x 66.2 um | F-3 |
+| setup, slow corner, routed parasitics | -34.5 ps on reg_addr[1] -> reg_rdata[11] (the read's 500 ps between its input and output budgets), -31.1 and -29.0 ps on the next two; the `ckr` paths to the fine code met | F-3 |
+| hold, fast corner, routed parasitics | +20.9 ps | F-3 |
+| detailed route | F-2: 3,958 DRC violations after the first pass (23 minutes), stopped; F-3: three passes to 0 | F-2, F-3 |
 
-**Not met yet** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): no routed run of
-this logic has finished, and a run takes over an hour on two cores against the plan's 20 minutes, so
-the flow is not in CI yet (`docs/failures.md`, 76). The logic is five times the plan's cell budget
+**Not met yet** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): the first routed
+run (F-3) misses setup on the bus read by 34.5 ps, and a run takes over an hour on two cores against
+the plan's 20 minutes, so the flow is not in CI yet (`docs/failures.md`, 76). The logic is five times the plan's cell budget
 (`rtl/README.md`, Size: the per-ratio table in flops is half of it). `make lvs` fails as installed
 (the ASAP7 platform sets no CDL file and no rule deck); the bench's own stand-in checks that every
 net is routed and no instance unplaced, on a routed run.
