@@ -284,7 +284,7 @@ cycles; run L-1), and the logic at 250 MHz at the typical corner with the loop's
 The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power): 1.11 mW of it is
 the flops' internal power, the 704 flops of the per-ratio table clocked every `ckr` cycle to hold
 their values; gating the table's clock is the way under it. It is read on the synthesised netlist,
-not on a routed one (no routed run of this logic has finished, section 6).
+not on the routed one (F-3 ran before the flow bench read the activity, section 6).
 
 ## 6. The logic's implementation
 

@@ -433,7 +433,8 @@ last. Figures are from the runs named.
     route's first pass 23 min with 3,958 violations left and about 5,000 after the second, stopped
     after 92 minutes to free the cores for CI. F-3 (commit 1cf8eb5, 15,745 cells): synthesis 1.5,
     floorplan 4.5, placement 6.7, tree with the repair after it 14, global route 22 min, detailed
-    route's first pass about 22 min (1,511 violations at 70 %); see docs/flow.md for how it ended.
+    route in three passes to 0 violations, niced under CI's run R-2 (181 minutes of wall time in all):
+    no failed step, no violation, hold +20.9 ps, setup -34.5 ps on the bus read (docs/flow.md).
     F-4 (F-3's logic at 35 % utilisation and placement density 0.45 instead of 50 % and 0.60) ran
     as fast to global route and was stopped there. Cause: detailed route of about 16,000 ASAP7
     cells and the two-corner repairs; the logic is still five times the plan's cells (logic_size).

@@ -242,3 +242,20 @@ decap and tap cells. It proves connectivity is present, not that it matches the 
   for a locked loop whose table is static. With the logic's own activity ("Power from the logic's
   own switching"), see the runs there.
 
+
+## Runs of this issue (the logic within its budget)
+
+Two cores each (`bash benches/flow.sh --out DIR`, development session, 2026-12-21), the bench as in
+its commit; the logic is the issue's rework (design review N1).
+
+| run | logic | cells after synthesis | steps (minutes) | result |
+|---|---|---|---|---|
+| F-2 | commit 3dd2f8f | 21,145 | synthesis 2.3, floorplan 3.5, placement 6, tree 2.7, global route with repair 12, detailed route's first pass 23 (3,958 violations left) | stopped in the second pass after 92 minutes, to free the cores for CI; after the global route's repair one setup path -28.9 ps (the hold's falling-edge flop to `reg_rdata[11]`, since read through a rising-edge flop) |
+| F-3 | commit 1cf8eb5 | 15,897 | synthesis 1.5, floorplan 4.5, placement 6.7, tree with its repair 14, global route with repair 22, detailed route three passes (niced under CI's run R-2 from its first pass on; 181 minutes of wall time in all) | routed: failures 0, DRC 0, overflow 0, antennas 0, LVS stand-in 0; setup -34.5 ps at the slow corner on reg_addr[1] -> reg_rdata[11], hold +20.9 ps at the fast corner; 18,257 cells placed, 2,122 um2, die 66.2 x 66.2 um; power 4.98 mW at the default activity (the bench before it read the model's activity); `docs/plots/logic_routed.png` |
+| F-4 | F-3's logic at 35 % utilisation, placement density 0.45 | 15,897 | as F-3 to the global route | stopped there (no faster) |
+
+After the global route's repair F-3's worst setup was -50 ps on a `ckr` path to the fine code
+(97 endpoints); detailed route's repair closed those, and the bus read's 500 ps window (input and
+output budgets of 1,000 ps each in `flow/constraint.sdc`) is what is left: an address decode and
+the read multiplexer of 20 cells. Decoding the address once and selecting words already selected
+by TSEL is the next step (`signoff/pending`, lomvar:spec:flow_setup).
