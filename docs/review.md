@@ -16,13 +16,13 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R3 | monitor could never flag | logic checks `monitor_detects_in_one_race` (DCO pinned and loop held, figure `logic.monitor_detect_races`), `monitor_quiet_200_races`; model `monitor_detect_races`, `monitor_false_flags` at every corner; the model's characterization (task `monchar`, run D-2, `docs/monitor.md`): share of races flagged against the error of each sign, held and running, at N = 10, 15, 20 at every corner and both wire loads; false flags over 1,600 windows with ratio changes; blind windows | covered (no planted fault) |
 | R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`, `r1_late_at_bottom_code_0`; model: the 100 C ramp at N = 10, 15, 20 (no lock lost at any corner at either wire load, run D-2, after docs/failures.md 66-68), 110 relocks after it (every pair within 1,243 ns but 2 time-outs at ss with doubled wires, D-2: pending `lomvar:spec:relock`), bandwidth at the ramp's end (outside 8-12 MHz, pending `ctrl_recal`); supply steps pending `S1` | covered for temperature but one corner's relock at doubled wires; supply steps and recalibration pending |
 | R5 | fine range and bank errors | bench `dco`: `fine_range_units`, `step_*_pct`, `overlap_min_pct` at every corner | covered at the DCO bench |
-| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`: met at tt and ss, missed at ff after a supply step, pending `lomvar:spec:relock`); bench `compare` on transistors (19 -> 20: the trajectory is compared; the transistor run ends before its relock, pending `lomvar:spec:model_relock`) | covered in the model; transistor relock pending |
+| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`: met at tt and ss, missed at ff after a supply step, pending `lomvar:spec:relock`); bench `compare` on transistors (19 -> 20: the transistors relock in 108.1 / 100.0 ns at tt / ss within the run, R-2) | covered in the model and on transistors |
 | R7 | stopped divided clock went unnoticed | logic checks `wd_div_stopped`, `wd_div_clear_relock`, `wd_ckr_stopped`, `loop_div_stopped`; the monitor's wrap bit (`race_counters`, `freq_monitor`) | covered |
 | R8 | jitter budget | logic checks `r8_sd_mean_*`; the model's `jitter_rms_ps` with each source's share (tt); the ring's noise from the ISF and `.noise` (bench `ringnoise`, `docs/noise.md`); the ring misses the plan's own L(1 MHz) target, pending `dco_phase_noise`; stacked gates pending `dco_stacked_gates` | row judged; plan targets pending |
 | R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
 | R10 | simulation budgets | benches `loop` and `compare` print `sim_wall_s`; the whole-loop decks' options note (`docs/loop.md`); pending `loop_budget` where a run is over | see L2 |
 | R11 | band failure at the range ends | logic checks `range_above_flagged`, `range_below_flagged`, `failed_band_ratio_refused` (row `band_fail`) | covered |
-| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); the final logic misses it by 144.5 ps at the floorplan's slow corner on the filter's path, and no routed run has finished (run F-1); pending `R12` and the flow rows | pending |
+| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); in the first routed run (F-3) every `ckr` path to the fine code meets it at the slow corner, the bus read reg_addr -> reg_rdata misses its 500 ps by 34.5 ps; the flow is not in CI; pending `R12` and the flow rows | pending |
 | S1 | a 70 mV supply step must lose lock | the model's supply steps (`drift_supply_lock_losses`, row `tracking`), the DCO bench's `dfdv_pct_pct`; the regulator comes after the specification; pending `lomvar:spec:tracking` and `S1` | pending (regulator) |
 | S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
 | S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
@@ -42,7 +42,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes, R-1 (this issue's) 102.6 minutes (pending `ci_budget`); the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks start first by the lock's order (N3) | partly pending |
 | M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (lock codes 11..53 for a fine range of 1.5 units; the plan now says 11); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the LDO's dropout comes with the regulator (pending `L6`) | covered (dropout pending) |
 | N1 | the logic is nine times its cells | the per-ratio table as one array read by one row index, with a live copy of the running row, one write a field a cycle, MEAS of the last calibration, gain normalization on one serial multiplier-divider, the follower's product serial (`rtl/README.md`, Table and Size); the flow bench prints `cells` after synthesis: 15,745 ASAP7 cells (run S-2; 27,184 before), over the plan's 3,000, pending `logic_size` with the flop inventory | pending (3,000 cells) |
-| N2 | a ratio change leaves 1-2 DCO cycles of phase | the divider's preload (`div_ctrl`: the first period after a realigning hold is N - 4) and the row loaded in one cycle; logic check `first_edge_within_half_period` (worst 0.094 DCO periods; fails with the first edge a DCO period late, as without the preload); the model's relock spread at every corner after calibration and after the ramp (run D-3: 83-84 / 104-136 / 145-216 ns after calibration); bench `compare` at tt and ss sees the transistors' lock flag within its run only if the transistor relock is that short (row `model_relock`) | covered in the logic and the model; `model_relock` see its row |
+| N2 | a ratio change leaves 1-2 DCO cycles of phase | the divider's preload (`div_ctrl`: the first period after a realigning hold is N - 4) and the row loaded in one cycle; logic check `first_edge_within_half_period` (worst 0.094 DCO periods; fails with the first edge a DCO period late, as without the preload); the model's relock spread at every corner after calibration and after the ramp (run D-3: 83-84 / 104-136 / 145-216 ns after calibration); bench `compare` now sees the transistors' lock flag within its run: 19 -> 20 relocks in 108.1 / 100.0 ns at tt / ss (wires = 1), `model_relock` 7.39 % at tt, 20.09 % at ss (run R-2; pending `lomvar:spec:model_relock`) | covered in the logic, the model and on transistors at tt and ss |
 | N3 | the longest benches started last | the lock's order (rows of the loop, compare and flow benches first); the pending row `ci_order` is gone | covered by the lock |
 | N4 | supply steps are rows of the build | the regulator's issue (plan section 10, step 6); rows `tracking` and `relock` stand in `signoff/pending` for supply steps; pending `N4` | pending (regulator) |
 | N5 | the logic's power has no measured activity | pending `logic_power` until the flow bench reads the model's own switching (a SAIF of `lomvar_core` over a lock, a ratio change and tracking) | pending |
