@@ -130,6 +130,6 @@ off. SIGNOFF OPEN means every failing item stands in `signoff/pending` with its 
 | `tools/` | C++: the edge measurement (`tools/edges`), the DCO and TDC sizing tools |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `docs/` | the datasheet (`docs/datasheet.md`), block notes (DCO, TDC, divider, buffer, the whole-loop deck `docs/loop.md`, ring noise `docs/noise.md`, the monitor `docs/monitor.md`, the flow `docs/flow.md`), the review table (`docs/review.md`), design failures (`docs/failures.md`), the second review (`docs/design_review.rst`), plots |
-| `flow/` | the logic's ASAP7 OpenROAD flow: `config.mk` and the constraints `constraint.sdc` (`docs/flow.md`) |
+| `flow/` | the logic's ASAP7 OpenROAD flow: `config.mk`, the constraints `constraint.sdc` and the repair after the tree `post_cts.tcl` (`docs/flow.md`) |
 | `model/` | the C++ loop model around the Verilated logic (`model/README.md`) |
 | `tests/` | `cases/`: test inputs the project writes; `fixtures/`: files taken from elsewhere (none yet) |
