@@ -1,7 +1,7 @@
 // regs: the register map of the interface contract (docs/datasheet.md, section 2, "Registers"),
 // the per-ratio code table, the sticky faults and error bits. Writes are synchronous to ckr at an edge
 // where `we` is high, and idempotent (holding `we` repeats the same write). Reads are a
-// combinational multiplex of `addr`.
+// combinational multiplex of `addr` (reg_rmux).
 //
 // The per-ratio table (plan section 6, design review N1, P3): rows N = 10..20 (index N - 10) of
 // coarse (6 bits), fine (Q6.8, 14), Kp (Q4.12, 13 bits kept: up to 1.9998; the calibrated Kp
@@ -95,10 +95,10 @@ module regs (
     input  logic        fresh,
     output logic        f_sticky      // sticky lock and monitor faults, for the fault port
 );
+    // The written registers' addresses; the read map's layout is reg_rmux's (0x0..0xF).
     localparam logic [3:0] A_CTRL = 4'h0, A_RATIO = 4'h1, A_TSEL = 4'h2, A_COARSE = 4'h3,
                            A_FINE = 4'h4, A_KP = 4'h5, A_KI = 4'h6, A_OFFSET = 4'h7,
-                           A_MEAS = 4'h8, A_STATUS = 4'h9, A_FAULTS = 4'hA, A_BANDFAIL = 4'hB,
-                           A_MONCNT = 4'hC, A_LIVE = 4'hD, A_INTEG = 4'hE;   // 0xF: E_RB
+                           A_MEAS = 4'h8;
 
     // the table
     logic [5:0]  t_coarse [11];
@@ -260,35 +260,34 @@ module regs (
         end
     end
 
+    // The bus read: MSEL's MEAS word, then the read multiplexer on `addr` (reg_rmux), which lays
+    // out each word as the register map has it.
+    logic [15:0] meas;
     always_comb begin
-        rdata = '0;
-        case (addr)
-            A_CTRL:     rdata = {11'd0, track_en, cal, 1'b0, manual, run};
-            A_RATIO:    rdata = {11'd0, ratio};
-            A_TSEL:     rdata = {8'd0, msel, tsel};
-            A_COARSE:   rdata = {10'd0, t_coarse[ri]};
-            A_FINE:     rdata = {t_fine[ri][7:0], 2'd0, t_fine[ri][13:8]};
-            A_KP:       rdata = 16'(t_kp[ri]);
-            A_KI:       rdata = 16'(t_ki[ri]);
-            A_OFFSET:   rdata = 16'(t_off[ri]);
-            A_MEAS:     case (msel)
-                            3'd0:    rdata = m_kc;
-                            3'd1:    rdata = m_g;
-                            3'd2:    rdata = m_tau;
-                            3'd3:    rdata = {2'd0, m_fcal};
-                            3'd4:    rdata = {11'd0, m_n_g};
-                            3'd5:    rdata = {11'd0, m_n_full};
-                            default: rdata = '0;
-                        endcase
-            A_STATUS:   rdata = {4'd0, div_hold, 4'd0, chg_active, cal_done, calibrating, armed,
-                                 closed, fault, locked};
-            A_FAULTS:   rdata = {5'd0, err_addr, err_band, err_ratio, 2'd0, f_mon, wd_seen,
-                                 f_end, f_sat};
-            A_BANDFAIL: rdata = {5'd0, band_fail};
-            A_MONCNT:   rdata = moncnt;
-            A_LIVE:     rdata = {2'd0, coarse_code, 2'd0, fine_code};
-            A_INTEG:    rdata = {2'd0, integ};
-            default:    rdata = {fresh_cnt, 2'd0, fresh_last, e_last};   // A_E_RB
+        case (msel)
+            3'd0:    meas = m_kc;
+            3'd1:    meas = m_g;
+            3'd2:    meas = m_tau;
+            3'd3:    meas = {2'd0, m_fcal};
+            3'd4:    meas = {11'd0, m_n_g};
+            3'd5:    meas = {11'd0, m_n_full};
+            default: meas = '0;
         endcase
     end
+    reg_rmux u_rmux (
+        .addr,
+        .ctrl({track_en, cal, 1'b0, manual, run}),
+        .ratio,
+        .tsel({msel, tsel}),
+        .coarse(t_coarse[ri]), .fine(t_fine[ri]), .kp(t_kp[ri]), .ki(t_ki[ri]), .off(t_off[ri]),
+        .meas,
+        .status({div_hold, 4'd0, chg_active, cal_done, calibrating, armed, closed, fault, locked}),
+        .faults({err_addr, err_band, err_ratio, 2'd0, f_mon, wd_seen, f_end, f_sat}),
+        .band_fail,
+        .moncnt,
+        .live_c(coarse_code), .live_f(fine_code),
+        .integ,
+        .e_rb({fresh_cnt, 2'd0, fresh_last, e_last}),
+        .rdata
+    );
 endmodule

@@ -278,8 +278,11 @@ module sequencer #(
 
     // The table's one read port (regs): the target row of a ratio change while its start code
     // is formed and loaded, the programmed ratio's row while stopped (and at calibration's end),
-    // else the follower's row. The follower waits (fgrant low) while the port is elsewhere.
-    logic chg_port, fgrant;
+    // else the follower's row. The follower waits (fgrant low) while the port is elsewhere or the
+    // bus writes the table. The port's row does not wait for the bus (fport): tbl_bus comes from
+    // the bus address, late in the cycle, and through the row index it reached the start code's
+    // adder and the fine code's flops (the flow's synthesis, 2026-12-21, development session).
+    logic chg_port, fport, fgrant;
     // A ratio change is written (RATIO != run_n): row RATIO is read now and loaded at the next
     // edge, unless the follower's sweep in progress still has to carry a large drift (2 LSB or
     // more at N: a re-search's jump, a supply step) into it: then the follower does that row
@@ -289,8 +292,9 @@ module sequencer #(
     assign chg_wait = (fst != F_IDLE) && fpend[ri_r] && (f_mag >= 16'(SLOW_MAX));
     assign chg_now  = (st == S_RUN) && (ratio != run_n) && !chg_wait;
     assign chg_port = chg_now || (st == S_CHG_LOAD);
-    assign fgrant   = !chg_port && !(st == S_IDLE || st == S_NORUN || st == S_CAL_END) && !tbl_bus;
-    assign ti_row   = (st == S_CHG_LOAD) ? ri_t : (fgrant ? fj : ri_r);
+    assign fport    = !chg_port && !(st == S_IDLE || st == S_NORUN || st == S_CAL_END);
+    assign fgrant   = fport && !tbl_bus;
+    assign ti_row   = (st == S_CHG_LOAD) ? ri_t : (fport ? fj : ri_r);
     // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
     assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
 
