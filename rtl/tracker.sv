@@ -74,25 +74,49 @@ module tracker #(
     logic signed [16:0] miss, oc_new;
     logic signed [17:0] hi_t, lo_t;              // hop thresholds, Q8.8
     logic signed [16:0] pstep, pnew;             // 6 Kp (Q8.8), the pulled I
+    logic signed [16:0] oc_nxt, off_n, pstep_n;  // the next cycle's oc, offset in use, 6 Kp
+    logic signed [17:0] hi_n, lo_n;              // and thresholds
 
     assign hi     = $signed({4'd0, integ}) > hi_t;
     assign lo     = $signed({4'd0, integ}) < lo_t;
     assign ok_off = !offset[15] && (offset != 16'd0);
     assign settling = (sc != '0);
 
+    // The offset in use, the thresholds and 6 Kp depend only on registers that change
+    // seldom (the row's offset and Kp, the learned oc), so they are formed a cycle ahead and
+    // registered. In the loop's path they were two adders and two clamps in front of the
+    // hop's I, the filter's load and the fine code (the flow's synthesis of 2026-12-21,
+    // development session, at the slow corner). They are then a cycle late. The offset and Kp
+    // change at a row's load (clr, with the tracker off), at a re-search's store or by a bus
+    // write, and oc at a settling window's end, while the count of cycles in the outer range
+    // is held at 0; a hop needs 256 such cycles, so a late value can move that count by one
+    // cycle at most.
     always_comb begin
+        oc_nxt = clr ? 17'sd0 : ((!hop && settled) ? oc_new : oc);
         // the offset in use: measured + learned, kept at 1 LSB or more
-        off_eff = $signed({1'b0, offset}) + oc + (oc >>> 1);   // offset + 1.5 oc
-        if (off_eff < 17'sd256) off_eff = 17'sd256;
+        off_n = $signed({1'b0, offset}) + oc + (oc >>> 1);   // offset + 1.5 oc
+        if (off_n < 17'sd256) off_n = 17'sd256;
         // thresholds: the outer 15 % while the bands overlap by more than the inner range;
         // with a wider offset, the middle of the overlap +- HYS, so that a hop lands inside
         // the other threshold and does not hop straight back
-        hi_t = 18'(MID + HYS) + 18'(off_eff >>> 1);
-        lo_t = 18'(MID - HYS) - 18'(off_eff >>> 1);
-        if (hi_t < 18'(HIGH))         hi_t = 18'(HIGH);
-        if (hi_t > 18'(16128 - EDGE)) hi_t = 18'(16128 - EDGE);
-        if (lo_t > 18'(LOW))          lo_t = 18'(LOW);
-        if (lo_t < 18'(EDGE))         lo_t = 18'(EDGE);
+        hi_n = 18'(MID + HYS) + 18'(off_n >>> 1);
+        lo_n = 18'(MID - HYS) - 18'(off_n >>> 1);
+        if (hi_n < 18'(HIGH))         hi_n = 18'(HIGH);
+        if (hi_n > 18'(16128 - EDGE)) hi_n = 18'(16128 - EDGE);
+        if (lo_n > 18'(LOW))          lo_n = 18'(LOW);
+        if (lo_n < 18'(EDGE))         lo_n = 18'(EDGE);
+        pstep_n = 17'((20'(kp) * 20'd6) >> 4);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            off_eff <= 17'sd256; hi_t <= 18'(HIGH); lo_t <= 18'(LOW); pstep <= '0;
+        end else begin
+            off_eff <= off_n; hi_t <= hi_n; lo_t <= lo_n; pstep <= pstep_n;
+        end
+    end
+
+    always_comb begin
         hop_coarse = coarse;
         inew       = $signed({3'd0, integ});
         if (hi) begin
@@ -119,7 +143,6 @@ module tracker #(
         // comes after 8 such samples; each saturated sample in the first NWIN cycles after a
         // hop moves I by 6 Kp toward the error (Kp scales it to the loop's gain: the same
         // phase correction a sample at every ratio and corner)
-        pstep  = 17'((20'(kp) * 20'd6) >> 4);
         pnew   = (e == 5'sd8) ? $signed({3'd0, integ}) - pstep : $signed({3'd0, integ}) + pstep;
         pull   = en && settling && (sc < 10'(NWIN)) && fresh && (e == 5'sd8 || e == -5'sd8);
         if (pnew < 0)                 pull_i = 14'd0;
@@ -134,12 +157,13 @@ module tracker #(
             if (!en || hop || settling || !(hi || lo)) cnt <= '0;
             else if (cnt != 9'd255)                    cnt <= cnt + 9'd1;
 
+            oc <= oc_nxt;
             if (clr) begin
-                oc <= '0; sc <= '0;
+                sc <= '0;
             end else if (hop) begin
                 sc <= 10'd1; i_exp <= hop_i; up <= hi;
             end else if (settled) begin
-                oc <= oc_new; sc <= '0;
+                sc <= '0;
             end else if (settling && en) begin
                 sc <= sc + 10'd1;                     // counts locked cycles only
             end
