@@ -43,6 +43,19 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# Time (plan section 8: the flow's budget is 20 minutes on two cores; run F-5 took 80, detailed
+# route 58 of them). Four steps of the stock flow are left out to save time: the resizer's setup
+# repair at the floorplan (the ABC buffers are removed instead), timing- and routability-driven
+# global placement, and the repair after global route. With the tracker's thresholds and the bus
+# read off the loop's path, the repair after the tree (flow/post_cts.tcl) alone left setup and
+# hold met at both corners after routing in F-5 (commit 0b57ab2): setup +0.9 ps, hold +22.8 ps,
+# 0 violations. Synthesis to the end of global route took 19 minutes on two cores there, against
+# F-3's 49 with every step on and the older logic (docs/flow.md).
+export REMOVE_ABC_BUFFERS      = 1
+export GPL_TIMING_DRIVEN       = 0
+export GPL_ROUTABILITY_DRIVEN  = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # Hold is repaired to 20 ps above zero, so the fast corner keeps a margin after routing's
 # parasitics replace the placement's estimate; setup repaired to 0 with the 2.5 ns ckr.
 export HOLD_SLACK_MARGIN  = 20

@@ -19,10 +19,11 @@ are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and t
 | `band_search` | `band_search.sv` | R11: fine at k_s = 11 (every lock code then in 11..53 for a fine range of 1.5 coarse units or more, inside the tracker's inner range); six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
 | `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then the offset, G, Kp, Ki and τ by five divisions ("Loop gains" below); every product, quotient and race sum on one serial multiplier-divider (two 16/17-bit registers, one 16-bit register, one 17-bit adder); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: the search ends about 110 µs after it starts) |
 | `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle: the row follower's d·N/N' (its product formed serially before it, 12 cycles) |
-| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error |
+| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error; the offset in use, the two thresholds and 6·Kp are registered a cycle ahead, off the loop's path to the fine code |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
 | `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
 | `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table (one array, "Table" below) with its two read ports (bus by TSEL, sequencer by one row index) and the live copy of the running row; MEAS of the last calibration; sticky faults and error bits |
+| `reg_rmux` | `reg_rmux.sv` | the bus read multiplexer: the word at `reg_addr`, the address decoded once and each word gated by its select (an AND-OR tree); kept as its own module through synthesis (`keep_hierarchy`) so that the address's path stays a decoder and the tree: flattened, it was 23 cells deep and missed the 500 ps between the interface's budgets (run F-3) |
 | `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio, N − 4 from a realigning hold's start to the first `ckr` rising edge after its release (the preload: the first divided edge lands on its reference edge, N2); `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
 | `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while the divider runs outside calibration (R7); `div_clk`'s toggle is taken on the reference's falling edge; (b) `div_clk`-clocked: no reference edge (a toggle on the reference's falling edge) for 4 divided cycles; clear handshakes |
 | `sync2` | `sync2.sv` | two-flop synchronizer; also the reset synchronizer of the `ckr` and `ref` domains |
@@ -343,13 +344,16 @@ last calibration only (plan section 6), with the ratios they belong to (MEAS 4, 
 
 ## Size (open: logic_size)
 
-ASAP7 cells after the flow's synthesis (ORFS `synth`, area script, RVT+LVT+SLVT): **15,745 cells,
-1,923 µm²** (run S-2: commit 373ddfa, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`,
-2026-12-21, development session), against the plan's 3,000 and the calibrated loop's 27,184
-(3,309 µm²). Generic cells (`yosys -p "read_slang --top M rtl/*.sv; synth -top M; stat"`, the same
-commit): 12,794 for `lomvar_core` (28,830 before).
+ASAP7 cells after the flow's synthesis (ORFS `synth`, area script, RVT+LVT+SLVT): **16,501 cells,
+2,006 µm²** (run S-3: commit 0b57ab2, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`,
+2026-12-21, development session), of which the kept read multiplexer `reg_rmux` is 464; against
+the plan's 3,000. Run S-2 (commit 373ddfa, before `reg_rmux` and the tracker's registered
+thresholds, which cost 756 cells for timing) gave 15,745 cells, 1,923 µm², and the calibrated
+loop 27,184 (3,309 µm²). Generic cells (`yosys -p "read_slang rtl/*.sv; synth -top lomvar_core;
+stat"`, the logic bench's `yosys_cells`, commit 0b57ab2): 12,814 (28,830 before this work).
 
-Flop inventory by function (generic synthesis of each module, commit 373ddfa): 1,824 in all.
+Flop inventory by function (generic synthesis of each module, commit 373ddfa; `regs`, `tracker` and
+the total at commit 0b57ab2): 1,879 by module; the flow's synthesis keeps 1,877 (run S-3).
 
 | function | flops | generic cells |
 |---|---|---|
@@ -357,12 +361,12 @@ Flop inventory by function (generic synthesis of each module, commit 373ddfa): 1
 | live copy of the running row, its row index | 72 | |
 | MEAS of the last calibration | 72 | |
 | control, ratio, TSEL, sticky faults and errors, e readback | 33 | |
-| `regs` in all | 881 | 4,027 |
+| `regs` in all (with `reg_rmux`, 388 generic cells) | 881 | 4,149 |
 | sequencer's own (states, ratios, codes, counters, band-fail map; the row follower's sweep state, its serial product and quotient registers) | 244 | 3,561 |
 | `gain_norm` (counts, walk sums, the serial multiplier-divider, results) | 238 | 1,589 |
 | `udiv` (the follower's divider) | 72 | 260 |
 | `band_search` | 33 | 230 |
-| `tracker` (hold count, learned offset, settling) | 48 | 1,247 |
+| `tracker` (hold count, learned offset, settling; the offset in use, the thresholds and 6·Kp registered) | 103 | 1,258 |
 | `pi_filter` (integrator Q6.16, ΣΔ accumulator, code, saturation run) | 47 | 1,273 |
 | `race_counters` (Gray count, two synchronizer flops a bit, reference count) | 83 | 248 |
 | `watchdog` | 45 | 93 |
