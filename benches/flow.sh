@@ -418,7 +418,11 @@ fi
 # `cells`: ASAP7 cells after synthesis (the plan's budget counts those); the routed design's count
 # (buffers and resizing added, fill and tap aside) is `routed_cells`.
 synth_cells=""
-[ -s "$REP/synth_stat.txt" ] && synth_cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { print $1; exit }' "$REP/synth_stat.txt")
+# With a module kept through synthesis (rtl/reg_rmux.sv) Yosys prints each module's own count and
+# then the design hierarchy's total: the total is the figure, else the only module's count.
+[ -s "$REP/synth_stat.txt" ] && synth_cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { if (!first) first = $1 }
+    /=== design hierarchy ===/ { hier = 1 } hier && $NF == "cells" && $1 ~ /^[0-9]+$/ { tot = $1 }
+    END { if (tot != "") print tot; else if (first != "") print first }' "$REP/synth_stat.txt")
 [ -n "$synth_cells" ] && echo "cells = $synth_cells" || fail "synthesis cell count not read ($REP/synth_stat.txt)"
 [ -n "$cells" ] && { echo "routed_cells = $cells"; echo "fill_cells = $fill"; echo "tap_cells = $tap"; }
 [ -n "$area" ] && echo "area_um2 = $(awk -v x="$area" 'BEGIN{printf "%.1f", x}')"

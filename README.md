@@ -24,11 +24,11 @@ budget and its ratio change realigned, plan sections 5 and 6; design review N1-N
 the logic's storage and arithmetic: the per-ratio table is one array read through one row index,
 with a live copy of the running row, MEAS of the last calibration, gain normalization on one serial
 multiplier-divider; a ratio change loads row N' in one `ckr` cycle and the divider's first period
-after it is N - 4, so the first divided edge at N' lands on its reference edge. The logic is 15,745
-ASAP7 cells after synthesis (27,184 before; the plan's 3,000 stays out of reach with the table in
-flops, `signoff/pending` logic_size), its first routed run (F-3) ends with no DRC violation and hold
-met but setup 34.5 ps short on the bus read, and the flow, over an hour on two cores, is not in CI
-(`make flow`; `docs/flow.md`). Relock after calibration is 83-216 ns for every pair at every corner
+after it is N - 4, so the first divided edge at N' lands on its reference edge. The logic is 16,501
+ASAP7 cells after synthesis (run S-3; 27,184 before; the plan's 3,000 stays out of reach with the
+table in flops, `signoff/pending` logic_size). Its routed run F-5 meets the four flow rows (no failed
+step, no violation, setup +0.9 ps, hold +22.8 ps) and draws 1.13 mW with its own activity, but the
+flow takes about 84 minutes on two cores and is not in CI (`make flow`; `docs/flow.md`). Relock after calibration is 83-216 ns for every pair at every corner
 (296-661 ns before), and the transistors now relock within the compare run (model_relock met at tt,
 20.09 % at ss). Every row not met stands in `signoff/pending` with its best figure and its reason;
 the datasheet (`docs/datasheet.md`, what a user reads first; section 4) lists them.
@@ -67,21 +67,24 @@ the monitor's characterization, sequences and their times, plots): **`docs/datas
 | relock | <= 2 us | met at ss with wires = 1 (987 ns); after calibration every pair within 145-216 ns worst at every corner; after the 100 C ramp within 515-1,175 ns but at ss with doubled wires (2 of 110 pairs time out: unmet after three recorded attempts); after 70 mV supply steps pairs time out at tt and ff (waits for the DCO's regulator) |
 | jitter | <= 5 ps at tt (an estimate) | met: 4.10 ps (wires = 1), 4.57 ps (wires = 2); stretch 4 ps missed |
 | duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads (46.7-54.4 %) |
-| power | <= 32 mW at 5 GHz, tt | met: 0.177 mW analog plus 1.37 mW logic (its own activity on the synthesised netlist, run A-1), 1.55 mW |
+| power | <= 32 mW at 5 GHz, tt | met: 0.177 mW analog plus 1.13 mW logic (routed, its own activity, run F-5), 1.31 mW |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
 | tracking | no loss of lock through drift | the 100 C ramp: met at every corner, both wire loads; supply steps lose lock (waits for the regulator) |
 | lock | the transistor loop locks at tt | met at both wire loads (130 / 142 ns) |
 | model_relock | model within 20 % of transistors | met at tt: 7.39 % (wires = 1), 19.39 % (wires = 2); 20.09 % at ss (transistors 100.0 ns, model 120.1 ns); no value at ff (the deck aborts) |
 | model_trajectory | model within 20 % of transistors | 1.92 % (tt), 4.66 % (ss) at wires = 1, 5.50 % (tt) at wires = 2; no value at ff nor at ss and ff with doubled wires (CI's time) |
 | logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (56 checks); not run at wires = 2 (P4) |
-| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | not in CI (over an hour on two cores); the first routed run F-3: 0 failed steps, hold +20.9 ps, 0 violations, setup -34.5 ps on reg_addr -> reg_rdata |
+| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`) |
 
 Runs named here and in the datasheet: **R-2** is above; **R-1** the previous issue's clean-clone run
 (commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
 pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
 the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on
 commit ad0d52d; **S-2** the flow's synthesis of commit 373ddfa; **F-2** and **F-3** the flow on the
-logic of commits 3dd2f8f (stopped in detailed route) and 1cf8eb5 (routed), two cores; **A-1** the
+logic of commits 3dd2f8f (stopped in detailed route) and 1cf8eb5 (routed), two cores; **S-3** the
+flow's synthesis of commit 0b57ab2; **F-5** and **F-6** the flow on that logic with the
+configuration of commit bbb28c6 (F-6 at 40 % utilisation), `bash benches/flow.sh --out DIR`, two
+cores, routed; **A-1** the
 model's activity read by OpenSTA on a synthesis of commit ad0d52d; **L-1**, **W-1**, **M-3**, **D-2**,
 **P-1**, **LB-1**, **F-1**, **CI-2** are the previous issues' runs (the datasheet's list of runs), and
 **H-*** single-bench runs named in the block notes under `docs/`. Figures from development runs were
@@ -102,7 +105,7 @@ made on a machine shared with other runs.
 
 Other targets: `make dco CORNER=ss` (one bench at one corner), `make flow` (the logic through the
 ASAP7 OpenROAD flow with its power from the model's own switching, `docs/flow.md`; not in `make test`
-yet: over an hour on two cores, runs F-2 and F-3), `make tools`,
+yet: about 84 minutes on two cores, run F-5), `make tools`,
 `make model`, `make rtl`, `make plots` (redraws `docs/plots/` from the last `make test`; needs matplotlib). One
 bench at one corner: `signoff sim signoff/lomvar.toml BENCH --corner tt` (benches `dco`, `buffer`,
 `model`, `compare`, `loop`, `logic`, and `tdc`, `div`, `obuf`, `ringnoise`, which judge no row).

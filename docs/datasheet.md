@@ -21,7 +21,7 @@ best figure and the reason; `signoff/pending` holds each of them.
 | duty cycle with mismatch | 46.7-54.4 % at every corner and both wire loads |
 | relock after a ratio change | 0.49-0.83 us after calibration (worst of 110 pairs a corner); see section 4 for what is not met |
 | start-up with calibration | 3.4 ms for all 11 ratios |
-| power at 5 GHz, tt | 0.177 mW analog, about 4 mW logic (an estimate) |
+| power at 5 GHz, tt | 0.177 mW analog, 1.13 mW logic (routed, with its own activity; run F-5) |
 | frequency monitor | flags a 0.5 % error within one 8.19 us race; no false flag seen |
 | supply, temperature | 0.70 V +- 5 %, -40 to 125 C, the ASAP7 predictive FinFET kit |
 
@@ -226,9 +226,9 @@ Rows not met, and why (each in `signoff/pending` with its figure):
   aborts under trap on every divided edge (`docs/failures.md`, 53, 60); at wires = 2 the compare
   bench runs at tt only (CI's time). Met where it runs: 1.92 % (tt) and 4.66 % (ss) at wires = 1,
   5.50 % at tt at wires = 2 (R-2).
-- **flow_failures, flow_setup, flow_hold, flow_violations**: the flow is not in CI (over an hour on two
-  cores). Its first routed run, F-3: no failed step, hold +20.9 ps, no DRC or routing violation, setup
-  -34.5 ps on the bus read reg_addr -> reg_rdata (section 6).
+- **flow_failures, flow_setup, flow_hold, flow_violations**: met in the routed run F-5 (no failed
+  step, no DRC or routing violation, setup +0.9 ps, hold +22.8 ps; section 6), but the flow is not
+  in CI: a run takes about 84 minutes on two cores against the plan's 20.
 - **logic_bench, band_fail, logic_monitor_detect, logic_monitor_quiet** at wires = 2: not run there
   (the logic sees no analog wire load, design review P4); met at wires = 1.
 
@@ -277,14 +277,15 @@ cycles; run L-1), and the logic at 250 MHz at the typical corner with the loop's
 | retiming flop | 5.8 uW | 7.0 uW | L-1 |
 | output buffer into 20 fF | 82.2 uW | 83.6 uW | L-1 |
 | **analog, total** (row power) | **0.177 mW** | **0.191 mW** | L-1 |
-| logic at 250 MHz, typical corner, the model's own activity (a lock at N = 20, a ratio change to 15 and back, a temperature drift to a band hop) | 1.37 mW | - | A-1 (the synthesised netlist of commit ad0d52d: no clock tree, no parasitics; an estimate) |
-| the same at OpenSTA's default activity (0.1 at the inputs), for comparison | 5.00 mW | - | A-1 |
-| **IP total** | **1.55 mW** | - | against the specification's 32 mW: met |
+| logic at 250 MHz, typical corner, the model's own activity (a lock at N = 20, a ratio change to 15 and back, a temperature drift to a band hop) | 1.13 mW | - | F-5 (the routed logic of commit 0b57ab2 with its clock tree and routed parasitics) |
+| the same at OpenSTA's default activity (0.1 at the inputs), for comparison | 3.46 mW | - | F-5 |
+| **IP total** | **1.31 mW** | - | against the specification's 32 mW: met |
 
-The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power): 1.11 mW of it is
-the flops' internal power, the 704 flops of the per-ratio table clocked every `ckr` cycle to hold
-their values; gating the table's clock is the way under it. It is read on the synthesised netlist,
-not on the routed one (F-3 ran before the flow bench read the activity, section 6).
+The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power): the clock tree
+draws 0.56 mW of it and the flops 0.42 mW (internal power), all 1,877 flops clocked every `ckr`
+cycle, 704 of them the per-ratio table holding its values; gating the table's clock is the way
+under it. On the synthesised netlist of commit ad0d52d (no tree, no parasitics; run A-1) the same
+activity read 1.37 mW.
 
 ## 6. The logic's implementation
 
@@ -297,16 +298,16 @@ Gray count), slow and fast corners in every step, RVT cells with LVT and SLVT wh
 
 | figure | value | run |
 |---|---|---|
-| cells (ASAP7, after synthesis) | 15,745 (1,923 um2), 1,824 flops; plan 3,000 (27,184 and 3,309 um2 before this issue's rework, design review N1) | S-2 |
-| setup, slow corner, after the global route's repair | the `ckr` paths to the fine code repaired; -28.9 ps left on `reg_rdata[11]` (the hold's falling-edge flop, read in half a cycle: STATUS[11] now reads it through a rising-edge flop) | F-2 |
-| routed: failed steps, DRC and routing violations, antenna violations | 0, 0, 0 (global-route overflow 0); 18,257 cells placed and routed, 2,122 um2, die 66.2 x 66.2 um | F-3 |
-| setup, slow corner, routed parasitics | -34.5 ps on reg_addr[1] -> reg_rdata[11] (the read's 500 ps between its input and output budgets), -31.1 and -29.0 ps on the next two; the `ckr` paths to the fine code met | F-3 |
-| hold, fast corner, routed parasitics | +20.9 ps | F-3 |
-| detailed route | F-2: 3,958 DRC violations after the first pass (23 minutes), stopped; F-3: three passes to 0 | F-2, F-3 |
+| cells (ASAP7, after synthesis) | 16,501 (2,006 um2), 1,877 flops; plan 3,000 (15,745 before the kept read multiplexer and the tracker's registered thresholds, run S-2; 27,184 before the previous rework, design review N1) | S-3 |
+| routed: failed steps, DRC and routing violations, antenna violations | 0, 0, 0 (global-route overflow 0; the LVS stand-in 0); 18,334 cells placed and routed, 2,181 um2, die 67.3 x 67.3 um | F-5 |
+| setup, slow corner, routed parasitics | +0.9 ps (the bus read reg_addr -> reg_rdata, which missed by 34.5 ps in F-3, met with the read multiplexer kept as a module, `docs/failures.md` 77) | F-5 |
+| hold, fast corner, routed parasitics | +22.8 ps | F-5 |
+| power, typical corner, the model's activity / the default activity | 1.13 / 3.46 mW | F-5 |
+| the flow's time on two cores | 80 minutes for its steps, detailed route 58 of them in five passes (3,653 / 330 / 179 / 1 / 0 violations left); plan 20 minutes | F-5 |
 
-**Not met yet** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): the first routed
-run (F-3) misses setup on the bus read by 34.5 ps, and a run takes over an hour on two cores against
-the plan's 20 minutes, so the flow is not in CI yet (`docs/failures.md`, 76). The logic is five times the plan's cell budget
+**Not in CI** (rows flow_failures, flow_setup, flow_hold, flow_violations, pending): the routed run
+F-5 meets all four, but a run takes about 84 minutes on two cores against the plan's 20, so the
+flow is not in CI yet (`docs/failures.md`, 76, 77). The logic is five times the plan's cell budget
 (`rtl/README.md`, Size: the per-ratio table in flops is half of it). `make lvs` fails as installed
 (the ASAP7 platform sets no CDL file and no rule deck); the bench's own stand-in checks that every
 net is routed and no instance unplaced, on a routed run.
@@ -434,5 +435,8 @@ Each figure above names one of these runs (commits in the README's Results where
 | F-3 | the logic of commit 1cf8eb5 (15,745 cells) through the flow (two cores, 2026-12-21, development session; niced under CI's run R-2 from its detailed route on) | `docs/flow.md` |
 | A-1 | the model's task activity (tests/cases/model_tt, 313.5 us) read by OpenSTA on an ORFS synthesis of commit ad0d52d's logic at the typical corner, 2026-12-21 (development session): 98 % of the register bits annotated | section 5, `docs/flow.md` |
 | C-1 | `signoff sim signoff/lomvar.toml compare --corner tt` on commit ad0d52d, 2026-12-21 (development session): the transistors relock in 108.1 ns after the step 19 -> 20, the model in 100.1 ns (7.39 %), trajectories 1.92 % | section 4 |
+| S-3 | the logic of commit 0b57ab2 through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 16,501 ASAP7 cells | `rtl/README.md` (Size) |
+| F-5 | the logic of commit 0b57ab2 through the flow with the configuration of commit bbb28c6 (`bash benches/flow.sh --out DIR`, two cores, 2026-12-21, development session), routed | section 6, `docs/flow.md` |
+| F-6 | F-5 at 40 % utilisation and placement density 0.50, routability-driven placement on, routed | `docs/flow.md` |
 | S-2 | the logic of commit 373ddfa through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 15,745 ASAP7 cells | `rtl/README.md` (Size) |
 | ringnoise | bench `ringnoise` at each corner, 2026-12-20 (development session) | `docs/noise.md` |

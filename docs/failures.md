@@ -439,3 +439,26 @@ last. Figures are from the runs named.
     as fast to global route and was stopped there. Cause: detailed route of about 16,000 ASAP7
     cells and the two-corner repairs; the logic is still five times the plan's cells (logic_size).
     The flow bench stays out of CI (signoff/pending, flow_budget); `make flow` runs it.
+77. **The bus read and the tracker's thresholds on the loop's path; the flow's repair time** (flow,
+    rows flow_setup and flow_budget; commits 4026d4a, 0b57ab2, bbb28c6). F-3 missed setup by 34.5
+    ps on `reg_addr` -> `reg_rdata`, a 23-cell path, and spent 14 and 22 minutes in the repairs
+    after the tree and after global route, with 389 endpoints failing after the tree. Causes, read
+    in a slow-corner timing session of the synthesised netlist (ideal clocks, no wires): (a) ABC's
+    area mapping of the flattened logic merged the read's address decode into the table's row
+    multiplexers behind it; (b) `tbl_bus`, decoded from the bus address late in the cycle, chose
+    the table port's row in the sequencer, and so reached the start code's adder and the fine
+    code's flops (-828 ps); (c) the tracker's offset in use (offset + 1.5 oc), its clamp and the
+    two thresholds, two adders and two clamps, stood in front of the hop's I, the filter's load and
+    the fine code (-1,074 ps from the learned correction oc). Fixes: the read multiplexer is a
+    module of its own, kept through synthesis (`rtl/reg_rmux.sv`: one decode, an AND-OR tree; 464
+    cells); the port's row no longer waits on the bus (only the follower's grant does); the
+    tracker's offset in use, thresholds and 6 Kp are registered a cycle ahead (they change seldom,
+    and a hop needs 256 cycles in range). The synthesised netlist's worst path went from -1,074 to
+    -43 ps (the loop's own, TDC to fine code), and 56 logic checks passed after each change. With
+    the floorplan's repair, timing- and routability-driven placement and the repair after global
+    route left out (flow/config.mk), F-5 reached detailed route in 19 minutes (F-3: 49) and ended
+    with failures 0, setup +0.9 ps, hold +22.8 ps, 0 violations, 1.13 mW with the model's activity.
+    Detailed route still takes 58 of its 80 minutes (five passes), so the flow stays out of CI
+    (flow_budget: the third recorded attempt at its time after 72 and 76). F-6 (the same at 40 %
+    utilisation and placement density 0.50, routability-driven placement on) took as long (79
+    minutes) with setup +1.7 ps and hold +17.3 ps: the density does not set the route's time.

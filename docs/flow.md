@@ -69,6 +69,11 @@ platform's layer properties (metals and vias shown, the cells' front-end layers 
 - `ABC_AREA = 1`: the cell count binds more than speed (the speed script gave 28,011 cells against
   27,279, and the same slow-corner slack within 0.14 ns at the floorplan).
 - `CORE_UTILIZATION = 50`, square, 2 um margin, `PLACE_DENSITY = 0.60`.
+- `REMOVE_ABC_BUFFERS = 1`, `GPL_TIMING_DRIVEN = 0`, `GPL_ROUTABILITY_DRIVEN = 0`,
+  `SKIP_INCREMENTAL_REPAIR = 1`: the floorplan's setup repair, timing- and routability-driven
+  placement and the repair after global route are left out to save time; the repair after the
+  tree (`flow/post_cts.tcl`) alone left setup and hold met after routing in F-5 (below). Synthesis
+  to the end of global route took 19 minutes on two cores there, against F-3's 49.
 - `HOLD_SLACK_MARGIN = 20` (ps): the repair leaves 20 ps at the fast corner for the change from
   the placement's parasitics to the routed ones. `SETUP_SLACK_MARGIN = 0`.
 - Seeds: ORFS's placement and routing draw none by default (`OR_SEED` unset); the run is
@@ -219,28 +224,17 @@ decap and tap cells. It proves connectivity is present, not that it matches the 
 
 ## Not done
 
-- The bench is not in `signoff/lomvar.toml`: a whole run takes over 85 minutes on two cores, which
-  CI's 120 minutes cannot hold beside the transistor benches, so the rows flow_failures,
-  flow_setup, flow_hold and flow_violations stand in `signoff/pending` with F-1's figures.
-  `make flow` runs the bench by hand (folder `build/flow`).
-- The plan's 3,000 cells: 27,250 after synthesis (about 2,700 flops, 1,650 of them the 11-row
-  table). The ways down are the RTL's (rtl/README.md, "Size").
-- The plan's 20 minutes on one core: run4 took 85 minutes on two cores to the end of detailed route's first pass (synthesis 2.8 min,
-  floorplan 5.3, placement 10.4, tree 3.6, global route with its repair about 16, then
-  detailed route: pin access about 10, the first pass about 35, ending with 4,941 violations
-  for the later passes to repair), and had not finished at 05:05 UTC, when this part of the work stopped.
-  No routed figure (`6_final.*`) exists yet: the bench's figures for the rows are not made.
-  Detailed route of about 30,000 ASAP7 cells is most of it.
-- `reg_rdata[11]` from the negative-edge flop (Timing, above): under the 1,000 ps budget it
-  misses by about 23 ps. Either STATUS[11] reads a rising-edge copy (`~run | hold_p`, one cycle
-  of the pulse less), or the register interface's read budget is stated for a half-cycle bit;
-  neither was done here (the RTL is not this bench's).
+- The bench is not in `signoff/lomvar.toml`: a whole run takes about 84 minutes on two cores (F-5,
+  below; detailed route 58 of them), which CI's 120 minutes cannot hold beside the transistor
+  benches. The rows flow_failures, flow_setup, flow_hold and flow_violations are met in F-5 and
+  stand in `signoff/pending` for that reason (flow_budget). `make flow` runs the bench by hand
+  (folder `build/flow`).
+- The plan's 3,000 cells: 16,501 after synthesis (run S-3, 1,877 flops, 704 of them the 11-row
+  table; logic_size). The way down is the table out of flops (rtl/README.md, "Size").
+- The plan's 1 mW: 1.13 mW routed with the model's activity (F-5), half of it the clock tree; the
+  table's clock is not gated (logic_power).
 - The Gray count's bus skew into `ckr` is not bounded: the asynchronous groups cut it. A
   `set_max_delay -datapath_only` on those twelve paths would need the groups split per path.
-- Power (typical corner, OpenSTA's default activity): about 4.0 mW at the global route, over the
-  plan's 1 mW; most of it combinational switching at a 0.1 input activity, which is pessimistic
-  for a locked loop whose table is static. With the logic's own activity ("Power from the logic's
-  own switching"), see the runs there.
 
 
 ## Runs of this issue (the logic within its budget)
@@ -253,9 +247,18 @@ its commit; the logic is the issue's rework (design review N1).
 | F-2 | commit 3dd2f8f | 21,145 | synthesis 2.3, floorplan 3.5, placement 6, tree 2.7, global route with repair 12, detailed route's first pass 23 (3,958 violations left) | stopped in the second pass after 92 minutes, to free the cores for CI; after the global route's repair one setup path -28.9 ps (the hold's falling-edge flop to `reg_rdata[11]`, since read through a rising-edge flop) |
 | F-3 | commit 1cf8eb5 | 15,897 | synthesis 1.5, floorplan 4.5, placement 6.7, tree with its repair 14, global route with repair 22, detailed route three passes (niced under CI's run R-2 from its first pass on; 181 minutes of wall time in all) | routed: failures 0, DRC 0, overflow 0, antennas 0, LVS stand-in 0; setup -34.5 ps at the slow corner on reg_addr[1] -> reg_rdata[11], hold +20.9 ps at the fast corner; 18,257 cells placed, 2,122 um2, die 66.2 x 66.2 um; power 4.98 mW at the default activity (the bench before it read the model's activity); `docs/plots/logic_routed.png` |
 | F-4 | F-3's logic at 35 % utilisation, placement density 0.45 | 15,897 | as F-3 to the global route | stopped there (no faster) |
+| F-5 | commit 0b57ab2 (the kept read multiplexer, the port row off the bus, the tracker's registered thresholds), the configuration of commit bbb28c6 | 16,501 (the bench printed 16,037, the top module's own count without the kept `reg_rmux`; it now prints the hierarchy's total) | synthesis 1.4, floorplan 2.3, placement 5.0, tree with its repair 3.0, global route 6.5, detailed route 58.4 in five passes (18.3, 18.9, 10.5, 3.5, 0.2; 3,653 / 330 / 179 / 1 / 0 violations left), fill 0.6, final report 3.1: 80.4 minutes (`flow_wall_s` 4,822 s), then about 4 for the activity and the timing sessions | routed: failures 0, DRC 0, overflow 0, antennas 0, LVS stand-in 0; setup +0.9 ps at the slow corner, hold +22.8 ps at the fast corner; 18,334 cells placed, 2,181 um2, die 67.3 x 67.3 um; power 1.13 mW with the model's activity (98.2 % of register bits annotated), 3.46 mW at the default activity; `docs/plots/logic_routed.png` |
+| F-6 | F-5 at 40 % utilisation and placement density 0.50, routability-driven placement on | 16,501 | as F-5; detailed route five passes; 79.5 minutes (`flow_wall_s` 4,767 s) | routed: failures 0, violations 0; setup +1.7 ps, hold +17.3 ps; 18,414 cells, 2,192 um2; 1.16 mW |
 
 After the global route's repair F-3's worst setup was -50 ps on a `ckr` path to the fine code
 (97 endpoints); detailed route's repair closed those, and the bus read's 500 ps window (input and
 output budgets of 1,000 ps each in `flow/constraint.sdc`) is what is left: an address decode and
-the read multiplexer of 20 cells. Decoding the address once and selecting words already selected
-by TSEL is the next step (`signoff/pending`, lomvar:spec:flow_setup).
+the read multiplexer of 20 cells.
+
+F-5 closes it (docs/failures.md, 77): the read multiplexer is kept as a module through synthesis
+(`rtl/reg_rmux.sv`), so its address path stays one decoder and an AND-OR tree; the table port's row
+no longer waits on the bus address; the tracker's offset in use and thresholds are registered a
+cycle ahead. The synthesised netlist's worst path at the slow corner (ideal clocks, no wires) went
+from -1,074 to -43 ps, 146 endpoints failed after the tree instead of 389, and the repair after
+the tree took under three minutes. Detailed route is now the flow's time: its passes take 58 of
+F-5's 80 minutes, and F-6 at a lower density took as long.

@@ -22,7 +22,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
 | R10 | simulation budgets | benches `loop` and `compare` print `sim_wall_s`; the whole-loop decks' options note (`docs/loop.md`); pending `loop_budget` where a run is over | see L2 |
 | R11 | band failure at the range ends | logic checks `range_above_flagged`, `range_below_flagged`, `failed_band_ratio_refused` (row `band_fail`) | covered |
-| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); in the first routed run (F-3) every `ckr` path to the fine code meets it at the slow corner, the bus read reg_addr -> reg_rdata misses its 500 ps by 34.5 ps; the flow is not in CI; pending `R12` and the flow rows | pending |
+| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); in the routed run F-5 every path meets it at the slow corner (worst +0.9 ps; the bus read reg_addr -> reg_rdata, 34.5 ps short in F-3, met with the read multiplexer kept as a module, `docs/failures.md` 77); the flow is not in CI (84 minutes on two cores); pending `R12` and the flow rows | pending (flow not in CI) |
 | S1 | a 70 mV supply step must lose lock | the model's supply steps (`drift_supply_lock_losses`, row `tracking`), the DCO bench's `dfdv_pct_pct`; the regulator comes after the specification; pending `lomvar:spec:tracking` and `S1` | pending (regulator) |
 | S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
 | S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
@@ -41,11 +41,11 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | M4 | blocks on `vdd` read a ring that swings to `vreg` | regulator not built; pending `M4` | pending |
 | M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes, R-1 (this issue's) 102.6 minutes (pending `ci_budget`); the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks start first by the lock's order (N3) | partly pending |
 | M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (lock codes 11..53 for a fine range of 1.5 units; the plan now says 11); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the LDO's dropout comes with the regulator (pending `L6`) | covered (dropout pending) |
-| N1 | the logic is nine times its cells | the per-ratio table as one array read by one row index, with a live copy of the running row, one write a field a cycle, MEAS of the last calibration, gain normalization on one serial multiplier-divider, the follower's product serial (`rtl/README.md`, Table and Size); the flow bench prints `cells` after synthesis: 15,745 ASAP7 cells (run S-2; 27,184 before), over the plan's 3,000, pending `logic_size` with the flop inventory | pending (3,000 cells) |
+| N1 | the logic is nine times its cells | the per-ratio table as one array read by one row index, with a live copy of the running row, one write a field a cycle, MEAS of the last calibration, gain normalization on one serial multiplier-divider, the follower's product serial (`rtl/README.md`, Table and Size); the flow bench prints `cells` after synthesis: 16,501 ASAP7 cells (run S-3; 15,745 in S-2 before the timing fixes of `docs/failures.md` 77; 27,184 before), over the plan's 3,000, pending `logic_size` with the flop inventory | pending (3,000 cells) |
 | N2 | a ratio change leaves 1-2 DCO cycles of phase | the divider's preload (`div_ctrl`: the first period after a realigning hold is N - 4) and the row loaded in one cycle; logic check `first_edge_within_half_period` (worst 0.094 DCO periods; fails with the first edge a DCO period late, as without the preload); the model's relock spread at every corner after calibration and after the ramp (run D-3: 83-84 / 104-136 / 145-216 ns after calibration); bench `compare` now sees the transistors' lock flag within its run: 19 -> 20 relocks in 108.1 / 100.0 ns at tt / ss (wires = 1), `model_relock` 7.39 % at tt, 20.09 % at ss (run R-2; pending `lomvar:spec:model_relock`) | covered in the logic, the model and on transistors at tt and ss |
 | N3 | the longest benches started last | the lock's order (rows of the loop, compare and flow benches first); the pending row `ci_order` is gone | covered by the lock |
 | N4 | supply steps are rows of the build | the regulator's issue (plan section 10, step 6); rows `tracking` and `relock` stand in `signoff/pending` for supply steps; pending `N4` | pending (regulator) |
-| N5 | the logic's power has no measured activity | pending `logic_power` until the flow bench reads the model's own switching (a SAIF of `lomvar_core` over a lock, a ratio change and tracking) | pending |
+| N5 | the logic's power has no measured activity | the flow bench reads the model's own switching (model task `activity`: a SAIF of `lomvar_core` over a lock, a ratio change and a tracking hop) onto the routed netlist: 1.13 mW in F-5 (3.46 mW at the default activity), over the plan's 1 mW; pending `logic_power` (the table's clock is not gated) | pending (1 mW) |
 | N6 | the model compared with transistors at two of six pairs | the compare bench runs at tt, ss and ff at wires = 1 and at tt at wires = 2; ff aborts (second recorded attempt), its third attempt comes with the regulator's issue; pending `N6`, `compare_ff_start` | pending |
 | P1 | a ratio change that waits for arithmetic | the change loads row N' in one `ckr` cycle (`sequencer`), waiting only for a sweep that carries 2 LSB or more into that row (`rtl/README.md`, ratio change); logic check `ratio_changes_all_lock` (relock_worst_ns 108 in the event-level loop) and the model's relock spread (run D-3) | covered (no planted fault) |
 | P2 | start-up calibrates on a regulator still settling | with the regulator (its issue); pending `P2` | pending (regulator) |
