@@ -462,3 +462,27 @@ last. Figures are from the runs named.
     (flow_budget: the third recorded attempt at its time after 72 and 76). F-6 (the same at 40 %
     utilisation and placement density 0.50, routability-driven placement on) took as long (79
     minutes) with setup +1.7 ps and hold +17.3 ps: the density does not set the route's time.
+78. **model_relock at ss: 20.09 % against 20 %** (compare bench, CI run R-2: the transistors relock
+    in 99.99 ns after the step 19 -> 20, the model in 120.08 ns; second recorded attempt below, not
+    landed). Read cycle by cycle from R-2's runs (development session, 2026-12-21): the model's lock
+    count restarts once more than the transistors', on three samples 0.56-2.3 ps past the lock
+    window's +25 ps edge, because the model overshoots about 18 ps more. Causes found: (a) the
+    model's DCO table at ss is 0.13-0.19 % slow against the ring inside the loop: the table's deck
+    (`benches/model_dco.sp`) starts the ring from rest, and the nets of the switched-off coarse
+    units (node x of `dco_cunit`, behind its open switch) charge by leakage from 0 to about 62 mV
+    with a time constant of 4-5 ns at 125 C, so the second period is measured before they settle
+    (at tt within 0.02 %); (b) the transistor deck's first divided edge is placed with tt's
+    run-to-divider delay at every corner (`RUN_TO_DIV_S` in `benches/loop.py`), so at ss the
+    transistors start 76-125 ps from the model's start phase; (c) the retimer's table is measured
+    with an ideal clock. Attempt (run H-1: `signoff sim` of the model and compare benches at tt and
+    ss on branch `dco-settled`, commits e8db764 and c1095b6, 2026-12-21, development session): the
+    table's points start those nets at their settled voltage, found by one 30 ns run a corner
+    (62.2 mV at ss, 125 C). The ss table moved 0.10-0.23 % faster, the tt table within 0.011 %;
+    model_relock 3.83 % at tt (7.39 % in R-2) and 22.50 % at ss (transistors 123.97 ns, model
+    96.08 ns), model_trajectory 2.07 / 3.40 % at tt / ss (1.92 / 4.66 %). The ss transistor run
+    itself relocked later with the new calibration handed to it; run from the transistors' own
+    start phase the same model relocks in 123.94 ns (offline). So the row turns on the start
+    phase: the next attempt is the corner's own run-to-divider delay in `benches/loop.py` with the
+    settled table, and the DCO bench's deck has the same start from rest (range_high about
+    +0.05 %, band_overlap about -0.3 points at ss, estimated). Not landed in this issue: the
+    branch changes every corner's tables and needed a whole CI, which had started.
