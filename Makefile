@@ -55,8 +55,8 @@ dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)
 
 # The logic through the ASAP7 OpenROAD flow (docs/flow.md): synthesis to detailed route, then the
-# routed design timed at the slow and fast corners. Not in `make test`: a whole run takes over an
-# hour on two cores (runs F-2, F-3; signoff/pending, flow_budget). FLOW_CORES threads.
+# routed design timed at the slow and fast corners. Not in `make test`: a whole run takes about 84
+# minutes on two cores (run F-5; signoff/pending, flow_budget). FLOW_CORES threads.
 FLOW_CORES ?= 2
 flow:
 	LOMVAR_FLOW_CORES=$(FLOW_CORES) bash benches/flow.sh --out build/flow
