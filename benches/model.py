@@ -17,6 +17,10 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      model's reader wants every coarse code at fine 0 and 63, so the other codes' rows are the
      corner's f times the ratio f(drift)/f(corner), linear in the code between measured codes and
      held beyond them; the file's '#' lines say which rows were measured.
+     Every point starts the switched-off coarse units' nets at their settled voltage, as in the
+     running loop (benches/model_dco.sp), from one settling run at the corner's temperature and
+     one at the ramp's end (model_meas.dco_settle; the supply conditions take their temperature's);
+     each table's '#' lines give the value and the run.
      Where a condition is the corner's own (vdd 0.665 V at ss, 0.735 V at ff) the corner's table
      is that condition's measurement and is written whole;
    - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
@@ -152,18 +156,33 @@ def cond_header(wd, header, tag, t_c, v_c):
     return path
 
 
+def settle_note(st, t_c):
+    return ("Switched-off coarse units' nets started at %.4f V, their settled voltage at %g C from one "
+            "settling run (coarse %d, fine %d, %.0f ns from 0 V: %.4f %.4f %.4f V on ph0 ph1 ph2; "
+            "period %.3f ps, %.3f ps from rest; benches/model_meas.py)"
+            % (st["vxoff"], t_c, mm.SETTLE_CODE[0], mm.SETTLE_CODE[1], mm.SETTLE_S * 1e9,
+               st["vx_ph0"], st["vx_ph1"], st["vx_ph2"], st["tper"] * 1e12, st["tper_rest"] * 1e12))
+
+
 def measure_dco(wd, data, header, netlist, temp, vdd):
     run = os.path.join(wd, "dco")
+    # The switched-off coarse units' nets start every point at their settled voltage (the ring as
+    # it runs in the loop; benches/model_dco.sp), from one settling run at the corner's condition
+    # and one at the ramp's end. The supply conditions take the value at their temperature: at ss,
+    # 125 C, 0.735 V settles the nets 4 mV above 0.665 V, which the period does not see.
+    log("dco: settling run of the off units' nets at the corner")
+    settle = {temp: mm.dco_settle(os.path.join(run, "settle"), header, netlist, log=log)}
     # the corner: every coarse code at fine 0, then at fine 63 (each walk's estimate follows it)
     pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
     log("dco: the corner, %d points at fine 0 and 63" % len(pts))
-    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist)
+    vx = settle[temp]["vxoff"]
+    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist, vx)
     bands = {t: band_nearest(f, t) for t in BAND_TARGETS}
     curve = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
     log("dco: bands nearest 2.5, 3.75, 5.0 GHz: %d %d %d; %d fine-curve points"
         % (bands[2.5e9], bands[3.75e9], bands[5.0e9], len(curve)))
-    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, base=f))
-    write_table(os.path.join(data, "dco_nom.csv"), f)
+    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, vx, base=f))
+    write_table(os.path.join(data, "dco_nom.csv"), f, [settle_note(settle[temp], temp)])
 
     # drift conditions: fewer points (the docstring)
     c5, c25 = bands[5.0e9], bands[2.5e9]
@@ -174,27 +193,33 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
     t_end = ramp_end(temp)
     tables, measured = {}, {}
     n_dco = len(f)
+    n_settle = 1
     for tag, t_c, v_c in drift_conditions(temp, vdd):
         if t_c == temp and v_c == vdd:
             log("dco: %s is the corner's own condition: the corner's table is its measurement" % tag)
             tables[tag] = dict(f)
-            write_table(os.path.join(data, "dco_%s.csv" % tag), f)
+            write_table(os.path.join(data, "dco_%s.csv" % tag), f, [settle_note(settle[temp], temp)])
             continue
+        hdr = cond_header(wd, header, tag, t_c, v_c)
+        if t_c not in settle:
+            log("dco: settling run of the off units' nets at %g C" % t_c)
+            settle[t_c] = mm.dco_settle(os.path.join(run, "settle_%s" % tag), hdr, netlist, log=log)
+            n_settle += 1
         log("dco: %s (%g C, %g V), %d points" % (tag, t_c, v_c, len(dpts)))
-        m = mm.dco_measure(dpts, os.path.join(run, tag), cond_header(wd, header, tag, t_c, v_c), netlist,
-                           base=f)
+        m = mm.dco_measure(dpts, os.path.join(run, tag), hdr, netlist, settle[t_c]["vxoff"], base=f)
         n_dco += len(dpts)
         tables[tag] = filled(m, f)
         note = ["%s: %g C, vdd %g V. Measured: coarse %s at fine 0 and 63; fine %s at bands %s."
                 % (tag, t_c, v_c, " ".join(str(c) for c in codes),
                    " ".join(str(k) for k in DRIFT_CURVE), " ".join(str(c) for c in sorted(set(bands.values())))),
                 "Other coarse codes at fine 0 and 63: the corner's f times f(%s)/f(corner) interpolated "
-                "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag]
+                "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag,
+                settle_note(settle[t_c], t_c)]
         write_table(os.path.join(data, "dco_%s.csv" % tag), tables[tag], note)
     # the model reads the ramp's table by its direction: the same file under that name
     shutil.copy(os.path.join(data, "dco_ramp.csv"),
                 os.path.join(data, "dco_hot.csv" if t_end > temp else "dco_cold.csv"))
-    return f, bands, tables, t_end, n_dco
+    return f, bands, tables, t_end, n_dco, settle, n_settle
 
 
 def measure_tdc(wd, data, header, netlist, corner, tau_line):
@@ -261,12 +286,15 @@ def measure_all(wd, data, header, netlist, corner):
     figs = []
     failures = []
 
-    f, bands, tables, t_end, n_dco = measure_dco(wd, data, header, netlist, temp, vdd)
+    f, bands, tables, t_end, n_dco, settle, n_settle = measure_dco(wd, data, header, netlist, temp, vdd)
     t_dco = time.time() - t0
     with open(os.path.join(data, "corner.csv"), "w") as fh:
         fh.write("name,temp_c,vdd_v,temp_ramp_end_c\n%s,%g,%g,%g\n" % (corner, temp, vdd, t_end))
     figs += [("meas_fmin_ghz", min(f.values()) / 1e9), ("meas_fmax_ghz", max(f.values()) / 1e9),
-             ("meas_dco_points", n_dco)]
+             ("meas_dco_points", n_dco), ("meas_dco_settle_runs", n_settle),
+             ("meas_dco_vxoff_mv", settle[temp]["vxoff"] * 1e3),
+             ("meas_dco_vxoff_ramp_mv", settle[t_end]["vxoff"] * 1e3),
+             ("meas_dco_settle_shift_pct", (settle[temp]["tper_rest"] / settle[temp]["tper"] - 1) * 100)]
     c5 = bands[5.0e9]
     for tag in ("ramp", "vlo", "vhi"):
         figs.append(("meas_f_%s_band5_fine32_ratio" % tag, tables[tag][(c5, 32)] / f[(c5, 32)]))

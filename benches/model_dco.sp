@@ -6,27 +6,37 @@
 * about 2 fF of TSPC clock inputs (DIV, RETIME), the load the level's dummy buffers carry on ph1
 * and ph2. Static codes: coarse on c5..c0 (binary), fine
 * as a thermometer on f0..f62 (f_i high for i < fine). The ring starts from its stopped state
-* (en low: ph0 high, ph1 low, ph2 high), set directly (uic); en rises after 20 ps.
+* (en low: ph0 high, ph1 low, ph2 high), set directly (uic); en rises after 20 ps. The nets of
+* the switched-off coarse units start at vxoff, their settled voltage as in the running loop
+* (below); those of the units switched on start at 0 V and follow their node within the first
+* cycle.
 * Frequency: the mean period of ncyc cycles of ph0 from its first mid-rail crossing after tmeas
-* (either way) to the crossing 2 ncyc later (the same way); tmeas leaves the coarse units' nets
-* a cycle to reach their periodic state. Trap at a fixed
+* (either way) to the crossing 2 ncyc later (the same way); tmeas leaves the switched-on coarse
+* units' nets a cycle to reach their periodic state. Trap at a fixed
 * step of tstep (the script sets it to 1/50 of the expected period or finer).
+* With settle = 1 (the script's settling run at each condition: coarse 32, fine 0, vxoff = 0,
+* tmeas 30 ns) it also prints the mean voltage over the measured cycle of the nets of bit 4's
+* first unit on each node (vx_ph0, vx_ph1, vx_ph2; bit 4 is off at coarse 32).
 *
 * model_dco.inc holds: the corner's header and leaf netlist (.include), the level spice/dco.sp,
-* the point (.param coarse fine), the run (.param tstep tstop tmeas ncyc) and the solver options
-* of this attempt (.options), and the drift condition when there is one (its own .temp, vdd).
+* the point (.param coarse fine vxoff settle), the run (.param tstep tstop tmeas ncyc) and the
+* solver options of this attempt (.options), and the drift condition when there is one (its own
+* .temp, vdd).
 .include model_dco.inc
 .param mm=0
 Vdd vdd 0 {vdd}
 * en: 20 ps low, then up over 10 steps
 Ven en 0 pwl(0 0 20p 0 {20p+10*tstep} {vdd})
 * coarse code, binary: bit k of coarse
-Vc0 c0 0 {vdd*(floor(coarse/1)-2*floor(coarse/2))}
-Vc1 c1 0 {vdd*(floor(coarse/2)-2*floor(coarse/4))}
-Vc2 c2 0 {vdd*(floor(coarse/4)-2*floor(coarse/8))}
-Vc3 c3 0 {vdd*(floor(coarse/8)-2*floor(coarse/16))}
-Vc4 c4 0 {vdd*(floor(coarse/16)-2*floor(coarse/32))}
-Vc5 c5 0 {vdd*(floor(coarse/32)-2*floor(coarse/64))}
+.param cb0={floor(coarse/1)-2*floor(coarse/2)} cb1={floor(coarse/2)-2*floor(coarse/4)}
+.param cb2={floor(coarse/4)-2*floor(coarse/8)} cb3={floor(coarse/8)-2*floor(coarse/16)}
+.param cb4={floor(coarse/16)-2*floor(coarse/32)} cb5={floor(coarse/32)-2*floor(coarse/64)}
+Vc0 c0 0 {vdd*cb0}
+Vc1 c1 0 {vdd*cb1}
+Vc2 c2 0 {vdd*cb2}
+Vc3 c3 0 {vdd*cb3}
+Vc4 c4 0 {vdd*cb4}
+Vc5 c5 0 {vdd*cb5}
 * fine code, thermometer: f_i high for i < fine
 Vf0 f0 0 {fine > 0 ? vdd : 0}
 Vf1 f1 0 {fine > 1 ? vdd : 0}
@@ -105,10 +115,37 @@ Xob ph0 vbuf 0 dco_dummy
 * ckd's load: the TSPC clock inputs of DIV and RETIME, about 2 fF (as on the level's dummies)
 Cckd ckd 0 {2f*cscale}
 .ic v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}
+* The switched-off coarse units' nets (node x of spice/dco_cunit.sp behind an open switch)
+* float: the switch's leakage from the swinging ring node charges each one to a settled
+* voltage, and that voltage sets the open switch's channel charge at the node. Started at 0 V
+* they charged with a time constant of about 4-5 ns at ss, 125 C (to 0.06 V; far slower when
+* cold), and the period at coarse 2, fine 13 fell from 200.03 ps in its second cycle, where the
+* deck measured it, to 199.81 ps by 15 ns, while the ring in the loop has run 80 ns before its
+* ratio step (docs/failures.md, 77). Each starts at vxoff, the settled voltage found by the
+* script at the point's temperature (benches/model_meas.py, dco_settle); a switched-on unit's
+* net starts at 0 V (cb = 1), as before.
+.ic v(xdco.xc0_0.x)={vxoff*(1-cb0)}
+.ic v(xdco.xc1_0.x)={vxoff*(1-cb1)} v(xdco.xc1_1.x)={vxoff*(1-cb1)}
+.ic v(xdco.xc2_0.x)={vxoff*(1-cb2)} v(xdco.xc2_1.x)={vxoff*(1-cb2)} v(xdco.xc2_2.x)={vxoff*(1-cb2)} v(xdco.xc2_3.x)={vxoff*(1-cb2)}
+.ic v(xdco.xc3_0.x)={vxoff*(1-cb3)} v(xdco.xc3_1.x)={vxoff*(1-cb3)} v(xdco.xc3_2.x)={vxoff*(1-cb3)} v(xdco.xc3_3.x)={vxoff*(1-cb3)}
++ v(xdco.xc3_4.x)={vxoff*(1-cb3)} v(xdco.xc3_5.x)={vxoff*(1-cb3)} v(xdco.xc3_6.x)={vxoff*(1-cb3)} v(xdco.xc3_7.x)={vxoff*(1-cb3)}
+.ic v(xdco.xc4_0.x)={vxoff*(1-cb4)} v(xdco.xc4_1.x)={vxoff*(1-cb4)} v(xdco.xc4_2.x)={vxoff*(1-cb4)} v(xdco.xc4_3.x)={vxoff*(1-cb4)}
++ v(xdco.xc4_4.x)={vxoff*(1-cb4)} v(xdco.xc4_5.x)={vxoff*(1-cb4)} v(xdco.xc4_6.x)={vxoff*(1-cb4)} v(xdco.xc4_7.x)={vxoff*(1-cb4)}
++ v(xdco.xc4_8.x)={vxoff*(1-cb4)} v(xdco.xc4_9.x)={vxoff*(1-cb4)} v(xdco.xc4_10.x)={vxoff*(1-cb4)} v(xdco.xc4_11.x)={vxoff*(1-cb4)}
++ v(xdco.xc4_12.x)={vxoff*(1-cb4)} v(xdco.xc4_13.x)={vxoff*(1-cb4)} v(xdco.xc4_14.x)={vxoff*(1-cb4)} v(xdco.xc4_15.x)={vxoff*(1-cb4)}
+.ic v(xdco.xc5_0.x)={vxoff*(1-cb5)} v(xdco.xc5_1.x)={vxoff*(1-cb5)} v(xdco.xc5_2.x)={vxoff*(1-cb5)} v(xdco.xc5_3.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_4.x)={vxoff*(1-cb5)} v(xdco.xc5_5.x)={vxoff*(1-cb5)} v(xdco.xc5_6.x)={vxoff*(1-cb5)} v(xdco.xc5_7.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_8.x)={vxoff*(1-cb5)} v(xdco.xc5_9.x)={vxoff*(1-cb5)} v(xdco.xc5_10.x)={vxoff*(1-cb5)} v(xdco.xc5_11.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_12.x)={vxoff*(1-cb5)} v(xdco.xc5_13.x)={vxoff*(1-cb5)} v(xdco.xc5_14.x)={vxoff*(1-cb5)} v(xdco.xc5_15.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_16.x)={vxoff*(1-cb5)} v(xdco.xc5_17.x)={vxoff*(1-cb5)} v(xdco.xc5_18.x)={vxoff*(1-cb5)} v(xdco.xc5_19.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_20.x)={vxoff*(1-cb5)} v(xdco.xc5_21.x)={vxoff*(1-cb5)} v(xdco.xc5_22.x)={vxoff*(1-cb5)} v(xdco.xc5_23.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_24.x)={vxoff*(1-cb5)} v(xdco.xc5_25.x)={vxoff*(1-cb5)} v(xdco.xc5_26.x)={vxoff*(1-cb5)} v(xdco.xc5_27.x)={vxoff*(1-cb5)}
++ v(xdco.xc5_28.x)={vxoff*(1-cb5)} v(xdco.xc5_29.x)={vxoff*(1-cb5)} v(xdco.xc5_30.x)={vxoff*(1-cb5)} v(xdco.xc5_31.x)={vxoff*(1-cb5)}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tmeas={tmeas}
 .csparam ncyc={ncyc}
+.csparam settle={settle}
 .csparam vhalf={vdd/2}
 .control
 tran $&tstep $&tstop 0 $&tstep uic
@@ -117,6 +154,11 @@ meas tran ta when v(ph0)=$&vhalf cross=1 td=$&tmeas
 meas tran tb when v(ph0)=$&vhalf cross=$&nend td=$&tmeas
 let tper = (tb - ta)/ncyc
 echo "tper = $&tper"
+if settle > 0
+  meas tran vx_ph0 avg v(xdco.xc4_0.x) from=$&ta to=$&tb
+  meas tran vx_ph1 avg v(xdco.xc4_1.x) from=$&ta to=$&tb
+  meas tran vx_ph2 avg v(xdco.xc4_2.x) from=$&ta to=$&tb
+end
 quit
 .endc
 .end

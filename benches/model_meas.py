@@ -148,8 +148,9 @@ def _estimate(c, fi, done, base):
     return None
 
 
-def dco_measure(points, rundir, header, netlist, base=None, t_guess=120e-12, log=None):
+def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-12, log=None):
     """{(coarse, fine): f_hz} for each point, at the condition of `header` (a path).
+    vxoff: the switched-off coarse units' nets' start (V), their settled voltage (dco_settle).
     base: {(c, fi): f_hz} measured at another condition, used only for the expected periods."""
     prepare(rundir, "model_dco.sp")
     os.makedirs(os.path.join(rundir, "pts"), exist_ok=True)
@@ -166,7 +167,7 @@ def dco_measure(points, rundir, header, netlist, base=None, t_guess=120e-12, log
             tmeas = DCO_SETTLE * est
             # the window's first crossing comes within half a period of tmeas
             tstop = (DCO_SETTLE + DCO_NCYC + 0.6) * est * 1.05
-            inc = (inc_head + ".param coarse=%d fine=%d\n" % (c, fi)
+            inc = (inc_head + ".param coarse=%d fine=%d vxoff=%.5f settle=0\n" % (c, fi, vxoff)
                    + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=%d\n" % (step, tstop, tmeas, DCO_NCYC)
                    + ".options method=trap %s\n" % v["opts"])
             with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
@@ -202,6 +203,58 @@ def dco_measure(points, rundir, header, netlist, base=None, t_guess=120e-12, log
         if log:
             log("  dco (%2d, %2d): %.5f GHz" % (c, fi, 1e-9 / tper))
     return out
+
+
+# The switched-off coarse units' nets: one settling run of the same deck a condition, at coarse 32
+# fine 0 (bits 0-4 off: 31 units, 11/10/10 on ph0/ph1/ph2; 1.4 GHz at ss, the cheapest code with
+# off units on every node at a mid-range frequency) from 0 V for SETTLE_S. At ss, 125 C, the nets
+# reach 0.061-0.064 V by 30 ns and 0.062-0.065 V by 39 ns, where a few mV more move the period by
+# under 0.005 ps; a faster code settles them a few mV lower (0.058 V at coarse 0), as little. When
+# cold they charge far slower (0.026 V at 30 ns at tt, 25 C, still rising), but there every value
+# from 0 to 0.1 V moves the period by 0.012 % (coarse 8, fine 17, tt), and 0.026 V against any
+# settled value from 0.05 to 0.1 V by at most 0.005 %: the run's value stands for the settled one.
+SETTLE_S = 30e-9
+SETTLE_CODE = (32, 0)
+
+
+def dco_settle(rundir, header, netlist, log=None):
+    """The settled voltage of the switched-off coarse units' nets at the condition of `header`:
+    {"vxoff": mean of the three nodes' (V), "vx_ph0", "vx_ph1", "vx_ph2", "tper" (the settled
+    period at SETTLE_CODE), "tper_rest" (the same code's period from rest, vxoff = 0)}."""
+    c, fi = SETTLE_CODE
+    # the code's period from rest sets the step (one short point, as the tables measure)
+    f0 = dco_measure([SETTLE_CODE], os.path.join(rundir, "rest"), header, netlist, 0.0)
+    est = 1.0 / f0[SETTLE_CODE]
+    prepare(rundir, "model_dco.sp")
+    inc_head = includes(header, netlist, ["dco.sp"])
+    for var, v in enumerate(DCO_VARIANTS):
+        step = est / max(DCO_SPC, v["spc"])
+        tstop = SETTLE_S + 1.6 * est * 1.05
+        inc = (inc_head + ".param coarse=%d fine=%d vxoff=0 settle=1\n" % (c, fi)
+               + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=1\n" % (step, tstop, SETTLE_S)
+               + ".options method=trap %s\n" % v["opts"])
+        with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
+            f.write(inc)
+        try:
+            _, m = run_deck(rundir, "model_dco.sp", "settle.log")
+        except MeasError as e:
+            if str(e).startswith("aborted") and var + 1 < len(DCO_VARIANTS):
+                continue
+            raise
+        break
+    for k in ("tper", "vx_ph0", "vx_ph1", "vx_ph2"):
+        if k not in m:
+            raise MeasError("DCO settling run: %s not measured (%s)" % (k, rundir))
+    r = {k: m[k] for k in ("tper", "vx_ph0", "vx_ph1", "vx_ph2")}
+    r["vxoff"] = (r["vx_ph0"] + r["vx_ph1"] + r["vx_ph2"]) / 3.0
+    r["tper_rest"] = est
+    if not 0.0 <= r["vxoff"] < 0.3:
+        raise MeasError("DCO settling run: the off units' nets at %.4f V (%s)" % (r["vxoff"], rundir))
+    if log:
+        log("  dco settling run (%d, %d), %.0f ns: off units' nets %.4f %.4f %.4f V; period %.3f ps "
+            "(from rest %.3f ps)" % (c, fi, SETTLE_S * 1e9, r["vx_ph0"], r["vx_ph1"], r["vx_ph2"],
+                                      r["tper"] * 1e12, est * 1e12))
+    return r
 
 
 # ---------------------------------------------------------------------------------------------
