@@ -16,10 +16,13 @@
 * step of tstep (the script sets it to 1/50 of the expected period or finer).
 * With settle = 1 (the script's settling run at each condition: coarse 32, fine 0, vxoff = 0,
 * tmeas 30 ns) it also prints the mean voltage over the measured cycle of the nets of bit 4's
-* first unit on each node (vx_ph0, vx_ph1, vx_ph2; bit 4 is off at coarse 32).
+* first unit on each node (vx_ph0, vx_ph1, vx_ph2; bit 4 is off at coarse 32), and the period
+* from trest (a period after the start, where a point from rest was measured) as tper_rest: the
+* same step, so the two periods differ by the nets alone (at ss the period at 50 steps a cycle
+* differs from one at 80 by up to 0.2 %).
 *
 * model_dco.inc holds: the corner's header and leaf netlist (.include), the level spice/dco.sp,
-* the point (.param coarse fine vxoff settle), the run (.param tstep tstop tmeas ncyc) and the
+* the point (.param coarse fine vxoff settle trest), the run (.param tstep tstop tmeas ncyc) and the
 * solver options of this attempt (.options), and the drift condition when there is one (its own
 * .temp, vdd).
 .include model_dco.inc
@@ -146,6 +149,7 @@ Cckd ckd 0 {2f*cscale}
 .csparam tmeas={tmeas}
 .csparam ncyc={ncyc}
 .csparam settle={settle}
+.csparam trest={trest}
 .csparam vhalf={vdd/2}
 .control
 tran $&tstep $&tstop 0 $&tstep uic
@@ -158,6 +162,10 @@ if settle > 0
   meas tran vx_ph0 avg v(xdco.xc4_0.x) from=$&ta to=$&tb
   meas tran vx_ph1 avg v(xdco.xc4_1.x) from=$&ta to=$&tb
   meas tran vx_ph2 avg v(xdco.xc4_2.x) from=$&ta to=$&tb
+  meas tran tra when v(ph0)=$&vhalf cross=1 td=$&trest
+  meas tran trb when v(ph0)=$&vhalf cross=$&nend td=$&trest
+  let tper_rest = (trb - tra)/ncyc
+  echo "tper_rest = $&tper_rest"
 end
 quit
 .endc

@@ -167,7 +167,7 @@ def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-
             tmeas = DCO_SETTLE * est
             # the window's first crossing comes within half a period of tmeas
             tstop = (DCO_SETTLE + DCO_NCYC + 0.6) * est * 1.05
-            inc = (inc_head + ".param coarse=%d fine=%d vxoff=%.5f settle=0\n" % (c, fi, vxoff)
+            inc = (inc_head + ".param coarse=%d fine=%d vxoff=%.5f settle=0 trest=0\n" % (c, fi, vxoff)
                    + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=%d\n" % (step, tstop, tmeas, DCO_NCYC)
                    + ".options method=trap %s\n" % v["opts"])
             with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
@@ -220,9 +220,10 @@ SETTLE_CODE = (32, 0)
 def dco_settle(rundir, header, netlist, log=None):
     """The settled voltage of the switched-off coarse units' nets at the condition of `header`:
     {"vxoff": mean of the three nodes' (V), "vx_ph0", "vx_ph1", "vx_ph2", "tper" (the settled
-    period at SETTLE_CODE), "tper_rest" (the same code's period from rest, vxoff = 0)}."""
+    period at SETTLE_CODE), "tper_rest" (the same run's period from DCO_SETTLE periods after the
+    start, where a point from rest is measured, at the same step)}."""
     c, fi = SETTLE_CODE
-    # the code's period from rest sets the step (one short point, as the tables measure)
+    # the code's period from one short point sets the step
     f0 = dco_measure([SETTLE_CODE], os.path.join(rundir, "rest"), header, netlist, 0.0)
     est = 1.0 / f0[SETTLE_CODE]
     prepare(rundir, "model_dco.sp")
@@ -230,7 +231,7 @@ def dco_settle(rundir, header, netlist, log=None):
     for var, v in enumerate(DCO_VARIANTS):
         step = est / max(DCO_SPC, v["spc"])
         tstop = SETTLE_S + 1.6 * est * 1.05
-        inc = (inc_head + ".param coarse=%d fine=%d vxoff=0 settle=1\n" % (c, fi)
+        inc = (inc_head + ".param coarse=%d fine=%d vxoff=0 settle=1 trest=%.5e\n" % (c, fi, DCO_SETTLE * est)
                + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=1\n" % (step, tstop, SETTLE_S)
                + ".options method=trap %s\n" % v["opts"])
         with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
@@ -242,18 +243,18 @@ def dco_settle(rundir, header, netlist, log=None):
                 continue
             raise
         break
-    for k in ("tper", "vx_ph0", "vx_ph1", "vx_ph2"):
+    keys = ("tper", "tper_rest", "vx_ph0", "vx_ph1", "vx_ph2")
+    for k in keys:
         if k not in m:
             raise MeasError("DCO settling run: %s not measured (%s)" % (k, rundir))
-    r = {k: m[k] for k in ("tper", "vx_ph0", "vx_ph1", "vx_ph2")}
+    r = {k: m[k] for k in keys}
     r["vxoff"] = (r["vx_ph0"] + r["vx_ph1"] + r["vx_ph2"]) / 3.0
-    r["tper_rest"] = est
     if not 0.0 <= r["vxoff"] < 0.3:
         raise MeasError("DCO settling run: the off units' nets at %.4f V (%s)" % (r["vxoff"], rundir))
     if log:
         log("  dco settling run (%d, %d), %.0f ns: off units' nets %.4f %.4f %.4f V; period %.3f ps "
             "(from rest %.3f ps)" % (c, fi, SETTLE_S * 1e9, r["vx_ph0"], r["vx_ph1"], r["vx_ph2"],
-                                      r["tper"] * 1e12, est * 1e12))
+                                      r["tper"] * 1e12, r["tper_rest"] * 1e12))
     return r
 
 
