@@ -439,3 +439,38 @@ last. Figures are from the runs named.
     as fast to global route and was stopped there. Cause: detailed route of about 16,000 ASAP7
     cells and the two-corner repairs; the logic is still five times the plan's cells (logic_size).
     The flow bench stays out of CI (signoff/pending, flow_budget); `make flow` runs it.
+
+## The model's DCO table against the ring in the loop (2026-12-21)
+
+77. **The model's DCO table ran 0.1-0.2 % slow at ss** (`benches/model_dco.sp`, bench `model`;
+    row model_relock at ss in CI run R-2: 20.09 %, the model relocking in 120.1 ns against the
+    transistors' 99.99). Cause: the deck started the ring from rest (uic) and read its second
+    period. The nets behind the switched-off coarse units' open switches (node x of `dco_cunit`)
+    started at 0 V; the switch's leakage from the swinging node charges them to about 0.06 V at
+    ss, 125 C, with a time constant of about 4-5 ns, and until then the node sees more of each
+    unit. At coarse 2, fine 13 the period fell from 200.03 ps (second cycle) to 199.81 ps by
+    15 ns; the transistor loop has run 80 ns before its step. At 25 C the nets reach 0.026 V in
+    30 ns, and any value from 0 to 0.1 V moves the period by at most 0.012 %. Fix: one settling
+    run of the same deck at each temperature the tables use (coarse 32, fine 0, 30 ns from 0 V;
+    `benches/model_meas.py`, `dco_settle`); every point starts the off units' nets at its value
+    (.ic), given in the tables' '#' lines and as meas_dco_vxoff_mv and meas_dco_vxoff_ramp_mv.
+    Run H-1, signoff sim at tt and ss on commit e8db764 (bench `model`) and c1095b6 (bench
+    `compare`: the same tables; the settling run's period from rest read at its own step),
+    2026-12-21 (development session): settled 62.2 mV at ss, 125 C; 67.8 mV at 125 C, tt; 26.2
+    and 17.2 mV at 25 C (tt; ss). The ss table's periods 0.10 % (fine 0) and 0.13 % (fine 63)
+    shorter on average, up to 0.23 %, none at coarse 63; the fine step at the 5 GHz band 11.02 ->
+    10.95 MHz/LSB (the error grew with the period); tt's within 0.011 %. Model rows moved within
+    their spread: ss bandwidth 10.17-10.58 -> 9.96-10.32 MHz, peaking 1.28 -> 1.31 dB; tt
+    9.60-10.11 -> 9.80-9.94 MHz, 1.28 -> 1.26 dB, jitter 4.10 -> 4.13 ps; relock, monitor and
+    tracking as before. Before the step the model's N = 19 is now 0.2 MHz from the transistors'
+    (R-2: 8 MHz). model_relock ss 20.09 -> 22.50 % (model 96.08 ns, transistors 123.97),
+    trajectory 4.66 -> 3.40 %; tt 7.39 -> 3.83 % (100.08 against 104.06 ns), 1.92 -> 2.07 %.
+    Still missed at ss, now by the start alone: `benches/loop.py` places the first divided edge
+    with tt's delay (RUN_TO_DIV_S) at every corner, and the transistors started at -81.2 ps
+    against the model's -5.4. From -81.2 ps the model relocks in 123.94 ns and follows the
+    transistors within 2 MHz but for two cycles (trajectory 1.91 %). From R-2's codes and start
+    (-127.8 ps) the new table follows R-2's transistors within 2 MHz for five cycles, then parts
+    at 23 ns and relocks in 204 ns: the relock time turns on single TDC reads, so the row judges
+    the model only from the transistors' own start. Open: that start; the DCO bench's deck
+    (`benches/dco.sp`) starts from rest the same way (fmax about +0.05 %, least overlap about
+    -0.3 points at ss by the model's tables).
