@@ -18,8 +18,8 @@
 * tmeas 30 ns) it also prints the mean voltage over the measured cycle of the nets of bit 4's
 * first unit on each node (vx_ph0, vx_ph1, vx_ph2; bit 4 is off at coarse 32), and the period
 * from trest (a period after the start, where a point from rest was measured) as tper_rest: the
-* same step, so the two periods differ by the nets alone (at ss the period at 50 steps a cycle
-* differs from one at 80 by up to 0.2 %).
+* same step, so the two periods differ by the nets alone (at ss, 25 C, coarse 32 the period at
+* 50 steps a cycle came out 0.18 % longer than at 82).
 *
 * model_dco.inc holds: the corner's header and leaf netlist (.include), the level spice/dco.sp,
 * the point (.param coarse fine vxoff settle trest), the run (.param tstep tstop tmeas ncyc) and the
