@@ -38,7 +38,8 @@ less its reference edge), writes RATIO <- 20 step_cycles reference cycles after 
 runs --after-cycles reference cycles past it, and writes DIR/traj_tr.csv `t_ns,f_ghz`: the output
 frequency over each reference cycle from clk_out's edges, t_ns at the cycle's end from the ckr edge
 that takes the RATIO write. Prints relock_ns (that edge to `locked` high; -1 and exit 1 when it
-never locks), start_phase_ps (as simulated: the deck places it from nominal delays), sim_wall_s.
+never locks), start_phase_ps (as simulated: the deck places it from nominal delays; the compare
+bench starts the model's step from it, benches/model.py), sim_wall_s.
 Stand-alone (no signoff), the header is written for the typical corner of the locked limits.
 """
 import argparse

@@ -49,7 +49,10 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
 3. with --compare: asks the model for the calibrated state at N = 19 and 20 (--task calstate,
    state.txt), runs the corner's whole transistor deck on the step 19 -> 20 from it
    (benches/loop.py --compare, traj_tr.csv), runs the model on the same step (--task step,
-   traj_model.csv), and prints relock_tr_ns, relock_model_ns, relock_err_pct (|model -
+   traj_model.csv) from the same state but for phase_ps, which is the transistors' measured
+   start_phase_ps (state_step.txt: both runs start from the same phase; the deck places its
+   first divided edge from nominal delays), and prints compare_start_phase_ps (that phase),
+   compare_start_phase_cal_ps (calstate's), relock_tr_ns, relock_model_ns, relock_err_pct (|model -
    transistors| / transistors * 100), traj_err_pct (rms of the trajectories' difference from the
    step to the end of the transistor run, over |f(20) - f(19)| = 250 MHz, * 100; both files' t_ns
    are read as time from the RATIO write) and compare_wall_s.
@@ -399,14 +402,9 @@ def read_traj(path):
     return t, f
 
 
-def compare(wd, data):
-    t0 = time.time()
-    out = os.path.join(wd, "compare")
-    os.makedirs(out, exist_ok=True)
-    run_model(["--task", "calstate", "--from", "19", "--to", "20"], data, out, "calstate")
-    state = os.path.join(out, "state.txt")
-    if not os.path.isfile(state):
-        raise BenchFail("the model wrote no state.txt (--task calstate)")
+def run_transistors(out, state):
+    """benches/loop.py --compare from the state file, in out/transistors/. Returns its folder and
+    the `name = number` lines it printed."""
     trdir = os.path.join(out, "transistors")
     os.makedirs(trdir, exist_ok=True)
     cmd = [sys.executable, os.path.join(HERE, "loop.py"), "--compare", "--state", state, "--out", trdir]
@@ -425,12 +423,54 @@ def compare(wd, data):
     if p.returncode != 0:
         raise BenchFail("benches/loop.py --compare exited %d (log %s): %s"
                         % (p.returncode, trdir, " | ".join(p.stderr.strip().splitlines()[-3:])))
+    return trdir, tr
+
+
+def step_state(state, out, tr):
+    """The state the model's step starts from: calstate's state.txt with phase_ps replaced by the
+    first divided edge's phase that the transistor run measured (start_phase_ps), written as
+    out/state_step.txt. Both runs must start from the same phase for the relock comparison to
+    judge the model: the transistor deck places its first divided edge from nominal delays
+    (RUN_TO_DIV_S in benches/loop.py, tt's at every corner), so at ss it started 76-125 ps from
+    the phase calstate asked for, and the relock time turns on single TDC reads after the step
+    (docs/failures.md, 79). Only the start is taken from the transistor run, nothing it
+    measured after the step."""
+    if "start_phase_ps" not in tr or not math.isfinite(tr["start_phase_ps"]):
+        raise BenchFail("benches/loop.py --compare printed no start_phase_ps: the model's step "
+                        "cannot start from the transistors' start phase")
+    ph = tr["start_phase_ps"]
+    if not -0.5e12 / FREF < ph < 0.5e12 / FREF:
+        raise BenchFail("the transistors' start_phase_ps %.1f is outside half a reference period" % ph)
+    lines, asked = [], None
+    for ln in open(state):
+        key = ln.split("#")[0].partition("=")[0].strip()
+        if key == "phase_ps":
+            asked = float(ln.split("#")[0].partition("=")[2])
+            ln = ("phase_ps = %.1f   # the transistors' start_phase_ps (benches/loop.py --compare); "
+                  "calstate's %s\n" % (ph, ln.split("#")[0].partition("=")[2].strip()))
+        lines.append(ln)
+    if asked is None:
+        raise BenchFail("%s has no phase_ps" % state)
+    path = os.path.join(out, "state_step.txt")
+    with open(path, "w") as fh:
+        fh.write("# the model's step: state.txt with the transistors' start phase (benches/model.py)\n")
+        fh.writelines(lines)
+    return path, asked, ph
+
+
+def compare_model(out, data, state, trdir, tr):
+    """The model's step against the transistor run in trdir (tr: the figures it printed): the
+    model starts from the transistors' own start phase (step_state), and the relock times and
+    trajectories are compared."""
     if "relock_seen" not in tr:
         raise BenchFail("benches/loop.py --compare printed no relock_seen")
     seen = tr["relock_seen"] == 1
     if seen and not tr.get("relock_ns", 0) > 0:
         raise BenchFail("benches/loop.py --compare printed no positive relock_ns")
-    mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", state], data, out, "step")
+    sstate, asked, ph = step_state(state, out, tr)
+    log("compare: the model's step starts at the transistors' start phase %.1f ps (calstate asked %.2f)"
+        % (ph, asked))
+    mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", sstate], data, out, "step")
     if "relock_ns" not in mdl or not mdl["relock_ns"] > 0:
         raise BenchFail("the model printed no positive relock_ns on the step")
     t_tr, f_tr = read_traj(os.path.join(trdir, "traj_tr.csv"))
@@ -451,6 +491,8 @@ def compare(wd, data):
                         "window (%.1f..%.1f ns)" % (t_md[0], t_md[-1], t_tr[w][0], t_tr[w][-1]))
     diff = np.interp(t_tr[w], t_md, f_md) - f_tr[w]
     traj_err = math.sqrt(float(np.mean(diff ** 2))) / (FREF / 1e9) * 100.0
+    figure("compare_start_phase_ps", ph, "%.1f")
+    figure("compare_start_phase_cal_ps", asked, "%.2f")
     figure("relock_model_ns", mdl["relock_ns"])
     figure("traj_err_pct", traj_err)
     figure("relock_tr_seen", 1 if seen else 0)
@@ -467,6 +509,18 @@ def compare(wd, data):
     if "supply_ramp_ps" in tr:
         # > 0 when the transistor run's plain start aborted and its supplies were ramped (ff)
         figure("compare_tr_supply_ramp_ps", tr["supply_ramp_ps"], "%d")
+
+
+def compare(wd, data):
+    t0 = time.time()
+    out = os.path.join(wd, "compare")
+    os.makedirs(out, exist_ok=True)
+    run_model(["--task", "calstate", "--from", "19", "--to", "20"], data, out, "calstate")
+    state = os.path.join(out, "state.txt")
+    if not os.path.isfile(state):
+        raise BenchFail("the model wrote no state.txt (--task calstate)")
+    trdir, tr = run_transistors(out, state)
+    compare_model(out, data, state, trdir, tr)
     figure("compare_wall_s", time.time() - t0, "%.1f")
 
 
