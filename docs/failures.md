@@ -474,3 +474,24 @@ last. Figures are from the runs named.
     the model only from the transistors' own start. Open: that start; the DCO bench's deck
     (`benches/dco.sp`) starts from rest the same way (fmax about +0.05 %, least overlap about
     -0.3 points at ss by the model's tables).
+
+## The compare bench's start phase (2026-12-21)
+
+79. **model_relock at ss, third recorded attempt: the two runs started from different phases**
+    (compare bench; follows 77 here and 78 on main). Cause: `benches/loop.py --compare` places
+    the first divided edge from tt's nominal delays (RUN_TO_DIV_S) at every corner, while the
+    model's step started at calstate's phase_ps; at ss the transistors started at -81.2 ps
+    against the model's -5.41 (run H-1), and the relock time turns on single TDC reads after the
+    step. Fix (commit 7be2e30, `benches/model.py`): after the transistor run the model's step
+    reads `compare/state_step.txt`, calstate's state with phase_ps = the transistors' measured
+    start_phase_ps, nothing else from that run; without start_phase_ps the bench fails. New
+    figures compare_start_phase_ps and compare_start_phase_cal_ps. Run H-2, 2026-12-21,
+    development session, commit 7be2e30: the bench's model part (compare_model) on copies of
+    H-1's transistor folders, data and state.txt at tt and ss, no new transistor run (the model
+    built from this commit gives H-1's step.csv bit for bit from H-1's state). model_relock ss
+    22.50 -> 0.02 % (model 96.08 -> 123.94 ns, transistors 123.97), model_trajectory 3.40 ->
+    1.91 %; tt (start +30.1 ps against -3.03) 3.83 -> 3.86 % (model 100.08 -> 100.05 ns,
+    transistors 104.06), 2.07 -> 1.18 %. The 0.03 ns at ss is luck of single reads, not the
+    model's resolution. After relock the model's dither sits about 1 MHz (0.02 %) above the
+    transistors' at ss. Open: the whole bench (calstate, transistors, step) in the next CI run;
+    the deck's start still uses tt's delay.
