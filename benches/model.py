@@ -17,6 +17,10 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      model's reader wants every coarse code at fine 0 and 63, so the other codes' rows are the
      corner's f times the ratio f(drift)/f(corner), linear in the code between measured codes and
      held beyond them; the file's '#' lines say which rows were measured.
+     Every point starts the switched-off coarse units' nets at their settled voltage, as in the
+     running loop (benches/model_dco.sp), from one settling run at the corner's temperature and
+     one at the ramp's end (model_meas.dco_settle; the supply conditions take their temperature's);
+     each table's '#' lines give the value and the run.
      Where a condition is the corner's own (vdd 0.665 V at ss, 0.735 V at ff) the corner's table
      is that condition's measurement and is written whole;
    - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
@@ -45,7 +49,10 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
 3. with --compare: asks the model for the calibrated state at N = 19 and 20 (--task calstate,
    state.txt), runs the corner's whole transistor deck on the step 19 -> 20 from it
    (benches/loop.py --compare, traj_tr.csv), runs the model on the same step (--task step,
-   traj_model.csv), and prints relock_tr_ns, relock_model_ns, relock_err_pct (|model -
+   traj_model.csv) from the same state but for phase_ps, which is the transistors' measured
+   start_phase_ps (state_step.txt: both runs start from the same phase; the deck places its
+   first divided edge from nominal delays), and prints compare_start_phase_ps (that phase),
+   compare_start_phase_cal_ps (calstate's), relock_tr_ns, relock_model_ns, relock_err_pct (|model -
    transistors| / transistors * 100), traj_err_pct (rms of the trajectories' difference from the
    step to the end of the transistor run, over |f(20) - f(19)| = 250 MHz, * 100; both files' t_ns
    are read as time from the RATIO write) and compare_wall_s.
@@ -152,18 +159,33 @@ def cond_header(wd, header, tag, t_c, v_c):
     return path
 
 
+def settle_note(st, t_c):
+    return ("Switched-off coarse units' nets started at %.4f V, their settled voltage at %g C from one "
+            "settling run (coarse %d, fine %d, %.0f ns from 0 V: %.4f %.4f %.4f V on ph0 ph1 ph2; "
+            "period %.3f ps, %.3f ps from rest; benches/model_meas.py)"
+            % (st["vxoff"], t_c, mm.SETTLE_CODE[0], mm.SETTLE_CODE[1], mm.SETTLE_S * 1e9,
+               st["vx_ph0"], st["vx_ph1"], st["vx_ph2"], st["tper"] * 1e12, st["tper_rest"] * 1e12))
+
+
 def measure_dco(wd, data, header, netlist, temp, vdd):
     run = os.path.join(wd, "dco")
+    # The switched-off coarse units' nets start every point at their settled voltage (the ring as
+    # it runs in the loop; benches/model_dco.sp), from one settling run at the corner's condition
+    # and one at the ramp's end. The supply conditions take the value at their temperature: at ss,
+    # 125 C, 0.735 V settles the nets 4 mV above 0.665 V, which the period does not see.
+    log("dco: settling run of the off units' nets at the corner")
+    settle = {temp: mm.dco_settle(os.path.join(run, "settle"), header, netlist, log=log)}
     # the corner: every coarse code at fine 0, then at fine 63 (each walk's estimate follows it)
     pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
     log("dco: the corner, %d points at fine 0 and 63" % len(pts))
-    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist)
+    vx = settle[temp]["vxoff"]
+    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist, vx)
     bands = {t: band_nearest(f, t) for t in BAND_TARGETS}
     curve = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
     log("dco: bands nearest 2.5, 3.75, 5.0 GHz: %d %d %d; %d fine-curve points"
         % (bands[2.5e9], bands[3.75e9], bands[5.0e9], len(curve)))
-    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, base=f))
-    write_table(os.path.join(data, "dco_nom.csv"), f)
+    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, vx, base=f))
+    write_table(os.path.join(data, "dco_nom.csv"), f, [settle_note(settle[temp], temp)])
 
     # drift conditions: fewer points (the docstring)
     c5, c25 = bands[5.0e9], bands[2.5e9]
@@ -174,27 +196,33 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
     t_end = ramp_end(temp)
     tables, measured = {}, {}
     n_dco = len(f)
+    n_settle = 1
     for tag, t_c, v_c in drift_conditions(temp, vdd):
         if t_c == temp and v_c == vdd:
             log("dco: %s is the corner's own condition: the corner's table is its measurement" % tag)
             tables[tag] = dict(f)
-            write_table(os.path.join(data, "dco_%s.csv" % tag), f)
+            write_table(os.path.join(data, "dco_%s.csv" % tag), f, [settle_note(settle[temp], temp)])
             continue
+        hdr = cond_header(wd, header, tag, t_c, v_c)
+        if t_c not in settle:
+            log("dco: settling run of the off units' nets at %g C" % t_c)
+            settle[t_c] = mm.dco_settle(os.path.join(run, "settle_%s" % tag), hdr, netlist, log=log)
+            n_settle += 1
         log("dco: %s (%g C, %g V), %d points" % (tag, t_c, v_c, len(dpts)))
-        m = mm.dco_measure(dpts, os.path.join(run, tag), cond_header(wd, header, tag, t_c, v_c), netlist,
-                           base=f)
+        m = mm.dco_measure(dpts, os.path.join(run, tag), hdr, netlist, settle[t_c]["vxoff"], base=f)
         n_dco += len(dpts)
         tables[tag] = filled(m, f)
         note = ["%s: %g C, vdd %g V. Measured: coarse %s at fine 0 and 63; fine %s at bands %s."
                 % (tag, t_c, v_c, " ".join(str(c) for c in codes),
                    " ".join(str(k) for k in DRIFT_CURVE), " ".join(str(c) for c in sorted(set(bands.values())))),
                 "Other coarse codes at fine 0 and 63: the corner's f times f(%s)/f(corner) interpolated "
-                "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag]
+                "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag,
+                settle_note(settle[t_c], t_c)]
         write_table(os.path.join(data, "dco_%s.csv" % tag), tables[tag], note)
     # the model reads the ramp's table by its direction: the same file under that name
     shutil.copy(os.path.join(data, "dco_ramp.csv"),
                 os.path.join(data, "dco_hot.csv" if t_end > temp else "dco_cold.csv"))
-    return f, bands, tables, t_end, n_dco
+    return f, bands, tables, t_end, n_dco, settle, n_settle
 
 
 def measure_tdc(wd, data, header, netlist, corner, tau_line):
@@ -261,12 +289,15 @@ def measure_all(wd, data, header, netlist, corner):
     figs = []
     failures = []
 
-    f, bands, tables, t_end, n_dco = measure_dco(wd, data, header, netlist, temp, vdd)
+    f, bands, tables, t_end, n_dco, settle, n_settle = measure_dco(wd, data, header, netlist, temp, vdd)
     t_dco = time.time() - t0
     with open(os.path.join(data, "corner.csv"), "w") as fh:
         fh.write("name,temp_c,vdd_v,temp_ramp_end_c\n%s,%g,%g,%g\n" % (corner, temp, vdd, t_end))
     figs += [("meas_fmin_ghz", min(f.values()) / 1e9), ("meas_fmax_ghz", max(f.values()) / 1e9),
-             ("meas_dco_points", n_dco)]
+             ("meas_dco_points", n_dco), ("meas_dco_settle_runs", n_settle),
+             ("meas_dco_vxoff_mv", settle[temp]["vxoff"] * 1e3),
+             ("meas_dco_vxoff_ramp_mv", settle[t_end]["vxoff"] * 1e3),
+             ("meas_dco_settle_shift_pct", (settle[temp]["tper_rest"] / settle[temp]["tper"] - 1) * 100)]
     c5 = bands[5.0e9]
     for tag in ("ramp", "vlo", "vhi"):
         figs.append(("meas_f_%s_band5_fine32_ratio" % tag, tables[tag][(c5, 32)] / f[(c5, 32)]))
@@ -371,14 +402,9 @@ def read_traj(path):
     return t, f
 
 
-def compare(wd, data):
-    t0 = time.time()
-    out = os.path.join(wd, "compare")
-    os.makedirs(out, exist_ok=True)
-    run_model(["--task", "calstate", "--from", "19", "--to", "20"], data, out, "calstate")
-    state = os.path.join(out, "state.txt")
-    if not os.path.isfile(state):
-        raise BenchFail("the model wrote no state.txt (--task calstate)")
+def run_transistors(out, state):
+    """benches/loop.py --compare from the state file, in out/transistors/. Returns its folder and
+    the `name = number` lines it printed."""
     trdir = os.path.join(out, "transistors")
     os.makedirs(trdir, exist_ok=True)
     cmd = [sys.executable, os.path.join(HERE, "loop.py"), "--compare", "--state", state, "--out", trdir]
@@ -397,12 +423,54 @@ def compare(wd, data):
     if p.returncode != 0:
         raise BenchFail("benches/loop.py --compare exited %d (log %s): %s"
                         % (p.returncode, trdir, " | ".join(p.stderr.strip().splitlines()[-3:])))
+    return trdir, tr
+
+
+def step_state(state, out, tr):
+    """The state the model's step starts from: calstate's state.txt with phase_ps replaced by the
+    first divided edge's phase that the transistor run measured (start_phase_ps), written as
+    out/state_step.txt. Both runs must start from the same phase for the relock comparison to
+    judge the model: the transistor deck places its first divided edge from nominal delays
+    (RUN_TO_DIV_S in benches/loop.py, tt's at every corner), so at ss it started 76-125 ps from
+    the phase calstate asked for, and the relock time turns on single TDC reads after the step
+    (docs/failures.md, 80). Only the start is taken from the transistor run, nothing it
+    measured after the step."""
+    if "start_phase_ps" not in tr or not math.isfinite(tr["start_phase_ps"]):
+        raise BenchFail("benches/loop.py --compare printed no start_phase_ps: the model's step "
+                        "cannot start from the transistors' start phase")
+    ph = tr["start_phase_ps"]
+    if not -0.5e12 / FREF < ph < 0.5e12 / FREF:
+        raise BenchFail("the transistors' start_phase_ps %.1f is outside half a reference period" % ph)
+    lines, asked = [], None
+    for ln in open(state):
+        key = ln.split("#")[0].partition("=")[0].strip()
+        if key == "phase_ps":
+            asked = float(ln.split("#")[0].partition("=")[2])
+            ln = ("phase_ps = %.1f   # the transistors' start_phase_ps (benches/loop.py --compare); "
+                  "calstate's %s\n" % (ph, ln.split("#")[0].partition("=")[2].strip()))
+        lines.append(ln)
+    if asked is None:
+        raise BenchFail("%s has no phase_ps" % state)
+    path = os.path.join(out, "state_step.txt")
+    with open(path, "w") as fh:
+        fh.write("# the model's step: state.txt with the transistors' start phase (benches/model.py)\n")
+        fh.writelines(lines)
+    return path, asked, ph
+
+
+def compare_model(out, data, state, trdir, tr):
+    """The model's step against the transistor run in trdir (tr: the figures it printed): the
+    model starts from the transistors' own start phase (step_state), and the relock times and
+    trajectories are compared."""
     if "relock_seen" not in tr:
         raise BenchFail("benches/loop.py --compare printed no relock_seen")
     seen = tr["relock_seen"] == 1
     if seen and not tr.get("relock_ns", 0) > 0:
         raise BenchFail("benches/loop.py --compare printed no positive relock_ns")
-    mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", state], data, out, "step")
+    sstate, asked, ph = step_state(state, out, tr)
+    log("compare: the model's step starts at the transistors' start phase %.1f ps (calstate asked %.2f)"
+        % (ph, asked))
+    mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", sstate], data, out, "step")
     if "relock_ns" not in mdl or not mdl["relock_ns"] > 0:
         raise BenchFail("the model printed no positive relock_ns on the step")
     t_tr, f_tr = read_traj(os.path.join(trdir, "traj_tr.csv"))
@@ -423,6 +491,8 @@ def compare(wd, data):
                         "window (%.1f..%.1f ns)" % (t_md[0], t_md[-1], t_tr[w][0], t_tr[w][-1]))
     diff = np.interp(t_tr[w], t_md, f_md) - f_tr[w]
     traj_err = math.sqrt(float(np.mean(diff ** 2))) / (FREF / 1e9) * 100.0
+    figure("compare_start_phase_ps", ph, "%.1f")
+    figure("compare_start_phase_cal_ps", asked, "%.2f")
     figure("relock_model_ns", mdl["relock_ns"])
     figure("traj_err_pct", traj_err)
     figure("relock_tr_seen", 1 if seen else 0)
@@ -439,6 +509,18 @@ def compare(wd, data):
     if "supply_ramp_ps" in tr:
         # > 0 when the transistor run's plain start aborted and its supplies were ramped (ff)
         figure("compare_tr_supply_ramp_ps", tr["supply_ramp_ps"], "%d")
+
+
+def compare(wd, data):
+    t0 = time.time()
+    out = os.path.join(wd, "compare")
+    os.makedirs(out, exist_ok=True)
+    run_model(["--task", "calstate", "--from", "19", "--to", "20"], data, out, "calstate")
+    state = os.path.join(out, "state.txt")
+    if not os.path.isfile(state):
+        raise BenchFail("the model wrote no state.txt (--task calstate)")
+    trdir, tr = run_transistors(out, state)
+    compare_model(out, data, state, trdir, tr)
     figure("compare_wall_s", time.time() - t0, "%.1f")
 
 
