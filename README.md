@@ -84,7 +84,9 @@ commit ad0d52d; **S-2** the flow's synthesis of commit 373ddfa; **F-2** and **F-
 logic of commits 3dd2f8f (stopped in detailed route) and 1cf8eb5 (routed), two cores; **S-3** the
 flow's synthesis of commit 0b57ab2; **F-5** and **F-6** the flow on that logic with the
 configuration of commit bbb28c6 (F-6 at 40 % utilisation), `bash benches/flow.sh --out DIR`, two
-cores, routed; **A-1** the
+cores, routed; **H-1** `signoff sim` of the model and compare benches at tt and ss with the DCO
+table's settled start (commits e8db764, c1095b6), **H-2** the compare bench's model part from the
+transistors' start phase on H-1's transistor runs (commit 7be2e30); **A-1** the
 model's activity read by OpenSTA on a synthesis of commit ad0d52d; **L-1**, **W-1**, **M-3**, **D-2**,
 **P-1**, **LB-1**, **F-1**, **CI-2** are the previous issues' runs (the datasheet's list of runs), and
 **H-*** single-bench runs named in the block notes under `docs/`. Figures from development runs were

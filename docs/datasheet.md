@@ -435,6 +435,8 @@ Each figure above names one of these runs (commits in the README's Results where
 | F-3 | the logic of commit 1cf8eb5 (15,745 cells) through the flow (two cores, 2026-12-21, development session; niced under CI's run R-2 from its detailed route on) | `docs/flow.md` |
 | A-1 | the model's task activity (tests/cases/model_tt, 313.5 us) read by OpenSTA on an ORFS synthesis of commit ad0d52d's logic at the typical corner, 2026-12-21 (development session): 98 % of the register bits annotated | section 5, `docs/flow.md` |
 | C-1 | `signoff sim signoff/lomvar.toml compare --corner tt` on commit ad0d52d, 2026-12-21 (development session): the transistors relock in 108.1 ns after the step 19 -> 20, the model in 100.1 ns (7.39 %), trajectories 1.92 % | section 4 |
+| H-1 | `signoff sim signoff/lomvar.toml model --corner C` and `... compare --corner C` at tt and ss, the model's DCO table with the off coarse units' nets settled (commits e8db764 and c1095b6), 2026-12-21 (development session) | `docs/failures.md` 79 |
+| H-2 | the compare bench's model part (its model step from the transistors' measured start phase, commit 7be2e30) on H-1's transistor runs at tt and ss, 2026-12-21 (development session) | `docs/failures.md` 80 |
 | S-3 | the logic of commit 0b57ab2 through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 16,501 ASAP7 cells | `rtl/README.md` (Size) |
 | F-5 | the logic of commit 0b57ab2 through the flow with the configuration of commit bbb28c6 (`bash benches/flow.sh --out DIR`, two cores, 2026-12-21, development session), routed | section 6, `docs/flow.md` |
 | F-6 | F-5 at 40 % utilisation and placement density 0.50, routability-driven placement on, routed | `docs/flow.md` |
