@@ -28,31 +28,36 @@ after it is N - 4, so the first divided edge at N' lands on its reference edge. 
 ASAP7 cells after synthesis (run S-3; 27,184 before; the plan's 3,000 stays out of reach with the
 table in flops, `signoff/pending` logic_size). Its routed run F-5 meets the four flow rows (no failed
 step, no violation, setup +0.9 ps, hold +22.8 ps) and draws 1.13 mW with its own activity, but the
-flow takes about 84 minutes on two cores and is not in CI (`make flow`; `docs/flow.md`). Relock after calibration is 83-216 ns for every pair at every corner
-(296-661 ns before), and the transistors now relock within the compare run (model_relock met at tt,
-20.09 % at ss). Every row not met stands in `signoff/pending` with its best figure and its reason;
-the datasheet (`docs/datasheet.md`, what a user reads first; section 4) lists them.
+flow takes about 84 minutes on two cores and is not in CI (`make flow`; `docs/flow.md`). Relock
+after calibration is 83-209 ns for every pair at every corner (296-661 ns before), and the model
+relocks with the transistors after a ratio step within 0.02 % at ss and 3.86 % at tt (wires = 1;
+6.25 % at tt with doubled wires): the model's step starts from the phase the transistors started
+at, and its DCO table is measured with the off coarse units' nets settled (`docs/failures.md`
+78-80). Every row not met stands in `signoff/pending` with its best figure and its reason; the
+datasheet (`docs/datasheet.md`, what a user reads first; section 4) lists them.
 
-The last whole run, **R-2** (the clean-clone `.ci/run` of commit d252ed8, 2026-12-21, empty HOME,
-both sign-off runs side by side at 4 jobs each), passed in 116 minutes: both runs ended SIGNOFF OPEN
-(17 of 25 specification items met at wires = 1, 13 at wires = 2, where the logic bench is left out:
-design review P4), every failing item standing in `signoff/pending`. Only SIGNOFF PASS is signed off.
-R-2 took over the plan's 105 minutes (`signoff/pending`, ci_budget): the wires = 1 run, with the
-compare bench at three corners, ended about 20 minutes after the doubled one, so `make test` now
-gives it 5 jobs and the doubled run 4 (not yet measured in a whole run). The margins table of the
-datasheet (section 4) is R-2's.
+The last whole run, **R-3** (the clean-clone `.ci/run` of commit 0a22bac, 2026-12-21, empty HOME,
+both sign-off runs side by side at 5 and 4 jobs), passed (exit 0) in 82.8 minutes: both runs ended
+SIGNOFF OPEN (17 of 25 specification items met at wires = 1, 13 at wires = 2, where the logic bench
+is left out: design review P4), every failing item standing in `signoff/pending`. Only SIGNOFF PASS
+is signed off. The wires = 1 run took 80.8 minutes and the doubled one 81.4, within the plan's 105,
+and the benches 683 core-minutes, within its 840 (design review P4). The margins table of the
+datasheet (section 4) is R-3's. The previous whole run, R-2 (commit d252ed8, 4 + 4 jobs), took 116
+minutes.
 
-### CI's minutes (run R-2, each bench's wall time with both runs side by side)
+### CI's minutes (run R-3, each bench's wall time with both runs side by side)
 
 | bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes |
 |---|---|---|---|
-| compare | 87 / 81 / 44 (ff aborts) | 88 / not run / not run | 300 |
-| loop | 98 | 96 | 194 |
-| model | 21 / 21 / 18 | 24 / 31 / 21 | 136 |
-| buffer | 16 / 17 / 17 | 18 / 18 / 19 | 105 |
-| dco | 9 / 9 / 9 | 10 / 9 / 9 | 55 |
-| logic | 3 | not run | 3 |
-| all | | | 793 (plan: at most 840) |
+| loop | 80.8 | 81.4 | 162 |
+| compare | 76.6 / 69.7 / 40.2 (ff aborts) | 76.7 / not run / not run | 263 |
+| model | 20.0 / 21.4 / 17.4 | 21.7 / 27.9 / 19.4 | 128 |
+| buffer | 14.5 / 13.3 / 12.9 | 14.8 / 14.1 / 15.1 | 85 |
+| dco | 7.2 / 6.8 / 7.0 | 7.9 / 7.8 / 6.1 | 43 |
+| logic | 2.4 | not run | 2 |
+| all | | | 683 (plan: at most 840) |
+
+The flow bench is not in CI (about 84 minutes on two cores, run F-5; `signoff/pending`, flow_budget).
 
 ## Results
 
@@ -60,23 +65,23 @@ Every row of the specification at every corner and both wire loads, with its lim
 and the run that made it, and the figures a user needs besides (power by block, jitter by source,
 the monitor's characterization, sequences and their times, plots): **`docs/datasheet.md`**.
 
-| row | limit | where it stands (run R-2 unless named) |
+| row | limit | where it stands (run R-3 unless named) |
 |---|---|---|
 | range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (least margin: overlap 7.0 points at ss, wires = 2) |
-| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.60-11.13 MHz, <= 1.28 dB) |
-| relock | <= 2 us | met at ss with wires = 1 (987 ns); after calibration every pair within 145-216 ns worst at every corner; after the 100 C ramp within 515-1,175 ns but at ss with doubled wires (2 of 110 pairs time out: unmet after three recorded attempts); after 70 mV supply steps pairs time out at tt and ff (waits for the DCO's regulator) |
-| jitter | <= 5 ps at tt (an estimate) | met: 4.10 ps (wires = 1), 4.57 ps (wires = 2); stretch 4 ps missed |
+| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.79-10.98 MHz, <= 1.31 dB) |
+| relock | <= 2 us | met at ss with wires = 1 (987 ns); after calibration every pair within 145-209 ns worst at every corner; after the 100 C ramp within 516-1,191 ns but at ss with doubled wires (2 of 110 pairs time out: unmet after three recorded attempts); after 70 mV supply steps pairs time out at tt and ff (waits for the DCO's regulator) |
+| jitter | <= 5 ps at tt (an estimate) | met: 4.13 ps (wires = 1), 4.50 ps (wires = 2); stretch 4 ps missed |
 | duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads (46.7-54.4 %) |
 | power | <= 32 mW at 5 GHz, tt | met: 0.177 mW analog plus 1.13 mW logic (routed, its own activity, run F-5), 1.31 mW |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
 | tracking | no loss of lock through drift | the 100 C ramp: met at every corner, both wire loads; supply steps lose lock (waits for the regulator) |
 | lock | the transistor loop locks at tt | met at both wire loads (130 / 142 ns) |
-| model_relock | model within 20 % of transistors | met at tt: 7.39 % (wires = 1), 19.39 % (wires = 2); 20.09 % at ss (transistors 100.0 ns, model 120.1 ns); no value at ff (the deck aborts) |
-| model_trajectory | model within 20 % of transistors | 1.92 % (tt), 4.66 % (ss) at wires = 1, 5.50 % (tt) at wires = 2; no value at ff nor at ss and ff with doubled wires (CI's time) |
+| model_relock | model within 20 % of transistors | met at tt and ss: 3.86 % and 0.02 % (wires = 1; transistors 104.1 and 124.0 ns), 6.25 % at tt (wires = 2); no value at ff (the deck aborts) nor at ss and ff with doubled wires (CI's time) |
+| model_trajectory | model within 20 % of transistors | 1.18 % (tt), 1.91 % (ss) at wires = 1, 2.88 % (tt) at wires = 2; no value at ff nor at ss and ff with doubled wires (CI's time) |
 | logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (56 checks); not run at wires = 2 (P4) |
 | flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`) |
 
-Runs named here and in the datasheet: **R-2** is above; **R-1** the previous issue's clean-clone run
+Runs named here and in the datasheet: **R-3** and **R-2** are above; **R-1** the previous issue's clean-clone run
 (commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
 pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
 the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on

@@ -42,7 +42,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes, R-1 (this issue's) 102.6 minutes (pending `ci_budget`); the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks start first by the lock's order (N3) | partly pending |
 | M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (lock codes 11..53 for a fine range of 1.5 units; the plan now says 11); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the LDO's dropout comes with the regulator (pending `L6`) | covered (dropout pending) |
 | N1 | the logic is nine times its cells | the per-ratio table as one array read by one row index, with a live copy of the running row, one write a field a cycle, MEAS of the last calibration, gain normalization on one serial multiplier-divider, the follower's product serial (`rtl/README.md`, Table and Size); the flow bench prints `cells` after synthesis: 16,501 ASAP7 cells (run S-3; 15,745 in S-2 before the timing fixes of `docs/failures.md` 77; 27,184 before), over the plan's 3,000, pending `logic_size` with the flop inventory | pending (3,000 cells) |
-| N2 | a ratio change leaves 1-2 DCO cycles of phase | the divider's preload (`div_ctrl`: the first period after a realigning hold is N - 4) and the row loaded in one cycle; logic check `first_edge_within_half_period` (worst 0.094 DCO periods; fails with the first edge a DCO period late, as without the preload); the model's relock spread at every corner after calibration and after the ramp (run D-3: 83-84 / 104-136 / 145-216 ns after calibration); bench `compare` now sees the transistors' lock flag within its run: 19 -> 20 relocks in 108.1 / 100.0 ns at tt / ss (wires = 1), `model_relock` 7.39 % at tt, 20.09 % at ss (run R-2; pending `lomvar:spec:model_relock`) | covered in the logic, the model and on transistors at tt and ss |
+| N2 | a ratio change leaves 1-2 DCO cycles of phase | the divider's preload (`div_ctrl`: the first period after a realigning hold is N - 4) and the row loaded in one cycle; logic check `first_edge_within_half_period` (worst 0.094 DCO periods; fails with the first edge a DCO period late, as without the preload); the model's relock spread at every corner after calibration and after the ramp (run R-3: 83-84 / 108-136 / 145-209 ns after calibration); bench `compare` sees the transistors' lock flag within its run: 19 -> 20 relocks in 104.1 / 124.0 ns at tt / ss (wires = 1), `model_relock` 3.86 % at tt and 0.02 % at ss, 6.25 % at tt with wires = 2 (run R-3; no value at ff, pending `lomvar:spec:model_relock`) | covered in the logic, the model and on transistors at tt and ss |
 | N3 | the longest benches started last | the lock's order (rows of the loop, compare and flow benches first); the pending row `ci_order` is gone | covered by the lock |
 | N4 | supply steps are rows of the build | the regulator's issue (plan section 10, step 6); rows `tracking` and `relock` stand in `signoff/pending` for supply steps; pending `N4` | pending (regulator) |
 | N5 | the logic's power has no measured activity | the flow bench reads the model's own switching (model task `activity`: a SAIF of `lomvar_core` over a lock, a ratio change and a tracking hop) onto the routed netlist: 1.13 mW in F-5 (3.46 mW at the default activity), over the plan's 1 mW; pending `logic_power` (the table's clock is not gated) | pending (1 mW) |
@@ -50,4 +50,4 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | P1 | a ratio change that waits for arithmetic | the change loads row N' in one `ckr` cycle (`sequencer`), waiting only for a sweep that carries 2 LSB or more into that row (`rtl/README.md`, ratio change); logic check `ratio_changes_all_lock` (relock_worst_ns 108 in the event-level loop) and the model's relock spread (run D-3) | covered (no planted fault) |
 | P2 | start-up calibrates on a regulator still settling | with the regulator (its issue); pending `P2` | pending (regulator) |
 | P3 | the row and the cell budget | a row keeps 64 bits (coarse 6, fine 14, Kp 13, Ki 16, offset 15; `rtl/README.md`, Table), the flop inventory by function in `rtl/README.md` (Size); the kit's clock gates are kept out of synthesis by the flow, so a held bit is still a flop and a multiplexer; 3,000 cells out of reach with the table in flops, pending `logic_size` | pending (3,000 cells) |
-| P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (`benches/flow.sh`, `rtl/tests/run.sh` run nothing at wires = 2; pending rows under `lomvar-w2`) and runs compare at tt; the README's table of each bench's minutes and core-minutes from the clean-clone run; pending `ci_budget` where over | see the README |
+| P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (`benches/flow.sh`, `rtl/tests/run.sh` run nothing at wires = 2; pending rows under `lomvar-w2`) and runs compare at tt; the README's table of each bench's minutes and core-minutes from the clean-clone run: R-3 took 80.8 / 81.4 minutes for the two runs and 683 core-minutes, within 105 and 840; the flow bench is not in CI (pending `flow_budget`) | met in R-3 without the flow |
