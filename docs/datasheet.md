@@ -385,17 +385,18 @@ every corner and both wire loads (run D-2, on the corner tables of run M-3), N =
 
 | plot | what | run |
 |---|---|---|
-| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | P-1 |
-| ![](plots/dco_tuning_ss.png) | the same at ss | P-1 |
-| ![](plots/dco_tuning_ff.png) | the same at ff | P-1 |
-| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | W-1 |
-| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | L-1 |
-| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | D-2 |
-| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | D-2, M-3 |
-| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | D-2 |
+| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-3 |
+| ![](plots/dco_tuning_ss.png) | the same at ss | R-3 |
+| ![](plots/dco_tuning_ff.png) | the same at ff | R-3 |
+| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-3 |
+| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-3 |
+| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-3 |
+| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-3 |
+| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-3 |
 
-Drawn by `docs/plots/plot.py` from the runs' folders. The routed logic's picture (`docs/plots/plot_flow.py`,
-from a routed run's GDS) is not drawn: no routed run has finished (section 6).
+Drawn by `docs/plots/plot.py` from R-3's folders (`make plots` in that clone, matplotlib 3.11 in
+a virtual environment). The routed logic's picture, `docs/plots/logic_routed.png`, is drawn by
+`docs/plots/plot_flow.py` from the routed run F-5's GDS (section 6).
 
 ## 10. Assumptions and limits of these figures
 
