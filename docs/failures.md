@@ -540,5 +540,7 @@ last. Figures are from the runs named.
     1.91 %; tt (start +30.1 ps against -3.03) 3.83 -> 3.86 % (model 100.08 -> 100.05 ns,
     transistors 104.06), 2.07 -> 1.18 %. The 0.03 ns at ss is luck of single reads, not the
     model's resolution. After relock the model's dither sits about 1 MHz (0.02 %) above the
-    transistors' at ss. Open: the whole bench (calstate, transistors, step) in the next CI run;
-    the deck's start still uses tt's delay.
+    transistors' at ss. The whole bench (calstate, transistors, step) ran in the clean-clone CI
+    run R-3 (commit 0a22bac): the same figures at tt and ss with wires = 1 (3.86 % and 0.02 %),
+    and 6.25 % at tt with wires = 2 (start phase -65.3 ps against 3.56). Open: the deck's start
+    still uses tt's delay.
