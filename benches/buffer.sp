@@ -1,5 +1,6 @@
 * Lomvar buffer bench deck: the DCO (spice/dco.sp) drives the output buffer OBUF (spice/obuf.sp)
-* into 20 fF; the duty of clk_out at three frequencies for one mismatch seed (or nominal devices).
+* into 20 fF; the duty of clk_out at a list of frequencies and supplies for one mismatch seed (or
+* nominal devices).
 *
 * Run it in a folder that holds buffer.inc (benches/buffer.py writes it, one a seed; the lines
 * below say what it holds) and a .spiceinit (set num_threads=1; osdi .../bsimcmg.osdi):
@@ -7,23 +8,30 @@
 * buffer.inc holds, in this order:
 *   .option seed=S                  the seed's draw of delvtrand (ngspice keeps the first seed,
 *                                   so it comes before the header's seed=1)
-*   .include <corner header>        models, .temp, vdd, cscale, cwire, sigvt1 (signoff's)
-*   .include <leaf netlist>         dco_stage dco_cunit dco_fcell dco_cbuf dco_dummy obuf
+*   .include <corner header>        models, .temp, vdd, vref, cscale, cwire, sigvt1 (signoff's)
+*   .include <leaf netlist>         dco_stage dco_cunit dco_fcell dco_cbuf dco_dummy dco_drv obuf
 *   .param mm=1                     every device of the DCO and OBUF takes its delvtrand,
 *                                   sigvt1/sqrt(nfin) x agauss (mm=0: nominal devices)
-*   .control block that sets:       compose pc, pf (coarse and fine codes, one a frequency),
-*     pstep (fixed step, 1/210 of the expected period), pstop (run length); let npt
-* For frequency K (0, 1, 2) the deck writes clk_out and ph0 against time to bufK.txt (wrdata);
-* benches/buffer.py reads the duty at vdd/2 from them. The codes alter the bit sources between
-* the runs, so one draw of the devices serves all three frequencies: one seed is one chip.
+*   .control block that sets:       compose pc, pf (coarse and fine codes, one a run), pvdd (the
+*     run's vdd), pstep (fixed step, 1/210 of the expected period), pstop (run length); let npt
+* Supplies: vreg, the DCO's and OBUF's first stage's regulated supply, an ideal source at the
+* header's vref, held in every run; vdd (the DCO's ckd and dummy second stages, OBUF's stages 2-4,
+* and the logic level of en and the code bits) is set run by run to pvdd (alter).
+* For run K the deck writes clk_out and ph0 against time to bufK (wrdata); benches/buffer.py reads
+* clk_out's duty at the run's vdd/2 and ph0's at vref/2 from them. The codes and vdd alter the
+* sources between the runs, so one draw of the devices serves every run: one seed is one chip.
 .include buffer.inc
 .include ../spice/dco.sp
 
+* the regulator's output (ideal, held) and the chip's supply (set a run at a time with alter)
+Vreg vreg 0 {vref}
 Vdd vdd 0 {vdd}
-* en rises 20 ps into the run: the ring starts from the stopped state set by .ic below
-Ven en 0 pwl(0 0 20p 0 30p {vdd})
+* en rises 20 ps into the run to the logic's level, the run's vdd: the ring starts from the
+* stopped state set by .ic below
+Venu enu 0 pwl(0 0 20p 0 30p 1)
+Ben en 0 v=v(enu)*v(vdd)
 
-* code bits, set a frequency at a time with alter (0 or vdd)
+* code bits from the logic at vdd, set a run at a time with alter (0 or the run's vdd)
 Vc0 c0 0 dc 0
 Vc1 c1 0 dc 0
 Vc2 c2 0 dc 0
@@ -97,22 +105,22 @@ Vf62 f62 0 dc 0
 Xdco en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
-+ ph0 ckd vdd 0 dco
++ ph0 ckd vreg vdd 0 dco
 
-* the device under test: ph0 into the output buffer, its output into the clock load
-Xob ph0 clk_out vdd 0 obuf
+* the device under test: ph0 into the output buffer (stage 1 on vreg, as in spice/lomvar.sp),
+* its output into the clock load
+Xob ph0 clk_out vreg vdd 0 obuf
 * the specification's 20 fF clock load, an ideal capacitor, so it follows cscale
 Cl clk_out 0 {20f*cscale}
 * ckd's load: about 2 fF of TSPC clock inputs (divider, retiming flop), as the DCO's dummy
 * buffers carry on ph1 and ph2
 Cckd ckd 0 {2f*cscale}
 
-* the stopped ring (en low: ph0 high, ph1 low, ph2 high), set directly (uic); rshunt (1 Tohm on
-* every node) holds the nets behind open coarse switches
-.ic v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}
+* the stopped ring (en low: ph0 high at vreg, ph1 low, ph2 high), set directly (uic); rshunt
+* (1 Tohm on every node) holds the nets behind open coarse switches
+.ic v(ph0)={vref} v(xdco.ph1)=0 v(xdco.ph2)={vref}
 .options method=trap rshunt=1e12
 
-.csparam vdd=vdd
 .save v(clk_out) v(ph0)
 
 .control
@@ -124,13 +132,15 @@ while k < npt
   let fc = pf[k]
   let st = pstep[k]
   let te = pstop[k]
+  let vl = pvdd[k]
+  alter vdd dc = $&vl
   * coarse bits c5..c0 of the binary code, fine bits f0..f62 a thermometer
   foreach b 0 1 2 3 4 5
-    let bv = vdd*(floor(cc/2^$b) - 2*floor(cc/2^($b+1)))
+    let bv = vl*(floor(cc/2^$b) - 2*floor(cc/2^($b+1)))
     alter vc$b dc = $&bv
   end
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62
-    let bv = vdd*($i lt fc)
+    let bv = vl*($i lt fc)
     alter vf$i dc = $&bv
   end
   * trap at a fixed step of 1/210 of the expected period: at least 200 steps a cycle

@@ -3,14 +3,32 @@
 
 Measures the level spice/dco.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the plain deck
 benches/dco.sp (benches/dco_meas.py writes the points file it includes and reads its results:
-trap, 50 steps a cycle, frequency from the mean period of several cycles after start-up, ph0
-loaded by a stand-in of the output buffer's first stage, ckd by 2 fF x cscale):
-  - every coarse code at fine 0 and fine 63;
-  - the fine curve (fine 0, 8, ..., 56, 63) at the bands nearest 2.5, 3.75 and 5.0 GHz;
-  - df/dT (+-5 C) and df/dV (+-1 % of vdd) at the band nearest 5.0 GHz, fine 32.
+trap, 50 steps a cycle, frequency from one period of ph0 at vreg/2 after 1.5 periods of
+start-up, ph0 loaded by a stand-in of the output buffer's first stage, ckd by 2 fF x cscale).
+The DCO runs from two ideal sources of its own: vreg at the header's vref (the regulator's
+output; ring, banks, drivers, first stages) and vdd at the header's vdd (ckd's and the dummies'
+second stages, and the logic level of en and the code bits).
+  0. The switched-off coarse units' nets: one settling run at SETTLE_CODE (benches/model_meas.py:
+     coarse 32, fine 0) for SETTLE_S (30 ns) from 0 V gives their settled voltage vxoff; every
+     point below starts every switched-off unit's net there (the ring in the loop has run long
+     before it is read), not from rest (pending dco_start_from_rest), and every switched-on
+     unit's net at its ring node's stopped level. The drift points take the corner's vxoff too.
+  1. every coarse code at fine 0 and fine 63;
+  2. the fine curve (fine 0, 8, ..., 56, 63) at the bands nearest 2.5, 3.75 and 5.0 GHz;
+  3. at the band nearest 5.0 GHz, fine 32: df/dT (+-5 C), df/dvreg (vref +-1 %, vdd held) and
+     df/dvdd (vdd +-1 %, vreg held);
+  4. two points (fmax's, every unit off; the 5 GHz band at fine 32) once more both from rest
+     and from vxoff, at the same steps: what the settled start changes (stderr and
+     dco_rest.csv; no figure).
 Prints: fmin_ghz fmax_ghz overlap_min_pct step_7_8_pct step_15_16_pct step_31_32_pct kfine_mhz
-fine_range_units dfdt_ppm_c dfdv_pct_pct power_mw_5g. Writes $SIGNOFF_DIR/dco_table.csv (coarse,
-fine, f_ghz for every point at the corner's own temperature and supply) and dco_drift.csv.
+fine_range_units dfdt_ppm_c dfdv_pct_pct dfdvdd_pct_pct power_mw_5g vxoff_mv.
+  dfdv_pct_pct    percent of frequency per percent of vreg (vref +-1 %, vdd held)
+  dfdvdd_pct_pct  percent of frequency per percent of vdd (vdd +-1 %, vreg held)
+  power_mw_5g     the DCO's power at the 5 GHz band, fine 32: its vreg and vdd supplies summed
+                  (ring, banks, drivers, ckd buffer with 2 fF, dummies; not the ph0 stand-in)
+  vxoff_mv        the settled voltage of the switched-off coarse units' nets
+Writes $SIGNOFF_DIR/dco_table.csv (coarse, fine, f_ghz for every point at the corner's own
+temperature and supplies), dco_drift.csv and dco_rest.csv.
 Exits non-zero when any simulation or measurement fails.
 """
 import os
@@ -18,11 +36,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco_meas as dm  # noqa: E402
+from model_meas import SETTLE_CODE, SETTLE_S  # noqa: E402  (the model's settling run's code and length)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FINE_CURVE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 DT = 5.0      # C each side
-DV = 0.01     # share of vdd each side
+DV = 0.01     # share of vref (vreg) or of vdd each side
 
 
 def band_nearest(f, target):
@@ -37,23 +56,49 @@ def main():
     levels = [os.path.join(ROOT, "spice", "dco.sp")]
     temp = dm.header_value(header, "temp")
     vdd = dm.header_value(header, "vdd")
+    vref = dm.header_value(header, "vref")
     run = os.path.join(wd, "dco_runs")
+
+    # 0. the switched-off coarse units' nets, settled
+    st = dm.settle_nets(os.path.join(wd, "dco_settle"), header, netlist, levels, SETTLE_CODE, SETTLE_S)
+    vx = st["vxoff"]
+    sys.stderr.write("dco bench: settling run at coarse %d fine %d, %.0f ns: off units' nets %.4f %.4f "
+                     "%.4f V; period %.3f ps settled, %.3f ps from rest at the same step (%.3f %%)\n"
+                     % (SETTLE_CODE[0], SETTLE_CODE[1], SETTLE_S * 1e9, st["vx"][0], st["vx"][1],
+                        st["vx"][2], st["tper"] * 1e12, st["tper_rest"] * 1e12,
+                        100 * (st["tper_rest"] / st["tper"] - 1)))
 
     # 1. every coarse code at fine 0 and fine 63 (fine 0 first: the estimate walks the codes)
     pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
-    f = dm.measure(pts, run, header, netlist, levels, t_guess=100e-12)
+    f = dm.measure(pts, run, header, netlist, levels, t_guess=100e-12, vxoff=vx)
 
     # 2. fine curves at the bands nearest 2.5, 3.75 and 5.0 GHz
     bands = {t: band_nearest(f, t * 1e9) for t in (2.5, 3.75, 5.0)}
     pts = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
     pw = {}
-    f.update(dm.measure(pts, run, header, netlist, levels, power=pw, known=f))
+    f.update(dm.measure(pts, run, header, netlist, levels, power=pw, known=f, vxoff=vx))
 
     # 3. drift near 5 GHz: band nearest 5.0 GHz, fine 32
     c5 = bands[5.0]
     drift = [(c5, 32, {"temp": temp - DT}), (c5, 32, {"temp": temp + DT}),
+             (c5, 32, {"vref": vref * (1 - DV)}), (c5, 32, {"vref": vref * (1 + DV)}),
              (c5, 32, {"vdd": vdd * (1 - DV)}), (c5, 32, {"vdd": vdd * (1 + DV)})]
-    fd = dm.measure(drift, run, header, netlist, levels, known={(c5, 32): f[(c5, 32)]})
+    fd = dm.measure(drift, run, header, netlist, levels, known={(c5, 32): f[(c5, 32)]}, vxoff=vx)
+
+    # 4. from rest against settled, the same points at the same steps
+    cmp_pts = []
+    for p in [max(f, key=f.get), (c5, 32)]:
+        if p not in cmp_pts:
+            cmp_pts.append(p)
+    f_rest = dm.measure(cmp_pts, os.path.join(wd, "dco_rest"), header, netlist, levels, known=f)
+    f_set = dm.measure(cmp_pts, os.path.join(wd, "dco_rest"), header, netlist, levels, known=f, vxoff=vx)
+    with open(os.path.join(wd, "dco_rest.csv"), "w") as fh:
+        fh.write("coarse,fine,f_rest_ghz,f_settled_ghz,change_pct\n")
+        for p in cmp_pts:
+            ch = 100 * (f_set[p] / f_rest[p] - 1)
+            fh.write("%d,%d,%.6f,%.6f,%.4f\n" % (p[0], p[1], f_rest[p] / 1e9, f_set[p] / 1e9, ch))
+            sys.stderr.write("dco bench: (%d, %d) from rest %.5f GHz, settled nets %.5f GHz, %+.3f %%\n"
+                             % (p[0], p[1], f_rest[p] / 1e9, f_set[p] / 1e9, ch))
 
     # figures
     with open(os.path.join(wd, "dco_table.csv"), "w") as fh:
@@ -61,11 +106,12 @@ def main():
         for (c, k) in sorted(f):
             fh.write("%d,%d,%.6f\n" % (c, k, f[(c, k)] / 1e9))
     with open(os.path.join(wd, "dco_drift.csv"), "w") as fh:
-        fh.write("coarse,fine,temp_c,vdd_v,f_ghz\n")
-        fh.write("%d,32,%g,%g,%.6f\n" % (c5, temp, vdd, f[(c5, 32)] / 1e9))
+        fh.write("coarse,fine,temp_c,vreg_v,vdd_v,f_ghz\n")
+        fh.write("%d,32,%g,%g,%g,%.6f\n" % (c5, temp, vref, vdd, f[(c5, 32)] / 1e9))
         for key, v in sorted(fd.items()):
             d = dict(key[2:])
-            fh.write("%d,%d,%g,%g,%.6f\n" % (key[0], key[1], d.get("temp", temp), d.get("vdd", vdd), v / 1e9))
+            fh.write("%d,%d,%g,%g,%g,%.6f\n" % (key[0], key[1], d.get("temp", temp), d.get("vref", vref),
+                                               d.get("vdd", vdd), v / 1e9))
 
     fmin = min(f.values())
     fmax = max(f.values())
@@ -88,7 +134,9 @@ def main():
         abs(f[(c5, 0)] - f[(c5 + (1 if c5 == 0 else -1), 0)])
     f0 = f[(c5, 32)]
     dfdt = (fd[(c5, 32, ("temp", temp + DT))] - fd[(c5, 32, ("temp", temp - DT))]) / (2 * DT) / f0 * 1e6
-    dfdv = ((fd[(c5, 32, ("vdd", vdd * (1 + DV)))] - fd[(c5, 32, ("vdd", vdd * (1 - DV)))]) / f0 * 100) \
+    dfdv = ((fd[(c5, 32, ("vref", vref * (1 + DV)))] - fd[(c5, 32, ("vref", vref * (1 - DV)))]) / f0 * 100) \
+        / (2 * DV * 100)
+    dfdvdd = ((fd[(c5, 32, ("vdd", vdd * (1 + DV)))] - fd[(c5, 32, ("vdd", vdd * (1 - DV)))]) / f0 * 100) \
         / (2 * DV * 100)
     figs = [
         ("fmin_ghz", fmin / 1e9),
@@ -101,7 +149,9 @@ def main():
         ("fine_range_units", (f[(c5, 0)] - f[(c5, 63)]) / unit),
         ("dfdt_ppm_c", dfdt),
         ("dfdv_pct_pct", dfdv),
+        ("dfdvdd_pct_pct", dfdvdd),
         ("power_mw_5g", pw[(c5, 32)] * 1e3),
+        ("vxoff_mv", vx * 1e3),
     ]
     for name, v in figs:
         print("%s = %.6g" % (name, v))

@@ -1,4 +1,4 @@
-* Lomvar DCO bench deck: frequency and supply current of the DCO (spice/dco.sp) at a list of
+* Lomvar DCO bench deck: frequency and supply currents of the DCO (spice/dco.sp) at a list of
 * static codes, one transient a code point, all in one ngspice run.
 *
 * Run it in a folder that holds dco_points.inc (benches/dco_meas.py writes it; the lines below
@@ -6,28 +6,44 @@
 *     ngspice -b /path/to/benches/dco.sp
 * dco_points.inc holds, in this order:
 *   .option seed=N                       only for a mismatch run (before the header's seed=1)
-*   .include <corner header>             models, .temp, vdd, cscale, cwire, sigvt1 (signoff's)
-*   .include <leaf netlist>              dco_stage dco_cunit dco_fcell dco_cbuf dco_dummy
+*   .include <corner header>             models, .temp, vdd, vref, cscale, cwire, sigvt1 (signoff's)
+*   .include <leaf netlist>              dco_stage dco_cunit dco_fcell dco_cbuf dco_dummy dco_drv
 *   .param mm=0|1                        nominal devices, or a mismatch sample of the seed
 *   .param standin=1|0                   ph0 and ckd loads below, or the file's own load
 *   .param tramp=T                       en's rise time, 10 steps of the (first) point
-*   .ic or .nodeset of the stopped ring  (ph0 high, ph1 low, ph2 high), by the numerical variant
+*   .ic or .nodeset of the stopped ring  (ph0 high at vreg, ph1 low, ph2 high), by the numerical
+*                                        variant
+*   .ic of the coarse units' nets        (optional) a switched-off unit's net x at vxoff, the settled
+*                                        voltage in the running ring; a switched-on unit's at its
+*                                        ring node's stopped level (the first point's code)
 *   .options method=trap rshunt=... [gmin=...]
 *   .control block that sets:            compose pc (coarse codes), pf (fine codes),
 *     pstep (fixed step, 1/50 of the expected period or finer), pt0 (start of the measured
-*     cycles), pstop (end of the run); let ncyc (cycles averaged); set startuic (1: uic start)
-* Each point prints one line "dcopt K TPER IAVG TEND" (index, mean period of ncyc cycles of ph0
-* at vdd/2 after pt0, mean vdd current over those cycles, last simulated time); a failed
-* measure prints -1. The script checks every line: TEND short of pstop is an aborted run.
+*     cycles), pstop (end of the run); let ncyc (cycles averaged); set startuic (1: uic start);
+*     let settle (1: also the mean voltage of the nets of coarse bit 4's first unit on each node)
+* Supplies: vreg, the DCO's regulated supply (ring, banks, drivers, first stages), an ideal source
+* at the header's vref; vdd, the chip's supply (ckd's and the dummies' second stages, and the
+* logic level of en and the code bits). Each is its own source, so the DCO's current on each is
+* read apart; the ph0 stand-in has a source of its own.
+* Each point prints one line "dcopt K TPER IREG IDD TEND" (index, mean period of ncyc cycles of
+* ph0 at vreg/2 from its first crossing after pt0, either way, to the crossing 2 ncyc later, mean
+* vreg and vdd currents over those cycles, last simulated time); a
+* failed measure prints -1. With settle = 1 a second line "dcovx K VX0 VX1 VX2" gives the mean
+* voltage over the same cycles of the nets of coarse bit 4's first unit on ph0, ph1, ph2 (bit 4
+* off at the settling code). The script checks every line: TEND short of pstop is an aborted run.
 .include dco_points.inc
 .include ../spice/dco.sp
 
-* supply and enable: en rises 20 ps into the run over tramp (10 steps of the run: an edge in
-* one step aborted ngspice), the ring starts from the stopped state set by the .ic (or .nodeset)
+* supplies and enable: vreg at the header's vref (the regulator's output, ideal here), vdd at the
+* header's vdd; en rises 20 ps into the run over tramp (10 steps of the run: an edge in one step
+* aborted ngspice) to the logic's level vdd, and the ring starts from the stopped state set by the
+* .ic (or .nodeset)
+Vreg vreg 0 {vref}
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 20p 0 {20p+tramp} {vdd})
 
-* code bits, set point by point with alter (0 or vdd)
+* code bits from the logic at vdd, set point by point with alter (0 or vdd); inside the DCO each
+* reaches the banks through its driver on vreg (dco_drv)
 Vc0 c0 0 dc 0
 Vc1 c1 0 dc 0
 Vc2 c2 0 dc 0
@@ -101,31 +117,35 @@ Vf62 f62 0 dc 0
 Xdco en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
-+ ph0 ckd vdd 0 dco
++ ph0 ckd vreg vdd 0 dco
 
 * ph0's load outside the DCO (standin = 1, the DCO bench): the output buffer's first stage with its
 * second stage's gate load, as the cell dco_dummy (the same devices the DCO's dummies put on ph1 and
-* ph2, spice/dco_dummy.sp), on its own supply so the DCO's current is its own. With standin = 0 the
-* points file brings its own load (the buffer bench: the output buffer itself into 20 fF).
+* ph2, spice/dco_dummy.sp), on vreg as in the chip (spice/lomvar.sp: OBUF's first stage on the
+* regulator's output) but from a source of its own at vref, so the DCO's current is its own. With
+* standin = 0 the points file brings its own load (the buffer bench: the output buffer itself into
+* 20 fF, on sources of its own).
 .if (standin == 1)
-Vddl vddl 0 {vdd}
-Xob ph0 vddl 0 dco_dummy
+Vregl vregl 0 {vref}
+Xob ph0 vregl 0 dco_dummy
 * ckd's load: about 2 fF of TSPC clock inputs (divider, retiming flop), as on ph1 and ph2's
 * dummy buffers inside the DCO
 Cckd ckd 0 {2f*cscale}
 .endif
 
-* the supply as a control-language vector
+* the supplies as control-language vectors
 .csparam vdd=vdd
+.csparam vref=vref
 
-* keep only what the measures read
-.save v(ph0) i(vdd)
+* keep only what the measures read (the three unit nets only for settle = 1)
+.save v(ph0) i(vreg) i(vdd) v(xdco.xc4_0.x) v(xdco.xc4_1.x) v(xdco.xc4_2.x)
 
 .control
 set noaskquit
-let vh = 0.5*vdd
+* ph0 swings 0..vreg: its edges are read at vreg/2
+let vh = 0.5*vref
 * npt: the number of points (the vectors may carry one pad entry: a one-entry compose is a scalar)
-let ncyc1 = ncyc + 1
+let ncross = 2*ncyc + 1
 let k = 0
 while k < npt
   let cc = pc[k]
@@ -153,17 +173,30 @@ while k < npt
   * a failed measure keeps the vector's old value, so each one starts at -1
   let ta = -1
   let tb = -1
-  let iavg = -1
-  meas tran ta when v(ph0)=$&vh rise=1 td=$&tz
-  meas tran tb when v(ph0)=$&vh rise=$&ncyc1 td=$&tz
+  let ireg = -1
+  let idd = -1
+  let vx0 = -1
+  let vx1 = -1
+  let vx2 = -1
+  meas tran ta when v(ph0)=$&vh cross=1 td=$&tz
+  meas tran tb when v(ph0)=$&vh cross=$&ncross td=$&tz
   let tper = -1
   if ta > 0
     if tb > ta
       let tper = (tb - ta)/ncyc
-      meas tran iavg avg i(vdd) from=$&ta to=$&tb
+      meas tran ireg avg i(vreg) from=$&ta to=$&tb
+      meas tran idd avg i(vdd) from=$&ta to=$&tb
+      if settle > 0
+        meas tran vx0 avg v(xdco.xc4_0.x) from=$&ta to=$&tb
+        meas tran vx1 avg v(xdco.xc4_1.x) from=$&ta to=$&tb
+        meas tran vx2 avg v(xdco.xc4_2.x) from=$&ta to=$&tb
+      end
     end
   end
-  echo dcopt $&k $&tper $&iavg $&tend
+  echo dcopt $&k $&tper $&ireg $&idd $&tend
+  if settle > 0
+    echo dcovx $&k $&vx0 $&vx1 $&vx2
+  end
   destroy all
   let k = k + 1
 end

@@ -4,26 +4,35 @@ measure(points, workdir, header, netlist, levels) -> {(coarse, fine): f_hz}
 
 The deck is benches/dco.sp, a plain ngspice deck: the level `dco` (spice/dco.sp) with static
 codes, one transient a point (one ngspice run a point here, in order), trap at a fixed step of 1/50 of the expected DCO period, frequency
-from the mean period of MEAS_CYCLES cycles of ph0 after SETTLE_CYCLES of start-up, power from
-the DCO's own supply over those cycles (the ph0 load has its own). This module writes only the
-points file the deck includes (dco_points.inc: corner, leaves, load, numerical variant, the
-list of codes, steps and run lengths), runs the deck and reads its "dcopt" lines.
+from the mean period of MEAS_CYCLES cycles of ph0 (at vreg/2, from its first crossing either way)
+after SETTLE_CYCLES of start-up,
+power from the DCO's own two supplies over those cycles, vreg (an ideal source at the header's
+vref) and vdd, summed (the ph0 load has its own sources). This module writes only the points file
+the deck includes (dco_points.inc: corner, leaves, load, numerical variant, the start of the
+coarse units' nets, the list of codes, steps and run lengths), runs the deck and reads its
+"dcopt" (and "dcovx") lines.
 The expected period comes from points already measured (1/f is nearly linear in the codes); a
 point whose step came out coarser than 1/45 of its measured period is run again, so every
 figure has >= 45 steps a cycle. A point whose transient ngspice aborts is run again under the
 next numerical variant (VARIANTS). Any other ngspice error, or a point with no result, raises
-DcoMeasError. Runs and steps are bounded: per point at most 10 transients, each of about
-(SETTLE_CYCLES + MEAS_CYCLES + 1.3) * 1.05 periods at 50 (at most 160) steps a period.
+DcoMeasError. Each run adds a line to dco_points.csv in its folder (coarse, fine, drift, variant,
+step, tstop, tper, ireg, idd, tend; no header). Runs and steps are bounded: per point at most 10 transients, each of about
+(SETTLE_CYCLES + MEAS_CYCLES + RUN_TAIL) * 1.05 periods at 50 (at most 160) steps a period.
 
 header:  text or path of the corner header ($SIGNOFF_HEADER: models, .temp, .param vdd ...).
 netlist: text or path of the leaf includes ($SIGNOFF_NETLIST).
 levels:  level files; spice/dco.sp is the deck's own include, others go in the points file.
 load:    PH0_LOAD, the deck's stand-in of the output buffer's first stage on ph0 and 2 fF on ckd,
-         or the text of another load (nodes ph0, ckd, vdd; e.g. the output buffer into 20 fF).
+         or the text of another load (nodes ph0, ckd; its own supply sources, e.g. the output
+         buffer into 20 fF with vreg and vdd sources of its own).
+vxoff:   None: the coarse units' nets start at 0 V (uic) or the operating point (the ring from
+         rest, as before); a voltage: every unit's net starts there (settle_nets gives the
+         settled voltage of a switched-off unit's net in the running ring).
 mm, seed: mm = 1 with a seed for a mismatch sample (the seed goes before the header's).
 max_step: a cap on the step, for loads with fast edges.
-A point is (coarse, fine) or (coarse, fine, {"temp": t, "vdd": v}) for drift runs; its key in
-the result is always the tuple as given without the dict, plus the dict's items when present.
+A point is (coarse, fine) or (coarse, fine, {"temp": t, "vdd": v, "vref": v}) for drift runs
+("vref" moves vreg, "vdd" moves vdd alone); its key in the result is always the tuple as given
+without the dict, plus the dict's items when present.
 control_block and run_deck serve benches/tables/dco_sweep.py's own ring decks.
 """
 import os
@@ -32,8 +41,16 @@ import subprocess
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 2      # cycles left for start-up before the first measured edge
-MEAS_CYCLES = 3        # periods averaged for the frequency
+# One period after 1.5 of start-up (since the regulated DCO; before it, three after two). The DCO
+# with its 70 control drivers costs about 2.7 times as much a step as before (7.9 s against 2.9 s
+# for a point of the old length, tt, a loaded machine), so the run is shorter: from rest the ring's
+# first rise of ph0 comes 0.91 (tt) to 1.02 (ss) periods after the start and the period it starts
+# is 0.014 % (tt, coarse 8 fine 32) and 0.056 % (ss, coarse 0 fine 0) long; every later period
+# agrees with the tenth within 0.004 % (development runs on the regulated DCO, unit nets settled),
+# so one period read from the first crossing after 1.5 periods is within 0.004 % of the settled one.
+SETTLE_CYCLES = 1.5    # periods left for start-up before the first measured crossing
+MEAS_CYCLES = 1        # periods averaged for the frequency
+RUN_TAIL = 0.8         # the first crossing within half a period of the start of the window, + 0.3
 NGSPICE_TIMEOUT = 300  # seconds; a hung run is an error
 
 
@@ -59,8 +76,9 @@ def text_of(x):
     return x
 
 
-def header_with(header, temp=None, vdd=None):
-    """The corner header with its temperature or supply moved (drift runs)."""
+def header_with(header, temp=None, vdd=None, vref=None):
+    """The corner header with its temperature, supply or regulator reference moved (drift runs;
+    the benches' vreg source is {vref})."""
     h = text_of(header)
     if temp is not None:
         h, n = re.subn(r"(?im)^\.temp\s+\S+", ".temp %g" % temp, h)
@@ -70,6 +88,10 @@ def header_with(header, temp=None, vdd=None):
         h, n = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", ".param vdd=%.6g" % vdd, h)
         if n != 1:
             raise DcoMeasError("header has no single .param vdd line")
+    if vref is not None:
+        h, n = re.subn(r"(?im)^\.param\s+vref\s*=\s*\S+", ".param vref=%.6g" % vref, h)
+        if n != 1:
+            raise DcoMeasError("header has no single .param vref line")
     return h
 
 
@@ -85,8 +107,9 @@ def header_value(header, name):
 
 
 # The default load of ph0 and ckd is the deck's own (benches/dco.sp, `standin`: the cell dco_dummy, the output
-# buffer's first stage with its second stage's gate load, on ph0; 2 fF x cscale on ckd). A caller that passes
-# another load (text with nodes ph0, ckd, vdd) gets it in the points file instead.
+# buffer's first stage with its second stage's gate load, on ph0 from its own vref source; 2 fF x cscale on
+# ckd). A caller that passes another load (text with nodes ph0, ckd and supply sources of its own) gets it in
+# the points file instead.
 PH0_LOAD = "standin"
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "dco.sp")
 POINTS = "dco_points.inc"
@@ -122,9 +145,26 @@ def _vec(name, vals, fmt):
     return "compose %s values %s" % (name, " ".join(fmt % v for v in vals))
 
 
-def points_text(header_file, netlist_file, levels, load, variant, runs, mm=0, seed=None):
+def unit_nets():
+    """The coarse units of spice/dco.sp: [(net x of the dco_cunit instance as the deck names it,
+    coarse bit, ring node)]."""
+    path = os.path.join(os.path.dirname(DECK), "..", "spice", "dco.sp")
+    with open(path) as f:
+        units = re.findall(r"(?im)^(xc(\d+)_\d+)\s+(\S+)\s+\S+\s+\S+\s+dco_cunit\b", f.read())
+    if len(units) != 63:
+        raise DcoMeasError("spice/dco.sp: %d coarse units found, 63 expected" % len(units))
+    return [("xdco.%s.x" % n.lower(), int(b), node.lower()) for n, b, node in units]
+
+
+# the stopped ring's node levels (en low: ph0 high, ph1 low, ph2 high), as the deck's .ic has them
+STOPPED = {"ph0": "{vref}", "ph1": "0", "ph2": "{vref}"}
+
+
+def points_text(header_file, netlist_file, levels, load, variant, runs, mm=0, seed=None,
+                vxoff=None, settle=False):
     """The points file that benches/dco.sp includes: the corner, the leaves, the load, the
-    numerical variant and the list of runs (coarse, fine, step, t0, tstop)."""
+    numerical variant, the coarse units' nets' start (vxoff, or none: from rest) and the list of
+    runs (coarse, fine, step, t0, tstop)."""
     lines = ["* points of benches/dco.sp, written by benches/dco_meas.py: %d runs" % len(runs)]
     if seed is not None:   # ngspice keeps the first .option seed: ours goes before the header's
         lines.append(".option seed=%d" % seed)
@@ -136,13 +176,25 @@ def points_text(header_file, netlist_file, levels, load, variant, runs, mm=0, se
     lines.append(".param mm=%d standin=%d tramp=%.5e" % (mm, 1 if load == PH0_LOAD else 0, 10 * runs[0][2]))
     if load != PH0_LOAD:
         lines.append(load)
-    # start from the stopped state (en low: ph0 high, ph1 low, ph2 high), set directly (uic)
-    # or as an operating point; rshunt (1 Tohm on every node) lets the op solve the floating
-    # nets behind open coarse switches
+    # start from the stopped state (en low: ph0 high, ph1 low, ph2 high, the ring on vreg, whose
+    # source is {vref}), set directly (uic) or as an operating point; rshunt (1 Tohm on every
+    # node) lets the op solve the floating nets behind open coarse switches
     if variant["start"] == "op":
-        lines.append(".nodeset v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}")
+        lines.append(".nodeset v(ph0)={vref} v(xdco.ph1)=0 v(xdco.ph2)={vref}")
     else:
-        lines.append(".ic v(ph0)={vdd} v(xdco.ph1)=0 v(xdco.ph2)={vdd}")
+        lines.append(".ic v(ph0)={vref} v(xdco.ph1)=0 v(xdco.ph2)={vref}")
+    if vxoff is not None:
+        # the coarse units' nets at the (first) point's code: a switched-off unit's net at the
+        # settled voltage vxoff, a switched-on unit's at its ring node's stopped level (its
+        # switch ties it there); held during the op of an op start, the start itself with uic
+        ics = []
+        for net, bit, node in unit_nets():
+            on = (runs[0][0] >> bit) & 1
+            if on and node not in STOPPED:
+                raise DcoMeasError("coarse unit %s on node %s: no stopped level" % (net, node))
+            ics.append("v(%s)=%s" % (net, STOPPED[node] if on else "%.5f" % vxoff))
+        for i in range(0, len(ics), 4):
+            lines.append(".ic " + " ".join(ics[i:i + 4]))
     lines.append(".options method=trap %s" % variant["opts"])
     lines.append(".control")
     lines.append(_vec("pc", [r[0] for r in runs], "%d"))
@@ -153,6 +205,7 @@ def points_text(header_file, netlist_file, levels, load, variant, runs, mm=0, se
     lines.append("let npt = %d" % len(runs))
     lines.append("let ncyc = %d" % MEAS_CYCLES)
     lines.append("let startuic = %d" % (1 if variant["start"] == "uic" else 0))
+    lines.append("let settle = %d" % (1 if settle else 0))
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -253,11 +306,12 @@ _ABORT = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|doanalyses|
 _MEAS = re.compile(r"(?i)^\s*error: measure|out of interval|^\s*meas tran .* failed!")
 
 
-def run_points(workdir, runs, timeout):
+def run_points(workdir, runs, timeout, vx=None):
     """Runs benches/dco.sp in workdir on the points file already written there. Returns
-    {run index: (tper, iavg, tend)} for the points that reported; raises DcoMeasError on any
-    error that is neither an aborted transient (some point's tend short of its stop time) nor a
-    failed measure."""
+    {run index: (tper, ireg, tend, idd)} for the points that reported (ireg, idd: the mean vreg
+    and vdd currents); with vx={} it also fills vx[index] = (v0, v1, v2) from "dcovx" lines.
+    Raises DcoMeasError on any error that is neither an aborted transient (some point's tend
+    short of its stop time) nor a failed measure."""
     try:
         p = subprocess.run(["ngspice", "-b", DECK], cwd=workdir, capture_output=True,
                            text=True, timeout=timeout)
@@ -271,11 +325,16 @@ def run_points(workdir, runs, timeout):
     with open(os.path.join(workdir, name), "w") as f:
         f.write(log)
     res = {}
-    for m in re.finditer(r"(?m)^dcopt\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log):
-        res[int(float(m.group(1)))] = (float(m.group(2)), float(m.group(3)), float(m.group(4)))
+    for m in re.finditer(r"(?m)^dcopt\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log):
+        res[int(float(m.group(1)))] = (float(m.group(2)), float(m.group(3)), float(m.group(5)),
+                                       float(m.group(4)))
+    if vx is not None:
+        for m in re.finditer(r"(?m)^dcovx\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log):
+            vx[int(float(m.group(1)))] = tuple(float(m.group(i)) for i in (2, 3, 4))
     some_aborted = len(res) < len(runs) or any(res[k][2] < runs[k][4] * 0.999 for k in res)
     for line in log.splitlines():
-        if line.lstrip().lower().startswith("warning") or line.startswith("dcopt"):
+        if line.lstrip().lower().startswith("warning") or line.startswith("dcopt") \
+                or line.startswith("dcovx"):
             continue
         if not _ERR.search(line) or _MEAS.search(line):
             continue
@@ -288,48 +347,57 @@ def run_points(workdir, runs, timeout):
 
 
 def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
-            t_guess=100e-12, known=None, mm=0, seed=None, max_step=None):
+            t_guess=100e-12, known=None, mm=0, seed=None, max_step=None, vxoff=None):
     """Measures the DCO frequency at each point with the plain deck benches/dco.sp, one ngspice
-    run a point, in order. Returns {key: f_hz}; with power={} it also fills power[key] = supply
-    power in W (mean over the measured cycles). known: {key: f_hz} measured before, used only to
-    set the expected periods (step and run length). max_step caps the step (a load with fast
-    edges, such as the output buffer, aborts at coarse steps)."""
+    run a point, in order. Returns {key: f_hz}; with power={} it also fills power[key] = the
+    DCO's supply power in W, vreg's and vdd's summed (mean over the measured cycles). known:
+    {key: f_hz} measured before, used only to set the expected periods (step and run length).
+    max_step caps the step (a load with fast edges, such as the output buffer, aborts at coarse
+    steps). vxoff: the coarse units' nets' start (None: from rest)."""
     write_spiceinit(workdir)
     vdd0 = header_value(header, "vdd")
+    vref0 = header_value(header, "vref")
     net_file = _as_file(netlist, workdir, "dco_cells.inc")
     hdr_files = {}
     done = {k: 1.0 / v for k, v in (known or {}).items()}   # key -> period
     out = {}
-    sticky = [0]
     for pt in points:
         c, fi = pt[0], pt[1]
         drift = pt[2] if len(pt) > 2 else {}
         key = (c, fi) + tuple(sorted(drift.items()))
         tag = "".join("_%s%g" % kv for kv in sorted(drift.items()))
         if tag not in hdr_files:
-            hdr_files[tag] = _as_file(header_with(header, drift.get("temp"), drift.get("vdd"))
+            hdr_files[tag] = _as_file(header_with(header, drift.get("temp"), drift.get("vdd"),
+                                                  drift.get("vref"))
                                       if drift else header, workdir, "dco_corner%s.inc" % tag)
         vdd = drift.get("vdd", vdd0)
+        vref = drift.get("vref", vref0)
         est = _estimate(c, fi, key[2:], done) or t_guess
         est = max(est, 20e-12)
-        var = sticky[0]     # start from the variant that last worked
+        var = 0
         for attempt in range(10):
             v = VARIANTS[var]
             step = est / max(STEPS_PER_CYCLE, v["spc"])
             if max_step:
                 step = min(step, max_step)
-            tstop = (SETTLE_CYCLES + MEAS_CYCLES + 1.3) * est * 1.05
+            tstop = (SETTLE_CYCLES + MEAS_CYCLES + RUN_TAIL) * est * 1.05
             run = (c, fi, step, SETTLE_CYCLES * est, tstop)
             with open(os.path.join(workdir, POINTS), "w") as f:
-                f.write(points_text(hdr_files[tag], net_file, levels, load, v, [run], mm, seed))
+                f.write(points_text(hdr_files[tag], net_file, levels, load, v, [run], mm, seed,
+                                    vxoff=vxoff))
             res = run_points(workdir, [run], timeout=NGSPICE_TIMEOUT)
+            # one line a run, so a run that signoff stops can still be read point by point
+            with open(os.path.join(workdir, "dco_points.csv"), "a") as f:
+                r0 = res.get(0, (-1, -1, -1, -1))
+                f.write("%d,%d,%s,%d,%.5e,%.5e,%.6e,%.6e,%.6e,%.5e\n" % (
+                    c, fi, tag.lstrip("_") or "-", var, step, tstop, r0[0], r0[1], r0[3], r0[2]))
             if 0 not in res or res[0][2] < tstop * 0.999:   # aborted: the next numerical variant
                 if var + 1 >= len(VARIANTS):
                     raise DcoMeasError("point %s aborted under every numerical variant" % (key,))
                 var += 1
                 continue
-            tper, iavg, _ = res[0]
-            if tper <= 0 or iavg == -1:   # too few cycles in the window: slower than expected
+            tper, ireg, _, idd = res[0]
+            if tper <= 0 or ireg == -1 or idd == -1:   # too few cycles in the window: slower than expected
                 est *= 1.8
                 continue
             if step > tper / 45.0:   # fewer than 45 steps a cycle: run again at its own period
@@ -338,9 +406,53 @@ def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
             break
         else:
             raise DcoMeasError("no settled measurement for point %s" % (key,))
-        sticky[0] = var if VARIANTS[var]["spc"] == STEPS_PER_CYCLE else sticky[0]
+        # the next point starts from the first variant again: an op start costs about half as
+        # much again as the transient (ss, doubled wires: 336 of 1062 Newton iterations), so a
+        # single abort must not carry it to every later point (run B-4)
         done[key] = tper
         out[key] = 1.0 / tper
         if power is not None:
-            power[key] = -iavg * vdd
+            power[key] = -(ireg * vref + idd * vdd)
     return out
+
+
+def settle_nets(workdir, header, netlist, levels, code, settle_s, t_guess=100e-12):
+    """The settled voltage of the switched-off coarse units' nets: one run of benches/dco.sp at
+    `code` (coarse bit 4 off) from rest (nets at 0 V) for settle_s, then MEAS_CYCLES cycles over
+    which the deck reads the mean voltage of the nets of bit 4's first unit on ph0, ph1 and ph2.
+    The code's period comes first from a short point (it sets the step). Returns {"vxoff": mean
+    of the three, "vx": (v0, v1, v2), "tper": the settled period, "tper_rest": the short point's
+    period from rest at the same step}."""
+    c, fi = code
+    if (c >> 4) & 1:
+        raise DcoMeasError("settling code %s has coarse bit 4 on" % (code,))
+    f0 = measure([code], workdir, header, netlist, levels, t_guess=t_guess)
+    est = 1.0 / f0[code]
+    net_file = _as_file(netlist, workdir, "dco_cells.inc")
+    hdr = _as_file(header, workdir, "dco_corner_settle.inc")
+    # the short point again at the step of the settling run, for the period from rest
+    for var, v in enumerate(VARIANTS):
+        step = est / max(STEPS_PER_CYCLE, v["spc"])
+        out = {}
+        for name, t0 in (("rest", SETTLE_CYCLES * est), ("settled", settle_s)):
+            tstop = t0 + (MEAS_CYCLES + RUN_TAIL) * est * 1.05
+            run = (c, fi, step, t0, tstop)
+            with open(os.path.join(workdir, POINTS), "w") as f:
+                f.write(points_text(hdr, net_file, levels, PH0_LOAD, v, [run], settle=True))
+            vx = {}
+            res = run_points(workdir, [run], timeout=NGSPICE_TIMEOUT, vx=vx)
+            if 0 not in res or res[0][2] < tstop * 0.999:
+                break
+            if res[0][0] <= 0 or 0 not in vx or min(vx[0]) == -1:
+                raise DcoMeasError("settling run at %s: too few cycles measured" % (code,))
+            out[name] = (res[0][0], vx[0])
+        if len(out) == 2:
+            break
+    else:
+        raise DcoMeasError("settling run at %s aborted under every numerical variant" % (code,))
+    vx = out["settled"][1]
+    r = {"vx": vx, "vxoff": sum(vx) / 3.0, "tper": out["settled"][0], "tper_rest": out["rest"][0],
+         "step": step}
+    if not 0.0 <= r["vxoff"] < 0.3:
+        raise DcoMeasError("settling run: the off units' nets at %.4f V" % r["vxoff"])
+    return r

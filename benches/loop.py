@@ -16,7 +16,10 @@ moved so that this edge lands `--start-ps` (350 ps) before its reference edge. P
   locked          1 when the lock flag is set and, over the last 32 reference cycles, every TDC
                   error is within 2 LSB and the mean output period within 0.1 % of 200 ps (row lock)
   lock_ns         the `run` write's time to the lock flag
-  power_mw        analog supply power over the last 32 reference cycles (row power), by block too
+  power_mw        analog supply power over the last 32 reference cycles (row power), by supply too:
+                  vdco (the regulator with the DCO and OBUF's first stage behind it), vtdc, vdiv,
+                  vret, vbuf at vdd and the regulator's reference input at vref (power_lref_uw)
+  vreg_mv, vreg_err_mv   the regulator's output over that window, and its distance from vref
   start_err_lsb, start_phase_ps, e_max_abs_lsb, period_err_pct
   jit_period_rms_ps, jit_c2c_rms_ps, jit_pp_ps, tie_pp_ps, tie_rms_ps   deterministic jitter of
                   clk_out over the last 32 reference cycles; TIE against the ideal clock at the
@@ -28,7 +31,9 @@ moved so that this edge lands `--start-ps` (350 ps) before its reference edge. P
   start_asked_ps  the first divided edge's phase asked (-350: early), start_step_ps the reference
                   step that the prerun's edge gave, start_miss_ps the full run's edge less the asked
   prerun_wall_s   the short first run's wall time (counted in sim_wall_s)
-  max_step_ps, sim_wall_s
+  max_step_ps, time_points, sim_wall_s
+  cosim_leads, cosim_lead_ps_max   d_cosim's notes of the logic leading the analog time (a lead
+                  of 4 ps or more fails the bench: benches/loopdeck.py)
 Compare mode (bench `compare`, called by benches/model.py):
   loop.py --compare --state STATE --out DIR
 runs the same deck at N = 19 from the codes in STATE (key = value lines: coarse19 fine19 kp19 ki19
@@ -39,7 +44,10 @@ runs --after-cycles reference cycles past it, and writes DIR/traj_tr.csv `t_ns,f
 frequency over each reference cycle from clk_out's edges, t_ns at the cycle's end from the ckr edge
 that takes the RATIO write. Prints relock_ns (that edge to `locked` high; -1 and exit 1 when it
 never locks), start_phase_ps (as simulated: the deck places it from nominal delays; the compare
-bench starts the model's step from it, benches/model.py), sim_wall_s.
+bench starts the model's step from it, benches/model.py), vreg_mv (from the RATIO write on),
+cosim_leads, cosim_lead_ps_max, sim_wall_s.
+Both decks run trap at most min(DCO cycle / --steps, 4 ps) a step, with the step guard's short
+steps around each edge of the TDC's flop clock and over the uic start (benches/loop.sp).
 Stand-alone (no signoff), the header is written for the typical corner of the locked limits.
 """
 import argparse
@@ -74,6 +82,10 @@ START_EARLY_PS = 350.0
 # slower delays; a prerun without a divided edge by then fails.
 PRERUN_AFTER_RUN_S = 10.5e-9
 COMPARE_SLOT_LAG_S = 1.0e-9  # the compare deck's write slots: [4k + 1.5, 4k + 5.5] ns
+# The largest step, whatever the ratio (design review N6): the DCO's cycle / --steps alone would
+# give 8 ps at N = 10, twice the step at which the TDC's lines and flops were run in the loop at
+# N = 20 (L-1, R-3: 4 ps); inside the step guard's windows the flops get 1 ps or less at any step.
+TMAX_S = 4.0e-12
 
 
 def fail(msg, code=1):
@@ -114,46 +126,34 @@ def preset_writes(n, coarse, fine, kp, ki):
 SETUP_ONLY = False
 
 
-RUN_METHOD = {"supply_ramp_ps": 0}   # set by run_loop: the supplies' ramp when the start aborted
-PUP_S = 500e-12   # the supplies' ramp of a run whose plain start aborted (the reset holds until 10.5 ns)
 
 
 def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code):
     ld.write_vectors(work, rows, rows[-1][0] + 4e-9)
     ld.write_cosim(work)
+    ld.write_ic(work)
+    ld.write_guard(work, env.blocks.get("tdc") != "behav")
     with open(os.path.join(work, "loop_ref.inc"), "w") as fh:
         fh.write(ld.ref_pwl(env.vdd, tstop, t_run + SHIFT_AFTER_RUN_S, phase_shift_s))
     params = {"tstep": f"{tstep:.6e}", "tstop": f"{tstop:.6e}", "tw0": f"{tw0:.6e}",
               "flr": 1 if flr_code else 0, "flr_coarse": flr_code[0] if flr_code else 32,
-              "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n, "pup": 0}
+              "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n}
     ld.write_params(work, params)
     if SETUP_ONLY:
         import shutil
         shutil.copyfile(os.path.join(ld.ROOT, "benches", "loop.sp"), os.path.join(work, "loop.sp"))
         print(f"# the run folder {work} is ready: cd there and run ngspice -b loop.sp", file=sys.stderr)
         sys.exit(0)
-    try:
-        text = ld.run_deck(work, "loop.sp", "loop.log")
-    except ld.BenchError:
-        # Trap's uic start can abort before the first reference edge: at ff the TDC's flops,
-        # resolving from the all-zero start, stop it at 58 ps ("timestep too small";
-        # docs/failures.md, 53). Only such an early abort is run again, once, still under trap,
-        # with the supplies ramped up over PUP_S; the bench prints supply_ramp_ps so that the
-        # start is never taken for the plain one. Any other failure stands.
-        log = open(os.path.join(work, "loop.log"), errors="replace").read()
-        m = re.search(r"Timestep too small; time = (\S+),", log)
-        if not m or float(m.group(1)) > 1e-9:
-            raise
-        print(f"# trap aborted at {float(m.group(1)) * 1e12:.0f} ps in the start-up: run again with the "
-              f"supplies ramped over {PUP_S * 1e12:.0f} ps", file=sys.stderr)
-        os.replace(os.path.join(work, "loop.log"), os.path.join(work, "loop_start_abort.log"))
-        params["pup"] = f"{PUP_S:.3e}"
-        ld.write_params(work, params)
-        text = ld.run_deck(work, "loop.sp", "loop.log")
-    RUN_METHOD["supply_ramp_ps"] = 0 if params["pup"] == 0 else round(PUP_S * 1e12)
+    # One start: trap's uic start with the step guard's first window (benches/loop.sp). Before the
+    # guard, an abort at ff in the first 58 ps was run again with the supplies ramped over 500 ps
+    # (docs/failures.md 53); that second way is gone: with the regulator's .ic start it would start
+    # vreg above a supply at 0 V, and the guard's window takes the start through at ff.
+    text = ld.run_deck(work, "loop.sp", "loop.log")
     if "loop deck done" not in text:
         raise ld.BenchError("loop.log: the deck did not reach its end")
-    cur = ld.meas_values(text, [f"i_{b}" for b in ("dco", "tdc", "div", "ret", "buf")])
+    cur = ld.meas_values(text, [f"i_{b}" for b in ("dco", "tdc", "div", "ret", "buf", "lref")] + ["v_reg"])
+    leads = ld.cosim_leads(text)
+    cur["cosim_leads"], cur["cosim_lead_ps_max"] = len(leads), round(max(leads, default=0.0) * 1e12, 4)
     t, cols = ld.read_wrdata(os.path.join(work, "loop.dat"))
     if t[-1] < tstop * 0.9999:
         raise ld.BenchError(f"the run stopped at {t[-1]:.4e} s, before {tstop:.4e} s")
@@ -258,12 +258,11 @@ def loop_bench(args, env, work, t0):
     t_run = rows[-1][0]
     tstop = t_run + args.cycles * TREF
     tw0 = max(tstop - 32 * TREF, t_run)      # a run under 32 cycles (a test of the start) fails below
-    tstep = 1.0 / (preset["f_code"] * args.steps)
+    tstep = min(1.0 / (preset["f_code"] * args.steps), TMAX_S)
     flr_code = (preset["coarse"], preset["fine"]) if args.floor_in_deck else None
     # The start step from the corner's own delays (the prerun), never from nominal ones.
     t_p = time.time()
     t_div1, t_ref1 = measure_start(env, work, rows, n, t_run, tstep)
-    pre_ramp = RUN_METHOD["supply_ramp_ps"]
     prerun_wall = round(time.time() - t_p, 1)
     shift = t_ref1 - (t_div1 + args.start_ps * 1e-12)
     print(f"# prerun: first divided edge {(t_div1 - t_run) * 1e9:.4f} ns after `run`, "
@@ -274,9 +273,6 @@ def loop_bench(args, env, work, t0):
     if not -1.5e-9 <= shift <= 1.5e-9:
         raise ld.BenchError(f"the start step would be {shift * 1e12:.0f} ps, outside +-1500 ps")
     t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, shift, t_run, flr_code)
-    if RUN_METHOD["supply_ramp_ps"] != pre_ramp:
-        raise ld.BenchError("the prerun and the full run started differently (supply ramp "
-                            f"{pre_ramp} / {RUN_METHOD['supply_ramp_ps']} ps): the step does not hold")
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]
     vdd = env.vdd
     readback(t, ebus, rows, vdd)
@@ -323,15 +319,21 @@ def loop_bench(args, env, work, t0):
     figs["floor_tie_pp_ps"] = round(flo["f_tie_ideal_pp_ps"], 5)
     figs["floor_tie_rms_ps"] = round(flo["f_tie_ideal_rms_ps"], 5)
     figs["floor_period_ps"] = round(flo["f_period_ps"], 4)
+    # Every supply the deck holds: vdco (the regulator, and behind it the DCO and the output
+    # buffer's first stage), vtdc, vdiv, vret, vbuf at vdd, and the regulator's reference at vref.
     total = 0.0
-    for b in ("dco", "tdc", "div", "ret", "buf"):
-        p = -cur[f"i_{b}"] * vdd
-        figs[f"power_{b}_uw"] = round(p * 1e6, 2)
+    for b in ("dco", "tdc", "div", "ret", "buf", "lref"):
+        p = -cur[f"i_{b}"] * (env.vref if b == "lref" else vdd)
+        figs[f"power_{b}_uw"] = round(p * 1e6, 3 if b == "lref" else 2)
         total += p
     figs["power_mw"] = round(total * 1e3, 4)
+    figs["vreg_mv"] = round(cur["v_reg"] * 1e3, 2)
+    figs["vreg_err_mv"] = round((cur["v_reg"] - env.vref) * 1e3, 2)
+    figs["cosim_leads"], figs["cosim_lead_ps_max"] = cur["cosim_leads"], cur["cosim_lead_ps_max"]
     # The run's own steps: at most tstep (>= 50 a DCO cycle) everywhere after the start.
     steps = [b - a for a, b in zip(t, t[1:]) if a > 1e-9]
     figs["max_step_ps"] = round(max(steps) * 1e12, 3)
+    figs["time_points"] = len(t)
     figs["steps_per_cycle_min"] = round(1e12 / preset["f_code"] / figs["max_step_ps"], 1)
     if figs["steps_per_cycle_min"] < 50:
         raise ld.BenchError(f"time steps up to {figs['max_step_ps']} ps: under 50 a DCO cycle")
@@ -343,7 +345,6 @@ def loop_bench(args, env, work, t0):
     figs["start_saturated"] = int(start_ok)
     figs["locked"] = int(start_ok and figs["lock_flag"] == 1 and figs["e_max_abs_lsb"] <= 2
                          and figs["period_err_pct"] <= 0.1)
-    figs["supply_ramp_ps"] = RUN_METHOD["supply_ramp_ps"]
     figs["sim_wall_s"] = round(time.time() - t0, 1)
     return figs, 0
 
@@ -398,12 +399,14 @@ def compare(args, env, work, t0):
     # reference edge after it is moved so that this edge lands phase_ps after it (nominal delays).
     t_div1 = t_slot + RUN_TO_DIV_S + 20 / f19
     shift = (t_slot + 8.5e-9) - t_div1 + st["phase_ps"] * 1e-12
-    tstep = 1.0 / (20 * FREF * args.steps)
-    t, cols, _ = run_loop(env, work, rows, 19, tstop, t_step, tstep, shift, t_run, None)
+    tstep = min(1.0 / (20 * FREF * args.steps), TMAX_S)
+    t, cols, cur = run_loop(env, work, rows, 19, tstop, t_step, tstep, shift, t_run, None)
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]
     vdd = env.vdd
     readback(t, ebus, rows, vdd)
     figs = {"start_phase_ps": start_phase(t, ref, div, t_run, vdd)}
+    figs["vreg_mv"] = round(cur["v_reg"] * 1e3, 2)    # the regulator's output from the step on
+    figs["cosim_leads"], figs["cosim_lead_ps_max"] = cur["cosim_leads"], cur["cosim_lead_ps_max"]
     ck_up = ld.crossings(t, ckr, vdd / 2)
     t_edge = next((c for c in ck_up if c > t_step), None)
     if t_edge is None:
@@ -435,7 +438,6 @@ def compare(args, env, work, t0):
             pa, pb = phase(a), phase(b)
             if pa is not None and pb is not None:
                 fh.write(f"{(b - t_edge) * 1e9:.4f},{(pb - pa) / (b - a) / 1e9:.6f}\n")
-    figs["supply_ramp_ps"] = RUN_METHOD["supply_ramp_ps"]
     figs["sim_wall_s"] = round(time.time() - t0, 1)
     return figs, 0
 

@@ -9,30 +9,27 @@
 *   loop_param.inc   .param lines (codes, N, times, step) and the .csparam copies the control reads
 *   loop_ref.inc     the reference source Vref: 250 MHz, 10 ps edges, a phase step in its PWL
 *   loop_regs.vec    the register writes: d_source rows of rst_n reg_we reg_addr[0..3] reg_wdata[0..15]
-* Parameters it reads: vdd (header); tstep tstop tw0 (s); flr (1: the open-loop copy is in);
+*   loop_ic.inc      the .ic lines of the regulator's uic start (vreg and the vref filter's node
+*                    settled, the one-shot open; the table LDO_IC in benches/loopdeck.py)
+*   loop_guard.inc   the step guard: breakpoints over the start, after each edge of the TDC's
+*                    flop clock and after each rise of ckr (below; GUARD_* in benches/loopdeck.py)
+* Parameters it reads: vdd, vref (header); tstep tstop tw0 (s); flr (1: the open-loop copy is in);
 * flr_coarse flr_fine (its code).
-* It writes loop.dat (clk_out locked fault ref div ckr ebus, wrdata columns), loop_floor.dat
+* It writes loop.dat (clk_out locked fault ref div ckr ebus vreg, wrdata columns), loop_floor.dat
 * (the copy's clk_out) and the supply currents' means over [tw0, tstop] as .meas lines.
 .include loop_paths.inc
 .include loop_param.inc
 
-* supplies, one a block, so the bench reads each block's power
-* pup > 0 only when a run aborted in trap's uic start (at ff the TDC's flops, resolving from the
-* all-zero start, stop trap at 58 ps): the supplies then ramp up over pup (benches/loop.py says so
-* and prints supply_ramp_ps; docs/failures.md, 53)
-.if (pup > 0)
-Vsdco vdco 0 PWL(0 0 {pup} {vdd})
-Vstdc vtdc 0 PWL(0 0 {pup} {vdd})
-Vsdiv vdiv 0 PWL(0 0 {pup} {vdd})
-Vsret vret 0 PWL(0 0 {pup} {vdd})
-Vsbuf vbuf 0 PWL(0 0 {pup} {vdd})
-.else
+* supplies, one a block, so the bench reads each block's power: vdco feeds the regulator and,
+* through it, the DCO and the output buffer's first stage (spice/lomvar.sp)
 Vsdco vdco 0 {vdd}
 Vstdc vtdc 0 {vdd}
 Vsdiv vdiv 0 {vdd}
 Vsret vret 0 {vdd}
 Vsbuf vbuf 0 {vdd}
-.endif
+* the regulator's reference input at the corner's vref (the node is not named vref: no net is
+* named after a parameter, docs/failures.md 1; Vref is the 250 MHz reference clock below)
+Vlref vlref 0 {vref}
 Ven en 0 PWL(0 0 20p {vdd})
 .include loop_ref.inc
 
@@ -40,9 +37,22 @@ Xtop ref en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
 + p0 p1 p2 p3 s hold q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ckr div clk_out
-+ vdco vtdc vdiv vret vbuf 0 lomvar
++ vdco vtdc vdiv vret vbuf vlref 0 lomvar
 * the load the specification gives the output
 Cload clk_out 0 20f
+.include loop_ic.inc
+* The step guard (design review N6; docs/failures.md 53, 60; docs/loop.md): on each edge of the
+* TDC's clock buffer input (node xtop.xtdc.r8, read by an adc_bridge) a chain of 2 ps digital
+* buffers drives dac_bridge outputs whose every edge is a breakpoint, so over the 40 ps in which the
+* clock moves and the 16 sense-amplifier flops resolve (rise) or precharge (fall) trap's steps are
+* 0.2-0.8 ps, each breakpoint's first one first order; a dummy PWL source puts a breakpoint every
+* 1 ps over the uic start's first 200 ps, where they resolve from the all-zero state. At ff the
+* flops resolve inside one 4 ps step, which trap's truncation test never shortened: the run
+* aborted. The same 2 ps breakpoints cover 40 ps after each rise of ckr, when the logic's outputs
+* (the DCO's code, the divider's controls) switch together and the DCO's drivers and banks follow:
+* at ff a run aborted there, at the edge that took `run` (docs/loop.md, C-4). The windows follow
+* the deck's own edges, at every ratio, corner and phase.
+.include loop_guard.inc
 
 * The logic through d_cosim (rtl/README.md: one input vector vin[40:0], one output vector
 * vout[92:0], bit 0 first).
@@ -86,6 +96,8 @@ Bebus ebus 0 V = 1*(v(r0) > {vdd/2}) + 2*(v(r1) > {vdd/2}) + 4*(v(r2) > {vdd/2})
 * so their jitter is what the integration alone makes (design review L1).
 .if (flr == 1)
 Vsflr vflr 0 {vdd}
+* the copy's DCO supply: an ideal source at the corner's vref, as in the preset codes' deck
+Vsflrreg vflrreg 0 {vref}
 Xflr_code fc0 fc1 fc2 fc3 fc4 fc5
 + ff0 ff1 ff2 ff3 ff4 ff5 ff6 ff7 ff8 ff9 ff10 ff11 ff12 ff13 ff14 ff15 ff16 ff17 ff18 ff19 ff20 ff21 ff22 ff23 ff24 ff25 ff26 ff27 ff28 ff29 ff30 ff31
 + ff32 ff33 ff34 ff35 ff36 ff37 ff38 ff39 ff40 ff41 ff42 ff43 ff44 ff45 ff46 ff47 ff48 ff49 ff50 ff51 ff52 ff53 ff54 ff55 ff56 ff57 ff58 ff59 ff60 ff61 ff62
@@ -93,17 +105,19 @@ Xflr_code fc0 fc1 fc2 fc3 fc4 fc5
 Xflr_dco en fc0 fc1 fc2 fc3 fc4 fc5
 + ff0 ff1 ff2 ff3 ff4 ff5 ff6 ff7 ff8 ff9 ff10 ff11 ff12 ff13 ff14 ff15 ff16 ff17 ff18 ff19 ff20 ff21 ff22 ff23 ff24 ff25 ff26 ff27 ff28 ff29 ff30 ff31
 + ff32 ff33 ff34 ff35 ff36 ff37 ff38 ff39 ff40 ff41 ff42 ff43 ff44 ff45 ff46 ff47 ff48 ff49 ff50 ff51 ff52 ff53 ff54 ff55 ff56 ff57 ff58 ff59 ff60 ff61 ff62
-+ fph0 fckd vflr 0 dco
-Xflr_buf fph0 fclk vflr 0 obuf
++ fph0 fckd vflrreg vflr 0 dco
+Xflr_buf fph0 fclk vflrreg vflr 0 obuf
 Cflr_load fclk 0 20f
 .endif
 
-* Trap throughout, at most tstep a step (>= 50 steps a DCO cycle, plan section 8); reltol, abstol,
-* vntol and trtol at their defaults. KLU: 2 % faster than Sparse 1.3 side by side, edges equal to
-* 1e-4 ps; the options tried, with their speed and effect, are in docs/loop.md.
+* Trap throughout, at most tstep a step (>= 50 steps a DCO cycle and at most 4 ps, plan section 8;
+* under 1 ps in the step guard's windows); reltol, abstol, vntol and trtol at their defaults
+* (ngspice itself sets trtol to 1 when a deck holds XSPICE devices). KLU: 2 % faster than Sparse
+* 1.3 side by side, edges equal to 1e-4 ps; the options tried, with their speed and effect, are in
+* docs/loop.md.
 .options method=trap klu
 .control
-save v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) i(vsdco) i(vstdc) i(vsdiv) i(vsret) i(vsbuf)
+save v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) v(xtop.vreg) i(vsdco) i(vstdc) i(vsdiv) i(vsret) i(vsbuf) i(vlref)
 if flr > 0
   save v(fclk)
 end
@@ -113,8 +127,10 @@ meas tran i_tdc avg i(vstdc) from=$&tw0 to=$&tstop
 meas tran i_div avg i(vsdiv) from=$&tw0 to=$&tstop
 meas tran i_ret avg i(vsret) from=$&tw0 to=$&tstop
 meas tran i_buf avg i(vsbuf) from=$&tw0 to=$&tstop
+meas tran i_lref avg i(vlref) from=$&tw0 to=$&tstop
+meas tran v_reg avg v(xtop.vreg) from=$&tw0 to=$&tstop
 set numdgt=12
-wrdata loop.dat v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus)
+wrdata loop.dat v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) v(xtop.vreg)
 if flr > 0
   wrdata loop_floor.dat v(fclk)
 end

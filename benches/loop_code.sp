@@ -1,7 +1,8 @@
 * dco_code: a fixed DCO code as ideal sources, for the benches (no transistors): coarse bits
 * c0..c5 of `coarse` (c0 the least significant) and the fine thermometer f0..f62 (f_i high when
-* fine > i), each at `vh` or 0 V. Used by the loop bench's open-loop DCO copy (the numerical floor of
-* its jitter figures) and by the DCO deck that measures the preset codes.
+* fine > i), each at `vh` or 0 V: the logic's level, vdd (the DCO's drivers, spice/dco_drv.sp, take
+* them to vreg as the logic's own outputs). Used by the loop bench's open-loop DCO copy (the
+* numerical floor of its jitter figures) and by the DCO deck that measures the preset codes.
 .subckt dco_code c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62

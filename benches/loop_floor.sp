@@ -13,6 +13,9 @@
 .include loop_floor_param.inc
 .include loop_floor_ref.inc
 Vdd vp 0 {vdd}
+* the DCO's regulated supply: an ideal source at the corner's vref (the whole-loop deck has the
+* regulator; its vreg settles at vref)
+Vreg vreg 0 {vref}
 Ven en 0 PWL(0 0 20p {vdd})
 Xcode c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
@@ -21,9 +24,9 @@ Xcode c0 c1 c2 c3 c4 c5
 Xdco en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
-+ ph0 ckd vp 0 dco
++ ph0 ckd vreg vp 0 dco
 * the loop's loads: the output buffer driving the specified 20 fF
-Xbuf ph0 out vp 0 obuf
+Xbuf ph0 out vreg vp 0 obuf
 Cload out 0 20f
 * the same options as the loop deck
 .options method=trap klu

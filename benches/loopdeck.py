@@ -56,6 +56,94 @@ class BenchError(Exception):
     pass
 
 
+# The regulator's uic start (spice/ldo.sp, instance Xldo of spice/lomvar.sp, under Xtop in the
+# loop deck): vreg and the vref filter's node at their settled values, the power-on one-shot
+# open. Each entry is (node, value as an expression of the header's params); loop_ic.inc holds
+# them as .ic lines. They must name nodes of spice/ldo.sp as it stands: ngspice fails on an .ic of
+# a node that does not exist. (The regulator's ports and .ic lines: its designer's STATUS note.)
+LDO_IC = [
+    ("xtop.vreg", "vref"),
+    ("xtop.xldo.vf", "vref"),
+    ("xtop.xldo.npor", "vdd"),
+]
+
+# The step guard (benches/loop.sp): breakpoints every GUARD_START_GAP_S over [0, GUARD_START_S] (the
+# uic start; at ff it aborted at 58 ps) and every GUARD_GAP_S over GUARD_WINDOW_S after each edge of
+# the TDC's clock buffer input (both edges: the rise fires the 16 flops, the fall precharges them;
+# each aborted in a TDC-only trap test at ff, docs/loop.md). The clock follows its buffer's input
+# by about 10 ps and the flops resolve 10-30 ps after it. Tried on that test at ff (30 ns, 60 clock
+# edges, runs T-1..T-6 of docs/loop.md): no guard aborted at the second rise; 1 ps over 60 ps after
+# the rise only passed the rises and aborted at a fall; 1 / 60, 2 / 60 and 2 / 40 ps on both edges
+# ran through (4 / 40 ps ran 22 ns, stopped there). 2 ps over 40 ps: steps of 0.2-0.8 ps there
+# (each breakpoint restarts at a tenth of the gap, first order), about 100 time points a window,
+# a tenth of a reference cycle's 1,000 at 4 ps (three windows a cycle, with ckr's below).
+GUARD_START_GAP_S = 1e-12     # the least delay an XSPICE digital model takes (docs/failures.md 2)
+GUARD_START_S = 200e-12
+GUARD_GAP_S = 2e-12
+GUARD_WINDOW_S = 40e-12
+GUARD_CLOCK = "xtop.xtdc.r8"  # the input of the TDC's clock buffer (spice/tdc.sp, Xcb: r8 -> ck)
+# ... and after each rise of ckr, the logic's clock: 2 ps later its outputs (the DCO's code, the
+# divider's controls) switch together over their 10 ps bridges, and the DCO's drivers, banks and
+# the divider follow; at ff run C-4 aborted 16 ps after the ckr edge that took `run`.
+GUARD_CKR = "ckr"
+
+
+def write_ic(work):
+    write(work, "loop_ic.inc", "* the regulator's uic start (LDO_IC in benches/loopdeck.py)\n"
+          + "".join(f".ic v({n})={{{v}}}\n" for n, v in LDO_IC))
+
+
+def write_guard(work, tdc_on_transistors=True):
+    """loop_guard.inc: the step guard (benches/loop.sp has the reasons)."""
+    gap_ps = GUARD_GAP_S * 1e12
+    n = int(round(GUARD_WINDOW_S / GUARD_GAP_S))
+    sg_ps = GUARD_START_GAP_S * 1e12
+    pts = [f"{k * sg_ps:g}p 0" for k in range(int(round(GUARD_START_S / GUARD_START_GAP_S)) + 1)]
+    out = ["* Lomvar loop bench, the step guard (written by benches/loop.py; benches/loop.sp has the reasons)",
+           f"* the uic start: a corner every {sg_ps:g} ps up to {GUARD_START_S * 1e12:g} ps, a breakpoint each",
+           "Vgst gst 0 PWL("]
+    for i in range(0, len(pts), 16):
+        out.append("+ " + " ".join(pts[i:i + 16]))
+    out += ["+ )", "Rgst gst 0 1meg"]
+    if tdc_on_transistors:
+        d = f"{GUARD_GAP_S:.3e}"
+        out += [f"* after each edge of the flops' clock: {n} breakpoints {gap_ps:g} ps apart, the first "
+                f"{gap_ps:g} ps after the clock buffer's input crosses 0.45 / 0.55 vdd",
+                f"Agck [{GUARD_CLOCK}] [gk0] gadc",
+                ".model gadc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} "
+                f"rise_delay={d} fall_delay={d}",
+                f".model gbuf d_buffer rise_delay={d} fall_delay={d}",
+                ".model gdac dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p"]
+        out += [f"Agb{k} gk{k - 1} gk{k} gbuf" for k in range(1, n + 1)]
+        # both edges: the rise fires the flops, the fall precharges them (each aborted at ff)
+        hs = [f"gk{k}" for k in range(1, n + 1)]
+        vs = [f"gv{k}" for k in range(1, n + 1)]
+        for i in range(0, len(hs), 20):
+            out.append(f"Agd{i // 20} [{' '.join(hs[i:i + 20])}] [{' '.join(vs[i:i + 20])}] gdac")
+        out += [f"Rgv{k} gv{k} 0 1meg" for k in range(1, n + 1)]
+    # ckr: its rise only (the falls carry no logic event): the chain's outputs, gated by a window
+    # that is high from ckr's rise until the chain's end (low after the fall, when ckr is low)
+    out += [f"* after each rise of ckr: {n} breakpoints {gap_ps:g} ps apart, the first {gap_ps:g} ps "
+            "after it crosses 0.55 vdd",
+            f"Arck [{GUARD_CKR}] [rk0] gadc",
+            f".model rinv d_inverter rise_delay={GUARD_GAP_S:.3e} fall_delay={GUARD_GAP_S:.3e}",
+            f".model rand d_and rise_delay={GUARD_GAP_S:.3e} fall_delay={GUARD_GAP_S:.3e}"]
+    if not tdc_on_transistors:
+        out += [f".model gadc adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} "
+                f"rise_delay={GUARD_GAP_S:.3e} fall_delay={GUARD_GAP_S:.3e}",
+                f".model gbuf d_buffer rise_delay={GUARD_GAP_S:.3e} fall_delay={GUARD_GAP_S:.3e}",
+                ".model gdac dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p"]
+    out += [f"Arb{k} rk{k - 1} rk{k} gbuf" for k in range(1, n + 1)]
+    out += [f"Ari rk{n} rkn rinv", "Arw [rk0 rkn] rw rand"]
+    out += [f"Arh{k} [rk{k} rw] rh{k} rand" for k in range(1, n)]
+    hs = [f"rh{k}" for k in range(1, n)]
+    vs = [f"rv{k}" for k in range(1, n)]
+    for i in range(0, len(hs), 20):
+        out.append(f"Ard{i // 20} [{' '.join(hs[i:i + 20])}] [{' '.join(vs[i:i + 20])}] gdac")
+    out += [f"Rrv{k} rv{k} 0 1meg" for k in range(1, n)]
+    write(work, "loop_guard.inc", "\n".join(out) + "\n")
+
+
 COSIM = os.environ.get("LOOP_COSIM", os.path.join(ROOT, "build", "rtl", "cosim", "lomvar_cosim_vlng.so"))
 
 
@@ -86,8 +174,28 @@ def parse_blocks(spec):
 # ---------------------------------------------------------------------------------------------
 # Running a deck
 
+# The logic may lead the analog time by less than the deck's largest step (4 ps): then its time is
+# within the resolution the deck has anywhere. Seen, always at a register write's data change (about
+# 3 ns before the ckr edge that takes it): up to 2.34 ps in run R-3's loop and compare decks (0-5 a
+# run), 0.90 ps in run C-2 and 2.12 ps in run C-1 (docs/loop.md).
+COSIM_LEAD_MAX_S = 4e-12
+
+
+def cosim_leads(text):
+    """d_cosim's "XSPICE time is behind vtime" notes: ngspice cut back a step that the logic had
+    already been run to (the logic cannot step back), so it leads the analog time by Cosim - XSPICE.
+    Returns the leads in s."""
+    return [float(m.group(2)) - float(m.group(1)) for m in
+            re.finditer(r"XSPICE time is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)", text)]
+
+
 def check_log(text, what):
-    """Errors, aborts and unexpected warnings of an ngspice log (design review L3, L4)."""
+    """Errors, aborts and unexpected warnings of an ngspice log (design review L3, L4), and the
+    logic running ahead of the analog time by 1 ps or more."""
+    lead = max(cosim_leads(text), default=0.0)
+    if lead >= COSIM_LEAD_MAX_S:
+        raise BenchError(f"{what}: the logic ran {lead * 1e12:.3f} ps ahead of the analog time "
+                         "(d_cosim: XSPICE time is behind vtime)")
     lines = text.splitlines()
     bad = [ln for ln in lines
            if re.search(r"(^|\s)(error|ERROR|Error)\b|failed|aborted|doAnalyses|timestep too small"
@@ -145,6 +253,10 @@ class Corner:
             self.header, self.netlist = os.environ["SIGNOFF_HEADER"], os.environ.get("SIGNOFF_NETLIST")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.name = os.environ.get("SIGNOFF_CORNER", "?")
+            m = re.search(r"^\.param\s+vref\s*=\s*(\S+)", open(self.header).read(), re.M)
+            if not m:
+                raise BenchError(f"{self.header}: no .param vref (the regulator's reference)")
+            self.vref = float(m.group(1))
         else:
             lim = tomllib.load(open(os.path.join(ROOT, "signoff", "lomvar.limits.toml"), "rb"))
             c = next(x for x in lim["corner"] if x["name"] == "tt")
@@ -158,6 +270,7 @@ class Corner:
                         v = str(v).replace("$" + var, str(val))
                     fh.write(f".param {k}={v}\n")
             self.netlist, self.vdd, self.name = None, float(c["vdd"]), "tt"
+            self.vref = float(c["params"]["vref"])
 
     def write_paths(self):
         """loop_paths.inc and .spiceinit in the run folder."""

@@ -10,7 +10,9 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      (0, 8, ..., 56, 63) at the bands nearest 2.5, 3.75 and 5.0 GHz, at the corner;
    - dco_ramp.csv (also written as dco_hot.csv or dco_cold.csv), dco_vlo.csv, dco_vhi.csv: the same
      at the temperature a 100 C ramp ends at (from the corner's temperature toward the other end of
-     -40..125 C) and at vdd 0.665 and 0.735 V, on fewer points: the coarse codes from 4 below the
+     -40..125 C) and at the DCO's supply vreg = vref -+ 1 % with vdd held (the DCO runs from vreg,
+     an ideal source at the header's vref in every DCO point; vdd feeds only its drivers' inputs
+     and ckd's restoring stage), on fewer points: the coarse codes from 4 below the
      band nearest 5.0 GHz to 4 above the band nearest 2.5 GHz, every 4th, and the three bands
      themselves, each at fine 0 and 63, and the three bands' fine curves at 0, 16, 32, 48, 63
      (the budget: 15 minutes a corner for the measurements and the model on one core). The
@@ -20,9 +22,17 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      Every point starts the switched-off coarse units' nets at their settled voltage, as in the
      running loop (benches/model_dco.sp), from one settling run at the corner's temperature and
      one at the ramp's end (model_meas.dco_settle; the supply conditions take their temperature's);
-     each table's '#' lines give the value and the run.
-     Where a condition is the corner's own (vdd 0.665 V at ss, 0.735 V at ff) the corner's table
-     is that condition's measurement and is written whole;
+     each table's '#' lines give the value and the run. Each point also reads the DCO's mean
+     current from vreg (with the output buffer's first stage, on vreg in the loop);
+   - ldo.csv, ldo_step.csv, ldo_noise.csv, ldo_start.csv: the regulator (spice/ldo.sp) at the
+     corner, loaded as the DCO at its band nearest 5 GHz (the fine code of the supply tables'
+     curve nearest 5 GHz): I = i0 + gl (vreg - vref), i0 its current at vref and gl its slope
+     between vref -+ 1 %, both from the DCO points above (model_meas.ldo_*; decks
+     model_ldo_dc.sp, model_ldo_step.sp, model_ldo_start.sp): vreg at vdd 0.665 V, the corner's
+     and 0.735 V (.op); vreg's move after a 70 mV vdd step (100 ps edge) up and down, its mean
+     over each 4 ns from the step over 1 us; vreg's noise (.noise, 1 kHz-125 MHz) with vref's as the cell states
+     it (100 nV/sqrt(Hz) white at its input); the power-up (vdd 0 -> its level in 100 ns, every
+     node from 0 V, 12 us) and its settle time to within a race step (0.2 mV) of the DC value;
    - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
      q = the 16 outputs as an integer (bit i = q_i), from -2000 to +2000 ps: where the code moves
      in the rising window (dt near 0) and in the falling window (dt near +-2000)
@@ -43,7 +53,8 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
    - noise.csv `name,value`: white_fm_dbc_1mhz, flicker_corner_hz, f_meas_hz, from
      benches/ring_noise.py's measure() at 5.0 GHz (at the code nearest 5.0 GHz in dco_nom.csv,
      so it needs no search of its own);
-   - corner.csv `name,temp_c,vdd_v,temp_ramp_end_c`.
+   - corner.csv `name,temp_c,vdd_v,temp_ramp_end_c,vreg_v,vreg_lo_v,vreg_hi_v` (vreg_v = vref,
+     the tables' supply; vreg_lo_v, vreg_hi_v the supply tables').
 2. runs the C++ model (build/model/lomvar_model --data DIR --out DIR) and passes its
    `name = number` lines through to stdout.
 3. with --compare: asks the model for the calibrated state at N = 19 and 20 (--task calstate,
@@ -56,7 +67,11 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
    transistors| / transistors * 100), traj_err_pct (rms of the trajectories' difference from the
    step to the end of the transistor run, over |f(20) - f(19)| = 250 MHz, * 100; both files' t_ns
    are read as time from the RATIO write) and compare_wall_s.
-It prints meas_wall_s (the measurements' wall time) and a few of the measured figures (meas_*).
+It prints meas_wall_s (the measurements' wall time) and a few of the measured figures (meas_*),
+among them the regulator's as the model reads them (meas_ldo_*: load, DC rejection, step peak,
+end and settle, noise at 1 MHz and over 0.1-100 MHz, start-up settle) and the logic's wait
+before its first band-search race (meas_startup_wait_us, rtl/sequencer.sv's PWRUP_CYCLES) with
+the margin over the settle (meas_startup_settle_margin_us).
 With --measure-only it stops after 1 (development, while the model does not exist).
 Any failed run, missing measurement, missing file or missing executable exits non-zero.
 Progress goes to stderr without '=' signs (signoff reads `x = y` lines as figures).
@@ -81,7 +96,8 @@ MODEL_EXE = os.path.join(ROOT, "build", "model", "lomvar_model")
 FINE_CURVE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 DRIFT_CURVE = (0, 16, 32, 48, 63)   # the fine curves at the drift conditions
 BAND_TARGETS = (2.5e9, 3.75e9, 5.0e9)
-VLO, VHI = 0.665, 0.735
+VLO, VHI = 0.665, 0.735           # the chip's supply range (the TDC's line, the regulator's input)
+VREG_STEP = 0.01                  # the DCO's supply tables: vreg = vref -+ 1 %
 T_MIN, T_MAX = -40.0, 125.0
 RAMP_C = 100.0
 NOISE_F_HZ = 5.0e9
@@ -146,8 +162,16 @@ def write_pairs(path, pairs):
 # 1. measurements
 
 def drift_conditions(temp, vdd):
-    """(tag, temp, vdd) of the drift conditions: the ramp's end, vdd 0.665 and 0.735 V."""
+    """(tag, temp, vdd) of the TDC line's drift conditions: the ramp's end, vdd 0.665 and 0.735 V."""
     return [("ramp", ramp_end(temp), vdd), ("vlo", temp, VLO), ("vhi", temp, VHI)]
+
+
+def dco_conditions(temp, vdd, vref):
+    """(tag, temp, vdd, vreg) of the DCO's drift conditions: the ramp's end at vreg = vref, and
+    vreg = vref -+ 1 % at the corner's temperature with vdd held (the DCO runs from vreg; vdd
+    feeds only its drivers' inputs and ckd's restoring stage)."""
+    return [("ramp", ramp_end(temp), vdd, vref), ("vlo", temp, vdd, vref * (1 - VREG_STEP)),
+            ("vhi", temp, vdd, vref * (1 + VREG_STEP))]
 
 
 def cond_header(wd, header, tag, t_c, v_c):
@@ -169,23 +193,27 @@ def settle_note(st, t_c):
 
 def measure_dco(wd, data, header, netlist, temp, vdd):
     run = os.path.join(wd, "dco")
+    vref = mm.header_value(header, "vref")
     # The switched-off coarse units' nets start every point at their settled voltage (the ring as
     # it runs in the loop; benches/model_dco.sp), from one settling run at the corner's condition
-    # and one at the ramp's end. The supply conditions take the value at their temperature: at ss,
-    # 125 C, 0.735 V settles the nets 4 mV above 0.665 V, which the period does not see.
+    # and one at the ramp's end. The supply conditions (vreg -+ 1 %) take the value at their
+    # temperature: at ss, 125 C, vdd 0.735 V against 0.665 V (the DCO on vdd then) settled the
+    # nets 4 mV apart, which the period did not see.
     log("dco: settling run of the off units' nets at the corner")
     settle = {temp: mm.dco_settle(os.path.join(run, "settle"), header, netlist, log=log)}
     # the corner: every coarse code at fine 0, then at fine 63 (each walk's estimate follows it)
     pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
-    log("dco: the corner, %d points at fine 0 and 63" % len(pts))
+    log("dco: the corner, %d points at fine 0 and 63 (vreg %g V)" % (len(pts), vref))
     vx = settle[temp]["vxoff"]
-    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist, vx)
+    cur = {"nom": {}}
+    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist, vx, currents=cur["nom"])
     bands = {t: band_nearest(f, t) for t in BAND_TARGETS}
     curve = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
     log("dco: bands nearest 2.5, 3.75, 5.0 GHz: %d %d %d; %d fine-curve points"
         % (bands[2.5e9], bands[3.75e9], bands[5.0e9], len(curve)))
-    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, vx, base=f))
-    write_table(os.path.join(data, "dco_nom.csv"), f, [settle_note(settle[temp], temp)])
+    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, vx, base=f, currents=cur["nom"]))
+    write_table(os.path.join(data, "dco_nom.csv"), f,
+                ["vdd %g V, vreg %g V (the header's vref, an ideal source)." % (vdd, vref), settle_note(settle[temp], temp)])
 
     # drift conditions: fewer points (the docstring)
     c5, c25 = bands[5.0e9], bands[2.5e9]
@@ -194,26 +222,24 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
     dpts = ([(c, 0) for c in codes] + [(c, 63) for c in codes]
             + [(c, k) for c in sorted(set(bands.values())) for k in DRIFT_CURVE if k not in (0, 63)])
     t_end = ramp_end(temp)
-    tables, measured = {}, {}
+    tables, vregs = {}, {}
     n_dco = len(f)
     n_settle = 1
-    for tag, t_c, v_c in drift_conditions(temp, vdd):
-        if t_c == temp and v_c == vdd:
-            log("dco: %s is the corner's own condition: the corner's table is its measurement" % tag)
-            tables[tag] = dict(f)
-            write_table(os.path.join(data, "dco_%s.csv" % tag), f, [settle_note(settle[temp], temp)])
-            continue
-        hdr = cond_header(wd, header, tag, t_c, v_c)
+    for tag, t_c, v_c, vr in dco_conditions(temp, vdd, vref):
+        vregs[tag] = vr
+        hdr = cond_header(wd, header, tag, t_c, v_c) if t_c != temp else header
         if t_c not in settle:
             log("dco: settling run of the off units' nets at %g C" % t_c)
             settle[t_c] = mm.dco_settle(os.path.join(run, "settle_%s" % tag), hdr, netlist, log=log)
             n_settle += 1
-        log("dco: %s (%g C, %g V), %d points" % (tag, t_c, v_c, len(dpts)))
-        m = mm.dco_measure(dpts, os.path.join(run, tag), hdr, netlist, settle[t_c]["vxoff"], base=f)
+        log("dco: %s (%g C, vdd %g V, vreg %.4f V), %d points" % (tag, t_c, v_c, vr, len(dpts)))
+        cur[tag] = {}
+        m = mm.dco_measure(dpts, os.path.join(run, tag), hdr, netlist, settle[t_c]["vxoff"], base=f, vreg=vr,
+                           currents=cur[tag])
         n_dco += len(dpts)
         tables[tag] = filled(m, f)
-        note = ["%s: %g C, vdd %g V. Measured: coarse %s at fine 0 and 63; fine %s at bands %s."
-                % (tag, t_c, v_c, " ".join(str(c) for c in codes),
+        note = ["%s: %g C, vdd %g V, vreg %.5f V. Measured: coarse %s at fine 0 and 63; fine %s at bands %s."
+                % (tag, t_c, v_c, vr, " ".join(str(c) for c in codes),
                    " ".join(str(k) for k in DRIFT_CURVE), " ".join(str(c) for c in sorted(set(bands.values())))),
                 "Other coarse codes at fine 0 and 63: the corner's f times f(%s)/f(corner) interpolated "
                 "linearly in the code between measured codes, held beyond them (benches/model.py)." % tag,
@@ -222,7 +248,98 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
     # the model reads the ramp's table by its direction: the same file under that name
     shutil.copy(os.path.join(data, "dco_ramp.csv"),
                 os.path.join(data, "dco_hot.csv" if t_end > temp else "dco_cold.csv"))
-    return f, bands, tables, t_end, n_dco, settle, n_settle
+    # the regulator's load: the DCO's current from vreg at the band nearest 5 GHz, at the fine
+    # code measured at every supply condition nearest 5 GHz, and its slope against vreg
+    k5 = min((k for k in DRIFT_CURVE), key=lambda k: abs(f[(c5, k)] - NOISE_F_HZ))
+    load = {"code": (c5, k5), "f_hz": f[(c5, k5)], "i0": cur["nom"][(c5, k5)],
+            "gl": (cur["vhi"][(c5, k5)] - cur["vlo"][(c5, k5)]) / (vregs["vhi"] - vregs["vlo"])}
+    log("dco: load at coarse %d fine %d (%.3f GHz): %.1f uA at vreg %g V, %.1f uA/V"
+        % (c5, k5, load["f_hz"] / 1e9, load["i0"] * 1e6, vref, load["gl"] * 1e6))
+    return f, bands, tables, t_end, n_dco, settle, n_settle, vregs, load
+
+
+def measure_ldo(wd, data, header, netlist, vdd, load):
+    """The regulator as the model uses it, loaded as the DCO at its code nearest 5 GHz (i0 + gl
+    (vreg - vref)): vreg at vdd 0.665, the corner's and 0.735 V; its response to a 70 mV step each
+    way every 4 ns over 1 us; vreg's noise with vref's; the start-up settle. Writes ldo.csv,
+    ldo_step.csv, ldo_noise.csv, ldo_start.csv; returns the figures to print."""
+    run = os.path.join(wd, "ldo")
+    src = mm.ldo_source(netlist)
+    log("ldo: the regulator from %s; load %.1f uA + %.1f uA/V" % (src, load["i0"] * 1e6, load["gl"] * 1e6))
+    i0, gl = load["i0"], load["gl"]
+    dc = mm.ldo_dc_noise(os.path.join(run, "dc"), header, i0, gl, src)
+    ts, h_up, v_up = mm.ldo_step(os.path.join(run, "step_up"), header, i0, gl, VLO, VHI, src)
+    _, h_dn, v_dn = mm.ldo_step(os.path.join(run, "step_dn"), header, i0, gl, VHI, VLO, src)
+    st = mm.ldo_startup(os.path.join(run, "start"), header, i0, gl, dc["vreg_0"], src)
+    # the step runs start from their operating points: those must be the DC runs' values
+    for tag, v0, ref in (("up", v_up, dc["vreg_lo"]), ("dn", v_dn, dc["vreg_hi"])):
+        if abs(v0 - ref) > 20e-6:
+            raise BenchFail("ldo: the %s step starts at %.6f V, the DC run gave %.6f V" % (tag, v0, ref))
+    settle_ns = st["settle_s"] * 1e9 if st["settled"] else (mm.LDO_START_SPAN + 1e-6) * 1e9
+    if not st["settled"]:
+        log("ldo: vreg not within a race step of its DC value by the power-up run's end (%.2f mV off); "
+            "the settle time is written as the run's span plus 1 us, which fails the margin"
+            % (st["dev_end_v"] * 1e3))
+    write_pairs(os.path.join(data, "ldo.csv"),
+                [("vdd_lo_v", VLO), ("vdd_hi_v", VHI), ("vreg_at_vdd_lo_v", dc["vreg_lo"]),
+                 ("vreg_at_vdd_v", dc["vreg_0"]), ("vreg_at_vdd_hi_v", dc["vreg_hi"]),
+                 ("step_dvdd_v", mm.LDO_STEP_V), ("startup_settle_ns", settle_ns),
+                 ("load_ua", i0 * 1e6), ("load_ua_per_v", gl * 1e6), ("idd_ua", dc["idd_0"] * 1e6)])
+    with open(os.path.join(data, "ldo_step.csv"), "w") as fh:
+        fh.write("# vreg's move after a vdd step of +-70 mV (0.665 <-> 0.735 V, 100 ps edge): its mean over "
+                 "each 4 ns from the step's mid-edge (t_ns: the period's start); load %.2f uA + %.2f uA/V (benches/model_ldo_step.sp)\n"
+                 % (i0 * 1e6, gl * 1e6))
+        fh.write("t_ns,dvreg_up_v,dvreg_dn_v\n")
+        for t, a, b in zip(ts, h_up, h_dn):
+            fh.write("%.0f,%.6e,%.6e\n" % (t * 1e9, a, b))
+    with open(os.path.join(data, "ldo_noise.csv"), "w") as fh:
+        fh.write("# vreg's noise at vdd %g V with vref's (%.0f nV/sqrt(Hz) white at the cell's input); "
+                 "benches/model_ldo_dc.sp\n" % (vdd, mm.LDO_VREF_NOISE_V_RTHZ * 1e9))
+        fh.write("f_hz,svreg_v2_hz\n")
+        for fq, sv in zip(dc["f"], dc["svreg"]):
+            fh.write("%.6e,%.6e\n" % (fq, sv))
+    with open(os.path.join(data, "ldo_start.csv"), "w") as fh:
+        fh.write("# power-up: vdd 0 -> %g V over %.0f ns from t = 0, every node from 0 V; every 4 ns "
+                 "(benches/model_ldo_start.sp)\n" % (vdd, mm.LDO_START_RAMP * 1e9))
+        fh.write("t_ns,vreg_v\n")
+        for t in np.arange(0.0, st["t"][-1], 4e-9):
+            fh.write("%.0f,%.6e\n" % (t * 1e9, float(np.interp(t, st["t"], st["vreg"]))))
+    def rej_db(dv_reg, dv_dd):
+        return 20 * math.log10(max(abs(dv_reg), 1e-12) / abs(dv_dd))
+    f_, sv = dc["f"], dc["svreg"]
+    band = (f_ >= 1e5) & (f_ <= 1e8)
+    fb, sb = f_[band], sv[band]
+    rms = math.sqrt(float(np.sum(0.5 * (sb[1:] + sb[:-1]) * np.diff(fb))))
+    def settle_of(h):
+        out = np.nonzero(np.abs(h - h[-1]) > mm.LDO_RACE_STEP_V)[0]
+        return (ts[out[-1] + 1] if len(out) else 0.0) * 1e9
+    figs = [("meas_ldo_load_ua", i0 * 1e6), ("meas_ldo_load_ua_per_v", gl * 1e6),
+            ("meas_ldo_vreg_mv", dc["vreg_0"] * 1e3),
+            ("meas_ldo_dc_rej_db", rej_db(dc["vreg_hi"] - dc["vreg_lo"], VHI - VLO))]
+    if vdd - VLO > 1e-6:
+        figs.append(("meas_ldo_dc_rej_down_db", rej_db(dc["vreg_0"] - dc["vreg_lo"], vdd - VLO)))
+    if VHI - vdd > 1e-6:
+        figs.append(("meas_ldo_dc_rej_up_db", rej_db(dc["vreg_hi"] - dc["vreg_0"], VHI - vdd)))
+    figs += [("meas_ldo_step_up_peak_mv", float(np.max(np.abs(h_up))) * 1e3),
+             ("meas_ldo_step_up_end_mv", float(h_up[-1]) * 1e3),
+             ("meas_ldo_step_up_settle_ns", settle_of(h_up)),
+             ("meas_ldo_step_dn_peak_mv", float(np.max(np.abs(h_dn))) * 1e3),
+             ("meas_ldo_step_dn_end_mv", float(h_dn[-1]) * 1e3),
+             ("meas_ldo_step_dn_settle_ns", settle_of(h_dn)),
+             ("meas_ldo_noise_1mhz_nv", math.sqrt(float(np.interp(1e6, f_, sv))) * 1e9),
+             ("meas_ldo_noise_100k_100m_uv", rms * 1e6),
+             ("meas_ldo_startup_settle_us", settle_ns * 1e-3)]
+    return figs
+
+
+def pwrup_wait_us():
+    """The logic's wait from reset to its first band-search race: rtl/sequencer.sv's PWRUP_CYCLES
+    ckr cycles (one a reference period)."""
+    path = os.path.join(ROOT, "rtl", "sequencer.sv")
+    m = re.search(r"parameter\s+int\s+PWRUP_CYCLES\s*=\s*(\d+)", open(path).read())
+    if not m:
+        raise BenchFail("rtl/sequencer.sv has no PWRUP_CYCLES parameter")
+    return int(m.group(1)) / FREF * 1e6
 
 
 def measure_tdc(wd, data, header, netlist, corner, tau_line):
@@ -289,10 +406,12 @@ def measure_all(wd, data, header, netlist, corner):
     figs = []
     failures = []
 
-    f, bands, tables, t_end, n_dco, settle, n_settle = measure_dco(wd, data, header, netlist, temp, vdd)
+    f, bands, tables, t_end, n_dco, settle, n_settle, vregs, load = measure_dco(wd, data, header, netlist, temp, vdd)
     t_dco = time.time() - t0
+    vref = mm.header_value(header, "vref")
     with open(os.path.join(data, "corner.csv"), "w") as fh:
-        fh.write("name,temp_c,vdd_v,temp_ramp_end_c\n%s,%g,%g,%g\n" % (corner, temp, vdd, t_end))
+        fh.write("name,temp_c,vdd_v,temp_ramp_end_c,vreg_v,vreg_lo_v,vreg_hi_v\n%s,%g,%g,%g,%.6g,%.6g,%.6g\n"
+                 % (corner, temp, vdd, t_end, vref, vregs["vlo"], vregs["vhi"]))
     figs += [("meas_fmin_ghz", min(f.values()) / 1e9), ("meas_fmax_ghz", max(f.values()) / 1e9),
              ("meas_dco_points", n_dco), ("meas_dco_settle_runs", n_settle),
              ("meas_dco_vxoff_mv", settle[temp]["vxoff"] * 1e3),
@@ -301,6 +420,16 @@ def measure_all(wd, data, header, netlist, corner):
     c5 = bands[5.0e9]
     for tag in ("ramp", "vlo", "vhi"):
         figs.append(("meas_f_%s_band5_fine32_ratio" % tag, tables[tag][(c5, 32)] / f[(c5, 32)]))
+    # the ring's supply gain at the band nearest 5 GHz, fine 32: (df/f) / (dvreg/vreg)
+    figs.append(("meas_dco_dfdvreg_pct_pct", (tables["vhi"][(c5, 32)] - tables["vlo"][(c5, 32)]) / f[(c5, 32)]
+                 / (vregs["vhi"] - vregs["vlo"]) * vref))
+
+    t1 = time.time()
+    figs += measure_ldo(wd, data, header, netlist, vdd, load)
+    wait = pwrup_wait_us()
+    settle_us = dict(figs)["meas_ldo_startup_settle_us"]
+    figs += [("meas_startup_wait_us", wait), ("meas_startup_settle_margin_us", wait - settle_us)]
+    t_ldo = time.time() - t1
 
     t1 = time.time()
     # the stage delay from the lines alone, at the corner and at each drift condition (M3); the
@@ -350,8 +479,8 @@ def measure_all(wd, data, header, netlist, corner):
         failures.append(str(e))
     t_noise = time.time() - t1
     wall = time.time() - t0
-    log("measurement wall time: dco %.0f s, tdc %.0f s, div and retime %.0f s, noise %.0f s"
-        % (t_dco, t_tdc, t_del, t_noise))
+    log("measurement wall time: dco %.0f s, regulator %.0f s, tdc %.0f s, div and retime %.0f s, noise %.0f s"
+        % (t_dco, t_ldo, t_tdc, t_del, t_noise))
     for k, v in figs:
         figure(k, v)
     figure("meas_wall_s", wall, "%.1f")
@@ -529,6 +658,12 @@ def compare(wd, data):
 # core-minutes at ss and 15 at ff (CI-2). Elsewhere the bench says so and fails, and the rows it
 # judges stand in signoff/pending under lomvar-w2 with that reason.
 COMPARE_W2_CORNERS = ("tt",)
+# With wires = 1 the transistor comparison runs at tt and ss. At ff the whole deck no longer aborts
+# on the TDC's and the logic's edges (the step guard, benches/loopdeck.py; docs/failures.md 84),
+# so a compare run there would take its whole length, 80-95 minutes, where it used to stop at the
+# first divided edge: with the regulator's devices in every whole-loop deck, CI's 120 minutes
+# cannot hold it beside the rest (pending compare_ff_start, lomvar:spec:model_trajectory).
+COMPARE_W1_CORNERS = ("tt", "ss")
 
 
 def compare_runs_here(header, corner):
@@ -541,6 +676,11 @@ def compare_runs_here(header, corner):
         log("compare bench NOT RUN: with wires %g the transistor comparison runs at %s only "
             "(CI time: two sign-off runs share the 8 cores); corner %s is not run, so its rows "
             "fail here and stand in signoff/pending" % (wires, ", ".join(COMPARE_W2_CORNERS), corner))
+        return False
+    if wires == 1 and corner not in COMPARE_W1_CORNERS:
+        log("compare bench NOT RUN: with wires 1 the transistor comparison runs at %s only "
+            "(CI time: its whole run at %s would take 80-95 minutes beside the rest); its rows "
+            "fail here and stand in signoff/pending" % (", ".join(COMPARE_W1_CORNERS), corner))
         return False
     return True
 

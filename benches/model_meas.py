@@ -148,13 +148,18 @@ def _estimate(c, fi, done, base):
     return None
 
 
-def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-12, log=None):
-    """{(coarse, fine): f_hz} for each point, at the condition of `header` (a path).
+def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-12, log=None,
+                vreg=None, currents=None):
+    """{(coarse, fine): f_hz} for each point, at the condition of `header` (a path) and the DCO's
+    supply vreg (V; None: the header's vref).
     vxoff: the switched-off coarse units' nets' start (V), their settled voltage (dco_settle).
-    base: {(c, fi): f_hz} measured at another condition, used only for the expected periods."""
+    base: {(c, fi): f_hz} measured at another condition, used only for the expected periods.
+    currents: a dict that takes each point's mean current from vreg (A), if given."""
     prepare(rundir, "model_dco.sp")
     os.makedirs(os.path.join(rundir, "pts"), exist_ok=True)
-    inc_head = includes(header, netlist, ["dco.sp"])
+    if vreg is None:
+        vreg = header_value(header, "vref")
+    inc_head = includes(header, netlist, ["dco.sp"]) + ".param vregv=%.6f\n" % vreg
     basep = {k: 1.0 / v for k, v in (base or {}).items()}
     done, out = {}, {}
     var0 = 0
@@ -200,6 +205,10 @@ def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-
             var0 = var
         done[(c, fi)] = tper
         out[(c, fi)] = 1.0 / tper
+        if currents is not None:
+            if not m.get("ireg", 0) > 0:
+                raise MeasError("DCO point (%d, %d): no current from vreg measured (%s)" % (c, fi, rundir))
+            currents[(c, fi)] = m["ireg"]
         if log:
             log("  dco (%2d, %2d): %.5f GHz" % (c, fi, 1e-9 / tper))
     return out
@@ -217,17 +226,19 @@ SETTLE_S = 30e-9
 SETTLE_CODE = (32, 0)
 
 
-def dco_settle(rundir, header, netlist, log=None):
+def dco_settle(rundir, header, netlist, log=None, vreg=None):
     """The settled voltage of the switched-off coarse units' nets at the condition of `header`:
     {"vxoff": mean of the three nodes' (V), "vx_ph0", "vx_ph1", "vx_ph2", "tper" (the settled
     period at SETTLE_CODE), "tper_rest" (the same run's period from DCO_SETTLE periods after the
     start, where a point from rest is measured, at the same step)}."""
     c, fi = SETTLE_CODE
     # the code's period from one short point sets the step
-    f0 = dco_measure([SETTLE_CODE], os.path.join(rundir, "rest"), header, netlist, 0.0)
+    if vreg is None:
+        vreg = header_value(header, "vref")
+    f0 = dco_measure([SETTLE_CODE], os.path.join(rundir, "rest"), header, netlist, 0.0, vreg=vreg)
     est = 1.0 / f0[SETTLE_CODE]
     prepare(rundir, "model_dco.sp")
-    inc_head = includes(header, netlist, ["dco.sp"])
+    inc_head = includes(header, netlist, ["dco.sp"]) + ".param vregv=%.6f\n" % vreg
     for var, v in enumerate(DCO_VARIANTS):
         step = est / max(DCO_SPC, v["spc"])
         tstop = SETTLE_S + 1.6 * est * 1.05
@@ -555,3 +566,130 @@ def tdcline_tau(rundir, header, netlist):
         if k not in m or not 1.0 < m[k] < 50.0:
             raise MeasError("tdc line: %s not measured (%s)" % (k, rundir))
     return 0.5 * (m["tau_rise_ps"] + m["tau_fall_ps"])
+
+
+# ---------------------------------------------------------------------------------------------
+# The DCO's regulator (spice/ldo.sp) as the model uses it: DC, step response, noise, start-up
+# (benches/model_ldo_dc.sp, model_ldo_step.sp, model_ldo_start.sp)
+
+LDO_SP = os.path.join(ROOT, "spice", "ldo.sp")
+LDO_VDD_LO, LDO_VDD_HI = 0.665, 0.735
+LDO_STEP_V = 0.070          # the supply step of rows `tracking` and `relock`
+LDO_EDGE_S = 100e-12        # its edge
+LDO_T_REF = 4e-9            # the model takes vreg once a reference period
+LDO_STEP_SPAN = 1.0e-6      # the response's span after the step
+LDO_STEP_T0 = 100e-9        # the step's mid-edge, after the operating point's own start
+LDO_NOISE_F = (1e3, 1.25e8) # .noise span (the model draws vreg's noise at 250 MHz: Nyquist 125 MHz)
+LDO_START_RAMP = 100e-9     # vdd's power-up ramp
+LDO_START_SPAN = 12e-6      # the power-up run (about 3 x the logic's 4.1 us wait)
+LDO_RACE_STEP_V = 0.2e-3    # a race step: vreg within it counts as settled (design review P2)
+# the cell's start-up .ic lines (STATUS of the regulator's helper; none: every node from 0 V)
+LDO_START_IC = ""
+# vref's noise as the cell states it (spice/ldo.sp's header: 100 nV/sqrt(Hz) white from the
+# chip's reference), carried by Hvn in the DC deck
+LDO_VREF_NOISE_V_RTHZ = 100e-9
+K_BOLTZMANN = 1.380649e-23
+
+
+def ldo_source(netlist):
+    """The regulator's netlist: the bench's leaf netlist when it holds the leaf `ldo` (the
+    configuration lists it among the bench's cells), else spice/ldo.sp as it stands."""
+    if re.search(r"(?im)^\s*\.subckt\s+ldo\s", text_of(netlist)):
+        return netlist
+    return LDO_SP
+
+
+def _ldo_inc(rundir, header, ldo_sp, params, extra=""):
+    inc = '.include "%s"\n.include "%s"\n' % (os.path.abspath(header), os.path.abspath(ldo_sp))
+    inc += "".join(".param %s=%.8g\n" % kv for kv in params)
+    with open(os.path.join(rundir, "model_ldo.inc"), "w") as f:
+        f.write(inc + extra)
+
+
+def _read_wrdata(path, ncols):
+    """wrdata's columns: (t, v) pairs for each vector; returns t and the ncols values."""
+    if not os.path.exists(path):
+        raise MeasError("%s was not written" % path)
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] < 2 * ncols:
+        raise MeasError("%s: want %d (x, y) column pairs" % (path, ncols))
+    return d[:, 0], [d[:, 2 * i + 1] for i in range(ncols)]
+
+
+def ldo_dc_noise(rundir, header, i0, gl, ldo_sp=LDO_SP):
+    """vreg at vdd 0.665, the corner's vdd and 0.735 V, and vreg's noise PSD at the corner's vdd.
+    Returns {'vreg_lo', 'vreg_0', 'vreg_hi', 'idd_0', 'f', 'svreg'} (V, A, Hz, V^2/Hz)."""
+    prepare(rundir, "model_ldo_dc.sp")
+    temp = header_value(header, "temp")
+    hvn = LDO_VREF_NOISE_V_RTHZ / math.sqrt(4 * K_BOLTZMANN * (temp + 273.15) / 1e3)
+    _ldo_inc(rundir, header, ldo_sp, [("vdd_lo", LDO_VDD_LO), ("vdd_hi", LDO_VDD_HI), ("i0", i0), ("gl", gl),
+                                      ("fnoise_lo", LDO_NOISE_F[0]), ("fnoise_hi", LDO_NOISE_F[1]),
+                                      ("hvn", hvn)])
+    npath = os.path.join(rundir, "ldo_noise.txt")
+    if os.path.exists(npath):
+        os.remove(npath)
+    _, m = run_deck(rundir, "model_ldo_dc.sp", "model_ldo_dc.log")
+    for k in ("vreg_lo", "vreg_0", "vreg_hi", "idd_0"):
+        if k not in m:
+            raise MeasError("regulator DC: %s not measured (%s)" % (k, rundir))
+    f, (vn,) = _read_wrdata(npath, 1)
+    if len(f) < 20 or not np.all(vn > 0):
+        raise MeasError("regulator noise: %d points, or one not positive (%s)" % (len(f), rundir))
+    r = {k: m[k] for k in ("vreg_lo", "vreg_0", "vreg_hi", "idd_0")}
+    r["f"], r["svreg"] = f, vn ** 2
+    return r
+
+
+def ldo_step(rundir, header, i0, gl, v_from, v_to, ldo_sp=LDO_SP):
+    """vreg's move after a vdd step v_from -> v_to (100 ps edge), its mean over each reference
+    period from the step's mid-edge over LDO_STEP_SPAN: (t_s array of the periods' starts, dvreg
+    array, vreg before the step)."""
+    prepare(rundir, "model_ldo_step.sp")
+    tstop = LDO_STEP_T0 + LDO_STEP_SPAN + 2 * LDO_T_REF
+    _ldo_inc(rundir, header, ldo_sp, [("i0", i0), ("gl", gl), ("vfrom", v_from), ("vto", v_to),
+                                      ("tstep", LDO_STEP_T0), ("tstop", tstop), ("tmax", 1e-9)])
+    path = os.path.join(rundir, "ldo_step.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run_deck(rundir, "model_ldo_step.sp", "model_ldo_step.log")
+    t, (v, vd) = _read_wrdata(path, 2)
+    if t[-1] < tstop * (1 - 1e-9):
+        raise MeasError("regulator step: the run ended at %.1f ns of %.1f (%s)" % (t[-1] * 1e9, tstop * 1e9, rundir))
+    before = v[t <= LDO_STEP_T0 - LDO_EDGE_S]
+    if len(before) < 3 or np.ptp(before) > 1e-5:
+        raise MeasError("regulator step: vreg not steady before the step (moves %.3g V; %s)"
+                        % (np.ptp(before) if len(before) else float("nan"), rundir))
+    # each row: vreg's mean over one reference period from the step's mid-edge (the model holds
+    # vreg over a period, and the ring's phase is the integral of its frequency: a move faster than
+    # a period counts by its area, not by where a sample falls)
+    n = int(round(LDO_STEP_SPAN / LDO_T_REF)) + 1
+    ts = np.arange(n) * LDO_T_REF
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    edges = LDO_STEP_T0 + np.arange(n + 1) * LDO_T_REF
+    dv = np.diff(np.interp(edges, t, area)) / LDO_T_REF - before[-1]
+    return ts, dv, float(before[-1])
+
+
+def ldo_startup(rundir, header, i0, gl, v_final, ldo_sp=LDO_SP):
+    """Power-up: vdd from 0 to the corner's vdd over LDO_START_RAMP, every node from 0 V.
+    Returns {'settle_s': the last time, from the ramp's end, that |vreg - v_final| exceeded a race
+    step (0.2 mV), 'settled': whether vreg stays within it to the run's end, 't', 'vreg'}."""
+    prepare(rundir, "model_ldo_start.sp")
+    tstop = LDO_START_RAMP + LDO_START_SPAN
+    _ldo_inc(rundir, header, ldo_sp, [("i0", i0), ("gl", gl), ("tramp", LDO_START_RAMP), ("tstop", tstop),
+                                      ("tmax", 2e-9)], LDO_START_IC)
+    path = os.path.join(rundir, "ldo_start.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run_deck(rundir, "model_ldo_start.sp", "model_ldo_start.log")
+    t, (v, _) = _read_wrdata(path, 2)
+    if t[-1] < tstop * (1 - 1e-9):
+        raise MeasError("regulator start-up: the run ended at %.1f us of %.1f (%s)" % (t[-1] * 1e6, tstop * 1e6, rundir))
+    out = np.abs(v - v_final) > LDO_RACE_STEP_V
+    out[t < LDO_START_RAMP] = True
+    idx = np.nonzero(out)[0]
+    last = idx[-1]
+    settled = last < len(t) - 1 and t[-1] - t[last] > 0.5e-6   # within the step over the run's last 0.5 us at least
+    settle = (t[last + 1] if last + 1 < len(t) else t[-1]) - LDO_START_RAMP
+    return {"settle_s": settle, "settled": bool(settled), "t": t, "vreg": v,
+            "dev_end_v": float(v[-1] - v_final)}

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Small check of the output buffer OBUF (spice/obuf.sp), a signoff command bench.
 
-An ideal 50 % clock with ring-node edges (PULSE, 35 ps from rail to rail) drives `in`;
-`out` carries 20 fF (an ideal capacitor, so {20f*cscale}). Nominal devices (mm = 0) at
-2.5 and 5.0 GHz, then mismatch samples (mm = 1, seeds 1..SEEDS, each its own run) at both.
-Duty is the high time over the period at vdd/2, averaged over the last 8 periods.
+An ideal 50 % clock with ring-node edges (PULSE, 35 ps from rail to rail, 0..vreg: the ring
+swings to the DCO's regulated supply) drives `in`; `out` carries 20 fF (an ideal capacitor, so
+{20f*cscale}). OBUF's first stage runs on vreg, an ideal source at the header's vref, the later
+stages on vdd. Nominal devices (mm = 0) at 2.5 and 5.0 GHz, then mismatch samples (mm = 1, seeds
+1..SEEDS, each its own run) at both. Duty is the high time over the period at vdd/2, averaged
+over the last 8 periods.
 
 Figures (stdout):
   obuf_duty_2g5_pct, obuf_duty_5g_pct    nominal duty at 2.5 and 5.0 GHz
-  obuf_power_uw_5g                       supply power at 5.0 GHz, nominal (20 fF included)
-  obuf_delay_ps                          in rising to out rising (vdd/2), 5.0 GHz, nominal
+  obuf_power_uw_5g                       supply power at 5.0 GHz, nominal (20 fF included), its
+                                         vreg and vdd supplies summed
+  obuf_delay_ps                          in rising (vreg/2) to out rising (vdd/2), 5.0 GHz, nominal
   obuf_edge_ps                           out 20-80 % rise time, 5.0 GHz, nominal
   obuf_mm_duty_lo_pct, obuf_mm_duty_hi_pct
                                          mean -/+ 3 sigma of the duty over the seeds, worst of
@@ -21,6 +24,7 @@ this script writes only what it includes (obuf_run.inc) and reads the waveform i
 Exits non-zero if a simulation fails.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -33,7 +37,8 @@ DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "obuf_check.sp")
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 RUNDIR = os.environ.get("SIGNOFF_DIR")
-VDD = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+VDD = None    # the header's vdd and vref (main)
+VREF = None
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 SEEDS = int(os.environ.get("OBUF_SEEDS", "20"))
 EDGE = 35e-12
@@ -84,7 +89,7 @@ def cross(t, x, level, rising):
 
 def measure(f_hz, mm, seed):
     d, per = run(f_hz, mm, seed)
-    t, vin, vout, idd = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    t, vin, vout, idd, ireg = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
     h = VDD / 2
     r, fl = cross(t, vout, h, True), cross(t, vout, h, False)
     r = r[-9:]
@@ -98,12 +103,12 @@ def measure(f_hz, mm, seed):
         duties.append((f[0] - a) / (b - a))
     out = {"duty": 100 * float(np.mean(duties))}
     if mm == 0:
-        rin = cross(t, vin, h, True)
+        rin = cross(t, vin, VREF / 2, True)
         k = np.searchsorted(rin, r[-1]) - 1
         out["delay_ps"] = (r[-1] - rin[k]) * 1e12
         m = (t >= r[0]) & (t <= r[-1])
         trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
-        out["power_uw"] = VDD * trap(-idd[m], t[m]) / (r[-1] - r[0]) * 1e6
+        out["power_uw"] = (VDD * trap(-idd[m], t[m]) + VREF * trap(-ireg[m], t[m])) / (r[-1] - r[0]) * 1e6
         r2, r8 = cross(t, vout, 0.2 * VDD, True), cross(t, vout, 0.8 * VDD, True)
         out["edge_ps"] = (r8[-1] - r2[r2 < r8[-1]][-1]) * 1e12
     return out
@@ -112,6 +117,17 @@ def measure(f_hz, mm, seed):
 def main():
     if not (HEADER and NETLIST and RUNDIR):
         fail("run through signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are needed")
+    global VREF, VDD
+    with open(HEADER) as fh:
+        hdr = fh.read()
+    m = re.search(r"(?im)^\.param\s+vref\s*=\s*(\S+)", hdr)
+    if not m:
+        fail("the corner header has no vref")
+    VREF = float(m.group(1))
+    m = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", hdr)
+    if not m:
+        fail("the corner header has no vdd")
+    VDD = float(m.group(1))   # the header's, the deck's own supply
     with open(os.path.join(RUNDIR, ".spiceinit"), "w") as fh:
         fh.write(f"set num_threads=1\nosdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
     n25 = measure(2.5e9, 0, 1)

@@ -5,6 +5,11 @@
 measure(work_dir, header, netlist, f_target_hz) -> dict   (benches/model.py calls it per corner)
 As a signoff command bench (`ringnoise`) it measures at 5.0 GHz through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in $SIGNOFF_DIR and prints the figures as `name = number` lines.
+Supplies: the ring (and everything of the DCO on vreg) runs from an ideal, noiseless source at the
+header's vref, so the ring's edges and bias points are read against vreg (crossings at vref/2,
+held nodes within the 0..vref rails); the DCO's vdd (its second stages, the logic level of en and
+the code bits) is a source of its own. ring_power_uw sums the DCO's vreg and vdd supplies. The
+regulator's own noise is not in these figures.
 
 Steps (each an ngspice run in work_dir; every failure raises RingNoiseError):
 1. Code nearest f_target: secant steps on the period over the coarse code at fine 32, then over
@@ -205,9 +210,10 @@ def kick_charge(inc):
     return float(_trapz(np.array(i), np.array(t)))
 
 
-def ring_point(work_dir, coarse, fine, t_est, vdd):
-    """Frequency and DCO supply power at one code: ring_isf.sp without kicks, trap at 50 steps
-    a cycle, the mean period of SEARCH_CYCLES cycles of ph0 after two of start-up. A run whose
+def ring_point(work_dir, coarse, fine, t_est, vring):
+    """Frequency and the DCO's vreg current at one code: ring_isf.sp without kicks, trap at 50
+    steps a cycle, the mean period of SEARCH_CYCLES cycles of ph0 (at vring/2: the ring swings
+    0..vreg, vring the header's vref) after two of start-up. A run whose
     window held too few cycles is run again longer; one whose step came out coarser than 0.9 of
     its aim at the measured period again at that period; an aborted run again at the next finer
     step of SEARCH_SPC (at most 10 runs)."""
@@ -239,7 +245,7 @@ def ring_point(work_dir, coarse, fine, t_est, vdd):
         if not m:
             raise RingNoiseError("no supply current at code %d/%d" % (coarse, fine))
         data = np.loadtxt(os.path.join(rd, "isf_wave.txt"))
-        rise, _ = crossings(data[:, 0], data[:, 1], vdd / 2)
+        rise, _ = crossings(data[:, 0], data[:, 1], vring / 2)
         rise = rise[rise > t0]
         if len(rise) < SEARCH_CYCLES + 1:
             t_est *= 1.8
@@ -248,14 +254,14 @@ def ring_point(work_dir, coarse, fine, t_est, vdd):
         if step > per / (0.9 * spc[0]):
             t_est = per
             continue
-        return 1.0 / per, -float(m.group(1)) * vdd
+        return 1.0 / per, -float(m.group(1))
     raise RingNoiseError("no settled frequency at code %d/%d" % (coarse, fine))
 
 
 def find_code(work_dir, header, netlist, f_target):
-    vdd = header_value(header, "vdd")
+    vring = header_value(header, "vref")   # the ring's supply vreg is an ideal source at vref
     known = {}
-    power = {}
+    power = {}   # the DCO's vreg current at each code
 
     def f(c, k):
         if (c, k) not in known:
@@ -264,7 +270,7 @@ def find_code(work_dir, header, netlist, f_target):
             if known:
                 near = min(known, key=lambda q: abs(q[0] - c) * 64 + abs(q[1] - k))
                 t_est = 1.0 / known[near] * (1 + 0.03 * (c - near[0]) + 0.0015 * (k - near[1]))
-            known[(c, k)], power[(c, k)] = ring_point(work_dir, c, k, max(t_est, 50e-12), vdd)
+            known[(c, k)], power[(c, k)] = ring_point(work_dir, c, k, max(t_est, 50e-12), vring)
         return known[(c, k)]
 
     # f falls as the code rises (design review R1), and the period is nearly linear in either
@@ -298,7 +304,7 @@ def find_code(work_dir, header, netlist, f_target):
     k = search(lambda x: f(c, x), 0, 63, 63)
     pw = power.get((c, k))
     if pw is None:
-        raise RingNoiseError("no power read at the chosen code")
+        raise RingNoiseError("no supply current read at the chosen code")
     log("code nearest %.4g GHz: coarse %d fine %d, %.4f GHz at 50 steps a cycle, %d runs"
         % (f_target / 1e9, c, k, known[(c, k)] / 1e9, len(known)))
     return c, k, known[(c, k)], pw
@@ -329,10 +335,11 @@ def crossings(t, v, level):
     return np.array(rise), np.array(fall)
 
 
-def isf_run(work_dir, coarse, fine, f_est, p_est, vdd):
+def isf_run(work_dir, coarse, fine, f_est, i_est, vring):
     T = 1.0 / f_est
-    # dq: a small share of one node's charge a cycle (the DCO draws about 100 uA at 5 GHz, tt)
-    i_avg = p_est / vdd if p_est else 1e-4 * f_est / 5e9
+    # dq: a small share of one node's charge a cycle (i_est: the DCO's vreg current at the code,
+    # about 70 uA at 5 GHz, tt)
+    i_avg = i_est if i_est else 1e-4 * f_est / 5e9
     dq = KICK_SHARE * i_avg * T / 3.0
     amp = dq / (KICK_WIDTH + KICK_EDGE)
     _write(os.path.join(work_dir, "code.inc"), code_inc(coarse, fine))
@@ -364,9 +371,13 @@ def isf_run(work_dir, coarse, fine, f_est, p_est, vdd):
     if not m:
         raise RingNoiseError("ring_isf.sp printed no supply current")
     i_isf = -float(m.group(1))
+    m = re.search(r"(?m)^iavg_vdd\s*=\s*(\S+)", out)
+    if not m:
+        raise RingNoiseError("ring_isf.sp printed no vdd current")
+    i_vdd = -float(m.group(1))
     with open(os.path.join(work_dir, "isf_meta.json"), "w") as fh:
         json.dump(dict(kicks=kicks, dq=dq, T_est=T, step=step, tstop=tstop, i_avg=i_isf,
-                       wall=wall, vdd=vdd), fh)
+                       i_vdd=i_vdd, wall=wall, vring=vring), fh)
     return load_isf(work_dir)
 
 
@@ -387,8 +398,8 @@ def load_isf(work_dir):
 
 
 def read_isf(r):
-    t, v, kicks, vdd = r["t"], r["v"], r["kicks"], r["vdd"]
-    edges = [crossings(t, vn, vdd / 2) for vn in v]     # (rise, fall) per node
+    t, v, kicks, vring = r["t"], r["v"], r["kicks"], r["vring"]
+    edges = [crossings(t, vn, vring / 2) for vn in v]     # (rise, fall) per node, at vreg/2
     r0 = edges[0][0]
     T0 = r["T_est"]
     # unperturbed period: ph0 rising edges in the window before the first kick
@@ -547,7 +558,7 @@ def _off(caps, white):
             if not (c_med / CAP_BAND <= caps[j] <= c_med * CAP_BAND) or w_tot[j] > WHITE_BAND * w_med]
 
 
-def noise_run(work_dir, coarse, fine, pts, vdd):
+def noise_run(work_dir, coarse, fine, pts, vring):
     _write(os.path.join(work_dir, "code.inc"), code_inc(coarse, fine))
     _write(os.path.join(work_dir, "ring_noise.sp"),
            open(os.path.join(HERE, "ring_noise.sp")).read())
@@ -558,7 +569,7 @@ def noise_run(work_dir, coarse, fine, pts, vdd):
         if not bad:
             break
         d = attempt * RETRY_SHIFT_V
-        moved = [tuple(v + d if v < vdd / 2 else v - d for v in pts[j]) for j in bad]
+        moved = [tuple(v + d if v < vring / 2 else v - d for v in pts[j]) for j in bad]
         log("noise: bias point(s) %s off their neighbours (capacitance %s fF): run again with the "
             "held nodes %.1f mV toward mid-rail" % (", ".join(str(j) for j in bad),
                                                     ", ".join("%.3g" % (caps[j] * 1e15) for j in bad), d * 1e3))
@@ -656,13 +667,14 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
     work_dir = os.path.abspath(work_dir)
     setup(work_dir, header, netlist)
     vdd = header_value(header, "vdd")
+    vring = header_value(header, "vref")   # the ring's supply vreg: an ideal source at vref
     if code is None:
-        coarse, fine, f_est, p_est = find_code(work_dir, header, netlist, f_target_hz)
+        coarse, fine, f_est, i_est = find_code(work_dir, header, netlist, f_target_hz)
     else:
-        # the caller's code: one short run for its period and power (the kicks' spacing and size)
+        # the caller's code: one short run for its period and current (the kicks' spacing and size)
         coarse, fine = code
-        f_est, p_est = ring_point(work_dir, coarse, fine, 1.0 / f_target_hz, vdd)
-    r = isf_run(work_dir, coarse, fine, f_est, p_est, vdd)
+        f_est, i_est = ring_point(work_dir, coarse, fine, 1.0 / f_target_hz, vring)
+    r = isf_run(work_dir, coarse, fine, f_est, i_est, vring)
     isf = read_isf(r)
     big = max(abs(v[1]) for v in isf["settle"])
     for n, (s1, s2, dd, sp0, sp1) in enumerate(isf["settle"]):
@@ -676,8 +688,8 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
     # buffer stage) leaves devices at Vds = 0 where the operating point is singular and the noise
     # read is garbage (docs/failures.md, 62); holding it RAIL_MARGIN_V inside the rail changes no
     # device's region.
-    pts = [tuple(min(max(v, RAIL_MARGIN_V), vdd - RAIL_MARGIN_V) for v in p) for p in pts]
-    caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts, vdd)
+    pts = [tuple(min(max(v, RAIL_MARGIN_V), vring - RAIL_MARGIN_V) for v in p) for p in pts]
+    caps, white, flick, wall_n = noise_run(work_dir, coarse, fine, pts, vring)
     c = combine(isf, xb, caps, white, flick, swing)
     f0 = isf["f"]
     if not c["l_w"] > 0:
@@ -711,7 +723,7 @@ def measure(work_dir, header, netlist, f_target_hz, code=None):
         "ring_jitter_ps": jit * 1e12,
         "ring_thermal_jitter_ps": jit_w * 1e12,
         "ring_flicker_jitter_ps": jit_f * 1e12,
-        "ring_power_uw": r["i_avg"] * vdd * 1e6,
+        "ring_power_uw": (r["i_avg"] * vring + r["i_vdd"] * vdd) * 1e6,
         "dq_over_qmax": r["dq"] / c["qmax"],
         "code_coarse": coarse,
         "code_fine": fine,

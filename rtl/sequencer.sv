@@ -7,7 +7,8 @@
 //   IDLE     run low. The loop shows row RATIO: coarse, fine preset, gains, divider at RATIO.
 //            "Preset start": CTRL.run rising with cal = 0 releases the divider at that ckr edge
 //            and closes the loop from FINE (unless manual), exactly as the first cut did.
-//   CAL_*    CTRL.run rising with cal = 1: 16 ckr cycles, then for N = 10..20: band search,
+//   CAL_*    CTRL.run rising with cal = 1: 16 ckr cycles, and at least PWRUP_CYCLES after reset
+//            (the regulator settled, P2), then for N = 10..20: band search,
 //            then gain_norm (lock, K_fine, band offset, relock, walks, gains); a passing ratio's
 //            row is stored (coarse, fine, Kp, Ki, offset and the measured values), a failing
 //            one sets band_fail[N]. The divider restarts (realigned hold) at each new N. The
@@ -65,7 +66,12 @@ module sequencer #(
     // a sweep of less than 2 LSB is a slow (thermal) drift; a larger one a supply step
     parameter int SLOW_MAX   = 512,       // Q8.8
     // a relock's integrator settles over about 1 us after the lock detector's first lock
-    parameter int REBASE_CYCLES = 512
+    parameter int REBASE_CYCLES = 512,
+    // ckr cycles from reset before the first band-search race (design review P2): the regulator's
+    // vref filter is precharged at power-up (spice/ldo.sp) and vreg must sit within a race step
+    // (0.2 mV) before races are timed; 1024 cycles (4.1 us) cover the precharge and the
+    // regulator's settling with margin (the model bench prints the margin)
+    parameter int PWRUP_CYCLES = 1024
 ) (
     input  logic              clk,        // ckr
     input  logic              rst_n,
@@ -142,6 +148,8 @@ module sequencer #(
     logic [5:0]  run_coarse, c_new;
     logic [13:0] f_new;
     logic [4:0]  cnt;
+    logic [10:0] pu_cnt;                  // ckr cycles since reset, to PWRUP_CYCLES (P2)
+    logic        pu_done;
     logic [8:0]  chg_cnt;
     logic        rs;                      // the running ratio is being searched again
     logic [8:0]  unl_cnt;                 // ckr cycles unlocked at the programmed ratio
@@ -460,7 +468,8 @@ module sequencer #(
                           (st == S_RS_END) ||
                           (st == S_CAL_NEXT) || (st == S_CAL_END);
     assign lock_ok      = (st == S_RUN) && (run_n == ratio) && !manual;
-    assign bs_start     = (st == S_CAL_WAIT) && (cnt == 5'd15);
+    assign pu_done      = (pu_cnt == 11'(PWRUP_CYCLES));
+    assign bs_start     = (st == S_CAL_WAIT) && (cnt == 5'd15) && pu_done;
     // the divider's ratio changes at the next edge: hold it (and release it realigned)
     assign hold_req     = run && ((st == S_CHG_LOAD) || (st == S_IDLE && cal) ||
                                   (st == S_CAL_NEXT && run_n != 5'd20));
@@ -468,7 +477,7 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= S_IDLE; run_n <= 5'd20; tgt_n <= 5'd20; run_coarse <= 6'd32; c_new <= 6'd32;
-            f_new <= '0; cnt <= '0; chg_cnt <= '0;
+            f_new <= '0; cnt <= '0; chg_cnt <= '0; pu_cnt <= '0;
             rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1;
             rebase <= 1'b0; rb_cnt <= '0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
@@ -476,6 +485,7 @@ module sequencer #(
         end else begin
             gn_start <= 1'b0; err_band_set <= 1'b0;
             st_we <= st_we && tbl_bus;            // a store waits while the bus writes the table
+            if (!pu_done) pu_cnt <= pu_cnt + 11'd1;
 
             // unlocked at the programmed ratio (after calibration, tracking on, no watchdog fault)
             if (st == S_RUN && run_n == ratio && !manual && !lock_int && !wd_any && track_en &&
@@ -519,8 +529,8 @@ module sequencer #(
                         end
                     end
                     S_CAL_WAIT: begin
-                        cnt <= cnt + 5'd1;
-                        if (cnt == 5'd15) st <= S_CAL_BS;
+                        if (cnt != 5'd15) cnt <= cnt + 5'd1;
+                        if (cnt == 5'd15 && pu_done) st <= S_CAL_BS;
                     end
                     S_CAL_BS: if (bs_done) begin
                         if (bs_fail && rs) begin

@@ -5,9 +5,11 @@
 #include <limits>
 #include <stdexcept>
 
+#include "spectrum.hpp"
 #include "Vlomvar_core.h"
 // the window probe reads two of the logic's signals by their Verilated names (race_counters'
-// done and freq_monitor's moncnt in lomvar_core): a renamed signal stops the build, never the probe
+// done and freq_monitor's moncnt in lomvar_core), the start-up probe the sequencer's state
+// (u_sequencer's st): a renamed signal stops the build, never the probe
 #include "Vlomvar_core___024root.h"
 #include "verilated.h"
 #include "verilated_save.h"
@@ -45,8 +47,8 @@ Loop::Loop(const Corner& corner, uint64_t seed) : c_(corner) {
     ctx_->traceEverOn(true);   // before the model: its signals are then kept for tracing
 #endif
     top_ = std::make_unique<Vlomvar_core>(ctx_.get(), "lomvar_core");
-    env.temp_c = c_.temp_c;
-    env.vdd_v = c_.vdd_v;
+    env = c_.env0();
+    st_.vdd_in = c_.vdd_v;
     st_.rng.seed(seed);
     st_.rng_fl.seed(seed + 0x9E3779B97F4A7C15ull);
     st_.rng_ref.seed(seed + 0x3C6EF372FE94F82Aull);
@@ -64,6 +66,12 @@ Loop::Loop(const Corner& corner, uint64_t seed) : c_(corner) {
     wfm_lin_ = std::pow(10.0, c_.white_fm_dbc_1mhz / 10.0);
     st_.flick.assign(fl_pole_.size(), 0.0);
     for (auto& x : st_.flick) x = normal(st_.rng_fl);
+    // vreg's noise: one draw a reference cycle, 2^20 cycles (4.2 ms) synthesized once from the
+    // measured PSD (its own stream) and read by the reference count, so a snapshot repeats it
+    {
+        std::mt19937_64 g(seed + 0x78DDE6E5FD29F054ull);
+        vn_ = colored_noise([this](double f) { return c_.ldo.psd(f); }, 1e12 / T_REF_PS, size_t(1) << 20, g);
+    }
     st_.phi = std::uniform_real_distribution<double>(0.0, 1.0)(st_.rng);
     // the reference: first rising edge at t = 0, sample at each nominal k T
     push_time(0.0, REF_RISE);
@@ -130,9 +138,33 @@ static double white_fm_psd(const Corner& c, double wfm_lin, double f0) {
     return 2.0 * 1e12 * wfm_lin * (f0 / c.f_meas_hz) * (f0 / c.f_meas_hz);
 }
 
+void Loop::set_env(const Env& e) {
+    double vreg = env.vreg_v;
+    env = e;
+    env.vreg_v = vreg;
+    if (e.vdd_v != st_.vdd_in) {
+        st_.steps.push_back({st_.t, e.vdd_v - st_.vdd_in});
+        st_.vdd_in = e.vdd_v;
+    }
+    update_vreg();
+    update_f();
+}
+
+// vreg = vdc(vdd) + sum over recent vdd steps of (h(t - t_i) - h(end)) dv_i / 70 mV: the
+// measured response while it lasts, then the DC value (model/README.md, "Regulator")
+void Loop::update_vreg() {
+    double v = c_.ldo.vdc(st_.vdd_in);
+    for (auto& s : st_.steps) v += c_.ldo.step_term(st_.t - s.t, s.dvdd);
+    double span = c_.ldo.step_dt_ps * double(c_.ldo.h_up.size() - 1);
+    st_.steps.erase(std::remove_if(st_.steps.begin(), st_.steps.end(),
+                                   [&](const State::Step& s) { return st_.t - s.t >= span; }),
+                    st_.steps.end());
+    env.vreg_v = v;
+}
+
 void Loop::update_f() {
     double f0 = c_.dco_f(st_.coarse, st_.fine, env);
-    st_.f = (f0 + st_.df_white + st_.df_flicker) * 1e-12;
+    st_.f = (f0 + st_.df_white + st_.df_flicker + st_.df_reg) * 1e-12;
     if (!(st_.f > 0)) throw std::runtime_error("DCO frequency not positive");
 }
 
@@ -156,6 +188,10 @@ void Loop::update_noise() {
     } else {
         st_.df_flicker = 0.0;
     }
+    // vreg's noise v_k held over the cycle, as FM through the ring's supply gain at the code
+    st_.df_reg = noise.regulator
+                     ? c_.dco_dfdv(st_.coarse, st_.fine) * vn_[size_t(st_.k_rise) & (vn_.size() - 1)]
+                     : 0.0;
 }
 
 void Loop::set_modulation(double amp_ps, double fm_hz) {
@@ -232,6 +268,7 @@ bool Loop::step() {
         // edge plus the flop's aperture, and the measured delay after that edge
         push_phase(std::ceil(st_.phi + st_.f * c_.retime_fall_aperture_ps) + c_.retime_fall_cycles,
                    c_.retime_fall_delay_ps, CKR_FALL_AT);
+        update_vreg();
         update_noise();
         if (on_ref_rise) on_ref_rise();
         update_f();
@@ -265,6 +302,8 @@ bool Loop::step() {
             st_.race_done_prev = top_->rootp->lomvar_core__DOT__race_done;
             st_.moncnt_prev = mc;
         }
+        // the first band-search race: the sequencer in S_CAL_BS (2) after this edge
+        if (st_.t_first_bs < 0 && top_->rootp->lomvar_core__DOT__u_sequencer__DOT__st == 2) st_.t_first_bs = st_.t;
         if (w) {
             top_->reg_we = 0;
             st_.write_pending = false;

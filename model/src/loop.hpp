@@ -39,6 +39,7 @@ struct Noise {
     bool thermal = false;     // ring white FM
     bool flicker = false;     // ring flicker FM
     bool reference = false;   // reference phase noise, -150 dBc/Hz white
+    bool regulator = false;   // vreg's noise (the regulator's and vref's) as FM through df/dvreg
     double ref_floor_dbc = -150.0;
 };
 
@@ -73,9 +74,11 @@ public:
     void align_first_divided_edge(double phase_ps);
 
     // ---- environment and stimulus ----
+    // env: temperature, vdd and fscale are the task's; vreg is the loop's own (the regulator's
+    // output, set_env ignores the one given): a change of vdd starts the regulator's response
     Env env;
     Noise noise;
-    void set_env(const Env& e) { env = e; update_f(); }
+    void set_env(const Env& e);
     // sinusoidal phase modulation of the reference: edge k delayed by amp sin(2 pi fm (kT - t0))
     void set_modulation(double amp_ps, double fm_hz);
     std::function<void()> on_ref_rise;                        // once a reference cycle
@@ -99,6 +102,9 @@ public:
     // ended and discarded (a commanded change's blank, or begun unarmed)
     long windows_judged() const { return st_.n_win_judged; }
     long windows_discarded() const { return st_.n_win_discarded; }
+    // the ckr edge at which the first band-search race began (the sequencer entering band
+    // search, S_CAL_BS), ps from the model's t = 0 (power-up); -1 before it
+    double t_first_band_search() const { return st_.t_first_bs; }
     static double sim_ps_total;                    // all runs, for sim_ns_per_wall_s
 
     // ---- activity: the logic's switching over a window, as SAIF (task activity) ----
@@ -131,6 +137,11 @@ public:
         std::vector<TimeEv> tev;
         std::vector<PhaseEv> pev;
         double df_white = 0, df_flicker = 0;      // Hz
+        double df_reg = 0;                        // Hz: vreg's noise through df/dvreg
+        double vdd_in = 0;                        // the regulator's input (V) as last set
+        struct Step { double t, dvdd; };          // vdd steps within the measured response
+        std::vector<Step> steps;
+        double t_first_bs = -1;
         std::vector<double> flick;                // flicker FM bank states (Hz)
         double mod_amp = 0, mod_fm = 0, mod_t0 = 0;
         bool write_pending = false;
@@ -154,6 +165,7 @@ private:
     std::vector<double> fl_pole_;                 // flicker bank: poles (Hz)
     std::vector<double> fl_a_, fl_b_;             // per pole, a reference cycle: exp(-2 pi p T), sqrt(1 - a^2)
     double wfm_lin_ = 0;                          // 10^(L1M / 10), the white FM figure as a ratio
+    std::vector<double> vn_;                      // vreg's noise a reference cycle (V), a loop of 2^20
 
     bool step();                                  // one event; true if it was a ckr rising edge
     void advance(double t);
@@ -161,6 +173,7 @@ private:
     void record_activity();
     void sync_outputs();
     void update_f();
+    void update_vreg();
     void update_noise();
     double ref_edge_offset(long k);
     void push_time(double t, int kind) { st_.tev.push_back({t, kind}); }

@@ -66,6 +66,25 @@ Spectrum welch(const std::vector<double>& x, double fs, size_t nseg) {
     return s;
 }
 
+std::vector<double> colored_noise(const std::function<double(double)>& psd, double fs, size_t n,
+                                  std::mt19937_64& rng) {
+    if (n < 16 || (n & (n - 1))) throw std::runtime_error("colored_noise: n not a power of two");
+    std::vector<std::complex<double>> a(n, 0.0);
+    for (size_t k = 1; k < n / 2; ++k) {
+        double amp = std::sqrt(double(n) * fs * psd(fs * double(k) / double(n)) / 2.0 / 2.0);
+        double re = std::normal_distribution<double>(0.0, 1.0)(rng);
+        double im = std::normal_distribution<double>(0.0, 1.0)(rng);
+        a[k] = std::complex<double>(amp * re, amp * im);
+        a[n - k] = std::conj(a[k]);
+    }
+    // inverse transform: conj(fft(conj(X))) / n
+    for (auto& v : a) v = std::conj(v);
+    fft(a);
+    std::vector<double> x(n);
+    for (size_t i = 0; i < n; ++i) x[i] = a[i].real() / double(n);
+    return x;
+}
+
 double integrate(const Spectrum& s, double f1, double f2) {
     double sum = 0;
     for (size_t k = 1; k < s.f_hz.size(); ++k) {

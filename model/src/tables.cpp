@@ -145,11 +145,43 @@ void DcoTable::load(const std::string& path) {
     }
 }
 
+// ---------------------------------------------------------------- the regulator
+double Regulator::vdc(double vdd) const {
+    // a corner at an end of the range (ss at 0.665 V, ff at 0.735 V) has that point as its own:
+    // the slope on that side is the other side's
+    double lo = vdd0 - vdd_lo > 1e-6 ? (v_0 - v_lo) / (vdd0 - vdd_lo) : (v_hi - v_0) / (vdd_hi - vdd0);
+    double hi = vdd_hi - vdd0 > 1e-6 ? (v_hi - v_0) / (vdd_hi - vdd0) : lo;
+    return v_0 + (vdd <= vdd0 ? lo : hi) * (vdd - vdd0);
+}
+
+double Regulator::step_term(double dt_ps, double dvdd) const {
+    const std::vector<double>& h = dvdd > 0 ? h_up : h_dn;
+    double x = dt_ps / step_dt_ps;
+    if (dvdd == 0 || x < 0 || x >= double(h.size() - 1)) return 0.0;
+    size_t i = size_t(x);
+    double w = x - double(i);
+    double hv = h[i] + w * (h[i + 1] - h[i]);
+    return (hv - h.back()) * std::abs(dvdd) / step_dvdd;
+}
+
+double Regulator::psd(double f) const {
+    if (f <= nf_hz.front()) return ns_v2.front();
+    if (f >= nf_hz.back()) return ns_v2.back();
+    size_t i = size_t(std::upper_bound(nf_hz.begin(), nf_hz.end(), f) - nf_hz.begin());
+    double w = std::log(f / nf_hz[i - 1]) / std::log(nf_hz[i] / nf_hz[i - 1]);
+    return std::exp(std::log(ns_v2[i - 1]) + w * (std::log(ns_v2[i]) - std::log(ns_v2[i - 1])));
+}
+
 void Corner::load(const std::string& dir) {
     auto c = read_name_value(dir + "/corner.csv");
     temp_c = need(c, "temp_c", "corner.csv");
     vdd_v = need(c, "vdd_v", "corner.csv");
     temp_end_c = need(c, "temp_ramp_end_c", "corner.csv");
+    vreg_v = need(c, "vreg_v", "corner.csv");
+    vreg_lo_v = need(c, "vreg_lo_v", "corner.csv");
+    vreg_hi_v = need(c, "vreg_hi_v", "corner.csv");
+    if (!(vreg_lo_v < vreg_v && vreg_v < vreg_hi_v))
+        throw std::runtime_error("corner.csv: want vreg_lo_v < vreg_v < vreg_hi_v");
     {   // the name is text: read it apart
         std::vector<std::string> hdr;
         auto rows = read_csv(dir + "/corner.csv", &hdr);
@@ -163,8 +195,9 @@ void Corner::load(const std::string& dir) {
     nom.load(dir + "/dco_nom.csv");
     std::string ramp_file = dir + (temp_end_c > temp_c ? "/dco_hot.csv" : "/dco_cold.csv");
     ramp.load(ramp_file);
-    if (vdd_v > 0.665 + 1e-6) { vlo.load(dir + "/dco_vlo.csv"); have_vlo = true; }
-    if (vdd_v < 0.735 - 1e-6) { vhi.load(dir + "/dco_vhi.csv"); have_vhi = true; }
+    vlo.load(dir + "/dco_vlo.csv");
+    vhi.load(dir + "/dco_vhi.csv");
+    load_regulator(dir);
 
     std::vector<std::string> hdr;
     auto rows = read_csv(dir + "/tdc.csv", &hdr);
@@ -210,21 +243,75 @@ void Corner::load(const std::string& dir) {
 double Corner::dco_f(int coarse, int fine, const Env& env) const {
     double f0 = nom.f(coarse, fine);
     double f = f0 + (ramp.f(coarse, fine) - f0) * (env.temp_c - temp_c) / (temp_end_c - temp_c);
-    if (env.vdd_v < vdd_v && have_vlo)
-        f += (vlo.f(coarse, fine) - f0) * (vdd_v - env.vdd_v) / (vdd_v - 0.665);
-    else if (env.vdd_v > vdd_v && have_vhi)
-        f += (vhi.f(coarse, fine) - f0) * (env.vdd_v - vdd_v) / (0.735 - vdd_v);
+    if (env.vreg_v < vreg_v)
+        f += (vlo.f(coarse, fine) - f0) * (vreg_v - env.vreg_v) / (vreg_v - vreg_lo_v);
+    else
+        f += (vhi.f(coarse, fine) - f0) * (env.vreg_v - vreg_v) / (vreg_hi_v - vreg_v);
     return f * env.fscale;
+}
+
+double Corner::dco_dfdv(int coarse, int fine) const {
+    return (vhi.f(coarse, fine) - vlo.f(coarse, fine)) / (vreg_hi_v - vreg_lo_v);
+}
+
+Env Corner::env0() const {
+    Env e;
+    e.temp_c = temp_c;
+    e.vdd_v = vdd_v;
+    e.vreg_v = ldo.vdc(vdd_v);
+    return e;
 }
 
 double Corner::tdc_scale(const Env& env) const {
     if (tau_line <= 0) return 1.0;
     double t = tau_line + (tau_line_ramp - tau_line) * (env.temp_c - temp_c) / (temp_end_c - temp_c);
-    if (env.vdd_v < vdd_v && have_vlo)
+    if (env.vdd_v < vdd_v && vdd_v > 0.665 + 1e-6)
         t += (tau_line_vlo - tau_line) * (vdd_v - env.vdd_v) / (vdd_v - 0.665);
-    else if (env.vdd_v > vdd_v && have_vhi)
+    else if (env.vdd_v > vdd_v && vdd_v < 0.735 - 1e-6)
         t += (tau_line_vhi - tau_line) * (env.vdd_v - vdd_v) / (0.735 - vdd_v);
     return tau_line / t;
+}
+
+// ldo.csv (name,value): vdd_lo_v, vdd_hi_v, vreg_at_vdd_lo_v, vreg_at_vdd_v, vreg_at_vdd_hi_v,
+// step_dvdd_v, startup_settle_ns; ldo_step.csv (t_ns,dvreg_up_v,dvreg_dn_v) every reference
+// period from the step; ldo_noise.csv (f_hz,svreg_v2_hz).
+void Corner::load_regulator(const std::string& dir) {
+    auto m = read_name_value(dir + "/ldo.csv");
+    ldo.vdd0 = vdd_v;
+    ldo.vdd_lo = need(m, "vdd_lo_v", "ldo.csv");
+    ldo.vdd_hi = need(m, "vdd_hi_v", "ldo.csv");
+    ldo.v_lo = need(m, "vreg_at_vdd_lo_v", "ldo.csv");
+    ldo.v_0 = need(m, "vreg_at_vdd_v", "ldo.csv");
+    ldo.v_hi = need(m, "vreg_at_vdd_hi_v", "ldo.csv");
+    ldo.step_dvdd = need(m, "step_dvdd_v", "ldo.csv");
+    ldo.settle_ns = need(m, "startup_settle_ns", "ldo.csv");
+    if (!(ldo.vdd_lo < ldo.vdd_hi) || ldo.step_dvdd <= 0 || !(ldo.v_0 > 0))
+        throw std::runtime_error("ldo.csv: bad supply points or step");
+    std::vector<std::string> hdr;
+    auto rows = read_csv(dir + "/ldo_step.csv", &hdr);
+    if (hdr.size() != 3 || hdr[0] != "t_ns" || hdr[1] != "dvreg_up_v" || hdr[2] != "dvreg_dn_v")
+        throw std::runtime_error("expected header t_ns,dvreg_up_v,dvreg_dn_v in ldo_step.csv");
+    if (rows.size() < 10) throw std::runtime_error("ldo_step.csv: fewer than 10 rows");
+    for (size_t i = 0; i < rows.size(); ++i) {
+        if (rows[i].size() != 3) throw std::runtime_error("bad row in ldo_step.csv");
+        double t = num(rows[i][0], "ldo_step.csv");
+        if (std::abs(t - double(i) * ldo.step_dt_ps * 1e-3) > 1e-6)
+            throw std::runtime_error("ldo_step.csv: rows must be every 4 ns from 0");
+        ldo.h_up.push_back(num(rows[i][1], "ldo_step.csv"));
+        ldo.h_dn.push_back(num(rows[i][2], "ldo_step.csv"));
+    }
+    rows = read_csv(dir + "/ldo_noise.csv", &hdr);
+    if (hdr.size() != 2 || hdr[0] != "f_hz" || hdr[1] != "svreg_v2_hz")
+        throw std::runtime_error("expected header f_hz,svreg_v2_hz in ldo_noise.csv");
+    for (auto& r : rows) {
+        if (r.size() != 2) throw std::runtime_error("bad row in ldo_noise.csv");
+        double f = num(r[0], "ldo_noise.csv"), sv = num(r[1], "ldo_noise.csv");
+        if (f <= 0 || sv <= 0 || (!ldo.nf_hz.empty() && f <= ldo.nf_hz.back()))
+            throw std::runtime_error("ldo_noise.csv: f must rise and S be positive");
+        ldo.nf_hz.push_back(f);
+        ldo.ns_v2.push_back(sv);
+    }
+    if (ldo.nf_hz.size() < 2) throw std::runtime_error("ldo_noise.csv: fewer than 2 rows");
 }
 
 unsigned Corner::tdc(double dt, double s) const {

@@ -25,21 +25,50 @@ private:
     std::vector<int> bands_;
 };
 
-// The DCO at a temperature and supply: additive interpolation between the tables,
+// The DCO at a temperature and at its supply vreg (the regulator's output): additive
+// interpolation between the tables,
 //     f = f_nom + (f_ramp - f_nom) (T - T0) / (T_end - T0) + dV-term,
-// dV-term = (f_vlo - f_nom) (V0 - V) / (V0 - 0.665) below V0, (f_vhi - f_nom) (V - V0) / (0.735 - V0)
-// above. Every code moves by its own measured amount (M3: no single df/dT for the table).
+// dV-term = (f_vlo - f_nom) (V0 - V) / (V0 - V_lo) below V0, (f_vhi - f_nom) (V - V0) / (V_hi - V0)
+// above, V = vreg, V0 = vref (the tables' own supply), V_lo and V_hi the supply tables' vreg
+// (vref -+ 1 %), linear beyond them. Every code moves by its own measured amount (M3: no single
+// df/dT or df/dV for the table). vdd (the chip's supply) reaches the DCO only through the
+// regulator; the TDC's line follows vdd itself.
 struct Env {
     double temp_c = 25.0;
-    double vdd_v = 0.70;
+    double vdd_v = 0.70;   // the chip's supply: the TDC's, and the regulator's input
+    double vreg_v = 0.62;  // the DCO's supply, the regulator's output (the loop sets it)
     double fscale = 1.0;   // an injected frequency error (monitor task), 1 = none
+};
+
+// The regulator (spice/ldo.sp) as the model bench measured it at the corner, loaded as the DCO
+// at its code nearest 5 GHz (ldo.csv, ldo_step.csv, ldo_noise.csv; model/README.md):
+//   DC:    vreg = vdc(vdd), linear through (0.665, v_lo), (vdd0, v_0), (0.735, v_hi);
+//   steps: a vdd step dv at t_i adds (h(t - t_i) - h(t_end)) dv / dv_meas while t - t_i is
+//          within the measured response h (vreg's move after a dv_meas = 70 mV step with a
+//          100 ps edge, its mean over each reference period; h_up for a rise, h_dn for a fall), nothing after:
+//          vreg follows the measured response and settles at the DC value;
+//   noise: S_v(f), vreg's one-sided PSD (V^2/Hz) with vref's noise, log-log between points,
+//          held beyond them;
+//   start-up: the settle time from power-up to within a race step of the final vreg.
+struct Regulator {
+    double vdd_lo = 0.665, vdd_hi = 0.735, vdd0 = 0.70;
+    double v_lo = 0, v_0 = 0, v_hi = 0;
+    double step_dvdd = 0.070, step_dt_ps = 4000.0;
+    std::vector<double> h_up, h_dn;
+    std::vector<double> nf_hz, ns_v2;
+    double settle_ns = 0;
+    double vdc(double vdd) const;
+    double step_term(double dt_ps, double dvdd) const;
+    double psd(double f_hz) const;
 };
 
 struct Corner {
     std::string name;
     double temp_c = 25.0, vdd_v = 0.70, temp_end_c = 125.0;
+    // the DCO tables' supply: vreg_v = vref (nom, ramp), vreg_lo_v and vreg_hi_v (vlo, vhi)
+    double vreg_v = 0.62, vreg_lo_v = 0.6138, vreg_hi_v = 0.6262;
     DcoTable nom, ramp, vlo, vhi;
-    bool have_vlo = false, have_vhi = false;
+    Regulator ldo;
     // TDC transfer: q (bit i = q_i) against dt = divided rising edge - reference rising edge.
     std::vector<double> tdc_dt;
     std::vector<unsigned> tdc_q;
@@ -56,8 +85,14 @@ struct Corner {
     double white_fm_dbc_1mhz = 0, flicker_corner_hz = 0, f_meas_hz = 0;
 
     void load(const std::string& dir);
+    void load_regulator(const std::string& dir);
     double dco_f(int coarse, int fine, const Env& env) const;
-    // tau(corner) / tau(env), interpolated as the DCO (1 without the line figures)
+    // the ring's supply gain df/dvreg at a code (Hz/V), between the supply tables
+    double dco_dfdv(int coarse, int fine) const;
+    // the corner's own environment: its temperature and vdd, vreg at the regulator's DC value
+    Env env0() const;
+    // tau(corner) / tau(env): the line's tau interpolated in temperature and in vdd between its
+    // figures at 0.665 and 0.735 V (1 without the line figures)
     double tdc_scale(const Env& env) const;
     // the measured point nearest dt, with each window's time axis scaled by s around its edge
     unsigned tdc(double dt_ps, double s = 1.0) const;

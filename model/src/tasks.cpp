@@ -31,8 +31,9 @@ void figure(const std::string& name, double v) {
 }
 void progress(const std::string& s) { std::fprintf(stderr, "model: %s\n", s.c_str()); }
 
-// Every noise source on: the ring's thermal and flicker FM and the reference's phase noise.
-void all_noise_on(Loop& L) { L.noise.thermal = L.noise.flicker = L.noise.reference = true; }
+// Every noise source on: the ring's thermal and flicker FM, the reference's phase noise and
+// vreg's noise (the regulator's and vref's) through the ring's supply gain.
+void all_noise_on(Loop& L) { L.noise.thermal = L.noise.flicker = L.noise.reference = L.noise.regulator = true; }
 
 // ---------------------------------------------------------------- run lengths (ref cycles)
 constexpr long CAL_MAX = 3'000'000;          // start-up, 12 ms at most (plan: about 3.5 ms), polled every 1,000
@@ -1260,9 +1261,7 @@ int run_tasks(const Options& opt) {
             if (!ok) ++fails;
         };
         // the tables reproduce their measured points
-        Env e0;
-        e0.temp_c = corner.temp_c;
-        e0.vdd_v = corner.vdd_v;
+        Env e0 = corner.env0();
         check("tdc_zero_eight_ones", __builtin_popcount(corner.tdc(0.0)) == 8 && (corner.tdc(0.0) & 1),
               "q(0 ps) is not 8 ones in the rising window");
         check("tdc_early_is_low", (corner.tdc(-500.0) & 1) == 0, "q0 set 500 ps before the reference rises");
@@ -1271,8 +1270,45 @@ int run_tasks(const Options& opt) {
               "a higher code is not slower (R1)");
         Env hot = e0;
         hot.temp_c = corner.temp_end_c;
+        hot.vreg_v = corner.vreg_v;   // the tables' own supply (e0's is the regulator's DC value)
         check("dco_ramp_end_table", std::abs(corner.dco_f(20, 32, hot) / corner.ramp.f(20, 32) - 1) < 1e-12,
               "the ramp's end does not return its table");
+        {
+            Env lo = e0, hi = e0;
+            lo.vreg_v = corner.vreg_lo_v;
+            hi.vreg_v = corner.vreg_hi_v;
+            check("dco_vreg_tables", std::abs(corner.dco_f(20, 32, lo) / corner.vlo.f(20, 32) - 1) < 1e-12 &&
+                                         std::abs(corner.dco_f(20, 32, hi) / corner.vhi.f(20, 32) - 1) < 1e-12,
+                  "vreg at the supply tables' points does not return their tables");
+            check("dco_vreg_gain_positive", corner.dco_dfdv(20, 32) > 0, "df/dvreg not positive (a slower ring at a higher vreg)");
+        }
+        {
+            // the regulator: a vdd step from the corner's vdd to 0.735 V: vreg at each reference
+            // edge is the measured response there (linear between its samples), and the DC value
+            // once the response's span has passed
+            Loop R(corner, opt.seed);
+            R.run_cycles(2);
+            Env e = R.env;
+            e.vdd_v = 0.735;
+            double ts = R.t_ps(), dv = 0.735 - corner.vdd_v, worst = 0;
+            const auto& h = corner.ldo.h_up;
+            double span = T_REF_PS * double(h.size() - 1);
+            R.on_ref_rise = [&] {
+                double x = (R.t_ps() - ts) / T_REF_PS, want = corner.ldo.vdc(0.735);
+                if (x < double(h.size() - 1)) {
+                    size_t i = size_t(x);
+                    want += (h[i] + (x - double(i)) * (h[i + 1] - h[i]) - h.back()) * dv / corner.ldo.step_dvdd;
+                }
+                worst = std::max(worst, std::abs(R.env.vreg_v - want));
+            };
+            R.set_env(e);
+            R.run_cycles(long(span / T_REF_PS) + 4);
+            R.on_ref_rise = nullptr;
+            char b[200];
+            std::snprintf(b, sizeof b, "vreg off the measured response by up to %.3g V; at the end %.6f V, DC value %.6f V",
+                          worst, R.env.vreg_v, corner.ldo.vdc(0.735));
+            check("regulator_follows_step", dv <= 0 || (worst < 1e-9 && R.env.vreg_v == corner.ldo.vdc(0.735)), b);
+        }
         // R1 in the loop: a preset start with the first divided edge 30 ps late lowers the code
         Loop L(corner, opt.seed);
         L.reset();
@@ -1332,8 +1368,16 @@ int run_tasks(const Options& opt) {
         Loop L(corner, opt.seed);
         Calibrated cal;
         if (opt.start == "cal") {
+            double t_pu = L.t_ps();   // the model's t = 0 is power-up (vdd at its level)
             cal = calibrate(L, opt);
             figure("cal_time_us", cal.t_cal_us);
+            // start-up (design review P2): the first band-search race against vreg's settling
+            // from power-up to within a race step (0.2 mV), as the model bench measured it
+            if (L.t_first_band_search() < 0) throw std::runtime_error("no band-search race seen in the calibration");
+            double t_bs = (L.t_first_band_search() - t_pu) * 1e-6;
+            figure("startup_band_search_us", t_bs);
+            figure("startup_vreg_settle_us", corner.ldo.settle_ns * 1e-3);
+            figure("startup_vreg_margin_us", t_bs - corner.ldo.settle_ns * 1e-3);
             figure("band_fail_count", __builtin_popcount(cal.bandfail));
         } else if (opt.start == "preset") {
             g_prefix = "preset_";
@@ -1381,6 +1425,7 @@ int run_tasks(const Options& opt) {
 
         if (all || task == "drift") {
             long ramp_losses = 0, supply_losses = 0;
+            double vreg_dev = 0, vreg_min = 1e9, vreg_max = -1e9;
             int unlocked_end = 0;
             double bwe_min = 1e9, bwe_max = 0;
             for (int n : {10, 15, 20}) {
@@ -1423,12 +1468,20 @@ int run_tasks(const Options& opt) {
                 L.run_cycles(SETTLE);
                 progress("supply steps at N = " + std::to_string(n));
                 f0 = L.lock_falls();
+                // vreg through the regulator at each reference edge: its largest move from the
+                // DC value at the present vdd (the step response's peak), and its DC span
+                L.on_ref_rise = [&] {
+                    vreg_dev = std::max(vreg_dev, std::abs(L.env.vreg_v - corner.ldo.vdc(L.env.vdd_v)));
+                    vreg_min = std::min(vreg_min, L.env.vreg_v);
+                    vreg_max = std::max(vreg_max, L.env.vreg_v);
+                };
                 for (double v : {0.665, 0.735, 0.665, 0.735}) {
                     Env ev = L.env;
                     ev.vdd_v = v;
                     L.set_env(ev);
                     L.run_cycles(SUPPLY_HOLD);
                 }
+                L.on_ref_rise = nullptr;
                 lost = L.lock_falls() - f0;
                 supply_losses += lost;
                 figure("drift_supply_lock_losses_n" + std::to_string(n), double(lost));
@@ -1463,6 +1516,10 @@ int run_tasks(const Options& opt) {
                 }
             }
             figure("drift_unlocked_after", unlocked_end);
+            figure("supply_vreg_dc_span_mv", (corner.ldo.vdc(0.735) - corner.ldo.vdc(0.665)) * 1e3);
+            figure("supply_vreg_step_peak_mv", vreg_dev * 1e3);
+            figure("supply_vreg_min_v", vreg_min);
+            figure("supply_vreg_max_v", vreg_max);
             figure("drift_ramp_lock_losses", double(ramp_losses));
             figure("drift_supply_lock_losses", double(supply_losses));
             figure("drift_lock_losses", double(ramp_losses + supply_losses));
@@ -1484,14 +1541,16 @@ int run_tasks(const Options& opt) {
             // their share is the rest, sqrt(J_all^2 - the three shares^2). The noiseless run
             // alone sits in the TDC's zero bin: its figure is the limit cycle, not a share.
             const double ref_up_db = 30.0, ref_scale = std::pow(10.0, -ref_up_db / 20.0);
-            struct Run { std::string name; bool th, fl, rf; double ref_db; };
-            std::vector<Run> runs = {{"all", true, true, true, -150},
-                                     {"ring_thermal", true, false, false, -150},
-                                     {"ring_flicker", false, true, false, -150},
-                                     {"reference", false, false, true, -150 + ref_up_db},
-                                     {"noiseless", false, false, false, -150},
-                                     {"no_thermal", false, true, true, -150},
-                                     {"no_flicker", true, false, true, -150}};
+            struct Run { std::string name; bool th, fl, rf, rg; double ref_db; };
+            std::vector<Run> runs = {{"all", true, true, true, true, -150},
+                                     {"ring_thermal", true, false, false, false, -150},
+                                     {"ring_flicker", false, true, false, false, -150},
+                                     {"reference", false, false, true, false, -150 + ref_up_db},
+                                     {"regulator", false, false, false, true, -150},
+                                     {"noiseless", false, false, false, false, -150},
+                                     {"no_thermal", false, true, true, true, -150},
+                                     {"no_flicker", true, false, true, true, -150},
+                                     {"no_regulator", true, true, true, false, -150}};
             std::vector<Spectrum> sp;
             std::vector<std::string> names;
             std::map<std::string, double> j;
@@ -1503,6 +1562,7 @@ int run_tasks(const Options& opt) {
                 n.thermal = r.th;
                 n.flicker = r.fl;
                 n.reference = r.rf;
+                n.regulator = r.rg;
                 n.ref_floor_dbc = r.ref_db;
                 Jitter x = jitter_run(L, n);
                 if (r.name == "reference") {
@@ -1516,14 +1576,17 @@ int run_tasks(const Options& opt) {
             auto share = [&](const std::string& without) {
                 return std::sqrt(std::max(0.0, j["all"] * j["all"] - j[without] * j[without]));
             };
-            double th = share("no_thermal"), fl = share("no_flicker"), rf = j["reference"];
+            double th = share("no_thermal"), fl = share("no_flicker"), rf = j["reference"], rg = share("no_regulator");
             figure("jitter_rms_ps", j["all"]);
             figure("jitter_ring_thermal_ps", th);
             figure("jitter_ring_flicker_ps", fl);
             figure("jitter_reference_ps", rf);
-            figure("jitter_quant_dither_ps", std::sqrt(std::max(0.0, j["all"] * j["all"] - th * th - fl * fl - rf * rf)));
+            figure("jitter_regulator_ps", rg);
+            figure("jitter_quant_dither_ps",
+                   std::sqrt(std::max(0.0, j["all"] * j["all"] - th * th - fl * fl - rf * rf - rg * rg)));
             figure("jitter_only_ring_thermal_ps", j["ring_thermal"]);
             figure("jitter_only_ring_flicker_ps", j["ring_flicker"]);
+            figure("jitter_only_regulator_ps", j["regulator"]);
             figure("jitter_noiseless_ps", j["noiseless"]);
         }
 

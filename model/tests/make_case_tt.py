@@ -11,16 +11,20 @@ note, transfer and retiming; divider design note, "Measured"), none from a new s
   over the last seven, as measured. Carries come out at 4.97 / 3.55 / 2.26 % (measured 4.91 /
   3.56 / 2.34 %).
 - Drift, an estimate shaped from the measured -1113 ppm/C and 1.58 %/% of supply at the 5 GHz band:
-  +100 C scales F0 by 1 - 0.1113 and the fine range by 1.03; 0.665 V by 1 - 0.079 and 1.02;
-  0.735 V by 1 + 0.079 and 0.98 (the fine cells' weight moves a little against the coarse units, M3).
-- TDC: the tt sweep's code thresholds (3 ps points, thresholds at the midpoints), the falling
-  window the same thresholds 2000 ps later (taps fall in the order they rose).
-- Delays: divider 21.04 ps and latency N + 1; retiming two DCO cycles plus 52 ps, no aperture,
-  the fall as the rise; tau 7.21 ps; the line's tau +11 % at +100 C and -/+8 % at 0.665 / 0.735 V
-  (the design review's M3 figures, an estimate).
-- Noise: white FM -80 dBc/Hz at 1 MHz at 5 GHz (the design review's L7 bound for a 68 uW ring),
-  flicker corner 1 MHz (the plan's limit): placeholders until the ISF and .noise estimate exists.
+  +100 C scales F0 by 1 - 0.1113 and the fine range by 1.03. The supply tables are the DCO's at
+  its own supply vreg = vref -+ 1 % (0.6138 and 0.6262 V about tt's 0.620 V, vdd held): F0 by
+  1 -+ 0.0158 and the fine range by 1 +- 0.004 (the fine cells' weight moves a little against the
+  coarse units, M3; the first cut's supply figure taken for vreg, an estimate).
+- Regulator: the first cut of spice/ldo.sp as the model bench's development run measured it at tt
+  (2026-12-21, loaded as the DCO at coarse 9, fine 16: 74.6 uA and 388 uA/V; the cell has moved on
+  since, so these are test inputs, not its figures): vreg 0.619395 / 0.619644 / 0.619796 V at vdd
+  0.665 / 0.700 / 0.735 V; the response to a 70 mV step, mean over each 4 ns from the step,
+  +0.333 then +0.400 mV (rise) and -0.235, -0.390, -0.400 mV (fall), held after; vreg's noise
+  137, 54, 22, 11.8, 7.4, 5.85, 5.23, 4.97, 4.2, 4.06 nV/sqrt(Hz) at 1, 3, 10, 30, 100, 300 kHz,
+  1, 10, 100, 125 MHz (vref's 100 nV/sqrt(Hz) included); start-up settled 0.355 us after vdd's
+  ramp.
 """
+import math
 import os
 import sys
 
@@ -111,6 +115,26 @@ def write_tdc(path):
             fh.write(f"{x},{tdc_q(float(x))}\n")
 
 
+def write_regulator(out):
+    """The regulator's test inputs (docstring): ldo.csv, ldo_step.csv, ldo_noise.csv."""
+    with open(os.path.join(out, "ldo.csv"), "w") as fh:
+        fh.write("name,value\nvdd_lo_v,0.665\nvdd_hi_v,0.735\nvreg_at_vdd_lo_v,0.619395\n"
+                 "vreg_at_vdd_v,0.619644\nvreg_at_vdd_hi_v,0.619796\nstep_dvdd_v,0.07\n"
+                 "startup_settle_ns,355\n")
+    up = [0.333e-3, 0.400e-3]
+    dn = [-0.235e-3, -0.390e-3, -0.400e-3]
+    with open(os.path.join(out, "ldo_step.csv"), "w") as fh:
+        fh.write("t_ns,dvreg_up_v,dvreg_dn_v\n")
+        for i in range(251):
+            fh.write("%d,%.4e,%.4e\n" % (4 * i, up[min(i, len(up) - 1)], dn[min(i, len(dn) - 1)]))
+    pts = [(1e3, 137), (3e3, 54), (1e4, 22), (3e4, 11.8), (1e5, 7.4), (3e5, 5.85), (1e6, 5.23),
+           (1e7, 4.97), (1e8, 4.2), (1.25e8, 4.06)]
+    with open(os.path.join(out, "ldo_noise.csv"), "w") as fh:
+        fh.write("f_hz,svreg_v2_hz\n")
+        for f, nv in pts:
+            fh.write("%.4e,%.4e\n" % (f, (nv * 1e-9) ** 2))
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
         os.path.dirname(__file__), "..", "..", "tests", "cases", "model_tt")
@@ -120,8 +144,8 @@ def main():
     bands = write_dco(os.path.join(out, "dco_nom.csv"), c0, b, r, 1.0, 1.0)
     print("bands nearest 2.5, 3.75, 5.0 GHz:", bands)
     write_dco(os.path.join(out, "dco_hot.csv"), c0, b, r, 1 - 0.1113, 1.03)
-    write_dco(os.path.join(out, "dco_vlo.csv"), c0, b, r, 1 - 0.079, 1.02)
-    write_dco(os.path.join(out, "dco_vhi.csv"), c0, b, r, 1 + 0.079, 0.98)
+    write_dco(os.path.join(out, "dco_vlo.csv"), c0, b, r, 1 - 0.0158, 1.004)
+    write_dco(os.path.join(out, "dco_vhi.csv"), c0, b, r, 1 + 0.0158, 0.996)
     write_tdc(os.path.join(out, "tdc.csv"))
     with open(os.path.join(out, "delays.csv"), "w") as fh:
         fh.write("name,value\ndiv_delay_ps,21.04\ndiv_latency_cycles,1\nretime_cycles,2\n"
@@ -132,7 +156,9 @@ def main():
     with open(os.path.join(out, "noise.csv"), "w") as fh:
         fh.write("name,value\nwhite_fm_dbc_1mhz,-80\nflicker_corner_hz,1e6\nf_meas_hz,5e9\n")
     with open(os.path.join(out, "corner.csv"), "w") as fh:
-        fh.write("name,temp_c,vdd_v,temp_ramp_end_c\ntt,25,0.700,125\n")
+        fh.write("name,temp_c,vdd_v,temp_ramp_end_c,vreg_v,vreg_lo_v,vreg_hi_v\n"
+                 "tt,25,0.700,125,0.620,0.6138,0.6262\n")
+    write_regulator(out)
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ r8_sd_mean_4000 r8_sd_mean_5555 r8_sd_mean_0042 r8_sd_mean_e666 r8_sd_mean_8000 
 lock_after_16 lock_run_rules lol_saturated lol_relock_and_clear lol_code_at_end
 wd_div_stopped wd_div_clear_relock wd_ckr_stopped wd_ref_stopped wd_ref_seen_after
 ratio_9_refused ratio_21_refused ratio_ok_and_held_we ratio_change_unlocks"
-EXPECTED_LOOP="cal_write_during_cal startup_done startup_no_band_fail cal_write_taken_at_end
+EXPECTED_LOOP="cal_write_during_cal startup_done startup_no_band_fail startup_waits_regulator cal_write_taken_at_end
 s3_locked_low_in_cal gain_norm_g_within_10pct table_codes_in_range ratio_changes_all_lock
 first_edge_within_half_period
 tracking_hops_hold_lock rows_follow_drift_hops research_after_2us_unlocked research_rows_follow
@@ -49,7 +49,7 @@ loop_ref_stopped bad_ratio_refused_running write_ro_err_addr range_above_flagged
 range_below_flagged"
 FIGURES="range_fail_flagged monitor_detect_races monitor_false_flags monitor_races_judged
 gain_g_error_max_pct gain_tau_error_max_pct startup_ms relock_worst_ns first_edge_worst_cycles tracking_hops
-rows_follow_error_max_lsb research_start_ns research_lock_us"
+rows_follow_error_max_lsb research_start_ns research_lock_us startup_first_search_cycles"
 
 pass=0; fail=0
 ok()  { echo "PASS $1"; pass=$((pass + 1)); }

@@ -236,6 +236,14 @@ module tb_loop;
         cap_n[r]   = int'(dut.u_regs.m_n_full);
     end
 
+    // design review P2: the first band-search race waits PWRUP_CYCLES ckr cycles after reset
+    // (the regulator's precharged reference settling), though CTRL.run comes 4 cycles after it
+    int  pu_cycles = 0, pu_first_bs = -1;
+    always @(posedge ckr) if (rst_n) begin
+        pu_cycles++;
+        if (pu_first_bs < 0 && dut.u_sequencer.bs_start) pu_first_bs = pu_cycles;
+    end
+
     int  mon_judged = 0, mon_flags = 0, races = 0;
     always @(posedge ckr) begin
         if (dut.race_done) races++;
@@ -397,6 +405,9 @@ module tb_loop;
         check("startup_done", v[5], $sformatf("status %h after %.0f ns", v, $realtime));
         rdw(A_BANDFAIL, v);
         check("startup_no_band_fail", v == 0, $sformatf("band_fail %h", v));
+        $display("startup_first_search_cycles = %0d", pu_first_bs);
+        check("startup_waits_regulator", pu_first_bs >= 1024,
+              $sformatf("first band-search race %0d ckr cycles after reset (>= 1024, P2)", pu_first_bs));
         wait_lock(4000.0, t);
         check("cal_write_taken_at_end", t >= 0 && div_p == 7 && div_s == 1,
               $sformatf("lock after %.0f ns, p %0d s %b", t, div_p, div_s));

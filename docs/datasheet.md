@@ -49,7 +49,8 @@ The IP is two views joined by 93 nets: the analog macro `lomvar` (`spice/lomvar.
 | `reg_rdata[15:0]` | out | logic | combinational read of `reg_addr` | the flow's constraint: valid 1,000 ps before the next `ckr` edge, so 500 ps from `reg_addr` at 2.5 ns (section 6) |
 | `locked` | out | logic | lock at the programmed ratio (never during calibration); gated asynchronously by the watchdogs | changes on `ckr`; falls without `ckr` on a watchdog fault |
 | `fault` | out | logic | any sticky fault (loss of lock, monitor, watchdogs) | as `locked` |
-| `vdco`, `vtdc`, `vdiv`, `vret`, `vbuf`, `vss` | supply | analog | 0.70 V +- 5 % each (one pin a block so each block's power can be read); the DCO's own regulator is not built yet | |
+| `vdco`, `vtdc`, `vdiv`, `vret`, `vbuf`, `vss` | supply | analog | 0.70 V +- 5 % each (one pin a block so each block's power can be read); `vdco` feeds the DCO's regulator, which makes the DCO's own supply (section 11) | |
+| `vref` | in | analog | the regulator's reference, 0.620 V (1 % low at ss, 1 % high at ff), from the chip; filtered inside the regulator at 320 Hz | static |
 
 The 93 nets between the views (`tdc_q[15:0]`, `div_clk`, `coarse[5:0]`, `fine_th[62:0]`, `div_p[3:0]`,
 `div_s`, `div_hold`, `ckr`) are internal; their meaning and timing are in `rtl/README.md` ("Ports of
@@ -408,14 +409,60 @@ a virtual environment). The routed logic's picture, `docs/plots/logic_routed.png
   (wires = 2); nothing is extracted from a layout of the analog blocks (there is none yet).
 - **Mismatch**: a threshold offset of 20 mV for one fin, scaled by 1/sqrt(fins), drawn by the
   benches (40 seeds for the duty rows); the TDC's offsets are not tabulated yet.
-- **Supply**: every block runs from 0.70 V +- 5 % directly. The ring moves about 1.6 % per % of
-  supply, so a 70 mV step loses lock (design review S1) until the DCO's regulator is built (after
-  the specification); the rows `tracking` and `relock` wait for it at the supply steps.
+- **Supply**: every block but the DCO runs from 0.70 V +- 5 % directly; the DCO runs from its
+  regulator's `vreg` (section 11), whose reference `vref` is assumed to carry 100 nV/rtHz of white
+  noise from the chip, filtered in the cell. The ring moves about 2 % per % of `vreg`.
 - **The model**: an event-driven C++ loop around the Verilated logic, its DCO, TDC, divider and
   retiming tables measured per corner on transistors; it agrees with the whole transistor loop on
   a 19 -> 20 step within 2.90 % at tt and 6.54 % at ss (runs M-3 and W-1) of the step (row model_trajectory).
 - **Not in these figures**: layout parasitics beyond the wire load, supply noise, substrate
   coupling, the output's own jitter from its buffer's supply.
+
+## 11. The DCO's supply regulator
+
+`spice/ldo.sp` (a leaf; `docs/ldo.md` is its design note), ports `vdd vref vreg vss`: the DCO's own
+supply `vreg` = `vref` from the chip's `vdd`. The ring, both banks, the 70 control drivers
+(`dco_drv`, `dco_fdrv`: the logic's bits reach the banks only at `vreg`, design review M1), `ckd`'s
+first stage, the ring's dummies and the output buffer's first stage run from `vreg`; `ckd`'s and the
+output buffer's second stages restore the level to `vdd` (M4). The divider, RETIME, the TDC, the
+output buffer's later stages and the logic run from `vdd`. In `spice/lomvar.sp` the regulator is fed
+from the `vdco` pin and takes `vref` from the pin of that name (an input from the chip: 0.620 V at
+tt, 1 % low at ss and 1 % high at ff).
+
+Circuit: a pmos pass device (LVT, 240 fins) in triode, driven by a two-stage amplifier from `vdd`
+(an RVT pair of 256 fins each under an SLVT mirror, then an SLVT common source), 300 pF x cscale on
+`vreg` as the loop's dominant pole, and a supply feedforward into the pass gate (two small pmos)
+that holds the pass current through a `vdd` step. `vref` reaches the pair through an ideal
+10 Mohm x 50 pF low-pass (320 Hz), which a switch across its resistor precharges at power-up until
+a power-on one-shot opens it 1.1-1.8 us after `vdd` rises (design review P2); the logic starts its
+first band-search race no earlier than 1,024 `ckr` cycles (4.1 us) after reset (logic check
+`startup_waits_regulator`). 11 FinFETs.
+
+Figures of run G-4 (`signoff sim signoff/lomvar.toml ldo --corner C`, bench `ldo`, nominal devices,
+wires = 1, 2026-12-21, development session; `docs/ldo.md`, Runs, says what ran):
+
+| figure | tt | ss | ff | plan target |
+|---|---|---|---|---|
+| `vreg` at the heaviest load, worst error against `vref` | 619.36 mV, -0.12 % | 612.00 mV, -0.33 % | 625.51 mV, -0.09 % | +- 1 % |
+| dropout at the heaviest load (1.3 times the DCO's fastest code) | 6.2 mV | 15.1 mV | 4.8 mV | <= 35 mV |
+| DCO frequency error for a 70 mV `vdd` step (0.665 <-> 0.735 V), at DC, worst of fine 0 / 32 / 63 | 0.028 % | 0.036 % | 0.035 % | <= 0.5 % |
+| the same within 100 ns (4 ns means) | 0.027 % | 0.040 % | 0.036 % | <= 0.05 % |
+| noise at `vreg`, worst over 0.1-100 MHz (at 0.1 MHz), `vref`'s 100 nV/rtHz (assumed) included | 3.92 nV/rtHz | 5.58 nV/rtHz | 3.07 nV/rtHz | <= 6 nV/rtHz |
+| ringing after a load step at the lightest and heaviest load | none | 0.01 % | 0.50 % (a 0.1 uV undershoot) | stable |
+| quiescent current, power | 546 uA, 382 uW | 466 uA, 310 uW | 674 uA, 495 uW | sized for noise |
+| power-up: `vreg` within 0.2 mV of its final value | 125 ns | 212 ns | 112 ns | before band search |
+| the DCO's supply gain df/dvreg at fine 0 / 32 / 63 | 17.7 / 16.3 / 15.4 GHz/V | 16.2 / 14.8 / 13.7 GHz/V | 17.3 / 16.1 / 15.1 GHz/V | |
+| the DCO's df/dvdd with `vreg` held, fine 0 / 32 / 63 (through the drivers and restoring stages) | 19.3 / 2.2 / -8.0 MHz/V | 29.5 / -1.9 / -22.5 MHz/V | 11.3 / 2.1 / -1.7 MHz/V | (M1) |
+
+Phase margin 74-91 degrees from 155 uA to 10 uA of load (design runs of the regulator's
+development, not the bench; `docs/ldo.md`). Not run: mismatch seeds of the regulator (a trim
+sensitivity was run instead: one sigma of the feedforward's devices moves the step's error by about
+0.013 % at ss, more than ss's 0.010 % margin; `signoff/pending`, ldo_mismatch), doubled wires.
+The bench judges no row of the specification, so `signoff run` leaves it out of CI
+(`signoff/pending`, ldo_bench_in_ci). The model takes the regulator as measured at each corner
+(bench `model`: DC rejection, the step's response cycle by cycle, `.noise` as frequency noise through
+the ring's supply gain, the power-up settling); its figures are in section 4 (rows tracking,
+relock, jitter) and section 7.
 
 ## Runs
 
@@ -447,3 +494,4 @@ Each figure above names one of these runs (commits in the README's Results where
 | F-6 | F-5 at 40 % utilisation and placement density 0.50, routability-driven placement on, routed | `docs/flow.md` |
 | S-2 | the logic of commit 373ddfa through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 15,745 ASAP7 cells | `rtl/README.md` (Size) |
 | ringnoise | bench `ringnoise` at each corner, 2026-12-20 (development session) | `docs/noise.md` |
+| G-4 | `signoff sim signoff/lomvar.toml ldo --corner C` at tt, ss and ff, the regulator with its re-trimmed feedforward on the DCO whose fine bank takes the inverted bit, 2026-12-21 (development session) | section 11, `docs/ldo.md` |

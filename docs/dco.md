@@ -1,9 +1,13 @@
 # DCO: design note (first cut)
 
-The DCO is `spice/dco.sp`, a level of five leaves: `dco_stage` (ring stage), `dco_cunit` (coarse
-unit), `dco_fcell` (fine cell), `dco_cbuf` (the `ckd` buffer) and `dco_dummy` (the dummy of the
-output buffer's first stage). Ports: `en c0..c5 f0..f62 ph0 ckd vdd vss`. A higher code adds load
-and lowers the frequency (design review R1).
+The DCO is `spice/dco.sp`, a level of six leaves: `dco_stage` (ring stage), `dco_cunit` (coarse
+unit), `dco_fcell` (fine cell), `dco_cbuf` (the `ckd` buffer), `dco_dummy` (the dummy of the
+output buffer's first stage) and `dco_drv` (the driver of one control bit on vreg). Ports:
+`en c0..c5 f0..f62 ph0 ckd vreg vdd vss`. The ring, both banks, the dummies, ckd's first stage and
+the 70 drivers run from `vreg`, the regulator's output; `vdd` feeds only the second stages of
+ckd's buffer and the dummy buffers (design review M1, M4). A higher code adds load and lowers the
+frequency (design review R1). The sections below up to "Doubled wire load" describe the first cut
+on vdd; the regulated DCO's bench and runs are in "On the regulated supply" at the end.
 
 ## Structure
 
@@ -179,3 +183,98 @@ both wire loads are in the README's margins table.
    its abort lines to stderr, out of order with the points' lines. Fix: one ngspice run a point,
    in order (each point's step and length from the points measured before it, as in the first
    cut); the deck's loop still takes a list for a designer's own runs.
+
+## On the regulated supply (runs B-1 to B-7)
+
+The DCO's ports are now `en c0..c5 f0..f62 ph0 ckd vreg vdd vss`. The bench changed with it
+(development session, 2026-12-21; `benches/dco.py`, `dco_meas.py`, `dco.sp`):
+
+- Supplies: `vreg` from an ideal source at the header's `vref` and `vdd` from another, so the
+  DCO's current on each reads apart; the ph0 stand-in (`dco_dummy`) on a `vref` source of its own.
+  en and the code bits come from sources at vdd (the logic's level; the DCO's drivers take them to
+  vreg). ph0's period is read at vreg/2. `power_mw_5g` sums the DCO's vreg and vdd power.
+- df/dV is two figures at the band nearest 5.0 GHz, fine 32: `dfdv_pct_pct`, percent of
+  frequency per percent of vreg (vref +-1 %, vdd held), and `dfdvdd_pct_pct`, per percent of vdd
+  (vdd +-1 %, vreg held; design review M1). `dco_drift.csv` has a vreg column.
+- Pending `dco_start_from_rest`: a settling run first (coarse 32, fine 0, 30 ns from rest: the
+  model's, `benches/model_meas.py`'s SETTLE_CODE and SETTLE_S) reads the mean voltage of the nets
+  of coarse bit 4's first unit on each node; every later point starts each switched-off unit's
+  net at that voltage (`vxoff_mv`, a new figure) and each switched-on unit's at its ring node's
+  stopped level, through `.ic` lines in the points file. The bench then measures two points (fmax's
+  and the 5 GHz band at fine 32) both from rest and settled at the same steps (`dco_rest.csv`).
+- One period a point after 1.5 periods of start-up, read from ph0's first crossing either way (was
+  three after two). The DCO with its 70 drivers costs about 2.7 times as much a step (7.9 s against
+  2.9 s for a point of the old length, tt). From rest, ph0's first rise comes 0.91 (tt) to 1.02
+  (ss) periods after the start and the period it starts is 0.014 % (tt, coarse 8 fine 32) and
+  0.056 % (ss, coarse 0 fine 0) long; every later period agreed with the tenth within 0.004 %.
+- After an aborted point the next point starts again from the first numerical variant (uic at 50
+  steps a cycle): the op start that stuck after one abort cost about half as much again (ss,
+  doubled wires: 336 of 1062 Newton iterations a point).
+- Each run adds a line to `dco_runs/dco_points.csv` (code, drift, variant, step, period,
+  currents), so a run that signoff stops can still be read.
+
+Runs (`signoff sim signoff/lomvar.toml dco --corner C [-D wires=2] --out /work/hx/benches/NAME`,
+beside one other simulation of this session and other helpers' runs; load 6-17 on 8 cores):
+
+| run | corner | result | wall |
+|---|---|---|---|
+| B-1 | tt | all figures | 13 min 00 s |
+| B-4 | ss, wires = 2 | stopped by signoff at 15 minutes (118 of about 165 runs; the op start had stuck after an abort) | 15 min |
+| B-5 | ff | stopped by me after 2 minutes, to take the variant fix above | |
+| B-6 | ss, wires = 2 | stopped by signoff at 15 minutes in the drift points (159 runs) | 15 min |
+| B-7 | ff | stopped by signoff at 15 minutes (117 runs, 14 of them aborted under uic and run again) | 15 min |
+
+B-1 ran with every unit's net (on or off) started at vxoff and the op start sticking after an
+abort (none aborted at tt); B-6 and B-7 with the bench as it stands. The ss and ff figures below
+are computed from the stopped runs' logs in the bench's order and with its formulas
+(`/work/hx/benches/reconstruct.py`, which gives B-1's printed figures exactly); the ones the runs
+did not reach are marked. Against W-1 (the first cut on vdd) in brackets:
+
+| figure | tt (B-1) | ss, wires = 2 (B-6, from its logs) | ff (B-7, from its logs) |
+|---|---|---|---|
+| fmin_ghz (row range_low, <= 2.5) | 1.419 (1.307) | 0.802 (0.681) | not reached; f(63, 0) = 2.233, so fmin < 2.233 (2.141) |
+| fmax_ghz (row range_high, >= 5.0) | 8.376 (8.235) | 6.423 (5.774) | 10.52 (11.00) |
+| overlap_min_pct (row band_overlap, >= 20) | 28.18 (38.4) | 22.89 (27.0) | not reached (52.1) |
+| step_7_8 / 15_16 / 31_32 (%) | 4.53 / 3.28 / 2.12 | 5.61 / 3.83 / 2.23 | |
+| kfine_mhz (band nearest 5 GHz, fine 24..40) | 5.65 (7.20) | 9.98 (11.43) | |
+| fine_range_units | 1.585 (1.80) | 1.493 (1.61) | |
+| dfdt_ppm_c | -839.7 (-1108) | -106 | |
+| dfdv_pct_pct (vreg) | 1.995 (1.58, then vdd) | 1.797 | |
+| dfdvdd_pct_pct (vdd, vreg held) | 0.0020 | not reached (vdd -1 % ran: 5.13677 against 5.13658 GHz at the corner's) | |
+| power_mw_5g (vreg + vdd) | 0.0616 (0.072) | 0.0571 | |
+| vxoff_mv | 28.8 | 60.3 | 12.5 |
+| bands nearest 2.5 / 3.75 / 5.0 GHz | 31 / 16 / 9 | 15 / 7 / 2 | |
+
+The settled start (pending dco_start_from_rest): at tt the settling run's period at coarse 32
+moved by 0.002 % and B-1's four compared points by +0.004 to +0.008 %; at ff by -0.001 % (B-7's
+settling run; the nets reach only 12.5 mV in 30 ns at -40 C). At ss with doubled wires the nets
+settle at 59-62 mV, and the frequency rises by 0.057 % at coarse 32 (B-6's settling run), +0.035 %
+at fmax's code (0, 0), +0.072 % at (2, 32) (the 5 GHz band) and +0.104 % at (15, 32) (the 2.5 GHz
+band), measured both ways at the same steps with benches/dco_meas.py on B-6's header and leaves (a
+development run, /work/hx/benches/t4/cmp.py, not a bench run). Its cost: the settling run took
+about 1 min 45 s at tt, 1 min at ss and 2 min 45 s at ff, the comparison about 20 s.
+
+What the runs show (the circuit is not this bench's to change): range_high holds at ss with
+doubled wires with 28 % to spare (6.42 GHz), and range_low at ff (f(63, 0) is 2.23 GHz). The
+band overlap fell to 28.2 % at tt and 22.9 % at ss with doubled wires (row 20 %, plan 30 %),
+K_fine to 5.65 MHz/LSB at tt (plan 6-8) and the fine range to 1.49 coarse units at ss with
+doubled wires (the band search's fine start and the tracker are built for 1.5, section "Doubled
+wire load"). The frequency moves 2.0 %/% with vreg (1.58 %/% with vdd before) and 0.002 %/% with
+vdd at tt: the drivers keep vdd out of the ring as design review M1 asks. Waveforms read: ph0
+swings 0..0.61 V at tt (coarse 8, fine 32) and 0..0.585 V at ss (coarse 0, fine 0, wires = 1),
+sine-like, every period alike after the first.
+
+Time: the bench took 13 minutes at tt and did not finish in signoff's 15 at ss (wires = 2) or ff
+on this machine's load: the DCO's 2.7 times cost a step outgrew the time-out (`minutes = 15` in
+signoff/lomvar.toml, not this bench's file).
+
+Ring phase noise on vreg (run B-8: `signoff sim signoff/lomvar.toml ringnoise --corner tt --out
+/work/hx/benches/B8-ringnoise-tt`, 8 min 52 s; benches/ring_noise.py, ring_isf.sp and
+ring_noise.sp now put the ring on an ideal, noiseless vreg at vref, read its edges at vref/2, hold
+the bias points within 0..vref, and sum vreg and vdd in `ring_power_uw`): code 9 / 22 at
+5.005 GHz; white FM -77.94 dBc/Hz at 1 MHz (docs/noise.md, tt on vdd: -78.95), flicker corner
+0.79 MHz (1.12), ring-only jitter 2.54 ps (2.32; thermal 2.38, flicker 0.89), gamma rms 0.985,
+q_max 3.52 fC, 61.5 uW. The largest flicker sources are stage 0's devices, then the enable
+driver's second-stage pmos (xdco.xen.np2), which drives stage 0's foot. The regulator's own noise
+is not in these figures. ph0's swing in the ISF transient is 0..0.617 V, and the bias points lie
+within 0.001..0.604 V.

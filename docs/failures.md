@@ -544,3 +544,76 @@ last. Figures are from the runs named.
     run R-3 (commit 0a22bac): the same figures at tt and ss with wires = 1 (3.86 % and 0.02 %),
     and 6.25 % at tt with wires = 2 (start phase -65.3 ps against 3.56). Open: the deck's start
     still uses tt's delay.
+
+## The DCO on its regulator (2026-12-21)
+
+81. **The ring on vreg missed the top of the range at ss** (DCO, issue of the supply
+    regulator). Cause: the first-cut ring (6/12/3 fins, fmax 6.07 GHz at ss from 0.665 V)
+    now runs from vreg = vref, 0.614 V at ss, and its 70 bank and enable bits come through
+    drivers on vreg. Run RS-1 (2026-12-21, development session, a scratch deck of the new
+    `spice/dco.sp` at band 0, fine 0, vreg from an ideal source at vref, ph0 loaded by
+    `dco_dummy` and ckd by 2 fF, 1 ps steps): 5.05 GHz at ss with doubled wires, 1 % over
+    row `range_high`'s 5.0 GHz. Fix: every ring device 4/3 as wide (8/16/4 fins,
+    `spice/dco_stage.sp`); the banks' fixed load dominates the ring's nodes, so the ring
+    gains nearly in proportion: RS-1 measured 6.43 GHz there (5/3 as wide: 7.68 GHz), and
+    band 63 fine 63 at ff 2.19 / 1.97 GHz at wires = 1 / 2 (row `range_low`, at most
+    2.5 GHz). The ratios stay, so the ring node's edges keep their shape for the output
+    buffer's centring.
+
+82. **The output buffer's level restore moved the duty up by 2 points** (OBUF, design review
+    M4). Cause: stage 1 now runs on vreg with the ring, and stage 2 on vdd reads n1's 0..vreg
+    swing with a threshold near vdd/2, above n1's middle, so n1's high time shrinks and the
+    output's grows. Run OB-1 (2026-12-21, development session, benches/obuf_check.sp's deck by
+    hand, nominal devices, an ideal 50 % input of 35 ps edges, 0..vref): 55.10 % at 5 GHz and
+    52.55 % at 2.5 GHz at tt, against 52.95 / 51.47 % with the buffer on vdd (enough to fail row
+    `duty_high` at tt). Tried on stage 2's nmos at tt, 5 / 2.5 GHz: RVT 10 fins 54.41 / 52.21 %,
+    RVT 12 53.91 / 51.95 %, LVT 8 53.67 / 51.84 %, LVT 10 52.99 / 51.50 %, LVT 12 52.47 /
+    51.23 %, SLVT 8 52.66 / 51.33 %. Fix: LVT, 10 fins (`spice/obuf.sp`): 52.18 / 51.09 % at ss
+    and 53.47 / 51.74 % at ff, within 0.9 points of the buffer on vdd at every corner.
+
+83. **The fine bank's step shrank on vreg** (DCO). Cause: the first cut's fine cell (pmos RVT 2
+    fins and nmos LVT 1 fin, gates on the ring node, source and drain on the bit) inverts over a
+    share of the ring's swing that shrinks with the swing; at 0.62 V its step fell from 1.91
+    coarse units (vreg held at 0.70 V) to 1.59 at tt (run B-1: K_fine 5.65 MHz/LSB, overlap
+    28.2 %; 1.49 units at ss with doubled wires), short of the plan's 1.8 at tt and 1.5 at ss.
+    Run RS-1 (2026-12-21, development session, a scratch deck of the DCO at band 10 fine 0 and
+    63 and band 11 fine 0 per corner, vreg at vref) tried, in coarse units tt / ss (wires = 2) /
+    ff: the same cell with an RVT nmos 2.00 / 1.56 / 2.50; the mirror cell (nmos step, pmos
+    compensation, one inverting driver) 0.45-2.49 at tt and 0.85 / 1.68 / 2.73 at its best (the
+    nmos step spreads too far); gates on the inverted bit, source and drain on the ring (one
+    inverting driver) with pmos RVT 2 + nmos RVT 1 1.48 / 1.24 / 1.59, pmos RVT 3 + nmos RVT 2
+    1.41 / 1.36 at tt / ss, pmos RVT 3 + nmos RVT 1 2.84 / 2.25 / 3.33, pmos RVT 3 + nmos LVT 1
+    2.42 / 2.00 / 2.67. Fix: the last (`spice/dco_fcell.sp`), driven by one inverter a bit
+    (`spice/dco_fdrv.sp`), which also takes 126 devices out of every deck the DCO enters (the
+    DCO bench's points had become 2.7 times as slow with two-inverter drivers on all 70 bits,
+    run B-1).
+
+84. **The ff compare deck aborted under trap at the TDC's and the logic's edges, third recorded
+    attempt** (row `model_trajectory` at ff; entries 53 and 60; design review N6). Cause: each
+    edge of the TDC's clock fires (rise) or precharges (fall) its 16 sense-amplifier flops, and
+    each rise of `ckr` switches the logic's outputs together, with the DCO's drivers, banks and
+    the divider behind them; at ff these move inside one 4 ps step, which trap's truncation
+    test does not shorten. On the TDC alone at ff (runs T-1, T-2, 2026-12-21, development
+    session) the run aborted at the clock's second rise, and with short steps after rises
+    only, at the next fall; on the whole deck with both TDC edges covered, 16 ps after the `ckr`
+    edge that took `run` (71.49 ns, run C-4). Fix (`benches/loop.sp`, `loop_guard.inc` from
+    `benches/loopdeck.py`): digital buffer chains feeding `dac_bridge` outputs put a breakpoint
+    every 2 ps over the 40 ps after each TDC clock edge and each `ckr` rise (steps of 0.2-0.8 ps
+    there, trap everywhere), and every 1 ps over the uic start's first 200 ps; the largest step
+    is min(DCO cycle / 50, 4 ps); the supply-ramp restart of entry 53 is gone. Runs C-1 (101.5
+    ns: the start, six divided edges after `run`, the ratio step) and C-4b (80 ns, with the
+    regulator) ran through at ff; the guard added 20 % time points and no measurable time at tt
+    (runs C-6, C-7; `docs/loop.md`). Open: the whole compare bench at ff was not run; with the
+    regulator's devices in every whole-loop deck a whole ff run (80-95 minutes) does not fit
+    CI's minutes beside the rest, so the bench leaves ff out (`benches/model.py`,
+    COMPARE_W1_CORNERS) and rows `model_relock` and `model_trajectory` at ff stay pending.
+
+85. **The regulator's power-up deck aborted at ff** (model bench, design review P2). Cause: the
+    precharge switch across the vref filter's resistor (an ideal `sw` model, no hysteresis)
+    changed state with its control at the threshold; in the model bench's power-up deck
+    (`benches/model_ldo_start.sp`, vdd ramped over 100 ns) ngspice stopped at 97.5 ns with
+    "timestep too small" at node `vf` (run of `signoff sim ... model --corner ff`, 2026-12-21,
+    development session). The regulator's own bench had passed the same corner on another
+    ramp. Fix (`spice/ldo.sp`): 20 mV of hysteresis (closes above 0.37 V, opens below 0.33 V),
+    as a power-on detector has. The same deck by hand with the fix: vreg within 0.2 mV of its
+    final 625.60 mV 0.39 us after the ramp began, no overshoot.

@@ -12,9 +12,11 @@ as it stands into the run folder and runs it there; `cd DIR && ngspice -b loop.s
 | `loop_param.inc` | `.param` tstep tstop tw0 flr flr_coarse flr_fine ratio_n, `.csparam` for the control block | the bench |
 | `loop_ref.inc` | `Vref`: 250 MHz, 10 ps edges, the phase step in its PWL | the bench |
 | `loop_regs.vec` | the register writes (d_source rows) | the bench, from the register table |
-| `loop_dco.sp` + `loop_dco_param.inc` | the DCO and OBUF at one code, open loop: the preset search, one run a code | `benches/loop_dco.sp` |
+| `loop_dco.sp` + `loop_dco_param.inc` | the DCO and OBUF at one code, open loop, vreg from an ideal source at `{vref}`: the preset search, one run a code | `benches/loop_dco.sp` |
 | `loop_floor.sp` + `loop_floor_param.inc`, `loop_floor_ref.inc` | the numerical floor (below) | `benches/loop_floor.sp` |
 | `prerun/` | the start's short first run (below): the same deck and files, no phase step, 10.5 ns past `run` | the bench |
+| `loop_ic.inc` | the regulator's `.ic` lines for the uic start (below) | `LDO_IC` in `benches/loopdeck.py` |
+| `loop_guard.inc` | the step guard: breakpoints over the start and after each edge of the TDC's flop clock (below) | `GUARD_*` in `benches/loopdeck.py` |
 
 The register addresses live in one table (`ADDR` in `benches/loopdeck.py`, with `REGMAP`
 naming the map the cosim library speaks: the first cut's, or the interface contract's). The bench
@@ -39,9 +41,10 @@ crossings of vdd / 2). The reference's edges from 7 ns after `run` on are then m
 first divided edge lands `--start-ps` = 350 ps before its reference edge (`start_step_ps`, the
 move), and the full run follows. The prerun's wall time is printed as `prerun_wall_s` and counted
 in `sim_wall_s`; `start_miss_ps` is the full run's first divided edge less the one asked. A move
-outside +-1.5 ns (the reference's waveform would no longer be whole), a prerun without a divided
-edge, or a prerun and full run that started differently (the supply ramp of an aborted start)
-fail the bench.
+outside +-1.5 ns (the reference's waveform would no longer be whole) or a prerun without a divided
+edge fails the bench. (Until the step guard, an abort in the first nanosecond was run again with
+the supplies ramped over 500 ps, and a prerun and full run that started differently failed; that
+second start is gone, see the step guard below.)
 
 Why 350 ps: past 1.5 spans at the stages the corners give, 245 ps at 10.2 ps (tt, wires = 2) and
 261 ps at 10.86 ps (ss, wires = 1), twice the 168 ps that the bench checks; at ss with doubled
@@ -95,6 +98,166 @@ to +8 (53 ps) at 52-60 ns, within 2 LSB from 68 ns, the lock flag at 130 ns; the
 plan's 45 (rows budget) and near the configuration's 90-minute time-out at this load (about 15-17
 s a simulated ns); the prerun adds about 11 minutes of it.
 
+## The regulator's issue (2026-12-21): the regulator in the deck, the step guard, speed
+
+**The regulator.** `spice/lomvar.sp` ends its ports with `vref vss` and holds `Xldo vdco vref vreg
+vss ldo`: vdco feeds the regulator, whose vreg runs the DCO and the output buffer's first stage.
+The deck drives the port from `Vlref vlref 0 {vref}` (the corner's parameter; the net is not named
+`vref`, which is a parameter, docs/failures.md 1, and `Vref` is the 250 MHz reference clock).
+`loop_ic.inc` starts the regulator settled under `uic`, from the table `LDO_IC` in
+`benches/loopdeck.py`, as the regulator's designer gives them (spice/ldo.sp's header):
+`.ic v(xtop.vreg)={vref}`, `.ic v(xtop.xldo.vf)={vref}` (the vref filter's node),
+`.ic v(xtop.xldo.npor)={vdd}` (the one-shot open). `power_mw` sums every supply the deck holds:
+vdco (regulator, DCO, the output buffer's first stage), vtdc, vdiv, vret, vbuf at vdd and the
+reference input at vref (`power_lref_uw`); `vreg_mv` and `vreg_err_mv` give vreg's mean over the
+window and its distance from vref. The DCO-only decks (`loop_dco.sp`, the preset codes;
+`loop_floor.sp`, the floor; the open-loop copy `flr = 1`) take vreg from an ideal source at `{vref}`
+on the new DCO and OBUF ports; `loop_code.sp`'s code stays at the logic's level (vdd), which the
+DCO's drivers take to vreg. The configuration's `loop` and `compare` benches must list the cell
+`ldo`: their netlist holds only the cells they name.
+
+**The step guard (design review N6; docs/failures.md 53 and 60, third recorded attempt).** At ff
+the whole deck aborted under trap on each divided edge: its 16 sense-amplifier flops resolve
+inside one 4 ps step, which trap's truncation test never shortens. The guard cuts trap's step only
+where they move: `loop_guard.inc` reads the TDC's clock-buffer input (`xtop.xtdc.r8`, about 10 ps
+ahead of the flops' clock) with an `adc_bridge`, runs each of its edges down a chain of 2 ps
+`d_buffer`s, and gives every buffer output to a `dac_bridge`: each output edge is a breakpoint, so
+over 40 ps after each edge of the clock the step is 0.2-0.8 ps (after a breakpoint ngspice restarts
+at a tenth of the gap, first order, and doubles). Both edges: the rise fires the flops, the fall
+precharges them. The same breakpoints cover 40 ps after each rise of ckr (the logic's outputs
+switch together there; run C-4 below). A dummy PWL source with a corner every 1 ps covers the uic start's first 200 ps
+(the abort at 58 ps). The windows come from the deck's own edges, so they hold at any ratio,
+corner, wire load and phase, whatever the divided edge does during a start or a relock; trap is
+kept everywhere, as are reltol and the rest. The largest step is now `min(DCO cycle / --steps,
+4 ps)` (`TMAX_S` in `benches/loop.py`): by the DCO's cycle alone it would be 8 ps at N = 10, twice
+the step at which the TDC's lines and flops ran in the loop at N = 20. The supply-ramp second start
+of docs/failures.md 53 is removed (with the regulator's `.ic` start it would have started vreg
+above a supply at 0 V).
+
+Tests of the guard on the TDC alone (spice/tdc.sp at ff, the compare bench's ff header of run R-3,
+trap at 4 ps, uic, start and stop 1 ns apart with the stop's phase swept over +-80 ps, 30 ns: 30
+rises and 30 falls of the clock; the guard's breakpoints from `benches/loopdeck.py`; development
+session, 2026-12-21, the machine at load 6-20 of 8):
+
+| run | guard | result | time points / wall |
+|---|---|---|---|
+| T-1 | none | "singular matrix", then "timestep too small" at 1.332 ns, the clock's second rise | - |
+| T-2 | 1 ps over 60 ps, on the flops' clock's rise only | through the rises; "timestep too small" at 2.865 ns, the clock's fall (precharge) | - |
+| T-3 | 1 ps over 60 ps, both edges, from the clock buffer's input | ran through | 24,584 / 411 s |
+| T-4 | 2 ps over 60 ps, both edges | ran through | 16,011 / 326 s |
+| T-5 | 2 ps over 40 ps, both edges (chosen) | ran through | 13,557 / 282 s |
+| T-6 | 4 ps over 40 ps, both edges | no abort up to 22.3 ns, where it was stopped to free the slot | - |
+
+At 4 ps alone the 30 ns hold 7,500 points; T-5's windows add about 100 points each, a tenth of a
+reference cycle's 1,000 for each of the loop's three windows a cycle (two of the TDC's clock, one
+of ckr).
+
+Whole-deck runs (the stand-in regulator below unless said; `benches/loop.py --setup-only`, then
+`ngspice -b loop.sp` in the folder; development session, 2026-12-21):
+
+- **C-1** (ff, compare deck: the state file of run R-3's ff compare, `--after-cycles 6`, to
+  101.5 ns; the first guard, 1 ps over 60 ps on the flops' clock's rise only, and the 1 ps start):
+  ran through, no abort. The plain uic start passed 58 ps; the six divided edges after `run` (75.65,
+  79.63, 83.62, 87.62, 91.61, 95.58 ns, the first where run CMP aborted at 75.8 ns) and their falls
+  all passed, as did the RATIO write at 77.5 ns (the output rose from 4.75 to 4.99 GHz after it).
+  The state's codes are the old DCO's, so the loop started 156 ps early and had not relocked by
+  101.5 ns (not a test of the relock). 32,599 points: 294 a ns before `run`, 353 after it. Wall
+  2,261 s (22 s a ns; the machine at load 6-20). Five cosim notes, leads up to 2.12 ps, each at a
+  register write's data change.
+- **C-4** (ff, the same compare deck with the chosen TDC guard, both edges, 2 ps over 40 ps, to
+  117.5 ns): passed the start; aborted at 71.4934 ns ("timestep too small", cause unrecorded), 16 ps
+  after the ckr edge that took `run` (ckr crossed mid-rail at about 71.477 ns): there the logic's
+  outputs switch together (the DCO's code from its reset value to row 19's, the divider's hold and
+  ratio), over their 10 ps bridges, and the DCO's 70 drivers, its banks and the divider follow, at
+  ff inside a 4 ps step (the last accepted steps: 0.27-2.1 ps, then 4, 4, abort). C-1 had passed
+  the same edge on another time grid: the margin there is thin, not absent. 22,195 points, wall
+  1,482 s. Fix: the guard's 2 ps breakpoints also over 40 ps after each rise of ckr (`GUARD_CKR`).
+- **C-4b** (ff, C-4 with the ckr windows, on the DCO of 22:36 with the fine bits' one-inverter
+  drivers `dco_fdrv` and the regulator itself, spice/ldo.sp; to 80 ns): ran through, no abort, no
+  warning outside the list: the uic start, the ckr edge that took `run` (71.53 ns, where C-4
+  aborted), the first divided edge after `run` (76.06 ns) and its fall, and the ckr edges at 75.62
+  and 78.35 ns (the second takes the RATIO write). On this DCO the state's old codes run at
+  4.39 GHz, so only one divided edge came by 80 ns. vreg 0.62542-0.62566 V (vref 0.626), vdco
+  drawing 785 uA. 27,113 points, wall 1,442 s beside C-6 and C-7. Cosim leads 0.75 and 1.81 ps.
+  Not run: the whole compare bench at ff (the model's state on this DCO, 40 cycles after the
+  step); N6 stays open until it is.
+- **C-2** (tt, the loop bench's prerun deck: presets, register writes, `run` at 32.5 ns, to 43 ns;
+  the first guard): started cleanly; vreg 0.6195-0.6200 V (stand-in); the output at 2.4985 GHz on
+  the reset codes, 4.9982 GHz over 33-39 ns against the preset's 4.9989 GHz (coarse 9, fine 22,
+  measured by `loop_dco.sp` at vreg = vref: band 4.776-5.134 GHz, K_fine 5.83 MHz a LSB); the first
+  divided edge 7.2046 ns after `run`, 1,300.4 ps before its reference edge (R-3 at wires = 1:
+  7.2248 ns, 1,275.2 ps). 13,149 points (R-3's prerun 11,960). Wall 803 s.
+- **C-5** (tt, the same prerun deck with the regulator itself, spice/ldo.sp as of 21:52, and the
+  chosen guard): started cleanly, no abort, no warning outside the list. vreg started at 0.62000 V
+  from its `.ic` and sat 0.31 mV under vref from 10 ns on (0.61969-0.61974 V: the regulator's drop
+  at the DCO's load); the output at 2.4969 GHz on the reset codes and 4.9946 GHz over 33-39 ns,
+  0.086 % under the preset's 4.9989 GHz measured at vreg = vref (vreg 0.05 % low, at the ring's
+  1.6 % a % of supply: the loop trims it). The first divided edge 7.2295 ns after `run`,
+  1,275.5 ps before its reference edge. vdco drew 641.5 uA over the window after `run` (the regulator's quiescent current
+  is about 550 uA: the regulator draws more than the DCO), the reference input 10 pA. 13,086
+  points. Wall 737 s beside C-4 (load 18-20); CPU time below. Cosim leads 0.65 and 2.41 ps, at two
+  register writes' data changes.
+- **C-3** (tt, run R-3's own prerun folder, the DCO before the regulator, rerun as it stands
+  for the time a ns): 11,960 points, as in R-3. Wall 719 s (load 18-20).
+
+Other decks run: `loop_dco.sp` (the preset search of C-2, eleven runs at vreg = vref: 6 min wall at
+load 6-15, about 33 s a run against 17 s in R-3), `loop_floor.sp` (3 ns at coarse 9 / fine 22:
+4.9979 GHz; 15 s) and the loop deck with its open-loop copy (`flr = 1`, 0.3 ns: it parses and
+writes `loop_floor.dat`).
+
+The stand-in (test runs only, never in the repository): vreg from a 1 S transconductor fed from
+vdd towards the vref filter's node, 10 pF on vreg, with the draft regulator's one-shot and filter
+nodes so that the `.ic` lines find them; its current comes from vdco, so the power sum holds.
+
+**Speed.** The deck holds 1,269 FinFETs (the DCO 497 with its 70 drivers, the regulator 11, the
+TDC 488, the divider 211, RETIME 54, OBUF 8) against 978 before. The machine was loaded to 18-20
+processes on 8 cores, so wall time says little; CPU time of C-3 (before) and C-5 (after), run side
+by side over the same prerun deck:
+
+| span | C-3: before (s CPU a simulated ns) | C-5: after | after / before |
+|---|---|---|---|
+| 17-42 ns (reset codes, presets, `run` at 32.5 ns) | 14.8 | 14.6 | 0.99 |
+| 17-32 ns (the DCO running, the loop not started) | 14.1 | 12.8 | 0.91 |
+| 32-42 ns (the loop started, one divided edge) | 15.8 | 17.4 | 1.10 |
+| the whole 43 ns, parse and uic start included | 13.6 | 15.9 | 1.16 |
+
+Under this load the CPU figures carry about +-10 %: the 30 % more devices did not show as 30 % more
+time (a step's cost is not only the devices'). The guard's cost, measured alone: C-6 and C-7 ran
+the same prerun deck to 52 ns (tt, the regulator itself, the DCO of 22:36: 1,143 FinFETs, its fine
+bits now through one-inverter drivers; the presets of C-2 now give 4.494 GHz, not measured again),
+C-6 with no guard, C-7 with the whole guard (start, both TDC clock edges, ckr), side by side with
+C-4b (load 18-20):
+
+| | C-6, no guard | C-7, the guard |
+|---|---|---|
+| time points: 0-32.5 / 32.5-39.6 / 39.6-52 ns (a ns) | 272 / 279 / 276 | 332 / 289 / 343 |
+| time points, whole run | 14,231 | 17,099 (+20 %) |
+| wall / CPU, whole run | 754 s / about 750 s | 761 s / about 750 s |
+| CPU a simulated ns, 40-50 ns (the loop running) | 14.6 s | 13.2 s |
+| divided edges at 40.28, 44.71, 49.16 ns | - | 0.8, 0.6, 0.6 ps later |
+| output frequency over 40-52 ns | 4.49428 GHz | 4.49436 GHz |
+
+The guard's 20 % more points cost no measurable time (within the load's noise): its short steps
+converge in fewer Newton iterations than the 4 ps steps they replace. It moves the edges by under
+1 ps against the plain grid (another grid, as the floor copy's 0.38 ps in the options table
+below). Run R-3's loop bench took 81 minutes (preset search about 3, prerun 11, the loop deck 62,
+floor deck 4; 14.1-15.6 s a simulated ns of wall time); with the new DCO and regulator about 0-16 %
+more a simulated ns by the CPU figures above, so about 81-95 minutes, against CI's 120 and the
+bench's time-out of 115: not measured as a whole run here.
+
+Where the bench's work could be cut, soundly: the prerun (43 ns, about 14 % of the loop deck's
+simulated time) repeats the full run's first 39.5 ns exactly; it exists only to place the
+reference's step from the corner's own first divided edge. ngspice 45 can pause a transient
+(`stop when`), `alter` a PWL source's points and `resume`: on a toy deck the moved edge came where
+asked (3.005 -> 2.505 ns) and, after a resume, the time points landed on breakpoints 1 ps apart
+exactly as in the uninterrupted run. So one run could stop just after the first divided edge after
+`run` (a second `stop when` on div, armed after `run`), compute the step in the control block,
+alter the reference's later points and resume, saving the prerun. Not built: the shifted PWL must
+be built in the control block (about 500 points), the d_cosim logic must be checked across the
+pause, and a whole run compared with the two-run bench. The preset search's 6 ns DCO runs could
+stop at 3.5 ns (its 9th crossing comes by about 2 ns at 5 GHz; a failed `meas` fails the log
+check), about 40 % of the search. Neither is built or measured as a whole bench here.
+
 ## Log checks (design review L3, L4)
 
 Every ngspice log is read for errors, aborts, "timestep too small", a singular matrix (a FinFET with
@@ -104,6 +267,14 @@ cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model does
 issue on line N", one a card); a refused parameter outside those four fails too. Before a run, every
 FinFET card of the included leaves is checked for four nodes. The bridges' and d_cosim's delays are
 written as 1 ps.
+
+d_cosim notes "XSPICE time is behind vtime" when ngspice cuts back a step that the logic had
+already been run to (the Verilated logic cannot step back), so the logic leads the analog time by
+the difference. Every note seen so far came at a register write's data change, about 3 ns before
+the ckr edge that takes it: 0-5 a run and up to 2.34 ps in run R-3's loop and compare decks (before
+the step guard), up to 0.90 ps in C-2 and 2.12 ps in C-1 below. The bench now prints their number
+and the largest lead (`cosim_leads`, `cosim_lead_ps_max`) and fails at a lead of 4 ps or more, the
+deck's largest step.
 
 ## Deterministic jitter and its floor (design review L1)
 

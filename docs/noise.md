@@ -102,7 +102,7 @@ power counted in P).
 | TDC quantization: tau²/12 at 250 MHz, low-passed | 0.72 | tau = 7.21 ps (TDC note, tt) |
 | sigma-delta dither | 2.20 | first cut's loop waveform, TIE over its last 32 cycles (a tone near 50-60 MHz) |
 | reference, -150 dBc/Hz at 250 MHz, low-passed | 0.11 | assumed floor |
-| regulator and `vref` (M2) | not in the sum | LDO not built; the plan holds it to <= 1.0 |
+| regulator and `vref` (M2) | planned 1.0 (<= 1.0) | not in this sum: the loop model measures it (below, "The regulator's line") |
 | **RSS** | **3.28** | (3.43 with a 1.0 ps regulator line) |
 
 The same with the ss and ff rings and TDCs (tau 10.8, 4.93 ps) and the tt dither (not measured
@@ -113,6 +113,49 @@ The ring misses the plan's own DCO row (L(1 MHz) <= -83 dBc/Hz: -78.95 at tt, -7
 flicker corner <= 1 MHz: 1.12 MHz at tt, 2.13 at ff) and its ring line (<= 2.1 ps: 2.32), and
 the RSS misses the plan's 3.0 ps and R8's 2.7 ps. The largest line is the dither (2.2 ps measured
 against the plan's 1.5).
+
+## The regulator's line (design review M2)
+
+The DCO runs from vreg, the regulator's output (spice/ldo.sp), so vreg's noise, the regulator's
+own and vref's, is frequency noise of the ring through its supply gain:
+S_f(f) = K_v² S_v(f), L(f) = S_f / (2 f²), with K_v = df/dvreg at the running code. It is a line
+of its own in the loop model's jitter (`jitter_regulator_ps`, and in `jitter_rms_ps`, the jitter
+row's total), measured by the model bench at the corner (benches/model.py; model/README.md,
+"Regulator" and task `jitter`):
+
+- S_v: `.noise` at vreg (benches/model_ldo_dc.sp) at the corner's vdd, 1 kHz-125 MHz, the
+  regulator loaded as the DCO at its band nearest 5 GHz (its measured mean current from vreg and
+  that current's slope against vreg), with vref's noise as the cell states it (100 nV/sqrt(Hz)
+  white at the cell's vref pin, which its Rf-Cf filter takes down above 320 Hz at tt).
+- K_v: the DCO's tables at vreg = vref -+ 1 % (vdd held), at each code.
+- In the loop: vreg's noise drawn once a reference cycle with that PSD, as FM held over the
+  cycle; the share is sqrt(J_all² - J_all but the regulator²), as the ring's shares.
+
+### Regulator line, measured
+
+`signoff sim signoff/lomvar.toml model --corner tt|ss` (runs M2-tt, M2-ss of this session,
+2026-12-21, the two side by side; spice/ldo.sp and spice/dco.sp as they stood at 22:39, before
+either is committed):
+
+| figure | tt | ss |
+|---|---|---|
+| load: the DCO at its code nearest 5 GHz (coarse, fine) | 6, 16: 78.5 uA, 410 uA/V | 1, 16: 65.6 uA, 319 uA/V |
+| K_v: (df/f)/(dvreg/vreg) at band 5 GHz, fine 32 (`meas_dco_dfdvreg_pct_pct`) | 2.00 %/% | 1.79 %/% |
+| vreg at the corner's vdd | 619.49 mV | 612.48 mV |
+| DC rejection over 0.665-0.735 V (`meas_ldo_dc_rej_db`) | -62.9 dB | -74.6 dB |
+| 70 mV step, vreg's 4 ns mean: largest / at 1 us | 0.048 / -0.048 mV (up), +0.048 mV (down) | 0.017 mV both |
+| vreg's noise at 1 MHz; over 0.1-100 MHz | 2.59 nV/sqrt(Hz); 22.7 uV rms | 3.80 nV/sqrt(Hz); 19.2 uV rms |
+| start-up: settle to 0.2 mV after vdd's ramp; the logic's wait | 0.35 us; 4.10 us | 0.41 us; 4.10 us |
+| `jitter_regulator_ps` (share) | **0.86** | **0.90** |
+| `jitter_only_regulator_ps` (alone) | 1.95 | 2.80 |
+| `jitter_rms_ps` (total, with it) | 4.33 | 5.63 |
+
+The regulator's line is under the plan's 1.0 ps at both corners. Its noise is the amplifier's
+white noise (vref's 100 nV/sqrt(Hz) is filtered away above 320 Hz at tt); the response to a
+70 mV step is a monotonic move of tens of uV within a few ns (the waveforms were read: no
+overshoot, nothing faster than a period hidden by the 4 ns means). The totals are dominated by
+the ring's thermal FM (3.42 ps at tt, 4.35 at ss, with the ring's noise from
+benches/ring_noise.py in the same runs: -78.2 and -75.8 dBc/Hz at 1 MHz). ff was not run.
 
 ## Resize option (not applied; the lead decides)
 
@@ -140,7 +183,10 @@ tried here.
 ## Not done
 
 - Mismatch samples, the doubled wire load, temperature and supply ends: not run.
-- The regulator and `vref` line (M2) waits for the LDO; the DCO here runs from `vdd`.
+- The ring's figures above (ringnoise bench) were taken with the DCO on `vdd` before the
+  regulator and have not been rerun here; the model bench's runs M2-tt and M2-ss measured the
+  ring through benches/ring_noise.py with the DCO on vreg (-78.2 and -75.8 dBc/Hz at 1 MHz). The
+  regulator's line is the loop model's (above).
 - Flicker is read at one frequency (1 MHz) as K/f per device; the white part is what remains at
   1 MHz. Noise of the bank switches reaches ph0 through their capacitors and is counted at 1 MHz
   only (its weight near the carrier's harmonics is under 1 % of the stage's by RC).

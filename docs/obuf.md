@@ -1,7 +1,10 @@
 # OBUF: the output buffer
 
-`spice/obuf.sp`, a leaf; ports `in out vdd vss`. It takes the ring node `ph0` and drives the 20 fF
-clock load.
+`spice/obuf.sp`, a leaf; ports `in out vreg vdd vss`. It takes the ring node `ph0` and drives the
+20 fF clock load. Stage 1 runs on `vreg` (the DCO's regulated supply, as the ring that drives it),
+stages 2-4 on `vdd`; stage 2 restores the level (design review M4). The figures below up to
+"Design failures met" were measured with the whole buffer on vdd; the runs on the regulated supply
+are in "On the regulated supply" at the end.
 
 ## Structure and sizes
 
@@ -201,3 +204,79 @@ benches/model_dco.sp moved with the buffer), the doubled-wire DCO bench.
    cycle. Fix: 4.5 periods (three cycles from the first edge after 0.8 periods) at 1/210 of a
    period: no reruns; 13.5 minutes at tt and ss, 14.5 at ff, on a loaded machine.
 
+
+## On the regulated supply (design review M4; runs B-2, B-3)
+
+OBUF's ports are now `in out vreg vdd vss`: stage 1 runs on `vreg` with the ring that drives it,
+stages 2-4 on `vdd`. The benches changed with it (development session, 2026-12-21):
+
+- `benches/obuf_check.py` / `obuf_check.sp`: `vreg` from an ideal source at the header's `vref`
+  (ramped with vdd over 100 ps), the ideal input swinging 0..vreg (35 ps rail to rail), duty at
+  vdd/2 at `out`, delay from `in` at vref/2; `obuf_power_uw_5g` sums the vreg and vdd supplies.
+- `benches/buffer.py` / `buffer.sp`: the DCO on `vreg` (ideal source at `vref`, held) and `vdd`;
+  OBUF's stage 1 on the same `vreg`; ph0's own duty read at vref/2. Every figure name is kept.
+  Two changes of method, both stated in the script's docstring:
+  1. One whole cycle a seed after 0.8 periods of start-up (2.5 periods a run, was three cycles in
+     4.5). The DCO's 70 control drivers make a transient cost about 2.7 times as much as before
+     (18 s against about 6.7 s, tt, a loaded machine): three cycles would take about 36 minutes a
+     corner. On the regulated DCO (tt, seed 1009, all runs) clk_out's cycles from 0.67-0.96 periods
+     in agreed with the later ones within 0.02 % of duty (within 0.005 % from 0.93 periods in); the
+     nominal run still runs three cycles and prints their spread (0.0077 % at tt).
+  2. The supply range's ends (design review M4), within about 1.2 times the bench's transients:
+     vdd at 0.665 and 0.735 V besides the corner's own, with vreg held at vref. Nominal devices
+     run at the three frequencies at every supply (one run), and the first 8 seeds also at
+     5.0 GHz at each other supply, in the seed's own run (the same draw). At another supply the
+     mean is the 40 seeds' mean at the corner's vdd plus the nominal shift, and sigma is the
+     40 seeds' sigma plus the sample sigma of the 8 seeds' own shifts (an upper bound as long
+     as the shift's spread at 2.5 and 3.75 GHz is no larger than at 5.0 GHz). These figures are
+     derived from measured ones, not a 40-seed measurement at that supply. `duty_lo_pct` and
+     `duty_hi_pct` are the worst over the supplies run; each supply's are printed
+     (`duty_lo_v0665_pct`, `duty_hi_v0735_pct`, ...), with the nominal duty at each supply and
+     frequency and the check seeds' shift (mean and sigma).
+
+Run B-3: `signoff sim signoff/lomvar.toml obuf --corner tt --out /work/hx/benches/B3-obuf-tt`,
+32 s (against H10-obuf in brackets):
+
+| figure | tt |
+|---|---|
+| `obuf_duty_2g5_pct` | 52.55 (51.47) |
+| `obuf_duty_5g_pct` | 55.10 (52.95) |
+| `obuf_mm_duty_lo_pct` / `obuf_mm_duty_hi_pct` (20 seeds) | 51.59 / 57.01 (50.68 / 54.51) |
+| mismatch sigma at 2.5 / 5.0 GHz | 0.32 / 0.64 % |
+| `obuf_power_uw_5g` (vreg + vdd) | 80.58 (81.33) |
+| `obuf_delay_ps` / `obuf_edge_ps` | 31.39 / 8.18 (30.52 / 8.18) |
+
+Run B-2: `signoff sim signoff/lomvar.toml buffer --corner tt --out /work/hx/benches/B2-buffer-tt`,
+25 min 22 s wall (ngspice 24 min 30 s; code search 75 s), beside one or two other simulations
+of this session and other helpers' runs (load 6-10 on 8 cores):
+
+| figure | vdd 0.665 V | vdd 0.700 V (measured, 40 seeds) | vdd 0.735 V |
+|---|---|---|---|
+| `duty_lo_*` (row duty_low, >= 45) | **45.20** (margin 0.2) | 46.03 | 46.50 |
+| `duty_hi_*` (row duty_high, <= 55) | **56.17 (missed)** | **56.82 (missed)** | **57.61 (missed)** |
+| nominal duty 2.5 / 3.75 / 5.0 GHz | 50.89 / 51.02 / 51.30 | 51.33 / 51.63 / 52.06 | 51.73 / 52.19 / 52.76 |
+| check seeds' shift at 5.0 GHz, mean / sigma (8 seeds) | -0.770 / 0.035 | | +0.702 / 0.031 |
+| nominal shift at 5.0 GHz | -0.760 | | +0.696 |
+
+At 0.700 V, 40 seeds: duty mean / sigma 50.92 / 1.49 % (2.5 GHz), 51.08 / 1.68 % (3.75 GHz),
+51.45 / 1.79 % (5.0 GHz); ph0's own duty (at vref/2) 44.50 / 43.77 / 45.13 %; codes (coarse,
+fine) 31,39 / 16,48 / 8,60 at 2.4994 / 3.7508 / 4.9995 GHz nominal; frequency sigma over the
+seeds 2.28-2.33 %. So `duty_lo_pct` = 45.20 (row duty_low met by 0.2 %) and `duty_hi_pct` =
+57.61 (row duty_high missed at tt, at every supply).
+
+Read before the figures were taken (nominal run, 5.0 GHz, all three supplies; seed 1009 at
+2.5 GHz): ph0 swings 0..0.61 V, rising in about 60 ps and falling faster, as before but to vreg;
+clk_out swings rail to rail (0..vdd) with about 20 mV of overshoot and no glitch; at the start
+ph0 is pushed to 0.68 V by the code sources' step (uic), inside the start-up window.
+
+What moved, against H10-buffer (tt, on vdd): the nominal duty is 1-2 % higher (51.3-52.1 % at
+0.700 V against 50.1-50.5 %), it moves with vdd by about +2 % per 100 mV at 5.0 GHz (the check
+seeds follow the nominal shift within 0.01 %, with a spread of 0.03 %), and the duty sigma grew
+from 0.93-1.01 % to 1.49-1.79 %. The ring node's own duty spread is 0.75-0.77 % (from the seeds'
+waveforms, 2.5 and 5.0 GHz, at vref/2), so most of the growth is OBUF on the ring's slow edges:
+clk_out minus ph0's duty (at stage 1's threshold, about 0.39 vreg) has a sigma of 1.23 % at
+2.5 GHz and 1.51 % at 5.0 GHz. On the ideal input OBUF's own sigma is 0.32-0.64 % as before
+(B-3), and its nominal duty rose by 1-2 %: stage 2, on vdd, switches near vdd/2, above the middle
+of n1's 0..vreg swing, so n1's rise (clk_out's fall) is seen later. This is the buffer's and the
+ring's design, not the bench's (spice/obuf.sp and spice/dco_stage.sp are not this bench's
+files); not run here: ss, ff, doubled wires.

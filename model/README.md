@@ -2,14 +2,16 @@
 
 An event-driven C++ model of the whole loop around the Verilated logic (`lomvar_core`, built from
 `rtl/*.sv` at build time): the plan's section 7 (Lomvar architecture), answering the design
-review's R1, R2, R3, R4, R6, R9, L7, L8 and M3. The blocks are tables measured per corner by
-`benches/model.py`; the logic is the real RTL, so band search, gain normalization, tracking, the
-monitor and the ratio-change sequence are the logic's own.
+review's R1, R2, R3, R4, R6, R9, L7, L8, M2, M3, N4, S1 and P2. The blocks are tables measured per
+corner by `benches/model.py`; the logic is the real RTL, so band search, gain normalization,
+tracking, the monitor and the ratio-change sequence are the logic's own. The DCO runs from its
+regulator's output vreg: the chip's supply vdd reaches it only through the regulator as measured
+at the corner (DC rejection, step response, noise); the TDC's line runs from vdd itself.
 
 ```sh
 cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
 cmake --build build/model -j 1
-ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate, monchar --quick, activity
+ctest --test-dir build/model                       # selftest, a 19 -> 20 step, a preset bw run, calstate, monchar --quick, activity, drift, jitter
 build/model/lomvar_model --data DIR --out DIR      # every task (default --task all)
 build/model/lomvar_model_saif --data DIR --out DIR --task activity [--saif FILE]
 ```
@@ -38,7 +40,8 @@ loop fails to come back but the task can go on, the figure takes a failing value
 Time t in ps, DCO phase phi in cycles (a DCO rising edge is phi crossing an integer). Between two
 events the DCO frequency f is constant, so
 
-    phi(t') = phi(t) + f (t' - t),    f = f_table(coarse, fine; T, V) * fscale + df_white + df_flicker.
+    phi(t') = phi(t) + f (t' - t),
+    f = f_table(coarse, fine; T, vreg) * fscale + df_white + df_flicker + df_reg.
 
 Events: reference rising and falling edges; ckr rising and falling edges; divided rising and
 falling edges; a phase sample at every nominal reference instant k T (T = 4,000 ps). The logic is
@@ -55,9 +58,30 @@ noise at a reference edge, a drift step).
   curve's shape s_b(k) = (T(b,k) - T(b,0)) / (T(b,63) - T(b,0)) is linear between measured fine codes
   and linear in c between the measured bands (held beyond them), and T(c,k) = T(c,0) + s_c(k) (T(c,63)
   - T(c,0)). Drift adds each code's own measured move (M3), linearly between the tables:
-  f = f_nom + (f_ramp - f_nom)(T - T0)/(T_end - T0) + (f_vlo - f_nom)(V0 - V)/(V0 - 0.665) below V0
-  (or the same with f_vhi above V0). A supply step is a step of the table (the regulator is not
-  built; its rejection enters here when it is).
+  f = f_nom + (f_ramp - f_nom)(T - T0)/(T_end - T0) + (f_vlo - f_nom)(V0 - V)/(V0 - V_lo) below V0
+  (or the same with f_vhi above V0), where V = vreg, V0 = vref (the tables' supply) and V_lo, V_hi
+  = vref -+ 1 % (the supply tables', vdd held; linear beyond them). The ring's supply gain at a
+  code is K_v(c, k) = (f_vhi - f_vlo) / (V_hi - V_lo).
+- **Regulator** (`tables.cpp`, `Loop::update_vreg`; design review M2, N4, S1): the environment
+  carries vdd (the chip's supply) and vreg (the DCO's). vreg is the loop's own, taken at every
+  reference rising edge (and at a vdd change):
+
+      vreg(t) = v_dc(vdd) + sum_i (h(t - t_i) - h(t_end)) dv_i / 70 mV   (while t - t_i < t_end),
+
+  v_dc linear through the regulator's measured vreg at vdd 0.665 V, the corner's vdd and 0.735 V;
+  dv_i a vdd step at t_i; h the measured move of vreg after a 70 mV step with a 100 ps edge, h_up
+  for a rise and h_dn for a fall: its mean over each 4 ns from the step over t_end = 1 us (the
+  model holds vreg over a reference period and the ring's phase integrates its frequency, so a
+  move faster than a period counts by its area), taken at t - t_i linearly between its rows. So vreg follows the measured response cycle by cycle and settles at the DC value
+  (the DC rejection) once the response's span has passed. A step of another size is scaled from
+  the 70 mV one (the tasks' first step, from the corner's vdd to 0.665 V, is half of it).
+  Noise: vreg's measured one-sided PSD S_v(f) (.noise at vreg with vref's noise, log-log between
+  points, held beyond them) is drawn once a reference cycle as v_k from a 2^20-cycle sequence
+  (4.2 ms, periodic; its own random stream) synthesized once: each FFT bin a complex Gaussian of
+  E|X_k|^2 = n f_ref S_v(f_k) / 2 and its mirror, inverse-transformed (variance = the PSD's
+  integral to 125 MHz). It enters as FM through the ring's supply gain at the running code,
+  df_reg = K_v(c, k) v_k, held over the cycle; the sequence is read by the reference count, so a
+  snapshot repeats it.
 - **Ring phase noise, an estimate** (the corner's coefficients come from the ring's ISF and
   `.noise`, benches/ring_noise.py; the test folder's are placeholders): white FM with one-sided PSD S_w = 2 (1 MHz)^2 10^(L1M/10) (f0/f_meas)^2 (L at
   constant ring power goes as f0^2), drawn once a reference cycle as a frequency offset of variance
@@ -80,7 +104,8 @@ noise at a reference edge, a drift step).
   the same way after each reference rising edge (retime_fall_cycles, retime_fall_delay_ps,
   retime_fall_aperture_ps; without them, as the rise).
 - **TDC drift** (M3): with the line's stage delay measured at the corner and at the three drift
-  conditions (tdc_tau_line_*), tau is interpolated as the DCO and each window's time axis is scaled
+  conditions (tdc_tau_line_*: the ramp's end, vdd 0.665 and 0.735 V), tau is interpolated in
+  temperature and in vdd (the line runs from vdd, not vreg) and each window's time axis is scaled
   by tau(corner)/tau(now) around its own reference edge before the lookup; without them the TDC
   does not drift.
 - **Register writes** are taken at a ckr rising edge (reg_we held over that edge only); reads are
@@ -94,6 +119,14 @@ Run lengths are counts of reference cycles. With `--start cal` (the default, wha
 the logic calibrates itself: RATIO = 20, CTRL = run | cal | track_en, until STATUS shows
 calibration done (at most 3,000,000 cycles, 12 ms), then lock at 20. The stored table goes to
 `cal_table.csv` (coarse, fine, Kp, Ki, offset and the measured K_fine count, G and tau per N).
+Start-up (design review P2): the model's t = 0 is power-up (vdd at its level), where its reset
+begins (8 reference cycles). `startup_band_search_us` is the ckr edge at which the logic's
+sequencer enters band search (state S_CAL_BS, probed by its Verilated name) after its wait of
+PWRUP_CYCLES ckr cycles from reset; `startup_vreg_settle_us` the regulator's settle from power-up
+to within a race step (0.2 mV) of its DC value, as the model bench measured it (ldo.csv);
+`startup_vreg_margin_us` = the first less the second, positive when vreg has settled before the
+first race is timed. The DCO runs at the settled vreg from t = 0 (nothing the logic decides before
+its first race depends on the DCO's frequency); the margin figure is where the start-up is judged.
 
 - `bw` (`bw_n{10,15,20}_mhz`, `peaking_n*_db`, `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`;
   `bw.csv`): at each N, the reference is phase-modulated by A = 20 ps at fm = fref/M, M = 500, 250,
@@ -116,17 +149,25 @@ calibration done (at most 3,000,000 cycles, 12 ms), then lock at 20. The stored 
   temperature ramps 100 C in 250,000 cycles (1 ms) from the corner's temperature toward the other
   end of -40..125 C, then holds; losses are falls of the `locked` port. The bandwidth is measured
   there with the gains tracking left, and (N = 20) the 110 pairs run at the ramp's end. Supply: from
-  the calibrated state, 0.665, 0.735, 0.665, 0.735 V, 25,000 cycles (100 us) at each, losses
-  counted; (N = 20) the 110 pairs at 0.735 V, then again at 0.665 V. The TDC drifts by its line's
-  tau (above); the divider and retiming delays stay at the corner's.
+  the calibrated state, vdd 0.665, 0.735, 0.665, 0.735 V, 25,000 cycles (100 us) at each, losses
+  counted; (N = 20) the 110 pairs at 0.735 V, then again at 0.665 V. vdd reaches the DCO through
+  the regulator (above: its step response, then its DC rejection); the TDC's line follows vdd at
+  once by its tau (above); the divider and retiming delays stay at the corner's. Over the supply
+  steps the model prints `supply_vreg_dc_span_mv` (v_dc(0.735) - v_dc(0.665)),
+  `supply_vreg_step_peak_mv` (the largest |vreg - v_dc(vdd)| at a reference edge: the response's
+  peak as the loop saw it), `supply_vreg_min_v` and `supply_vreg_max_v`.
 - `jitter` (`jitter_rms_ps` and shares; `phase_noise.csv`): N = 20 (5.0 GHz), 4,000 cycles to settle,
   then 2^18 samples of theta_k = 2 pi (phi_k - phi_0 - N k); Welch (Hann, 2^16 a segment, half
   overlap, each segment's line removed); rms jitter = sqrt(integral of S_phi from 10 kHz to 100 MHz)
   / (2 pi f0). Runs: all sources; ring thermal alone; ring flicker alone; the reference alone at
-  +30 dB (it then dithers the TDC itself, so the loop is linear in it), scaled 30 dB down; noiseless;
-  all but thermal; all but flicker. Shares: ring thermal and flicker = sqrt(J_all^2 - J_without^2);
-  reference = the scaled run; TDC quantization and sigma-delta dither (which the logic cannot switch
-  off) = sqrt(J_all^2 - the three shares^2). `jitter_noiseless_ps` is the noiseless loop's limit
+  +30 dB (it then dithers the TDC itself, so the loop is linear in it), scaled 30 dB down; the
+  regulator alone (vreg's noise through K_v); noiseless; all but thermal; all but flicker; all but
+  the regulator. Shares: ring thermal, ring flicker and regulator (`jitter_regulator_ps`) =
+  sqrt(J_all^2 - J_without^2); reference = the scaled run; TDC quantization and sigma-delta dither
+  (which the logic cannot switch off) = sqrt(J_all^2 - the four shares^2); `jitter_rms_ps` (all
+  sources) is the jitter row's total, the regulator in it. `jitter_only_regulator_ps` is the
+  regulator's run alone (like the ring's `jitter_only_*`: without the ring's noise the TDC is
+  less dithered, so an alone figure is not a share). `jitter_noiseless_ps` is the noiseless loop's limit
   cycle, not a share. The CSV holds L(f) = S_phi/2 in dBc/Hz of each single-source run, averaged
   over 20 bins a decade.
 - `monitor` (`monitor_detect_races[_case]`, `monitor_false_flags`, `monitor_races_judged`):
@@ -230,7 +271,9 @@ calibration done (at most 3,000,000 cycles, 12 ms), then lock at 20. The stored 
   `step.csv` (`t_ns` from the ckr edge that takes the RATIO write, at the middle of each reference
   cycle; `f_ghz` averaged over that cycle) and prints `relock_ns`; a step that does not relock in
   20 us prints `step_relock_timeout = 1` and exits 1.
-- `selftest`: table and TDC checks; from a preset start of the designed row at N = 20: R1 in the
+- `selftest`: table and TDC checks (the supply tables returned at their vreg, df/dvreg positive);
+  the regulator (a vdd step from the corner's vdd to 0.735 V: vreg at every reference edge equals
+  the measured response there, then the DC value); from a preset start of the designed row at N = 20: R1 in the
   loop (the first divided edge 30 ps late lowers the integrator and the code), lock, lock held
   with no fault over 10,000 cycles with every noise source on, the measured transfer against the
   sampled loop (-3 dB within 15 %, |H| within 0.6 dB up to 20 MHz), and a restored snapshot
@@ -262,19 +305,27 @@ CSV, a header line, `#` lines skipped; times in ps, frequencies in Hz.
 
 | file | columns | use |
 |---|---|---|
-| `dco_nom.csv`, `dco_hot.csv` or `dco_cold.csv` (the ramp's end temperature), `dco_vlo.csv` (0.665 V), `dco_vhi.csv` (0.735 V) | `coarse,fine,f_hz` | every coarse code at fine 0 and 63; fine 0, 8, ..., 56, 63 at three bands. `dco_vlo` is not read when the corner's supply is 0.665 V, nor `dco_vhi` at 0.735 V |
+| `dco_nom.csv`, `dco_hot.csv` or `dco_cold.csv` (the ramp's end temperature), `dco_vlo.csv`, `dco_vhi.csv` (the DCO's supply vreg at `vreg_lo_v`, `vreg_hi_v`: vref -+ 1 %, vdd held) | `coarse,fine,f_hz` | every coarse code at fine 0 and 63; fine 0, 8, ..., 56, 63 at three bands (the drift tables: fewer measured, the rest filled by the bench) |
+| `ldo.csv` | `name,value` | the regulator at the DCO's load: `vdd_lo_v`, `vdd_hi_v` (0.665, 0.735), `vreg_at_vdd_lo_v`, `vreg_at_vdd_v`, `vreg_at_vdd_hi_v` (its DC output there), `step_dvdd_v` (0.070), `startup_settle_ns` (power-up to within 0.2 mV); the bench adds `load_ua`, `load_ua_per_v`, `idd_ua` (not read) |
+| `ldo_step.csv` | `t_ns,dvreg_up_v,dvreg_dn_v` | vreg's move after a vdd step of +70 / -70 mV, its mean over each 4 ns, rows every 4 ns from 0 (the step's mid-edge; t_ns the period's start) |
+| `ldo_noise.csv` | `f_hz,svreg_v2_hz` | vreg's one-sided noise PSD with vref's, f rising |
+| `ldo_start.csv` | `t_ns,vreg_v` | the power-up run every 4 ns (not read; for the plot and the reader) |
 | `tdc.csv` | `dt_ps,q` | q = the 16 flops, bit i = q_i, for dt from -2,000 to +2,000 ps |
 | `delays.csv` | `name,value` | `div_delay_ps`, `div_latency_cycles`, `retime_cycles`, `retime_delay_ps`, `tdc_tau_ps` (used by the preset start only); optional: `retime_aperture_ps`, `retime_fall_cycles`, `retime_fall_delay_ps`, `retime_fall_aperture_ps`, `tdc_tau_line_ps`, `tdc_tau_line_ramp_ps`, `tdc_tau_line_vlo_ps`, `tdc_tau_line_vhi_ps` |
 | `noise.csv` | `name,value` | `white_fm_dbc_1mhz` (L at 1 MHz from white FM alone at `f_meas_hz`), `flicker_corner_hz`, `f_meas_hz` |
-| `corner.csv` | `name,temp_c,vdd_v,temp_ramp_end_c` (one row), or `name,value` rows | the corner |
+| `corner.csv` | `name,temp_c,vdd_v,temp_ramp_end_c,vreg_v,vreg_lo_v,vreg_hi_v` (one row), or `name,value` rows | the corner; vreg_v = vref (the tables' supply) |
 
 ## Test data
 
 `tests/cases/model_tt/` is a tt-shaped corner folder written by `model/tests/make_case_tt.py`
 from the first cut's measured notes, not from a new simulation: the DCO note's fmax, fmin, band
 8 ends, K_fine at both ends of the fine range and carry steps (fitted to f = F0/(1 + (c(1+bc) +
-r w(k/63))/c0)); its -1,113 ppm/C and 1.58 %/% of supply as +100 C and +-5 % tables (an estimate);
+r w(k/63))/c0)); its -1,113 ppm/C and 1.58 %/% of supply as a +100 C table and tables at vreg
+= vref -+ 1 % (0.6138, 0.6262 V about 0.620 V; an estimate);
 the TDC note's tt transfer thresholds in both windows; the divider note's 21.04 ps and N + 1; the
 retiming note's two cycles and 52 ps; the line's tau +11 % at +100 C and -/+8 % at 0.665 / 0.735 V
 (the design review's M3 figures); noise placeholders (-80 dBc/Hz at 1 MHz at 5 GHz, the
-review's L7 bound, and a 1 MHz flicker corner). `step_19_20.state` is the step test's start.
+review's L7 bound, and a 1 MHz flicker corner); the regulator's first cut as the model bench's
+development run measured it at tt (2026-12-21; DC points, the response's 4 ns means, the noise at
+ten frequencies, the start-up settle; the cell has moved on since: test inputs, not its figures).
+`step_19_20.state` is the step test's start.

@@ -21,7 +21,7 @@ are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and t
 | `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle: the row follower's d·N/N' (its product formed serially before it, 12 cycles) |
 | `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error; the offset in use, the two thresholds and 6·Kp are registered a cycle ahead, off the loop's path to the fine code |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
-| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row; preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
+| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row, its first band-search race no earlier than 1,024 `ckr` cycles after reset (PWRUP_CYCLES: the regulator settled, design review P2); preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
 | `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table (one array, "Table" below) with its two read ports (bus by TSEL, sequencer by one row index) and the live copy of the running row; MEAS of the last calibration; sticky faults and error bits |
 | `reg_rmux` | `reg_rmux.sv` | the bus read multiplexer: the word at `reg_addr`, the address decoded once and each word gated by its select (an AND-OR tree); kept as its own module through synthesis (`keep_hierarchy`) so that the address's path stays a decoder and the tree: flattened, it was 23 cells deep and missed the 500 ps between the interface's budgets (run F-3) |
 | `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio, N − 4 from a realigning hold's start to the first `ckr` rising edge after its release (the preload: the first divided edge lands on its reference edge, N2); `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
@@ -303,6 +303,7 @@ outside the rising window, saturating.
 |---|---|
 | `cal_write_during_cal`, `cal_write_taken_at_end` | RATIO ← 15 1 ms into start-up (calibrating) reads back; after calibration the loop locks at 15 (div_p 7, div_s 1) |
 | `startup_done`, `startup_no_band_fail` | calibration ends within 6 ms with no band failed (figure `startup_ms`) |
+| `startup_waits_regulator` | the first band-search race starts at least 1,024 `ckr` cycles after reset though CTRL.run comes 4 cycles after it (design review P2: the regulator's vref filter is precharged at power-up and vreg settles within 0.35-0.41 us by the model bench's measurement; figure `startup_first_search_cycles`, 1,027 in the development session's run) |
 | `s3_locked_low_in_cal` | `locked` never high while calibrating |
 | `gain_norm_g_within_10pct` | every ratio's G, as MEAS holds it when that ratio's calibration stores its row, within 10 % of the model's K_fine/(N·fref²·τ) at the stored codes (figures `gain_g_error_max_pct`, `gain_tau_error_max_pct`); over the bus, MEAS then reads the last ratio calibrated (20) and its G and τ |
 | `table_codes_in_range` | every stored fine code within 10..54, every offset within 20..50 LSB |
