@@ -640,21 +640,31 @@ def ldo_dc_noise(rundir, header, i0, gl, ldo_sp=LDO_SP):
     return r
 
 
+def _ldo_transient(rundir, deck, out, header, ldo_sp, params, extra, tstop, what, unit):
+    """One transient deck of the regulator: write its include, run it, read its wrdata file `out`
+    (time and two columns) and check the run reached tstop. Returns (t, (col1, col2))."""
+    prepare(rundir, deck)
+    _ldo_inc(rundir, header, ldo_sp, params, extra)
+    path = os.path.join(rundir, out)
+    if os.path.exists(path):
+        os.remove(path)
+    run_deck(rundir, deck, deck[:-3] + ".log")
+    t, cols = _read_wrdata(path, 2)
+    if t[-1] < tstop * (1 - 1e-9):
+        raise MeasError("%s: the run ended at %.1f %s of %.1f (%s)"
+                        % (what, t[-1] / unit, "ns" if unit == 1e-9 else "us", tstop / unit, rundir))
+    return t, cols
+
+
 def ldo_step(rundir, header, i0, gl, v_from, v_to, ldo_sp=LDO_SP):
     """vreg's move after a vdd step v_from -> v_to (100 ps edge), its mean over each reference
     period from the step's mid-edge over LDO_STEP_SPAN: (t_s array of the periods' starts, dvreg
     array, vreg before the step)."""
-    prepare(rundir, "model_ldo_step.sp")
     tstop = LDO_STEP_T0 + LDO_STEP_SPAN + 2 * LDO_T_REF
-    _ldo_inc(rundir, header, ldo_sp, [("i0", i0), ("gl", gl), ("vfrom", v_from), ("vto", v_to),
-                                      ("tstep", LDO_STEP_T0), ("tstop", tstop), ("tmax", 1e-9)])
-    path = os.path.join(rundir, "ldo_step.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    run_deck(rundir, "model_ldo_step.sp", "model_ldo_step.log")
-    t, (v, vd) = _read_wrdata(path, 2)
-    if t[-1] < tstop * (1 - 1e-9):
-        raise MeasError("regulator step: the run ended at %.1f ns of %.1f (%s)" % (t[-1] * 1e9, tstop * 1e9, rundir))
+    t, (v, _) = _ldo_transient(rundir, "model_ldo_step.sp", "ldo_step.txt", header, ldo_sp,
+                               [("i0", i0), ("gl", gl), ("vfrom", v_from), ("vto", v_to),
+                                ("tstep", LDO_STEP_T0), ("tstop", tstop), ("tmax", 1e-9)], "",
+                               tstop, "regulator step", 1e-9)
     before = v[t <= LDO_STEP_T0 - LDO_EDGE_S]
     if len(before) < 3 or np.ptp(before) > 1e-5:
         raise MeasError("regulator step: vreg not steady before the step (moves %.3g V; %s)"
@@ -674,17 +684,10 @@ def ldo_startup(rundir, header, i0, gl, v_final, ldo_sp=LDO_SP):
     """Power-up: vdd from 0 to the corner's vdd over LDO_START_RAMP, every node from 0 V.
     Returns {'settle_s': the last time, from the ramp's end, that |vreg - v_final| exceeded a race
     step (0.2 mV), 'settled': whether vreg stays within it to the run's end, 't', 'vreg'}."""
-    prepare(rundir, "model_ldo_start.sp")
     tstop = LDO_START_RAMP + LDO_START_SPAN
-    _ldo_inc(rundir, header, ldo_sp, [("i0", i0), ("gl", gl), ("tramp", LDO_START_RAMP), ("tstop", tstop),
-                                      ("tmax", 2e-9)], LDO_START_IC)
-    path = os.path.join(rundir, "ldo_start.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    run_deck(rundir, "model_ldo_start.sp", "model_ldo_start.log")
-    t, (v, _) = _read_wrdata(path, 2)
-    if t[-1] < tstop * (1 - 1e-9):
-        raise MeasError("regulator start-up: the run ended at %.1f us of %.1f (%s)" % (t[-1] * 1e6, tstop * 1e6, rundir))
+    t, (v, _) = _ldo_transient(rundir, "model_ldo_start.sp", "ldo_start.txt", header, ldo_sp,
+                               [("i0", i0), ("gl", gl), ("tramp", LDO_START_RAMP), ("tstop", tstop),
+                                ("tmax", 2e-9)], LDO_START_IC, tstop, "regulator start-up", 1e-6)
     out = np.abs(v - v_final) > LDO_RACE_STEP_V
     out[t < LDO_START_RAMP] = True
     idx = np.nonzero(out)[0]
