@@ -13,7 +13,8 @@ the corner's (tt: both; ss: 0.735; ff: 0.665).
 1. Codes, at the corner, nominal devices, in this run: the DCO deck benches/dco.sp
    (benches/dco_meas.py) with the same load as here (OBUF into 20 fF, 2 fF on ckd) finds the
    coarse band whose fine range holds each target and the fine code nearest it (trap, 50 steps
-   a cycle, one period after 1.5 of start-up a point; the period interpolated between fine codes).
+   a cycle, one period after 1.5 of start-up a point; the period interpolated between fine codes;
+   a target above band 0's fine 32 is looked for in band 0's fine 0..32).
 2. Mismatch: the 40 seeds of SEEDS (the same at every corner), each one ngspice run of
    benches/buffer.sp with mm = 1, so every device of the DCO and OBUF draws its delvtrand from
    sigvt1/sqrt(nfin); the three frequencies run in that one run on the same draw (one chip).

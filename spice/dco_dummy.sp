@@ -8,7 +8,7 @@
 Np1 o in vreg vreg pmos_rvt l=21n nfin=5 delvtrand={mm*sigvt1/sqrt(5)*agauss(0,1,1)}
 Nn1 o in vss vss nmos_slvt l=21n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
 Cw o vss {cwire*cscale}
-* the output buffer's second stage (pmos RVT 6, nmos LVT 14 fins, 0.055 fF a fin), which the real
+* the output buffer's second stage (pmos RVT 6, nmos LVT 12 fins, 0.055 fF a fin), which the real
 * first stage drives: the same load on the stage (an unloaded output also stalls ngspice)
-Cg o vss {1.1f*cscale}
+Cg o vss {0.99f*cscale}
 .ends dco_dummy

@@ -2,7 +2,7 @@
 * Ports: in out vreg vdd vss. Stage 1 runs on the DCO's regulated supply vreg, as the ring that
 * drives it; stage 2, on vdd, restores the level (design review M4), stages 3 and 4 drive the load.
 *
-* Four inverters, non-inverting overall, p/n fins 5/4, 6/14, 18/18, 54/54. Gate cap is about
+* Four inverters, non-inverting overall, p/n fins 5/4, 6/12, 18/18, 54/54. Gate cap is about
 * 0.055 fF per fin (measured at tt with Miller), so 20 fF is about 360 fin-loads: an effort of
 * about 40 from stage 1's 9 fins, about 2.5 a stage over four stages.
 * Stage 1 is skewed to centre the duty (docs/obuf.md): the ring node ph0 rises slower than it
@@ -17,10 +17,10 @@
 .subckt obuf in out vreg vdd vss
 * stage 1: 5/4 fins (was 2/2): about half the threshold's mismatch variance (OBUF's own duty
 * sigma 0.82 -> 0.61 %, 5 GHz, tt, run OB-2) and sharper n1 edges (20-80 % about 15/10 ps against
-* 20/12 ps), which also cut the vdd sensitivity of stage 2. It loads ph0 with 9 fins of gate:
-* the DCO's frequency at a given code falls 2-5 % (4/4: 3.9 % at tt band 6; 5.3 % at ss band 0),
-* and the DCO's dummies on ph1 and ph2 (dco_dummy) are this same stage, so the ring stays
-* symmetric.
+* 20/12 ps), which also cut the vdd sensitivity of stage 2. It loads ph0 with 9 fins of gate,
+* not 4: the DCO runs 2-6 % slower at a given code (ss, doubled wires, code 0,0: 5.584 -> 5.231
+* GHz, run OB-2), and the DCO's dummies on ph1 and ph2 (dco_dummy) are this same stage, so the
+* ring stays symmetric.
 * pmos RVT 5 fins: one fin more than the nmos raises the threshold a little from the 4/4 stage's
 * (clk_out's duty -1.0 point at 5 GHz, -0.8 at 2.5 GHz, tt, run OB-2), which centres the output
 * over the corners and supplies; a narrower nmos would do the same with more mismatch
@@ -31,14 +31,16 @@ Nmn1 n1 in vss vss nmos_slvt l=21n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,
 * stage 2: effort about 2.5 from stage 1; sharpens n1's edges to about 10 ps, and restores the
 * level: n1 high is vreg, 51-109 mV under vdd (ss-ff), below the RVT pmos's threshold, so the
 * pmos turns off. Its threshold must sit near n1's middle, vreg/2, not vdd/2, so the nmos is
-* LVT and strong: 14 fins against the pmos's 6 (with the 4/4 first stage, 10 fins: nominal duty
-* 51.9 / 51.8 / 51.1 % at 5.0 / 3.75 / 2.5 GHz, tt, 0.700 V; 14 fins: 50.8 / 51.3 / 50.8 %,
-* runs OB-2, OB-3). The duty still rises with vdd, about +1.5 points per 100 mV at 5 GHz: the
-* pmos's gate drive is vdd and the nmos's is vreg, so n2's rise speeds up with vdd and its fall
-* slows down; an LVT pmos cuts this by a fifth (and leaks with its gate at vreg), 18 fins of nmos
-* not at all (run OB-2).
+* LVT and strong: 12 fins against the pmos's 6 (the stage sets the last half point of centring:
+* with the 5/4 first stage, 14 fins put the worst mean - 3 sigma 0.5 points over row duty_low at
+* tt and ss and 0.1 under it at ss with doubled wires, the worst mean + 3 sigma 1.2-1.3 points
+* under row duty_high; 12 fins move the duty +0.49 / +0.37 / +0.27 points at
+* 5.0 / 3.75 / 2.5 GHz, tt, runs OB-4, OB-5). The duty still rises with vdd, about +1.5 points per
+* 100 mV at 5 GHz (tt): the pmos's gate drive is vdd and the nmos's is vreg, so n2's rise speeds
+* up with vdd and its fall slows down; an LVT pmos cuts this by a fifth (and leaks with its gate
+* at vreg), a wider nmos not at all, a wider stage 2 barely (run OB-2).
 Nmp2 n2 n1 vdd vdd pmos_rvt l=21n nfin=6 delvtrand={mm*sigvt1/sqrt(6)*agauss(0,1,1)}
-Nmn2 n2 n1 vss vss nmos_lvt l=21n nfin=14 delvtrand={mm*sigvt1/sqrt(14)*agauss(0,1,1)}
+Nmn2 n2 n1 vss vss nmos_lvt l=21n nfin=12 delvtrand={mm*sigvt1/sqrt(12)*agauss(0,1,1)}
 * stage 3: effort 3
 Nmp3 n3 n2 vdd vdd pmos_rvt l=21n nfin=18 delvtrand={mm*sigvt1/sqrt(18)*agauss(0,1,1)}
 Nmn3 n3 n2 vss vss nmos_rvt l=21n nfin=18 delvtrand={mm*sigvt1/sqrt(18)*agauss(0,1,1)}

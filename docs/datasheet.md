@@ -438,26 +438,27 @@ a power-on one-shot opens it 1.1-1.8 us after `vdd` rises (design review P2); th
 first band-search race no earlier than 1,024 `ckr` cycles (4.1 us) after reset (logic check
 `startup_waits_regulator`). 11 FinFETs.
 
-Figures of run G-4 (`signoff sim signoff/lomvar.toml ldo --corner C`, bench `ldo`, nominal devices,
-wires = 1, 2026-12-21, development session; `docs/ldo.md`, Runs, says what ran):
+Figures of run G-6 (`signoff sim signoff/lomvar.toml ldo --corner C`, bench `ldo`, nominal devices,
+wires = 1, the regulator and DCO as committed with this section, 2026-12-21, development session;
+`docs/ldo.md`, Runs):
 
 | figure | tt | ss | ff | plan target |
 |---|---|---|---|---|
-| `vreg` at the heaviest load, worst error against `vref` | 619.36 mV, -0.12 % | 612.00 mV, -0.33 % | 625.51 mV, -0.09 % | +- 1 % |
-| dropout at the heaviest load (1.3 times the DCO's fastest code) | 6.2 mV | 15.1 mV | 4.8 mV | <= 35 mV |
-| DCO frequency error for a 70 mV `vdd` step (0.665 <-> 0.735 V), at DC, worst of fine 0 / 32 / 63 | 0.028 % | 0.036 % | 0.035 % | <= 0.5 % |
-| the same within 100 ns (4 ns means) | 0.027 % | 0.040 % | 0.036 % | <= 0.05 % |
-| noise at `vreg`, worst over 0.1-100 MHz (at 0.1 MHz), `vref`'s 100 nV/rtHz (assumed) included | 3.92 nV/rtHz | 5.58 nV/rtHz | 3.07 nV/rtHz | <= 6 nV/rtHz |
-| ringing after a load step at the lightest and heaviest load | none | 0.01 % | 0.50 % (a 0.1 uV undershoot) | stable |
-| quiescent current, power | 546 uA, 382 uW | 466 uA, 310 uW | 674 uA, 495 uW | sized for noise |
-| power-up: `vreg` within 0.2 mV of its final value | 125 ns | 212 ns | 112 ns | before band search |
-| the DCO's supply gain df/dvreg at fine 0 / 32 / 63 | 17.7 / 16.3 / 15.4 GHz/V | 16.2 / 14.8 / 13.7 GHz/V | 17.3 / 16.1 / 15.1 GHz/V | |
-| the DCO's df/dvdd with `vreg` held, fine 0 / 32 / 63 (through the drivers and restoring stages) | 19.3 / 2.2 / -8.0 MHz/V | 29.5 / -1.9 / -22.5 MHz/V | 11.3 / 2.1 / -1.7 MHz/V | (M1) |
+| `vreg` at the heaviest load (1.3 times the DCO's fastest code), worst error against `vref` | 619.28 mV, -0.13 % | 611.68 mV, -0.38 % | 625.47 mV, -0.10 % | +- 1 % |
+| dropout at the heaviest load | 7.5 mV | 17.4 mV | 5.8 mV | <= 35 mV |
+| DCO frequency error for a 70 mV `vdd` step (0.665 <-> 0.735 V), at DC, worst of fine 0 / 32 / 63 at the band near 5 GHz | 0.022 % | 0.032 % | 0.036 % | <= 0.5 % |
+| the same within 100 ns (4 ns means) | 0.021 % | 0.034 % | 0.038 % | <= 0.05 % |
+| noise at `vreg`, worst over 0.1-100 MHz (at 0.1 MHz), `vref`'s 100 nV/rtHz (assumed) included | 3.92 nV/rtHz | 5.60 nV/rtHz | 3.07 nV/rtHz | <= 6 nV/rtHz |
+| overshoot after a 10 % load step at the lightest / heaviest load | 0.00 / 0.00 % | 0.00 / 0.00 % | 0.00 / 2.1 % (0.49 uV after a 22.8 uV step, settled within 1 ns) | stable |
+| quiescent current, power | 546 uA, 382 uW | 466 uA, 310 uW | 673 uA, 495 uW | sized for noise |
+| power-up: `vreg` within 0.2 mV of its final value; the precharge switch opens | 125 ns; 1.44 us | 212 ns; 1.75 us | 111 ns; 1.12 us | before band search (4.1 us) |
+| the DCO's supply gain df/dvreg at fine 0 / 32 / 63 | 17.2 / 16.1 / 15.2 GHz/V | 16.0 / 14.8 / 14.0 GHz/V | 17.6 / 16.5 / 15.5 GHz/V | |
+| the DCO's df/dvdd with `vreg` held, fine 0 / 32 / 63 (through the drivers and restoring stages) | 13.0 / 2.1 / -6.4 MHz/V | 23.4 / 0.0 / -14.4 MHz/V | 9.5 / 1.8 / 0.3 MHz/V | (M1) |
 
 Phase margin 74-91 degrees from 155 uA to 10 uA of load (design runs of the regulator's
 development, not the bench; `docs/ldo.md`). Not run: mismatch seeds of the regulator (a trim
 sensitivity was run instead: one sigma of the feedforward's devices moves the step's error by about
-0.013 % at ss, more than ss's 0.010 % margin; `signoff/pending`, ldo_mismatch), doubled wires.
+0.013 % at ss, about ss's 0.016 % margin in G-6; `signoff/pending`, ldo_mismatch), doubled wires.
 The bench judges no row of the specification, so `signoff run` leaves it out of CI
 (`signoff/pending`, ldo_bench_in_ci). The model takes the regulator as measured at each corner
 (bench `model`: DC rejection, the step's response cycle by cycle, `.noise` as frequency noise through
@@ -494,4 +495,4 @@ Each figure above names one of these runs (commits in the README's Results where
 | F-6 | F-5 at 40 % utilisation and placement density 0.50, routability-driven placement on, routed | `docs/flow.md` |
 | S-2 | the logic of commit 373ddfa through the flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`), 2026-12-21 (development session): 15,745 ASAP7 cells | `rtl/README.md` (Size) |
 | ringnoise | bench `ringnoise` at each corner, 2026-12-20 (development session) | `docs/noise.md` |
-| G-4 | `signoff sim signoff/lomvar.toml ldo --corner C` at tt, ss and ff, the regulator with its re-trimmed feedforward on the DCO whose fine bank takes the inverted bit, 2026-12-21 (development session) | section 11, `docs/ldo.md` |
+| G-6 | `signoff sim signoff/lomvar.toml ldo --corner C` at tt, ss and ff, the regulator with its re-trimmed feedforward and the power-on switch's hysteresis, on the DCO as committed (ring 10/20/5 fins, coarse unit 1.0 fF), 2026-12-21 (development session); G-4 and G-5 before it | section 11, `docs/ldo.md` |

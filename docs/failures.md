@@ -617,3 +617,17 @@ last. Figures are from the runs named.
     ramp. Fix (`spice/ldo.sp`): 20 mV of hysteresis (closes above 0.37 V, opens below 0.33 V),
     as a power-on detector has. The same deck by hand with the fix: vreg within 0.2 mV of its
     final 625.60 mV 0.39 us after the ramp began, no overshoot.
+
+86. **The top of the range fell back to 5.23 GHz at ss with doubled wires** (DCO, rows
+    `range_high` and the buffer bench's 5 GHz point). Cause: after the 4/3 ring (entry 81) the
+    output buffer's first stage grew to 5/4 fins for the duty's spread (its dummies on the other
+    two ring nodes with it) and the fine cells' source and drain now sit on the ring nodes
+    (entry 83); bench `dco` at ss with `-D wires=2` (run B-9, 2026-12-21, development session)
+    read fmax 5.23 GHz, still over 5.0, but band 0 at fine 32 only 4.86 GHz, so the buffer bench
+    found no code for its 5 GHz point there (the buffer helper's run OB4 at ss, wires = 2,
+    failed). Run RS-2 (the same day, a scratch deck of the DCO as in entry 81): the ring 5/4 as
+    wide again (10/20/5 fins) gave 6.31 GHz at ss (wires = 2) but 2.56 GHz at ff at band 63 fine
+    63 (row `range_low` at most 2.5); with the coarse unit at 0.92 fF, 2.33 GHz; at 1.0 fF,
+    2.22 GHz, with the fine bank spanning 2.06 / 1.74 coarse units at tt / ss (wires = 2) and
+    K_fine 6.45 MHz/LSB near 5 GHz at tt. Fix: ring 10/20/5 fins (`spice/dco_stage.sp`),
+    coarse unit 1.0 fF (`spice/dco_cunit.sp`).

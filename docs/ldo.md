@@ -123,6 +123,18 @@ All runs nominal devices (mm = 0), the specification's wire load (lomvar-w1), on
   attempt 6). `signoff sim signoff/lomvar.toml ldo --corner C --out /work/hx/ldo2/G4-C`. Wall
   minutes: 3.4 / 3.2 / 3.0 (tt and ss side by side, then ff beside a few one-second dc runs).
 
+- **G-5** tt / ss / ff (the lead's, /work/hx/me/g5): G-4's cell with 20 mV of hysteresis on the
+  power-on switch (`vh=0.02`, docs/failures.md 85), on the DCO of that time (ring 8/16/4 fins, coarse
+  unit 0.77 fF): dc_err_pct -0.027 / -0.036 / 0.034, step_err_pct 0.027 / 0.039 / 0.035, noise_nv_max
+  3.92 / 5.58 / 3.07, precharge_open_us 1.44 / 1.75 / 1.12, as G-4's within a few thousandths.
+- **G-6** tt / ss / ff (the lead's, /work/hx/me/g6, run side by side): the same cell on the DCO as
+  committed (ring 10/20/5 fins, coarse unit 1.0 fF, docs/failures.md 86): vreg_err_pct -0.13 /
+  -0.38 / -0.10, dropout_mv 7.5 / 17.4 / 5.8, dc_err_pct -0.022 / 0.032 / 0.036, step_err_pct
+  0.021 / 0.034 / 0.038, noise_nv_max 3.92 / 5.60 / 3.07, iq_ua 546 / 466 / 673, settle_ns 125 /
+  212 / 111, uic_settle_ns 1.3 / 17.3 / 0.30; ring_heavy_pct at ff 2.1 (read from the waveform: a
+  0.49 uV overshoot after a 22.8 uV load step, settled within 1 ns). The datasheet (section 11)
+  gives G-6.
+
 Figures of G-4 (G-3 in brackets where it differs in a figure that matters; G-2's errors are in the
 attempts):
 

@@ -8,8 +8,10 @@ are in "On the regulated supply" at the end.
 
 ## Structure and sizes
 
-Four inverters (non-inverting overall), p/n fins: 2/2, 6/8, 18/18, 54/54. All RVT but stage 1's
-nmos, which is SLVT (the second attempt at rows duty_low and duty_high, below).
+Four inverters (non-inverting overall), p/n fins: 5/4, 6/12, 18/18, 54/54 since the third
+attempt (runs OB-4, OB-5, the last section); stage 1's nmos is SLVT, stage 2's LVT, the rest RVT.
+The bullets below describe the second attempt (2/2, 6/8, all on vdd), whose reasons for the skew
+and the later stages still hold.
 
 - Stage 1 keeps nfin 2/2, so ph0's load (4 fins of gate) is as before; the DCO loads its other
   ring nodes with equal dummies (`spice/dco_dummy.sp`, the same devices), so the ring stays
@@ -217,7 +219,7 @@ stages 2-4 on `vdd`. The benches changed with it (development session, 2026-12-2
   OBUF's stage 1 on the same `vreg`; ph0's own duty read at vref/2. Every figure name is kept.
   Two changes of method, both stated in the script's docstring:
   1. One whole cycle a seed after 0.8 periods of start-up (2.5 periods a run, was three cycles in
-     4.5). The DCO's 70 control drivers make a transient cost about 2.7 times as much as before
+     4.5; since run OB-4 after 1.05 periods, 2.7 a run: the third attempt below). The DCO's 70 control drivers make a transient cost about 2.7 times as much as before
      (18 s against about 6.7 s, tt, a loaded machine): three cycles would take about 36 minutes a
      corner. On the regulated DCO (tt, seed 1009, all runs) clk_out's cycles from 0.67-0.96 periods
      in agreed with the later ones within 0.02 % of duty (within 0.005 % from 0.93 periods in); the
@@ -280,3 +282,108 @@ clk_out minus ph0's duty (at stage 1's threshold, about 0.39 vreg) has a sigma o
 of n1's 0..vreg swing, so n1's rise (clk_out's fall) is seen later. This is the buffer's and the
 ring's design, not the bench's (spice/obuf.sp and spice/dco_stage.sp are not this bench's
 files); not run here: ss, ff, doubled wires.
+
+## Third attempt: a wider, recentred first stage (runs OB-2 to OB-4)
+
+After B-2 the duty rows were at risk on the regulated supply (B-2, tt: `duty_lo_pct` 45.20,
+`duty_hi_pct` 57.61, sigma 1.5-1.8 %). Three things were found and changed (development session,
+2026-12-21).
+
+**B-2's sigma was partly an artefact.** The buffer bench's netlist includes the leaves from the
+working tree, and every seed starts its own ngspice run, so a leaf edited during a run changes the
+design between seeds. `spice/obuf.sp` changed at 21:50 (stage 2's nmos to LVT 10 fins) while B-2
+ran (21:31-21:57): clk_out minus ph0's duty (at 0.39 vref, 5.0 GHz) averaged 1.99 % over the 25
+seeds before and -0.05 % over the 15 after. A bench run's figures hold only if no leaf it includes
+changed while it ran.
+
+**The bench read an unsettled cycle.** With the fine bank that takes the inverted bit, clk_out's
+first rise after the stopped start (0.80-0.85 periods in) is not settled: in OB-3's nominal run at
+tt the cycle that starts there read 50.15 / 50.82 / 50.47 % at 2.5 / 3.75 / 5.0 GHz, the later
+ones 50.78 / 51.26 / 50.79 %, and a seed's one cycle after 0.8 periods took that rise or not with
+its frequency. `benches/buffer.py` now leaves out 1.05 periods and runs 2.7 periods a seed
+(4.7 the nominal run); the nominal runs since repeat their three cycles within 0.006-0.010 %.
+Its band search also accepts a target above band 0's fine 32 and below its fine 0 (band 0's upper
+half), where 5.0 GHz lies at ss with doubled wires once the ring is loaded more (OB-4).
+
+**Mismatch: stage 1 dominates OBUF's share.** A replay deck (development, in the run folder, not
+committed): one settled cycle of ph0 from the nominal DCO + OBUF run, repeated as a PWL source into
+one nominal and 20-30 mismatch copies of OBUF, each into 20 fF, at 0.665 / 0.700 / 0.735 V; it
+reproduces the full deck's nominal duty within 0.01 %. Run OB-2 (tt, 5 GHz band, 30 copies):
+OBUF's own duty sigma 0.82 % with the 2/2 first stage, 0.78 % with mismatch on stage 1 alone,
+0.21 % on stage 2 alone. Stage 1 (2 fins a device, 14 mV) sits on ph0's slow edges: about 10 mV of
+threshold spread times ph0's 0.18 ps/mV (rise and fall together) is about 1.8 ps, 0.8 % of a 5 GHz
+period. 4/4: 0.54-0.62 %, 6/6: 0.47-0.49 %. The ring's own share (ph0's duty at vref/2 or 0.4
+vref, 0.73-0.79 % over 40 seeds) is not OBUF's.
+
+Candidates, OB-2 replay on the ring loaded by a 4/4 stage (tt, 4.81 / 2.45 GHz), nominal duty at
+0.665 / 0.735 V, and OBUF's sigma at 0.700 V (30 copies, the same draws):
+
+| stage 1 (p RVT / n SLVT) | stage 2 (p RVT / n LVT) | 4.81 GHz | 2.45 GHz | sigma |
+|---|---|---|---|---|
+| 4 / 4 | 6 / 14 | 50.20 / 51.32 | 50.35 / 50.99 | 0.65 |
+| 4 / 3 | 6 / 14 | 48.64 / 49.80 | 49.12 / 49.79 | |
+| 4 / 4 | 6 / 18 | 49.47 / 50.62 | 49.88 / 50.54 | |
+| 5 / 4 | 6 / 14 | 49.18 / 50.26 | 49.56 / 50.18 | 0.61 |
+| 4 / 3 | 6 / 12 | 49.14 / 50.29 | 49.43 / 50.09 | 0.70 |
+| 5 / 4 | 6 (LVT pmos) / 14 | 50.28 / 51.13 | | |
+| 5 / 4 | 9 / 20 | 49.64 / 50.65 | | |
+| 5 / 4, stage 2 on vreg (6 / 6 SLVT), stage 3 restores (18 / 24 LVT) | | 51.29 / 50.24 | 50.70 / 50.16 | |
+
+The vdd sensitivity (about +1.1 points over 0.665-0.735 V at 5 GHz) comes from stage 2's two
+drives: its pmos's gate swings to vdd, its nmos's to vreg, so n2's rise speeds up with vdd and its
+fall slows. A wider or stronger nmos does not change it, a larger stage 2 barely, an LVT pmos cuts
+it by a fifth (and leaks with its gate at vreg); moving the restore to stage 3 only flips its sign.
+It stays.
+
+Kept: stage 1 pmos RVT 5, nmos SLVT 4 (the wider stage; one pmos fin more than nmos raises the
+threshold a little, -1.0 point at 5 GHz); stage 2 pmos RVT 6, nmos LVT 14; stages 3-4 as before.
+`spice/dco_dummy.sp` carries the same stage 1, and 1.1 fF (stage 2's 20 fins) on its output.
+
+Nominal DCO + OBUF (buffer.sp's deck, mm = 0, tt, codes 6,37 / 13,53 / 28,47), 2/2 against 4/4
+first stage: 5.006 / 3.751 / 2.500 GHz against 4.813 / 3.641 / 2.450 GHz at the same codes (-3.9 /
+-2.9 / -2.0 %); n1's 20-80 % edges 19.6 / 12.2 ps against 14.8 / 9.5 ps (5 GHz band). The ring
+loaded more runs slower at every code: at ss with doubled wires (vdd 0.665 V, vreg 0.614 V) band 0
+gives 5.584 GHz at fine 0 and 5.163 at fine 32 with the 2/2 stage, 5.231 and 4.860 with the 5/4
+stage (-6.3 %; at ss, wires = 1, 4/4: 5.512 against 5.820 GHz at code 0, 0).
+
+Run OB-3 (the 4/4, 6/14 buffer; `signoff sim ... buffer --corner tt|ss --out /work/hx/obuf/OB3-*`):
+stopped at 19 (tt) and 17 (ss) seeds once the unsettled cycle was found. Re-read at 1.05 periods
+(the bench's own `duty_of`, stored waveforms): tt means 51.14 / 51.61 / 51.14 %, sigma 0.84 / 0.86
+/ 0.96 % (19 seeds), about 1 point above the middle; hence the 5/4 stage.
+
+Run OB-4 (the kept design; `signoff sim signoff/lomvar.toml buffer --corner C [-D wires=2] --out
+/work/hx/obuf/OB4[b]-buffer-C[-w2]`, 40 seeds, development session, beside two other simulations
+of this session and other helpers' runs):
+
+| figure | tt | ss | ff | ss, wires = 2 |
+|---|---|---|---|---|
+| `duty_lo_pct` (row duty_low, >= 45) | 45.53 | 45.49 | 46.11 | **44.89 (missed)** |
+| where | 0.665 V, 5.0 GHz | 0.665 V, 3.75 GHz | 0.665 V, 2.5 GHz | 0.665 V, 5.0 GHz |
+| `duty_hi_pct` (row duty_high, <= 55) | 53.78 | 53.83 | 53.75 | 53.70 |
+| where | 0.735 V, 3.75 GHz | 0.735 V, 2.5 GHz | 0.735 V, 5.0 GHz | 0.735 V, 2.5 GHz |
+| duty mean / sigma, 2.5 GHz (corner's vdd) | 49.98 / 1.00 | 49.92 / 1.02 | 49.68 / 0.99 | 49.58 / 1.06 |
+| duty mean / sigma, 3.75 GHz | 50.27 / 1.02 | 48.98 / 1.16 | 50.19 / 1.01 | 48.65 / 1.12 |
+| duty mean / sigma, 5.0 GHz | 49.53 / 1.11 | 48.97 / 1.05 | 50.64 / 1.04 | 48.09 / 1.06 |
+| nominal duty, corner's vdd, 2.5 / 3.75 / 5.0 GHz | 49.84 / 50.13 / 49.37 | 49.79 / 48.82 / 48.85 | 49.53 / 50.06 / 50.49 | 49.43 / 48.51 / 47.96 |
+| check seeds' shift at 5.0 GHz (8 seeds; mean / sigma) | -0.61 / 0.016 (0.665 V), +0.53 / 0.013 (0.735 V) | +1.29 / 0.040 (0.735 V) | -0.93 / 0.021 (0.665 V) | +1.42 / 0.041 (0.735 V) |
+| ph0's duty at vref/2 (mean) | 46.24 / 47.35 / 46.74 | 47.17 / 46.36 / 49.35 | 45.49 / 46.26 / 47.42 | 46.59 / 46.88 / 48.69 |
+| codes (coarse, fine) | 27,44 / 12,49 / 5,34 | 14,54 / 5,41 / 0,35 | 49,37 / 25,46 / 13,49 | 12,51 / 4,38 / 0,19 |
+| nominal run's three cycles agree within | 0.006 % | 0.007 % | 0.010 % | 0.007 % |
+| wall time (ngspice) | 15 m 42 s (15 m 40 s) | 15 m 25 s (15 m 21 s) | 12 m 50 s (12 m 48 s) | 14 m 16 s (14 m 12 s) |
+
+(The ss wires = 2 run is OB-4b: the first, OB-4 at ss wires = 2, stopped in the band search, whose
+range ended at band 0's fine 32, 4.86 GHz; it is fixed as above.) Spread decomposed from the 40
+seeds' waveforms: the ring node's own duty (at 0.4 vref) has a sigma of 0.73-0.80 % at every corner
+and band, OBUF's share (clk_out minus that) 0.62-0.84 %; they add in quadrature to 0.99-1.16 %.
+Read before the figures were taken (the nominal runs of tt and of ss with doubled wires, 2.5 and
+5.0 GHz): ph0 swings 0..0.58-0.60 V, 20-80 % rise / fall 42 / 29 ps at tt and 5.0 GHz (73 / 56 ps at
+2.5 GHz; 40 / 26 and 82 / 62 ps at ss, wires = 2); clk_out swings rail to rail with 13-25 mV of
+overshoot, 20-80 % edges 7-8 ps at tt and 11-14 ps at ss, one edge of each polarity a cycle.
+
+The spread over corners is larger at 5.0 GHz than at the lower bands: at ss with doubled wires the
+band is 0 and the fine code 19 (ph0's edges are the ring's fastest there, and OBUF's fixed delays a
+larger share of the period), at ff band 13. The worst mean - 3 sigma (all at 0.665 V) was 0.1-1.1
+points above row duty_low and 0.1 under it at ss with doubled wires, the worst mean + 3 sigma (at
+0.735 V) 1.2-1.3 points under row duty_high, so stage 2's nmos went from 14 to 12 fins (run OB-5 below): +0.49 / +0.37 / +0.27 points at 5.0 / 3.75 / 2.5 GHz nominal (tt,
+OB-4's own ph0 replayed: the replay gives the bench's nominal 48.76 / 49.91 / 50.54 / 50.14 %
+within 0.01 %).
