@@ -8,7 +8,7 @@
 * from vreg; en and the 69 code bits come from the logic at vdd and reach the ring and the banks
 * only through dco_drv and dco_fdrv (design review M1), so a step of vdd moves no load of the ring.
 *   ph0: the ring node that feeds the output buffer (outside, its only load is the buffer's
-*   first stage, an inverter of an RVT pmos and an SLVT nmos, 2/2 fins (spice/obuf.sp)); ckd: a buffered copy for the divider and retiming flop.
+*   first stage, an inverter of an RVT pmos and an SLVT nmos, 5/4 fins (spice/obuf.sp)); ckd: a buffered copy for the divider and retiming flop.
 * Ring: three dco_stage (NAND stages; en_r on stage 0, vreg on the others): ph2 -> ph0 -> ph1 -> ph2.
 * Equal loads on the three nodes: ph0 carries the ckd buffer here and the output buffer's first
 * stage outside; ph1 and ph2 each carry a dco_dummy (that inverter) and a dummy dco_cbuf.

@@ -278,3 +278,23 @@ q_max 3.52 fC, 61.5 uW. The largest flicker sources are stage 0's devices, then 
 driver's second-stage pmos (xdco.xen.np2), which drives stage 0's foot. The regulator's own noise
 is not in these figures. ph0's swing in the ISF transient is 0..0.617 V, and the bias points lie
 within 0.001..0.604 V.
+
+## After runs B-1 to B-8: the sizes as built on vreg
+
+Runs B-1 to B-8 measured the DCO with two-inverter drivers on all 70 bits and the first cut's
+fine cell. Three changes followed, each in `docs/failures.md`:
+
+- the fine cell takes the inverted bit on its gates, source and drain on the ring node (pmos RVT 3,
+  nmos LVT 1 fins), driven by one inverter a bit (`spice/dco_fcell.sp`, `spice/dco_fdrv.sp`):
+  the step stays near two coarse units on vreg's smaller swing, and the bank's 63 drivers cost 126
+  devices, not 252 (entry 83); en and the coarse bits keep `dco_drv`'s two inverters;
+- the output buffer's first stage, and with it the dummies on ph1 and ph2, grew to 5/4 fins for the
+  duty's spread (`docs/obuf.md`);
+- the ring is 5/3 as wide as the first cut (10/20/5 fins) and the coarse unit 1.0 fF (entry 86),
+  which place both ends of the range with margin: in the scratch runs RS-2, band 0 at ss with
+  doubled wires 6.31 GHz and band 63 fine 63 at ff 2.22 GHz; the fine bank spans 2.06 / 1.74
+  coarse units at tt / ss (wires = 2, band 10) and K_fine is 6.45 MHz/LSB near 5 GHz at tt.
+
+The DCO has 371 devices (ring 12, banks 189, the `ckd` buffer and the dummies 16, drivers 154). The
+bench's figures at every corner and both wire loads for these sizes come from the clean-clone CI
+run that followed them (the README names it).

@@ -631,3 +631,25 @@ last. Figures are from the runs named.
     2.22 GHz, with the fine bank spanning 2.06 / 1.74 coarse units at tt / ss (wires = 2) and
     K_fine 6.45 MHz/LSB near 5 GHz at tt. Fix: ring 10/20/5 fins (`spice/dco_stage.sp`),
     coarse unit 1.0 fF (`spice/dco_cunit.sp`).
+
+87. **Bench runs read leaves that changed under them** (development session of the regulator's
+    issue). Cause: signoff's `cells.spice` includes the leaves from the working tree by path, and
+    several helpers and the lead edited leaves while benches ran: run B-2 (buffer, tt) spans the
+    edit of `spice/obuf.sp` at 21:50 (clk_out minus ph0's duty 1.99 % before it, -0.05 % after),
+    OB-5 and the lead's model runs at ff (both wire loads) span the ring's resize at 23:31, whose
+    ff model tables came out mixed (band 14 at vreg - 1 % faster at fine 16 than at fine 0; the
+    model refused the table). Fix: no leaf is edited while a bench that includes it runs; a run's
+    figures count only if the leaves' file times lie before its start (runs G-6, OB-6 and the CI
+    run qualify; B-2, OB-5 and those model runs are not used).
+
+88. **The output buffer's duty on the regulated DCO, third attempt** (rows `duty_low`,
+    `duty_high`; the buffer helper's runs OB-2 to OB-6, `docs/obuf.md`). Causes and fixes in turn:
+    the first rise after the stopped start reads 0.3-0.6 % low with the new fine bank, and the
+    bench's 0.8-period cut took it for some seeds (fix: cut at 1.05 periods, 2.7 periods a seed);
+    stage 1 at 4/4 fins put the mean about 1 point high (OB-3; fix: pmos 5 fins); the larger
+    stage 1 slowed the ring 6 % and the bench's code search found no 5 GHz code at ss with
+    doubled wires (OB-4; fix: the search also reads band 0's upper half); duty_low missed there
+    at 44.89 % (OB-4b; fix: stage 2's nmos 12 fins, not 14). OB-6 on the committed tree: 46.17 /
+    53.79 % at tt, 45.07 / 53.76 % at ss with doubled wires (worst over 0.665, the corner's vdd
+    and 0.735 V). The level-restoring stage 2 still moves the duty by about 1.1 points over the
+    supply range; nothing tried removed it (an LVT pmos cut it by a fifth but leaks).

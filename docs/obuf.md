@@ -387,3 +387,33 @@ points above row duty_low and 0.1 under it at ss with doubled wires, the worst m
 0.735 V) 1.2-1.3 points under row duty_high, so stage 2's nmos went from 14 to 12 fins (run OB-5 below): +0.49 / +0.37 / +0.27 points at 5.0 / 3.75 / 2.5 GHz nominal (tt,
 OB-4's own ph0 replayed: the replay gives the bench's nominal 48.76 / 49.91 / 50.54 / 50.14 %
 within 0.01 %).
+
+Run OB-5 (stage 2's nmos 12 fins, tt and ss with doubled wires) was stopped after 4 and 6 seeds:
+`spice/dco_stage.sp` (the ring 5/3 as wide as the first cut) and `spice/dco_cunit.sp` (coarse unit
+1.0 fF) changed in the working tree at 23:31:42 while it ran. Its nominal runs (before the change)
+moved as the replay said: 49.77 / 48.97 / 48.54 % at ss with doubled wires, 0.665 V (OB-4b 49.43 /
+48.51 / 47.96), 50.12 / 50.50 / 49.84 % at tt, 0.700 V (OB-4 49.84 / 50.13 / 49.37).
+
+Run OB-6: the present tree (OBUF 5/4, 6/12, 18/18, 54/54; the ring 10/20/5 fins, coarse unit
+1.0 fF), `signoff sim signoff/lomvar.toml buffer --corner tt --out /work/hx/obuf/OB6-buffer-tt`
+and `... --corner ss -D wires=2 --out /work/hx/obuf/OB6-buffer-ss-w2`, 40 seeds, side by side
+with two other helpers' runs:
+
+| figure | tt | ss, wires = 2 |
+|---|---|---|
+| `duty_lo_pct` (row duty_low, >= 45) | 46.17 (0.665 V, 3.75 GHz) | 45.07 (0.665 V, 3.75 GHz) |
+| `duty_hi_pct` (row duty_high, <= 55) | 53.79 (0.735 V, 5.0 GHz) | 53.76 (0.735 V, 5.0 GHz) |
+| duty mean / sigma, 2.5 / 3.75 / 5.0 GHz (corner's vdd) | 49.97 / 0.98, 49.77 / 1.03, 50.29 / 0.99 | 49.02 / 1.09, 48.46 / 1.13, 49.26 / 0.99 |
+| nominal duty, corner's vdd | 49.80 / 49.64 / 50.15 | 48.87 / 48.28 / 49.15 |
+| check seeds' shift at 5.0 GHz (mean / sigma) | -0.58 / 0.014 (0.665 V), +0.51 / 0.011 (0.735 V) | +1.39 / 0.041 (0.735 V) |
+| ph0's duty at vref/2 (mean) | 45.38 / 45.54 / 48.51 | 44.77 / 45.68 / 49.74 |
+| codes (coarse, fine) | 31,54 / 16,50 / 8,54 | 16,34 / 7,39 / 2,45 |
+| nominal run's three cycles agree within | 0.035 % | 0.066 % |
+| wall time (ngspice) | 17 m 57 s (17 m 53 s) | 16 m 10 s (16 m 6 s) |
+
+Both rows are met at both; the narrowest is duty_low at ss with doubled wires, 0.07 points. The
+wider ring moved the lower bands' duty down (ph0 at 2.5 and 3.75 GHz, tt: 45.4 / 45.5 % against
+46.2 / 47.3 %), and 5.0 GHz up: the low end is now 3.75 GHz, the high end 5.0 GHz. The nominal
+run's cycles agree less closely than on the narrower ring (0.035-0.066 % against 0.006-0.010 %),
+still small against the sigma. Not run on the present tree: ss and ff at wires = 1, tt and ff at
+wires = 2 (OB-4 ran ss and ff on the narrower ring: 45.49 / 53.83 and 46.11 / 53.75).

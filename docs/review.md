@@ -23,7 +23,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R10 | simulation budgets | benches `loop` and `compare` print `sim_wall_s`; the whole-loop decks' options note (`docs/loop.md`); pending `loop_budget` where a run is over | see L2 |
 | R11 | band failure at the range ends | logic checks `range_above_flagged`, `range_below_flagged`, `failed_band_ratio_refused` (row `band_fail`) | covered |
 | R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); in the routed run F-5 every path meets it at the slow corner (worst +0.9 ps; the bus read reg_addr -> reg_rdata, 34.5 ps short in F-3, met with the read multiplexer kept as a module, `docs/failures.md` 77); the flow is not in CI (84 minutes on two cores); pending `R12` and the flow rows | pending (flow not in CI) |
-| S1 | a 70 mV supply step must lose lock | the model's supply steps (`drift_supply_lock_losses`, row `tracking`), the DCO bench's `dfdv_pct_pct`; the regulator comes after the specification; pending `lomvar:spec:tracking` and `S1` | pending (regulator) |
+| S1 | a 70 mV supply step must lose lock | the DCO runs from its regulator (`spice/ldo.sp`); the model takes the supply through the regulator as measured at each corner (bench `model`: DC rejection, the step's response cycle by cycle) and counts losses at the steps 0.665 <-> 0.735 V (`drift_supply_lock_losses`, row `tracking`; relock pairs after the steps, `relock_supply_max_ns`, row `relock`); bench `ldo` prints the DCO's frequency error for the step (`dc_err_pct`, `step_err_pct`) | covered (no planted fault) |
 | S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
 | S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
 | S4 | a stopped reference leaves `locked` high | logic checks `wd_ref_stopped`, `wd_ref_seen_after`, `loop_ref_stopped` | covered |
@@ -32,22 +32,22 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | L3 | a divider device without its body terminal | four nodes on every FinFET (`spice/div_pre23.sp`); the whole-loop bench fails on a log warning it does not expect | covered |
 | L4 | loop logs open with bridge-delay warnings | every XSPICE delay written as >= 1 ps; the same log check | covered |
 | L5 | benches are deck writers | plain decks in `benches/*.sp` (loop, dco, tdc, div, obuf check, buffer, the model's block decks, ring noise); scripts write only included parameter and vector files | covered |
-| L6 | supply rejection: the DCO's regulator | after the specification is built (plan section 10); pending `L6` | pending |
+| L6 | supply rejection: the DCO's regulator | `spice/ldo.sp`; bench `ldo` at every corner (dropout, DC and step rejection as the DCO's frequency error, noise, stability; run G-6, `docs/ldo.md`; it judges no row, so CI leaves it out: pending `ldo_bench_in_ci`); the DCO resized for vreg (`docs/failures.md` 81, 83, 86: range rows at every corner in bench `dco`); the model's supply steps (rows `tracking`, `relock`) | covered (no planted fault) |
 | L7 | the ring's phase noise unmeasured | bench `ringnoise` (ISF from 24 kicks, `.noise` at 16 bias points), the same in bench `model` at every corner; budget in `docs/noise.md` (RSS 3.28 ps at tt, under the 3.5 ps resize threshold) | covered |
 | L8 | loop gains from a design tau | gain normalization in the logic; model bandwidth at N = 10, 15, 20 at every corner; bench `compare` at every corner | covered |
-| M1 | bank bits bring `vdd` around the regulator | regulator not built; pending `M1` | pending |
-| M2 | regulator and `vref` noise in no budget | regulator not built; the budget line is in `docs/noise.md` as planned, unmeasured; pending `M2` | pending |
-| M3 | drift moves tau, K_fine and band offsets | bench `model` measures the DCO table again at the ramp's end temperature and at 0.665 and 0.735 V, and the TDC line at each; the model interpolates between those tables (no single df/dT); bandwidth at the ramp's end printed | covered |
-| M4 | blocks on `vdd` read a ring that swings to `vreg` | regulator not built; pending `M4` | pending |
+| M1 | bank bits bring `vdd` around the regulator | every bit through a `vreg` driver (`spice/dco_drv.sp`, `spice/dco_fdrv.sp`); bench `dco` prints df/dvdd with vreg held (`dfdvdd_pct_pct`), bench `ldo` steps `vdd` with the bits from `vdd`-level sources through their drivers at fine 0, 32 and 63 (df/dvdd 0-29 MHz/V against df/dvreg 14-18 GHz/V, run G-6) | covered (no planted fault) |
+| M2 | regulator and `vref` noise in no budget | bench `ldo` prints `.noise` at `vreg` with `vref`'s (assumed 100 nV/rtHz) through the in-cell 320 Hz filter (at most 5.60 nV/rtHz, run G-6); the model adds it as frequency noise through the ring's supply gain, a line of its own in the jitter by source (`jitter_regulator_ps`; `docs/noise.md`) | covered |
+| M3 | drift moves tau, K_fine and band offsets | bench `model` measures the DCO table again at the ramp's end temperature and at `vreg` 1 % under and over `vref` (the DCO's supply; the regulator's measured rejection takes `vdd` to it), and the TDC line at the ramp's end and at `vdd` 0.665 and 0.735 V; the model interpolates between those tables (no single df/dT); bandwidth at the ramp's end printed | covered |
+| M4 | blocks on `vdd` read a ring that swings to `vreg` | OBUF's first stage, the ring's dummies and `ckd`'s first stage run on `vreg`; OBUF's and `ckd`'s second stages restore the level (`spice/obuf.sp`, `spice/dco_cbuf.sp`; `docs/failures.md` 82); bench `buffer` reads the duty at `vdd` 0.665 and 0.735 V with `vreg` held beside the corner's (rows `duty_low`, `duty_high` take the worst; the off-supply spread is derived, `docs/obuf.md`) | covered (no planted fault) |
 | M5 | the planned benches overran CI | the model measures only what it uses (`benches/model.py`); compare decks start at most 5 reference cycles before their step; the loop's jitter at the lock step; `make test` runs the two sign-off runs (wires = 1 and 2) side by side at 4 cores each, and the doubled set's compare bench at tt only (pending under model_trajectory, with its cost); run W-1 took 79.5 minutes in all (short by six model and compare runs that failed early, docs/failures.md 62), the CI run after that issue 86 minutes, R-1 (this issue's) 102.6 minutes (pending `ci_budget`); the loop (57 min in W-1, 84-88 min in L-1 with the first run that measures its start) and compare runs are over their 45-minute budgets, and the logic's flow (over 85 minutes on two cores, F-1) is not in CI (pending `flow_budget`), pending `loop_budget`, `compare_budget`, `model_budget`; whole-loop decks start first by the lock's order (N3) | partly pending |
-| M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (lock codes 11..53 for a fine range of 1.5 units; the plan now says 11); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the LDO's dropout comes with the regulator (pending `L6`) | covered (dropout pending) |
+| M5, smaller points | band search's fine start; the coarse unit for both wire loads; the LDO's dropout | k_s = 11 (lock codes 11..53 for a fine range of 1.5 units; the plan now says 11); the fine range with doubled wires measured in W-1: 1.58 / 1.61 / 2.01 coarse units at tt / ss / ff (the review's arithmetic gave about 1.49 at ss), so the coarse unit holds at both wire loads and was not changed (`docs/dco.md`, doubled wire load); the regulator's dropout is 5.8-17.4 mV at the DCO's heaviest load (bench `ldo`, run G-6) | covered |
 | N1 | the logic is nine times its cells | the per-ratio table as one array read by one row index, with a live copy of the running row, one write a field a cycle, MEAS of the last calibration, gain normalization on one serial multiplier-divider, the follower's product serial (`rtl/README.md`, Table and Size); the flow bench prints `cells` after synthesis: 16,501 ASAP7 cells (run S-3; 15,745 in S-2 before the timing fixes of `docs/failures.md` 77; 27,184 before), over the plan's 3,000, pending `logic_size` with the flop inventory | pending (3,000 cells) |
 | N2 | a ratio change leaves 1-2 DCO cycles of phase | the divider's preload (`div_ctrl`: the first period after a realigning hold is N - 4) and the row loaded in one cycle; logic check `first_edge_within_half_period` (worst 0.094 DCO periods; fails with the first edge a DCO period late, as without the preload); the model's relock spread at every corner after calibration and after the ramp (run R-3: 83-84 / 108-136 / 145-209 ns after calibration); bench `compare` sees the transistors' lock flag within its run: 19 -> 20 relocks in 104.1 / 124.0 ns at tt / ss (wires = 1), `model_relock` 3.86 % at tt and 0.02 % at ss, 6.25 % at tt with wires = 2 (run R-3; no value at ff, pending `lomvar:spec:model_relock`) | covered in the logic, the model and on transistors at tt and ss |
 | N3 | the longest benches started last | the lock's order (rows of the loop, compare and flow benches first); the pending row `ci_order` is gone | covered by the lock |
-| N4 | supply steps are rows of the build | the regulator's issue (plan section 10, step 6); rows `tracking` and `relock` stand in `signoff/pending` for supply steps; pending `N4` | pending (regulator) |
+| N4 | supply steps are rows of the build | the regulator is built; rows `tracking` and `relock` count the supply steps at every corner (bench `model`) | covered by the rows |
 | N5 | the logic's power has no measured activity | the flow bench reads the model's own switching (model task `activity`: a SAIF of `lomvar_core` over a lock, a ratio change and a tracking hop) onto the routed netlist: 1.13 mW in F-5 (3.46 mW at the default activity), over the plan's 1 mW; pending `logic_power` (the table's clock is not gated) | pending (1 mW) |
-| N6 | the model compared with transistors at two of six pairs | the compare bench runs at tt, ss and ff at wires = 1 and at tt at wires = 2; ff aborts (second recorded attempt), its third attempt comes with the regulator's issue; pending `N6`, `compare_ff_start` | pending |
+| N6 | the model compared with transistors at two of six pairs | the compare bench runs at tt and ss at wires = 1 and at tt at wires = 2; the third attempt at ff (a step guard: short steps after every edge of the TDC's clock and every `ckr` rise, `docs/failures.md` 84) runs the whole deck through its old abort points (runs C-1, C-4b), but a whole ff compare run does not fit CI's minutes with the regulator's devices in every deck; pending `N6`, `compare_ff_start`, `lomvar:spec:model_trajectory` | pending |
 | P1 | a ratio change that waits for arithmetic | the change loads row N' in one `ckr` cycle (`sequencer`), waiting only for a sweep that carries 2 LSB or more into that row (`rtl/README.md`, ratio change); logic check `ratio_changes_all_lock` (relock_worst_ns 108 in the event-level loop) and the model's relock spread (run D-3) | covered (no planted fault) |
-| P2 | start-up calibrates on a regulator still settling | with the regulator (its issue); pending `P2` | pending (regulator) |
+| P2 | start-up calibrates on a regulator still settling | the vref filter is precharged by a switch a power-on one-shot opens (`spice/ldo.sp`); the logic's first band-search race waits 1,024 `ckr` cycles after reset (`sequencer`, logic check `startup_waits_regulator`); the model bench measures the regulator's power-up settling and prints its margin against that wait (`startup_vreg_margin_us`, 3.7-3.8 us at tt and ss in the development runs M2) | covered (no planted fault) |
 | P3 | the row and the cell budget | a row keeps 64 bits (coarse 6, fine 14, Kp 13, Ki 16, offset 15; `rtl/README.md`, Table), the flop inventory by function in `rtl/README.md` (Size); the kit's clock gates are kept out of synthesis by the flow, so a held bit is still a flop and a multiplexer; 3,000 cells out of reach with the table in flops, pending `logic_size` | pending (3,000 cells) |
 | P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (`benches/flow.sh`, `rtl/tests/run.sh` run nothing at wires = 2; pending rows under `lomvar-w2`) and runs compare at tt; the README's table of each bench's minutes and core-minutes from the clean-clone run: R-3 took 80.8 / 81.4 minutes for the two runs and 683 core-minutes, within 105 and 840; the flow bench is not in CI (pending `flow_budget`) | met in R-3 without the flow |
