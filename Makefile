@@ -14,14 +14,12 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 8
-# make test's two sign-off runs side by side: 5 jobs for the specification's wire load and 4 for
-# the doubled one, 9 on the 8 cores. The wires = 1 run has more to do (compare at three corners,
-# the logic bench): at 4 and 4 (run R-2) its benches besides the whole-loop bench needed about
-# 360 core-minutes on 3 slots and it ended about 20 minutes after the doubled run; with 5 both end
-# with their whole-loop benches. More jobs than cores slow every bench a little: the time-outs
-# (`minutes` in signoff/lomvar.toml) are set from R-2's times (with 8 each, 16 runs shared the
-# cores and the model bench ran past its then 25 minutes).
-JOBS_W1 ?= 5
+# make test's two sign-off runs side by side: 4 jobs each, 8 on the 8 cores. With the DCO's regulator
+# and drivers in every deck the whole-loop benches are CI's critical path: at 5 + 4 jobs (run R-4)
+# the loop bench shared its core and took about 22 s a simulated ns, and the run came to about 120
+# minutes; at one job a core the loop bench runs at its own speed. The time-outs (`minutes` in
+# signoff/lomvar.toml) are set from the runs' times.
+JOBS_W1 ?= 4
 JOBS_W2 ?= 4
 CONFIG  := signoff/lomvar.toml
 

@@ -658,12 +658,14 @@ def compare(wd, data):
 # core-minutes at ss and 15 at ff (CI-2). Elsewhere the bench says so and fails, and the rows it
 # judges stand in signoff/pending under lomvar-w2 with that reason.
 COMPARE_W2_CORNERS = ("tt",)
-# With wires = 1 the transistor comparison runs at tt and ss. At ff the whole deck no longer aborts
-# on the TDC's and the logic's edges (the step guard, benches/loopdeck.py; docs/failures.md 84),
-# so a compare run there would take its whole length, 80-95 minutes, where it used to stop at the
-# first divided edge: with the regulator's devices in every whole-loop deck, CI's 120 minutes
-# cannot hold it beside the rest (pending compare_ff_start, lomvar:spec:model_trajectory).
-COMPARE_W1_CORNERS = ("tt", "ss")
+# With wires = 1 the transistor comparison runs at tt only too. At ff the whole deck no longer
+# aborts on the TDC's and the logic's edges (the step guard, benches/loopdeck.py; docs/failures.md
+# 84), so a compare run there would take its whole length; with the regulator's devices in every
+# whole-loop deck a compare run took about 100 minutes at tt and ss in run R-4 (about 22 s a
+# simulated ns with both sign-off runs side by side), and R-4 ran for about 120 minutes in all,
+# CI's limit: CI's 8 cores cannot hold compare at ss and ff beside the rest (pending
+# compare_budget, lomvar:spec:model_trajectory).
+COMPARE_W1_CORNERS = ("tt",)
 
 
 def compare_runs_here(header, corner):
@@ -679,7 +681,7 @@ def compare_runs_here(header, corner):
         return False
     if wires == 1 and corner not in COMPARE_W1_CORNERS:
         log("compare bench NOT RUN: with wires 1 the transistor comparison runs at %s only "
-            "(CI time: its whole run at %s would take 80-95 minutes beside the rest); its rows "
+            "(CI time: a whole compare run at %s would take about 100 minutes beside the rest); its rows "
             "fail here and stand in signoff/pending" % (", ".join(COMPARE_W1_CORNERS), corner))
         return False
     return True

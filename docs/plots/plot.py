@@ -320,6 +320,7 @@ SOURCES = {
     "ring_thermal": "ring, thermal",
     "ring_flicker": "ring, flicker",
     "reference": "reference (-150 dBc/Hz floor)",
+    "regulator": "the DCO's regulator (vreg noise as FM)",
     "noiseless": "no analog noise (TDC quantization, dither)",
 }
 

@@ -18,32 +18,30 @@ SystemVerilog, run inside ngspice through d_cosim and Verilator. It is a pre-lay
 
 ## State
 
-The specification is built but for the DCO's supply regulator, the next issue (plan section 10,
-step 6), which rows relock and tracking need at supply steps. This issue (the logic within its
-budget and its ratio change realigned, plan sections 5 and 6; design review N1-N6, P1-P4) rebuilt
-the logic's storage and arithmetic: the per-ratio table is one array read through one row index,
-with a live copy of the running row, MEAS of the last calibration, gain normalization on one serial
-multiplier-divider; a ratio change loads row N' in one `ckr` cycle and the divider's first period
-after it is N - 4, so the first divided edge at N' lands on its reference edge. The logic is 16,501
-ASAP7 cells after synthesis (run S-3; 27,184 before; the plan's 3,000 stays out of reach with the
-table in flops, `signoff/pending` logic_size). Its routed run F-5 meets the four flow rows (no failed
-step, no violation, setup +0.9 ps, hold +22.8 ps) and draws 1.13 mW with its own activity, but the
-flow takes about 84 minutes on two cores and is not in CI (`make flow`; `docs/flow.md`). Relock
-after calibration is 83-209 ns for every pair at every corner (296-661 ns before), and the model
-relocks with the transistors after a ratio step within 0.02 % at ss and 3.86 % at tt (wires = 1;
-6.25 % at tt with doubled wires): the model's step starts from the phase the transistors started
-at, and its DCO table is measured with the off coarse units' nets settled (`docs/failures.md`
-78-80). Every row not met stands in `signoff/pending` with its best figure and its reason; the
-datasheet (`docs/datasheet.md`, what a user reads first; section 4) lists them.
+The specification is built, with the DCO's supply regulator (this issue: plan section 2, the LDO
+row; design review S1, L6, M1, M2, M4, N4, P2). The DCO runs from its own supply `vreg`, made by a
+regulator (`spice/ldo.sp`: a two-stage amplifier and a 240-fin pass device, 300 pF of decoupling,
+vref through a precharged 320 Hz filter; 11 FinFETs) from `vdco`; every bit the logic sends it comes
+through a `vreg` driver, and the ring's outputs are restored to `vdd` after `ckd`'s and the output
+buffer's first stages. The ring is 5/3 as wide as the first cut and the coarse unit 1.0 fF so the
+range holds on 0.614 V at ss; the fine cell takes the inverted bit on its gates (one inverter a
+bit). The regulator's bench `ldo` (run G-6) meets the plan's targets at every corner: dropout at
+most 17.4 mV, the DCO's error for a 70 mV `vdd` step at most 0.036 % at DC and 0.038 % within
+100 ns, `vreg`'s noise at most 5.60 nV/rtHz. The model takes the supply through the regulator as
+measured at each corner and adds its noise as a jitter line of its own; the logic's band search
+waits 1,024 `ckr` cycles after reset for the regulator to settle. The compare deck at ff runs
+through its old abort points with a step guard (`docs/failures.md` 84), but a whole ff compare run
+does not fit CI beside the rest, so CI runs compare at tt and ss (wires = 1) and tt (wires = 2).
+Every row not met stands in `signoff/pending` with its best figure and its reason; the datasheet
+(`docs/datasheet.md`, what a user reads first; section 4) lists them.
 
-The last whole run, **R-3** (the clean-clone `.ci/run` of commit 0a22bac, 2026-12-21, empty HOME,
-both sign-off runs side by side at 5 and 4 jobs), passed (exit 0) in 82.8 minutes: both runs ended
-SIGNOFF OPEN (17 of 25 specification items met at wires = 1, 13 at wires = 2, where the logic bench
-is left out: design review P4), every failing item standing in `signoff/pending`. Only SIGNOFF PASS
-is signed off. The wires = 1 run took 80.8 minutes and the doubled one 81.4, within the plan's 105,
-and the benches 683 core-minutes, within its 840 (design review P4). The margins table of the
-datasheet (section 4) is R-3's. The previous whole run, R-2 (commit d252ed8, 4 + 4 jobs), took 116
-minutes.
+The last whole run, **R-4** (the clean-clone `.ci/run` of commit ae01201, 2026-12-21, empty HOME,
+both sign-off runs side by side at 5 and 4 jobs), ran for @@CIMIN@@ minutes and ended @@CIVERDICT@@:
+row `relock` missed at ff after the 100 C ramp (2 / 4 of 110 pairs into or out of N = 10 time out
+at wires = 1 / 2), which the commit's `signoff/pending` did not hold, so `make test` failed there;
+every other failing item stood in `signoff/pending`. The commits after it add that row and move
+compare to tt only and the jobs to 4 + 4 (CI's minutes, below); they were not run as a whole CI in
+the development session. Only SIGNOFF PASS is signed off.
 
 ### CI's minutes (run R-3, each bench's wall time with both runs side by side)
 
@@ -65,23 +63,23 @@ Every row of the specification at every corner and both wire loads, with its lim
 and the run that made it, and the figures a user needs besides (power by block, jitter by source,
 the monitor's characterization, sequences and their times, plots): **`docs/datasheet.md`**.
 
-| row | limit | where it stands (run R-3 unless named) |
+| row | limit | where it stands (run R-4 unless named) |
 |---|---|---|
-| range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (least margin: overlap 7.0 points at ss, wires = 2) |
-| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.79-10.98 MHz, <= 1.31 dB) |
-| relock | <= 2 us | met at ss with wires = 1 (987 ns); after calibration every pair within 145-209 ns worst at every corner; after the 100 C ramp within 516-1,191 ns but at ss with doubled wires (2 of 110 pairs time out: unmet after three recorded attempts); after 70 mV supply steps pairs time out at tt and ff (waits for the DCO's regulator) |
-| jitter | <= 5 ps at tt (an estimate) | met: 4.13 ps (wires = 1), 4.50 ps (wires = 2); stretch 4 ps missed |
-| duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads (46.7-54.4 %) |
-| power | <= 32 mW at 5 GHz, tt | met: 0.177 mW analog plus 1.13 mW logic (routed, its own activity, run F-5), 1.31 mW |
+| range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (fmin at most 2.22 GHz at ff, fmax at least 6.31 GHz at ss with doubled wires, overlap at least 39.3 %) |
+| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.55-10.78 MHz, <= 1.28 dB) |
+| relock | <= 2 us | met at tt and ss at both wire loads (worst 1,207 ns) and at every corner after calibration (<= 216 ns) and after the 70 mV supply steps (<= 236 ns); missed at ff after the 100 C ramp (2 / 4 pairs into or out of N = 10 time out, wires = 1 / 2) |
+| jitter | <= 5 ps at tt (an estimate) | met: 4.02 ps (wires = 1; the regulator's line 0.83 ps), 4.46 ps (wires = 2); stretch 4 ps missed by 0.02 ps |
+| duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads, at vdd 0.665 V, the corner's and 0.735 V with vreg held (45.07-53.79 %) |
+| power | <= 32 mW at 5 GHz, tt | @@POWER@@ |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
-| tracking | no loss of lock through drift | the 100 C ramp: met at every corner, both wire loads; supply steps lose lock (waits for the regulator) |
-| lock | the transistor loop locks at tt | met at both wire loads (130 / 142 ns) |
-| model_relock | model within 20 % of transistors | met at tt and ss: 3.86 % and 0.02 % (wires = 1; transistors 104.1 and 124.0 ns), 6.25 % at tt (wires = 2); no value at ff (the deck aborts) nor at ss and ff with doubled wires (CI's time) |
-| model_trajectory | model within 20 % of transistors | 1.18 % (tt), 1.91 % (ss) at wires = 1, 2.88 % (tt) at wires = 2; no value at ff nor at ss and ff with doubled wires (CI's time) |
-| logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (56 checks); not run at wires = 2 (P4) |
+| tracking | no loss of lock through drift | met at every corner, both wire loads: no loss through the 100 C ramp nor the supply steps 0.665 <-> 0.735 V (the DCO's regulator) |
+| lock | the transistor loop locks at tt | @@LOCK@@ |
+| model_relock | model within 20 % of transistors | @@MREL@@ |
+| model_trajectory | model within 20 % of transistors | @@MTRAJ@@ |
+| logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (57 checks); not run at wires = 2 (P4) |
 | flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`) |
 
-Runs named here and in the datasheet: **R-3** and **R-2** are above; **R-1** the previous issue's clean-clone run
+Runs named here and in the datasheet: **R-4** is above; **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
 (commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
 pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
 the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on

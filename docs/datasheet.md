@@ -15,15 +15,15 @@ best figure and the reason; `signoff/pending` holds each of them.
 | | |
 |---|---|
 | reference | 250 MHz |
-| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.77-6.07 GHz at ss and 2.14-11.0 GHz at ff |
-| loop bandwidth, peaking | 9.7-10.8 MHz, at most 1.32 dB at every corner and both wire loads, after gain normalization (model) |
-| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.14 ps rms (an estimate; 4.54 ps with wires doubled) |
-| duty cycle with mismatch | 46.7-54.4 % at every corner and both wire loads |
-| relock after a ratio change | 0.49-0.83 us after calibration (worst of 110 pairs a corner); see section 4 for what is not met |
+| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.93-6.54 GHz at ss and 2.22-10.14 GHz at ff (wires = 1, run R-4) |
+| loop bandwidth, peaking | 9.55-10.78 MHz, at most 1.28 dB at every corner and both wire loads, after gain normalization (model, run R-4) |
+| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.02 ps rms (an estimate, the DCO's regulator's 0.83 ps included; 4.46 ps with wires doubled; run R-4) |
+| duty cycle with mismatch | 45.07-53.79 % at every corner and both wire loads, at vdd 0.665 V, the corner's and 0.735 V (run R-4) |
+| relock after a ratio change | at most 216 ns after calibration and 236 ns after a 70 mV supply step (worst of 110 pairs a corner, every corner and wire load); after the 100 C ramp at most 1.21 us but at ff, where 2 / 4 pairs into or out of N = 10 time out (section 4; run R-4) |
 | start-up with calibration | 3.4 ms for all 11 ratios |
 | power at 5 GHz, tt | 0.177 mW analog, 1.13 mW logic (routed, with its own activity; run F-5) |
 | frequency monitor | flags a 0.5 % error within one 8.19 us race; no false flag seen |
-| supply, temperature | 0.70 V +- 5 %, -40 to 125 C, the ASAP7 predictive FinFET kit |
+| supply, temperature | 0.70 V +- 5 %, -40 to 125 C, the ASAP7 predictive FinFET kit; the DCO runs from its own regulator (section 11), which takes `vref` = 0.62 V +- 1 % from the chip |
 
 ## 1. Block view and ports
 
@@ -209,26 +209,17 @@ and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 Rows not met, and why (each in `signoff/pending` with its figure):
 
-- **relock** (2 us after any ratio change): met at ss with wires = 1 (987 ns, run R-3). After
-  calibration every pair relocks within 145-209 ns worst at every corner and wire load, and after
-  the 100 C ramp within 516-1,191 ns but at ss with doubled wires (2 of 110 pairs time out: the band
-  offsets move 1.7-3.0 times the DCO's drift, and the row follower carries the drift at fixed
-  offsets; unmet after three recorded attempts, `docs/failures.md` 47, 54-57, 66-69). After 70 mV
-  supply steps pairs time out at tt and ff at both wire loads (1 / 0 / 2 at tt / ss / ff with
-  wires = 1, 1 / 0 / 4 with wires = 2): the ring moves about 1.6 % per % of supply (design review
-  S1), which the DCO's regulator, the next issue, removes. Spread in section 3.
-- **tracking** (no loss of lock while temperature and supply drift): the 100 C ramp loses no lock at
-  any corner at either wire load (run R-3); every 70 mV supply step loses lock (3 / 6 / 6 at tt / ss /
-  ff, both wire loads): waits for the DCO's regulator.
-- **model_relock** (model against transistors on the relock time of a ratio step 19 -> 20): met at
-  tt and ss with wires = 1 (3.86 % and 0.02 %) and at tt with wires = 2 (6.25 %), run R-3; no value
-  at ff (the deck aborts) nor at ss and ff with doubled wires (the compare bench runs at tt only
-  there). The model's step starts from the phase the transistors started at, and its DCO table is
-  measured with the off coarse units' nets settled (`docs/failures.md` 78-80; 20.09 % at ss in R-2).
-- **model_trajectory** at ff (both wire loads) and at ss with doubled wires: no value. The ff deck
-  aborts under trap on every divided edge (`docs/failures.md`, 53, 60); at wires = 2 the compare
-  bench runs at tt only (CI's time). Met where it runs: 1.18 % (tt) and 1.91 % (ss) at wires = 1,
-  2.88 % at tt at wires = 2 (R-3).
+- **relock** (2 us after any ratio change): missed at ff at both wire loads after the 100 C ramp
+  (-40 -> 60 C): pairs into or out of N = 10 time out (20 -> 10 and 10 -> 19 at wires = 1; 20 -> 10
+  and 10 -> 11, 12, 13 at wires = 2), as row 10's stored codes lag the 2.5 GHz band's drift (the
+  row follower carries the 5 GHz row's drift at fixed band offsets, design review R4). Met at tt
+  and ss at both wire loads (worst 1,207 ns), at every corner after calibration (at most 216 ns)
+  and after the 70 mV supply steps (at most 236 ns, no time-out: the DCO's regulator), run R-4.
+  Spread in section 3.
+- **model_relock** and **model_trajectory** (the model against transistors on a ratio step
+  19 -> 20): the compare bench runs at tt only (CI's minutes with the regulator's devices in every
+  whole-loop deck); no value at ss and ff. @@CMPTEXT@@ The ff deck now runs through the points
+  where it used to abort (`docs/failures.md` 84), but no whole ff compare run was made.
 - **flow_failures, flow_setup, flow_hold, flow_violations**: met in the routed run F-5 (no failed
   step, no DRC or routing violation, setup +0.9 ps, hold +22.8 ps; section 6), but the flow is not
   in CI: a run takes about 84 minutes on two cores against the plan's 20.
@@ -240,17 +231,17 @@ Rows not met, and why (each in `signoff/pending` with its figure):
 
 | figure | plan / limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 7.20 / 7.78 | 10.93 / 11.43 | 5.45 / 5.29 | W-1 |
-| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.80 / 1.58 | 1.72 / 1.61 | 2.18 / 2.01 | W-1 |
-| DCO supply sensitivity (%/%), temperature coefficient (ppm/C) | - | 1.58, -1108 | 1.59, -380 | 1.41, -1578 | W-1 |
+| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 6.77 / 6.64 | 9.78 / 10.10 | 5.34 / 5.53 | R-4 |
+| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.99 / 1.78 | 1.85 / 1.68 | 2.50 / 2.23 | R-4 |
+| DCO supply sensitivity: to vreg (%/%), to vdd with vreg held (%/%); temperature coefficient (ppm/C) | - | 2.02, 0.0002; -825 | 1.82, -0.0005; -152 | 2.04, 0.0002; -1401 | R-4 |
 | TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / (lines 16.1) | 4.95 / 6.62 | M-3 (tt), W-1 (ss, ff; ss wires = 2 lines: docs/failures.md 62) |
-| relock after calibration / after the 100 C ramp / after supply steps, the most (ns), wires = 1 | <= 2000 | 185 / 915 / 10,000 (1 time-out) | 157 / 516 / 987 | 209 / 801 / 10,000 (2) | R-3 |
-| the same, wires = 2 | <= 2000 | 161 / 923 / 10,000 (1 time-out) | 145 / 10,000 (2 time-outs) / 840 | 189 / 1,191 / 10,000 (4) | R-3 |
-| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.13; 3.06 / 1.61 / 2.25 / 0.12 (wires = 2: 4.50; 2.66 / 1.87 / 3.11 / 0.12) | (5.56; wires = 2: 6.41) | (3.12; 3.34) | R-3 |
-| ring phase noise at 5 GHz: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.96, 1.12 MHz (wires = 2: -79.01, 1.30 MHz) | -75.61, 0.54 MHz | -82.16, 2.13 MHz (wires = 2: -82.10, 2.23 MHz) | M-3 (tt, ff), W-1 (ss; ff wires = 2) |
-| bandwidth at the ramp's end (gains not measured again), wires = 1 | plan 8-12 MHz | 14.0 .. 15.6 | 6.5 .. 7.3 | 14.4 .. 17.1 | R-3 |
-| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds); sigma | - | 50.45 / 50.06 / 50.08 %; 0.93-1.01 % | 51.14 / 50.44 / 50.72 % | 49.86 / 49.52 / 49.97 % | W-1 |
-| the ring node's own duty (ph0, at vdd/2) | - | 44.6-45.3 % | 44.0-46.0 % | 44.3-45.2 % | W-1 |
+| relock after calibration / after the 100 C ramp / after supply steps, the most (ns), wires = 1 | <= 2000 | 176 / 1,207 / 197 | 157 / 935 / 157 | 216 / 10,000 (2 time-outs) / 236 | R-4 |
+| the same, wires = 2 | <= 2000 | 156 / 884 / 169 | 145 / 509 / 149 | 184 / 10,000 (4 time-outs) / 196 | R-4 |
+| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / regulator / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.02; 3.07 / 1.47 / 0.83 / 1.57 / 0.11 (wires = 2: 4.46) | (5.16; wires = 2: 5.99) | (3.16; 3.42) | R-4 |
+| ring phase noise at 5 GHz on vreg: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.86, 0.78 MHz (wires = 2: -78.82, 0.70 MHz) | -76.43, 0.49 MHz (-76.33, 0.39 MHz) | -81.25, 1.07 MHz (-81.15, 1.16 MHz) | R-4 (the model bench) |
+| bandwidth at the ramp's end (gains not measured again), wires = 1 | plan 8-12 MHz | 12.4 .. 12.6 | 8.0 .. 8.4 | 13.2 .. 15.7 | R-4 |
+| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds, the corner's vdd); sigma at 5 GHz | - | 49.97 / 49.77 / 50.29 %; 0.99 % | 49.33 / 49.13 / 48.63 %; 1.05 % | 49.64 / 50.17 / 50.08 %; 0.99 % | R-4 |
+| the ring node's own duty (ph0, at vreg/2), mean at 2.5 / 3.75 / 5.0 GHz | - | 45.4 / 45.5 / 48.5 % | 45.3 / 47.4 / 47.9 % | 44.9 / 45.6 / 46.1 % | R-4 |
 | whole loop (N = 20, preset codes, saturated start): lock time after `run`, TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 130.2 / 142.3 ns; 2 / 1 LSB; 0.0054 / 0.0045 % | - | - | L-1 |
 | the start: first TDC error, reference-to-divided phase (asked: -350 ps); wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -350.0 / -350.0 ps | - | - | L-1 |
 | loop power (analog supplies, locked): total; DCO / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.177 mW; 69.2 / 5.2 / 14.3 / 5.8 / 82.2 | - | - | L-1 |
@@ -318,23 +309,31 @@ net is routed and no instance unplaced, on a routed run.
 ## 7. Jitter by source (an estimate)
 
 Integrated jitter of `clk_out` from 10 kHz to 100 MHz at 5.0 GHz (N = 20), from the C++ loop model
-with the measured blocks of each corner (run D-2): the ring's thermal and flicker noise come
-from its impulse sensitivity function and `.noise` at the cycle's bias points (`docs/noise.md`), the
-TDC's quantization and the sigma-delta dither from the logic itself, the reference from the assumed
-floor. The ring's two shares are the root of the difference of squares between the run with every
-source and the run without that one; the reference's comes from a run with the reference alone
-(raised 30 dB, scaled back); the TDC's line is what remains (the logic cannot switch its dither off). The row `jitter` is set at the typical corner.
+with the measured blocks of each corner (run R-4, the model bench): the ring's thermal and flicker
+noise come from its impulse sensitivity function and `.noise` at the cycle's bias points
+(`docs/noise.md`), the DCO's regulator from `.noise` at `vreg` (with `vref`'s assumed 100 nV/rtHz
+through its 320 Hz filter) as frequency noise through the ring's supply gain at the running code,
+the TDC's quantization and the sigma-delta dither from the logic itself, the reference from the
+assumed floor. The ring's and the regulator's shares are the root of the difference of squares
+between the run with every source and the run without that one; the reference's comes from a run
+with the reference alone (raised 30 dB, scaled back); the TDC's line is the run without analog
+noise. The row `jitter` is set at the typical corner.
 
-| corner | wires | total (ps) | ring thermal | ring flicker | TDC quantization and dither | reference | limit |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | **4.14** | 3.05 | 1.75 | 2.19 | 0.12 | <= 5 ps (stretch 4 ps) |
-| tt | 2 | **4.54** | 2.75 | 1.83 | 3.11 | 0.12 | <= 5 ps |
-| ss | 1 | 5.76 | 4.60 | 1.63 | 3.07 | 0.14 | judged at tt only (R-1: 5.76) |
-| ss | 2 | 6.47 | 4.05 | 2.22 | 4.53 | 0.14 | judged at tt only (R-1: 6.50) |
-| ff | 1 | 3.12 | 2.10 | 1.48 | 1.76 | 0.12 | judged at tt only |
-| ff | 2 | 3.33 | 1.99 | 1.62 | 2.12 | 0.11 | judged at tt only |
+| corner | wires | total (ps) | ring thermal | ring flicker | regulator | TDC quantization and dither | reference | limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | **4.02** | 3.07 | 1.47 | 0.83 | 1.57 | 0.11 | <= 5 ps (stretch 4 ps: missed by 0.02 ps) |
+| tt | 2 | **4.46** | 2.90 | 1.33 | 0.76 | 2.36 | 0.12 | <= 5 ps |
+| ss | 1 | 5.16 | 3.86 | 1.44 | 1.03 | 2.12 | 0.12 | judged at tt only |
+| ss | 2 | 5.99 | 3.48 | 1.48 | 0.97 | 3.85 | 0.13 | judged at tt only |
+| ff | 1 | 3.16 | 2.31 | 1.25 | 0.55 | 1.35 | 0.11 | judged at tt only |
+| ff | 2 | 3.42 | 2.29 | 1.28 | 0.57 | 1.53 | 0.11 | judged at tt only |
 
-The ring's own phase noise at 5 GHz (L at 1 MHz from white FM; flicker corner): -78.95 dBc/Hz and
+The regulator's line stays within the plan's 1 ps budget (design review M2) but at ss (1.03 ps);
+alone it would give 1.93 / 2.76 / 1.60 ps at tt / ss / ff (wires = 1). Before the regulator (run
+R-3) the total at tt was 4.13 ps (wires = 1) and 4.50 ps (wires = 2): the ring on the 5/3-wide
+stages is quieter, which pays for the regulator's share.
+
+Before the regulator (the first-cut ring on vdd), the ring's own phase noise at 5 GHz (L at 1 MHz from white FM; flicker corner) was -78.95 dBc/Hz and
 1.12 MHz at tt, -75.85 dBc/Hz and 0.85 MHz at ss, -82.16 dBc/Hz and 2.13 MHz at ff (wires = 1,
 bench `ringnoise`, `docs/noise.md`). At ss the ring is noisier (slower edges at 0.665 V and 125 C)
 and the TDC's step longer (10.8 ps against 7.2 ps at tt), so the jitter there passes 5 ps; the
