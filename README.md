@@ -36,24 +36,29 @@ Every row not met stands in `signoff/pending` with its best figure and its reaso
 (`docs/datasheet.md`, what a user reads first; section 4) lists them.
 
 The last whole run, **R-4** (the clean-clone `.ci/run` of commit ae01201, 2026-12-21, empty HOME,
-both sign-off runs side by side at 5 and 4 jobs), ran for @@CIMIN@@ minutes and ended @@CIVERDICT@@:
-row `relock` missed at ff after the 100 C ramp (2 / 4 of 110 pairs into or out of N = 10 time out
-at wires = 1 / 2), which the commit's `signoff/pending` did not hold, so `make test` failed there;
-every other failing item stood in `signoff/pending`. The commits after it add that row and move
-compare to tt only and the jobs to 4 + 4 (CI's minutes, below); they were not run as a whole CI in
-the development session. Only SIGNOFF PASS is signed off.
+both sign-off runs side by side at 5 and 4 jobs), ran for 117 minutes and **failed** (exit 2; SIGNOFF
+FAIL at both wire loads): the whole-loop bench reached the end of its run but was stopped by its
+115-minute time-out before it printed its figures (rows `lock` and `power` got no value; about
+22 s a simulated ns beside the rest), the compare bench at tt ran past its 100-minute time-out and
+at ss aborted at 114 ps (`docs/failures.md` 89), and row `relock` missed at ff after the 100 C ramp,
+which that commit's `signoff/pending` did not hold. Every other row was met or stood in
+`signoff/pending` (16 of 25 items at wires = 1, 12 at wires = 2). The commits after it put the
+relock row back, run compare at tt only, give compare 115 minutes and run the two sign-off runs at
+4 + 4 jobs (one a core) so the whole-loop benches run at their own speed; they were not run as a
+whole CI in the development session, and CI's 120 minutes are at risk with the regulator's devices
+in every whole-loop deck (`signoff/pending`, loop_budget). Only SIGNOFF PASS is signed off.
 
-### CI's minutes (run R-3, each bench's wall time with both runs side by side)
+### CI's minutes (run R-4, each bench's wall time with both runs side by side at 5 + 4 jobs)
 
 | bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes |
 |---|---|---|---|
-| loop | 80.8 | 81.4 | 162 |
-| compare | 76.6 / 69.7 / 40.2 (ff aborts) | 76.7 / not run / not run | 263 |
-| model | 20.0 / 21.4 / 17.4 | 21.7 / 27.9 / 19.4 | 128 |
-| buffer | 14.5 / 13.3 / 12.9 | 14.8 / 14.1 / 15.1 | 85 |
-| dco | 7.2 / 6.8 / 7.0 | 7.9 / 7.8 / 6.1 | 43 |
-| logic | 2.4 | not run | 2 |
-| all | | | 683 (plan: at most 840) |
+| loop | over 115 (time-out, at its run's end) | over 115 (time-out) | over 230 |
+| compare | over 100 (time-out) / 29.5 (aborted at 114 ps) / not run | over 100 (time-out) / not run / not run | over 230 |
+| model | 26.4 / 28.4 / 29.4 | 29.1 / 33.1 / 29.5 | 176 |
+| buffer | 20.5 / 18.7 / 23.8 | 20.6 / 21.9 / 21.3 | 127 |
+| dco | 11.7 / 13.2 / 14.8 | 9.3 / 8.8 / 9.3 | 67 |
+| logic | 3.2 | not run | 3 |
+| all | | | over 830 in 117 minutes (plan: 840 core-minutes, 105 minutes) |
 
 The flow bench is not in CI (about 84 minutes on two cores, run F-5; `signoff/pending`, flow_budget).
 
@@ -70,12 +75,12 @@ the monitor's characterization, sequences and their times, plots): **`docs/datas
 | relock | <= 2 us | met at tt and ss at both wire loads (worst 1,207 ns) and at every corner after calibration (<= 216 ns) and after the 70 mV supply steps (<= 236 ns); missed at ff after the 100 C ramp (2 / 4 pairs into or out of N = 10 time out, wires = 1 / 2) |
 | jitter | <= 5 ps at tt (an estimate) | met: 4.02 ps (wires = 1; the regulator's line 0.83 ps), 4.46 ps (wires = 2); stretch 4 ps missed by 0.02 ps |
 | duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads, at vdd 0.665 V, the corner's and 0.735 V with vreg held (45.07-53.79 %) |
-| power | <= 32 mW at 5 GHz, tt | @@POWER@@ |
+| power | <= 32 mW at 5 GHz, tt | no value in R-4 (the loop bench's time-out, above); R-3 before the regulator: 0.177 mW analog; the regulator adds 382 uW at tt (run G-6), the logic 1.13 mW (F-5): about 1.7 mW in all against 32 mW |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
 | tracking | no loss of lock through drift | met at every corner, both wire loads: no loss through the 100 C ramp nor the supply steps 0.665 <-> 0.735 V (the DCO's regulator) |
-| lock | the transistor loop locks at tt | @@LOCK@@ |
-| model_relock | model within 20 % of transistors | @@MREL@@ |
-| model_trajectory | model within 20 % of transistors | @@MTRAJ@@ |
+| lock | the transistor loop locks at tt | no value in R-4 (the loop bench reached its run's end, 264.5 ns, but its 115-minute time-out stopped it before its figures); R-3 before the regulator: met at both wire loads |
+| model_relock | model within 20 % of transistors | no value in R-4: compare at tt ran past its 100-minute time-out, at ss it aborted at 114 ps, ff is left out (CI's minutes); R-3 before the regulator: 3.86 % / 0.02 % at tt / ss |
+| model_trajectory | model within 20 % of transistors | no value in R-4 (as model_relock); R-3 before the regulator: 1.18 % / 1.91 % at tt / ss |
 | logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (57 checks); not run at wires = 2 (P4) |
 | flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`) |
 

@@ -218,7 +218,7 @@ Rows not met, and why (each in `signoff/pending` with its figure):
   Spread in section 3.
 - **model_relock** and **model_trajectory** (the model against transistors on a ratio step
   19 -> 20): the compare bench runs at tt only (CI's minutes with the regulator's devices in every
-  whole-loop deck); no value at ss and ff. @@CMPTEXT@@ The ff deck now runs through the points
+  whole-loop deck); no value at ss and ff. In run R-4 the compare bench at tt ran past its 100-minute time-out and at ss aborted at 114 ps in its uic start (`docs/failures.md` 89), so there is no value with the regulator; before it (run R-3) the model was within 3.86 % / 0.02 % (relock) and 1.18 % / 1.91 % (trajectory) at tt / ss. The ff deck now runs through the points
   where it used to abort (`docs/failures.md` 84), but no whole ff compare run was made.
 - **flow_failures, flow_setup, flow_hold, flow_violations**: met in the routed run F-5 (no failed
   step, no DRC or routing violation, setup +0.9 ps, hold +22.8 ps; section 6), but the flow is not
