@@ -16,7 +16,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R3 | monitor could never flag | logic checks `monitor_detects_in_one_race` (DCO pinned and loop held, figure `logic.monitor_detect_races`), `monitor_quiet_200_races`; model `monitor_detect_races`, `monitor_false_flags` at every corner; the model's characterization (task `monchar`, run D-2, `docs/monitor.md`): share of races flagged against the error of each sign, held and running, at N = 10, 15, 20 at every corner and both wire loads; false flags over 1,600 windows with ratio changes; blind windows | covered (no planted fault) |
 | R4 | no tracking range; drift stales the stored codes | logic checks `tracking_hops_hold_lock`, `rows_follow_drift_hops`, `research_rows_follow`, `r1_late_at_bottom_code_0`; model: the 100 C ramp at N = 10, 15, 20 (no lock lost at any corner at either wire load, run D-2, after docs/failures.md 66-68), 110 relocks after it (every pair within 1,243 ns but 2 time-outs at ss with doubled wires, D-2: pending `lomvar:spec:relock`), bandwidth at the ramp's end (outside 8-12 MHz, pending `ctrl_recal`); supply steps pending `S1` | covered for temperature but one corner's relock at doubled wires; supply steps and recalibration pending |
 | R5 | fine range and bank errors | bench `dco`: `fine_range_units`, `step_*_pct`, `overlap_min_pct` at every corner | covered at the DCO bench |
-| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`: met at tt and ss, missed at ff after a supply step, pending `lomvar:spec:relock`); bench `compare` on transistors (19 -> 20: the transistors relock in 108.1 / 100.0 ns at tt / ss within the run, R-2) | covered in the model and on transistors |
+| R6 | loss of lock during pull-in after a ratio change | logic checks `ratio_change_unlocks`, `ratio_changes_all_lock`; the realigned divider restart in `div_ctrl`/`sequencer`; model relocks all 110 pairs from the DCO's true phase at every corner (`relock_max_ns`: met at tt and ss and after every supply step; missed at ff after the 100 C ramp, run R-4, pending `lomvar:spec:relock`); bench `compare` on transistors (19 -> 20: the transistors relock in 108.1 / 100.0 ns at tt / ss within the run, R-2) | covered in the model and on transistors |
 | R7 | stopped divided clock went unnoticed | logic checks `wd_div_stopped`, `wd_div_clear_relock`, `wd_ckr_stopped`, `loop_div_stopped`; the monitor's wrap bit (`race_counters`, `freq_monitor`) | covered |
 | R8 | jitter budget | logic checks `r8_sd_mean_*`; the model's `jitter_rms_ps` with each source's share (tt); the ring's noise from the ISF and `.noise` (bench `ringnoise`, `docs/noise.md`); the ring misses the plan's own L(1 MHz) target, pending `dco_phase_noise`; stacked gates pending `dco_stacked_gates` | row judged; plan targets pending |
 | R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
@@ -50,4 +50,4 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | P1 | a ratio change that waits for arithmetic | the change loads row N' in one `ckr` cycle (`sequencer`), waiting only for a sweep that carries 2 LSB or more into that row (`rtl/README.md`, ratio change); logic check `ratio_changes_all_lock` (relock_worst_ns 108 in the event-level loop) and the model's relock spread (run D-3) | covered (no planted fault) |
 | P2 | start-up calibrates on a regulator still settling | the vref filter is precharged by a switch a power-on one-shot opens (`spice/ldo.sp`); the logic's first band-search race waits 1,024 `ckr` cycles after reset (`sequencer`, logic check `startup_waits_regulator`); the model bench measures the regulator's power-up settling and prints its margin against that wait (`startup_vreg_margin_us`, 3.7-3.8 us at tt and ss in the development runs M2) | covered (no planted fault) |
 | P3 | the row and the cell budget | a row keeps 64 bits (coarse 6, fine 14, Kp 13, Ki 16, offset 15; `rtl/README.md`, Table), the flop inventory by function in `rtl/README.md` (Size); the kit's clock gates are kept out of synthesis by the flow, so a held bit is still a flop and a multiplexer; 3,000 cells out of reach with the table in flops, pending `logic_size` | pending (3,000 cells) |
-| P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (`benches/flow.sh`, `rtl/tests/run.sh` run nothing at wires = 2; pending rows under `lomvar-w2`) and runs compare at tt; the README's table of each bench's minutes and core-minutes from the clean-clone run: R-3 took 80.8 / 81.4 minutes for the two runs and 683 core-minutes, within 105 and 840; the flow bench is not in CI (pending `flow_budget`) | met in R-3 without the flow |
+| P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (pending rows under `lomvar-w2`); compare runs at tt only; the two sign-off runs at 4 + 4 jobs; the README's table of each bench's minutes from the clean-clone run: R-4 took 117 minutes and over 830 core-minutes, with the whole-loop and compare benches past their time-outs (pending `loop_budget`, `compare_budget`); the configuration after it is not yet run as a whole CI; the flow bench is not in CI (pending `flow_budget`) | pending (over budget in R-4) |
