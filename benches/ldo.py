@@ -43,11 +43,11 @@ failed measure exits non-zero: no figure is printed that was not measured.
 """
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco_meas as dm  # noqa: E402  (header_value, text_of, write_spiceinit)
+from ngrun import run_deck  # noqa: E402  (one batch ngspice run, its log)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "ldo.sp")
@@ -121,14 +121,11 @@ class Bench:
         lines.append(".control\nset noaskquit\n" + control.strip() + "\n.endc")
         with open(os.path.join(d, "ldo_run.inc"), "w") as f:
             f.write("\n".join(lines) + "\n")
-        try:
-            r = subprocess.run(["ngspice", "-b", DECK], cwd=d, capture_output=True, text=True,
-                               timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
+        rc, _ = run_deck(d, DECK, "ngspice", timeout=TIMEOUT)   # the run's output: ngspice.log
+        if rc == 124:
             raise LdoError("ngspice timed out in run %s" % name)
-        log = r.stdout + "\n" + r.stderr
-        with open(os.path.join(d, "ngspice.log"), "w") as f:
-            f.write(log)
+        with open(os.path.join(d, "ngspice.log")) as f:
+            log = f.read()
         for line in log.splitlines():
             if line.lstrip().lower().startswith("warning"):
                 continue
@@ -137,8 +134,8 @@ class Bench:
                 continue   # a DCO point's failed measure: its value stays -1 and the point runs again
             if _ERR.search(line) or (line.strip().startswith("meas") and "failed" in line):
                 raise LdoError("run %s: %s" % (name, line.strip()))
-        if r.returncode != 0:
-            raise LdoError("run %s: ngspice exit %d" % (name, r.returncode))
+        if rc != 0:
+            raise LdoError("run %s: ngspice exit %d" % (name, rc))
         res = {}
         for m in re.finditer(r"(?m)^res\s+(\S+)\s+(\S+)\s*$", log):
             try:
