@@ -135,6 +135,9 @@ All runs nominal devices (mm = 0), the specification's wire load (lomvar-w1), on
   0.49 uV overshoot after a 22.8 uV load step, settled within 1 ns). The datasheet (section 11)
   gives G-6.
 
+- **G-7** tt (the lead's, /work/hx/me/g7): G-6's cell and DCO after `benches/ldo.py` took its
+  ngspice runs through `benches/ngrun.py`; every figure printed equals G-6's at tt (3.2 minutes).
+
 Figures of G-4 (G-3 in brackets where it differs in a figure that matters; G-2's errors are in the
 attempts):
 
