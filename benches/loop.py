@@ -8,10 +8,11 @@ as it stands in the run folder, and reads what it wrote. `cd DIR && ngspice -b l
 
 Bench `loop` (plan section 8): N = 20 from preset codes measured in this run (benches/loop_dco.sp,
 one run a code), a reference phase step that saturates the TDC, trap at `--steps` steps a DCO
-cycle throughout. The step follows the corner's own delays: a short first run of the same deck
-(prerun/: same header, netlist, presets and writes, no step) stops 10.5 ns after the `run` write
-and gives the first divided edge's time; the reference edges from 7 ns after `run` on are then
-moved so that this edge lands `--start-ps` (350 ps) before its reference edge. Prints, as
+cycle throughout. The step follows the corner's own delays: the run pauses at the first divided
+edge after the `run` write, and the reference edges from 7 ns after `run` on are set so that this
+edge lands `--start-ps` (350 ps) before its reference edge; then it resumes (benches/loop.sp, the
+control block). The fine preset carries the FINE register's fraction, measured through the
+regulator (benches/loopdeck.py, preset_codes). Prints, as
 `name = number` lines:
   locked          1 when the lock flag is set and, over the last 32 reference cycles, every TDC
                   error is within 2 LSB and the mean output period within 0.1 % of 200 ps (row lock)
@@ -29,8 +30,10 @@ moved so that this edge lands `--start-ps` (350 ps) before its reference edge. P
                   mean period): the step's numerical floor, without the loop's events (a lower
                   bound; --floor-in-deck puts the copy in the loop deck, about +50 % time)
   start_asked_ps  the first divided edge's phase asked (-350: early), start_step_ps the reference
-                  step that the prerun's edge gave, start_miss_ps the full run's edge less the asked
-  prerun_wall_s   the short first run's wall time (counted in sim_wall_s)
+                  step that the deck made from its edge, start_miss_ps the edge less the asked,
+                  start_div_after_run_ns the edge's time after the `run` write
+  preset_fine, preset_reg_ratio   the fine preset (with its fraction) and f(regulated) / f(ideal
+                  vref) at its integer code
   max_step_ps, time_points, sim_wall_s
   cosim_leads, cosim_lead_ps_max   d_cosim's notes of the logic leading the analog time (a lead
                   of 4 ps or more fails the bench: benches/loopdeck.py)
@@ -77,15 +80,18 @@ SHIFT_AFTER_RUN_S = 7.0e-9  # reference edges from here on carry the phase step
 # (4 Kp at |e| = 8), and each 100 ps more start delays the settling by 2-3 cycles, which the
 # 58-cycle run (window from cycle 26; W-1's lock flags at 114 and 142 ns) has little room for.
 START_EARLY_PS = 350.0
-# The prerun stops here after the `run` write: the first divided edge comes about 7.1-7.5 ns
-# after it (the ckr edge that takes `run`, then N + 1 DCO cycles), so 10.5 ns leaves 3 ns for
-# slower delays; a prerun without a divided edge by then fails.
-PRERUN_AFTER_RUN_S = 10.5e-9
+# The start's pause: the first divided edge comes about 7.1-7.5 ns after the `run` write (the ckr
+# edge that takes `run`, then N + 1 DCO cycles); none by 10.5 ns (3 ns for slower delays) fails.
+START_LIMIT_S = 10.5e-9
 COMPARE_SLOT_LAG_S = 1.0e-9  # the compare deck's write slots: [4k + 1.5, 4k + 5.5] ns
 # The largest step, whatever the ratio (design review N6): the DCO's cycle / --steps alone would
 # give 8 ps at N = 10, twice the step at which the TDC's lines and flops were run in the loop at
 # N = 20 (L-1, R-3: 4 ps); inside the step guard's windows the flops get 1 ps or less at any step.
-TMAX_S = 4.0e-12
+# Just under 4 ps: on a grid of exactly 4.000 ps (every reference corner, at 1 ns + 2k ns and
+# 10 ps later, lies on it) the floor deck reached the reference's breakpoint at 33 ns a rounding
+# error short, took a 5e-24 s step and aborted ("timestep too small"; docs/failures.md 93). L-1
+# and R-3 ran at 3.99972 ps, from the measured preset's 5.0004 GHz.
+TMAX_S = 3.9996e-12
 
 
 def fail(msg, code=1):
@@ -128,16 +134,30 @@ SETUP_ONLY = False
 
 
 
-def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code):
+def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code, start_s=None):
+    """One run of the loop deck. Compare mode: the reference's step phase_shift_s (placed from
+    nominal delays) is in its PWL. Bench `loop` (start_s given): the deck places the step itself
+    from its own first divided edge after `run` (auto = 1, benches/loop.sp)."""
     ld.write_vectors(work, rows, rows[-1][0] + 4e-9)
     ld.write_cosim(work)
     ld.write_ic(work)
     ld.write_guard(work, env.blocks.get("tdc") != "behav")
-    with open(os.path.join(work, "loop_ref.inc"), "w") as fh:
-        fh.write(ld.ref_pwl(env.vdd, tstop, t_run + SHIFT_AFTER_RUN_S, phase_shift_s))
+    shift_from = t_run + SHIFT_AFTER_RUN_S
     params = {"tstep": f"{tstep:.6e}", "tstop": f"{tstop:.6e}", "tw0": f"{tw0:.6e}",
               "flr": 1 if flr_code else 0, "flr_coarse": flr_code[0] if flr_code else 32,
               "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n}
+    with open(os.path.join(work, "loop_ref.inc"), "w") as fh:
+        if start_s is None:
+            fh.write(ld.ref_pwl(env.vdd, tstop, shift_from, phase_shift_s))
+        else:
+            fh.write(ld.ref_auto(env.vdd, tstop, shift_from))
+            k = 0
+            while 1e-9 + k * TREF < shift_from:
+                k += 1
+            # the first reference edge from shift_from on: its PWL corner, crossing 5 ps later
+            params.update({"auto": 1, "trun": f"{t_run:.6e}", "start_s": f"{start_s:.6e}",
+                           "tref1x": f"{1e-9 + k * TREF + 5e-12:.6e}",
+                           "tlim": f"{t_run + START_LIMIT_S:.6e}"})
     ld.write_params(work, params)
     if SETUP_ONLY:
         import shutil
@@ -148,7 +168,9 @@ def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_co
     # guard, an abort at ff in the first 58 ps was run again with the supplies ramped over 500 ps
     # (docs/failures.md 53); that second way is gone: with the regulator's .ic start it would start
     # vreg above a supply at 0 V, and the guard's window takes the start through at ff.
-    text = ld.run_deck(work, "loop.sp", "loop.log")
+    text = ld.run_deck(work, "loop.sp", "loop.log", pauses=0 if start_s is None else 1)
+    for m in re.finditer(r"^autostart: (no divided edge.*|the start step is outside.*)$", text, re.M):
+        raise ld.BenchError(f"loop.log: {m.group(1)}")
     if "loop deck done" not in text:
         raise ld.BenchError("loop.log: the deck did not reach its end")
     cur = ld.meas_values(text, [f"i_{b}" for b in ("dco", "tdc", "div", "ret", "buf", "lref")] + ["v_reg"])
@@ -163,21 +185,30 @@ def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_co
 FLOOR_LEAD_S = 3e-9      # the floor deck's DCO starts and settles before its 32-cycle window
 
 
-def run_floor(env, work, coarse, fine, tstep):
+def start_floor(env, work, coarse, fine, tstep):
     """The numerical floor: benches/loop_floor.sp at the preset code and the loop's step, its
-    window [FLOOR_LEAD_S, FLOOR_LEAD_S + 32 T]. Returns the edge tool's figures there."""
+    window [FLOOR_LEAD_S, FLOOR_LEAD_S + 32 T]. It needs nothing of the loop deck, so it runs
+    beside it (one more single-threaded ngspice for about a twentieth of the loop deck's time;
+    the same core-minutes, five fewer on CI's longest path: run R-4's floor took about 5 minutes
+    after a 94-minute loop deck). finish_floor returns the edge tool's figures there."""
     tstop = FLOOR_LEAD_S + 32 * TREF
     ld.write(work, "loop_floor_param.inc", "* Lomvar loop bench, floor deck parameters (benches/loop.py)\n"
              f".param coarse={coarse} fine={fine} tstep={tstep:.6e} tstop={tstop:.6e}\n"
              ".csparam tstep={tstep}\n.csparam tstop={tstop}\n")
     ld.write(work, "loop_floor_ref.inc", ld.ref_pwl(env.vdd, tstop, tstop + 1, 0.0))
-    text = ld.run_deck(work, "loop_floor.sp", "loop_floor.log")
+    return ld.start_deck(work, "loop_floor.sp", "loop_floor.log"), tstop, time.time()
+
+
+def finish_floor(env, work, started):
+    job, tstop, t_start = started
+    text = ld.finish_deck(job)
     if "loop floor deck done" not in text:
         raise ld.BenchError("loop_floor.log: the deck did not reach its end")
     t, _ = ld.read_wrdata(os.path.join(work, "loop_floor.dat"))
     if t[-1] < tstop * 0.9999:
         raise ld.BenchError(f"the floor run stopped at {t[-1]:.4e} s, before {tstop:.4e} s")
-    return ld.edge_tool(os.path.join(work, "loop_floor.dat"), FLOOR_LEAD_S, tstop, "f_", env.vdd / 2, "mean")
+    figs = ld.edge_tool(os.path.join(work, "loop_floor.dat"), FLOOR_LEAD_S, tstop, "f_", env.vdd / 2, "mean")
+    return figs, round(os.path.getmtime(os.path.join(work, "loop_floor.log")) - t_start, 1)
 
 
 def readback(t, ebus, rows, vdd):
@@ -215,42 +246,14 @@ def start_phase(t, ref, div, t_run, vdd):
     return round((div_up[0] - near) * 1e12, 1)
 
 
-def measure_start(env, work, rows, n, t_run, tstep):
-    """The short first run: the same deck, header, netlist, presets and writes in work/prerun
-    without a phase step, stopped PRERUN_AFTER_RUN_S after `run`. Returns the first divided
-    edge after `run` and the reference edge's crossing (the first from SHIFT_AFTER_RUN_S after
-    `run` on, which the step moves) that it is placed against."""
-    import shutil
-    pre = os.path.join(work, "prerun")
-    os.makedirs(pre, exist_ok=True)
-    for f in ("loop_paths.inc", ".spiceinit"):
-        shutil.copyfile(os.path.join(work, f), os.path.join(pre, f))
-    tstop = t_run + PRERUN_AFTER_RUN_S
-    t, cols, _ = run_loop(env, pre, rows, n, tstop, t_run, tstep, 0.0, t_run, None)
-    ref, div, ebus = cols[3], cols[4], cols[6]
-    readback(t, ebus, rows, env.vdd)
-    div_up = [x for x in ld.crossings(t, div, env.vdd / 2) if x > t_run]
-    if not div_up:
-        raise ld.BenchError(f"prerun: no divided edge within {PRERUN_AFTER_RUN_S * 1e9:.1f} ns of `run`")
-    k = 0
-    while 1e-9 + k * TREF < t_run + SHIFT_AFTER_RUN_S:
-        k += 1
-    t_ref = 1e-9 + k * TREF
-    # Both edges as start_phase() reads them: crossings of vdd / 2 (the reference's 10 ps ramp
-    # crosses 5 ps after its PWL corner; the first test placed the step from the corner and
-    # landed 5 ps early).
-    near = [r for r in ld.crossings(t, ref, env.vdd / 2) if abs(r - t_ref) < 20e-12]
-    if not near:
-        raise ld.BenchError(f"prerun: no reference edge at {t_ref * 1e9:.3f} ns")
-    return div_up[0], near[0]
-
-
 def loop_bench(args, env, work, t0):
     n = args.n
     preset = ld.preset_codes(env, n * FREF)
-    print(f"# preset: coarse {preset['coarse']} fine {preset['fine']} at {preset['f_code']/1e9:.4f} GHz "
+    print(f"# preset: coarse {preset['coarse']} fine {preset['fine']:.4f} for {preset['f_code']/1e9:.4f} GHz "
           f"(band {preset['f_lo']/1e9:.4f} to {preset['f_hi']/1e9:.4f} GHz, "
-          f"K_fine {preset['kfine']/1e6:.2f} MHz a LSB)", file=sys.stderr)
+          f"K_fine {preset['kfine']/1e6:.2f} MHz a LSB; fine {preset['fine_reg_code']} through the regulator "
+          f"{preset['f_int_reg']/1e9:.5f} GHz, {preset['reg_ratio']:.5f} of its ideal-vref frequency)",
+          file=sys.stderr)
     kp, ki = ld.gains(preset["kfine"], n, ld.TAU_PS_DESIGN)
     kp = args.kp if args.kp is not None else kp
     ki = args.ki if args.ki is not None else ki
@@ -259,27 +262,35 @@ def loop_bench(args, env, work, t0):
     tstop = t_run + args.cycles * TREF
     tw0 = max(tstop - 32 * TREF, t_run)      # a run under 32 cycles (a test of the start) fails below
     tstep = min(1.0 / (preset["f_code"] * args.steps), TMAX_S)
-    flr_code = (preset["coarse"], preset["fine"]) if args.floor_in_deck else None
-    # The start step from the corner's own delays (the prerun), never from nominal ones.
-    t_p = time.time()
-    t_div1, t_ref1 = measure_start(env, work, rows, n, t_run, tstep)
-    prerun_wall = round(time.time() - t_p, 1)
-    shift = t_ref1 - (t_div1 + args.start_ps * 1e-12)
-    print(f"# prerun: first divided edge {(t_div1 - t_run) * 1e9:.4f} ns after `run`, "
-          f"{(t_div1 - t_ref1) * 1e12:.1f} ps from the reference edge at {t_ref1 * 1e9:.3f} ns; "
-          f"the reference moves {shift * 1e12:.1f} ps earlier ({prerun_wall:.0f} s)", file=sys.stderr)
-    # The step keeps the reference's waveform whole: the moved edge stays after the unmoved
-    # falling edge 2 ns before it, and the edge before it is not passed.
-    if not -1.5e-9 <= shift <= 1.5e-9:
-        raise ld.BenchError(f"the start step would be {shift * 1e12:.0f} ps, outside +-1500 ps")
-    t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, shift, t_run, flr_code)
+    flr_code = (preset["coarse"], preset["fine_int"]) if args.floor_in_deck else None
+    floor = None if (args.floor_in_deck or SETUP_ONLY) else start_floor(env, work, preset["coarse"], preset["fine_int"], tstep)
+    # The start step from the corner's own first divided edge, placed by the deck itself.
+    try:
+        t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, None, t_run, flr_code,
+                                start_s=args.start_ps * 1e-12)
+    except BaseException:
+        if floor:
+            floor[0][0].kill()
+        raise
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]
     vdd = env.vdd
     readback(t, ebus, rows, vdd)
     figs = {}
+    figs["preset_coarse"], figs["preset_fine"] = preset["coarse"], round(preset["fine"], 4)
+    figs["preset_reg_ratio"] = round(preset["reg_ratio"], 6)
     figs["start_asked_ps"] = -args.start_ps
-    figs["start_step_ps"] = round(shift * 1e12, 1)
-    figs["prerun_wall_s"] = prerun_wall
+    # the step the deck made: the first reference edge from SHIFT_AFTER_RUN_S after `run` on,
+    # before (tref1x) and after the move
+    k = 0
+    while 1e-9 + k * TREF < t_run + SHIFT_AFTER_RUN_S:
+        k += 1
+    t_ref1 = 1e-9 + k * TREF + 5e-12
+    div_up = [x for x in ld.crossings(t, div, vdd / 2) if x > t_run]
+    moved = [r for r in ld.crossings(t, ref, vdd / 2) if div_up and r > div_up[0]]
+    if not div_up or not moved:
+        raise ld.BenchError("no divided edge after `run`, or no reference edge after it")
+    figs["start_step_ps"] = round((t_ref1 - moved[0]) * 1e12, 1)
+    figs["start_div_after_run_ns"] = round((div_up[0] - t_run) * 1e9, 4)
     t_lock = next((tt for tt, v in zip(t, locked) if tt > t_run and v > vdd / 2), None)
     figs["lock_flag"] = int(locked[-1] > vdd / 2)
     figs["lock_ns"] = round((t_lock - t_run) * 1e9, 2) if t_lock else -1
@@ -292,8 +303,8 @@ def loop_bench(args, env, work, t0):
     print(f"# start: first divided edge {figs['start_phase_ps']} ps from its reference edge "
           f"({-args.start_ps:.0f} asked), first fresh errors {[e for _, e in e_start[:6]]}", file=sys.stderr)
     if abs(figs["start_miss_ps"]) > 10:
-        print(f"# the first divided edge landed {figs['start_miss_ps']} ps off the one asked: "
-              "the prerun did not predict it", file=sys.stderr)
+        print(f"# the first divided edge landed {figs['start_miss_ps']} ps off the one asked",
+              file=sys.stderr)
     e_win = [e for _, e in fresh_errors(t, ebus, ck_up, tw0 - TREF, tstop - 2.5e-9)]
     if len(e_win) < 28:
         raise ld.BenchError(f"only {len(e_win)} fresh TDC samples in the last 32 reference cycles")
@@ -305,9 +316,7 @@ def loop_bench(args, env, work, t0):
     if args.floor_in_deck:
         flo = ld.edge_tool(os.path.join(work, "loop_floor.dat"), tw0, tstop, "f_", vdd / 2, "mean")
     else:
-        t_f = time.time()
-        flo = run_floor(env, work, preset["coarse"], preset["fine"], tstep)
-        figs["floor_wall_s"] = round(time.time() - t_f, 1)
+        flo, figs["floor_wall_s"] = finish_floor(env, work, floor)
     figs["period_ps"] = jit["w_period_ps"]
     figs["period_err_pct"] = round(abs(jit["w_period_ps"] - t_ideal_ps) / t_ideal_ps * 100, 4)
     for pre, src, k in (("jit_", jit, "w_"), ("floor_", flo, "f_")):
@@ -452,7 +461,7 @@ def main():
     ap.add_argument("--kp", type=float, default=None, help="Kp, fine LSB per TDC LSB")
     ap.add_argument("--ki", type=float, default=None, help="Ki, fine LSB per TDC LSB per cycle")
     # The first divided edge's distance before its reference edge; the step that gives it is
-    # computed from the prerun's edge (START_EARLY_PS above has the reasons for 350 ps).
+    # made by the deck from its own edge (START_EARLY_PS above has the reasons for 350 ps).
     ap.add_argument("--start-ps", type=float, default=START_EARLY_PS,
                     help="the first divided edge this far (ps) before its reference edge")
     ap.add_argument("--compare", action="store_true", help="compare mode (see above)")

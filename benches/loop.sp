@@ -7,14 +7,20 @@
 *   loop_paths.inc   the corner's header, the leaf netlist, the levels, the dco_code helper
 *   loop_cosim.inc   the logic's d_cosim .model (the library's path)
 *   loop_param.inc   .param lines (codes, N, times, step) and the .csparam copies the control reads
-*   loop_ref.inc     the reference source Vref: 250 MHz, 10 ps edges, a phase step in its PWL
+*   loop_ref.inc     the reference: 250 MHz, 10 ps edges. Compare mode: one PWL source Vref with
+*                    the phase step in it. Bench `loop` (auto = 1): Vref's PWL holds the edges
+*                    before the step and then stays low, and Vrefb in series (a PULSE, idle until
+*                    then) gives the edges from the step on, its delay set by the control block
+*                    below once the first divided edge after `run` is known
 *   loop_regs.vec    the register writes: d_source rows of rst_n reg_we reg_addr[0..3] reg_wdata[0..15]
 *   loop_ic.inc      the .ic lines of the regulator's uic start (vreg and the vref filter's node
 *                    settled, the one-shot open; the table LDO_IC in benches/loopdeck.py)
 *   loop_guard.inc   the step guard: breakpoints over the start, after each edge of the TDC's
 *                    flop clock and after each rise of ckr (below; GUARD_* in benches/loopdeck.py)
 * Parameters it reads: vdd, vref (header); tstep tstop tw0 (s); flr (1: the open-loop copy is in);
-* flr_coarse flr_fine (its code).
+* flr_coarse flr_fine (its code); auto (1: the start below), trun (the `run` write's row), start_s
+* (the first divided edge asked this far before its reference edge), tref1x (that reference edge's
+* mid-level crossing before the step), tlim (no divided edge by then fails the start).
 * It writes loop.dat (clk_out locked fault ref div ckr ebus vreg, wrdata columns), loop_floor.dat
 * (the copy's clk_out) and the supply currents' means over [tw0, tstop] as .meas lines.
 .include loop_paths.inc
@@ -121,7 +127,37 @@ save v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) v(xtop.vreg) i(v
 if flr > 0
   save v(fclk)
 end
+* The start (bench `loop`, auto = 1; docs/loop.md): the run pauses at the first rise of the
+* divided clock after `run` (it is held low until then), reads that edge, sets the reference's
+* later edges so that it lands start_s before its reference edge (Vrefb's delay), and resumes: one
+* run where a short first run used to give the edge. A pause without a divided edge (at tlim), or a
+* step over +-1.5 ns (the reference's waveform would no longer be whole), stops the deck here.
+if auto > 0
+  stop when time > $&trun when v(div) > $&vmid
+  stop when time > $&tlim
+end
 tran $&tstep $&tstop 0 $&tstep uic
+if auto > 0
+  let tdiv1 = 0
+  meas tran tdiv1 when v(div)=$&vmid rise=1 td=$&trun
+  let shift = tref1x - tdiv1 - start_s
+  let tdb = tdiv1 + start_s - 5p
+  let ok = 1
+  if tdiv1 <= 0
+    let ok = 0
+    echo "autostart: no divided edge after run by the pause"
+  end
+  if abs(shift) > 1.5e-9
+    let ok = 0
+    echo "autostart: the start step is outside +-1.5 ns"
+  end
+  if ok > 0
+    echo "autostart: divided edge $&tdiv1 reference edge moved $&shift earlier"
+    alter @vrefb[pulse] = [ 0 $&vdd $&tdb 10p 10p 1.99n 4n ]
+    delete all
+    resume
+  end
+end
 meas tran i_dco avg i(vsdco) from=$&tw0 to=$&tstop
 meas tran i_tdc avg i(vstdc) from=$&tw0 to=$&tstop
 meas tran i_div avg i(vsdiv) from=$&tw0 to=$&tstop

@@ -1,18 +1,29 @@
 * Lomvar loop bench, preset codes: the DCO with its output buffer at one code, open loop, and its
-* frequency over six periods after start-up (benches/loop.py searches the band and the fine code
-* that give N x 250 MHz with it, one run a code).
+* frequency over a few periods (benches/loop.py searches the band and the fine code that give
+* N x 250 MHz with it, one run a code).
 *
 * A plain deck: copy it into a run folder beside its included files and run `ngspice -b loop_dco.sp`:
 *   loop_paths.inc       the corner's header, the leaf netlist, the levels, the dco_code helper
-*   loop_dco_param.inc   .param coarse fine (the code)
-* Prints `dcopt TA TB`: the 3rd and 9th rising mid-level crossings of ph0 (s).
+*   loop_dco_param.inc   .param coarse fine (the code), reg (1: the regulator itself makes vreg),
+*                        tstop, ka kb tda (the rising mid-level crossings of ph0 measured: the ka-th
+*                        and kb-th after tda)
+* Prints `dcopt TA TB`: the ka-th and kb-th rising mid-level crossings of ph0 after tda (s).
 .include loop_paths.inc
 .include loop_dco_param.inc
 Vdd vp 0 {vdd}
-* the DCO's regulated supply: an ideal source at the corner's vref (the whole-loop deck has the
-* regulator; its vreg settles at vref)
-Vreg vreg 0 {vref}
 Ven en 0 PWL(0 0 20p {vdd})
+.if (reg == 1)
+* the regulator itself (spice/ldo.sp) from vdd, started settled as in the whole-loop deck; its
+* vreg sits a fraction of a millivolt under vref at the DCO's load, which moves the ring by about
+* 0.1 % (docs/loop.md, C-5): the search's codes are measured at an ideal vref, this run at the
+* chosen code gives the ratio between the two
+Vlref vlref 0 {vref}
+Xldo vp vlref vreg 0 ldo
+.ic v(vreg)={vref} v(xldo.vf)={vref} v(xldo.npor)={vdd}
+.else
+* the DCO's regulated supply: an ideal source at the corner's vref
+Vreg vreg 0 {vref}
+.endif
 Xcode c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
@@ -25,11 +36,15 @@ Xdco en c0 c1 c2 c3 c4 c5
 Xbuf ph0 out vreg vp 0 obuf
 Cload out 0 20f
 .csparam vmid={vdd/2}
+.csparam tstop={tstop}
+.csparam ka={ka}
+.csparam kb={kb}
+.csparam tda={tda}
 .options method=trap
 .control
-tran 4p 6n 0 4p uic
-meas tran ta when v(ph0)=$&vmid rise=3
-meas tran tb when v(ph0)=$&vmid rise=9
+tran 4p $&tstop 0 4p uic
+meas tran ta when v(ph0)=$&vmid rise=$&ka td=$&tda
+meas tran tb when v(ph0)=$&vmid rise=$&kb td=$&tda
 echo "dcopt $&ta $&tb"
 .endc
 .end

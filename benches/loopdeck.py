@@ -189,9 +189,10 @@ def cosim_leads(text):
             re.finditer(r"XSPICE time is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)", text)]
 
 
-def check_log(text, what):
+def check_log(text, what, pauses=0):
     """Errors, aborts and unexpected warnings of an ngspice log (design review L3, L4), and the
-    logic running ahead of the analog time by 1 ps or more."""
+    logic running ahead of the analog time by 1 ps or more. `pauses`: the deck's own `stop`s
+    (bench `loop`'s start), each logged once as "doAnalyses: pause requested"; one more fails."""
     lead = max(cosim_leads(text), default=0.0)
     if lead >= COSIM_LEAD_MAX_S:
         raise BenchError(f"{what}: the logic ran {lead * 1e12:.3f} ps ahead of the analog time "
@@ -200,6 +201,10 @@ def check_log(text, what):
     bad = [ln for ln in lines
            if re.search(r"(^|\s)(error|ERROR|Error)\b|failed|aborted|doAnalyses|timestep too small"
                         r"|singular|too few nodes|unknown", ln) and not re.search(r"warning", ln, re.I)]
+    paused = [ln for ln in bad if ln.strip() == "doAnalyses: pause requested"]
+    if len(paused) > pauses:
+        raise BenchError(f"{what}: {len(paused)} pauses of the transient, {pauses} expected")
+    bad = [ln for ln in bad if ln.strip() != "doAnalyses: pause requested"]
     warns = [ln.strip() for ln in lines if re.search(r"warning", ln, re.I)]
     unexpected = [w for w in warns if not any(re.search(rx, w) for rx, _ in EXPECTED_WARNINGS)]
     refused = {m.group(1) for m in re.finditer(r"unrecognized parameter \((\w+)\)", text)}
@@ -229,7 +234,27 @@ def check_four_nodes(files):
         raise BenchError("FinFET instances without four nodes: " + "; ".join(bad[:5]))
 
 
-def run_deck(work, deck, log):
+def start_deck(work, deck, log):
+    """Copy benches/DECK into `work` and start `ngspice -b DECK` there without waiting; finish it
+    with finish_deck (a deck independent of the one run meanwhile: its own files in the folder)."""
+    shutil.copyfile(os.path.join(ROOT, "benches", deck), os.path.join(work, deck))
+    fh = open(os.path.join(work, log), "w")
+    return (subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=fh, stderr=subprocess.STDOUT),
+            fh, work, deck, log)
+
+
+def finish_deck(started, pauses=0):
+    p, fh, work, deck, log = started
+    rc = p.wait()
+    fh.close()
+    text = open(os.path.join(work, log), errors="replace").read()
+    if rc != 0:
+        raise BenchError(f"ngspice {deck} exited {rc} (see {log})")
+    check_log(text, f"{work}/{log}", pauses)
+    return text
+
+
+def run_deck(work, deck, log, pauses=0):
     """Copy benches/DECK as it stands into `work`, run `ngspice -b DECK` there, check the log."""
     shutil.copyfile(os.path.join(ROOT, "benches", deck), os.path.join(work, deck))
     with open(os.path.join(work, log), "w") as fh:
@@ -237,7 +262,7 @@ def run_deck(work, deck, log):
     text = open(os.path.join(work, log), errors="replace").read()
     if p.returncode != 0:
         raise BenchError(f"ngspice {deck} exited {p.returncode} (see {log})")
-    check_log(text, f"{work}/{log}")
+    check_log(text, f"{work}/{log}", pauses)
     return text
 
 
@@ -304,24 +329,43 @@ def write(work, name, text):
 # ---------------------------------------------------------------------------------------------
 # Preset codes: the DCO deck at one code a run
 
-def dco_freq(env, coarse, fine, cache):
-    if (coarse, fine) not in cache:
-        write(env.work, "loop_dco_param.inc", f".param coarse={coarse} fine={fine}\n")
-        text = run_deck(env.work, "loop_dco.sp", f"loop_dco_c{coarse}_f{fine}.log")
+# The search's runs: the 3rd to the 7th rising crossing of ph0 (4 periods) in a 3.5 ns run; at
+# the typical corner the slowest band the search visits (coarse 31, 2.55 GHz) crosses the 7th time
+# at about 2.7 ns (run R-4's 6 ns runs: the 9th at 3.46 ns). The regulated run: 15 periods from
+# 10 ns, when the regulator's vreg has settled at the DCO's load (docs/loop.md, C-5).
+SEARCH_RUN = {"tstop": 3.5e-9, "ka": 3, "kb": 7, "tda": 0.0}
+REG_RUN = {"tstop": 14.0e-9, "ka": 1, "kb": 16, "tda": 10.0e-9}
+
+
+def dco_freq(env, coarse, fine, cache, reg=False):
+    key = (coarse, fine, reg)
+    if key not in cache:
+        r = REG_RUN if reg else SEARCH_RUN
+        write(env.work, "loop_dco_param.inc",
+              f".param coarse={coarse} fine={fine} reg={int(reg)} tstop={r['tstop']:.6e} "
+              f"ka={r['ka']} kb={r['kb']} tda={r['tda']:.6e}\n")
+        text = run_deck(env.work, "loop_dco.sp",
+                        f"loop_dco_c{coarse}_f{fine}{'_reg' if reg else ''}.log")
         m = re.search(r"^dcopt (\S+) (\S+)", text, re.M)
         try:
             ta, tb = float(m.group(1)), float(m.group(2))
         except (AttributeError, ValueError):
             raise BenchError(f"DCO at coarse {coarse} fine {fine}: no crossing times") from None
-        if not tb > ta > 0:
+        if not tb > ta > r["tda"]:
             raise BenchError(f"DCO at coarse {coarse} fine {fine}: bad crossing times {ta} {tb}")
-        cache[(coarse, fine)] = 6.0 / (tb - ta)
-    return cache[(coarse, fine)]
+        cache[key] = (r["kb"] - r["ka"]) / (tb - ta)
+    return cache[key]
 
 
 def preset_codes(env, ftarget):
     """The band whose fine mid-code is nearest ftarget, and the fine code there (the frequency
-    falls with either code)."""
+    falls with either code), with its fraction: the FINE register takes 8 fractional bits and the
+    loop's sigma-delta dithers them, as a calibrated row's code does. The band and the fine curve
+    are measured at an ideal vreg = vref; one run of the regulator itself at the integer code
+    below gives the ratio f(regulated) / f(ideal), and the fraction is set on the curve scaled by
+    it. Without it the preset ran 0.14 % (one fine LSB) slow in the loop (run R-4, wires = 1), the
+    TDC error sat at +4 for 80 ns on the loop's slow tail (Kp / Ki = 27 cycles) and the lock flag
+    never rose (docs/failures.md 90)."""
     cache = {}
     lo, hi = 0, 63
     while hi - lo > 1:
@@ -339,9 +383,20 @@ def preset_codes(env, ftarget):
         if v1 <= ftarget <= v0:
             fine = f0 + (v0 - ftarget) / (v0 - v1) * (f1 - f0)
             kfine = (v0 - v1) / (f1 - f0)
-    fine = int(round(fine))
-    return {"coarse": c, "fine": fine, "kfine": kfine, "f_hi": fl[0][1], "f_lo": fl[-1][1],
-            "f_code": dco_freq(env, c, fine, cache)}
+    # the two integer codes around it, at the ideal vref, and the regulated ratio at the lower
+    f_lo = min(int(fine), 62)
+    v_a, v_b = dco_freq(env, c, f_lo, cache), dco_freq(env, c, f_lo + 1, cache)
+    ratio = dco_freq(env, c, f_lo, cache, reg=True) / v_a
+    target = ftarget / ratio                    # the ideal-vref frequency that regulates to ftarget
+    if v_b < v_a:
+        fine_q = f_lo + (v_a - target) / (v_a - v_b)
+    else:
+        raise BenchError(f"band {c}: fine {f_lo + 1} is not slower than fine {f_lo}")
+    fine_q = min(max(fine_q, 0.0), 63.0)
+    fine_q = round(fine_q * 256) / 256          # the register's 8 fractional bits
+    return {"coarse": c, "fine": fine_q, "fine_int": int(round(fine_q)) if fine_q < 63 else 63,
+            "kfine": kfine, "f_hi": fl[0][1], "f_lo": fl[-1][1], "f_code": ftarget,
+            "reg_ratio": ratio, "fine_reg_code": f_lo, "f_int_reg": dco_freq(env, c, f_lo, cache, reg=True)}
 
 
 def gains(kfine, n, tau_ps):
@@ -411,11 +466,38 @@ def ref_pwl(vdd, t_end, shift_from, shift_s):
     return "\n".join(lines) + "\n"
 
 
+def ref_auto(vdd, t_end, shift_from):
+    """Bench `loop`'s reference (benches/loop.sp, auto = 1): Vref's PWL holds the rising edges at
+    1 ns + k T before shift_from and their falls, then stays low; Vrefb in series gives the edges
+    from the step on as a PULSE of the same shape, idle (its delay past t_end) until the control
+    block sets its delay from the first divided edge after `run`."""
+    pts, k = [], 0
+    while 1e-9 + k * TREF < shift_from:
+        t = 1e-9 + k * TREF
+        for tt, v in ((t, 0.0), (t + 10e-12, vdd), (t + TREF / 2, vdd), (t + TREF / 2 + 10e-12, 0.0)):
+            pts.append(f"{tt:.6e} {v:g}")
+        k += 1
+    lines = ["* Lomvar loop bench: the reference, 250 MHz, 10 ps edges; its edges from "
+             f"{shift_from * 1e9:.2f} ns on come from Vrefb, placed by the control block",
+             "Vref ref refb PWL("]
+    for i in range(0, len(pts), 8):
+        lines.append("+ " + " ".join(pts[i:i + 8]))
+    lines.append("+ )")
+    lines.append(f"Vrefb refb 0 PULSE(0 {vdd:g} {t_end + 10e-9:.6e} 10p 10p "
+                 f"{TREF / 2 - 10e-12:.6e} {TREF:.6e})")
+    return "\n".join(lines) + "\n"
+
+
+CONTROL_PARAMS = ("tstep", "tstop", "tw0", "flr", "auto", "trun", "start_s", "tref1x", "tlim")
+
+
 def write_params(work, p):
     """loop_param.inc: .param lines, and .csparam copies of those the control block reads."""
+    p = dict({"auto": 0, "trun": 0, "start_s": 0, "tref1x": 0, "tlim": 0}, **p)
     lines = ["* Lomvar loop bench parameters (written by benches/loop.py)"]
     lines += [f".param {k}={v}" for k, v in p.items()]
-    lines += [f".csparam {k}={{{k}}}" for k in ("tstep", "tstop", "tw0", "flr")]
+    lines += [f".csparam {k}={{{k}}}" for k in CONTROL_PARAMS]
+    lines += [".csparam vdd={vdd}", ".csparam vmid={vdd/2}"]
     write(work, "loop_param.inc", "\n".join(lines) + "\n")
 
 

@@ -10,11 +10,10 @@ as it stands into the run folder and runs it there; `cd DIR && ngspice -b loop.s
 | `loop_paths.inc` | the corner's header, the leaf netlist (signoff's), the levels, `benches/loop_code.sp` | the corner |
 | `loop_cosim.inc` | the logic's `d_cosim` `.model` (the library's path) | `build/rtl/cosim` |
 | `loop_param.inc` | `.param` tstep tstop tw0 flr flr_coarse flr_fine ratio_n, `.csparam` for the control block | the bench |
-| `loop_ref.inc` | `Vref`: 250 MHz, 10 ps edges, the phase step in its PWL | the bench |
+| `loop_ref.inc` | `Vref` (PWL) and `Vrefb` (PULSE) in series: 250 MHz, 10 ps edges; the step's edges from `Vrefb`, placed by the control block (compare mode: one PWL with the step in it) | the bench |
 | `loop_regs.vec` | the register writes (d_source rows) | the bench, from the register table |
-| `loop_dco.sp` + `loop_dco_param.inc` | the DCO and OBUF at one code, open loop, vreg from an ideal source at `{vref}`: the preset search, one run a code | `benches/loop_dco.sp` |
+| `loop_dco.sp` + `loop_dco_param.inc` | the DCO and OBUF at one code, open loop, vreg from an ideal source at `{vref}` (the search, 3.5 ns a run) or from the regulator itself (`reg = 1`, one 14 ns run at the chosen integer code: f(regulated) / f(ideal) sets the fine preset's fraction) | `benches/loop_dco.sp` |
 | `loop_floor.sp` + `loop_floor_param.inc`, `loop_floor_ref.inc` | the numerical floor (below) | `benches/loop_floor.sp` |
-| `prerun/` | the start's short first run (below): the same deck and files, no phase step, 10.5 ns past `run` | the bench |
 | `loop_ic.inc` | the regulator's `.ic` lines for the uic start (below) | `LDO_IC` in `benches/loopdeck.py` |
 | `loop_guard.inc` | the step guard: breakpoints over the start and after each edge of the TDC's flop clock (below) | `GUARD_*` in `benches/loopdeck.py` |
 
@@ -31,20 +30,22 @@ the TDC. The bench checks its own start: the first fresh TDC error must be -8 or
 divided edge at least 1.5 spans (16 x 7.0 ps x 1.5 = 168 ps) from its reference edge; otherwise
 `start_saturated` = 0 and `locked` = 0.
 
-How the start is made now. The divider starts on the ckr edge that takes the `run` write, and
-its first edge comes N + 1 DCO cycles later; how long that takes depends on the corner and the
-wire load (the retimer, the divider). So the bench measures it: a short first run of the same
-deck (`prerun/`: the same header, netlist, preset codes, register writes and time step, the
-reference without a step) stops 10.5 ns after `run` and gives the first divided edge and the
-reference edge it will be set against (the first at or after 7 ns past `run`, both read as
-crossings of vdd / 2). The reference's edges from 7 ns after `run` on are then moved so that the
-first divided edge lands `--start-ps` = 350 ps before its reference edge (`start_step_ps`, the
-move), and the full run follows. The prerun's wall time is printed as `prerun_wall_s` and counted
-in `sim_wall_s`; `start_miss_ps` is the full run's first divided edge less the one asked. A move
-outside +-1.5 ns (the reference's waveform would no longer be whole) or a prerun without a divided
-edge fails the bench. (Until the step guard, an abort in the first nanosecond was run again with
-the supplies ramped over 500 ps, and a prerun and full run that started differently failed; that
-second start is gone, see the step guard below.)
+How the start is made now (2026-12-22; docs/failures.md 91). The divider starts on the ckr edge
+that takes the `run` write, and its first edge comes N + 1 DCO cycles later; how long that takes
+depends on the corner and the wire load (the retimer, the divider). So the deck measures it in its
+own run: the control block of `benches/loop.sp` stops the transient (`stop when time > trun when
+v(div) > vdd / 2`; the divided clock is held low until its first edge) at the first divided edge
+after `run`, reads its crossing of vdd / 2, sets the delay of `Vrefb` and resumes. The reference is
+two sources in series: `Vref`'s PWL holds the edges before 7 ns after `run` and then stays low;
+`Vrefb`, a PULSE of the same shape (10 ps edges, 250 MHz), idle until then, gives every edge from
+the step on, its first rising edge crossing vdd / 2 `--start-ps` = 350 ps after the divided edge.
+`start_step_ps` is how far that edge moved against the unmoved grid (the first reference edge at
+or after 7 ns past `run`), `start_miss_ps` the edge less the one asked. A move outside +-1.5 ns (the
+reference's waveform would no longer be whole) or no divided edge within 10.5 ns of `run` stops
+the deck at the pause, and the bench fails with the reason. The delay passes through `alter` as
+text with six significant digits, 0.05 ps at 40 ns. Until 2026-12-22 a short first run of the same
+deck (`prerun/`, 43 ns) gave the edge and the full run followed: 14.5 minutes of CI's critical
+path in run R-4.
 
 Why 350 ps: past 1.5 spans at the stages the corners give, 245 ps at 10.2 ps (tt, wires = 2) and
 261 ps at 10.86 ps (ss, wires = 1), twice the 168 ps that the bench checks; at ss with doubled
@@ -245,18 +246,14 @@ floor deck 4; 14.1-15.6 s a simulated ns of wall time); with the new DCO and reg
 more a simulated ns by the CPU figures above, so about 81-95 minutes, against CI's 120 and the
 bench's time-out of 115: not measured as a whole run here.
 
-Where the bench's work could be cut, soundly: the prerun (43 ns, about 14 % of the loop deck's
-simulated time) repeats the full run's first 39.5 ns exactly; it exists only to place the
-reference's step from the corner's own first divided edge. ngspice 45 can pause a transient
-(`stop when`), `alter` a PWL source's points and `resume`: on a toy deck the moved edge came where
-asked (3.005 -> 2.505 ns) and, after a resume, the time points landed on breakpoints 1 ps apart
-exactly as in the uninterrupted run. So one run could stop just after the first divided edge after
-`run` (a second `stop when` on div, armed after `run`), compute the step in the control block,
-alter the reference's later points and resume, saving the prerun. Not built: the shifted PWL must
-be built in the control block (about 500 points), the d_cosim logic must be checked across the
-pause, and a whole run compared with the two-run bench. The preset search's 6 ns DCO runs could
-stop at 3.5 ns (its 9th crossing comes by about 2 ns at 5 GHz; a failed `meas` fails the log
-check), about 40 % of the search. Neither is built or measured as a whole bench here.
+Where the bench's work could be cut, soundly (written 2026-12-21): the prerun repeated the full
+run's first 39.5 ns exactly, only to place the reference's step from the corner's own first
+divided edge. Built on 2026-12-22 (the start above, docs/failures.md 91): one run pauses at that
+edge (`stop when`), sets the delay of a PULSE source in series with the reference's PWL (`alter`,
+one number instead of the PWL's 500 points, whose text form would carry six significant digits a
+point) and resumes; the search's DCO runs stop at 3.5 ns. A toy deck (2026-12-22, development
+session) gave the moved edge where asked and the same time points after the resume; a resume
+must follow `delete all`, or the still-true stop condition pauses the run again at once.
 
 ## Log checks (design review L3, L4)
 
@@ -284,7 +281,10 @@ Over the last 32 reference cycles at the run's own step (`--steps`, 50 a DCO cyc
 window's mean phase, with no fit (`edges --ideal-period-ps`).
 
 The floor is the same DCO and OBUF, open loop at the preset code, at the same tmax, over 32
-reference cycles after 3 ns of start: `benches/loop_floor.sp`, a deck of its own. Two ways were
+reference cycles after 3 ns of start: `benches/loop_floor.sp`, a deck of its own. It needs
+only the preset code and the step, so since 2026-12-22 it runs beside the loop deck (a second
+single-threaded ngspice for its 5 minutes), not after it: the same core-minutes, five fewer on
+CI's longest path. Two ways were
 measured on 15 ns runs of the whole loop deck (tt, development session, 2026-12-20, the machine
 loaded to 7-8 of 8 cores by other sessions):
 
