@@ -68,7 +68,8 @@ module lomvar_core (
     logic [13:0] st_fine;
     logic [15:0] st_kp, st_ki, st_off, st_kc, st_g, st_tau;
     logic [10:0] band_fail;
-    logic        calibrating, cal_done, chg_active, mon_arm, lock_ok, err_band_set, trk_settling;
+    logic        calibrating, cal_done, chg_active, pull_in, mon_arm, lock_ok, err_band_set;
+    logic        trk_settling;
     logic        mon_flag;
     logic [15:0] moncnt;
     logic [5:0]  code, code_nxt;
@@ -128,7 +129,8 @@ module lomvar_core (
         .load_val(load_val), .coarse(coarse), .kp(kp), .ki(ki),
         .div_n(div_n), .hold_req(hold_req), .div_run(div_run),
         .lock_restart(lock_restart), .arm_en(arm_en), .calibrating(calibrating),
-        .cal_done(cal_done), .chg_active(chg_active), .mon_arm(mon_arm), .lock_ok(lock_ok),
+        .cal_done(cal_done), .chg_active(chg_active), .pull_in(pull_in), .mon_arm(mon_arm),
+        .lock_ok(lock_ok),
         .settling(trk_settling),
         .err_band_set(err_band_set)
     );
@@ -143,7 +145,8 @@ module lomvar_core (
 
     pi_filter #(.FB(16)) u_pi_filter (
         .clk(ckr), .rst_n(rst_ckr_n), .closed(closed), .walk(walk), .walk_up(walk_up),
-        .sat_fast(!locked_r || trk_settling), .preset(preset), .load(load), .load_val(load_val), .kp(kp), .ki(ki),
+        .sat_fast(!locked_r || trk_settling),
+        .pull_in(pull_in), .preset(preset), .load(load), .load_val(load_val), .kp(kp), .ki(ki),
         .e(e), .fresh(fresh), .code_nxt(code_nxt), .code(code), .integ(integ)
     );
 

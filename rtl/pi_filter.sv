@@ -16,6 +16,20 @@
 // span of 8, so it overshot into the next (the model's bandwidth task read +5.5 dB there;
 // docs/failures.md, 74). A pull-in after a ratio change, and a hop's miss, keep the boost from
 // the first sample: delayed there too, the 100 C ramp lost lock 1 to 3 times a corner.
+// Pull-in after a commanded ratio change (pull_in, from the sequencer: the change still unlocked
+// 80 ckr cycles after it, until the first lock or 2 us): a saturated sample moves I by 16 Ki 8
+// instead of Ki 8. A row that starts more than the saturated proportional step (4 Kp 8) off its
+// lock code slips cycles, the TDC's sign alternates and I crawled at about a third of Ki 8 a
+// cycle: after the 100 C ramp at ff, rows 10-14 started 8-28 LSB off (the follower's slow-drift
+// weights carry row 10 2.64 times N = 20's drift where the ff table's ring moves it 2.2-2.3
+// times), 20 -> 10 moved I 10 of its 28 LSB in the 500 cycles before the re-search, and the pair
+// timed out. 16 Ki 8 is 0.55-1.6 fine LSB a sample over the six corner tables' rows (Ki scales it
+// to the loop's gain, as 6 Kp scales the tracker's pull after a hop); only saturated samples take
+// it, so the linear loop (bandwidth, peaking, jitter) is unchanged, and it ends at the first lock.
+// Applied from the change's load on, it slowed the relocks from good rows (the first samples'
+// phase error kicked I by up to 1.6 LSB each: 176 -> 328 ns at tt), hence the 80 cycles, past
+// which no relock from a good row runs (20-60 cycles). Design failures: relock after the 100 C
+// ramp at ff.
 //
 // Fixed point: I and y carry FB = 16 fractional bits (R9 asks for >= 14). Kp is Q4.12
 // (0 .. 15.9998 fine LSB per TDC LSB, step 2.4e-4); Ki is Q0.16 (0 .. 0.99998, step 1.5e-5).
@@ -40,6 +54,7 @@ module pi_filter #(
     input  logic              walk,       // timed walk: I frozen, y = I +- 2 (closed ignored)
     input  logic              walk_up,    // walk direction: 1 = I + 2 (slower DCO)
     input  logic              sat_fast,   // 4 Kp from the first saturated sample (see above)
+    input  logic              pull_in,    // a commanded change's pull-in: 16 Ki while saturated
     input  logic [13:0]       preset,     // Q6.8 fine code, loaded while the loop is open
     input  logic              load,       // closed: I <- load_val at this edge
     input  logic [13:0]       load_val,   // Q6.8
@@ -52,7 +67,7 @@ module pi_filter #(
     output logic [FB+5:0]     integ       // I, Q6.FB, for readback
 );
     // Products are formed on |e| and applied with e's sign. |e| = 8 is a shift (by 5 for
-    // 4*Kp*8, by 3 for Ki*8); |e| <= 7 takes two 16x3 multipliers.
+    // 4*Kp*8, by 3 for Ki*8, by 7 for 16*Ki*8); |e| <= 7 takes two 16x3 multipliers.
     localparam int W = FB + 11;           // y: |Kp_eff * e| < 2^9 LSB, plus I < 2^6, plus sign
     localparam logic signed [W-1:0] I_MAX = W'(63) <<< FB;
 
@@ -60,7 +75,7 @@ module pi_filter #(
     logic [3:0]           mag;
     logic                 neg;
     logic [20:0]          pprod;          // Kp_eff * |e|, Q9.12
-    logic [19:0]          iprod;          // Ki * |e|, Q4.16
+    logic [22:0]          iprod;          // Ki_eff * |e|, Q7.16
     logic signed [W-1:0]  pterm, iterm, i_w, y, ya, i_sub, qint;
     logic [FB+5:0]        i_nxt;
     logic [1:0]           sat_run;        // fresh saturated samples of one sign in a row (to 3)
@@ -73,7 +88,9 @@ module pi_filter #(
         // 4*Kp while saturated (R6), in lock from the fourth saturated sample of one sign: 4 Kp 8 = Kp << 5
         boost  = (mag == 4'd8) && (sat_fast || ((sat_run == 2'd3) && (neg == sat_neg)));
         pprod  = boost ? {kp, 5'd0} : ((mag == 4'd8) ? 21'(kp) << 3 : 21'(kp) * 21'(mag[2:0]));
-        iprod  = (mag == 4'd8) ? {1'b0, ki, 3'd0} : 20'(ki) * 20'(mag[2:0]);
+        // 16 Ki while saturated in a change's pull-in (above): 16 Ki 8 = Ki << 7
+        iprod  = (mag == 4'd8) ? (pull_in ? {ki, 7'd0} : {4'd0, ki, 3'd0})
+                               : 23'(ki) * 23'(mag[2:0]);
         pterm  = W'(pprod) <<< (FB - 12);                  // Q.12 -> Q.FB
         iterm  = W'(iprod) <<< (FB - 16);                  // Q.16 -> Q.FB
         // a load (tracking hop) takes effect in this edge's code too, with the coarse step

@@ -71,7 +71,13 @@ module sequencer #(
     // vref filter is precharged at power-up (spice/ldo.sp) and vreg must sit within a race step
     // (0.2 mV) before races are timed; 1024 cycles (4.1 us) cover the precharge and the
     // regulator's settling with margin (the model bench prints the margin)
-    parameter int PWRUP_CYCLES = 1024
+    parameter int PWRUP_CYCLES = 1024,
+    // a relock from a row within the saturated proportional step locks 20-60 ckr cycles after
+    // its load (84-236 ns over the six corner tables); a change still unlocked PULL_CYCLES after
+    // it started from a row further off, and the filter pulls its integrator in faster (pull_in)
+    parameter int PULL_CYCLES = 80,
+    // a pull-in whose integrator sits at an end of the fine range END_CYCLES cycles moves a band
+    parameter int END_CYCLES = 32
 ) (
     input  logic              clk,        // ckr
     input  logic              rst_n,
@@ -136,6 +142,7 @@ module sequencer #(
     output logic              calibrating,
     output logic              cal_done,
     output logic              chg_active,
+    output logic              pull_in,    // a change still unlocked PULL_CYCLES on (pi_filter)
     output logic              mon_arm,
     output logic              lock_ok,    // the port may show lock: running at RATIO, closed
     output logic              settling,   // a tracking hop's settling window runs
@@ -200,6 +207,38 @@ module sequencer #(
         .hop_coarse(hop_coarse), .hop_i(hop_i), .settling(trk_settling), .pull(pull),
         .pull_i(pull_i)
     );
+
+    // ---------------- a pull-in past the fine range's end ----------------
+    // A row more than a band off its lock code (after the 100 C ramp at ff with doubled wires,
+    // row 12 ended 36 LSB off, its offset 23.7 LSB) cannot be pulled in at its band: the faster
+    // pull (pull_in) runs the integrator into an end of the fine range and it stays there until
+    // the re-search, which takes about 110 us. While a change pulls in with tracking on, an
+    // integrator at 63 (0) for END_CYCLES cycles moves the coarse code one band slower (faster)
+    // and the integrator by the row's offset, as a tracker hop does (the code and the band move
+    // at the same edge); the pull-in goes on from there. The follower's rebase window then
+    // takes the row's lock codes at the new band.
+    logic [5:0]  end_cnt;
+    logic        end_hi, end_lo, end_hop;
+    logic [13:0] end_i;
+    logic signed [16:0] end_new;
+    assign end_hi  = (integ >= 14'd16128);
+    assign end_lo  = (integ == 14'd0);
+    assign end_hop = (st == S_RUN) && pull_in && track_en && !manual && (ratio == run_n) &&
+                     (unl_cnt != 9'(ARM_CYCLES)) && (end_cnt == 6'(END_CYCLES - 1)) &&
+                     !lv_off[15] && (lv_off != 16'd0) &&
+                     ((end_hi && run_coarse != 6'd63) || (end_lo && run_coarse != 6'd0));
+    always_comb begin
+        end_new = end_hi ? $signed({3'd0, integ}) - $signed({1'b0, lv_off})
+                         : $signed({3'd0, integ}) + $signed({1'b0, lv_off});
+        if (end_new < 0)               end_i = 14'd0;
+        else if (end_new > 17'sd16128) end_i = 14'd16128;
+        else                           end_i = end_new[13:0];
+    end
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                              end_cnt <= '0;
+        else if (!pull_in || !(end_hi || end_lo) || end_hop)     end_cnt <= '0;
+        else if (end_cnt != 6'(END_CYCLES - 1))                  end_cnt <= end_cnt + 6'd1;
+    end
 
     // ---------------- carrying a drift from ratio N to ratio N' ----------------
     // A fast drift (a supply step; a sweep of 2 LSB or more, SLOW_MAX): the DCO's period is
@@ -423,7 +462,7 @@ module sequencer #(
     // ---------------- loop drive ----------------
     always_comb begin
         closed = 1'b0; walk = 1'b0; walk_up = 1'b0; load = 1'b0;
-        load_val = hop ? hop_i : pull_i;
+        load_val = hop ? hop_i : (end_hop ? end_i : pull_i);
         preset = {6'(KS), 8'd0}; coarse = 6'd32;
         // the conservative gains of calibration locks: Kp 1/8, Ki 1/128, so that G * 4Kp * 8
         // stays below the TDC's span of 8 for G up to 1.6 (a saturated step does not overshoot)
@@ -451,7 +490,8 @@ module sequencer #(
                 preset = lv_fine;
                 coarse = manual ? lv_coarse : run_coarse;
                 kp = lv_kp; ki = lv_ki;
-                load = (hop || pull) && (st == S_RUN);     // a hop, or the tracker's pull-back
+                // a hop, the tracker's pull-back, or a pull-in's band move
+                load = (hop || pull || end_hop) && (st == S_RUN);
             end
             S_CHG_LOAD: begin
                 preset = f_new; coarse = c_new; kp = ti_kp; ki = ti_ki;
@@ -461,6 +501,7 @@ module sequencer #(
     end
 
     assign settling     = trk_settling;
+    assign pull_in      = chg_active && (chg_cnt >= 9'(PULL_CYCLES)) && !lock_int;
     assign lock_restart = (st == S_CHG_LOAD) ||
                           ((st == S_RUN) && (ratio != run_n));
     assign arm_en       = (st == S_RUN);
@@ -601,6 +642,8 @@ module sequencer #(
                             rs <= 1'b1; cnt <= '0; st <= S_CAL_WAIT;
                         end else if (hop) begin
                             run_coarse <= hop_coarse;
+                        end else if (end_hop) begin
+                            run_coarse <= end_hi ? run_coarse + 6'd1 : run_coarse - 6'd1;
                         end
                     end
                     S_CHG_LOAD: begin

@@ -664,3 +664,85 @@ last. Figures are from the runs named.
     compare at tt only (`benches/model.py`), compare's time-out 115 minutes, 4 + 4 jobs
     (`Makefile`). Open: the loop bench's first short run (about 15 minutes) could be dropped as
     `docs/loop.md` proposes.
+
+## The whole-loop bench's lock and its time (2026-12-22)
+
+90. **The whole loop did not lock at tt in run R-4** (row `lock`, bench `loop`; found reading R-4's
+    waveforms after the run: its time-out had stopped the bench before its own figures). At
+    wires = 1 the lock flag never rose in the 58 cycles; at wires = 2 it rose 190 ns after `run`
+    (L-1 before the regulator: 130 / 142 ns). The TDC error, read from the fresh samples, pulled
+    in from -8 as designed, overshot to +8, then sat at +4 / +5 (wires = 1) and +5 / +6
+    (wires = 2) for 80 ns and decayed to +2 only by 207 ns / 163 ns: the loop's slow tail
+    (Kp / Ki = 27 reference cycles at zeta = 1.2) holding e = delta / Kp against a preset that was
+    delta = 1.07 fine LSB off. Cause: the preset search measures the DCO at an ideal vreg = vref,
+    but in the loop the regulator's vreg sits about 0.4 mV under vref at the DCO's load, and the
+    output ran 0.14 % (one fine LSB) slow at the preset code (period 200.26 ps before `run`); the
+    preset was also an integer code. Fix (`benches/loopdeck.py`, preset_codes; `benches/loop_dco.sp`):
+    one run of the DCO behind the regulator itself at the integer code gives f(regulated) /
+    f(ideal), 0.99853 at tt (development run, 2026-12-22), and the fine preset takes the FINE
+    register's 8 fractional bits on the curve scaled by it (tt, wires = 1: fine 22.02 for the old
+    integer 23). A calibrated row carries a fraction too; the lock row's stress stays the TDC
+    saturated at the start.
+
+91. **The whole-loop bench's first short run cost 14.5 minutes of CI's critical path** (run R-4:
+    preset search 5 min, the prerun 14.5 min, the loop deck 94 min, the floor deck about 5 min,
+    against the 115-minute time-out). Fix (`benches/loop.sp`, control block; `benches/loop.py`): the
+    deck pauses itself (`stop when`) at the first rise of the divided clock after `run`, measures
+    it, sets the delay of a second reference source in series (`Vrefb`, a PULSE that gives every
+    edge from the step on) and resumes: the prerun is gone. The delay goes through `alter` as
+    text, so it carries six significant digits (0.05 ps at 40 ns). The search's DCO runs are
+    3.5 ns (the 3rd to the 7th crossing) instead of 6 ns; the regulated run of entry 90 adds one of
+    14 ns.
+
+92. **Relock after the 100 C ramp timed out at ff** (row `relock`; entries 47, 54-57, 69;
+    `rtl/pi_filter.sv`, `rtl/sequencer.sv`; the model on run R-4's six corner tables, 2026-12-22,
+    helper session). In R-4 (ff, wires = 1) 20 -> 10 and 10 -> 19 timed out (10,000 ns) and
+    10 -> 11 took 1,976 ns; at ff with doubled wires 20 -> 10, 10 -> 11, 10 -> 12 and 10 -> 13 timed
+    out. Cause, read with a copy of the model that prints every stored row against the table's
+    true lock code and traces each pair cycle by cycle (the unchanged logic gives R-4's ff figures
+    bit for bit): after the ramp at N = 20 (three tracker hops, band 19 -> 16) rows 10-14 stood
+    28 / 18 / 10 / 14 / 7.6 LSB below their lock codes and row 19 14 LSB above (wires = 2: rows
+    10-13 22-44 LSB below, row 12 more than a band). The follower carries a slow drift as
+    d X[N] / X[N'], X[n] = n^1.40, so row 10 takes 2.64 times N = 20's drift, where the ff table's
+    ring moves it 2.2-2.3 times (tt rows stayed within 11 LSB); row 19's offset, 28.2 LSB measured
+    between bands 21 and 22, is about 8 LSB wider than the steps it hops through hot (bands 17-18:
+    20 LSB). A row further off than the saturated proportional step (4 Kp 8, about 10 LSB at
+    N = 10) slips cycles, the TDC's sign alternates, and I moved about a third of Ki 8 a cycle
+    (20 -> 10: I from 22.5 to 32.8 in 500 cycles, 50.4 needed); the re-search began 2 us unlocked
+    and took about 110 us. Row 12 at wires = 2 has its lock code beyond fine 63 at its band (68.2,
+    offset 23.7 LSB): no gain reaches it there.
+    Tried: 4, 8 and 16 Ki on saturated samples over a change's whole blanking (to lock or 2 us).
+    16 Ki cleared the ff time-outs at wires = 1 (ramp worst 485 ns) and left one at wires = 2
+    (row 12), but slowed every relock from a good row (the first samples' phase error kicked I by
+    up to about 1 LSB each): relock after calibration 176 -> 328 ns (tt), 216 -> 332 ns (ff), after
+    the supply steps 197 -> 324 ns (tt), and it moved bandwidth, peaking (1.281 -> 1.303 dB at tt)
+    and jitter through the loop's later noise draws. Rejected.
+    Fix: (a) 16 Ki on saturated samples only once a change is still unlocked 80 ckr cycles after
+    it (`pull_in`, the sequencer's PULL_CYCLES), to the first lock or 2 us; relocks from good rows
+    lock within 20-60 cycles (84-236 ns on the six tables) and never see it; (b) with tracking on,
+    a pull-in whose integrator sits at 63 (0) for 32 cycles moves the band one slower (faster) and
+    I by the row's offset, as a tracker hop does, and the pull-in goes on. Runs of
+    `lomvar_model --task all` built from the fix's worktree on R-4's six tables (seed 1): relock
+    after the ramp 683 / 592 / 917 ns at wires = 1 (R-4: 1,207 / 935 / 10,000 with 2 time-outs)
+    and 504 / 509 / 1,596 ns at wires = 2 (R-4: 884 / 509 / 10,000 with 4), no time-out; every
+    other figure equal to R-4's to the printed digit (relock after calibration and supply steps,
+    lock losses, bandwidth, peaking, jitter, monitor, characterization) except the ramp chain's
+    median (up to +3.7 ns at tt, wires = 2: the chain's later pairs start from other phases) and
+    the characterization's blind time after a change (17.2240 -> 17.2239-17.2241 us). Seeds 2 and 3
+    (the ramp and its 110 pairs only, ff): the unchanged logic 3 / 4 time-outs, the fix none
+    (worst 1,005 / 1,628 ns at wires = 1 / 2). Logic bench 57 passed; the model's tests 8 passed;
+    generic cells (`yosys_cells`) 12,857 -> 13,183. Open: the rows themselves still end the ramp
+    that far off at ff (the slow-drift weights and fixed per-row offsets), and w2's 10 -> 12
+    (1,596-1,628 ns, one band move) has about 400 ns to the row's 2,000; no unit check of the
+    pull or the band move yet.
+
+93. **The floor deck aborted at 33 ns on a 4.000 ps grid** (bench `loop`, `benches/loop_floor.sp`;
+    the development runs of entries 90-91, tt, both wire loads, 2026-12-22). With the preset's
+    frequency now the target's 5.0 GHz, the step min(DCO cycle / 50, 4 ps) came out 4.000 ps
+    exactly, a grid on which every corner of the reference's PWL lies (1 ns + 2k ns and 10 ps
+    later); the open-loop floor deck reached the corner at 33 ns a rounding error short, took a
+    5e-24 s step and stopped with "timestep too small" at `v.xcode.vf62#branch` (the loop deck,
+    whose guard's breakpoints move its grid, ran through). Earlier runs had 3.99972 ps from the
+    measured 5.0004 GHz. Fix: the largest step is 3.9996 ps (`TMAX_S`); the same floor deck at
+    3.9996 ps ran its 131 ns through. The floor deck now also runs beside the loop deck, not after
+    it (entry 91).

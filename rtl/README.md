@@ -12,7 +12,7 @@ are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and t
 |---|---|---|
 | `lomvar_core` | `lomvar_core.sv` | the top: ports of plan section 6, reset synchronizers, the `div_clk` freshness toggle, the registered thermometer, the asynchronous gating of `locked` and `fault` |
 | `tdc_decode` | `tdc_decode.sv` | takes `tdc_q` and the freshness toggle at each `ckr` edge; e = ones − 8 when q0 = 1, e = −8 when q0 = 0; `fresh` |
-| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8 (in lock from the fourth saturated sample of one sign, pulling in or after a hop from the first: design failure 74); 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
+| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8 (in lock from the fourth saturated sample of one sign, pulling in or after a hop from the first: design failure 74); 16 Ki while saturated in a commanded change's pull-in still unlocked 80 cycles after the change (`pull_in`: a row off by more than the proportional step; the 100 C ramp at ff); 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
 | `therm_dec` | `therm_dec.sv` | 0..63 → 63-bit thermometer (th[i] = code > i) |
 | `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
 | `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |
@@ -21,7 +21,7 @@ are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and t
 | `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle: the row follower's d·N/N' (its product formed serially before it, 12 cycles) |
 | `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error; the offset in use, the two thresholds and 6·Kp are registered a cycle ahead, off the loop's path to the fine code |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
-| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row, its first band-search race no earlier than 1,024 `ckr` cycles after reset (PWRUP_CYCLES: the regulator settled, design review P2); preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
+| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row, its first band-search race no earlier than 1,024 `ckr` cycles after reset (PWRUP_CYCLES: the regulator settled, design review P2); preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; a change's pull-in still unlocked 80 cycles after it pulls faster (`pull_in`), and with tracking on moves a band when the integrator sits at an end of the fine range for 32 cycles (a row more than a band off); `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
 | `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table (one array, "Table" below) with its two read ports (bus by TSEL, sequencer by one row index) and the live copy of the running row; MEAS of the last calibration; sticky faults and error bits |
 | `reg_rmux` | `reg_rmux.sv` | the bus read multiplexer: the word at `reg_addr`, the address decoded once and each word gated by its select (an AND-OR tree); kept as its own module through synthesis (`keep_hierarchy`) so that the address's path stays a decoder and the tree: flattened, it was 23 cells deep and missed the 500 ps between the interface's budgets (run F-3) |
 | `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio, N − 4 from a realigning hold's start to the first `ckr` rising edge after its release (the preload: the first divided edge lands on its reference edge, N2); `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
