@@ -106,12 +106,14 @@ made on a machine shared with other runs.
   `signoff sim`); prints lock time, power, the deterministic jitter over the last 32 reference
   cycles and its numerical floor.
 - `make test`: what CI runs (`.ci/run` calls it): builds and tests the C++ tools and the loop model
-  (ctest), builds the d_cosim library, then runs the two sign-off runs side by side on the 8 cores, with 5 and 4 jobs,
-  `signoff run signoff/lomvar.toml -j 5` (the specification's wire load, folder
+  (ctest), builds the d_cosim library, then runs the two sign-off runs side by side on the 8 cores, with 4 jobs each,
+  `signoff run signoff/lomvar.toml -j 4` (the specification's wire load, folder
   `build/signoff/lomvar-w1/`) and `signoff run signoff/lomvar.toml -D wires=2 -j 4` (every local net's
   wire load doubled, folder `build/signoff/lomvar-w2/`), each over every bench and corner, and
-  prints `signoff/pending` and both verdicts. At wires = 2 bench `compare` runs at tt only and the
-  logic bench not at all (it sees no analog wire load; design review P4; `signoff/pending`).
+  prints `signoff/pending` and both verdicts. Bench `compare` runs at tt only at both wire loads, and
+  the logic bench not at all at wires = 2 (it sees no analog wire load; design review P4;
+  `signoff/pending`). The whole-loop bench `loop` runs its open-loop floor deck beside its loop
+  deck, so it holds two cores for the floor's few minutes.
 
 Other targets: `make dco CORNER=ss` (one bench at one corner), `make flow` (the logic through the
 ASAP7 OpenROAD flow with its power from the model's own switching, `docs/flow.md`; not in `make test`

@@ -47,6 +47,20 @@ text with six significant digits, 0.05 ps at 40 ns. Until 2026-12-22 a short fir
 deck (`prerun/`, 43 ns) gave the edge and the full run followed: 14.5 minutes of CI's critical
 path in run R-4.
 
+Run L-2 (`signoff sim signoff/lomvar.toml loop --corner tt`, wires = 1 and 2 side by side, the
+deck's own start and the preset's fraction of docs/failures.md 90-91, commit b3729a8's bench before
+its largest step became 3.9996 ps, 2026-12-22, development session, the machine at load 2-5 of 8):
+the preset search gave coarse 9 / fine 22.0195 (wires = 1; f(regulated) / f(ideal) = 0.99853) and
+coarse 7 / fine 47.125 (wires = 2); the deck paused at the first divided edge 7.30 / 7.15 ns after
+`run` and moved the reference 857.6 / 1,007.8 ps earlier. Read from the waveforms (the bench itself
+stopped on its floor deck, docs/failures.md 93): the TDC pulled in from eight or nine -8 samples,
+overshot to +7 / +5, was within 2 LSB from 115 / 119 ns (83 / 87 ns after `run`) and at 0 or 1
+from 123 / 139 ns; the lock flag rose 142.3 / 146.1 ns after `run` and held, no fault; the mean
+period over the last 32 cycles 199.990 ps (0.005 %); power 0.567 / 0.581 mW from the deck's
+`.meas` lines (vreg 619.55 / 619.54 mV). The loop deck took about 75 minutes for its 264.5 ns
+(about 17 s a simulated ns). Against R-4 (the integer preset, one fine LSB slow): the error then
+sat at +4 / +5 on the loop's slow tail and the lock flag never rose at wires = 1.
+
 Why 350 ps: past 1.5 spans at the stages the corners give, 245 ps at 10.2 ps (tt, wires = 2) and
 261 ps at 10.86 ps (ss, wires = 1), twice the 168 ps that the bench checks; at ss with doubled
 wires (16.1 ps from the TDC lines, no transfer yet) it is 1.36 spans, 2.7 times the 8 stages
