@@ -18,49 +18,44 @@ SystemVerilog, run inside ngspice through d_cosim and Verilator. It is a pre-lay
 
 ## State
 
-The specification is built, with the DCO's supply regulator (this issue: plan section 2, the LDO
-row; design review S1, L6, M1, M2, M4, N4, P2). The DCO runs from its own supply `vreg`, made by a
-regulator (`spice/ldo.sp`: a two-stage amplifier and a 240-fin pass device, 300 pF of decoupling,
-vref through a precharged 320 Hz filter; 11 FinFETs) from `vdco`; every bit the logic sends it comes
-through a `vreg` driver, and the ring's outputs are restored to `vdd` after `ckd`'s and the output
-buffer's first stages. The ring is 5/3 as wide as the first cut and the coarse unit 1.0 fF so the
-range holds on 0.614 V at ss; the fine cell takes the inverted bit on its gates (one inverter a
-bit). The regulator's bench `ldo` (run G-6) meets the plan's targets at every corner: dropout at
-most 17.4 mV, the DCO's error for a 70 mV `vdd` step at most 0.036 % at DC and 0.038 % within
-100 ns, `vreg`'s noise at most 5.60 nV/rtHz. The model takes the supply through the regulator as
-measured at each corner and adds its noise as a jitter line of its own; the logic's band search
-waits 1,024 `ckr` cycles after reset for the regulator to settle. The compare deck at ff runs
-through its old abort points with a step guard (`docs/failures.md` 84), but a whole ff compare run
-does not fit CI beside the rest, so CI runs compare at tt and ss (wires = 1) and tt (wires = 2).
-Every row not met stands in `signoff/pending` with its best figure and its reason; the datasheet
-(`docs/datasheet.md`, what a user reads first; section 4) lists them.
+The specification is built, with the DCO's supply regulator (plan section 2, the LDO row; design
+review S1, L6, M1, M2, M4, N4, P2). The DCO runs from its own supply `vreg`, made by a regulator
+(`spice/ldo.sp`: a two-stage amplifier and a 240-fin pass device, 300 pF of decoupling, vref through
+a precharged 320 Hz filter; 11 FinFETs) from `vdco`; every bit the logic sends it comes through a
+`vreg` driver, and the ring's outputs are restored to `vdd` after `ckd`'s and the output buffer's
+first stages. The ring is 5/3 as wide as the first cut and the coarse unit 1.0 fF so the range holds
+on 0.614 V at ss. The regulator's bench `ldo` (run G-6) meets the plan's targets at every corner:
+dropout at most 17.4 mV, the DCO's error for a 70 mV `vdd` step at most 0.036 % at DC and 0.038 %
+within 100 ns, `vreg`'s noise at most 5.60 nV/rtHz. The model takes the supply through the
+regulator as measured at each corner and adds its noise as a jitter line of its own; the logic's
+band search waits 1,024 `ckr` cycles after reset for the regulator to settle.
 
-The last whole run, **R-4** (the clean-clone `.ci/run` of commit ae01201, 2026-12-21, empty HOME,
-both sign-off runs side by side at 5 and 4 jobs), ran for 117 minutes and **failed** (exit 2; SIGNOFF
-FAIL at both wire loads): the whole-loop bench reached the end of its run but was stopped by its
-115-minute time-out before it printed its figures (rows `lock` and `power` got no value; about
-22 s a simulated ns beside the rest), the compare bench at tt ran past its 100-minute time-out and
-at ss aborted at 114 ps (`docs/failures.md` 89), and row `relock` missed at ff after the 100 C ramp,
-which that commit's `signoff/pending` did not hold. Every other row was met or stood in
-`signoff/pending` (16 of 25 items at wires = 1, 12 at wires = 2). The commits after it put the
-relock row back, run compare at tt only, give compare 115 minutes and run the two sign-off runs at
-4 + 4 jobs (one a core) so the whole-loop benches run at their own speed; they were not run as a
-whole CI in the development session, and CI's 120 minutes are at risk with the regulator's devices
-in every whole-loop deck (`signoff/pending`, loop_budget). Only SIGNOFF PASS is signed off.
+The last whole run, **R-5** (the clean-clone `.ci/run` of commit 76356e4, 2026-12-22, empty HOME,
+both sign-off runs side by side at 4 + 4 jobs), exited 0 in 84.1 minutes with SIGNOFF OPEN at both
+wire loads (19 of 25 spec items met at wires = 1, 15 at wires = 2; every other item stands in
+`signoff/pending`). With the regulator in every deck, rows `tracking` and `relock` are met at every
+corner and both wire loads, the supply steps 0.665 <-> 0.735 V included, and the whole transistor
+loop locks at tt (142.3 / 146.1 ns after `run`) drawing 0.567 / 0.581 mW. Open: the model's relock
+against transistors at tt with doubled wires (22.24 %, `docs/failures.md` 94), the comparison at ss
+and ff (CI runs compare at tt only: CI's minutes), the flow outside CI, the logic's size and power,
+and the plan's budgets of every transistor bench (`signoff/pending`; the datasheet's section 4
+lists each row not met). Only SIGNOFF PASS is signed off.
 
-### CI's minutes (run R-4, each bench's wall time with both runs side by side at 5 + 4 jobs)
+### CI's minutes (run R-5, each bench's wall time with both runs side by side at 4 + 4 jobs)
 
-| bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes |
-|---|---|---|---|
-| loop | over 115 (time-out, at its run's end) | over 115 (time-out) | over 230 |
-| compare | over 100 (time-out) / 29.5 (aborted at 114 ps) / not run | over 100 (time-out) / not run / not run | over 230 |
-| model | 26.4 / 28.4 / 29.4 | 29.1 / 33.1 / 29.5 | 176 |
-| buffer | 20.5 / 18.7 / 23.8 | 20.6 / 21.9 / 21.3 | 127 |
-| dco | 11.7 / 13.2 / 14.8 | 9.3 / 8.8 / 9.3 | 67 |
-| logic | 3.2 | not run | 3 |
-| all | | | over 830 in 117 minutes (plan: 840 core-minutes, 105 minutes) |
+| bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes | plan a corner |
+|---|---|---|---|---|
+| loop (264.5 ns; s a simulated ns) | 69.1 (15.7) | 72.8 (16.5) | 161 (the floor deck's 9.5 minutes beside each) | 45 |
+| compare (its tables; 237.5 ns of deck at 14.2 s a simulated ns) | 78.2 (tables 20.8, deck 56.4) / not run / not run | 82.5 (tables 24.6, deck 56.5) / not run / not run | 161 | 45 |
+| model | 21.8 / 24.4 / 19.7 | 24.1 / 26.5 / 20.0 | 137 | 15 |
+| buffer | 17.5 / 13.4 / 17.3 | 15.7 / 17.5 / 11.8 | 93 | 6 |
+| dco | 6.3 / 9.1 / 8.6 | 6.5 / 6.6 / 8.0 | 45 | 6 |
+| logic | 2.3 | not run | 2 | 3 |
+| all | 78.3 (the run) | 82.5 (the run) | about 600, and the build's 1.6 minutes | 840 core-minutes, 105 minutes |
 
-The flow bench is not in CI (about 84 minutes on two cores, run F-5; `signoff/pending`, flow_budget).
+The durations are read from each bench folder's files (`command.log.cmd` written at the start,
+`command.log` at the end). The flow bench is not in CI (about 84 minutes on two cores, run F-5;
+`signoff/pending`, flow_budget).
 
 ## Results
 
@@ -68,23 +63,23 @@ Every row of the specification at every corner and both wire loads, with its lim
 and the run that made it, and the figures a user needs besides (power by block, jitter by source,
 the monitor's characterization, sequences and their times, plots): **`docs/datasheet.md`**.
 
-| row | limit | where it stands (run R-4 unless named) |
+| row | limit | where it stands (run R-5 unless named) |
 |---|---|---|
 | range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (fmin at most 2.22 GHz at ff, fmax at least 6.31 GHz at ss with doubled wires, overlap at least 39.3 %) |
 | bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.55-10.78 MHz, <= 1.28 dB) |
-| relock | <= 2 us | met at tt and ss at both wire loads (worst 1,207 ns) and at every corner after calibration (<= 216 ns) and after the 70 mV supply steps (<= 236 ns); missed at ff after the 100 C ramp (2 / 4 pairs into or out of N = 10 time out, wires = 1 / 2) |
+| relock | <= 2 us | met at every corner, both wire loads: after calibration <= 216 ns, after the 70 mV supply steps <= 236 ns, after the 100 C ramp <= 917 ns (wires = 1) and 1,596 ns (wires = 2, ff); stretch 0.5 us missed after the ramp |
 | jitter | <= 5 ps at tt (an estimate) | met: 4.02 ps (wires = 1; the regulator's line 0.83 ps), 4.46 ps (wires = 2); stretch 4 ps missed by 0.02 ps |
 | duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads, at vdd 0.665 V, the corner's and 0.735 V with vreg held (45.07-53.79 %) |
-| power | <= 32 mW at 5 GHz, tt | no value in R-4 (the loop bench's time-out, above); R-3 before the regulator: 0.177 mW analog; the regulator adds 382 uW at tt (run G-6), the logic 1.13 mW (F-5): about 1.7 mW in all against 32 mW |
+| power | <= 32 mW at 5 GHz, tt | met: 0.567 mW analog with the regulator (0.581 mW with doubled wires); with the logic's 1.13 mW (F-5) about 1.70 mW |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
-| tracking | no loss of lock through drift | met at every corner, both wire loads: no loss through the 100 C ramp nor the supply steps 0.665 <-> 0.735 V (the DCO's regulator) |
-| lock | the transistor loop locks at tt | no value in R-4 (the loop bench reached its run's end, 264.5 ns, but its 115-minute time-out stopped it before its figures); R-3 before the regulator: met at both wire loads |
-| model_relock | model within 20 % of transistors | no value in R-4: compare at tt ran past its 100-minute time-out, at ss it aborted at 114 ps, ff is left out (CI's minutes); R-3 before the regulator: 3.86 % / 0.02 % at tt / ss |
-| model_trajectory | model within 20 % of transistors | no value in R-4 (as model_relock); R-3 before the regulator: 1.18 % / 1.91 % at tt / ss |
+| tracking | no loss of lock through drift | met at every corner, both wire loads: no loss through the 100 C ramp nor the supply steps 0.665 <-> 0.735 V |
+| lock | the transistor loop locks at tt | met at both wire loads: lock flag 142.3 / 146.1 ns after `run` from a saturated start, TDC error within 1 LSB over the last 32 cycles |
+| model_relock | model within 20 % of transistors | met at tt with wires = 1 (0.001 %), missed at tt with wires = 2 (22.24 %: transistors 107.95 ns, model 83.95 ns); no value at ss and ff (compare at tt only, CI's minutes) |
+| model_trajectory | model within 20 % of transistors | met at tt: 0.995 % / 1.047 % (wires = 1 / 2); no value at ss and ff |
 | logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1 (57 checks); not run at wires = 2 (P4) |
-| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`) |
+| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`); the logic changed since F-5 (`docs/failures.md` 92) was not run through the flow again |
 
-Runs named here and in the datasheet: **R-4** is above; **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
+Runs named here and in the datasheet: **R-5** is above; **R-4** the clean-clone run of commit ae01201 (2026-12-21, 117 minutes, SIGNOFF FAIL: the whole-loop and compare benches past their time-outs, `docs/failures.md` 89); **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **L-2** the whole-loop bench at tt at both wire loads in the development session (`docs/loop.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
 (commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
 pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
 the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on

@@ -15,13 +15,13 @@ best figure and the reason; `signoff/pending` holds each of them.
 | | |
 |---|---|
 | reference | 250 MHz |
-| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.93-6.54 GHz at ss and 2.22-10.14 GHz at ff (wires = 1, run R-4) |
-| loop bandwidth, peaking | 9.55-10.78 MHz, at most 1.28 dB at every corner and both wire loads, after gain normalization (model, run R-4) |
-| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.02 ps rms (an estimate, the DCO's regulator's 0.83 ps included; 4.46 ps with wires doubled; run R-4) |
-| duty cycle with mismatch | 45.07-53.79 % at every corner and both wire loads, at vdd 0.665 V, the corner's and 0.735 V (run R-4) |
-| relock after a ratio change | at most 216 ns after calibration and 236 ns after a 70 mV supply step (worst of 110 pairs a corner, every corner and wire load); after the 100 C ramp at most 1.21 us but at ff, where 2 / 4 pairs into or out of N = 10 time out (section 4; run R-4) |
+| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.93-6.54 GHz at ss and 2.22-10.14 GHz at ff (wires = 1, run R-5) |
+| loop bandwidth, peaking | 9.55-10.78 MHz, at most 1.28 dB at every corner and both wire loads, after gain normalization (model, run R-5) |
+| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.02 ps rms (an estimate, the DCO's regulator's 0.83 ps included; 4.46 ps with wires doubled; run R-5) |
+| duty cycle with mismatch | 45.07-53.79 % at every corner and both wire loads, at vdd 0.665 V, the corner's and 0.735 V (run R-5) |
+| relock after a ratio change | at most 216 ns after calibration and 236 ns after a 70 mV supply step (worst of 110 pairs a corner, every corner and wire load); after the 100 C ramp at most 917 ns (wires = 1) and 1.60 us (ff, wires = 2) (section 4; run R-5) |
 | start-up with calibration | 3.4 ms for all 11 ratios |
-| power at 5 GHz, tt | about 0.56 mW analog with the DCO's regulator (382 uW, run G-6; the whole-loop figure of run R-4 is missing, section 5), 1.13 mW logic (routed, with its own activity; run F-5) |
+| power at 5 GHz, tt | 0.567 mW analog with the DCO's regulator (the whole transistor loop locked, run R-5; section 5), 1.13 mW logic (routed, with its own activity; run F-5) |
 | frequency monitor | flags a 0.5 % error within one 8.19 us race; no false flag seen |
 | supply, temperature | 0.70 V +- 5 %, -40 to 125 C, the ASAP7 predictive FinFET kit; the DCO runs from its own regulator (section 11), which takes `vref` = 0.62 V +- 1 % from the chip |
 
@@ -100,31 +100,33 @@ six of successive approximation and five final races whose majority is kept), me
 gain, the band offset and the loop gain G with the TDC's step, sets Kp and Ki for a 10 MHz
 bandwidth, and stores the row; then it runs at RATIO as a ratio change. `locked` stays low until
 the loop locks at RATIO (design review S3). Calibration time (model, every corner, both wire
-loads): 3.40 ms at wires = 1 and 3.40-3.41 ms at wires = 2 at every corner (runs D-2 and R-1). A ratio whose band fails (the reference outside the DCO's range) is flagged in
+loads): 3.404 ms at wires = 1 and 3.408 ms at wires = 2 at every corner (run R-5). A ratio whose band fails (the reference outside the DCO's range) is flagged in
 BANDFAIL; RATIO then refuses it (err_band) and the divider stays held until a RATIO write names a
 good band.
 
 **Preset start** (CTRL = run with cal = 0): the loop starts at once from the row of RATIO as
 written (COARSE, FINE, KP, KI, OFFSET), for a system that saved its table. The whole transistor
-loop locks from a preset row with a saturating phase error in 130 ns (wires = 1) and 142 ns (wires = 2) at tt, from a first divided edge 350 ps early (run L-1) (section 4, row lock).
+loop locks from a preset row with a saturating phase error in 142.3 ns (wires = 1) and 146.1 ns (wires = 2) at tt, from a first divided edge 350 ps early (run R-5) (section 4, row lock).
 
 **Ratio change** (a RATIO write while running): `locked` falls at the write; at the next `ckr`
 edge the new ratio's row is loaded as the row follower keeps it (carried for the drift since
 calibration; nothing is computed at the change, design review P1), the divider changes with a
 realigning hold whose first period is N − 4, so the first divided edge at the new ratio lands on
 its reference edge (N2), and the loop closes from the new code. Relock over all 110 ordered pairs
-of N = 10..20 from the DCO's true phase (the model bench, run R-3), least / median / most:
+of N = 10..20 from the DCO's true phase (the model bench, run R-5), least / median / most:
 
 | corner | after calibration, wires = 1 | wires = 2 | after a 100 C ramp, wires = 1 | wires = 2 |
 |---|---|---|---|---|
-| tt | 84 / 124 / 185 ns | 83 / 124 / 161 ns | 84 / 130 / 915 ns | 84 / 124 / 923 ns |
-| ss | 83 / 112 / 157 ns | 83 / 108 / 145 ns | 83 / 108 / 516 ns | 84 / 104 ns / 2 time-outs (1,040 ns the most of the rest) |
-| ff | 83 / 136 / 209 ns | 84 / 128 / 189 ns | 84 / 140 / 801 ns | 84 / 136 / 1,191 ns |
+| tt | 84 / 128 / 176 ns | 84 / 124 / 156 ns | 84 / 132 / 683 ns | 83 / 128 / 504 ns |
+| ss | 84 / 118 / 157 ns | 83 / 108 / 145 ns | 83 / 108 / 592 ns | 83 / 108 / 509 ns |
+| ff | 83 / 140 / 216 ns | 83 / 132 / 184 ns | 83 / 136 / 917 ns | 84 / 132 / 1,596 ns |
 
 The least, 83 ns, is the lock detector's 16 samples and the loop's delay. The specification's
 limit is 2 us (section 4); the calibrated loop before this change took 296 / 484 / 661 ns at tt
-(design review N2). After supply steps 0.665 <-> 0.735 V pairs still time out at tt and ff (the
-DCO's regulator, not built; section 4, row relock). The monitor ignores windows until the new
+(design review N2). After the supply steps 0.665 <-> 0.735 V (the DCO on its regulator) every
+pair relocks within 197 / 157 / 236 ns at tt / ss / ff (wires = 1) and 169 / 149 / 196 ns (wires =
+2), no time-out. After the ramp, changes into and out of N = 10 are the slowest: the stored rows
+lag the ring's drift there and the change's pull-in takes them (`docs/failures.md` 92). The monitor ignores windows until the new
 lock or 2 us after the write (section 8, blind windows).
 
 **Tracking** (track_en): while locked, the integrator in the outer 15 % of the fine range for 256
@@ -145,15 +147,15 @@ unit; negative is a miss) and how it moved. The corners are tt (0.70 V, 25 C), s
 and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 <!-- margins:begin -->
-<!-- generated by docs/margins.py from runs R-4 (wires = 1) and R-4 (wires = 2); edit the script, not the table -->
-| row | limit | corner | wires = 1 (R-4) | margin | wires = 2 (R-4) | margin | margin moved |
+<!-- generated by docs/margins.py from runs R-5 (wires = 1) and R-5 (wires = 2); edit the script, not the table -->
+| row | limit | corner | wires = 1 (R-5) | margin | wires = 2 (R-5) | margin | margin moved |
 |---|---|---|---|---|---|---|---|
-| lock | >= 1 | tt | - | - | - | - | - |
-| power | <= 32 mW | tt | - | - | - | - | - |
-| model_relock | <= 20 % | tt | - | - | - | - | - |
+| lock | >= 1 | tt | 1 | 0 | 1 | 0 | +0 |
+| power | <= 32 mW | tt | 0.5665 | 31.43 | 0.5806 | 31.42 | -0.0141 |
+| model_relock | <= 20 % | tt | 0.00119 | 20 | 22.24 | -2.237 | -22.24 |
 | model_relock | <= 20 % | ss | - | - | - | - | - |
 | model_relock | <= 20 % | ff | - | - | - | - | - |
-| model_trajectory | <= 20 % | tt | - | - | - | - | - |
+| model_trajectory | <= 20 % | tt | 0.9951 | 19 | 1.047 | 18.95 | -0.05213 |
 | model_trajectory | <= 20 % | ss | - | - | - | - | - |
 | model_trajectory | <= 20 % | ff | - | - | - | - | - |
 | flow_failures | <= 0 | tt | - | - | - | - | - |
@@ -169,12 +171,12 @@ and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 | peaking | <= 2 dB | tt | 1.281 | 0.7192 | 1.177 | 0.8229 | +0.1037 |
 | peaking | <= 2 dB | ss | 1.266 | 0.734 | 1.247 | 0.7531 | +0.01905 |
 | peaking | <= 2 dB | ff | 1.221 | 0.7789 | 1.225 | 0.7752 | -0.00374 |
-| relock | <= 2000 ns | tt | 1207.5 | 792.5 | 883.7 | 1116.3 | +323.8 |
-| relock | <= 2000 ns | ss | 935.3 | 1064.7 | 508.6 | 1491.4 | +426.7 |
-| relock | <= 2000 ns | ff | 10000 | -8000 | 10000 | -8000 | +0 |
-| relock_stretch (stretch) | <= 500 ns | tt | 1207.5 | -707.5 | 883.7 | -383.7 | +323.8 |
-| relock_stretch (stretch) | <= 500 ns | ss | 935.3 | -435.3 | 508.6 | -8.618 | +426.7 |
-| relock_stretch (stretch) | <= 500 ns | ff | 10000 | -9500 | 10000 | -9500 | +0 |
+| relock | <= 2000 ns | tt | 683.5 | 1316.5 | 503.7 | 1496.3 | +179.8 |
+| relock | <= 2000 ns | ss | 591.6 | 1408.4 | 508.6 | 1491.4 | +82.94 |
+| relock | <= 2000 ns | ff | 916.6 | 1083.4 | 1595.8 | 404.2 | -679.2 |
+| relock_stretch (stretch) | <= 500 ns | tt | 683.5 | -183.5 | 503.7 | -3.689 | +179.8 |
+| relock_stretch (stretch) | <= 500 ns | ss | 591.6 | -91.55 | 508.6 | -8.618 | +82.94 |
+| relock_stretch (stretch) | <= 500 ns | ff | 916.6 | -416.6 | 1595.8 | -1095.8 | -679.2 |
 | jitter | <= 5 ps | tt | 4.019 | 0.9806 | 4.458 | 0.542 | -0.4386 |
 | jitter_stretch (stretch) | <= 4 ps | tt | 4.019 | -0.01938 | 4.458 | -0.458 | -0.4386 |
 | monitor_detect | <= 1 races | tt | 1 | 0 | 1 | 0 | +0 |
@@ -209,17 +211,13 @@ and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 Rows not met, and why (each in `signoff/pending` with its figure):
 
-- **relock** (2 us after any ratio change): missed at ff at both wire loads after the 100 C ramp
-  (-40 -> 60 C): pairs into or out of N = 10 time out (20 -> 10 and 10 -> 19 at wires = 1; 20 -> 10
-  and 10 -> 11, 12, 13 at wires = 2), as row 10's stored codes lag the 2.5 GHz band's drift (the
-  row follower carries the 5 GHz row's drift at fixed band offsets, design review R4). Met at tt
-  and ss at both wire loads (worst 1,207 ns), at every corner after calibration (at most 216 ns)
-  and after the 70 mV supply steps (at most 236 ns, no time-out: the DCO's regulator), run R-4.
-  Spread in section 3.
 - **model_relock** and **model_trajectory** (the model against transistors on a ratio step
   19 -> 20): the compare bench runs at tt only (CI's minutes with the regulator's devices in every
-  whole-loop deck); no value at ss and ff. In run R-4 the compare bench at tt ran past its 100-minute time-out and at ss aborted at 114 ps in its uic start (`docs/failures.md` 89), so there is no value with the regulator; before it (run R-3) the model was within 3.86 % / 0.02 % (relock) and 1.18 % / 1.91 % (trajectory) at tt / ss. The ff deck now runs through the points
-  where it used to abort (`docs/failures.md` 84), but no whole ff compare run was made.
+  whole-loop deck); no value at ss and ff. At tt (run R-5) the trajectories agree within 0.995 % /
+  1.047 % (wires = 1 / 2) and the relock times within 0.001 % at wires = 1 (84.05 ns both); with
+  doubled wires the model relocks in 83.95 ns against the transistors' 107.95 ns, 22.24 %: a miss
+  (`docs/failures.md` 94). The ff deck runs through the points where it used to abort
+  (`docs/failures.md` 84), but no whole ff compare run was made.
 - **flow_failures, flow_setup, flow_hold, flow_violations**: met in the routed run F-5 (no failed
   step, no DRC or routing violation, setup +0.9 ps, hold +22.8 ps; section 6), but the flow is not
   in CI: a run takes about 84 minutes on two cores against the plan's 20.
@@ -231,56 +229,56 @@ Rows not met, and why (each in `signoff/pending` with its figure):
 
 | figure | plan / limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 6.77 / 6.64 | 9.78 / 10.10 | 5.34 / 5.53 | R-4 |
-| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.99 / 1.78 | 1.85 / 1.68 | 2.50 / 2.23 | R-4 |
-| DCO supply sensitivity: to vreg (%/%), to vdd with vreg held (%/%); temperature coefficient (ppm/C) | - | 2.02, 0.0002; -825 | 1.82, -0.0005; -152 | 2.04, 0.0002; -1401 | R-4 |
-| TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / (lines 16.1) | 4.95 / 6.62 | M-3 (tt), W-1 (ss, ff; ss wires = 2 lines: docs/failures.md 62) |
-| relock after calibration / after the 100 C ramp / after supply steps, the most (ns), wires = 1 | <= 2000 | 176 / 1,207 / 197 | 157 / 935 / 157 | 216 / 10,000 (2 time-outs) / 236 | R-4 |
-| the same, wires = 2 | <= 2000 | 156 / 884 / 169 | 145 / 509 / 149 | 184 / 10,000 (4 time-outs) / 196 | R-4 |
-| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / regulator / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.02; 3.07 / 1.47 / 0.83 / 1.57 / 0.11 (wires = 2: 4.46) | (5.16; wires = 2: 5.99) | (3.16; 3.42) | R-4 |
-| ring phase noise at 5 GHz on vreg: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.86, 0.78 MHz (wires = 2: -78.82, 0.70 MHz) | -76.43, 0.49 MHz (-76.33, 0.39 MHz) | -81.25, 1.07 MHz (-81.15, 1.16 MHz) | R-4 (the model bench) |
-| bandwidth at the ramp's end (gains not measured again), wires = 1 | plan 8-12 MHz | 12.4 .. 12.6 | 8.0 .. 8.4 | 13.2 .. 15.7 | R-4 |
-| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds, the corner's vdd); sigma at 5 GHz | - | 49.97 / 49.77 / 50.29 %; 0.99 % | 49.33 / 49.13 / 48.63 %; 1.05 % | 49.64 / 50.17 / 50.08 %; 0.99 % | R-4 |
-| the ring node's own duty (ph0, at vreg/2), mean at 2.5 / 3.75 / 5.0 GHz | - | 45.4 / 45.5 / 48.5 % | 45.3 / 47.4 / 47.9 % | 44.9 / 45.6 / 46.1 % | R-4 |
-| whole loop (N = 20, preset codes, saturated start): lock time after `run`, TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 130.2 / 142.3 ns; 2 / 1 LSB; 0.0054 / 0.0045 % | - | - | L-1 |
-| the start: first TDC error, reference-to-divided phase (asked: -350 ps); wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -350.0 / -350.0 ps | - | - | L-1 |
-| loop power (analog supplies, locked): total; DCO / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.177 mW; 69.2 / 5.2 / 14.3 / 5.8 / 82.2 | - | - | L-1 |
-| the same, wires = 2 | <= 32 mW | 0.191 mW; 72.1 / 7.2 / 20.9 / 7.0 / 83.6 | - | - | L-1 |
-| deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.150 / 1.85 ps; 12.4 / 2.86 ps (wires = 2: 0.205 / 1.80; 10.7 / 2.07 ps) | - | - | L-1 |
-| the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.009 / 0.09 ps; 1.07 / 0.27 ps (0.023 / 0.23; 1.38 / 0.39 ps) | - | - | L-1 |
-| whole-loop run time (`loop.sim_wall_s`, with its first run of about 11 min), wires = 1 / 2 | plan 45 min | 87.8 / 83.6 min | - | - | L-1 |
-| compare on the step 19 -> 20: trajectory error; transistor relock seen in 40 cycles; model relock | <= 20 % | 2.90 %; no; 312 ns (wires = 2: 2.87 %; no; 220 ns) | 6.54 %; no; 212 ns | no value: the deck aborts under trap (docs/failures.md, 53, 60) | M-3 (tt), W-1 (ss) |
-| logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged | 0; plan +-10 % | 0 of 55; 2.20 / 2.23 %; 215 | - | - | LB-1 |
+| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 6.77 / 6.64 | 9.78 / 10.10 | 5.34 / 5.53 | R-5 |
+| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.99 / 1.78 | 1.85 / 1.68 | 2.50 / 2.23 | R-5 |
+| DCO supply sensitivity: to vreg (%/%), to vdd with vreg held (%/%); temperature coefficient (ppm/C) | - | 2.02, 0.0002; -825 | 1.82, -0.0005; -152 | 2.04, 0.0002; -1401 | R-5 |
+| TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / 15.79 | 4.95 / 6.68 | R-5 |
+| relock after calibration / after the 100 C ramp / after supply steps, the most (ns), wires = 1 | <= 2000 | 176 / 683 / 197 | 157 / 592 / 157 | 216 / 917 / 236 | R-5 |
+| the same, wires = 2 | <= 2000 | 156 / 504 / 169 | 145 / 509 / 149 | 184 / 1,596 / 196 | R-5 |
+| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / regulator / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.02; 3.07 / 1.47 / 0.83 / 1.57 / 0.11 (wires = 2: 4.46) | (5.16; wires = 2: 5.99) | (3.16; 3.42) | R-5 |
+| ring phase noise at 5 GHz on vreg: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.86, 0.78 MHz (wires = 2: -78.82, 0.70 MHz) | -76.43, 0.49 MHz (-76.33, 0.39 MHz) | -81.25, 1.07 MHz (-81.15, 1.16 MHz) | R-5 (the model bench) |
+| bandwidth at the ramp's end (gains not measured again), wires = 1 | plan 8-12 MHz | 12.4 .. 12.6 | 8.0 .. 8.4 | 13.2 .. 15.7 | R-5 |
+| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds, the corner's vdd); sigma at 5 GHz | - | 49.97 / 49.77 / 50.29 %; 0.99 % | 49.33 / 49.13 / 48.63 %; 1.05 % | 49.64 / 50.17 / 50.08 %; 0.99 % | R-5 |
+| the ring node's own duty (ph0, at vreg/2), mean at 2.5 / 3.75 / 5.0 GHz | - | 45.4 / 45.5 / 48.5 % | 45.3 / 47.4 / 47.9 % | 44.9 / 45.6 / 46.1 % | R-5 |
+| whole loop (N = 20, preset codes, saturated start): lock time after `run`, largest TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 142.3 / 146.1 ns; 1 / 1 LSB; 0.0002 / 0.0048 % | - | - | R-5 |
+| the start: first TDC error, reference-to-divided phase (asked: -350 ps); wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -350.0 / -350.0 ps | - | - | R-5 |
+| loop power (analog supplies, locked): total; DCO with its regulator (`vdco`) / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.567 mW; 461.5 / 5.2 / 14.3 / 5.8 / 79.7 | - | - | R-5 |
+| the same, wires = 2 | <= 32 mW | 0.581 mW; 464.6 / 7.2 / 20.9 / 7.0 / 81.1 | - | - | R-5 |
+| deterministic jitter, last 32 reference cycles at the lock step (3.9996 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.135 / 0.569 ps; 7.07 / 1.75 ps (wires = 2: 0.164 / 1.48; 9.55 / 2.01 ps) | - | - | R-5 |
+| the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.040 / 0.536 ps; 1.05 / 0.23 ps (0.056 / 0.652; 0.77 / 0.18 ps) | - | - | R-5 |
+| whole-loop run time (`loop.sim_wall_s`: the loop deck's 264.5 ns, the floor deck beside it), wires = 1 / 2 | plan 45 min | 69.1 / 72.8 min (15.7 / 16.5 s a simulated ns) | - | - | R-5 |
+| compare on the step 19 -> 20: trajectory error; transistor relock seen in the run; transistor / model relock | <= 20 % | 0.995 %; yes; 84.05 / 84.05 ns (wires = 2: 1.047 %; yes; 107.95 / 83.95 ns, 22.24 %) | not run (CI's minutes) | not run (CI's minutes) | R-5 |
+| logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged | 0; plan +-10 % | 0 of 57; 2.20 / 2.23 %; 214 | - | - | R-5 |
 
-The jitter row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
+The DCO, duty, jitter, phase-noise and ramp-end bandwidth figures marked R-5 are the same to the printed digit as run R-4's; the relock figures after the ramp moved with the ratio change's pull-in (`docs/failures.md` 92). The jitter row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
 The block notes (`docs/dco.md`, `docs/tdc.md`, `docs/div.md`, `docs/obuf.md`, `docs/noise.md`) hold
 each block's own figures.
 
 
 ## 5. Power
 
-The table below is the first cut's, before the DCO's regulator (run L-1): run R-4's whole-loop
-bench gave no figures (its time-out, section 4). With the regulator: the regulator draws 382 uW at
-tt (546 uA from `vdco`; 310-495 uW over the corners, run G-6), the DCO on `vreg` 72 uW at 5 GHz
-(bench `dco`, `power_mw_5g`, R-4; 62-88 uW over the corners), so the analog blocks come to about
-0.56 mW and the IP to about 1.7 mW at tt, against the specification's 32 mW (estimates from block
-benches, not a whole-loop run).
-
-Analog blocks at 5.0 GHz, tt, from the whole transistor loop locked at N = 20 (the last 32 reference
-cycles; run L-1, before the regulator), and the logic at 250 MHz at the typical corner with the
-loop's own switching (run A-1):
+Analog blocks at 5.0 GHz, tt, from the whole transistor loop locked at N = 20 (the deck's `.meas`
+over the last 32 reference cycles, each block's supply pin; run R-5, with the DCO on its
+regulator), and the logic at 250 MHz at the typical corner with the loop's own switching (run F-5):
 
 | block | wires = 1 | wires = 2 | from |
 |---|---|---|---|
-| DCO (ring, banks, `ckd` buffer) | 69.2 uW | 72.1 uW | L-1 |
-| TDC | 5.2 uW | 7.2 uW | L-1 |
-| divider | 14.3 uW | 20.9 uW | L-1 |
-| retiming flop | 5.8 uW | 7.0 uW | L-1 |
-| output buffer into 20 fF | 82.2 uW | 83.6 uW | L-1 |
-| **analog, total** (row power) | **0.177 mW** | **0.191 mW** | L-1 |
+| DCO with its regulator (`vdco`: the regulator's quiescent current and the ring, banks, drivers and `ckd` buffer it feeds) | 461.5 uW | 464.6 uW | R-5 |
+| TDC | 5.2 uW | 7.2 uW | R-5 |
+| divider | 14.3 uW | 20.9 uW | R-5 |
+| retiming flop | 5.8 uW | 7.0 uW | R-5 |
+| output buffer into 20 fF | 79.7 uW | 81.1 uW | R-5 |
+| **analog, total** (row power) | **0.567 mW** | **0.581 mW** | R-5 |
 | logic at 250 MHz, typical corner, the model's own activity (a lock at N = 20, a ratio change to 15 and back, a temperature drift to a band hop) | 1.13 mW | - | F-5 (the routed logic of commit 0b57ab2 with its clock tree and routed parasitics) |
 | the same at OpenSTA's default activity (0.1 at the inputs), for comparison | 3.46 mW | - | F-5 |
-| **IP total** | **1.31 mW** | - | against the specification's 32 mW: met |
+| **IP total** | **1.70 mW** | - | against the specification's 32 mW: met |
+
+The regulator's own quiescent draw is 382 uW of the DCO's 461.5 uW at tt (546 uA from `vdco`;
+310-495 uW over the corners, run G-6, the regulator's bench); the ring on `vreg` draws 72 uW at
+5 GHz in the DCO bench (`power_mw_5g`, run R-5; 62-88 uW over the corners). The regulator is sized
+for noise (section 11): it is two thirds of the analog power. Before the regulator the analog
+blocks drew 0.177 mW (run L-1, DCO 69.2 uW). The plan's release target for the whole IP, 1 mW at 5 GHz,
+is missed: 1.70 mW, the logic alone 1.13 mW (`signoff/pending`, logic_power).
 
 The logic's figure is over the plan's 1 mW budget (`signoff/pending`, logic_power): the clock tree
 draws 0.56 mW of it and the flops 0.42 mW (internal power), all 1,877 flops clocked every `ckr`
@@ -316,7 +314,7 @@ net is routed and no instance unplaced, on a routed run.
 ## 7. Jitter by source (an estimate)
 
 Integrated jitter of `clk_out` from 10 kHz to 100 MHz at 5.0 GHz (N = 20), from the C++ loop model
-with the measured blocks of each corner (run R-4, the model bench): the ring's thermal and flicker
+with the measured blocks of each corner (run R-5, the model bench; run R-4 gave the same figures): the ring's thermal and flicker
 noise come from its impulse sensitivity function and `.noise` at the cycle's bias points
 (`docs/noise.md`), the DCO's regulator from `.noise` at `vreg` (with `vref`'s assumed 100 nV/rtHz
 through its 320 Hz filter) as frequency noise through the ring's supply gain at the running code,
@@ -392,16 +390,16 @@ every corner and both wire loads (run D-2, on the corner tables of run M-3), N =
 
 | plot | what | run |
 |---|---|---|
-| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-3 |
-| ![](plots/dco_tuning_ss.png) | the same at ss | R-3 |
-| ![](plots/dco_tuning_ff.png) | the same at ff | R-3 |
-| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-3 |
-| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-3 |
-| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-3 |
-| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-3 |
-| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-3 |
+| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-5 |
+| ![](plots/dco_tuning_ss.png) | the same at ss | R-5 |
+| ![](plots/dco_tuning_ff.png) | the same at ff | R-5 |
+| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-5 |
+| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-5 |
+| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-5 |
+| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-5 |
+| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-5 |
 
-Drawn by `docs/plots/plot.py` from R-3's folders (`make plots` in that clone, matplotlib 3.11 in
+Drawn by `docs/plots/plot.py` from R-5's folders (the commands of `make plots` in that clone, each titled with the run, matplotlib 3.11 in
 a virtual environment). The routed logic's picture, `docs/plots/logic_routed.png`, is drawn by
 `docs/plots/plot_flow.py` from the routed run F-5's GDS (section 6).
 
@@ -420,7 +418,9 @@ a virtual environment). The routed logic's picture, `docs/plots/logic_routed.png
   noise from the chip, filtered in the cell. The ring moves about 2 % per % of `vreg`.
 - **The model**: an event-driven C++ loop around the Verilated logic, its DCO, TDC, divider and
   retiming tables measured per corner on transistors; it agrees with the whole transistor loop on
-  a 19 -> 20 step within 2.90 % at tt and 6.54 % at ss (runs M-3 and W-1) of the step (row model_trajectory).
+  a 19 -> 20 step within 0.995 % (wires = 1) and 1.047 % (wires = 2) at tt (row model_trajectory,
+  run R-5), and on its relock time within 0.001 % at wires = 1 but 22.24 % at wires = 2 (row
+  model_relock, a miss); ss and ff are not compared in CI (section 4).
 - **Not in these figures**: layout parasitics beyond the wire load, supply noise, substrate
   coupling, the output's own jitter from its buffer's supply.
 
@@ -477,6 +477,9 @@ Each figure above names one of these runs (commits in the README's Results where
 
 | run | what | where its figures are |
 |---|---|---|
+| R-5 | the clean-clone CI run of commit 76356e4 (dab694b's logic and benches, README and `docs/loop.md` after it), 2026-12-22 (`.ci/run` with an empty HOME beside the project: both sign-off runs side by side at 4 + 4 jobs, 84.1 minutes, exit 0, SIGNOFF OPEN at both wire loads: 19 of 25 spec items at wires = 1, 15 at wires = 2): every bench of `signoff/lomvar.toml` at every corner (compare at tt only); the margins table in section 4, the plots, and the figures named R-5 | the runs' folders of that clone; the README (CI's minutes) |
+| R-4 | the clean-clone CI run of commit ae01201, 2026-12-21 (both sign-off runs at 5 + 4 jobs, 117 minutes, SIGNOFF FAIL: the whole-loop bench and compare at tt past their time-outs, compare at ss aborted at 114 ps, relock at ff after the ramp not in that commit's pending list; `docs/failures.md` 89) | the README of commit 3c9e570 |
+| L-2 | `signoff sim signoff/lomvar.toml loop --corner tt` at wires = 1 and 2 on the fraction preset (commit b3729a8's bench before its largest step became 3.9996 ps), 2026-12-22 (development session) | `docs/loop.md` |
 | R-3 | the clean-clone CI run of commit 0a22bac, 2026-12-21 (`.ci/run` with an empty HOME: both sign-off runs side by side at 5 and 4 jobs, 82.8 minutes, exit 0, SIGNOFF OPEN at both wire loads: 17 of 25 spec items at wires = 1, 13 at wires = 2): every bench of `signoff/lomvar.toml` at every corner; the margins table in section 4 and the figures named R-3 | the runs' folders of that clone |
 | R-2 | the clean-clone CI run of commit d252ed8, 2026-12-21 (116 minutes, SIGNOFF OPEN at both wire loads) | the README of that commit |
 | R-1 | the clean-clone CI run of commit c1f02ae, 2026-12-21 (`.ci/run`: both sign-off runs side by side, 102.6 minutes, SIGNOFF OPEN at both wire loads): every bench of `signoff/lomvar.toml` at every corner; the margins table in section 4 | the runs' folders (`build/signoff/lomvar-w1/`, `-w2/`) of that clone |

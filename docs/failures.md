@@ -746,3 +746,17 @@ last. Figures are from the runs named.
     measured 5.0004 GHz. Fix: the largest step is 3.9996 ps (`TMAX_S`); the same floor deck at
     3.9996 ps ran its 131 ns through. The floor deck now also runs beside the loop deck, not after
     it (entry 91).
+
+## The clean-clone run of the regulated loop (2026-12-22)
+
+94. **model_relock at tt with doubled wires: 22.24 % against 20 %** (bench `compare`, run R-5, the
+    clean-clone CI of commit 76356e4; the review's run RV-4 of commit dab694b read the same
+    figure). The transistors relock 107.95 ns after the step 19 -> 20, the model 83.95 ns; the
+    trajectories agree within 1.05 %, and at wires = 1 the two relock times agree within 0.01 ns
+    (84.05 ns). The transistor deck starts -76.3 ps from its reference edge where the calibrated
+    state asks +2.64 ps (wires = 1: +22.8 ps against -3.49 ps). Cause, as the design review's Q9
+    reads it (not traced in this project yet): the model's first code change after the RATIO
+    write lands one reference cycle before the transistors' (1.3 against 5.3 ns after the write),
+    and the start phase the deck reaches differs from the calibrated one. Fix: not made here; the
+    issue that brings the comparison to every corner takes it (the cycle of the first change and
+    the start phase in the model). Pending: lomvar:spec:model_relock.

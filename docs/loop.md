@@ -259,6 +259,10 @@ below). Run R-3's loop bench took 81 minutes (preset search about 3, prerun 11, 
 floor deck 4; 14.1-15.6 s a simulated ns of wall time); with the new DCO and regulator about 0-16 %
 more a simulated ns by the CPU figures above, so about 81-95 minutes, against CI's 120 and the
 bench's time-out of 115: not measured as a whole run here.
+Measured in run R-5 (the clean-clone CI of commit 76356e4, 2026-12-22, both sign-off runs side by
+side at 4 + 4 jobs, without the prerun): the loop bench took 69.1 / 72.8 minutes at wires = 1 / 2,
+the loop deck's 264.5 ns 4,145 / 4,370 s of it (15.7 / 16.5 s a simulated ns), with the floor deck's
+570 s beside it; the lock flag rose 142.3 / 146.1 ns after `run`, as in run L-2.
 
 Where the bench's work could be cut, soundly (written 2026-12-21): the prerun repeated the full
 run's first 39.5 ns exactly, only to place the reference's step from the corner's own first
