@@ -34,7 +34,8 @@ regulator (benches/loopdeck.py, preset_codes). Prints, as
                   start_div_after_run_ns the edge's time after the `run` write
   preset_fine, preset_reg_ratio   the fine preset (with its fraction) and f(regulated) / f(ideal
                   vref) at its integer code
-  max_step_ps, time_points, sim_wall_s
+  max_step_ps, time_points, sim_wall_s (the bench's), deck_wall_s, sim_span_ns and s_per_sim_ns
+                  (the loop deck's wall time, simulated span and seconds a simulated ns)
   cosim_leads, cosim_lead_ps_max   d_cosim's notes of the logic leading the analog time (a lead
                   of 4 ps or more fails the bench: benches/loopdeck.py)
 Compare mode (bench `compare`, called by benches/model.py):
@@ -48,7 +49,10 @@ frequency over each reference cycle from clk_out's edges, t_ns at the cycle's en
 that takes the RATIO write. Prints relock_ns (that edge to `locked` high; -1 and exit 1 when it
 never locks), start_phase_ps (as simulated: the deck places it from nominal delays; the compare
 bench starts the model's step from it, benches/model.py), vreg_mv (from the RATIO write on),
-cosim_leads, cosim_lead_ps_max, sim_wall_s.
+cosim_leads, cosim_lead_ps_max, sim_wall_s, deck_wall_s, sim_span_ns, s_per_sim_ns. The compare
+deck (pre = 1 in benches/loop.sp) writes the table's rows before `run` on a 1 GHz bench clock, so
+`run` comes at 21.5 ns, two reference cycles before the step, and it ends LOCK_AFTER_CYCLES
+reference cycles after the lock flag's first rise after the step (or after --after-cycles).
 Both decks run trap at most min(DCO cycle / --steps, 4 ps) a step, with the step guard's short
 steps around each edge of the TDC's flop clock and over the uic start (benches/loop.sp).
 Stand-alone (no signoff), the header is written for the typical corner of the locked limits.
@@ -84,6 +88,15 @@ START_EARLY_PS = 350.0
 # edge that takes `run`, then N + 1 DCO cycles); none by 10.5 ns (3 ns for slower delays) fails.
 START_LIMIT_S = 10.5e-9
 COMPARE_SLOT_LAG_S = 1.0e-9  # the compare deck's write slots: [4k + 1.5, 4k + 5.5] ns
+# The hand-over from the bench clock to ckr: at 4k + 2.9 ns, where ckr is low whatever the corner's
+# retiming delay d (ckr falls at 4k + 1 + d and rises at 4k + 3 + d, d 0.3-1.5 ns: the DCO's period
+# and a flop's delay, from its reset codes' 2.3 GHz to 5 GHz), and the bench clock's last rise is
+# over. `run` goes in on ckr in the slot from 4k + 1.5 ns (the compare deck's slot phase).
+PRE_SWITCH_S = 22.9e-9       # the compare deck: the hand-over (the table's 13 rows end at 18.5 ns)
+PRE_RUN_S = 21.5e-9          # the compare deck's `run` slot, taken at ckr's rise near 23.6 ns
+LOOP_SWITCH_S = 14.9e-9      # bench `loop`: the hand-over (its four to six preset rows end by 11.5 ns)
+LOOP_RUN_S = 13.5e-9         # bench `loop`: the `run` slot (4k + 1.5 ns), taken at ckr's rise near 15.6 ns
+LOCK_AFTER_CYCLES = 4        # the compare deck runs this many reference cycles past the lock flag
 # The largest step, whatever the ratio (design review N6): the DCO's cycle / --steps alone would
 # give 8 ps at N = 10, twice the step at which the TDC's lines and flops were run in the loop at
 # N = 20 (L-1, R-3: 4 ps); inside the step guard's windows the flops get 1 ps or less at any step.
@@ -134,18 +147,31 @@ SETUP_ONLY = False
 
 
 
-def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code, start_s=None):
+def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_code, start_s=None, pre=None):
     """One run of the loop deck. Compare mode: the reference's step phase_shift_s (placed from
-    nominal delays) is in its PWL. Bench `loop` (start_s given): the deck places the step itself
-    from its own first divided edge after `run` (auto = 1, benches/loop.sp)."""
-    ld.write_vectors(work, rows, rows[-1][0] + 4e-9)
+    nominal delays) is in its PWL, and `pre` = (n_pre, t_switch, t_lock_from, t_after): the first
+    n_pre rows go in on the bench clock before t_switch (benches/loop.sp, pre = 1), and the run
+    ends t_after after the lock flag's first rise after t_lock_from (or at tstop). Bench `loop`
+    (start_s given): the deck places the step itself from its own first divided edge after `run`
+    (auto = 1, benches/loop.sp)."""
+    if pre:
+        n_pre, t_switch, t_lk, t_after = pre
+        ld.write_vectors(work, rows, rows[-1][0] + 4e-9, t_rst=ld.PRE_RST_S,
+                         slot=[ld.PRE_PERIOD_S] * n_pre + [4e-9] * (len(rows) - n_pre))
+        ld.write_pre(work, env.vdd, n_pre, t_switch)
+    else:
+        ld.write_vectors(work, rows, rows[-1][0] + 4e-9)
+        ld.write(work, "loop_pre.inc", "* no bench clock: the logic's clock is ckr (benches/loop.sp)\n")
     ld.write_cosim(work)
     ld.write_ic(work)
-    ld.write_guard(work, env.blocks.get("tdc") != "behav")
+    ld.write_guard(work, env.blocks.get("tdc") != "behav", "ckl" if pre else None)
     shift_from = t_run + SHIFT_AFTER_RUN_S
     params = {"tstep": f"{tstep:.6e}", "tstop": f"{tstop:.6e}", "tw0": f"{tw0:.6e}",
               "flr": 1 if flr_code else 0, "flr_coarse": flr_code[0] if flr_code else 32,
               "flr_fine": flr_code[1] if flr_code else 32, "ratio_n": n}
+    if pre:
+        params.update({"pre": 1, "tlk": f"{t_lk:.6e}", "tafter": f"{t_after:.6e}"})
+    pauses = (1 if start_s is not None else 0) + (2 if pre and t_lk > 0 else 0)
     with open(os.path.join(work, "loop_ref.inc"), "w") as fh:
         if start_s is None:
             fh.write(ld.ref_pwl(env.vdd, tstop, shift_from, phase_shift_s))
@@ -168,7 +194,9 @@ def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_co
     # guard, an abort at ff in the first 58 ps was run again with the supplies ramped over 500 ps
     # (docs/failures.md 53); that second way is gone: with the regulator's .ic start it would start
     # vreg above a supply at 0 V, and the guard's window takes the start through at ff.
-    text = ld.run_deck(work, "loop.sp", "loop.log", pauses=0 if start_s is None else 1)
+    t_deck = time.time()
+    text = ld.run_deck(work, "loop.sp", "loop.log", pauses=pauses)
+    t_deck = time.time() - t_deck
     for m in re.finditer(r"^autostart: (no divided edge.*|the start step is outside.*)$", text, re.M):
         raise ld.BenchError(f"loop.log: {m.group(1)}")
     if "loop deck done" not in text:
@@ -177,8 +205,14 @@ def run_loop(env, work, rows, n, tstop, tw0, tstep, phase_shift_s, t_run, flr_co
     leads = ld.cosim_leads(text)
     cur["cosim_leads"], cur["cosim_lead_ps_max"] = len(leads), round(max(leads, default=0.0) * 1e12, 4)
     t, cols = ld.read_wrdata(os.path.join(work, "loop.dat"))
-    if t[-1] < tstop * 0.9999:
-        raise ld.BenchError(f"the run stopped at {t[-1]:.4e} s, before {tstop:.4e} s")
+    m = re.search(r"^lockstop: lock flag at (\S+), the run ends at (\S+)$", text, re.M)
+    t_end = float(m.group(2)) if (pre and t_lk > 0 and m) else tstop
+    if t[-1] < t_end * 0.9999:
+        raise ld.BenchError(f"the run stopped at {t[-1]:.4e} s, before {t_end:.4e} s")
+    # the deck's own cost: its wall time, the simulated span and the seconds a simulated ns
+    cur["deck_wall_s"] = round(t_deck, 1)
+    cur["sim_span_ns"] = round(t[-1] * 1e9, 2)
+    cur["s_per_sim_ns"] = round(t_deck / (t[-1] * 1e9), 2)
     return t, cols, cur
 
 
@@ -211,12 +245,14 @@ def finish_floor(env, work, started):
     return figs, round(os.path.getmtime(os.path.join(work, "loop_floor.log")) - t_start, 1)
 
 
-def readback(t, ebus, rows, vdd):
-    """Every write but CTRL reads back at the end of its slot (rdata follows reg_addr)."""
-    for tw, name, val in rows:
+def readback(t, ebus, rows, vdd, n_pre=0):
+    """Every write but CTRL reads back at the end of its slot (rdata follows reg_addr): 4 ns, or
+    1 ns for the first n_pre rows (the compare deck's bench clock)."""
+    for k, (tw, name, val) in enumerate(rows):
         if name == "ctrl":
             continue
-        got = int(round(ld.value_at(t, ebus, tw + 4e-9 - 0.1e-9)))
+        slot = ld.PRE_PERIOD_S if k < n_pre else 4e-9
+        got = int(round(ld.value_at(t, ebus, tw + slot - 0.1e-9)))
         if got != val & 0xFFFF:
             raise ld.BenchError(f"register {name} reads back {got}, not the {val} written")
 
@@ -257,7 +293,13 @@ def loop_bench(args, env, work, t0):
     kp, ki = ld.gains(preset["kfine"], n, ld.TAU_PS_DESIGN)
     kp = args.kp if args.kp is not None else kp
     ki = args.ki if args.ki is not None else ki
-    rows = ld.reg_rows(preset_writes(n, preset["coarse"], preset["fine"], kp, ki), 16.5e-9)
+    # The presets go in on the bench clock (benches/loop.sp pre = 1) and `run` on ckr, as in the
+    # compare deck, `run` at LOOP_RUN_S instead of 32.5 ns (five writes on ckr from 16.5 ns).
+    writes = preset_writes(n, preset["coarse"], preset["fine"], kp, ki)
+    pre = ld.pre_rows(writes[:-1])
+    if pre and pre[-1][0] + ld.PRE_PERIOD_S > LOOP_RUN_S - 0.5e-9:
+        raise ld.BenchError(f"{len(pre)} rows on the bench clock do not end before `run` at {LOOP_RUN_S * 1e9:.1f} ns")
+    rows = pre + ld.reg_rows(writes[-1:], LOOP_RUN_S)
     t_run = rows[-1][0]
     tstop = t_run + args.cycles * TREF
     tw0 = max(tstop - 32 * TREF, t_run)      # a run under 32 cycles (a test of the start) fails below
@@ -267,14 +309,14 @@ def loop_bench(args, env, work, t0):
     # The start step from the corner's own first divided edge, placed by the deck itself.
     try:
         t, cols, cur = run_loop(env, work, rows, n, tstop, tw0, tstep, None, t_run, flr_code,
-                                start_s=args.start_ps * 1e-12)
+                                start_s=args.start_ps * 1e-12, pre=(len(pre), LOOP_SWITCH_S, 0.0, 0.0))
     except BaseException:
         if floor:
             floor[0][0].kill()
         raise
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]
     vdd = env.vdd
-    readback(t, ebus, rows, vdd)
+    readback(t, ebus, rows, vdd, len(pre))
     figs = {}
     figs["preset_coarse"], figs["preset_fine"] = preset["coarse"], round(preset["fine"], 4)
     figs["preset_reg_ratio"] = round(preset["reg_ratio"], 6)
@@ -354,6 +396,8 @@ def loop_bench(args, env, work, t0):
     figs["start_saturated"] = int(start_ok)
     figs["locked"] = int(start_ok and figs["lock_flag"] == 1 and figs["e_max_abs_lsb"] <= 2
                          and figs["period_err_pct"] <= 0.1)
+    for k in ("deck_wall_s", "sim_span_ns", "s_per_sim_ns"):
+        figs[k] = cur[k]
     figs["sim_wall_s"] = round(time.time() - t0, 1)
     return figs, 0
 
@@ -393,11 +437,17 @@ def compare(args, env, work, t0):
         start = preset_writes(19, c19, st["fine19"], st["kp19"], st["ki19"])
         step = [("ratio", 20)] + [w for w in row_writes(20, c20, st["fine20"], st["kp20"], st["ki20"])
                                   if w[0] != "fine"]
-    # The compare deck's write slots start COMPARE_SLOT_LAG_S later than the loop bench's: at ss
-    # the DCO at its reset codes is slow enough that the second ckr edge after the reset, which
-    # releases the logic's reset, lands 0.16 ns into the 16.5 ns slot, and that write was lost
-    # (docs/failures.md, 58). Each write's ckr edge is the same physical edge as before.
-    rows = ld.reg_rows(start, 16.5e-9 + COMPARE_SLOT_LAG_S)
+    # The table's rows, RATIO and the rest go in on the bench clock (1 GHz, benches/loop.sp pre =
+    # 1) from 5.5 ns; the logic is handed to ckr at PRE_SWITCH_S, while ckr is low (it is low from
+    # about 1.9 to 3.3 ns after each reference rise at 1 + 4k ns: docs/loop.md), and `run` goes in
+    # on ckr in the slot [PRE_RUN_S, PRE_RUN_S + 4 ns], whose ckr edge comes about 2 ns after it
+    # changes. The compare deck's slots keep their phase, COMPARE_SLOT_LAG_S after the loop
+    # bench's (at ss the DCO at its reset codes put a ckr edge 0.16 ns into a slot that began on
+    # the loop bench's phase, and that write was lost: docs/failures.md, 58).
+    pre = ld.pre_rows(start[:-1])
+    if pre[-1][0] + ld.PRE_PERIOD_S > PRE_RUN_S - 0.5e-9:
+        raise ld.BenchError(f"{len(pre)} rows on the bench clock do not end before `run` at {PRE_RUN_S * 1e9:.1f} ns")
+    rows = pre + ld.reg_rows(start[-1:], PRE_RUN_S)
     t_run = rows[-1][0]
     t_slot = t_run - COMPARE_SLOT_LAG_S          # the loop bench's slot phase, which the delays below assume
     t_step = t_run + 4e-9 * int(st["step_cycles"])
@@ -409,10 +459,13 @@ def compare(args, env, work, t0):
     t_div1 = t_slot + RUN_TO_DIV_S + 20 / f19
     shift = (t_slot + 8.5e-9) - t_div1 + st["phase_ps"] * 1e-12
     tstep = min(1.0 / (20 * FREF * args.steps), TMAX_S)
-    t, cols, cur = run_loop(env, work, rows, 19, tstop, t_step, tstep, shift, t_run, None)
+    # The run ends LOCK_AFTER_CYCLES reference cycles after the lock flag's first rise 4 ns after
+    # the RATIO write (its ckr edge drops the flag about 2 ns after the write), or at tstop.
+    t, cols, cur = run_loop(env, work, rows, 19, tstop, t_step, tstep, shift, t_run, None,
+                            pre=(len(pre), PRE_SWITCH_S, t_step + 4e-9, LOCK_AFTER_CYCLES * TREF))
     clk, locked, fault, ref, div, ckr, ebus = cols[:7]
     vdd = env.vdd
-    readback(t, ebus, rows, vdd)
+    readback(t, ebus, rows, vdd, len(pre))
     figs = {"start_phase_ps": start_phase(t, ref, div, t_run, vdd)}
     figs["vreg_mv"] = round(cur["v_reg"] * 1e3, 2)    # the regulator's output from the step on
     figs["cosim_leads"], figs["cosim_lead_ps_max"] = cur["cosim_leads"], cur["cosim_lead_ps_max"]
@@ -447,6 +500,8 @@ def compare(args, env, work, t0):
             pa, pb = phase(a), phase(b)
             if pa is not None and pb is not None:
                 fh.write(f"{(b - t_edge) * 1e9:.4f},{(pb - pa) / (b - a) / 1e9:.6f}\n")
+    for k in ("deck_wall_s", "sim_span_ns", "s_per_sim_ns"):
+        figs[k] = cur[k]
     figs["sim_wall_s"] = round(time.time() - t0, 1)
     return figs, 0
 

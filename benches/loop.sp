@@ -15,12 +15,15 @@
 *   loop_regs.vec    the register writes: d_source rows of rst_n reg_we reg_addr[0..3] reg_wdata[0..15]
 *   loop_ic.inc      the .ic lines of the regulator's uic start (vreg and the vref filter's node
 *                    settled, the one-shot open; the table LDO_IC in benches/loopdeck.py)
+*   loop_pre.inc     compare mode: the bench clock and select that feed the logic's clock ckl
+*                    before `run` (benches/loopdeck.py write_pre); a comment line otherwise
 *   loop_guard.inc   the step guard: breakpoints over the start, after each edge of the TDC's
 *                    flop clock and after each rise of ckr (below; GUARD_* in benches/loopdeck.py)
 * Parameters it reads: vdd, vref (header); tstep tstop tw0 (s); flr (1: the open-loop copy is in);
 * flr_coarse flr_fine (its code); auto (1: the start below), trun (the `run` write's row), start_s
 * (the first divided edge asked this far before its reference edge), tref1x (that reference edge's
-* mid-level crossing before the step), tlim (no divided edge by then fails the start).
+* mid-level crossing before the step), tlim (no divided edge by then fails the start); compare
+* mode: pre (1: the logic's clock through ckl, loop_pre.inc), tlk and tafter (the lock stop below).
 * It writes loop.dat (clk_out locked fault ref div ckr ebus vreg, wrdata columns), loop_floor.dat
 * (the copy's clk_out) and the supply currents' means over [tw0, tstop] as .meas lines.
 .include loop_paths.inc
@@ -61,9 +64,18 @@ Cload clk_out 0 20f
 .include loop_guard.inc
 
 * The logic through d_cosim (rtl/README.md: one input vector vin[40:0], one output vector
-* vout[92:0], bit 0 first).
+* vout[92:0], bit 0 first). Compare mode (pre = 1): the logic's clock comes through ckl, which
+* is a bench clock of 1 GHz while the table's rows go in before `run` and ckr itself from a
+* moment when both are low, before `run` (loop_pre.inc, benches/loopdeck.py write_pre): the deck
+* starts a few reference cycles before its ratio step, not after 14 writes on ckr (about 70 ns).
+.include loop_pre.inc
+.if (pre == 1)
+Ain [ckl div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15]
++ [d_ckr d_div d_ref d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15] a2d
+.else
 Ain [ckr div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15]
 + [d_ckr d_div d_ref d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15] a2d
+.endif
 Asrc [d_rst d_we d_a0 d_a1 d_a2 d_a3 d_w0 d_w1 d_w2 d_w3 d_w4 d_w5 d_w6 d_w7 d_w8 d_w9 d_w10 d_w11 d_w12 d_w13 d_w14 d_w15] vsrc
 Alogic [d_ckr d_div d_ref d_rst d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + d_we d_a0 d_a1 d_a2 d_a3 d_w0 d_w1 d_w2 d_w3 d_w4 d_w5 d_w6 d_w7 d_w8 d_w9 d_w10 d_w11 d_w12 d_w13 d_w14 d_w15]
@@ -136,7 +148,27 @@ if auto > 0
   stop when time > $&trun when v(div) > $&vmid
   stop when time > $&tlim
 end
+* Compare mode (tlk > 0): the run pauses at the lock flag's first rise after tlk (the ratio
+* step's write has dropped it by then) and ends tafter later; without a rise it runs to tstop.
+if tlk > 0
+  stop when time > $&tlk when v(locked) > $&vmid
+end
 tran $&tstep $&tstop 0 $&tstep uic
+if tlk > 0
+  let tnow = time[length(time) - 1]
+  let lnow = v(locked)[length(time) - 1]
+  if tnow < tstop - 1p
+    if lnow > vmid
+      let tend = tnow + tafter
+      echo "lockstop: lock flag at $&tnow, the run ends at $&tend"
+      delete all
+      stop when time > $&tend
+      resume
+    else
+      echo "lockstop: the run ended at $&tnow without the lock flag (an abort?)"
+    end
+  end
+end
 if auto > 0
   let tdiv1 = 0
   meas tran tdiv1 when v(div)=$&vmid rise=1 td=$&trun
@@ -158,13 +190,14 @@ if auto > 0
     resume
   end
 end
-meas tran i_dco avg i(vsdco) from=$&tw0 to=$&tstop
-meas tran i_tdc avg i(vstdc) from=$&tw0 to=$&tstop
-meas tran i_div avg i(vsdiv) from=$&tw0 to=$&tstop
-meas tran i_ret avg i(vsret) from=$&tw0 to=$&tstop
-meas tran i_buf avg i(vsbuf) from=$&tw0 to=$&tstop
-meas tran i_lref avg i(vlref) from=$&tw0 to=$&tstop
-meas tran v_reg avg v(xtop.vreg) from=$&tw0 to=$&tstop
+let tlast = time[length(time) - 1]
+meas tran i_dco avg i(vsdco) from=$&tw0 to=$&tlast
+meas tran i_tdc avg i(vstdc) from=$&tw0 to=$&tlast
+meas tran i_div avg i(vsdiv) from=$&tw0 to=$&tlast
+meas tran i_ret avg i(vsret) from=$&tw0 to=$&tlast
+meas tran i_buf avg i(vsbuf) from=$&tw0 to=$&tlast
+meas tran i_lref avg i(vlref) from=$&tw0 to=$&tlast
+meas tran v_reg avg v(xtop.vreg) from=$&tw0 to=$&tlast
 set numdgt=12
 wrdata loop.dat v(clk_out) v(locked) v(fault) v(ref) v(div) v(ckr) v(ebus) v(xtop.vreg)
 if flr > 0

@@ -93,8 +93,10 @@ def write_ic(work):
           + "".join(f".ic v({n})={{{v}}}\n" for n, v in LDO_IC))
 
 
-def write_guard(work, tdc_on_transistors=True):
-    """loop_guard.inc: the step guard (benches/loop.sp has the reasons)."""
+def write_guard(work, tdc_on_transistors=True, ckr_node=None):
+    """loop_guard.inc: the step guard (benches/loop.sp has the reasons). `ckr_node`: the logic's
+    clock as the deck's bridge reads it (GUARD_CKR; ckl in the compare deck, benches/loop.sp)."""
+    ckr_node = ckr_node or GUARD_CKR
     gap_ps = GUARD_GAP_S * 1e12
     n = int(round(GUARD_WINDOW_S / GUARD_GAP_S))
     sg_ps = GUARD_START_GAP_S * 1e12
@@ -125,7 +127,7 @@ def write_guard(work, tdc_on_transistors=True):
     # that is high from ckr's rise until the chain's end (low after the fall, when ckr is low)
     out += [f"* after each rise of ckr: {n} breakpoints {gap_ps:g} ps apart, the first {gap_ps:g} ps "
             "after it crosses 0.55 vdd",
-            f"Arck [{GUARD_CKR}] [rk0] gadc",
+            f"Arck [{ckr_node}] [rk0] gadc",
             f".model rinv d_inverter rise_delay={GUARD_GAP_S:.3e} fall_delay={GUARD_GAP_S:.3e}",
             f".model rand d_and rise_delay={GUARD_GAP_S:.3e} fall_delay={GUARD_GAP_S:.3e}"]
     if not tdc_on_transistors:
@@ -424,25 +426,64 @@ def reg_rows(writes, t_first):
     return [(t_first + 4e-9 * k, name, val) for k, (name, val) in enumerate(writes)]
 
 
-def write_vectors(work, rows, t_end_writes):
+def write_vectors(work, rows, t_end_writes, t_rst=10.5e-9, slot=None):
     """loop_regs.vec: rst_n reg_we reg_addr[0..3] reg_wdata[0..15] at each time; reset released at
-    10.5 ns (>= 2 ckr and 2 reference edges in reset); reg_we low after t_end_writes, with the
-    address on E_RB so the read-back bus carries the TDC error of each fresh sample."""
+    t_rst (10.5 ns: >= 2 ckr and 2 reference edges in reset); reg_we low after t_end_writes, with
+    the address on E_RB so the read-back bus carries the TDC error of each fresh sample. `slot`
+    gives each row's slot length (4 ns, a ckr cycle, unless given: the compare deck's bench-clock
+    rows take 1 ns)."""
     out = ["* Lomvar loop bench: rst_n reg_we reg_addr[0..3] reg_wdata[0..15]"]
+    slot = slot or [4e-9] * len(rows)
 
     def row(t, rst, we, addr, data):
         bits = [rst, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
         out.append(f"{t:.4e} " + " ".join(f"{b}s" for b in bits))
 
     row(0.0, 0, 0, 0, 0)
-    row(10.5e-9, 1, 0, 0, 0)
+    row(t_rst, 1, 0, 0, 0)
     for k, (t, name, val) in enumerate(rows):
         row(t, 1, 1, ADDR[name], val & 0xFFFF)
-        nxt = rows[k + 1][0] if k + 1 < len(rows) else t + 4e-9
-        if nxt > t + 4.1e-9:                                 # a gap: read E_RB, no write
-            row(t + 4e-9, 1, 0, ADDR["e_rb"], 0)
-    row(max(t_end_writes, rows[-1][0] + 4e-9), 1, 0, ADDR["e_rb"], 0)
+        nxt = rows[k + 1][0] if k + 1 < len(rows) else t + slot[k]
+        if nxt > t + slot[k] + 0.1e-9:                       # a gap: read E_RB, no write
+            row(t + slot[k], 1, 0, ADDR["e_rb"], 0)
+    row(max(t_end_writes, rows[-1][0] + slot[-1]), 1, 0, ADDR["e_rb"], 0)
     write(work, "loop_regs.vec", "\n".join(out) + "\n")
+
+
+# The compare deck's bench clock (benches/loop.sp, pre = 1): the table's rows go in before `run`
+# on a 1 GHz clock of the bench's own, not on ckr, so the deck starts a few reference cycles
+# before its ratio step instead of about 70 ns (design review Q1). PRE_* times in s.
+PRE_RST_S = 2.5e-9          # rst_n rises here, after the bench clock's rises at 1 and 2 ns
+PRE_FIRST_S = 5.5e-9        # the first row: taken at the bench clock's rise at 6 ns, the fourth after
+                            # rst_n (two release the logic's reset synchroniser)
+PRE_PERIOD_S = 1e-9
+
+
+def pre_rows(writes):
+    """The bench clock's write rows: (time, name, value), one a 1 ns slot from PRE_FIRST_S, each
+    taken at the clock's rise in the slot's middle."""
+    return [(PRE_FIRST_S + PRE_PERIOD_S * k, name, val) for k, (name, val) in enumerate(writes)]
+
+
+def write_pre(work, vdd, n_rows, t_switch):
+    """loop_pre.inc (pre = 1): the bench clock Vpck, rising at 1, 2, ... ns up to the last row's
+    rise (10 ps edges, high 0.5 ns), and the select Vpsel (1 V: the bench clock; 0 V from t_switch
+    on: ckr). Bckl blends them into ckl, the logic's clock at the deck's bridge: at t_switch both
+    clocks are low, and from then on v(ckl) = v(ckr) exactly."""
+    last = PRE_FIRST_S + PRE_PERIOD_S * (n_rows - 1) + 0.5e-9
+    pts, k = ["0 0"], 1
+    while k * PRE_PERIOD_S <= last + 1e-12:
+        t = k * PRE_PERIOD_S
+        pts += [f"{t - 5e-12:.6e} 0", f"{t + 5e-12:.6e} {vdd:g}", f"{t + 0.495e-9:.6e} {vdd:g}",
+                f"{t + 0.505e-9:.6e} 0"]
+        k += 1
+    lines = ["* Lomvar compare deck: the bench clock for the table's rows before `run`, and the "
+             "select that hands the logic to ckr (benches/loopdeck.py, write_pre)", "Vpck pck 0 PWL("]
+    for i in range(0, len(pts), 8):
+        lines.append("+ " + " ".join(pts[i:i + 8]))
+    lines += ["+ )", f"Vpsel psel 0 PWL(0 1 {t_switch:.6e} 1 {t_switch + 20e-12:.6e} 0)",
+              "Bckl ckl 0 V = v(pck) * v(psel) + v(ckr) * (1 - v(psel))"]
+    write(work, "loop_pre.inc", "\n".join(lines) + "\n")
 
 
 def ref_pwl(vdd, t_end, shift_from, shift_s):
@@ -488,12 +529,12 @@ def ref_auto(vdd, t_end, shift_from):
     return "\n".join(lines) + "\n"
 
 
-CONTROL_PARAMS = ("tstep", "tstop", "tw0", "flr", "auto", "trun", "start_s", "tref1x", "tlim")
+CONTROL_PARAMS = ("tstep", "tstop", "tw0", "flr", "auto", "trun", "start_s", "tref1x", "tlim", "tlk", "tafter")
 
 
 def write_params(work, p):
     """loop_param.inc: .param lines, and .csparam copies of those the control block reads."""
-    p = dict({"auto": 0, "trun": 0, "start_s": 0, "tref1x": 0, "tlim": 0}, **p)
+    p = dict({"auto": 0, "trun": 0, "start_s": 0, "tref1x": 0, "tlim": 0, "pre": 0, "tlk": 0, "tafter": 0}, **p)
     lines = ["* Lomvar loop bench parameters (written by benches/loop.py)"]
     lines += [f".param {k}={v}" for k, v in p.items()]
     lines += [f".csparam {k}={{{k}}}" for k in CONTROL_PARAMS]

@@ -57,8 +57,12 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      the tables' supply; vreg_lo_v, vreg_hi_v the supply tables').
 2. runs the C++ model (build/model/lomvar_model --data DIR --out DIR) and passes its
    `name = number` lines through to stdout.
-3. with --compare: asks the model for the calibrated state at N = 19 and 20 (--task calstate,
-   state.txt), runs the corner's whole transistor deck on the step 19 -> 20 from it
+3. with --compare (bench `compare`), in place of 1 and 2: measures only the tables the model's
+   step reads (measure_step_tables: the nominal DCO table, the supply tables at the step's two
+   bands, the TDC transfer, the divider and retiming delays, the regulator at the DCO's load and
+   under the running ring; model option --tables step), asks the model for the calibrated state
+   at N = 19 and 20 (--task calstate, state.txt), runs the corner's whole transistor deck on the
+   step 19 -> 20 from it
    (benches/loop.py --compare, traj_tr.csv), runs the model on the same step (--task step,
    traj_model.csv) from the same state but for phase_ps, which is the transistors' measured
    start_phase_ps (state_step.txt: both runs start from the same phase; the deck places its
@@ -66,7 +70,10 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
    compare_start_phase_cal_ps (calstate's), relock_tr_ns, relock_model_ns, relock_err_pct (|model -
    transistors| / transistors * 100), traj_err_pct (rms of the trajectories' difference from the
    step to the end of the transistor run, over |f(20) - f(19)| = 250 MHz, * 100; both files' t_ns
-   are read as time from the RATIO write) and compare_wall_s.
+   are read as time from the RATIO write), compare_wall_s, and the transistor deck's cost:
+   compare_tr_deck_wall_s, compare_tr_sim_span_ns, compare_tr_s_per_sim_ns. The deck writes the
+   table's rows before `run` on a bench clock and ends a few reference cycles after the lock flag
+   (benches/loop.py --compare).
 It prints meas_wall_s (the measurements' wall time) and a few of the measured figures (meas_*),
 among them the regulator's as the model reads them (meas_ldo_*: load, DC rejection, step peak,
 end and settle, noise at 1 MHz and over 0.1-100 MHz, start-up settle) and the logic's wait
@@ -517,6 +524,54 @@ def run_model(args, data, out, what):
 
 
 # ---------------------------------------------------------------------------------------------
+# The regulator under the running DCO (benches/model_ldo_run.sp; design review Q9)
+
+LDO_RUN_TSTOP = 14e-9    # the whole-loop deck's regulator settles at the ring's load within 10 ns
+LDO_RUN_TMEAS = 8e-9     # vreg's mean and the ring's period from here to the end (about 30 cycles)
+LDO_RUN_NCYC = 25
+
+
+def ldo_run(wd, header, netlist, code):
+    """vreg's mean with the DCO running at `code` (coarse, fine) as the regulator's load, and the
+    ring's frequency there: {'vreg_run', 'f_run'} (V, Hz). One 14 ns transient from the settled
+    start the whole-loop deck uses (benches/model_ldo_run.sp has the reasons)."""
+    run = os.path.join(wd, "ldo", "run")
+    mm.prepare(run, "model_ldo_run.sp")
+    inc = (mm.includes(header, netlist, ["dco.sp"])
+           + '.include "%s"\n' % os.path.join(HERE, "loop_code.sp")
+           + ".param coarse=%d fine=%d tstop=%.4e tmeas=%.4e ncyc=%d\n"
+           % (code[0], code[1], LDO_RUN_TSTOP, LDO_RUN_TMEAS, LDO_RUN_NCYC))
+    with open(os.path.join(run, "model_ldo_run.inc"), "w") as fh:
+        fh.write(inc)
+    _, m = mm.run_deck(run, "model_ldo_run.sp", "model_ldo_run.log")
+    for k in ("vreg_run", "ta", "tb"):
+        if k not in m:
+            raise BenchFail("regulator under the running DCO: %s not measured (%s)" % (k, run))
+    if not m["tb"] > m["ta"] > LDO_RUN_TMEAS:
+        raise BenchFail("regulator under the running DCO: bad crossing times %g %g (%s)" % (m["ta"], m["tb"], run))
+    return {"vreg_run": m["vreg_run"], "f_run": (LDO_RUN_NCYC - 1) / (m["tb"] - m["ta"])}
+
+
+def vreg_at_run(data, run, vreg_dc):
+    """ldo.csv's vreg at the three supplies moved by the running load's offset from the DC point
+    (vreg_run - vreg_at_vdd_v): the model's vreg is then the regulator's under the ring's current,
+    and the supply steps' differences stay the DC runs'. Returns the offset (V)."""
+    path = os.path.join(data, "ldo.csv")
+    rows = [ln.rstrip("\n").split(",") for ln in open(path)]
+    off = run["vreg_run"] - vreg_dc
+    out = []
+    for r in rows:
+        if r[0] in ("vreg_at_vdd_lo_v", "vreg_at_vdd_v", "vreg_at_vdd_hi_v"):
+            r = [r[0], "%.6g" % (float(r[1]) + off)]
+        out.append(r)
+    out.append(["vreg_dc_at_vdd_v", "%.6g" % vreg_dc])
+    out.append(["vreg_run_offset_v", "%.6g" % off])
+    with open(path, "w") as fh:
+        fh.write("".join(",".join(r) + "\n" for r in out))
+    return off
+
+
+# ---------------------------------------------------------------------------------------------
 # 3. compare
 
 def read_traj(path):
@@ -599,7 +654,8 @@ def compare_model(out, data, state, trdir, tr):
     sstate, asked, ph = step_state(state, out, tr)
     log("compare: the model's step starts at the transistors' start phase %.1f ps (calstate asked %.2f)"
         % (ph, asked))
-    mdl = run_model(["--task", "step", "--from", "19", "--to", "20", "--state", sstate], data, out, "step")
+    mdl = run_model(["--task", "step", "--tables", "step", "--from", "19", "--to", "20", "--state", sstate],
+                    data, out, "step")
     if "relock_ns" not in mdl or not mdl["relock_ns"] > 0:
         raise BenchFail("the model printed no positive relock_ns on the step")
     t_tr, f_tr = read_traj(os.path.join(trdir, "traj_tr.csv"))
@@ -635,16 +691,115 @@ def compare_model(out, data, state, trdir, tr):
             "no relock time to compare (the model relocked in %.1f ns)" % mdl["relock_ns"])
     if "sim_wall_s" in tr:
         figure("compare_tr_sim_wall_s", tr["sim_wall_s"], "%.1f")
+    for k in ("deck_wall_s", "sim_span_ns", "s_per_sim_ns"):
+        if k not in tr:
+            raise BenchFail("benches/loop.py --compare printed no %s" % k)
+        figure("compare_tr_" + k, tr[k], "%.2f")
     if "supply_ramp_ps" in tr:
         # > 0 when the transistor run's plain start aborted and its supplies were ramped (ff)
         figure("compare_tr_supply_ramp_ps", tr["supply_ramp_ps"], "%d")
+
+
+def measure_step_tables(wd, data, header, netlist, corner):
+    """The tables the model's tasks calstate and step read (`--tables step`, model/README.md),
+    measured at the corner, nothing else: the benches share no results, and the compare bench
+    measures only what the step uses (design review Q1). Writes corner.csv, dco_nom.csv (as the
+    model bench: every coarse code at fine 0 and 63, the fine curves at the bands nearest 2.5,
+    3.75 and 5.0 GHz; calstate's band search reads every band), dco_vlo.csv and dco_vhi.csv
+    measured at the two bands nearest 4.75 and 5.0 GHz (fine 0, 16, 32, 48, 63; filled to every
+    code as the model bench fills its drift tables: they carry the ring's supply gain for vreg's
+    offset from vref), tdc.csv, delays.csv (the line's stage delay at the corner only: a step
+    holds the corner), ldo.csv (vreg at vdd 0.665, the corner's and 0.735 V under the DCO's load at
+    its code nearest 5 GHz, moved to the regulator's value under the running ring: ldo_run).
+    No ramp, noise, regulator-step or start-up table. Returns the figures to print."""
+    os.makedirs(data, exist_ok=True)
+    for name in os.listdir(data):   # a data folder holds this run's files only
+        os.remove(os.path.join(data, name))
+    temp = mm.header_value(header, "temp")
+    vdd = mm.header_value(header, "vdd")
+    vref = mm.header_value(header, "vref")
+    t0 = time.time()
+    run = os.path.join(wd, "dco")
+    log("dco: settling run of the off units' nets at the corner")
+    st = mm.dco_settle(os.path.join(run, "settle"), header, netlist, log=log)
+    pts = [(c, 0) for c in range(64)] + [(c, 63) for c in range(64)]
+    cur = {"nom": {}, "vlo": {}, "vhi": {}}
+    log("dco: the corner, %d points at fine 0 and 63 (vreg %g V)" % (len(pts), vref))
+    f = mm.dco_measure(pts, os.path.join(run, "nom"), header, netlist, st["vxoff"], currents=cur["nom"])
+    bands = {t: band_nearest(f, t) for t in BAND_TARGETS}
+    curve = [(c, k) for c in sorted(set(bands.values())) for k in FINE_CURVE if (c, k) not in f]
+    f.update(mm.dco_measure(curve, os.path.join(run, "nom"), header, netlist, st["vxoff"], base=f,
+                            currents=cur["nom"]))
+    write_table(os.path.join(data, "dco_nom.csv"), f,
+                ["vdd %g V, vreg %g V (the header's vref, an ideal source)." % (vdd, vref), settle_note(st, temp)])
+    # the supply tables at the step's two bands
+    b19, b20 = band_nearest(f, 19 * FREF), band_nearest(f, 20 * FREF)
+    sb = sorted({b19, b20})
+    spts = [(c, k) for c in sb for k in DRIFT_CURVE]
+    vregs = {"vlo": vref * (1 - VREG_STEP), "vhi": vref * (1 + VREG_STEP)}
+    for tag in ("vlo", "vhi"):
+        log("dco: %s (vreg %.4f V), %d points at bands %s" % (tag, vregs[tag], len(spts), sb))
+        m = mm.dco_measure(spts, os.path.join(run, tag), header, netlist, st["vxoff"], base=f, vreg=vregs[tag],
+                           currents=cur[tag])
+        note = ["%s: %g C, vdd %g V, vreg %.5f V. Measured: fine %s at bands %s (the compare step's)."
+                % (tag, temp, vdd, vregs[tag], " ".join(str(k) for k in DRIFT_CURVE), " ".join(str(c) for c in sb)),
+                "Other codes: the corner's f times f(%s)/f(corner) interpolated linearly in the code between "
+                "measured codes, held beyond them (benches/model.py)." % tag, settle_note(st, temp)]
+        write_table(os.path.join(data, "dco_%s.csv" % tag), filled(m, f), note)
+    with open(os.path.join(data, "corner.csv"), "w") as fh:
+        fh.write("name,temp_c,vdd_v,temp_ramp_end_c,vreg_v,vreg_lo_v,vreg_hi_v\n%s,%g,%g,%g,%.6g,%.6g,%.6g\n"
+                 % (corner, temp, vdd, ramp_end(temp), vref, vregs["vlo"], vregs["vhi"]))
+    t_dco = time.time() - t0
+
+    # the regulator at the DCO's load (its code nearest 5 GHz, as the model bench): DC, then under
+    # the running ring
+    t1 = time.time()
+    c5 = bands[5.0e9]
+    k5 = min(DRIFT_CURVE, key=lambda k: abs(f[(c5, k)] - NOISE_F_HZ)) if c5 in sb else None
+    if k5 is None:
+        raise BenchFail("the band nearest 5 GHz (%d) is not one of the step's bands %s" % (c5, sb))
+    i0 = cur["nom"][(c5, k5)]
+    gl = (cur["vhi"][(c5, k5)] - cur["vlo"][(c5, k5)]) / (vregs["vhi"] - vregs["vlo"])
+    src = mm.ldo_source(netlist)
+    dc = mm.ldo_dc_noise(os.path.join(wd, "ldo", "dc"), header, i0, gl, src)
+    write_pairs(os.path.join(data, "ldo.csv"),
+                [("vdd_lo_v", VLO), ("vdd_hi_v", VHI), ("vreg_at_vdd_lo_v", dc["vreg_lo"]),
+                 ("vreg_at_vdd_v", dc["vreg_0"]), ("vreg_at_vdd_hi_v", dc["vreg_hi"]),
+                 ("load_ua", i0 * 1e6), ("load_ua_per_v", gl * 1e6), ("idd_ua", dc["idd_0"] * 1e6)])
+    lr = ldo_run(wd, header, netlist, (c5, k5))
+    off = vreg_at_run(data, lr, dc["vreg_0"])
+    log("ldo: vreg %.3f mV at DC under the load model, %.3f mV under the running ring (coarse %d fine %d, "
+        "%.4f GHz)" % (dc["vreg_0"] * 1e3, lr["vreg_run"] * 1e3, c5, k5, lr["f_run"] / 1e9))
+    t_ldo = time.time() - t1
+
+    t1 = time.time()
+    tau_line = mm.tdcline_tau(os.path.join(wd, "tdcline", "corner"), header, netlist)
+    tdc = measure_tdc(wd, data, header, netlist, corner, tau_line)
+    div = mm.div_measure(os.path.join(wd, "div"), header, netlist)
+    ret = mm.retime_measure(os.path.join(wd, "retime"), header, netlist)
+    write_pairs(os.path.join(data, "delays.csv"),
+                [("div_delay_ps", div["div_delay_ps"]), ("div_latency_cycles", div["div_latency_cycles"]),
+                 ("retime_cycles", ret["retime_cycles"]), ("retime_delay_ps", ret["retime_delay_ps"]),
+                 ("tdc_tau_ps", tdc["tau_ps"]),
+                 ("retime_aperture_ps", ret["retime_aperture_ps"]),
+                 ("retime_fall_cycles", ret["retime_fall_cycles"]),
+                 ("retime_fall_delay_ps", ret["retime_fall_delay_ps"]),
+                 ("retime_fall_aperture_ps", ret["retime_fall_aperture_ps"]),
+                 ("tdc_tau_line_ps", tau_line), ("tdc_tau_line_ramp_ps", tau_line),
+                 ("tdc_tau_line_vlo_ps", tau_line), ("tdc_tau_line_vhi_ps", tau_line)])
+    t_del = time.time() - t1
+    wall = time.time() - t0
+    log("compare tables' wall time: dco %.0f s, regulator %.0f s, tdc, div and retime %.0f s" % (t_dco, t_ldo, t_del))
+    return [("compare_tables_wall_s", wall), ("compare_dco_points", len(f) + 2 * len(spts)),
+            ("compare_ldo_vreg_dc_mv", dc["vreg_0"] * 1e3), ("compare_ldo_vreg_run_mv", lr["vreg_run"] * 1e3),
+            ("compare_ldo_vreg_offset_mv", off * 1e3), ("compare_tdc_tau_ps", tdc["tau_ps"])]
 
 
 def compare(wd, data):
     t0 = time.time()
     out = os.path.join(wd, "compare")
     os.makedirs(out, exist_ok=True)
-    run_model(["--task", "calstate", "--from", "19", "--to", "20"], data, out, "calstate")
+    run_model(["--task", "calstate", "--tables", "step", "--from", "19", "--to", "20"], data, out, "calstate")
     state = os.path.join(out, "state.txt")
     if not os.path.isfile(state):
         raise BenchFail("the model wrote no state.txt (--task calstate)")
@@ -653,19 +808,15 @@ def compare(wd, data):
     figure("compare_wall_s", time.time() - t0, "%.1f")
 
 
-# The doubled-wire set (`-D wires=2`) runs the transistor comparison at the typical corner only:
-# both sign-off runs share the 8 cores within CI's 100 minutes, and a compare run costs about 60
-# core-minutes at ss and 15 at ff (CI-2). Elsewhere the bench says so and fails, and the rows it
-# judges stand in signoff/pending under lomvar-w2 with that reason.
+# The comparison runs at tt, ss and ff with wires = 1 and at tt with doubled wires (plan section
+# 8; design review Q1): the compare deck writes the table before `run` on a bench clock and ends a
+# few reference cycles after the lock flag (benches/loop.py --compare), so a compare run at tt
+# simulates about 150 ns, not 237.5 ns (run R-5), and measures only the step's tables. The doubled
+# run's whole-loop benches are what CI's frame gives up first: compare at ss and ff with doubled
+# wires is not run (the bench says so and fails, and its rows stand in signoff/pending under
+# lomvar-w2 with that reason).
 COMPARE_W2_CORNERS = ("tt",)
-# With wires = 1 the transistor comparison runs at tt only too. At ff the whole deck no longer
-# aborts on the TDC's and the logic's edges (the step guard, benches/loopdeck.py; docs/failures.md
-# 84), so a compare run there would take its whole length; with the regulator's devices in every
-# whole-loop deck a compare run took about 100 minutes at tt and ss in run R-4 (about 22 s a
-# simulated ns with both sign-off runs side by side), and R-4 ran for about 120 minutes in all,
-# CI's limit: CI's 8 cores cannot hold compare at ss and ff beside the rest (pending
-# compare_budget, lomvar:spec:model_trajectory).
-COMPARE_W1_CORNERS = ("tt",)
+COMPARE_W1_CORNERS = ("tt", "ss", "ff")
 
 
 def compare_runs_here(header, corner):
@@ -676,7 +827,7 @@ def compare_runs_here(header, corner):
         return False
     if wires != 1 and corner not in COMPARE_W2_CORNERS:
         log("compare bench NOT RUN: with wires %g the transistor comparison runs at %s only "
-            "(CI time: two sign-off runs share the 8 cores); corner %s is not run, so its rows "
+            "(CI's frame: two sign-off runs share the 8 cores); corner %s is not run, so its rows "
             "fail here and stand in signoff/pending" % (wires, ", ".join(COMPARE_W2_CORNERS), corner))
         return False
     if wires == 1 and corner not in COMPARE_W1_CORNERS:
@@ -705,6 +856,15 @@ def main():
     if a.compare and not compare_runs_here(header, corner):
         return 3
     try:
+        if a.compare:
+            # the compare bench: the step's tables, the calibrated state, the transistors' step and
+            # the model's (the model bench runs every other task on its own tables)
+            t0 = time.time()
+            for k, v in measure_step_tables(wd, data, header, netlist, corner):
+                figure(k, v)
+            compare(wd, data)
+            figure("compare_bench_wall_s", time.time() - t0, "%.1f")
+            return 0
         failures = measure_all(wd, data, header, netlist, corner)
         if failures:
             raise BenchFail("; ".join(failures))
@@ -716,8 +876,6 @@ def main():
             figure(k, v)
         if not figs:
             raise BenchFail("the model printed no figures")
-        if a.compare:
-            compare(wd, data)
     except (BenchFail, mm.MeasError) as e:
         log("model bench FAILED: %s" % e)
         return 1

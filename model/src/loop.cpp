@@ -68,7 +68,7 @@ Loop::Loop(const Corner& corner, uint64_t seed) : c_(corner) {
     for (auto& x : st_.flick) x = normal(st_.rng_fl);
     // vreg's noise: one draw a reference cycle, 2^20 cycles (4.2 ms) synthesized once from the
     // measured PSD (its own stream) and read by the reference count, so a snapshot repeats it
-    {
+    if (!c_.step_only) {   // a step-only corner has no noise table (and no noise task)
         std::mt19937_64 g(seed + 0x78DDE6E5FD29F054ull);
         vn_ = colored_noise([this](double f) { return c_.ldo.psd(f); }, 1e12 / T_REF_PS, size_t(1) << 20, g);
     }
@@ -189,6 +189,8 @@ void Loop::update_noise() {
         st_.df_flicker = 0.0;
     }
     // vreg's noise v_k held over the cycle, as FM through the ring's supply gain at the code
+    if (noise.regulator && vn_.empty())
+        throw std::runtime_error("the regulator's noise asked of a step-only corner (no ldo_noise.csv)");
     st_.df_reg = noise.regulator
                      ? c_.dco_dfdv(st_.coarse, st_.fine) * vn_[size_t(st_.k_rise) & (vn_.size() - 1)]
                      : 0.0;

@@ -1,6 +1,7 @@
 // lomvar_model: the Lomvar loop model (plan section 7; model/README.md).
 //   lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest]
 //                [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]
+//                [--tables all|step]   (step: the compare bench's data folder, tasks step and calstate)
 //   lomvar_model_saif --data DIR --out DIR --task activity [--saif FILE]
 #include <filesystem>
 #include <cstdio>
@@ -14,6 +15,7 @@ static void usage() {
     std::fprintf(stderr,
                  "usage: lomvar_model --data DIR --out DIR [--task all|cal|bw|relock|drift|jitter|monitor|monchar|"
                  "calstate|step|selftest|activity] [--from N --to N --state FILE] [--start cal|preset] [--seed S] [--quick]\n"
+                 "       [--tables all|step] (step: a data folder with the tables of tasks step and calstate only)\n"
                  "       [--saif FILE] (task activity, lomvar_model_saif only)\n");
 }
 
@@ -34,6 +36,11 @@ int main(int argc, char** argv) {
         else if (a == "--saif") opt.saif = val();
         else if (a == "--start") opt.start = val();
         else if (a == "--quick") opt.quick = true;
+        else if (a == "--tables") {
+            std::string v = val();
+            if (v == "step") opt.step_tables = true;
+            else if (v != "all") { usage(); return 2; }
+        }
         else if (a == "--seed") opt.seed = std::strtoull(val().c_str(), nullptr, 10);
         else { usage(); return 2; }
     }

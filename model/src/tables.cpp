@@ -172,7 +172,8 @@ double Regulator::psd(double f) const {
     return std::exp(std::log(ns_v2[i - 1]) + w * (std::log(ns_v2[i]) - std::log(ns_v2[i - 1])));
 }
 
-void Corner::load(const std::string& dir) {
+void Corner::load(const std::string& dir, bool step) {
+    step_only = step;
     auto c = read_name_value(dir + "/corner.csv");
     temp_c = need(c, "temp_c", "corner.csv");
     vdd_v = need(c, "vdd_v", "corner.csv");
@@ -194,7 +195,8 @@ void Corner::load(const std::string& dir) {
     }
     nom.load(dir + "/dco_nom.csv");
     std::string ramp_file = dir + (temp_end_c > temp_c ? "/dco_hot.csv" : "/dco_cold.csv");
-    ramp.load(ramp_file);
+    if (step_only) ramp = nom;   // a step never leaves the corner's temperature
+    else ramp.load(ramp_file);
     vlo.load(dir + "/dco_vlo.csv");
     vhi.load(dir + "/dco_vhi.csv");
     load_regulator(dir);
@@ -234,6 +236,7 @@ void Corner::load(const std::string& dir) {
         (tau_line > 0 && !(tau_line_ramp > 0 && tau_line_vlo > 0 && tau_line_vhi > 0)))
         throw std::runtime_error("bad tdc_tau_line figures in delays.csv");
 
+    if (step_only) return;   // noise.csv: the noise tasks only
     auto n = read_name_value(dir + "/noise.csv");
     white_fm_dbc_1mhz = need(n, "white_fm_dbc_1mhz", "noise.csv");
     flicker_corner_hz = need(n, "flicker_corner_hz", "noise.csv");
@@ -283,6 +286,12 @@ void Corner::load_regulator(const std::string& dir) {
     ldo.v_lo = need(m, "vreg_at_vdd_lo_v", "ldo.csv");
     ldo.v_0 = need(m, "vreg_at_vdd_v", "ldo.csv");
     ldo.v_hi = need(m, "vreg_at_vdd_hi_v", "ldo.csv");
+    if (step_only) {
+        // the regulator's DC output at the corner's vdd and the chip's supply ends; no step or
+        // noise tables (a step from a preset start holds vdd)
+        if (!(ldo.vdd_lo < ldo.vdd_hi) || !(ldo.v_0 > 0)) throw std::runtime_error("ldo.csv: bad supply points");
+        return;
+    }
     ldo.step_dvdd = need(m, "step_dvdd_v", "ldo.csv");
     ldo.settle_ns = need(m, "startup_settle_ns", "ldo.csv");
     if (!(ldo.vdd_lo < ldo.vdd_hi) || ldo.step_dvdd <= 0 || !(ldo.v_0 > 0))

@@ -84,7 +84,11 @@ struct Corner {
     // noise.csv
     double white_fm_dbc_1mhz = 0, flicker_corner_hz = 0, f_meas_hz = 0;
 
-    void load(const std::string& dir);
+    // step_only: the tables a ratio step from a preset start reads (the compare bench's data
+    // folder: dco_nom, dco_vlo, dco_vhi, tdc, delays, ldo.csv), none of the drift, noise or
+    // regulator-step tables; the ramp's table is then the corner's own (no drift)
+    bool step_only = false;
+    void load(const std::string& dir, bool step_only = false);
     void load_regulator(const std::string& dir);
     double dco_f(int coarse, int fine, const Env& env) const;
     // the ring's supply gain df/dvreg at a code (Hz/V), between the supply tables

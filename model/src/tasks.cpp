@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <sys/stat.h>
+#include <tuple>
 #include <vector>
 
 #include "loop.hpp"
@@ -1127,7 +1128,9 @@ int run_tasks(const Options& opt) {
     auto wall0 = std::chrono::steady_clock::now();
     mkdir(opt.out.c_str(), 0755);
     Corner corner;
-    corner.load(opt.data);
+    if (opt.step_tables && opt.task != "step" && opt.task != "calstate")
+        throw std::runtime_error("--tables step holds only what tasks step and calstate read");
+    corner.load(opt.data, opt.step_tables);
     progress("corner " + corner.name + " loaded from " + opt.data);
     const std::string& task = opt.task;
     bool all = task == "all";
@@ -1199,11 +1202,13 @@ int run_tasks(const Options& opt) {
         L.write(reg::CTRL, reg::RUN | reg::TRACK);
         L.align_first_divided_edge(need("phase_ps"));
         // output frequency averaged over each reference cycle
-        std::vector<std::pair<long, double>> fk;
+        // and the last divided edge less its reference edge at the cycle's end (the phase error the
+        // TDC read last), so the compare bench can set the two runs' phase trajectories side by side
+        std::vector<std::tuple<long, double, double>> fk;
         double last_phi = 0;
         long last_k = -1;
         L.on_sample = [&](long k, double phi) {
-            if (last_k >= 0) fk.push_back({last_k, (phi - last_phi) / T_REF_PS * 1e3});   // GHz
+            if (last_k >= 0) fk.push_back({last_k, (phi - last_phi) / T_REF_PS * 1e3, L.last_div_dt()});   // GHz, ps
             last_k = k;
             last_phi = phi;
         };
@@ -1213,8 +1218,8 @@ int run_tasks(const Options& opt) {
         L.run_cycles(100);
         L.on_sample = nullptr;
         std::ofstream o(join(opt.out, "step.csv"));
-        o << "t_ns,f_ghz\n";
-        for (auto& [k, f] : fk) o << (double(k) * T_REF_PS + T_REF_PS / 2 - tw) * 1e-3 << "," << f << "\n";
+        o << "t_ns,f_ghz,dt_ps\n";
+        for (auto& [k, f, dt] : fk) o << (double(k) * T_REF_PS + T_REF_PS / 2 - tw) * 1e-3 << "," << f << "," << dt << "\n";
         if (ns < 0) {
             progress("the step did not relock within 20 us: " + state_text(L));
             figure("step_relock_timeout", 1);

@@ -20,6 +20,8 @@ struct Options {
     // monchar: a short version for the ctest (N = 20, three errors, fewer windows); its figures
     // are not the characterization
     bool quick = false;
+    // --tables step: the data folder holds only what tasks step and calstate read (Corner::load)
+    bool step_tables = false;
 };
 
 int run_tasks(const Options& opt);

@@ -28,7 +28,11 @@ task 9.3-9.4 s against 9.6-10.4 s before, two runs each on one machine, 2026-12-
 Options: `--task all|cal|bw|relock|drift|jitter|monitor|monchar|calstate|step|selftest|activity`, `--start cal|preset`,
 `--from N --to N` (calstate, step), `--state FILE` (step), `--saif FILE` (activity; default
 `OUT/lomvar_core.saif`), `--seed S` (default 1), `--quick` (monchar:
-the ctest's short version, N = 20 and errors 0.2, 0.3, 0.5 % only; not the characterization). Figures are `name = number` lines on
+the ctest's short version, N = 20 and errors 0.2, 0.3, 0.5 % only; not the characterization), `--tables all|step`
+(step: the data folder holds only what tasks `calstate` and `step` read, as the compare bench
+measures it: `corner.csv`, `dco_nom.csv`, `dco_vlo.csv`, `dco_vhi.csv`, `tdc.csv`, `delays.csv` and
+`ldo.csv`'s DC points; the ramp's table is then the corner's own and no noise is drawn; any other
+task is refused). Figures are `name = number` lines on
 stdout; progress goes to stderr without an equals sign. Anything that cannot run (a missing or
 unparsed file, a logic without the contract's register map, a calibration that never ends, a lock
 that never comes where the task needs it) ends the run with a message and exit status 1. Where a
@@ -269,7 +273,8 @@ its first race depends on the DCO's frequency); the margin figure is where the s
   that its first divided edge lands `phase_ps` after its reference edge (the transistor deck moves
   its reference instead); RATIO = `--to` is written `step_cycles` reference cycles later. It writes
   `step.csv` (`t_ns` from the ckr edge that takes the RATIO write, at the middle of each reference
-  cycle; `f_ghz` averaged over that cycle) and prints `relock_ns`; a step that does not relock in
+  cycle; `f_ghz` averaged over that cycle; `dt_ps` the last divided edge less its reference edge
+  by the cycle's end, the phase error the TDC read last) and prints `relock_ns`; a step that does not relock in
   20 us prints `step_relock_timeout = 1` and exits 1.
 - `selftest`: table and TDC checks (the supply tables returned at their vreg, df/dvreg positive);
   the regulator (a vdd step from the corner's vdd to 0.735 V: vreg at every reference edge equals
