@@ -7,7 +7,10 @@
 *   loop_dco_param.inc   .param coarse fine (the code), reg (1: the regulator itself makes vreg),
 *                        tstop, ka kb tda (the rising mid-level crossings of ph0 measured: the ka-th
 *                        and kb-th after tda)
-* Prints `dcopt TA TB`: the ka-th and kb-th rising mid-level crossings of ph0 after tda (s).
+* The run stops at the kb-th rise after tda, whatever the ring's frequency (the control block);
+* tstop only bounds it. Prints `dcopt TA TB`: the ka-th and kb-th rising mid-level crossings of
+* ph0 after tda (s), and `tab = T`, the time between them from one trig/targ measure, which
+* benches/loopdeck.py reads.
 .include loop_paths.inc
 .include loop_dco_param.inc
 Vdd vp 0 {vdd}
@@ -42,9 +45,47 @@ Cload out 0 20f
 .csparam tda={tda}
 .options method=trap
 .control
+* The run's end is the kb-th rise of ph0 after tda (docs/loop.md, the preset search's runs): a
+* pause at the first low point after tda, then at each crossing of the mid-level, each counted
+* here, 2 kb pauses in all; the run stays paused at the kb-th rise and is measured there. A run
+* at any code and corner is then as long as the rises it reads and no longer (a fixed 3.5 ns left
+* the 7th rise out below about 2.2 GHz at tt and at every search at ss). A ring that has not
+* given its kb-th rise by tstop ends the run there and the measure below fails. (A pause within
+* 1 ps of tstop counts as the end: a `resume` after the end would start the run again.) A time
+* in a stop condition is also a breakpoint of the run: at tda = 0 ngspice warns that it lies in
+* the past, so the search's runs (tda = 0) name no time; the regulated run's breakpoint at tda
+* moved its 16th rise by 0.01 ps in 3 ns against a run without it (docs/loop.md).
+let nrise = 0
+let wantup = 0
+if tda > 0
+  stop when time > $&tda when v(ph0) < $&vmid
+else
+  stop when v(ph0) < $&vmid
+end
 tran 4p $&tstop 0 4p uic
+while vecmax(time) < tstop - 1p
+  if wantup > 0
+    let nrise = nrise + 1
+  end
+  if nrise >= kb
+    break
+  end
+  delete all
+  if wantup > 0
+    stop when v(ph0) < $&vmid
+    let wantup = 0
+  else
+    stop when v(ph0) > $&vmid
+    let wantup = 1
+  end
+  resume
+end
+delete all
 meas tran ta when v(ph0)=$&vmid rise=$&ka td=$&tda
 meas tran tb when v(ph0)=$&vmid rise=$&kb td=$&tda
+* the interval itself: a measure keeps 7 significant digits and echo prints 6, so TB - TA from the
+* echo lost up to 0.1 ps at 13 ns, 3.3e-5 of the regulated run's 3 ns, 0.024 fine LSB at 5 GHz
+meas tran tab trig v(ph0) val=$&vmid rise=$&ka td=$&tda targ v(ph0) val=$&vmid rise=$&kb td=$&tda
 echo "dcopt $&ta $&tb"
 .endc
 .end

@@ -329,31 +329,51 @@ def write(work, name, text):
 # ---------------------------------------------------------------------------------------------
 # Preset codes: the DCO deck at one code a run
 
-# The search's runs: the 3rd to the 7th rising crossing of ph0 (4 periods) in a 3.5 ns run; at
-# the typical corner the slowest band the search visits (coarse 31, 2.55 GHz) crosses the 7th time
-# at about 2.7 ns (run R-4's 6 ns runs: the 9th at 3.46 ns). The regulated run: 15 periods from
-# 10 ns, when the regulator's vreg has settled at the DCO's load (docs/loop.md, C-5).
-SEARCH_RUN = {"tstop": 3.5e-9, "ka": 3, "kb": 7, "tda": 0.0}
-REG_RUN = {"tstop": 14.0e-9, "ka": 1, "kb": 16, "tda": 10.0e-9}
+# The search's runs: the 3rd to the 7th rising crossing of ph0 (4 periods). Each run stops at the
+# rise it reads, whatever the code, ratio and corner (benches/loop_dco.sp, its control block: a
+# pause at each mid-level crossing, 2 kb pauses): a fixed 3.5 ns, tuned to tt's slowest searched
+# band at N = 20 (coarse 31, 2.55 GHz: the 7th rise at 2.68 ns), left the 7th rise out below about
+# 2.2 GHz at tt and in every search at ss, where the first probe (coarse 31) runs near 1.5 GHz
+# (design review Q10). The run's own tstop only bounds it: kb + 2 periods at F_FLOOR_HZ, 0.5 GHz,
+# under the DCO's slowest code anywhere (f(63, 63) = 0.80 GHz at ss with doubled wires,
+# docs/dco.md), so a ring that stopped fails on its measure after 18 ns and no live one reaches it.
+# The regulated run: 15 periods from 10 ns, when the regulator's vreg has settled at the DCO's load
+# (docs/loop.md, C-5); it also stops at its 16th rise, and its bound follows the frequency it
+# expects, the same code's at the ideal vref (within 0.2 % of it: C-5, R-4), with a 20 % margin
+# (REG_MARGIN): 10 ns + 17 periods at 0.8 f(ideal), 16.4 ns of which it runs at 2.5 GHz.
+F_FLOOR_HZ = 0.5e9
+REG_MARGIN = 0.2
+SEARCH_RUN = {"tstop": (7 + 2) / F_FLOOR_HZ, "ka": 3, "kb": 7, "tda": 0.0}
+REG_RUN = {"ka": 1, "kb": 16, "tda": 10.0e-9}
+
+
+def reg_tstop(f_expect):
+    """The regulated run's bound: tda and kb + 1 periods at (1 - REG_MARGIN) of f_expect."""
+    return REG_RUN["tda"] + (REG_RUN["kb"] + 1) / ((1.0 - REG_MARGIN) * f_expect)
 
 
 def dco_freq(env, coarse, fine, cache, reg=False):
     key = (coarse, fine, reg)
     if key not in cache:
-        r = REG_RUN if reg else SEARCH_RUN
+        if reg:
+            r = dict(REG_RUN, tstop=reg_tstop(dco_freq(env, coarse, fine, cache)))
+        else:
+            r = SEARCH_RUN
         write(env.work, "loop_dco_param.inc",
               f".param coarse={coarse} fine={fine} reg={int(reg)} tstop={r['tstop']:.6e} "
               f"ka={r['ka']} kb={r['kb']} tda={r['tda']:.6e}\n")
         text = run_deck(env.work, "loop_dco.sp",
-                        f"loop_dco_c{coarse}_f{fine}{'_reg' if reg else ''}.log")
+                        f"loop_dco_c{coarse}_f{fine}{'_reg' if reg else ''}.log", pauses=2 * r["kb"])
         m = re.search(r"^dcopt (\S+) (\S+)", text, re.M)
+        d = re.search(r"^tab\s*=\s*(\S+)", text, re.M)
         try:
-            ta, tb = float(m.group(1)), float(m.group(2))
+            ta, tb, tab = float(m.group(1)), float(m.group(2)), float(d.group(1))
         except (AttributeError, ValueError):
             raise BenchError(f"DCO at coarse {coarse} fine {fine}: no crossing times") from None
-        if not tb > ta > r["tda"]:
-            raise BenchError(f"DCO at coarse {coarse} fine {fine}: bad crossing times {ta} {tb}")
-        cache[key] = (r["kb"] - r["ka"]) / (tb - ta)
+        # the interval from its own measure (7 digits; TB - TA from the echo carries 6 of each)
+        if not (tb > ta > r["tda"] and abs(tab - (tb - ta)) <= 1e-4 * tab + 2e-13):
+            raise BenchError(f"DCO at coarse {coarse} fine {fine}: bad crossing times {ta} {tb} {tab}")
+        cache[key] = (r["kb"] - r["ka"]) / tab
     return cache[key]
 
 
