@@ -331,16 +331,19 @@ def write(work, name, text):
 
 # The search's runs: the 3rd to the 7th rising crossing of ph0 (4 periods). Each run stops at the
 # rise it reads, whatever the code, ratio and corner (benches/loop_dco.sp, its control block: a
-# pause at each mid-level crossing, 2 kb pauses): a fixed 3.5 ns, tuned to tt's slowest searched
-# band at N = 20 (coarse 31, 2.55 GHz: the 7th rise at 2.68 ns), left the 7th rise out below about
-# 2.2 GHz at tt and in every search at ss, where the first probe (coarse 31) runs near 1.5 GHz
-# (design review Q10). The run's own tstop only bounds it: kb + 2 periods at F_FLOOR_HZ, 0.5 GHz,
-# under the DCO's slowest code anywhere (f(63, 63) = 0.80 GHz at ss with doubled wires,
-# docs/dco.md), so a ring that stopped fails on its measure after 18 ns and no live one reaches it.
+# pause at each mid-level crossing, 2 kb pauses). A fixed 3.5 ns, tuned to tt's slowest searched
+# band at N = 20 (coarse 31, 2.55 GHz: the 7th rise at 2.68 ns, 6.3-7.0 periods in), left the
+# 7th rise out below about 1.8-2.0 GHz: at tt the N = 10 search's second probe (coarse 47, 1.87 GHz,
+# the 7th rise at 3.77 ns) stopped the bench on a failed measure (run S-0), and at ss every search's
+# first (coarse 31, 1.71 GHz, 3.71 ns) would (design review Q10; runs S-1..S-10, docs/loop.md). The run's own tstop only bounds it: kb + 2 periods at F_FLOOR_HZ,
+# 0.5 GHz, under the DCO's slowest code anywhere (f(63, 63) = 0.80 GHz at ss with doubled wires,
+# docs/dco.md), so a ring that stopped fails on its measure at 18 ns and no live one reaches it.
 # The regulated run: 15 periods from 10 ns, when the regulator's vreg has settled at the DCO's load
-# (docs/loop.md, C-5); it also stops at its 16th rise, and its bound follows the frequency it
-# expects, the same code's at the ideal vref (within 0.2 % of it: C-5, R-4), with a 20 % margin
-# (REG_MARGIN): 10 ns + 17 periods at 0.8 f(ideal), 16.4 ns of which it runs at 2.5 GHz.
+# (docs/loop.md, C-5). It too stops at its 16th rise (a fixed 14 ns held them only above about
+# 4 GHz: at N <= 15, 3.75 GHz and under, 15 periods alone take 4 ns), and its bound follows the frequency it expects,
+# the same code's at the ideal vref (the regulated one within 0.3 % of it at every corner), with
+# a 20 % margin (REG_MARGIN): 10 ns and 17 periods at 0.8 f(ideal), 18.5 ns at 2.5 GHz, where the
+# run ends at 16.4 ns.
 F_FLOOR_HZ = 0.5e9
 REG_MARGIN = 0.2
 SEARCH_RUN = {"tstop": (7 + 2) / F_FLOOR_HZ, "ka": 3, "kb": 7, "tda": 0.0}
