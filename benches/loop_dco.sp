@@ -49,8 +49,8 @@ Cload out 0 20f
 * pause at the first low point after tda, then at each crossing of the mid-level, each counted
 * here, 2 kb pauses in all; the run stays paused at the kb-th rise and is measured there. A run
 * at any code and corner is then as long as the rises it reads and no longer (a fixed 3.5 ns left
-* the 7th rise out below about 1.8-2.0 GHz: the N = 10 search at tt, every search at ss). A ring that has not
-* given its kb-th rise by tstop ends the run there and the measure below fails. (A pause within
+* the 7th rise out below about 1.8-2.0 GHz: the N = 10 search at tt, every search at ss). A ring
+* that has not given its kb-th rise by tstop ends the run there and the measure below fails. (A pause within
 * 1 ps of tstop counts as the end: a `resume` after the end would start the run again.) A time
 * in a stop condition is also a breakpoint of the run: at tda = 0 ngspice warns that it lies in
 * the past, so the search's runs (tda = 0) name no time; the regulated run's breakpoint at tda
