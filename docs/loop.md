@@ -269,7 +269,8 @@ run's first 39.5 ns exactly, only to place the reference's step from the corner'
 divided edge. Built on 2026-12-22 (the start above, docs/failures.md 91): one run pauses at that
 edge (`stop when`), sets the delay of a PULSE source in series with the reference's PWL (`alter`,
 one number instead of the PWL's 500 points, whose text form would carry six significant digits a
-point) and resumes; the search's DCO runs stop at 3.5 ns. A toy deck (2026-12-22, development
+point) and resumes; the search's DCO runs stopped at 3.5 ns then (since the preset search's fix
+below, each run stops at the rise it reads). A toy deck (2026-12-22, development
 session) gave the moved edge where asked and the same time points after the resume; a resume
 must follow `delete all`, or the still-true stop condition pauses the run again at once.
 
