@@ -3,7 +3,7 @@
 
 The DCO (spice/dco.sp) drives the output buffer OBUF (spice/obuf.sp) into 20 fF x cscale, at
 2.5, 3.75 and 5.0 GHz. The deck is benches/buffer.sp; this script writes only what it includes
-(buffer.inc: seed, corner, leaves, mm, codes, supplies, steps) and reads what it writes.
+(buffer.inc: seed, corner, leaves, mm, the segments of the run) and reads what it writes.
 Supplies: vreg (the ring, the DCO's drivers, OBUF's first stage) from an ideal source held at the
 header's vref in every run; vdd (OBUF's stages 2-4, the DCO's second stages, the logic level of
 en and the code bits) at the corner's vdd, and also at the supply range's other ends, 0.665 and
@@ -15,24 +15,43 @@ the corner's (tt: both; ss: 0.735; ff: 0.665).
    coarse band whose fine range holds each target and the fine code nearest it (trap, 50 steps
    a cycle, one period after 1.5 of start-up a point; the period interpolated between fine codes;
    a target above band 0's fine 32 is looked for in band 0's fine 0..32).
-2. Mismatch: the 40 seeds of SEEDS (the same at every corner), each one ngspice run of
+2. Mismatch: the 40 seeds of SEEDS (the same at every corner), each ONE transient of
    benches/buffer.sp with mm = 1, so every device of the DCO and OBUF draws its delvtrand from
-   sigvt1/sqrt(nfin); the three frequencies run in that one run on the same draw (one chip).
-   Trap at a fixed step of 1/210 of the nominal period; a seed whose measured cycle came out
-   with fewer than 200 steps (a sample more than 5 % fast) runs once more at its own period.
-   A seed's run lasts RUN_PERIODS periods (one whole cycle after start-up), the nominal run
-   NOM_RUN_PERIODS (three, whose spread shows the run has settled).
-3. Duty at clk_out: rising and falling crossings of the run's vdd/2 (linear between steps); the
-   ring node ph0's own duty at vref/2 (it swings 0..vreg); the edges
-   before SETTLE_PERIODS periods are start-up and are left out; the duty of a seed is the
-   summed high time over the summed period of every whole cycle after that, counted from the
-   first edge of either polarity (at least MIN_CYCLES, NOM_MIN_CYCLES in the nominal run, each
-   with exactly one opposite edge).
+   sigvt1/sqrt(nfin) (the deck instantiates the DCO and OBUF first and in the same order as the
+   bench's earlier decks, so a seed draws the same chip as before); the three frequencies run in
+   that transient on the same draw (one chip), in segments:
+     5.0 GHz  from rest (en rises at 20 ps); the cycle read starts at clk_out's first edge after
+              SETTLE_PERIODS periods (the same cycle as the earlier bench's)
+     (the first N_CHECK seeds) 5.0 GHz at each other supply: vdd steps (5 ps RC) right after the
+              cycle above; the cycle read starts at the first edge VDD_SETTLE later
+     3.75 GHz, then 2.5 GHz: the codes switch right after the previous segment's last edge (at
+              the corner's vdd); the cycle read starts at the first edge SWITCH_PERIODS periods of
+              the new frequency later
+   The deck stops the transient at clk_out's crossings and switches as soon as a segment's cycle
+   has ended, so no time is run for a slower or faster seed's margin.
+   Trap at a fixed step of STEP (2.5 ps: 1/80 of the 5.0 GHz period, 1/160 of 2.5 GHz's).
+   Accuracy of a duty (development runs D-1 to D-6, tt, nominal and seeds 1009, 1013, 1019, against
+   the earlier bench's 1/210 of a period from rest): within 0.03 points at 5.0 GHz and at the
+   other supplies; at 3.75 and 2.5 GHz the cycle read is a settled one, where the earlier bench read
+   the first cycle from rest, which at 2.5 GHz ran about 0.03 points high (nominal, tt: 49.82
+   against 49.79-49.80 for the later cycles); a settled cycle after a code switch agrees with the
+   from-rest run's later cycles within 0.02 points. A shorter settling after a switch (0.4 period)
+   left the first cycle up to 0.15 points off, hence 0.6.
+3. Duty at clk_out: rising and falling crossings of the segment's vdd/2 (linear between steps),
+   over whole cycles counted from the segment's first edge of either polarity after its settling,
+   each with exactly one opposite edge, all before the segment's end; the summed high time over
+   the summed period. The ring node ph0's own duty at vref/2 (it swings 0..vreg) over the cycle
+   that starts at its first edge after a quarter period before clk_out's first edge (ph0 leads
+   clk_out by OBUF's delay).
    Per frequency: mean and sigma (n - 1) over the seeds.
-4. The other supplies, within about 1.25 times the seeds' simulated steps at tt (40 seeds at one
-   frequency at each other supply would be 1.67 times, at all three 3 times): nominal devices (mm = 0) at the three frequencies at every
-   supply in one run (the corner's included), and the first N_CHECK seeds also at 5.0 GHz at each
-   other supply in the seed's own run (the same draw). At another supply s and frequency f:
+4. The other supplies: nominal devices (mm = 0) in one transient at the three frequencies, at the
+   corner's vdd (NOM_CYCLES whole cycles a frequency, their spread printed, which shows the
+   settling is long enough), with two more OBUFs on vdd sources of their own at the other supplies
+   driven by an ideal copy of ph0, read over their own NOM_CYCLES cycles in the same segment (the
+   same ring: ph0's duty moved by at most 0.004 % between 0.665 and 0.735 V in the earlier bench,
+   which ran every supply as a transient of its own; the copies reproduced its nominal duty
+   within 0.006 points, run D-1). And the first N_CHECK seeds at 5.0 GHz at each other supply,
+   in the seed's own transient (the same draw; step 2 above). At another supply s and frequency f:
      mean(s, f)  = mean over the 40 seeds at the corner's vdd + (nominal(s, f) - nominal(vdd, f))
      sigma(s, f) = sigma at the corner's vdd + sd_s
    sd_s: the sample sigma over the N_CHECK seeds of each seed's own duty shift (duty at s minus
@@ -82,30 +101,30 @@ SEEDS = [1009, 1013, 1019, 1021, 1031, 1033, 1039, 1049, 1051, 1061,
          1129, 1151, 1153, 1163, 1171, 1181, 1187, 1193, 1201, 1213,
          1217, 1223, 1229, 1231, 1237, 1249, 1259, 1277, 1279, 1283]
 TARGETS = [("2g5", 2.5e9), ("3g75", 3.75e9), ("5g0", 5.0e9)]
-STEPS_PER_CYCLE = 210   # trap, fixed step of 1/210 of the nominal period: >= 200 steps a cycle
-                        # for the duty edges in a sample up to 5 % faster (checked; mismatch moves
-                        # the frequency by up to about 4 %)
-MIN_STEPS = 200
+ORDER = ["5g0", "3g75", "2g5"]   # the segments' order: the start from rest at the shortest period
+STEP = 2.5e-12          # trap, fixed largest step (s). One step for the whole transient, so it is
+                        # set by OBUF's edges (7-14 ps 20-80 %), not by the period: 1/100 of a
+                        # period was 0.05 points low at 2.5 GHz (4 ps) and 1/60 0.08 high at
+                        # 5.0 GHz (3.3 ps), nominal, tt (run D-1); 2.5 ps is within 0.03
 SETTLE_PERIODS = 1.05   # start-up left out: the ring starts from its stopped state (en low, ph0
                         # high), and clk_out's first rise, about 0.8-0.9 periods in, is not yet
                         # settled: run OB-3 (tt, the DCO whose fine cells take the inverted bit)
                         # read the cycle that starts there 0.3-0.6 % of duty low against the
-                        # later ones, which agree within 0.01 % from the second fall (about 1.25
-                        # periods in) on; the cut at 0.8 periods took that first rise in some
-                        # seeds and not in others. 1.05 periods leaves it out with margin at the
-                        # seeds' frequency spread (about 2 %)
-# One whole cycle a seed (since the regulated DCO): its 70 control drivers make a transient cost
-# about 2.7 times as much as before (18 s against about 6.7 s at 4.5 periods, tt, a loaded
-# machine), and 40 seeds at three cycles would take about 36 minutes a corner. The nominal run
-# runs three cycles after the cut and prints their spread, which shows the cut is late enough.
-RUN_PERIODS = 2.7       # start-up, up to half a period to the first edge, then 1 whole cycle at
-                        # up to 5 % slow: (1.05 + 0.5 + 1) x 1.05 = 2.68
-MIN_CYCLES = 1
-NOM_RUN_PERIODS = 4.7   # the nominal run: three whole cycles after the cut, their spread
-                        # printed: (1.05 + 0.5 + 3) = 4.55
-NOM_MIN_CYCLES = 3
+                        # later ones. 1.05 periods leaves it out with margin at the seeds'
+                        # frequency spread (about 2 %)
+SWITCH_PERIODS = 0.75   # after a code switch, which the deck makes right after one of clk_out's
+                        # edges: the DCO's drivers move the banks' switches within a few tens of
+                        # ps, but the ring's edges carry the old load for most of a period: the
+                        # cycle from the edge about half a period after the switch read 0.12
+                        # points low (nominal, tt, 3.75 GHz), the one from the edge a period after
+                        # it agreed with the later cycles within 0.02 (run D-7). 0.75 period takes
+                        # the edge about a period after the switch
+VDD_SETTLE = 80e-12     # after a vdd step (5 ps RC): OBUF's delay is 23-42 ps (ff-ss), so an
+                        # edge 80 ps on started its way through stage 2 at the new level
+NOM_CYCLES = 3          # the nominal run's cycles a frequency, their spread printed
+COPY_SLACK = 0.1        # periods: the copies' edges (other supplies) come a few ps off clk_out's
 CODE_MAX_STEP = 5e-12   # the code search's step cap: OBUF's 10 ps edges aborted ngspice at 8 ps
-NGSPICE_TIMEOUT = 90    # seconds a transient of a seed's run; a hung run is an error
+NGSPICE_TIMEOUT = 120   # seconds a seed's transient; a hung run is an error
 EXTRA_VDD = (0.665, 0.735)   # the supply range's ends (V), run beside the corner's vdd
 N_CHECK = 8             # seeds run also at 5.0 GHz at every other supply (the first of SEEDS)
 CHECK_TAG = "5g0"
@@ -191,28 +210,45 @@ def find_codes(workdir, header, netlist):
     return codes
 
 
-# ---------------------------------------------------------------- 2. one seed, its runs
+# ---------------------------------------------------------------- 2. one transient, its segments
 _ERR = re.compile(r"(?i)(^|\W)(error|fatal|aborted|timestep too small|singular matrix|"
                   r"doanalyses|no such|can't find|unknown model|undefined|failed)")
+# what ngspice prints at every stop of the deck's segments (stop when ... / resume)
+_STOP = re.compile(r"(?i)doAnalyses: pause requested|simulation interrupted|condition met")
 
 
-def inc_text(seed, header, netlist, mm, runs):
-    def vec(name, vals, fmt):
-        return "compose %s values %s" % (name, " ".join(fmt % v for v in vals))
+def vtag(v):
+    """Name of a supply in the figures: v0665 for 0.665 V."""
+    return "v%04d" % round(v * 1000)
+
+
+def _vec(name, vals, fmt):
+    # a one-entry compose makes a scalar that cannot be indexed: pad with one entry
+    vals = list(vals) + ([vals[-1]] if len(vals) == 1 else [])
+    return "compose %s values %s" % (name, " ".join(fmt % v for v in vals))
+
+
+def inc_text(seed, header, netlist, mm, codes, segs, copies):
+    """segs: list of dicts tag, v, set, ncyc, tail. copies: None or (vdda, vddb)."""
+    bound = sum(s["set"] + s["tail"] + (s["ncyc"] + 1.0) * 1.15 / codes[s["tag"]][2] for s in segs)
     return "\n".join([
         "* buffer.inc for benches/buffer.sp, written by benches/buffer.py: seed %d" % seed,
         # ngspice keeps the first .option seed of a deck: ours goes before the header's seed=1
         ".option seed=%d" % seed,
         '.include "%s"' % header,
         '.include "%s"' % netlist,
-        ".param mm=%d" % mm,
+        ".param mm=%d copies=%d vdda=%.6g vddb=%.6g" % (
+            mm, 1 if copies else 0, copies[0] if copies else 0, copies[1] if copies else 0),
         ".control",
-        vec("pc", [r[0] for r in runs], "%d"),
-        vec("pf", [r[1] for r in runs], "%d"),
-        vec("pvdd", [r[4] for r in runs], "%.6g"),
-        vec("pstep", [r[2] for r in runs], "%.5e"),
-        vec("pstop", [r[3] for r in runs], "%.5e"),
-        "let npt = %d" % len(runs),
+        _vec("pc", [codes[s["tag"]][0] for s in segs], "%d"),
+        _vec("pf", [codes[s["tag"]][1] for s in segs], "%d"),
+        _vec("pv", [s["v"] for s in segs], "%.6g"),
+        _vec("pset", [s["set"] for s in segs], "%.5e"),
+        _vec("pncyc", [s["ncyc"] for s in segs], "%d"),
+        _vec("ptail", [s["tail"] for s in segs], "%.5e"),
+        "let nseg = %d" % len(segs),
+        "let tstep = %.5e" % STEP,
+        "let tstop = %.5e" % (1.3 * bound + 100e-12),
         ".endc",
     ]) + "\n"
 
@@ -223,21 +259,21 @@ def cross(t, x, level, rising):
     return t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
 
 
-def duty_of(t, v, level, t_settle, per_nom, what, min_cycles=MIN_CYCLES):
-    """Duty over the whole cycles after t_settle, counted from the first edge of either
-    polarity: summed high time over summed period. Also the spread of the per-cycle duties (a
-    settled run repeats itself) and the frequency."""
+def duty_of(t, v, level, t_from, t_to, ncyc, per_nom, what):
+    """Duty over ncyc whole cycles from the first edge of either polarity at or after t_from, all
+    before t_to: summed high time over summed period. Also the spread of the per-cycle duties,
+    the frequency and the first edge's time."""
     r = cross(t, v, level, True)
     f = cross(t, v, level, False)
-    r, f = r[r >= t_settle], f[f >= t_settle]
+    r, f = r[r >= t_from], f[f >= t_from]
     if len(r) == 0 or len(f) == 0:
-        raise BenchError("%s: no edges after start-up (a stopped ring)" % what)
+        raise BenchError("%s: no edges after the settling (a stopped ring)" % what)
     start_rise = r[0] < f[0]
     a_edges, b_edges = (r, f) if start_rise else (f, r)
-    if len(a_edges) < min_cycles + 1:
-        raise BenchError("%s: %d whole cycles after start-up, %d needed" % (what, len(a_edges) - 1, min_cycles))
+    if len(a_edges) < ncyc + 1 or a_edges[ncyc] > t_to:
+        raise BenchError("%s: fewer than %d whole cycles before the segment's end" % (what, ncyc))
     hi, per, each = 0.0, 0.0, []
-    for a, b in zip(a_edges[:-1], a_edges[1:]):
+    for a, b in zip(a_edges[:ncyc], a_edges[1:ncyc + 1]):
         x = b_edges[(b_edges > a) & (b_edges < b)]
         if len(x) != 1:
             raise BenchError("%s: %d opposite edges in one cycle (a glitch)" % (what, len(x)))
@@ -245,76 +281,62 @@ def duty_of(t, v, level, t_settle, per_nom, what, min_cycles=MIN_CYCLES):
         hi += h
         per += b - a
         each.append(h / (b - a))
-    p = per / (len(a_edges) - 1)
+    p = per / ncyc
     if abs(p / per_nom - 1) > 0.10:
         raise BenchError("%s: period %.2f ps against %.2f ps nominal" % (what, p * 1e12, per_nom * 1e12))
-    return 100 * hi / per, 100 * (max(each) - min(each)), 1 / p
+    return 100 * hi / per, 100 * (max(each) - min(each)), 1 / p, a_edges[0]
 
 
-class FewSteps(BenchError):
-    pass
-
-
-def vtag(v):
-    """Name of a supply in the figures: v0665 for 0.665 V."""
-    return "v%04d" % round(v * 1000)
-
-
-def run_seed(workdir, seed, header, netlist, codes, vref, spec, mm=1, fast=None,
-             periods=RUN_PERIODS, min_cycles=MIN_CYCLES):
-    """One seed's runs: spec is a list of (key, tag, vdd) (key names the result, tag the
-    frequency). fast: {key: f_measured / f_nominal} from a first run of this seed whose cycle
-    came out with fewer than MIN_STEPS steps; the rerun's step and length follow the measured
-    frequency."""
-    runs = []
-    for key, tag, vl in spec:
-        c, k, f = codes[tag]
-        f = f * max(1.0, (fast or {}).get(key, 1.0))
-        runs.append((c, k, 1 / f / STEPS_PER_CYCLE, periods / f, vl))
+def run_one(workdir, seed, header, netlist, codes, vref, segs, mm=1, copies=None, name=None):
+    """One transient of the deck; returns per segment {"duty", "spread", "f", "ph0"} (and with
+    copies "duty_a", "duty_b": the copies' duties at vdda, vddb)."""
+    name = name or "s%d" % seed
     with open(os.path.join(workdir, "buffer.inc"), "w") as fh:
-        fh.write(inc_text(seed, header, netlist, mm, runs))
-    for i in range(len(runs)):
-        p = os.path.join(workdir, "buf%d" % i)
-        if os.path.exists(p):
-            os.remove(p)
+        fh.write(inc_text(seed, header, netlist, mm, codes, segs, copies))
+    wave = os.path.join(workdir, "buf0")
+    if os.path.exists(wave):
+        os.remove(wave)
     try:
         p = subprocess.run(["ngspice", "-b", DECK], cwd=workdir, capture_output=True, text=True,
-                           timeout=NGSPICE_TIMEOUT * len(runs))
+                           timeout=NGSPICE_TIMEOUT * (3 if copies else 1))
     except subprocess.TimeoutExpired:
-        raise BenchError("seed %d: ngspice timed out" % seed)
+        raise BenchError("%s: ngspice timed out" % name)
     out = p.stdout + "\n" + p.stderr
-    with open(os.path.join(workdir, "seed%d.log" % seed), "w") as fh:
+    with open(os.path.join(workdir, "%s.log" % name), "w") as fh:
         fh.write(out)
     if p.returncode != 0:
-        raise BenchError("seed %d: ngspice exit %d (seed%d.log)" % (seed, p.returncode, seed))
+        raise BenchError("%s: ngspice exit %d (%s.log)" % (name, p.returncode, name))
     bad = [ln for ln in out.splitlines()
-           if _ERR.search(ln) and not ln.lstrip().lower().startswith("warning")]
+           if _ERR.search(ln) and not _STOP.search(ln) and not ln.lstrip().lower().startswith("warning")]
     if bad:
-        raise BenchError("seed %d: %s (seed%d.log)" % (seed, bad[0].strip(), seed))
-    ends = dict((int(float(a)), float(b)) for a, b in re.findall(r"(?m)^bufrun\s+(\S+)\s+(\S+)\s*$", out))
-    res = {}
-    for i, (key, tag, vl) in enumerate(spec):
-        if i not in ends or ends[i] < runs[i][3] * 0.999:
-            raise BenchError("seed %d, %s: the transient ended early (seed%d.log)" % (seed, key, seed))
-        path = os.path.join(workdir, "buf%d" % i)
-        if not os.path.exists(path):
-            raise BenchError("seed %d, %s: no waveform written" % (seed, key))
-        d = np.loadtxt(path)
-        if d.ndim != 2 or d.shape[1] < 3:
-            raise BenchError("seed %d, %s: waveform file unreadable" % (seed, key))
-        os.replace(path, os.path.join(workdir, "s%d_%s.txt" % (seed, key)))
-        f_nom = codes[tag][2]
-        t0 = SETTLE_PERIODS / f_nom
-        what = "seed %d, %s" % (seed, key)
-        dut, spread, f_meas = duty_of(d[:, 0], d[:, 1], vl / 2, t0, 1 / f_nom, what + " clk_out",
-                                      min_cycles)
-        dph, _, _ = duty_of(d[:, 0], d[:, 2], vref / 2, t0, 1 / f_nom, what + " ph0", min_cycles)
-        res[key] = (dut, dph, spread, f_meas, (1 / f_meas) / runs[i][2])
-    short = ["%s %.1f" % (k, res[k][4]) for k, _, _ in spec if res[k][4] < MIN_STEPS]
-    if short:
-        e = FewSteps("seed %d: fewer than %d steps a cycle (%s)" % (seed, MIN_STEPS, ", ".join(short)))
-        e.fast = {k: res[k][3] / codes[t][2] for k, t, _ in spec}
-        raise e
+        raise BenchError("%s: %s (%s.log)" % (name, bad[0].strip(), name))
+    ends = dict((int(float(a)), float(b)) for a, b in re.findall(r"(?m)^bufsw\s+(\S+)\s+(\S+)\s*$", out))
+    if sorted(ends) != list(range(len(segs))) or not re.search(r"(?m)^bufend\s", out):
+        raise BenchError("%s: %d of %d segments ended (the transient stopped early; %s.log)"
+                         % (name, len(ends), len(segs), name))
+    if not os.path.exists(wave):
+        raise BenchError("%s: no waveform written" % name)
+    d = np.loadtxt(wave)
+    if d.ndim != 2 or d.shape[1] < (5 if copies else 3):
+        raise BenchError("%s: waveform file unreadable" % name)
+    os.replace(wave, os.path.join(workdir, "%s.txt" % name))
+    res = []
+    t0 = 0.0
+    for k, s in enumerate(segs):
+        per = 1 / codes[s["tag"]][2]
+        what = "%s, segment %d (%s, %.3f V)" % (name, k, s["tag"], s["v"])
+        t_from, t_to = t0 + s["set"], ends[k]
+        dut, spread, f_meas, e0 = duty_of(d[:, 0], d[:, 1], s["v"] / 2, t_from, t_to, s["ncyc"], per,
+                                          what + " clk_out")
+        dph = duty_of(d[:, 0], d[:, 2], vref / 2, e0 - 0.25 * per, t_to, s["ncyc"], per, what + " ph0")[0]
+        r = {"duty": dut, "spread": spread, "f": f_meas, "ph0": dph}
+        if copies:   # the copies' cycles: the edges that match clk_out's, a few ps apart
+            r["duty_a"] = duty_of(d[:, 0], d[:, 3], copies[0] / 2, e0 - COPY_SLACK * per,
+                                  t_to + COPY_SLACK * per, s["ncyc"], per, what + " clk_a")[0]
+            r["duty_b"] = duty_of(d[:, 0], d[:, 4], copies[1] / 2, e0 - COPY_SLACK * per,
+                                  t_to + COPY_SLACK * per, s["ncyc"], per, what + " clk_b")[0]
+        res.append(r)
+        t0 = t_to
     return res
 
 
@@ -342,24 +364,35 @@ def main():
     cpu0 = os.times().children_user + os.times().children_system
     log("code search took %.0f s of ngspice time" % cpu0)
 
-    def key(tag, v):
-        return tag if v == vdd else "%s_%s" % (tag, vtag(v))
+    def per(tag):
+        return 1 / codes[tag][2]
 
-    # nominal devices at every supply and frequency, one run
+    def freq_segs(ncyc, tail, check=()):
+        segs = [dict(tag=ORDER[0], v=vdd, set=SETTLE_PERIODS * per(ORDER[0]), ncyc=ncyc,
+                     tail=tail * per(ORDER[0]))]
+        segs += [dict(tag=ORDER[0], v=v, set=VDD_SETTLE, ncyc=ncyc, tail=0.0) for v in check]
+        segs += [dict(tag=t, v=vdd, set=SWITCH_PERIODS * per(t), ncyc=ncyc, tail=tail * per(t))
+                 for t in ORDER[1:]]
+        return segs
+
+    # nominal devices, one transient: the corner's vdd, and the copies at the other supplies
     nd = os.path.join(wd, "nominal")
     dm.write_spiceinit(nd)
-    spec = [(key(t, v), t, v) for v in supplies for t, _ in TARGETS]
-    try:
-        nom = run_seed(nd, 1, header, netlist, codes, vref, spec, mm=0, periods=NOM_RUN_PERIODS,
-                       min_cycles=NOM_MIN_CYCLES)
-    except FewSteps as e:
-        raise BenchError("nominal run: %s" % e)
+    cp = (others + others)[:2] if others else None
+    t1 = time.time()
+    nres = run_one(nd, 1, header, netlist, codes, vref, freq_segs(NOM_CYCLES, 0.0), mm=0,
+                   copies=cp, name="nominal")
+    nom = {}
+    for t, r in zip(ORDER, nres):
+        nom[(t, vdd)] = r["duty"]
+        if cp:
+            nom[(t, cp[0])] = r["duty_a"]
+            nom[(t, cp[1])] = r["duty_b"]
     for v in supplies:
-        log("nominal, vdd %.3f V: duty %s %%, ph0 %s %%" % (
-            v, " / ".join("%.3f" % nom[key(t, v)][0] for t, _ in TARGETS),
-            " / ".join("%.3f" % nom[key(t, v)][1] for t, _ in TARGETS)))
-    log("nominal run: largest duty spread between its three cycles %.4f %%"
-        % max(x[2] for x in nom.values()))
+        log("nominal, vdd %.3f V: duty %s %%" % (v, " / ".join("%.3f" % nom[(t, v)] for t, _ in TARGETS)))
+    log("nominal, ph0 at vref/2: %s %%" % " / ".join("%.3f" % r["ph0"] for r in nres))
+    log("nominal run: largest duty spread between its %d cycles %.4f %% (%.1f s)"
+        % (NOM_CYCLES, max(r["spread"] for r in nres), time.time() - t1))
 
     duty = {t: [] for t, _ in TARGETS}
     ph0 = {t: [] for t, _ in TARGETS}
@@ -367,28 +400,22 @@ def main():
     chk = {v: [] for v in others}   # each check seed's duty shift from the corner's vdd, 5.0 GHz
     for n, seed in enumerate(SEEDS):
         t1 = time.time()
-        spec = [(t, t, vdd) for t, _ in TARGETS]
-        if n < N_CHECK:
-            spec += [(key(CHECK_TAG, v), CHECK_TAG, v) for v in others]
-        try:
-            r = run_seed(sd, seed, header, netlist, codes, vref, spec)
-        except FewSteps as e:   # a fast sample: once again at its own period
-            log("%s; again at the measured frequency" % e)
-            r = run_seed(sd, seed, header, netlist, codes, vref, spec,
-                         fast={k: v * 1.01 for k, v in e.fast.items()})
+        check = others if n < N_CHECK else []
+        segs = freq_segs(1, 0.0, check)
+        res = run_one(sd, seed, header, netlist, codes, vref, segs)
+        r = {}
+        for s, x in zip(segs, res):
+            r[(s["tag"], s["v"])] = x
         for tag, _ in TARGETS:
-            duty[tag].append(r[tag][0])
-            ph0[tag].append(r[tag][1])
-            fr[tag].append(r[tag][3])
-        for v in others:
-            if key(CHECK_TAG, v) in r:
-                chk[v].append(r[key(CHECK_TAG, v)][0] - r[CHECK_TAG][0])
-        extra = "".join("; %.3f V at 5.0 GHz %.3f %%" % (v, r[key(CHECK_TAG, v)][0])
-                        for v in others if key(CHECK_TAG, v) in r)
+            duty[tag].append(r[(tag, vdd)]["duty"])
+            ph0[tag].append(r[(tag, vdd)]["ph0"])
+            fr[tag].append(r[(tag, vdd)]["f"])
+        for v in check:
+            chk[v].append(r[(CHECK_TAG, v)]["duty"] - r[(CHECK_TAG, vdd)]["duty"])
+        extra = "".join("; %.3f V at 5.0 GHz %.3f %%" % (v, r[(CHECK_TAG, v)]["duty"]) for v in check)
         log("seed %d (%d of %d): duty %s %%%s, %.1f s" % (
-            seed, n + 1, len(SEEDS), " / ".join("%.3f" % r[t][0] for t, _ in TARGETS), extra,
+            seed, n + 1, len(SEEDS), " / ".join("%.3f" % r[(t, vdd)]["duty"] for t, _ in TARGETS), extra,
             time.time() - t1))
-    # one cycle a seed: no spread within a seed's run (the nominal run's is printed above)
     figs = []
     mean, sig = {}, {}
     for tag, _ in TARGETS:
@@ -396,7 +423,7 @@ def main():
         mean[tag], sig[tag] = float(d.mean()), float(d.std(ddof=1))
         figs += [("duty_mean_%s_pct" % tag, mean[tag]), ("duty_sigma_%s_pct" % tag, sig[tag])]
     # per supply: the corner's measured; the others derived (docstring, step 4)
-    per = []
+    per_v = []
     lo, hi = math.inf, -math.inf
     for v in supplies:
         sd_v, sh_v = 0.0, None
@@ -407,17 +434,17 @@ def main():
             sh_v = float(np.mean(chk[v]))
         lo_v, hi_v = math.inf, -math.inf
         for tag, _ in TARGETS:
-            m = mean[tag] + nom[key(tag, v)][0] - nom[key(tag, vdd)][0]
+            m = mean[tag] + nom[(tag, v)] - nom[(tag, vdd)]
             s_ = sig[tag] + sd_v
             lo_v, hi_v = min(lo_v, m - 3 * s_), max(hi_v, m + 3 * s_)
         lo, hi = min(lo, lo_v), max(hi, hi_v)
-        per += [("duty_lo_%s_pct" % vtag(v), lo_v), ("duty_hi_%s_pct" % vtag(v), hi_v)]
+        per_v += [("duty_lo_%s_pct" % vtag(v), lo_v), ("duty_hi_%s_pct" % vtag(v), hi_v)]
         for tag, _ in TARGETS:
-            per.append(("duty_nom_%s_%s_pct" % (tag, vtag(v)), nom[key(tag, v)][0]))
+            per_v.append(("duty_nom_%s_%s_pct" % (tag, vtag(v)), nom[(tag, v)]))
         if v != vdd:
-            per += [("duty_chk_shift_%s_pct" % vtag(v), sh_v), ("duty_chk_sd_%s_pct" % vtag(v), sd_v)]
+            per_v += [("duty_chk_shift_%s_pct" % vtag(v), sh_v), ("duty_chk_sd_%s_pct" % vtag(v), sd_v)]
             log("vdd %.3f V: check seeds' duty shift at 5.0 GHz %.4f %% mean, %.4f %% sigma; nominal "
-                "shift %.4f %%" % (v, sh_v, sd_v, nom[key(CHECK_TAG, v)][0] - nom[key(CHECK_TAG, vdd)][0]))
+                "shift %.4f %%" % (v, sh_v, sd_v, nom[(CHECK_TAG, v)] - nom[(CHECK_TAG, vdd)]))
     for tag, _ in TARGETS:
         figs.append(("ph0_duty_mean_%s_pct" % tag, float(np.mean(ph0[tag]))))
     for tag, _ in TARGETS:
@@ -425,7 +452,7 @@ def main():
     for tag, _ in TARGETS:
         figs.append(("f_mean_%s_ghz" % tag, float(np.mean(fr[tag])) / 1e9))
         figs.append(("f_sigma_%s_pct" % tag, 100 * float(np.std(fr[tag], ddof=1) / np.mean(fr[tag]))))
-    figs = ([("duty_lo_pct", lo), ("duty_hi_pct", hi)] + figs + per
+    figs = ([("duty_lo_pct", lo), ("duty_hi_pct", hi)] + figs + per_v
             + [("duty_seeds", len(SEEDS)), ("duty_chk_seeds", N_CHECK if others else 0)])
     bad = [n for n, v in figs if not math.isfinite(v)]
     if bad:
