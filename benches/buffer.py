@@ -30,13 +30,18 @@ the corner's (tt: both; ss: 0.735; ff: 0.665).
    The deck stops the transient at clk_out's crossings and switches as soon as a segment's cycle
    has ended, so no time is run for a slower or faster seed's margin.
    Trap at a fixed step of STEP (2.5 ps: 1/80 of the 5.0 GHz period, 1/160 of 2.5 GHz's).
-   Accuracy of a duty (development runs D-1 to D-6, tt, nominal and seeds 1009, 1013, 1019, against
-   the earlier bench's 1/210 of a period from rest): within 0.03 points at 5.0 GHz and at the
-   other supplies; at 3.75 and 2.5 GHz the cycle read is a settled one, where the earlier bench read
-   the first cycle from rest, which at 2.5 GHz ran about 0.03 points high (nominal, tt: 49.82
-   against 49.79-49.80 for the later cycles); a settled cycle after a code switch agrees with the
-   from-rest run's later cycles within 0.02 points. A shorter settling after a switch (0.4 period)
-   left the first cycle up to 0.15 points off, hence 0.6.
+   Accuracy of a duty (docs/obuf.md, "Fourth bench method"): within 0.04 points of the earlier
+   bench's figure of the same cycle at 1/210 of a period (tt, 40 seeds, runs R-5 and N-1: 5.0 GHz
+   -0.006 mean, -0.030..+0.022; the check seeds at the other supplies -0.033..+0.030). At 3.75 and
+   2.5 GHz the cycle read is a settled one, where the earlier bench read the first cycle from rest,
+   which ran high (2.5 GHz, nominal, tt: 49.82 against 49.79 for the later cycles): new minus old
+   -0.016 mean at 3.75 GHz, -0.041 (-0.095..-0.008) at 2.5 GHz. The first cycle after a code
+   switch, from the edge about 0.4 periods on, is not settled (0.1-1.1 points off); the one from
+   the edge about 0.9 periods on agrees with the later ones within 0.02 points (runs D-6, D-7).
+   At ss (OBUF's edges 11-14 ps) the step's error is smaller (5.0 GHz -0.008..+0.016, N-2, N-4),
+   at ff (edges about 5 ps) larger: 5.0 GHz -0.099..+0.077 (sd 0.045) against R-5, and the check
+   seeds' shift sigma 0.083 % against 0.019 %, which widens duty_lo/hi at 0.665 V by about 0.2
+   points there (run N-3; on the safe side, and open: a finer step at ff costs time).
 3. Duty at clk_out: rising and falling crossings of the segment's vdd/2 (linear between steps),
    over whole cycles counted from the segment's first edge of either polarity after its settling,
    each with exactly one opposite edge, all before the segment's end; the summed high time over
@@ -50,7 +55,7 @@ the corner's (tt: both; ss: 0.735; ff: 0.665).
    driven by an ideal copy of ph0, read over their own NOM_CYCLES cycles in the same segment (the
    same ring: ph0's duty moved by at most 0.004 % between 0.665 and 0.735 V in the earlier bench,
    which ran every supply as a transient of its own; the copies reproduced its nominal duty
-   within 0.006 points, run D-1). And the first N_CHECK seeds at 5.0 GHz at each other supply,
+   within 0.006 points at its step, run D-1, within 0.025 at 2.5 ps). And the first N_CHECK seeds at 5.0 GHz at each other supply,
    in the seed's own transient (the same draw; step 2 above). At another supply s and frequency f:
      mean(s, f)  = mean over the 40 seeds at the corner's vdd + (nominal(s, f) - nominal(vdd, f))
      sigma(s, f) = sigma at the corner's vdd + sd_s
@@ -105,7 +110,9 @@ ORDER = ["5g0", "3g75", "2g5"]   # the segments' order: the start from rest at t
 STEP = 2.5e-12          # trap, fixed largest step (s). One step for the whole transient, so it is
                         # set by OBUF's edges (7-14 ps 20-80 %), not by the period: 1/100 of a
                         # period was 0.05 points low at 2.5 GHz (4 ps) and 1/60 0.08 high at
-                        # 5.0 GHz (3.3 ps), nominal, tt (run D-1); 2.5 ps is within 0.03
+                        # 5.0 GHz (3.3 ps), nominal, tt (run D-1); 3 ps read the check seeds'
+                        # shift with 0.10 % of step noise (run D-8); 2.5 ps is within 0.04 at tt
+                        # and ss, 0.1 at ff (runs N-1 to N-4)
 SETTLE_PERIODS = 1.05   # start-up left out: the ring starts from its stopped state (en low, ph0
                         # high), and clk_out's first rise, about 0.8-0.9 periods in, is not yet
                         # settled: run OB-3 (tt, the DCO whose fine cells take the inverted bit)
@@ -118,7 +125,7 @@ SWITCH_PERIODS = 0.75   # after a code switch, which the deck makes right after 
                         # cycle from the edge about half a period after the switch read 0.12
                         # points low (nominal, tt, 3.75 GHz), the one from the edge a period after
                         # it agreed with the later cycles within 0.02 (run D-7). 0.75 period takes
-                        # the edge about a period after the switch
+                        # the edge about 0.9 periods after the switch
 VDD_SETTLE = 80e-12     # after a vdd step (5 ps RC): OBUF's delay is 23-42 ps (ff-ss), so an
                         # edge 80 ps on started its way through stage 2 at the new level
 NOM_CYCLES = 3          # the nominal run's cycles a frequency, their spread printed

@@ -73,7 +73,8 @@ bench below: the ring node's own duty and edge shape there add to these figures.
 
 ## Buffer bench: DCO + OBUF (rows duty_low, duty_high)
 
-`benches/buffer.py`, signoff command bench `buffer` (cells: the five DCO leaves and `obuf`). The
+(This describes the first method; the present one, one transient a seed, is under "Fourth bench
+method" at the end.) `benches/buffer.py`, signoff command bench `buffer` (cells: the five DCO leaves and `obuf`). The
 deck is `benches/buffer.sp`, a plain ngspice deck: the DCO level with its code sources, `ph0` into
 OBUF, 20 fF x cscale on `clk_out`, 2 fF x cscale on `ckd`, and a `.control` loop that sets the
 codes of each frequency with `alter` and runs one transient each, writing `clk_out` and `ph0`. It
@@ -417,3 +418,124 @@ wider ring moved the lower bands' duty down (ph0 at 2.5 and 3.75 GHz, tt: 45.4 /
 run's cycles agree less closely than on the narrower ring (0.035-0.066 % against 0.006-0.010 %),
 still small against the sigma. Not run on the present tree: ss and ff at wires = 1, tt and ff at
 wires = 2 (OB-4 ran ss and ff on the narrower ring: 45.49 / 53.83 and 46.11 / 53.75).
+
+## Fourth bench method: one transient a seed (runs O-1, D-1 to D-8, N-1 to N-4)
+
+Why: in run R-5 (clean-clone CI, two sign-off runs side by side) the buffer bench took 17.5 /
+13.4 / 17.3 minutes at tt / ss / ff against the plan's 6 minutes a corner as CI runs it (about
+1.3-1.6 times a bench alone), so about 3.5 minutes a corner alone was the target (development
+session, 2026-12-22). What stays: the 40 named seeds, the three frequencies, the duty at the other
+supplies as derived before (40 seeds at the corner's vdd, nominal shift, check seeds' spread),
+every figure and its name.
+
+**Where the time went (run O-1 and R-5's logs).** Run O-1, the bench as it stood, tt, on this
+machine (load about 3 from other helpers): code search 29 s, nominal run (nine transients of 4.7
+periods) 67 s, the 8 check seeds 22-27 s each (five transients), the other seeds 12-14 s (three);
+it was stopped at seed 25 of 40 (the deck was replaced in the working tree while it ran: my
+error, the failure OB-2 describes again; the 24 seeds it read agree with R-5's to the last digit).
+Projected: about 12.0 minutes alone. R-5's tt logs hold 88,600 accepted time points (79,600 seeds,
+9,000 nominal). A point costs about 7.4 ms (load about 3): 3.1 Newton iterations a point, 93 % of
+the time in the device loads (about 470 BSIM-CMG devices through OSDI, most of them the DCO's
+static drivers and banks); loosening reltol to 3e-3 and vntol to 1e-5 cut the iterations by 2 %
+only (D-4), and starting ngspice costs about 0.03 s. So the time is the number of time points,
+and the only way down is fewer of them.
+
+**Accuracy against the step (runs D-1, D-2, tt, nominal, the earlier deck's codes, 4.7 periods,
+the earlier bench's 1/210 of a period as the reference):**
+
+| step | 2.5 GHz | 3.75 GHz | 5.0 GHz |
+|---|---|---|---|
+| 1/210 of a period (reference), duty of cycles 1 / 2 / 3 | 49.824 / 49.792 / 49.795 | 49.649 / 49.635 / 49.634 | 50.149 / 50.149 / 50.149 |
+| 1/100 | -0.046 (4.0 ps) | -0.002..+0.010 (2.7 ps) | -0.009..-0.005 (2.0 ps) |
+| 1/60 | -0.15..+0.08 | -0.09 | +0.07..+0.08 |
+| 1/40 | -0.33..-0.03 | -0.2..+0.17 | +0.02..+0.07 |
+| trtol = 1, largest step 1/50 (ngspice's own step control) | -0.15..+0.22 | -0.03..+0.08 | +0.01..+0.04 |
+
+The error follows the absolute step on OBUF's 7-14 ps edges, not the period, so one step of 2.5 ps
+serves every frequency (1/160, 1/107 and 1/80 of a period); 3 ps (D-8, tt, seeds 1009 and 1051)
+read the check seeds' shift with a sample sigma of 0.10 % against 0.01 % (step noise), and was
+dropped. Letting ngspice choose its steps (trtol) was worse at every setting tried.
+
+**The deck (benches/buffer.sp) and what it reads.** One transient a seed: 5.0 GHz from rest, the
+cycle from clk_out's first edge after 1.05 periods (the earlier bench's own cycle); then, for the
+first 8 seeds, vdd steps (through a 5 ps RC) to each other supply right after that cycle's last
+edge and the next whole cycle is read from the first edge 80 ps on; then the codes switch to
+3.75 GHz, and later to 2.5 GHz, each right after the previous cycle's last edge (the deck stops
+the transient at clk_out's crossings, `stop when` and `resume`, and alters the code sources while it
+is stopped), and the cycle read starts at the first edge 0.75 periods after the switch. After a
+code switch the next edge, about 0.4 periods on, starts a cycle that is not settled (0.1-1.1
+points off, D-6, D-7: a switch through the DCO's drivers takes a good part of a period); the
+edge about 0.9 periods on starts one that agrees with the later cycles within 0.02 points (the
+nominal, tt: 49.638 against 49.623-49.636 at 3.75 GHz, 49.799 against 49.789-49.796 at 2.5 GHz).
+The nominal run is one transient as well, with NOM_CYCLES = 3 cycles a frequency, and reads the
+other supplies on two more OBUFs (on vdd sources of their own, each into 20 fF) driven by an
+ideal copy of ph0, over the same cycles: ph0's own duty moved by at most 0.004 % between 0.665 and
+0.735 V in the earlier bench, where each supply was a transient of its own, and the copies gave
+its nominal duty within 0.006 points at the earlier deck's step (D-1; within 0.025 at 2.5 ps).
+The deck instantiates the DCO and OBUF first and in the same order as before, so every seed draws
+the same devices as in R-5 (each device its own agauss from the seed's `.option seed`, which comes
+before the header's): one seed is still one named, repeatable chip, one transient a seed, one
+ngspice at a time.
+
+Waveforms read (seed 1009 of run D-7, a two-seed development run of the committed deck, tt, with
+the two check segments): 975 points, the step 2.5 ps but at the stops; clk_out swings rail to rail at each
+segment's vdd (-19 mV to 0.721 / 0.687 / 0.758 V at 0.700 / 0.665 / 0.735 V), 20-80 % edges 6-10
+ps; ph0 0..0.60 V, 20-80 % rise 34 / 51-54 / 73 ps at 5.0 / 3.75 / 2.5 GHz; one edge of each
+polarity a half cycle, no glitch at the vdd steps or the code switches; the first counted edge
+after a vdd step 101 ps after it, after a code switch 0.9 periods after it.
+
+**Same seeds, old against new (tt: R-5 against N-1, per seed).** New minus old, over the 40
+seeds: 2.5 GHz -0.041 mean (-0.095..-0.008); 3.75 GHz -0.016 (-0.036..+0.013); 5.0 GHz -0.006
+(-0.030..+0.022); the check seeds at 5.0 GHz, 0.665 V +0.004 (-0.020..+0.030), 0.735 V -0.007
+(-0.033..+0.004). At 5.0 GHz both read the same cycle, so that spread is the step's. At 3.75 and
+2.5 GHz the new bench reads a settled cycle where the earlier one read the first cycle from rest,
+which was high (2.5 GHz, nominal: 49.824 against 49.792); the new figure is the one a running
+chip shows. Stated accuracy of a duty: within 0.04 points of the 1/210-step figure of the same
+cycle; the step's noise adds about 0.015 % to the check seeds' shift sigma (0.020 / 0.021 %
+against 0.014 / 0.011 % at tt), which `duty_hi`/`duty_lo` at the other supplies carry three times
+(+0.02 to +0.03 points of width, on the safe side).
+
+**Runs N-1 to N-4** (the committed bench, c64d4d5: `signoff sim signoff/lomvar.toml buffer
+--corner tt|ss|ff [-D wires=2] --out build/signoff/N[1].buffer.CORNER[-w2]`, development session
+2026-12-22, each alone among my runs but beside four to eight other helpers' ngspice processes,
+load 7-10 on 8 cores), against R-5 (clean-clone CI, the earlier bench, the same 40 seeds):
+
+| figure | tt R-5 / N-1 | ss R-5 / N-2 | ff R-5 / N-3 | ss, wires = 2: R-5 / N-4 |
+|---|---|---|---|---|
+| `duty_lo_pct` (row duty_low, >= 45) | 46.169 / 46.147 | 45.462 / 45.463 | 46.128 / 45.827 | 45.075 / 45.076 |
+| `duty_hi_pct` (row duty_high, <= 55) | 53.795 / 53.810 | 53.342 / 53.349 | 53.039 / 53.050 | 53.759 / 53.789 |
+| duty mean / sigma, 2.5 GHz | 49.966 / 0.980 ; 49.925 / 0.966 | 49.327 / 1.045 ; 49.288 / 1.025 | 49.640 / 0.975 ; 49.599 / 0.937 | 49.023 / 1.085 ; 49.023 / 1.075 |
+| duty mean / sigma, 3.75 GHz | 49.767 / 1.030 ; 49.752 / 1.026 | 49.129 / 1.017 ; 49.160 / 1.011 | 50.166 / 0.952 ; 50.145 / 0.938 | 48.463 / 1.130 ; 48.441 / 1.122 |
+| duty mean / sigma, 5.0 GHz | 50.288 / 0.987 ; 50.283 / 0.987 | 48.627 / 1.055 ; 48.627 / 1.055 | 50.079 / 0.987 ; 50.061 / 0.996 | 49.263 / 0.992 ; 49.268 / 0.992 |
+| check seeds' shift, mean / sigma | 0.665 V: -0.584 / 0.014 ; -0.576 / 0.020; 0.735 V: +0.510 / 0.011 ; +0.506 / 0.021 | 0.735 V: +1.308 / 0.039 ; +1.313 / 0.044 | 0.665 V: -0.929 / 0.019 ; -0.893 / 0.083 | 0.735 V: +1.394 / 0.041 ; +1.401 / 0.041 |
+| per seed, new - old, 5.0 GHz: mean (range) | -0.006 (-0.030..+0.022) | +0.000 (-0.008..+0.011) | -0.018 (-0.099..+0.077) | +0.005 (-0.006..+0.016) |
+| per seed, 3.75 GHz | -0.016 (-0.036..+0.013) | +0.031 (-0.034..+0.069) | -0.021 (-0.075..+0.021) | -0.022 (-0.073..+0.003) |
+| per seed, 2.5 GHz | -0.041 (-0.095..-0.008) | -0.040 (-0.121..+0.013) | -0.041 (-0.166..+0.607) | -0.001 (-0.168..+0.108) |
+| nominal run's three cycles agree within | 0.035 ; 0.015 % | 0.050 ; 0.045 % | 0.060 ; 0.041 % | 0.066 ; 0.076 % |
+| accepted time points (seeds + nominal) | 88,600 ; 32,400 | 80,800 ; 31,100 | 81,000 ; 31,400 | 81,200 ; 30,900 |
+| wall time | 17.5 min (R-5, CI); 12.0 min projected alone (O-1) ; **7 m 38 s** | 13.4 min ; **6 m 54 s** | 17.3 min ; **7 m 24 s** | 17.5 min ; **6 m 3 s** |
+
+Both rows are met at every corner run, as in R-5; the narrowest is still duty_low at ss with
+doubled wires (45.076). At 5.0 GHz, the one frequency both benches read on the same cycle, the
+seeds agree within 0.03 points at tt and ss; at 3.75 and 2.5 GHz the spread is the earlier bench's
+unsettled first cycle from rest (its nominal runs' cycles differed by up to 0.066 points), not the
+step: at ff seed 1031 read 48.18 % at 2.5 GHz in R-5 against 49.32 / 49.32 at the other two
+frequencies, and 48.79 now, in line with the seed's other frequencies (it alone moves ff's 2.5 GHz
+sigma from 0.975 to 0.937). At ff the 2.5 ps step is too coarse for OBUF's 5 ps edges: 5.0 GHz
+within 0.1 points, and the check seeds' shift sigma 0.083 % against 0.019 %, three times of which
+widens the 0.665 V figures by about 0.19 points (`duty_lo_pct` 45.83 against 46.13): on the safe
+side, but a loss of margin that is the bench's, not the design's.
+
+**Time.** The bench now runs about 2.7 times fewer time points (30,900-32,400 a corner against
+80,800-88,600) and took 1.9-2.9 times less wall time than R-5 did in CI (not the same load). On this machine the runs took 6.0-7.6
+minutes at load 7-10; the cost of a time point moved with the load (about 7.4 ms at load 3 in O-1,
+12.9 ms at load 8 in N-1), so alone at load 3 a corner would take about 32,000 x 7.4 ms + 30-40 s
+of code search, about 4.5 minutes. **Not reached: the target of 3.5 minutes a corner alone** (and
+so, at 1.3-1.6 times in CI, the plan's 6 minutes is at risk: about 6-7 minutes). What the time is
+made of, a seed: 5.0 GHz from rest to the end of its cycle about 2.3 periods (0.46 ns), 3.75 and
+2.5 GHz about 1.9 periods each after their switches (0.5 and 0.75 ns: 0.9 periods to a settled
+edge and a whole cycle), 680-700 points at 2.5 ps; the check seeds' two supplies about 1.5
+periods each more. The step cannot grow (3 ps doubled the step noise, D-8) and ngspice's own step
+control was worse (D-2). Left to try, not done: switch the codes at ph0's edge instead of
+clk_out's (about 35 ps a switch earlier, about 5 %); a code search without the band-63 point
+(about 5 s); a finer step for the check seeds only (fixes ff's shift sigma, +20 % time).
