@@ -531,16 +531,16 @@ LDO_RUN_TMEAS = 8e-9     # vreg's mean and the ring's period from here to the en
 LDO_RUN_NCYC = 25
 
 
-def ldo_run(wd, header, netlist, code):
+def ldo_run(wd, header, netlist, code, vreg_dc):
     """vreg's mean with the DCO running at `code` (coarse, fine) as the regulator's load, and the
-    ring's frequency there: {'vreg_run', 'f_run'} (V, Hz). One 14 ns transient from the settled
-    start the whole-loop deck uses (benches/model_ldo_run.sp has the reasons)."""
+    ring's frequency there: {'vreg_run', 'f_run'} (V, Hz). One 14 ns transient from vreg at
+    vreg_dc, the DC point under the load model (benches/model_ldo_run.sp has the reasons)."""
     run = os.path.join(wd, "ldo", "run")
     mm.prepare(run, "model_ldo_run.sp")
     inc = (mm.includes(header, netlist, ["dco.sp"])
            + '.include "%s"\n' % os.path.join(HERE, "loop_code.sp")
-           + ".param coarse=%d fine=%d tstop=%.4e tmeas=%.4e ncyc=%d\n"
-           % (code[0], code[1], LDO_RUN_TSTOP, LDO_RUN_TMEAS, LDO_RUN_NCYC))
+           + ".param coarse=%d fine=%d tstop=%.4e tmeas=%.4e ncyc=%d vreg_ic=%.7f\n"
+           % (code[0], code[1], LDO_RUN_TSTOP, LDO_RUN_TMEAS, LDO_RUN_NCYC, vreg_dc))
     with open(os.path.join(run, "model_ldo_run.inc"), "w") as fh:
         fh.write(inc)
     _, m = mm.run_deck(run, "model_ldo_run.sp", "model_ldo_run.log")
@@ -766,7 +766,7 @@ def measure_step_tables(wd, data, header, netlist, corner):
                 [("vdd_lo_v", VLO), ("vdd_hi_v", VHI), ("vreg_at_vdd_lo_v", dc["vreg_lo"]),
                  ("vreg_at_vdd_v", dc["vreg_0"]), ("vreg_at_vdd_hi_v", dc["vreg_hi"]),
                  ("load_ua", i0 * 1e6), ("load_ua_per_v", gl * 1e6), ("idd_ua", dc["idd_0"] * 1e6)])
-    lr = ldo_run(wd, header, netlist, (c5, k5))
+    lr = ldo_run(wd, header, netlist, (c5, k5), dc["vreg_0"])
     off = vreg_at_run(data, lr, dc["vreg_0"])
     log("ldo: vreg %.3f mV at DC under the load model, %.3f mV under the running ring (coarse %d fine %d, "
         "%.4f GHz)" % (dc["vreg_0"] * 1e3, lr["vreg_run"] * 1e3, c5, k5, lr["f_run"] / 1e9))

@@ -12,20 +12,23 @@
 *
 * The DCO at one code (ideal sources at the logic's level, benches/loop_code.sp), its output
 * buffer into the specified 20 fF, both on vreg and vdd as in the loop (spice/lomvar.sp); the
-* regulator from vdd with vref from an ideal source at the header's vref, started settled as the
-* whole-loop deck starts it (vreg and the vref filter at vref, the power-on one-shot open:
-* benches/loopdeck.py LDO_IC). Prints vreg_run (the mean of vreg over [tmeas, tstop]) and ta, tb
-* (the first and the ncyc-th rising mid-level crossing of ph0 after tmeas).
+* regulator from vdd with vref from an ideal source at the header's vref, started as the
+* whole-loop deck starts it (the vref filter at vref, the power-on one-shot open: benches/loopdeck.py
+* LDO_IC) but with vreg at the DC point under the load model (vreg_ic, benches/model_ldo_dc.sp), a
+* fraction of a millivolt from where the ring takes it: from vref itself the regulator had not
+* settled by 14 ns at ss (612.86 mV over 8-14 ns against 612.40 in the compare deck's 140 ns,
+* 612.25 at DC). Prints vreg_run (the mean of vreg over [tmeas, tstop]) and ta, tb (the first and
+* the ncyc-th rising mid-level crossing of ph0 after tmeas).
 *
 * model_ldo_run.inc holds: the corner's header and leaf netlist (.include), the level
-* spice/dco.sp, benches/loop_code.sp, .param coarse fine tstop tmeas ncyc.
+* spice/dco.sp, benches/loop_code.sp, .param coarse fine tstop tmeas ncyc vreg_ic.
 .include model_ldo_run.inc
 .param mm=0
 Vdd vp 0 {vdd}
 Ven en 0 PWL(0 0 20p {vdd})
 Vlref vlref 0 {vref}
 Xldo vp vlref vreg 0 ldo
-.ic v(vreg)={vref} v(xldo.vf)={vref} v(xldo.npor)={vdd}
+.ic v(vreg)={vreg_ic} v(xldo.vf)={vref} v(xldo.npor)={vdd}
 Xcode c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62

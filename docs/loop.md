@@ -476,3 +476,50 @@ development session): all 13 writes read back, the first divided edge came -33 p
 reference edge (20 ps asked), and the output stayed near 4.75 GHz for about 13 ns after the RATIO
 write, then rose (4.83 GHz over the cycle ending 17.5 ns after it); too short to relock, it printed
 relock_ns = -1 and exited 1, as it must.
+
+### The compare deck inside CI's minutes (design review Q1, Q9; 2026-12-22)
+
+Until R-5 the compare deck wrote its 14 register rows on ckr, one a 4 ns slot from 17.5 ns, so
+`run` came at 69.5 ns, and it ran 40 reference cycles past the step: 237.5 ns, 56 minutes at tt in
+R-5 beside 21 minutes measuring the model bench's tables again. Now (`benches/loop.py --compare`,
+`benches/loop.sp` with `pre = 1`):
+
+- **The table on a bench clock.** The logic's clock reaches its bridge through node `ckl`, a
+  blend of a 1 GHz bench clock `pck` and ckr under a select (`loop_pre.inc`, written by
+  `benches/loopdeck.py` `write_pre`): rst_n rises at 2.5 ns, the 13 rows before `run` go in one a
+  nanosecond from 5.5 ns (each read back at the end of its slot), the select hands the logic to
+  ckr at 22.9 ns, where ckr is low whatever the corner's retiming delay and the bench clock's last
+  rise is over, and `run` goes in on ckr in the slot from 21.5 ns (the compare deck's slot phase,
+  4k + 1.5 ns). From the hand-over on v(ckl) = v(ckr) exactly. The step guard's ckr windows follow
+  ckl. The whole-loop bench writes its presets the same way (`run` at 13.5 ns, hand-over at
+  14.9 ns, instead of `run` at 32.5 ns).
+- **A stop after the lock flag.** The control block pauses at the lock flag's first rise 4 ns after
+  the RATIO write and runs `LOCK_AFTER_CYCLES` = 4 reference cycles more; a run that ends without
+  the flag (an abort) says so and fails on its log. `--after-cycles` (40) bounds the run.
+- **Only the step's tables** (benches/model.py `measure_step_tables`, model option `--tables step`):
+  the nominal DCO table, the supply tables at the step's two bands, the TDC transfer, the divider
+  and retiming delays, the regulator's DC points at the DCO's load and its vreg under the running
+  ring (docs/failures.md 95). No ramp, noise, regulator-step or start-up table, and the model's own
+  tasks are left to the model bench.
+- Each deck prints `deck_wall_s`, `sim_span_ns` and `s_per_sim_ns` (the bench prints them as
+  `compare_tr_*`).
+
+Runs (2026-12-22, development session; `benches/loop.py --compare` on R-5's corner headers and
+leaf netlists, each from the calibrated state the model gave on R-5's tables at that corner; the
+machine at load 7-10 of 8 with five helpers' benches beside them):
+
+| run | corner | span | wall | s a simulated ns | start phase (asked) | relock, transistors | model before / after the vreg fix | trajectory |
+|---|---|---|---|---|---|---|---|---|
+| K-1 | tt | 41.5 ns (3 cycles past the step) | 531 s | 12.8 | -85.5 ps (-3.49) | not in the run | - | - |
+| K-2 | ss | 170.4 ns | 2,727 s | 16.0 | -108.5 ps (-0.57) | 123.98 ns | 95.98 / 123.96 ns | 2.77 / 1.23 % |
+| K-4 | tt, wires = 2 | 162.4 ns | 2,869 s | 17.7 | -58.6 ps (+2.64) | 116.14 ns | 104.14 / 112.14 ns | 0.99 / 0.69 % |
+| K-5 | tt | 170.4 ns | 3,004 s | 17.6 | -85.5 ps (-3.49) | 123.96 ns | 107.96 / 119.95 ns | 1.03 / 0.63 % |
+| K-3, K-6, K-7, K-8 | ff | aborted at 44.33, 31.11, 44.33, 23.02 ns | | | | | | |
+
+K-1's waveforms, read before the figures: the bench clock's 13 rows read back on the bus, ckr runs
+from the start at the reset codes (rising about 1 ns after each reference fall), the DCO leaves
+its reset codes at 13 ns (row 20's code is written then: RATIO names row 20 until its write), vreg falls from its .ic at vref to 619.6 mV within
+5 ns, the divider starts 6.3 ns after `run` and the reference's step lands at 28.5 ns. The start
+phase lands within a DCO period of the one asked (the DCO's phase at the ckr edge that takes `run`
+is free); the model starts from the transistors' phase (`compare_start_phase_ps`). The ff runs and
+their causes: docs/failures.md 96.
