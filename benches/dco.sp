@@ -1,5 +1,6 @@
 * Lomvar DCO bench deck: frequency and supply currents of the DCO (spice/dco.sp) at a list of
-* static codes, one transient a code point, all in one ngspice run.
+* static codes, one transient a code point, all in one ngspice run; or (the stepped run, below the
+* points' loop) one transient that steps the code through a list of points.
 *
 * Run it in a folder that holds dco_points.inc (benches/dco_meas.py writes it; the lines below
 * say what it holds) and a .spiceinit (set num_threads=1; osdi .../bsimcmg.osdi):
@@ -31,6 +32,10 @@
 * failed measure prints -1. With settle = 1 a second line "dcovx K VX0 VX1 VX2" gives the mean
 * voltage over the same cycles of the nets of coarse bit 4's first unit on ph0, ph1, ph2 (bit 4
 * off at the settling code). The script checks every line: TEND short of pstop is an aborted run.
+* A stepped run's points file (dco_meas.stepped_points_text) has the same lines up to .options,
+* the .ic for its first point's code, and a .control block that sets the variable stepdeck and
+* the vectors pc, pf, pon, pt0, pend (a point's code, its code step, the start of its window, its
+* end) and sstep, sstop, tedge, nstp, with npt = 0; it prints one dcopt line a point.
 .include dco_points.inc
 .include ../spice/dco.sp
 
@@ -139,6 +144,8 @@ Cckd ckd 0 {2f*cscale}
 
 * keep only what the measures read (the three unit nets only for settle = 1)
 .save v(ph0) i(vreg) i(vdd) v(xdco.xc4_0.x) v(xdco.xc4_1.x) v(xdco.xc4_2.x)
+* (the stepped run reads ph1 and ph2 too)
+.save v(xdco.ph1) v(xdco.ph2)
 
 .control
 set noaskquit
@@ -199,6 +206,115 @@ while k < npt
   end
   destroy all
   let k = k + 1
+end
+
+* The stepped run (a points file that sets the variable stepdeck, and npt = 0 so the loop above
+* runs nothing): one transient steps the code through nstp points. Point k's code holds from
+* pon[k] (0 for the first: the .ic's code from the start) to pon[k+1]; its bits move to it over
+* tedge (a ramp of steps, as en's: an edge in one step aborted ngspice), the ring settles until
+* pt0[k], and its period is the mean of ncyc cycles of the ring node (ph0, ph1 or ph2, each at
+* vreg/2; the ring's period is every node's) that crosses first after pt0[k], either way, to its
+* crossing 2 ncyc later, which must come before pend[k] (the next code's pon), else the point
+* reads -1; the supply currents are averaged over the same cycles. Each code source's pwl is built from pc and pf here, one corner
+* a point at its pon and one at pon + tedge. One fixed step sstep for the run, to sstop; uic
+* (startuic = 1) or an operating point start.
+if $?stepdeck
+  let np2 = 4*nstp - 2
+  foreach b 0 1 2 3 4 5
+    let w = vector(np2)
+    let w[0] = 0
+    let w[1] = vdd*(floor(pc[0]/2^$b) - 2*floor(pc[0]/2^($b+1)))
+    let k = 1
+    while k < nstp
+      let w[4*k-2] = pon[k]
+      let w[4*k-1] = w[4*k-3]
+      let w[4*k] = pon[k] + tedge
+      let w[4*k+1] = vdd*(floor(pc[k]/2^$b) - 2*floor(pc[k]/2^($b+1)))
+      let k = k + 1
+    end
+    alter vc$b pwl = w
+  end
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62
+    let w = vector(np2)
+    let w[0] = 0
+    let w[1] = vdd*($i lt pf[0])
+    let k = 1
+    while k < nstp
+      let w[4*k-2] = pon[k]
+      let w[4*k-1] = w[4*k-3]
+      let w[4*k] = pon[k] + tedge
+      let w[4*k+1] = vdd*($i lt pf[k])
+      let k = k + 1
+    end
+    alter vf$i pwl = w
+  end
+  let tend = 0
+  if startuic > 0
+    tran $&sstep $&sstop 0 $&sstep uic
+  else
+    tran $&sstep $&sstop 0 $&sstep
+  end
+  let tend = time[length(time)-1]
+  let k = 0
+  while k < nstp
+    let tz = pt0[k]
+    let tq = pend[k]
+    * the ring node that crosses first after pt0 (ph0, ph1 and ph2 take turns every sixth of a
+    * period), and its crossing 2 ncyc later
+    let ta = -1
+    let tb = -1
+    let tn = -1
+    let ireg = -1
+    let idd = -1
+    let tbest = tq
+    let nbest = -1
+    foreach nd 0 1 2
+      let tn = -1
+      if $nd = 0
+        meas tran tn when v(ph0)=$&vh cross=1 td=$&tz
+      end
+      if $nd = 1
+        meas tran tn when v(xdco.ph1)=$&vh cross=1 td=$&tz
+      end
+      if $nd = 2
+        meas tran tn when v(xdco.ph2)=$&vh cross=1 td=$&tz
+      end
+      if tn > 0
+        if tn < tbest
+          let tbest = tn
+          let nbest = $nd
+        end
+      end
+    end
+    * that node's crossings measured again from 4 steps before the first: ngspice 45's meas
+    * skips a crossing in the first step after td and misplaces one in the second (0.09 ps in
+    * run D-2's (8, 0); docs/dco.md)
+    let tw = tbest - 4*sstep
+    if nbest = 0
+      meas tran ta when v(ph0)=$&vh cross=1 td=$&tw
+      meas tran tb when v(ph0)=$&vh cross=$&ncross td=$&tw
+    end
+    if nbest = 1
+      meas tran ta when v(xdco.ph1)=$&vh cross=1 td=$&tw
+      meas tran tb when v(xdco.ph1)=$&vh cross=$&ncross td=$&tw
+    end
+    if nbest = 2
+      meas tran ta when v(xdco.ph2)=$&vh cross=1 td=$&tw
+      meas tran tb when v(xdco.ph2)=$&vh cross=$&ncross td=$&tw
+    end
+    let tper = -1
+    if ta > 0
+      if tb > ta
+        if tb < tq
+          let tper = (tb - ta)/ncyc
+          meas tran ireg avg i(vreg) from=$&ta to=$&tb
+          meas tran idd avg i(vdd) from=$&ta to=$&tb
+        end
+      end
+    end
+    echo dcopt $&k $&tper $&ireg $&idd $&tend
+    let k = k + 1
+  end
 end
 .endc
 .end

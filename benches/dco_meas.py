@@ -34,6 +34,11 @@ A point is (coarse, fine) or (coarse, fine, {"temp": t, "vdd": v, "vref": v}) fo
 ("vref" moves vreg, "vdd" moves vdd alone); its key in the result is always the tuple as given
 without the dict, plus the dict's items when present.
 control_block and run_deck serve benches/tables/dco_sweep.py's own ring decks.
+
+The DCO bench's own (added for its time budget; nothing above changed): measure_stepped (with
+stepped_points_text and stepped_schedule) measures a list of points in stepped runs of the same
+deck, one transient stepping the code through a segment of points; settle_vxoff is settle_nets
+at 32 steps a cycle without its comparison run from rest.
 """
 import os
 import re
@@ -453,6 +458,258 @@ def settle_nets(workdir, header, netlist, levels, code, settle_s, t_guess=100e-1
     vx = out["settled"][1]
     r = {"vx": vx, "vxoff": sum(vx) / 3.0, "tper": out["settled"][0], "tper_rest": out["rest"][0],
          "step": step}
+    if not 0.0 <= r["vxoff"] < 0.3:
+        raise DcoMeasError("settling run: the off units' nets at %.4f V" % r["vxoff"])
+    return r
+
+
+# The stepped run (benches/dco.sp's stepdeck branch): one transient steps the code through a
+# segment of points, each held for its edge, its settling and its measured cycle (the DCO bench).
+STEP_EDGE_STEPS = 10      # the code bits' ramp at a step, in steps (as en's; 5 aborted once, run D-1)
+# Settling after the ramp, in periods: after a step from (5, 63) to (8, 0) at tt the period read
+# from a ring node's crossing 0.25 / 0.37 / 0.58 / 0.70 / 0.91 periods after the ramp was off by
+# -0.87 / -0.13 / -0.05 / +0.007 / -0.009 % (development transient E-8, docs/dco.md), so a point's
+# window starts 0.75 periods after its ramp, after a coarse change or a fine change alone
+STEP_SETTLE = 0.75
+STEP_SETTLE_FINE = 0.75
+STEP_WINDOW = 1.2         # the window: the first crossing of any ring node (one a sixth of a
+                          # period; a fifth allowed), then one period
+STEP_MARGIN = 0.03        # the window's margin on the period's estimate
+STEP_RATIO = 1.1          # a segment's longest expected period over its shortest
+STEP_MAX_POINTS = 24      # points a segment at most
+STEP_MAX_OFF = 3          # coarse units a step may switch off (run D-5: (32, 0) read +0.089 %
+                          # after a step that switched off 31 units)
+
+
+def stepped_points_text(header_file, netlist_file, levels, variant, seg, step, tedge, tstop,
+                        vxoff=None):
+    """The points file of a stepped run: the corner, the leaves, the deck's own load, the
+    numerical variant, the start (the ring stopped, the coarse units' nets at the first point's
+    code as in points_text), and the segment seg = [(coarse, fine, pon, pt0, pend)] with one
+    step, the bits' ramp tedge and the stop time."""
+    c0 = seg[0][0]
+    lines = ["* stepped points of benches/dco.sp, written by benches/dco_meas.py: %d points" % len(seg)]
+    lines.append('.include "%s"' % header_file)
+    lines.append('.include "%s"' % netlist_file)
+    for lv in levels:
+        if os.path.abspath(lv) != os.path.abspath(os.path.join(os.path.dirname(DECK), "..", "spice", "dco.sp")):
+            lines.append('.include "%s"' % os.path.abspath(lv))
+    lines.append(".param mm=0 standin=1 tramp=%.5e" % (10 * step))
+    if variant["start"] == "op":
+        lines.append(".nodeset v(ph0)={vref} v(xdco.ph1)=0 v(xdco.ph2)={vref}")
+    else:
+        lines.append(".ic v(ph0)={vref} v(xdco.ph1)=0 v(xdco.ph2)={vref}")
+    if vxoff is not None:
+        ics = []
+        for net, bit, node in unit_nets():
+            on = (c0 >> bit) & 1
+            ics.append("v(%s)=%s" % (net, STOPPED[node] if on else "%.5f" % vxoff))
+        for i in range(0, len(ics), 4):
+            lines.append(".ic " + " ".join(ics[i:i + 4]))
+    lines.append(".options method=trap %s" % variant["opts"])
+    lines.append(".control")
+    lines.append("set stepdeck")
+    lines.append(_vec("pc", [s[0] for s in seg], "%d"))
+    lines.append(_vec("pf", [s[1] for s in seg], "%d"))
+    lines.append(_vec("pon", [s[2] for s in seg], "%.6e"))
+    lines.append(_vec("pt0", [s[3] for s in seg], "%.6e"))
+    lines.append(_vec("pend", [s[4] for s in seg], "%.6e"))
+    lines.append("let npt = 0")
+    lines.append("let nstp = %d" % len(seg))
+    lines.append("let sstep = %.6e" % step)
+    lines.append("let sstop = %.6e" % tstop)
+    lines.append("let tedge = %.6e" % tedge)
+    lines.append("let ncyc = %d" % MEAS_CYCLES)
+    lines.append("let startuic = %d" % (1 if variant["start"] == "uic" else 0))
+    lines.append("let settle = 0")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def stepped_schedule(seg, seg_est, step, settle=STEP_SETTLE, settle_fine=STEP_SETTLE_FINE):
+    """Times of a segment: [(pon, pt0, pend)] for the points seg [(coarse, fine)] of expected
+    periods seg_est, on the step's grid. The first point starts with the ring (SETTLE_CYCLES of
+    start-up, as measure()); each later one at the previous one's pend, its bits ramped over
+    STEP_EDGE_STEPS steps, then `settle` periods after a coarse change (a unit's net shares its
+    charge with its ring node) or `settle_fine` after a change of the fine code alone, then its
+    window of STEP_WINDOW periods with STEP_MARGIN."""
+    def grid(t):
+        return round(t / step) * step
+    out = []
+    t = 0.0
+    for i, est in enumerate(seg_est):
+        pon = t
+        if i == 0:
+            t0 = grid(SETTLE_CYCLES * est)
+        else:
+            s = settle if seg[i][0] != seg[i - 1][0] else settle_fine
+            t0 = grid(pon + STEP_EDGE_STEPS * step + s * est)
+        pend = grid(t0 + STEP_WINDOW * (1 + STEP_MARGIN) * est * MEAS_CYCLES + 2 * step)
+        out.append((pon, t0, pend))
+        t = pend
+    return out
+
+
+def measure_stepped(points, workdir, header, netlist, levels, power=None, known=None,
+                    vxoff=None, settle=STEP_SETTLE, log=None, guess=None):
+    """Measures the DCO frequency at each (coarse, fine) point of `points` (nominal devices, the
+    deck's own load, the corner's temperature and supplies) in stepped runs of benches/dco.sp:
+    the points, in the order given, go into segments whose expected periods lie within
+    STEP_RATIO, one transient a segment at a fixed step of 1/STEPS_PER_CYCLE of the segment's
+    shortest expected period; each segment takes the points left of the shortest expected
+    periods, in ascending order. Expected periods come from known and from the points measured
+    before (_estimate); known must let _estimate reach every point. A point whose window missed
+    its cycle, or whose step came out coarser than 1/45 of its period, goes into a later
+    segment with its measured period; when a segment aborts, the point at whose code step it
+    aborted starts a later segment (from the stopped ring at its own code), and a point that
+    aborts in its own start-up is measured alone by measure() (its numerical variants). Returns {(coarse, fine): f_hz}; power as in
+    measure(). log: a list that gets one (segment index, points, step, tstop, variant, seconds)
+    a run. guess: {(coarse, fine): period} expected periods that go before _estimate's."""
+    import time
+    write_spiceinit(workdir)
+    vdd = header_value(header, "vdd")
+    vref = header_value(header, "vref")
+    net_file = _as_file(netlist, workdir, "dco_cells.inc")
+    hdr = _as_file(header, workdir, "dco_corner.inc")
+    done = {k: 1.0 / v for k, v in (known or {}).items()}
+    out = {}
+    todo = [tuple(p[:2]) for p in points]
+    variant = {p: 0 for p in todo}
+    tries = {p: 0 for p in todo}
+    over = {}     # expected periods learnt from a point's failed run
+    lead = set()  # points whose code step aborted: each starts a segment
+    nrun = 0
+    while todo:
+        # expected periods of every point left, in the order given (each one's estimate helps
+        # the next), then the next segment: the points of the shortest expected periods, in
+        # that order, while the longest stays within STEP_RATIO of the shortest
+        prov = dict(done)
+        est_of = {}
+        for p in todo:
+            est = over.get(p) or (guess or {}).get(p) or _estimate(p[0], p[1], (), prov)
+            if est is None:
+                raise DcoMeasError("no expected period for point %s" % (p,))
+            prov[p] = est_of[p] = est
+        order = sorted(todo, key=lambda p: est_of[p])
+        seg, ests = [], []
+        if lead & set(order):   # a point whose code step aborted starts the next segment
+            q = min(lead & set(order), key=lambda p: est_of[p])
+            order.remove(q)
+            order.insert(0, q)
+        var = variant[order[0]]
+        for p in order:
+            if seg and (est_of[p] / ests[0] > STEP_RATIO or len(seg) >= STEP_MAX_POINTS):
+                break
+            if variant[p] != var or (seg and p in lead):
+                continue
+            # a step may switch off at most STEP_MAX_OFF coarse units: a unit switched off keeps
+            # its net near its ring node's level, not at vxoff (bit k has 2^k units, so the
+            # units switched off number prev & ~new); a bigger carry starts a segment of its own
+            if seg and (seg[-1][0] & ~p[0]) > STEP_MAX_OFF:
+                continue
+            seg.append(p)
+            ests.append(est_of[p])
+        v = VARIANTS[var]
+        step = min(ests) / max(STEPS_PER_CYCLE, v["spc"])
+        sched = stepped_schedule(seg, ests, step, settle)
+        tstop = sched[-1][2] + step
+        rows = [(p[0], p[1]) + s for p, s in zip(seg, sched)]
+        with open(os.path.join(workdir, POINTS), "w") as f:
+            f.write(stepped_points_text(hdr, net_file, levels, v, rows, step,
+                                        STEP_EDGE_STEPS * step, tstop, vxoff=vxoff))
+        t_start = time.time()
+        res = run_points(workdir, [(p[0], p[1], step, s[1], tstop) for p, s in zip(seg, sched)],
+                         timeout=NGSPICE_TIMEOUT * 4)
+        if log is not None:
+            log.append((nrun, seg, step, tstop, var, time.time() - t_start))
+        nrun += 1
+        tend = max((r[2] for r in res.values()), default=-1)
+        aborted = tend < tstop * 0.999
+        with open(os.path.join(workdir, "dco_points.csv"), "a") as f:
+            for i, (p, s) in enumerate(zip(seg, sched)):
+                r0 = res.get(i, (-1, -1, -1, -1))
+                f.write("%d,%d,seg%d,%d,%.5e,%.5e,%.6e,%.6e,%.6e,%.5e\n" % (
+                    p[0], p[1], nrun - 1, var, step, s[2], r0[0], r0[1], r0[3], r0[2]))
+        for i, p in enumerate(seg):
+            todo.remove(p)
+            r0 = res.get(i)
+            ok = r0 is not None and r0[0] > 0 and r0[1] != -1 and r0[3] != -1
+            if ok and step <= r0[0] / 45.0:
+                tper, ireg, _, idd = r0
+                done[p] = tper
+                out[p] = 1.0 / tper
+                if power is not None:
+                    power[p] = -(ireg * vref + idd * vdd)
+                continue
+            tries[p] += 1
+            if tries[p] >= 6:
+                raise DcoMeasError("no settled measurement for point %s" % (p,))
+            if ok:                         # too coarse a step: again at its measured period
+                over[p] = r0[0]
+            elif aborted and (r0 is None or s_past(sched[i], tend)):
+                # aborted in its own start-up: measured alone by measure() (its numerical
+                # variants as before); aborted at its code step: again, first of a segment (a
+                # start from the stopped ring at its own code); not reached: again as it was
+                if i == 0 or p in lead:
+                    pw1 = {}
+                    f1 = measure([p], workdir, header, netlist, levels, power=pw1,
+                                 known={p: 1.0 / est_of[p]}, vxoff=vxoff)
+                    done[p] = 1.0 / f1[p]
+                    out[p] = f1[p]
+                    if power is not None:
+                        power[p] = pw1[p]
+                    continue
+                if sched[i][0] <= tend:
+                    lead.add(p)
+            else:                          # its cycle missed the window: a longer one
+                over[p] = (over.get(p) or _estimate(p[0], p[1], (), done) or ests[i]) * 1.3
+            todo.append(p)
+        # a point that failed goes after the rest, with what was learnt
+    return out
+
+
+def s_past(sched_row, tend):
+    """True when the run ended before this point's window closed."""
+    return tend < sched_row[2]
+
+
+SETTLE_SPC = 32   # steps a cycle of settle_vxoff's long run (20 aborted at the start, run D-2)
+
+
+def settle_vxoff(workdir, header, netlist, levels, code, settle_s, spc=SETTLE_SPC, t_guess=500e-12):
+    """The settled voltage of the switched-off coarse units' nets, as settle_nets but cheaper:
+    the code's period from one point of measure() (t_guess near it spares its retries), then
+    one run of benches/dco.sp at `code` (coarse bit 4 off) from rest (nets at 0 V) for settle_s
+    at spc steps a cycle (the nets' slow leak, not the period, is read; docs/dco.md compares
+    vxoff with the 50 steps of settle_nets), then MEAS_CYCLES cycles over which the deck
+    reads the mean voltage of the nets of bit 4's first unit on ph0, ph1 and ph2. No run from
+    rest at that step for comparison (settle_nets has one). Returns {"vxoff": mean of the three,
+    "vx": (v0, v1, v2), "tper": the period measured at 50 steps a cycle, "tper_settled": the
+    period at the end of the long run (spc steps a cycle), "step": its step}."""
+    c, fi = code
+    if (c >> 4) & 1:
+        raise DcoMeasError("settling code %s has coarse bit 4 on" % (code,))
+    f0 = measure([code], workdir, header, netlist, levels, t_guess=t_guess)
+    est = 1.0 / f0[code]
+    net_file = _as_file(netlist, workdir, "dco_cells.inc")
+    hdr = _as_file(header, workdir, "dco_corner_settle.inc")
+    # the uic variants only (an op start of this deck took 20-40 s and failed, run D-2)
+    for v in [u for u in VARIANTS if u["start"] == "uic"]:
+        step = est / (spc * v["spc"] / STEPS_PER_CYCLE)
+        tstop = settle_s + (MEAS_CYCLES + RUN_TAIL) * est * 1.05
+        run = (c, fi, step, settle_s, tstop)
+        with open(os.path.join(workdir, POINTS), "w") as f:
+            f.write(points_text(hdr, net_file, levels, PH0_LOAD, v, [run], settle=True))
+        vx = {}
+        res = run_points(workdir, [run], timeout=NGSPICE_TIMEOUT, vx=vx)
+        if 0 not in res or res[0][2] < tstop * 0.999:
+            continue
+        if res[0][0] <= 0 or 0 not in vx or min(vx[0]) == -1:
+            raise DcoMeasError("settling run at %s: too few cycles measured" % (code,))
+        break
+    else:
+        raise DcoMeasError("settling run at %s aborted under every numerical variant" % (code,))
+    r = {"vx": vx[0], "vxoff": sum(vx[0]) / 3.0, "tper": est, "tper_settled": res[0][0], "step": step}
     if not 0.0 <= r["vxoff"] < 0.3:
         raise DcoMeasError("settling run: the off units' nets at %.4f V" % r["vxoff"])
     return r

@@ -67,6 +67,9 @@ results; `benches/dco_meas.py` runs one point a run (the step and run length of 
 the points already measured) and retries a run that ngspice aborts under the next numerical
 variant.
 
+(The bench now steps the code through many points in one transient: section "The bench in
+stepped runs" at the end. The paragraphs below describe the first cut's bench.)
+
 `signoff sim signoff/lomvar.toml dco --corner CORNER`; each run: 153 transients of the whole level
 (every coarse code at fine 0 and 63, fine 0, 8, ..., 56, 63 at the bands nearest 2.5, 3.75 and
 5.0 GHz, +-5 C and +-1 % vdd at the 5 GHz band), trap, 50 steps a cycle, the mean of 3 periods
@@ -298,3 +301,120 @@ fine cell. Three changes followed, each in `docs/failures.md`:
 The DCO has 371 devices (ring 12, banks 189, the `ckd` buffer and the dummies 16, drivers 154). The
 bench's figures at every corner and both wire loads for these sizes come from the clean-clone CI
 run that followed them (the README names it).
+
+## The bench in stepped runs (runs D-0 to D-7)
+
+The plan budgets 6 minutes a corner as CI runs it (two sign-off runs side by side, 8 single-thread
+benches on 8 cores, about 1.3-1.6 times a bench's time alone); run R-5 took 6.3 / 9.1 / 8.6 min
+at tt / ss / ff. The target for this change was at most 3.5 minutes a corner alone. The bench
+ran 160-182 ngspice processes a corner, one a point, each about 190 steps: 1.5 periods of
+start-up, the window for one period and a tail (about 35,000 steps a corner, R-5's logs).
+What changed (development session 2026-12-22; benches/dco.py, dco.sp, dco_meas.py):
+
+- Stepped runs (`dco_meas.measure_stepped`, the deck's `stepdeck` branch): one transient starts
+  from the stopped ring at its first point's code (the `.ic` of the coarse units' nets as before:
+  off at vxoff, on at the stopped level) and steps the code through a segment of points, the
+  code sources' pwl built by the deck from the points' codes. A segment takes the points left of
+  the shortest expected periods whose longest stays within 1.1 of the shortest, at one step of
+  1/50 of the shortest (so each point runs at 50-55 steps a period against the old bench's
+  45-50). Each point holds its bits' ramp (10 steps), 0.75 period of settling and a window of
+  1.2 periods (+3 %) in which its period is read from the first crossing of any of the three
+  ring nodes (one comes every sixth of a period) to that node's crossing one period later; a
+  point whose window missed its period, or whose step came out coarser than 1/45 of its period,
+  goes into a later segment. A step may switch off at most 3 coarse units (bits 0 and 1): a
+  bigger carry (to 4, 8, 16, 32, ... or from a fine-0 point to a fine-63 one) starts a segment
+  of its own, from the settled start (below: the switched-off units' nets). Expected periods
+  come from (0, 0) and (0, 63), measured one run a point as before, the settling run's period
+  at coarse 32 and the points measured since. Coarse codes 1-63 at fine 0 and 63 take about 29
+  runs, each band's fine curve one run.
+- The settling run (`dco_meas.settle_vxoff`) runs at 32 steps a cycle (20 aborted at the
+  start-up, run D-2) and without the short comparison run from rest; its period comes from one
+  point at 50 steps a cycle with a first guess of 0.5 ns.
+- The comparison of two points from rest against settled (`dco_rest.csv`, no figure) is gone;
+  its result stands in R-5's logs (tt: -0.189 % at (0, 0), +0.004 % at (9, 32); ss: +0.065 %,
+  +0.073 %; ff: 0.000 %).
+- The drift points (+-5 C, vref and vdd +-1 %) stay one run a point with `measure()`: their
+  figures are differences of 0.0005 % (df/dvdd), which a stepped point's history would swamp.
+
+What the stepped points read, from transients of the development session at tt (waveforms read
+on all three ring nodes; not bench runs):
+
+- Settling. After a step from (5, 63) to (8, 0) the period read from a node's crossing 0.25 /
+  0.37 / 0.58 / 0.70 / 0.91 / 1.02 periods after the ramp was off by -0.87 / -0.13 / -0.05 /
+  +0.007 / -0.009 / -0.004 % (E-8); after (7, 0) to (8, 0) a period starting 0.63 periods after
+  the ramp -0.03 %, 1.63 periods after 0.002 % (E-1). Settled periods scatter by about +-0.01 %
+  from one to the next (the fixed step against the period; the old bench's single period has the
+  same scatter). Hence 0.75 period of settling.
+- The switched-off units' nets. A unit that a step switches off keeps its net near its ring
+  node's level at that moment (0.44-0.47 V at tt, E-1 and E-6), not at vxoff (26 mV), and the
+  net leaks down slowly (0.4454 to 0.4440 V in 3.5 ns). With 6 periods of settling, (8, 0) after
+  (7, 0) (bits 0-2 switched off) read +0.020 % against R-5, of which +0.009 % is the finer step
+  (the old deck at the same step, 3.54 ps, read +0.009 %), so the nets left high add about
+  +0.011 %. Before the carry rule (run D-5, ss) a step that switched off 31 units read (32, 0)
+  +0.089 % against D-0 and step_31_32_pct 2.129 against 2.204. With the rule the stepped deck
+  keeps the settled start for every unit at each segment's start and for every unit that stays
+  off, and at most 3 units' nets (bits 0 and 1) are left high at a point; the comparison below
+  shows what that and the step change.
+- Step. Trap at 50 steps a period reads the period about 0.13 % long: the old deck at 57 steps
+  a period read (8, 63) +0.033 %, and the settling run at 32 steps reads the period at coarse 32
+  0.19 % long (391.650 against 390.902 ps). A segment's points at 50-55 steps a period read up to
+  about 0.025 % fast against the old bench's.
+- ngspice 45's `meas ... when ... td=` skips a crossing that falls within the first time step
+  after td and misplaces one in the second: in E-8, td between the time points 709.83 and
+  713.37 ps gave 716.445 ps for the crossing at 716.533 ps, and td after 713.37 ps gave the next
+  crossing (819.7 ps). Run D-2 read (8, 0) 0.34 % slow through it. The stepped deck measures the
+  chosen node's crossings again from 4 steps before the first. The old deck (`measure()`, used by
+  the buffer bench and the model's benches and left as it was) reads from td = 1.5 expected
+  periods, so its single period can carry this error wherever its first crossing falls within two
+  steps after td.
+
+Runs (`signoff sim signoff/lomvar.toml dco --corner C [-D wires=2]`, from this worktree, one at
+a time; the machine carried the other helpers' simulations, load average 7-10 on 8 cores during
+D-2 to D-7 and 1-3 during D-0, so the wall times of D-2 to D-7 are not times alone on an idle
+machine; steps are the ngspice data rows summed over the run's logs):
+
+| run | bench | corner | wall | CPU (user) | ngspice runs | steps | notes |
+|---|---|---|---|---|---|---|---|
+| D-0 | old | ss | 6 min 00 s | 358 s | 170 | 34,477 | load 1-3; the same figures as R-5's |
+| D-1 | stepped, first cut | tt | 6 min 10 s | | | | 5-step ramp, 0.25 period after a fine change; one abort at a code step cost an op start (79 s); (9, 24) read -0.21 % |
+| D-2 | stepped | tt | 6 min 36 s | 393 s | | | settling run at 20 steps aborted (80 s of retries); (8, 0) -0.34 % by the meas quirk |
+| D-3 | stepped | tt | 6 min 10 s | 366 s | 33 | 24,334 | 1 period of settling; largest difference 0.061 % |
+| D-4 | stepped | tt | 4 min 53 s | 290 s | 33 | 23,317 | 0.75 period of settling; largest difference 0.071 % |
+| D-5 | stepped | ss | 4 min 32 s | 270 s | 32 | 22,363 | (32, 0) +0.089 % after a step that switched off 31 units: the carry rule followed |
+| D-6 | stepped, as committed | tt | 5 min 39 s | 336 s | 44 | 23,715 | largest difference 0.049 % at (35, 0) |
+| D-7 | stepped, as committed | ss | 4 min 41 s | 279 s | 43 | 22,777 | largest difference 0.057 % at (38, 63) against D-0 |
+| D-8 | stepped, as committed | ff | @D8WALL | @D8CPU | @D8RUNS | @D8ROWS | against R-5: @D8DIFF |
+| D-9 | stepped, as committed | ss, wires = 2 | @D9WALL | @D9CPU | @D9RUNS | @D9ROWS | against R-5: @D9DIFF |
+
+Every code against the old bench (dco_table.csv, 149 points): at tt D-6 against R-5 the largest
+difference is 0.049 % (at (35, 0)), the mean +0.008 %, the median of the magnitudes 0.009 %; at ss
+D-7 against D-0 0.057 % (at (38, 63)), +0.010 %, 0.009 %. The mean is the step's (50-55 steps a
+period against 45-50); the spread, about the single period's scatter (+-0.01 %), with the three
+units' nets a carry may leave high. The figures (R-5, the old bench in CI; D-0 gave R-5's ss
+figures to every printed digit):
+
+| figure | tt R-5 | tt D-6 | ss R-5 | ss D-7 | ff R-5 | ff D-8 | ss x2 R-5 | ss x2 D-9 |
+|---|---|---|---|---|---|---|---|---|
+@FIGTABLE
+
+What moves: the step figures by up to 0.02 points (the two codes' errors, each within about
+0.05 %), kfine by up to 0.6 % (a 16-code difference of 2 % of the frequency, so 0.01 % on one code
+is 0.5 % of it), overlap by up to 0.16 points. fmax is still (0, 0) run alone: at tt it reads
+0.023 % lower than R-5 because R-5's first guess ran it at 62 steps a period (2.000 ps) and this
+one at 52.5. power_mw_5g is now averaged over a period of the point in its stepped run, after
+its code has held in the running ring (R-5: 1.5 periods after the start from the stopped ring
+with every unspecified node at 0 V); it moved by -0.2 to +0.5 % in D-4 to D-9 (D-3's schedule
+read -1.8 %), so it is good to about 2 %. vxoff_mv reads from the settling run at 32 steps a
+period: +0.8 % at tt, +0.03 % at ss. The drift figures come from the same runs as before and agree
+to 4 digits (dfdt through vxoff's change).
+
+Time: the bench does 33-35 % fewer steps than the old one (23,700 against 35,100 at tt, 22,800
+against 34,500 at ss) in 43-44 ngspice runs instead of 166-170. Measured alone on an idle machine
+it was not: the machine ran at load 6-10 through D-2 to D-9, and D-7 took 4 min 41 s against
+D-0's 6 min 00 s at load 1-3 (the old bench's steps cost 10.4 ms each in D-0, D-7's 12.3 ms).
+Splitting D-0's 360 s as about 9.4 ms a step and 0.2 s a process start, D-7 would take about
+3.7 minutes alone and D-6 about 3.9: near the 3.5-minute target, not under it (an estimate, not a
+run alone). Most of what is
+left is the points themselves: 1.5 periods of start-up, or the ramp and 0.75 period of settling
+after a step, then a window of 1.24 periods, at 50 steps a period; the settling run (30 ns) and
+the drift points (one run each) are about a sixth.
