@@ -641,7 +641,9 @@ def measure_stepped(points, workdir, header, netlist, levels, power=None, known=
                 if power is not None:
                     power[p] = -(ireg * vref + idd * vdd)
                 continue
-            tries[p] += 1
+            reached = not aborted or sched[i][0] <= tend
+            if reached:                    # a point the run never reached is not counted
+                tries[p] += 1
             if tries[p] >= 6:
                 raise DcoMeasError("no settled measurement for point %s" % (p,))
             if ok:                         # too coarse a step: again at its measured period

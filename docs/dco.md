@@ -383,8 +383,9 @@ machine; steps are the ngspice data rows summed over the run's logs):
 | D-5 | stepped | ss | 4 min 32 s | 270 s | 32 | 22,363 | (32, 0) +0.089 % after a step that switched off 31 units: the carry rule followed |
 | D-6 | stepped, as committed | tt | 5 min 39 s | 336 s | 44 | 23,715 | largest difference 0.049 % at (35, 0) |
 | D-7 | stepped, as committed | ss | 4 min 41 s | 279 s | 43 | 22,777 | largest difference 0.057 % at (38, 63) against D-0 |
-| D-8 | stepped, as committed | ff | @D8WALL | @D8CPU | @D8RUNS | @D8ROWS | against R-5: @D8DIFF |
-| D-9 | stepped, as committed | ss, wires = 2 | @D9WALL | @D9CPU | @D9RUNS | @D9ROWS | against R-5: @D9DIFF |
+| D-8 | stepped | ff | 5 min 35 s | 334 s | 50 | 23,896 | failed: "no settled measurement for point (63, 63)": six segments it sat in aborted in their first point's start-up (uic at 8.3-9.0 ps, codes 57-63 at fine 63, as R-5's old bench did at ff: 18 runs under later variants there) and counted against it; a point a run never reached no longer counts |
+| D-9 | stepped, as committed | ff | 6 min 29 s | 388 s | 61 | 27,870 | largest difference 0.261 % at (2, 0) (R-5's, below), mean +0.011 % (149 points) against R-5; the settling run at 32 steps aborted in its start-up and ran at 51, and codes 57-63 at fine 63 aborted their segments' start-up and ran alone under later variants (op starts), as in R-5 |
+| D-10 | stepped, as committed | ss, wires = 2 | 4 min 05 s | 244 s | 42 | 22,580 | largest difference 0.049 % at (0, 0), mean +0.009 % (149 points) against R-5 |
 
 Every code against the old bench (dco_table.csv, 149 points): at tt D-6 against R-5 the largest
 difference is 0.049 % (at (35, 0)), the mean +0.008 %, the median of the magnitudes 0.009 %; at ss
@@ -393,28 +394,51 @@ period against 45-50); the spread, about the single period's scatter (+-0.01 %),
 units' nets a carry may leave high. The figures (R-5, the old bench in CI; D-0 gave R-5's ss
 figures to every printed digit):
 
-| figure | tt R-5 | tt D-6 | ss R-5 | ss D-7 | ff R-5 | ff D-8 | ss x2 R-5 | ss x2 D-9 |
+| figure | tt R-5 | tt D-6 | ss R-5 | ss D-7 | ff R-5 | ff D-9 | ss x2 R-5 | ss x2 D-10 |
 |---|---|---|---|---|---|---|---|---|
-@FIGTABLE
+| fmin_ghz | 1.4411 | 1.4413 | 0.92673 | 0.92687 | 2.2201 | 2.2201 | 0.83669 | 0.83679 |
+| fmax_ghz | 8.1167 | 8.1149 | 6.5413 | 6.5413 | 10.145 | 10.152 | 6.3053 | 6.3023 |
+| overlap_min_pct | 49.324 | 49.162 | 44.72 | 44.779 | 58.131 | 58.202 | 39.294 | 39.482 |
+| step_7_8_pct | 4.2649 | 4.2849 | 5.037 | 5.0511 | 3.6275 | 3.6275 | 5.306 | 5.3015 |
+| step_15_16_pct | 3.1736 | 3.1744 | 3.6118 | 3.6211 | 2.9096 | 2.9269 | 3.7606 | 3.7715 |
+| step_31_32_pct | 2.1254 | 2.1377 | 2.2041 | 2.2208 | 2.2376 | 2.2504 | 2.2554 | 2.2707 |
+| kfine_mhz | 6.7683 | 6.7275 | 9.7795 | 9.7251 | 5.3362 | 5.3467 | 10.095 | 10.092 |
+| fine_range_units | 1.9873 | 1.9896 | 1.846 | 1.847 | 2.4977 | 2.4872 | 1.6834 | 1.6845 |
+| dfdt_ppm_c | -824.82 | -824.77 | -152.19 | -151.69 | -1400.8 | -1401.5 | -116.94 | -116.94 |
+| dfdv_pct_pct | 2.0184 | 2.0183 | 1.8151 | 1.8151 | 2.0413 | 2.0421 | 1.8245 | 1.8245 |
+| dfdvdd_pct_pct | 0.00024692 | 0.0002469 | -0.00050223 | -0.00050223 | 0.00024681 | 0.00049354 | -0.0012821 | -0.0010257 |
+| power_mw_5g | 0.071924 | 0.071776 | 0.061601 | 0.0617 | 0.088316 | 0.088551 | 0.065131 | 0.065611 |
+| vxoff_mv | 26.288 | 26.491 | 61.023 | 61.038 | 10.673 | 10.612 | 60.481 | 60.43 |
+
+At ff (D-9 against R-5) the largest difference, 0.261 % at (2, 0), is R-5's: its periods at fine 0
+from code 0 to 4 rise by 4.72 / 5.10 / 4.70 / 4.83 ps, D-9's by 4.77 / 4.83 / 4.99 / 4.82 ps, so
+R-5's (2, 0) reads about 0.28 ps long, as the meas quirk above gives (the old deck, one run a
+point); the next largest difference at ff is 0.062 % at (55, 24). fmax at ff reads +0.075 %
+against R-5: (0, 0) ran at 62 steps a period here (its first guess, 0.3 of the settling run's
+period) and at 49 in R-5.
 
 What moves: the step figures by up to 0.02 points (the two codes' errors, each within about
 0.05 %), kfine by up to 0.6 % (a 16-code difference of 2 % of the frequency, so 0.01 % on one code
-is 0.5 % of it), overlap by up to 0.16 points. fmax is still (0, 0) run alone: at tt it reads
+is 0.5 % of it), overlap by up to 0.19 points (ss, wires = 2). fmax is still (0, 0) run alone: at tt it reads
 0.023 % lower than R-5 because R-5's first guess ran it at 62 steps a period (2.000 ps) and this
 one at 52.5. power_mw_5g is now averaged over a period of the point in its stepped run, after
 its code has held in the running ring (R-5: 1.5 periods after the start from the stopped ring
-with every unspecified node at 0 V); it moved by -0.2 to +0.5 % in D-4 to D-9 (D-3's schedule
+with every unspecified node at 0 V); it moved by -0.2 to +0.7 % in D-4 to D-10 (D-3's schedule
 read -1.8 %), so it is good to about 2 %. vxoff_mv reads from the settling run at 32 steps a
-period: +0.8 % at tt, +0.03 % at ss. The drift figures come from the same runs as before and agree
-to 4 digits (dfdt through vxoff's change).
+period: +0.8 % at tt, +0.03 % at ss. The drift figures come from the same runs as before (one run a point) and
+agree to 3-4 digits (dfdt through vxoff's change); dfdvdd_pct_pct, a change of 1e-5 of the
+frequency over +-1 % of vdd, reads 0.00049 at ff against R-5's 0.00025: both are at the level of
+the runs' numerical noise.
 
 Time: the bench does 33-35 % fewer steps than the old one (23,700 against 35,100 at tt, 22,800
 against 34,500 at ss) in 43-44 ngspice runs instead of 166-170. Measured alone on an idle machine
 it was not: the machine ran at load 6-10 through D-2 to D-9, and D-7 took 4 min 41 s against
 D-0's 6 min 00 s at load 1-3 (the old bench's steps cost 10.4 ms each in D-0, D-7's 12.3 ms).
 Splitting D-0's 360 s as about 9.4 ms a step and 0.2 s a process start, D-7 would take about
-3.7 minutes alone and D-6 about 3.9: near the 3.5-minute target, not under it (an estimate, not a
-run alone). Most of what is
+3.7 minutes alone, D-6 about 3.9, D-10 about 3.7 and D-9 (ff, with its aborts and op starts; R-5's
+old bench had 18 such runs at ff too) about 4.6: near the 3.5-minute target at tt and ss, not
+under it, and over it at ff (an estimate, not a run alone). As CI runs it (1.3-1.6 times alone)
+that is about 5-6 minutes at tt and ss and 6-7.5 at ff, against the plan's 6. Most of what is
 left is the points themselves: 1.5 periods of start-up, or the ramp and 0.75 period of settling
 after a step, then a window of 1.24 periods, at 50 steps a period; the settling run (30 ns) and
 the drift points (one run each) are about a sixth.
