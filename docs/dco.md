@@ -302,7 +302,7 @@ The DCO has 371 devices (ring 12, banks 189, the `ckd` buffer and the dummies 16
 bench's figures at every corner and both wire loads for these sizes come from the clean-clone CI
 run that followed them (the README names it).
 
-## The bench in stepped runs (runs D-0 to D-7)
+## The bench in stepped runs (runs D-0 to D-10)
 
 The plan budgets 6 minutes a corner as CI runs it (two sign-off runs side by side, 8 single-thread
 benches on 8 cores, about 1.3-1.6 times a bench's time alone); run R-5 took 6.3 / 9.1 / 8.6 min
@@ -328,7 +328,7 @@ What changed (development session 2026-12-22; benches/dco.py, dco.sp, dco_meas.p
   at coarse 32 and the points measured since. Coarse codes 1-63 at fine 0 and 63 take about 29
   runs, each band's fine curve one run.
 - The settling run (`dco_meas.settle_vxoff`) runs at 32 steps a cycle (20 aborted at the
-  start-up, run D-2) and without the short comparison run from rest; its period comes from one
+  start-up, run D-2; at ff 32 aborts too and the run goes on at 51, D-8 and D-9) and without the short comparison run from rest; its period comes from one
   point at 50 steps a cycle with a first guess of 0.5 ns.
 - The comparison of two points from rest against settled (`dco_rest.csv`, no figure) is gone;
   its result stands in R-5's logs (tt: -0.189 % at (0, 0), +0.004 % at (9, 32); ss: +0.065 %,
@@ -347,7 +347,7 @@ on all three ring nodes; not bench runs):
   same scatter). Hence 0.75 period of settling.
 - The switched-off units' nets. A unit that a step switches off keeps its net near its ring
   node's level at that moment (0.44-0.47 V at tt, E-1 and E-6), not at vxoff (26 mV), and the
-  net leaks down slowly (0.4454 to 0.4440 V in 3.5 ns). With 6 periods of settling, (8, 0) after
+  net leaks down slowly (0.4454 to 0.4440 V in 3.5 ns). With 8 periods of settling, (8, 0) after
   (7, 0) (bits 0-2 switched off) read +0.020 % against R-5, of which +0.009 % is the finer step
   (the old deck at the same step, 3.54 ps, read +0.009 %), so the nets left high add about
   +0.011 %. Before the carry rule (run D-5, ss) a step that switched off 31 units read (32, 0)
