@@ -25,7 +25,8 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      each table's '#' lines give the value and the run. Each point also reads the DCO's mean
      current from vreg (with the output buffer's first stage, on vreg in the loop);
    - ldo.csv, ldo_step.csv, ldo_noise.csv, ldo_start.csv: the regulator (spice/ldo.sp) at the
-     corner, loaded as the DCO at its band nearest 5 GHz (the fine code of the supply tables'
+     corner (ldo.csv's DC points then moved to vreg under the running ring at the load code, one
+     14 ns run of benches/model_ldo_run.sp: its vreg_run_offset_v; design review Q9), loaded as the DCO at its band nearest 5 GHz (the fine code of the supply tables'
      curve nearest 5 GHz): I = i0 + gl (vreg - vref), i0 its current at vref and gl its slope
      between vref -+ 1 %, both from the DCO points above (model_meas.ldo_*; decks
      model_ldo_dc.sp, model_ldo_step.sp, model_ldo_start.sp): vreg at vdd 0.665 V, the corner's
@@ -292,6 +293,12 @@ def measure_ldo(wd, data, header, netlist, vdd, load):
                  ("vreg_at_vdd_v", dc["vreg_0"]), ("vreg_at_vdd_hi_v", dc["vreg_hi"]),
                  ("step_dvdd_v", mm.LDO_STEP_V), ("startup_settle_ns", settle_ns),
                  ("load_ua", i0 * 1e6), ("load_ua_per_v", gl * 1e6), ("idd_ua", dc["idd_0"] * 1e6)])
+    # vreg under the running ring at the same code: the model's vreg at every supply moves by its
+    # offset from the DC point (docs/failures.md 95, design review Q9)
+    lr = ldo_run(wd, header, netlist, load["code"], dc["vreg_0"])
+    run_off = vreg_at_run(data, lr, dc["vreg_0"])
+    log("ldo: vreg %.3f mV at DC under the load model, %.3f mV under the running ring" % (dc["vreg_0"] * 1e3,
+                                                                                           lr["vreg_run"] * 1e3))
     with open(os.path.join(data, "ldo_step.csv"), "w") as fh:
         fh.write("# vreg's move after a vdd step of +-70 mV (0.665 <-> 0.735 V, 100 ps edge): its mean over "
                  "each 4 ns from the step's mid-edge (t_ns: the period's start); load %.2f uA + %.2f uA/V (benches/model_ldo_step.sp)\n"
@@ -321,7 +328,8 @@ def measure_ldo(wd, data, header, netlist, vdd, load):
         out = np.nonzero(np.abs(h - h[-1]) > mm.LDO_RACE_STEP_V)[0]
         return (ts[out[-1] + 1] if len(out) else 0.0) * 1e9
     figs = [("meas_ldo_load_ua", i0 * 1e6), ("meas_ldo_load_ua_per_v", gl * 1e6),
-            ("meas_ldo_vreg_mv", dc["vreg_0"] * 1e3),
+            ("meas_ldo_vreg_mv", dc["vreg_0"] * 1e3), ("meas_ldo_vreg_run_mv", lr["vreg_run"] * 1e3),
+            ("meas_ldo_vreg_run_offset_mv", run_off * 1e3),
             ("meas_ldo_dc_rej_db", rej_db(dc["vreg_hi"] - dc["vreg_lo"], VHI - VLO))]
     if vdd - VLO > 1e-6:
         figs.append(("meas_ldo_dc_rej_down_db", rej_db(dc["vreg_0"] - dc["vreg_lo"], vdd - VLO)))
