@@ -23,7 +23,8 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
      running loop (benches/model_dco.sp), from one settling run at the corner's temperature and
      one at the ramp's end (model_meas.dco_settle; the supply conditions take their temperature's);
      each table's '#' lines give the value and the run. Each point also reads the DCO's mean
-     current from vreg (with the output buffer's first stage, on vreg in the loop);
+     current from vreg (with the output buffer's first stage, on vreg in the loop). One run a
+     point, from rest: codes stepped within one run read up to 0.40 % off (model_meas._run_of);
    - ldo.csv, ldo_step.csv, ldo_noise.csv, ldo_start.csv: the regulator (spice/ldo.sp) at the
      corner, loaded as the DCO at its band nearest 5 GHz (the fine code of the supply tables'
      curve nearest 5 GHz): I = i0 + gl (vreg - vref), i0 its current at vref and gl its slope
@@ -36,8 +37,10 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
    - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
      q = the 16 outputs as an integer (bit i = q_i), from -2000 to +2000 ps: where the code moves
      in the rising window (dt near 0) and in the falling window (dt near +-2000)
-     (model_meas.tdc_plan: 2 ps over the middle +-(4 tau + 2 ps), 4 ps over the rest of the span
-     +-(8 tau + 4 ps), one saturated read beyond each end), and every 500 ps elsewhere;
+     (model_meas.tdc_plan: in the rising window h over the middle +-(4 tau + h), 2 h over the rest
+     of the span +-(8 tau + 4 ps), one saturated read beyond each end, h = 2 ps, 4 ps where tau
+     is 10 ps or more; in the falling window every 2 tau and the saturated ends), and every 500
+     ps elsewhere;
    - delays.csv `name,value`: div_delay_ps (ckd rising to div rising), div_latency_cycles (the ck
      edge that launches the first div edge after hold falls, counting the first ck edge after the
      fall as 1, minus N; at N = 10 and 5 GHz: by design and by benches/div.py the same at every
@@ -253,6 +256,7 @@ def measure_dco(wd, data, header, netlist, temp, vdd):
     k5 = min((k for k in DRIFT_CURVE), key=lambda k: abs(f[(c5, k)] - NOISE_F_HZ))
     load = {"code": (c5, k5), "f_hz": f[(c5, k5)], "i0": cur["nom"][(c5, k5)],
             "gl": (cur["vhi"][(c5, k5)] - cur["vlo"][(c5, k5)]) / (vregs["vhi"] - vregs["vlo"])}
+    log("dco: %d points in %d runs of the deck" % (n_dco, mm.DCO_RUNS[0]))
     log("dco: load at coarse %d fine %d (%.3f GHz): %.1f uA at vreg %g V, %.1f uA/V"
         % (c5, k5, load["f_hz"] / 1e9, load["i0"] * 1e6, vref, load["gl"] * 1e6))
     return f, bands, tables, t_end, n_dco, settle, n_settle, vregs, load
@@ -351,9 +355,19 @@ def measure_tdc(wd, data, header, netlist, corner, tau_line):
     log("tdc: sweep laid out for a %.2f ps stage" % tau0)
     r = mm.tdc_measure(os.path.join(wd, "tdc"), header, netlist, tau0, log=log)
     rows = r["rows"]
+    # The model's reader wants 100 rows or more (the plan reads 58-72): between two measured
+    # reads of the same code (the saturated stretches) the table repeats that code every 50 ps.
+    # No lookup moves: the nearest measured read on either side has that code.
+    fill = []
+    for (d0, q0, _), (d1, q1, _) in zip(rows, rows[1:]):
+        if q0 == q1:
+            fill += [(x, q0) for x in np.arange(50.0 * math.floor(d0 / 50.0) + 50.0, d1 - 1.0, 50.0) if x > d0 + 1.0]
     with open(os.path.join(data, "tdc.csv"), "w") as fh:
+        fh.write("# %d reads measured (benches/model_meas.py, tdc_plan); %d rows at multiples of 50 ps between "
+                 "two measured reads of the same code repeat it (the reader wants 100 rows or more; no "
+                 "lookup moves); the +2000 ps row is the -2000 ps read\n" % (len(rows), len(fill)))
         fh.write("dt_ps,q\n")
-        for dt, q, _ in rows:
+        for dt, q in sorted([(dt, q) for dt, q, _ in rows] + fill):
             fh.write("%.2f,%d\n" % (dt, q))
         # +2000 ps is the same instant as -2000 ps (the reference's falling edge)
         first = [q for dt, q, _ in rows if abs(dt + 2000.0) < 1e-6]

@@ -1,4 +1,4 @@
-* model_dco: the DCO's frequency at one code, for the loop model's table f(coarse, fine)
+* model_dco: the DCO's frequency at one code (or a schedule of codes), for the loop model's table f(coarse, fine)
 * (bench `model`, benches/model.py, which writes model_dco.inc and runs this deck once a point:
 *  cd RUN && ngspice -b model_dco.sp).
 *
@@ -7,10 +7,12 @@
 * and ph2. Supplies: vreg, the DCO's own (the regulator's output), from an ideal source at vregv
 * (the script sets it: the header's vref, or vref -+ 1 % for the supply tables); vdd, the chip's,
 * feeds the drivers' inputs (en and the code bits come at vdd, as from the logic) and ckd's
-* restoring stage. Static codes: coarse on c5..c0 (binary), fine
-* as a thermometer on f0..f62 (f_i high for i < fine). The ring starts from its stopped state
+* restoring stage. Codes: coarse on c5..c0 (binary), fine as a thermometer on f0..f62 (f_i high
+* for i < fine), from the .inc: one code a run as the bench runs it, or a schedule of codes (a
+* fine or coarse step within a run read some points up to 0.4 % off one run a point at tt:
+* benches/model_meas.py, _run_of). The ring starts from its stopped state
 * (en low: ph0 high, ph1 low, ph2 high), set directly (uic), and so do the 70 control drivers
-* (each output and internal net at its settled level for the bit), so no driver
+* (each output and internal net at its settled level for the first segment's bits), so no driver
 * starts with a glitch that would switch a coarse unit onto the ring and move its net from
 * vxoff; en rises after 20 ps. The nets of
 * the switched-off coarse units start at vxoff, their settled voltage as in the running loop
@@ -18,8 +20,10 @@
 * cycle.
 * Frequency: the mean period of ncyc cycles of ph0 (swinging 0..vreg) from its first mid-rail crossing after tmeas
 * (either way) to the crossing 2 ncyc later (the same way); tmeas leaves the switched-on coarse
-* units' nets a cycle to reach their periodic state. Trap at a fixed
-* step of tstep (the script sets it to 1/50 of the expected period or finer).
+* units' nets a cycle to reach their periodic state. For a schedule the script reads the same
+* from ph0 and i(vreg) as written to dco_wave.txt, for each segment from its own start plus its
+* settling (benches/model_meas.py, dco_measure). Trap at a fixed
+* step of tstep (the script sets it to 1/50 of the shortest expected period or finer).
 * With settle = 1 (the script's settling run at each condition: coarse 32, fine 0, vxoff = 0,
 * tmeas 30 ns) it also prints the mean voltage over the measured cycle of the nets of bit 4's
 * first unit on each node (vx_ph0, vx_ph1, vx_ph2; bit 4 is off at coarse 32), and the period
@@ -31,89 +35,25 @@
 * output buffer's first stage, what the regulator carries), printed as a positive number.
 *
 * model_dco.inc holds: the corner's header and leaf netlist (.include), the level spice/dco.sp,
-* the point (.param coarse fine vxoff settle trest), the DCO's supply (.param vregv), the run
+* the first point (.param coarse fine vxoff settle trest), the code sources, the DCO's supply (.param vregv), the run
 * (.param tstep tstop tmeas ncyc) and the solver options of this attempt (.options), and the drift
 * condition when there is one (its own .temp).
 .include model_dco.inc
 .param mm=0
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse
 Vdd vdd 0 {vdd}
 Vreg vreg 0 {vregv}
 * en: 20 ps low, then up over 10 steps
 Ven en 0 pwl(0 0 20p 0 {20p+10*tstep} {vdd})
-* coarse code, binary: bit k of coarse
+* coarse code, binary: bit k of coarse (the first segment's, for the .ic lines below)
 .param cb0={floor(coarse/1)-2*floor(coarse/2)} cb1={floor(coarse/2)-2*floor(coarse/4)}
 .param cb2={floor(coarse/4)-2*floor(coarse/8)} cb3={floor(coarse/8)-2*floor(coarse/16)}
 .param cb4={floor(coarse/16)-2*floor(coarse/32)} cb5={floor(coarse/32)-2*floor(coarse/64)}
-Vc0 c0 0 {vdd*cb0}
-Vc1 c1 0 {vdd*cb1}
-Vc2 c2 0 {vdd*cb2}
-Vc3 c3 0 {vdd*cb3}
-Vc4 c4 0 {vdd*cb4}
-Vc5 c5 0 {vdd*cb5}
-* fine code, thermometer: f_i high for i < fine
-Vf0 f0 0 {fine > 0 ? vdd : 0}
-Vf1 f1 0 {fine > 1 ? vdd : 0}
-Vf2 f2 0 {fine > 2 ? vdd : 0}
-Vf3 f3 0 {fine > 3 ? vdd : 0}
-Vf4 f4 0 {fine > 4 ? vdd : 0}
-Vf5 f5 0 {fine > 5 ? vdd : 0}
-Vf6 f6 0 {fine > 6 ? vdd : 0}
-Vf7 f7 0 {fine > 7 ? vdd : 0}
-Vf8 f8 0 {fine > 8 ? vdd : 0}
-Vf9 f9 0 {fine > 9 ? vdd : 0}
-Vf10 f10 0 {fine > 10 ? vdd : 0}
-Vf11 f11 0 {fine > 11 ? vdd : 0}
-Vf12 f12 0 {fine > 12 ? vdd : 0}
-Vf13 f13 0 {fine > 13 ? vdd : 0}
-Vf14 f14 0 {fine > 14 ? vdd : 0}
-Vf15 f15 0 {fine > 15 ? vdd : 0}
-Vf16 f16 0 {fine > 16 ? vdd : 0}
-Vf17 f17 0 {fine > 17 ? vdd : 0}
-Vf18 f18 0 {fine > 18 ? vdd : 0}
-Vf19 f19 0 {fine > 19 ? vdd : 0}
-Vf20 f20 0 {fine > 20 ? vdd : 0}
-Vf21 f21 0 {fine > 21 ? vdd : 0}
-Vf22 f22 0 {fine > 22 ? vdd : 0}
-Vf23 f23 0 {fine > 23 ? vdd : 0}
-Vf24 f24 0 {fine > 24 ? vdd : 0}
-Vf25 f25 0 {fine > 25 ? vdd : 0}
-Vf26 f26 0 {fine > 26 ? vdd : 0}
-Vf27 f27 0 {fine > 27 ? vdd : 0}
-Vf28 f28 0 {fine > 28 ? vdd : 0}
-Vf29 f29 0 {fine > 29 ? vdd : 0}
-Vf30 f30 0 {fine > 30 ? vdd : 0}
-Vf31 f31 0 {fine > 31 ? vdd : 0}
-Vf32 f32 0 {fine > 32 ? vdd : 0}
-Vf33 f33 0 {fine > 33 ? vdd : 0}
-Vf34 f34 0 {fine > 34 ? vdd : 0}
-Vf35 f35 0 {fine > 35 ? vdd : 0}
-Vf36 f36 0 {fine > 36 ? vdd : 0}
-Vf37 f37 0 {fine > 37 ? vdd : 0}
-Vf38 f38 0 {fine > 38 ? vdd : 0}
-Vf39 f39 0 {fine > 39 ? vdd : 0}
-Vf40 f40 0 {fine > 40 ? vdd : 0}
-Vf41 f41 0 {fine > 41 ? vdd : 0}
-Vf42 f42 0 {fine > 42 ? vdd : 0}
-Vf43 f43 0 {fine > 43 ? vdd : 0}
-Vf44 f44 0 {fine > 44 ? vdd : 0}
-Vf45 f45 0 {fine > 45 ? vdd : 0}
-Vf46 f46 0 {fine > 46 ? vdd : 0}
-Vf47 f47 0 {fine > 47 ? vdd : 0}
-Vf48 f48 0 {fine > 48 ? vdd : 0}
-Vf49 f49 0 {fine > 49 ? vdd : 0}
-Vf50 f50 0 {fine > 50 ? vdd : 0}
-Vf51 f51 0 {fine > 51 ? vdd : 0}
-Vf52 f52 0 {fine > 52 ? vdd : 0}
-Vf53 f53 0 {fine > 53 ? vdd : 0}
-Vf54 f54 0 {fine > 54 ? vdd : 0}
-Vf55 f55 0 {fine > 55 ? vdd : 0}
-Vf56 f56 0 {fine > 56 ? vdd : 0}
-Vf57 f57 0 {fine > 57 ? vdd : 0}
-Vf58 f58 0 {fine > 58 ? vdd : 0}
-Vf59 f59 0 {fine > 59 ? vdd : 0}
-Vf60 f60 0 {fine > 60 ? vdd : 0}
-Vf61 f61 0 {fine > 61 ? vdd : 0}
-Vf62 f62 0 {fine > 62 ? vdd : 0}
+* The code sources Vc0..Vc5 (binary) and Vf0..Vf62 (thermometer, f_i high for i < fine) are in
+* model_dco.inc: each a PWL at vdd or 0 through the point's schedule of codes (one segment a
+* code, its bits moving over a 10 ps edge at the segment's start), or a DC level for a single code.
 Xdco en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
@@ -242,6 +182,9 @@ echo "tper = $&tper"
 meas tran ivs avg i(vreg) from=$&ta to=$&tb
 let ireg = -ivs
 echo "ireg = $&ireg"
+if settle = 0
+  wrdata dco_wave.txt v(ph0) i(vreg)
+end
 if settle > 0
   meas tran vx_ph0 avg v(xdco.xc4_0.x) from=$&ta to=$&tb
   meas tran vx_ph1 avg v(xdco.xc4_1.x) from=$&ta to=$&tb

@@ -12,6 +12,9 @@
 *
 * model_div.inc holds: the corner's header and leaf netlist, the level spice/div.sp, .param fck ndiv.
 .include model_div.inc
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse
 .param mm=0
 .param per={1/fck}
 .param tck0=0.4n

@@ -148,69 +148,181 @@ def _estimate(c, fi, done, base):
     return None
 
 
+DCO_SWITCH = 0.5      # periods from a fine-code change to the window's earliest start (a
+                      # schedule of several codes; the bench runs one a point: _run_of)
+DCO_EDGE = 10e-12     # the code bits' edge at a segment's start
+DCO_RUNS = [0]        # ngspice runs of the DCO deck so far (the bench prints the count)
+
+
+def _code_sources(vdd, sched):
+    """The code sources for a schedule [(t_start_s, coarse, fine)]: DC for one segment, else a
+    PWL at vdd or 0 moving over DCO_EDGE at each segment's start."""
+    def level(bit_of):
+        vals = [vdd if bit_of(c, fi) else 0.0 for _, c, fi in sched]
+        if all(v == vals[0] for v in vals):
+            return "%g" % vals[0]
+        pts = ["0 %g" % vals[0]]
+        for (t, _, _), v0, v1 in zip(sched[1:], vals, vals[1:]):
+            if v1 != v0:
+                pts.append("%.6e %g %.6e %g" % (t, v0, t + DCO_EDGE, v1))
+        return "pwl(%s)" % " ".join(pts)
+    out = ["Vc%d c%d 0 %s" % (k, k, level(lambda c, fi, k=k: (c >> k) & 1)) for k in range(6)]
+    out += ["Vf%d f%d 0 %s" % (i, i, level(lambda c, fi, i=i: fi > i)) for i in range(63)]
+    return "\n".join(out) + "\n"
+
+
+def _read_wave(path):
+    """dco_wave.txt: t, ph0 and i(vreg) (wrdata's (x, y) column pairs)."""
+    if not os.path.exists(path):
+        raise MeasError("%s was not written" % path)
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] < 4:
+        raise MeasError("%s: want 2 (x, y) column pairs" % path)
+    return d[:, 0], d[:, 1], d[:, 3]
+
+
+def _window(t, v, i, vhalf, t0, ncyc):
+    """(ta, tb, mean current) of ncyc cycles of v (ph0) from its first mid-rail crossing after t0
+    (either way) to the crossing 2 ncyc later, as the deck's .meas reads them; None if the run
+    ends first."""
+    b = v > vhalf
+    idx = np.nonzero(b[:-1] != b[1:])[0]
+    tc = t[idx] + (vhalf - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+    tc = tc[tc > t0]
+    if len(tc) < 2 * ncyc + 1:
+        return None
+    ta, tb = tc[0], tc[2 * ncyc]
+    grid = np.concatenate(([ta], t[(t > ta) & (t < tb)], [tb]))
+    ig = np.interp(grid, t, i)
+    return ta, tb, float(np.sum(0.5 * (ig[1:] + ig[:-1]) * np.diff(grid)) / (tb - ta))
+
+
+def _run_of(c, fi):
+    """The run a point goes to: its own. A run of several codes (the fine code stepped within
+    one coarse code, each later point half a period after its step) read coarse 17 fine 16-56
+    0.09-0.15 % slow and coarse 21 fine 63 0.40 % slow at tt against one run a point, the same
+    at vreg + 1 %, and an offset that stays after the first step: the step's disturbance moves
+    something that does not recover within the run (most likely the floating nets of the
+    switched-off coarse units), so each point starts from rest with those nets at vxoff."""
+    return (c, fi)
+
+
 def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-12, log=None,
                 vreg=None, currents=None):
     """{(coarse, fine): f_hz} for each point, at the condition of `header` (a path) and the DCO's
     supply vreg (V; None: the header's vref).
     vxoff: the switched-off coarse units' nets' start (V), their settled voltage (dco_settle).
     base: {(c, fi): f_hz} measured at another condition, used only for the expected periods.
-    currents: a dict that takes each point's mean current from vreg (A), if given."""
+    currents: a dict that takes each point's mean current from vreg (A), if given.
+    The points go to runs by _run_of (one a point); a run of several steps through them (the
+    first from rest after DCO_SETTLE periods, each later one DCO_SWITCH periods after its
+    change; each window DCO_NCYC periods)."""
     prepare(rundir, "model_dco.sp")
     os.makedirs(os.path.join(rundir, "pts"), exist_ok=True)
     if vreg is None:
         vreg = header_value(header, "vref")
+    vdd = header_value(header, "vdd")
     inc_head = includes(header, netlist, ["dco.sp"]) + ".param vregv=%.6f\n" % vreg
     basep = {k: 1.0 / v for k, v in (base or {}).items()}
     done, out = {}, {}
     var0 = 0
+    groups = {}   # run -> its points, in the order given (dicts keep their insertion order)
     for (c, fi) in points:
-        est = _estimate(c, fi, done, basep) or t_guess
+        seg = groups.setdefault(_run_of(c, fi), [])
+        if (c, fi) not in seg:
+            seg.append((c, fi))
+    wave = os.path.join(rundir, "dco_wave.txt")
+    for seg in groups.values():
+        est = {}
+        for (c, fi) in seg:
+            known = dict(done)
+            known.update(est)
+            est[(c, fi)] = _estimate(c, fi, known, basep) or t_guess
         var = var0
+        name = "_".join("c%02d_f%02d" % p for p in seg)
         for attempt in range(10):
             v = DCO_VARIANTS[var]
-            step = est / max(DCO_SPC, v["spc"])
-            tmeas = DCO_SETTLE * est
-            # the window's first crossing comes within half a period of tmeas
-            tstop = (DCO_SETTLE + DCO_NCYC + 0.6) * est * 1.05
-            inc = (inc_head + ".param coarse=%d fine=%d vxoff=%.5f settle=0 trest=0\n" % (c, fi, vxoff)
+            step = min(est.values()) / max(DCO_SPC, v["spc"])
+            # the schedule: each segment's window (ph0's, as the deck's .meas reads it) starts
+            # within half a period of its settling time; the next code comes 5 % of a period
+            # after the window's latest end (a window from any of the six edge trains, within a
+            # sixth, read 0,63 0.12 % fast at tt: the first cycle after a 0 -> 63 step had not
+            # settled)
+            sched, t = [], 0.0
+            for j, (c, fi) in enumerate(seg):
+                lead = (DCO_SETTLE if j == 0 else DCO_SWITCH) * est[(c, fi)]
+                sched.append((t, c, fi))
+                t += (lead + (DCO_NCYC + 0.5) * est[(c, fi)]) * 1.05 + (DCO_EDGE if j else 0.0)
+            tstop = t
+            tmeas = DCO_SETTLE * est[seg[0]]
+            inc = (inc_head + ".param coarse=%d fine=%d vxoff=%.5f settle=0 trest=0\n" % (seg[0] + (vxoff,))
+                   + _code_sources(vdd, sched)
                    + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=%d\n" % (step, tstop, tmeas, DCO_NCYC)
                    + ".options method=trap %s\n" % v["opts"])
             with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
                 f.write(inc)
-            with open(os.path.join(rundir, "pts", "c%02d_f%02d.inc" % (c, fi)), "w") as f:
+            with open(os.path.join(rundir, "pts", name + ".inc"), "w") as f:
                 f.write(inc)
+            if os.path.exists(wave):
+                os.remove(wave)
+            DCO_RUNS[0] += 1
             try:
-                _, m = run_deck(rundir, "model_dco.sp", "pts/c%02d_f%02d.log" % (c, fi))
+                _, m = run_deck(rundir, "model_dco.sp", "pts/%s.log" % name)
             except MeasError as e:
                 if str(e).startswith("aborted") and var + 1 < len(DCO_VARIANTS):
                     var += 1
                     continue
                 if str(e).startswith("measure"):   # fewer cycles than expected: slower
-                    est *= 1.8
+                    est = {k: x * 1.8 for k, x in est.items()}
                     continue
                 raise
-            for k in ("ta", "tb", "tper"):
-                if k not in m:
-                    raise MeasError("DCO point (%d, %d): %s not measured (%s)" % (c, fi, k, rundir))
-            tper = m["tper"]
-            if not tper > 0:
-                raise MeasError("DCO point (%d, %d): period %g" % (c, fi, tper))
-            if step > tper / 45.0 or tstop < m["tb"]:   # under 45 steps a cycle: again at its period
-                est = tper
+            tw, ph0, iw = _read_wave(wave)
+            if tw[-1] < tstop - 0.5 * step:
+                raise MeasError("DCO run %s ended at %.1f ps of %.1f (%s)" % (name, tw[-1] * 1e12, tstop * 1e12, rundir))
+            res, again = {}, False
+            for j, (t0, c, fi) in enumerate(sched):
+                lead = (DCO_SETTLE if j == 0 else DCO_SWITCH) * est[(c, fi)]
+                t_end = sched[j + 1][0] if j + 1 < len(sched) else tstop
+                w = _window(tw, ph0, iw, vreg / 2, t0 + (DCO_EDGE if j else 0.0) + lead, DCO_NCYC)
+                if j == 0:
+                    w0 = w
+                if w is None or w[1] > t_end:   # the window ran past its segment: slower than expected
+                    est[(c, fi)] *= 1.8 if w is None else max(1.1, (w[1] - w[0]) / DCO_NCYC / est[(c, fi)] * 1.1)
+                    again = True
+                    continue
+                tper, ireg = (w[1] - w[0]) / DCO_NCYC, -w[2]
+                if j == 0 and "tper" in m and "ireg" in m:
+                    # the first segment as the deck's own .meas read it (one run a point: the
+                    # earlier bench's figures to the digit; the script's trapezoid over the
+                    # written points read the current 0.4 % low at tt, 4 % on its vreg slope)
+                    tper, ireg = m["tper"], m["ireg"]
+                if not tper > 0:
+                    raise MeasError("DCO point (%d, %d): period %g" % (c, fi, tper))
+                res[(c, fi)] = (tper, ireg)
+                if step > tper / 45.0:   # under 45 steps a cycle: again at its period
+                    est[(c, fi)] = tper
+                    again = True
+            # the first segment's window as the deck's own .meas read it, against the script's
+            if not again and "tper" in m and abs(m["tper"] - (w0[1] - w0[0]) / DCO_NCYC) > 1e-3 * m["tper"]:
+                raise MeasError("DCO run %s: the deck's period %.4g s and the script's %.4g s differ (%s)"
+                                % (name, m["tper"], (w0[1] - w0[0]) / DCO_NCYC, rundir))
+            if again:
                 continue
             break
         else:
-            raise MeasError("DCO point (%d, %d): no settled measurement in 10 runs" % (c, fi))
+            raise MeasError("DCO run %s: no settled measurement in 10 runs" % name)
         if DCO_VARIANTS[var]["spc"] == DCO_SPC:
             var0 = var
-        done[(c, fi)] = tper
-        out[(c, fi)] = 1.0 / tper
-        if currents is not None:
-            if not m.get("ireg", 0) > 0:
-                raise MeasError("DCO point (%d, %d): no current from vreg measured (%s)" % (c, fi, rundir))
-            currents[(c, fi)] = m["ireg"]
-        if log:
-            log("  dco (%2d, %2d): %.5f GHz" % (c, fi, 1e-9 / tper))
+        for (c, fi) in seg:
+            tper, ireg = res[(c, fi)]
+            done[(c, fi)] = tper
+            out[(c, fi)] = 1.0 / tper
+            if currents is not None:
+                if not ireg > 0:
+                    raise MeasError("DCO point (%d, %d): no current from vreg measured (%s)" % (c, fi, rundir))
+                currents[(c, fi)] = ireg
+            if log:
+                log("  dco (%2d, %2d): %.5f GHz" % (c, fi, 1e-9 / tper))
     return out
 
 
@@ -243,6 +355,7 @@ def dco_settle(rundir, header, netlist, log=None, vreg=None):
         step = est / max(DCO_SPC, v["spc"])
         tstop = SETTLE_S + 1.6 * est * 1.05
         inc = (inc_head + ".param coarse=%d fine=%d vxoff=0 settle=1 trest=%.5e\n" % (c, fi, DCO_SETTLE * est)
+               + _code_sources(header_value(header, "vdd"), [(0.0, c, fi)])
                + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=1\n" % (step, tstop, SETTLE_S)
                + ".options method=trap %s\n" % v["opts"])
         with open(os.path.join(rundir, "model_dco.inc"), "w") as f:
@@ -293,23 +406,33 @@ def tdc_tau_guess(corner):
 
 def tdc_plan(tau):
     """Phases: rising window (stop minus start rising) and falling window (stop minus start
-    falling). Where the code moves, +-(8 tau + 4 ps): 2 ps steps over the middle +-(4 tau + 2 ps),
-    where a locked loop's samples fall, 4 ps steps over the rest (2 ps throughout where the span
-    is +-48 ps or less, ff, so the table keeps over 100 rows); one saturated read 8 ps beyond
-    each end; the rest of the period every 500 ps (the reference steady low or high). A 2 ps
-    sweep over the whole +-150 ps would take three times the run (the budget is 15 minutes a
-    corner for every measurement and the model), and past the span the code stays saturated."""
-    w1 = 2 * math.ceil((4.0 * tau + 2.0) / 2.0)
-    w = w1 + 4 * math.ceil((8.0 * tau + 4.0 - w1) / 4.0)
+    falling), each where the code moves, +-(8 tau + 4 ps), and the reference steady low or high.
+    Rising window (the loop's samples, and the model's code edges): a step h over the middle
+    +-(4 tau + h), where a locked loop's samples fall, 2 h over the rest (h throughout where the
+    span is +-48 ps or less, ff), one saturated read 8 ps beyond each end; h = 2 ps, or 4 ps where
+    tau is 10 ps or more (ss): each code edge, the midpoint of the reads on either side, is then
+    known to h / 2 (h in the outer quarters), tau / 5 or better in the middle, and tau (the
+    slope of a line through the 16 edges) to about h / 60 (under 0.1 ps).
+    Falling window (the reference's falling edge: only while the loop acquires): the saturated
+    ends, one read 8 ps beyond each, and reads every 2 tau (rounded up to 2 ps) between, so each
+    code there is known to a code or two. The rest of the period every 500 ps. Reads are the run's
+    cost (a read a stop edge, 250-320 ps apart): 51 + 11 + 6 at tt where the earlier plan read the
+    falling window as finely as the rising one (108)."""
+    h = 4 if tau >= 10.0 else 2
+    w1 = h * math.ceil((4.0 * tau + h) / h)
+    w = w1 + 2 * h * math.ceil((8.0 * tau + 4.0 - w1) / (2 * h))
     if w <= 48:
-        w1 = w = 2 * math.ceil((8.0 * tau + 4.0) / 2.0)
-    win = [float(p) for p in range(-w1, w1 + 1, 2)]
-    win += [s * float(p) for s in (-1, 1) for p in range(w1 + 4, w + 1, 4)]
-    win += [-(w + 8.0), w + 8.0]
-    win = sorted(set(win))
+        w1 = w = h * math.ceil((8.0 * tau + 4.0) / h)
+    rise = [float(p) for p in range(-w1, w1 + 1, h)]
+    rise += [s * float(p) for s in (-1, 1) for p in range(w1 + 2 * h, w + 1, 2 * h)]
+    rise += [-(w + 8.0), w + 8.0]
+    rise = sorted(set(rise))
+    hf = 2 * math.ceil(tau)
+    nf = int(math.ceil(w / hf))
+    fall = sorted(set([float(k * hf) for k in range(-nf, nf + 1)] + [-(w + 8.0), w + 8.0]))
     rest_low = [-1500.0, -1000.0, -500.0]     # reference low: dt in -2000..0
     rest_high = [500.0, 1000.0, 1500.0]       # reference high: dt in 0..2000
-    return win, win, rest_low, rest_high
+    return rise, fall, rest_low, rest_high
 
 
 _pwl = tm.pwl_edges       # the TDC bench's PWL writer (same EDGE_PS and OFS_PS)

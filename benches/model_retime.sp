@@ -13,6 +13,9 @@
 * model_retime.inc holds: the corner's header and leaf netlist (retime is a leaf) and
 * .param fck dph nhalf.
 .include model_retime.inc
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse
 .param mm=0
 .param per={1/fck}
 .param thalf={4/fck + dph}

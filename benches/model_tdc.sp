@@ -40,7 +40,9 @@ Cq15 q15 0 {0.1f*cscale + cwire*cscale}
 * default: on 26 reads at tt it gave the same codes as 1e-4 in 10 % less time (a 5 ps step moved
 * 4 of them); the script reruns at 1e-4 (its parameter file) if a run aborts.
 * uic: the flops' set-reset latches are bistable at DC; the first pulses are not read.
-.options rshunt=1e12 method=gear
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse rshunt=1e12 method=gear
 .csparam tstop={tstop}
 .control
 tran 1p $&tstop 0 2p uic

@@ -38,7 +38,9 @@ Cq13 q13 0 {0.1f*cscale + cwire*cscale}
 Cq14 q14 0 {0.1f*cscale + cwire*cscale}
 Cq15 q15 0 {0.1f*cscale + cwire*cscale}
 * as model_tdc.sp: gear, reltol 1e-4, at most 2 ps, uic
-.options rshunt=1e12 reltol=1e-4 method=gear
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse rshunt=1e12 reltol=1e-4 method=gear
 .control
 tran 1p 1.85n 0 2p uic
 meas tran ra1 when v(xtdc.a1)=v(xtdc.b1) cross=1 td=600p

@@ -35,7 +35,9 @@ Xob ph0 clk vrego vddo 0 obuf
 Cclk clk 0 20f
 Cckd ckd 0 2f
 .ic v(ph0)={vref} v(xdco.ph1)=0 v(xdco.ph2)={vref}
-.options method=trap rshunt=1e12
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse method=trap rshunt=1e12
 .control
 tran $&tstep $&tstop 0 $&tstep uic
 meas tran iavg avg i(vreg) from=$&tmeas0 to=$&tstop

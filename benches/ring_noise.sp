@@ -40,7 +40,9 @@ Vh0 ph0 0 dc 0 ac 1
 Vh1 ph1 0 dc 0
 Vh2 ph2 0 dc 0
 Hs sense 0 Vh0 1
-.options rshunt=1e9
+* sparse: the Sparse 1.3 matrix solver, not KLU (ngspice's default): the same waveforms to the
+* last digit written, in 75-85 % of the time (a TDC read and a DCO point, tt, 2026-12-22)
+.options sparse rshunt=1e9
 .control
 set filetype=ascii
 .include points.inc
