@@ -37,10 +37,8 @@ At the corner it runs in ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGN
    - tdc.csv `dt_ps,q`: dt = divided rising edge minus reference rising edge at the TDC's pins,
      q = the 16 outputs as an integer (bit i = q_i), from -2000 to +2000 ps: where the code moves
      in the rising window (dt near 0) and in the falling window (dt near +-2000)
-     (model_meas.tdc_plan: in the rising window h over the middle +-(4 tau + h), 2 h over the rest
-     of the span +-(8 tau + 4 ps), one saturated read beyond each end, h = 2 ps, 4 ps where tau
-     is 10 ps or more; in the falling window every 2 tau and the saturated ends), and every 500
-     ps elsewhere;
+     (model_meas.tdc_plan: 2 ps over the middle +-(4 tau + 2 ps), 4 ps over the rest of the span
+     +-(8 tau + 4 ps), one saturated read beyond each end), and every 500 ps elsewhere;
    - delays.csv `name,value`: div_delay_ps (ckd rising to div rising), div_latency_cycles (the ck
      edge that launches the first div edge after hold falls, counting the first ck edge after the
      fall as 1, minus N; at N = 10 and 5 GHz: by design and by benches/div.py the same at every
@@ -355,9 +353,11 @@ def measure_tdc(wd, data, header, netlist, corner, tau_line):
     log("tdc: sweep laid out for a %.2f ps stage" % tau0)
     r = mm.tdc_measure(os.path.join(wd, "tdc"), header, netlist, tau0, log=log)
     rows = r["rows"]
-    # The model's reader wants 100 rows or more (the plan reads 58-72): between two measured
-    # reads of the same code (the saturated stretches) the table repeats that code every 50 ps.
-    # No lookup moves: the nearest measured read on either side has that code.
+    # The model's reader wants 100 rows or more (a plan of fewer reads, 58-72, read the middle
+    # code edges up to 2 ps later at tt through the reads' history: not used, the report of the
+    # budget-model branch): between two measured reads of the same code (the saturated
+    # stretches) the table repeats that code every 50 ps. No lookup moves: the nearest measured
+    # read on either side has that code.
     fill = []
     for (d0, q0, _), (d1, q1, _) in zip(rows, rows[1:]):
         if q0 == q1:

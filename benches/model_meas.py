@@ -406,33 +406,23 @@ def tdc_tau_guess(corner):
 
 def tdc_plan(tau):
     """Phases: rising window (stop minus start rising) and falling window (stop minus start
-    falling), each where the code moves, +-(8 tau + 4 ps), and the reference steady low or high.
-    Rising window (the loop's samples, and the model's code edges): a step h over the middle
-    +-(4 tau + h), where a locked loop's samples fall, 2 h over the rest (h throughout where the
-    span is +-48 ps or less, ff), one saturated read 8 ps beyond each end; h = 2 ps, or 4 ps where
-    tau is 10 ps or more (ss): each code edge, the midpoint of the reads on either side, is then
-    known to h / 2 (h in the outer quarters), tau / 5 or better in the middle, and tau (the
-    slope of a line through the 16 edges) to about h / 60 (under 0.1 ps).
-    Falling window (the reference's falling edge: only while the loop acquires): the saturated
-    ends, one read 8 ps beyond each, and reads every 2 tau (rounded up to 2 ps) between, so each
-    code there is known to a code or two. The rest of the period every 500 ps. Reads are the run's
-    cost (a read a stop edge, 250-320 ps apart): 51 + 11 + 6 at tt where the earlier plan read the
-    falling window as finely as the rising one (108)."""
-    h = 4 if tau >= 10.0 else 2
-    w1 = h * math.ceil((4.0 * tau + h) / h)
-    w = w1 + 2 * h * math.ceil((8.0 * tau + 4.0 - w1) / (2 * h))
+    falling). Where the code moves, +-(8 tau + 4 ps): 2 ps steps over the middle +-(4 tau + 2 ps),
+    where a locked loop's samples fall, 4 ps steps over the rest (2 ps throughout where the span
+    is +-48 ps or less, ff, so the table keeps over 100 rows); one saturated read 8 ps beyond
+    each end; the rest of the period every 500 ps (the reference steady low or high). A 2 ps
+    sweep over the whole +-150 ps would take three times the run (the budget is 15 minutes a
+    corner for every measurement and the model), and past the span the code stays saturated."""
+    w1 = 2 * math.ceil((4.0 * tau + 2.0) / 2.0)
+    w = w1 + 4 * math.ceil((8.0 * tau + 4.0 - w1) / 4.0)
     if w <= 48:
-        w1 = w = h * math.ceil((8.0 * tau + 4.0) / h)
-    rise = [float(p) for p in range(-w1, w1 + 1, h)]
-    rise += [s * float(p) for s in (-1, 1) for p in range(w1 + 2 * h, w + 1, 2 * h)]
-    rise += [-(w + 8.0), w + 8.0]
-    rise = sorted(set(rise))
-    hf = 2 * math.ceil(tau)
-    nf = int(math.ceil(w / hf))
-    fall = sorted(set([float(k * hf) for k in range(-nf, nf + 1)] + [-(w + 8.0), w + 8.0]))
+        w1 = w = 2 * math.ceil((8.0 * tau + 4.0) / 2.0)
+    win = [float(p) for p in range(-w1, w1 + 1, 2)]
+    win += [s * float(p) for s in (-1, 1) for p in range(w1 + 4, w + 1, 4)]
+    win += [-(w + 8.0), w + 8.0]
+    win = sorted(set(win))
     rest_low = [-1500.0, -1000.0, -500.0]     # reference low: dt in -2000..0
     rest_high = [500.0, 1000.0, 1500.0]       # reference high: dt in 0..2000
-    return rise, fall, rest_low, rest_high
+    return win, win, rest_low, rest_high
 
 
 _pwl = tm.pwl_edges       # the TDC bench's PWL writer (same EDGE_PS and OFS_PS)

@@ -98,10 +98,7 @@ noise at a reference edge, a drift step).
 - **TDC** (R2): at each divided rising edge, dt = t_div - (the reference rising edge nearest in
   the period: the last one if dt < 2,000 ps, else the next one); tdc_q = the measured point nearest
   dt (the table's own steps), held until the next divided edge. The measured transfer covers
-  the whole period, so the falling window (q0 = 0) and saturation are the transistors' (the
-  rising window's middle half read every 2 ps and its outer quarters every 4 ps, so each code
-  edge to 1 or 2 ps, twice those steps where tau is 10 ps or more; the falling window, met only
-  while the loop acquires, every 2 tau: benches/model_meas.py, tdc_plan).
+  the whole period, so the falling window (q0 = 0) and saturation are the transistors'.
 - **RETIME**: ckr rises retime_cycles DCO edges after the first DCO edge at or after the
   reference's falling edge plus retime_aperture_ps, and retime_delay_ps after that edge; it falls
   the same way after each reference rising edge (retime_fall_cycles, retime_fall_delay_ps,
