@@ -87,6 +87,7 @@ non-zero; nothing is skipped.
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -354,6 +355,12 @@ def main():
     if not (wd and header and netlist):
         raise BenchError("run through signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are needed")
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    # the deck as it stands when the bench starts, copied into the run folder: every seed's run
+    # reads the copy, so an edit of benches/buffer.sp during a run cannot reach it halfway
+    global DECK
+    os.makedirs(wd, exist_ok=True)
+    shutil.copyfile(DECK, os.path.join(wd, "buffer.sp"))
+    DECK = os.path.abspath(os.path.join(wd, "buffer.sp"))
     if not re.search(r"(?i)\bobuf\b", dm.text_of(netlist)):
         raise BenchError("the netlist does not hold the obuf leaf")
     vdd = dm.header_value(header, "vdd")
