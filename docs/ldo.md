@@ -221,6 +221,8 @@ on one core, `signoff sim signoff/lomvar.toml ldo --corner C -j 1 --out build/q4
 - **E** ff: the sweeps one ngspice run a load: stopped in the same sweep (wall 83 s).
 - **F** ff: as E, a stopped sweep run once more on a grid offset by 0.5 mV (the bench as
   committed; the light load's sweep took it). Wall 185 s. The tables give D at tt and ss, F at ff.
+  **H** tt / ss: the bench and cell as committed (commit b25a956's files), wall 176 / 167 s: every
+  figure equal to D's.
   D and C differ only in the dc sweeps' starting points: vreg by 1 uV at most, `dc_err_pct` by
   0.0003 % at most, every transient and noise figure equal.
 
