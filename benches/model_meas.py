@@ -695,6 +695,10 @@ LDO_STEP_T0 = 100e-9        # the step's mid-edge, after the operating point's o
 LDO_NOISE_F = (1e3, 1.25e8) # .noise span (the model draws vreg's noise at 250 MHz: Nyquist 125 MHz)
 LDO_START_RAMP = 100e-9     # vdd's power-up ramp
 LDO_START_SPAN = 12e-6      # the power-up run (about 3 x the logic's 4.1 us wait)
+# The power-up run's largest step: at 2 ns trap stopped where the precharge's Schmitt stage flips
+# (tt, 1.49 us, the model bench's own load; run V-1, docs/failures.md 99); 0.2 ns ran through at
+# tt, ss and ff (about 20 s a run)
+LDO_START_TMAX = 0.2e-9
 LDO_RACE_STEP_V = 0.2e-3    # a race step: vreg within it counts as settled (design review P2)
 # the cell's start-up .ic lines (STATUS of the regulator's helper; none: every node from 0 V)
 LDO_START_IC = ""
@@ -800,7 +804,7 @@ def ldo_startup(rundir, header, i0, gl, v_final, ldo_sp=LDO_SP):
     tstop = LDO_START_RAMP + LDO_START_SPAN
     t, (v, _) = _ldo_transient(rundir, "model_ldo_start.sp", "ldo_start.txt", header, ldo_sp,
                                [("i0", i0), ("gl", gl), ("tramp", LDO_START_RAMP), ("tstop", tstop),
-                                ("tmax", 2e-9)], LDO_START_IC, tstop, "regulator start-up", 1e-6)
+                                ("tmax", LDO_START_TMAX)], LDO_START_IC, tstop, "regulator start-up", 1e-6)
     out = np.abs(v - v_final) > LDO_RACE_STEP_V
     out[t < LDO_START_RAMP] = True
     idx = np.nonzero(out)[0]

@@ -834,7 +834,10 @@ last. Figures are from the runs named.
     pmos, leaked across the 11.5 Mohm filter resistor like 4.8 Mohm at ss and raised vreg's noise
     to 5.89 nV/sqrt(Hz) against the plan's 6 (RVT: 5.65); at ff the bench's DC sweeps failed to
     converge until they ran one load a run from a nodeset, with a retry on a grid offset by 0.5 mV
-    (docs/ldo.md).
+    (docs/ldo.md). The model bench's power-up deck (benches/model_ldo_start.sp, at most 2 ns a step)
+    then stopped the same way at the flip, 1.49 us at tt under the model bench's own DCO load (run
+    V-1, the merged branches at tt, 2026-12-22); it passed at 0.5 and 0.2 ns at tt, ss and ff, and
+    runs at 0.2 ns now.
 
 100. **An edit of the buffer bench's deck reached a run in progress** (bench `buffer`, run O-1,
     2026-12-22, development session): the script ran benches/buffer.sp from the source tree for
