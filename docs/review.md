@@ -54,12 +54,12 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | Q1 | the sign-off does not fit CI | run R-5 (the clean-clone CI of commit 76356e4): 84.1 minutes, about 600 core-minutes, exit 0, with compare at tt only and the flow out; pending `Q1` and the bench budgets | pending |
 | Q2 | the logic's cells and power | pending `Q2`, `logic_size`, `logic_power` (not built in this issue) | pending |
 | Q3 | rows off their lock codes after the ramp, the pull-in gear | relock after the ramp met within 2 us at every corner and wire load (run R-5); pending `Q3`, `pull_in_check`, `relock_stretch`, `ctrl_recal` | pending |
-| Q4 | the regulator's ideal switch; its power and capacitance in no budget | the regulator's power in the datasheet (sections 5 and 11, runs R-5 and G-6); pending `Q4` (the switch, the area estimate) | pending |
+| Q4 | the regulator's ideal switch; its power and capacitance in no budget | the precharge switch is FinFETs (a pmos RVT of 8 fins behind a six-FinFET Schmitt stage, `spice/ldo.sp`): bench `ldo` at tt, ss and ff (`docs/ldo.md`; the switch opens 1.09-1.93 us after `vdd`, vreg within 23 uV of the ideal switch's) and the model bench's power-up run (`docs/failures.md` 99); the regulator's area estimated in `docs/ldo.md` (about 0.009 mm2, its 50 pF filter capacitor a lower bound); its power in the datasheet (sections 5 and 11); pending `Q4` (the whole IP's area, the Schmitt's ideal low-pass) | partly pending |
 | Q5 | latches without reset | pending `Q5` (no standard-cell memory yet) | pending |
 | Q6 | one scaling for every row's drift | pending `Q6` | pending |
 | Q7 | recalibration in closed loop | pending `Q7`, `ctrl_recal` | pending |
 | Q8 | CI's frame | run R-5 within 105 minutes and 840 core-minutes with compare at tt only and the flow out; pending `Q8` | pending |
 | Q9 | the model's relock misses at tt with doubled wires | the miss stands in `signoff/pending` with its figure (22.24 %, run R-5, `docs/failures.md` 94); pending `Q9` for its cause | pending |
-| Q10 | the loop bench at N = 20 and tt only | pending `Q10` | pending |
+| Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs S-1 to S-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs S-1 to S-10 (no planted fault) |
 | Q11 | the precharge released before the chip's reference settles | pending `Q11` | pending |
 | Q12 | lock waits on the zero's tail | seen in run R-5's transistor lock (`docs/plots/lock_transient.png`); pending `Q12` | pending |
