@@ -777,7 +777,7 @@ last. Figures are from the runs named.
     at the load code, started at the DC point (benches/model_ldo_run.sp, `ldo_run` in
     benches/model.py), moves the model's vreg at every supply by its offset (+0.12 / +0.10 /
     +0.15 mV at tt / ss / ff, wires = 1; +0.12 mV at tt with doubled wires). The same transistor
-    runs (K-2, K-4, K-5: the new compare deck, R-5's tables and calibrated state) against the
+    runs (CK-2, CK-4, CK-5: the new compare deck, R-5's tables and calibrated state) against the
     model before and after: ss 96.0 / 124.0 ns (22.6 %) -> 124.0 / 124.0 ns (0.01 %), trajectory
     2.77 -> 1.23 %; tt with doubled wires 104.1 / 116.1 ns (10.3 %) -> 112.1 / 116.1 ns (3.4 %);
     tt 108.0 / 124.0 ns (12.9 %) -> 119.9 / 124.0 ns (3.2 %). A first version started the
@@ -785,17 +785,17 @@ last. Figures are from the runs named.
     then relocked in 248 ns against 124 ns. The model bench takes the same offset.
 
 96. **The compare deck at ff still aborts** (bench `compare` at ff; the fourth and fifth recorded
-    attempts after entry 84's three; runs K-3, K-6, K-7, K-8, 2026-12-22, development session).
-    K-3, the new deck at ff (R-5's ff tables and calibrated state): "singular matrix: check node
+    attempts after entry 84's three; runs CK-3, CK-6, CK-7, CK-8, 2026-12-22, development session).
+    CK-3, the new deck at ff (R-5's ff tables and calibrated state): "singular matrix: check node
     xtop.xdco.fr57" and "n.xtop.xdco.xf57.nvp#di" (the internal drain node of a fine cell's pmos,
     whose source and drain both sit on the ring node), then "Timestep too small" at 44.33 ns, 17 ps
     after a fall of ckr and 2 ns from any logic event; the review's run had the same at fine driver
-    17 at 79.15 ns. K-6, the same with `rshunt = 1e12` (the model bench's DCO decks run with it):
+    17 at 79.15 ns. CK-6, the same with `rshunt = 1e12` (the model bench's DCO decks run with it):
     "singular matrix" at the thermal node of a divider transistor (xtop.xdiv.xc1.nmpc#t) and the
     abort at 31.11 ns, 0.83 ns after a ckr rise. The aborts come at no edge the step guard knows,
-    at internal nodes of the kit's BSIM-CMG devices once trap's step has collapsed. K-7 (the
-    Sparse solver in place of KLU) aborted at 44.3308 ns, where K-3 did (44.3312 ns), at the same
-    node: the instant is the circuit's, not the solver's. K-8 (trap with xmu = 0.4, a little of
+    at internal nodes of the kit's BSIM-CMG devices once trap's step has collapsed. CK-7 (the
+    Sparse solver in place of KLU) aborted at 44.3308 ns, where CK-3 did (44.3312 ns), at the same
+    node: the instant is the circuit's, not the solver's. CK-8 (trap with xmu = 0.4, a little of
     backward Euler's damping) aborted at 23.02 ns at xtop.xdco.xf59.nvp#di. Not fixed (the fine
     cell's pmos with source and drain on one node, Vds = 0 inside the device, is the suspect; a
     change of the DCO's cell is not in this issue): compare at ff stands in signoff/pending with

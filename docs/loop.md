@@ -47,6 +47,17 @@ text with six significant digits, 0.05 ps at 40 ns. Until 2026-12-22 a short fir
 deck (`prerun/`, 43 ns) gave the edge and the full run followed: 14.5 minutes of CI's critical
 path in run R-4.
 
+Since the compare deck's bench clock (2026-12-22, design review Q1; Compare mode below) the presets
+go in the same way: four to six rows on the 1 GHz bench clock from 5.5 ns, the hand-over to ckr at
+14.9 ns and `run` in the slot from 13.5 ns (it was 32.5 ns), taken at ckr's rise near 15.6 ns, the
+same phase against the reference as before. Run L-3 (`benches/loop.py --cycles 9` on R-5's tt
+header, 2026-12-22, development session; a start check: 9 cycles cannot hold the 32-cycle window,
+so the bench stopped on its window check after the deck): every preset read back, the deck paused
+at the first divided edge 6.32 ns after `run` and moved the reference 835.95 ps earlier (L-2:
+857.6 ps), the edge landed -350.0 ps from its reference edge as asked, and the first six fresh
+errors were -8. L-3b, the same with the FinFET precharge switch (design review Q4): the same pause
+and move to 0.01 ps, the same errors, vreg 619.553 mV against 619.552.
+
 Run L-2 (`signoff sim signoff/lomvar.toml loop --corner tt`, wires = 1 and 2 side by side, the
 deck's own start and the preset's fraction of docs/failures.md 90-91, commit b3729a8's bench before
 its largest step became 3.9996 ps, 2026-12-22, development session, the machine at load 2-5 of 8):
@@ -510,13 +521,13 @@ machine at load 7-10 of 8 with five helpers' benches beside them):
 
 | run | corner | span | wall | s a simulated ns | start phase (asked) | relock, transistors | model before / after the vreg fix | trajectory |
 |---|---|---|---|---|---|---|---|---|
-| K-1 | tt | 41.5 ns (3 cycles past the step) | 531 s | 12.8 | -85.5 ps (-3.49) | not in the run | - | - |
-| K-2 | ss | 170.4 ns | 2,727 s | 16.0 | -108.5 ps (-0.57) | 123.98 ns | 95.98 / 123.96 ns | 2.77 / 1.23 % |
-| K-4 | tt, wires = 2 | 162.4 ns | 2,869 s | 17.7 | -58.6 ps (+2.64) | 116.14 ns | 104.14 / 112.14 ns | 0.99 / 0.69 % |
-| K-5 | tt | 170.4 ns | 3,004 s | 17.6 | -85.5 ps (-3.49) | 123.96 ns | 107.96 / 119.95 ns | 1.03 / 0.63 % |
-| K-3, K-6, K-7, K-8 | ff | aborted at 44.33, 31.11, 44.33, 23.02 ns | | | | | | |
+| CK-1 | tt | 41.5 ns (3 cycles past the step) | 531 s | 12.8 | -85.5 ps (-3.49) | not in the run | - | - |
+| CK-2 | ss | 170.4 ns | 2,727 s | 16.0 | -108.5 ps (-0.57) | 123.98 ns | 95.98 / 123.96 ns | 2.77 / 1.23 % |
+| CK-4 | tt, wires = 2 | 162.4 ns | 2,869 s | 17.7 | -58.6 ps (+2.64) | 116.14 ns | 104.14 / 112.14 ns | 0.99 / 0.69 % |
+| CK-5 | tt | 170.4 ns | 3,004 s | 17.6 | -85.5 ps (-3.49) | 123.96 ns | 107.96 / 119.95 ns | 1.03 / 0.63 % |
+| CK-3, CK-6, CK-7, CK-8 | ff | aborted at 44.33, 31.11, 44.33, 23.02 ns | | | | | | |
 
-K-1's waveforms, read before the figures: the bench clock's 13 rows read back on the bus, ckr runs
+CK-1's waveforms, read before the figures: the bench clock's 13 rows read back on the bus, ckr runs
 from the start at the reset codes (rising about 1 ns after each reference fall), the DCO leaves
 its reset codes at 13 ns (row 20's code is written then: RATIO names row 20 until its write), vreg falls from its .ic at vref to 619.6 mV within
 5 ns, the divider starts 6.3 ns after `run` and the reference's step lands at 28.5 ns. The start
