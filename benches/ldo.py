@@ -27,8 +27,6 @@ and the few waveforms the script reads back, as wrdata text).
      failed at some loads);
    - power-up: vdd 0 -> vdd over 100 ns from 10 ns, vref present throughout, the load as a plain
      conductance (fine 32's current at vref), 4 us: the settle time to within 0.2 mV of the end;
-     the precharge switch's opening (its gate pg rising through vdd/2 after the ramp) and vf - vref
-     there and at 4 us (the filter's precharge error and the switch's charge on Cf);
    - the uic start of whole-loop decks (the .ic lines in spice/ldo.sp's header), fine-32 load, 60 ns.
 3. The DCO's frequency error for a vdd step (plan: <= 0.5 % at DC, <= 0.05 % within 100 ns):
      err(t) = (df/dvreg * (vreg(t) - vreg_0) + df/dvdd * (vdd(t) - vdd_0)) / f
@@ -70,8 +68,7 @@ SPAN = 100e-9                    # the window after each step the step error loo
 VREF_NOISE = 100e-9              # V/rtHz, the chip reference's own noise (assumption)
 KB = 1.380649e-23
 TIMEOUT = 900
-NODES = ("vreg", "xldo.vf", "xldo.npor", "xldo.nx", "xldo.nb", "xldo.nt", "xldo.nm", "xldo.o1", "xldo.g",
-         "xldo.sn", "xldo.sp", "xldo.ns", "xldo.sfb", "xldo.pg")   # the last five: the precharge's Schmitt stage
+NODES = ("vreg", "xldo.vf", "xldo.npor", "xldo.nx", "xldo.nb", "xldo.nt", "xldo.nm", "xldo.o1", "xldo.g")
 
 
 class LdoError(RuntimeError):
@@ -358,15 +355,11 @@ def main():
     loads["heavy"] = {"i": HEAVY * i00, "g": HEAVY * i00 * g_rel, "c": cdco}
     loads["light"] = {"i": i63, "g": i63 * g_rel, "c": cdco}
 
-    # 2a. dc sweeps of vdd at every load, one ngspice run a load, each starting from the
-    # precharge's DC state (npor and the switch's gate at vdd, the Schmitt's output low) as its
-    # nodeset: an op after another load's sweep in the same run failed at ff (docs/ldo.md, failure 13)
+    # 2a. dc sweeps of vdd at every load
     names = ["f0", "f32", "f63", "heavy", "light"]
-    pre = [".nodeset v(xldo.npor)={vdd0} v(xldo.ns)=0 v(xldo.sfb)=0 v(xldo.sn)=0 v(xldo.pg)={vdd0} "
-           "v(xldo.vf)={vref} v(vreg)={vref}"]
-    dcr = {}
+    ctl = []
     for n in names:
-        ctl = [load_alter(loads[n])]
+        ctl.append(load_alter(loads[n]))
         ctl.append("""dc vdd 0.6 0.76 0.001
 meas dc v_lo find v(vreg) at=%.6g
 meas dc v_hi find v(vreg) at=%.6g
@@ -383,17 +376,8 @@ echo res %s_dropout $&dro""" % (VLO, VHI, vdd, vdd, n, n, n, n, n))
         if n == "f32":   # the nodes at the corner's vdd: .nodeset of the op-based runs below
             for k, node in enumerate(NODES):
                 ctl.append("meas dc nd%d find v(%s) at=%.6g\necho res node%d $&nd%d" % (k, node, vdd, k, k))
-        try:
-            r, _ = b.run("reg_dc_%s" % n, 2, {}, "\n".join(ctl), ics=pre)
-        except LdoError as e:
-            # a sweep point that ngspice cannot solve (at ff, light load, vdd 0.691 V: failure 13):
-            # the same sweep once more on a grid offset by half a step (the measures interpolate)
-            if not re.search(r"(?i)timestep too small|aborted", str(e)):
-                raise
-            say("dc sweep %s stopped; again on a grid offset by 0.5 mV" % n)
-            ctl[1] = ctl[1].replace("dc vdd 0.6 0.76 0.001", "dc vdd 0.6005 0.7605 0.001")
-            r, _ = b.run("reg_dc_%s_b" % n, 2, {}, "\n".join(ctl), ics=pre)
-        dcr.update(r)
+        ctl.append("destroy all")
+    dcr, _ = b.run("reg_dc", 2, {}, "\n".join(ctl))
     # an op from nothing fails at some loads (gmin and source stepping both): start it near the answer
     nodeset = [".nodeset " + " ".join("v(%s)=%.6g" % (node, dcr["node%d" % k]) for k, node in enumerate(NODES))]
 
@@ -446,16 +430,9 @@ echo res nmax_reg $&nmax2
                                       "tdn": 1.0, "iload": 0.0, "gload": ld["i"] / vref,
                                       "vgref": 0.0, "cload": ld["c"]},
                    """tran 1n 4u 0 1n
-let vhalf = v(vdd) / 2
-let vsw = v(xldo.pg) - vhalf
-meas tran topen when vsw=0 rise=1 from=120n
+let vsw = v(vdd) - v(xldo.npor)
+meas tran topen when vsw=0.35 fall=1
 echo res topen $&topen
-let vfe = v(xldo.vf) - v(vref)
-meas tran vf_open find vfe at=$&topen
-echo res vf_open $&vf_open
-meas tran vf_end find vfe at=4u
-echo res vf_end $&vf_end
-wrdata powerup_nodes.txt v(vdd) v(xldo.npor) v(xldo.ns) v(xldo.pg) v(xldo.vf) v(vreg)
 linearize v(vreg)
 wrdata powerup.txt v(vreg)""")
     t, (v,) = read_wr(os.path.join(dpu, "powerup.txt"))
@@ -571,8 +548,6 @@ wrdata powerup.txt v(vreg)""")
         ("pass_loss_uw", 1e6 * i_load_c * (vdd - dcr["f32_vc"])),
         ("settle_ns", 1e9 * settle_pu),
         ("precharge_open_us", 1e6 * (pu_res["topen"] - 10e-9)),
-        ("precharge_vf_open_uv", 1e6 * pu_res["vf_open"]),
-        ("precharge_vf_end_uv", 1e6 * pu_res["vf_end"]),
         ("uic_dev_mv", 1e3 * uic_dev),
         ("uic_settle_ns", 1e9 * uic_settle),
         ("band", c5),

@@ -14,59 +14,26 @@
 * started from 0 in a uic transient and took 100 ns to settle: docs/ldo.md, failure 1.)
 * vref reaches the pair through Rf-Cf, a low-pass at 320 Hz (tt) that removes vref's own noise above
 * 1 kHz (assumed 100 nV/rtHz white from the chip's reference); Rf's own thermal noise is 1.3 nV/rtHz
-* at vf at 100 kHz and less above. At power-up the pmos switch Npre shorts Rf (precharges Cf to vref,
-* tau 46-105 ns) until a one-shot (Rpor-Cpor from vdd, tau 2 us) opens it through a FinFET Schmitt
-* stage and an inverter (its gate pg rises once npor passes half of vdd): 1.5 us (tt) after vdd
-* starts to rise, 1.9 us (ss), 1.1 us (ff): docs/ldo.md, runs D and F.
+* at vf at 100 kHz and less above. At power-up Spre shorts Rf (precharges Cf to vref in about 50 ns)
+* until a one-shot (Rpor-Cpor from vdd, tau 2 us) opens it: v(vdd) - v(npor) falls under 0.35 V
+* 1.3-1.5 us (tt), 1.7 us (ss), 1.1 us (ff) after vdd rises.
 * Start from a uic transient (whole-loop decks, instance named Xldo, vreg on the deck's net vreg):
 *   .ic v(vreg)={vref} v(xldo.vf)={vref} v(xldo.npor)={vdd}
-* (vreg and the filter node at vref, the one-shot node at vdd: the Schmitt stage reads npor high and
-* Npre's gate goes to vdd within a few ps, with vf already at vref). The amplifier's own nets
+* (vreg and the filter node at vref, the one-shot node at vdd: Spre open). The amplifier's own nets
 * start at 0 and settle within 1 ns. vreg then moves from vref to its own DC value at the DCO's load
 * (vref - 0.08 % at tt, - 0.07 % at ff: within 0.2 mV after 1.2 and 0.25 ns; vref - 0.25 % at ss, where
 * the loop is slower: 18 ns); a deck may start vreg at the ldo bench's vreg_f32_mv instead.
-* Device count: 20 FinFETs (11 in the regulator, 9 in the precharge: Schmitt 6, inverter 2, switch 1);
-* ideal parts: Rf Cf Rpor Cpor Rfb Cfb Rb Rb2 R2 Cout and wire loads.
+* Device count: 11 FinFETs; ideal parts: Rf Cf Spre Rpor Cpor Rb Rb2 R2 Cout and wire loads.
 .subckt ldo vdd vref vreg vss
-* --- power-on one-shot, its Schmitt stage and the precharge switch (design review P2, Q4)
-* Rpor-Cpor: npor follows vdd with tau 2 us (x rscale x cscale: 1.45-2.65 us, ff-ss)
+* --- power-on one-shot and the vref filter (ideal parts, design review P2)
 Rpor vdd npor {2meg*rscale}
 Cpor npor vss {1p*cscale}
-* Schmitt stage on npor (6 FinFETs, output ns: high while npor is low). Thresholds in npor / vdd, a
-* slow ramp (docs/ldo.md): rising 0.50-0.51, falling 0.33-0.35 at ss-ff, so the switch opens when
-* npor has charged halfway (tau x ln 2 after vdd's rise: 1.0-1.9 us, ff-ss) and only closes again
-* on a fall of about 115 mV, well beyond any ripple on vdd (the ideal switch had 40 mV)
-* nmos side (sets the rising threshold): LVT stack of 4 + 2 fins against a 1-fin RVT feedback
-* device (Nsn3, gate on sfb, pulling sn toward vdd): 4 fins in Nsn1 bring the rising threshold down
-* from 0.59 (RVT 4 + 2) to 0.51 of vdd, halfway up npor's RC
-Nsn1 sn npor vss vss nmos_lvt l=21n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
-Nsn2 ns npor sn vss nmos_lvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nsn3 vdd sfb sn vss nmos_rvt l=21n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-* pmos side (sets the falling threshold): RVT stack of 2 + 2 fins against a 1-fin RVT feedback
-* device to vss (Nsp3): falling threshold 0.33-0.35 of vdd, about 0.17 vdd of hysteresis
-Nsp1 sp npor vdd vdd pmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nsp2 ns npor sp vdd pmos_rvt l=21n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nsp3 vss sfb sp vdd pmos_rvt l=21n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-* the feedback devices' gates follow ns through a 300 ns low-pass (3 Mohm x 100 fF, ideal parts):
-* with their gates on ns directly every sizing tried here stopped ngspice at the snap ("timestep
-* too small" at the stack's mid node, 1-2 ns steps, docs/ldo.md failure 12); with the low-pass the
-* snap spreads out, and at DC sfb = ns, so a slow ramp's thresholds stand
-Rfb ns sfb {3meg*rscale}
-Cfb sfb vss {100f*cscale}
-* inverter to the switch's gate pg (low, switch closed, while npor is low); 1 fin each: the
-* switch's 8 fins of gate are about 0.5 fF, and pg's edge (about 1 ns) follows the Schmitt's
-Npi pg ns vdd vdd pmos_rvt l=21n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-Nni pg ns vss vss nmos_rvt l=21n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-* precharge switch across Rf: pmos RVT 8 fins between vref (source) and vf. A pmos: its source
-* sits at vref (0.61-0.63 V), so a gate at vss gives it 0.61 V of Vsg, where an nmos gated from vdd
-* would have 0.05-0.11 V. 8 fins: on-resistance at most 1.4 / 1.8 / 1.1 kohm (tt / ss / ff; 11.3 /
-* 14.6 / 8.6 kohm a fin, an op at 125 C), near the ideal switch's 1 kohm: Cf charges
-* with tau 70 / 105 / 46 ns, 17 or more time constants before the switch opens. Off (gate at vdd,
-* Vsg -0.05..-0.11 V) it is a resistor across Rf (its channel sees only the microvolts of vref -
-* v(vf)): RVT rather than LVT, at 1.2x the on-resistance, for 5x or more of that resistance (LVT:
-* 38 Mohm a fin at ss, 4.8 Mohm for 8 fins against Rf's 11.5, which raised vreg's noise at ss from
-* 5.60 to 5.89 nV/rtHz, docs/ldo.md failure 14). Bulk on vdd as every pmos here
-Npre vf pg vref vdd pmos_rvt l=21n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+* closed while v(vdd) - v(npor) > 0.35 V: from vdd's rise until npor has charged (1-2 us). 20 mV of
+* hysteresis (closes above 0.37 V, opens below 0.33 V), as a power-on detector has: without it
+* ngspice aborted at ff in the model bench's power-up deck (timestep too small at node vf as vdd's
+* ramp ended, docs/failures.md 85)
+Spre vref vf vdd npor ldo_sw
+.model ldo_sw sw vt=0.35 vh=0.02 ron=1k roff=1e15
 * 10 Mohm x 50 pF: 320 Hz (tt). Rf's noise above the corner is sqrt(4kT/Rf)/(2 pi Cf f), 1.3 nV/rtHz
 * at 100 kHz; the pair's gate leakage (a few pA at tt, more hot) drops 10-60 uV across Rf
 Rf vref vf {10meg*rscale}
@@ -131,10 +98,5 @@ Cw4 o1 vss {cwire*cscale}
 Cw5 g vss {cwire*cscale}
 Cw7 vf vss {cwire*cscale}
 Cw8 npor vss {cwire*cscale}
-Cw10 sn vss {cwire*cscale}
-Cw11 sp vss {cwire*cscale}
-Cw12 ns vss {cwire*cscale}
-Cw13 sfb vss {cwire*cscale}
-Cw14 pg vss {cwire*cscale}
 Cw9 vreg vss {cwire*cscale}
 .ends ldo

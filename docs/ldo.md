@@ -20,11 +20,7 @@ from `vreg`.
   ```
 
   `vf` is the filter's node, `npor` the power-on one-shot's (at `vdd` its switch is open). The
-  amplifier's own nets start at 0 and settle within 1 ns. The precharge's own nets (`sn`, `sp`,
-  `ns`, `sfb`, `pg`) start at 0 too: with `npor` at `vdd` the Schmitt stage's output `ns` is
-  already where it belongs (low) and the switch's gate `pg` rises to `vdd` within a few ps, while
-  `vf` sits at `vref` on both sides of the switch, so the lines need no change (run D's uic start
-  reads as run B's, table below). vreg then moves from `vref` to its own
+  amplifier's own nets start at 0 and settle within 1 ns. vreg then moves from `vref` to its own
   DC value at the load, which lies 0.07-0.25 % under `vref` (the amplifier's load regulation; table
   below, `vreg_f32_mv`): within 0.2 mV after 1.2 ns at tt, 0.25 ns at ff, but 18 ns at ss, where the
   loop's crossover at the DCO's load is only 17-24 MHz and the move is 1.4 mV (1.2 mV of it left
@@ -45,14 +41,10 @@ amplifier stages stay wideband and the loop needs no compensation network.
 | bias | `Nb`, `Rb`, `Rb2` | LVT diode 32 fins; 5.34 k + 2.16 k from `vdd` (44 uA) | 1.4 uA a fin: with 4 fins the diode's flicker, copied into `N7` and the tail, was a third of vreg's noise at ss. `nx` (0.12 V above `nb`) biases `Nfb`; the split of the 7.5 kohm (its sum sets `nb` and is kept) is `Nfb`'s trim: 0.01 kohm moves vreg's step by about 4 uV at ss, 3 uV at tt. From `vdd`: a bias from `vreg` deadlocked at power-up (failure 2); its +20 % over the supply range is inside the feedforward's trim. |
 | decoupling | `Cout` | 300 pF x cscale on `vreg` | The loop's dominant pole and the charge reservoir: with a loop transconductance of 0.03-0.7 S it sets a crossover of 17-370 MHz; the ring's 5 GHz ripple is about I / (f C) = 40-75 uV (an estimate, not measured). Per-tile sized: 6x the filter's 50 pF; a larger C would lower the crossover and the uic start's speed further at ss. |
 | vref filter | `Rf`, `Cf` | 10 Mohm x rscale, 50 pF x cscale: 320 Hz at tt (at most 10 kHz, P2) | Removes `vref`'s own noise above 1 kHz. Rf's thermal noise at `vf` is sqrt(4kT/Rf)/(2 pi Cf f): 1.3 nV/rtHz at 100 kHz. The pair's gate leakage drops 10-60 uV across Rf. |
-| one-shot | `Rpor`, `Cpor` | 2 Mohm x rscale, 1 pF x cscale from `vdd` | `npor` follows `vdd` with tau 2 us (1.45-2.65 us, ff-ss): the time the precharge stays closed. |
-| Schmitt stage | `Nsn1`-`Nsn3`, `Nsp1`-`Nsp3`, `Rfb`, `Cfb` | nmos LVT 4 + 2 fins against an RVT 1-fin feedback device to `vdd`; pmos RVT 2 + 2 fins against an RVT 1-fin feedback device to vss; feedback gates on `sfb`, ns through 3 Mohm x 100 fF (300 ns) | The six-transistor Schmitt trigger in place of the ideal switch's hysteresis (design review Q4). Rising threshold (sets the opening) 0.50-0.51 of `vdd` at ss-ff: the nmos stack's 4-fin LVT foot against the 1-fin RVT feedback device brings it from 0.59 (RVT 4 + 2) to half of `vdd`, so the switch opens at tau x ln 2 after the ramp; falling threshold 0.33-0.35 of `vdd` (pmos stack against its 1-fin feedback device): about 0.17 x `vdd` (115 mV) of hysteresis, against the ideal switch's 40 mV. The low-pass in the feedback keeps ngspice through the snap (failure 12); at DC `sfb` equals `ns`, so it leaves the thresholds of a slow ramp as they are. Thresholds from design runs K-1 (below). |
-| gate driver | `Npi`, `Nni` | inverter, RVT 1 fin each | Turns the Schmitt's output `ns` (high while `npor` is low) into the switch's gate `pg` (low: closed). 1 fin drives the switch's 8 fins of gate (about 0.5 fF) in about 1 ns at the opening (read from run C). |
-| precharge switch | `Npre` | pmos RVT 8 fins, source `vref`, drain `vf`, bulk `vdd` | A pmos, because its source sits at `vref`: a gate at vss gives it 0.61 V of Vsg, where an nmos gated from `vdd` would have 0.05-0.11 V. 8 fins: about 1.4 / 1.8 / 1.1 kohm on (tt / ss / ff, from an op, 1 fin 11.3 / 14.6 / 8.6 kohm), near the ideal switch's 1 kohm; Cf charges with tau 70 / 105 / 46 ns, 17 or more time constants before the opening. Off (gate at `vdd`, Vsg -0.05..-0.11 V) it is a resistance across Rf (its channel sees only the microvolts between `vref` and `vf`): RVT, at 1.2x LVT's on-resistance, for 5x or more of LVT's off-resistance (LVT 8 fins: 4.8 Mohm at ss against Rf's 11.5, failure 14). |
+| precharge and one-shot | `Spre` (+ `.model ldo_sw`, 1 kohm / 1e15 ohm, 0.35 V), `Rpor`, `Cpor` | switch across Rf; 2 Mohm x 1 pF from `vdd` | Spre closes once `vdd` exceeds 0.35 V and opens when `vdd - v(npor)` falls under 0.35 V: 1.44 us (tt), 1.75 us (ss), 1.12 us (ff) after `vdd` starts to rise (measured, `precharge_open_us`). Precharges Cf to `vref` in 50 ns. |
 
-20 FinFETs (every one with its `delvtrand`): 11 in the regulator, 9 in the precharge (Schmitt 6,
-inverter 2, switch 1); 10 ideal parts (Rf, Cf, Rpor, Cpor, Rfb, Cfb, Rb, Rb2, R2, Cout); 14 wire
-loads (`cwire`) on the nets the leaf drives.
+11 FinFETs (every one with its `delvtrand`), 9 ideal parts, 9 wire loads (`cwire`) on the nets
+the leaf drives.
 
 Noise model: `vref`'s own noise from the chip is assumed 100 nV/rtHz, white (a bandgap and its
 buffer); the bench puts it in as the thermal noise of a resistor `Rvn` (= (100 nV)^2 / 4kT at the
@@ -96,11 +88,6 @@ mohm, the regulator's own) differ by 0.01-0.03 nV/rtHz.
   a plain conductance of fine 32's current), 4 us: the last time vreg is more than 0.2 mV from its
   value at 4 us, counted from the start of the ramp; the precharge switch opens later with no
   visible step.
-- `precharge_open_us`: in that run, the time from the ramp's start to the switch's gate `pg`
-  rising through `vdd`/2 (before run C: `vdd - v(npor)` falling through 0.35 V, the ideal switch's
-  threshold). `precharge_vf_open_uv`, `precharge_vf_end_uv`: `vf - vref` at that time and at 4 us
-  (the precharge's error and the switch's charge on Cf at its opening; afterwards `vf` moves only
-  with Rf x Cf, 0.5 ms). The run writes `powerup_nodes.txt` (vdd, npor, ns, pg, vf, vreg) to read.
 - `uic_dev_mv`, `uic_settle_ns`: the uic start with the lines above, fine-32 load, 60 ns: the
   largest distance from the final value after 2 ns, and the last time it exceeds 0.2 mV.
 
@@ -195,157 +182,6 @@ at 6.0-6.6 ns, after a first excursion of 21 uV. Power-up: vreg follows vdd's ra
 overshoots its final value by 3.5 mV at 114 ns (just after the ramp's end, gone by 150 ns; G-3:
 0.63 mV), at tt and ss by nothing; the switch opens at 1.1-1.8 us with no step. The uic start is a
 first-order move at every corner (ss: 1.4 mV, a time constant of about 8 ns).
-
-## The precharge switch of FinFETs (design review Q4)
-
-Until this change (run B) the switch across Rf was an ngspice `sw` model (`Spre`: 1 kohm on, 1e15 ohm off,
-closed while `vdd - v(npor)` > 0.35 V with 20 mV of hysteresis either side). It is now the pmos
-`Npre`, driven by the one-shot through the Schmitt stage and an inverter (table above; sizes and
-their reasons beside the devices in `spice/ldo.sp`). Ports, `vf` and `npor` are unchanged, so the
-whole-loop deck's `.ic` lines (`LDO_IC` in `benches/loopdeck.py`) need no change.
-
-Runs (development session 2026-12-22, branch `budget-ldo`, nominal devices, wires = 1, each alone
-on one core, `signoff sim signoff/lomvar.toml ldo --corner C -j 1 --out build/q4/RUN-C`):
-
-- **B** tt / ss / ff: the bench before any change (commit d201796, ideal switch). Wall 128 / 138 /
-  135 s.
-- **A** tt / ss / ff: a first cut with an LVT switch (8 fins). tt and ss ran on the bench before
-  its nodeset took the Schmitt's nets; ff's first attempt stopped (failure 13) and ran again with
-  them. Wall 223 / 207 / 114 (stopped) + 213 s. Its off-resistance raised ss's noise (failure
-  14); its figures are kept only in that entry.
-- **C** tt / ss: the cell as committed (RVT switch, 8 fins) on the bench with the Schmitt's nets in
-  its nodeset; wall 190 / 183 s. ff stopped in the dc sweep's op (failure 13, second part).
-- **D** tt / ss / ff: the cell and the bench as committed (the dc sweeps start from the
-  precharge's DC state as well). Wall 167 / 179 s at tt / ss; ff stopped again, in the light
-  load's sweep at vdd = 0.691 V (failure 13).
-- **E** ff: the sweeps one ngspice run a load: stopped in the same sweep (wall 83 s).
-- **F** ff: as E, a stopped sweep run once more on a grid offset by 0.5 mV (the bench as
-  committed; the light load's sweep took it). Wall 185 s. The tables give D at tt and ss, F at ff.
-  **H** tt / ss: the bench and cell as committed (commit b25a956's files), wall 176 / 167 s: every
-  figure equal to D's.
-  D and C differ only in the dc sweeps' starting points: vreg by 1 uV at most, `dc_err_pct` by
-  0.0003 % at most, every transient and noise figure equal.
-
-DC leakage runs (**L-1**, plain ngspice op decks beside the bench in build/q4/dev: the committed
-cell, the cell of commit d201796 with the ideal switch, both on the bench's fine-32 load of run B at
-the corner, vdd and vref of the corner, rshunt 1e12 as the DCO runs use; tt and ff models also at
-125 C, the worst for leakage):
-
-| corner, temperature | vf - vref, ideal switch (uV) | vf - vref, Npre (uV) | vreg, Npre - ideal (uV) |
-|---|---|---|---|
-| tt, 25 C | -27.3 | -33.6 | -6.2 |
-| tt, 125 C | -49.8 | -46.4 | +3.4 |
-| ss, 125 C | -59.2 | -46.5 | +12.2 |
-| ff, 125 C | -38.6 | -39.0 | -0.3 |
-| ff, -40 C | op did not converge without the bench's nodeset (failure 4) | | bench, F against B: +2 |
-
-`vf - vref` is the pair's gate leakage across Rf (its sign: the gates draw current out of `vf`).
-The open switch acts on it as a resistance in parallel with Rf: at ss 8 RVT fins are 22 Mohm or
-more (176 Mohm or more a fin, an op at Vds = -0.1 mV: at the solver's resolution), Rf 11.5 Mohm, so
-the offset shrinks from -59 to -47 uV and vreg rises by 12 uV. The LVT cut of run A (38 Mohm a fin,
-4.8 Mohm for 8) moved it by 38 uV. The bench's own `vreg_f32_mv` (dc sweep, 1 uV resolution in its
-log) gives the shift of run D (F at ff) against run B as +8 / +23 / +2 uV (tt / ss / ff). Both are at the
-solver's resolution for `vf`: its default abstol (1 pA) across Rf is 10 uV, runs C and D of the same cell
-differ by 1 uV, and the op decks with abstol 1e-16 did not converge (L-2). Every shift is under 0.01 %
-of frequency at the DCO's 0.3 % a mV, and about a tenth of the 0.2 mV race step or less; it is static (the
-loop's run does not see it move), and it changes vreg's 70 mV step response by the
-`dc_err_pct` differences in the table below.
-
-Figures of runs B and D, F at ff (the bench's, every one it prints that moved or that the switch touches):
-
-| figure (run B / run D; ff: B / F) | tt | ss | ff |
-|---|---|---|---|
-| `vreg_mv` | 619.280 / 619.288 | 611.678 / 611.699 | 625.465 / 625.465 |
-| `vreg_err_pct` | -0.131 / -0.129 | -0.378 / -0.375 | -0.103 / -0.103 |
-| `vreg_f32_mv` | 619.429 / 619.437 | 612.244 / 612.267 | 625.559 / 625.561 |
-| `dropout_mv` | 7.48 / 7.48 | 17.40 / 17.32 | 5.79 / 5.79 |
-| `dc_err_pct` | -0.0216 / -0.0220 | 0.0321 / 0.0285 | 0.0364 / 0.0364 |
-| `step_err_pct` | 0.0212 / 0.0212 | 0.0340 / 0.0340 | 0.0379 / 0.0379 |
-| `ring_light_pct` | 3.14e-07 / 7.71e-06 | 0.00242 / 0.00243 | 2.01e-05 / 4.95e-05 |
-| `ring_heavy_pct` | 2.47e-05 / 1.48e-05 | 0.000109 / 0.00011 | 2.15 / 2.15 |
-| `noise_nv_max` | 3.919 / 3.919 | 5.598 / 5.647 | 3.072 / 3.072 |
-| `noise_reg_nv_max` | 3.906 / 3.907 | 5.593 / 5.637 | 3.041 / 3.041 |
-| `iq_ua` | 546.3 / 546.3 | 465.7 / 465.7 | 673.4 / 673.4 |
-| `settle_ns` | 125 / 125 | 212 / 204 | 111 / 111 |
-| `precharge_open_us` | 1.437 / 1.492 | 1.748 / 1.925 | 1.123 / 1.093 |
-| `precharge_vf_open_uv` | - / 1.43 | - / 1.11 | - / 2.05 |
-| `precharge_vf_end_uv` | - / 2.11 | - / 1.58 | - / 2.90 |
-| `uic_dev_mv` | 0.1115 / 0.1114 | 1.3393 / 1.3393 | 0.0013 / 0.0013 |
-| `uic_settle_ns` | 1.275 / 1.275 | 17.295 / 17.295 | 0.295 / 0.295 |
-| `direct_df_pct` | -0.0079 / -0.0079 | 0.0024 / 0.0023 | 0.0281 / 0.0281 |
-| `pred_df_pct` | -0.0083 / -0.0082 | 0.0020 / 0.0019 | 0.0269 / 0.0270 |
-shift +8 / +23 / +2
-
-What the power-up waveforms show (run C, `powerup_nodes.txt`; vdd ramps 10-110 ns): `pg` stays at
-0 from the first nanoseconds of the ramp (at ss it reads 83 mV at 30 ns, when `vdd` is 0.13 V, and
-0.1 mV by 70 ns), so the switch conducts from the start: `vf` follows `vref` within 40 uV through
-the ramp (the ramp's coupling into Cf) and within 10 nV by 1 us. `ns` follows `vdd` up and stays
-high, `npor` climbs with its RC; when `npor` reaches half of `vdd` (0.359 V at tt, 0.339 V at ss)
-`ns` falls over a few tens of ns and `pg` rises to `vdd` in about 1 ns: the switch opens at 1.49 / 1.92 / 1.09 us
-(tt / ss / ff; B: 1.44 / 1.75 / 1.12 at the ideal switch's threshold). `vf` steps up by 1.4 / 1.1 / 2.0 uV there (`precharge_vf_open_uv`; 3.0 uV at ff 20 ns later) (the switch's channel and overlap charge onto
-Cf, against the ideal switch's none) and then drifts only with Rf x Cf; vreg moves by the same few
-microvolts, with no visible step. The precharge's error at the opening is below 20 nV.
-
-The model bench's start-up (**M-1**, tt, alone on one core): `benches/model_ldo_start.sp` run by
-`benches/model_meas.py`'s own `ldo_dc_noise` and `ldo_startup` (unchanged, called from a script in
-build/q4 with the corner's header and the regulator's bench load of run B at fine 32, 91.37 uA + 482.4 uA/V), vdd
-ramped over 100 ns, every node from 0, trap with 2 ns steps at most, 12.1 us: vreg within 0.2 mV of its DC value (619.436 mV, `model_ldo_dc.sp`) 0.484 us after
-the ramp's end and within it to the run's end (22 uV off at 12.1 us), so the start-up settle
-reads (`settled`); wall 4 s. The same
-with the cell of commit d201796 (**M-0**): 0.352 us, 619.435 mV, 21 uV off at the end; wall 2 s. The 0.13 us
-more is the filter's precharge from 0 V: every node starts at 0 in that deck, and Cf charges
-through 1.4 kohm (tau 70 ns) instead of 1 kohm (50 ns), eight time constants to 0.2 mV. Both are far
-inside the logic's 4.1 us wait. The model bench's own load (the DCO at its
-code nearest 5 GHz) was not used: it comes from that bench's DCO runs, not run here.
-
-Design runs **K-1** (development session 2026-12-22, plain ngspice decks in build/q4/dev, the
-Schmitt stage and its inverter alone at the corner's vdd and temperature, trap with 2 ns steps at
-most): `npor` ramped 0 -> vdd over 10 us and back over 10 us, the threshold read where `ns`
-crosses 0.35 V, as a share of vdd, rising / falling: tt 0.512 / 0.340, ss 0.503 / 0.354, ff 0.513
-/ 0.330. Sizes tried on the way (rising threshold, with the low-pass): RVT nmos stack 4 + 2 fins 0.59,
-6 + 2 0.57; LVT 2 + 2 0.55 at ss and stopped at tt and ff (the snap, failure 12); LVT 4 + 2, as
-committed, 0.50-0.51 and ran at every corner. The same stage
-on Rpor-Cpor with vdd ramped over 100 ns ran through at 1 and 2 ns steps at tt, ss and ff with the
-3 Mohm x 100 fF feedback low-pass (failure 12 has those that did not).
-
-Not run: mismatch (mm = 1) of the Schmitt's thresholds and of the switch (the opening at ss, 1.92
-us, is 0.08 us from the plan's 2 us, and the rising threshold's spread with `delvtrand` is not
-measured), doubled wires, a power-down and re-start of `vdd` (the falling threshold is only seen in
-the design runs K-1), the whole-loop deck with the new cell.
-
-## Area (an estimate, not a layout)
-
-Method: every FinFET as its fins at the kit's pitches, one fin under one gate taking one fin pitch
-by one gate pitch (27 nm x 54 nm = 0.001458 um^2; ASAP7 PDK design rule manual, rules FIN.S.1 and
-GATE.S.1, tables 3.3.1 and 3.4.1), then an allowance for what a layout adds (dummy gates at each
-finger group's ends, diffusion breaks, the n-well's spacing, contacts and the first metals'
-routing); the capacitors as thin-oxide MOS capacitors at the gate-capacitance density of the same
-footprint. The kit has no resistor device, so the resistors (Rf 10 Mohm, Rpor 2 Mohm, Rfb 3 Mohm,
-Rb + Rb2 7.5 kohm, R2 20 kohm) are not estimated: a 10 Mohm resistor in a back-end metal or a
-FinFET pseudo-resistor is a separate choice, open.
-
-| part | fins (or pF) | area |
-|---|---|---|
-| regulator: Npass 240, stage 1 5 x 256, Nb 32, N6 32, N7 22, Nfa 1, Nfb 5 | 1612 fins | 2.35 um^2 of fin-gate footprint |
-| precharge: Schmitt 12, inverter 2, Npre 8 | 22 fins | 0.03 um^2 |
-| devices with a 4x layout allowance | 1634 fins | about 10 um^2 |
-| Cout 300 pF, Cf 50 pF, Cpor 1 pF, Cfb 0.1 pF (tt, cscale 1) | 351.1 pF | 7600 um^2 at 46.2 fF/um^2; 9100 um^2 with a 1.2x allowance (dummies and contacts at the array's edges, the wiring of its plates) |
-| the regulator, devices and capacitors | | about 9100 um^2 (0.009 mm^2, about 95 um square), resistors not included |
-
-Gate-capacitance density (**K-2**, development session 2026-12-22, tt, a plain ngspice .ac at 1 MHz in build/q4/dev):
-one `nmos_lvt` of 100 fins, source, drain and bulk on vss, its gate at 0.62 and 0.70 V: 0.0673 fF a
-fin at 0.62 V (0.0689 fF at 0.70 V), that is 46.2 fF/um^2 of fin-gate footprint at the regulator's 0.62 V. The output buffer's note (docs/obuf.md) gives about
-0.055 fF a fin for an inverter's input at tt, which agrees. The capacitors are nearly all of the
-estimate; the devices (most of them stage 1's 1280 fins, sized for noise) add about 0.1 %. A deep-trench or MIM capacitor is not
-in the kit.
-
-A thin-oxide MOS capacitor does not serve `Cf`: its gate leaks 0.47 pA a fin at tt and 0.98 pA at
-ss (0.62 V, an op, **K-3**), 0.35-0.84 uA for 50-57.5 pF, and that across Rf's 10-11.5 Mohm is
-volts. `Cf` needs a metal (fringe) capacitor, whose density in this kit is not known here (no
-capacitor device, no metal capacitance table read), so its 50 pF at the MOS density above (1100
-um^2) is a lower bound of its area; the estimate is open for it. `Cout`'s leakage (2.1 / 4.4 uA at
-tt / ss) is a load vreg carries; `Cpor`'s (7-15 nA) holds `npor` 14-30 mV under vdd across Rpor,
-inside the Schmitt's margin.
 
 ## Targets
 
@@ -457,38 +293,6 @@ block's files.
 11. **First cut's offset.** With `N7` at half the tail's ratio the pair balanced away from the pass
     gate's level and vreg sat 1 % high at ss on a light load. Fix: the sink sized to stage 2's
     current at the pass gate's middle level.
-
-12. **The Schmitt stage's snap stopped ngspice.** The six-transistor Schmitt with its feedback
-    devices' gates on its output stopped every transient at the snap with "timestep too small"
-    (at the stack's mid node `sp`, steps as small as 6e-21 s), at tt, ss and ff, with 1 or 2 ns
-    steps at most (the model bench's start-up deck allows 2 ns), on a slow ramp of `npor` and on
-    Rpor-Cpor alike; 1 to 10 fF on the mid nodes, gear, reltol 1e-4, itl4 = 100, rshunt, gmin or
-    trtol changed nothing, and a latch-type Schmitt (an inverter pair with a weak keeper) stopped
-    at random sizes and corners. A 1 ps step ran through; a model copy with `bulkmod = 0` (a
-    diagnosis only, never used) ran through at 5 ns steps, so the trouble lies in the model's bulk
-    terms at the snap, where (in the 1 ps run) the nodes cross their rails by about 0.1 mV; the
-    cause inside the model is not found (compare failure 7 of docs/failures.md, the DCO's
-    stacked pull-up). Fix: the
-    feedback devices' gates follow the output through 3 Mohm x 100 fF (300 ns); 1 Mohm x 10 fF
-    and 10 Mohm x 10 fF still failed at some corner, 3 Mohm x 100 fF ran at 1 and 2 ns steps at
-    tt, ss and ff (design runs K-1).
-13. **The bench's runs found no operating point at ff.** First (run A-ff, first attempt) the
-    light load step's transient op ("timestep too small", every node NaN): the nodeset from the
-    dc sweep did not hold the Schmitt's nets, and an op from nothing fails in this cell (failure
-    4). Fix (`benches/ldo.py`): `sn`, `sp`, `ns`, `sfb` and `pg` join that nodeset. Then (run
-    C-ff, the RVT switch) the dc sweep's own op for the second load, after the first load's sweep
-    had run ("timestep too small" at `npor`, vdd = 0.6 V). Fix: the sweeps start from the
-    precharge's DC state (`npor` and `pg` at vdd, `ns`, `sfb`, `sn` at 0, `vf` and vreg at vref)
-    as a nodeset, each load in its own ngspice run. Then (runs D-ff, E-ff) a point inside the light
-    load's sweep (vdd = 0.691 V, "timestep too small" at `npor`). Fix: a stopped sweep runs once
-    more on a grid offset by half a step (0.6005-0.7605 V; the measures interpolate): run F-ff.
-    The cause inside the model is not found; ff's dc sweeps stay the bench's weakest point.
-14. **An LVT switch shunted Rf when open.** With the switch open its channel sees only the
-    microvolts between `vref` and `vf`, but at ss (125 C) 8 LVT fins at a Vsg of -51 mV are about
-    4.8 Mohm (38 Mohm a fin), against Rf's 11.5 Mohm: vreg's noise at ss rose from 5.60 to 5.89
-    nV/rtHz at 0.1 MHz (run A against B; the plan's bar is 6) and vreg moved by +38 uV (L-1 on
-    that cut). Fix: RVT, 5x or more of the off-resistance for 1.2x the on-resistance; 5.65
-    nV/rtHz in run C.
 
 ## Found outside this block (not changed here)
 
