@@ -440,20 +440,13 @@ Circuit: a pmos pass device (LVT, 240 fins) in triode, driven by a two-stage amp
 `vreg` as the loop's dominant pole, and a supply feedforward into the pass gate (two small pmos)
 that holds the pass current through a `vdd` step. `vref` reaches the pair through an ideal
 10 Mohm x 50 pF low-pass (320 Hz), which a switch across its resistor precharges at power-up until
-a power-on one-shot opens it (design review P2). The switch is a pmos of 8 fins (RVT) driven
-through a six-FinFET Schmitt stage and an inverter (design review Q4, `docs/ldo.md`: it opens 1.49 /
-1.93 / 1.09 us after `vdd` at tt / ss / ff, runs D and F of `docs/ldo.md`, 2026-12-22; its open
-state moves `vreg` by at most 23 uV against the ideal switch it replaced). The one-shot, not the
-logic, still releases it, and nothing waits for a chip reference to settle: `vref` must be within
-0.2 mV of its final value when the one-shot opens, 1.1-1.9 us after `vdd` (the filter then holds
-it; pending Q11). The logic starts its first band-search race no earlier than 1,024 `ckr` cycles
-(4.1 us) after reset (logic check `startup_waits_regulator`). 20 FinFETs.
-
-Area (an estimate, `docs/ldo.md`, Area): about 0.009 mm2 for the regulator, nearly all of it the
-351 pF of capacitance at the kit's gate-capacitance density (46.2 fF/um2, measured there), the
-devices about 10 um2; the 50 pF filter capacitor cannot be gate oxide (its leakage across 10 Mohm
-is volts), so its share is a lower bound, and the resistors are not estimated (the kit has no
-resistor device). The DCO, TDC, divider and the routed logic are not summed here yet (pending Q4).
+a power-on one-shot opens it 1.1-1.8 us after `vdd` rises (design review P2). The switch is still
+an ngspice voltage-controlled switch (design review Q4: a FinFET switch behind a Schmitt stage was
+built and taken back out, `docs/failures.md` 101; pending Q4). Nothing waits for a chip reference to
+settle: `vref` must be within 0.2 mV of its final value when the one-shot opens, 1.1-1.8 us after
+`vdd` (the filter then holds the value it had, and moves toward a later one with its 0.5 ms time
+constant; pending Q11). The logic starts its first band-search race no earlier than 1,024 `ckr`
+cycles (4.1 us) after reset (logic check `startup_waits_regulator`). 11 FinFETs.
 
 Figures of run G-6 (`signoff sim signoff/lomvar.toml ldo --corner C`, bench `ldo`, nominal devices,
 wires = 1, the regulator and DCO as committed with this section, 2026-12-21, development session;
@@ -471,12 +464,6 @@ wires = 1, the regulator and DCO as committed with this section, 2026-12-21, dev
 | power-up: `vreg` within 0.2 mV of its final value; the precharge switch opens | 125 ns; 1.44 us | 212 ns; 1.75 us | 111 ns; 1.12 us | before band search (4.1 us) |
 | the DCO's supply gain df/dvreg at fine 0 / 32 / 63 | 17.2 / 16.1 / 15.2 GHz/V | 16.0 / 14.8 / 14.0 GHz/V | 17.6 / 16.5 / 15.5 GHz/V | |
 | the DCO's df/dvdd with `vreg` held, fine 0 / 32 / 63 (through the drivers and restoring stages) | 13.0 / 2.1 / -6.4 MHz/V | 23.4 / 0.0 / -14.4 MHz/V | 9.5 / 1.8 / 0.3 MHz/V | (M1) |
-
-G-6 ran the cell with the ideal precharge switch. On the committed cell (the FinFET switch, runs D
-and F of `docs/ldo.md`, 2026-12-22, development session) the same bench moved: the switch opens at
-1.49 / 1.93 / 1.09 us, the noise at ss reads 5.65 nV/rtHz (5.60), the DC step error at ss 0.029 %
-(0.032 %), the power-up settling at ss 204 ns (212 ns); every other figure above within 23 uV or
-0.001 %.
 
 Phase margin 74-91 degrees from 155 uA to 10 uA of load (design runs of the regulator's
 development, not the bench; `docs/ldo.md`). Not run: mismatch seeds of the regulator (a trim

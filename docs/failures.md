@@ -843,3 +843,18 @@ last. Figures are from the runs named.
     2026-12-22, development session): the script ran benches/buffer.sp from the source tree for
     every seed, so replacing the deck mid-run broke seed 25 ("ngspice exit 1"). Fix: the bench
     copies its deck into the run folder at the start and runs the copy.
+
+101. **The FinFET precharge switch broke the regulator's DC operating point at ff** (benches
+    `model` and `compare` at ff; run R-6a, the clean-clone `.ci/run` of commit 1b82a6e, stopped by
+    hand after 23 minutes, 2026-12-22). The switch of design review Q4 (a pmos of 8 fins behind a
+    six-FinFET Schmitt stage, branch budget-ldo; entry 99) passed the regulator's own bench at every
+    corner, whose operating points start from nodesets and sweeps made for it, and the whole-loop
+    deck's uic start at tt and ff (runs L-3b and a compare start at ff to 37.5 ns). But the model
+    bench's DC deck (benches/model_ldo_dc.sp: `op` at vdd 0.665 V, the corner's and 0.735 V) failed
+    at ff: "Transient op failed, timestep too small", trouble at xldo.npor. A nodeset of the
+    Schmitt's nets, with vreg and vf at vref and the node between its pmos held, still failed;
+    it converged only with rshunt 1e11 or 1e10 on every node, which moved vreg by 0.1-1.1 mV through
+    the 10 Mohm filter (0.03-0.4 % of the ring's frequency): not a fix. The compare bench at ff
+    failed on it in R-6a, and the model bench at ff, whose rows are not pending, would have failed
+    the same way at both wire loads. Taken back out (the revert of the branch's merge); the cell,
+    its bench changes and its notes stay on branch budget-ldo. Pending Q4.

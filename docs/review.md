@@ -54,7 +54,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | Q1 | the sign-off does not fit CI | run R-5 (the clean-clone CI of commit 76356e4): 84.1 minutes, about 600 core-minutes, exit 0, with compare at tt only and the flow out; pending `Q1` and the bench budgets | pending |
 | Q2 | the logic's cells and power | pending `Q2`, `logic_size`, `logic_power` (not built in this issue) | pending |
 | Q3 | rows off their lock codes after the ramp, the pull-in gear | relock after the ramp met within 2 us at every corner and wire load (run R-5); pending `Q3`, `pull_in_check`, `relock_stretch`, `ctrl_recal` | pending |
-| Q4 | the regulator's ideal switch; its power and capacitance in no budget | the precharge switch is FinFETs (a pmos RVT of 8 fins behind a six-FinFET Schmitt stage, `spice/ldo.sp`): bench `ldo` at tt, ss and ff (`docs/ldo.md`; the switch opens 1.09-1.93 us after `vdd`, vreg within 23 uV of the ideal switch's) and the model bench's power-up run (`docs/failures.md` 99); the regulator's area estimated in `docs/ldo.md` (about 0.009 mm2, its 50 pF filter capacitor a lower bound); its power in the datasheet (sections 5 and 11); pending `Q4` (the whole IP's area, the Schmitt's ideal low-pass) | partly pending |
+| Q4 | the regulator's ideal switch; its power and capacitance in no budget | the regulator's power in the datasheet (sections 5 and 11, runs R-5 and G-6); a FinFET precharge switch behind a Schmitt stage was built (bench `ldo` at tt, ss, ff, with an area estimate of the regulator) and taken back out: with it the regulator's DC operating point failed at ff in the model and compare benches (run R-6a, `docs/failures.md` 101); pending `Q4` | pending |
 | Q5 | latches without reset | pending `Q5` (no standard-cell memory yet) | pending |
 | Q6 | one scaling for every row's drift | pending `Q6` | pending |
 | Q7 | recalibration in closed loop | pending `Q7`, `ctrl_recal` | pending |
