@@ -288,7 +288,7 @@ if $?stepdeck
     end
     * that node's crossings measured again from 4 steps before the first: ngspice 45's meas
     * skips a crossing in the first step after td and misplaces one in the second (0.09 ps in
-    * run D-2's (8, 0); docs/dco.md)
+    * run DB-2's (8, 0); docs/dco.md)
     let tw = tbest - 4*sstep
     if nbest = 0
       meas tran ta when v(ph0)=$&vh cross=1 td=$&tw

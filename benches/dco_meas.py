@@ -465,7 +465,7 @@ def settle_nets(workdir, header, netlist, levels, code, settle_s, t_guess=100e-1
 
 # The stepped run (benches/dco.sp's stepdeck branch): one transient steps the code through a
 # segment of points, each held for its edge, its settling and its measured cycle (the DCO bench).
-STEP_EDGE_STEPS = 10      # the code bits' ramp at a step, in steps (as en's; 5 aborted once, run D-1)
+STEP_EDGE_STEPS = 10      # the code bits' ramp at a step, in steps (as en's; 5 aborted once, run DB-1)
 # Settling after the ramp, in periods: after a step from (5, 63) to (8, 0) at tt the period read
 # from a ring node's crossing 0.25 / 0.37 / 0.58 / 0.70 / 0.91 periods after the ramp was off by
 # -0.87 / -0.13 / -0.05 / +0.007 / -0.009 % (development transient E-8, docs/dco.md), so a point's
@@ -477,7 +477,7 @@ STEP_WINDOW = 1.2         # the window: the first crossing of any ring node (one
 STEP_MARGIN = 0.03        # the window's margin on the period's estimate
 STEP_RATIO = 1.1          # a segment's longest expected period over its shortest
 STEP_MAX_POINTS = 24      # points a segment at most
-STEP_MAX_OFF = 3          # coarse units a step may switch off (run D-5: (32, 0) read +0.089 %
+STEP_MAX_OFF = 3          # coarse units a step may switch off (run DB-5: (32, 0) read +0.089 %
                           # after a step that switched off 31 units)
 
 
@@ -675,7 +675,7 @@ def s_past(sched_row, tend):
     return tend < sched_row[2]
 
 
-SETTLE_SPC = 32   # steps a cycle of settle_vxoff's long run (20 aborted at the start, run D-2)
+SETTLE_SPC = 32   # steps a cycle of settle_vxoff's long run (20 aborted at the start, run DB-2)
 
 
 def settle_vxoff(workdir, header, netlist, levels, code, settle_s, spc=SETTLE_SPC, t_guess=500e-12):
@@ -695,7 +695,7 @@ def settle_vxoff(workdir, header, netlist, levels, code, settle_s, spc=SETTLE_SP
     est = 1.0 / f0[code]
     net_file = _as_file(netlist, workdir, "dco_cells.inc")
     hdr = _as_file(header, workdir, "dco_corner_settle.inc")
-    # the uic variants only (an op start of this deck took 20-40 s and failed, run D-2)
+    # the uic variants only (an op start of this deck took 20-40 s and failed, run DB-2)
     for v in [u for u in VARIANTS if u["start"] == "uic"]:
         step = est / (spc * v["spc"] / STEPS_PER_CYCLE)
         tstop = settle_s + (MEAS_CYCLES + RUN_TAIL) * est * 1.05

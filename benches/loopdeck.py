@@ -336,8 +336,8 @@ def write(work, name, text):
 # pause at each mid-level crossing, 2 kb pauses). A fixed 3.5 ns, tuned to tt's slowest searched
 # band at N = 20 (coarse 31, 2.55 GHz: the 7th rise at 2.68 ns, 6.3-7.0 periods in), left the
 # 7th rise out below about 1.8-2.0 GHz: at tt the N = 10 search's second probe (coarse 47, 1.87 GHz,
-# the 7th rise at 3.77 ns) stopped the bench on a failed measure (run S-0), and at ss every search's
-# first (coarse 31, 1.71 GHz, 3.71 ns) would (design review Q10; runs S-1..S-10, docs/loop.md). The run's own tstop only bounds it: kb + 2 periods at F_FLOOR_HZ,
+# the 7th rise at 3.77 ns) stopped the bench on a failed measure (run PS-0), and at ss every search's
+# first (coarse 31, 1.71 GHz, 3.71 ns) would (design review Q10; runs PS-1..PS-10, docs/loop.md). The run's own tstop only bounds it: kb + 2 periods at F_FLOOR_HZ,
 # 0.5 GHz, under the DCO's slowest code anywhere (f(63, 63) = 0.80 GHz at ss with doubled wires,
 # docs/dco.md), so a ring that stopped fails on its measure at 18 ns and no live one reaches it.
 # The regulated run: 15 periods from 10 ns, when the regulator's vreg has settled at the DCO's load

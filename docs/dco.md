@@ -302,7 +302,7 @@ The DCO has 371 devices (ring 12, banks 189, the `ckd` buffer and the dummies 16
 bench's figures at every corner and both wire loads for these sizes come from the clean-clone CI
 run that followed them (the README names it).
 
-## The bench in stepped runs (runs D-0 to D-10)
+## The bench in stepped runs (runs DB-0 to DB-10)
 
 The plan budgets 6 minutes a corner as CI runs it (two sign-off runs side by side, 8 single-thread
 benches on 8 cores, about 1.3-1.6 times a bench's time alone); run R-5 took 6.3 / 9.1 / 8.6 min
@@ -328,7 +328,7 @@ What changed (development session 2026-12-22; benches/dco.py, dco.sp, dco_meas.p
   at coarse 32 and the points measured since. Coarse codes 1-63 at fine 0 and 63 take about 29
   runs, each band's fine curve one run.
 - The settling run (`dco_meas.settle_vxoff`) runs at 32 steps a cycle (20 aborted at the
-  start-up, run D-2; at ff 32 aborts too and the run goes on at 51, D-8 and D-9) and without the short comparison run from rest; its period comes from one
+  start-up, run DB-2; at ff 32 aborts too and the run goes on at 51, DB-8 and DB-9) and without the short comparison run from rest; its period comes from one
   point at 50 steps a cycle with a first guess of 0.5 ns.
 - The comparison of two points from rest against settled (`dco_rest.csv`, no figure) is gone;
   its result stands in R-5's logs (tt: -0.189 % at (0, 0), +0.004 % at (9, 32); ss: +0.065 %,
@@ -350,8 +350,8 @@ on all three ring nodes; not bench runs):
   net leaks down slowly (0.4454 to 0.4440 V in 3.5 ns). With 8 periods of settling, (8, 0) after
   (7, 0) (bits 0-2 switched off) read +0.020 % against R-5, of which +0.009 % is the finer step
   (the old deck at the same step, 3.54 ps, read +0.009 %), so the nets left high add about
-  +0.011 %. Before the carry rule (run D-5, ss) a step that switched off 31 units read (32, 0)
-  +0.089 % against D-0 and step_31_32_pct 2.129 against 2.204. With the rule the stepped deck
+  +0.011 %. Before the carry rule (run DB-5, ss) a step that switched off 31 units read (32, 0)
+  +0.089 % against DB-0 and step_31_32_pct 2.129 against 2.204. With the rule the stepped deck
   keeps the settled start for every unit at each segment's start and for every unit that stays
   off, and at most 3 units' nets (bits 0 and 1) are left high at a point; the comparison below
   shows what that and the step change.
@@ -362,7 +362,7 @@ on all three ring nodes; not bench runs):
 - ngspice 45's `meas ... when ... td=` skips a crossing that falls within the first time step
   after td and misplaces one in the second: in E-8, td between the time points 709.83 and
   713.37 ps gave 716.445 ps for the crossing at 716.533 ps, and td after 713.37 ps gave the next
-  crossing (819.7 ps). Run D-2 read (8, 0) 0.34 % slow through it. The stepped deck measures the
+  crossing (819.7 ps). Run DB-2 read (8, 0) 0.34 % slow through it. The stepped deck measures the
   chosen node's crossings again from 4 steps before the first. The old deck (`measure()`, used by
   the buffer bench and the model's benches and left as it was) reads from td = 1.5 expected
   periods, so its single period can carry this error wherever its first crossing falls within two
@@ -370,31 +370,31 @@ on all three ring nodes; not bench runs):
 
 Runs (`signoff sim signoff/lomvar.toml dco --corner C [-D wires=2]`, from this worktree, one at
 a time; the machine carried the other helpers' simulations, load average 7-10 on 8 cores during
-D-2 to D-7 and 1-3 during D-0, so the wall times of D-2 to D-7 are not times alone on an idle
+DB-2 to DB-7 and 1-3 during DB-0, so the wall times of DB-2 to DB-7 are not times alone on an idle
 machine; steps are the ngspice data rows summed over the run's logs):
 
 | run | bench | corner | wall | CPU (user) | ngspice runs | steps | notes |
 |---|---|---|---|---|---|---|---|
-| D-0 | old | ss | 6 min 00 s | 358 s | 170 | 34,477 | load 1-3; the same figures as R-5's |
-| D-1 | stepped, first cut | tt | 6 min 10 s | | | | 5-step ramp, 0.25 period after a fine change; one abort at a code step cost an op start (79 s); (9, 24) read -0.21 % |
-| D-2 | stepped | tt | 6 min 36 s | 393 s | | | settling run at 20 steps aborted (80 s of retries); (8, 0) -0.34 % by the meas quirk |
-| D-3 | stepped | tt | 6 min 10 s | 366 s | 33 | 24,334 | 1 period of settling; largest difference 0.061 % |
-| D-4 | stepped | tt | 4 min 53 s | 290 s | 33 | 23,317 | 0.75 period of settling; largest difference 0.071 % |
-| D-5 | stepped | ss | 4 min 32 s | 270 s | 32 | 22,363 | (32, 0) +0.089 % after a step that switched off 31 units: the carry rule followed |
-| D-6 | stepped, as committed | tt | 5 min 39 s | 336 s | 44 | 23,715 | largest difference 0.049 % at (35, 0) |
-| D-7 | stepped, as committed | ss | 4 min 41 s | 279 s | 43 | 22,777 | largest difference 0.057 % at (38, 63) against D-0 |
-| D-8 | stepped | ff | 5 min 35 s | 334 s | 50 | 23,896 | failed: "no settled measurement for point (63, 63)": six segments it sat in aborted in their first point's start-up (uic at 8.3-9.0 ps, codes 57-63 at fine 63, as R-5's old bench did at ff: 18 runs under later variants there) and counted against it; a point a run never reached no longer counts |
-| D-9 | stepped, as committed | ff | 6 min 29 s | 388 s | 61 | 27,870 | largest difference 0.261 % at (2, 0) (R-5's, below), mean +0.011 % (149 points) against R-5; the settling run at 32 steps aborted in its start-up and ran at 51, and codes 57-63 at fine 63 aborted their segments' start-up and ran alone under later variants (op starts), as in R-5 |
-| D-10 | stepped, as committed | ss, wires = 2 | 4 min 05 s | 244 s | 42 | 22,580 | largest difference 0.049 % at (0, 0), mean +0.009 % (149 points) against R-5 |
+| DB-0 | old | ss | 6 min 00 s | 358 s | 170 | 34,477 | load 1-3; the same figures as R-5's |
+| DB-1 | stepped, first cut | tt | 6 min 10 s | | | | 5-step ramp, 0.25 period after a fine change; one abort at a code step cost an op start (79 s); (9, 24) read -0.21 % |
+| DB-2 | stepped | tt | 6 min 36 s | 393 s | | | settling run at 20 steps aborted (80 s of retries); (8, 0) -0.34 % by the meas quirk |
+| DB-3 | stepped | tt | 6 min 10 s | 366 s | 33 | 24,334 | 1 period of settling; largest difference 0.061 % |
+| DB-4 | stepped | tt | 4 min 53 s | 290 s | 33 | 23,317 | 0.75 period of settling; largest difference 0.071 % |
+| DB-5 | stepped | ss | 4 min 32 s | 270 s | 32 | 22,363 | (32, 0) +0.089 % after a step that switched off 31 units: the carry rule followed |
+| DB-6 | stepped, as committed | tt | 5 min 39 s | 336 s | 44 | 23,715 | largest difference 0.049 % at (35, 0) |
+| DB-7 | stepped, as committed | ss | 4 min 41 s | 279 s | 43 | 22,777 | largest difference 0.057 % at (38, 63) against DB-0 |
+| DB-8 | stepped | ff | 5 min 35 s | 334 s | 50 | 23,896 | failed: "no settled measurement for point (63, 63)": six segments it sat in aborted in their first point's start-up (uic at 8.3-9.0 ps, codes 57-63 at fine 63, as R-5's old bench did at ff: 18 runs under later variants there) and counted against it; a point a run never reached no longer counts |
+| DB-9 | stepped, as committed | ff | 6 min 29 s | 388 s | 61 | 27,870 | largest difference 0.261 % at (2, 0) (R-5's, below), mean +0.011 % (149 points) against R-5; the settling run at 32 steps aborted in its start-up and ran at 51, and codes 57-63 at fine 63 aborted their segments' start-up and ran alone under later variants (op starts), as in R-5 |
+| DB-10 | stepped, as committed | ss, wires = 2 | 4 min 05 s | 244 s | 42 | 22,580 | largest difference 0.049 % at (0, 0), mean +0.009 % (149 points) against R-5 |
 
-Every code against the old bench (dco_table.csv, 149 points): at tt D-6 against R-5 the largest
+Every code against the old bench (dco_table.csv, 149 points): at tt DB-6 against R-5 the largest
 difference is 0.049 % (at (35, 0)), the mean +0.008 %, the median of the magnitudes 0.009 %; at ss
-D-7 against D-0 0.057 % (at (38, 63)), +0.010 %, 0.009 %. The mean is the step's (50-55 steps a
+DB-7 against DB-0 0.057 % (at (38, 63)), +0.010 %, 0.009 %. The mean is the step's (50-55 steps a
 period against 45-50); the spread, about the single period's scatter (+-0.01 %), with the three
-units' nets a carry may leave high. The figures (R-5, the old bench in CI; D-0 gave R-5's ss
+units' nets a carry may leave high. The figures (R-5, the old bench in CI; DB-0 gave R-5's ss
 figures to every printed digit):
 
-| figure | tt R-5 | tt D-6 | ss R-5 | ss D-7 | ff R-5 | ff D-9 | ss x2 R-5 | ss x2 D-10 |
+| figure | tt R-5 | tt DB-6 | ss R-5 | ss DB-7 | ff R-5 | ff DB-9 | ss x2 R-5 | ss x2 DB-10 |
 |---|---|---|---|---|---|---|---|---|
 | fmin_ghz | 1.4411 | 1.4413 | 0.92673 | 0.92687 | 2.2201 | 2.2201 | 0.83669 | 0.83679 |
 | fmax_ghz | 8.1167 | 8.1149 | 6.5413 | 6.5413 | 10.145 | 10.152 | 6.3053 | 6.3023 |
@@ -410,8 +410,8 @@ figures to every printed digit):
 | power_mw_5g | 0.071924 | 0.071776 | 0.061601 | 0.0617 | 0.088316 | 0.088551 | 0.065131 | 0.065611 |
 | vxoff_mv | 26.288 | 26.491 | 61.023 | 61.038 | 10.673 | 10.612 | 60.481 | 60.43 |
 
-At ff (D-9 against R-5) the largest difference, 0.261 % at (2, 0), is R-5's: its periods at fine 0
-from code 0 to 4 rise by 4.72 / 5.10 / 4.70 / 4.83 ps, D-9's by 4.77 / 4.83 / 4.99 / 4.82 ps, so
+At ff (DB-9 against R-5) the largest difference, 0.261 % at (2, 0), is R-5's: its periods at fine 0
+from code 0 to 4 rise by 4.72 / 5.10 / 4.70 / 4.83 ps, DB-9's by 4.77 / 4.83 / 4.99 / 4.82 ps, so
 R-5's (2, 0) reads about 0.28 ps long, as the meas quirk above gives (the old deck, one run a
 point); the next largest difference at ff is 0.062 % at (55, 24). fmax at ff reads +0.075 %
 against R-5: (0, 0) ran at 62 steps a period here (its first guess, 0.3 of the settling run's
@@ -423,7 +423,7 @@ is 0.5 % of it), overlap by up to 0.19 points (ss, wires = 2). fmax is still (0,
 0.023 % lower than R-5 because R-5's first guess ran it at 62 steps a period (2.000 ps) and this
 one at 52.5. power_mw_5g is now averaged over a period of the point in its stepped run, after
 its code has held in the running ring (R-5: 1.5 periods after the start from the stopped ring
-with every unspecified node at 0 V); it moved by -0.2 to +0.7 % in D-4 to D-10 (D-3's schedule
+with every unspecified node at 0 V); it moved by -0.2 to +0.7 % in DB-4 to DB-10 (DB-3's schedule
 read -1.8 %), so it is good to about 2 %. vxoff_mv reads from the settling run at 32 steps a
 period: +0.8 % at tt, +0.03 % at ss. The drift figures come from the same runs as before (one run a point) and
 agree to 3-4 digits (dfdt through vxoff's change); dfdvdd_pct_pct, a change of 1e-5 of the
@@ -432,10 +432,10 @@ the runs' numerical noise.
 
 Time: the bench does 33-35 % fewer steps than the old one (23,700 against 35,100 at tt, 22,800
 against 34,500 at ss) in 43-44 ngspice runs instead of 166-170. Measured alone on an idle machine
-it was not: the machine ran at load 6-10 through D-2 to D-9, and D-7 took 4 min 41 s against
-D-0's 6 min 00 s at load 1-3 (the old bench's steps cost 10.4 ms each in D-0, D-7's 12.3 ms).
-Splitting D-0's 360 s as about 9.4 ms a step and 0.2 s a process start, D-7 would take about
-3.7 minutes alone, D-6 about 3.9, D-10 about 3.7 and D-9 (ff, with its aborts and op starts; R-5's
+it was not: the machine ran at load 6-10 through DB-2 to DB-9, and DB-7 took 4 min 41 s against
+DB-0's 6 min 00 s at load 1-3 (the old bench's steps cost 10.4 ms each in DB-0, DB-7's 12.3 ms).
+Splitting DB-0's 360 s as about 9.4 ms a step and 0.2 s a process start, DB-7 would take about
+3.7 minutes alone, DB-6 about 3.9, DB-10 about 3.7 and DB-9 (ff, with its aborts and op starts; R-5's
 old bench had 18 such runs at ff too) about 4.6: near the 3.5-minute target at tt and ss, not
 under it, and over it at ff (an estimate, not a run alone). As CI runs it (1.3-1.6 times alone)
 that is about 5-6 minutes at tt and ss and 6-7.5 at ff, against the plan's 6. Most of what is

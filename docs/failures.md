@@ -802,26 +802,26 @@ last. Figures are from the runs named.
     this entry, and CI still runs it (it fails in about 15 minutes, at its abort).
 
 97. **The loop bench's preset search stopped below about 2 GHz** (bench `loop` at N = 10 or at ss;
-    design review Q10; run S-0, 2026-12-22, development session). Its DCO runs had fixed lengths
+    design review Q10; run PS-0, 2026-12-22, development session). Its DCO runs had fixed lengths
     set at tt for N = 20: 3.5 ns for the search, whose 7th rise comes 6.3-7.0 periods in (lost below
     about 1.8-2.0 GHz: at tt N = 10 the search failed its measure at coarse 47, 1.87 GHz; at ss every
     first probe, coarse 31 at 1.71 GHz, was past it), and 14 ns for the regulated run, which needs
     16 rises after 10 ns (lost at N <= 15 at every corner); the crossing times also came through a
     six-digit echo (up to 3.3e-5 of the regulated frequency). Fix (benches/loop_dco.sp,
     benches/loopdeck.py): each run pauses at every crossing and stops at the rise it reads, bounded
-    by the slowest code's time, and the interval comes from one trig/targ measure; runs S-1 to S-10
+    by the slowest code's time, and the interval comes from one trig/targ measure; runs PS-1 to PS-10
     found the presets at N = 10, 15, 20 at tt, ss, ff and at ss with doubled wires (docs/loop.md).
 
 98. **A stepped DCO run reads wrong where a code change switches coarse units off** (benches `dco`
-    and `model`, runs D-5 and M-0, 2026-12-22, development session). A unit switched off in the
+    and `model`, runs DB-5 and MB-0, 2026-12-22, development session). A unit switched off in the
     middle of a run keeps its net near 0.45 V instead of its settled vxoff (docs/dco.md), so the
     next points read fast: (32, 0) +0.089 %, a carry's step 2.129 against 2.204; the model bench's
     trial of fine codes stepped in one run read 0.13 % slow at coarse 17 and 0.40 % slow at coarse
     21 fine 63, and 0.36 % fast after a coarse step (cause of the fine-step offset not found).
     Fix in the DCO bench: a step switches at most 3 coarse units off (a larger carry starts a new
-    transient), every code within 0.06 % of one run a point (D-6 to D-10); the model bench keeps
+    transient), every code within 0.06 % of one run a point (DB-6 to DB-10); the model bench keeps
     one run a point. Also seen there: ngspice's `meas ... when ... td=` skips a crossing inside the
-    first step after td and misplaces one in the second (0.62 ps at (8, 0) in D-2): the stepped deck
+    first step after td and misplaces one in the second (0.62 ps at (8, 0) in DB-2): the stepped deck
     measures again from four steps before the crossing; the one-run-a-point path still used by the
     buffer and model benches keeps it (R-5's ff point (2, 0) reads about 0.28 ps long).
 

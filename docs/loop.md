@@ -298,7 +298,7 @@ What failed: the runs had fixed lengths, 3.5 ns for the search and 14 ns for the
 set at tt for N = 20. The 7th rise comes 6.3-7.0 periods in (coarse 31 at tt: 2.55 GHz, the 7th
 rise at 2.68 ns), so 3.5 ns held it only above about 1.8-2.0 GHz: at tt the N = 10 search's second
 probe (coarse 47, 1.87 GHz, the 7th rise at 3.77 ns) stopped the bench on a failed measure (run
-S-0 below), and at ss every search's first probe (coarse 31, 1.71 GHz; 1.56 GHz with doubled
+PS-0 below), and at ss every search's first probe (coarse 31, 1.71 GHz; 1.56 GHz with doubled
 wires) would have. The regulated run's 16 rises after 10 ns need 15-16 periods in its 4 ns: at
 N <= 15 (3.75 GHz and under) 15 periods alone take 4 ns, so every such search would have
 stopped there at any corner.
@@ -317,12 +317,12 @@ gave the same crossing times to the printed 7 digits as the 3.5 ns run; the regu
 coarse 9 / fine 23 moved its 16th rise by 0.01 ps, the 7th digit (its stop condition's time adds
 a breakpoint at 10 ns). The frequency now comes from one trig/targ measure of the interval (7
 significant digits), not from the echoed crossing times (6 each): at 13 ns that rounding moved the
-regulated frequency by up to 3.3e-5, 0.024 fine LSB at 5 GHz, which is why run S-1's fine preset,
+regulated frequency by up to 3.3e-5, 0.024 fine LSB at 5 GHz, which is why run PS-1's fine preset,
 22.0430, differs from L-2's 22.0195 at the same codes.
 
-Runs S-1..S-10 (`python3 benches/loop.py --setup-only --n N --out DIR`, commit 26cd3db's code, with
+Runs PS-1..PS-10 (`python3 benches/loop.py --setup-only --n N --out DIR`, commit 26cd3db's code, with
 signoff's header of each corner at wires = 1, made by `signoff sim signoff/lomvar.toml retime
---corner C`, in $SIGNOFF_HEADER and the leaf cells from spice/; S-10 the ss header with wires = 2;
+--corner C`, in $SIGNOFF_HEADER and the leaf cells from spice/; PS-10 the ss header with wires = 2;
 2026-12-22, development session, one search at a time, the machine at load 7-10 of 8 from the
 other sessions). Fine is the FINE register's preset with its 8 fractional bits; the band is the chosen
 coarse code from fine 0 to fine 63 at the ideal vref; "through the regulator" is the integer code
@@ -332,30 +332,30 @@ code, which the loop's sigma-delta dithers. Simulated: the sum of the runs' ends
 
 | run | corner | N | coarse | fine | band (GHz) | K_fine (MHz/LSB) | through the regulator: code, GHz | f(reg) / f(ideal) | DCO runs | simulated (ns) | wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| S-1 | tt | 20 | 9 | 22.0430 | 4.7442-5.1735 | 7.05 | 23, 4.99317 | 0.99856 | 13 | 31.3 | 83.8 |
-| S-2 | tt | 15 | 17 | 21.0508 | 3.5857-3.8530 | 4.33 | 22, 3.74583 | 0.99863 | 13 | 36.4 | 91.8 |
-| S-3 | tt | 10 | 32 | 27.3828 | 2.4342-2.5608 | 2.05 | 29, 2.49676 | 0.99871 | 13 | 51.0 | 131.1 |
-| S-4 | ss | 20 | 3 | 32.2383 | 4.7406-5.3580 | 9.28 | 33, 4.99278 | 0.99703 | 13 | 32.6 | 103.6 |
-| S-5 | ss | 15 | 8 | 42.2266 | 3.6436-4.0372 | 5.95 | 44, 3.74000 | 0.99736 | 13 | 37.7 | 111.7 |
-| S-6 | ss | 10 | 18 | 34.9375 | 2.4302-2.6117 | 2.79 | 37, 2.49421 | 0.99749 | 13 | 48.2 | 130.1 |
-| S-7 | ff | 20 | 19 | 19.6016 | 4.7840-5.1214 | 5.54 | 20, 4.99772 | 0.99903 | 13 | 31.2 | 111.7 |
-| S-8 | ff | 15 | 31 | 30.2305 | 3.6500-3.8607 | 3.43 | 31, 3.74742 | 0.99907 | 12 | 34.5 | 119.8 |
-| S-9 | ff | 10 | 55 | 39.1367 | 2.4660-2.5657 | 1.55 | 40, 2.49865 | 0.99912 | 13 | 50.1 | 167.3 |
-| S-10 | ss, wires = 2 | 10 | 16 | 32.0195 | 2.4221-2.6072 | 2.80 | 34, 2.49435 | 0.99735 | 13 | 48.7 | 149.8 |
+| PS-1 | tt | 20 | 9 | 22.0430 | 4.7442-5.1735 | 7.05 | 23, 4.99317 | 0.99856 | 13 | 31.3 | 83.8 |
+| PS-2 | tt | 15 | 17 | 21.0508 | 3.5857-3.8530 | 4.33 | 22, 3.74583 | 0.99863 | 13 | 36.4 | 91.8 |
+| PS-3 | tt | 10 | 32 | 27.3828 | 2.4342-2.5608 | 2.05 | 29, 2.49676 | 0.99871 | 13 | 51.0 | 131.1 |
+| PS-4 | ss | 20 | 3 | 32.2383 | 4.7406-5.3580 | 9.28 | 33, 4.99278 | 0.99703 | 13 | 32.6 | 103.6 |
+| PS-5 | ss | 15 | 8 | 42.2266 | 3.6436-4.0372 | 5.95 | 44, 3.74000 | 0.99736 | 13 | 37.7 | 111.7 |
+| PS-6 | ss | 10 | 18 | 34.9375 | 2.4302-2.6117 | 2.79 | 37, 2.49421 | 0.99749 | 13 | 48.2 | 130.1 |
+| PS-7 | ff | 20 | 19 | 19.6016 | 4.7840-5.1214 | 5.54 | 20, 4.99772 | 0.99903 | 13 | 31.2 | 111.7 |
+| PS-8 | ff | 15 | 31 | 30.2305 | 3.6500-3.8607 | 3.43 | 31, 3.74742 | 0.99907 | 12 | 34.5 | 119.8 |
+| PS-9 | ff | 10 | 55 | 39.1367 | 2.4660-2.5657 | 1.55 | 40, 2.49865 | 0.99912 | 13 | 50.1 | 167.3 |
+| PS-10 | ss, wires = 2 | 10 | 16 | 32.0195 | 2.4221-2.6072 | 2.80 | 34, 2.49435 | 0.99735 | 13 | 48.7 | 149.8 |
 
 In every run the fine preset lies under the two integer codes whose slope sets it, by 0.4-2.1
-LSB (S-6: 34.94 against codes 37-38): the codes are chosen around the target at the ideal vref,
+LSB (PS-6: 34.94 against codes 37-38): the codes are chosen around the target at the ideal vref,
 and the regulated ratio then asks for a faster code, so the fraction is extrapolated on their
 slope, as `preset_codes` did before (L-2: 22.02 against 23-24). The slowest probe in these runs was
 ss with doubled wires at coarse 31, 1.56 GHz, its 7th rise at 4.06 ns; the regulated runs ended
-at 13.1-16.4 ns. Run S-0 (the bench of commit d201796, tt from its stand-alone header, N = 10,
+at 13.1-16.4 ns. Run PS-0 (the bench of commit d201796, tt from its stand-alone header, N = 10,
 15 s): stopped on `meas tran tb ... failed` at coarse 47, the failure above.
 
 Speed at N = 20, tt, one run after the other at the same load (load 7-10 of 8, 2026-12-22,
-signoff's tt header): run P-1, the bench of commit d201796 (12 runs of 3.5 ns and one of 14 ns, 56 ns
-simulated), 209 s, coarse 9 / fine 22.0195; run P-2, this bench (31.3 ns simulated), 121 s,
-coarse 9 / fine 22.0430. Run P-0, the old bench alone at load 1.5-2.5 (tt from its stand-alone
-header, the same header text), took 144.5 s for the same codes as P-1.
+signoff's tt header): run PP-1, the bench of commit d201796 (12 runs of 3.5 ns and one of 14 ns, 56 ns
+simulated), 209 s, coarse 9 / fine 22.0195; run PP-2, this bench (31.3 ns simulated), 121 s,
+coarse 9 / fine 22.0430. Run PP-0, the old bench alone at load 1.5-2.5 (tt from its stand-alone
+header, the same header text), took 144.5 s for the same codes as PP-1.
 
 ## Log checks (design review L3, L4)
 

@@ -60,6 +60,6 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | Q7 | recalibration in closed loop | pending `Q7`, `ctrl_recal` | pending |
 | Q8 | CI's frame | run R-5 within 105 minutes and 840 core-minutes with compare at tt only and the flow out; pending `Q8` | pending |
 | Q9 | the model's relock misses at tt with doubled wires | the miss stands in `signoff/pending` with its figure (22.24 %, run R-5, `docs/failures.md` 94); pending `Q9` for its cause | pending |
-| Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs S-1 to S-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs S-1 to S-10 (no planted fault) |
+| Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs PS-1 to PS-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs PS-1 to PS-10 (no planted fault) |
 | Q11 | the precharge released before the chip's reference settles | pending `Q11` | pending |
 | Q12 | lock waits on the zero's tail | seen in run R-5's transistor lock (`docs/plots/lock_transient.png`); pending `Q12` | pending |
