@@ -46,20 +46,20 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | N3 | the longest benches started last | the lock's order (rows of the loop, compare and flow benches first); the pending row `ci_order` is gone | covered by the lock |
 | N4 | supply steps are rows of the build | the regulator is built; rows `tracking` and `relock` count the supply steps at every corner (bench `model`) | covered by the rows |
 | N5 | the logic's power has no measured activity | the flow bench reads the model's own switching (model task `activity`: a SAIF of `lomvar_core` over a lock, a ratio change and a tracking hop) onto the routed netlist: 1.13 mW in F-5 (3.46 mW at the default activity), over the plan's 1 mW; pending `logic_power` (the table's clock is not gated) | pending (1 mW) |
-| N6 | the model compared with transistors at two of six pairs | the compare bench runs at tt at both wire loads (run R-5); the third attempt at ff (a step guard: short steps after every edge of the TDC's clock and every `ckr` rise, `docs/failures.md` 84) runs the whole deck through its old abort points (runs C-1, C-4b), but a whole ff compare run does not fit CI's minutes with the regulator's devices in every deck; pending `N6`, `compare_ff_start`, `lomvar:spec:model_trajectory` | pending |
+| N6 | the model compared with transistors at two of six pairs | the compare bench runs at tt, ss and ff at wires = 1 and at tt at wires = 2 (run R-6); met at tt and ss (wires = 1) and at tt (wires = 2); at ff the deck aborts at internal nodes of the kit's devices after the step guard's windows (runs CK-3, CK-6 to CK-8, R-6; `docs/failures.md` 84, 96); ss and ff at wires = 2 are outside CI's frame (pending `compare_ff_start`, `lomvar:spec:model_relock`, `lomvar:spec:model_trajectory`) | partly pending |
 | P1 | a ratio change that waits for arithmetic | the change loads row N' in one `ckr` cycle (`sequencer`), waiting only for a sweep that carries 2 LSB or more into that row (`rtl/README.md`, ratio change); logic check `ratio_changes_all_lock` (relock_worst_ns 108 in the event-level loop) and the model's relock spread (run D-3) | covered (no planted fault) |
 | P2 | start-up calibrates on a regulator still settling | the vref filter is precharged by a switch a power-on one-shot opens (`spice/ldo.sp`); the logic's first band-search race waits 1,024 `ckr` cycles after reset (`sequencer`, logic check `startup_waits_regulator`); the model bench measures the regulator's power-up settling and prints its margin against that wait (`startup_vreg_margin_us`, 3.7-3.8 us at tt and ss in the development runs M2) | covered (no planted fault) |
 | P3 | the row and the cell budget | a row keeps 64 bits (coarse 6, fine 14, Kp 13, Ki 16, offset 15; `rtl/README.md`, Table), the flop inventory by function in `rtl/README.md` (Size); the kit's clock gates are kept out of synthesis by the flow, so a held bit is still a flop and a multiplexer; 3,000 cells out of reach with the table in flops, pending `logic_size` | pending (3,000 cells) |
-| P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (pending rows under `lomvar-w2`); compare runs at tt only; the two sign-off runs at 4 + 4 jobs; the README's table of each bench's minutes from the clean-clone run: R-5 took 84.1 minutes and about 600 core-minutes, within 105 and 840, with every transistor bench over its plan budget (pending `loop_budget`, `compare_budget`, `model_budget`, `buffer_budget`, `dco_budget`); the flow bench is not in CI (pending `flow_budget`) | covered for CI's limits (R-5); bench budgets and the flow pending |
-| Q1 | the sign-off does not fit CI | run R-5 (the clean-clone CI of commit 76356e4): 84.1 minutes, about 600 core-minutes, exit 0, with compare at tt only and the flow out; pending `Q1` and the bench budgets | pending |
+| P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (pending rows under `lomvar-w2`) and runs compare at tt only; the two sign-off runs at 4 + 4 jobs; the README's table of each bench's minutes from the clean-clone run: R-6 took 81.1 minutes and about 560 core-minutes, within 105 and 840, with the loop, compare and model benches over their plan budgets (pending `loop_budget`, `compare_budget`, `model_budget`) | covered for CI's limits (R-6); bench budgets and the flow pending |
+| Q1 | the sign-off does not fit CI | run R-6 (the clean-clone CI of commit 1b762a3): 81.1 minutes, about 560 core-minutes, exit 0, with compare at tt, ss and ff at wires = 1 and at tt at wires = 2: the compare deck writes its table on a bench clock and ends four cycles after the lock flag, the compare bench measures only the step's tables (`docs/loop.md`, Compare mode); the buffer and DCO benches in stepped transients (`docs/obuf.md`, `docs/dco.md`); the flow still outside CI and the loop, compare and model benches over their plan budgets (pending `Q1`, `loop_budget`, `compare_budget`, `model_budget`, `flow_budget`) | partly pending |
 | Q2 | the logic's cells and power | pending `Q2`, `logic_size`, `logic_power` (not built in this issue) | pending |
 | Q3 | rows off their lock codes after the ramp, the pull-in gear | relock after the ramp met within 2 us at every corner and wire load (run R-5); pending `Q3`, `pull_in_check`, `relock_stretch`, `ctrl_recal` | pending |
 | Q4 | the regulator's ideal switch; its power and capacitance in no budget | the regulator's power in the datasheet (sections 5 and 11, runs R-5 and G-6); a FinFET precharge switch behind a Schmitt stage was built (bench `ldo` at tt, ss, ff, with an area estimate of the regulator) and taken back out: with it the regulator's DC operating point failed at ff in the model and compare benches (run R-6a, `docs/failures.md` 101); pending `Q4` | pending |
 | Q5 | latches without reset | pending `Q5` (no standard-cell memory yet) | pending |
 | Q6 | one scaling for every row's drift | pending `Q6` | pending |
 | Q7 | recalibration in closed loop | pending `Q7`, `ctrl_recal` | pending |
-| Q8 | CI's frame | run R-5 within 105 minutes and 840 core-minutes with compare at tt only and the flow out; pending `Q8` | pending |
-| Q9 | the model's relock misses at tt with doubled wires | the miss stands in `signoff/pending` with its figure (22.24 %, run R-5, `docs/failures.md` 94); pending `Q9` for its cause | pending |
+| Q8 | CI's frame | run R-6: 81.1 minutes and about 560 core-minutes with compare at tt, ss and ff at wires = 1 and at tt at wires = 2 (the doubled run's compare at ss and ff given up first, plan section 8); the flow not in it (pending `Q8`, `flow_budget`) | partly pending |
+| Q9 | the model's relock misses at tt with doubled wires | cause found: the model's vreg from the regulator's DC point, 0.10-0.15 mV under its value under the running ring (`docs/failures.md` 95); fixed by the regulator's run under the running DCO in the model and compare benches; rows `model_relock` and `model_trajectory` in run R-6: 4.00 % / 0.92 % at tt and 0.006 % / 1.03 % at ss with wires = 1, 3.58 % / 1.02 % at tt with doubled wires; at ff the deck aborts (pending `compare_ff_start`) | covered by the compare rows at tt and ss (no planted fault); ff pending |
 | Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs PS-1 to PS-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs PS-1 to PS-10 (no planted fault) |
 | Q11 | the precharge released before the chip's reference settles | pending `Q11` | pending |
 | Q12 | lock waits on the zero's tail | seen in run R-5's transistor lock (`docs/plots/lock_transient.png`); pending `Q12` | pending |
