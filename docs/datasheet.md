@@ -212,12 +212,13 @@ and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 Rows not met, and why (each in `signoff/pending` with its figure):
 
 - **model_relock** and **model_trajectory** (the model against transistors on a ratio step
-  19 -> 20): the compare bench runs at tt only (CI's minutes with the regulator's devices in every
-  whole-loop deck); no value at ss and ff. At tt (run R-5) the trajectories agree within 0.995 % /
-  1.047 % (wires = 1 / 2) and the relock times within 0.001 % at wires = 1 (84.05 ns both); with
-  doubled wires the model relocks in 83.95 ns against the transistors' 107.95 ns, 22.24 %: a miss
-  (`docs/failures.md` 94). The ff deck runs through the points where it used to abort
-  (`docs/failures.md` 84), but no whole ff compare run was made.
+  19 -> 20) at ff: the transistor deck aborts at 44.35 ns (run R-6; runs CK-3 to CK-8 at 23-44 ns),
+  a singular matrix at an internal node of the kit's devices after the step guard's windows
+  (`docs/failures.md` 96), so no value there; at ss and ff with doubled wires the comparison is not
+  run (CI's frame gives the doubled run's compare up first). Met in R-6 at tt and ss with wires = 1
+  (relock 4.00 % and 0.006 %, trajectories 0.92 % and 1.03 %) and at tt with wires = 2 (3.58 %,
+  1.02 %), with the model's `vreg` taken from the regulator under the running DCO (`docs/failures.md`
+  95; before it R-5 missed at tt with doubled wires by 22.24 %).
 - **flow_failures, flow_setup, flow_hold, flow_violations**: met in the routed run F-5 (no failed
   step, no DRC or routing violation, setup +0.9 ps, hold +22.8 ps; section 6), but the flow is not
   in CI: a run takes about 84 minutes on two cores against the plan's 20.
@@ -246,8 +247,8 @@ Rows not met, and why (each in `signoff/pending` with its figure):
 | the same, wires = 2 | <= 32 mW | 0.581 mW; 464.6 / 7.2 / 20.9 / 7.0 / 81.1 | - | - | R-5 |
 | deterministic jitter, last 32 reference cycles at the lock step (3.9996 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.135 / 0.569 ps; 7.07 / 1.75 ps (wires = 2: 0.164 / 1.48; 9.55 / 2.01 ps) | - | - | R-5 |
 | the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.040 / 0.536 ps; 1.05 / 0.23 ps (0.056 / 0.652; 0.77 / 0.18 ps) | - | - | R-5 |
-| whole-loop run time (`loop.sim_wall_s`: the loop deck's 264.5 ns, the floor deck beside it), wires = 1 / 2 | plan 45 min | 69.1 / 72.8 min (15.7 / 16.5 s a simulated ns) | - | - | R-5 |
-| compare on the step 19 -> 20: trajectory error; transistor relock seen in the run; transistor / model relock | <= 20 % | 0.995 %; yes; 84.05 / 84.05 ns (wires = 2: 1.047 %; yes; 107.95 / 83.95 ns, 22.24 %) | not run (CI's minutes) | not run (CI's minutes) | R-5 |
+| whole-loop run time (the loop deck's 245.5 ns from `run` at 13.5 ns, the floor deck beside it), wires = 1 / 2 | plan 45 min | 66.6 / 71.3 min (15.8 / 16.9 s a simulated ns) | - | - | R-6 |
+| compare on the step 19 -> 20: trajectory error; transistor relock seen in the run; transistor / model relock | <= 20 % | 0.92 %; yes; 100.15 / 96.14 ns, 4.00 % (wires = 2: 1.02 %; yes; 112.16 / 108.15 ns, 3.58 %) | 1.03 %; yes; 131.98 / 131.97 ns, 0.006 % (wires = 2: not run, CI's frame) | the deck aborts at 44.35 ns (`docs/failures.md` 96) | R-6 |
 | logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged | 0; plan +-10 % | 0 of 57; 2.20 / 2.23 %; 214 | - | - | R-5 |
 
 The DCO, duty, jitter, phase-noise and ramp-end bandwidth figures marked R-5 are the same to the printed digit as run R-4's; the relock figures after the ramp moved with the ratio change's pull-in (`docs/failures.md` 92). The jitter row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
@@ -481,6 +482,9 @@ Each figure above names one of these runs (commits in the README's Results where
 
 | run | what | where its figures are |
 |---|---|---|
+| R-6 | the clean-clone CI run of commit 1b762a3, 2026-12-22 (`.ci/run` with an empty HOME beside the project: both sign-off runs side by side at 4 + 4 jobs, 81.1 minutes, exit 0, SIGNOFF OPEN at both wire loads: 19 of 25 spec items at wires = 1, 15 at wires = 2): every bench of `signoff/lomvar.toml` at every corner, compare at tt, ss and ff (wires = 1) and tt (wires = 2); the margins table in section 4, the plots, and the figures named R-6 | the runs' folders of that clone; the README (CI's minutes) |
+| R-6a | the clean-clone CI run of commit 1b82a6e (the FinFET precharge switch in), stopped by hand after 23 minutes when its compare at ff failed on the regulator's DC point (`docs/failures.md` 101) | - |
+| CK-1 to CK-8 | `benches/loop.py --compare` on R-5's corner headers and calibrated states with the new compare deck, 2026-12-22 (development session) | `docs/loop.md` (Compare mode), `docs/failures.md` 95, 96 |
 | R-5 | the clean-clone CI run of commit 76356e4 (dab694b's logic and benches, README and `docs/loop.md` after it), 2026-12-22 (`.ci/run` with an empty HOME beside the project: both sign-off runs side by side at 4 + 4 jobs, 84.1 minutes, exit 0, SIGNOFF OPEN at both wire loads: 19 of 25 spec items at wires = 1, 15 at wires = 2): every bench of `signoff/lomvar.toml` at every corner (compare at tt only); the margins table in section 4, the plots, and the figures named R-5 | the runs' folders of that clone; the README (CI's minutes) |
 | R-4 | the clean-clone CI run of commit ae01201, 2026-12-21 (both sign-off runs at 5 + 4 jobs, 117 minutes, SIGNOFF FAIL: the whole-loop bench and compare at tt past their time-outs, compare at ss aborted at 114 ps, relock at ff after the ramp not in that commit's pending list; `docs/failures.md` 89) | the README of commit 3c9e570 |
 | L-2 | `signoff sim signoff/lomvar.toml loop --corner tt` at wires = 1 and 2 on the fraction preset (commit b3729a8's bench before its largest step became 3.9996 ps), 2026-12-22 (development session) | `docs/loop.md` |
