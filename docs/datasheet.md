@@ -391,16 +391,16 @@ every corner and both wire loads (run D-2, on the corner tables of run M-3), N =
 
 | plot | what | run |
 |---|---|---|
-| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-5 |
-| ![](plots/dco_tuning_ss.png) | the same at ss | R-5 |
-| ![](plots/dco_tuning_ff.png) | the same at ff | R-5 |
-| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-5 |
-| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-5 |
-| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-5 |
-| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-5 |
-| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-5 |
+| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-6 |
+| ![](plots/dco_tuning_ss.png) | the same at ss | R-6 |
+| ![](plots/dco_tuning_ff.png) | the same at ff | R-6 |
+| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-6 |
+| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-6 |
+| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-6 |
+| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-6 |
+| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-6 |
 
-Drawn by `docs/plots/plot.py` from R-5's folders (the commands of `make plots` in that clone, each titled with the run, matplotlib 3.11 in
+Drawn by `docs/plots/plot.py` from R-6's folders (the commands of `make plots` in that clone, each titled with the run, matplotlib 3.11 in
 a virtual environment). The routed logic's picture, `docs/plots/logic_routed.png`, is drawn by
 `docs/plots/plot_flow.py` from the routed run F-5's GDS (section 6).
 
