@@ -160,6 +160,20 @@ def filled(meas, nom):
     return out
 
 
+def delay_pairs(div, ret, tau_ps, line):
+    """delays.csv's rows: the divider's and the retimer's figures, the TDC's tau from its transfer,
+    and the lines' stage delay at the corner ("") and at the drift conditions (ramp, vlo, vhi)."""
+    return [("div_delay_ps", div["div_delay_ps"]), ("div_latency_cycles", div["div_latency_cycles"]),
+            ("retime_cycles", ret["retime_cycles"]), ("retime_delay_ps", ret["retime_delay_ps"]),
+            ("tdc_tau_ps", tau_ps),
+            ("retime_aperture_ps", ret["retime_aperture_ps"]),
+            ("retime_fall_cycles", ret["retime_fall_cycles"]),
+            ("retime_fall_delay_ps", ret["retime_fall_delay_ps"]),
+            ("retime_fall_aperture_ps", ret["retime_fall_aperture_ps"]),
+            ("tdc_tau_line_ps", line[""]), ("tdc_tau_line_ramp_ps", line["ramp"]),
+            ("tdc_tau_line_vlo_ps", line["vlo"]), ("tdc_tau_line_vhi_ps", line["vhi"])]
+
+
 def write_pairs(path, pairs):
     with open(path, "w") as fh:
         fh.write("name,value\n")
@@ -483,15 +497,7 @@ def measure_all(wd, data, header, netlist, corner):
     log("retime: cycles, delay and aperture (5 GHz)")
     ret = mm.retime_measure(os.path.join(wd, "retime"), header, netlist)
     t_del = time.time() - t1
-    pairs = [("div_delay_ps", div["div_delay_ps"]), ("div_latency_cycles", div["div_latency_cycles"]),
-             ("retime_cycles", ret["retime_cycles"]), ("retime_delay_ps", ret["retime_delay_ps"]),
-             ("tdc_tau_ps", tdc["tau_ps"]),
-             ("retime_aperture_ps", ret["retime_aperture_ps"]),
-             ("retime_fall_cycles", ret["retime_fall_cycles"]),
-             ("retime_fall_delay_ps", ret["retime_fall_delay_ps"]),
-             ("retime_fall_aperture_ps", ret["retime_fall_aperture_ps"]),
-             ("tdc_tau_line_ps", line[""]), ("tdc_tau_line_ramp_ps", line["ramp"]),
-             ("tdc_tau_line_vlo_ps", line["vlo"]), ("tdc_tau_line_vhi_ps", line["vhi"])]
+    pairs = delay_pairs(div, ret, tdc["tau_ps"], line)
     write_pairs(os.path.join(data, "delays.csv"), pairs)
     log("retime: aperture known to %.1f ps (rising ckr) and %.1f ps (falling)"
         % (ret["retime_aperture_res_ps"], ret["retime_fall_aperture_res_ps"]))
@@ -799,16 +805,9 @@ def measure_step_tables(wd, data, header, netlist, corner):
     tdc = measure_tdc(wd, data, header, netlist, corner, tau_line)
     div = mm.div_measure(os.path.join(wd, "div"), header, netlist)
     ret = mm.retime_measure(os.path.join(wd, "retime"), header, netlist)
+    # a step holds the corner: the line's drift figures are the corner's own
     write_pairs(os.path.join(data, "delays.csv"),
-                [("div_delay_ps", div["div_delay_ps"]), ("div_latency_cycles", div["div_latency_cycles"]),
-                 ("retime_cycles", ret["retime_cycles"]), ("retime_delay_ps", ret["retime_delay_ps"]),
-                 ("tdc_tau_ps", tdc["tau_ps"]),
-                 ("retime_aperture_ps", ret["retime_aperture_ps"]),
-                 ("retime_fall_cycles", ret["retime_fall_cycles"]),
-                 ("retime_fall_delay_ps", ret["retime_fall_delay_ps"]),
-                 ("retime_fall_aperture_ps", ret["retime_fall_aperture_ps"]),
-                 ("tdc_tau_line_ps", tau_line), ("tdc_tau_line_ramp_ps", tau_line),
-                 ("tdc_tau_line_vlo_ps", tau_line), ("tdc_tau_line_vhi_ps", tau_line)])
+                delay_pairs(div, ret, tdc["tau_ps"], {k: tau_line for k in ("", "ramp", "vlo", "vhi")}))
     t_del = time.time() - t1
     wall = time.time() - t0
     log("compare tables' wall time: dco %.0f s, regulator %.0f s, tdc, div and retime %.0f s" % (t_dco, t_ldo, t_del))
