@@ -45,7 +45,7 @@ with doubled wires is what CI's frame gives up. The whole transistor loop locks 
 145.3 ns after `run`) drawing 0.567 / 0.581 mW. Open: compare at ff, the flow outside CI, the
 logic's size and power, the regulator's FinFET precharge switch (built, and taken back out:
 `docs/failures.md` 101) and its release by the logic, and the plan's budgets of the loop, compare and
-model benches (`signoff/pending`; the datasheet's section 4 lists each row not met). Only SIGNOFF
+model benches, the buffer bench at wires = 2 and the DCO bench at ff (`signoff/pending`; the datasheet's section 4 lists each row not met). Only SIGNOFF
 PASS is signed off.
 
 ### CI's minutes (run R-6, each bench's wall time with both runs side by side at 4 + 4 jobs)
