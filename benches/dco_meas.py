@@ -26,7 +26,7 @@ load:    PH0_LOAD, the deck's stand-in of the output buffer's first stage on ph0
          or the text of another load (nodes ph0, ckd; its own supply sources, e.g. the output
          buffer into 20 fF with vreg and vdd sources of its own).
 vxoff:   None: the coarse units' nets start at 0 V (uic) or the operating point (the ring from
-         rest, as before); a voltage: every unit's net starts there (settle_nets gives the
+         rest, as before); a voltage: every unit's net starts there (settle_vxoff gives the
          settled voltage of a switched-off unit's net in the running ring).
 mm, seed: mm = 1 with a seed for a mismatch sample (the seed goes before the header's).
 max_step: a cap on the step, for loads with fast edges.
@@ -37,8 +37,9 @@ control_block and run_deck serve benches/tables/dco_sweep.py's own ring decks.
 
 The DCO bench's own (added for its time budget; nothing above changed): measure_stepped (with
 stepped_points_text and stepped_schedule) measures a list of points in stepped runs of the same
-deck, one transient stepping the code through a segment of points; settle_vxoff is settle_nets
-at 32 steps a cycle without its comparison run from rest.
+deck, one transient stepping the code through a segment of points; settle_vxoff gives
+the switched-off coarse units' nets' settled voltage from one long run at 32 steps a cycle (the
+earlier settle_nets, at 50 steps with a comparison run from rest, is gone with its last caller).
 """
 import os
 import re
@@ -421,48 +422,6 @@ def measure(points, workdir, header, netlist, levels, load=PH0_LOAD, power=None,
     return out
 
 
-def settle_nets(workdir, header, netlist, levels, code, settle_s, t_guess=100e-12):
-    """The settled voltage of the switched-off coarse units' nets: one run of benches/dco.sp at
-    `code` (coarse bit 4 off) from rest (nets at 0 V) for settle_s, then MEAS_CYCLES cycles over
-    which the deck reads the mean voltage of the nets of bit 4's first unit on ph0, ph1 and ph2.
-    The code's period comes first from a short point (it sets the step). Returns {"vxoff": mean
-    of the three, "vx": (v0, v1, v2), "tper": the settled period, "tper_rest": the short point's
-    period from rest at the same step}."""
-    c, fi = code
-    if (c >> 4) & 1:
-        raise DcoMeasError("settling code %s has coarse bit 4 on" % (code,))
-    f0 = measure([code], workdir, header, netlist, levels, t_guess=t_guess)
-    est = 1.0 / f0[code]
-    net_file = _as_file(netlist, workdir, "dco_cells.inc")
-    hdr = _as_file(header, workdir, "dco_corner_settle.inc")
-    # the short point again at the step of the settling run, for the period from rest
-    for var, v in enumerate(VARIANTS):
-        step = est / max(STEPS_PER_CYCLE, v["spc"])
-        out = {}
-        for name, t0 in (("rest", SETTLE_CYCLES * est), ("settled", settle_s)):
-            tstop = t0 + (MEAS_CYCLES + RUN_TAIL) * est * 1.05
-            run = (c, fi, step, t0, tstop)
-            with open(os.path.join(workdir, POINTS), "w") as f:
-                f.write(points_text(hdr, net_file, levels, PH0_LOAD, v, [run], settle=True))
-            vx = {}
-            res = run_points(workdir, [run], timeout=NGSPICE_TIMEOUT, vx=vx)
-            if 0 not in res or res[0][2] < tstop * 0.999:
-                break
-            if res[0][0] <= 0 or 0 not in vx or min(vx[0]) == -1:
-                raise DcoMeasError("settling run at %s: too few cycles measured" % (code,))
-            out[name] = (res[0][0], vx[0])
-        if len(out) == 2:
-            break
-    else:
-        raise DcoMeasError("settling run at %s aborted under every numerical variant" % (code,))
-    vx = out["settled"][1]
-    r = {"vx": vx, "vxoff": sum(vx) / 3.0, "tper": out["settled"][0], "tper_rest": out["rest"][0],
-         "step": step}
-    if not 0.0 <= r["vxoff"] < 0.3:
-        raise DcoMeasError("settling run: the off units' nets at %.4f V" % r["vxoff"])
-    return r
-
-
 # The stepped run (benches/dco.sp's stepdeck branch): one transient steps the code through a
 # segment of points, each held for its edge, its settling and its measured cycle (the DCO bench).
 STEP_EDGE_STEPS = 10      # the code bits' ramp at a step, in steps (as en's; 5 aborted once, run DB-1)
@@ -679,13 +638,13 @@ SETTLE_SPC = 32   # steps a cycle of settle_vxoff's long run (20 aborted at the 
 
 
 def settle_vxoff(workdir, header, netlist, levels, code, settle_s, spc=SETTLE_SPC, t_guess=500e-12):
-    """The settled voltage of the switched-off coarse units' nets, as settle_nets but cheaper:
+    """The settled voltage of the switched-off coarse units' nets:
     the code's period from one point of measure() (t_guess near it spares its retries), then
     one run of benches/dco.sp at `code` (coarse bit 4 off) from rest (nets at 0 V) for settle_s
     at spc steps a cycle (the nets' slow leak, not the period, is read; docs/dco.md compares
-    vxoff with the 50 steps of settle_nets), then MEAS_CYCLES cycles over which the deck
+    vxoff with the earlier run at 50 steps), then MEAS_CYCLES cycles over which the deck
     reads the mean voltage of the nets of bit 4's first unit on ph0, ph1 and ph2. No run from
-    rest at that step for comparison (settle_nets has one). Returns {"vxoff": mean of the three,
+    rest at that step for comparison. Returns {"vxoff": mean of the three,
     "vx": (v0, v1, v2), "tper": the period measured at 50 steps a cycle, "tper_settled": the
     period at the end of the long run (spc steps a cycle), "step": its step}."""
     c, fi = code
