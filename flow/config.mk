@@ -19,6 +19,13 @@ export SDC_FILE = $(LOMVAR_ROOT)/flow/constraint.sdc
 # POST_CTS_TCL sources the SDC again once the tree is built; SDC_FILE is unset by then.
 export LOMVAR_SDC = $(SDC_FILE)
 
+# The kit's integrated clock gate (ICGx1) is instantiated by hand through rtl/cg_icg.sv, one gate a
+# register group that holds between writes (Lomvar architecture, section 6; design review Q2). The
+# platform's configuration, read after this file, puts ICG* on its don't-use list; `override`
+# keeps the platform's list without it (synthesis still maps no gate by itself: Yosys's ABC takes
+# no sequential cell, and the resizer sizes the instantiated gates only).
+override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF*
+
 # Synthesis against the slow (WC: SS, 100 C) Liberty, so ABC maps for the corner that sets setup.
 export CORNER = WC
 # Area script: 250 MHz leaves wide margins on ASAP7, and the cell count (plan: 3,000) binds.
