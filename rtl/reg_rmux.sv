@@ -21,7 +21,7 @@ module reg_rmux (
     input  logic [14:0] off,        // 0x7
     input  logic [15:0] meas,       // 0x8 the MEAS word MSEL names
     input  logic [11:0] status,     // 0x9
-    input  logic [10:0] faults,     // 0xA
+    input  logic [11:0] faults,     // 0xA
     input  logic [10:0] band_fail,  // 0xB
     input  logic [15:0] moncnt,     // 0xC
     input  logic [5:0]  live_c,     // 0xD coarse

@@ -9,7 +9,8 @@
 # Checks:
 #   lint            verilator --lint-only -Wall on rtl/*.sv, top lomvar_core: no warning
 #   lint_cosim      the same on the d_cosim wrappers (rtl/cosim/*.sv, *.v)
-#   yosys_read      yosys read_slang rtl/*.sv; synth -top lomvar_core: no error (prints the cell count)
+#   yosys_read      yosys read_verilog -lib rtl/tests/kit_cells.v; read_slang rtl/*.sv;
+#                   synth -top lomvar_core: no error (prints the cell count)
 #   tb_core checks  rtl/tests/tb_core.sv (Verilator --binary --timing, run with +core), listed in
 #                   EXPECTED below; a listed check that prints nothing counts as failed
 #   tb_loop checks  rtl/tests/tb_loop.sv (the same binary, run with +loop): calibrated start-up at
@@ -18,6 +19,12 @@
 #                   stopped clocks, bad writes, references above and below the DCO's range;
 #                   listed in EXPECTED_LOOP. Its figures (FIGURES below) are printed here; a
 #                   missing figure counts as a failure.
+#   rr_* checks     the same testbench built again with --x-initial unique and run (+core, +loop)
+#                   with +verilator+rand+reset+2 +verilator+seed+1: every variable without a reset
+#                   (the table's latches, the write register, the clock gates' latches, the
+#                   flops' values before the reset) starts random. Every tb_core and tb_loop check
+#                   again, prefixed rr_ (a check that prints nothing fails), and rr_figures_same:
+#                   every figure as from the zero start (a missing or different figure fails)
 #   cosim_smoke     rtl/cosim/build.sh (ngspice vlnggen) then rtl/cosim/smoke.sh: cosim_ok = 1
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
@@ -39,14 +46,17 @@ r1_late_lowers r1_early_raises r1_falling_window_raises r1_late_at_bottom_code_0
 r8_sd_mean_4000 r8_sd_mean_5555 r8_sd_mean_0042 r8_sd_mean_e666 r8_sd_mean_8000 r8_sd_mean_0001
 lock_after_16 lock_run_rules lol_saturated lol_relock_and_clear lol_code_at_end
 wd_div_stopped wd_div_clear_relock wd_ckr_stopped wd_ref_stopped wd_ref_seen_after
-ratio_9_refused ratio_21_refused ratio_ok_and_held_we ratio_change_unlocks"
+ratio_9_refused ratio_21_refused ratio_ok_and_held_we ratio_change_unlocks
+row_not_valid_reads_0 start_refused_row_not_valid start_after_all_five_fields
+ratio_refused_row_not_valid ratio_taken_stopped_start_refused gated_write_latency
+row_read_at_its_write_edge"
 EXPECTED_LOOP="cal_write_during_cal startup_done startup_no_band_fail startup_waits_regulator cal_write_taken_at_end
 s3_locked_low_in_cal gain_norm_g_within_10pct table_codes_in_range ratio_changes_all_lock
 first_edge_within_half_period
 tracking_hops_hold_lock rows_follow_drift_hops research_after_2us_unlocked research_rows_follow
 monitor_quiet_200_races monitor_detects_in_one_race loop_div_stopped
 loop_ref_stopped bad_ratio_refused_running write_ro_err_addr range_above_flagged failed_band_ratio_refused
-range_below_flagged"
+range_below_flagged preset_start_from_cal_rows"
 FIGURES="range_fail_flagged monitor_detect_races monitor_false_flags monitor_races_judged
 gain_g_error_max_pct gain_tau_error_max_pct startup_ms relock_worst_ns first_edge_worst_cycles tracking_hops
 rows_follow_error_max_lsb research_start_ns research_lock_us startup_first_search_cycles"
@@ -71,7 +81,8 @@ else
 fi
 
 # ---- yosys reads and synthesises it ----
-if yosys -p "read_slang rtl/*.sv; synth -top lomvar_core; stat" > "$OUT/yosys.log" 2>&1 \
+# (the kit's clock gate, instantiated by rtl/cg_icg.sv, is a blackbox from rtl/tests/kit_cells.v)
+if yosys -p "read_verilog -lib rtl/tests/kit_cells.v; read_slang rtl/*.sv; synth -top lomvar_core; stat" > "$OUT/yosys.log" 2>&1 \
    && ! grep -qi '^ERROR' "$OUT/yosys.log"; then
     cells=$(grep -A12 '=== lomvar_core ===' "$OUT/yosys.log" | grep -m1 -E '^ +[0-9]+ +cells' | awk '{print $1}')
     ok yosys_read
@@ -81,14 +92,16 @@ else
 fi
 
 # ---- tb_core and tb_loop: one binary (one Verilator build), run twice ----
-judge() {   # judge LOG NAMES...: one PASS/FAIL per expected name
+judge() {   # judge [-p PREFIX] LOG NAMES...: one PASS/FAIL per expected name
+    local pre=""
+    if [ "$1" = "-p" ]; then pre=$2; shift 2; fi
     local log=$1; shift
     for name in "$@"; do
         line=$(grep -E "^(PASS|FAIL) $name(:|$)" "$log" | head -1)
         case "$line" in
-            "PASS $name") ok "$name" ;;
-            FAIL*)        bad "$name" "${line#FAIL $name: }" ;;
-            *)            bad "$name" "no result (see $log)" ;;
+            "PASS $name") ok "$pre$name" ;;
+            FAIL*)        bad "$pre$name" "${line#FAIL $name: }" ;;
+            *)            bad "$pre$name" "no result (see $log)" ;;
         esac
     done
 }
@@ -115,6 +128,35 @@ if verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 -Wno-fatal -Wn
     done
 else
     for name in $EXPECTED $EXPECTED_LOOP; do bad "$name" "the testbench did not build (see $OUT/build.log)"; done
+fi
+
+# ---- the same testbench from Verilator's random reset ----
+# Every variable that no reset or write sets starts random (--x-initial unique, rand+reset 2,
+# seed 1). The checks must all pass again and every figure must equal the zero start's.
+if verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 -Wno-fatal -Wno-MULTITOP \
+        --x-initial unique -Mdir "$OUT/obj_rr" -o tb rtl/*.sv rtl/tests/tb_core.sv rtl/tests/tb_loop.sv \
+        > "$OUT/build_rr.log" 2>&1; then
+    RR="+verilator+rand+reset+2 +verilator+seed+1"
+    "$OUT/obj_rr/tb" +core $RR > "$OUT/tb_core_rr.log" 2>&1
+    rc=$?
+    [ $rc -eq 0 ] || bad rr_tb_core_exit "tb_core (random reset) exited $rc (see $OUT/tb_core_rr.log)"
+    judge -p rr_ "$OUT/tb_core_rr.log" $EXPECTED
+    "$OUT/obj_rr/tb" +loop $RR > "$OUT/tb_loop_rr.log" 2>&1
+    rc=$?
+    [ $rc -eq 0 ] || bad rr_tb_loop_exit "tb_loop (random reset) exited $rc (see $OUT/tb_loop_rr.log)"
+    judge -p rr_ "$OUT/tb_loop_rr.log" $EXPECTED_LOOP
+    diffs=""
+    for f in $FIGURES; do
+        v0=$(printf '%s' "$figs" | grep -E "^$f = " | head -1 | awk '{print $3}')
+        v1=$(grep -E "^$f = [-0-9.]+$" "$OUT/tb_loop_rr.log" | head -1 | awk '{print $3}')
+        if [ -z "$v0" ] || [ -z "$v1" ] || [ "$v0" != "$v1" ]; then
+            diffs="$diffs $f (zero start '${v0}', random '${v1}')"
+        fi
+    done
+    if [ -z "$diffs" ]; then ok rr_figures_same; else bad rr_figures_same "differ:$diffs"; fi
+else
+    for name in $EXPECTED $EXPECTED_LOOP; do bad "rr_$name" "the random-reset testbench did not build (see $OUT/build_rr.log)"; done
+    bad rr_figures_same "the random-reset testbench did not build (see $OUT/build_rr.log)"
 fi
 
 # ---- the d_cosim library builds with vlnggen and runs in ngspice ----

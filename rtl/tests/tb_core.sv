@@ -45,11 +45,11 @@ module tb_core;
     // ---------------- helpers ----------------
     // the interface contract's map: a preset start writes row 20 (TSEL's reset) and RATIO 20
     localparam logic [3:0] A_CTRL = 0, A_RATIO = 1, A_TSEL = 2, A_COARSE = 3, A_FINE = 4,
-                           A_KP = 5, A_KI = 6, A_STATUS = 9, A_FAULTS = 10, A_LIVE = 13,
+                           A_KP = 5, A_KI = 6, A_OFFSET = 7, A_STATUS = 9, A_FAULTS = 10, A_LIVE = 13,
                            A_INTEG = 14, A_E_RB = 15;
     localparam int ST_LOCKED = 0, ST_FAULT = 1, ST_CLOSED = 2, ST_ARMED = 3;
     localparam int F_SAT = 0, F_END = 1, F_WD_CKR = 2, F_WD_DIV = 3, F_WD_REF = 4,
-                   F_ERR_RATIO = 8;
+                   F_ERR_RATIO = 8, F_ERR_BAND = 9, F_ERR_ADDR = 10, F_ERR_ROW = 11;
 
     // The register file as read through reg_rdata at the last snapshot: every cycles() and wr()
     // ends by reading all registers over the bus (0.01 ns apart, mid-cycle), and rd() returns
@@ -80,10 +80,23 @@ module tb_core;
         #0.2; snap();
     endtask
 
-    task automatic reset_dut();
+    // The table has no reset (regs.sv): a start from a row needs all five of its fields written.
+    // fill_rows writes every row with the first cut's reset values (coarse 32, fine 32.0, Kp 1/4,
+    // Ki 1/32, offset 0), the start the unit checks below were written for, and TSEL back to 20.
+    task automatic fill_rows();
+        for (int n = 10; n <= 20; n++) begin
+            wr(A_TSEL, 16'(n));
+            wr(A_COARSE, 16'd32); wr(A_FINE, 16'd32); wr(A_KP, 16'h0400); wr(A_KI, 16'h0800);
+            wr(A_OFFSET, 16'd0);
+        end
+        wr(A_TSEL, 16'd20);
+    endtask
+
+    task automatic reset_dut(input bit fill = 1);
         ref_en = 1; ckr_en = 1; div_on = 1; div_free = 0; cyc_fresh = 1; cyc_q = 16'h00FF;
         #1; rst_n = 0; #20; rst_n = 1;
         cycles(4);
+        if (fill) fill_rows();
     endtask
 
     function automatic int ones63(input logic [62:0] v);
@@ -114,13 +127,17 @@ module tb_core;
 
     initial if ($test$plusargs("core")) begin
         // ---- reset values and the divider controls ----
-        reset_dut();
+        // the table has no reset: row 20 reads 0 over the bus, the stopped loop's ports show
+        // coarse 32 and fine 32 (the sequencer's port for a coarse and fine never written)
+        reset_dut(0);
         d = rd(A_RATIO); d2 = rd(A_KP);
-        ok = (d == 20) && (d2 == 16'h0400) && (rd(A_KI) == 16'h0800) && (rd(A_COARSE) == 32)
-             && (rd(A_FINE) == 32) && (rd(A_CTRL) == 16'h0010) && (rd(A_TSEL) == 20) && div_hold && !locked && !fault && (div_p == 10) && !div_s
+        ok = (d == 20) && (d2 == 0) && (rd(A_KI) == 0) && (rd(A_COARSE) == 0)
+             && (rd(A_FINE) == 0) && (rd(A_OFFSET) == 0) && (rd(A_CTRL) == 16'h0010) && (rd(A_TSEL) == 20)
+             && (rd(A_FAULTS) == 0) && div_hold && !locked && !fault && (div_p == 10) && !div_s
              && (coarse == 32) && (ones63(fine_th) == 32);
         check("reset_values", ok, $sformatf("ratio=%0d kp=%h hold=%b locked=%b fault=%b p=%0d s=%b",
               d, d2, div_hold, locked, fault, div_p, div_s));
+        fill_rows();
 
         wr(A_CTRL, 16'h0001);                   // run: hold falls on this edge
         #0.2; ok = !div_hold;
@@ -364,6 +381,100 @@ module tb_core;
         wr(A_RATIO, 16'd14); cycles(1);
         ok = ok && !locked && !rd(A_STATUS)[ST_ARMED];
         check("ratio_change_unlocks", ok, $sformatf("locked=%b status %h", locked, rd(A_STATUS)));
+
+        // ---- the table as latches: valid rule, refusals, write latency ----
+        // a field never written reads 0; every row after reset
+        reset_dut(0);
+        fails = 0;
+        for (int n = 10; n <= 20; n++) begin
+            wr(A_TSEL, 16'(n));
+            for (int a = A_COARSE; a <= A_OFFSET; a++) if (rd(4'(a)) != 0) fails++;
+        end
+        wr(A_TSEL, 16'd20);
+        check("row_not_valid_reads_0", fails == 0 && coarse == 32 && ones63(fine_th) == 32,
+              $sformatf("%0d fields not 0; coarse %0d fine %0d", fails, coarse, ones63(fine_th)));
+
+        // a start from row 20 (preset, manual, with a clear) is refused until all five fields
+        // are written: CTRL, FAULTS (but err_row), the divider and the ports unchanged
+        fails = 0;
+        for (int a = A_COARSE; a <= A_OFFSET; a++) begin
+            for (int c = 0; c < 3; c++) begin
+                wr(A_CTRL, (c == 0) ? 16'h0011 : (c == 1) ? 16'h0013 : 16'h0015);
+                if (rd(A_CTRL) != 16'h0010 || !div_hold || rd(A_FAULTS) != (16'd1 << F_ERR_ROW)
+                    || coarse != ((a > A_COARSE) ? 6'd24 : 6'd32))
+                    fails++;
+            end
+            wr(A_CTRL, 16'h0014);               // a clear (no start) is taken
+            if (rd(A_FAULTS) != 0 || rd(A_CTRL) != 16'h0010) fails++;
+            case (a)
+                A_COARSE: wr(A_COARSE, 16'd24);
+                A_FINE:   wr(A_FINE, 16'h8020);       // 32.5
+                A_KP:     wr(A_KP, 16'h0400);
+                A_KI:     wr(A_KI, 16'h0800);
+                default:  wr(A_OFFSET, 16'h1F00);     // 31.0
+            endcase
+        end
+        check("start_refused_row_not_valid", fails == 0,
+              $sformatf("%0d refusals wrong (CTRL %h FAULTS %h hold %b)", fails, rd(A_CTRL), rd(A_FAULTS), div_hold));
+        wr(A_CTRL, 16'h0011);
+        ok = (rd(A_CTRL) == 16'h0011) && !div_hold && (rd(A_FAULTS) == 0) && coarse == 24
+             && (rd(A_COARSE) == 24) && (rd(A_FINE) == 16'h8020) && (rd(A_OFFSET) == 16'h1F00);
+        cycles(20);
+        ok = ok && locked;
+        check("start_after_all_five_fields", ok, $sformatf("CTRL %h FAULTS %h hold %b locked %b coarse %0d",
+              rd(A_CTRL), rd(A_FAULTS), div_hold, locked, coarse));
+
+        // while running, a ratio change to a row not valid is refused (err_row); a bad ratio
+        // still gives err_ratio
+        wr(A_RATIO, 16'd15);
+        ok = (rd(A_RATIO) == 20) && (rd(A_FAULTS) == (16'd1 << F_ERR_ROW)) && div_p == 10 && !div_s
+             && locked && coarse == 24;
+        wr(A_CTRL, 16'h0015);                   // a clear while running is taken
+        ok = ok && (rd(A_FAULTS) == 0) && (rd(A_CTRL) == 16'h0011);
+        wr(A_RATIO, 16'd9);
+        ok = ok && (rd(A_RATIO) == 20) && (rd(A_FAULTS) == (16'd1 << F_ERR_RATIO));
+        wr(A_CTRL, 16'h0015);
+        check("ratio_refused_row_not_valid", ok, $sformatf("ratio %0d FAULTS %h p %0d locked %b",
+              rd(A_RATIO), rd(A_FAULTS), div_p, locked));
+
+        // stopped, a ratio write to a row not valid is taken; the start from it is refused
+        wr(A_CTRL, 16'h0010);
+        wr(A_RATIO, 16'd15);
+        ok = (rd(A_RATIO) == 15) && (rd(A_FAULTS) == 0) && div_p == 7 && div_s && coarse == 32;
+        wr(A_CTRL, 16'h0011);
+        ok = ok && (rd(A_CTRL) == 16'h0010) && div_hold && (rd(A_FAULTS) == (16'd1 << F_ERR_ROW));
+        wr(A_CTRL, 16'h0014);
+        check("ratio_taken_stopped_start_refused", ok, $sformatf("ratio %0d FAULTS %h CTRL %h",
+              rd(A_RATIO), rd(A_FAULTS), rd(A_CTRL)));
+
+        // latency through the gates: a COARSE write of row RATIO (20) enabled in cycle k shows
+        // on the port and over the bus after edge k+1 and not before; RATIO likewise on div_p
+        wr(A_RATIO, 16'd20);
+        @(posedge ckr); #0.3; reg_we = 1; reg_addr = A_COARSE; reg_wdata = 16'd40;
+        @(negedge ckr); #1.95; ok = (coarse == 24) && (reg_rdata == 24);   // 0.05 ns before k+1
+        @(posedge ckr); #0.05; ok = ok && (coarse == 40) && (reg_rdata == 40);
+        #0.25; reg_addr = A_RATIO; reg_wdata = 16'd18;
+        @(negedge ckr); #1.95; ok = ok && (div_p == 10) && (reg_rdata == 20);
+        @(posedge ckr); #0.3; ok = ok && (reg_rdata == 18); reg_we = 0;
+        cycles(2);
+        ok = ok && (rd(A_RATIO) == 18) && (rd(A_COARSE) == 40) && div_p == 9 && !div_s;
+        check("gated_write_latency", ok, $sformatf("coarse %0d ratio %0d p %0d", coarse, rd(A_RATIO), div_p));
+
+        // a flop that reads a row at the edge that writes it takes the old value (the silicon's
+        // order; cg_icg_lat): a ratio change 20 -> 15 reads row 15's FINE at the edge after the
+        // RATIO write, and the bus writes that FINE in that same cycle. The integrator starts at
+        // the old 32.0, not the new 40.0, nor 10.0 (the write register's value before the edge,
+        // from row 10's FINE written last)
+        reset_dut();
+        wr(A_TSEL, 16'd10); wr(A_FINE, 16'd10); wr(A_TSEL, 16'd15);
+        wr(A_CTRL, 16'h0011); cycles(20); ok = locked;
+        @(posedge ckr); #0.3; reg_we = 1; reg_addr = A_RATIO; reg_wdata = 16'd15;
+        @(posedge ckr); #0.3; reg_addr = A_FINE; reg_wdata = 16'd40;
+        @(posedge ckr); #0.3; reg_we = 0;
+        cycles(3);
+        ok = ok && (rd(A_INTEG) == 16'h2000) && (rd(A_FINE) == 40) && (rd(A_RATIO) == 15);
+        check("row_read_at_its_write_edge", ok, $sformatf("integrator %h (old 2000, new 2800, register 0a00) fine %0d",
+              rd(A_INTEG), rd(A_FINE)));
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;

@@ -387,6 +387,8 @@ module tb_loop;
     int          meas_bad = 0;
     int          ok, bad, k_worst, ffl, base_flags, n0;
     int          nlist [11] = '{10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20};
+    int          pn [3] = '{10, 15, 20};          // preset starts from the calibrated rows
+    real         worst_t;
 
     initial if ($test$plusargs("loop")) begin
         // ================= start-up with calibration, tt-like DCO =================
@@ -638,6 +640,23 @@ module tb_loop;
         ok = v2[10] && locked;
         wr(A_CTRL, C_RUN | C_TRK | C_CLR); rdw(A_FAULTS, v);
         check("write_ro_err_addr", ok && v == 0, $sformatf("faults %h after the write, %h after a clear", v2, v));
+
+        // ================= a preset start from the rows the calibration stored =================
+        // the table has no reset; the calibration's store writes all five fields of each row, so
+        // every row is valid: stopped, a preset start (cal = 0) at 10, 15 and 20 is taken (no
+        // err_row) and locks
+        ok = 1; worst_t = 0.0;
+        foreach (pn[j]) begin
+            wr(A_CTRL, C_TRK);
+            wr(A_RATIO, 16'(pn[j]));
+            wr(A_CTRL, C_RUN | C_TRK);
+            rdw(A_FAULTS, v); rdw(A_CTRL, v2);
+            ok = ok && v == 0 && v2 == (C_RUN | C_TRK) && !div_hold;
+            wait_lock(20000.0, t);
+            ok = ok && t >= 0;
+            if (t > worst_t) worst_t = t;
+        end
+        check("preset_start_from_cal_rows", ok, $sformatf("faults %h ctrl %h, slowest lock %.0f ns", v, v2, worst_t));
 
         // ================= reference above the DCO's range: every band fails =================
         reset_dut(1.0 / 0.70);               // 700 MHz: 7 GHz at N = 10, above 6.5 GHz
