@@ -24,8 +24,13 @@ module cg_icg_lat (
     ICGx1_ASAP7_75t_R u_icg (.CLK(clk), .ENA(en), .SE(se), .GCLK(gclk));
     assign gclk_lat = gclk;
 `else
-    logic en_l;
-    always_latch if (!clk) en_l = en | se;
+    // The enable latch is open while clk was low before this evaluation (clk_q, updated with the
+    // flops): at the evaluation where clk rises it still passes en, so an enable that changes
+    // with the edge (the C++ model sets reg_we and raises ckr in one evaluation) is taken as a
+    // flop would take it, and gclk rises with clk, before the flops of that edge sample.
+    logic en_l, clk_q;
+    always @(posedge clk or negedge clk) clk_q <= clk;
+    always_latch if (!clk_q) en_l = en | se;
     assign gclk = clk & en_l;
     always @(posedge clk or negedge clk) gclk_lat <= clk & en_l;
 `endif
