@@ -476,6 +476,34 @@ module tb_core;
         check("row_read_at_its_write_edge", ok, $sformatf("integrator %h (old 2000, new 2800, register 0a00) fine %0d",
               rd(A_INTEG), rd(A_FINE)));
 
+        // the row follower carries a drift into valid rows only: rows 20 and 15 written, the
+        // others not; locked at 20 with tracking, e = +1 for 160 cycles drifts the integrator
+        // about 5 LSB down: row 15's FINE moves, every other row still reads 0 and a start from
+        // one of them is still refused
+        reset_dut(0);
+        wr(A_COARSE, 16'd32); wr(A_FINE, 16'd32); wr(A_KP, 16'h0400); wr(A_KI, 16'h0800);
+        wr(A_OFFSET, 16'h1F00);
+        wr(A_TSEL, 16'd15);
+        wr(A_COARSE, 16'd30); wr(A_FINE, 16'd30); wr(A_KP, 16'h0400); wr(A_KI, 16'h0800);
+        wr(A_OFFSET, 16'h1F00);
+        wr(A_TSEL, 16'd20);
+        wr(A_CTRL, 16'h0011); cycles(20); ok = locked;
+        cyc_q = q_ones(9); cycles(160); cyc_q = 16'h00FF; cycles(600);
+        ok = ok && locked && (rd(A_FINE) != 32);             // row 20 took the live code
+        wr(A_TSEL, 16'd15);
+        ok = ok && (rd(A_FINE) != 30) && (rd(A_COARSE) == 30);
+        fails = 0;
+        for (int n = 10; n <= 19; n++) begin
+            if (n == 15) continue;
+            wr(A_TSEL, 16'(n));
+            for (int a = A_COARSE; a <= A_OFFSET; a++) if (rd(4'(a)) != 0) fails++;
+        end
+        wr(A_CTRL, 16'h0010); wr(A_RATIO, 16'd12); wr(A_CTRL, 16'h0011);
+        ok = ok && fails == 0 && (rd(A_CTRL) == 16'h0010) && (rd(A_FAULTS) == (16'd1 << F_ERR_ROW));
+        wr(A_TSEL, 16'd15);
+        check("follower_skips_rows_not_valid", ok, $sformatf("row 15 fine %h, %0d fields of rows not valid not 0, CTRL %h FAULTS %h",
+              rd(A_FINE), fails, rd(A_CTRL), rd(A_FAULTS)));
+
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;
     end
