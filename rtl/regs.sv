@@ -13,7 +13,8 @@
 // The table is a standard-cell memory (Lomvar architecture, section 6): 704 of the kit's latches
 // (always_latch, DHLx1 in the flow), no reset, written from ONE write register of 64 flops (its
 // own clock gate, opened by any table write). Each row's field has its own clock gate (55 gates,
-// cg_icg): the bus and the row follower write one field (or coarse and fine) of a row at a time,
+// cg_icg_lat: its second output opens the latches in the simulator after the edge's flops have
+// sampled, see there): the bus and the row follower write one field (or coarse and fine) of a row at a time,
 // and a gate a row would have to rewrite the whole row from the write register, which would
 // first need the row's other fields read into it through a read port (a read-modify-write that
 // takes the port from the sequencer for a cycle and adds a cycle to every write). Timing, as the
@@ -33,11 +34,18 @@
 // the table (run rising, cal = 0: a preset or manual start) while RATIO's row is not valid, and a
 // RATIO write while running outside calibration (STATUS calibrating low) to a row not valid. A
 // RATIO write while stopped, or during calibration (whose store will write the row, or fail its
-// band), is taken. The row follower's writes to a row not valid are dropped (it would carry a
+// band), is taken; so is one in a re-search, when every row not band-failed has been stored. (A
+// RATIO write in the cycle right after the CTRL write of a calibrated start, before STATUS shows
+// calibrating, is judged as running: refused if its row is not valid yet.) The row follower's writes to a row not valid are dropped (it would carry a
 // drift into codes never written and make them look written).
 //
 // Two read ports: the bus's, by TSEL (0x3..0x7), and the sequencer's, by one row index (ti_row:
 // the programmed ratio while stopped, the target of a ratio change, or the row follower's row).
+// Each costs about 1,000 ASAP7 cells (the flow's synthesis with that port tied to row 0: the
+// sequencer's 1,027, the bus's 1,092). One port shared by the bus and a ratio change (plan
+// section 6) is not built: the sequencer reads its port in most states and the target row in the
+// cycle of the change without waiting, so the bus could take the port only with the sequencer
+// waiting for it, which is not in this module.
 // The running ratio's row has a live copy (lv_*, flops behind five gates, one a field, and one for
 // its row index): loaded through the sequencer's port when the running ratio changes (lv_load) and
 // written with the row by every write, so no loop path reads the table through a multiplexer.
