@@ -45,19 +45,19 @@ module band_search #(
     assign keep         = (votes + 3'(fast)) >= 3'd3;
     assign keep_code    = keep ? code : ((code == 6'd0) ? 6'd0 : code - 6'd1);
 
+    // The control (state, settle count, done) on clk; the search's registers (phase, bit, votes,
+    // codes, result) change only at a start or at a race's end, so they sit behind a clock gate
+    // open for those edges alone and need no hold multiplexer.
+    logic ev_start, ev_race, gclk_r;
+    assign ev_start = !abort && (st == B_IDLE) && start;
+    assign ev_race  = !abort && (st == B_RACE) && race_done;
+    cg_icg u_gr (.clk(clk), .en(ev_start || ev_race), .gclk(gclk_r));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st     <= B_IDLE;
-            ph     <= P_SAR;
-            bitn   <= '0;
-            nfin   <= '0;
-            votes  <= '0;
-            scnt   <= '0;
-            coarse <= 6'd32;
-            fine   <= 6'(KS);
-            code   <= '0;
-            done   <= 1'b0;
-            fail   <= 1'b0;
+            st   <= B_IDLE;
+            scnt <= '0;
+            done <= 1'b0;
         end else begin
             done <= 1'b0;
             if (abort) begin
@@ -65,14 +65,8 @@ module band_search #(
             end else begin
                 case (st)
                     B_IDLE: if (start) begin
-                        ph     <= P_SAR;
-                        bitn   <= 3'd5;
-                        code   <= 6'd0;
-                        coarse <= 6'd32;
-                        fine   <= 6'(KS);
-                        fail   <= 1'b0;
-                        scnt   <= '0;
-                        st     <= B_SETTLE;
+                        scnt <= '0;
+                        st   <= B_SETTLE;
                     end
                     B_SETTLE: begin
                         scnt <= scnt + 4'd1;
@@ -81,43 +75,62 @@ module band_search #(
                     B_RACE: if (race_done) begin
                         scnt <= '0;
                         st   <= B_SETTLE;
-                        case (ph)
-                            P_SAR: begin
-                                if (fast) code <= coarse;
-                                if (bitn == 3'd0) begin
-                                    ph     <= P_FINAL;
-                                    nfin   <= '0;
-                                    votes  <= '0;
-                                    coarse <= fast ? coarse : code;
-                                end else begin
-                                    bitn   <= bitn - 3'd1;
-                                    coarse <= (fast ? coarse : code) | (6'd1 << (bitn - 3'd1));
-                                end
-                            end
-                            P_FINAL: begin
-                                votes <= votes + 3'(fast);
-                                nfin  <= nfin + 3'd1;
-                                if (nfin == 3'd4) begin
-                                    code <= keep_code;
-                                    if (keep_code == 6'd0) begin
-                                        ph <= P_CHECK; coarse <= 6'd0;  fine <= 6'd0;
-                                    end else if (keep_code == 6'd63) begin
-                                        ph <= P_CHECK; coarse <= 6'd63; fine <= 6'd63;
-                                    end else begin
-                                        st <= B_IDLE; done <= 1'b1;
-                                    end
-                                end
-                            end
-                            default: begin       // P_CHECK
-                                fail <= (code == 6'd0) ? !fast : fast;
-                                st   <= B_IDLE;
-                                done <= 1'b1;
-                            end
-                        endcase
+                        if ((ph == P_FINAL && nfin == 3'd4 && keep_code != 6'd0 &&
+                             keep_code != 6'd63) || ph == P_CHECK) begin
+                            st <= B_IDLE; done <= 1'b1;
+                        end
                     end
                     default: st <= B_IDLE;
                 endcase
             end
+        end
+    end
+
+    always_ff @(posedge gclk_r or negedge rst_n) begin
+        if (!rst_n) begin
+            ph     <= P_SAR;
+            bitn   <= '0;
+            nfin   <= '0;
+            votes  <= '0;
+            coarse <= 6'd32;
+            fine   <= 6'(KS);
+            code   <= '0;
+            fail   <= 1'b0;
+        end else if (st == B_IDLE) begin               // ev_start
+            ph     <= P_SAR;
+            bitn   <= 3'd5;
+            code   <= 6'd0;
+            coarse <= 6'd32;
+            fine   <= 6'(KS);
+            fail   <= 1'b0;
+        end else begin                                 // ev_race
+            case (ph)
+                P_SAR: begin
+                    if (fast) code <= coarse;
+                    if (bitn == 3'd0) begin
+                        ph     <= P_FINAL;
+                        nfin   <= '0;
+                        votes  <= '0;
+                        coarse <= fast ? coarse : code;
+                    end else begin
+                        bitn   <= bitn - 3'd1;
+                        coarse <= (fast ? coarse : code) | (6'd1 << (bitn - 3'd1));
+                    end
+                end
+                P_FINAL: begin
+                    votes <= votes + 3'(fast);
+                    nfin  <= nfin + 3'd1;
+                    if (nfin == 3'd4) begin
+                        code <= keep_code;
+                        if (keep_code == 6'd0) begin
+                            ph <= P_CHECK; coarse <= 6'd0;  fine <= 6'd0;
+                        end else if (keep_code == 6'd63) begin
+                            ph <= P_CHECK; coarse <= 6'd63; fine <= 6'd63;
+                        end
+                    end
+                end
+                default: fail <= (code == 6'd0) ? !fast : fast;   // P_CHECK
+            endcase
         end
     end
 endmodule

@@ -296,21 +296,60 @@ module gain_norm #(
                 ({16{d_kc}} & r_kc);
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Each register of the unit behind its own clock gate (plan section 6): it is written only on
+    // its events (h_in, l_in and d_in are AND-OR selections with no hold term), so a flop on the
+    // gate's clock needs no hold multiplexer. While gain_norm is idle all four gates are shut.
+    logic h_we, l_we, d_we, x_we, gclk_h, gclk_l, gclk_d, gclk_n, gclk_x;
+    assign h_we = h_clr || h_lo || h_hi || h_sh;
+    assign l_we = mul_ph || div_ph || fll2 || ld || next_ev;
+    assign d_we = fll2 || kc_ev || d2_ev || (ld && st == G_DIV_G) || reload || next_ev;
+    assign x_we = next_ev || mul_ph;
+    cg_icg u_gh (.clk(clk), .en(h_we), .gclk(gclk_h));
+    cg_icg u_gl (.clk(clk), .en(l_we), .gclk(gclk_l));
+    cg_icg u_gd (.clk(clk), .en(d_we), .gclk(gclk_d));
+    cg_icg u_gn (.clk(clk), .en(ld),   .gclk(gclk_n));
+    cg_icg u_gx (.clk(clk), .en(x_we), .gclk(gclk_x));
+    always_ff @(posedge gclk_h or negedge rst_n) if (!rst_n) h <= '0; else h <= h_in;
+    always_ff @(posedge gclk_l or negedge rst_n) if (!rst_n) l <= '0; else l <= l_in;
+    always_ff @(posedge gclk_d or negedge rst_n) if (!rst_n) d <= '0; else d <= d_in;
+    always_ff @(posedge gclk_n or negedge rst_n) if (!rst_n) dneg <= 1'b0; else dneg <= d[15];
+    // TAU's multiplier history: cleared as Tsum enters l, shifted at each multiply step
+    always_ff @(posedge gclk_x or negedge rst_n) begin
         if (!rst_n) begin
-            h <= '0; l <= '0; d <= '0; dneg <= 1'b0; xh <= '0; c3 <= 1'b0; bw <= 1'b0;
+            xh <= '0; c3 <= 1'b0; bw <= 1'b0;
         end else begin
-            if (h_clr || h_lo || h_hi || h_sh)                   h <= h_in;
-            if (mul_ph || div_ph || fll2 || ld || next_ev)       l <= l_in;
-            if (fll2 || kc_ev || d2_ev || (ld && st == G_DIV_G) || reload || next_ev) d <= d_in;
-            if (ld)                                              dneg <= d[15];
-            if (next_ev) begin                                   // TAU's multiplier from Tsum
-                xh <= '0; c3 <= 1'b0; bw <= 1'b0;
-            end else if (mul_ph) begin
-                xh <= {xh[5:0], x_j}; c3 <= c3_n; bw <= bw_n;
-            end
+            xh <= {xh[5:0], x_j} & {7{!next_ev}};
+            c3 <= c3_n && !next_ev;
+            bw <= bw_n && !next_ev;
         end
     end
+
+    // The results, each behind a gate opened by its one write: they hold from one calibration
+    // (or re-search) to the next, which is nearly always.
+    logic fine_we, kc_we, off_we, g_we, kp_we, ki_we, tau_we;
+    logic gclk_fine, gclk_kc, gclk_off, gclk_g, gclk_kp, gclk_ki, gclk_tau;
+    assign fine_we = !abort && (st == G_SETTLE) && !relocked && (cnt == CW'(SETTLE_LOCK));
+    assign kc_we   = !abort && (st == G_COUNT) && counting && race_done && (which == 2'd3) &&
+                     (nr == 3'd3);
+    assign off_we  = !abort && (st == G_DIV_OFF) && op_end;
+    assign g_we    = !abort && (st == G_DIV_G)   && op_end;
+    assign kp_we   = !abort && (st == G_DIV_KP)  && op_end;
+    assign ki_we   = !abort && (st == G_DIV_KI)  && op_end;
+    assign tau_we  = !abort && (st == G_DIV_TAU) && op_end;
+    cg_icg u_gfine (.clk(clk), .en(fine_we), .gclk(gclk_fine));
+    cg_icg u_gkc   (.clk(clk), .en(kc_we),   .gclk(gclk_kc));
+    cg_icg u_goff  (.clk(clk), .en(off_we),  .gclk(gclk_off));
+    cg_icg u_gg    (.clk(clk), .en(g_we),    .gclk(gclk_g));
+    cg_icg u_gkp   (.clk(clk), .en(kp_we),   .gclk(gclk_kp));
+    cg_icg u_gki   (.clk(clk), .en(ki_we),   .gclk(gclk_ki));
+    cg_icg u_gtau  (.clk(clk), .en(tau_we),  .gclk(gclk_tau));
+    always_ff @(posedge gclk_fine or negedge rst_n) if (!rst_n) r_fine <= '0; else r_fine <= integ;
+    always_ff @(posedge gclk_kc   or negedge rst_n) if (!rst_n) r_kc   <= '0; else r_kc   <= d;
+    always_ff @(posedge gclk_off  or negedge rst_n) if (!rst_n) r_off  <= '0; else r_off  <= off;
+    always_ff @(posedge gclk_g    or negedge rst_n) if (!rst_n) r_g    <= '0; else r_g    <= q_sat;
+    always_ff @(posedge gclk_kp   or negedge rst_n) if (!rst_n) r_kp   <= '0; else r_kp   <= q_sat;
+    always_ff @(posedge gclk_ki   or negedge rst_n) if (!rst_n) r_ki   <= '0; else r_ki   <= q_sat;
+    always_ff @(posedge gclk_tau  or negedge rst_n) if (!rst_n) r_tau  <= '0; else r_tau  <= q_sat;
 
     assign busy         = (st != G_IDLE);
     assign closed       = (st == G_LOCK) || (st == G_SETTLE) || (st == G_RELOCK) ||
@@ -343,7 +382,6 @@ module gain_norm #(
             st <= G_IDLE; cnt <= '0; c <= '0; which <= '0; nr <= '0; counting <= 1'b0;
             wph <= '0; nw <= '0; fhi <= 1'b0; ssum <= '0; e_st <= '0; tsum <= '0;
             relocked <= 1'b0; qk <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
-            r_fine <= '0; r_kp <= '0; r_ki <= '0; r_off <= '0; r_kc <= '0; r_g <= '0; r_tau <= '0;
         end else begin
             done <= 1'b0;
             if (abort) begin
@@ -383,7 +421,7 @@ module gain_norm #(
                     G_SETTLE: begin
                         cnt <= cnt + 1'b1;
                         if (!relocked && cnt == CW'(SETTLE_LOCK)) begin
-                            r_fine <= integ; which <= 2'd0;
+                            which <= 2'd0;                    // r_fine <= integ (fine_we)
                             cnt <= '0; counting <= 1'b0; nr <= '0;
                             if (qk) relocked <= 1'b1;         // quick: straight to the walks
                             else    st <= G_COUNT;
@@ -405,7 +443,7 @@ module gain_norm #(
                                     2'd1: which <= 2'd2;              // d = Kc = sum(L-8) - sum(L+8)
                                     2'd2: which <= 2'd3;              // h = -n_o, kept
                                     default: begin                    // d = n_a - n_o until OFF
-                                        r_kc <= d; st <= G_RELOCK_E;
+                                        st <= G_RELOCK_E;     // r_kc <= d (kc_we)
                                     end
                                 endcase
                             end
@@ -445,7 +483,7 @@ module gain_norm #(
                     G_DIV_OFF: begin
                         cnt <= cnt + 1'b1;
                         if (op_end) begin
-                            r_off <= off; cnt <= '0; st <= G_DIV_G;
+                            cnt <= '0; st <= G_DIV_G;         // r_off <= off (off_we)
                         end
                     end
                     G_DIV_G, G_DIV_KP, G_DIV_KI: begin
@@ -453,10 +491,9 @@ module gain_norm #(
                         if (op_end) begin
                             cnt <= '0;
                             case (st)
-                                G_DIV_G:  begin r_g  <= q_sat; st <= G_DIV_KP; end
-                                G_DIV_KP: begin r_kp <= q_sat; st <= G_DIV_KI; end
-                                default:  begin
-                                    r_ki <= q_sat;
+                                G_DIV_G:  st <= G_DIV_KP;             // r_g  <= q_sat (g_we)
+                                G_DIV_KP: st <= G_DIV_KI;             // r_kp <= q_sat (kp_we)
+                                default:  begin                       // r_ki <= q_sat (ki_we)
                                     st <= qk ? G_DONE : G_DIV_TAU;    // quick: tau and offset kept
                                 end
                             endcase
@@ -465,7 +502,7 @@ module gain_norm #(
                     G_DIV_TAU: begin
                         cnt <= cnt + 1'b1;
                         if (op_end) begin
-                            r_tau <= q_sat; st <= G_DONE;
+                            st <= G_DONE;                     // r_tau <= q_sat (tau_we)
                         end
                     end
                     default: begin          // G_DONE

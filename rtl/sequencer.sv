@@ -388,66 +388,90 @@ module sequencer #(
         end
     end
 
+    // The follower's registers, each group behind a clock gate opened by its writes: the
+    // sweep's drift (at its start), the row in hand and its product (while one is formed), the
+    // corrected code (at the quotient and at each band move). Between sweeps all are shut.
+    logic f_clr, f_start, fr_we, fm_we, fh_we, gclk_fs, gclk_fr, gclk_fm, gclk_fh;
+    assign f_clr   = run && (st == S_IDLE) && cal;        // a calibration rewrites every row
+    assign f_start = !f_clr && (fst == F_IDLE) && fol_go && !rebase;
+    assign fr_we   = !f_clr && (fst == F_ROW) && (fpend != '0);
+    assign fm_we   = fr_we || (!f_clr && (fst == F_MUL));
+    assign fh_we   = !f_clr && fgrant && ((fst == F_DIV && fdv_ready) || fst == F_HOP);
+    cg_icg u_gfs (.clk(clk), .en(f_start), .gclk(gclk_fs));
+    cg_icg u_gfr (.clk(clk), .en(fr_we),   .gclk(gclk_fr));
+    cg_icg u_gfm (.clk(clk), .en(fm_we),   .gclk(gclk_fm));
+    cg_icg u_gfh (.clk(clk), .en(fh_we),   .gclk(gclk_fh));
+
+    always_ff @(posedge gclk_fs or negedge rst_n) begin
+        if (!rst_n) begin
+            f_mag <= '0; f_n <= 5'd20; f_neg <= 1'b0; f_slow <= 1'b0;
+        end else begin
+            f_mag <= d_mag; f_neg <= (d_now < 0);
+            f_n <= run_n;
+            f_slow <= ((d_mag < 16'(SLOW_MAX)) || hop_sw) && (st == S_RUN);
+        end
+    end
+    // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient would bias every sweep
+    // toward zero by up to 1/256 LSB): the product |d| N (or |d| X[N]) serially, 12 bits MSB
+    // first, then + den / 2, then the division
+    always_ff @(posedge gclk_fr or negedge rst_n) begin
+        if (!rst_n) begin
+            fj <= '0; fdv_den <= '0;
+        end else begin
+            fj <= fj_nxt;
+            fdv_den <= f_slow ? 16'(xw_j) : 16'(nj_f);
+        end
+    end
+    always_ff @(posedge gclk_fm or negedge rst_n) begin
+        if (!rst_n) begin
+            fdv_num <= '0; f_b <= '0; f_k <= '0;
+        end else if (fst == F_ROW) begin
+            fdv_num <= '0;
+            f_b <= f_slow ? xw_n : 12'(f_n);
+            f_k <= 4'd12;
+        end else begin                                      // F_MUL
+            fdv_num <= f_add;
+            f_b <= f_b << 1;
+            if (f_k != '0) f_k <= f_k - 4'd1;
+        end
+    end
+    always_ff @(posedge gclk_fh or negedge rst_n) begin
+        if (!rst_n) begin
+            ffw <= '0; fc <= '0; fnh <= '0;
+        end else if (fst == F_DIV) begin
+            ffw <= 24'($signed({1'b0, ti_fine})) +
+                   (f_neg ? -24'($signed({1'b0, fdv_quo[15:0]})) : 24'($signed({1'b0, fdv_quo[15:0]})));
+            if (fdv_quo > 32'hFFFF)
+                ffw <= 24'($signed({1'b0, ti_fine})) + (f_neg ? -24'sd65535 : 24'sd65535);
+            fc <= ti_coarse; fnh <= '0;
+        end else begin                                      // F_HOP
+            ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fst <= F_IDLE; fpend <= '0; fj <= '0; f_mag <= '0; f_n <= 5'd20;
-            f_neg <= 1'b0; f_slow <= 1'b0; hop_sw <= 1'b0;
-            ffw <= '0; fc <= '0; fnh <= '0;
-            fdv_start <= 1'b0; fdv_num <= '0; fdv_den <= '0; f_b <= '0; f_k <= '0;
+            fst <= F_IDLE; fpend <= '0; hop_sw <= 1'b0; fdv_start <= 1'b0;
         end else begin
             fdv_start <= 1'b0;
             if (hop && st == S_RUN) hop_sw <= 1'b1;
-            if (run && st == S_IDLE && cal) begin          // a calibration rewrites every row
+            if (f_clr) begin
                 fst <= F_IDLE; fpend <= '0;
             end else begin
                 case (fst)
                     F_IDLE: if (fol_go && !rebase) begin
-                        f_mag <= d_mag; f_neg <= (d_now < 0);
-                        f_n <= run_n;
-                        f_slow <= ((d_mag < 16'(SLOW_MAX)) || hop_sw) && (st == S_RUN);
                         hop_sw <= 1'b0;
                         fpend <= 11'h7FF & ~band_fail & ~(11'd1 << ri_n);
                         fst <= F_ROW;
                     end
-                    F_ROW: begin
-                        if (fpend == '0) begin
-                            fst <= F_IDLE;
-                        end else begin
-                            // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient
-                            // would bias every sweep toward zero by up to 1/256 LSB): the
-                            // product |d| N (or |d| X[N]) serially, 12 bits MSB first, then
-                            // + den / 2, then the division
-                            fj <= fj_nxt;
-                            fdv_num <= '0;
-                            f_b <= f_slow ? xw_n : 12'(f_n);
-                            f_k <= 4'd12;
-                            fdv_den <= f_slow ? 16'(xw_j) : 16'(nj_f);
-                            fst <= F_MUL;
-                        end
+                    F_ROW: fst <= (fpend == '0) ? F_IDLE : F_MUL;
+                    F_MUL: if (f_k == '0) begin
+                        fdv_start <= 1'b1; fst <= F_DIV;
                     end
-                    F_MUL: begin
-                        fdv_num <= f_add;
-                        f_b <= f_b << 1;
-                        if (f_k == '0) begin
-                            fdv_start <= 1'b1; fst <= F_DIV;
-                        end else begin
-                            f_k <= f_k - 4'd1;
-                        end
-                    end
-                    F_DIV: if (fdv_ready && fgrant) begin
-                        ffw <= 24'($signed({1'b0, ti_fine})) +
-                               (f_neg ? -24'($signed({1'b0, fdv_quo[15:0]})) : 24'($signed({1'b0, fdv_quo[15:0]})));
-                        if (fdv_quo > 32'hFFFF)
-                            ffw <= 24'($signed({1'b0, ti_fine})) + (f_neg ? -24'sd65535 : 24'sd65535);
-                        fc <= ti_coarse; fnh <= '0;
-                        fst <= F_HOP;
-                    end
-                    default: if (fgrant) begin                      // F_HOP
-                        ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
-                        if (!fmoved) begin                          // written now (fw_we)
-                            fpend[fj] <= 1'b0;
-                            fst <= F_ROW;
-                        end
+                    F_DIV: if (fdv_ready && fgrant) fst <= F_HOP;
+                    default: if (fgrant && !fmoved) begin         // F_HOP: written now (fw_we)
+                        fpend[fj] <= 1'b0;
+                        fst <= F_ROW;
                     end
                 endcase
             end
@@ -517,8 +541,8 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= S_IDLE; run_n <= 5'd20; tgt_n <= 5'd20; run_coarse <= 6'd32; c_new <= 6'd32;
-            f_new <= '0; cnt <= '0; chg_cnt <= '0; pu_cnt <= '0;
+            st <= S_IDLE; run_n <= 5'd20; run_coarse <= 6'd32;
+            cnt <= '0; chg_cnt <= '0; pu_cnt <= '0;
             rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1;
             rebase <= 1'b0; rb_cnt <= '0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
@@ -577,8 +601,7 @@ module sequencer #(
                         if (bs_fail && rs) begin
                             // a re-search that failed: back to the row's codes; searched
                             // again 2 us later if still unlocked
-                            tgt_n <= run_n; f_new <= lv_fine; c_new <= lv_coarse;
-                            rs <= 1'b0; st <= S_CHG_LOAD;
+                            rs <= 1'b0; st <= S_CHG_LOAD;     // tgt_n, f_new, c_new: row_we
                         end else if (bs_fail) begin
                             band_fail[ri_n] <= 1'b1; st <= S_CAL_NEXT;
                         end else begin
@@ -590,12 +613,10 @@ module sequencer #(
                             // the new codes drive the loop; the row takes the new Kp, Ki, G,
                             // and in RS_END the jump from its old codes is carried into every
                             // row (the follower, from the lock codes of the search)
-                            tgt_n <= run_n; rs <= 1'b0;
+                            rs <= 1'b0;                       // tgt_n, f_new, c_new: row_we
                             if (gn_fail) begin
-                                f_new <= lv_fine; c_new <= lv_coarse;
                                 st <= S_CHG_LOAD;
                             end else begin
-                                f_new <= gn_fine; c_new <= bs_code;
                                 st_we <= 1'b1; st_full <= 1'b0;
                                 st <= S_RS_END;
                             end
@@ -618,14 +639,12 @@ module sequencer #(
                         if (band_fail[ri_r]) begin
                             err_band_set <= 1'b1; st <= S_NORUN;
                         end else begin
-                            tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
-                            chg_active <= 1'b1; chg_cnt <= '0; mon_arm <= 1'b1;
+                            chg_active <= 1'b1;               // tgt_n, f_new, c_new: row_we chg_cnt <= '0; mon_arm <= 1'b1;
                             st <= S_CHG_LOAD;
                         end
                     end
                     S_NORUN: if (!band_fail[ri_r]) begin
-                        tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
-                        chg_active <= 1'b1; chg_cnt <= '0; mon_arm <= 1'b1;
+                        chg_active <= 1'b1;                   // tgt_n, f_new, c_new: row_we chg_cnt <= '0; mon_arm <= 1'b1;
                         st <= S_CHG_LOAD;
                     end
                     S_RUN: begin
@@ -633,8 +652,7 @@ module sequencer #(
                         if (chg_now) begin
                             // a ratio change (P1): row N' as the row follower keeps it, read
                             // through the table's port now, loaded at the next edge
-                            tgt_n <= ratio; chg_active <= 1'b1; chg_cnt <= '0;
-                            f_new <= ti_fine; c_new <= ti_coarse;
+                            chg_active <= 1'b1; chg_cnt <= '0; // tgt_n, f_new, c_new: row_we
                             rebase <= 1'b1; rb_cnt <= '0;
                             st <= S_CHG_LOAD;
                         end else if (unl_cnt == 9'(ARM_CYCLES)) begin
@@ -655,6 +673,32 @@ module sequencer #(
                     default: st <= S_IDLE;
                 endcase
             end
+        end
+    end
+
+    // ---------------- the next row's codes (row state) ----------------
+    // tgt_n, f_new and c_new are written at the edges that choose the next row to load (a
+    // re-search's end, calibration's end, a good band after NORUN, a ratio change) and hold
+    // otherwise: behind a clock gate, with no hold multiplexer.
+    logic row_rs, row_tgt, row_we, gclk_row;
+    assign row_rs  = ((st == S_CAL_BS) && bs_done && bs_fail && rs) ||
+                     ((st == S_CAL_GN) && gn_done && rs);
+    assign row_tgt = ((st == S_CAL_END || st == S_NORUN) && !band_fail[ri_r]) ||
+                     ((st == S_RUN) && chg_now);
+    assign row_we  = run && (row_rs || row_tgt);
+    cg_icg u_grow (.clk(clk), .en(row_we), .gclk(gclk_row));
+    always_ff @(posedge gclk_row or negedge rst_n) begin
+        if (!rst_n) begin
+            tgt_n <= 5'd20; c_new <= 6'd32; f_new <= '0;
+        end else if (row_rs) begin               // the running ratio: the search's codes, or
+            tgt_n <= run_n;                      // back to its row's after a failed search
+            if (st == S_CAL_GN && !gn_fail) begin
+                f_new <= gn_fine; c_new <= bs_code;
+            end else begin
+                f_new <= lv_fine; c_new <= lv_coarse;
+            end
+        end else begin                           // RATIO's row through the table's port
+            tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
         end
     end
 

@@ -152,21 +152,38 @@ module tracker #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cnt <= '0; oc <= '0; sc <= '0; i_exp <= '0; up <= 1'b0;
+            cnt <= '0; sc <= '0;
         end else begin
             if (!en || hop || settling || !(hi || lo)) cnt <= '0;
             else if (cnt != 9'd255)                    cnt <= cnt + 9'd1;
 
-            oc <= oc_nxt;
             if (clr) begin
                 sc <= '0;
             end else if (hop) begin
-                sc <= 10'd1; i_exp <= hop_i; up <= hi;
+                sc <= 10'd1;
             end else if (settled) begin
                 sc <= '0;
             end else if (settling && en) begin
                 sc <= sc + 10'd1;                     // counts locked cycles only
             end
+        end
+    end
+
+    // Held between writes, behind clock gates: the learned correction (written at a row's load
+    // and at a settling window's end) and the hop's I and direction (written at the hop).
+    logic oc_we, gclk_oc, gclk_hop;
+    assign oc_we = clr || (!hop && settled);
+    cg_icg u_goc  (.clk(clk), .en(oc_we), .gclk(gclk_oc));
+    cg_icg u_ghop (.clk(clk), .en(hop && !clr), .gclk(gclk_hop));
+    always_ff @(posedge gclk_oc or negedge rst_n) begin
+        if (!rst_n) oc <= '0;
+        else        oc <= oc_nxt;
+    end
+    always_ff @(posedge gclk_hop or negedge rst_n) begin
+        if (!rst_n) begin
+            i_exp <= '0; up <= 1'b0;
+        end else begin
+            i_exp <= hop_i; up <= hi;
         end
     end
 endmodule
