@@ -64,6 +64,12 @@
 //        from Tsum's bits as they leave l (seven bits of history, a carry and a borrow).
 //        125 Kc Tsum < 2^35 (Kc < 2^15, Tsum < 2^13), so R < 2^32 holds it exactly but for the
 //        three bits the divisor 2 Ssum gives back.
+//   FOL  the row follower's carry (sequencer), while gain_norm is idle: |d| * b, k = 17, with h
+//        loaded with floor(den / 2): R = |d| b + floor(den / 2) (the 17 steps shift h down
+//        into l; |d| < 2^16, b < 2^12); by den (N' or X[N'], a rounded quotient). 35 cycles.
+//        The follower asks (fol_req) and waits for fol_done; a calibration's or re-search's
+//        start takes the unit at once (the request is served after gain_norm is idle again).
+//        No FOL runs while gain_norm works, so d's n_a - n_o (below) is never overwritten.
 // EST takes 34 ckr cycles; OFF 30, G, KP and KI 34 and TAU 38, 170 in all (102 quick): the
 // calibration keeps the timing of one 34-cycle division each, its loop closed through them.
 // The race sums of steps 0, 2 and 3 use the same adder on h: n_KS, then Kc = sum(L-8) - sum(L+8)
@@ -89,6 +95,13 @@ module gain_norm #(
     input  logic              lock_int,   // internal lock
     input  logic              race_done,
     input  logic [11:0]       race_count,
+    // the row follower's carry on the same unit, while idle: q = (m b + floor(den / 2)) / den
+    input  logic              fol_req,    // held until fol_done; served when idle, not starting
+    input  logic [15:0]       fol_m,      // |d|, held while requested
+    input  logic [11:0]       fol_b,      // N or X[N]
+    input  logic [15:0]       fol_den,    // N' or X[N']
+    output logic              fol_done,   // one-cycle pulse: fol_q valid, and held until the
+    output logic [15:0]       fol_q,      // unit's next operation (kept in 16 bits)
     // loop drive while busy
     output logic              closed,
     output logic              walk,
@@ -108,9 +121,9 @@ module gain_norm #(
     output logic [15:0]       r_g,        // Q4.12
     output logic [15:0]       r_tau       // ps, Q8.8
 );
-    typedef enum logic [3:0] {G_IDLE, G_FLL, G_DIV_EST, G_ENTRY, G_LOCK, G_SETTLE, G_COUNT,
+    typedef enum logic [4:0] {G_IDLE, G_FLL, G_DIV_EST, G_ENTRY, G_LOCK, G_SETTLE, G_COUNT,
                               G_RELOCK_E, G_RELOCK, G_WALK, G_DIV_OFF, G_DIV_G, G_DIV_KP,
-                              G_DIV_KI, G_DIV_TAU, G_DONE} gst_t;
+                              G_DIV_KI, G_DIV_TAU, G_DONE, G_FOL} gst_t;
     localparam int FHI = 50;              // the FLL's second race, fine code
     // cnt: the lock and settle timeouts (LOCK_TO needs 13 bits), the wait before a race, a walk
     // phase's timer (its low 10 bits, compared with WALK_TO) and a division state's step (< 38)
@@ -118,7 +131,6 @@ module gain_norm #(
     localparam int CW   = (CMAX > 1023) ? $clog2(CMAX + 1) : 10;
     gst_t          st;
     logic [CW-1:0] cnt;
-    logic [5:0]    c;                     // the band's coarse code
     logic [1:0]    which;                 // count set: 0 L-8, 1 L+8, 2 band b+1 at 16, 3 band b at 48
     logic          fhi;                   // FLL race: 0 at KS, 1 at FHI
     logic [2:0]    nr;                    // races summed in a set, 0..7
@@ -172,7 +184,7 @@ module gain_norm #(
         lc = r_fine[13:8] + 6'(r_fine[7]);    // I_lock's nearest integer, kept in 8..55
         if (lc < 6'd8)  lc = 6'd8;
         if (lc > 6'd55) lc = 6'd55;
-        b    = (c == 6'd63) ? c - 6'd1 : c;
+        b    = (code_in == 6'd63) ? code_in - 6'd1 : code_in;
         span = walk_up ? 5'(e - e_st) : 5'(e_st - e);
         // KS + EST's quotient, kept in KS..55
         if (l[16] || l[15:0] > 16'((55 - KS) * 256)) est = 14'(55 * 256);
@@ -187,9 +199,17 @@ module gain_norm #(
     logic [5:0] j;
     logic       ld, mul_ph, div_ph, reload, op_end;
     assign j = cnt[5:0];
+    // FOL: operands loaded as the state is entered (h = floor(den / 2), l = b, d = den); 17
+    //   multiply steps by m (R = m b + floor(den / 2) exactly: the 17 steps shift h down into
+    //   l), 17 division steps by d.
     always_comb begin
         ld = 1'b0; mul_ph = 1'b0; div_ph = 1'b0; reload = 1'b0; op_end = 1'b0;
         case (st)
+            G_FOL: if (!start) begin             // a start ends it at once
+                mul_ph = (j <= 6'd16);
+                div_ph = (j >= 6'd17) && (j <= 6'd33);
+                op_end = (j == 6'd34);
+            end
             G_DIV_EST, G_DIV_KP, G_DIV_KI: begin
                 mul_ph = (j <= 6'd15);
                 div_ph = (j >= 6'd16) && (j <= 6'd32);
@@ -237,6 +257,7 @@ module gain_norm #(
                 G_DIV_EST: b_op = 17'((FHI - KS) * 128);  // k = 16 leaves R = 2 product
                 G_DIV_KP:  b_op = {6'd0, kpc};
                 G_DIV_KI:  b_op = {8'd0, kic};
+                G_FOL:     b_op = {1'b0, fol_m};
                 G_DIV_OFF: begin                     // n_a - n_o in d: subtracted when negative
                     b_op = {dneg, d};
                     sub  = dneg;
@@ -264,6 +285,10 @@ module gain_norm #(
     end
 
     // ---- the multiplier-divider's registers: each source once, selected by the FSM's events ----
+    logic fol_ld;
+    assign fol_ld   = !abort && (st == G_IDLE) && !start && fol_req;
+    assign fol_done = (st == G_FOL) && op_end;
+    assign fol_q    = q_sat;
     logic race_ev, fll2, kc_ev, d2_ev, next_ev, h_clr, h_lo, h_hi, h_sh, d_s, d_ss, d_ts, d_kc;
     logic [15:0] h_in, d_in;
     logic [16:0] l_in;
@@ -274,24 +299,25 @@ module gain_norm #(
         d2_ev   = race_ev && (st == G_COUNT) && (which == 2'd3) && (nr == 3'd3);  // n_a - n_o
         next_ev = op_end && (st == G_DIV_G || st == G_DIV_KP || st == G_DIV_KI);
         // h: cleared before a sum or a product; a race's sum; a multiply or a division step
-        h_clr = (st == G_IDLE && start) || fll2 || kc_ev || ld || next_ev ||
+        h_clr = ((st == G_IDLE || st == G_FOL) && start) || fll2 || kc_ev || ld || next_ev ||
                 (st == G_SETTLE && !relocked && cnt == CW'(SETTLE_LOCK));
         h_lo  = (race_ev && !fll2 && !kc_ev) || (div_ph && cy);
         h_hi  = mul_ph;
         h_sh  = div_ph && !cy;
-        h_in  = ({16{h_lo}} & s[15:0]) | ({16{h_hi}} & s[16:1]) | ({16{h_sh}} & a_op[15:0]);
+        h_in  = ({16{h_lo}} & s[15:0]) | ({16{h_hi}} & s[16:1]) | ({16{h_sh}} & a_op[15:0]) |
+                ({16{fol_ld}} & {1'b0, fol_den[15:1]});
         // l: the multiplier (n_KS - 2048, 8, 1 or Tsum), then the steps
         l_in  = ({17{mul_ph}} & {s[0], l[16:1]}) | ({17{div_ph}} & {l[15:0], cy}) |
                 ({17{fll2}} & {6'd0, h[10:0] & {11{h[11]}}}) |
                 ({17{ld && st == G_DIV_OFF}} & 17'd8) | ({17{ld && st == G_DIV_G}} & 17'd1) |
-                ({17{next_ev}} & {4'd0, tsum});
+                ({17{next_ev}} & {4'd0, tsum}) | ({17{fol_ld}} & {5'd0, fol_b});
         // d: n_KS - n_FHI when positive (< 2^12), Kc until the last race, n_a - n_o, 2 Ssum,
         // Tsum, Kc
         d_s   = (fll2 && cy) || kc_ev || d2_ev;
         d_ss  = (ld && st == G_DIV_G) || (next_ev && st != G_DIV_KI) || (reload && st == G_DIV_TAU);
         d_ts  = reload && (st == G_DIV_G);
         d_kc  = (reload && st == G_DIV_OFF) || (next_ev && st == G_DIV_KI);
-        d_in  = ({16{d_s}} & s[15:0]) |
+        d_in  = ({16{d_s}} & s[15:0]) | ({16{fol_ld}} & fol_den) |
                 ({16{d_ss}} & {6'd0, ssum, 1'b0}) | ({16{d_ts}} & {3'd0, tsum}) |
                 ({16{d_kc}} & r_kc);
     end
@@ -300,9 +326,9 @@ module gain_norm #(
     // its events (h_in, l_in and d_in are AND-OR selections with no hold term), so a flop on the
     // gate's clock needs no hold multiplexer. While gain_norm is idle all four gates are shut.
     logic h_we, l_we, d_we, x_we, gclk_h, gclk_l, gclk_d, gclk_n, gclk_x;
-    assign h_we = h_clr || h_lo || h_hi || h_sh;
-    assign l_we = mul_ph || div_ph || fll2 || ld || next_ev;
-    assign d_we = fll2 || kc_ev || d2_ev || (ld && st == G_DIV_G) || reload || next_ev;
+    assign h_we = h_clr || h_lo || h_hi || h_sh || fol_ld;
+    assign l_we = mul_ph || div_ph || fll2 || ld || next_ev || fol_ld;
+    assign d_we = fll2 || kc_ev || d2_ev || (ld && st == G_DIV_G) || reload || next_ev || fol_ld;
     assign x_we = next_ev || mul_ph;
     cg_icg u_gh (.clk(clk), .en(h_we), .gclk(gclk_h));
     cg_icg u_gl (.clk(clk), .en(l_we), .gclk(gclk_l));
@@ -359,7 +385,7 @@ module gain_norm #(
     assign race_restart = (st == G_COUNT || st == G_FLL) && !counting && (cnt == CW'(7));
 
     always_comb begin
-        coarse = c;
+        coarse = code_in;
         preset = {6'(KS), 8'd0};
         if (st == G_COUNT) begin
             case (which)
@@ -379,7 +405,7 @@ module gain_norm #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= G_IDLE; cnt <= '0; c <= '0; which <= '0; nr <= '0; counting <= 1'b0;
+            st <= G_IDLE; cnt <= '0; which <= '0; nr <= '0; counting <= 1'b0;
             wph <= '0; nw <= '0; fhi <= 1'b0; ssum <= '0; e_st <= '0; tsum <= '0;
             relocked <= 1'b0; qk <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
         end else begin
@@ -388,10 +414,19 @@ module gain_norm #(
                 st <= G_IDLE;
             end else begin
                 case (st)
-                    G_IDLE: if (start) begin
-                        c <= code_in; fail <= 1'b0; cnt <= '0; relocked <= 1'b0; qk <= quick;
+                    G_IDLE, G_FOL: if (start) begin     // a start takes the unit from the follower
+                        fail <= 1'b0; cnt <= '0; relocked <= 1'b0; qk <= quick;
                         fhi <= 1'b0; counting <= 1'b0;
                         st <= G_FLL;
+                    end else if (st == G_IDLE) begin
+                        if (fol_ld) begin
+                            cnt <= '0; st <= G_FOL;
+                        end
+                    end else begin                       // G_FOL: the follower's carry
+                        cnt <= cnt + 1'b1;
+                        if (op_end) begin
+                            cnt <= '0; st <= G_IDLE;
+                        end
                     end
                     G_FLL: begin
                         if (!counting) begin

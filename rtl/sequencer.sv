@@ -55,7 +55,7 @@
 // REBASE_CYCLES locked cycles after a commanded ratio change (row N' only takes its lock
 // codes): that is the error of the row's start code, not a drift, and carried it spoilt every
 // row that was right (a loss of lock in that window ends it: a supply step is a drift).
-// A sweep is ~40 ckr cycles a row on its own divider; it runs
+// A sweep is ~40 ckr cycles a row on gain_norm's serial multiplier-divider; it runs
 // on through a ratio change, which waits (CHG_CALC step 2) until its target row is done (that
 // row is done next). So a ratio change after a long drift starts from a row that has already
 // hopped with it, and CHG_CALC's own correction covers only the last LSB.
@@ -173,6 +173,9 @@ module sequencer #(
     logic [13:0] gn_preset, gn_fine;
     logic [5:0] gn_coarse;
     logic [15:0] gn_kp, gn_ki, gn_off, gn_kc, gn_g, gn_tau;
+    logic        fol_req, fol_done;       // the row follower's carry on gain_norm's unit
+    logic [15:0] fol_m, fol_den, fol_q;
+    logic [11:0] fol_b;
 
     assign abort = !run;
 
@@ -188,6 +191,8 @@ module sequencer #(
         .n(run_n), .quick(rs),
         .integ(integ), .e(e), .fresh(fresh), .lock_int(lock_int),
         .race_done(race_done), .race_count(race_count),
+        .fol_req(fol_req), .fol_m(fol_m), .fol_b(fol_b), .fol_den(fol_den), .fol_done(fol_done),
+        .fol_q(fol_q),
         .closed(gn_closed), .walk(gn_walk), .walk_up(gn_walk_up), .preset(gn_preset),
         .coarse(gn_coarse), .race_restart(gn_rr), .busy(gn_busy), .done(gn_done),
         .fail(gn_fail), .r_fine(gn_fine), .r_kp(gn_kp), .r_ki(gn_ki), .r_off(gn_off),
@@ -281,16 +286,13 @@ module sequencer #(
 
 
     // ---------------- row follower (plan section 5, tracking) ----------------
-    typedef enum logic [2:0] {F_IDLE, F_ROW, F_MUL, F_DIV, F_HOP} fst_t;
+    typedef enum logic [2:0] {F_IDLE, F_ROW, F_OP, F_DIV, F_HOP} fst_t;
     fst_t               fst;
     logic [10:0]        fpend;            // rows still to take this sweep's drift
     logic [3:0]         fj, fj_nxt;       // row being corrected, and the next one
     logic [15:0]        f_mag;            // |d| of the ratio that drifted
     logic [4:0]         f_n;              // the ratio that drifted
-    logic [4:0]         nj_f;             // N' of row fj_nxt
-    logic [11:0]        f_b;              // the product's other factor, shifted out MSB first
-    logic [3:0]         f_k;              // its bits still to add
-    logic [31:0]        f_add;            // the serial product's one adder
+    logic [4:0]         nj_f;             // N' of row fj
     logic               f_neg;
     logic signed [23:0] ffw, ff_tmp, ff_calc, off_f;
     logic [5:0]         fc, fc_tmp;
@@ -313,15 +315,15 @@ module sequencer #(
     endfunction
     assign xw_n = xw(f_n);
     assign xw_j = xw(nj_f);
-    logic               fdv_start, fdv_busy, fdv_ready;
-    logic [31:0]        fdv_num, fdv_quo;
-    logic [15:0]        fdv_den;
-    /* verilator lint_off PINCONNECTEMPTY */
-    udiv u_fdiv (.clk(clk), .rst_n(rst_n), .start(fdv_start), .num(fdv_num), .den(fdv_den),
-                 .busy(fdv_busy), .done(), .quo(fdv_quo));
-    /* verilator lint_on PINCONNECTEMPTY */
-    // the quotient holds from its `done` until the next start
-    assign fdv_ready = !fdv_busy && !fdv_start;
+    // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient would bias every sweep
+    // toward zero by up to 1/256 LSB): q = (|d| b + floor(den / 2)) / den on gain_norm's serial
+    // multiplier-divider (plan section 6: one unit for every product and quotient off the
+    // loop's path), asked for in F_OP while gain_norm is idle; the quotient holds there until
+    // the unit's next operation (F_DIV reads it when the table's port is free)
+    assign fol_req = (fst == F_OP);
+    assign fol_m   = f_mag;
+    assign fol_b   = f_slow ? xw_n : 12'(f_n);
+    assign fol_den = f_slow ? 16'(xw_j) : 16'(nj_f);
 
     // The table's one read port (regs): the target row of a ratio change while its start code
     // is formed and loaded, the programmed ratio's row while stopped (and at calibration's end),
@@ -345,9 +347,6 @@ module sequencer #(
     // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
     assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
 
-    // the serial product's step (F_MUL): 2 acc + |d| b[11] while bits remain, then acc + den / 2
-    assign f_add = (f_k != '0) ? ({fdv_num[30:0], 1'b0} + (f_b[11] ? 32'(f_mag) : 32'd0))
-                               : (fdv_num + 32'(fdv_den >> 1));
 
     // a sweep begins on one LSB of drift, locked at RATIO, outside a change
     assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) && !tbl_bus &&
@@ -359,7 +358,7 @@ module sequencer #(
         fj_nxt = 4'd0;
         for (int i = 10; i >= 0; i--) if (fpend[i]) fj_nxt = 4'(i);
         if ((st == S_RUN) && (ratio != run_n) && fpend[ri_r]) fj_nxt = ri_r;
-        nj_f = 5'(fj_nxt) + 5'd10;
+        nj_f = 5'(fj) + 5'd10;
     end
 
     // one band move of row fj's corrected code out of the outer 15 % (as CHG_CALC step 3)
@@ -391,15 +390,13 @@ module sequencer #(
     // The follower's registers, each group behind a clock gate opened by its writes: the
     // sweep's drift (at its start), the row in hand and its product (while one is formed), the
     // corrected code (at the quotient and at each band move). Between sweeps all are shut.
-    logic f_clr, f_start, fr_we, fm_we, fh_we, gclk_fs, gclk_fr, gclk_fm, gclk_fh;
+    logic f_clr, f_start, fr_we, fh_we, gclk_fs, gclk_fr, gclk_fh;
     assign f_clr   = run && (st == S_IDLE) && cal;        // a calibration rewrites every row
     assign f_start = !f_clr && (fst == F_IDLE) && fol_go && !rebase;
     assign fr_we   = !f_clr && (fst == F_ROW) && (fpend != '0);
-    assign fm_we   = fr_we || (!f_clr && (fst == F_MUL));
-    assign fh_we   = !f_clr && fgrant && ((fst == F_DIV && fdv_ready) || fst == F_HOP);
+    assign fh_we   = !f_clr && fgrant && (fst == F_DIV || fst == F_HOP);
     cg_icg u_gfs (.clk(clk), .en(f_start), .gclk(gclk_fs));
     cg_icg u_gfr (.clk(clk), .en(fr_we),   .gclk(gclk_fr));
-    cg_icg u_gfm (.clk(clk), .en(fm_we),   .gclk(gclk_fm));
     cg_icg u_gfh (.clk(clk), .en(fh_we),   .gclk(gclk_fh));
 
     always_ff @(posedge gclk_fs or negedge rst_n) begin
@@ -411,38 +408,16 @@ module sequencer #(
             f_slow <= ((d_mag < 16'(SLOW_MAX)) || hop_sw) && (st == S_RUN);
         end
     end
-    // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient would bias every sweep
-    // toward zero by up to 1/256 LSB): the product |d| N (or |d| X[N]) serially, 12 bits MSB
-    // first, then + den / 2, then the division
     always_ff @(posedge gclk_fr or negedge rst_n) begin
-        if (!rst_n) begin
-            fj <= '0; fdv_den <= '0;
-        end else begin
-            fj <= fj_nxt;
-            fdv_den <= f_slow ? 16'(xw_j) : 16'(nj_f);
-        end
-    end
-    always_ff @(posedge gclk_fm or negedge rst_n) begin
-        if (!rst_n) begin
-            fdv_num <= '0; f_b <= '0; f_k <= '0;
-        end else if (fst == F_ROW) begin
-            fdv_num <= '0;
-            f_b <= f_slow ? xw_n : 12'(f_n);
-            f_k <= 4'd12;
-        end else begin                                      // F_MUL
-            fdv_num <= f_add;
-            f_b <= f_b << 1;
-            if (f_k != '0) f_k <= f_k - 4'd1;
-        end
+        if (!rst_n) fj <= '0;
+        else        fj <= fj_nxt;
     end
     always_ff @(posedge gclk_fh or negedge rst_n) begin
         if (!rst_n) begin
             ffw <= '0; fc <= '0; fnh <= '0;
         end else if (fst == F_DIV) begin
             ffw <= 24'($signed({1'b0, ti_fine})) +
-                   (f_neg ? -24'($signed({1'b0, fdv_quo[15:0]})) : 24'($signed({1'b0, fdv_quo[15:0]})));
-            if (fdv_quo > 32'hFFFF)
-                ffw <= 24'($signed({1'b0, ti_fine})) + (f_neg ? -24'sd65535 : 24'sd65535);
+                   (f_neg ? -24'($signed({1'b0, fol_q})) : 24'($signed({1'b0, fol_q})));
             fc <= ti_coarse; fnh <= '0;
         end else begin                                      // F_HOP
             ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
@@ -451,9 +426,8 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fst <= F_IDLE; fpend <= '0; hop_sw <= 1'b0; fdv_start <= 1'b0;
+            fst <= F_IDLE; fpend <= '0; hop_sw <= 1'b0;
         end else begin
-            fdv_start <= 1'b0;
             if (hop && st == S_RUN) hop_sw <= 1'b1;
             if (f_clr) begin
                 fst <= F_IDLE; fpend <= '0;
@@ -464,11 +438,9 @@ module sequencer #(
                         fpend <= 11'h7FF & ~band_fail & ~(11'd1 << ri_n);
                         fst <= F_ROW;
                     end
-                    F_ROW: fst <= (fpend == '0) ? F_IDLE : F_MUL;
-                    F_MUL: if (f_k == '0) begin
-                        fdv_start <= 1'b1; fst <= F_DIV;
-                    end
-                    F_DIV: if (fdv_ready && fgrant) fst <= F_HOP;
+                    F_ROW: fst <= (fpend == '0) ? F_IDLE : F_OP;
+                    F_OP:  if (fol_done) fst <= F_DIV;
+                    F_DIV: if (fgrant) fst <= F_HOP;
                     default: if (fgrant && !fmoved) begin         // F_HOP: written now (fw_we)
                         fpend[fj] <= 1'b0;
                         fst <= F_ROW;
