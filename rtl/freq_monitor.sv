@@ -24,15 +24,20 @@ module freq_monitor (
         if (!rst_n) begin
             dirty  <= 1'b1;
             flag   <= 1'b0;
-            moncnt <= '0;
         end else begin
             flag <= 1'b0;
             if (race_done) dirty <= blank || !arm;
             else if (blank || !arm) dirty <= 1'b1;
-            if (judge) begin
-                moncnt <= {moncnt[15:12] + 4'd1, race_count};
-                flag   <= (race_count < 12'd2043) || (race_count > 12'd2053);
-            end
+            if (judge) flag <= (race_count < 12'd2043) || (race_count > 12'd2053);
         end
+    end
+
+    // the last judged count and the judged windows hold for a window (2,048 cycles) or more:
+    // behind a clock gate opened by a judgement
+    logic gclk_j;
+    cg_icg u_gj (.clk(clk), .en(judge), .gclk(gclk_j));
+    always_ff @(posedge gclk_j or negedge rst_n) begin
+        if (!rst_n) moncnt <= '0;
+        else        moncnt <= {moncnt[15:12] + 4'd1, race_count};
     end
 endmodule

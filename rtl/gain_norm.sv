@@ -377,6 +377,38 @@ module gain_norm #(
     always_ff @(posedge gclk_ki   or negedge rst_n) if (!rst_n) r_ki   <= '0; else r_ki   <= q_sat;
     always_ff @(posedge gclk_tau  or negedge rst_n) if (!rst_n) r_tau  <= '0; else r_tau  <= q_sat;
 
+    // The walks' sums, count and start level, behind gates opened by the walks' events: they
+    // change only in WALK (tsum each timing cycle) and hold from one calibration to the next.
+    logic walk_ini, walk_on, walk_st, walk_end, gclk_ts, gclk_ss, gclk_es;
+    assign walk_ini = !abort && (st == G_SETTLE) && relocked && (cnt == CW'(64));
+    assign walk_on  = !abort && (st == G_WALK) && (cnt[9:0] != 10'(WALK_TO)) && fresh;
+    assign walk_st  = walk_on && (wph == 2'd1) &&
+                      ((walk_up && e >= -5'sd6) || (!walk_up && e <= 5'sd6));
+    assign walk_end = walk_on && (wph == 2'd2) &&
+                      ((walk_up && e >= 5'sd6) || (!walk_up && e <= -5'sd6));
+    cg_icg u_gts (.clk(clk), .en(walk_ini || (!abort && st == G_WALK && wph == 2'd2)),
+                  .gclk(gclk_ts));
+    cg_icg u_gss (.clk(clk), .en(walk_ini || walk_end), .gclk(gclk_ss));
+    cg_icg u_ges (.clk(clk), .en(walk_st), .gclk(gclk_es));
+    always_ff @(posedge gclk_ts or negedge rst_n) begin
+        if (!rst_n)        tsum <= '0;
+        else if (walk_ini) tsum <= '0;
+        else               tsum <= tsum + 13'd1;
+    end
+    always_ff @(posedge gclk_ss or negedge rst_n) begin
+        if (!rst_n) begin
+            ssum <= '0; nw <= '0;
+        end else if (walk_ini) begin
+            ssum <= '0; nw <= '0;
+        end else begin
+            ssum <= ssum + 9'(span); nw <= nw + 5'd1;
+        end
+    end
+    always_ff @(posedge gclk_es or negedge rst_n) begin
+        if (!rst_n) e_st <= '0;
+        else        e_st <= e;
+    end
+
     assign busy         = (st != G_IDLE);
     assign closed       = (st == G_LOCK) || (st == G_SETTLE) || (st == G_RELOCK) ||
                           (st == G_DIV_G) || (st == G_DIV_KP) || (st == G_DIV_KI) ||
@@ -406,7 +438,7 @@ module gain_norm #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= G_IDLE; cnt <= '0; which <= '0; nr <= '0; counting <= 1'b0;
-            wph <= '0; nw <= '0; fhi <= 1'b0; ssum <= '0; e_st <= '0; tsum <= '0;
+            wph <= '0; fhi <= 1'b0;
             relocked <= 1'b0; qk <= 1'b0; walk_up <= 1'b0; done <= 1'b0; fail <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -461,7 +493,7 @@ module gain_norm #(
                             if (qk) relocked <= 1'b1;         // quick: straight to the walks
                             else    st <= G_COUNT;
                         end else if (relocked && cnt == CW'(64)) begin
-                            cnt <= '0; wph <= 2'd0; nw <= '0; tsum <= '0; ssum <= '0;
+                            cnt <= '0; wph <= 2'd0;           // nw, tsum, ssum <= 0 (walk_ini)
                             walk_up <= 1'b0; st <= G_WALK;
                         end
                     end
@@ -493,7 +525,7 @@ module gain_norm #(
                     end
                     G_WALK: begin
                         cnt <= cnt + 1'b1;                    // the phase's timer
-                        if (wph == 2'd2) tsum <= tsum + 13'd1; // a timing cycle
+                        // tsum counts the timing cycles (wph 2), e_st, ssum, nw: walk_st, walk_end
                         if (cnt[9:0] == 10'(WALK_TO)) begin
                             fail <= 1'b1; done <= 1'b1; st <= G_IDLE;
                         end else if (fresh) begin
@@ -504,11 +536,9 @@ module gain_norm #(
                                           walk_up <= 1'b0; wph <= 2'd1; cnt <= '0;
                                       end
                                 2'd1: if ((walk_up && e >= -5'sd6) || (!walk_up && e <= 5'sd6)) begin
-                                          wph <= 2'd2; cnt <= '0; e_st <= e;
+                                          wph <= 2'd2; cnt <= '0;
                                       end
                                 default: if ((walk_up && e >= 5'sd6) || (!walk_up && e <= -5'sd6)) begin
-                                          ssum <= ssum + 9'(span);
-                                          nw   <= nw + 5'd1;
                                           wph  <= 2'd0; cnt <= '0;
                                           if (nw == 5'(NWALK - 1)) st <= qk ? G_DIV_G : G_DIV_OFF;
                                       end

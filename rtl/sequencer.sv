@@ -267,21 +267,33 @@ module sequencer #(
     // about 9 LSB.
 
     // ---------------- drift of the running ratio since its row was written ----------------
-    logic signed [23:0] d_now;
+    // Widths from the ranges: |coarse - COARSE[N]| <= 63 and OFFSET < 2^15 (the table keeps
+    // 15 bits, 0 .. 127.996 LSB; a negative offset means none), so |dc| OFFSET < 63 * 2^15 and,
+    // with |I - FINE[N]| < 2^14, |d| < 2^21: 22 bits signed hold it exactly (24 before). The
+    // product is formed on |dc| (6 x 15 bits, unsigned; 7 x 16 signed before) and applied with
+    // dc's sign. It stays combinational: d is compared with one LSB every cycle (a sweep's
+    // start), and at a re-search's end (RS_END) coarse jumps at the edge before its first
+    // cycle, so a serial product on the shared unit would be stale there.
+    logic signed [21:0] d_now;
     logic [15:0]        d_mag;
     logic signed [6:0]  dc;
-    logic signed [22:0] dprod;
+    logic [5:0]         dc_mag;
+    logic [14:0]        off_u;
+    logic [20:0]        dprod;
     logic [5:0]         c_src;            // the running ratio's codes now: live, or at the end
     logic [13:0]        f_src;            // of a re-search its lock codes
     always_comb begin
-        c_src = (st == S_RS_END) ? c_new : run_coarse;
-        f_src = (st == S_RS_END) ? f_new : integ;
-        dc    = $signed({1'b0, c_src}) - $signed({1'b0, lv_coarse});
-        dprod = dc * $signed(lv_off);            // 7 x 16 bits, signed
-        d_now = 24'($signed({1'b0, f_src})) - 24'($signed({1'b0, lv_fine})) + 24'(dprod);
+        c_src  = (st == S_RS_END) ? c_new : run_coarse;
+        f_src  = (st == S_RS_END) ? f_new : integ;
+        dc     = $signed({1'b0, c_src}) - $signed({1'b0, lv_coarse});
+        dc_mag = dc[6] ? 6'(-dc) : dc[5:0];
+        off_u  = lv_off[15] ? 15'd0 : lv_off[14:0];
+        dprod  = 21'(dc_mag) * 21'(off_u);
+        d_now  = 22'($signed({1'b0, f_src})) - 22'($signed({1'b0, lv_fine})) +
+                 (dc[6] ? -$signed({1'b0, dprod}) : $signed({1'b0, dprod}));
         if (manual) d_now = '0;
-        d_mag = (d_now < 0) ? ((-d_now > 24'sd65535) ? 16'hFFFF : 16'(-d_now))
-                            : ((d_now > 24'sd65535) ? 16'hFFFF : 16'(d_now));
+        d_mag = (d_now < 0) ? ((-d_now > 22'sd65535) ? 16'hFFFF : 16'(-d_now))
+                            : ((d_now > 22'sd65535) ? 16'hFFFF : 16'(d_now));
     end
 
 
@@ -294,7 +306,10 @@ module sequencer #(
     logic [4:0]         f_n;              // the ratio that drifted
     logic [4:0]         nj_f;             // N' of row fj
     logic               f_neg;
-    logic signed [23:0] ffw, ff_tmp, ff_calc, off_f;
+    // a row's corrected code, Q6.8: FINE[N'] (< 2^14) +- d' (< 2^16), then band moves of at most
+    // OFFSET (< 2^15) toward the range: within -2^16 .. 2^17, 18 bits signed
+    logic signed [17:0] ffw, ff_tmp, off_f;
+    logic [13:0]        ff_calc;
     logic [5:0]         fc, fc_tmp;
     logic [3:0]         fnh;
     logic               fmoved, fol_go;
@@ -363,23 +378,23 @@ module sequencer #(
 
     // one band move of row fj's corrected code out of the outer 15 % (as CHG_CALC step 3)
     always_comb begin
-        off_f  = 24'($signed(ti_off));
+        off_f  = 18'($signed(ti_off));
         ff_tmp = ffw;
         fc_tmp = fc;
         fmoved = 1'b0;
         if (off_f > 0 && fnh != 4'd15) begin
-            if (ff_tmp > 24'sd13708 && fc_tmp != 6'd63) begin
+            if (ff_tmp > 18'sd13708 && fc_tmp != 6'd63) begin
                 fc_tmp = fc_tmp + 6'd1; ff_tmp = ff_tmp - off_f; fmoved = 1'b1;
-            end else if (ff_tmp < 24'sd2419 && fc_tmp != 6'd0) begin
+            end else if (ff_tmp < 18'sd2419 && fc_tmp != 6'd0) begin
                 fc_tmp = fc_tmp - 6'd1; ff_tmp = ff_tmp + off_f; fmoved = 1'b1;
             end
         end
-        ff_calc = (ff_tmp < 0) ? 24'sd0 : ((ff_tmp > 24'sd16383) ? 24'sd16383 : ff_tmp);
+        ff_calc = (ff_tmp < 0) ? 14'd0 : ((ff_tmp > 18'sd16383) ? 14'd16383 : ff_tmp[13:0]);
     end
 
     // the row writes: the running row at a sweep's start (live codes), a corrected row at its end
     always_comb begin
-        fw_we = 1'b0; fw_row = fj; fw_coarse = fc; fw_fine = ff_calc[13:0];
+        fw_we = 1'b0; fw_row = fj; fw_coarse = fc; fw_fine = ff_calc;
         if (fol_go) begin
             fw_we = 1'b1; fw_row = ri_n; fw_coarse = c_src; fw_fine = f_src;
         end else if (fst == F_HOP && !fmoved && fgrant) begin
@@ -416,8 +431,8 @@ module sequencer #(
         if (!rst_n) begin
             ffw <= '0; fc <= '0; fnh <= '0;
         end else if (fst == F_DIV) begin
-            ffw <= 24'($signed({1'b0, ti_fine})) +
-                   (f_neg ? -24'($signed({1'b0, fol_q})) : 24'($signed({1'b0, fol_q})));
+            ffw <= 18'($signed({1'b0, ti_fine})) +
+                   (f_neg ? -18'($signed({1'b0, fol_q})) : 18'($signed({1'b0, fol_q})));
             fc <= ti_coarse; fnh <= '0;
         end else begin                                      // F_HOP
             ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
@@ -452,7 +467,7 @@ module sequencer #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic busy_unused;                    // the sub-blocks' busy flags: the states say it
-    assign busy_unused = bs_busy | gn_busy | (|ff_calc[23:14]);
+    assign busy_unused = bs_busy | gn_busy;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ---------------- loop drive ----------------
@@ -506,6 +521,13 @@ module sequencer #(
                           (st == S_CAL_NEXT) || (st == S_CAL_END);
     assign lock_ok      = (st == S_RUN) && (run_n == ratio) && !manual;
     assign pu_done      = (pu_cnt == 11'(PWRUP_CYCLES));
+    // the power-up count runs once, from reset to PWRUP_CYCLES, and then holds: behind a gate
+    logic gclk_pu;
+    cg_icg u_gpu (.clk(clk), .en(!pu_done), .gclk(gclk_pu));
+    always_ff @(posedge gclk_pu or negedge rst_n) begin
+        if (!rst_n) pu_cnt <= '0;
+        else        pu_cnt <= pu_cnt + 11'd1;
+    end
     assign bs_start     = (st == S_CAL_WAIT) && (cnt == 5'd15) && pu_done;
     // the divider's ratio changes at the next edge: hold it (and release it realigned)
     assign hold_req     = run && ((st == S_CHG_LOAD) || (st == S_IDLE && cal) ||
@@ -514,7 +536,7 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= S_IDLE; run_n <= 5'd20; run_coarse <= 6'd32;
-            cnt <= '0; chg_cnt <= '0; pu_cnt <= '0;
+            cnt <= '0; chg_cnt <= '0;
             rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1;
             rebase <= 1'b0; rb_cnt <= '0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
@@ -522,7 +544,6 @@ module sequencer #(
         end else begin
             gn_start <= 1'b0; err_band_set <= 1'b0;
             st_we <= st_we && tbl_bus;            // a store waits while the bus writes the table
-            if (!pu_done) pu_cnt <= pu_cnt + 11'd1;
 
             // unlocked at the programmed ratio (after calibration, tracking on, no watchdog fault)
             if (st == S_RUN && run_n == ratio && !manual && !lock_int && !wd_any && track_en &&

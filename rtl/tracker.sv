@@ -65,20 +65,25 @@ module tracker #(
 
     logic [8:0]  cnt;
     logic        hi, lo, ok_off;
-    logic signed [16:0] inew, off_eff;
-    logic signed [16:0] oc;                      // learned correction, Q8.8
+    // Registered widths from the ranges: the offset in use 256 .. 38,911 (offset < 2^15, |1.5 oc|
+    // <= 6,144), |oc| <= 4,096, thresholds within 512 .. 15,616, 6 Kp < 24,576 (Q8.8)
+    logic signed [16:0] inew;
+    logic [15:0]        off_eff;
+    logic signed [13:0] oc;                      // learned correction, Q8.8
     logic               settled;                 // the window's end
     logic [9:0]  sc;                             // settling count (0: none)
     logic [13:0] i_exp;                          // the hop's I
     logic        up;                             // the hop was coarse + 1
     logic signed [16:0] miss, oc_new;
-    logic signed [17:0] hi_t, lo_t;              // hop thresholds, Q8.8
-    logic signed [16:0] pstep, pnew;             // 6 Kp (Q8.8), the pulled I
-    logic signed [16:0] oc_nxt, off_n, pstep_n;  // the next cycle's oc, offset in use, 6 Kp
+    logic [13:0]        hi_t, lo_t;              // hop thresholds, Q8.8
+    logic [14:0]        pstep;                   // 6 Kp (Q8.8)
+    logic signed [13:0] oc_nxt;
+    logic signed [16:0] off_n;
+    logic [14:0]        pstep_n;                 // the next cycle's oc, offset in use, 6 Kp
     logic signed [17:0] hi_n, lo_n;              // and thresholds
 
-    assign hi     = $signed({4'd0, integ}) > hi_t;
-    assign lo     = $signed({4'd0, integ}) < lo_t;
+    assign hi     = integ > hi_t;
+    assign lo     = integ < lo_t;
     assign ok_off = !offset[15] && (offset != 16'd0);
     assign settling = (sc != '0);
 
@@ -92,9 +97,9 @@ module tracker #(
     // is held at 0; a hop needs 256 such cycles, so a late value can move that count by one
     // cycle at most.
     always_comb begin
-        oc_nxt = clr ? 17'sd0 : ((!hop && settled) ? oc_new : oc);
+        oc_nxt = clr ? 14'sd0 : ((!hop && settled) ? oc_new[13:0] : oc);   // |oc_new| <= 4,096
         // the offset in use: measured + learned, kept at 1 LSB or more
-        off_n = $signed({1'b0, offset}) + oc + (oc >>> 1);   // offset + 1.5 oc
+        off_n = $signed({2'b0, offset[14:0]}) + 17'(oc) + 17'(oc >>> 1);  // offset + 1.5 oc
         if (off_n < 17'sd256) off_n = 17'sd256;
         // thresholds: the outer 15 % while the bands overlap by more than the inner range;
         // with a wider offset, the middle of the overlap +- HYS, so that a hop lands inside
@@ -105,36 +110,43 @@ module tracker #(
         if (hi_n > 18'(16128 - EDGE)) hi_n = 18'(16128 - EDGE);
         if (lo_n > 18'(LOW))          lo_n = 18'(LOW);
         if (lo_n < 18'(EDGE))         lo_n = 18'(EDGE);
-        pstep_n = 17'((20'(kp) * 20'd6) >> 4);
+        pstep_n = 15'((20'(kp) * 20'd6) >> 4);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            off_eff <= 17'sd256; hi_t <= 18'(HIGH); lo_t <= 18'(LOW); pstep <= '0;
+            off_eff <= 16'd256; hi_t <= 14'(HIGH); lo_t <= 14'(LOW); pstep <= '0;
         end else begin
-            off_eff <= off_n; hi_t <= hi_n; lo_t <= lo_n; pstep <= pstep_n;
+            off_eff <= off_n[15:0]; hi_t <= hi_n[13:0]; lo_t <= lo_n[13:0]; pstep <= pstep_n;
         end
     end
 
+    // One adder and one clamp form the hop's I (I -+ the offset in use) and the pull's I (I -+
+    // 6 Kp): a hop comes only outside a settling window and a pull only inside one, so the
+    // step and its sign are chosen by `settling` (a register) and hop_i = pull_i.
+    logic [15:0] istep;
+    logic        idown;
+    logic [13:0] i_new;
     always_comb begin
-        hop_coarse = coarse;
-        inew       = $signed({3'd0, integ});
-        if (hi) begin
-            hop_coarse = coarse + 6'd1;
-            inew       = $signed({3'd0, integ}) - off_eff;
-        end else begin
-            hop_coarse = coarse - 6'd1;
-            inew       = $signed({3'd0, integ}) + off_eff;
-        end
-        if (inew < 0)                 hop_i = 14'd0;
-        else if (inew > 17'sd16383)   hop_i = 14'd16383;
-        else                          hop_i = inew[13:0];
+        istep = settling ? {1'b0, pstep} : off_eff;
+        idown = settling ? (e == 5'sd8) : hi;
+        inew  = idown ? $signed({3'd0, integ}) - $signed({1'b0, istep})
+                      : $signed({3'd0, integ}) + $signed({1'b0, istep});
+        if (inew < 0)                 i_new = 14'd0;
+        else if (inew > 17'sd16383)   i_new = 14'd16383;
+        else                          i_new = inew[13:0];
+    end
+    assign hop_i  = i_new;
+    assign pull_i = i_new;
+
+    always_comb begin
+        hop_coarse = hi ? coarse + 6'd1 : coarse - 6'd1;
         hop = en && ok_off && !settling && (cnt == 9'd255) &&
               ((hi && coarse != 6'd63) || (lo && coarse != 6'd0));
         // the miss at the window's end: settled I less the hop's I. Up hop (I - off): a lower
         // settled I means a larger true offset; down hop (I + off): a higher one does.
         miss   = $signed({3'd0, integ}) - $signed({3'd0, i_exp});
-        oc_new = up ? (oc - miss) : (oc + miss);
+        oc_new = up ? (17'(oc) - miss) : (17'(oc) + miss);
         if (oc_new > 17'sd4096)       oc_new = 17'sd4096;     // |oc| <= 16 LSB
         else if (oc_new < -17'sd4096) oc_new = -17'sd4096;
         settled = en && (sc == 10'(SETTLE));
@@ -143,11 +155,7 @@ module tracker #(
         // comes after 8 such samples; each saturated sample in the first NWIN cycles after a
         // hop moves I by 6 Kp toward the error (Kp scales it to the loop's gain: the same
         // phase correction a sample at every ratio and corner)
-        pnew   = (e == 5'sd8) ? $signed({3'd0, integ}) - pstep : $signed({3'd0, integ}) + pstep;
         pull   = en && settling && (sc < 10'(NWIN)) && fresh && (e == 5'sd8 || e == -5'sd8);
-        if (pnew < 0)                 pull_i = 14'd0;
-        else if (pnew > 17'sd16383)   pull_i = 14'd16383;
-        else                          pull_i = pnew[13:0];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
