@@ -42,27 +42,29 @@ module race_counters (
     end
 
     // ---------------- ckr domain: reference count and the window ----------------
+    // The window's start read and its count hold for a window (2,048 cycles) or until a
+    // restart: behind clock gates opened at a window's start and end.
     logic [10:0] rcnt;
     logic [11:0] d_start;
+    logic        w_end, gclk_s, gclk_c;
+    assign w_end = !restart && (rcnt == 11'd2047);
+    cg_icg u_gs (.clk(ckr), .en(restart || w_end), .gclk(gclk_s));
+    cg_icg u_gc (.clk(ckr), .en(w_end), .gclk(gclk_c));
     always_ff @(posedge ckr or negedge rst_ckr_n) begin
         if (!rst_ckr_n) begin
-            rcnt    <= '0;
-            d_start <= '0;
-            done    <= 1'b0;
-            count   <= '0;
-        end else begin
+            rcnt <= '0;
             done <= 1'b0;
-            if (restart) begin
-                rcnt    <= '0;
-                d_start <= d_now;
-            end else if (rcnt == 11'd2047) begin
-                rcnt    <= '0;
-                d_start <= d_now;
-                count   <= d_now - d_start;
-                done    <= 1'b1;
-            end else begin
-                rcnt <= rcnt + 11'd1;
-            end
+        end else begin
+            done <= w_end;
+            rcnt <= restart ? 11'd0 : rcnt + 11'd1;     // 2,047 + 1 wraps to 0
         end
+    end
+    always_ff @(posedge gclk_s or negedge rst_ckr_n) begin
+        if (!rst_ckr_n) d_start <= '0;
+        else            d_start <= d_now;
+    end
+    always_ff @(posedge gclk_c or negedge rst_ckr_n) begin
+        if (!rst_ckr_n) count <= '0;
+        else            count <= d_now - d_start;
     end
 endmodule

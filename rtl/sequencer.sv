@@ -222,23 +222,20 @@ module sequencer #(
     // and the integrator by the row's offset, as a tracker hop does (the code and the band move
     // at the same edge); the pull-in goes on from there. The follower's rebase window then
     // takes the row's lock codes at the new band.
+    // The integrator's new value is the tracker's hop_i (one adder and clamp for a hop, a
+    // hop's pull and this move): a pull-in has not locked since its change, so the tracker has
+    // been off since the change cleared its learned correction, and its offset in use is the
+    // row's offset (kept at 1 LSB or more, registered a cycle ahead); its direction (I above
+    // the upper threshold) is end_hi's. The move is the same as the row's offset's for every
+    // offset of 1 to 63 LSB (measured offsets are 20-55 LSB).
     logic [5:0]  end_cnt;
     logic        end_hi, end_lo, end_hop;
-    logic [13:0] end_i;
-    logic signed [16:0] end_new;
     assign end_hi  = (integ >= 14'd16128);
     assign end_lo  = (integ == 14'd0);
     assign end_hop = (st == S_RUN) && pull_in && track_en && !manual && (ratio == run_n) &&
                      (unl_cnt != 9'(ARM_CYCLES)) && (end_cnt == 6'(END_CYCLES - 1)) &&
                      !lv_off[15] && (lv_off != 16'd0) &&
                      ((end_hi && run_coarse != 6'd63) || (end_lo && run_coarse != 6'd0));
-    always_comb begin
-        end_new = end_hi ? $signed({3'd0, integ}) - $signed({1'b0, lv_off})
-                         : $signed({3'd0, integ}) + $signed({1'b0, lv_off});
-        if (end_new < 0)               end_i = 14'd0;
-        else if (end_new > 17'sd16128) end_i = 14'd16128;
-        else                           end_i = end_new[13:0];
-    end
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                                              end_cnt <= '0;
         else if (!pull_in || !(end_hi || end_lo) || end_hop)     end_cnt <= '0;
@@ -267,30 +264,24 @@ module sequencer #(
     // about 9 LSB.
 
     // ---------------- drift of the running ratio since its row was written ----------------
-    // Widths from the ranges: |coarse - COARSE[N]| <= 63 and OFFSET < 2^15 (the table keeps
-    // 15 bits, 0 .. 127.996 LSB; a negative offset means none), so |dc| OFFSET < 63 * 2^15 and,
-    // with |I - FINE[N]| < 2^14, |d| < 2^21: 22 bits signed hold it exactly (24 before). The
-    // product is formed on |dc| (6 x 15 bits, unsigned; 7 x 16 signed before) and applied with
-    // dc's sign. It stays combinational: d is compared with one LSB every cycle (a sweep's
-    // start), and at a re-search's end (RS_END) coarse jumps at the edge before its first
-    // cycle, so a serial product on the shared unit would be stale there.
+    // Widths from the ranges: |coarse - COARSE[N]| <= 63 and |OFFSET| <= 2^15, so |dc OFFSET|
+    // <= 63 * 2^15 and, with |I - FINE[N]| < 2^14, |d| < 2^21: 22 bits signed hold it exactly
+    // (24 before). The size cast evaluates the 7 x 16 product at 22 bits (the operands take the
+    // cast's width: Verilator and Yosys's slang front end agree, 63 * 32,767 checked). The
+    // product stays combinational: d is compared with one LSB every cycle (a sweep's start),
+    // and at a re-search's end (RS_END) coarse jumps at the edge before its first cycle, so a
+    // serial product on the shared unit would be stale there.
     logic signed [21:0] d_now;
     logic [15:0]        d_mag;
     logic signed [6:0]  dc;
-    logic [5:0]         dc_mag;
-    logic [14:0]        off_u;
-    logic [20:0]        dprod;
     logic [5:0]         c_src;            // the running ratio's codes now: live, or at the end
     logic [13:0]        f_src;            // of a re-search its lock codes
     always_comb begin
         c_src  = (st == S_RS_END) ? c_new : run_coarse;
         f_src  = (st == S_RS_END) ? f_new : integ;
         dc     = $signed({1'b0, c_src}) - $signed({1'b0, lv_coarse});
-        dc_mag = dc[6] ? 6'(-dc) : dc[5:0];
-        off_u  = lv_off[15] ? 15'd0 : lv_off[14:0];
-        dprod  = 21'(dc_mag) * 21'(off_u);
         d_now  = 22'($signed({1'b0, f_src})) - 22'($signed({1'b0, lv_fine})) +
-                 (dc[6] ? -$signed({1'b0, dprod}) : $signed({1'b0, dprod}));
+                 22'(dc * $signed(lv_off));
         if (manual) d_now = '0;
         d_mag = (d_now < 0) ? ((-d_now > 22'sd65535) ? 16'hFFFF : 16'(-d_now))
                             : ((d_now > 22'sd65535) ? 16'hFFFF : 16'(d_now));
@@ -467,13 +458,13 @@ module sequencer #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic busy_unused;                    // the sub-blocks' busy flags: the states say it
-    assign busy_unused = bs_busy | gn_busy;
+    assign busy_unused = bs_busy | gn_busy | (|pull_i);   // pull_i = hop_i (tracker)
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ---------------- loop drive ----------------
     always_comb begin
         closed = 1'b0; walk = 1'b0; walk_up = 1'b0; load = 1'b0;
-        load_val = hop ? hop_i : (end_hop ? end_i : pull_i);
+        load_val = hop_i;
         preset = {6'(KS), 8'd0}; coarse = 6'd32;
         // the conservative gains of calibration locks: Kp 1/8, Ki 1/128, so that G * 4Kp * 8
         // stays below the TDC's span of 8 for G up to 1.6 (a saturated step does not overshoot)
