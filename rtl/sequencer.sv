@@ -55,7 +55,7 @@
 // REBASE_CYCLES locked cycles after a commanded ratio change (row N' only takes its lock
 // codes): that is the error of the row's start code, not a drift, and carried it spoilt every
 // row that was right (a loss of lock in that window ends it: a supply step is a drift).
-// A sweep is ~40 ckr cycles a row on its own divider; it runs
+// A sweep is ~40 ckr cycles a row on gain_norm's serial multiplier-divider; it runs
 // on through a ratio change, which waits (CHG_CALC step 2) until its target row is done (that
 // row is done next). So a ratio change after a long drift starts from a row that has already
 // hopped with it, and CHG_CALC's own correction covers only the last LSB.
@@ -173,6 +173,9 @@ module sequencer #(
     logic [13:0] gn_preset, gn_fine;
     logic [5:0] gn_coarse;
     logic [15:0] gn_kp, gn_ki, gn_off, gn_kc, gn_g, gn_tau;
+    logic        fol_req, fol_done;       // the row follower's carry on gain_norm's unit
+    logic [15:0] fol_m, fol_den, fol_q;
+    logic [11:0] fol_b;
 
     assign abort = !run;
 
@@ -188,6 +191,8 @@ module sequencer #(
         .n(run_n), .quick(rs),
         .integ(integ), .e(e), .fresh(fresh), .lock_int(lock_int),
         .race_done(race_done), .race_count(race_count),
+        .fol_req(fol_req), .fol_m(fol_m), .fol_b(fol_b), .fol_den(fol_den), .fol_done(fol_done),
+        .fol_q(fol_q),
         .closed(gn_closed), .walk(gn_walk), .walk_up(gn_walk_up), .preset(gn_preset),
         .coarse(gn_coarse), .race_restart(gn_rr), .busy(gn_busy), .done(gn_done),
         .fail(gn_fail), .r_fine(gn_fine), .r_kp(gn_kp), .r_ki(gn_ki), .r_off(gn_off),
@@ -217,23 +222,20 @@ module sequencer #(
     // and the integrator by the row's offset, as a tracker hop does (the code and the band move
     // at the same edge); the pull-in goes on from there. The follower's rebase window then
     // takes the row's lock codes at the new band.
+    // The integrator's new value is the tracker's hop_i (one adder and clamp for a hop, a
+    // hop's pull and this move): a pull-in has not locked since its change, so the tracker has
+    // been off since the change cleared its learned correction, and its offset in use is the
+    // row's offset (kept at 1 LSB or more, registered a cycle ahead); its direction (I above
+    // the upper threshold) is end_hi's. The move is the same as the row's offset's for every
+    // offset of 1 to 63 LSB (measured offsets are 20-55 LSB).
     logic [5:0]  end_cnt;
     logic        end_hi, end_lo, end_hop;
-    logic [13:0] end_i;
-    logic signed [16:0] end_new;
     assign end_hi  = (integ >= 14'd16128);
     assign end_lo  = (integ == 14'd0);
     assign end_hop = (st == S_RUN) && pull_in && track_en && !manual && (ratio == run_n) &&
                      (unl_cnt != 9'(ARM_CYCLES)) && (end_cnt == 6'(END_CYCLES - 1)) &&
                      !lv_off[15] && (lv_off != 16'd0) &&
                      ((end_hi && run_coarse != 6'd63) || (end_lo && run_coarse != 6'd0));
-    always_comb begin
-        end_new = end_hi ? $signed({3'd0, integ}) - $signed({1'b0, lv_off})
-                         : $signed({3'd0, integ}) + $signed({1'b0, lv_off});
-        if (end_new < 0)               end_i = 14'd0;
-        else if (end_new > 17'sd16128) end_i = 14'd16128;
-        else                           end_i = end_new[13:0];
-    end
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                                              end_cnt <= '0;
         else if (!pull_in || !(end_hi || end_lo) || end_hop)     end_cnt <= '0;
@@ -262,37 +264,43 @@ module sequencer #(
     // about 9 LSB.
 
     // ---------------- drift of the running ratio since its row was written ----------------
-    logic signed [23:0] d_now;
+    // Widths from the ranges: |coarse - COARSE[N]| <= 63 and |OFFSET| <= 2^15, so |dc OFFSET|
+    // <= 63 * 2^15 and, with |I - FINE[N]| < 2^14, |d| < 2^21: 22 bits signed hold it exactly
+    // (24 before). The size cast evaluates the 7 x 16 product at 22 bits (the operands take the
+    // cast's width: Verilator and Yosys's slang front end agree, 63 * 32,767 checked). The
+    // product stays combinational: d is compared with one LSB every cycle (a sweep's start),
+    // and at a re-search's end (RS_END) coarse jumps at the edge before its first cycle, so a
+    // serial product on the shared unit would be stale there.
+    logic signed [21:0] d_now;
     logic [15:0]        d_mag;
     logic signed [6:0]  dc;
-    logic signed [22:0] dprod;
     logic [5:0]         c_src;            // the running ratio's codes now: live, or at the end
     logic [13:0]        f_src;            // of a re-search its lock codes
     always_comb begin
-        c_src = (st == S_RS_END) ? c_new : run_coarse;
-        f_src = (st == S_RS_END) ? f_new : integ;
-        dc    = $signed({1'b0, c_src}) - $signed({1'b0, lv_coarse});
-        dprod = dc * $signed(lv_off);            // 7 x 16 bits, signed
-        d_now = 24'($signed({1'b0, f_src})) - 24'($signed({1'b0, lv_fine})) + 24'(dprod);
+        c_src  = (st == S_RS_END) ? c_new : run_coarse;
+        f_src  = (st == S_RS_END) ? f_new : integ;
+        dc     = $signed({1'b0, c_src}) - $signed({1'b0, lv_coarse});
+        d_now  = 22'($signed({1'b0, f_src})) - 22'($signed({1'b0, lv_fine})) +
+                 22'(dc * $signed(lv_off));
         if (manual) d_now = '0;
-        d_mag = (d_now < 0) ? ((-d_now > 24'sd65535) ? 16'hFFFF : 16'(-d_now))
-                            : ((d_now > 24'sd65535) ? 16'hFFFF : 16'(d_now));
+        d_mag = (d_now < 0) ? ((-d_now > 22'sd65535) ? 16'hFFFF : 16'(-d_now))
+                            : ((d_now > 22'sd65535) ? 16'hFFFF : 16'(d_now));
     end
 
 
     // ---------------- row follower (plan section 5, tracking) ----------------
-    typedef enum logic [2:0] {F_IDLE, F_ROW, F_MUL, F_DIV, F_HOP} fst_t;
+    typedef enum logic [2:0] {F_IDLE, F_ROW, F_OP, F_DIV, F_HOP} fst_t;
     fst_t               fst;
     logic [10:0]        fpend;            // rows still to take this sweep's drift
     logic [3:0]         fj, fj_nxt;       // row being corrected, and the next one
     logic [15:0]        f_mag;            // |d| of the ratio that drifted
     logic [4:0]         f_n;              // the ratio that drifted
-    logic [4:0]         nj_f;             // N' of row fj_nxt
-    logic [11:0]        f_b;              // the product's other factor, shifted out MSB first
-    logic [3:0]         f_k;              // its bits still to add
-    logic [31:0]        f_add;            // the serial product's one adder
+    logic [4:0]         nj_f;             // N' of row fj
     logic               f_neg;
-    logic signed [23:0] ffw, ff_tmp, ff_calc, off_f;
+    // a row's corrected code, Q6.8: FINE[N'] (< 2^14) +- d' (< 2^16), then band moves of at most
+    // OFFSET (< 2^15) toward the range: within -2^16 .. 2^17, 18 bits signed
+    logic signed [17:0] ffw, ff_tmp, off_f;
+    logic [13:0]        ff_calc;
     logic [5:0]         fc, fc_tmp;
     logic [3:0]         fnh;
     logic               fmoved, fol_go;
@@ -313,15 +321,15 @@ module sequencer #(
     endfunction
     assign xw_n = xw(f_n);
     assign xw_j = xw(nj_f);
-    logic               fdv_start, fdv_busy, fdv_ready;
-    logic [31:0]        fdv_num, fdv_quo;
-    logic [15:0]        fdv_den;
-    /* verilator lint_off PINCONNECTEMPTY */
-    udiv u_fdiv (.clk(clk), .rst_n(rst_n), .start(fdv_start), .num(fdv_num), .den(fdv_den),
-                 .busy(fdv_busy), .done(), .quo(fdv_quo));
-    /* verilator lint_on PINCONNECTEMPTY */
-    // the quotient holds from its `done` until the next start
-    assign fdv_ready = !fdv_busy && !fdv_start;
+    // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient would bias every sweep
+    // toward zero by up to 1/256 LSB): q = (|d| b + floor(den / 2)) / den on gain_norm's serial
+    // multiplier-divider (plan section 6: one unit for every product and quotient off the
+    // loop's path), asked for in F_OP while gain_norm is idle; the quotient holds there until
+    // the unit's next operation (F_DIV reads it when the table's port is free)
+    assign fol_req = (fst == F_OP);
+    assign fol_m   = f_mag;
+    assign fol_b   = f_slow ? xw_n : 12'(f_n);
+    assign fol_den = f_slow ? 16'(xw_j) : 16'(nj_f);
 
     // The table's one read port (regs): the target row of a ratio change while its start code
     // is formed and loaded, the programmed ratio's row while stopped (and at calibration's end),
@@ -345,9 +353,6 @@ module sequencer #(
     // the running ratio changes in IDLE (to RATIO, at run) and at a change's load (to tgt_n)
     assign lv_load  = (st == S_IDLE) || (st == S_CHG_LOAD);
 
-    // the serial product's step (F_MUL): 2 acc + |d| b[11] while bits remain, then acc + den / 2
-    assign f_add = (f_k != '0) ? ({fdv_num[30:0], 1'b0} + (f_b[11] ? 32'(f_mag) : 32'd0))
-                               : (fdv_num + 32'(fdv_den >> 1));
 
     // a sweep begins on one LSB of drift, locked at RATIO, outside a change
     assign fol_go = (fst == F_IDLE) && (d_mag >= 16'd64) && !tbl_bus &&
@@ -359,28 +364,28 @@ module sequencer #(
         fj_nxt = 4'd0;
         for (int i = 10; i >= 0; i--) if (fpend[i]) fj_nxt = 4'(i);
         if ((st == S_RUN) && (ratio != run_n) && fpend[ri_r]) fj_nxt = ri_r;
-        nj_f = 5'(fj_nxt) + 5'd10;
+        nj_f = 5'(fj) + 5'd10;
     end
 
     // one band move of row fj's corrected code out of the outer 15 % (as CHG_CALC step 3)
     always_comb begin
-        off_f  = 24'($signed(ti_off));
+        off_f  = 18'($signed(ti_off));
         ff_tmp = ffw;
         fc_tmp = fc;
         fmoved = 1'b0;
         if (off_f > 0 && fnh != 4'd15) begin
-            if (ff_tmp > 24'sd13708 && fc_tmp != 6'd63) begin
+            if (ff_tmp > 18'sd13708 && fc_tmp != 6'd63) begin
                 fc_tmp = fc_tmp + 6'd1; ff_tmp = ff_tmp - off_f; fmoved = 1'b1;
-            end else if (ff_tmp < 24'sd2419 && fc_tmp != 6'd0) begin
+            end else if (ff_tmp < 18'sd2419 && fc_tmp != 6'd0) begin
                 fc_tmp = fc_tmp - 6'd1; ff_tmp = ff_tmp + off_f; fmoved = 1'b1;
             end
         end
-        ff_calc = (ff_tmp < 0) ? 24'sd0 : ((ff_tmp > 24'sd16383) ? 24'sd16383 : ff_tmp);
+        ff_calc = (ff_tmp < 0) ? 14'd0 : ((ff_tmp > 18'sd16383) ? 14'd16383 : ff_tmp[13:0]);
     end
 
     // the row writes: the running row at a sweep's start (live codes), a corrected row at its end
     always_comb begin
-        fw_we = 1'b0; fw_row = fj; fw_coarse = fc; fw_fine = ff_calc[13:0];
+        fw_we = 1'b0; fw_row = fj; fw_coarse = fc; fw_fine = ff_calc;
         if (fol_go) begin
             fw_we = 1'b1; fw_row = ri_n; fw_coarse = c_src; fw_fine = f_src;
         end else if (fst == F_HOP && !fmoved && fgrant) begin
@@ -388,66 +393,63 @@ module sequencer #(
         end
     end
 
+    // The follower's registers, each group behind a clock gate opened by its writes: the
+    // sweep's drift (at its start), the row in hand and its product (while one is formed), the
+    // corrected code (at the quotient and at each band move). Between sweeps all are shut.
+    logic f_clr, f_start, fr_we, fh_we, gclk_fs, gclk_fr, gclk_fh;
+    assign f_clr   = run && (st == S_IDLE) && cal;        // a calibration rewrites every row
+    assign f_start = !f_clr && (fst == F_IDLE) && fol_go && !rebase;
+    assign fr_we   = !f_clr && (fst == F_ROW) && (fpend != '0);
+    assign fh_we   = !f_clr && fgrant && (fst == F_DIV || fst == F_HOP);
+    cg_icg u_gfs (.clk(clk), .en(f_start || !rst_n), .gclk(gclk_fs));   // open in reset: f_n's 20
+    cg_icg u_gfr (.clk(clk), .en(fr_we),   .gclk(gclk_fr));
+    cg_icg u_gfh (.clk(clk), .en(fh_we),   .gclk(gclk_fh));
+
+    always_ff @(posedge gclk_fs or negedge rst_n) begin
+        if (!rst_n) begin
+            f_mag <= '0; f_n <= 5'd20; f_neg <= 1'b0; f_slow <= 1'b0;
+        end else begin
+            f_mag <= d_mag; f_neg <= (d_now < 0);
+            f_n <= run_n;
+            f_slow <= ((d_mag < 16'(SLOW_MAX)) || hop_sw) && (st == S_RUN);
+        end
+    end
+    always_ff @(posedge gclk_fr or negedge rst_n) begin
+        if (!rst_n) fj <= '0;
+        else        fj <= fj_nxt;
+    end
+    always_ff @(posedge gclk_fh or negedge rst_n) begin
+        if (!rst_n) begin
+            ffw <= '0; fc <= '0; fnh <= '0;
+        end else if (fst == F_DIV) begin
+            ffw <= 18'($signed({1'b0, ti_fine})) +
+                   (f_neg ? -18'($signed({1'b0, fol_q})) : 18'($signed({1'b0, fol_q})));
+            fc <= ti_coarse; fnh <= '0;
+        end else begin                                      // F_HOP
+            ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fst <= F_IDLE; fpend <= '0; fj <= '0; f_mag <= '0; f_n <= 5'd20;
-            f_neg <= 1'b0; f_slow <= 1'b0; hop_sw <= 1'b0;
-            ffw <= '0; fc <= '0; fnh <= '0;
-            fdv_start <= 1'b0; fdv_num <= '0; fdv_den <= '0; f_b <= '0; f_k <= '0;
+            fst <= F_IDLE; fpend <= '0; hop_sw <= 1'b0;
         end else begin
-            fdv_start <= 1'b0;
             if (hop && st == S_RUN) hop_sw <= 1'b1;
-            if (run && st == S_IDLE && cal) begin          // a calibration rewrites every row
+            if (f_clr) begin
                 fst <= F_IDLE; fpend <= '0;
             end else begin
                 case (fst)
                     F_IDLE: if (fol_go && !rebase) begin
-                        f_mag <= d_mag; f_neg <= (d_now < 0);
-                        f_n <= run_n;
-                        f_slow <= ((d_mag < 16'(SLOW_MAX)) || hop_sw) && (st == S_RUN);
                         hop_sw <= 1'b0;
                         fpend <= 11'h7FF & ~band_fail & ~(11'd1 << ri_n);
                         fst <= F_ROW;
                     end
-                    F_ROW: begin
-                        if (fpend == '0) begin
-                            fst <= F_IDLE;
-                        end else begin
-                            // d' = d N / N' (or d X[N] / X[N']), rounded (a truncated quotient
-                            // would bias every sweep toward zero by up to 1/256 LSB): the
-                            // product |d| N (or |d| X[N]) serially, 12 bits MSB first, then
-                            // + den / 2, then the division
-                            fj <= fj_nxt;
-                            fdv_num <= '0;
-                            f_b <= f_slow ? xw_n : 12'(f_n);
-                            f_k <= 4'd12;
-                            fdv_den <= f_slow ? 16'(xw_j) : 16'(nj_f);
-                            fst <= F_MUL;
-                        end
-                    end
-                    F_MUL: begin
-                        fdv_num <= f_add;
-                        f_b <= f_b << 1;
-                        if (f_k == '0) begin
-                            fdv_start <= 1'b1; fst <= F_DIV;
-                        end else begin
-                            f_k <= f_k - 4'd1;
-                        end
-                    end
-                    F_DIV: if (fdv_ready && fgrant) begin
-                        ffw <= 24'($signed({1'b0, ti_fine})) +
-                               (f_neg ? -24'($signed({1'b0, fdv_quo[15:0]})) : 24'($signed({1'b0, fdv_quo[15:0]})));
-                        if (fdv_quo > 32'hFFFF)
-                            ffw <= 24'($signed({1'b0, ti_fine})) + (f_neg ? -24'sd65535 : 24'sd65535);
-                        fc <= ti_coarse; fnh <= '0;
-                        fst <= F_HOP;
-                    end
-                    default: if (fgrant) begin                      // F_HOP
-                        ffw <= ff_tmp; fc <= fc_tmp; fnh <= fnh + 4'd1;
-                        if (!fmoved) begin                          // written now (fw_we)
-                            fpend[fj] <= 1'b0;
-                            fst <= F_ROW;
-                        end
+                    F_ROW: fst <= (fpend == '0) ? F_IDLE : F_OP;
+                    F_OP:  if (fol_done) fst <= F_DIV;
+                    F_DIV: if (fgrant) fst <= F_HOP;
+                    default: if (fgrant && !fmoved) begin         // F_HOP: written now (fw_we)
+                        fpend[fj] <= 1'b0;
+                        fst <= F_ROW;
                     end
                 endcase
             end
@@ -456,13 +458,13 @@ module sequencer #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic busy_unused;                    // the sub-blocks' busy flags: the states say it
-    assign busy_unused = bs_busy | gn_busy | (|ff_calc[23:14]);
+    assign busy_unused = bs_busy | gn_busy | (|pull_i);   // pull_i = hop_i (tracker)
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ---------------- loop drive ----------------
     always_comb begin
         closed = 1'b0; walk = 1'b0; walk_up = 1'b0; load = 1'b0;
-        load_val = hop ? hop_i : (end_hop ? end_i : pull_i);
+        load_val = hop_i;
         preset = {6'(KS), 8'd0}; coarse = 6'd32;
         // the conservative gains of calibration locks: Kp 1/8, Ki 1/128, so that G * 4Kp * 8
         // stays below the TDC's span of 8 for G up to 1.6 (a saturated step does not overshoot)
@@ -510,6 +512,13 @@ module sequencer #(
                           (st == S_CAL_NEXT) || (st == S_CAL_END);
     assign lock_ok      = (st == S_RUN) && (run_n == ratio) && !manual;
     assign pu_done      = (pu_cnt == 11'(PWRUP_CYCLES));
+    // the power-up count runs once, from reset to PWRUP_CYCLES, and then holds: behind a gate
+    logic gclk_pu;
+    cg_icg u_gpu (.clk(clk), .en(!pu_done), .gclk(gclk_pu));
+    always_ff @(posedge gclk_pu or negedge rst_n) begin
+        if (!rst_n) pu_cnt <= '0;
+        else        pu_cnt <= pu_cnt + 11'd1;
+    end
     assign bs_start     = (st == S_CAL_WAIT) && (cnt == 5'd15) && pu_done;
     // the divider's ratio changes at the next edge: hold it (and release it realigned)
     assign hold_req     = run && ((st == S_CHG_LOAD) || (st == S_IDLE && cal) ||
@@ -517,8 +526,8 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= S_IDLE; run_n <= 5'd20; tgt_n <= 5'd20; run_coarse <= 6'd32; c_new <= 6'd32;
-            f_new <= '0; cnt <= '0; chg_cnt <= '0; pu_cnt <= '0;
+            st <= S_IDLE; run_n <= 5'd20; run_coarse <= 6'd32;
+            cnt <= '0; chg_cnt <= '0;
             rs <= 1'b0; unl_cnt <= '0; st_full <= 1'b1;
             rebase <= 1'b0; rb_cnt <= '0;
             band_fail <= '0; cal_done <= 1'b0; chg_active <= 1'b0; mon_arm <= 1'b0;
@@ -526,7 +535,6 @@ module sequencer #(
         end else begin
             gn_start <= 1'b0; err_band_set <= 1'b0;
             st_we <= st_we && tbl_bus;            // a store waits while the bus writes the table
-            if (!pu_done) pu_cnt <= pu_cnt + 11'd1;
 
             // unlocked at the programmed ratio (after calibration, tracking on, no watchdog fault)
             if (st == S_RUN && run_n == ratio && !manual && !lock_int && !wd_any && track_en &&
@@ -577,8 +585,7 @@ module sequencer #(
                         if (bs_fail && rs) begin
                             // a re-search that failed: back to the row's codes; searched
                             // again 2 us later if still unlocked
-                            tgt_n <= run_n; f_new <= lv_fine; c_new <= lv_coarse;
-                            rs <= 1'b0; st <= S_CHG_LOAD;
+                            rs <= 1'b0; st <= S_CHG_LOAD;     // tgt_n, f_new, c_new: row_we
                         end else if (bs_fail) begin
                             band_fail[ri_n] <= 1'b1; st <= S_CAL_NEXT;
                         end else begin
@@ -590,12 +597,10 @@ module sequencer #(
                             // the new codes drive the loop; the row takes the new Kp, Ki, G,
                             // and in RS_END the jump from its old codes is carried into every
                             // row (the follower, from the lock codes of the search)
-                            tgt_n <= run_n; rs <= 1'b0;
+                            rs <= 1'b0;                       // tgt_n, f_new, c_new: row_we
                             if (gn_fail) begin
-                                f_new <= lv_fine; c_new <= lv_coarse;
                                 st <= S_CHG_LOAD;
                             end else begin
-                                f_new <= gn_fine; c_new <= bs_code;
                                 st_we <= 1'b1; st_full <= 1'b0;
                                 st <= S_RS_END;
                             end
@@ -618,14 +623,12 @@ module sequencer #(
                         if (band_fail[ri_r]) begin
                             err_band_set <= 1'b1; st <= S_NORUN;
                         end else begin
-                            tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
-                            chg_active <= 1'b1; chg_cnt <= '0; mon_arm <= 1'b1;
+                            chg_active <= 1'b1;               // tgt_n, f_new, c_new: row_we chg_cnt <= '0; mon_arm <= 1'b1;
                             st <= S_CHG_LOAD;
                         end
                     end
                     S_NORUN: if (!band_fail[ri_r]) begin
-                        tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
-                        chg_active <= 1'b1; chg_cnt <= '0; mon_arm <= 1'b1;
+                        chg_active <= 1'b1;                   // tgt_n, f_new, c_new: row_we chg_cnt <= '0; mon_arm <= 1'b1;
                         st <= S_CHG_LOAD;
                     end
                     S_RUN: begin
@@ -633,8 +636,7 @@ module sequencer #(
                         if (chg_now) begin
                             // a ratio change (P1): row N' as the row follower keeps it, read
                             // through the table's port now, loaded at the next edge
-                            tgt_n <= ratio; chg_active <= 1'b1; chg_cnt <= '0;
-                            f_new <= ti_fine; c_new <= ti_coarse;
+                            chg_active <= 1'b1; chg_cnt <= '0; // tgt_n, f_new, c_new: row_we
                             rebase <= 1'b1; rb_cnt <= '0;
                             st <= S_CHG_LOAD;
                         end else if (unl_cnt == 9'(ARM_CYCLES)) begin
@@ -655,6 +657,34 @@ module sequencer #(
                     default: st <= S_IDLE;
                 endcase
             end
+        end
+    end
+
+    // ---------------- the next row's codes (row state) ----------------
+    // tgt_n, f_new and c_new are written at the edges that choose the next row to load (a
+    // re-search's end, calibration's end, a good band after NORUN, a ratio change) and hold
+    // otherwise: behind a clock gate, with no hold multiplexer.
+    logic row_rs, row_tgt, row_we, gclk_row;
+    assign row_rs  = ((st == S_CAL_BS) && bs_done && bs_fail && rs) ||
+                     ((st == S_CAL_GN) && gn_done && rs);
+    assign row_tgt = ((st == S_CAL_END || st == S_NORUN) && !band_fail[ri_r]) ||
+                     ((st == S_RUN) && chg_now);
+    assign row_we  = run && (row_rs || row_tgt);
+    // open during reset too, so tgt_n's 20 and c_new's 32 load in a simulation whose reset has
+    // no falling edge (the loop model, d_cosim); the other gated groups reset to 0, as they start
+    cg_icg u_grow (.clk(clk), .en(row_we || !rst_n), .gclk(gclk_row));
+    always_ff @(posedge gclk_row or negedge rst_n) begin
+        if (!rst_n) begin
+            tgt_n <= 5'd20; c_new <= 6'd32; f_new <= '0;
+        end else if (row_rs) begin               // the running ratio: the search's codes, or
+            tgt_n <= run_n;                      // back to its row's after a failed search
+            if (st == S_CAL_GN && !gn_fail) begin
+                f_new <= gn_fine; c_new <= bs_code;
+            end else begin
+                f_new <= lv_fine; c_new <= lv_coarse;
+            end
+        end else begin                           // RATIO's row through the table's port
+            tgt_n <= ratio; f_new <= ti_fine; c_new <= ti_coarse;
         end
     end
 
