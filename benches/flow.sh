@@ -157,8 +157,11 @@ if {$side eq "max"} {
   if {[catch {saif_onto_netlist $::env(FLOW_SAIF) $::env(FLOW_SAIF_NET)} n]} {
     puts "activity file not taken: $n"
   } else {
-    lassign $n regs regs_hit skipped ports ports_hit unmatched
+    lassign $n regs regs_hit skipped ports ports_hit unmatched latches latches_hit gates
     puts "RESULT act_registers $regs"
+    puts "RESULT act_latches $latches"
+    puts "RESULT act_latches_hit $latches_hit"
+    puts "RESULT act_clock_gates $gates"
     puts "RESULT act_registers_hit $regs_hit"
     puts "RESULT act_registers_skipped $skipped"
     puts "RESULT act_ports $ports"
@@ -180,11 +183,13 @@ EOF
 
 # The model's SAIF onto the routed netlist (sourced by the power session). The file names the
 # RTL's signals in its hierarchy (lomvar_core/lomvar_core/u_regs/..., a bus bit as name\[i\], an
-# unpacked array's as name[e]\[i\]); the netlist is flat, and a register bit is a flop named after
-# it with Yosys's cell suffix (u_regs.t_kp\[100\]$_DFFE_PN0P_). read_saif annotates pins by
-# instance and pin name, so the file is written again for the netlist: each register bit's flop
-# output and each port but the clocks (those are the session's clocks). OpenSTA propagates the
-# combinational pins' activity from these.
+# unpacked array's as name[e]\[i\]); the netlist is flat, and a register bit is a flop or a latch
+# named after it with Yosys's cell suffix (u_regs.t_kp\[100\]$_DFFE_PN0P_; a latch's is
+# $_DLATCH_P_ or $_DLATCH_N_). read_saif annotates pins by instance and pin name, so the file is
+# written again for the netlist: each register bit's flop or latch output and each port but the
+# clocks (those are the session's clocks). The kit's clock gates (ICGx1, rtl/cg_icg.sv) have no
+# bit of their own: OpenSTA propagates their gated clock from the enable, and every combinational
+# pin's activity from the annotated ones.
 cat > "$OUT/saif_netlist.tcl" <<'EOF'
 # -> {header bits}: header DURATION and TIMESCALE; bits: the flat RTL bit name -> {T1 TC}
 proc saif_rtl_bits {file} {
@@ -249,7 +254,17 @@ proc saif_onto_netlist {rtl_file net_file} {
       dict set width $base [expr {[dict exists $width $base] ? max([dict get $width $base], $i + 1) : $i + 1}]
     }
   }
-  set regs [all_registers -cells]
+  # Registers: flops and latches (all_registers returns both; -level_sensitive the latches). A
+  # clock gate is not one here: ICGx1's latch holds the enable, its output is a clock, and OpenSTA
+  # takes that from the enable's activity (the kit's gates are the ICG cells; an OpenSTA that
+  # lists them as registers would otherwise count them as bits not found).
+  set regs {}
+  foreach r [all_registers -cells] {
+    if {![string match ICG* [get_property $r ref_name]]} { lappend regs $r }
+  }
+  set gates [llength [get_cells -filter "ref_name =~ ICG*" *]]
+  set latch [dict create]
+  foreach r [all_registers -cells -level_sensitive] { dict set latch [get_full_name $r] 1 }
   set wrong [dict create]
   foreach r $regs {
     if {[regexp {^(.*)\[(\d+)\]\$_[A-Z0-9_]+_$} [get_full_name $r] -> base i]
@@ -271,9 +286,11 @@ proc saif_onto_netlist {rtl_file net_file} {
     incr ports_hit
   }
   puts $fh "  )"
-  set regs_hit 0; set skipped 0; set unmatched {}
+  set regs_hit 0; set skipped 0; set unmatched {}; set latches 0; set latches_hit 0
   foreach r $regs {
     set name [get_full_name $r]
+    set is_latch [dict exists $latch $name]
+    if {$is_latch} { incr latches }
     if {![regexp {^(.*)\$_[A-Z0-9_]+_$} $name -> bit]} { set bit $name }
     set base ""
     regexp {^(.*)\[\d+\]$} $bit -> base
@@ -287,16 +304,23 @@ proc saif_onto_netlist {rtl_file net_file} {
     if {[llength $outs] != 1} { incr skipped; lappend unmatched $name; continue }
     set pin [get_property $outs lib_pin_name]
     lassign [dict get $bits $bit] t1 tc
-    # ASAP7's flops have only QN: synthesis stores the register's value and inverts it at QN
-    if {$pin eq "QN"} { set t1 [expr {$dur - $t1}] } elseif {$pin ne "Q"} { incr skipped; lappend unmatched $name; continue }
+    # ASAP7's flops have only QN: synthesis stores the register's value and inverts it at QN.
+    # Its latches (DHLx1 open while CLK is high, DLLx1 while low) have only Q, the value itself.
+    if {!$is_latch && $pin eq "QN"} {
+      set t1 [expr {$dur - $t1}]
+    } elseif {$pin ne "Q"} {
+      incr skipped; lappend unmatched $name; continue
+    }
     puts $fh "  (INSTANCE [string map {[ \\[ ] \\]} $name]\n   (NET"
     saif_net $fh $pin $t1 $tc $dur
     puts $fh "   )\n  )"
     incr regs_hit
+    if {$is_latch} { incr latches_hit }
   }
   puts $fh " )\n)"
   close $fh
-  return [list [llength $regs] $regs_hit $skipped $nports $ports_hit $unmatched]
+  return [list [llength $regs] $regs_hit $skipped $nports $ports_hit $unmatched \
+            $latches $latches_hit $gates]
 }
 EOF
 
@@ -315,6 +339,7 @@ num() {  # key text -> number, or empty
 
 setup_ps=""; hold_ps=""; power_w=""; power_default_w=""
 a_regs=""; a_regs_hit=""; a_skipped=""; a_ports=""; a_ports_hit=""; a_pins=""; a_other=""
+a_latches=""; a_latches_hit=""; a_gates=""
 if [ -s "$RES/6_final.odb" ] && [ -s "$RES/6_final.spef" ]; then
   echo "STA slow corner (setup)"
   r=$(sta slow max "$SLOW_LIBS"); setup_ps=$(num setup_ps "$r")
@@ -325,6 +350,8 @@ if [ -s "$RES/6_final.odb" ] && [ -s "$RES/6_final.spef" ]; then
   power_w=$(num power_w "$r"); power_default_w=$(num power_default_w "$r")
   a_regs=$(num act_registers "$r"); a_regs_hit=$(num act_registers_hit "$r")
   a_skipped=$(num act_registers_skipped "$r")
+  a_latches=$(num act_latches "$r"); a_latches_hit=$(num act_latches_hit "$r")
+  a_gates=$(num act_clock_gates "$r")
   a_ports=$(num act_ports "$r"); a_ports_hit=$(num act_ports_hit "$r")
   a_pins=$(num act_pins_saif "$r"); a_other=$(num act_pins_unannotated "$r")
 fi
@@ -338,11 +365,12 @@ else fail "power at the default activity not read"; fi
 # from the file, over all of them (every other pin's is propagated from these). Below 0.9 the
 # file is not this netlist's logic, or its names were not matched: the power is not believed.
 if [ -n "$a_regs" ] && [ -n "$a_regs_hit" ] && [ -n "$a_skipped" ] && [ -n "$a_ports" ] \
-   && [ -n "$a_ports_hit" ] && [ -n "$a_pins" ] && [ -n "$a_other" ] && [ $((a_regs + a_ports)) -gt 0 ]; then
+   && [ -n "$a_ports_hit" ] && [ -n "$a_pins" ] && [ -n "$a_other" ] && [ -n "$a_latches" ] \
+   && [ -n "$a_latches_hit" ] && [ -n "$a_gates" ] && [ $((a_regs + a_ports)) -gt 0 ]; then
   share=$(awk -v a=$((a_regs_hit + a_ports_hit)) -v b=$((a_regs + a_ports)) 'BEGIN{printf "%.4f", a/b}')
   echo "activity_annotated_share = $share"
   echo "activity_annotated_pins = $a_pins"
-  echo "activity from the file: registers $a_regs_hit of $a_regs ($a_skipped not matched), ports $a_ports_hit of $a_ports; pins $a_pins from the file, $a_other propagated (report $OUT/sta_typ_annotation.rpt)" >&2
+  echo "activity from the file: registers $a_regs_hit of $a_regs ($a_skipped not matched; latches $a_latches_hit of $a_latches among them), clock gates $a_gates left to propagation, ports $a_ports_hit of $a_ports; pins $a_pins from the file, $a_other propagated (report $OUT/sta_typ_annotation.rpt)" >&2
   awk -v s="$share" 'BEGIN{exit !(s >= 0.9)}' || fail "activity annotated share $share, below 0.9"
 else
   fail "activity annotation not read (log $OUT/sta_typ.log)"
