@@ -44,11 +44,18 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan: a square core at 50 % utilisation (about 2,500 flops and their logic route easily
-# there on M2-M7); the density a little above it so the placer spreads for routing.
+# there on M2-M7).
 export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+# One site of padding each side of every cell, in global and in detailed placement. Abutted, the
+# cells' M1 pins form long groups whose access patterns the router builds jointly: pin access took
+# 4.6 minutes on two cores, and runs twice (global route, detailed route); padded, 0.6 minutes
+# (runs FL-1 and FL-2, docs/flow.md). The padding adds about a quarter to the cells' area, so the
+# density is 0.70 (0.60 unpadded) for the same spread over the 50 % core.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY     = 0.70
 
 # Time (plan section 8: the flow's budget is 20 minutes on two cores; run F-5 took 80, detailed
 # route 58 of them). Four steps of the stock flow are left out to save time: the resizer's setup
@@ -62,6 +69,11 @@ export REMOVE_ABC_BUFFERS      = 1
 export GPL_TIMING_DRIVEN       = 0
 export GPL_ROUTABILITY_DRIVEN  = 0
 export SKIP_INCREMENTAL_REPAIR = 1
+# No timing and design reports at the end of each step: the bench's own sessions on the routed
+# design give the figures (slow-corner setup, fast-corner hold, power, cells, antennas). It also
+# keeps report_checks away from a clock gated by an input ahead of the port budgets' reference
+# pin ('signoff help closing'), which the clock gates (rtl/cg_icg.sv) can make.
+export SKIP_REPORT_METRICS     = 1
 
 # Hold is repaired to 20 ps above zero, so the fast corner keeps a margin after routing's
 # parasitics replace the placement's estimate; setup repaired to 0 with the 2.5 ns ckr.
