@@ -57,14 +57,15 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export PLACE_DENSITY     = 0.70
 
-# Time (plan section 8: the flow's budget is 20 minutes on two cores; run F-5 took 80, detailed
-# route 58 of them). Four steps of the stock flow are left out to save time: the resizer's setup
-# repair at the floorplan (the ABC buffers are removed instead), timing- and routability-driven
-# global placement, and the repair after global route. With the tracker's thresholds and the bus
-# read off the loop's path, the repair after the tree (flow/post_cts.tcl) alone left setup and
-# hold met at both corners after routing in F-5 (commit 0b57ab2): setup +0.9 ps, hold +22.8 ps,
-# 0 violations. Synthesis to the end of global route took 19 minutes on two cores there, against
-# F-3's 49 with every step on and the older logic (docs/flow.md).
+# Time (plan section 8: the flow's budget is 20 minutes on two cores). Run F-5 took 80, detailed
+# route 58 of them; with the padding above, no per-step reports (below) and the global route's
+# layer capacity (flow/post_cts.tcl), the logic of commit 1c4371b (16,657 cells) took 45 to the
+# GDS in FL-3, detailed route 34 (docs/flow.md, "Wall time on two cores"). Four steps of the stock
+# flow are left out to save time: the resizer's setup repair at the floorplan (the ABC buffers are
+# removed instead), timing- and routability-driven global placement, and the repair after global
+# route. With the tracker's thresholds and the bus read off the loop's path, the repair after the
+# tree (flow/post_cts.tcl) alone left setup and hold met at both corners after routing in F-5
+# (commit 0b57ab2): setup +0.9 ps, hold +22.8 ps, 0 violations; and in FL-3: +9.4 ps, +20.7 ps.
 export REMOVE_ABC_BUFFERS      = 1
 export GPL_TIMING_DRIVEN       = 0
 export GPL_ROUTABILITY_DRIVEN  = 0

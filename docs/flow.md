@@ -19,8 +19,9 @@ repository's root:
 2. After the tree (`POST_CTS_TCL`, `flow/post_cts.tcl`, as 'signoff help
    closing' asks): `::clock_tree_built` set, the SDC read again (its port budgets then count from
    the built tree's mean clock arrival), clocks propagated, `repair_timing_helper` (setup and hold,
-   at both corners), `detailed_placement`, `check_placement`. The flow's own repair after the tree
-   is off (`SKIP_CTS_REPAIR_TIMING = 1`).
+   at both corners), `detailed_placement`, `check_placement`, then the global router's layer
+   capacity for the next step (M2 0.65, M3 0.5; "Configuration"). The flow's own repair after the
+   tree is off (`SKIP_CTS_REPAIR_TIMING = 1`).
 3. The logic's activity in use (design review N5; "Power from the logic's own switching"
    below): the loop model is built into the run folder (`cmake -S model -B RUN/activity/build`,
    target `lomvar_model_saif` only) and its task `activity` writes `RUN/activity/lomvar_core.saif`
@@ -68,7 +69,29 @@ platform's layer properties (metals and vias shown, the cells' front-end layers 
 - `ASAP7_USE_VT = RVT LVT SLVT` (RVT primary): see "Timing" below.
 - `ABC_AREA = 1`: the cell count binds more than speed (the speed script gave 28,011 cells against
   27,279, and the same slow-corner slack within 0.14 ns at the floorplan).
-- `CORE_UTILIZATION = 50`, square, 2 um margin, `PLACE_DENSITY = 0.60`.
+- `CORE_UTILIZATION = 50`, square, 2 um margin.
+- `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`,
+  `PLACE_DENSITY = 0.70` (0.60 before): a site of space each side of every cell. Abutted, the
+  cells' M1 pins form long groups whose access patterns the router works out jointly, and pin
+  access (run by global route and again by detailed route) took 4.6 minutes each time on two
+  cores (FL-1); padded, 0.6 minutes (FL-2). The padding adds about a quarter to the cells' area;
+  0.70 keeps the placer's spread over the same 50 % core. Detailed route's first pass was no
+  shorter (13.4 against 12.5 minutes, 3,782 against 3,979 violations): the gain is pin access.
+- `SKIP_REPORT_METRICS = 1`: no timing and design reports at the end of each ORFS step; the
+  bench's own sessions on the routed design give every figure. It cut floorplan and placement
+  from 2.3 and 5.0 minutes (F-5) to 1.5 and 2.8 (FL-1), and the final report from 3.1 to 1.3.
+  It also keeps `report_checks` away from a clock gated by an input ahead of the port budgets'
+  reference pin, which 'signoff help closing' says never ends, and which the clock gates of
+  `rtl/cg_icg.sv` can make.
+- Global route's layer capacity (`flow/post_cts.tcl`, last lines): M2 0.65 and M3 0.5 held back,
+  M4-M7 the platform's 0.25. The floorplan sets 0.25 on M2-M7 (the platform's `fastroute.tcl`)
+  and the value lives in the database, so setting it at the end of the tree's step is what global
+  route reads (checked: `getLayerAdjustment` on the routed database). At 0.25 the global router
+  put 39 % of M2's and 34 % of M3's tracks to use and left M4 at 10 %, M5 at 3 %; the violations
+  detailed route has to repair are at the cells' pins on M1-M3. Held back, M2's demand was 27,756
+  (the global router's units) instead of 44,134 and M4 and M5 took the rest, with no overflow;
+  detailed route's first two passes left 3,154 and 231 violations instead of 3,782 and 441, and
+  it took 33.7 minutes instead of 37.8 (FL-3 against FL-2).
 - `REMOVE_ABC_BUFFERS = 1`, `GPL_TIMING_DRIVEN = 0`, `GPL_ROUTABILITY_DRIVEN = 0`,
   `SKIP_INCREMENTAL_REPAIR = 1`: the floorplan's setup repair, timing- and routability-driven
   placement and the repair after global route are left out to save time; the repair after the
@@ -174,11 +197,43 @@ lomvar_core`:
   DFFASRHQNx1; a register reset to 1 takes its reset at `SETN`, one reset to 0 at `RESETN`, and
   `D` is the RTL's next value), so `QN` takes the bit's toggles and the complement of its time
   high;
+- every register bit's latch output, the same way: Yosys names an inferred latch after its bit
+  with the suffix `$_DLATCH_P_` (open while its enable is high, mapped to DHLx1) or
+  `$_DLATCH_N_` (DLLx1). The kit's latches have only `Q`, the value itself, so `Q` takes the bit's
+  toggles and time high as they are. Latches count among the registers in the annotated share
+  (OpenSTA's `all_registers` lists them; `-level_sensitive` tells them apart, and the power log
+  gives `act_latches` and `act_latches_hit`);
+- nothing for the kit's clock gates (ICGx1, `rtl/cg_icg.sv`): an ICG has no bit of its own in the
+  file, and its output is a clock. They are left out of the register list (by cell name, so an
+  OpenSTA that lists the statetable cell as a register does not count it as a bit not found; the
+  OpenSTA here does not list it) and counted apart (`act_clock_gates`). OpenSTA propagates the
+  gated clock's activity from the enable's: the flops and latches behind a gate then see the
+  gate's rate at their clock pins, not the clock's;
 - nothing for a register bus whose flops in the netlist reach past the bus's width in the file: a
   state machine synthesis re-encoded (one-hot: `u_sequencer.st`, `u_band_search.st` and `ph`,
   `u_gain_norm.st` and `wph`, 34 flops of 1,824 on the present RTL), or a netlist of other logic.
   Those flops, and every combinational pin, take the activity OpenSTA propagates from the
   annotated pins.
+
+**Latches and clock gates, tested** (development session 2026-12-23, on a toy top under
+`build/toy/`, not in `rtl/`): a module named `lomvar_core` (so the bench's power session takes it
+as it is) with a 4 x 8 latch table `logic [7:0] tbl [4]`, one `cg_icg` gate a row, written from a
+write-data register a cycle ahead; an 8-bit register behind a fifth `cg_icg`; an 8-bit count; a
+4-bit latch open while `ckr` is low; a read multiplexer. Verilated with `--trace-saif` (the
+model's options, 4,000 `ckr` cycles of fixed-seed writes), synthesised by ORFS's `make synth` with
+`flow/config.mk` (only the sources and the SDC swapped): 27 DFFASRHQNx1, 32 DHLx1, 4 DLLx1,
+5 ICGx1, 227 cells. The bench's own `sta_corner.tcl` and `saif_netlist.tcl`, cut out of
+`benches/flow.sh` as it writes them, ran the power session on `1_synth.odb` (no parasitics:
+`read_spef` left out). Result: 63 of 63 registers (36 of 36 latches) and 21 of 21 ports
+annotated, the five gates counted apart; the netlist's `tbl[0]$_DLATCH_P_` (clocked by row 3's
+gate) took the file's `tbl[3][0]` at `Q` as it is (T1 5,600,000 of 16,000,000 ps, 32 toggles),
+`tbl[31]` took `tbl[0][7]`, so slang's layout holds for latches too; a gated flop's `QN` took its
+bit inverted; a gate's output had a propagated density of 1.6e7 /s and duty 0.008 (the file's
+own gated clock: 8.4e6 /s; OpenSTA's propagation takes the enable as independent of the clock,
+so it counts the gated clock about twice as often as it ran here). The bench before this change
+wrote the same netlist file on this toy (its `all_registers` already took the latches, and `Q`
+uninverted); the change makes the latch case explicit, counts the latches and the gates, and keeps
+a gate out of the share whatever OpenSTA lists.
 
 `activity_annotated_share` is the annotated register outputs and ports over all of them (clocks
 aside); below 0.9 the file is not the netlist's logic and the bench fails. `activity_annotated_pins`
@@ -224,11 +279,11 @@ decap and tap cells. It proves connectivity is present, not that it matches the 
 
 ## Not done
 
-- The bench is not in `signoff/lomvar.toml`: a whole run takes about 84 minutes on two cores (F-5,
-  below; detailed route 58 of them), which CI's 120 minutes cannot hold beside the transistor
-  benches. The rows flow_failures, flow_setup, flow_hold and flow_violations are met in F-5 and
-  stand in `signoff/pending` for that reason (flow_budget). `make flow` runs the bench by hand
-  (folder `build/flow`).
+- The bench is not in `signoff/lomvar.toml`: a whole run took about 84 minutes on two cores in
+  F-5 and 48 in FL-3 (45 to the GDS and 3 for the model and the sessions; "Wall time on two
+  cores" below), against the plan's 20. The rows flow_failures, flow_setup, flow_hold and
+  flow_violations are met in F-5 and FL-3 and stand in `signoff/pending` for that reason
+  (flow_budget). `make flow` runs the bench by hand (folder `build/flow`).
 - The plan's 3,000 cells: 16,501 after synthesis (run S-3, 1,877 flops, 704 of them the 11-row
   table; logic_size). The way down is the table out of flops (rtl/README.md, "Size").
 - The plan's 1 mW: 1.13 mW routed with the model's activity (F-5), half of it the clock tree; the
@@ -262,3 +317,48 @@ cycle ahead. The synthesised netlist's worst path at the slow corner (ideal cloc
 from -1,074 to -43 ps, 146 endpoints failed after the tree instead of 389, and the repair after
 the tree took under three minutes. Detailed route is now the flow's time: its passes take 58 of
 F-5's 80 minutes, and F-6 at a lower density took as long.
+
+
+## Wall time on two cores (issue 20, part 3)
+
+The plan's budget for the bench is 20 minutes on two cores, synthesis to detailed route and then
+its STA and power sessions, inside CI's 120 minutes beside the transistor benches. F-5 took 84.
+Runs FL-1 to FL-4 (development session 2026-12-23, the logic of commit 1c4371b: 16,657 cells
+after synthesis, 1,894 flops), each ORFS's make on `flow/config.mk` with `NUM_CORES=2` in its own
+folder `build/FL-n/` (the step driver `build/flrun.sh`, settings given on make's command line) or
+the bench itself (FL-4); two runs side by side at all times (four of the machine's eight cores),
+nothing else heavy on the machine. Minutes are wall time from the make logs.
+
+| run | settings | steps (minutes) | detailed route: passes (minutes) and violations left | result |
+|---|---|---|---|---|
+| FL-1 | commit 1c4371b's configuration, `SKIP_REPORT_METRICS = 1` | synthesis 1.1, floorplan 1.5, placement 2.8, tree with its repair 2.8, global route 5.4 (pin access 4.6) | pin access 4.7; pass 0: 12.5, 3,979 | stopped in the second pass to free the cores for FL-3; after the tree's repair (placement parasitics) setup +0.4 ps, hold +20.4 ps |
+| FL-2 | FL-1, cell padding 1 site (global and detailed placement), `PLACE_DENSITY = 0.70`; synthesis and floorplan copied from FL-1 | placement 2.9, tree 2.4, global route 1.4 (pin access 0.6), detailed route 37.8, fill cells 0.4, finish 2.0 (the fill copy 0.4, final report with extraction 1.3, GDS 0.1) | pin access 0.5; 13.4, 12.3, 7.3, 3.1, 0.2; 3,782 / 441 / 264 / 8 / 0 | synthesis to GDS 49.5 minutes, then `flow.sh --reread` 2.5: failures 0, setup +6.0 ps (slow), hold +20.9 ps (fast), violations 0 (DRC 0, overflow 0, antennas 0), LVS stand-in 0; 18,612 cells placed, 2,219.8 um2; power 1.48 mW with the model's activity (share 0.9822, 1,860 of 1,894 registers), 5.03 mW at the default activity |
+| FL-3 | FL-2, global route's capacity on M2 0.65 and M3 0.5 (M4-M7 0.25; here through `PRE_GLOBAL_ROUTE_TCL`, committed in `flow/post_cts.tcl`); placement and tree copied from FL-2 | global route 1.2 (M2's demand 27,756 against 44,134, M4's 27,362 against 11,691; overflow 0), detailed route 33.7 | pin access 0.5; 11.2, 12.7, 4.6, 2.0, 0.2, 0.0, 1.6; 3,154 / 231 / 143 / 24 / 4 / 4 / 0 | fill cells 0.4, finish 1.9; synthesis to GDS 45.2 minutes with FL-1's and FL-2's steps, then `flow.sh --reread` 3.2: failures 0, setup +9.4 ps, hold +20.7 ps, violations 0, LVS stand-in 0; 18,612 cells, 2,219.8 um2; power 1.48 mW (share 0.9822), 4.99 mW at the default activity |
+FL4_ROW
+FL5_ROW
+
+Kept (commit 9a1b1bb): FL-3's settings, `flow/config.mk` and `flow/post_cts.tcl`. Not changed:
+utilisation (F-4 at 35 % and F-6 at 40 % were no faster), detailed route's own settings (its end
+figure must be 0, and `DETAILED_ROUTE_END_ITERATION` only stops it earlier), metal fill (ORFS's
+`USE_FILL` is off: `6_1_fill` only copies the database), the GDS (0.1 minutes; the layout
+picture needs it).
+
+**Where FL-3's time goes.** Detailed route 33.7 of 45.2 minutes to the GDS; the steps before it
+9.1 (synthesis 1.1, floorplan 1.5, placement 2.9, tree with its repair 2.4, global route 1.2);
+fill cells, final report and GDS 2.3; then the bench's model run and its three timing and power
+sessions 3.2. Detailed route's first two passes route every net again whatever is left to
+repair (11.2 and 12.7 minutes; FL-2's 13.4 and 12.3): their time follows the size of the logic.
+The layer capacity shortens the passes after them (FL-3's third pass 4.6 minutes
+against FL-2's 7.3). Every OpenROAD step, 15 of them from the floorplan to the final report,
+first reads the 30 Liberty files of three thresholds at two corners: 24 seconds in a session
+that did nothing else (one core, beside two flow runs; unzipped copies took as long), about 5
+minutes of every run whatever the logic's size.
+
+**Expected at 6,000-9,000 cells** (the logic after the table into latches and the leaner datapath;
+estimated from FL-3, not run): detailed route about 12-18 minutes if it scales with the cell count
+(0.36-0.54 of 16,657; a latch has three pins against the flop's five, so somewhat less), the other
+steps' own work 1.5-2.5 minutes, and fixed costs about 8.5 minutes (Liberty reading about 5,
+synthesis, the model's build and run and the timing sessions about 3): 22-29 minutes on two cores
+beside another two-core run. That holds in CI's 120 minutes but not the plan's 20; the next cuts to
+measure are fewer threshold flavours (20 Liberty files instead of 30 if RVT and one faster flavour
+close the 2.5 ns: about 2 minutes) and the lead's run on the merged logic.
