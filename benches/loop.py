@@ -121,16 +121,18 @@ def fine_word(fine):
 
 
 def row_writes(n, coarse, fine, kp, ki, offset=0.0, tsel=ld.RESET["tsel"]):
-    """Writes of one table row (contract) or of the presets (first cut), reset values left out;
-    `tsel` is the table select before these writes."""
+    """Writes of one table row (contract) or of the presets (first cut); `tsel` is the table
+    select before these writes. The contract's table rows have no reset value (latches, design
+    review Q5): a row is valid, and a start from it taken, only once all five fields are written,
+    so every field is written, reset values too (the first cut's registers keep their resets)."""
     w = []
     if ld.REGMAP == "contract" and n != tsel:
         w.append(("tsel", n))
     for name, val in (("coarse", coarse), ("fine", fine_word(fine)), ("kp", int(round(kp * 4096))),
                       ("ki", int(round(ki * 65536)))):
-        if val != ld.RESET[name]:
+        if ld.REGMAP == "contract" or val != ld.RESET[name]:
             w.append((name, val))
-    if ld.REGMAP == "contract" and int(round(offset * 256)) != 0:
+    if ld.REGMAP == "contract":
         w.append(("offset", int(round(offset * 256)) & 0xFFFF))
     return w
 

@@ -51,9 +51,10 @@ module band_search #(
     logic ev_start, ev_race, gclk_r;
     assign ev_start = !abort && (st == B_IDLE) && start;
     assign ev_race  = !abort && (st == B_RACE) && race_done;
-    // open during reset too, so the reset values (coarse 32, fine KS) load in a simulation whose
-    // reset has no falling edge (the loop model, d_cosim: the reset branch runs at a clock edge)
-    cg_icg u_gr (.clk(clk), .en(ev_start || ev_race || !rst_n), .gclk(gclk_r));
+    // SE (the reset) opens it during reset too, so the reset values (coarse 32, fine KS) load in a
+    // simulation whose reset has no falling edge (the loop model, d_cosim: the reset branch runs at
+    // a clock edge)
+    cg_icg u_gr (.clk(clk), .en(ev_start || ev_race), .se(!rst_n), .gclk(gclk_r));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

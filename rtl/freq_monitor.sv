@@ -35,7 +35,7 @@ module freq_monitor (
     // the last judged count and the judged windows hold for a window (2,048 cycles) or more:
     // behind a clock gate opened by a judgement
     logic gclk_j;
-    cg_icg u_gj (.clk(clk), .en(judge), .gclk(gclk_j));
+    cg_icg u_gj (.clk(clk), .en(judge), .se(!rst_n), .gclk(gclk_j));
     always_ff @(posedge gclk_j or negedge rst_n) begin
         if (!rst_n) moncnt <= '0;
         else        moncnt <= {moncnt[15:12] + 4'd1, race_count};

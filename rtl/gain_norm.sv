@@ -330,11 +330,11 @@ module gain_norm #(
     assign l_we = mul_ph || div_ph || fll2 || ld || next_ev || fol_ld;
     assign d_we = fll2 || kc_ev || d2_ev || (ld && st == G_DIV_G) || reload || next_ev || fol_ld;
     assign x_we = next_ev || mul_ph;
-    cg_icg u_gh (.clk(clk), .en(h_we), .gclk(gclk_h));
-    cg_icg u_gl (.clk(clk), .en(l_we), .gclk(gclk_l));
-    cg_icg u_gd (.clk(clk), .en(d_we), .gclk(gclk_d));
-    cg_icg u_gn (.clk(clk), .en(ld),   .gclk(gclk_n));
-    cg_icg u_gx (.clk(clk), .en(x_we), .gclk(gclk_x));
+    cg_icg u_gh (.clk(clk), .en(h_we), .se(!rst_n), .gclk(gclk_h));
+    cg_icg u_gl (.clk(clk), .en(l_we), .se(!rst_n), .gclk(gclk_l));
+    cg_icg u_gd (.clk(clk), .en(d_we), .se(!rst_n), .gclk(gclk_d));
+    cg_icg u_gn (.clk(clk), .en(ld),   .se(!rst_n), .gclk(gclk_n));
+    cg_icg u_gx (.clk(clk), .en(x_we), .se(!rst_n), .gclk(gclk_x));
     always_ff @(posedge gclk_h or negedge rst_n) if (!rst_n) h <= '0; else h <= h_in;
     always_ff @(posedge gclk_l or negedge rst_n) if (!rst_n) l <= '0; else l <= l_in;
     always_ff @(posedge gclk_d or negedge rst_n) if (!rst_n) d <= '0; else d <= d_in;
@@ -362,13 +362,13 @@ module gain_norm #(
     assign kp_we   = !abort && (st == G_DIV_KP)  && op_end;
     assign ki_we   = !abort && (st == G_DIV_KI)  && op_end;
     assign tau_we  = !abort && (st == G_DIV_TAU) && op_end;
-    cg_icg u_gfine (.clk(clk), .en(fine_we), .gclk(gclk_fine));
-    cg_icg u_gkc   (.clk(clk), .en(kc_we),   .gclk(gclk_kc));
-    cg_icg u_goff  (.clk(clk), .en(off_we),  .gclk(gclk_off));
-    cg_icg u_gg    (.clk(clk), .en(g_we),    .gclk(gclk_g));
-    cg_icg u_gkp   (.clk(clk), .en(kp_we),   .gclk(gclk_kp));
-    cg_icg u_gki   (.clk(clk), .en(ki_we),   .gclk(gclk_ki));
-    cg_icg u_gtau  (.clk(clk), .en(tau_we),  .gclk(gclk_tau));
+    cg_icg u_gfine (.clk(clk), .en(fine_we), .se(!rst_n), .gclk(gclk_fine));
+    cg_icg u_gkc   (.clk(clk), .en(kc_we),   .se(!rst_n), .gclk(gclk_kc));
+    cg_icg u_goff  (.clk(clk), .en(off_we),  .se(!rst_n), .gclk(gclk_off));
+    cg_icg u_gg    (.clk(clk), .en(g_we),    .se(!rst_n), .gclk(gclk_g));
+    cg_icg u_gkp   (.clk(clk), .en(kp_we),   .se(!rst_n), .gclk(gclk_kp));
+    cg_icg u_gki   (.clk(clk), .en(ki_we),   .se(!rst_n), .gclk(gclk_ki));
+    cg_icg u_gtau  (.clk(clk), .en(tau_we),  .se(!rst_n), .gclk(gclk_tau));
     always_ff @(posedge gclk_fine or negedge rst_n) if (!rst_n) r_fine <= '0; else r_fine <= integ;
     always_ff @(posedge gclk_kc   or negedge rst_n) if (!rst_n) r_kc   <= '0; else r_kc   <= d;
     always_ff @(posedge gclk_off  or negedge rst_n) if (!rst_n) r_off  <= '0; else r_off  <= off;
@@ -387,9 +387,9 @@ module gain_norm #(
     assign walk_end = walk_on && (wph == 2'd2) &&
                       ((walk_up && e >= 5'sd6) || (!walk_up && e <= -5'sd6));
     cg_icg u_gts (.clk(clk), .en(walk_ini || (!abort && st == G_WALK && wph == 2'd2)),
-                  .gclk(gclk_ts));
-    cg_icg u_gss (.clk(clk), .en(walk_ini || walk_end), .gclk(gclk_ss));
-    cg_icg u_ges (.clk(clk), .en(walk_st), .gclk(gclk_es));
+                  .se(!rst_n), .gclk(gclk_ts));
+    cg_icg u_gss (.clk(clk), .en(walk_ini || walk_end), .se(!rst_n), .gclk(gclk_ss));
+    cg_icg u_ges (.clk(clk), .en(walk_st), .se(!rst_n), .gclk(gclk_es));
     always_ff @(posedge gclk_ts or negedge rst_n) begin
         if (!rst_n)        tsum <= '0;
         else if (walk_ini) tsum <= '0;

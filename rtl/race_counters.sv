@@ -48,8 +48,8 @@ module race_counters (
     logic [11:0] d_start;
     logic        w_end, gclk_s, gclk_c;
     assign w_end = !restart && (rcnt == 11'd2047);
-    cg_icg u_gs (.clk(ckr), .en(restart || w_end), .gclk(gclk_s));
-    cg_icg u_gc (.clk(ckr), .en(w_end), .gclk(gclk_c));
+    cg_icg u_gs (.clk(ckr), .en(restart || w_end), .se(!rst_ckr_n), .gclk(gclk_s));
+    cg_icg u_gc (.clk(ckr), .en(w_end), .se(!rst_ckr_n), .gclk(gclk_c));
     always_ff @(posedge ckr or negedge rst_ckr_n) begin
         if (!rst_ckr_n) begin
             rcnt <= '0;

@@ -401,9 +401,9 @@ module sequencer #(
     assign f_start = !f_clr && (fst == F_IDLE) && fol_go && !rebase;
     assign fr_we   = !f_clr && (fst == F_ROW) && (fpend != '0);
     assign fh_we   = !f_clr && fgrant && (fst == F_DIV || fst == F_HOP);
-    cg_icg u_gfs (.clk(clk), .en(f_start || !rst_n), .gclk(gclk_fs));   // open in reset: f_n's 20
-    cg_icg u_gfr (.clk(clk), .en(fr_we),   .gclk(gclk_fr));
-    cg_icg u_gfh (.clk(clk), .en(fh_we),   .gclk(gclk_fh));
+    cg_icg u_gfs (.clk(clk), .en(f_start), .se(!rst_n), .gclk(gclk_fs));   // SE: open in reset, f_n's 20
+    cg_icg u_gfr (.clk(clk), .en(fr_we),   .se(!rst_n), .gclk(gclk_fr));
+    cg_icg u_gfh (.clk(clk), .en(fh_we),   .se(!rst_n), .gclk(gclk_fh));
 
     always_ff @(posedge gclk_fs or negedge rst_n) begin
         if (!rst_n) begin
@@ -514,7 +514,7 @@ module sequencer #(
     assign pu_done      = (pu_cnt == 11'(PWRUP_CYCLES));
     // the power-up count runs once, from reset to PWRUP_CYCLES, and then holds: behind a gate
     logic gclk_pu;
-    cg_icg u_gpu (.clk(clk), .en(!pu_done), .gclk(gclk_pu));
+    cg_icg u_gpu (.clk(clk), .en(!pu_done), .se(!rst_n), .gclk(gclk_pu));
     always_ff @(posedge gclk_pu or negedge rst_n) begin
         if (!rst_n) pu_cnt <= '0;
         else        pu_cnt <= pu_cnt + 11'd1;
@@ -670,9 +670,9 @@ module sequencer #(
     assign row_tgt = ((st == S_CAL_END || st == S_NORUN) && !band_fail[ri_r]) ||
                      ((st == S_RUN) && chg_now);
     assign row_we  = run && (row_rs || row_tgt);
-    // open during reset too, so tgt_n's 20 and c_new's 32 load in a simulation whose reset has
-    // no falling edge (the loop model, d_cosim); the other gated groups reset to 0, as they start
-    cg_icg u_grow (.clk(clk), .en(row_we || !rst_n), .gclk(gclk_row));
+    // SE (the reset) opens every gate during reset, so tgt_n's 20 and c_new's 32 load in a
+    // simulation whose reset has no falling edge (the loop model, d_cosim)
+    cg_icg u_grow (.clk(clk), .en(row_we), .se(!rst_n), .gclk(gclk_row));
     always_ff @(posedge gclk_row or negedge rst_n) begin
         if (!rst_n) begin
             tgt_n <= 5'd20; c_new <= 6'd32; f_new <= '0;

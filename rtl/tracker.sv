@@ -181,8 +181,8 @@ module tracker #(
     // and at a settling window's end) and the hop's I and direction (written at the hop).
     logic oc_we, gclk_oc, gclk_hop;
     assign oc_we = clr || (!hop && settled);
-    cg_icg u_goc  (.clk(clk), .en(oc_we), .gclk(gclk_oc));
-    cg_icg u_ghop (.clk(clk), .en(hop && !clr), .gclk(gclk_hop));
+    cg_icg u_goc  (.clk(clk), .en(oc_we), .se(!rst_n), .gclk(gclk_oc));
+    cg_icg u_ghop (.clk(clk), .en(hop && !clr), .se(!rst_n), .gclk(gclk_hop));
     always_ff @(posedge gclk_oc or negedge rst_n) begin
         if (!rst_n) oc <= '0;
         else        oc <= oc_nxt;

@@ -4,10 +4,11 @@
 * Stimulus: ref 250 MHz rising at 1 ns + k*4 ns; ckr rising 2.1 ns after ref (the reference's
 * falling edge retimed); div_clk rising 0.2 ns after ref (in phase: every sample fresh);
 * rst_n low until 10 ns. tdc_q = 0x00FF (e = 0) and the register writes come from the d_source
-* file smoke_regs.vec: COARSE <- 42, FINE <- 40 (row 20, the contract's map), CTRL <- run
-* (taken at 31.1 ns), then STATUS on the read bus.
-* Expected: div_hold high before 31.1 ns, low after; locked high after 16 fresh samples
-* (~95 ns); fine_th[39] = 1, fine_th[40] = 0 (code 40); coarse[1] = 1, coarse[0] = 0 (42).
+* file smoke_regs.vec: COARSE <- 42, FINE <- 40, KP, KI and OFFSET (row 20, the contract's map:
+* a start is taken only from a row whose five fields were written), CTRL <- run (taken at
+* 43.1 ns), then STATUS on the read bus.
+* Expected: div_hold high before 43.1 ns, low after; locked high after 16 fresh samples
+* (~107 ns); fine_th[39] = 1, fine_th[40] = 0 (code 40); coarse[1] = 1, coarse[0] = 0 (42).
 * XSPICE bridges and d_cosim default to 1 ns delays: all are set to 1 ps here.
 
 .param vdd=0.7
@@ -51,7 +52,7 @@ Rl7 r0_a   0 1meg
 
 .tran 10p 150n
 .meas tran hold_pre   find v(hold_a) at=25n
-.meas tran hold_post  find v(hold_a) at=40n
+.meas tran hold_post  find v(hold_a) at=52n
 .meas tran lck_early  find v(lck_a)  at=60n
 .meas tran lck_late   find v(lck_a)  at=140n
 .meas tran st_locked  find v(r0_a)   at=140n
