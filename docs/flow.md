@@ -280,9 +280,9 @@ decap and tap cells. It proves connectivity is present, not that it matches the 
 ## Not done
 
 - The bench is not in `signoff/lomvar.toml`: a whole run took about 84 minutes on two cores in
-  F-5 and 48 in FL-3 (45 to the GDS and 3 for the model and the sessions; "Wall time on two
+  F-5 and 49 in FL-4 (47 to the GDS and 2 for the model and the sessions; "Wall time on two
   cores" below), against the plan's 20. The rows flow_failures, flow_setup, flow_hold and
-  flow_violations are met in F-5 and FL-3 and stand in `signoff/pending` for that reason
+  flow_violations are met in F-5 and FL-4 and stand in `signoff/pending` for that reason
   (flow_budget). `make flow` runs the bench by hand (folder `build/flow`).
 - The plan's 3,000 cells: 16,501 after synthesis (run S-3, 1,877 flops, 704 of them the 11-row
   table; logic_size). The way down is the table out of flops (rtl/README.md, "Size").
@@ -323,7 +323,7 @@ F-5's 80 minutes, and F-6 at a lower density took as long.
 
 The plan's budget for the bench is 20 minutes on two cores, synthesis to detailed route and then
 its STA and power sessions, inside CI's 120 minutes beside the transistor benches. F-5 took 84.
-Runs FL-1 to FL-4 (development session 2026-12-23, the logic of commit 1c4371b: 16,657 cells
+Runs FL-1 to FL-5 (development session 2026-12-23, the logic of commit 1c4371b: 16,657 cells
 after synthesis, 1,894 flops), each ORFS's make on `flow/config.mk` with `NUM_CORES=2` in its own
 folder `build/FL-n/` (the step driver `build/flrun.sh`, settings given on make's command line) or
 the bench itself (FL-4); two runs side by side at all times (four of the machine's eight cores),
@@ -334,14 +334,23 @@ nothing else heavy on the machine. Minutes are wall time from the make logs.
 | FL-1 | commit 1c4371b's configuration, `SKIP_REPORT_METRICS = 1` | synthesis 1.1, floorplan 1.5, placement 2.8, tree with its repair 2.8, global route 5.4 (pin access 4.6) | pin access 4.7; pass 0: 12.5, 3,979 | stopped in the second pass to free the cores for FL-3; after the tree's repair (placement parasitics) setup +0.4 ps, hold +20.4 ps |
 | FL-2 | FL-1, cell padding 1 site (global and detailed placement), `PLACE_DENSITY = 0.70`; synthesis and floorplan copied from FL-1 | placement 2.9, tree 2.4, global route 1.4 (pin access 0.6), detailed route 37.8, fill cells 0.4, finish 2.0 (the fill copy 0.4, final report with extraction 1.3, GDS 0.1) | pin access 0.5; 13.4, 12.3, 7.3, 3.1, 0.2; 3,782 / 441 / 264 / 8 / 0 | synthesis to GDS 49.5 minutes, then `flow.sh --reread` 2.5: failures 0, setup +6.0 ps (slow), hold +20.9 ps (fast), violations 0 (DRC 0, overflow 0, antennas 0), LVS stand-in 0; 18,612 cells placed, 2,219.8 um2; power 1.48 mW with the model's activity (share 0.9822, 1,860 of 1,894 registers), 5.03 mW at the default activity |
 | FL-3 | FL-2, global route's capacity on M2 0.65 and M3 0.5 (M4-M7 0.25; here through `PRE_GLOBAL_ROUTE_TCL`, committed in `flow/post_cts.tcl`); placement and tree copied from FL-2 | global route 1.2 (M2's demand 27,756 against 44,134, M4's 27,362 against 11,691; overflow 0), detailed route 33.7 | pin access 0.5; 11.2, 12.7, 4.6, 2.0, 0.2, 0.0, 1.6; 3,154 / 231 / 143 / 24 / 4 / 4 / 0 | fill cells 0.4, finish 1.9; synthesis to GDS 45.2 minutes with FL-1's and FL-2's steps, then `flow.sh --reread` 3.2: failures 0, setup +9.4 ps, hold +20.7 ps, violations 0, LVS stand-in 0; 18,612 cells, 2,219.8 um2; power 1.48 mW (share 0.9822), 4.99 mW at the default activity |
-FL4_ROW
-FL5_ROW
+| FL-4 | the bench, `bash benches/flow.sh --out build/FL-4`, at commit 9a1b1bb (FL-3's settings committed), from the RTL | synthesis 1.4, floorplan 1.8, placement 3.0, tree 2.6, global route 1.2, detailed route 35.2, fill cells 0.3, finish 1.6 (`flow_wall_s` 2,826 s, 47.1 minutes); then the model and the sessions 2.1: 49.2 minutes in all | pin access 0.5; 13.5, 12.5, 4.6, 1.4, 0.2, 0.0, 1.4; 3,154 / 231 / 143 / 24 / 4 / 4 / 0 (FL-3's to the violation) | failures 0, setup +9.4 ps, hold +20.7 ps, violations 0 (DRC 0, overflow 0, antennas 0), LVS stand-in 0; 16,657 cells after synthesis, 18,612 placed, 2,219.8 um2; power 1.48 mW with the model's activity (share 0.9822), 4.99 mW at the default activity: FL-3's figures to the digit. From about 04:20 other sessions' flow and logic runs shared the machine (load 7-8.5 of 8), which slowed its first pass against FL-3's |
+| FL-5 | FL-3 with M2 0.8 and M3 0.6; placement and tree copied from FL-2 | global route 1.7 (M2's demand 16,095, M3's 40,627, M4's 37,647, M5's 18,524; overflow 0) | pin access 0.5; pass 0: 11.2, 2,735 | stopped in the second pass to leave the cores to FL-4 (the machine then at load 8.5 with other sessions' runs); the trend goes on (3,782, 3,154, 2,735 after the first pass), but whether it converges to 0 and sooner was not measured |
 
-Kept (commit 9a1b1bb): FL-3's settings, `flow/config.mk` and `flow/post_cts.tcl`. Not changed:
+Kept (commit 9a1b1bb): FL-3's settings, `flow/config.mk` and `flow/post_cts.tcl`; FL-4 is the
+bench on them from the RTL, 49.2 minutes against F-5's 84, with the same result as FL-3. FL-5's
+stronger hold-back is the next to measure to the end. Not changed:
 utilisation (F-4 at 35 % and F-6 at 40 % were no faster), detailed route's own settings (its end
 figure must be 0, and `DETAILED_ROUTE_END_ITERATION` only stops it earlier), metal fill (ORFS's
 `USE_FILL` is off: `6_1_fill` only copies the database), the GDS (0.1 minutes; the layout
 picture needs it).
+
+**Power in FL-2 and FL-3** (1.48 mW with the model's activity, F-5 1.13 mW): the clock tree
+0.58 mW (F-5 0.56) and the flops 0.44 mW (F-5 0.42) barely moved, so the padding's wider spread
+costs the tree little; the combinational logic went from 0.15 to 0.46 mW. The likelier cause is
+the logic and its activity since F-5 (the RTL changed, docs/failures.md 92: an adder, a clamp and
+a multiplexer before the fine code; the model's window is 304.9 us now against 313.5), but it is
+not separated from the padding's longer wires here: FL-1, unpadded, was stopped before routing.
 
 **Where FL-3's time goes.** Detailed route 33.7 of 45.2 minutes to the GDS; the steps before it
 9.1 (synthesis 1.1, floorplan 1.5, placement 2.9, tree with its repair 2.4, global route 1.2);
