@@ -65,17 +65,17 @@ contract of `lomvar_core`.
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | RW | [0] `run`. [1] `manual`: the divider runs, the loop is open at the table codes of RATIO. [2] write 1: clear sticky faults and error bits (reads 0). [3] `cal`: when `run` rises with `cal` = 1, start-up (band search, lock, gain normalization for N = 10..20, each row stored) runs, then the loop runs at RATIO; with `cal` = 0 the loop starts at RATIO from its row as written ("preset start": divider released at that `ckr` edge, integrator at FINE). [4] `track_en` (tracking on). [5] write 1: recalibrate the running ratio (optional in the contract: not built, no effect, reads 0) | 0x0010 |
-| 0x1 | RATIO | RW | [4:0] N 10..20. Refused (N kept) with err_ratio outside 10..20 (any 16-bit value), with err_band when band_fail[N] is set. A different N while running is a ratio change; a write during calibration is taken into RATIO and acted on at the end of calibration | 20 |
+| 0x0 | CTRL | RW | [0] `run`. [1] `manual`: the divider runs, the loop is open at the table codes of RATIO. [2] write 1: clear sticky faults and error bits (reads 0). [3] `cal`: when `run` rises with `cal` = 1, start-up (band search, lock, gain normalization for N = 10..20, each row stored) runs, then the loop runs at RATIO; with `cal` = 0 the loop starts at RATIO from its row as written ("preset start": divider released at that `ckr` edge, integrator at FINE); refused with err_row, nothing changing, while that row is not valid (below). [4] `track_en` (tracking on). [5] write 1: recalibrate the running ratio (optional in the contract: not built, no effect, reads 0) | 0x0010 |
+| 0x1 | RATIO | RW | [4:0] N 10..20. Refused (N kept) with err_ratio outside 10..20 (any 16-bit value), with err_band when band_fail[N] is set, and while running outside calibration with err_row when row N is not valid (in that order). A different N while running is a ratio change; a write during calibration is taken into RATIO and acted on at the end of calibration | 20 |
 | 0x2 | TSEL | RW | [4:0] table row 10..20 that 0x3..0x8 address (a row outside 10..20 is refused with err_addr, the row kept); [7:5] which measured value MEAS reads | 20 |
-| 0x3 | COARSE | RW | coarse code of row TSEL, [5:0] | 32 |
-| 0x4 | FINE | RW | fine code of row TSEL: [5:0] integer, [15:8] fraction (1/256); the integrator starts here | 32.0 |
-| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8; a row keeps 13 bits (0 .. 1.9998: calibrated values are 0.13-0.45), a larger write keeps 0x1FFF and reads back so | 0x0400 |
-| 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | 0x0800 |
-| 0x7 | OFFSET | RW | band offset of row TSEL, Q8.8 fine LSB (no hop while 0); a row keeps 15 bits (0 .. 127.996 LSB): a negative write (no hop) keeps 0 and reads back 0 | 0 |
+| 0x3 | COARSE | RW | coarse code of row TSEL, [5:0] | none (reads 0 until written) |
+| 0x4 | FINE | RW | fine code of row TSEL: [5:0] integer, [15:8] fraction (1/256); the integrator starts here | none (reads 0 until written) |
+| 0x5 | KP | RW | Kp of row TSEL, unsigned Q4.12 fine LSB per TDC LSB; 4·Kp while \|e\| = 8; a row keeps 13 bits (0 .. 1.9998: calibrated values are 0.13-0.45), a larger write keeps 0x1FFF and reads back so | none (reads 0 until written) |
+| 0x6 | KI | RW | Ki of row TSEL, unsigned Q0.16 | none (reads 0 until written) |
+| 0x7 | OFFSET | RW | band offset of row TSEL, Q8.8 fine LSB (no hop while 0); a row keeps 15 bits (0 .. 127.996 LSB): a negative write (no hop) keeps 0 and reads back 0 | none (reads 0 until written) |
 | 0x8 | MEAS | RO | of the last calibration (not of row TSEL), by TSEL[7:5]: 0 K_fine as a divided-count difference over 2^14 cycles at the lock code −8 and +8; 1 G, Q4.12 TDC LSB per fine LSB per reference cycle; 2 τ, ps Q8.8; 3 the fine code at calibration, Q6.8; 4 the ratio whose G MEAS 1 holds (the last ratio calibrated or searched again); 5 the ratio whose K_fine, τ and fine code MEAS 0, 2, 3 hold (the last ratio calibrated in full); 6, 7 read 0 | 0 |
 | 0x9 | STATUS | RO | [0] `locked` port [1] `fault` port [2] loop closed [3] loss of lock armed [4] calibrating [5] calibration done [6] ratio change in progress (to the new lock or 2 µs) [11] `div_hold` as the last `ckr` rising edge took it | |
-| 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) | 0 |
+| 0xA | FAULTS | RO | sticky: [0] lock: \|e\| = 8 on 8 fresh samples [1] lock: fine code at an end for 64 cycles [2] watchdog `ckr` [3] watchdog `div_clk` [4] watchdog reference [5] monitor [8] err_ratio [9] err_band [10] err_addr (a write to 0x8..0xF, or a bad TSEL row) [11] err_row (a preset or manual start, or a ratio change, to a row not valid) | 0 |
 | 0xB | BANDFAIL | RO | [10:0] band_fail for N = 10..20 (bit N − 10); cleared when a calibration starts | 0 |
 | 0xC | MONCNT | RO | [11:0] the last judged window's divided count, wrap bit in [11]; [15:12] windows judged, modulo 16 | 0 |
 | 0xD | LIVE | RO | [5:0] fine code at the DCO, [13:8] coarse code at the DCO | |
@@ -85,6 +85,13 @@ contract of `lomvar_core`.
 Faults are sticky until a CTRL write with bit 2. A watchdog fault keeps `locked` low until it is
 cleared and lock is found again; after a loss-of-lock fault, `locked` comes back on its own after
 16 good samples while `fault` stays set. The error bits are not in the `fault` port.
+
+The table's rows (0x3..0x7) are latches without reset (design review Q5): each row and field has a
+valid bit, set by the field's first write after reset; a row is valid once all five fields are
+written (calibration stores all five). A preset or manual start and a ratio change while running
+are refused with err_row while the row is not valid; a RATIO write while stopped or during
+calibration is taken. The row follower leaves rows not valid alone. While RATIO's coarse or fine
+code was never written, the ports show coarse 32 and fine 32.0.
 
 Where the contract had to be read (nothing was bent): a RATIO write during calibration is taken
 into RATIO at once (it reads back) and acted on at the end; if RATIO's band failed at the end of

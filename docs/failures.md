@@ -858,3 +858,54 @@ last. Figures are from the runs named.
     failed on it in R-6a, and the model bench at ff, whose rows are not pending, would have failed
     the same way at both wire loads. Taken back out (the revert of the branch's merge); the cell,
     its bench changes and its notes stay on branch budget-ldo. Pending Q4.
+
+102. **Verilator opened a table latch before the edge's flops had sampled** (the per-ratio table
+    as latches, rtl/regs.sv, issue 20; a standalone test in the simulator, development session
+    2026-12-23). A latch opened by a gated clock computed from `ckr` is evaluated before the flops
+    of that edge, so it passed the write register's value from before the edge, and a flop reading
+    the row at that edge took it: neither the row's old value nor its new one. In the silicon the
+    reading flop takes the old row (the gate's and the latch's delays). Fix: the latches' gate,
+    `rtl/cg_icg_lat.sv`, has a second output for Verilator, the same pulse updated with the flops,
+    so the latch opens after the edge's flops have sampled; in the flow both outputs are the one
+    GCLK of the kit's ICGx1. Checks `rr_gated_write_latency`, `rr_row_read_at_its_write_edge`.
+
+103. **The loop model lost every register write behind the clock gates** (the model bench at tt,
+    run M-1 of the table's branch, stopped by hand after 12 minutes with calibration unfinished at
+    12 ms). The C++ model raises `ckr` and sets `reg_we` in one evaluation, and the behavioural
+    gate's enable latch, open while `clk` is low, had already closed on the new clock, so no gate
+    opened. Fix (rtl/cg_icg.sv, behavioural branch only): the latch is open while the clock was
+    low before the evaluation, as the kit's cell samples its enable up to the edge.
+
+104. **The logic bench's generic Yosys read failed on the kit's clock gate** (check `yosys_read`,
+    commit 1c4371b). read_slang always defines `SYNTHESIS`, so `cg_icg` instantiates ICGx1, which
+    a read without the kit's Liberty does not know. Fix: the read takes a black box of the cell
+    first (`read_verilog -lib rtl/tests/kit_cells.v`); the flow reads the Liberty itself.
+
+105. **Gated groups with a non-zero reset value did not load it in the model and d_cosim**
+    (issue 20's branches). Their reset is low from time 0, so an `always_ff @(posedge gclk or
+    negedge rst_n)` sees no falling edge and runs its reset branch only at a clock edge, which a
+    closed gate never gives: `track_en` started at 0, band search's coarse 32 and the sequencer's
+    next ratio 20 did not load. Fix: every gate's SE is the reset (the gates pass the clock while
+    the reset is held); the silicon's asynchronous reset does not need it. SE is then not free
+    for scan.
+
+106. **Gain normalization started each ratio on a stale band for a cycle** (found by rebuilding the
+    model at each commit of the lean datapath, development session 2026-12-23). gain_norm kept its
+    own copy `c` of the band code and drove it in the first cycle of every normalization: the
+    previous ratio's band (band 0 at N = 10). Removing the copy (the band from band search, shared)
+    removed the glitch; the model's bandwidth at N = 15 moved from 9.88 to 9.43 MHz at tt (G read
+    3 % higher there), inside 8-12 MHz.
+
+107. **The benches' preset starts were refused once the table's rows had no reset value**
+    (bench `logic`'s `cosim_smoke`, merged logic of issue 20). The loop and compare benches and the
+    cosim smoke wrote only the table fields that differed from the old reset values (Kp 0x0400, Ki
+    0x0800, offset 0 left out), so the row was never valid and the start was refused with err_row.
+    Fix: every field of a row is written (benches/loop.py `row_writes`, tests/cases/
+    cosim_smoke_regs.vec, whose start moves from 31.1 to 43.1 ns); the model's writers already
+    wrote all five.
+
+108. **Pin access on abutted ASAP7 cells took 4.6 minutes, twice a flow run** (runs FL-1, FL-2,
+    docs/flow.md). Abutted, the cells' M1 pins form long groups whose access patterns the router
+    works out jointly, in global route and again in detailed route. Fix: one site of padding each
+    side of every cell in global and detailed placement (0.6 minutes), place density 0.70 for the
+    same spread.

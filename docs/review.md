@@ -55,7 +55,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | Q2 | the logic's cells and power | pending `Q2`, `logic_size`, `logic_power` (not built in this issue) | pending |
 | Q3 | rows off their lock codes after the ramp, the pull-in gear | relock after the ramp met within 2 us at every corner and wire load (run R-5); pending `Q3`, `pull_in_check`, `relock_stretch`, `ctrl_recal` | pending |
 | Q4 | the regulator's ideal switch; its power and capacitance in no budget | the regulator's power in the datasheet (sections 5 and 11, runs R-5 and G-6); a FinFET precharge switch behind a Schmitt stage was built (bench `ldo` at tt, ss, ff, with an area estimate of the regulator) and taken back out: with it the regulator's DC operating point failed at ff in the model and compare benches (run R-6a, `docs/failures.md` 101); pending `Q4` | pending |
-| Q5 | latches without reset | pending `Q5` (no standard-cell memory yet) | pending |
+| Q5 | latches without reset | the reset and valid rules of `rtl/regs.sv` (`rtl/README.md`, Table): bench logic's checks `row_not_valid_reads_0`, `start_refused_row_not_valid`, `start_after_all_five_fields`, `ratio_refused_row_not_valid`, `ratio_taken_stopped_start_refused`, `follower_skips_rows_not_valid` (each fails when its refusal or rule is taken out; the last was checked so on the branch, the others exercise the rule without a planted fault), `gated_write_latency`, `row_read_at_its_write_edge`; the whole testbench again from Verilator's random reset (`rr_*`, `rr_figures_same`: the same figures as from the zero start) | met (bench logic) |
 | Q6 | one scaling for every row's drift | pending `Q6` | pending |
 | Q7 | recalibration in closed loop | pending `Q7`, `ctrl_recal` | pending |
 | Q8 | CI's frame | run R-6: 81.1 minutes and about 560 core-minutes with compare at tt, ss and ff at wires = 1 and at tt at wires = 2 (the doubled run's compare at ss and ff given up first, plan section 8); the flow not in it (pending `Q8`, `flow_budget`) | partly pending |

@@ -17,21 +17,24 @@ are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and t
 | `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
 | `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |
 | `band_search` | `band_search.sv` | R11: fine at k_s = 11 (every lock code then in 11..53 for a fine range of 1.5 coarse units or more, inside the tracker's inner range); six races of successive approximation to the highest coarse code still fast (count ≥ 2,048); five final races keep it by majority or take the next faster code; at 0 a race at coarse 0, fine 0 still slow, at 63 a race at fine 63 still fast, flags the band failed |
-| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then the offset, G, Kp, Ki and τ by five divisions ("Loop gains" below); every product, quotient and race sum on one serial multiplier-divider (two 16/17-bit registers, one 16-bit register, one 17-bit adder); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: the search ends about 110 µs after it starts) |
-| `udiv` | `udiv.sv` | 32/16 unsigned restoring divider, one bit a cycle: the row follower's d·N/N' (its product formed serially before it, 12 cycles) |
-| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error; the offset in use, the two thresholds and 6·Kp are registered a cycle ahead, off the loop's path to the fine code |
+| `gain_norm` | `gain_norm.sv` | per ratio after band search (R9): a two-race frequency estimate of the lock code, lock with conservative gains, K_fine from 2 × 8 races at the lock code ∓ 8, the band offset from 4 + 4 races at (b+1, fine 16) and (b, fine 48), relock, 16 timed walks (integrator frozen, fine ± 2) for G, then the offset, G, Kp, Ki and τ by five divisions ("Loop gains" below); every product, quotient and race sum on one serial multiplier-divider (two 16/17-bit registers, one 16-bit register, one 17-bit adder); a quick mode for a re-search (estimate, lock, walks, Kp, Ki: the search ends about 110 µs after it starts); the one serial unit is shared with the row follower: its carry (\|d\|·b + ⌊den/2⌋)/den as operation FOL, 35 cycles, while gain_norm is idle (a start takes the unit, the follower waits); the unit's registers, the seven results and the walks' sums behind clock gates |
+| `tracker` | `tracker.sv` | R4: integrator in the outer 15 % of the fine range (below 9.45 or above 53.55; with an offset wider than 39 LSB, the middle of the bands' overlap ± 2.5 LSB) for 256 cycles while locked → coarse ± 1 and the integrator ∓ (the ratio's band offset + 1.5 oc), in the same edge; oc, the learned offset correction, takes each hop's miss measured 512 locked cycles after it (no hop in that window); cleared at each row load; in the first 128 cycles after a hop each saturated sample pulls I by 6·Kp toward the error; the offset in use, the two thresholds and 6·Kp are registered a cycle ahead, off the loop's path to the fine code; one adder and clamp for a hop's, a pull's and the pull-in's band move; the learned offset and the hop record behind clock gates |
 | `freq_monitor` | `freq_monitor.sv` | R3, R7: judges every complete window once armed; a divided count outside 2,043..2,053 (wrap bit included) sets FAULTS[5]; a window that overlaps a commanded ratio change (to the new lock, ≤ 2 µs) or began unarmed is discarded |
-| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row, its first band-search race no earlier than 1,024 `ckr` cycles after reset (PWRUP_CYCLES: the regulator settled, design review P2); preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; a change's pull-in still unlocked 80 cycles after it pulls faster (`pull_in`), and with tracking on moves a band when the integrator sits at an end of the fine range for 32 cycles (a row more than a band off); `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed |
-| `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table (one array, "Table" below) with its two read ports (bus by TSEL, sequencer by one row index) and the live copy of the running row; MEAS of the last calibration; sticky faults and error bits |
+| `sequencer` | `sequencer.sv` | start-up over N = 10..20 storing each row, its first band-search race no earlier than 1,024 `ckr` cycles after reset (PWRUP_CYCLES: the regulator settled, design review P2); preset start; ratio change: row N' as the follower keeps it, read through the table's one port and loaded in one `ckr` cycle (P1), with the realigned divider restart (R6, N2); the row follower (every stored row follows the running ratio's drift, hopping bands); the re-search of the running ratio after 2 µs unlocked; a change's pull-in still unlocked 80 cycles after it pulls faster (`pull_in`), and with tracking on moves a band when the integrator sits at an end of the fine range for 32 cycles (a row more than a band off); `locked` allowed only at the programmed ratio outside calibration and searches (S3); NORUN when the programmed ratio's band failed; the follower's carry on gain_norm's serial unit, the pull-in's band move on the tracker's adder; the next-row codes and the follower's registers behind clock gates |
+| `regs` | `regs.sv` | the register map (`docs/datasheet.md`, section 2); writes synchronous to `ckr`; the per-ratio table as a standard-cell memory (the kit's latches behind a clock gate a row and field, one write register, a valid bit a row and field; "Table" below) with its two read ports (bus by TSEL, sequencer by one row index) and the live copy of the running row; MEAS of the last calibration; sticky faults and error bits (err_row, FAULTS[11]: a start or change to a row not valid); every held group behind its clock gate |
 | `reg_rmux` | `reg_rmux.sv` | the bus read multiplexer: the word at `reg_addr`, the address decoded once and each word gated by its select (an AND-OR tree); kept as its own module through synthesis (`keep_hierarchy`) so that the address's path stays a decoder and the tree: flattened, it was 23 cells deep and missed the 500 ps between the interface's budgets (run F-3) |
 | `div_ctrl` | `div_ctrl.sv` | `div_p` = N >> 1, `div_s` = N & 1 of the sequencer's divider ratio, N − 4 from a realigning hold's start to the first `ckr` rising edge after its release (the preload: the first divided edge lands on its reference edge, N2); `div_hold` = not running, or a realigning pulse that ends on `ckr`'s falling edge (one negative-edge flop) |
 | `watchdog` | `watchdog.sv` | (a) reference-clocked: `ckr` or `div_clk` missing for 4 reference cycles while the divider runs outside calibration (R7); `div_clk`'s toggle is taken on the reference's falling edge; (b) `div_clk`-clocked: no reference edge (a toggle on the reference's falling edge) for 4 divided cycles; clear handshakes |
 | `sync2` | `sync2.sv` | two-flop synchronizer; also the reset synchronizer of the `ckr` and `ref` domains |
+| `cg_icg` | `cg_icg.sv` | the clock gate of a register group that holds between writes: the kit's ICGx1 under `SYNTHESIS` (ENA, SE, GCLK = CLK and the latched ENA or SE), a latch open while `clk` was low ANDed with `clk` for Verilator; SE is the reset on every gate (96 gates in the flow's synthesis) |
+| `cg_icg_lat` | `cg_icg_lat.sv` | `cg_icg` for a row field of the table: the same ICGx1 in the flow; for Verilator a second output that opens the field's latches after the edge's flops have sampled (docs/failures.md, 102) |
 | `lomvar_cosim` | `cosim/lomvar_cosim.sv` | `lomvar_core` behind one input vector `vin[40:0]` and one output vector `vout[92:0]` (map below) |
 | `lomvar_cosim_vlng` | `cosim/lomvar_cosim_vlng.v` | the top that `ngspice vlnggen` compiles: `vin`/`vout` cut into words of ≤ 31 bits (see "d_cosim") |
 
 The two cosim wrappers stay out of `rtl/*.sv`, so `read_slang rtl/*.sv` elaborates `lomvar_core`
-as the only top.
+as the only top. read_slang always defines `SYNTHESIS`, so a Yosys read without the kit's Liberty
+takes the kit's clock gate from `rtl/tests/kit_cells.v` (a black box): `yosys -p "read_verilog -lib
+rtl/tests/kit_cells.v; read_slang rtl/*.sv; synth -top lomvar_core"`.
 
 Not built: CTRL[5] (recalibration of the running ratio, optional in the contract: the bit is
 accepted and does nothing).
@@ -323,7 +326,7 @@ outside the rising window, saturating.
 
 ## Table
 
-One register array of 11 rows (N = 10..20), 64 bits a row: the bits the loop's precision needs
+A standard-cell memory of 11 rows (N = 10..20), 64 bits a row: the bits the loop's precision needs
 (plan section 6, design review P3), while the register words stay 16 bits as the datasheet's map
 has them.
 
@@ -335,51 +338,71 @@ has them.
 | Ki | Q0.16, 16 bits | the logic bench drives the filter with Ki up to 0.9 (its ΣΔ and end-code checks) |
 | offset | Q8.8, 15 bits (0 .. 127.996 LSB) | a band offset is 20-55 LSB; a negative one means no hop and is kept as 0 |
 
+Storage (design review Q2): 704 of the kit's latches (`always_latch`, DHLx1 in the flow), no
+reset, written from one write register of 64 flops behind its own clock gate (opened by any table
+write). Each row's field has its own gate (`cg_icg_lat`, 55 gates): the bus and the row follower
+write one field (or coarse and fine) of a row at a time, and a gate a row would have to rewrite the
+whole row from the write register, first reading the row's other fields into it through a read
+port (a read-modify-write that takes the port from the sequencer for a cycle and adds a cycle to
+every write). Timing as the flops had it: the write's condition is the gate's enable in cycle k,
+the write register takes the data at edge k+1, the field's latches are open while the gated clock
+is high (the first half of cycle k+1) and close on its falling edge, so the row reads the new
+value from edge k+1 on; the write register changes only at rising edges, so it is stable while a
+latch closes (the logic bench's `rr_gated_write_latency`, `rr_row_read_at_its_write_edge`).
+
+Valid rule and reset (design review Q5): the latches have no reset, so each row and field has a
+valid bit (55 resettable flops, D = 1, clocked by the field's gate: set by its first write). A row
+is valid when all five fields are: calibration stores all five; the bus writes one a write. A
+field never written reads 0 over the bus; the sequencer's port gives coarse 32 and fine 32.0 for a
+coarse or fine never written (the stopped loop's codes at the ports), and its Kp, Ki and offset are
+used only from valid rows. Refused with err_row (FAULTS[11], sticky, cleared by CTRL[2], not in
+the `fault` port), nothing else changing: a CTRL write that starts the loop from the table (run
+rising with cal = 0: a preset or manual start) while RATIO's row is not valid, and a RATIO write
+while running outside calibration to a row not valid (judged after err_ratio and err_band). A
+RATIO write while stopped or during calibration is taken. The row follower's writes to a row not
+valid are dropped. Every bit with a reset value or set by hardware (CTRL, RATIO, TSEL, MSEL, MEAS,
+faults, error bits, the valid bits, the live copy) is the kit's resettable flop behind its gate.
+Each gate's SE input is the reset, so the gates pass the clock while the reset is held: a
+simulator whose reset is low from time 0 has no falling edge and loads a reset only at a clock
+edge (the logic bench, the model, d_cosim); the silicon's asynchronous reset does not need it. The
+logic bench runs its core and loop checks twice, from Verilator's zero start and from its random
+reset (`--x-initial unique`, `+verilator+rand+reset+2 +verilator+seed+1`; checks `rr_*`), with the
+same figures.
+
 Reads: the bus's port by TSEL and the sequencer's by one row index (the programmed ratio's row
-while stopped, the target row at a change, else the follower's row; the follower waits while the
-port is elsewhere). The running ratio's row has a live copy (68 bits), written with the row, so no
-loop path reads the table through an 11-way multiplexer. Writes: one a field a cycle, shared by
-the rows: the bus's, or the sequencer's (follower or calibration store), which waits a cycle while
-the bus writes a table register. MEAS keeps K_fine, G, τ and the calibration's fine code of the
-last calibration only (plan section 6), with the ratios they belong to (MEAS 4, 5).
+while stopped, the target row at a change, else the follower's row). Each costs about 1,000 ASAP7
+cells (the flow's synthesis with that port tied to row 0: the sequencer's 1,027, the bus's 1,092).
+One port shared by the bus and a ratio change (plan section 6) is not built: the sequencer reads
+its port in most states and the target row in the cycle of the change without waiting, so the bus
+could take the port only with the sequencer waiting for it (pending `logic_size`). The running
+ratio's row has a live copy (68 bits, flops behind five gates, one a field, and one for its row
+index), written with the row, so no loop path reads the table through an 11-way multiplexer.
+MEAS keeps K_fine, G, τ and the calibration's fine code of the last calibration only (plan section
+6), with the ratios they belong to (MEAS 4, 5).
 
 ## Size (open: logic_size)
 
-ASAP7 cells after the flow's synthesis (ORFS `synth`, area script, RVT+LVT+SLVT): **16,501 cells,
-2,006 µm²** (run S-3: commit 0b57ab2, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`,
-2026-12-21, development session), of which the kept read multiplexer `reg_rmux` is 464; against
-the plan's 3,000. Run S-2 (commit 373ddfa, before `reg_rmux` and the tracker's registered
-thresholds, which cost 756 cells for timing) gave 15,745 cells, 1,923 µm², and the calibrated
-loop 27,184 (3,309 µm²). Generic cells (`yosys -p "read_slang rtl/*.sv; synth -top lomvar_core;
-stat"`, the logic bench's `yosys_cells`, commit 0b57ab2): 12,814 (28,830 before this work).
+ASAP7 cells after the flow's synthesis (ORFS `synth`, area script, RVT+LVT+SLVT): **12,810 cells,
+1,615 µm²** (run S-6: commit 498e64b, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`,
+one core, 2026-12-23, development session), of which the kept read multiplexer `reg_rmux` is 466;
+against the plan's 3,000. Storage: 704 latches (DHLx1, the table), 96 clock gates (ICGx1), 1,108
+resettable flops (DFFASRHQNx1) and 64 flops without reset (the table's write register), 1,172
+flops in all against 1,877 in S-3. The kit's flops have only QN: about 2,200 of the cells are
+inverters (INVx1). Recorded attempts: S-3 16,501 cells (the first rework: the bus read kept as a
+module, the tracker's registered thresholds; commit 0b57ab2), S-4 14,717 (the table in latches
+behind gates, the held groups in regs behind gates; commit f692d3c), S-5 14,843 (the lean
+datapath alone: gates in the other modules, one serial multiplier-divider for calibration and the
+row follower, narrower registers; commit f3dd9cb), S-6 12,810 (both).
 
-Flop inventory by function (generic synthesis of each module, commit 373ddfa; `regs`, `tracker` and
-the total at commit 0b57ab2): 1,879 by module; the flow's synthesis keeps 1,877 (run S-3).
-
-| function | flops | generic cells |
-|---|---|---|
-| per-ratio table, 11 × 64 bits | 704 | |
-| live copy of the running row, its row index | 72 | |
-| MEAS of the last calibration | 72 | |
-| control, ratio, TSEL, sticky faults and errors, e readback | 33 | |
-| `regs` in all (with `reg_rmux`, 388 generic cells) | 881 | 4,149 |
-| sequencer's own (states, ratios, codes, counters, band-fail map; the row follower's sweep state, its serial product and quotient registers) | 244 | 3,561 |
-| `gain_norm` (counts, walk sums, the serial multiplier-divider, results) | 238 | 1,589 |
-| `udiv` (the follower's divider) | 72 | 260 |
-| `band_search` | 33 | 230 |
-| `tracker` (hold count, learned offset, settling; the offset in use, the thresholds and 6·Kp registered) | 103 | 1,258 |
-| `pi_filter` (integrator Q6.16, ΣΔ accumulator, code, saturation run) | 47 | 1,273 |
-| `race_counters` (Gray count, two synchronizer flops a bit, reference count) | 83 | 248 |
-| `watchdog` | 45 | 93 |
-| `lock_detect` | 27 | 176 |
-| `tdc_decode`, `freq_monitor`, `div_ctrl` | 39 | 154 |
-| the registered thermometer (63), reset synchronizers, the freshness toggle | 67 | |
-
-The table and its ports are half the logic: 704 flops that the kit can only hold as a flop and a
-multiplexer each (ASAP7 has no enable flop, and the flow keeps the kit's clock gates out of
-synthesis), and two 64-bit 11-way read ports. 3,000 cells would need the table out of flops (a
-memory macro, or latches behind clock gates instantiated by hand), which this issue did not
-attempt; `logic_size` stays in `signoff/pending` with these figures.
+By module with hierarchy kept (a copy of the configuration on the lean datapath's branch, this
+session, the table there still in flops): regs 6,952 (with the table's two read ports, about
+1,000 cells each), sequencer 2,842
+(3,833 and udiv's 408 before), gain_norm 1,792, pi_filter 1,491, tracker 1,194, reg_rmux 467,
+band_search 276, race_counters 268, lock_detect 183, therm_dec 141, sync2 130, watchdog 112,
+tdc_decode 74, freq_monitor 68, div_ctrl 19. 3,000 cells would need the table's storage and ports
+out of standard cells or shared (one port), the loop filter's and tracker's arithmetic narrower,
+and the flops' inverters absorbed: not reached in three recorded attempts; `logic_size` stays in
+`signoff/pending` with these figures.
 
 ## Design failures met while building this logic (for docs/failures.md)
 
