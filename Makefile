@@ -14,15 +14,13 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 8
-# make test's two sign-off runs side by side on the 8 cores: 5 jobs for the wires = 1 run, which alone
-# holds the logic's flow (two threads, about 40 minutes) beside its loop, compare at three corners and
-# the block benches, and 3 for the doubled run (its loop, compare at tt and the block benches); 9
-# threads in all, as 4 + 4 jobs with the flow's second thread would be. With the DCO's regulator and
-# drivers in every deck the whole-loop benches are CI's critical path: at 5 + 4 jobs (run R-4, no
-# flow) the loop bench shared its core and took about 22 s a simulated ns, and the run came to about
-# 120 minutes. The time-outs (`minutes` in signoff/lomvar.toml) are set from the runs' times.
-JOBS_W1 ?= 5
-JOBS_W2 ?= 3
+# make test's two sign-off runs side by side: 4 jobs each, 8 on the 8 cores. With the DCO's regulator
+# and drivers in every deck the whole-loop benches are CI's critical path: at 5 + 4 jobs (run R-4)
+# the loop bench shared its core and took about 22 s a simulated ns, and the run came to about 120
+# minutes; at one job a core the loop bench runs at its own speed. The time-outs (`minutes` in
+# signoff/lomvar.toml) are set from the runs' times.
+JOBS_W1 ?= 4
+JOBS_W2 ?= 4
 CONFIG  := signoff/lomvar.toml
 
 .PHONY: all tools model tools-test rtl rtl-test lock dco flow signoff test plots clean

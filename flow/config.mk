@@ -76,12 +76,12 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # pin ('signoff help closing'), which the clock gates (rtl/cg_icg.sv) can make.
 export SKIP_REPORT_METRICS     = 1
 
-# Hold and setup are repaired to 20 ps above zero, so both corners keep a margin after routing's
-# parasitics replace the placement's estimate. Setup was repaired to 0 until run FT-1 (the merged
-# logic of issue 20, 12,810 cells): the routed slack came out only +0.9 ps (F-5) and +9.4 ps (FL-3)
-# above that 0, and the table's latches add half-cycle paths from the write register.
+# Hold is repaired to 20 ps above zero, so the fast corner keeps a margin after routing's
+# parasitics replace the placement's estimate; setup repaired to 0 with the 2.5 ns ckr (routed
+# slack +0.9 ps in F-5, +9.4 ps in FL-3 and FL-4; a margin for the merged logic's latch paths was
+# not run).
 export HOLD_SLACK_MARGIN  = 20
-export SETUP_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
 
 # Timing repair after the tree runs in POST_CTS_TCL, after the SDC is read again with
 # ::clock_tree_built set (port budgets then count from the built tree's mean arrival).
