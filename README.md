@@ -30,40 +30,43 @@ within 100 ns, `vreg`'s noise at most 5.60 nV/rtHz. The model takes the supply t
 regulator as measured at each corner and adds its noise as a jitter line of its own; the logic's
 band search waits 1,024 `ckr` cycles after reset for the regulator to settle.
 
-The last whole run, **R-6** (the clean-clone `.ci/run` of commit 1b762a3, 2026-12-22, empty HOME,
-both sign-off runs side by side at 4 + 4 jobs), exited 0 in 81.1 minutes with SIGNOFF OPEN at both
+The last whole run, **R-7** (the clean-clone `.ci/run` of commit 52f9039, 2026-12-23, empty HOME,
+both sign-off runs side by side at 4 + 4 jobs), exited 0 in 82.6 minutes with SIGNOFF OPEN at both
 wire loads (19 of 25 spec items met at wires = 1, 15 at wires = 2; every other item stands in
-`signoff/pending`). This issue brought the comparison of the model with transistors to every corner
-CI's frame holds (design review Q1, Q9): the compare deck writes its table on a bench clock and ends
-four cycles after the lock flag (146-178 ns of deck, not 237.5), the compare bench measures only the
-tables the model's step reads, and the model's `vreg` is the regulator's under the running DCO, not
-its DC point under a load model (`docs/failures.md` 95). Rows `model_relock` and `model_trajectory`
-are met at tt and ss with wires = 1 (4.00 % and 0.006 %; trajectories 0.92 % and 1.03 %) and at tt
-with doubled wires (3.58 %, 1.02 %); at ff the transistor deck aborts at 44.35 ns on the kit's
-devices' internal nodes (seventh recorded attempt, `docs/failures.md` 96), and compare at ss and ff
-with doubled wires is what CI's frame gives up. The whole transistor loop locks at tt (145.3 /
-145.3 ns after `run`) drawing 0.567 / 0.581 mW. Open: compare at ff, the flow outside CI, the
-logic's size and power, the regulator's FinFET precharge switch (built, and taken back out:
-`docs/failures.md` 101) and its release by the logic, and the plan's budgets of the loop, compare and
-model benches, the buffer bench at wires = 2 and the DCO bench at ff (`signoff/pending`; the datasheet's section 4 lists each row not met). Only SIGNOFF
-PASS is signed off.
+`signoff/pending`). This issue (the logic's size and power, design review Q2 and Q5) made the
+per-ratio table a standard-cell memory: 704 of the kit's latches behind 55 row-field clock gates
+(the kit's ICGx1, instantiated by hand through `rtl/cg_icg.sv`), one write register, a valid bit a
+row and field and err_row for a start or change to a row not valid; every held register group of
+every module sits behind its own gate (96 in all), calibration and the row follower share one
+serial multiplier-divider, and the logic bench runs again from Verilator's random reset with the
+same figures. The flow's synthesis gives 12,810 cells (run S-6) against 16,501 before and the plan's
+3,000. The flow bench runs the logic of commit 1c4371b in 49 minutes on two cores (run FL-4, its four
+rows met; 84 in F-5), but the present logic's detailed route runs about twice as slowly a pass
+(run FT-1, stopped after 77 minutes), so the flow is still outside CI. The whole transistor loop
+locks at tt (145.3 / 145.3 ns after `run`) drawing 0.567 / 0.581 mW; `model_relock` is met at tt
+at both wire loads (0.004 % and 3.72 %); at ss the compare deck now aborts in its uic start
+(`docs/failures.md` 109) and at ff as before (96). Open: the flow in CI, the logic's size and routed
+power, compare at ss and ff, the regulator's FinFET precharge switch and its release by the logic,
+and the benches' plan budgets (`signoff/pending`; the datasheet's section 4 lists each row not met).
+Only SIGNOFF PASS is signed off.
 
-### CI's minutes (run R-6, each bench's wall time with both runs side by side at 4 + 4 jobs)
+### CI's minutes (run R-7, each bench's wall time with both runs side by side at 4 + 4 jobs)
 
 | bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes | plan a corner |
 |---|---|---|---|---|
-| loop (245.5 ns of deck; s a simulated ns) | 66.6 (15.8) | 71.3 (16.9) | 156 (the floor deck's 9 minutes beside each) | 45 |
-| compare (tables, then the deck: its span at its s a simulated ns) | 53.1 (13.8; 146.4 ns at 16.1) / 59.4 (15.2; 178.4 ns at 14.9) / 28.1 (13.7; aborted at 44.35 ns) | 57.0 (14.4; 158.5 ns at 16.1) / not run / not run | 198 | 45 |
-| model | 20.7 / 21.1 / 19.4 | 23.7 / 28.0 / 21.8 | 135 | 15 |
-| buffer | 5.7 / 5.4 / 5.6 | 7.0 / 6.4 / 7.2 | 37 | 6 |
-| dco | 4.4 / 3.8 / 7.4 | 5.5 / 4.6 / 5.4 | 31 | 6 |
-| logic | 2.1 | not run | 2 | 3 |
-| all | 79.6 (the run) | 71.3 (the run) | about 560, and the build's 1.5 minutes | 840 core-minutes, 105 minutes |
+| loop (245.5 ns of deck; s a simulated ns) | 73.0 (17.5) | 74.4 (17.8) | 166 (the floor deck's 9.4-9.5 minutes beside each) | 45 |
+| compare (tables, then the deck: its span at its s a simulated ns) | 64.1 (14.3; 174.4 ns at 17.1) / 16.1 (15.6; aborted at 0.114 ns) / 29.1 (14.6; aborted) | 61.2 (15.2; 154.5 ns at 17.8) / not run / not run | 171 | 45 |
+| model | 25.0 / 26.2 / 25.7 | 26.5 / 32.2 / 26.4 | 162 | 15 |
+| buffer | 6.8 / 6.3 / 6.7 | 7.6 / 6.3 / 7.0 | 41 | 6 |
+| dco | 5.0 / 5.0 / 6.5 | 5.6 / 4.7 / 5.4 | 32 | 6 |
+| logic (twice: from the zero start and from Verilator's random reset) | 8.7 | not run | 9 | 3 |
+| all | 80.5 (the run's spec checks) | 74.4 | about 580, and the build's 2 minutes | 840 core-minutes, 105 minutes |
 
 The durations are read from each bench folder's files (`command.log.cmd` written at the start,
 `command.log` at the end); the decks' own seconds a simulated ns are the benches' `s_per_sim_ns`
-figures. The flow bench is not in CI (about 84 minutes on two cores, run F-5; `signoff/pending`,
-flow_budget).
+figures. The flow bench is not in CI: 49 minutes on two cores for the logic of commit 1c4371b (run
+FL-4), and the present logic was still in detailed route after 77 minutes (run FT-1;
+`signoff/pending`, flow_budget; `docs/flow.md`).
 
 ## Results
 
@@ -71,23 +74,23 @@ Every row of the specification at every corner and both wire loads, with its lim
 and the run that made it, and the figures a user needs besides (power by block, jitter by source,
 the monitor's characterization, sequences and their times, plots): **`docs/datasheet.md`**.
 
-| row | limit | where it stands (run R-6 unless named) |
+| row | limit | where it stands (run R-7 unless named) |
 |---|---|---|
 | range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (fmin at most 2.22 GHz at ff, fmax at least 6.30 GHz at ss with doubled wires, overlap at least 39.5 %) |
-| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.70-11.08 MHz, <= 1.28 dB) |
-| relock | <= 2 us | met at every corner, both wire loads: after calibration <= 208 ns, after the 70 mV supply steps <= 228 ns, after the 100 C ramp <= 932 ns (wires = 1) and 1,696 ns (wires = 2, ff); stretch 0.5 us missed after the ramp |
-| jitter | <= 5 ps at tt (an estimate) | met: 4.13 ps (wires = 1; the regulator's line 0.89 ps), 4.40 ps (wires = 2); stretch 4 ps missed |
+| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.41-11.09 MHz, <= 1.28 dB) |
+| relock | <= 2 us | met at every corner, both wire loads: after the 100 C ramp at most 835.7 ns (wires = 1) and 1,587.8 ns (wires = 2, ff); stretch 0.5 us missed after the ramp (R-6: after calibration <= 208 ns, after the 70 mV supply steps <= 228 ns) |
+| jitter | <= 5 ps at tt (an estimate) | met: 4.10 ps (wires = 1), 4.38 ps (wires = 2); stretch 4 ps missed |
 | duty_low, duty_high | 50 +- 5 % with mismatch | met at every corner, both wire loads, at vdd 0.665 V, the corner's and 0.735 V with vreg held (45.08-53.81 %) |
-| power | <= 32 mW at 5 GHz, tt | met: 0.567 mW analog with the regulator (0.581 mW with doubled wires); with the logic's 1.13 mW (F-5) about 1.70 mW |
+| power | <= 32 mW at 5 GHz, tt | met: 0.567 mW analog with the regulator (0.581 mW with doubled wires); the present logic not measured routed (FT-1 stopped), 1.48 mW for the logic of commit 1c4371b (FL-4) |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
 | tracking | no loss of lock through drift | met at every corner, both wire loads: no loss through the 100 C ramp nor the supply steps 0.665 <-> 0.735 V |
 | lock | the transistor loop locks at tt | met at both wire loads: lock flag 145.3 ns after `run` at both from a saturated start, TDC error within 1 LSB over the last 32 cycles |
-| model_relock | model within 20 % of transistors | met at tt and ss with wires = 1 (4.00 %: transistors 100.15 ns, model 96.14 ns; 0.006 %: 131.98 / 131.97 ns) and at tt with wires = 2 (3.58 %: 112.16 / 108.15 ns); no value at ff (the transistor deck aborts at 44.35 ns, `docs/failures.md` 96) nor at ss and ff with wires = 2 (CI's frame) |
-| model_trajectory | model within 20 % of transistors | met at tt and ss: 0.92 % / 1.03 % (wires = 1), 1.02 % at tt (wires = 2); no value at ff, nor at ss and ff with wires = 2 |
+| model_relock | model within 20 % of transistors | met at tt with wires = 1 (0.004 %: transistors 127.98 ns, model 127.98 ns) and with wires = 2 (3.72 %: 107.98 / 103.96 ns); no value at ss (the deck aborts at 0.114 ns, `docs/failures.md` 109; met in R-6) nor ff (`docs/failures.md` 96) with wires = 1, nor at ss and ff with wires = 2 (CI's frame) |
+| model_trajectory | model within 20 % of transistors | met at tt: 0.84 % (wires = 1), 1.02 % (wires = 2); no value at ss and ff |
 | logic_bench, band_fail | 0 failures; band failure flagged | met at wires = 1; not run at wires = 2 (P4) |
-| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI in F-5: 0 failed steps, 0 violations, setup +0.9 ps, hold +22.8 ps; not in CI (84 minutes on two cores, `signoff/pending`); the logic changed since F-5 (`docs/failures.md` 92) was not run through the flow again |
+| flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI on the logic of commit 1c4371b in FL-4 (0 failed steps, 0 violations, setup +9.4 ps, hold +20.7 ps) and on older logic in F-5; not in CI: FL-4 took 49 minutes on two cores, and the present logic (the table in latches behind clock gates, 12,810 cells) was still in detailed route after 77 minutes (FT-1; `signoff/pending`) |
 
-Runs named here and in the datasheet: **R-6** is above; **R-6a** the clean-clone run of commit 1b82a6e, stopped by hand after 23 minutes (its compare at ff failed on the regulator's DC point with the FinFET precharge switch, `docs/failures.md` 101); **CK-1** to **CK-8** the compare deck's development runs (`docs/loop.md`, Compare mode); **R-5** the clean-clone run of commit 76356e4 (2026-12-22, 84.1 minutes, SIGNOFF OPEN); **R-4** the clean-clone run of commit ae01201 (2026-12-21, 117 minutes, SIGNOFF FAIL: the whole-loop and compare benches past their time-outs, `docs/failures.md` 89); **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **L-2** the whole-loop bench at tt at both wire loads in the development session (`docs/loop.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
+Runs named here and in the datasheet: **R-7** is above (a first CI run of commit e84df70 with the flow bench in was stopped after 11 minutes); **R-6** the clean-clone `.ci/run` of commit 1b762a3, 2026-12-22, 81.1 minutes; **S-6** the flow's synthesis of commit 498e64b, **FL-4** the flow bench on the logic of commit 1c4371b and **FT-1** on the merged logic of issue 20 (stopped in detailed route), two cores, 2026-12-23 (`docs/flow.md`); **R-6a** the clean-clone run of commit 1b82a6e, stopped by hand after 23 minutes (its compare at ff failed on the regulator's DC point with the FinFET precharge switch, `docs/failures.md` 101); **CK-1** to **CK-8** the compare deck's development runs (`docs/loop.md`, Compare mode); **R-5** the clean-clone run of commit 76356e4 (2026-12-22, 84.1 minutes, SIGNOFF OPEN); **R-4** the clean-clone run of commit ae01201 (2026-12-21, 117 minutes, SIGNOFF FAIL: the whole-loop and compare benches past their time-outs, `docs/failures.md` 89); **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **L-2** the whole-loop bench at tt at both wire loads in the development session (`docs/loop.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
 (commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
 pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
 the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on
@@ -121,7 +124,8 @@ made on a machine shared with other runs.
 
 Other targets: `make dco CORNER=ss` (one bench at one corner), `make flow` (the logic through the
 ASAP7 OpenROAD flow with its power from the model's own switching, `docs/flow.md`; not in `make test`
-yet: about 84 minutes on two cores, run F-5), `make tools`,
+yet: 49 minutes on two cores for the logic of commit 1c4371b, run FL-4, and more than 77 for the
+present logic, run FT-1), `make tools`,
 `make model`, `make rtl`, `make plots` (redraws `docs/plots/` from the last `make test`; needs matplotlib). One
 bench at one corner: `signoff sim signoff/lomvar.toml BENCH --corner tt` (benches `dco`, `buffer`,
 `model`, `compare`, `loop`, `logic`, and `tdc`, `div`, `obuf`, `ringnoise`, which judge no row).

@@ -909,3 +909,12 @@ last. Figures are from the runs named.
     works out jointly, in global route and again in detailed route. Fix: one site of padding each
     side of every cell in global and detailed placement (0.6 minutes), place density 0.70 for the
     same spread.
+
+109. **The compare deck at ss aborted in its uic start** (bench `compare` at ss, wires = 1, run R-7,
+    the clean-clone CI of commit 52f9039, 2026-12-23). ngspice stopped the transient at 0.114 ns,
+    before any register write (the first at 5.5 ns), with no message in the deck's log but "tran
+    simulation(s) aborted"; in R-6 the same deck at ss ran to its lock flag (0.006 %). The tt decks
+    at both wire loads and the loop bench ran as before. A suspect, not checked in this session: the
+    merged logic's ports before the first clock edge (the coarse code reads 32 where the table in
+    flops gave 0, as the table's branch found), against the deck's uic initial conditions made for
+    the older start. Not fixed; pending lomvar:spec:model_relock and model_trajectory at ss.

@@ -279,18 +279,51 @@ decap and tap cells. It proves connectivity is present, not that it matches the 
 
 ## Not done
 
-- The bench is not in `signoff/lomvar.toml`: a whole run took about 84 minutes on two cores in
+- The bench is not in `signoff/lomvar.toml`. A whole run took about 84 minutes on two cores in
   F-5 and 49 in FL-4 (47 to the GDS and 2 for the model and the sessions; "Wall time on two
-  cores" below), against the plan's 20. The rows flow_failures, flow_setup, flow_hold and
-  flow_violations are met in F-5 and FL-4 and stand in `signoff/pending` for that reason
+  cores" below) on the logic of commit 1c4371b, and the merged logic of issue 20 (the table as
+  latches behind clock gates, 12,810 cells) was still in detailed route's third pass after 77
+  minutes (run FT-1, below), against the plan's 20. A CI run with the bench in (5 + 3 jobs, the
+  flow at 100 minutes' time-out) was started on commit e84df70 and stopped after 11 minutes, once
+  FT-1 showed the flow could not end inside CI's frame. The rows flow_failures, flow_setup,
+  flow_hold and flow_violations are met in F-5 and FL-4 and stand in `signoff/pending`
   (flow_budget). `make flow` runs the bench by hand (folder `build/flow`).
-- The plan's 3,000 cells: 16,501 after synthesis (run S-3, 1,877 flops, 704 of them the 11-row
-  table; logic_size). The way down is the table out of flops (rtl/README.md, "Size").
-- The plan's 1 mW: 1.13 mW routed with the model's activity (F-5), half of it the clock tree; the
-  table's clock is not gated (logic_power).
+- The plan's 3,000 cells: 12,810 after synthesis (run S-6; logic_size, rtl/README.md "Size").
+- The plan's 1 mW: 1.48 mW routed with the model's activity on the logic of commit 1c4371b (FL-3,
+  FL-4); the merged logic, whose table and held groups are clock-gated, has no routed power figure
+  yet (FT-1 did not reach it; logic_power).
 - The Gray count's bus skew into `ckr` is not bounded: the asynchronous groups cut it. A
   `set_max_delay -datapath_only` on those twelve paths would need the groups split per path.
 
+## The merged logic of issue 20 (runs S-6 and FT-1)
+
+The table as 704 latches behind 55 row-field clock gates, the held register groups of every module
+behind their own gates (96 ICGx1 in all), one serial multiplier-divider (rtl/README.md, "Table" and
+"Size"). `flow/config.mk` takes ICG off the platform's don't-use list with `override` (the
+platform's configuration is read after the design's).
+
+- **S-6** (ORFS `synth`, commit 498e64b, one core, 1.3 minutes): 12,810 cells, 1,615 um2: 704
+  DHLx1, 96 ICGx1, 1,108 DFFASRHQNx1, 64 DFFHQx4 (the write register), about 2,200 INVx1 (the
+  flops' QN).
+- **FT-1** (`bash benches/flow.sh --out /work/runs/FT-1`, the issue's branches joined at 04:15 on
+  2026-12-23 with rtl/cg_icg.sv's SE on every gate: the logic of S-6 but for the last lean
+  commit, 12,810 cells; this configuration with setup repaired to 0; two cores, the machine at
+  load 8-9 from other sessions' runs for the first hour, 12 once a CI run started): synthesis
+  1.3, floorplan 2.1, placement 3.6, the tree with its repair 10.3 (the repair after the tree 9.0
+  minutes: 74 buffers and 101 resizes for setup, worst path into a table latch's D, left at 0.0 ps
+  with placement parasitics; 64 hold buffers on the TDC's capture flops), global route 1.4;
+  detailed route: pass 0 20.7 minutes, 2,366 violations; pass 1 31.6 minutes, 273; pass 2 still
+  running after 20 minutes at 174 (M2 end-of-line keep-outs most of them), when it was stopped by
+  hand, 77 minutes after the bench started. 14,069 instances placed. FL-4 on the logic of
+  1c4371b (16,657 cells) took 13.5 and 12.5 minutes for the same two passes at load 7-8.5: the
+  merged logic routes about twice as slowly a pass with fewer cells, and not for the load: the
+  router's own CPU time was 41.2 minutes for pass 0 and 62.6 for pass 1 (FL-4: 25.5 and 24.6), its
+  two threads busy throughout. Global route saw the same load on the layers (M2 55.7 %, M3 44.7 %
+  used, no overflow; FL-4 57.1 % and 45.5 %) on a core 0.79 times FL-4's, 14,069 instances placed
+  against 18,382. Not found in this session: what in the merged logic the router finds hard (the
+  table's 55 gated clocks, each a tree of its own, 99 clock nets in all; the latches' pins; the
+  write register's 64 nets of 11 latches each); the next measurements are the violations' places
+  after pass 0 and a run with the table's placement spread.
 
 ## Runs of this issue (the logic within its budget)
 

@@ -22,7 +22,7 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | R9 | gain-normalization error | logic check `gain_norm_g_within_10pct` (worst G error 2.4 % in the logic bench's loop); model `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` at N = 10, 15, 20 at every corner after the logic's own calibration | covered (no planted fault) |
 | R10 | simulation budgets | benches `loop` and `compare` print `sim_wall_s`; the whole-loop decks' options note (`docs/loop.md`); pending `loop_budget` where a run is over | see L2 |
 | R11 | band failure at the range ends | logic checks `range_above_flagged`, `range_below_flagged`, `failed_band_ratio_refused` (row `band_fail`) | covered |
-| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); in the routed run F-5 every path meets it at the slow corner (worst +0.9 ps; the bus read reg_addr -> reg_rdata, 34.5 ps short in F-3, met with the read multiplexer kept as a module, `docs/failures.md` 77); the flow is not in CI (84 minutes on two cores); pending `R12` and the flow rows | pending (flow not in CI) |
+| R12 | short `ckr` cycles | the flow times `ckr` at 2.5 ns (`flow/constraint.sdc`, `docs/flow.md`); routed, every path meets it at the slow corner in F-5 (+0.9 ps) and FL-4 (+9.4 ps) on the logic of commit 1c4371b; the merged logic of issue 20 repaired to 0.0 ps after the tree (FT-1) but not routed to the end; the flow is not in CI; pending `R12` and the flow rows | pending (flow not in CI) |
 | S1 | a 70 mV supply step must lose lock | the DCO runs from its regulator (`spice/ldo.sp`); the model takes the supply through the regulator as measured at each corner (bench `model`: DC rejection, the step's response cycle by cycle) and counts losses at the steps 0.665 <-> 0.735 V (`drift_supply_lock_losses`, row `tracking`; relock pairs after the steps, `relock_supply_max_ns`, row `relock`); bench `ldo` prints the DCO's frequency error for the step (`dc_err_pct`, `step_err_pct`) | covered (no planted fault) |
 | S2 | one retiming flop can pass metastable edges into the logic clock | three `ck`-clocked flops, from a failure-rate estimate (docs/tdc.md); no planted metastable sample, pending `retime_metastable` | fixed in the circuit; test pending |
 | S3 | `locked` rises during start-up at the wrong ratio | logic check `s3_locked_low_in_cal` (and `research_after_2us_unlocked`: never high while searching) | covered (no planted fault) |
@@ -52,13 +52,13 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | P3 | the row and the cell budget | a row keeps 64 bits (coarse 6, fine 14, Kp 13, Ki 16, offset 15; `rtl/README.md`, Table), the flop inventory by function in `rtl/README.md` (Size); the kit's clock gates are kept out of synthesis by the flow, so a held bit is still a flop and a multiplexer; 3,000 cells out of reach with the table in flops, pending `logic_size` | pending (3,000 cells) |
 | P4 | CI's minutes | the doubled-wire run leaves out the flow and the logic bench (pending rows under `lomvar-w2`) and runs compare at tt only; the two sign-off runs at 4 + 4 jobs; the README's table of each bench's minutes from the clean-clone run: R-6 took 81.1 minutes and about 560 core-minutes, within 105 and 840, with the loop, compare and model benches over their plan budgets (pending `loop_budget`, `compare_budget`, `model_budget`) | covered for CI's limits (R-6); bench budgets and the flow pending |
 | Q1 | the sign-off does not fit CI | run R-6 (the clean-clone CI of commit 1b762a3): 81.1 minutes, about 560 core-minutes, exit 0, with compare at tt, ss and ff at wires = 1 and at tt at wires = 2: the compare deck writes its table on a bench clock and ends four cycles after the lock flag, the compare bench measures only the step's tables (`docs/loop.md`, Compare mode); the buffer and DCO benches in stepped transients (`docs/obuf.md`, `docs/dco.md`); the flow still outside CI and the loop, compare and model benches over their plan budgets (pending `Q1`, `loop_budget`, `compare_budget`, `model_budget`, `flow_budget`) | partly pending |
-| Q2 | the logic's cells and power | pending `Q2`, `logic_size`, `logic_power` (not built in this issue) | pending |
+| Q2 | the logic's cells and power | built: the table as a standard-cell memory (704 latches behind 55 row-field clock gates, one write register; `rtl/regs.sv`), every held group behind its gate (96 ICGx1), one serial multiplier-divider for calibration and the row follower; the flow's synthesis counts it (run S-6: 12,810 cells, 1,172 flops, against S-3's 16,501 and 1,877); bench logic's checks of the gated writes (`gated_write_latency`, `row_read_at_its_write_edge`) and the whole testbench again from Verilator's random reset; pending `Q2`, `logic_size` (12,810 against 3,000 after three recorded attempts), `logic_power` (not measured routed on this logic) | partly pending |
 | Q3 | rows off their lock codes after the ramp, the pull-in gear | relock after the ramp met within 2 us at every corner and wire load (run R-5); pending `Q3`, `pull_in_check`, `relock_stretch`, `ctrl_recal` | pending |
 | Q4 | the regulator's ideal switch; its power and capacitance in no budget | the regulator's power in the datasheet (sections 5 and 11, runs R-5 and G-6); a FinFET precharge switch behind a Schmitt stage was built (bench `ldo` at tt, ss, ff, with an area estimate of the regulator) and taken back out: with it the regulator's DC operating point failed at ff in the model and compare benches (run R-6a, `docs/failures.md` 101); pending `Q4` | pending |
 | Q5 | latches without reset | the reset and valid rules of `rtl/regs.sv` (`rtl/README.md`, Table): bench logic's checks `row_not_valid_reads_0`, `start_refused_row_not_valid`, `start_after_all_five_fields`, `ratio_refused_row_not_valid`, `ratio_taken_stopped_start_refused`, `follower_skips_rows_not_valid` (each fails when its refusal or rule is taken out; the last was checked so on the branch, the others exercise the rule without a planted fault), `gated_write_latency`, `row_read_at_its_write_edge`; the whole testbench again from Verilator's random reset (`rr_*`, `rr_figures_same`: the same figures as from the zero start) | met (bench logic) |
 | Q6 | one scaling for every row's drift | pending `Q6` | pending |
 | Q7 | recalibration in closed loop | pending `Q7`, `ctrl_recal` | pending |
-| Q8 | CI's frame | run R-6: 81.1 minutes and about 560 core-minutes with compare at tt, ss and ff at wires = 1 and at tt at wires = 2 (the doubled run's compare at ss and ff given up first, plan section 8); the flow not in it (pending `Q8`, `flow_budget`) | partly pending |
+| Q8 | CI's frame | run R-7 (the clean-clone CI of commit 52f9039): 82.6 minutes, about 580 core-minutes, with compare at tt, ss and ff at wires = 1 and at tt at wires = 2; the flow not in it (a run with it in, 5 + 3 jobs, was stopped once run FT-1 showed the present logic's flow over 77 minutes; pending `Q8`, `flow_budget`) | partly pending |
 | Q9 | the model's relock misses at tt with doubled wires | cause found: the model's vreg from the regulator's DC point, 0.10-0.15 mV under its value under the running ring (`docs/failures.md` 95); fixed by the regulator's run under the running DCO in the model and compare benches; rows `model_relock` and `model_trajectory` in run R-6: 4.00 % / 0.92 % at tt and 0.006 % / 1.03 % at ss with wires = 1, 3.58 % / 1.02 % at tt with doubled wires; at ff the deck aborts (pending `compare_ff_start`) | covered by the compare rows at tt and ss (no planted fault); ff pending |
 | Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs PS-1 to PS-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs PS-1 to PS-10 (no planted fault) |
 | Q11 | the precharge released before the chip's reference settles | pending `Q11` | pending |

@@ -262,13 +262,16 @@ is high from the first evaluation (run starts at 0).
 rtl/tests/run.sh           # the logic bench; last line "N passed, M failed"; exit 1 on any failure
 rtl/cosim/build.sh         # ngspice vlnggen -> build/rtl/cosim/lomvar_cosim_vlng.so
 rtl/cosim/smoke.sh         # ngspice runs rtl/cosim/smoke.sp on it; prints cosim_ok = 1
-yosys -p "read_slang rtl/*.sv; synth -top lomvar_core"
+yosys -p "read_verilog -lib rtl/tests/kit_cells.v; read_slang rtl/*.sv; synth -top lomvar_core"
 ```
 
 `run.sh` (signoff bench `logic`) runs, in order: Verilator lint of the core and of the cosim
 wrappers, the Yosys read and generic synthesis (it prints `yosys_cells`), one Verilator
 `--binary --timing` build of `tests/tb_core.sv` and `tests/tb_loop.sv` (no randomness), run with
-`+core` (unit checks) and with `+loop` (the event-level loop), and the cosim build and smoke run.
+`+core` (unit checks) and with `+loop` (the event-level loop), the same testbench built again with
+`--x-initial unique` and run from Verilator's random reset (`+verilator+rand+reset+2
++verilator+seed+1`: every check again prefixed `rr_`, and `rr_figures_same`), and the cosim build
+and smoke run.
 It prints the loop's figures, `yosys_cells`, `failures = M` (every check of every part; a check
 or figure that prints nothing counts as failed) and last `N passed, M failed`. Products go to
 `build/rtl/` (one core: `--build-jobs 1`, make -j 1). `tb_loop +debug` prints each race of the
@@ -279,6 +282,8 @@ Unit checks in `tests/tb_core.sv` (the first cut's, on the contract's map; a pre
 | check | what |
 |---|---|
 | `reset_values`, `div_hold` | reset values of the registers (CTRL 0x0010, RATIO, TSEL, row 20) and ports; `div_hold` follows `run` at the write edge |
+| `row_not_valid_reads_0`, `start_refused_row_not_valid`, `start_after_all_five_fields`, `ratio_refused_row_not_valid`, `ratio_taken_stopped_start_refused`, `follower_skips_rows_not_valid` | the table's valid rule ("Table"): a field never written reads 0; a preset start and a ratio change while running to a row not valid are refused with err_row; a start after all five fields are written is taken; a RATIO write while stopped is taken and the start from it refused; the follower leaves rows not valid alone |
+| `gated_write_latency`, `row_read_at_its_write_edge` | a write through a clock gate is read back from the next edge on, and a flop reading the row at its write edge takes the old value |
 | `r2_rising_window` | q0 = 1 thermometers with 1..16 ones give ones − 8; three codes with bubbles |
 | `r2_falling_window` | q0 = 0 with 0..15 ones at the top (stop after the falling edge) gives −8 |
 | `r2_stale_ignored`, `r2_stale_filter` | samples with no divided edge change neither the e readback nor the fresh count nor the filter (INTEG, LIVE) |
