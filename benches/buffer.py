@@ -2,84 +2,92 @@
 """Buffer bench (signoff command bench, one corner a run; rows duty_low and duty_high).
 
 The DCO (spice/dco.sp) drives the output buffer OBUF (spice/obuf.sp) into 20 fF x cscale, at
-2.5, 3.75 and 5.0 GHz. The deck is benches/buffer.sp; this script writes only what it includes
-(buffer.inc: seed, corner, leaves, mm, the segments of the run) and reads what it writes.
+2.5, 3.75 and 5.0 GHz, each at the codes the loop runs there. The deck is benches/buffer.sp; this
+script writes only what it includes (buffer.inc: seed, corner, leaves, mm, the segments of the
+run) and reads what it writes.
 Supplies: vreg (the ring, the DCO's drivers, OBUF's first stage) from an ideal source held at the
 header's vref in every run; vdd (OBUF's stages 2-4, the DCO's second stages, the logic level of
-en and the code bits) at the corner's vdd, and also at the supply range's other ends, 0.665 and
-0.735 V (design review M4: stage 2 restores vreg's level to vdd), those of them that differ from
-the corner's (tt: both; ss: 0.735; ff: 0.665).
+en and the code bits) at the corner's vdd, and also at 0.665, 0.70 and 0.735 V, those of them that
+differ from the corner's (design review M4: stage 2 restores vreg's level to vdd).
 
 1. Codes, at the corner, nominal devices, in this run: the DCO deck benches/dco.sp
-   (benches/dco_meas.py) with the same load as here (OBUF into 20 fF, 2 fF on ckd) finds the
-   coarse band whose fine range holds each target and the fine code nearest it (trap, 50 steps
-   a cycle, one period after 1.5 of start-up a point; the period interpolated between fine codes;
-   a target above band 0's fine 32 is looked for in band 0's fine 0..32).
+   (benches/dco_meas.py) with the same load as here (OBUF into 20 fF, 2 fF on ckd), 50 steps a
+   cycle, one period after 1.5 of start-up a point. For each target, the codes the loop runs
+   there, as the logic sets them (rtl/band_search.sv, rtl/tracker.sv):
+     band  band search's result: the highest coarse code still fast at fine KS = 11 (f >= the
+           target), found by a secant search over the coarse code at fine 11
+     cal   the fine code calibration stores in that band: where the DCO runs at the target, the
+           period interpolated (piecewise linear) between fine 11, 37 and 63 (and 0 if needed),
+           rounded to the nearest code (the loop dithers between the two codes around it)
+     hlo, hhi   the fine codes the tracker holds before it hops a band: the outermost codes of
+           its dither at its thresholds, floor(lo) and ceil(hi), with lo and hi the tracker's
+           thresholds for the band's offset off (fine LSB a coarse step, from fine 11 of this band
+           and the next; learned correction 0): hi = 34 + off/2 held within 53.55..61 and lo =
+           29 - off/2 within 2..9.45, so 9 and 54 while off < 39 LSB
+   These are the nominal chip's codes; a mismatch seed reads the same codes (a chip's own
+   calibration would pick its own, within the same band or the next).
 2. Mismatch: the 40 seeds of SEEDS (the same at every corner), each ONE transient of
    benches/buffer.sp with mm = 1, so every device of the DCO and OBUF draws its delvtrand from
    sigvt1/sqrt(nfin) (the deck instantiates the DCO and OBUF first and in the same order as the
-   bench's earlier decks, so a seed draws the same chip as before); the three frequencies run in
-   that transient on the same draw (one chip), in segments:
-     5.0 GHz  from rest (en rises at 20 ps); the cycle read starts at clk_out's first edge after
-              SETTLE_PERIODS periods (the same cycle as the earlier bench's)
-     (the first N_CHECK seeds) 5.0 GHz at each other supply: vdd steps (5 ps RC) right after the
-              cycle above; the cycle read starts at the first edge VDD_SETTLE later
-     3.75 GHz, then 2.5 GHz: the codes switch right after the previous segment's last edge (at
-              the corner's vdd); the cycle read starts at the first edge SWITCH_PERIODS periods of
-              the new frequency later
+   bench's earlier decks, so a seed draws the same chip as before); the nine code points run in
+   that transient on the same draw (one chip), in segments, at the corner's vdd:
+     5.0 GHz cal from rest (en rises at 20 ps); the cycle read starts at clk_out's first edge
+              after SETTLE_PERIODS periods
+     (the first N_CHECK seeds) 5.0 GHz cal at each other supply: vdd steps (5 ps RC) right after
+              the cycle above; the cycle read starts at the first edge VDD_SETTLE later
+     5.0 GHz hlo, hhi, then 3.75 GHz cal, hlo, hhi, then 2.5 GHz cal, hlo, hhi: the codes (and
+              vdd back to the corner's) switch right after the previous segment's last edge; the
+              cycle read starts at the first edge SWITCH_PERIODS periods of the new code later
    The deck stops the transient at clk_out's crossings and switches as soon as a segment's cycle
    has ended, so no time is run for a slower or faster seed's margin.
    Trap at a fixed step of STEP (2.5 ps: 1/80 of the 5.0 GHz period, 1/160 of 2.5 GHz's).
-   Accuracy of a duty (docs/obuf.md, "Fourth bench method"): within 0.04 points of the earlier
-   bench's figure of the same cycle at 1/210 of a period (tt, 40 seeds, runs R-5 and N-1: 5.0 GHz
-   -0.006 mean, -0.030..+0.022; the check seeds at the other supplies -0.033..+0.030). At 3.75 and
-   2.5 GHz the cycle read is a settled one, where the earlier bench read the first cycle from rest,
-   which ran high (2.5 GHz, nominal, tt: 49.82 against 49.79 for the later cycles): new minus old
-   -0.016 mean at 3.75 GHz, -0.041 (-0.095..-0.008) at 2.5 GHz. The first cycle after a code
-   switch, from the edge about 0.4 periods on, is not settled (0.1-1.1 points off); the one from
-   the edge about 0.9 periods on agrees with the later ones within 0.02 points (runs D-6, D-7).
-   At ss (OBUF's edges 11-14 ps) the step's error is smaller (5.0 GHz -0.008..+0.016, N-2, N-4),
-   at ff (edges about 5 ps) larger: 5.0 GHz -0.099..+0.077 (sd 0.045) against R-5, and the check
-   seeds' shift sigma 0.083 % against 0.019 %, which widens duty_lo/hi at 0.665 V by about 0.2
-   points there (run N-3; on the safe side, and open: a finer step at ff costs time).
+   Accuracy of a duty (docs/obuf.md, "Fourth bench method"): within 0.04 points of the figure of
+   the same cycle at 1/210 of a period at tt and ss (runs N-1, N-2, N-4); at ff (OBUF's edges
+   about 5 ps) within 0.1, and the check seeds' shift reads a sigma of about 0.08 % where a finer
+   step reads 0.02 % (run N-3; on the safe side).
 3. Duty at clk_out: rising and falling crossings of the segment's vdd/2 (linear between steps),
    over whole cycles counted from the segment's first edge of either polarity after its settling,
    each with exactly one opposite edge, all before the segment's end; the summed high time over
    the summed period. The ring node ph0's own duty at vref/2 (it swings 0..vreg) over the cycle
    that starts at its first edge after a quarter period before clk_out's first edge (ph0 leads
    clk_out by OBUF's delay).
-   Per frequency: mean and sigma (n - 1) over the seeds.
-4. The other supplies: nominal devices (mm = 0) in one transient at the three frequencies, at the
-   corner's vdd (NOM_CYCLES whole cycles a frequency, their spread printed, which shows the
-   settling is long enough), with two more OBUFs on vdd sources of their own at the other supplies
+   Per code point: mean and sigma (n - 1) over the seeds.
+4. The other supplies: nominal devices (mm = 0) in one transient at the nine code points, at the
+   corner's vdd (NOM_CYCLES whole cycles a point, their spread printed, which shows the settling
+   is long enough), with two more OBUFs on vdd sources of their own at the other two supplies
    driven by an ideal copy of ph0, read over their own NOM_CYCLES cycles in the same segment (the
-   same ring: ph0's duty moved by at most 0.004 % between 0.665 and 0.735 V in the earlier bench,
-   which ran every supply as a transient of its own; the copies reproduced its nominal duty
-   within 0.006 points at its step, run D-1, within 0.025 at 2.5 ps). And the first N_CHECK seeds at 5.0 GHz at each other supply,
-   in the seed's own transient (the same draw; step 2 above). At another supply s and frequency f:
-     mean(s, f)  = mean over the 40 seeds at the corner's vdd + (nominal(s, f) - nominal(vdd, f))
-     sigma(s, f) = sigma at the corner's vdd + sd_s
+   same ring: ph0's duty moved by at most 0.004 % between 0.665 and 0.735 V in an earlier bench
+   that ran every supply as a transient of its own; the copies reproduced its nominal duty
+   within 0.006 points at its step, run D-1, within 0.025 at 2.5 ps). And the first N_CHECK seeds
+   at 5.0 GHz cal at each other supply, in the seed's own transient (the same draw; step 2). At
+   another supply s and code point p:
+     mean(s, p)  = mean over the 40 seeds at the corner's vdd + (nominal(s, p) - nominal(vdd, p))
+     sigma(s, p) = sigma at the corner's vdd + sd_s
    sd_s: the sample sigma over the N_CHECK seeds of each seed's own duty shift (duty at s minus
-   duty at the corner's vdd, 5.0 GHz). The sigma of a sum is at most the sum of the sigmas, so
-   sigma(s, f) does not understate the spread at s as long as the shift's spread is no larger at
-   2.5 and 3.75 GHz than at 5.0 GHz (the shortest period, where a fixed shift of an edge moves
-   the duty most). The check seeds' mean shift is printed beside the nominal shift.
-   These figures at another supply are derived from the measured figures; they are not a
-   40-seed measurement there.
-Figures (stdout, "name = number"):
-  duty_lo_pct, duty_hi_pct            min over frequencies and supplies of mean - 3 sigma, max of
+   duty at the corner's vdd, 5.0 GHz cal). The sigma of a sum is at most the sum of the sigmas,
+   so sigma(s, p) does not understate the spread at s as long as the shift's spread is no larger
+   at the other code points than at 5.0 GHz (the shortest period, where a fixed shift of an edge
+   moves the duty most). These figures at another supply are derived from the measured figures;
+   they are not a 40-seed measurement there.
+Figures (stdout, "name = number"; P is a code point TAG_CLS, TAG 2g5, 3g75 or 5g0, CLS cal, hlo
+or hhi):
+  duty_lo_pct, duty_hi_pct            min over code points and supplies of mean - 3 sigma, max of
                                       mean + 3 sigma (the rows duty_low, duty_high)
   duty_lo_vNNNN_pct, duty_hi_vNNNN_pct   the same at one supply (vNNNN: vdd in mV, v0665 for
                                       0.665 V), the corner's own included
-  duty_nom_2g5_vNNNN_pct (and _3g75_, _5g0_)   nominal duty at each supply and frequency
+  duty_lo_TAG_pct, duty_hi_TAG_pct    the same at one frequency, over its code points and supplies
+  duty_mean_P_pct, duty_sigma_P_pct   per code point, the corner's vdd
+  duty_nom_P_vNNNN_pct                nominal duty at each code point and supply
+  code_TAG_band, code_P               the codes (coarse; fine of each point)
+  code_TAG_cal_frac, code_TAG_offset_lsb   the calibrated fine code before rounding; the band's
+                                      offset in fine LSB
   duty_chk_shift_vNNNN_pct, duty_chk_sd_vNNNN_pct   (other supplies) mean and sample sigma of the
-                                      check seeds' duty shift from the corner's vdd, 5.0 GHz
+                                      check seeds' duty shift from the corner's vdd, 5.0 GHz cal
   duty_chk_seeds                      N_CHECK
-  duty_mean_2g5_pct, duty_sigma_2g5_pct (and _3g75_, _5g0_)   per frequency, the corner's vdd
-  ph0_duty_mean_2g5_pct (and _3g75_, _5g0_)   the ring node's own duty at vref/2 (diagnosis)
-  f_nom_2g5_ghz (and _3g75_, _5g0_)   the nominal frequency at the codes found (interpolated)
-  f_mean_2g5_ghz, f_sigma_2g5_pct (and _3g75_, _5g0_)   the frequency over the seeds (at
-                                      clk_out): mean, and sigma as a share of the mean
+  ph0_duty_mean_P_pct                 the ring node's own duty at vref/2 (diagnosis)
+  f_nom_P_ghz                         the nominal frequency at the code point (interpolated)
+  f_mean_TAG_ghz, f_sigma_TAG_pct     the frequency over the seeds at the cal code (at clk_out):
+                                      mean, and sigma as a share of the mean
   duty_seeds                          number of seeds
 Progress goes to stderr without '='. Any failed run, missing file or failed measure exits
 non-zero; nothing is skipped.
@@ -108,6 +116,11 @@ SEEDS = [1009, 1013, 1019, 1021, 1031, 1033, 1039, 1049, 1051, 1061,
          1217, 1223, 1229, 1231, 1237, 1249, 1259, 1277, 1279, 1283]
 TARGETS = [("2g5", 2.5e9), ("3g75", 3.75e9), ("5g0", 5.0e9)]
 ORDER = ["5g0", "3g75", "2g5"]   # the segments' order: the start from rest at the shortest period
+CLASSES = ["cal", "hlo", "hhi"]  # a target's code points, in the order its segments run
+KS = 11                 # band search's fine code (rtl/lomvar_core.sv: sequencer #(.KS(11)))
+# the tracker's thresholds (rtl/tracker.sv, in fine LSB): the outer 15 % of the fine range, or
+# the middle of the bands' overlap +- 2.5 LSB for a wide offset, kept 2 LSB inside 0..63
+TRK_LOW, TRK_HIGH, TRK_MID, TRK_HYS, TRK_EDGE = 9.45, 53.55, 31.5, 2.5, 2.0
 STEP = 2.5e-12          # trap, fixed largest step (s). One step for the whole transient, so it is
                         # set by OBUF's edges (7-14 ps 20-80 %), not by the period: 1/100 of a
                         # period was 0.05 points low at 2.5 GHz (4 ps) and 1/60 0.08 high at
@@ -129,13 +142,13 @@ SWITCH_PERIODS = 0.75   # after a code switch, which the deck makes right after 
                         # the edge about 0.9 periods after the switch
 VDD_SETTLE = 80e-12     # after a vdd step (5 ps RC): OBUF's delay is 23-42 ps (ff-ss), so an
                         # edge 80 ps on started its way through stage 2 at the new level
-NOM_CYCLES = 3          # the nominal run's cycles a frequency, their spread printed
+NOM_CYCLES = 3          # the nominal run's cycles a code point, their spread printed
 COPY_SLACK = 0.1        # periods: the copies' edges (other supplies) come a few ps off clk_out's
 CODE_MAX_STEP = 5e-12   # the code search's step cap: OBUF's 10 ps edges aborted ngspice at 8 ps
-NGSPICE_TIMEOUT = 120   # seconds a seed's transient; a hung run is an error
-EXTRA_VDD = (0.665, 0.735)   # the supply range's ends (V), run beside the corner's vdd
-N_CHECK = 8             # seeds run also at 5.0 GHz at every other supply (the first of SEEDS)
-CHECK_TAG = "5g0"
+NGSPICE_TIMEOUT = 360   # seconds a seed's transient (nine code points); a hung run is an error
+SUPPLIES = (0.665, 0.70, 0.735)   # vdd (V): the supply range's ends and middle, each run
+N_CHECK = 8             # seeds run also at 5.0 GHz cal at every other supply (the first of SEEDS)
+CHECK_PT = "5g0_cal"
 
 # ph0 and ckd loads for the code search: what buffer.sp has
 OBUF_LOAD = """* ph0 into the output buffer (stage 1 on vreg, later stages on vdd: sources of its own at vref
@@ -157,9 +170,32 @@ def log(msg):
 
 
 # ---------------------------------------------------------------- 1. codes at the corner
+def _period_at(pts, k):
+    """The period at fine code k (float) from {fine: period} of one band, piecewise linear,
+    extrapolated from the nearest pair outside the measured codes."""
+    ks = sorted(pts)
+    if k <= ks[0]:
+        a, b = ks[0], ks[1]
+    elif k >= ks[-1]:
+        a, b = ks[-2], ks[-1]
+    else:
+        a = max(x for x in ks if x <= k)
+        b = min(x for x in ks if x > k)
+    return pts[a] + (k - a) / (b - a) * (pts[b] - pts[a])
+
+
+def tracker_codes(off):
+    """The tracker's thresholds for a band offset of off fine LSB (learned correction 0), as
+    rtl/tracker.sv forms them, and the outermost fine codes its dither holds inside them."""
+    hi = min(max(TRK_MID + TRK_HYS + off / 2, TRK_HIGH), 63 - TRK_EDGE)
+    lo = max(min(TRK_MID - TRK_HYS - off / 2, TRK_LOW), TRK_EDGE)
+    return lo, hi, int(math.floor(lo)), int(math.ceil(hi))
+
+
 def find_codes(workdir, header, netlist):
-    """Coarse band and fine code nearest each target, nominal devices. Returns
-    {tag: (coarse, fine, f_hz)}, f_hz the frequency interpolated at that code."""
+    """The codes the loop runs at each target, nominal devices (docstring, step 1). Returns
+    ({"TAG_CLS": (coarse, fine, f_hz)}, {tag: (band, cal_frac, offset_lsb, lo, hi)}), f_hz the
+    frequency interpolated at that code."""
     levels = [os.path.join(HERE, "..", "spice", "dco.sp")]
     known = {}
 
@@ -171,51 +207,59 @@ def find_codes(workdir, header, netlist):
         return known[(c, k)]
 
     # f falls as the code rises (design review R1), and the period is nearly linear in the
-    # coarse code: a secant search at fine 32 for the band c with f(c+1, 32) < target <= f(c, 32)
-    f0 = f(0, 32)
-    f63 = f(63, 32, t_guess=6.0 / f0)   # code 63 runs about 6 times slower (docs/dco.md)
-    codes = {}
+    # coarse code: a secant search at fine KS for the highest band still fast (f >= target)
+    f0 = f(0, KS)
+    f63 = f(63, KS, t_guess=6.0 / f0)   # code 63 runs about 6 times slower (docs/dco.md)
+    codes, info = {}, {}
     for tag, ft in TARGETS:
         if f0 < ft:
-            # above band 0's fine 32 but perhaps within band 0's upper half (fine 0..32): at ss with
-            # doubled wires 5.0 GHz lies there (run OB-4: 4.86 GHz at fine 32, 5.23 GHz at fine 0)
-            if ft > f(0, 0):
+            band = 0            # band search ends at 0; its check race at 0, 0 flags a failure
+            if f(0, 0) < ft:
                 raise BenchError("%s: target %.3f GHz above the DCO's range (%.3f GHz at code 0, 0)"
                                  % (tag, ft / 1e9, f(0, 0) / 1e9))
-            ta, tb = 1 / f(0, 0), 1 / f0
-            k = int(round(32 * (1 / ft - ta) / (tb - ta)))
-            codes[tag] = (0, k, 1 / (ta + k / 32 * (tb - ta)))
-            continue
-        if not (f63 < ft):
-            raise BenchError("%s: target %.3f GHz outside the DCO's range at fine 32 (%.3f..%.3f GHz)"
-                             % (tag, ft / 1e9, f63 / 1e9, f0 / 1e9))
-        lo, hi = 0, 63
-        for _ in range(12):
-            lo = max(c for (c, k) in known if k == 32 and known[(c, k)] >= ft)
-            hi = min(c for (c, k) in known if k == 32 and known[(c, k)] < ft)
-            if hi - lo <= 1:
-                break
-            tl, th = 1 / known[(lo, 32)], 1 / known[(hi, 32)]
-            mid = lo + (1 / ft - tl) / (th - tl) * (hi - lo)
-            mid = min(hi - 1, max(lo + 1, int(round(mid))))
-            f(mid, 32)
+        elif f63 >= ft:
+            band = 63           # its check race at 63, 63 flags a failure if still fast
+            if f(63, 63) > ft:
+                raise BenchError("%s: target %.3f GHz below the DCO's range (%.3f GHz at code 63, 63)"
+                                 % (tag, ft / 1e9, f(63, 63) / 1e9))
         else:
-            raise BenchError("%s: the band search did not settle" % tag)
-        # the target lies between fine 32 of band lo and fine 32 of band lo + 1; the fine range
-        # spans about 1.8 coarse units, so it is in the lower half of band lo unless it is below
-        # f(lo, 63): then in the upper half of band lo + 1. The period is nearly linear in fine.
-        if ft >= f(lo, 63):
-            c, ka, kb = lo, 32, 63
-        else:
-            c, ka, kb = lo + 1, 0, 32
-            if ft > f(c, 0):
-                raise BenchError("%s: %.3f GHz falls between bands %d and %d" % (tag, ft / 1e9, lo, c))
-        ta, tb = 1 / f(c, ka), 1 / f(c, kb)
-        x = (1 / ft - ta) / (tb - ta)
-        k = int(round(ka + x * (kb - ka)))
-        codes[tag] = (c, k, 1 / (ta + (k - ka) / (kb - ka) * (tb - ta)))
+            for _ in range(12):
+                lo = max(c for (c, k) in known if k == KS and known[(c, k)] >= ft)
+                hi = min(c for (c, k) in known if k == KS and known[(c, k)] < ft)
+                if hi - lo <= 1:
+                    break
+                tl, th = 1 / known[(lo, KS)], 1 / known[(hi, KS)]
+                mid = lo + (1 / ft - tl) / (th - tl) * (hi - lo)
+                mid = min(hi - 1, max(lo + 1, int(round(mid))))
+                f(mid, KS)
+            else:
+                raise BenchError("%s: the band search did not settle" % tag)
+            band = lo
+        # the lock code in the band: the period between fine 11, 37 and 63 (0 as well for band 0
+        # below its fine KS)
+        pts = {k: 1 / f(band, k) for k in (KS, 37, 63)}
+        if f(band, KS) < ft:
+            pts[0] = 1 / f(band, 0)
+        if 1 / ft > pts[63]:
+            raise BenchError("%s: %.3f GHz below band %d's fine range (%.3f GHz at fine 63): the "
+                             "bands do not overlap there" % (tag, ft / 1e9, band, f(band, 63) / 1e9))
+        ks = sorted(pts)
+        kcal = None
+        for a, b in zip(ks[:-1], ks[1:]):
+            if pts[a] <= 1 / ft <= pts[b]:
+                kcal = a + (1 / ft - pts[a]) / (pts[b] - pts[a]) * (b - a)
+        if kcal is None:
+            raise BenchError("%s: no fine code of band %d gives %.3f GHz" % (tag, band, ft / 1e9))
+        # the band's offset in fine LSB: one coarse step at fine KS over the fine step there
+        nb = band + 1 if band < 63 else band - 1
+        lsb = (pts[37] - pts[KS]) / (37 - KS)
+        off = abs(1 / f(nb, KS) - pts[KS]) / lsb
+        tlo, thi, klo, khi = tracker_codes(off)
+        info[tag] = (band, kcal, off, tlo, thi)
+        for cls, k in zip(CLASSES, (int(round(kcal)), klo, khi)):
+            codes["%s_%s" % (tag, cls)] = (band, k, 1 / _period_at(pts, k))
     log("code search: %d DCO points" % len(known))
-    return codes
+    return codes, info
 
 
 # ---------------------------------------------------------------- 2. one transient, its segments
@@ -365,80 +409,86 @@ def main():
         raise BenchError("the netlist does not hold the obuf leaf")
     vdd = dm.header_value(header, "vdd")
     vref = dm.header_value(header, "vref")
-    others = [v for v in EXTRA_VDD if abs(v - vdd) > 1e-6]
+    others = [v for v in SUPPLIES if abs(v - vdd) > 1e-6]
+    if len(others) != 2:
+        raise BenchError("the corner's vdd %.3f V: two other supplies expected of %s" % (vdd, SUPPLIES))
     supplies = [vdd] + others
     t_start = time.time()
-    codes = find_codes(os.path.join(wd, "codes"), header, netlist)
+    codes, info = find_codes(os.path.join(wd, "codes"), header, netlist)
     for tag, _ in TARGETS:
-        c, k, f = codes[tag]
-        log("%s: coarse %d fine %d, %.4f GHz nominal" % (tag, c, k, f / 1e9))
+        band, kcal, off, tlo, thi = info[tag]
+        log("%s: band %d, calibrated fine %.2f, offset %.1f LSB, tracker thresholds %.2f and %.2f; "
+            "fine codes %s" % (tag, band, kcal, off, tlo, thi, " / ".join(
+                "%s %d (%.4f GHz)" % (cls, codes[tag + "_" + cls][1], codes[tag + "_" + cls][2] / 1e9)
+                for cls in CLASSES)))
     log("codes found in %.0f s" % (time.time() - t_start))
+    points = ["%s_%s" % (t, c) for t in ORDER for c in CLASSES]   # the segments' order
     sd = os.path.join(wd, "seeds")
     dm.write_spiceinit(sd)
     cpu0 = os.times().children_user + os.times().children_system
     log("code search took %.0f s of ngspice time" % cpu0)
 
-    def per(tag):
-        return 1 / codes[tag][2]
+    def per(pt):
+        return 1 / codes[pt][2]
 
-    def freq_segs(ncyc, tail, check=()):
-        segs = [dict(tag=ORDER[0], v=vdd, set=SETTLE_PERIODS * per(ORDER[0]), ncyc=ncyc,
-                     tail=tail * per(ORDER[0]))]
-        segs += [dict(tag=ORDER[0], v=v, set=VDD_SETTLE, ncyc=ncyc, tail=0.0) for v in check]
-        segs += [dict(tag=t, v=vdd, set=SWITCH_PERIODS * per(t), ncyc=ncyc, tail=tail * per(t))
-                 for t in ORDER[1:]]
+    def point_segs(ncyc, check=()):
+        segs = [dict(tag=points[0], v=vdd, set=SETTLE_PERIODS * per(points[0]), ncyc=ncyc, tail=0.0)]
+        segs += [dict(tag=points[0], v=v, set=VDD_SETTLE, ncyc=ncyc, tail=0.0) for v in check]
+        segs += [dict(tag=pt, v=vdd, set=max(SWITCH_PERIODS * per(pt), VDD_SETTLE if check else 0.0),
+                      ncyc=ncyc, tail=0.0) for pt in points[1:]]
         return segs
 
     # nominal devices, one transient: the corner's vdd, and the copies at the other supplies
     nd = os.path.join(wd, "nominal")
     dm.write_spiceinit(nd)
-    cp = (others + others)[:2] if others else None
     t1 = time.time()
-    nres = run_one(nd, 1, header, netlist, codes, vref, freq_segs(NOM_CYCLES, 0.0), mm=0,
-                   copies=cp, name="nominal")
-    nom = {}
-    for t, r in zip(ORDER, nres):
-        nom[(t, vdd)] = r["duty"]
-        if cp:
-            nom[(t, cp[0])] = r["duty_a"]
-            nom[(t, cp[1])] = r["duty_b"]
+    segs = point_segs(NOM_CYCLES)
+    nres = run_one(nd, 1, header, netlist, codes, vref, segs, mm=0, copies=others, name="nominal")
+    nom, nph0 = {}, {}
+    for s_, r in zip(segs, nres):
+        nom[(s_["tag"], vdd)] = r["duty"]
+        nom[(s_["tag"], others[0])] = r["duty_a"]
+        nom[(s_["tag"], others[1])] = r["duty_b"]
+        nph0[s_["tag"]] = r["ph0"]
     for v in supplies:
-        log("nominal, vdd %.3f V: duty %s %%" % (v, " / ".join("%.3f" % nom[(t, v)] for t, _ in TARGETS)))
-    log("nominal, ph0 at vref/2: %s %%" % " / ".join("%.3f" % r["ph0"] for r in nres))
+        log("nominal, vdd %.3f V: duty %s %%" % (v, " / ".join("%.3f" % nom[(pt, v)] for pt in points)))
     log("nominal run: largest duty spread between its %d cycles %.4f %% (%.1f s)"
         % (NOM_CYCLES, max(r["spread"] for r in nres), time.time() - t1))
 
-    duty = {t: [] for t, _ in TARGETS}
-    ph0 = {t: [] for t, _ in TARGETS}
-    fr = {t: [] for t, _ in TARGETS}
-    chk = {v: [] for v in others}   # each check seed's duty shift from the corner's vdd, 5.0 GHz
+    duty = {pt: [] for pt in points}
+    ph0 = {pt: [] for pt in points}
+    fr = {pt: [] for pt in points}
+    chk = {v: [] for v in others}   # each check seed's duty shift from the corner's vdd, 5.0 GHz cal
     for n, seed in enumerate(SEEDS):
         t1 = time.time()
         check = others if n < N_CHECK else []
-        segs = freq_segs(1, 0.0, check)
+        segs = point_segs(1, check)
         res = run_one(sd, seed, header, netlist, codes, vref, segs)
         r = {}
-        for s, x in zip(segs, res):
-            r[(s["tag"], s["v"])] = x
-        for tag, _ in TARGETS:
-            duty[tag].append(r[(tag, vdd)]["duty"])
-            ph0[tag].append(r[(tag, vdd)]["ph0"])
-            fr[tag].append(r[(tag, vdd)]["f"])
+        for s_, x in zip(segs, res):
+            r[(s_["tag"], s_["v"])] = x
+        for pt in points:
+            duty[pt].append(r[(pt, vdd)]["duty"])
+            ph0[pt].append(r[(pt, vdd)]["ph0"])
+            fr[pt].append(r[(pt, vdd)]["f"])
         for v in check:
-            chk[v].append(r[(CHECK_TAG, v)]["duty"] - r[(CHECK_TAG, vdd)]["duty"])
-        extra = "".join("; %.3f V at 5.0 GHz %.3f %%" % (v, r[(CHECK_TAG, v)]["duty"]) for v in check)
+            chk[v].append(r[(CHECK_PT, v)]["duty"] - r[(CHECK_PT, vdd)]["duty"])
+        extra = "".join("; %.3f V at 5.0 GHz cal %.3f %%" % (v, r[(CHECK_PT, v)]["duty"]) for v in check)
         log("seed %d (%d of %d): duty %s %%%s, %.1f s" % (
-            seed, n + 1, len(SEEDS), " / ".join("%.3f" % r[(t, vdd)]["duty"] for t, _ in TARGETS), extra,
+            seed, n + 1, len(SEEDS), " / ".join("%.3f" % r[(pt, vdd)]["duty"] for pt in points), extra,
             time.time() - t1))
     figs = []
     mean, sig = {}, {}
-    for tag, _ in TARGETS:
-        d = np.array(duty[tag])
-        mean[tag], sig[tag] = float(d.mean()), float(d.std(ddof=1))
-        figs += [("duty_mean_%s_pct" % tag, mean[tag]), ("duty_sigma_%s_pct" % tag, sig[tag])]
-    # per supply: the corner's measured; the others derived (docstring, step 4)
-    per_v = []
+    for pt in points:
+        d = np.array(duty[pt])
+        mean[pt], sig[pt] = float(d.mean()), float(d.std(ddof=1))
+        figs += [("duty_mean_%s_pct" % pt, mean[pt]), ("duty_sigma_%s_pct" % pt, sig[pt])]
+    # per supply and code point: the corner's measured; the others derived (docstring, step 4)
+    per_v, per_f = [], []
     lo, hi = math.inf, -math.inf
+    lo_f = {t: math.inf for t, _ in TARGETS}
+    hi_f = {t: -math.inf for t, _ in TARGETS}
+    where_lo = where_hi = None
     for v in supplies:
         sd_v, sh_v = 0.0, None
         if v != vdd:
@@ -447,27 +497,42 @@ def main():
             sd_v = float(np.std(chk[v], ddof=1))
             sh_v = float(np.mean(chk[v]))
         lo_v, hi_v = math.inf, -math.inf
-        for tag, _ in TARGETS:
-            m = mean[tag] + nom[(tag, v)] - nom[(tag, vdd)]
-            s_ = sig[tag] + sd_v
+        for pt in points:
+            m = mean[pt] + nom[(pt, v)] - nom[(pt, vdd)]
+            s_ = sig[pt] + sd_v
+            t = pt.split("_")[0]
+            if m - 3 * s_ < lo:
+                where_lo = (pt, v)
+            if m + 3 * s_ > hi:
+                where_hi = (pt, v)
             lo_v, hi_v = min(lo_v, m - 3 * s_), max(hi_v, m + 3 * s_)
-        lo, hi = min(lo, lo_v), max(hi, hi_v)
+            lo, hi = min(lo, m - 3 * s_), max(hi, m + 3 * s_)
+            lo_f[t], hi_f[t] = min(lo_f[t], m - 3 * s_), max(hi_f[t], m + 3 * s_)
         per_v += [("duty_lo_%s_pct" % vtag(v), lo_v), ("duty_hi_%s_pct" % vtag(v), hi_v)]
-        for tag, _ in TARGETS:
-            per_v.append(("duty_nom_%s_%s_pct" % (tag, vtag(v)), nom[(tag, v)]))
+        for pt in points:
+            per_v.append(("duty_nom_%s_%s_pct" % (pt, vtag(v)), nom[(pt, v)]))
         if v != vdd:
             per_v += [("duty_chk_shift_%s_pct" % vtag(v), sh_v), ("duty_chk_sd_%s_pct" % vtag(v), sd_v)]
-            log("vdd %.3f V: check seeds' duty shift at 5.0 GHz %.4f %% mean, %.4f %% sigma; nominal "
-                "shift %.4f %%" % (v, sh_v, sd_v, nom[(CHECK_TAG, v)] - nom[(CHECK_TAG, vdd)]))
-    for tag, _ in TARGETS:
-        figs.append(("ph0_duty_mean_%s_pct" % tag, float(np.mean(ph0[tag]))))
-    for tag, _ in TARGETS:
-        figs.append(("f_nom_%s_ghz" % tag, codes[tag][2] / 1e9))
-    for tag, _ in TARGETS:
-        figs.append(("f_mean_%s_ghz" % tag, float(np.mean(fr[tag])) / 1e9))
-        figs.append(("f_sigma_%s_pct" % tag, 100 * float(np.std(fr[tag], ddof=1) / np.mean(fr[tag]))))
-    figs = ([("duty_lo_pct", lo), ("duty_hi_pct", hi)] + figs + per_v
-            + [("duty_seeds", len(SEEDS)), ("duty_chk_seeds", N_CHECK if others else 0)])
+            log("vdd %.3f V: check seeds' duty shift at 5.0 GHz cal %.4f %% mean, %.4f %% sigma; nominal "
+                "shift %.4f %%" % (v, sh_v, sd_v, nom[(CHECK_PT, v)] - nom[(CHECK_PT, vdd)]))
+    for t, _ in TARGETS:
+        per_f += [("duty_lo_%s_pct" % t, lo_f[t]), ("duty_hi_%s_pct" % t, hi_f[t])]
+    log("least mean - 3 sigma %.3f %% at %s, %.3f V; largest mean + 3 sigma %.3f %% at %s, %.3f V"
+        % (lo, where_lo[0], where_lo[1], hi, where_hi[0], where_hi[1]))
+    for t, _ in TARGETS:
+        band, kcal, off, _, _ = info[t]
+        figs += [("code_%s_band" % t, band), ("code_%s_cal_frac" % t, kcal), ("code_%s_offset_lsb" % t, off)]
+        figs += [("code_%s_%s" % (t, c), codes["%s_%s" % (t, c)][1]) for c in CLASSES]
+    for pt in points:
+        figs.append(("ph0_duty_mean_%s_pct" % pt, float(np.mean(ph0[pt]))))
+    for pt in points:
+        figs.append(("f_nom_%s_ghz" % pt, codes[pt][2] / 1e9))
+    for t, _ in TARGETS:
+        pt = t + "_cal"
+        figs.append(("f_mean_%s_ghz" % t, float(np.mean(fr[pt])) / 1e9))
+        figs.append(("f_sigma_%s_pct" % t, 100 * float(np.std(fr[pt], ddof=1) / np.mean(fr[pt]))))
+    figs = ([("duty_lo_pct", lo), ("duty_hi_pct", hi)] + per_f + figs + per_v
+            + [("duty_seeds", len(SEEDS)), ("duty_chk_seeds", N_CHECK)])
     bad = [n for n, v in figs if not math.isfinite(v)]
     if bad:
         raise BenchError("not measured: %s" % ", ".join(bad))
