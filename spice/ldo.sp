@@ -16,7 +16,7 @@
 * 1 kHz (assumed 100 nV/rtHz white from the chip's reference); Rf's own thermal noise is 1.3 nV/rtHz
 * at vf at 100 kHz and less above. At power-up Spre shorts Rf (precharges Cf to vref in about 50 ns)
 * until a one-shot (Rpor-Cpor from vdd, tau 2 us) opens it: v(vdd) - v(npor) falls under 0.35 V
-* 1.3-1.5 us (tt), 1.7 us (ss), 1.1 us (ff) after vdd rises.
+* 1.44 us (tt), 1.75 us (ss), 1.12 us (ff) after the start of a 100 ns vdd ramp (run G-6).
 * Start from a uic transient (whole-loop decks, instance named Xldo, vreg on the deck's net vreg):
 *   .ic v(vreg)={vref} v(xldo.vf)={vref} v(xldo.npor)={vdd}
 * (vreg and the filter node at vref, the one-shot node at vdd: Spre open). The amplifier's own nets
@@ -28,7 +28,9 @@
 * --- power-on one-shot and the vref filter (ideal parts, design review P2)
 Rpor vdd npor {2meg*rscale}
 Cpor npor vss {1p*cscale}
-* closed while v(vdd) - v(npor) > 0.35 V: from vdd's rise until npor has charged (1-2 us). 20 mV of
+* closed while v(vdd) - v(npor) > 0.35 V: from vdd's rise until npor has charged. Only a fast ramp
+* closes it: from 0 V in 1.7 us or less (ff, 0.665 V; datasheet, section 11), else vref must stand
+* on the filter first. 20 mV of
 * hysteresis (closes above 0.37 V, opens below 0.33 V), as a power-on detector has: without it
 * ngspice aborted at ff in the model bench's power-up deck (timestep too small at node vf as vdd's
 * ramp ended, docs/failures.md 85)

@@ -49,8 +49,8 @@ The IP is two views joined by 93 nets: the analog macro `lomvar` (`spice/lomvar.
 | `reg_rdata[15:0]` | out | logic | combinational read of `reg_addr` | the flow's constraint: valid 1,000 ps before the next `ckr` edge, so 500 ps from `reg_addr` at 2.5 ns (section 6) |
 | `locked` | out | logic | lock at the programmed ratio (never during calibration); gated asynchronously by the watchdogs | changes on `ckr`; falls without `ckr` on a watchdog fault |
 | `fault` | out | logic | any sticky fault (loss of lock, monitor, watchdogs) | as `locked` |
-| `vdco`, `vtdc`, `vdiv`, `vret`, `vbuf`, `vss` | supply | analog | 0.70 V +- 5 % each (one pin a block so each block's power can be read); `vdco` feeds the DCO's regulator, which makes the DCO's own supply (section 11) | |
-| `vref` | in | analog | the regulator's reference, 0.620 V (1 % low at ss, 1 % high at ff), from the chip; filtered inside the regulator at 320 Hz | static |
+| `vdco`, `vtdc`, `vdiv`, `vret`, `vbuf`, `vss` | supply | analog | 0.70 V +- 5 % each (one pin a block so each block's power can be read); `vdco` feeds the DCO's regulator, which makes the DCO's own supply (section 11) | `vdco` rises from 0 V to its value within 1.7 us, or else `vref` has stood at its value for 5.3 ms before `vdco` rises: a slower ramp never closes the regulator's precharge and calibration fails (section 11) |
+| `vref` | in | analog | the regulator's reference, 0.620 V (1 % low at ss, 1 % high at ff), from the chip; filtered inside the regulator at 320 Hz | at its value for 5.3 ms (8 of the filter's time constants at ss) before `vdco` rises, or rising with a `vdco` ramp of 1.7 us or less and within 0.2 mV of its final value when the precharge opens; then held (section 11) |
 
 The 93 nets between the views (`tdc_q[15:0]`, `div_clk`, `coarse[5:0]`, `fine_th[62:0]`, `div_p[3:0]`,
 `div_s`, `div_hold`, `ckr`) are internal; their meaning and timing are in `rtl/README.md` ("Ports of
@@ -455,12 +455,23 @@ Circuit: a pmos pass device (LVT, 240 fins) in triode, driven by a two-stage amp
 `vreg` as the loop's dominant pole, and a supply feedforward into the pass gate (two small pmos)
 that holds the pass current through a `vdd` step. `vref` reaches the pair through an ideal
 10 Mohm x 50 pF low-pass (320 Hz), which a switch across its resistor precharges at power-up until
-a power-on one-shot opens it 1.1-1.8 us after `vdd` rises (design review P2). The switch is still
+a power-on one-shot opens it (design review P2): its control falls through 0.35 V 1.12-1.75 us after
+the start of the regulator bench's 100 ns ramp of `vdd` (run G-6), and the switch opens at 0.33 V,
+about 0.1 us later. The switch closes only while v(vdd) - v(npor) exceeds 0.37 V, and `npor` follows
+`vdd` through 2 Mohm x 1 pF (2.0 us at tt, 2.6 us at ss, 1.4 us at ff, with the corner's +-15 % on
+each), so the precharge serves a fast ramp only. Worked out from these values for a linear ramp from
+0 V, with `vref` rising alongside and the filter's node to come within 0.2 mV of it through the
+switch's 1 kohm before it opens: `vdd` must reach its value within 1.7 us (ff, 0.665 V, the worst
+case; 2.7 us at tt, 0.70 V), and a ramp slower than 1.9 us at ff, 0.665 V (2.9 us at tt, 0.70 V)
+never closes the switch at all. With a slower ramp the filter charges from where it stood through
+10 Mohm (0.5 ms at tt), `vreg` stays far below `vref` for milliseconds, every band reads slow, and
+calibration fails: band search flags every ratio and the loop does not lock. Otherwise `vref` must
+have stood at its value for 8 of the filter's time constants (4.0 ms at tt, 5.3 ms at ss) before
+`vdd` rises; the ramp may then be as slow as the chip's. The switch is still
 an ngspice voltage-controlled switch (design review Q4: a FinFET switch behind a Schmitt stage was
 built and taken back out, `docs/failures.md` 101; pending Q4). Nothing waits for a chip reference to
-settle: `vref` must be within 0.2 mV of its final value when the one-shot opens, 1.1-1.8 us after
-`vdd` (the filter then holds the value it had, and moves toward a later one with its 0.5 ms time
-constant; pending Q11). The logic starts its first band-search race no earlier than 1,024 `ckr`
+settle: `vref` must be within 0.2 mV of its final value when the one-shot opens (the filter then
+holds the value it had, and moves toward a later one with its 0.5 ms time constant; pending Q11). The logic starts its first band-search race no earlier than 1,024 `ckr`
 cycles (4.1 us) after reset (logic check `startup_waits_regulator`). 11 FinFETs.
 
 Figures of run G-6 (`signoff sim signoff/lomvar.toml ldo --corner C`, bench `ldo`, nominal devices,
@@ -476,7 +487,7 @@ wires = 1, the regulator and DCO as committed with this section, 2026-12-21, dev
 | noise at `vreg`, worst over 0.1-100 MHz (at 0.1 MHz), `vref`'s 100 nV/rtHz (assumed) included | 3.92 nV/rtHz | 5.60 nV/rtHz | 3.07 nV/rtHz | <= 6 nV/rtHz |
 | overshoot after a 10 % load step at the lightest / heaviest load | 0.00 / 0.00 % | 0.00 / 0.00 % | 0.00 / 2.1 % (0.49 uV after a 22.8 uV step, settled within 1 ns) | stable |
 | quiescent current, power | 546 uA, 382 uW | 466 uA, 310 uW | 673 uA, 495 uW | sized for noise |
-| power-up: `vreg` within 0.2 mV of its final value; the precharge switch opens | 125 ns; 1.44 us | 212 ns; 1.75 us | 111 ns; 1.12 us | before band search (4.1 us) |
+| power-up on a 100 ns `vdd` ramp: `vreg` within 0.2 mV of its final value; the switch's control through 0.35 V | 125 ns; 1.44 us | 212 ns; 1.75 us | 111 ns; 1.12 us | before band search (4.1 us) |
 | the DCO's supply gain df/dvreg at fine 0 / 32 / 63 | 17.2 / 16.1 / 15.2 GHz/V | 16.0 / 14.8 / 14.0 GHz/V | 17.6 / 16.5 / 15.5 GHz/V | |
 | the DCO's df/dvdd with `vreg` held, fine 0 / 32 / 63 (through the drivers and restoring stages) | 13.0 / 2.1 / -6.4 MHz/V | 23.4 / 0.0 / -14.4 MHz/V | 9.5 / 1.8 / 0.3 MHz/V | (M1) |
 

@@ -41,7 +41,7 @@ amplifier stages stay wideband and the loop needs no compensation network.
 | bias | `Nb`, `Rb`, `Rb2` | LVT diode 32 fins; 5.34 k + 2.16 k from `vdd` (44 uA) | 1.4 uA a fin: with 4 fins the diode's flicker, copied into `N7` and the tail, was a third of vreg's noise at ss. `nx` (0.12 V above `nb`) biases `Nfb`; the split of the 7.5 kohm (its sum sets `nb` and is kept) is `Nfb`'s trim: 0.01 kohm moves vreg's step by about 4 uV at ss, 3 uV at tt. From `vdd`: a bias from `vreg` deadlocked at power-up (failure 2); its +20 % over the supply range is inside the feedforward's trim. |
 | decoupling | `Cout` | 300 pF x cscale on `vreg` | The loop's dominant pole and the charge reservoir: with a loop transconductance of 0.03-0.7 S it sets a crossover of 17-370 MHz; the ring's 5 GHz ripple is about I / (f C) = 40-75 uV (an estimate, not measured). Per-tile sized: 6x the filter's 50 pF; a larger C would lower the crossover and the uic start's speed further at ss. |
 | vref filter | `Rf`, `Cf` | 10 Mohm x rscale, 50 pF x cscale: 320 Hz at tt (at most 10 kHz, P2) | Removes `vref`'s own noise above 1 kHz. Rf's thermal noise at `vf` is sqrt(4kT/Rf)/(2 pi Cf f): 1.3 nV/rtHz at 100 kHz. The pair's gate leakage drops 10-60 uV across Rf. |
-| precharge and one-shot | `Spre` (+ `.model ldo_sw`, 1 kohm / 1e15 ohm, 0.35 V), `Rpor`, `Cpor` | switch across Rf; 2 Mohm x 1 pF from `vdd` | Spre closes once `vdd` exceeds 0.35 V and opens when `vdd - v(npor)` falls under 0.35 V: 1.44 us (tt), 1.75 us (ss), 1.12 us (ff) after `vdd` starts to rise (measured, `precharge_open_us`). Precharges Cf to `vref` in 50 ns. |
+| precharge and one-shot | `Spre` (+ `.model ldo_sw`, 1 kohm / 1e15 ohm, 0.35 V), `Rpor`, `Cpor` | switch across Rf; 2 Mohm x 1 pF from `vdd` | Spre closes while `vdd - v(npor)` exceeds 0.37 V and opens when it falls under 0.33 V. On the bench's 100 ns ramp it falls through 0.35 V 1.44 us (tt), 1.75 us (ss), 1.12 us (ff) after `vdd` starts to rise (measured, `precharge_open_us`). Charges Cf toward `vref` with a 50 ns time constant (0.4 us to within 0.2 mV from 0 V). It serves a fast ramp only (worked out from these values, linear ramp from 0 V, `vref` rising alongside): `vdd` must reach its value within 1.7 us (ff, 0.665 V; 2.7 us at tt, 0.70 V); slower than 1.9 us (2.9 us at tt) it never closes, Cf charges through Rf (0.5 ms) and calibration fails. Otherwise `vref` stands 8 filter time constants (4.0 ms tt, 5.3 ms ss) before `vdd` rises. |
 
 11 FinFETs (every one with its `delvtrand`), 9 ideal parts, 9 wire loads (`cwire`) on the nets
 the leaf drives.
@@ -189,7 +189,7 @@ Met at tt, ss and ff (G-4): vreg within +- 1 % of vref (worst -0.33 %, ss heavy)
 (worst 15.1 mV), DC error <= 0.5 % (worst 0.036 %), step error <= 0.05 % within 100 ns (worst
 0.040 %, ss fine 0; tt 0.027 %, ff 0.036 %), noise <= 6 nV/rtHz from 0.1 to 100 MHz with vref's
 included (worst 5.58, ss, at 0.1 MHz), no ringing at the lightest and heaviest loads (ff heavy: 0.1
-uV, above), the precharge opening in 1-2 us.
+uV, above), the precharge opening in 1-2 us after the bench's 100 ns ramp.
 
 Not met or met only in part:
 
