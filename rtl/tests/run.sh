@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The logic bench: unit checks of the Lomvar logic and the whole core in an event-level loop;
-# one PASS/FAIL line per check, the loop's figures, then `failures = M` and a last line
-# `N passed, M failed`.
+# The logic bench: unit checks of the Lomvar logic, the whole core in an event-level loop and a
+# four-state reset test in Icarus; one PASS/FAIL line per check, the loop's figures, the Yosys
+# cell count and the reset test's count, then `failures = M` and a last line `N passed, M failed`.
 # Exit status is non-zero on any failure. One core: Verilator builds with --build-jobs 1.
 # Build products go to build/rtl/tests/ (git ignores build/), or, under signoff, to the run's own
 # folder $SIGNOFF_DIR/rtl (two sign-off runs side by side, wires = 1 and 2, each build their own).
@@ -26,6 +26,14 @@
 #                   again, prefixed rr_ (a check that prints nothing fails), and rr_figures_same:
 #                   every figure as from the zero start (a missing or different figure fails)
 #   cosim_smoke     rtl/cosim/build.sh (ngspice vlnggen) then rtl/cosim/smoke.sh: cosim_ok = 1
+#   reset_x         rtl/tests/tb_reset_x.sv in Icarus Verilog 13 (iverilog -g2012 on rtl/*.sv, then
+#                   vvp), four-state: every variable of the logic starts x, so what no reset sets
+#                   stays unknown; the three clocks run from time 0, the reset is released at
+#                   20 ns, and 8 ckr edges later every output port and every register address
+#                   (0x0..0xF) is read. Figure reset_x_outputs: those holding an x or z bit (each
+#                   named in reset_x.log and on stderr); the check passes at 0. No Icarus 13 on
+#                   PATH, a failed elaboration, or a run without the figure fails the check and
+#                   prints no figure (see the check below).
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$ROOT"
@@ -167,8 +175,46 @@ else
     bad cosim_smoke "see $OUT/cosim_build.log, $OUT/cosim_smoke.log"
 fi
 
+# ---- the four-state reset test in Icarus ----
+# When the test cannot give its count (no Icarus 13, a failed elaboration, a run that ends without
+# the figure) the check fails and reset_x_outputs is not printed: never a zero, nor a count made
+# up in its place, so the row logic_reset_x has no value and fails. Its FAIL counts in `failures`
+# and sets the exit status like any other check's; signoff reads no figure of a command that exits
+# non-zero, so under it every logic row then has no value, whatever this test printed.
+# Icarus reports "sorry: constant selects in always_* processes are not fully supported" for the
+# part-selects read in the logic's always_comb blocks (and the functions they call): such a block
+# wakes on every bit of the vector, which changes no value.
+xfig=""
+iver=$(iverilog -V 2>/dev/null | head -1)           # "Icarus Verilog version 13.0 (stable) (v13_0)"
+imaj=$(printf '%s' "$iver" | sed -n 's/^Icarus Verilog version \([0-9][0-9]*\)\..*/\1/p')
+if ! command -v vvp > /dev/null 2>&1 || [ -z "$imaj" ]; then
+    bad reset_x "Icarus Verilog (iverilog and vvp) is not on PATH"
+elif [ "$imaj" -lt 13 ]; then
+    bad reset_x "Icarus Verilog 13 or later is needed; PATH gives '$iver'"
+elif ! iverilog -g2012 -s tb_reset_x -o "$OUT/tb_reset_x.vvp" rtl/*.sv rtl/tests/tb_reset_x.sv \
+        > "$OUT/reset_x_build.log" 2>&1; then
+    nerr=$(grep -c ': error:' "$OUT/reset_x_build.log")
+    bad reset_x "Icarus did not elaborate the logic: $nerr errors (see $OUT/reset_x_build.log)"
+else
+    timeout 300 vvp -n "$OUT/tb_reset_x.vvp" > "$OUT/reset_x.log" 2>&1
+    rc=$?
+    xfig=$(grep -E '^reset_x_outputs = [0-9]+$' "$OUT/reset_x.log" | head -1 | awk '{print $3}')
+    if [ $rc -ne 0 ]; then
+        xfig=""
+        bad reset_x "vvp exited $rc (see $OUT/reset_x.log)"
+    elif [ -z "$xfig" ]; then
+        bad reset_x "vvp printed no reset_x_outputs (see $OUT/reset_x.log)"
+    elif [ "$xfig" -eq 0 ]; then
+        ok reset_x
+    else
+        sed -n 's/^unknown /reset_x: unknown after reset: /p' "$OUT/reset_x.log" >&2
+        bad reset_x "$xfig outputs or register reads hold an unknown bit after reset (see $OUT/reset_x.log)"
+    fi
+fi
+
 printf '%s' "$figs"
 echo "yosys_cells = $cells"
+[ -z "$xfig" ] || echo "reset_x_outputs = $xfig"
 echo "failures = $fail"
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
