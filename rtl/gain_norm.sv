@@ -540,7 +540,10 @@ module gain_norm #(
                                       end
                                 default: if ((walk_up && e >= 5'sd6) || (!walk_up && e <= -5'sd6)) begin
                                           wph  <= 2'd0; cnt <= '0;
-                                          if (nw == 5'(NWALK - 1)) st <= qk ? G_DIV_G : G_DIV_OFF;
+                                          if (nw == 5'(NWALK - 1)) begin
+                                              if (qk) st <= G_DIV_G;      // quick: offset kept
+                                              else    st <= G_DIV_OFF;
+                                          end
                                       end
                             endcase
                         end
@@ -559,7 +562,8 @@ module gain_norm #(
                                 G_DIV_G:  st <= G_DIV_KP;             // r_g  <= q_sat (g_we)
                                 G_DIV_KP: st <= G_DIV_KI;             // r_kp <= q_sat (kp_we)
                                 default:  begin                       // r_ki <= q_sat (ki_we)
-                                    st <= qk ? G_DONE : G_DIV_TAU;    // quick: tau and offset kept
+                                    if (qk) st <= G_DONE;             // quick: tau and offset kept
+                                    else    st <= G_DIV_TAU;
                                 end
                             endcase
                         end

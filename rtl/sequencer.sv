@@ -444,7 +444,8 @@ module sequencer #(
                         fpend <= 11'h7FF & ~band_fail & ~(11'd1 << ri_n);
                         fst <= F_ROW;
                     end
-                    F_ROW: fst <= (fpend == '0) ? F_IDLE : F_OP;
+                    F_ROW: if (fpend == '0) fst <= F_IDLE;
+                           else             fst <= F_OP;
                     F_OP:  if (fol_done) fst <= F_DIV;
                     F_DIV: if (fgrant) fst <= F_HOP;
                     default: if (fgrant && !fmoved) begin         // F_HOP: written now (fw_we)

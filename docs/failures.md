@@ -918,3 +918,15 @@ last. Figures are from the runs named.
     merged logic's ports before the first clock edge (the coarse code reads 32 where the table in
     flops gave 0, as the table's branch found), against the deck's uic initial conditions made for
     the older start. Not fixed; pending lomvar:spec:model_relock and model_trajectory at ss.
+
+111. **The logic did not elaborate in Icarus, so no four-state reset test could run** (bench
+    `logic`, check `reset_x`, issue 33; Icarus Verilog 13.0). `iverilog -g2012` stopped on
+    `lomvar_core` with five "This assignment requires an explicit cast": three assignments in
+    `rtl/gain_norm.sv` and `rtl/sequencer.sv` gave an enum state a conditional between two of its
+    constants (`st <= qk ? G_DIV_G : G_DIV_OFF;`), which Icarus types as the enum's base integer;
+    Verilator and Yosys's read_slang take it. The bench's random-reset checks run in Verilator,
+    two-state, which cannot show an unknown. Fix: the three assignments as if/else. Runs of the
+    bench: 129 passed, 1 failed (reset_x, no figure) before the fix; 130 passed after it,
+    `reset_x_outputs` = 0, every loop figure the same, `yosys_cells` 12,565 -> 12,551 (the same
+    logic: Yosys's equiv_simple proves every point of the old and new core equal but the table's
+    latches, which it does not reach, and whose inputs it proves).

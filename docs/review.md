@@ -63,3 +63,4 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs PS-1 to PS-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs PS-1 to PS-10 (no planted fault) |
 | Q11 | the precharge released before the chip's reference settles | the one-shot precharges only for a `vdd` ramp within 1.7 us, else `vref` must stand 5.3 ms first (datasheet, ports and section 11, worked out from the netlist's values); pending `Q11` | pending |
 | Q12 | lock waits on the zero's tail | seen in run R-5's transistor lock (`docs/plots/lock_transient.png`); pending `Q12` | pending |
+| issue 33 | no four-state reset test | bench logic's check `reset_x`: `lomvar_core` in Icarus 13, every variable without a reset x, each port and register read 8 `ckr` edges after release (row `logic_reset_x`, `reset_x_outputs` = 0) | met (bench logic) |

@@ -1,10 +1,11 @@
 # rtl/: Lomvar's loop logic
 
 Synthesisable SystemVerilog, one module a file, no `initial` and no delays in design code, one
-clock per `always` block. It is read by Verilator (lint `-Wall` clean) and by Yosys through
-`read_slang`. The plan is the Lomvar architecture, sections 1 and 3 to 6; the findings it answers
-are the design review's R1 to R4, R6 to R9, R11, R12 and S3. Ports (below) and the register map
-(docs/datasheet.md, section 2) are the interface contract fixed by the lead.
+clock per `always` block. It is read by Verilator (lint `-Wall` clean), by Yosys through
+`read_slang` and by Icarus Verilog 13 (`iverilog -g2012`). The plan is the Lomvar architecture,
+sections 1 and 3 to 6; the findings it answers are the design review's R1 to R4, R6 to R9, R11, R12
+and S3. Ports (below) and the register map (docs/datasheet.md, section 2) are the interface
+contract fixed by the lead.
 
 ## Modules
 
@@ -272,10 +273,15 @@ wrappers, the Yosys read and generic synthesis (it prints `yosys_cells`), one Ve
 `--x-initial unique` and run from Verilator's random reset (`+verilator+rand+reset+2
 +verilator+seed+1`: every check again prefixed `rr_`, and `rr_figures_same`), and the cosim build
 and smoke run.
-It prints the loop's figures, `yosys_cells`, `failures = M` (every check of every part; a check
-or figure that prints nothing counts as failed) and last `N passed, M failed`. Products go to
-`build/rtl/` (one core: `--build-jobs 1`, make -j 1). `tb_loop +debug` prints each race of the
-first 3.2 ms; `+dbg_t0=T0 +dbg_t1=T1` (ns) prints e, code and integrator each cycle in a window.
+Last, check `reset_x` runs `tests/tb_reset_x.sv` in Icarus Verilog 13, four-state (every variable
+without a reset starts x), with the three clocks running and the reset released at 20 ns, reads
+every output port and register address 8 `ckr` edges later and counts those with an x or z bit
+(`reset_x_outputs`, 0 to pass; no figure if the logic does not elaborate).
+It prints the loop's figures, `yosys_cells`, `reset_x_outputs`, `failures = M` (every check of
+every part; a check or figure that prints nothing counts as failed) and last `N passed, M failed`.
+Products go to `build/rtl/` (one core: `--build-jobs 1`, make -j 1). `tb_loop +debug` prints each
+race of the first 3.2 ms; `+dbg_t0=T0 +dbg_t1=T1` (ns) prints e, code and integrator each cycle in
+a window.
 
 Unit checks in `tests/tb_core.sv` (the first cut's, on the contract's map; a preset start):
 
