@@ -137,7 +137,8 @@ folder (`model/README.md`; a test corner is `tests/cases/model_tt`). Every bench
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on this kind of machine, with the ASAP7
-kit under `$PDK_ROOT`, ngspice 45, Verilator and Yosys; the flow needs OpenROAD-flow-scripts in
+kit under `$PDK_ROOT`, ngspice 45, Verilator, Yosys and Icarus Verilog 13 (the logic bench's
+four-state reset test); the flow needs OpenROAD-flow-scripts in
 `$FLOW_HOME`). It judges every row of the specification
 from the locked limits (`signoff/lomvar.limits.toml`, an unchanged copy of the lock) and the
 project's benches (`signoff/lomvar.toml`). Its last line is the verdict: only SIGNOFF PASS is signed
