@@ -62,7 +62,13 @@ differ from the corner's (design review M4: stage 2 restores vreg's level to vdd
    at 5.0 GHz cal at each other supply, in the seed's own transient (the same draw; step 2). At
    another supply s and code point p:
      mean(s, p)  = mean over the 40 seeds at the corner's vdd + (nominal(s, p) - nominal(vdd, p))
+                   + dc_s
      sigma(s, p) = sigma at the corner's vdd + sd_s
+   dc_s: the check seeds' mean shift at 5.0 GHz cal less the copies' nominal shift there. The
+   copies hold the DCO at the corner's vdd (only OBUF moves), the check seeds move the whole
+   deck's vdd (the code bits' level into the DCO's drivers, ckd's and the dummies' second stages)
+   and read their own transient; dc_s carries that share (and the step's) to every code point
+   (ff, run DU-1: -0.19 points at 0.665 V; tt and ss within 0.04).
    sd_s: the sample sigma over the N_CHECK seeds of each seed's own duty shift (duty at s minus
    duty at the corner's vdd, 5.0 GHz cal). The sigma of a sum is at most the sum of the sigmas,
    so sigma(s, p) does not understate the spread at s as long as the shift's spread is no larger
@@ -83,6 +89,7 @@ or hhi):
                                       offset in fine LSB
   duty_chk_shift_vNNNN_pct, duty_chk_sd_vNNNN_pct   (other supplies) mean and sample sigma of the
                                       check seeds' duty shift from the corner's vdd, 5.0 GHz cal
+  duty_chk_dco_vNNNN_pct              dc_s (step 4)
   duty_chk_seeds                      N_CHECK
   ph0_duty_mean_P_pct                 the ring node's own duty at vref/2 (diagnosis)
   f_nom_P_ghz                         the nominal frequency at the code point (interpolated)
@@ -145,6 +152,10 @@ VDD_SETTLE = 80e-12     # after a vdd step (5 ps RC): OBUF's delay is 23-42 ps (
 NOM_CYCLES = 3          # the nominal run's cycles a code point, their spread printed
 COPY_SLACK = 0.1        # periods: the copies' edges (other supplies) come a few ps off clk_out's
 CODE_MAX_STEP = 5e-12   # the code search's step cap: OBUF's 10 ps edges aborted ngspice at 8 ps
+END_TOL = 0.1e-12       # the deck prints a segment's end (the time point at which it stopped on
+                        # the last counted edge) to 6 digits, 0.01 ps near 1 ns: an edge within
+                        # a few fs of that point read as past the end (run DU-1, tt, wires = 2,
+                        # seed 1117). The next segment's edges come 100 ps or more later
 NGSPICE_TIMEOUT = 360   # seconds a seed's transient (nine code points); a hung run is an error
 SUPPLIES = (0.665, 0.70, 0.735)   # vdd (V): the supply range's ends and middle, each run
 N_CHECK = 8             # seeds run also at 5.0 GHz cal at every other supply (the first of SEEDS)
@@ -377,7 +388,7 @@ def run_one(workdir, seed, header, netlist, codes, vref, segs, mm=1, copies=None
     for k, s in enumerate(segs):
         per = 1 / codes[s["tag"]][2]
         what = "%s, segment %d (%s, %.3f V)" % (name, k, s["tag"], s["v"])
-        t_from, t_to = t0 + s["set"], ends[k]
+        t_from, t_to = t0 + s["set"], ends[k] + END_TOL
         dut, spread, f_meas, e0 = duty_of(d[:, 0], d[:, 1], s["v"] / 2, t_from, t_to, s["ncyc"], per,
                                           what + " clk_out")
         dph = duty_of(d[:, 0], d[:, 2], vref / 2, e0 - 0.25 * per, t_to, s["ncyc"], per, what + " ph0")[0]
@@ -388,7 +399,7 @@ def run_one(workdir, seed, header, netlist, codes, vref, segs, mm=1, copies=None
             r["duty_b"] = duty_of(d[:, 0], d[:, 4], copies[1] / 2, e0 - COPY_SLACK * per,
                                   t_to + COPY_SLACK * per, s["ncyc"], per, what + " clk_b")[0]
         res.append(r)
-        t0 = t_to
+        t0 = ends[k]
     return res
 
 
@@ -443,6 +454,10 @@ def main():
     dm.write_spiceinit(nd)
     t1 = time.time()
     segs = point_segs(NOM_CYCLES)
+    # the run stops at clk_out's last counted edge; the copies' edges come up to COPY_SLACK of a
+    # period later (the one on the lower supply lags: run DU-3, tt, doubled wires, 2.5 GHz), so
+    # the last segment runs on that long
+    segs[-1]["tail"] = COPY_SLACK * per(points[-1])
     nres = run_one(nd, 1, header, netlist, codes, vref, segs, mm=0, copies=others, name="nominal")
     nom, nph0 = {}, {}
     for s_, r in zip(segs, nres):
@@ -496,9 +511,13 @@ def main():
                 raise BenchError("%d check seeds at %.3f V, %d expected" % (len(chk[v]), v, N_CHECK))
             sd_v = float(np.std(chk[v], ddof=1))
             sh_v = float(np.mean(chk[v]))
+        # the copies hold the DCO at the corner's vdd, the check seeds run the whole deck at v:
+        # their mean shift less the copy's at the check point (the DCO's own share of the
+        # supply's effect, and the step's) moves every code point's mean (docstring, step 4)
+        dc_v = 0.0 if v == vdd else sh_v - (nom[(CHECK_PT, v)] - nom[(CHECK_PT, vdd)])
         lo_v, hi_v = math.inf, -math.inf
         for pt in points:
-            m = mean[pt] + nom[(pt, v)] - nom[(pt, vdd)]
+            m = mean[pt] + nom[(pt, v)] - nom[(pt, vdd)] + dc_v
             s_ = sig[pt] + sd_v
             t = pt.split("_")[0]
             if m - 3 * s_ < lo:
@@ -512,7 +531,8 @@ def main():
         for pt in points:
             per_v.append(("duty_nom_%s_%s_pct" % (pt, vtag(v)), nom[(pt, v)]))
         if v != vdd:
-            per_v += [("duty_chk_shift_%s_pct" % vtag(v), sh_v), ("duty_chk_sd_%s_pct" % vtag(v), sd_v)]
+            per_v += [("duty_chk_shift_%s_pct" % vtag(v), sh_v), ("duty_chk_sd_%s_pct" % vtag(v), sd_v),
+                      ("duty_chk_dco_%s_pct" % vtag(v), dc_v)]
             log("vdd %.3f V: check seeds' duty shift at 5.0 GHz cal %.4f %% mean, %.4f %% sigma; nominal "
                 "shift %.4f %%" % (v, sh_v, sd_v, nom[(CHECK_PT, v)] - nom[(CHECK_PT, vdd)]))
     for t, _ in TARGETS:

@@ -919,6 +919,92 @@ last. Figures are from the runs named.
     flops gave 0, as the table's branch found), against the deck's uic initial conditions made for
     the older start. Not fixed; pending lomvar:spec:model_relock and model_trajectory at ss.
 
+## The duty at the codes the loop runs (issue 32, 2026-12-23 and 24)
+
+110. **Output duty below 45 % at the codes the loop runs; the fix found moves the transistor loop's
+    lock out** (rows `duty_low`, `duty_high`, `lock`; benches `buffer`, `loop`; issue 32; not
+    fixed). The buffer bench read each target in the upper half of the band whose fine-32 point
+    lay just above it (tt, 5.0 GHz: band 8, fine 54), while band search runs the loop in the next
+    band at fine 20-35 and the tracker holds fine codes 9 to 54 before it hops. With the bench
+    reading band search's band, calibration's fine code and the tracker's two outermost codes at
+    0.665, 0.70 and 0.735 V (run DU-0, wires = 1), `duty_low` missed at every corner: 44.64 /
+    44.36 / 44.58 % at tt / ss / ff, each at 5.0 GHz, fine 9, 0.665 V. Causes: (1) `clk_out`'s
+    duty rose about 0.035 point a fine LSB (1.6-1.7 points from fine 9 to 54): a fine cell's pmos
+    inverts while its node is above |Vtp|, so a cell on ph0 slows ph0's fall more than its rise,
+    and OBUF reads ph0 (on ph1 and ph2 the cells' effects cancel); (2) the duty rose about 1.1
+    points from 0.665 to 0.735 V through stage 2's level restore; (3) a sigma of 1.0-1.06 % (ring
+    and OBUF about 0.73 % each). Development runs, on a harness deck of DCO + OBUF at static codes
+    (nominal unless named): DX-1, the spread split at tt, 5 GHz; DX-2, OBUF sizes against the
+    supply's effect (stage 1 10/8 with stage 2 12/24: 0.78 point over the supply range against
+    1.14; a stage 3 of 36 fins brought it back to 1.10); DX-3, fine cells and where they sit (per
+    fF of linear load at 5 GHz, tt: +0.39 point of duty on ph0, -0.60 on ph1, +0.46 on ph2; an
+    SLVT pmos cell alone: 1.42 coarse units of fine range at ss and a ring 27 % faster at band 0);
+    DX-4, fixed loads on ph0; DX-5 and DX-6, stage 2's nmos fins and the final cells. Attempts:
+    - Fine cells on ph1 and ph2 only (pmos 4 fins, so the band overlap held: 3 fins left 9.7 % at
+      ss, run DK-1), OBUF 8/8, 12/20. The duty was flat in the fine code and both rows held with
+      1.05-1.9 points of margin (run DU-1, every corner, both wire loads), but ph0 became the
+      lighter node: a coarse unit on ph0 weighed 1.5-2 times one on ph1 or ph2 at the 5 GHz band
+      (band steps 5.0 and 10.5 ps in turn at tt), the band offsets the tracker learns at
+      calibration differed from band to band (16 and 33 LSB at N = 18 and 19), and the model lost
+      lock once on the 100 C ramp at tt, N = 15 (run DR-1, row `tracking`). Not kept.
+    - The coarse units on ph1 and ph2 only as well: the bands even, but band 63 at ff 2.44 GHz at
+      fine 11 (row range_low at the edge) and the nominal duty 3 points lower at 2.5 GHz than at
+      5 GHz. Not kept.
+    - A fixed dummy of 21 fine cells on ph0: the bands even (7.5-8.7 ps), the top of the range
+      4.47-4.57 GHz at ss with doubled wires (row range_high missed). Not kept.
+    - The fine cells on all three nodes, ph0's 21 a cell of their own whose pmos and nmos both
+      switch on with the bit (its own RVT 1/1 inverter makes the true bit on vreg; pmos and nmos
+      SRAM-flavour, 1 fin each, so its step is 1.1 times the others'), so they load ph0's whole
+      swing and the duty moves 0.15 point from fine 9 to 54; an always-on load on ph0 (pmos RVT 8,
+      nmos LVT 14 fins) makes up what the lighter cells leave, so the bands step as before
+      (7.7-8.6 ps at bands 5-10, tt); OBUF 8/8, 12/25, 18/18, 54/54 (the dummies 8/8, 2.04 fF);
+      44 devices more in the DCO (415). The duty rows held at every corner and both wire loads
+      (run DU-3: `duty_low` 46.37 / 47.10 / 45.95 % at tt / ss / ff with wires = 1, 46.36 /
+      46.69 / 45.83 % with wires = 2; `duty_high` 53.48 / 54.00 / 52.79 % and 53.57 / 54.24 /
+      52.82 %; sigma 0.86-1.00 %), and with stage 2's nmos at 28 fins (run DR-2: benches dco,
+      model and compare) range, overlap, bandwidth, peaking, jitter, relock and tracking held at
+      every corner (tt, wires = 1: fmin 1.431 GHz, fmax 7.774 GHz, overlap 46.1 %; ss with doubled
+      wires 0.833 / 6.051 GHz, overlap 33.7 %; model jitter 4.05 ps; compare relock_err 10.3 %).
+      But the whole transistor loop at tt missed `lock` (run DL-2, wires = 1: lock flag 197.2 ns
+      after `run`, TDC error up to 3 LSB in the last 32 cycles), where the circuit as it stands
+      locks (run DL-1, the same bench the same day: 145.3 ns, error within 1 LSB). Not kept.
+    Why the lock moved: both loops pull in with the TDC saturated at -8, where the filter takes 4 Kp
+    (about 62-64 MHz off, 7 LSB of phase a reference cycle), and the phase crosses zero one sample
+    late. On the present DCO the last sample before the crossing read -6, the next +1, and the
+    overshoot peaked at +7; on the attempt's DCO (K_fine 6.35 MHz a LSB at the preset, band 8 fine
+    32.03, against 7.05 MHz at band 9 fine 22.04) it read -4, then +3, and the overshoot reached +8
+    twice: the 4 Kp boost then kicked the loop 60 MHz the other way, the error swung to -5, and the
+    integrator's tail held it at +2 to +3 for about 50 ns and at +1 to +2 after (fresh errors: -8
+    x 8, -4, 3, 8, 8, 6, -1, -5, -5, -4, -3, -2, 0, 1, 1, 2 x 6, 3 x 3, 2 x 3, 1 x 7, 2 x 3, 1 x 7,
+    0 x 4 at the run's end). Where the crossing lands is set by the start phase
+    and the saturated step to within a few ps, so whether the pull-in's overshoot saturates the TDC
+    is a matter of a few ps: the lock row's margin at tt is one LSB on the present DCO (overshoot
+    +7 of 8), and any change that moves the ring's frequencies (any duty fix does, through ph0's
+    load) may push it over. The lock's dependence on the pull-in overshoot (design review Q12: the
+    integrator takes Ki on saturated samples; no bound on the overshoot) has to be fixed in the
+    logic before the DCO and OBUF can change; pending duty_low and Q12.
+    Bench faults found on the way:
+    - fixed: the buffer bench's derived duty at another supply took the nominal copies' shift,
+      which holds the DCO at the corner's vdd; the check seeds, which move the whole deck's vdd,
+      shifted 0.19 point further at ff (0.665 V, run DU-1): their mean shift less the copies' now
+      moves every code point there;
+    - fixed: the buffer bench read a segment's end, printed to 6 digits, 1 fs before the edge the
+      deck had stopped on (tt, wires = 2, seed 1117, run DU-1): the run failed; a 0.1 ps
+      tolerance now, and the last segment runs a tenth of a period on for the copies' edges;
+    - not fixed (pending meas_td_first_crossing): ngspice 45's `meas ... when ... td=T` misplaces
+      the first crossing after T when T falls within about a step before it (0.39 ps late at ff,
+      band 0, a 2.27 ps step) and misses it when T falls just after the step's start: on the
+      attempt's DCO the model bench's DCO deck read a period 0.35 % long and stopped on its own
+      cross-check at ff and at ss with doubled wires (run DR-2 ran with the window from the second
+      crossing); on the present DCO no run has stopped on it;
+    - not fixed: the model bench's regulator step checks vreg steady over the whole 100 ns before
+      the step, the transient's own start from the operating point included: at ss with the
+      attempt's DCO load (92 uA) vreg moved 13 uV in its first 20 ns (the check allows 10 uV),
+      under 1 uV after 40 ns (run DR-2 read the second half of that time); the present DCO's load
+      has not tripped it (pending meas_td_first_crossing).
+
+## The logic in Icarus (issue 33, 2026-12-24)
+
 111. **The logic did not elaborate in Icarus, so no four-state reset test could run** (bench
     `logic`, check `reset_x`, issue 33; Icarus Verilog 13.0). `iverilog -g2012` stopped on
     `lomvar_core` with five "This assignment requires an explicit cast": three assignments in

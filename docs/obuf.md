@@ -71,10 +71,56 @@ This is the buffer alone on an ideal input. The specification's duty rows are ju
 bench below: the ring node's own duty and edge shape there add to these figures. Not run here:
 3.75 GHz, a real ring waveform, doubled wire load.
 
-## Buffer bench: DCO + OBUF (rows duty_low, duty_high)
+## Buffer bench: DCO + OBUF at the codes the loop runs (rows duty_low, duty_high)
 
-(This describes the first method; the present one, one transient a seed, is under "Fourth bench
-method" at the end.) `benches/buffer.py`, signoff command bench `buffer` (cells: the five DCO leaves and `obuf`). The
+`benches/buffer.py` (its docstring has every step and figure), signoff command bench `buffer`
+(cells: the DCO leaves and `obuf`). Its deck is the plain `benches/buffer.sp`: the DCO level with
+its code sources, ph0 into OBUF, 20 fF x cscale on `clk_out`, 2 fF x cscale on `ckd`; the script
+writes only the deck's include (seed, corner, leaves, mm, the segments). Per corner, in one run:
+
+1. The codes the loop runs, at the corner, nominal devices, from the DCO deck with the same load:
+   for 2.5, 3.75 and 5.0 GHz, band search's band (the highest coarse code still fast at fine 11),
+   the fine code calibration stores there (the target's code, rounded), and the outermost fine
+   codes of the tracker's dither at its hop thresholds (9 and 54 while the band's offset is under
+   39 LSB; `rtl/tracker.sv`): nine code points.
+2. 40 named seeds (the same at every corner), one transient a seed: the nine code points in turn
+   on the same draw, each read over one settled cycle; the first 8 seeds also at 5.0 GHz at the
+   two other supplies of 0.665, 0.70 and 0.735 V.
+3. Duty at `clk_out`'s crossings of vdd/2. At the corner's vdd: mean and sigma over the 40 seeds
+   a code point. At the other supplies: the nominal shift from two more OBUFs on their own supply
+   driven by a copy of ph0, plus the check seeds' mean shift less the copies' (the share of the
+   DCO's drivers and dummies, which the copies hold at the corner's vdd: -0.11 point at ff,
+   0.665 V, within 0.03 elsewhere in DU-4), and the check seeds' spread added to sigma (derived,
+   not a 40-seed measurement there).
+
+`duty_lo_pct` and `duty_hi_pct` are the least mean - 3 sigma and the largest mean + 3 sigma over
+the nine code points and three supplies.
+
+Run DU-4: `signoff sim signoff/lomvar.toml buffer --corner tt,ss,ff -j 3 [-D wires=2]` on the
+circuit as it stands (OBUF 5/4, 6/12, 18/18, 54/54), both wire loads side by side, development
+session, 2026-12-24:
+
+| figure | tt, wires = 1 | ss, wires = 1 | ff, wires = 1 | tt, wires = 2 | ss, wires = 2 | ff, wires = 2 |
+|---|---|---|---|---|---|---|
+| `duty_lo_pct` (row duty_low, >= 45 %) | **44.64 (missed)** | **44.36 (missed)** | **44.46 (missed)** | **44.77 (missed)** | **44.09 (missed)** | **44.23 (missed)** |
+| `duty_hi_pct` (row duty_high, <= 55 %) | 53.77 | 53.83 | 53.27 | 53.63 | 54.02 | 53.23 |
+| mean over the nine code points, corner vdd, 40 seeds | 48.42-50.10 | 47.55-49.62 | 48.68-50.29 | 48.46-50.11 | 47.50-49.60 | 48.54-50.12 |
+| sigma over the nine code points | 0.94-1.06 | 1.02-1.08 | 0.92-1.02 | 1.00-1.02 | 0.99-1.14 | 0.92-1.05 |
+| nominal duty, nine code points x three supplies | 47.63-50.44 | 47.38-50.44 | 47.62-50.16 | 47.66-50.48 | 47.33-50.86 | 47.35-50.02 |
+| band, calibrated fine code at 2.5 / 3.75 / 5.0 GHz | 32,28.79 / 17,22.01 / 9,23.22 | 18,36.85 / 9,12.41 / 3,33.88 | 56,18.73 / 31,30.91 / 19,20.68 | 29,11.15 / 15,18.39 / 8,15.61 | 16,34.19 / 7,38.47 / 2,44.82 | 50,22.05 / 28,21.66 / 17,16.27 |
+| wall time (min), six corners side by side on 8 cores | 19.5 | 18.0 | 20.3 | 19.2 | 17.9 | 20.2 |
+
+Every least figure is at the tracker's low code (fine 9) and 0.665 V, at 5.0 GHz (ss with doubled
+wires: 3.75 GHz); every largest at 5.0 GHz and 0.735 V. `duty_low` misses at every corner and both
+wire loads (pending). The causes and the attempts at a fix are in `docs/failures.md` 110: the
+fine cells on ph0 load the top of its swing, so the duty rises about 0.035 point a fine LSB and is least at fine 9;
+stage 2's level restore moves it about 1.1 points over the supply range; sigma is about 1 %. A
+fix that met both rows moved the transistor loop's lock at tt out, and waits on the loop's
+pull-in (design review Q12).
+
+## The buffer bench's first method (superseded)
+
+`benches/buffer.py`, signoff command bench `buffer` (cells: the five DCO leaves and `obuf`). The
 deck is `benches/buffer.sp`, a plain ngspice deck: the DCO level with its code sources, `ph0` into
 OBUF, 20 fF x cscale on `clk_out`, 2 fF x cscale on `ckd`, and a `.control` loop that sets the
 codes of each frequency with `alter` and runs one transient each, writing `clk_out` and `ph0`. It
