@@ -98,7 +98,8 @@ the nine code points and three supplies.
 
 Run DU-4: `signoff sim signoff/lomvar.toml buffer --corner tt,ss,ff -j 3 [-D wires=2]` on the
 circuit as it stands (OBUF 5/4, 6/12, 18/18, 54/54), both wire loads side by side, development
-session, 2026-12-24:
+session, 2026-12-24 (the clean-clone CI run R-8 of the same commit gave the same row figures to
+the digit, at 15.4-19.9 minutes a corner):
 
 | figure | tt, wires = 1 | ss, wires = 1 | ff, wires = 1 | tt, wires = 2 | ss, wires = 2 | ff, wires = 2 |
 |---|---|---|---|---|---|---|
