@@ -42,7 +42,7 @@ The IP is two views joined by 93 nets: the analog macro `lomvar` (`spice/lomvar.
 | port | dir | view | what | timing |
 |---|---|---|---|---|
 | `ref` | in | both | 250 MHz reference, rail to rail | 4.000 ns period; noise assumed at a -150 dBc/Hz floor (section 10) |
-| `clk_out` | out | analog | 2.5-5.0 GHz output clock, N x 250 MHz, into 20 fF | duty 50 +- 5 % at every corner with mismatch (section 4, duty rows) |
+| `clk_out` | out | analog | 2.5-5.0 GHz output clock, N x 250 MHz, into 20 fF | duty 44.09-54.02 % with mismatch at the codes the loop runs, every corner and supply; under the specification's 45 % at the tracker's low fine code at 0.665 V (section 4, duty rows; run R-8) |
 | `rst_n` | in | logic | asynchronous reset, active low | released into `ckr` and `ref` through two flops each (two edges) |
 | `ckr` | out | both | the register clock: `ref`'s falling edge retimed by the DCO (about 2.0 ns + 2 DCO periods after `ref` rises) | 4 ns mean period; a cycle can be one DCO period short during band search, so the logic is timed at 2.5 ns (section 6) |
 | `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | logic | register write, taken at the `ckr` rising edge where `reg_we` is high | synchronous to `ckr`: valid from 0 to 1,000 ps after the `ckr` edge (the flow's constraint) |
