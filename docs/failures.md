@@ -983,6 +983,29 @@ last. Figures are from the runs named.
     load) may push it over. The lock's dependence on the pull-in overshoot (design review Q12: the
     integrator takes Ki on saturated samples; no bound on the overshoot) has to be fixed in the
     logic before the DCO and OBUF can change; pending duty_low and Q12.
+    Fifth attempt (2026-12-24, branch `i32`, commit b9865b6, not on main): the fourth attempt's DCO
+    and OBUF with the loop filter's conditional integration (design review Q12: while the loop
+    pulls in and no change's pull-in runs, a saturated sample leaves the integrator as it is, for
+    at most 32 such samples until the next lock) and the model bench's two fixes below. A
+    discrete-time replay of the pull-in (the phase from the fine code with two reference cycles'
+    delay, a 7 ps TDC step, the design gains; a development script) gave DL-2's shape, and with the
+    integrator held no tail past 1 LSB. Logic bench: 130 of 130 checks, `yosys_cells` 12,600
+    (12,551 before). Its clean-clone CI, run R-10 (2026-12-24, both sign-off runs side by side):
+    the transistor loop locked at tt at both wire loads (lock flag 133.1 / 125.2 ns after `run`,
+    errors within 1 LSB over the last 32 cycles; fresh errors at wires = 1: -8 x 8, -5, 2, 6, 7,
+    6, 5, 3, 2, 0, 0, then -1 to 0), both duty rows held with wires = 2 at every corner (45.83-54.24
+    %), model_relock was met at ss with wires = 1 as well (14.28 %; the compare deck ran through its
+    uic start), jitter 4.06 / 4.46 ps. But the model bench at ss with doubled wires stopped on its
+    own check of the regulator's step ("the dn step starts at 0.611961 V, the DC run gave 0.612442
+    V", 0.48 mV against the 20 uV it allows, the DCO's load 92.3 uA + 458.2 uA/V), so every model
+    row at ss with wires = 2 had no value (SIGNOFF FAIL at wires = 2) where the circuit on main
+    measures them. Read from that run's files: the step run at 0.735 V sat at 0.611960-0.611961 V
+    over its whole 100 ns before the step, within 22 uV of the DC run's point at 0.665 V (0.611939
+    V), while the DC run put 0.735 V at 0.612442 V, 0.50 mV higher (the regulator's DC rejection
+    at tt, -56 dB in run R-9, gives about 0.1 mV for 70 mV); the suspect is the DC run's point at
+    0.735 V (its sweep's state, such as the precharge switch's), not checked. Not landed: that is
+    not resolved, and a row measured on main may not go unmeasured (issue 32); the rest of R-10
+    (wires = 1's DCO, TDC, divider and logic benches) had not ended when this was written.
     Bench faults found on the way:
     - fixed: the buffer bench's derived duty at another supply took the nominal copies' shift,
       which holds the DCO at the corner's vdd; the check seeds, which move the whole deck's vdd,
