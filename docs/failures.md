@@ -1002,8 +1002,12 @@ last. Figures are from the runs named.
     measures them. Read from that run's files: the step run at 0.735 V sat at 0.611960-0.611961 V
     over its whole 100 ns before the step, within 22 uV of the DC run's point at 0.665 V (0.611939
     V), while the DC run put 0.735 V at 0.612442 V, 0.50 mV higher (the regulator's DC rejection
-    at tt, -56 dB in run R-9, gives about 0.1 mV for 70 mV); the suspect is the DC run's point at
-    0.735 V (its sweep's state, such as the precharge switch's), not checked. Not landed: that is
+    at tt, -56 dB in run R-9, gives about 0.1 mV for 70 mV). The DC run's deck, rerun by hand
+    from that run's folder with its operating points in another order (development session):
+    `op` at 0.735 V first gave 0.611963 V, then 0.665 V 0.611939 V, then 0.735 V again 0.612442 V.
+    So the regulator has two operating points at 0.735 V there, and the DC run's `op` reaches
+    the upper one from its 0.665 V guess; which element holds the second state (the precharge
+    switch's hysteresis is the suspect) is not checked. Not landed: that is
     not resolved, and a row measured on main may not go unmeasured (issue 32); the rest of R-10
     (wires = 1's DCO, TDC, divider and logic benches) had not ended when this was written.
     Bench faults found on the way:
