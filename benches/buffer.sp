@@ -10,7 +10,7 @@
 *   .option seed=S                  the seed's draw of delvtrand (ngspice keeps the first seed,
 *                                   so it comes before the header's seed=1)
 *   .include <corner header>        models, .temp, vdd, vref, cscale, cwire, sigvt1 (signoff's)
-*   .include <leaf netlist>         dco_stage dco_cunit dco_fcell dco_cbuf dco_dummy dco_drv
+*   .include <leaf netlist>         dco_stage dco_cunit dco_fcell dco_fcell0 dco_fload dco_cbuf dco_dummy dco_drv
 *                                   dco_fdrv obuf
 *   .param mm=1 copies=0|1 vdda=A vddb=B
 *                                   mm = 1: every device of the DCO and OBUF takes its delvtrand,

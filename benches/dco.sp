@@ -8,7 +8,7 @@
 * dco_points.inc holds, in this order:
 *   .option seed=N                       only for a mismatch run (before the header's seed=1)
 *   .include <corner header>             models, .temp, vdd, vref, cscale, cwire, sigvt1 (signoff's)
-*   .include <leaf netlist>              dco_stage dco_cunit dco_fcell dco_cbuf dco_dummy dco_drv
+*   .include <leaf netlist>              dco_stage dco_cunit dco_fcell dco_fcell0 dco_fload dco_cbuf dco_dummy dco_drv
 *   .param mm=0|1                        nominal devices, or a mismatch sample of the seed
 *   .param standin=1|0                   ph0 and ckd loads below, or the file's own load
 *   .param tramp=T                       en's rise time, 10 steps of the (first) point

@@ -18,8 +18,11 @@
 * the switched-off coarse units start at vxoff, their settled voltage as in the running loop
 * (below); those of the units switched on start at 0 V and follow their node within the first
 * cycle.
-* Frequency: the mean period of ncyc cycles of ph0 (swinging 0..vreg) from its first mid-rail crossing after tmeas
-* (either way) to the crossing 2 ncyc later (the same way); tmeas leaves the switched-on coarse
+* Frequency: the mean period of ncyc cycles of ph0 (swinging 0..vreg) from its second mid-rail crossing after tmeas
+* (either way) to the crossing 2 ncyc later (the same way). Not the first: ngspice 45's
+* `meas ... when ... td=T` misplaces the first crossing after T when T falls within about a step
+* before it and misses it when T falls just after a step's start (0.39 ps late at ff, band 0, a
+* 2.27 ps step; docs/failures.md, 110). tmeas leaves the switched-on coarse
 * units' nets a cycle to reach their periodic state. For a schedule the script reads the same
 * from ph0 and i(vreg) as written to dco_wave.txt, for each segment from its own start plus its
 * settling (benches/model_meas.py, dco_measure). Trap at a fixed
@@ -174,8 +177,8 @@ Cckd ckd 0 {2f*cscale}
 .csparam vhalf={vregv/2}
 .control
 tran $&tstep $&tstop 0 $&tstep uic
-let nend = 1 + 2*ncyc
-meas tran ta when v(ph0)=$&vhalf cross=1 td=$&tmeas
+let nend = 2 + 2*ncyc
+meas tran ta when v(ph0)=$&vhalf cross=2 td=$&tmeas
 meas tran tb when v(ph0)=$&vhalf cross=$&nend td=$&tmeas
 let tper = (tb - ta)/ncyc
 echo "tper = $&tper"
@@ -189,7 +192,7 @@ if settle > 0
   meas tran vx_ph0 avg v(xdco.xc4_0.x) from=$&ta to=$&tb
   meas tran vx_ph1 avg v(xdco.xc4_1.x) from=$&ta to=$&tb
   meas tran vx_ph2 avg v(xdco.xc4_2.x) from=$&ta to=$&tb
-  meas tran tra when v(ph0)=$&vhalf cross=1 td=$&trest
+  meas tran tra when v(ph0)=$&vhalf cross=2 td=$&trest
   meas tran trb when v(ph0)=$&vhalf cross=$&nend td=$&trest
   let tper_rest = (trb - tra)/ncyc
   echo "tper_rest = $&tper_rest"

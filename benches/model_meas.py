@@ -182,16 +182,16 @@ def _read_wave(path):
 
 
 def _window(t, v, i, vhalf, t0, ncyc):
-    """(ta, tb, mean current) of ncyc cycles of v (ph0) from its first mid-rail crossing after t0
-    (either way) to the crossing 2 ncyc later, as the deck's .meas reads them; None if the run
-    ends first."""
+    """(ta, tb, mean current) of ncyc cycles of v (ph0) from its second mid-rail crossing after t0
+    (either way) to the crossing 2 ncyc later, as the deck's .meas reads them (benches/model_dco.sp
+    says why the second); None if the run ends first."""
     b = v > vhalf
     idx = np.nonzero(b[:-1] != b[1:])[0]
     tc = t[idx] + (vhalf - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
     tc = tc[tc > t0]
-    if len(tc) < 2 * ncyc + 1:
+    if len(tc) < 2 * ncyc + 2:
         return None
-    ta, tb = tc[0], tc[2 * ncyc]
+    ta, tb = tc[1], tc[1 + 2 * ncyc]
     grid = np.concatenate(([ta], t[(t > ta) & (t < tb)], [tb]))
     ig = np.interp(grid, t, i)
     return ta, tb, float(np.sum(0.5 * (ig[1:] + ig[:-1]) * np.diff(grid)) / (tb - ta))
@@ -244,7 +244,7 @@ def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-
             v = DCO_VARIANTS[var]
             step = min(est.values()) / max(DCO_SPC, v["spc"])
             # the schedule: each segment's window (ph0's, as the deck's .meas reads it) starts
-            # within half a period of its settling time; the next code comes 5 % of a period
+            # within a period of its settling time (its second crossing); the next code comes 5 % of a period
             # after the window's latest end (a window from any of the six edge trains, within a
             # sixth, read 0,63 0.12 % fast at tt: the first cycle after a 0 -> 63 step had not
             # settled)
@@ -252,7 +252,7 @@ def dco_measure(points, rundir, header, netlist, vxoff, base=None, t_guess=120e-
             for j, (c, fi) in enumerate(seg):
                 lead = (DCO_SETTLE if j == 0 else DCO_SWITCH) * est[(c, fi)]
                 sched.append((t, c, fi))
-                t += (lead + (DCO_NCYC + 0.5) * est[(c, fi)]) * 1.05 + (DCO_EDGE if j else 0.0)
+                t += (lead + (DCO_NCYC + 1.0) * est[(c, fi)]) * 1.05 + (DCO_EDGE if j else 0.0)
             tstop = t
             tmeas = DCO_SETTLE * est[seg[0]]
             inc = (inc_head + ".param coarse=%d fine=%d vxoff=%.5f settle=0 trest=0\n" % (seg[0] + (vxoff,))
@@ -353,7 +353,7 @@ def dco_settle(rundir, header, netlist, log=None, vreg=None):
     inc_head = includes(header, netlist, ["dco.sp"]) + ".param vregv=%.6f\n" % vreg
     for var, v in enumerate(DCO_VARIANTS):
         step = est / max(DCO_SPC, v["spc"])
-        tstop = SETTLE_S + 1.6 * est * 1.05
+        tstop = SETTLE_S + 2.1 * est * 1.05
         inc = (inc_head + ".param coarse=%d fine=%d vxoff=0 settle=1 trest=%.5e\n" % (c, fi, DCO_SETTLE * est)
                + _code_sources(header_value(header, "vdd"), [(0.0, c, fi)])
                + ".param tstep=%.5e tstop=%.5e tmeas=%.5e ncyc=1\n" % (step, tstop, SETTLE_S)
@@ -782,7 +782,10 @@ def ldo_step(rundir, header, i0, gl, v_from, v_to, ldo_sp=LDO_SP):
                                [("i0", i0), ("gl", gl), ("vfrom", v_from), ("vto", v_to),
                                 ("tstep", LDO_STEP_T0), ("tstop", tstop), ("tmax", 1e-9)], "",
                                tstop, "regulator step", 1e-9)
-    before = v[t <= LDO_STEP_T0 - LDO_EDGE_S]
+    # steady over the second half of the time before the step: the transient starts from the
+    # operating point at ngspice's default tolerances, which the regulator's loop then settles
+    # (13 uV in the first 20 ns at ss with a 92 uA load, under 1 uV after 40 ns; docs/failures.md, 110)
+    before = v[(t >= 0.5 * LDO_STEP_T0) & (t <= LDO_STEP_T0 - LDO_EDGE_S)]
     if len(before) < 3 or np.ptp(before) > 1e-5:
         raise MeasError("regulator step: vreg not steady before the step (moves %.3g V; %s)"
                         % (np.ptp(before) if len(before) else float("nan"), rundir))

@@ -31,6 +31,17 @@
 // which no relock from a good row runs (20-60 cycles). Design failures: relock after the 100 C
 // ramp at ff.
 //
+// Conditional integration (design review Q12): while the loop pulls in or settles after a hop
+// (sat_fast) and no commanded change's pull-in runs, a saturated sample leaves I as it is, for at
+// most HOLD such samples until the next lock. A pull-in from the preset crosses the phase's zero
+// with the TDC saturated: had I taken Ki 8 on each of those samples, it would hold that bias past
+// the crossing, the overshoot saturated the TDC the other way, and the error stayed at +2..+3 LSB
+// for about 50 ns (docs/failures.md, 110 and 112). The proportional 4 Kp 8 does the pulling; I
+// moves only on the unsaturated samples near the crossing, where the linear loop is. HOLD bounds
+// it: a start further off than 4 Kp 8 pulls (its phase slips, the TDC's sign alternates) gets I
+// back after 32 saturated samples. In lock (sat_fast low) and in a change's pull-in (pull_in, which
+// takes 16 Ki instead) nothing changes.
+//
 // Fixed point: I and y carry FB = 16 fractional bits (R9 asks for >= 14). Kp is Q4.12
 // (0 .. 15.9998 fine LSB per TDC LSB, step 2.4e-4); Ki is Q0.16 (0 .. 0.99998, step 1.5e-5).
 //
@@ -46,7 +57,8 @@
 // Load (closed): I <- load_val at this edge (tracking hop, plan section 5), and this edge's code
 //     is already formed from load_val, so the fine code moves at the same edge as the coarse code.
 module pi_filter #(
-    parameter int FB = 16                 // fractional bits of I and y (>= 14)
+    parameter int FB = 16,                // fractional bits of I and y (>= 14)
+    parameter int HOLD = 32               // saturated samples that may leave I as it is, a pull-in
 ) (
     input  logic              clk,        // ckr
     input  logic              rst_n,
@@ -81,6 +93,8 @@ module pi_filter #(
     logic [1:0]           sat_run;        // fresh saturated samples of one sign in a row (to 3)
     logic                 sat_neg;        // their sign
     logic                 boost;
+    logic                 hold;           // this sample leaves I as it is (Q12, above)
+    logic [5:0]           held;           // saturated samples held since the last lock (to HOLD)
 
     always_comb begin
         neg    = e[4];
@@ -98,7 +112,9 @@ module pi_filter #(
         // e > 0 (late) subtracts, e < 0 (early) adds
         if (walk) y = walk_up ? i_w + (W'(2) <<< FB) : i_w - (W'(2) <<< FB);
         else      y = neg ? i_w + pterm : i_w - pterm;
-        i_sub  = neg ? i_w + iterm : i_w - iterm;
+        hold   = (mag == 4'd8) && sat_fast && !pull_in && (held < 6'(HOLD));
+        if (hold)     i_sub = i_w;
+        else          i_sub = neg ? i_w + iterm : i_w - iterm;
         if (i_sub < 0)          i_nxt = '0;
         else if (i_sub > I_MAX) i_nxt = (FB+6)'(I_MAX);
         else                    i_nxt = i_sub[FB+5:0];
@@ -130,6 +146,13 @@ module pi_filter #(
             else if (sat_run != 2'd3)                 sat_run <= sat_run + 2'd1;
             sat_neg <= neg;
         end
+    end
+
+    // held counts the held samples; it starts again at each lock and whenever the loop opens
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                           held <= '0;
+        else if (!closed || walk || !sat_fast) held <= '0;
+        else if (hold)                        held <= held + 6'd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -8,7 +8,7 @@
 * from vreg; en and the 69 code bits come from the logic at vdd and reach the ring and the banks
 * only through dco_drv and dco_fdrv (design review M1), so a step of vdd moves no load of the ring.
 *   ph0: the ring node that feeds the output buffer (outside, its only load is the buffer's
-*   first stage, an inverter of an RVT pmos and an SLVT nmos, 5/4 fins (spice/obuf.sp)); ckd: a buffered copy for the divider and retiming flop.
+*   first stage, an inverter of an RVT pmos and an SLVT nmos, 8/8 fins (spice/obuf.sp)); ckd: a buffered copy for the divider and retiming flop.
 * Ring: three dco_stage (NAND stages; en_r on stage 0, vreg on the others): ph2 -> ph0 -> ph1 -> ph2.
 * Equal loads on the three nodes: ph0 carries the ckd buffer here and the output buffer's first
 * stage outside; ph1 and ph2 each carry a dco_dummy (that inverter) and a dummy dco_cbuf.
@@ -16,7 +16,10 @@
 * dealt to ph0, ph1, ph2 in turn over the whole bank (unit u of the bank goes to node u mod 3),
 * so each node holds 21 units and each bit is spread within one unit of even.
 * Fine bank: cell i goes to node i mod 3, so each node holds 21 cells and consecutive codes
-* step different nodes by the same amount.
+* step different nodes by about the same amount. On ph1 and ph2 the cell is dco_fcell (a pmos
+* that inverts over the upper part of the swing); on ph0, which OBUF reads, dco_fcell0 (a pmos and
+* an nmos that switch together, over the whole swing) and a fixed load dco_fload: a dco_fcell on
+* ph0 slowed ph0's fall more than its rise and moved clk_out's duty with the fine code.
 * Sizes and reasons: the leaves and docs/dco.md (tools/dco_size on benches/tables).
 .subckt dco en c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
@@ -178,68 +181,71 @@ Xc5_28 ph2 cr5 vss dco_cunit
 Xc5_29 ph0 cr5 vss dco_cunit
 Xc5_30 ph1 cr5 vss dco_cunit
 Xc5_31 ph2 cr5 vss dco_cunit
-* fine bank: 63 cells, thermometer
-Xf0 ph0 fr0 vreg vss dco_fcell
+* fine bank: 63 cells, thermometer; ph0's 21 are dco_fcell0 (both devices switch with the bit, so
+* the load covers ph0's whole swing and clk_out's duty holds over the fine code), with the fixed
+* load dco_fload beside them so that ph0 weighs as ph1 and ph2 (issue 32)
+Xfl ph0 vreg vss dco_fload
+Xf0 ph0 fr0 vreg vss dco_fcell0
 Xf1 ph1 fr1 vreg vss dco_fcell
 Xf2 ph2 fr2 vreg vss dco_fcell
-Xf3 ph0 fr3 vreg vss dco_fcell
+Xf3 ph0 fr3 vreg vss dco_fcell0
 Xf4 ph1 fr4 vreg vss dco_fcell
 Xf5 ph2 fr5 vreg vss dco_fcell
-Xf6 ph0 fr6 vreg vss dco_fcell
+Xf6 ph0 fr6 vreg vss dco_fcell0
 Xf7 ph1 fr7 vreg vss dco_fcell
 Xf8 ph2 fr8 vreg vss dco_fcell
-Xf9 ph0 fr9 vreg vss dco_fcell
+Xf9 ph0 fr9 vreg vss dco_fcell0
 Xf10 ph1 fr10 vreg vss dco_fcell
 Xf11 ph2 fr11 vreg vss dco_fcell
-Xf12 ph0 fr12 vreg vss dco_fcell
+Xf12 ph0 fr12 vreg vss dco_fcell0
 Xf13 ph1 fr13 vreg vss dco_fcell
 Xf14 ph2 fr14 vreg vss dco_fcell
-Xf15 ph0 fr15 vreg vss dco_fcell
+Xf15 ph0 fr15 vreg vss dco_fcell0
 Xf16 ph1 fr16 vreg vss dco_fcell
 Xf17 ph2 fr17 vreg vss dco_fcell
-Xf18 ph0 fr18 vreg vss dco_fcell
+Xf18 ph0 fr18 vreg vss dco_fcell0
 Xf19 ph1 fr19 vreg vss dco_fcell
 Xf20 ph2 fr20 vreg vss dco_fcell
-Xf21 ph0 fr21 vreg vss dco_fcell
+Xf21 ph0 fr21 vreg vss dco_fcell0
 Xf22 ph1 fr22 vreg vss dco_fcell
 Xf23 ph2 fr23 vreg vss dco_fcell
-Xf24 ph0 fr24 vreg vss dco_fcell
+Xf24 ph0 fr24 vreg vss dco_fcell0
 Xf25 ph1 fr25 vreg vss dco_fcell
 Xf26 ph2 fr26 vreg vss dco_fcell
-Xf27 ph0 fr27 vreg vss dco_fcell
+Xf27 ph0 fr27 vreg vss dco_fcell0
 Xf28 ph1 fr28 vreg vss dco_fcell
 Xf29 ph2 fr29 vreg vss dco_fcell
-Xf30 ph0 fr30 vreg vss dco_fcell
+Xf30 ph0 fr30 vreg vss dco_fcell0
 Xf31 ph1 fr31 vreg vss dco_fcell
 Xf32 ph2 fr32 vreg vss dco_fcell
-Xf33 ph0 fr33 vreg vss dco_fcell
+Xf33 ph0 fr33 vreg vss dco_fcell0
 Xf34 ph1 fr34 vreg vss dco_fcell
 Xf35 ph2 fr35 vreg vss dco_fcell
-Xf36 ph0 fr36 vreg vss dco_fcell
+Xf36 ph0 fr36 vreg vss dco_fcell0
 Xf37 ph1 fr37 vreg vss dco_fcell
 Xf38 ph2 fr38 vreg vss dco_fcell
-Xf39 ph0 fr39 vreg vss dco_fcell
+Xf39 ph0 fr39 vreg vss dco_fcell0
 Xf40 ph1 fr40 vreg vss dco_fcell
 Xf41 ph2 fr41 vreg vss dco_fcell
-Xf42 ph0 fr42 vreg vss dco_fcell
+Xf42 ph0 fr42 vreg vss dco_fcell0
 Xf43 ph1 fr43 vreg vss dco_fcell
 Xf44 ph2 fr44 vreg vss dco_fcell
-Xf45 ph0 fr45 vreg vss dco_fcell
+Xf45 ph0 fr45 vreg vss dco_fcell0
 Xf46 ph1 fr46 vreg vss dco_fcell
 Xf47 ph2 fr47 vreg vss dco_fcell
-Xf48 ph0 fr48 vreg vss dco_fcell
+Xf48 ph0 fr48 vreg vss dco_fcell0
 Xf49 ph1 fr49 vreg vss dco_fcell
 Xf50 ph2 fr50 vreg vss dco_fcell
-Xf51 ph0 fr51 vreg vss dco_fcell
+Xf51 ph0 fr51 vreg vss dco_fcell0
 Xf52 ph1 fr52 vreg vss dco_fcell
 Xf53 ph2 fr53 vreg vss dco_fcell
-Xf54 ph0 fr54 vreg vss dco_fcell
+Xf54 ph0 fr54 vreg vss dco_fcell0
 Xf55 ph1 fr55 vreg vss dco_fcell
 Xf56 ph2 fr56 vreg vss dco_fcell
-Xf57 ph0 fr57 vreg vss dco_fcell
+Xf57 ph0 fr57 vreg vss dco_fcell0
 Xf58 ph1 fr58 vreg vss dco_fcell
 Xf59 ph2 fr59 vreg vss dco_fcell
-Xf60 ph0 fr60 vreg vss dco_fcell
+Xf60 ph0 fr60 vreg vss dco_fcell0
 Xf61 ph1 fr61 vreg vss dco_fcell
 Xf62 ph2 fr62 vreg vss dco_fcell
 .ends dco

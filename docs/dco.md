@@ -1,8 +1,10 @@
 # DCO: design note (first cut)
 
-The DCO is `spice/dco.sp`, a level of six leaves: `dco_stage` (ring stage), `dco_cunit` (coarse
-unit), `dco_fcell` (fine cell), `dco_cbuf` (the `ckd` buffer), `dco_dummy` (the dummy of the
-output buffer's first stage) and `dco_drv` (the driver of one control bit on vreg). Ports:
+The DCO is `spice/dco.sp`, a level of nine leaves: `dco_stage` (ring stage), `dco_cunit` (coarse
+unit), `dco_fcell` (fine cell on ph1 and ph2), `dco_fcell0` (fine cell on ph0), `dco_fload` (a
+fixed load on ph0), `dco_cbuf` (the `ckd` buffer), `dco_dummy` (the dummy of the output buffer's
+first stage), `dco_drv` (the driver of en and a coarse bit on vreg) and `dco_fdrv` (the driver of a
+fine bit). Ports:
 `en c0..c5 f0..f62 ph0 ckd vreg vdd vss`. The ring, both banks, the dummies, ckd's first stage and
 the 70 drivers run from `vreg`, the regulator's output; `vdd` feeds only the second stages of
 ckd's buffer and the dummy buffers (design review M1, M4). A higher code adds load and lowers the
@@ -18,7 +20,8 @@ on vdd; the regulated DCO's bench and runs are in "On the regulated supply" at t
   buffer's second stage) and a dummy `dco_cbuf` whose output carries 2 fF like `ckd`.
 - Coarse bank (R5): bit k is 2^k `dco_cunit` cells, each with its own switch and net. Units are
   dealt to ph0, ph1, ph2 in turn over the whole bank: 21 a node, each bit within one unit of even.
-- Fine bank: 63 `dco_fcell`, cell i on node i mod 3, 21 a node.
+- Fine bank: 63 cells, cell i on node i mod 3, 21 a node: `dco_fcell` on ph1 and ph2,
+  `dco_fcell0` on ph0, with `dco_fload` beside them (section "ph0's fine cells" at the end).
 
 ## Sizes and why
 
@@ -442,3 +445,35 @@ that is about 5-6 minutes at tt and ss and 6-7.5 at ff, against the plan's 6. Mo
 left is the points themselves: 1.5 periods of start-up, or the ramp and 0.75 period of settling
 after a step, then a window of 1.24 periods, at 50 steps a period; the settling run (30 ns) and
 the drift points (one run each) are about a sixth.
+
+## ph0's fine cells (issue 32)
+
+The output duty rows are judged at the codes the loop runs (`docs/obuf.md`). With `dco_fcell` on
+all three nodes, clk_out's duty rose about 0.035 point a fine LSB: the cell's pmos inverts only
+while its node is above |Vtp|, so each cell switched on slows its node's fall more than its rise,
+which cancels round the ring on ph1 and ph2 but not on ph0, the node OBUF reads (`docs/failures.md`
+110 has the attempts). Since then:
+
+- ph0's 21 fine cells are `dco_fcell0`: a pmos (gate on the inverted bit) and an nmos (gate on the
+  true bit, made by the cell's own RVT 1/1 inverter on vreg), SRAM flavour, 1 fin each, both on
+  with the bit at 1 and both off at 0, so the load covers ph0's whole swing and both edges alike;
+  its step is about 1.1 times `dco_fcell`'s;
+- `dco_fload` (pmos RVT 8 fins with its gate at vss, nmos LVT 14 fins with its gate at vreg,
+  source and drain on ph0) gives ph0 the load that the lighter cells leave out, so the bands step
+  as before;
+- the output buffer's first stage, and the dummies on ph1 and ph2, are 8/8 fins (`docs/obuf.md`).
+
+Run DX-7 (DCO + OBUF at static codes, nominal, tt, 0.70 V, vreg at vref, 20 fF on clk_out; a
+development harness deck, 2026-12-24) against the circuit before this change on the same deck:
+
+| | this DCO | before |
+|---|---|---|
+| band steps at fine 32, bands 5 to 10 | 8.23, 8.27, 7.74, 8.59, 7.65 ps | 8.53, 8.11, 8.06, 8.43, 7.94 ps |
+| band 9 fine 32 | 4.806 GHz | 4.944 GHz |
+| band 9, fine 9 to 54 | 4.955 to 4.677 GHz | 5.109 to 4.803 GHz |
+| clk_out's duty, band 9, fine 9 and 54, 0.665 and 0.735 V | 49.62 to 50.60 % | 47.64 to 50.45 % |
+
+The DCO has 415 devices: 44 more than before (21 cells of 4 devices in place of 2, and
+`dco_fload`'s 2). The DCO bench's figures at every corner and both wire loads come from the
+clean-clone CI run that the README names.
+

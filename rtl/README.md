@@ -13,7 +13,7 @@ contract fixed by the lead.
 |---|---|---|
 | `lomvar_core` | `lomvar_core.sv` | the top: ports of plan section 6, reset synchronizers, the `div_clk` freshness toggle, the registered thermometer, the asynchronous gating of `locked` and `fault` |
 | `tdc_decode` | `tdc_decode.sv` | takes `tdc_q` and the freshness toggle at each `ckr` edge; e = ones − 8 when q0 = 1, e = −8 when q0 = 0; `fresh` |
-| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8 (in lock from the fourth saturated sample of one sign, pulling in or after a hop from the first: design failure 74); 16 Ki while saturated in a commanded change's pull-in still unlocked 80 cycles after the change (`pull_in`: a row off by more than the proportional step; the 100 C ramp at ff); 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
+| `pi_filter` | `pi_filter.sv` | y = I − Kp·e, I ← clamp(I − Ki·e); 4·Kp while \|e\| = 8 (in lock from the fourth saturated sample of one sign, pulling in or after a hop from the first: design failure 74); 16 Ki while saturated in a commanded change's pull-in still unlocked 80 cycles after the change (`pull_in`: a row off by more than the proportional step; the 100 C ramp at ff); conditional integration: while pulling in or settling after a hop and outside such a change's pull-in, a saturated sample leaves I as it is, at most 32 until the next lock (design review Q12; design failure 112); 16 fractional bits; first-order error-feedback ΣΔ on frac(y) every `ckr` cycle; fine code clamped to 0..63 (y below 0 gives 0). Modes: open (code and I from a Q6.8 preset), closed, walk (I frozen, y = I ± 2), load (I and this edge's code from a new value: a tracking hop) |
 | `therm_dec` | `therm_dec.sv` | 0..63 → 63-bit thermometer (th[i] = code > i) |
 | `lock_detect` | `lock_detect.sv` | lock after 16 consecutive fresh samples with \|e\| ≤ 2; loss of lock (\|e\| = 8 on 8 fresh samples, or the fine code at 0 or 63 for 64 cycles) once armed; disarmed after a start or ratio change until the first lock or 500 `ckr` cycles (2 µs, R6), and always during calibration (`arm_en`) |
 | `race_counters` | `race_counters.sv` | 12-bit divided count (11 bits and the wrap bit) in Gray on `div_clk`, taken into `ckr` through two flops a bit; 11-bit reference count on `ckr`; a window of 2,048 `ckr` cycles gives the divided edges in it (the difference of two reads through the same flops, ±1); `restart` begins a window, otherwise windows follow each other |

@@ -15,11 +15,11 @@ the devices.
 
 | block | level file | ports (in order) | leaves |
 |---|---|---|---|
-| DCO | `dco.sp` | `en c0..c5 f0..f62 ph0 ckd vdd vss` | `dco_stage`, `dco_cunit`, `dco_fcell`, `dco_cbuf` |
+| DCO | `dco.sp` | `en c0..c5 f0..f62 ph0 ckd vreg vdd vss` | `dco_stage`, `dco_cunit`, `dco_fcell`, `dco_fcell0`, `dco_fload`, `dco_cbuf`, `dco_dummy`, `dco_drv`, `dco_fdrv` |
 | TDC | `tdc.sp` | `start stop q0..q15 vdd vss` | `tdc_dly`, `tdc_saff`, ... |
 | DIV | `div.sp` | `ck p0 p1 p2 p3 s hold div vdd vss` | `div_pre23`, `div_tspc*`, ... |
 | RETIME | `retime.sp` (a leaf) | `ref ck ckr vdd vss` | itself |
-| OBUF | `obuf.sp` (a leaf) | `in out vdd vss` | itself |
+| OBUF | `obuf.sp` (a leaf) | `in out vreg vdd vss` | itself |
 | whole analog | `lomvar.sp` | see the file | all of the above |
 
 Control sense: a higher DCO code (coarse `c*` or fine `f*` high) adds load and **lowers** the
