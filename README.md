@@ -30,45 +30,51 @@ within 100 ns, `vreg`'s noise at most 5.60 nV/rtHz. The model takes the supply t
 regulator as measured at each corner and adds its noise as a jitter line of its own; the logic's
 band search waits 1,024 `ckr` cycles after reset for the regulator to settle.
 
-The last whole run, **R-8** (the clean-clone `.ci/run` of commit eaa41c8, 2026-12-24, empty HOME,
-both sign-off runs side by side at 4 + 4 jobs), exited 0 in 87 minutes with SIGNOFF OPEN at both
-wire loads (19 of 26 spec items met at wires = 1, 14 at wires = 2; every other item stands in
-`signoff/pending`; the commits after eaa41c8 change documents and `signoff/pending` only). The
-buffer bench reads the duty at the codes the loop runs (band search's band, calibration's fine code
-and the tracker's hop-threshold codes at 2.5, 3.75 and 5.0 GHz) at 0.665, 0.70 and 0.735 V at every
-corner: `duty_low` misses at every corner (44.09-44.77 %, at fine 9 and 0.665 V); the fix found
-(`docs/failures.md` 110) waits on a bounded pull-in overshoot in the logic (design review Q12). The logic elaborates in Icarus and passes a four-state
-reset test there (row `logic_reset_x`); the datasheet states the `vdd` ramp or `vref` order that the
-regulator's precharge needs (section 11). The per-ratio table is a standard-cell memory (704 of the
-kit's latches behind 55 row-field clock gates, one write register, a valid bit a row and field);
-the flow's synthesis gives 12,810 cells (run S-6) against the plan's 3,000; the flow bench runs the
-logic of commit 1c4371b in 49 minutes on two cores (run FL-4, its four rows met), but the present
-logic's detailed route runs about twice as slowly a pass (run FT-1, stopped after 77 minutes), so
-the flow is still outside CI. The whole transistor loop locks at tt (145.3 / 145.3 ns after `run`)
-drawing 0.567 / 0.581 mW; `model_relock` is met at tt at both wire loads (0.004 % and 3.72 %); at ss
-the compare deck aborts in its uic start (`docs/failures.md` 109) and at ff as before (96). Open:
-the duty at the loop's low fine codes, the flow in CI, the logic's size and routed power, compare at
-ss and ff, the regulator's FinFET precharge switch and its release by the logic, and the benches'
-plan budgets (`signoff/pending`; the datasheet's section 4 lists each row not met).
+The last whole run, **R-11** (the clean-clone `.ci/run` of commit aa979df, 2026-12-24, empty HOME,
+both sign-off runs side by side at 4 + 4 jobs), exited 0 in 110 minutes with SIGNOFF OPEN at both
+wire loads (20 of 26 spec items met at wires = 1, 15 at wires = 2; every other item stands in
+`signoff/pending`; the commits after aa979df change documents and `signoff/pending` only). The
+output duty holds 50 +- 5 % with mismatch at the codes the loop runs (band search's band,
+calibration's fine code and the tracker's hop-threshold codes at 2.5, 3.75 and 5.0 GHz) at 0.665,
+0.70 and 0.735 V at every corner and both wire loads (45.87-54.26 %): ph0's fine cells load both its
+edges alike (`dco_fcell0`, with the fixed load `dco_fload`) and OBUF is 8/8, 12/25, 18/18, 54/54
+(`docs/obuf.md`, `docs/dco.md`). The loop filter leaves its integrator as it is on a pull-in's
+saturated samples (design review Q12), and the whole transistor loop locks at tt (133.13 / 125.22
+ns after `run`, every error within 1 LSB) drawing 0.576 / 0.590 mW. The logic elaborates in Icarus
+and passes a four-state reset test there (row `logic_reset_x`); the datasheet states the `vdd`
+ramp or `vref` order that the regulator's precharge needs (section 11). The per-ratio table is a
+standard-cell memory (704 of the kit's latches behind 55 row-field clock gates, one write register,
+a valid bit a row and field); the flow's synthesis gives 12,810 cells (run S-6) against the plan's
+3,000; the flow bench runs the logic of commit 1c4371b in 49 minutes on two cores (run FL-4, its
+four rows met), but the present logic's detailed route runs about twice as slowly a pass (run
+FT-1, stopped after 77 minutes), so the flow is still outside CI. `model_relock` is met at tt at
+both wire loads (3.84 % and 4.01 %) and at ss with wires = 1 (0.014 %); at ff the compare deck
+aborts as before (`docs/failures.md` 96). Open: the flow in CI, the logic's size and routed power,
+compare at ff, the regulator's FinFET precharge switch and its release by the logic, CI's frame
+and the benches' plan budgets (`signoff/pending`; the datasheet's section 4 lists each row not
+met).
 Only SIGNOFF PASS is signed off.
 
-### CI's minutes (run R-8, each bench's wall time with both runs side by side at 4 + 4 jobs)
+### CI's minutes (run R-11, each bench's wall time with both runs side by side at 4 + 4 jobs)
 
 | bench | wires = 1: tt / ss / ff (min) | wires = 2: tt / ss / ff (min) | core-minutes | plan a corner |
 |---|---|---|---|---|
-| loop (245.5 ns of deck; s a simulated ns) | 70.9 (16.8) | 70.0 (16.7) | 159 (the floor deck's 8.6-9.1 minutes beside each) | 45 |
-| compare (tables, then the deck: its span at its s a simulated ns) | 62.4 (14.8; 174.4 ns at 16.4) / 16.4 (15.8; aborted at 0.114 ns) / 32.0 (16.3; aborted at 44.4 ns) | 59.5 (17.1; 154.5 ns at 16.4) / not run / not run | 170 | 45 |
-| model | 24.5 / 24.6 / 23.5 | 28.0 / 30.2 / 22.6 | 153 | 15 |
-| buffer (nine code points a seed, three supplies) | 16.7 / 15.4 / 16.7 | 18.2 / 16.8 / 19.9 | 104 | 6 |
-| dco | 5.0 / 4.2 / 6.1 | 5.2 / 5.2 / 5.7 | 31 | 6 |
-| logic (from the zero start, from Verilator's random reset, and the four-state reset test in Icarus) | 8.1 | not run | 8 | 3 |
-| all | 85.6 (the run's spec checks) | 71.0 | about 630, and the build's 2 minutes | 840 core-minutes, 105 minutes |
+| loop (245.5 ns of deck; s a simulated ns) | 81.4 (19.3) | 85.7 (20.3) | 167 (the floor deck's 12.1-12.6 minutes beside each) | 45 |
+| compare (tables, then the deck: its span at its s a simulated ns) | 65.1 (18.7; 150.4 ns at 18.4) / 65.9 (20.7; 158.5 ns at 17.0) / 31.4 (19.6; aborted) | 69.1 (19.9; 146.4 ns at 20.1) / not run / not run | 231 | 45 |
+| model | 28.3 / 28.7 / 29.5 | 33.5 / 36.4 / 29.4 | 186 | 15 |
+| buffer (nine code points a seed, three supplies) | 20.0 / 18.3 / 20.6 | 20.5 / 18.0 / 22.1 | 120 | 6 |
+| dco | 5.8 / 4.7 / 5.0 | 5.3 / 5.1 / 6.1 | 32 | 6 |
+| logic (from the zero start, from Verilator's random reset, and the four-state reset test in Icarus) | 8.5 | not run | 8 | 3 |
+| all | 107.4 (the run's spec checks) | 85.7 | about 770, and the build's 2 minutes | 840 core-minutes, 105 minutes |
 
 The durations are read from each bench folder's files (`command.log.cmd` written at the start,
 `command.log` at the end); the decks' own seconds a simulated ns are the benches' `s_per_sim_ns`
-figures. The flow bench is not in CI: 49 minutes on two cores for the logic of commit 1c4371b (run
-FL-4), and the present logic was still in detailed route after 77 minutes (run FT-1;
-`signoff/pending`, flow_budget; `docs/flow.md`).
+figures. For its first 35 minutes the machine also ran four development benches of the same
+session (the whole-loop, model, buffer and DCO benches at one corner each, 1-2 cores each), so
+the run is slower than CI on its own, by an amount not measured; the wires = 1 run's 107.4 minutes
+are over the plan's 105 (pending Q8). The flow bench is not in CI: 49 minutes on two cores for
+the logic of commit 1c4371b (run FL-4), and the present logic was still in detailed route after
+77 minutes (run FT-1; `signoff/pending`, flow_budget; `docs/flow.md`).
 
 ## Results
 
@@ -76,23 +82,23 @@ Every row of the specification at every corner and both wire loads, with its lim
 and the run that made it, and the figures a user needs besides (power by block, jitter by source,
 the monitor's characterization, sequences and their times, plots): **`docs/datasheet.md`**.
 
-| row | limit | where it stands (run R-8 unless named; every figure but the duty's as in R-7) |
+| row | limit | where it stands (run R-11 unless named) |
 |---|---|---|
-| range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (fmin at most 2.22 GHz at ff, fmax at least 6.30 GHz at ss with doubled wires, overlap at least 39.5 %) |
-| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.41-11.09 MHz, <= 1.28 dB) |
-| relock | <= 2 us | met at every corner, both wire loads: after the 100 C ramp at most 835.7 ns (wires = 1) and 1,587.8 ns (wires = 2, ff); stretch 0.5 us missed after the ramp (R-6: after calibration <= 208 ns, after the 70 mV supply steps <= 228 ns) |
-| jitter | <= 5 ps at tt (an estimate) | met: 4.10 ps (wires = 1), 4.38 ps (wires = 2); stretch 4 ps missed |
-| duty_low, duty_high | 50 +- 5 % with mismatch, at the codes the loop runs and vdd 0.665 / 0.70 / 0.735 V | duty_low missed at every corner and both wire loads: 44.36-44.64 % (wires = 1), 44.09-44.77 % (wires = 2), at the tracker's low code (fine 9) and 0.665 V (pending; `docs/obuf.md`); duty_high met (at most 54.02 %) |
-| power | <= 32 mW at 5 GHz, tt | met: 0.567 mW analog with the regulator (0.581 mW with doubled wires); the present logic not measured routed (FT-1 stopped), 1.48 mW for the logic of commit 1c4371b (FL-4) |
+| range_low, range_high, band_overlap | 2.5 GHz reached at ff, 5.0 GHz at ss, overlap >= 20 % | met at every corner, both wire loads (fmin at most 2.20 GHz at ff, fmax at least 6.04 GHz at ss with doubled wires, overlap at least 33.8 %) |
+| bw_low, bw_high, peaking | 10 MHz +- 20 %, <= 2 dB | met (9.67-10.86 MHz, <= 1.30 dB) |
+| relock | <= 2 us | met at every corner, both wire loads: after calibration at most 175.9 ns, after the 70 mV supply steps at most 184.3 ns, after the 100 C ramp at most 1,076.6 ns (wires = 1, ff) and 1,124.6 ns (wires = 2, ff); stretch 0.5 us missed after the ramp |
+| jitter | <= 5 ps at tt (an estimate) | met: 4.03 ps (wires = 1), 4.44 ps (wires = 2); stretch 4 ps missed |
+| duty_low, duty_high | 50 +- 5 % with mismatch, at the codes the loop runs and vdd 0.665 / 0.70 / 0.735 V | met at every corner and both wire loads: mean - 3 sigma at least 45.87 % (ff, wires = 2), mean + 3 sigma at most 54.26 % (ss, wires = 2) (`docs/obuf.md`) |
+| power | <= 32 mW at 5 GHz, tt | met: 0.576 mW analog with the regulator (0.590 mW with doubled wires); the present logic not measured routed (FT-1 stopped), 1.48 mW for the logic of commit 1c4371b (FL-4) |
 | monitor_detect, monitor_quiet, logic_monitor_* | 0.5 % within one race, no false flag | met (the logic's rows at wires = 1; not run at wires = 2, P4) |
 | tracking | no loss of lock through drift | met at every corner, both wire loads: no loss through the 100 C ramp nor the supply steps 0.665 <-> 0.735 V |
-| lock | the transistor loop locks at tt | met at both wire loads: lock flag 145.3 ns after `run` at both from a saturated start, TDC error within 1 LSB over the last 32 cycles |
-| model_relock | model within 20 % of transistors | met at tt with wires = 1 (0.004 %: transistors 127.98 ns, model 127.98 ns) and with wires = 2 (3.72 %: 107.98 / 103.96 ns); no value at ss (the deck aborts at 0.114 ns, `docs/failures.md` 109; met in R-6) nor ff (`docs/failures.md` 96) with wires = 1, nor at ss and ff with wires = 2 (CI's frame) |
-| model_trajectory | model within 20 % of transistors | met at tt: 0.84 % (wires = 1), 1.02 % (wires = 2); no value at ss and ff |
+| lock | the transistor loop locks at tt | met at both wire loads: lock flag 133.13 / 125.22 ns after `run` from a saturated start, TDC error within 1 LSB over the last 32 cycles |
+| model_relock | model within 20 % of transistors | met at tt with wires = 1 (3.84 %: transistors 104.04 ns, model 108.04 ns) and with wires = 2 (4.01 %: 100.09 / 96.08 ns), and at ss with wires = 1 (0.014 %: 112.10 / 112.08 ns); no value at ff (the deck aborts, `docs/failures.md` 96), nor at ss and ff with wires = 2 (CI's frame) |
+| model_trajectory | model within 20 % of transistors | met at tt: 1.08 % (wires = 1), 1.00 % (wires = 2); at ss with wires = 1: 1.54 %; no value at ff, nor at ss and ff with wires = 2 |
 | logic_bench, band_fail, logic_reset_x | 0 failures; band failure flagged; no unknown output after reset (Icarus, four-state) | met at wires = 1 (`reset_x_outputs` 0); not run at wires = 2 (P4) |
 | flow_failures, flow_setup, flow_hold, flow_violations | the logic through the ASAP7 flow at 250 MHz | met outside CI on the logic of commit 1c4371b in FL-4 (0 failed steps, 0 violations, setup +9.4 ps, hold +20.7 ps) and on older logic in F-5; not in CI: FL-4 took 49 minutes on two cores, and the present logic (the table in latches behind clock gates, 12,810 cells) was still in detailed route after 77 minutes (FT-1; `signoff/pending`) |
 
-Runs named here and in the datasheet: **R-8** is above; **DU-4** the buffer bench as committed at every corner and both wire loads on the circuit as it stands, 2026-12-24 (development session; R-8's duty figures to the digit; `docs/obuf.md`); **DU-0** to **DU-3**, **DX-1** to **DX-6**, **DK-1**, **DR-1**, **DR-2**, **DL-1** and **DL-2** the duty's development runs of 2026-12-23 and 24 (`docs/failures.md` 110: DL-1 the whole transistor loop at tt on the circuit as it stands, 145.3 ns, DL-2 on the duty fix that was left out); **R-7** the clean-clone `.ci/run` of commit 52f9039, 2026-12-23, 82.6 minutes (a first CI run of commit e84df70 with the flow bench in was stopped after 11 minutes); **R-6** the clean-clone `.ci/run` of commit 1b762a3, 2026-12-22, 81.1 minutes; **S-6** the flow's synthesis of commit 498e64b, **FL-4** the flow bench on the logic of commit 1c4371b and **FT-1** on the merged logic of issue 20 (stopped in detailed route), two cores, 2026-12-23 (`docs/flow.md`); **R-6a** the clean-clone run of commit 1b82a6e, stopped by hand after 23 minutes (its compare at ff failed on the regulator's DC point with the FinFET precharge switch, `docs/failures.md` 101); **CK-1** to **CK-8** the compare deck's development runs (`docs/loop.md`, Compare mode); **R-5** the clean-clone run of commit 76356e4 (2026-12-22, 84.1 minutes, SIGNOFF OPEN); **R-4** the clean-clone run of commit ae01201 (2026-12-21, 117 minutes, SIGNOFF FAIL: the whole-loop and compare benches past their time-outs, `docs/failures.md` 89); **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **L-2** the whole-loop bench at tt at both wire loads in the development session (`docs/loop.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
+Runs named here and in the datasheet: **R-11** is above; **R-10** the clean-clone `.ci/run` of commit b9865b6 (issue 32's fifth attempt, 2026-12-24, not on main: its model bench at ss with doubled wires stopped on its regulator DC check, `docs/failures.md` 110); **DX-7** the DCO and OBUF at static codes on a development harness deck, 2026-12-24 (`docs/dco.md`, `docs/obuf.md`); **R-8** the clean-clone `.ci/run` of commit eaa41c8, 2026-12-24, 87 minutes, exit 0 (the circuit before issue 32's fix); **DU-4** the buffer bench at every corner and both wire loads on the circuit before issue 32's fix, 2026-12-24 (development session; R-8's duty figures to the digit; `docs/obuf.md`); **DU-0** to **DU-3**, **DX-1** to **DX-6**, **DK-1**, **DR-1**, **DR-2**, **DL-1** and **DL-2** the duty's development runs of 2026-12-23 and 24 (`docs/failures.md` 110: DL-1 the whole transistor loop at tt on the circuit before the fix, 145.3 ns, DL-2 on the fix's DCO without the filter's conditional integration); **R-7** the clean-clone `.ci/run` of commit 52f9039, 2026-12-23, 82.6 minutes (a first CI run of commit e84df70 with the flow bench in was stopped after 11 minutes); **R-6** the clean-clone `.ci/run` of commit 1b762a3, 2026-12-22, 81.1 minutes; **S-6** the flow's synthesis of commit 498e64b, **FL-4** the flow bench on the logic of commit 1c4371b and **FT-1** on the merged logic of issue 20 (stopped in detailed route), two cores, 2026-12-23 (`docs/flow.md`); **R-6a** the clean-clone run of commit 1b82a6e, stopped by hand after 23 minutes (its compare at ff failed on the regulator's DC point with the FinFET precharge switch, `docs/failures.md` 101); **CK-1** to **CK-8** the compare deck's development runs (`docs/loop.md`, Compare mode); **R-5** the clean-clone run of commit 76356e4 (2026-12-22, 84.1 minutes, SIGNOFF OPEN); **R-4** the clean-clone run of commit ae01201 (2026-12-21, 117 minutes, SIGNOFF FAIL: the whole-loop and compare benches past their time-outs, `docs/failures.md` 89); **G-6** the regulator's bench at tt, ss and ff on the committed cell (`docs/ldo.md`); **L-2** the whole-loop bench at tt at both wire loads in the development session (`docs/loop.md`); **R-3** the previous issue's clean-clone run (commit 0a22bac, 82.8 minutes), **R-2** the one before (commit d252ed8); **R-1** the previous issue's clean-clone run
 (commit c1f02ae, 102.6 minutes); **M-4** are `signoff sim ... model` at all six corner and wire-load
 pairs on commit 1c4b9dc (the analog blocks as landed), 2026-12-21 (development session); **D-3** is
 the loop model of commit 373ddfa on M-4's tables; **C-1** is `signoff sim ... compare --corner tt` on

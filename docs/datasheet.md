@@ -15,13 +15,13 @@ best figure and the reason; `signoff/pending` holds each of them.
 | | |
 |---|---|
 | reference | 250 MHz |
-| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.93-6.54 GHz at ss and 2.22-10.15 GHz at ff (wires = 1, run R-6) |
-| loop bandwidth, peaking | 9.70-11.08 MHz, at most 1.28 dB at every corner and both wire loads, after gain normalization (model, run R-6) |
-| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.10 ps rms (an estimate, the DCO's regulator's line included; 4.38 ps with wires doubled; run R-7) |
-| duty cycle with mismatch | 44.09-54.02 % (mean -+ 3 sigma) over every corner and both wire loads at the codes the loop runs and vdd 0.665 / 0.70 / 0.735 V: under the 45 % limit at the tracker's low fine code (fine 9) at 0.665 V (run R-8; section 4, `docs/obuf.md`) |
-| relock after a ratio change | at most 208 ns after calibration and 228 ns after a 70 mV supply step (worst of 110 pairs a corner, every corner and wire load; run R-6); after the 100 C ramp at most 836 ns (wires = 1) and 1.59 us (ff, wires = 2) (section 4; run R-7) |
+| output | 2.5 to 5.0 GHz in 250 MHz steps (N = 10..20), into 20 fF; the DCO spans 0.92-6.26 GHz at ss and 2.20-9.69 GHz at ff (wires = 1, run R-11) |
+| loop bandwidth, peaking | 9.67-10.86 MHz, at most 1.30 dB at every corner and both wire loads, after gain normalization (model, run R-11) |
+| integrated jitter, 10 kHz-100 MHz at 5 GHz, tt | 4.03 ps rms (an estimate, the DCO's regulator's line included; 4.44 ps with wires doubled; run R-11) |
+| duty cycle with mismatch | 45.87-54.26 % (mean -+ 3 sigma) over every corner and both wire loads at the codes the loop runs and vdd 0.665 / 0.70 / 0.735 V (run R-11; section 4) |
+| relock after a ratio change | at most 175.9 ns after calibration and 184.3 ns after a 70 mV supply step (worst of 110 pairs a corner, every corner and wire load; run R-11); after the 100 C ramp at most 1.08 us (wires = 1) and 1.12 us (wires = 2), both at ff (section 4) |
 | start-up with calibration | 3.4 ms for all 11 ratios |
-| power at 5 GHz, tt | 0.567 mW analog with the DCO's regulator (the whole transistor loop locked, run R-6; section 5); the logic not measured routed on the present logic (run FT-1 stopped in detailed route), 1.48 mW on the logic of commit 1c4371b (routed, with its own activity; run FL-4) |
+| power at 5 GHz, tt | 0.576 mW analog with the DCO's regulator (the whole transistor loop locked, run R-11; section 5); the logic not measured routed on the present logic (run FT-1 stopped in detailed route), 1.48 mW on the logic of commit 1c4371b (run FL-4) |
 | frequency monitor | flags a 0.5 % error within one 8.19 us race; no false flag seen |
 | supply, temperature | 0.70 V +- 5 %, -40 to 125 C, the ASAP7 predictive FinFET kit; the DCO runs from its own regulator (section 11), which takes `vref` = 0.62 V +- 1 % from the chip |
 
@@ -42,7 +42,7 @@ The IP is two views joined by 93 nets: the analog macro `lomvar` (`spice/lomvar.
 | port | dir | view | what | timing |
 |---|---|---|---|---|
 | `ref` | in | both | 250 MHz reference, rail to rail | 4.000 ns period; noise assumed at a -150 dBc/Hz floor (section 10) |
-| `clk_out` | out | analog | 2.5-5.0 GHz output clock, N x 250 MHz, into 20 fF | duty 44.09-54.02 % with mismatch at the codes the loop runs, every corner and supply; under the specification's 45 % at the tracker's low fine code at 0.665 V (section 4, duty rows; run R-8) |
+| `clk_out` | out | analog | 2.5-5.0 GHz output clock, N x 250 MHz, into 20 fF | duty 45.87-54.26 % with mismatch at the codes the loop runs, every corner, supply and wire load (run R-11; section 4) |
 | `rst_n` | in | logic | asynchronous reset, active low | released into `ckr` and `ref` through two flops each (two edges) |
 | `ckr` | out | both | the register clock: `ref`'s falling edge retimed by the DCO (about 2.0 ns + 2 DCO periods after `ref` rises) | 4 ns mean period; a cycle can be one DCO period short during band search, so the logic is timed at 2.5 ns (section 6) |
 | `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | logic | register write, taken at the `ckr` rising edge where `reg_we` is high | synchronous to `ckr`: valid from 0 to 1,000 ps after the `ckr` edge (the flow's constraint) |
@@ -107,26 +107,26 @@ six of successive approximation and five final races whose majority is kept), me
 gain, the band offset and the loop gain G with the TDC's step, sets Kp and Ki for a 10 MHz
 bandwidth, and stores the row; then it runs at RATIO as a ratio change. `locked` stays low until
 the loop locks at RATIO (design review S3). Calibration time (model, every corner, both wire
-loads): 3.404 ms at wires = 1 and 3.408 ms at wires = 2 at every corner (run R-5). A ratio whose band fails (the reference outside the DCO's range) is flagged in
+loads): 3.404-3.408 ms at every corner and both wire loads (run R-11). A ratio whose band fails (the reference outside the DCO's range) is flagged in
 BANDFAIL; RATIO then refuses it (err_band) and the divider stays held until a RATIO write names a
 good band.
 
 **Preset start** (CTRL = run with cal = 0): the loop starts at once from the row of RATIO as
 written (COARSE, FINE, KP, KI, OFFSET), for a system that saved its table. The whole transistor
-loop locks from a preset row with a saturating phase error in 142.3 ns (wires = 1) and 146.1 ns (wires = 2) at tt, from a first divided edge 350 ps early (run R-5) (section 4, row lock).
+loop locks from a preset row with a saturating phase error in 133.13 ns (wires = 1) and 125.22 ns (wires = 2) at tt, from a first divided edge 350 ps early (run R-11) (section 4, row lock).
 
 **Ratio change** (a RATIO write while running): `locked` falls at the write; at the next `ckr`
 edge the new ratio's row is loaded as the row follower keeps it (carried for the drift since
 calibration; nothing is computed at the change, design review P1), the divider changes with a
 realigning hold whose first period is N − 4, so the first divided edge at the new ratio lands on
 its reference edge (N2), and the loop closes from the new code. Relock over all 110 ordered pairs
-of N = 10..20 from the DCO's true phase (the model bench, run R-5), least / median / most:
+of N = 10..20 from the DCO's true phase (the model bench, run R-11), least / median / most:
 
 | corner | after calibration, wires = 1 | wires = 2 | after a 100 C ramp, wires = 1 | wires = 2 |
 |---|---|---|---|---|
-| tt | 84 / 128 / 176 ns | 84 / 124 / 156 ns | 84 / 132 / 683 ns | 83 / 128 / 504 ns |
-| ss | 84 / 118 / 157 ns | 83 / 108 / 145 ns | 83 / 108 / 592 ns | 83 / 108 / 509 ns |
-| ff | 83 / 140 / 216 ns | 83 / 132 / 184 ns | 83 / 136 / 917 ns | 84 / 132 / 1,596 ns |
+| tt | 84 / 120 / 164 ns | 83 / 112 / 148 ns | 84 / 124 / 761 ns | 83 / 124 / 588 ns |
+| ss | 83 / 108 / 149 ns | 83 / 108 / 140 ns | 83 / 108 / 417 ns | 83 / 104 / 592 ns |
+| ff | 83 / 128 / 176 ns | 83 / 116 / 165 ns | 84 / 130 / 1,077 ns | 84 / 126 / 1,125 ns |
 
 The least, 83 ns, is the lock detector's 16 samples and the loop's delay. The specification's
 limit is 2 us (section 4); the calibrated loop before this change took 296 / 484 / 661 ns at tt
@@ -154,59 +154,59 @@ unit; negative is a miss) and how it moved. The corners are tt (0.70 V, 25 C), s
 and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 <!-- margins:begin -->
-<!-- generated by docs/margins.py from runs R-8 (wires = 1) and R-8 (wires = 2); edit the script, not the table -->
-| row | limit | corner | wires = 1 (R-8) | margin | wires = 2 (R-8) | margin | margin moved |
+<!-- generated by docs/margins.py from runs R-11 (wires = 1) and R-11 (wires = 2); edit the script, not the table -->
+| row | limit | corner | wires = 1 (R-11) | margin | wires = 2 (R-11) | margin | margin moved |
 |---|---|---|---|---|---|---|---|
 | lock | >= 1 | tt | 1 | 0 | 1 | 0 | +0 |
-| power | <= 32 mW | tt | 0.5665 | 31.43 | 0.5806 | 31.42 | -0.0141 |
-| model_relock | <= 20 % | tt | 0.00391 | 20 | 3.725 | 16.28 | -3.721 |
-| model_relock | <= 20 % | ss | - | - | - | - | - |
+| power | <= 32 mW | tt | 0.5761 | 31.42 | 0.5901 | 31.41 | -0.014 |
+| model_relock | <= 20 % | tt | 3.842 | 16.16 | 4.008 | 15.99 | -0.1665 |
+| model_relock | <= 20 % | ss | 0.01427 | 19.99 | - | - | - |
 | model_relock | <= 20 % | ff | - | - | - | - | - |
-| model_trajectory | <= 20 % | tt | 0.8375 | 19.16 | 1.018 | 18.98 | -0.1808 |
-| model_trajectory | <= 20 % | ss | - | - | - | - | - |
+| model_trajectory | <= 20 % | tt | 1.077 | 18.92 | 1.003 | 19 | +0.07385 |
+| model_trajectory | <= 20 % | ss | 1.54 | 18.46 | - | - | - |
 | model_trajectory | <= 20 % | ff | - | - | - | - | - |
 | flow_failures | <= 0 | tt | - | - | - | - | - |
 | flow_setup | >= 0 ns | tt | - | - | - | - | - |
 | flow_hold | >= 0 ns | tt | - | - | - | - | - |
 | flow_violations | <= 0 | tt | - | - | - | - | - |
-| bw_low | >= 8 MHz | tt | 9.412 | 1.412 | 9.764 | 1.764 | +0.3517 |
-| bw_low | >= 8 MHz | ss | 9.946 | 1.946 | 10.71 | 2.706 | +0.7606 |
-| bw_low | >= 8 MHz | ff | 9.992 | 1.992 | 10.02 | 2.024 | +0.03248 |
-| bw_high | <= 12 MHz | tt | 9.898 | 2.102 | 9.942 | 2.058 | -0.04393 |
-| bw_high | <= 12 MHz | ss | 10.16 | 1.843 | 11.09 | 0.9097 | -0.9331 |
-| bw_high | <= 12 MHz | ff | 10.2 | 1.803 | 10.29 | 1.708 | -0.0943 |
-| peaking | <= 2 dB | tt | 1.283 | 0.7171 | 1.17 | 0.8301 | +0.113 |
-| peaking | <= 2 dB | ss | 1.283 | 0.7173 | 1.146 | 0.8536 | +0.1363 |
-| peaking | <= 2 dB | ff | 1.212 | 0.7883 | 1.23 | 0.7703 | -0.01802 |
-| relock | <= 2000 ns | tt | 647.5 | 1352.5 | 587.7 | 1412.3 | +59.8 |
-| relock | <= 2000 ns | ss | 571.6 | 1428.4 | 488.6 | 1511.4 | +82.92 |
-| relock | <= 2000 ns | ff | 835.7 | 1164.3 | 1587.8 | 412.2 | -752.1 |
-| relock_stretch (stretch) | <= 500 ns | tt | 647.5 | -147.5 | 587.7 | -87.68 | +59.8 |
-| relock_stretch (stretch) | <= 500 ns | ss | 571.6 | -71.55 | 488.6 | 11.37 | +82.92 |
-| relock_stretch (stretch) | <= 500 ns | ff | 835.7 | -335.7 | 1587.8 | -1087.8 | -752.1 |
-| jitter | <= 5 ps | tt | 4.101 | 0.8991 | 4.385 | 0.6153 | -0.2838 |
-| jitter_stretch (stretch) | <= 4 ps | tt | 4.101 | -0.1009 | 4.385 | -0.3847 | -0.2838 |
+| bw_low | >= 8 MHz | tt | 9.764 | 1.764 | 9.675 | 1.675 | -0.08884 |
+| bw_low | >= 8 MHz | ss | 10.1 | 2.104 | 10.66 | 2.661 | +0.5563 |
+| bw_low | >= 8 MHz | ff | 10.03 | 2.032 | 10.07 | 2.069 | +0.0364 |
+| bw_high | <= 12 MHz | tt | 10.06 | 1.944 | 9.872 | 2.128 | +0.1836 |
+| bw_high | <= 12 MHz | ss | 10.25 | 1.755 | 10.86 | 1.142 | -0.6123 |
+| bw_high | <= 12 MHz | ff | 10.45 | 1.55 | 10.61 | 1.387 | -0.1627 |
+| peaking | <= 2 dB | tt | 1.274 | 0.726 | 1.2 | 0.7996 | +0.07368 |
+| peaking | <= 2 dB | ss | 1.3 | 0.6996 | 1.286 | 0.7144 | +0.01484 |
+| peaking | <= 2 dB | ff | 1.229 | 0.7708 | 1.235 | 0.7653 | -0.00557 |
+| relock | <= 2000 ns | tt | 760.6 | 1239.4 | 587.8 | 1412.2 | +172.8 |
+| relock | <= 2000 ns | ss | 416.6 | 1583.4 | 591.6 | 1408.4 | -175 |
+| relock | <= 2000 ns | ff | 1076.6 | 923.4 | 1124.6 | 875.4 | -47.99 |
+| relock_stretch (stretch) | <= 500 ns | tt | 760.6 | -260.6 | 587.8 | -87.82 | +172.8 |
+| relock_stretch (stretch) | <= 500 ns | ss | 416.6 | 83.41 | 591.6 | -91.59 | -175 |
+| relock_stretch (stretch) | <= 500 ns | ff | 1076.6 | -576.6 | 1124.6 | -624.6 | -47.99 |
+| jitter | <= 5 ps | tt | 4.028 | 0.972 | 4.442 | 0.5583 | -0.4136 |
+| jitter_stretch (stretch) | <= 4 ps | tt | 4.028 | -0.02801 | 4.442 | -0.4417 | -0.4136 |
 | monitor_detect | <= 1 races | tt | 1 | 0 | 1 | 0 | +0 |
 | monitor_detect | <= 1 races | ss | 1 | 0 | 1 | 0 | +0 |
 | monitor_detect | <= 1 races | ff | 1 | 0 | 1 | 0 | +0 |
 | monitor_quiet | <= 0 flags | tt | 0 | 0 | 0 | 0 | +0 |
 | monitor_quiet | <= 0 flags | ss | 0 | 0 | 0 | 0 | +0 |
 | monitor_quiet | <= 0 flags | ff | 0 | 0 | 0 | 0 | +0 |
-| duty_low | >= 45 % | tt | 44.64 | -0.3607 | 44.77 | -0.2333 | +0.1274 |
-| duty_low | >= 45 % | ss | 44.36 | -0.6359 | 44.09 | -0.9135 | -0.2776 |
-| duty_low | >= 45 % | ff | 44.46 | -0.5352 | 44.23 | -0.7737 | -0.2385 |
-| duty_high | <= 55 % | tt | 53.77 | 1.233 | 53.63 | 1.366 | +0.1328 |
-| duty_high | <= 55 % | ss | 53.83 | 1.166 | 54.02 | 0.9825 | -0.1838 |
-| duty_high | <= 55 % | ff | 53.27 | 1.73 | 53.23 | 1.767 | +0.0366 |
-| range_low | <= 2.5 GHz | tt | 1.441 | 1.059 | 1.31 | 1.19 | +0.1314 |
-| range_low | <= 2.5 GHz | ss | 0.9269 | 1.573 | 0.8368 | 1.663 | +0.09008 |
-| range_low | <= 2.5 GHz | ff | 2.22 | 0.2799 | 2.035 | 0.4648 | +0.1849 |
-| range_high | >= 5 GHz | tt | 8.115 | 3.115 | 7.875 | 2.875 | -0.2403 |
-| range_high | >= 5 GHz | ss | 6.541 | 1.541 | 6.302 | 1.302 | -0.2391 |
-| range_high | >= 5 GHz | ff | 10.15 | 5.152 | 9.921 | 4.921 | -0.2313 |
-| band_overlap | >= 20 % | tt | 49.16 | 29.16 | 44.29 | 24.29 | -4.867 |
-| band_overlap | >= 20 % | ss | 44.78 | 24.78 | 39.48 | 19.48 | -5.298 |
-| band_overlap | >= 20 % | ff | 58.2 | 38.2 | 53.92 | 33.92 | -4.279 |
+| duty_low | >= 45 % | tt | 46.39 | 1.39 | 46.36 | 1.361 | -0.0293 |
+| duty_low | >= 45 % | ss | 47.11 | 2.111 | 46.69 | 1.695 | -0.4164 |
+| duty_low | >= 45 % | ff | 46.08 | 1.078 | 45.87 | 0.8653 | -0.2132 |
+| duty_high | <= 55 % | tt | 53.47 | 1.525 | 53.57 | 1.427 | -0.0985 |
+| duty_high | <= 55 % | ss | 53.99 | 1.011 | 54.26 | 0.7448 | -0.2657 |
+| duty_high | <= 55 % | ff | 52.84 | 2.159 | 52.83 | 2.167 | +0.0089 |
+| range_low | <= 2.5 GHz | tt | 1.432 | 1.068 | 1.301 | 1.199 | +0.1303 |
+| range_low | <= 2.5 GHz | ss | 0.9222 | 1.578 | 0.833 | 1.667 | +0.08921 |
+| range_low | <= 2.5 GHz | ff | 2.196 | 0.3037 | 2.017 | 0.4835 | +0.1798 |
+| range_high | >= 5 GHz | tt | 7.767 | 2.767 | 7.545 | 2.545 | -0.2225 |
+| range_high | >= 5 GHz | ss | 6.264 | 1.264 | 6.043 | 1.043 | -0.2203 |
+| range_high | >= 5 GHz | ff | 9.686 | 4.686 | 9.475 | 4.475 | -0.2115 |
+| band_overlap | >= 20 % | tt | 46.15 | 26.15 | 40.88 | 20.88 | -5.266 |
+| band_overlap | >= 20 % | ss | 39.77 | 19.77 | 33.76 | 13.76 | -6.012 |
+| band_overlap | >= 20 % | ff | 58.6 | 38.6 | 53.2 | 33.2 | -5.397 |
 | logic_monitor_detect | <= 1 races | tt | 1 | 0 | - | - | - |
 | logic_monitor_quiet | <= 0 flags | tt | 0 | 0 | - | - | - |
 | tracking | <= 0 losses | tt | 0 | 0 | 0 | 0 | +0 |
@@ -219,20 +219,15 @@ and ff (0.735 V, -40 C), with the ideal passives spread +-15 % (section 10).
 
 Rows not met, and why (each in `signoff/pending` with its figure):
 
-- **duty_low** at every corner and both wire loads: 44.09-44.77 % (run R-8), at the codes the loop
-  runs, least at the tracker's low fine code (fine 9) and vdd 0.665 V. The duty rises about 0.035
-  point a fine LSB (the fine cells on ph0 load the top of its swing) and about 1.1 points from
-  0.665 to 0.735 V (OBUF's level restore), with a mismatch sigma of about 1 %. A DCO and OBUF that
-  met both duty rows at every corner and wire load moved the transistor loop's lock at tt out
-  (the pull-in's overshoot, design review Q12), so they are not in (`docs/failures.md` 110).
 - **model_relock** and **model_trajectory** (the model against transistors on a ratio step
-  19 -> 20) at ff: the transistor deck aborts at 44.35 ns (run R-6; runs CK-3 to CK-8 at 23-44 ns),
-  a singular matrix at an internal node of the kit's devices after the step guard's windows
-  (`docs/failures.md` 96), so no value there; at ss and ff with doubled wires the comparison is not
-  run (CI's frame gives the doubled run's compare up first). Met in R-8 (as in R-7) at tt with wires = 1
-  (relock 0.004 %, trajectory 0.84 %) and with wires = 2 (3.72 %, 1.02 %), with the model's `vreg`
-  taken from the regulator under the running DCO (`docs/failures.md` 95); at ss with wires = 1 the
-  deck aborts at 0.114 ns (R-7, R-8; `docs/failures.md` 109), where R-6 met it (0.006 %, 1.03 %).
+  19 -> 20) at ff: the transistor deck aborts (run R-11 at 27.09 ns, "timestep too small", cause
+  unrecorded by ngspice; R-6 and runs CK-3 to CK-8 at 23-44 ns, a singular matrix at an internal
+  node of the kit's devices after the step guard's windows, `docs/failures.md` 96), so no value
+  there; at ss and ff with doubled wires the
+  comparison is not run (CI's frame gives the doubled run's compare up first). Met in R-11 at tt
+  with wires = 1 (relock 3.84 %, trajectory 1.08 %) and with wires = 2 (4.01 %, 1.00 %), and at ss
+  with wires = 1 (0.014 %, 1.54 %), with the model's `vreg` taken from the regulator under the
+  running DCO (`docs/failures.md` 95).
 - **flow_failures, flow_setup, flow_hold, flow_violations**: met in the routed runs F-5 and FL-4 on
   earlier logic (no failed step, no DRC or routing violation; setup +0.9 / +9.4 ps, hold +22.8 /
   +20.7 ps; section 6), but the flow is not in CI: FL-4 took 49 minutes on two cores, and the
@@ -246,28 +241,28 @@ Rows not met, and why (each in `signoff/pending` with its figure):
 
 | figure | plan / limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 6.77 / 6.64 | 9.78 / 10.10 | 5.34 / 5.53 | R-5 |
-| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.99 / 1.78 | 1.85 / 1.68 | 2.50 / 2.23 | R-5 |
-| DCO supply sensitivity: to vreg (%/%), to vdd with vreg held (%/%); temperature coefficient (ppm/C) | - | 2.02, 0.0002; -825 | 1.82, -0.0005; -152 | 2.04, 0.0002; -1401 | R-5 |
-| TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / 15.79 | 4.95 / 6.68 | R-5 |
-| relock after calibration / after the 100 C ramp / after supply steps, the most (ns), wires = 1 | <= 2000 | 176 / 683 / 197 | 157 / 592 / 157 | 216 / 917 / 236 | R-5 |
-| the same, wires = 2 | <= 2000 | 156 / 504 / 169 | 145 / 509 / 149 | 184 / 1,596 / 196 | R-5 |
-| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / regulator / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.02; 3.07 / 1.47 / 0.83 / 1.57 / 0.11 (wires = 2: 4.46) | (5.16; wires = 2: 5.99) | (3.16; 3.42) | R-5 |
-| ring phase noise at 5 GHz on vreg: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.86, 0.78 MHz (wires = 2: -78.82, 0.70 MHz) | -76.43, 0.49 MHz (-76.33, 0.39 MHz) | -81.25, 1.07 MHz (-81.15, 1.16 MHz) | R-5 (the model bench) |
-| bandwidth at the ramp's end (gains not measured again), wires = 1 | plan 8-12 MHz | 12.4 .. 12.6 | 8.0 .. 8.4 | 13.2 .. 15.7 | R-5 |
-| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds, the corner's vdd) at the tracker's low code (fine 9) / calibration's code / the high code (fine 54); sigma | - | 48.88 / 49.37 / 49.88, 48.45 / 48.93 / 49.81, 48.42 / 49.02 / 50.10 %; 0.94-1.06 % | 48.60 / 49.30 / 49.62, 47.94 / 48.08 / 49.34, 47.55 / 48.63 / 49.32 %; 1.02-1.08 % | 48.95 / 49.21 / 49.89, 48.77 / 49.49 / 50.10, 48.68 / 49.14 / 50.29 %; 0.92-1.02 % | R-8 |
-| the ring node's own duty (ph0, at vreg/2), mean at calibration's code at 2.5 / 3.75 / 5.0 GHz | - | 45.2 / 44.1 / 46.2 % | 45.4 / 45.4 / 47.9 % | 44.7 / 44.6 / 44.5 % | R-8 |
-| whole loop (N = 20, preset codes, saturated start): lock time after `run`, largest TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 142.3 / 146.1 ns; 1 / 1 LSB; 0.0002 / 0.0048 % | - | - | R-5 |
-| the start: first TDC error, reference-to-divided phase (asked: -350 ps); wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -350.0 / -350.0 ps | - | - | R-5 |
-| loop power (analog supplies, locked): total; DCO with its regulator (`vdco`) / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.567 mW; 461.5 / 5.2 / 14.3 / 5.8 / 79.7 | - | - | R-5 |
-| the same, wires = 2 | <= 32 mW | 0.581 mW; 464.6 / 7.2 / 20.9 / 7.0 / 81.1 | - | - | R-5 |
-| deterministic jitter, last 32 reference cycles at the lock step (3.9996 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.135 / 0.569 ps; 7.07 / 1.75 ps (wires = 2: 0.164 / 1.48; 9.55 / 2.01 ps) | - | - | R-5 |
-| the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.040 / 0.536 ps; 1.05 / 0.23 ps (0.056 / 0.652; 0.77 / 0.18 ps) | - | - | R-5 |
-| whole-loop run time (the loop deck's 245.5 ns from `run` at 13.5 ns, the floor deck beside it), wires = 1 / 2 | plan 45 min | 66.6 / 71.3 min (15.8 / 16.9 s a simulated ns) | - | - | R-6 |
-| compare on the step 19 -> 20: trajectory error; transistor relock seen in the run; transistor / model relock | <= 20 % | 0.92 %; yes; 100.15 / 96.14 ns, 4.00 % (wires = 2: 1.02 %; yes; 112.16 / 108.15 ns, 3.58 %) | 1.03 %; yes; 131.98 / 131.97 ns, 0.006 % (wires = 2: not run, CI's frame) | the deck aborts at 44.35 ns (`docs/failures.md` 96) | R-6 |
-| logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged; outputs and register reads unknown after reset (Icarus, four-state) | 0; plan +-10 %; -; 0 | 0 of 130; 2.20 / 2.23 %; 215; 0 | - | - | R-8 |
+| DCO fine gain near 5 GHz (`dco.kfine_mhz`), wires = 1 / 2 | plan 6-8 MHz/LSB | 6.65 / 6.39 | 8.49 / 8.89 | 5.32 / 5.22 | R-11 |
+| DCO fine range (`dco.fine_range_units`), wires = 1 / 2 | plan 1.8 at tt, >= 1.5 at ss | 1.91 / 1.72 | 1.67 / 1.61 | 2.38 / 2.17 | R-11 |
+| DCO supply sensitivity: to vreg (%/%), to vdd with vreg held (%/%); temperature coefficient (ppm/C) | - | 1.99, 0.0008; -799 | 1.78, 0.0002; -152 | 2.02, 0.0002; -1374 | R-11 |
+| TDC stage from its transfer (`model.meas_tdc_tau_ps`), wires = 1 / 2 | plan 6-9 ps | 7.15 / 10.21 | 10.86 / 15.79 | 4.95 / 6.68 | R-11 |
+| relock after calibration / after the 100 C ramp / after supply steps, the most (ns), wires = 1 | <= 2000 | 164 / 761 / 160 | 149 / 417 / 149 | 176 / 1,077 / 184 | R-11 |
+| the same, wires = 2 | <= 2000 | 148 / 588 / 148 | 140 / 592 / 152 | 165 / 1,125 / 165 | R-11 |
+| jitter at 5.0 GHz, 10 kHz-100 MHz, an estimate: total; ring thermal / ring flicker / regulator / quantization and dither / reference (ps) | <= 5 (stretch 4) | 4.03; 3.10 / 1.21 / 0.74 / 2.14 / 0.12 (wires = 2: 4.44) | (5.21; wires = 2: 6.05) | (3.00; 3.33) | R-11 |
+| ring phase noise at 5 GHz on vreg: L(1 MHz) white FM (dBc/Hz), flicker corner | plan <= -83, <= 1 MHz | -78.84, 0.64 MHz (wires = 2: -78.74, 0.81 MHz) | -76.34, 0.49 MHz (-76.19, 0.39 MHz) | -81.28, 0.96 MHz (-81.18, 1.03 MHz) | R-11 (the model bench) |
+| bandwidth at the ramp's end (gains not measured again), wires = 1 | plan 8-12 MHz | 11.9 .. 13.0 | 7.4 .. 8.2 | 12.7 .. 13.8 | R-11 |
+| duty mean at 2.5 / 3.75 / 5.0 GHz (40 seeds, the corner's vdd) at the tracker's low code (fine 9) / calibration's code / the high code (fine 54); sigma | - | 49.92 / 49.98 / 50.02, 49.79 / 49.88 / 49.96, 50.20 / 50.26 / 50.32 %; 0.91-0.97 % | 50.13 / 50.18 / 50.26, 49.89 / 50.00 / 50.07, 50.02 / 50.05 / 50.21 %; 0.91-0.95 % | 49.60 / 49.62 / 49.67, 49.74 / 49.81 / 49.85, 49.91 / 49.94 / 50.04 %; 0.90-0.94 % | R-11 |
+| the ring node's own duty (ph0, at vreg/2), mean at calibration's code at 2.5 / 3.75 / 5.0 GHz | - | 44.4 / 44.2 / 46.7 % | 44.8 / 46.3 / 47.1 % | 44.2 / 44.2 / 44.7 % | R-11 |
+| whole loop (N = 20, preset codes, saturated start): lock time after `run`, largest TDC error over the last 32 cycles, mean period error; wires = 1 / 2 | - / <= 2 LSB / <= 0.1 % | 133.13 / 125.22 ns; 1 / 1 LSB; 0.0041 / 0.0055 % | - | - | R-11 |
+| the start: first TDC error, reference-to-divided phase (asked: -350 ps); wires = 1 / 2 | saturated, >= 1.5 spans (168 ps) | -8 / -8; -350.0 / -350.0 ps | - | - | R-11 |
+| loop power (analog supplies, locked): total; DCO with its regulator (`vdco`) / TDC / DIV / RETIME / OBUF (uW); wires = 1 | <= 32 mW | 0.576 mW; 469.7 / 5.2 / 14.3 / 5.8 / 81.1 | - | - | R-11 |
+| the same, wires = 2 | <= 32 mW | 0.590 mW; 472.9 / 7.2 / 20.9 / 6.9 / 82.2 | - | - | R-11 |
+| deterministic jitter, last 32 reference cycles at the lock step (4 ps): period rms / pp; TIE pp / rms; wires = 1 / 2 | noiseless run | 0.172 / 1.79 ps; 10.05 / 2.69 ps (wires = 2: 0.145 / 0.63; 9.39 / 1.86 ps) | - | - | R-11 |
+| the same step's numerical floor (open-loop DCO, own deck, a lower bound), wires = 1 / 2 | - | 0.048 / 0.843 ps; 0.92 / 0.22 ps (0.046 / 0.722; 0.88 / 0.22 ps) | - | - | R-11 |
+| whole-loop run time (the loop deck's 245.5 ns from `run` at 13.5 ns, the floor deck beside it), wires = 1 / 2 | plan 45 min | 81.4 / 85.7 min (19.3 / 20.3 s a simulated ns; the machine shared with development benches for the first 35 minutes) | - | - | R-11 |
+| compare on the step 19 -> 20: trajectory error; transistor relock seen in the run; transistor / model relock | <= 20 % | 1.08 %; yes; 104.04 / 108.04 ns, 3.84 % (wires = 2: 1.00 %; yes; 100.09 / 96.08 ns, 4.01 %) | 1.54 %; yes; 112.10 / 112.08 ns, 0.014 % (wires = 2: not run, CI's frame) | the deck aborts at 27.09 ns (`docs/failures.md` 96) | R-11 |
+| logic bench: failures, checks; gain normalization's worst G / tau error; monitor windows judged; outputs and register reads unknown after reset (Icarus, four-state) | 0; plan +-10 %; -; 0 | 0 of 130; 1.15 / 1.23 %; 215; 0 | - | - | R-11 |
 
-The DCO, duty, jitter, phase-noise and ramp-end bandwidth figures marked R-5 are the same to the printed digit as run R-4's; the relock figures after the ramp moved with the ratio change's pull-in (`docs/failures.md` 92). The jitter row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
+Every figure in this table is from run R-11, on the circuit and logic as they stand. The jitter row is judged at tt only (specification); the ss and ff figures in brackets judge nothing.
 The block notes (`docs/dco.md`, `docs/tdc.md`, `docs/div.md`, `docs/obuf.md`, `docs/noise.md`) hold
 each block's own figures.
 
@@ -275,27 +270,27 @@ each block's own figures.
 ## 5. Power
 
 Analog blocks at 5.0 GHz, tt, from the whole transistor loop locked at N = 20 (the deck's `.meas`
-over the last 32 reference cycles, each block's supply pin; run R-5, with the DCO on its
+over the last 32 reference cycles, each block's supply pin; run R-11, with the DCO on its
 regulator), and the logic at 250 MHz at the typical corner with the loop's own switching (run F-5):
 
 | block | wires = 1 | wires = 2 | from |
 |---|---|---|---|
-| DCO with its regulator (`vdco`: the regulator's quiescent current and the ring, banks, drivers and `ckd` buffer it feeds) | 461.5 uW | 464.6 uW | R-5 |
-| TDC | 5.2 uW | 7.2 uW | R-5 |
-| divider | 14.3 uW | 20.9 uW | R-5 |
-| retiming flop | 5.8 uW | 7.0 uW | R-5 |
-| output buffer into 20 fF | 79.7 uW | 81.1 uW | R-5 |
-| **analog, total** (row power) | **0.567 mW** | **0.581 mW** | R-5 |
+| DCO with its regulator (`vdco`: the regulator's quiescent current and the ring, banks, drivers and `ckd` buffer it feeds) | 469.7 uW | 472.9 uW | R-11 |
+| TDC | 5.2 uW | 7.2 uW | R-11 |
+| divider | 14.3 uW | 20.9 uW | R-11 |
+| retiming flop | 5.8 uW | 6.9 uW | R-11 |
+| output buffer into 20 fF | 81.1 uW | 82.2 uW | R-11 |
+| **analog, total** (row power) | **0.576 mW** | **0.590 mW** | R-11 |
 | logic at 250 MHz, typical corner, the model's own activity (a lock at N = 20, a ratio change to 15 and back, a temperature drift to a band hop) | 1.13 mW | - | F-5 (the routed logic of commit 0b57ab2 with its clock tree and routed parasitics) |
 | the same at OpenSTA's default activity (0.1 at the inputs), for comparison | 3.46 mW | - | F-5 |
-| **IP total** | **1.70 mW** | - | against the specification's 32 mW: met |
+| **IP total** | **1.71 mW** | - | against the specification's 32 mW: met |
 
-The regulator's own quiescent draw is 382 uW of the DCO's 461.5 uW at tt (546 uA from `vdco`;
-310-495 uW over the corners, run G-6, the regulator's bench); the ring on `vreg` draws 72 uW at
-5 GHz in the DCO bench (`power_mw_5g`, run R-5; 62-88 uW over the corners). The regulator is sized
+The regulator's own quiescent draw is 382 uW of the DCO's 469.7 uW at tt (546 uA from `vdco`;
+310-495 uW over the corners, run G-6, the regulator's bench); the ring on `vreg` draws 77 uW at
+5 GHz in the DCO bench (`power_mw_5g`, run R-11; 67-93 uW over the corners). The regulator is sized
 for noise (section 11): it is two thirds of the analog power. Before the regulator the analog
 blocks drew 0.177 mW (run L-1, DCO 69.2 uW). The plan's release target for the whole IP, 1 mW at 5 GHz,
-is missed: 1.70 mW with F-5's logic, the logic alone 1.13 mW (`signoff/pending`, logic_power); the
+is missed: 1.71 mW with F-5's logic, the logic alone 1.13 mW (`signoff/pending`, logic_power); the
 present logic gates its table's and its held groups' clocks, and its routed power is not measured
 yet (run FT-1 did not reach it).
 
@@ -336,7 +331,7 @@ net is routed and no instance unplaced, on a routed run.
 ## 7. Jitter by source (an estimate)
 
 Integrated jitter of `clk_out` from 10 kHz to 100 MHz at 5.0 GHz (N = 20), from the C++ loop model
-with the measured blocks of each corner (run R-5, the model bench; run R-4 gave the same figures): the ring's thermal and flicker
+with the measured blocks of each corner (run R-11, the model bench): the ring's thermal and flicker
 noise come from its impulse sensitivity function and `.noise` at the cycle's bias points
 (`docs/noise.md`), the DCO's regulator from `.noise` at `vreg` (with `vref`'s assumed 100 nV/rtHz
 through its 320 Hz filter) as frequency noise through the ring's supply gain at the running code,
@@ -348,15 +343,15 @@ noise. The row `jitter` is set at the typical corner.
 
 | corner | wires | total (ps) | ring thermal | ring flicker | regulator | TDC quantization and dither | reference | limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | **4.02** | 3.07 | 1.47 | 0.83 | 1.57 | 0.11 | <= 5 ps (stretch 4 ps: missed by 0.02 ps) |
-| tt | 2 | **4.46** | 2.90 | 1.33 | 0.76 | 2.36 | 0.12 | <= 5 ps |
-| ss | 1 | 5.16 | 3.86 | 1.44 | 1.03 | 2.12 | 0.12 | judged at tt only |
-| ss | 2 | 5.99 | 3.48 | 1.48 | 0.97 | 3.85 | 0.13 | judged at tt only |
-| ff | 1 | 3.16 | 2.31 | 1.25 | 0.55 | 1.35 | 0.11 | judged at tt only |
-| ff | 2 | 3.42 | 2.29 | 1.28 | 0.57 | 1.53 | 0.11 | judged at tt only |
+| tt | 1 | **4.03** | 3.10 | 1.21 | 0.74 | 2.14 | 0.12 | <= 5 ps (stretch 4 ps: missed by 0.03 ps) |
+| tt | 2 | **4.44** | 2.69 | 1.49 | 0.69 | 3.13 | 0.12 | <= 5 ps |
+| ss | 1 | 5.21 | 3.86 | 1.48 | 0.99 | 3.01 | 0.12 | judged at tt only |
+| ss | 2 | 6.05 | 3.48 | 1.44 | 0.85 | 4.65 | 0.13 | judged at tt only |
+| ff | 1 | 3.00 | 2.25 | 1.16 | 0.58 | 1.51 | 0.11 | judged at tt only |
+| ff | 2 | 3.33 | 2.23 | 1.32 | 0.59 | 2.01 | 0.11 | judged at tt only |
 
-The regulator's line stays within the plan's 1 ps budget (design review M2) but at ss (1.03 ps);
-alone it would give 1.93 / 2.76 / 1.60 ps at tt / ss / ff (wires = 1). Before the regulator (run
+The regulator's line stays within the plan's 1 ps budget (design review M2) at every corner (at
+most 0.99 ps, ss); alone it would give 2.04 / 2.82 / 1.43 ps at tt / ss / ff (wires = 1). Before the regulator (run
 R-3) the total at tt was 4.13 ps (wires = 1) and 4.50 ps (wires = 2): the ring on the 5/3-wide
 stages is quieter, which pays for the regulator's share.
 
@@ -412,17 +407,17 @@ every corner and both wire loads (run D-2, on the corner tables of run M-3), N =
 
 | plot | what | run |
 |---|---|---|
-| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-6 |
-| ![](plots/dco_tuning_ss.png) | the same at ss | R-6 |
-| ![](plots/dco_tuning_ff.png) | the same at ff | R-6 |
-| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-6 |
-| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-6 |
-| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-6 |
-| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-6 |
-| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-6 |
+| ![](plots/dco_tuning_tt.png) | DCO tuning at tt: every coarse band from fine 0 to 63, fine curves at three bands | R-11 |
+| ![](plots/dco_tuning_ss.png) | the same at ss | R-11 |
+| ![](plots/dco_tuning_ff.png) | the same at ff | R-11 |
+| ![](plots/dco_tuning_wires_tt.png) | the bands at tt at both wire loads, and their ratio | R-11 |
+| ![](plots/lock_transient.png) | the whole transistor loop locking at N = 20, tt: output frequency a DCO cycle, TDC error, lock flag | R-11 |
+| ![](plots/phase_noise_by_source.png) | phase noise at 5.0 GHz by source (an estimate) | R-11 |
+| ![](plots/relock.png) | relock time of every ratio pair after calibration, the ramp and the supply steps; the 19 -> 20 step on transistors and in the model | R-11 |
+| ![](plots/monitor.png) | the monitor: share of races that flag against the DCO's error | R-11 |
 
-Drawn by `docs/plots/plot.py` from R-6's folders (the commands of `make plots` in that clone, each titled with the run, matplotlib 3.11 in
-a virtual environment). The routed logic's picture, `docs/plots/logic_routed.png`, is drawn by
+Drawn by `docs/plots/plot.py` from R-11's folders (the commands of `make plots`, with titles naming
+R-11, matplotlib 3.11.2 from PyPI, development session 2026-12-24). The routed logic's picture, `docs/plots/logic_routed.png`, is drawn by
 `docs/plots/plot_flow.py` from the routed run F-5's GDS (section 6).
 
 ## 10. Assumptions and limits of these figures
@@ -514,6 +509,9 @@ Each figure above names one of these runs (commits in the README's Results where
 
 | run | what | where its figures are |
 |---|---|---|
+| R-11 | the clean-clone CI run of commit aa979df, 2026-12-24 (`.ci/run` with an empty HOME beside the project: both sign-off runs side by side at 4 + 4 jobs, 110 minutes, exit 0, SIGNOFF OPEN at both wire loads: 20 of 26 spec items at wires = 1, 15 at wires = 2; for its first 35 minutes the machine also ran four development benches): every bench of `signoff/lomvar.toml` | build/signoff/lomvar-w1/, lomvar-w2/ of that run; the README |
+| R-10 | the clean-clone CI run of commit b9865b6 (issue 32's fifth attempt, not on main), 2026-12-24: its model bench at ss with doubled wires stopped on its regulator DC check | `docs/failures.md` 110 |
+| DX-7 | the DCO and OBUF at static codes, nominal, tt, on a development harness deck, 2026-12-24 | `docs/dco.md`, `docs/obuf.md` |
 | R-8 | the clean-clone CI run of commit eaa41c8, 2026-12-24 (`.ci/run` with an empty HOME beside the project: both sign-off runs side by side at 4 + 4 jobs, 87 minutes, exit 0, SIGNOFF OPEN at both wire loads: 19 of 26 spec items at wires = 1, 14 at wires = 2): every bench of `signoff/lomvar.toml`; every row's figure as R-7's but the duty rows' (the buffer bench at the loop's codes) and the new `logic_reset_x` | section 4 (the margins table), the README (CI's minutes) |
 | DU-4 | `signoff sim signoff/lomvar.toml buffer --corner tt,ss,ff -j 3 [-D wires=2]` on commit eaa41c8's bench and circuit, 2026-12-24 (development session): R-8's duty figures to the digit | `docs/obuf.md` |
 | R-7 | the clean-clone CI run of commit 52f9039, 2026-12-23 (both sign-off runs side by side at 4 + 4 jobs, 82.6 minutes, exit 0, SIGNOFF OPEN) | the README of commit b448e20 |

@@ -921,9 +921,9 @@ last. Figures are from the runs named.
 
 ## The duty at the codes the loop runs (issue 32, 2026-12-23 and 24)
 
-110. **Output duty below 45 % at the codes the loop runs; the fix found moves the transistor loop's
-    lock out** (rows `duty_low`, `duty_high`, `lock`; benches `buffer`, `loop`; issue 32; not
-    fixed). The buffer bench read each target in the upper half of the band whose fine-32 point
+110. **Output duty below 45 % at the codes the loop runs; the fix found moved the transistor loop's
+    lock out until the loop filter's pull-in was mended** (rows `duty_low`, `duty_high`, `lock`;
+    benches `buffer`, `loop`, `model`; issue 32; fixed in the sixth attempt, below). The buffer bench read each target in the upper half of the band whose fine-32 point
     lay just above it (tt, 5.0 GHz: band 8, fine 54), while band search runs the loop in the next
     band at fine 20-35 and the tracker holds fine codes 9 to 54 before it hops. With the bench
     reading band search's band, calibration's fine code and the tracker's two outermost codes at
@@ -1005,11 +1005,32 @@ last. Figures are from the runs named.
     at tt, -56 dB in run R-9, gives about 0.1 mV for 70 mV). The DC run's deck, rerun by hand
     from that run's folder with its operating points in another order (development session):
     `op` at 0.735 V first gave 0.611963 V, then 0.665 V 0.611939 V, then 0.735 V again 0.612442 V.
-    So the regulator has two operating points at 0.735 V there, and the DC run's `op` reaches
-    the upper one from its 0.665 V guess; which element holds the second state (the precharge
-    switch's hysteresis is the suspect) is not checked. Not landed: that is
-    not resolved, and a row measured on main may not go unmeasured (issue 32); the rest of R-10
-    (wires = 1's DCO, TDC, divider and logic benches) had not ended when this was written.
+    That reading was taken then as two operating points; it is not one (below). Not landed:
+    a row measured on main may not go unmeasured (issue 32); the rest of R-10 (wires = 1's DCO,
+    TDC, divider and logic benches) had not ended when this was written.
+    Sixth attempt (2026-12-24, the same design; branch `i32` did not survive its session, so the
+    DCO, OBUF, filter and bench changes were written again from this note: the whole-loop bench's
+    preset line reads band 8, fine 32.03, K_fine 6.35 MHz a LSB, as DL-2's did): the regulator's
+    DC point. The precharge switch is open at DC (its control, v(vdd) - v(npor), is 0 V there, below
+    the 0.33 V at which it opens), so it holds no second state. With tight tolerances (reltol
+    1e-7, vntol 1e-9, abstol 1e-15) `op` at ss, doubled wires, 0.735 V, under 92.3 uA + 458.2
+    uA/V reaches 0.611962 V from every nodeset on vreg from 0.60 to 0.62 V: one operating point,
+    the step run's. ngspice stops Newton once an iteration moves each node by less than reltol
+    of its voltage (1e-3, about 0.6 mV at vreg), and each `op` of the DC deck starts from the one
+    before, so an `op` may stop up to about that far from the point; R-10's 0.612442 V, 0.48 mV
+    off, is within it. With the load rounded to those figures the default tolerances read
+    0.611964 V in the deck's order (R-10's load to more digits was not kept, so its 0.612442 V was
+    not reproduced), and the points moved 10-17 uV with the order of a sweep. Fix: the DC deck
+    (`benches/model_ldo_dc.sp`) runs its three points at reltol 1e-6, vntol 1e-9, abstol 1e-15:
+    in either order they agree to 1 uV at ss, tt and ff (development runs on the corners'
+    headers, 2026-12-24), and the 20 uV check stands. The model bench's two fixes (the DCO deck's
+    window from the second crossing; the regulator step's steady check over the second half of
+    the time before the step, where the transient's own start from its default-tolerance `op` has
+    settled) are in with it. Its clean-clone CI, run R-11 (commit aa979df, 2026-12-24): the model
+    bench ran through at every corner and both wire loads (at ss with doubled wires: vreg 611.932
+    mV at DC under 92.3 uA + 458.2 uA/V), both duty rows held at every corner and both wire loads,
+    and the transistor loop locked at tt at both (133.13 / 125.22 ns after `run`, within 1 LSB);
+    figures in the README and the datasheet. Fixed.
     Bench faults found on the way:
     - fixed: the buffer bench's derived duty at another supply took the nominal copies' shift,
       which holds the DCO at the corner's vdd; the check seeds, which move the whole deck's vdd,
@@ -1018,17 +1039,16 @@ last. Figures are from the runs named.
     - fixed: the buffer bench read a segment's end, printed to 6 digits, 1 fs before the edge the
       deck had stopped on (tt, wires = 2, seed 1117, run DU-1): the run failed; a 0.1 ps
       tolerance now, and the last segment runs a tenth of a period on for the copies' edges;
-    - not fixed (pending meas_td_first_crossing): ngspice 45's `meas ... when ... td=T` misplaces
-      the first crossing after T when T falls within about a step before it (0.39 ps late at ff,
-      band 0, a 2.27 ps step) and misses it when T falls just after the step's start: on the
-      attempt's DCO the model bench's DCO deck read a period 0.35 % long and stopped on its own
-      cross-check at ff and at ss with doubled wires (run DR-2 ran with the window from the second
-      crossing); on the present DCO no run has stopped on it;
-    - not fixed: the model bench's regulator step checks vreg steady over the whole 100 ns before
-      the step, the transient's own start from the operating point included: at ss with the
-      attempt's DCO load (92 uA) vreg moved 13 uV in its first 20 ns (the check allows 10 uV),
-      under 1 uV after 40 ns (run DR-2 read the second half of that time); the present DCO's load
-      has not tripped it (pending meas_td_first_crossing).
+    - fixed in the model bench, not in the other benches (pending meas_td_first_crossing): ngspice
+      45's `meas ... when ... td=T` misplaces the first crossing after T when T falls within about
+      a step before it (0.39 ps late at ff, band 0, a 2.27 ps step) and misses it when T falls just
+      after the step's start: on this DCO the model bench's DCO deck read a period 0.35 % long and
+      stopped on its own cross-check at ff and at ss with doubled wires; its deck and script now
+      read the window from the second crossing (run DR-2 did so);
+    - fixed: the model bench's regulator step checked vreg steady over the whole 100 ns before
+      the step, the transient's own start from the operating point included: at ss with this
+      DCO's load (92 uA) vreg moved 13 uV in its first 20 ns (the check allows 10 uV), under 1 uV
+      after 40 ns; it now reads the second half of that time (as run DR-2 did).
 
 ## The logic in Icarus (issue 33, 2026-12-24)
 
@@ -1043,3 +1063,27 @@ last. Figures are from the runs named.
     `reset_x_outputs` = 0, every loop figure the same, `yosys_cells` 12,565 -> 12,551 (the same
     logic: Yosys's equiv_simple proves every point of the old and new core equal but the table's
     latches, which it does not reach, and whose inputs it proves).
+
+## The pull-in's overshoot (design review Q12, issue 32, 2026-12-24)
+
+112. **The loop's integrator took Ki on the saturated samples of a pull-in, so the overshoot's tail
+    held the error off zero in the lock window** (row `lock`; bench `loop`; design review Q12; logic
+    `rtl/pi_filter.sv`). A pull-in from the preset crosses the phase's zero with the TDC saturated
+    at -8, where the filter takes 4 Kp 8 (about 62-64 MHz, 7 LSB of phase a reference cycle), and
+    each of those samples also moved I by Ki 8. Past the crossing, I held that bias; when the
+    overshoot saturated the TDC the other way, the 4 Kp boost kicked back, and the tail held the
+    error at +2 to +3 LSB for about 50 ns (run DL-2 on issue 32's DCO: lock missed, entry 110). On
+    the DCO before it the overshoot peaked at +7, one LSB under saturation (run DL-1), so the lock
+    row held by one LSB. A discrete-time replay of the pull-in (the phase from the fine code with
+    two reference cycles' delay, a 7 ps TDC step, the design gains; a development script, not
+    kept) gave DL-2's shape, and with I held on saturated samples no tail past 1 LSB. Fix:
+    conditional integration: while the loop pulls in or settles after a hop (`sat_fast`) and no
+    commanded change's pull-in runs (`pull_in`, which takes 16 Ki instead), a saturated sample
+    leaves I as it is, for at most 32 such samples until the next lock (a start further off than
+    4 Kp 8 pulls gets its integrator back). In lock nothing changes, so bandwidth, peaking and
+    jitter are the linear loop's as before. Logic bench: 130 of 130 checks, `yosys_cells` 12,611
+    (12,551 before; development run, 2026-12-24). Run R-10 (fifth attempt, 2026-12-24): lock flag 133.1 / 125.2 ns after `run` at
+    wires = 1 / 2, every error within 1 LSB over the last 32 cycles (fresh errors at wires = 1:
+    -8 x 8, -5, 2, 6, 7, 6, 5, 3, 2, 0, 0, then -1 to 0). Run R-11 (the same design written
+    again, commit aa979df): 133.13 / 125.22 ns, within 1 LSB, the pull-in starting at -8 at both.
+

@@ -8,10 +8,11 @@ are in "On the regulated supply" at the end.
 
 ## Structure and sizes
 
-Four inverters (non-inverting overall), p/n fins: 5/4, 6/12, 18/18, 54/54 since the third
-attempt (runs OB-4, OB-5, the last section); stage 1's nmos is SLVT, stage 2's LVT, the rest RVT.
-The bullets below describe the second attempt (2/2, 6/8, all on vdd), whose reasons for the skew
-and the later stages still hold.
+Four inverters (non-inverting overall), p/n fins: 8/8, 12/25, 18/18, 54/54 since issue 32's fix
+(section "The codes the loop runs: the fix" below; 5/4, 6/12, 18/18, 54/54 from the third attempt,
+runs OB-4, OB-5, until then); stage 1's nmos is SLVT, stage 2's LVT, the rest RVT. The bullets
+below describe the second attempt (2/2, 6/8, all on vdd), whose reasons for the skew and the later
+stages still hold.
 
 - Stage 1 keeps nfin 2/2, so ph0's load (4 fins of gate) is as before; the DCO loads its other
   ring nodes with equal dummies (`spice/dco_dummy.sp`, the same devices), so the ring stays
@@ -96,28 +97,43 @@ writes only the deck's include (seed, corner, leaves, mm, the segments). Per cor
 `duty_lo_pct` and `duty_hi_pct` are the least mean - 3 sigma and the largest mean + 3 sigma over
 the nine code points and three supplies.
 
-Run DU-4: `signoff sim signoff/lomvar.toml buffer --corner tt,ss,ff -j 3 [-D wires=2]` on the
-circuit as it stands (OBUF 5/4, 6/12, 18/18, 54/54), both wire loads side by side, development
-session, 2026-12-24 (the clean-clone CI run R-8 of the same commit gave the same row figures to
-the digit, at 15.4-19.9 minutes a corner):
+Run R-11 (the clean-clone CI run of commit aa979df, 2026-12-24, both sign-off runs side by side; the circuit
+as it stands: ph0's fine cells `dco_fcell0` with `dco_fload`, OBUF 8/8, 12/25, 18/18, 54/54):
 
 | figure | tt, wires = 1 | ss, wires = 1 | ff, wires = 1 | tt, wires = 2 | ss, wires = 2 | ff, wires = 2 |
 |---|---|---|---|---|---|---|
-| `duty_lo_pct` (row duty_low, >= 45 %) | **44.64 (missed)** | **44.36 (missed)** | **44.46 (missed)** | **44.77 (missed)** | **44.09 (missed)** | **44.23 (missed)** |
-| `duty_hi_pct` (row duty_high, <= 55 %) | 53.77 | 53.83 | 53.27 | 53.63 | 54.02 | 53.23 |
-| mean over the nine code points, corner vdd, 40 seeds | 48.42-50.10 | 47.55-49.62 | 48.68-50.29 | 48.46-50.11 | 47.50-49.60 | 48.54-50.12 |
-| sigma over the nine code points | 0.94-1.06 | 1.02-1.08 | 0.92-1.02 | 1.00-1.02 | 0.99-1.14 | 0.92-1.05 |
-| nominal duty, nine code points x three supplies | 47.63-50.44 | 47.38-50.44 | 47.62-50.16 | 47.66-50.48 | 47.33-50.86 | 47.35-50.02 |
-| band, calibrated fine code at 2.5 / 3.75 / 5.0 GHz | 32,28.79 / 17,22.01 / 9,23.22 | 18,36.85 / 9,12.41 / 3,33.88 | 56,18.73 / 31,30.91 / 19,20.68 | 29,11.15 / 15,18.39 / 8,15.61 | 16,34.19 / 7,38.47 / 2,44.82 | 50,22.05 / 28,21.66 / 17,16.27 |
-| wall time (min), six corners side by side on 8 cores | 19.5 | 18.0 | 20.3 | 19.2 | 17.9 | 20.2 |
+| `duty_lo_pct` (row duty_low, >= 45 %) | 46.39 | 47.11 | 46.08 | 46.36 | 46.69 | 45.87 |
+| `duty_hi_pct` (row duty_high, <= 55 %) | 53.47 | 53.99 | 52.84 | 53.57 | 54.26 | 52.83 |
+| mean over the nine code points, corner vdd, 40 seeds | 49.79-50.32 | 49.89-50.26 | 49.60-50.04 | 49.85-50.11 | 49.70-50.58 | 49.56-49.97 |
+| sigma over the nine code points | 0.91-0.97 | 0.91-0.95 | 0.90-0.94 | 0.91-0.97 | 0.85-1.00 | 0.92-0.99 |
+| nominal duty, nine code points x three supplies | 49.47-50.67 | 49.90-51.14 | 49.11-50.09 | 49.44-50.52 | 49.73-51.56 | 48.97-50.01 |
+| band, calibrated fine code at 2.5 / 3.75 / 5.0 GHz | 31,36.48 / 16,29.98 / 8,33.25 | 18,21.40 / 8,28.47 / 3,15.99 | 55,19.25 / 30,31.85 / 18,20.86 | 28,22.48 / 14,31.52 / 7,25.82 | 16,17.70 / 7,20.91 / 2,28.31 | 49,25.63 / 27,24.47 / 16,17.95 |
+| wall time (min), both sign-off runs side by side on 8 cores | 20.0 | 18.3 | 20.6 | 20.5 | 18.0 | 22.1 |
 
-Every least figure is at the tracker's low code (fine 9) and 0.665 V, at 5.0 GHz (ss with doubled
-wires: 3.75 GHz); every largest at 5.0 GHz and 0.735 V. `duty_low` misses at every corner and both
-wire loads (pending). The causes and the attempts at a fix are in `docs/failures.md` 110: the
-fine cells on ph0 load the top of its swing, so the duty rises about 0.035 point a fine LSB and is least at fine 9;
-stage 2's level restore moves it about 1.1 points over the supply range; sigma is about 1 %. A
-fix that met both rows moved the transistor loop's lock at tt out, and waits on the loop's
-pull-in (design review Q12).
+Every least figure is at 0.665 V (at 3.75 or 5.0 GHz), every largest at 5.0 GHz and 0.735 V.
+Both rows hold at every corner and both wire loads: `duty_low` with at least 0.87 point of margin
+(ff, doubled wires), `duty_high` with at least 0.74 (ss, doubled wires). Over the fine codes the
+tracker holds (9 to 54) the mean moves at most 0.23 point at a target, the rest of the window is
+the supply (about 0.7-0.9 point from 0.665 to 0.735 V) and three sigma (2.6-3.0 points).
+
+## The codes the loop runs: the fix (issue 32)
+
+clk_out's duty moved with the fine code and the supply: with `dco_fcell` on ph0 it rose about 0.035
+point a fine LSB (the cell's pmos inverts only while ph0 is above |Vtp|, so each cell switched on
+slowed ph0's fall more than its rise), and about 1.1 points from 0.665 to 0.735 V through stage 2's
+level restore; with a mismatch sigma of about 1 %, `duty_low` missed at the tracker's low fine code
+at 0.665 V at every corner (`docs/failures.md` 110 has the runs and the attempts). As built:
+
+- ph0's 21 fine cells are `dco_fcell0`, a pmos and an nmos that switch on together with the bit, so
+  their load covers ph0's whole swing and both edges alike; a fixed load `dco_fload` on ph0 keeps
+  the three ring nodes' weights, so the bands step as before (`docs/dco.md`);
+- OBUF's first stage is 8/8 (RVT pmos, SLVT nmos), its second 12/25 (RVT pmos, LVT nmos), the
+  dummies on ph1 and ph2 the same first stage with 2.04 fF for the second's gates: the wider first
+  stage has less threshold mismatch and sharper edges into the level restore.
+
+Run DX-7 (DCO + OBUF at static codes, nominal, tt, band 9, a development harness deck, 2026-12-24):
+clk_out's duty 49.62 / 49.79 % at fine 9 / 54 at 0.665 V and 50.46 / 50.60 % at 0.735 V, where the
+circuit before read 47.64 / 49.38 % and 48.79 / 50.45 % on the same deck.
 
 ## The buffer bench's first method (superseded)
 

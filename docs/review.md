@@ -62,5 +62,5 @@ those of `signoff/lomvar.toml`; "logic" is `rtl/tests/run.sh` (its checks are li
 | Q9 | the model's relock misses at tt with doubled wires | cause found: the model's vreg from the regulator's DC point, 0.10-0.15 mV under its value under the running ring (`docs/failures.md` 95); fixed by the regulator's run under the running DCO in the model and compare benches; rows `model_relock` and `model_trajectory` in run R-6: 4.00 % / 0.92 % at tt and 0.006 % / 1.03 % at ss with wires = 1, 3.58 % / 1.02 % at tt with doubled wires; at ff the deck aborts (pending `compare_ff_start`) | covered by the compare rows at tt and ss (no planted fault); ff pending |
 | Q10 | the loop bench at N = 20 and tt only | the preset search's runs stop at the rises they read (`benches/loop_dco.sp`, `docs/failures.md` 97); the search alone at N = 10, 15 and 20 at tt, ss and ff and at ss with doubled wires (runs PS-1 to PS-10, `docs/loop.md`, its codes in a table there); a search that cannot find its rises fails on its measure (no fixed length left) | covered by runs PS-1 to PS-10 (no planted fault) |
 | Q11 | the precharge released before the chip's reference settles | the one-shot precharges only for a `vdd` ramp within 1.7 us, else `vref` must stand 5.3 ms first (datasheet, ports and section 11, worked out from the netlist's values); pending `Q11` | pending |
-| Q12 | lock waits on the zero's tail | seen in run R-5's transistor lock (`docs/plots/lock_transient.png`); the pull-in's overshoot peaks one LSB under saturation (run DL-1), and issue 32's duty fix pushed it over and missed lock (DL-2, `docs/failures.md` 110); pending `Q12`, `duty_low` | pending |
+| Q12 | lock waits on the zero's tail | conditional integration in `pi_filter` (a pull-in's saturated samples leave I, at most 32; design failure 112); bench `loop` at tt exercises it (run R-11: lock flag 133.13 / 125.22 ns after `run`, within 1 LSB); no planted fault | covered (no planted fault) |
 | issue 33 | no four-state reset test | bench logic's check `reset_x`: `lomvar_core` in Icarus 13, every variable without a reset x, each port and register read 8 `ckr` edges after release (row `logic_reset_x`, `reset_x_outputs` = 0) | met (bench logic) |
