@@ -11,8 +11,8 @@
 * scale with its period the correction is about the same share of the period in every band.
 * ph0's own fine cells (spice/dco_fcell0.sp) load both its edges alike, so clk_out's duty holds
 * over the fine code: at tt, band 9, nominal, 49.62-50.60 % from fine 9 to 54 and vdd 0.665 to
-* 0.735 V, where the circuit before issue 32 read 47.64-50.45 % (DCO + OBUF at static codes,
-* development run DX-7, 2026-12-24; the rows are judged on the buffer bench).
+* 0.735 V (DCO + OBUF at static codes, development run DX-7, 2026-12-24; the rows are judged on
+* the buffer bench, docs/obuf.md).
 * Mismatch (each device delvtrand = sigvt1/sqrt(nfin)): on ph0's slow edges stage 1's threshold
 * offset dominates OBUF's share of the duty spread (0.78 of 0.82 % sigma at 2/2 fins, 5 GHz, tt,
 * the ring's waveform replayed, run OB-2), so stage 1 is 8/8; the later stages are large.

@@ -15,8 +15,8 @@ on vdd; the regulated DCO's bench and runs are in "On the regulated supply" at t
 
 - Ring: three `dco_stage` NAND stages, ph2 -> ph0 -> ph1 -> ph2. Stage 0 takes `en`, the other two
   take vdd, so the three stages are the same circuit; `en` low holds ph0 high and stops the ring.
-- Equal node loads: ph0 carries `dco_cbuf` here and the output buffer's first stage (2/2 fins, pmos RVT and nmos SLVT since the second duty attempt)
-  outside; ph1 and ph2 each carry a `dco_dummy` (that inverter, with 0.77 fF standing for the
+- Equal node loads: ph0 carries `dco_cbuf` here and the output buffer's first stage (8/8 fins, pmos RVT and nmos SLVT)
+  outside; ph1 and ph2 each carry a `dco_dummy` (that inverter, with 2.04 fF standing for the
   buffer's second stage) and a dummy `dco_cbuf` whose output carries 2 fF like `ckd`.
 - Coarse bank (R5): bit k is 2^k `dco_cunit` cells, each with its own switch and net. Units are
   dealt to ph0, ph1, ph2 in turn over the whole bank: 21 a node, each bit within one unit of even.
@@ -301,7 +301,8 @@ fine cell. Three changes followed, each in `docs/failures.md`:
   doubled wires 6.31 GHz and band 63 fine 63 at ff 2.22 GHz; the fine bank spans 2.06 / 1.74
   coarse units at tt / ss (wires = 2, band 10) and K_fine is 6.45 MHz/LSB near 5 GHz at tt.
 
-The DCO has 371 devices (ring 12, banks 189, the `ckd` buffer and the dummies 16, drivers 154). The
+With these sizes the DCO had 371 devices (ring 12, banks 189, the `ckd` buffer and the dummies 16,
+drivers 154; 415 since ph0's fine cells, the last section). The
 bench's figures at every corner and both wire loads for these sizes come from the clean-clone CI
 run that followed them (the README names it).
 
@@ -446,34 +447,27 @@ left is the points themselves: 1.5 periods of start-up, or the ramp and 0.75 per
 after a step, then a window of 1.24 periods, at 50 steps a period; the settling run (30 ns) and
 the drift points (one run each) are about a sixth.
 
-## ph0's fine cells (issue 32)
+## ph0's fine cells
 
-The output duty rows are judged at the codes the loop runs (`docs/obuf.md`). With `dco_fcell` on
-all three nodes, clk_out's duty rose about 0.035 point a fine LSB: the cell's pmos inverts only
-while its node is above |Vtp|, so each cell switched on slows its node's fall more than its rise,
-which cancels round the ring on ph1 and ph2 but not on ph0, the node OBUF reads (`docs/failures.md`
-110 has the attempts). Since then:
+The output duty rows are judged at the codes the loop runs (`docs/obuf.md`). `dco_fcell`'s pmos
+inverts only while its node is above |Vtp|, so each cell switched on slows its node's fall more
+than its rise; round the ring that cancels on ph1 and ph2, but ph0 is the node OBUF reads, so:
 
 - ph0's 21 fine cells are `dco_fcell0`: a pmos (gate on the inverted bit) and an nmos (gate on the
   true bit, made by the cell's own RVT 1/1 inverter on vreg), SRAM flavour, 1 fin each, both on
   with the bit at 1 and both off at 0, so the load covers ph0's whole swing and both edges alike;
   its step is about 1.1 times `dco_fcell`'s;
 - `dco_fload` (pmos RVT 8 fins with its gate at vss, nmos LVT 14 fins with its gate at vreg,
-  source and drain on ph0) gives ph0 the load that the lighter cells leave out, so the bands step
-  as before;
+  source and drain on ph0) gives ph0 the load that the lighter cells leave out, so a coarse unit
+  weighs about the same on each node and the bands step evenly;
 - the output buffer's first stage, and the dummies on ph1 and ph2, are 8/8 fins (`docs/obuf.md`).
 
 Run DX-7 (DCO + OBUF at static codes, nominal, tt, 0.70 V, vreg at vref, 20 fF on clk_out; a
-development harness deck, 2026-12-24) against the circuit before this change on the same deck:
+development harness deck, 2026-12-24): band steps at fine 32 of 8.23, 8.27, 7.74, 8.59 and 7.65 ps
+from band 5 to 10; band 9 fine 32 at 4.806 GHz, fine 9 to 54 from 4.955 to 4.677 GHz; clk_out's
+duty at band 9, fine 9 and 54, 0.665 and 0.735 V, 49.62-50.60 %. The design failures that led
+here are in `docs/failures.md` 110.
 
-| | this DCO | before |
-|---|---|---|
-| band steps at fine 32, bands 5 to 10 | 8.23, 8.27, 7.74, 8.59, 7.65 ps | 8.53, 8.11, 8.06, 8.43, 7.94 ps |
-| band 9 fine 32 | 4.806 GHz | 4.944 GHz |
-| band 9, fine 9 to 54 | 4.955 to 4.677 GHz | 5.109 to 4.803 GHz |
-| clk_out's duty, band 9, fine 9 and 54, 0.665 and 0.735 V | 49.62 to 50.60 % | 47.64 to 50.45 % |
-
-The DCO has 415 devices: 44 more than before (21 cells of 4 devices in place of 2, and
-`dco_fload`'s 2). The DCO bench's figures at every corner and both wire loads come from the
-clean-clone CI run that the README names.
-
+The DCO has 415 devices (ring 12, banks 233, the `ckd` buffer and the dummies 16, drivers 154).
+The DCO bench's figures at every corner and both wire loads come from the clean-clone CI run that
+the README names.

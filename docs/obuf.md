@@ -116,24 +116,23 @@ Both rows hold at every corner and both wire loads: `duty_low` with at least 0.8
 tracker holds (9 to 54) the mean moves at most 0.23 point at a target, the rest of the window is
 the supply (about 0.7-0.9 point from 0.665 to 0.735 V) and three sigma (2.6-3.0 points).
 
-## The codes the loop runs: the fix (issue 32)
+## ph0's fine cells and OBUF's sizes
 
-clk_out's duty moved with the fine code and the supply: with `dco_fcell` on ph0 it rose about 0.035
-point a fine LSB (the cell's pmos inverts only while ph0 is above |Vtp|, so each cell switched on
-slowed ph0's fall more than its rise), and about 1.1 points from 0.665 to 0.735 V through stage 2's
-level restore; with a mismatch sigma of about 1 %, `duty_low` missed at the tracker's low fine code
-at 0.665 V at every corner (`docs/failures.md` 110 has the runs and the attempts). As built:
+clk_out's duty at the codes the loop runs is set by ph0's edges and OBUF's thresholds:
 
 - ph0's 21 fine cells are `dco_fcell0`, a pmos and an nmos that switch on together with the bit, so
-  their load covers ph0's whole swing and both edges alike; a fixed load `dco_fload` on ph0 keeps
-  the three ring nodes' weights, so the bands step as before (`docs/dco.md`);
+  their load covers ph0's whole swing and both edges alike, and the duty holds over the fine code;
+  `dco_fcell`, a pmos alone, inverts only while its node is above |Vtp| and slows the node's fall
+  more than its rise, which cancels round the ring on ph1 and ph2 but not on ph0. A fixed load
+  `dco_fload` on ph0 keeps the three ring nodes' weights, so the bands step evenly (`docs/dco.md`);
 - OBUF's first stage is 8/8 (RVT pmos, SLVT nmos), its second 12/25 (RVT pmos, LVT nmos), the
   dummies on ph1 and ph2 the same first stage with 2.04 fF for the second's gates: the wider first
-  stage has less threshold mismatch and sharper edges into the level restore.
+  stage has less threshold mismatch and sharper edges into the level restore, which moves the
+  duty less with vdd.
 
 Run DX-7 (DCO + OBUF at static codes, nominal, tt, band 9, a development harness deck, 2026-12-24):
-clk_out's duty 49.62 / 49.79 % at fine 9 / 54 at 0.665 V and 50.46 / 50.60 % at 0.735 V, where the
-circuit before read 47.64 / 49.38 % and 48.79 / 50.45 % on the same deck.
+clk_out's duty 49.62 / 49.79 % at fine 9 / 54 at 0.665 V and 50.46 / 50.60 % at 0.735 V. The
+design failures that led here are in `docs/failures.md` 110.
 
 ## The buffer bench's first method (superseded)
 
