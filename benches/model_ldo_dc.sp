@@ -35,8 +35,8 @@ Bload vreg 0 I = max(0, {i0} + {gl} * (v(vreg) - {vref}))
 * iteration moves each node by less than reltol (1e-3) of its voltage, about 0.6 mV at vreg: at ss,
 * 125 C, doubled wires, under a 92 uA load, the 0.735 V point read 0.612442 V after the 0.665 V
 * point and 0.611963 V from a fresh start, while the step run settles at 0.611961 V there
-* (docs/failures.md, 110). At these tolerances the three points agree in any order to 1 uV, and
-* source stepping finds the same point from any nodeset on vreg (0.60-0.62 V).
+* (docs/failures.md, 110). At these tolerances the three points agree in any order to 1 uV; at
+* reltol 1e-7 source stepping finds the same point from any nodeset on vreg (0.60-0.62 V).
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
 .csparam vdd_lo={vdd_lo}
 .csparam vdd_hi={vdd_hi}

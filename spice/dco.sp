@@ -181,9 +181,7 @@ Xc5_28 ph2 cr5 vss dco_cunit
 Xc5_29 ph0 cr5 vss dco_cunit
 Xc5_30 ph1 cr5 vss dco_cunit
 Xc5_31 ph2 cr5 vss dco_cunit
-* fine bank: 63 cells, thermometer; ph0's 21 are dco_fcell0 (both devices switch with the bit, so
-* the load covers ph0's whole swing and clk_out's duty holds over the fine code), with the fixed
-* load dco_fload beside them so that ph0 weighs as ph1 and ph2 (issue 32)
+* fine bank: 63 cells, thermometer (ph0's are dco_fcell0, with dco_fload: see the header)
 Xfl ph0 vreg vss dco_fload
 Xf0 ph0 fr0 vreg vss dco_fcell0
 Xf1 ph1 fr1 vreg vss dco_fcell
