@@ -73,7 +73,7 @@ figures. For its first 35 minutes the machine also ran four development benches 
 session (the whole-loop, model, buffer and DCO benches at one corner each, 1-2 cores each). A
 second clean-clone run with nothing else on the machine (R-12, commit 4f73a82, started 22:39) was
 no faster: at 99 minutes its wires = 1 run still had the buffer, model, DCO and logic benches to
-run, as R-11's had at 91, and it had not ended when this was written. The wires = 1 run's 107.4
+run, as R-11's had at 91; its wires = 2 run took 100.3 minutes (R-11: 85.7), and its wires = 1 run was still in the logic bench at 126 minutes, past CI's 120-minute stop. The wires = 1 run's 107.4
 minutes are over the plan's 105 on their own (pending Q8). The flow bench is not in CI: 49 minutes on two cores for
 the logic of commit 1c4371b (run FL-4), and the present logic was still in detailed route after
 77 minutes (run FT-1; `signoff/pending`, flow_budget; `docs/flow.md`).
